@@ -1,0 +1,34 @@
+PYTHON ?= python3
+
+.PHONY: all setup osdi tables test loop vco pump cycles signoff clean
+
+all: osdi
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+osdi: build/osdi/vco.osdi
+
+build/osdi/vco.osdi: model/vco.va
+	mkdir -p build/osdi
+	openvaf model/vco.va -o $@
+
+tables:
+	$(PYTHON) tables/generate.py
+
+test: setup osdi
+	$(PYTHON) -m pytest -q tests
+
+# SETTLING RUN AT TYPICAL AND ITS PLOT
+loop: setup osdi
+	signoff sim signoff/sarfwd.toml loop --corner typical
+	$(PYTHON) model/plot_lock.py build/signoff/sarfwd.sim.loop/spec/loop/typical doc/plots/lock_typical.png
+
+vco pump cycles: setup osdi
+	signoff sim signoff/sarfwd.toml $@ --corner typical
+
+signoff: setup osdi
+	signoff run signoff/sarfwd.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,142 @@
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import numpy as np  # noqa: E402
+import simrun  # noqa: E402
+
+BENCH = "bias_check"
+CURRENTS = {"ib_tail": 100e-6, "ib_cp": 25e-6, "ib_div1": 100e-6, "ib_div2": 100e-6, "ib_obuf": 100e-6}
+VOLTAGES = {"vmid": 12 / 24, "vl": 8 / 24, "vh": 16 / 24, "vg0": 17 / 24, "vg1": 20 / 24, "vg2": 23 / 24}
+SUPPLIES = {"low": 1.14, "nominal": 1.2, "high": 1.26}
+ENABLE_TIME = 1e-6
+
+
+# TESTBENCH
+
+def load(pin, nominal):
+    # Each pin feeds a diode-connected NMOS at about 0.6 V, like the consumers' mirror inputs.
+    width = 3.3 * nominal / 100e-6
+    return (f"vmeter_{pin} {pin} {pin}_load 0\n"
+            f"xload_{pin} {pin}_load {pin}_load 0 0 sg13_lv_nmos w={width:.3g}u l=0.5u ng=1 m=1\n")
+
+
+def circuit(enable="vdd"):
+    ports = " ".join(["vdd", "0", "en"] + list(VOLTAGES) + list(CURRENTS))
+    return ("vsupply vdd 0 {vdd}\n"
+            f"venable en 0 {'{vdd}' if enable == 'vdd' else enable}\n"
+            f"xbias {ports} bias\n"
+            + "".join(load(pin, nominal) for pin, nominal in CURRENTS.items()))
+
+
+def report(suffix, run):
+    names = [f"{pin}_{suffix}" for pin in CURRENTS] + [f"{node}_{suffix}" for node in VOLTAGES] + [f"power_{suffix}"]
+    lets = [f"let {pin}_{suffix} = i(vmeter_{pin})" for pin in CURRENTS]
+    lets += [f"let {node}_{suffix} = v({node})" for node in VOLTAGES]
+    lets += [f"let power_{suffix} = -i(vsupply) * v(vdd)"]
+    # Values go to their own file, because ngspice warnings can land in the middle of a log line.
+    return "\n".join(lets + ["print " + " ".join(names) + f" > {run}_{suffix}.values"])
+
+
+def operating_deck(run, temperature=None):
+    lines = [circuit()]
+    if temperature is not None:
+        lines.append(f".temp {temperature}")
+    lines.append(".control")
+    if temperature is None:
+        for suffix, vdd in SUPPLIES.items():
+            lines += [f"alter vsupply dc={vdd}", f"alter venable dc={vdd}", "op", report(suffix, run)]
+    else:
+        lines += ["op", report("nominal", run)]
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def off_deck():
+    return "\n".join([circuit(enable="0"), ".control", "op", report("off", "off"), ".endc"])
+
+
+def start_deck():
+    # The supply ramps up with en low, then en rises at 1 us and the loop must leave its zero-current state.
+    return "\n".join([
+        circuit().replace("vsupply vdd 0 {vdd}", "vsupply vdd 0 pwl(0 0 200n {vdd})")
+                 .replace("venable en 0 {vdd}", f"venable en 0 pwl(0 0 {ENABLE_TIME} 0 {ENABLE_TIME + 50e-9:.3e} {{vdd}})"),
+        ".options method=trap",
+        ".control", "tran 1n 4u 0 2n",
+        "wrdata start.dat i(vmeter_ib_tail)",
+        ".endc"])
+
+
+# READING
+
+def values(run, suffix):
+    path = simrun.workdir(BENCH) / f"{run}_{suffix}.values"
+    if not path.exists():
+        raise simrun.SimulationError(f"{path.name} not written")
+    text = path.read_text()
+    found = {}
+    for name in list(CURRENTS) + list(VOLTAGES) + ["power"]:
+        matches = re.findall(rf"(?m)^{name}_{suffix}\s*=\s*([-+0-9.eE]+)\s*$", text)
+        if not matches:
+            raise simrun.SimulationError(f"{name}_{suffix} missing from {path.name}")
+        found[name] = float(matches[-1])
+    return found
+
+
+def settling(time, current, tolerance=0.01):
+    """(final value, overshoot as a fraction, time from the enable edge's middle to stay within tolerance)."""
+    if len(time) < 10 or time[-1] < ENABLE_TIME + 1e-6:
+        raise simrun.SimulationError("start-up waveform too short")
+    final = current[-1]
+    if final <= 0:
+        raise simrun.SimulationError("no current after start-up")
+    after = time > ENABLE_TIME
+    outside = np.nonzero(after & (np.abs(current - final) > tolerance * final))[0]
+    if len(outside) == 0:
+        raise simrun.SimulationError("current already settled before enable")
+    if outside[-1] == len(time) - 1:
+        raise simrun.SimulationError("current not settled at the end of the run")
+    overshoot = max(0.0, current[after].max() / final - 1)
+    return final, overshoot, time[outside[-1] + 1] - (ENABLE_TIME + 25e-9)
+
+
+def main():
+    jobs = [("supply", operating_deck("supply"), ()), ("cold", operating_deck("cold", -40), ()),
+            ("hot", operating_deck("hot", 125), ()), ("off", off_deck(), ()), ("start", start_deck(), ())]
+    try:
+        folder = simrun.workdir(BENCH)
+        for stale in list(folder.glob("*.values")) + list(folder.glob("start.dat")):
+            stale.unlink()
+        simrun.run_many(BENCH, jobs, workers=2)
+        supply = {suffix: values("supply", suffix) for suffix in SUPPLIES}
+        cold, hot = values("cold", "nominal"), values("hot", "nominal")
+        off = values("off", "off")
+        time, (current,) = simrun.read_wrdata(folder / "start.dat", 1)
+        start_tail, start_overshoot, start_settled = settling(time, current)
+    except simrun.SimulationError as error:
+        simrun.fail(str(error))
+
+    nominal = supply["nominal"]
+    for pin in CURRENTS:
+        print(f"{pin}_ua = {nominal[pin] * 1e6:.2f}")
+    for node, fraction in VOLTAGES.items():
+        print(f"{node}_v = {nominal[node]:.4f}")
+        print(f"{node}_error_mv = {(nominal[node] - fraction * 1.2) * 1e3:.2f}")
+    print(f"power_mw = {nominal['power'] * 1e3:.4f}")
+    for pin in CURRENTS:
+        print(f"{pin}_supply_change_pct = {(supply['high'][pin] - supply['low'][pin]) / nominal[pin] * 100:.2f}")
+        print(f"{pin}_temperature_change_pct = {(hot[pin] - cold[pin]) / nominal[pin] * 100:.2f}")
+    print(f"power_high_mw = {supply['high']['power'] * 1e3:.4f}")
+    print(f"off_largest_current_na = {max(abs(off[pin]) for pin in CURRENTS) * 1e9:.3f}")
+    print(f"off_power_uw = {off['power'] * 1e6:.4f}")
+    print(f"start_tail_ua = {start_tail * 1e6:.2f}")
+    print(f"start_overshoot_pct = {start_overshoot * 100:.2f}")
+    print(f"start_settled_ns = {start_settled * 1e9:.1f}")
+
+    if abs(start_tail - nominal["ib_tail"]) > 0.01 * nominal["ib_tail"]:
+        simrun.fail(f"ib_tail reached {start_tail * 1e6:.2f} uA after start-up, {nominal['ib_tail'] * 1e6:.2f} uA at op")
+
+
+if __name__ == "__main__":
+    main()

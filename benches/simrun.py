@@ -1,0 +1,162 @@
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+import threading
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
+
+# Leaf blocks, as signoff lists them; hand runs concatenate these
+LEAF_BLOCKS = ["bias", "vco_core", "div2", "cml2cmos", "div6", "refbuf", "pfd", "pwin",
+               "cp", "lpf", "sh", "window", "obuf"]
+
+ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                        r"interrupted due to error|Timestep too small|no such command|"
+                        r"Unable to open input file|^Too (few|many) parameters for subcircuit", re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def fail(reason):
+    """One-line reason on stderr, non-zero exit."""
+    print(f"bench failed: {reason}", file=sys.stderr)
+    sys.exit(1)
+
+
+def corner():
+    """The corner of this run, from signoff's variables; a hand run is typical."""
+    env = os.environ
+    return {
+        "name": env.get("SIGNOFF_CORNER", "typical"),
+        "process": env.get("SIGNOFF_PROCESS", "tt"),
+        "vdd": float(env.get("SIGNOFF_VDD", "1.2")),
+        "temp": float(env.get("SIGNOFF_TEMP", "27")),
+        "res": env.get("SIGNOFF_RES", "typ"),
+        "cap": env.get("SIGNOFF_CAP", "typ"),
+        "seed": env.get("SIGNOFF_SEED", ""),
+    }
+
+
+def under_signoff():
+    return "SIGNOFF_HEADER" in os.environ
+
+
+def workdir(bench):
+    """signoff's run folder, or build/hand/BENCH for a hand run."""
+    if under_signoff():
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    else:
+        folder = ROOT / "build" / "hand" / bench
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+# HAND RUNS
+# Outside signoff the typical corner is written here, with the kit's start-up file,
+# so that a block can be simulated on its own while it is designed.
+
+def _write(path, text):
+    """Replace a file in one step, because runs of one bench started side by side rewrite the
+    same header while another ngspice may be reading it."""
+    temporary = path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}")
+    temporary.write_text(text)
+    os.replace(temporary, path)
+
+
+def _hand_setup(folder):
+    models = KIT_MODELS / "models"
+    header = folder / "header.spice"
+    # SIGNOFF_PROCESS, _VDD, _TEMP, _RES and _CAP, when set by hand, give a hand run at another corner
+    run_corner = corner()
+    process = run_corner["process"]
+    _write(header, "\n".join([
+        f"* {run_corner['name']} (hand run)",
+        f".lib {models}/cornerMOSlv.lib mos_{process}",
+        f".lib {models}/cornerMOShv.lib mos_{process}",
+        f".lib {models}/cornerRES.lib res_{run_corner['res']}",
+        f".lib {models}/cornerCAP.lib cap_{run_corner['cap']}",
+        f".lib {models}/cornerHBT.lib hbt_{run_corner['res']}",
+        f".lib {models}/cornerDIO.lib dio_{process}",
+        ".option seed=1",
+        f".temp {run_corner['temp']:g}",
+        f".param vdd={run_corner['vdd']:g}",
+        f'.include "{ROOT}/spice/coil.spice"',
+        ""]))
+    cells = [ROOT / "spice" / f"{name}.spice" for name in LEAF_BLOCKS]
+    stdcells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    netlist = folder / "cells.spice"
+    _write(netlist, "* hand run\n" + f".include {stdcells}\n" +
+                       "".join(f".include {path}\n" for path in cells if path.exists()))
+    init = folder / "init"
+    init.mkdir(exist_ok=True)
+    osdi = sorted((KIT_MODELS / "osdi").glob("*.osdi")) + sorted((ROOT / "build" / "osdi").glob("*.osdi"))
+    _write(init / ".spiceinit", "\n".join(
+        ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"] +
+        [f"osdi {path}" for path in osdi]) + "\n")
+    return header, netlist, init
+
+
+def inputs(bench):
+    """(header, netlist, environment) for ngspice runs of this bench."""
+    folder = workdir(bench)
+    if under_signoff():
+        return Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), dict(os.environ)
+    header, netlist, init = _hand_setup(folder)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(init), PDK="ihp-sg13g2")
+    return header, netlist, environment
+
+
+# RUNNING NGSPICE
+
+def run(bench, name, body, extra_includes=(), timeout_steps=None):
+    """Run one deck (body without title, models or .end). Returns the log text; raises SimulationError."""
+    folder = workdir(bench)
+    header, netlist, environment = inputs(bench)
+    deck = folder / f"{name}.sp"
+    lines = [f"* {bench} {name}", f'.include "{header}"', f'.include "{netlist}"']
+    lines += [f'.include "{path}"' for path in extra_includes]
+    deck.write_text("\n".join(lines) + "\n" + body.strip() + "\n.end\n")
+    log = folder / f"{name}.log"
+    # stderr goes to its own file because a warning can land inside a printed number
+    with open(log, "w") as out, open(folder / f"{name}.err", "w") as err:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=environment,
+                              stdout=out, stderr=err)
+    text = log.read_text(errors="replace")
+    found = ERROR_LINE.search(text + "\n" + (folder / f"{name}.err").read_text(errors="replace"))
+    if found:
+        raise SimulationError(f"{name}: {found.group(0).strip()[:120]} (see {log})")
+    if done.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit code {done.returncode} (see {log})")
+    return text
+
+
+def run_many(bench, jobs, workers=None):
+    """Run [(name, body, extra_includes)] side by side, one thread per ngspice. Returns {name: log}."""
+    # signoff already runs benches side by side, so a bench under it keeps to two
+    workers = workers or int(os.environ.get("SARFWD_JOBS", 2 if under_signoff() else 4))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {name: pool.submit(run, bench, name, body, includes) for name, body, includes in jobs}
+        return {name: future.result() for name, future in futures.items()}
+
+
+def read_wrdata(path, columns):
+    """Columns of an ngspice wrdata file (pairs of time and value); returns (time, [values...])."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * columns:
+        raise SimulationError(f"{path}: {data.shape[1]} columns, expected {2 * columns}")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def measured(log, name):
+    """A .meas result from a log; raises when it failed or is absent."""
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*([-+0-9.eE]+)(?=\s|$)", log)
+    if not found:
+        raise SimulationError(f"measure {name} missing or failed")
+    return float(found[-1])

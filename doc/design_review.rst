@@ -1,0 +1,139 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+requirements, the plan and the locked limits. Each finding below gives the
+failing case, its severity, the fix taken into the design (or the reason for
+none) and the test or run that covers it. Status says whether that test exists
+in the project today. Findings R1 to R14 come from the first review. S1 and S2
+come from a second reading of the plan, in which nothing was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by (status)
+   * - R1
+     - With 400 uA, 6.8 kOhm, 30 pF and 1.5 pF the sampled loop reaches about
+       5.0 MHz at 190 MHz/V and 6.3 MHz at fast, above the 5.5 MHz limit.
+     - serious
+     - Icp 300 uA with trim, C1 40 pF. Bandwidth is always quoted from the
+       sampled model.
+     - model bench at every corner and band, and unit tests of loop.py
+       against a hand-worked case (open: the model bench is not built yet)
+   * - R2
+     - One count in 256 is 0.76 of a band step, so up to 41% of starts end
+       outside the tuning window and never lock.
+     - serious
+     - Trial bit kept at a count of 256 or more, tracking from Acquire on,
+       Acquire time-out into cal_fail or a restart.
+     - logic bench cases half a count either side of a band boundary, and the
+       start bench (open: logic and start bench not built yet)
+   * - R3
+     - 1.2 mA into 685 Ohm gives at most 0.52 V, and a start-up gain of 3
+       needs weak inversion at 125 °C.
+     - serious
+     - Tail 1.8 mA, amplitude 0.55 to 0.7 V, start-up gain at least 3 at
+       slow.
+     - vco bench prints the tank amplitude and the start-up gain per code at
+       every corner (built)
+   * - R4
+     - Varactor gates DC-coupled to the tank make Kvco fall to 0.33 to 0.6
+       of its peak at VL and VH.
+     - serious
+     - Varactor gates AC-coupled through cap_cmim and biased through rppd in
+       slices with distributed gate bias.
+     - vco bench prints Kvco near VL, vmid and VH per code from local slopes
+       (built); model bench rows (open)
+   * - R5
+     - The vco bench ran only the ends of the bank, so band_overlap was never
+       measured on the codes that matter.
+     - serious
+     - Coarse pass at codes 0, 8, 16, 24 and 31, then every code whose window
+       reaches 5.85 to 6.15 GHz.
+     - vco bench (built); typical runs at -40 and 125 °C for the drift fit
+       (open: model fits are not built yet)
+   * - R6
+     - The up/down overlap of 0.47 to 0.70 ns with 10% pump mismatch costs 47
+       to 70 ps, and the mismatch run nears 150 ps.
+     - moderate
+     - Overlap budgeted at 0.5 and 0.7 ns, mismatch at most 8% at VL and VH,
+       static error found at VL, vmid and VH and the worst reported.
+     - pump bench at three tuning voltages and its 20 mismatch samples (built)
+   * - R7
+     - A 31 MHz bank step peaks at 265 to 311 ps, beyond a ±0.4 ns lock
+       window, so lock drops during the drift ramp.
+     - moderate
+     - pwin window ±0.6 ns, loss of lock after 32 flagged cycles.
+     - drift bench and a logic bench case (open: not built yet)
+   * - R8
+     - With the tank centred at VDD the gate and drain nodes peak at 1.46 to
+       1.66 V.
+     - moderate
+     - stress_v counts only |Vgs|, |Vgd| and |Vds|, varactors AC-coupled,
+       amplitude near 0.7 V. The stretch row is expected slightly unmet at
+       fast.
+     - vco bench stress_v at every corner (built)
+   * - R9
+     - The CPU budget left out 23 pump-bench runs that settle like the loop.
+     - moderate
+     - Static error by charge balance, about 60 ns a run.
+     - pump bench (built), CI wall time in the README
+   * - R10
+     - The search never counts code 0 and misjudges code 31, so cal_fail is
+       raised on a reachable target or missed beyond the bank.
+     - moderate
+     - cal_fail from the window comparators at an end code for 64 cycles, or
+       from the Acquire time-out.
+     - logic bench cases one step inside and outside each end (open)
+   * - R11
+     - fb does not toggle while div_en is low, so fb-domain flip-flops with
+       a synchronous reset stay unknown.
+     - moderate
+     - Asynchronous assert and synchronous release through two flip-flops on
+       fb, handshake cleared in both domains.
+     - Icarus reset test with fb static until div_en (open)
+   * - R12
+     - At the fast corner the low end of the range had 1.4 to 2.6% of margin.
+     - minor
+     - Fixed capacitance 10 fF higher, typical range 5.49 to 6.51 GHz.
+     - vco bench prints margin_low_pct and margin_high_pct at every corner
+       (built, schematic only; extracted open)
+   * - R13
+     - The sample-and-hold margins held only at 50% reference duty.
+     - minor
+     - Margins stated at 40 and 60%, loop.py gives bandwidth and margin at
+       40, 50 and 60%.
+     - loop.py cases at three duty cycles (open)
+   * - R14
+     - The hold capacitor's kT/C noise does not appear in .noise.
+     - minor
+     - budget.py adds it by hand.
+     - budget.py unit test (open)
+   * - S1
+     - The vco bench stepped vtune through VL, vmid and VH only. If Kvco
+       falls parabolically from 225 MHz/V at vmid to 112 MHz/V at VL and VH,
+       the three points lie on a line and read a flat 187.5 MHz/V, so
+       loop_bandwidth passes while a part locked near a window edge has about
+       2.4 MHz.
+     - serious
+     - The vco bench steps vtune through pairs of points near VL, vmid and VH
+       and reports local slopes. The model bench must judge bandwidth and
+       phase margin at the lowest and highest local Kvco inside the window of
+       each band.
+     - vco bench local slopes (built); model bench rule (open, in the
+       pending list)
+   * - S2
+     - The drift run does not fix the tuning voltage at which the ramp
+       starts. From 0.60 V a one-step drift ends at 0.44 V, still inside the
+       window, so no bank step happens and the three binding drift rows pass
+       without testing tracking.
+     - moderate
+     - The drift run must start from a valid code that puts vtune just above
+       VL at 125 °C, so that cooling forces a bank step, and the bench fails
+       when no step occurs.
+     - drift bench (open, in the pending list with this rule)

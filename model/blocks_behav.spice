@@ -1,0 +1,98 @@
+.func logic_level(v, threshold) {0.5 * (1 + tanh((v - threshold) / 0.02))}
+
+* REFERENCE BUFFER
+.subckt refbuf_behav vdd vss in out edge=20p
+Bdrive drive vss V = V(vdd, vss) * logic_level(V(in, vss), V(vdd, vss) / 2)
+Rdrive drive out 100
+Cedge out vss {edge / 100}
+.ends refbuf_behav
+
+* PHASE-FREQUENCY DETECTOR
+* The reset path is one and2 delay, so up and dn overlap by about reset_delay plus the
+* flop's reset time in lock.
+.subckt pfd_behav vdd vss ref fb en up upb dn dnb reset_delay=0.35n flop_delay=80p
+Asense [ref fb en] [dref dfb den] pfd_sense
+Ahigh one pfd_one
+Aup one dref NULL reset dup dupb pfd_flop
+Adn one dfb NULL reset ddn ddnb pfd_flop
+Aboth [dup ddn] both pfd_reset_and
+Aidle den idle pfd_inverter
+Areset [both idle] reset pfd_or
+Adrive [dup dupb ddn ddnb] [up upb dn dnb] pfd_drive
+.model pfd_sense adc_bridge(in_low={vdd / 2 - 1m} in_high={vdd / 2 + 1m} rise_delay=1p fall_delay=1p)
+.model pfd_one d_pullup(load=0)
+.model pfd_flop d_dff(clk_delay={flop_delay} set_delay={flop_delay} reset_delay={flop_delay}
++ ic=0 rise_delay=1p fall_delay=1p)
+.model pfd_reset_and d_and(rise_delay={reset_delay} fall_delay={reset_delay})
+.model pfd_inverter d_inverter(rise_delay=1p fall_delay=1p)
+.model pfd_or d_or(rise_delay=1p fall_delay=1p)
+.model pfd_drive dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=30p t_fall=30p)
+.ends pfd_behav
+
+* CHARGE PUMP
+* Pump current follows the bias current at ib, so a transistor bias block still sets it.
+* Trim (trim1 trim0) scales it by 0.8, 0.9, 1.0 and 1.1.
+.subckt cp_behav vdd vss up upb dn dnb out ib trim0 trim1 en icp=300u mismatch=0 compliance=0.1
+Vsense ib ib_diode 0
+Rdiode ib_diode vss 24k
+Bpump vss out I = icp * (i(Vsense) / 25u) * (8 + 2 * logic_level(V(trim1, vss), V(vdd, vss) / 2)
++ + logic_level(V(trim0, vss), V(vdd, vss) / 2)) / 10 * logic_level(V(en, vss), V(vdd, vss) / 2)
++ * (logic_level(V(up, vss), V(vdd, vss) / 2) * tanh(max(V(vdd, out), 0) / compliance)
++ - (1 + mismatch) * logic_level(V(dn, vss), V(vdd, vss) / 2) * tanh(max(V(out, vss), 0) / compliance))
+.ends cp_behav
+
+* LOOP FILTER
+.subckt lpf_behav vdd vss in c1 vmid preset r_zero=6.8k c_integral=40p c_pole=1.5p r_switch=500
+Rzero in c1 {r_zero}
+Cintegral c1 vss {c_integral}
+Cpole in vss {c_pole}
+Bpreset_in in vmid I = V(in, vmid) / {r_switch} * logic_level(V(preset, vss), V(vdd, vss) / 2)
+Bpreset_c1 c1 vmid I = V(c1, vmid) / {r_switch} * logic_level(V(preset, vss), V(vdd, vss) / 2)
+.ends lpf_behav
+
+* SAMPLE AND HOLD
+* The sampling pulse is the low phase of ref gated by ref delayed by the pulse width,
+* so it opens at the falling edge and closes width later.
+.subckt sh_behav vdd vss in ref out vmid preset width=0.6n c_hold=0.5p r_switch=500
+Asense [ref] [dref] sh_sense
+Alow dref dref_low sh_inverter
+Alate dref dref_late sh_width
+Asample [dref_low dref_late] dsample sh_and
+Adrive [dsample] [sample] sh_drive
+Bswitch in out I = V(in, out) / {r_switch} * logic_level(V(sample, vss), V(vdd, vss) / 2)
+Chold out vss {c_hold}
+Bpreset out vmid I = V(out, vmid) / {r_switch} * logic_level(V(preset, vss), V(vdd, vss) / 2)
+.model sh_sense adc_bridge(in_low={vdd / 2 - 1m} in_high={vdd / 2 + 1m} rise_delay=1p fall_delay=1p)
+.model sh_inverter d_inverter(rise_delay=1p fall_delay=1p)
+.model sh_width d_buffer(rise_delay={width} fall_delay={width})
+.model sh_and d_and(rise_delay=1p fall_delay=1p)
+.model sh_drive dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=30p t_fall=30p)
+.ends sh_behav
+
+* BIAS
+* Each tap goes out through r_tap, which stands for the rppd string's own impedance.
+.subckt bias_behav vdd vss en vmid vl vh vg0 vg1 vg2 ib_tail ib_cp ib_div1 ib_div2 ib_obuf r_tap=10k
+Bmid mid_tap vss V = V(vdd, vss) / 2
+Blow low_tap vss V = V(vdd, vss) / 3
+Bhigh high_tap vss V = 2 * V(vdd, vss) / 3
+Bgate0 gate0_tap vss V = 17 * V(vdd, vss) / 24
+Bgate1 gate1_tap vss V = 20 * V(vdd, vss) / 24
+Bgate2 gate2_tap vss V = 23 * V(vdd, vss) / 24
+Rmid mid_tap vmid {r_tap}
+Rlow low_tap vl {r_tap}
+Rhigh high_tap vh {r_tap}
+Rgate0 gate0_tap vg0 {r_tap}
+Rgate1 gate1_tap vg1 {r_tap}
+Rgate2 gate2_tap vg2 {r_tap}
+Btail vdd ib_tail I = 100u * logic_level(V(en, vss), V(vdd, vss) / 2)
+Bcp vdd ib_cp I = 25u * logic_level(V(en, vss), V(vdd, vss) / 2)
+Bdiv1 vdd ib_div1 I = 100u * logic_level(V(en, vss), V(vdd, vss) / 2)
+Bdiv2 vdd ib_div2 I = 100u * logic_level(V(en, vss), V(vdd, vss) / 2)
+Bobuf vdd ib_obuf I = 100u * logic_level(V(en, vss), V(vdd, vss) / 2)
+.ends bias_behav
+
+* TUNING WINDOW
+.subckt window_behav vdd vss sense vl vh hi lo
+Bhi hi vss V = V(vdd, vss) * logic_level(V(sense, vss), V(vh, vss))
+Blo lo vss V = V(vdd, vss) * logic_level(V(vl, vss), V(sense, vss))
+.ends window_behav

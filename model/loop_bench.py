@@ -1,0 +1,113 @@
+import json
+import sys
+import time
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+import simrun  # noqa: E402
+from fits import TARGET_HZ, fit_oscillator, vtune_load  # noqa: E402
+from loop_deck import REF_EDGE, REF_PERIOD, REF_START, SAVED, SWAPPABLE, Settling, deck  # noqa: E402
+from settling import BAND, WINDOW, distinct_times, drift, overshoot, phase_errors, settling_time  # noqa: E402
+
+BENCH = "loop"
+START_ERROR = 300e-12           # fb late, so the pump starts with up pulses
+STOP = 1.2e-6
+CALIBRATION_STOP = 6e-9
+FLAT_LIMIT = 2e-12              # s of drift across the last 20 offsets
+
+
+# SETTLING RUN
+
+def run_settling(settling, name):
+    data = f"{name}.dat"
+    simrun.run(BENCH, name, deck(settling, data_file=data))
+    time_axis, values = simrun.read_wrdata(simrun.workdir(BENCH) / data, len(SAVED))
+    time_axis, *values = distinct_times(time_axis, *values)
+    return time_axis, dict(zip(SAVED, values))
+
+
+def calibrate(settling):
+    """Measure the refbuf delay with a short run, so the first fb edge lands where intended."""
+    short = replace(settling, stop=CALIBRATION_STOP)
+    time_axis, waves = run_settling(short, "calibrate")
+    first_ref = measure.crossings(time_axis, waves["ref"], settling.vdd / 2)[0]
+    return replace(settling, ref_delay=float(first_ref - REF_START - REF_EDGE / 2))
+
+
+def analyse(time_axis, waves, vdd):
+    edges, offsets = phase_errors(time_axis, waves["ref"], waves["fb"], vdd)
+    if edges.size < 100:
+        raise ValueError(f"only {edges.size} ref edges paired with fb edges")
+    residual, ripple = measure.settled_window(offsets, WINDOW)
+    change = drift(offsets, WINDOW)
+    if abs(change) > FLAT_LIMIT:
+        raise ValueError(f"last {WINDOW} offsets still drift by {change * 1e12:.2f} ps, run is too short")
+    last = time_axis > time_axis[-1] - WINDOW * REF_PERIOD
+    return edges, offsets, {
+        "residual_ps": residual * 1e12,
+        "ripple_ps": ripple * 1e12,
+        "start_error_ps": offsets[0] * 1e12,
+        "settle_ns": settling_time(edges, offsets, BAND) * 1e9,
+        "overshoot_pct": overshoot(offsets) * 100,
+        "drift_ps": change * 1e12,
+        "final_vtune_v": float(np.mean(waves["vtune"][last])),
+        "final_c1_v": float(np.mean(waves["c1"][last])),
+    }
+
+
+def main():
+    corner = simrun.corner()
+    vdd = corner["vdd"]
+    started = time.time()
+    try:
+        oscillator, lock = fit_oscillator(BENCH, vdd)
+        vstart = oscillator.vtune_for(TARGET_HZ)
+        load = vtune_load(BENCH, vdd, oscillator.code, vstart)
+        settling = Settling(oscillator=oscillator, vstart=vstart, start_error=START_ERROR, stop=STOP,
+                            vdd=vdd, transistor=SWAPPABLE, vtune_load=load,
+                            vtune_load_basis="varactors of vco_core, .ac at the lock vtune with the tail off")
+        settling = calibrate(settling)
+        fitted = time.time()
+        time_axis, waves = run_settling(settling, "settling")
+        edges, offsets, figures = analyse(time_axis, waves, vdd)
+    except (simrun.SimulationError, ValueError, KeyError) as error:
+        simrun.fail(str(error))
+    finished = time.time()
+
+    folder = simrun.workdir(BENCH)
+    np.savetxt(folder / "offsets.csv", np.column_stack([edges, offsets]), delimiter=",",
+               header="ref_edge_s,offset_s", comments="")
+    (folder / "settling.json").write_text(json.dumps({
+        "corner": corner["name"], "netlist": "schematic",
+        "transistor": list(SWAPPABLE), "behavioural": ["oscillator", "dividers"],
+        "start_error_s": START_ERROR, "stop_s": STOP, **figures}, indent=1))
+
+    for key, value in figures.items():
+        print(f"{key} = {value:.4g}")
+    print(f"fit_code = {oscillator.code}")
+    print(f"fit_f0_ghz = {oscillator.f0 / 1e9:.5f}")
+    print(f"fit_vcenter_v = {oscillator.vcenter:.4f}")
+    print(f"fit_k1_mhz_per_v = {oscillator.k1 / 1e6:.2f}")
+    print(f"fit_k2_mhz_per_v2 = {oscillator.k2 / 1e6:.2f}")
+    print(f"fit_k3_mhz_per_v3 = {oscillator.k3 / 1e6:.2f}")
+    print(f"fit_kvco_lock_mhz_per_v = {float(oscillator.kvco(vstart)) / 1e6:.2f}")
+    print(f"fit_fstep_mhz = {oscillator.fstep / 1e6:.2f}")
+    print(f"fit_delay_ps = {oscillator.delay * 1e12:.1f}")
+    print(f"fit_ratio = {oscillator.ratio}")
+    print(f"fit_vtune_load_ff = {load * 1e15:.1f}")
+    print(f"lock_vtune_v = {vstart:.4f}")
+    print(f"vco_lock_vtune_v = {lock['lock_vtune']:.4f}")
+    print(f"vco_lock_kvco_mhz_per_v = {lock['lock_kvco'] / 1e6:.2f}")
+    print(f"fit_minutes = {(fitted - started) / 60:.2f}")
+    print(f"settling_minutes = {(finished - fitted) / 60:.2f}")
+    print(f"note: settling run on {corner['name']}, transistor {' '.join(SWAPPABLE)}, behavioural "
+          f"oscillator and dividers, fb starts {START_ERROR * 1e12:.0f} ps late")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,190 @@
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+MODEL = Path(__file__).resolve().parent
+BEHAVIOURAL_LIBRARY = MODEL / "blocks_behav.spice"
+SWAPPABLE = ("refbuf", "pfd", "cp", "lpf", "sh", "bias", "window")
+
+# REFERENCE
+REF_PERIOD = 4e-9
+REF_EDGE = 50e-12
+REF_SOURCE_OHMS = 50
+REF_START = 1.5e-9              # first rising edge of the bench source
+PFD_ENABLE = 0.5e-9             # PFD held off until then so its flops start cleared
+
+SAVED = ("ref", "fb", "vtune", "c1", "filter", "phase", "freq")
+
+
+@dataclass
+class Oscillator:
+    """Behavioural oscillator and dividers, fitted at one band code."""
+    f0: float                   # Hz at vcenter
+    vcenter: float
+    k1: float                   # Hz/V
+    k2: float = 0.0
+    k3: float = 0.0
+    vlow: float = 0.3
+    vhigh: float = 0.9
+    code: int = 16
+    fstep: float = 31e6
+    delay: float = 0.0          # divider chain, tank crossing to fb at VDD/2
+    ratio: int = 24
+    sharpness: float = 30.0
+
+    def frequency(self, vtune):
+        v = np.clip(np.asarray(vtune, dtype=float), self.vlow, self.vhigh)
+        x = v - self.vcenter
+        base = self.f0 + self.k1 * x + self.k2 * x ** 2 + self.k3 * x ** 3
+        return base + self.kvco(v) * (np.asarray(vtune, dtype=float) - v)
+
+    def kvco(self, vtune):
+        x = np.clip(np.asarray(vtune, dtype=float), self.vlow, self.vhigh) - self.vcenter
+        return self.k1 + 2 * self.k2 * x + 3 * self.k3 * x ** 2
+
+    def vtune_for(self, target_hz):
+        """Tuning voltage inside vlow..vhigh where the fitted curve meets target_hz."""
+        grid = np.linspace(self.vlow, self.vhigh, 2001)
+        above = self.frequency(grid) >= target_hz
+        changes = np.flatnonzero(above[:-1] != above[1:])
+        if changes.size != 1:
+            raise ValueError(f"fitted curve meets {target_hz / 1e9:.4f} GHz {changes.size} times "
+                             f"between {self.vlow} and {self.vhigh} V")
+        low, high = grid[changes[0]], grid[changes[0] + 1]
+        for _ in range(60):
+            middle = 0.5 * (low + high)
+            if (self.frequency(middle) >= target_hz) == (self.frequency(low) >= target_hz):
+                low = middle
+            else:
+                high = middle
+        return 0.5 * (low + high)
+
+    def model_card(self, phase0, name="vco_fit"):
+        return (f".model {name} vco f0={self.f0:.9g} vcenter={self.vcenter:.6g} k1={self.k1:.6g} "
+                f"k2={self.k2:.6g} k3={self.k3:.6g} vlow={self.vlow:.4g} vhigh={self.vhigh:.4g} "
+                f"code_fit={self.code} fstep={self.fstep:.6g} ratio={self.ratio} "
+                f"delay={self.delay:.6g} phase0={phase0:.9f} sharpness={self.sharpness:g}")
+
+
+def fit_tuning_curve(vtunes, frequencies, code, vcenter=None, degree=3):
+    """Least-squares polynomial of frequency in (vtune - vcenter); returns an Oscillator."""
+    v = np.asarray(vtunes, dtype=float)
+    f = np.asarray(frequencies, dtype=float)
+    if v.size != f.size:
+        raise ValueError(f"{v.size} tuning voltages but {f.size} frequencies")
+    if v.size < 2 or not np.all(np.isfinite(v)) or not np.all(np.isfinite(f)):
+        raise ValueError("tuning curve needs at least two finite points")
+    degree = min(degree, v.size - 1)
+    vcenter = float(np.mean(v)) if vcenter is None else vcenter
+    coefficients = np.polynomial.polynomial.polyfit(v - vcenter, f, degree)
+    coefficients = np.concatenate([coefficients, np.zeros(4 - coefficients.size)])
+    return Oscillator(f0=coefficients[0], vcenter=vcenter, k1=coefficients[1], k2=coefficients[2],
+                      k3=coefficients[3], vlow=float(v.min()), vhigh=float(v.max()), code=int(code))
+
+
+@dataclass
+class Settling:
+    oscillator: Oscillator
+    vstart: float               # filter, C1 and hold node at time zero
+    start_error: float          # s, positive when fb lags ref at the PFD
+    stop: float
+    vdd: float = 1.2
+    ref_delay: float = 30e-12   # ref source 50% crossing to refbuf output at VDD/2
+    transistor: tuple = ()
+    max_step: float = 50e-12
+    block_parameters: dict = field(default_factory=dict)
+    vtune_load: float = 0.0     # F, varactor source/drain load that the behavioural core lacks
+    vtune_load_basis: str = ""
+
+    def first_ref_crossing(self):
+        return REF_START + REF_EDGE / 2 + self.ref_delay
+
+    def phase0(self):
+        """Initial divided phase that puts the first fb edge start_error after the first ref edge."""
+        osc = self.oscillator
+        fdiv = float(osc.frequency(self.vstart)) / osc.ratio
+        first_fb = self.first_ref_crossing() + self.start_error
+        return (-fdiv * (first_fb - osc.delay)) % 1.0
+
+
+def _block(kind, instance, ports, transistor, parameters):
+    name = kind if kind in transistor else f"{kind}_behav"
+    extra = ""
+    if kind not in transistor and parameters.get(kind):
+        extra = " " + " ".join(f"{key}={value:.6g}" for key, value in parameters[kind].items())
+    return f"X{instance} {' '.join(ports)} {name}{extra}"
+
+
+def deck(run, data_file="settling.dat"):
+    """Deck body for simrun.run: bench sources, the seven blocks and the fitted oscillator."""
+    unknown = set(run.transistor) - set(SWAPPABLE)
+    if unknown:
+        raise ValueError(f"no such swappable block: {sorted(unknown)}")
+    osc = run.oscillator
+    bits = [run.vdd if (osc.code >> k) & 1 else 0.0 for k in range(5)]
+    width = REF_PERIOD / 2 - REF_EDGE
+    t, p = run.transistor, run.block_parameters
+
+    lines = [
+        f'.include "{BEHAVIOURAL_LIBRARY}"',
+        "",
+        "* SUPPLIES AND STATIC CONTROLS",
+        f"Vdd vdd 0 {run.vdd}",
+        "Vtemp temp 0 0",
+        "Vpreset preset 0 0",
+        f"Vtrim1 trim1 0 {run.vdd}",
+        "Vtrim0 trim0 0 0",
+        f"Vpfd_en pfd_en 0 PWL(0 0 {PFD_ENABLE:.4g} 0 {PFD_ENABLE + REF_EDGE:.4g} {run.vdd})",
+    ]
+    lines += [f"Vb{k} b{k} 0 {bits[k]}" for k in range(5)]
+
+    lines += [
+        "",
+        "* REFERENCE",
+        f"Vref ref_source 0 PULSE(0 {run.vdd} {REF_START:.4g} {REF_EDGE:.4g} {REF_EDGE:.4g} "
+        f"{width:.6g} {REF_PERIOD:.6g})",
+        f"Rref_source ref_source ref_in {REF_SOURCE_OHMS}",
+        "",
+        "* LOOP",
+        _block("refbuf", "refbuf", ["vdd", "0", "ref_in", "ref"], t, p),
+        _block("pfd", "pfd", ["vdd", "0", "ref", "fb", "pfd_en", "up", "upb", "dn", "dnb"], t, p),
+        _block("cp", "cp", ["vdd", "0", "up", "upb", "dn", "dnb", "filter", "ib_cp", "trim0", "trim1",
+                            "vdd"], t, p),
+        _block("lpf", "lpf", ["vdd", "0", "filter", "c1", "vmid", "preset"], t, p),
+        _block("sh", "sh", ["vdd", "0", "filter", "ref", "vtune", "vmid", "preset"], t, p),
+        _block("window", "window", ["vdd", "0", "c1", "vl", "vh", "win_hi", "win_lo"], t, p),
+        _block("bias", "bias", ["vdd", "0", "vdd", "vmid", "vl", "vh", "vg0", "vg1", "vg2", "ib_tail",
+                                "ib_cp", "ib_div1", "ib_div2", "ib_obuf"], t, p),
+        "",
+        "* OSCILLATOR AND DIVIDERS",
+        "Nvco vtune temp b0 b1 b2 b3 b4 vdd 0 fb phase freq vco_fit",
+        osc.model_card(run.phase0()),
+        "",
+        "* LOADS OF BLOCKS LEFT OUT",
+        "* Diode NMOS stand-ins for the tail, divider and buffer mirrors, 100 uA each.",
+    ]
+    for pin in ("ib_tail", "ib_div1", "ib_div2", "ib_obuf"):
+        lines.append(f"XM{pin}_diode {pin} {pin} 0 0 sg13_lv_nmos w=4u l=1u ng=2")
+    lines += [
+        "Cw_fb_wire fb 0 10f          $ pwin clock pins and 100 um of wire from div6",
+        "Cw_ref_pwin ref 0 5f         $ pwin flop clock pin and its share of the ref route",
+    ]
+    if run.vtune_load > 0:
+        lines.append(f"Cw_vtune_varactors vtune 0 {run.vtune_load:.4g}    $ {run.vtune_load_basis}")
+    lines += [
+        "",
+        "* START IN PRESET STATE",
+        f".ic v(filter)={run.vstart:.6f} v(c1)={run.vstart:.6f} v(vtune)={run.vstart:.6f}",
+        "",
+        "* The default trtol places PFD and pump edges only to about one 18 ps step, which makes",
+        "* the pump's charge against phase error bumpy and can hold the loop on a plateau.",
+        ".options method=trap trtol=1",
+        f".tran 1p {run.stop:.6g} 0 {run.max_step:.4g}",
+        ".control",
+        "set num_threads=1",
+        "run",
+        f"wrdata {data_file} " + " ".join(f"v({name})" for name in SAVED),
+        ".endc",
+    ]
+    return "\n".join(lines)

@@ -1,0 +1,58 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+BAND = 20e-12
+WINDOW = 20
+
+
+def distinct_times(time, *waves):
+    """Drop samples whose printed time repeats the one before; wrdata rounds to ten digits."""
+    time = np.asarray(time, dtype=float)
+    if np.any(np.diff(time) < 0):
+        raise ValueError("time runs backwards in the simulation data")
+    keep = np.concatenate([[True], np.diff(time) > 0])
+    return (time[keep],) + tuple(np.asarray(wave)[keep] for wave in waves)
+
+
+def phase_errors(time, ref, fb, vdd):
+    """(ref edge times, fb minus ref) from rising crossings at VDD/2; positive when fb lags."""
+    ref_edges = measure.crossings(time, ref, vdd / 2, rising=True)
+    fb_edges = measure.crossings(time, fb, vdd / 2, rising=True)
+    return measure.edge_pairs(ref_edges, fb_edges)
+
+
+def settling_time(times, offsets, band=BAND):
+    """Time from the first ref edge to the first edge after which every |offset| stays within band."""
+    times = np.asarray(times, dtype=float)
+    offsets = np.asarray(offsets, dtype=float)
+    if times.size != offsets.size or times.size < 2:
+        raise ValueError("settling time needs matching edge times and offsets, two or more")
+    outside = np.flatnonzero(np.abs(offsets) > band)
+    if outside.size and outside[-1] == offsets.size - 1:
+        raise ValueError(f"last offset {offsets[-1] * 1e12:.1f} ps is outside +-{band * 1e12:.0f} ps")
+    first_inside = 0 if outside.size == 0 else outside[-1] + 1
+    return float(times[first_inside] - times[0])
+
+
+def overshoot(offsets):
+    """Largest excursion past zero after the start, as a share of the starting offset."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.size < 2 or offsets[0] == 0:
+        raise ValueError("overshoot needs a nonzero starting offset and later offsets")
+    beyond = -np.sign(offsets[0]) * offsets[1:]
+    return float(max(beyond.max(), 0.0) / abs(offsets[0]))
+
+
+def drift(offsets, count=WINDOW):
+    """Change of a straight-line fit across the last count offsets; small when they are flat."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.size < count:
+        raise ValueError(f"{offsets.size} offsets, need the last {count}")
+    last = offsets[-count:]
+    slope = np.polyfit(np.arange(count), last, 1)[0]
+    return float(slope * (count - 1))

@@ -1,0 +1,147 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+MODEL = Path(__file__).resolve().parent
+sys.path.insert(0, str(MODEL))
+from loop_deck import Oscillator, Settling, deck, fit_tuning_curve  # noqa: E402
+from settling import distinct_times, drift, overshoot, phase_errors, settling_time  # noqa: E402
+
+
+# TUNING CURVE
+
+def test_fit_recovers_known_cubic():
+    v = np.linspace(0.35, 0.85, 7)
+    f = 6.0e9 + 190e6 * (v - 0.6) - 80e6 * (v - 0.6) ** 2 + 40e6 * (v - 0.6) ** 3
+    osc = fit_tuning_curve(v, f, code=16, vcenter=0.6)
+    assert osc.f0 == pytest.approx(6.0e9, abs=1)
+    assert osc.k1 == pytest.approx(190e6, rel=1e-6)
+    assert osc.k2 == pytest.approx(-80e6, rel=1e-6)
+    assert osc.kvco(0.7) == pytest.approx(190e6 - 160e6 * 0.1 + 120e6 * 0.01, rel=1e-6)
+
+
+def test_vtune_for_finds_the_right_side():
+    osc = Oscillator(f0=6.0e9, vcenter=0.6, k1=200e6, vlow=0.4, vhigh=0.8)
+    assert osc.vtune_for(6.02e9) == pytest.approx(0.7, abs=1e-6)
+    assert osc.vtune_for(5.98e9) == pytest.approx(0.5, abs=1e-6)
+
+
+def test_vtune_for_refuses_a_target_out_of_reach():
+    osc = Oscillator(f0=6.0e9, vcenter=0.6, k1=200e6, vlow=0.4, vhigh=0.8)
+    with pytest.raises(ValueError):
+        osc.vtune_for(6.2e9)
+
+
+def test_fit_refuses_garbled_input():
+    with pytest.raises(ValueError):
+        fit_tuning_curve([0.4, 0.6], [6e9], code=16)
+    with pytest.raises(ValueError):
+        fit_tuning_curve([0.4, 0.6, 0.8], [6e9, np.nan, 6.1e9], code=16)
+
+
+# EDGE OFFSETS AND SETTLING
+
+def clock(t, period, delay, vdd=1.2, edge=20e-12):
+    phase = ((t - delay) % period) / period
+    return vdd * np.clip((phase * period) / edge, 0, 1) * (phase < 0.5)
+
+
+def test_late_fb_gives_positive_offset():
+    t = np.arange(0, 40e-9, 1e-12)
+    edges, offsets = phase_errors(t, clock(t, 4e-9, 1e-9), clock(t, 4e-9, 1e-9 + 37e-12), 1.2)
+    assert np.allclose(offsets, 37e-12, atol=0.5e-12)
+    edges, offsets = phase_errors(t, clock(t, 4e-9, 1e-9 + 37e-12), clock(t, 4e-9, 1e-9), 1.2)
+    assert np.allclose(offsets, -37e-12, atol=0.5e-12)
+
+
+def test_settling_time_counts_the_last_excursion():
+    times = np.arange(8) * 4e-9
+    offsets = np.array([300, 120, 30, -25, 10, 5, 2, 1]) * 1e-12
+    assert settling_time(times, offsets) == pytest.approx(16e-9)
+    assert settling_time(times, np.full(8, 1e-12)) == 0.0
+
+
+def test_settling_time_refuses_an_unsettled_end():
+    with pytest.raises(ValueError):
+        settling_time(np.arange(3) * 4e-9, np.array([300, 50, 25]) * 1e-12)
+
+
+def test_overshoot_in_both_directions():
+    assert overshoot(np.array([300, 100, -60, -20, 0]) * 1e-12) == pytest.approx(0.2)
+    assert overshoot(np.array([-300, -100, 45, 20, 0]) * 1e-12) == pytest.approx(0.15)
+    assert overshoot(np.array([300, 100, 10, 1]) * 1e-12) == 0.0
+
+
+def test_drift_tells_a_ramp_from_a_flat_tail():
+    assert drift(np.full(20, 5e-12)) == pytest.approx(0, abs=1e-18)
+    assert drift(np.arange(20) * 1e-12) == pytest.approx(19e-12)
+    assert drift(-np.arange(20) * 1e-12) == pytest.approx(-19e-12)
+    with pytest.raises(ValueError):
+        drift(np.zeros(5))
+
+
+# DECK
+
+def test_first_fb_edge_lands_at_the_requested_error():
+    osc = Oscillator(f0=6.0e9, vcenter=0.6, k1=190e6, delay=0.4e-9)
+    run = Settling(oscillator=osc, vstart=0.6, start_error=300e-12, stop=1e-6)
+    fdiv = 6.0e9 / 24
+    theta = run.phase0() + fdiv * (run.first_ref_crossing() + 300e-12) - osc.delay * fdiv
+    assert theta == pytest.approx(round(theta), abs=1e-9)
+
+
+def test_deck_refuses_an_unknown_block():
+    osc = Oscillator(f0=6.0e9, vcenter=0.6, k1=190e6)
+    with pytest.raises(ValueError):
+        deck(Settling(oscillator=osc, vstart=0.6, start_error=0, stop=1e-6, transistor=("vco_core",)))
+
+
+# VERILOG-A OSCILLATOR
+
+@pytest.mark.skipif(not (shutil.which("openvaf") and shutil.which("ngspice")), reason="needs openvaf and ngspice")
+def test_oscillator_model_divides_the_fitted_frequency(tmp_path):
+    subprocess.run(["openvaf", str(MODEL / "vco.va"), "-o", str(tmp_path / "vco.osdi")], check=True,
+                   capture_output=True)
+    osc = Oscillator(f0=6.0e9, vcenter=0.6, k1=190e6, k2=-50e6, code=16, fstep=31e6, delay=1e-9)
+    # code 17 at 0.7 V: 6.0 GHz + 19 MHz - 0.5 MHz - 31 MHz
+    expected = (6.0e9 + 19e6 - 0.5e6 - 31e6) / 24
+    (tmp_path / "check.sp").write_text(f"""vco check
+.control
+pre_osdi {tmp_path / 'vco.osdi'}
+.endc
+Vdd vdd 0 1.2
+Vtune vtune 0 0.7
+Vtemp temp 0 0
+Vb0 b0 0 1.2
+Vb1 b1 0 0
+Vb2 b2 0 0
+Vb3 b3 0 0
+Vb4 b4 0 1.2
+Nvco vtune temp b0 b1 b2 b3 b4 vdd 0 fb phase freq vco_fit
+{osc.model_card(0.25)}
+.tran 5p 100n 0 20p
+.control
+set num_threads=1
+run
+meas tran first when v(fb)=0.6 rise=2
+meas tran last when v(fb)=0.6 rise=22
+print 20 / (last - first)
+.endc
+.end
+""")
+    log = subprocess.run(["ngspice", "-b", "check.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
+    found = [line for line in log.splitlines() if line.startswith("20 / (last - first)")]
+    assert found, log[-2000:]
+    assert float(found[0].split("=")[1]) == pytest.approx(expected, rel=2e-5)
+
+
+def test_repeated_print_times_are_dropped():
+    time, wave = distinct_times([0.0, 1e-12, 1e-12, 2e-12], [0.0, 0.1, 0.2, 0.3])
+    assert list(time) == [0.0, 1e-12, 2e-12]
+    assert list(wave) == [0.0, 0.1, 0.3]
+    with pytest.raises(ValueError):
+        distinct_times([0.0, 2e-12, 1e-12], [0.0, 0.1, 0.2])

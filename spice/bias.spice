@@ -1,0 +1,87 @@
+* bias
+.subckt bias vdd vss en vmid vl vh vg0 vg1 vg2 ib_tail ib_cp ib_div1 ib_div2 ib_obuf
+
+* ENABLE
+xenable_inv enb en vdd vss sg13g2_inv_1   ; drives two gates only
+
+* RESISTOR STRING
+* The top switch adds about 0.2 % to the string, which lowers every tap by about 1 mV per 0.6 V.
+xstring_switch string_top enb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 m=1   ; triode at |Vgs| 1.2, about 110 Ohm against 60 kOhm
+xseg24 string_top vg2 vss rppd w=1u l=9.46u b=0   ; 2.5 kOhm a segment, 20 uA in the string
+xseg1 tap1 vss vss rppd w=1u l=9.46u b=0
+xseg2 tap2 tap1 vss rppd w=1u l=9.46u b=0
+xseg3 tap3 tap2 vss rppd w=1u l=9.46u b=0
+xseg4 tap4 tap3 vss rppd w=1u l=9.46u b=0
+xseg5 tap5 tap4 vss rppd w=1u l=9.46u b=0
+xseg6 tap6 tap5 vss rppd w=1u l=9.46u b=0
+xseg7 tap7 tap6 vss rppd w=1u l=9.46u b=0
+xseg8 vl tap7 vss rppd w=1u l=9.46u b=0
+xseg9 tap9 vl vss rppd w=1u l=9.46u b=0
+xseg10 tap10 tap9 vss rppd w=1u l=9.46u b=0
+xseg11 tap11 tap10 vss rppd w=1u l=9.46u b=0
+xseg12 vmid tap11 vss rppd w=1u l=9.46u b=0
+xseg13 tap13 vmid vss rppd w=1u l=9.46u b=0
+xseg14 tap14 tap13 vss rppd w=1u l=9.46u b=0
+xseg15 tap15 tap14 vss rppd w=1u l=9.46u b=0
+xseg16 vh tap15 vss rppd w=1u l=9.46u b=0
+
+* VARACTOR GATE TAPS
+* A tap moves by renaming its node in the two segments around it.
+xseg17 vg0 vh vss rppd w=1u l=9.46u b=0
+xseg18 tap18 vg0 vss rppd w=1u l=9.46u b=0
+xseg19 tap19 tap18 vss rppd w=1u l=9.46u b=0
+xseg20 vg1 tap19 vss rppd w=1u l=9.46u b=0
+xseg21 tap21 vg1 vss rppd w=1u l=9.46u b=0
+xseg22 tap22 tap21 vss rppd w=1u l=9.46u b=0
+xseg23 vg2 tap22 vss rppd w=1u l=9.46u b=0
+
+* REFERENCE CURRENT
+* The amplifier forces vmid across xreference, so Iref = VDD / (2 Rref) = 12.5 uA and Icp R1 moves only with VDD.
+xref_mirror ref_cascode vbp vdd vdd sg13_lv_pmos w=6.8u l=0.5u ng=1 m=1   ; gm/ID 11.4 at L 0.5, |Vds| 0.2, 1.85 uA/um, tables/gmid_pmos.csv
+xref_cascode vr vbc ref_cascode vdd sg13_lv_pmos w=4.8u l=0.2u ng=1 m=1   ; gm/ID 13 at L 0.2, |Vds| 0.2, 2.66 uA/um, tables/gmid_pmos.csv
+xreference vr vss vss rppd w=1u l=186.2u b=0   ; 48 kOhm less the share of the string switch, same width and type as the string
+xvbp_cap vbp vdd cap_cmim w=25.8u l=25.8u   ; 1 pF, dominant pole of the reference loop and supply bypass of the mirror gates
+Cw_vbp_wire vbp vss 10f   ; about 100 um of metal 2 along the mirror row
+
+* AMPLIFIER
+xamp_in_ref amp_load vr amp_tail vss sg13_lv_nmos w=2u l=1u ng=1 m=1   ; gm/ID 15 at L 1.0, 1.6 uA/um, long for offset, tables/gmid_nmos.csv
+xamp_in_set vbp vmid amp_tail vss sg13_lv_nmos w=2u l=1u ng=1 m=1   ; matched pair
+xamp_load_diode amp_load amp_load vdd vdd sg13_lv_pmos w=1.7u l=0.5u ng=1 m=1   ; a quarter unit at a quarter of Iref, so it sits at the mirror gate voltage
+xamp_load vbp amp_load vdd vdd sg13_lv_pmos w=1.7u l=0.5u ng=1 m=1   ; matched load
+xamp_tail amp_tail amp_bias vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1   ; 6.25 uA at Vgs 0.45, L 1.0, 6.4 uA/um, tables/gmid_nmos.csv
+xamp_bias_diode amp_bias amp_bias vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1   ; 1:1 with the tail
+xamp_bias_source amp_bias vbp vdd vdd sg13_lv_pmos w=3.4u l=0.5u ng=1 m=1   ; half a reference unit
+
+* CASCODE BIAS
+* The stack replicates a mirror device and a cascode at half a unit, with the mirror
+* replica narrowed so that it drops about 0.25 V and keeps the mirrors saturated at 1.14 V.
+xcascode_drop cascode_mid vbc vdd vdd sg13_lv_pmos w=0.9u l=1u ng=1 m=1   ; near triode, 6.75 uA/um at |Vgs| 0.8, L 1.0, tables/gmid_pmos.csv
+xcascode_diode vbc vbc cascode_mid vdd sg13_lv_pmos w=2.4u l=0.2u ng=1 m=1   ; cascode current density, gm/ID 13 at L 0.2
+xcascode_load vbc cascode_foot vss rppd w=0.5u l=131u b=0   ; 67 kOhm, about 6 uA at 0.42 V
+xcascode_switch cascode_foot en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1   ; about 1 kOhm, negligible against 67 kOhm
+Cw_vbc_wire vbc vss 8f   ; about 80 um of metal 2 along the cascode row
+
+* OUTPUT MIRRORS
+xtail_mirror tail_cascode vbp vdd vdd sg13_lv_pmos w=54.4u l=0.5u ng=8 m=1   ; 8 reference units, 100 uA
+xtail_cascode ib_tail vbc tail_cascode vdd sg13_lv_pmos w=38.4u l=0.2u ng=8 m=1   ; 8 cascode units
+xcp_mirror cp_cascode vbp vdd vdd sg13_lv_pmos w=13.6u l=0.5u ng=2 m=1   ; 2 reference units, 25 uA
+xcp_cascode ib_cp vbc cp_cascode vdd sg13_lv_pmos w=9.6u l=0.2u ng=2 m=1   ; 2 cascode units
+xdiv1_mirror div1_cascode vbp vdd vdd sg13_lv_pmos w=54.4u l=0.5u ng=8 m=1   ; as xtail_mirror
+xdiv1_cascode ib_div1 vbc div1_cascode vdd sg13_lv_pmos w=38.4u l=0.2u ng=8 m=1   ; as xtail_cascode
+xdiv2_mirror div2_cascode vbp vdd vdd sg13_lv_pmos w=54.4u l=0.5u ng=8 m=1   ; as xtail_mirror
+xdiv2_cascode ib_div2 vbc div2_cascode vdd sg13_lv_pmos w=38.4u l=0.2u ng=8 m=1   ; as xtail_cascode
+xobuf_mirror obuf_cascode vbp vdd vdd sg13_lv_pmos w=54.4u l=0.5u ng=8 m=1   ; as xtail_mirror
+xobuf_cascode ib_obuf vbc obuf_cascode vdd sg13_lv_pmos w=38.4u l=0.2u ng=8 m=1   ; as xtail_cascode
+
+* START-UP
+* With no current anywhere the loop can rest with vbp at vdd. Until the sense copy
+* outruns the 1.5 uA pull-down, kick pulls vbp low, then it is released.
+xsense_source sense vbp vdd vdd sg13_lv_pmos w=3.4u l=0.5u ng=1 m=1   ; 6.25 uA when running
+xsense_pulldown sense vdd vss vss sg13_lv_nmos w=0.15u l=15u ng=1 m=1   ; about 1.5 uA at Vgs 1.2
+xstart_gate kick sense enb vdd vss sg13g2_nor2_1   ; kick low whenever en is low
+xstart vbp kick vss vss sg13_lv_nmos w=0.15u l=1u ng=1 m=1   ; about 18 uA, slow enough on vbp for the sense to release it before the currents overshoot
+
+* DISABLE
+xvbp_off vbp en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1   ; minimum switch, carries no current when settled
+xvbc_off vbc en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1   ; minimum switch
+.ends bias

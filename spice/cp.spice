@@ -1,0 +1,73 @@
+* Current-steering charge pump with a buffered dummy branch
+
+.subckt cp vdd vss up upb dn dnb out ib trim0 trim1 en
+
+* CONTROL INVERTERS
+xinven enb en vdd vss sg13g2_inv_1
+xinvtrim0 trim0b trim0 vdd vss sg13g2_inv_1
+xinvtrim1 trim1b trim1 vdd vss sg13g2_inv_1
+
+* INPUT MIRROR
+* The source arrays use L 3 um (NMOS) and 2 um (PMOS), beyond the tables' longest L of 1 um.
+* Our own sweep puts the NMOS drain current 6% apart between Vds 0.35 and 0.75 V at L 3 um,
+* against 10% at L 1 um, and that spread is what sets the mismatch at VL and VH.
+xndiode ib ib vss vss sg13_lv_nmos w=10u l=3u ng=5 ; 5 fingers of 2 um at 5 uA, Vgs about 0.43 V
+xnenpass ib en vbn vss sg13_lv_nmos w=1u l=0.13u ng=1 ; carries no current, any size passes vbn
+xnenpull vbn enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* PMOS REFERENCE
+xnref vbp vbn vss vss sg13_lv_nmos w=11.7u l=3u ng=6 ; 30 uA, fingers 2.5% narrow so that up equals dn at vmid
+xpdiode vbp vbp vdd vdd sg13_lv_pmos w=24u l=2u ng=6 ; 6 fingers of 4 um at 5 uA, Vsg about 0.59 V
+xpenpull vbp en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* TRIM GATES
+* Trim is static, so the extra source units are switched at their gates and keep the same
+* drain node and drain voltage as the base array.
+xntrim0pass vbn trim0 vbn0 vss sg13_lv_nmos w=1u l=0.13u ng=1
+xntrim0pull vbn0 trim0b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xntrim1pass vbn trim1 vbn1 vss sg13_lv_nmos w=1u l=0.13u ng=1
+xntrim1pull vbn1 trim1b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xptrim0pass vbp trim0b vbp0 vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xptrim0pull vbp0 trim0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xptrim1pass vbp trim1b vbp1 vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xptrim1pull vbp1 trim1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* CURRENT SOURCES
+* The sources are single long devices, not cascodes, because at 1.14 V and VH only about
+* 0.35 V is left across the PMOS source once its switch has dropped its share.
+xnsink nsrc vbn vss vss sg13_lv_nmos w=96u l=3u ng=48 ; 48 fingers, 240 uA
+xnsink0 nsrc vbn0 vss vss sg13_lv_nmos w=12u l=3u ng=6 ; 6 fingers, 30 uA on trim0
+xnsink1 nsrc vbn1 vss vss sg13_lv_nmos w=24u l=3u ng=12 ; 12 fingers, 60 uA on trim1
+xpsource psrc vbp vdd vdd sg13_lv_pmos w=192u l=2u ng=48 ; 48 fingers, 240 uA
+xpsource0 psrc vbp0 vdd vdd sg13_lv_pmos w=24u l=2u ng=6 ; 30 uA on trim0
+xpsource1 psrc vbp1 vdd vdd sg13_lv_pmos w=48u l=2u ng=12 ; 60 uA on trim1
+
+* STEERING SWITCHES
+xpupout psrc upb out vdd sg13_lv_pmos w=24u l=0.13u ng=12 ; 34 uA/um at Vsg 0.8, gm/ID 4.3 at L 0.13, tables/gmid_pmos.csv
+xpupdummy psrc up dummy vdd sg13_lv_pmos w=24u l=0.13u ng=12 ; about 33 fF of gate on each PFD driver
+xndnout nsrc dn out vss sg13_lv_nmos w=8u l=0.13u ng=4 ; 64 uA/um at Vgs 0.8, gm/ID 5.4 at L 0.13, tables/gmid_nmos.csv
+xndndummy nsrc dnb dummy vss sg13_lv_nmos w=8u l=0.13u ng=4
+
+* DUMMY BUFFER
+* Two five-transistor amplifiers, NMOS-input and PMOS-input, drive the dummy node in parallel,
+* because neither input pair alone reaches both VL and VH at 1.14 V. Their 80 uA tails let the
+* buffer sink the few percent of mismatch current within about 15 mV.
+xntail ntail vbn vss vss sg13_lv_nmos w=32u l=3u ng=16 ; 16 fingers, 80 uA
+xnin1 nload out ntail vss sg13_lv_nmos w=16u l=0.5u ng=8 ; 2.5 uA/um, gm/ID 16 at L 0.5, tables/gmid_nmos.csv
+xnin2 dummy dummy ntail vss sg13_lv_nmos w=16u l=0.5u ng=8
+xpload1 nload nload vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 ; 5 uA/um, gm/ID 7.7 at L 0.5, tables/gmid_pmos.csv
+xpload2 dummy nload vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4
+xptail ptail vbp vdd vdd sg13_lv_pmos w=64u l=2u ng=16 ; 16 fingers, 80 uA
+xpin1 pload out ptail vdd sg13_lv_pmos w=32u l=0.5u ng=16 ; 1.25 uA/um, gm/ID 13 at L 0.5, tables/gmid_pmos.csv
+xpin2 dummy dummy ptail vdd sg13_lv_pmos w=32u l=0.5u ng=16
+xnload1 pload pload vss vss sg13_lv_nmos w=4u l=0.5u ng=2 ; 10 uA/um, gm/ID 10 at L 0.5, tables/gmid_nmos.csv
+xnload2 dummy pload vss vss sg13_lv_nmos w=4u l=0.5u ng=2
+xcdummy dummy vss cap_cmim w=13u l=13u ; 0.25 pF takes the up/dn edge skew that the buffer cannot follow
+
+* WIRES
+Cw_out_wire out vss 5f ; 50 um of Metal2 at 0.1 fF/um from the switches to the pin
+Cw_vbn_wire vbn vss 4f ; 40 um gate line across the NMOS array
+Cw_vbp_wire vbp vss 4f ; 40 um gate line across the PMOS array
+Cw_dummy_wire dummy vss 4f ; 40 um between the switches and the buffer
+
+.ends cp

@@ -1,0 +1,19 @@
+# Varactor slices and Kvco flatness
+
+## What failed
+
+The first varactor had three slices with gate biases at 0.85, 1.0 and 1.15 V (taps 17, 20 and 23 of 24), AC-coupled from the tank and equal in size. At code 16 the local Kvco read 183, 200, 221, 206 and 189 MHz/V across the window, a hump with 0.83 of the peak at VL and VH. Reweighting the three slices did not flatten it.
+
+## Cause
+
+We ran one slice alone at code 16 with vtune swept from 0 to 1.2 V. Its slope is a bell about 0.4 V wide at half height, because the gate swings with the tank by about 0.45 V peak on top of the device's own C-V step. Bells 0.15 V apart add up to a single broad hump, and the best weights we could fit from the measured bell left 0.72 to 0.75 of the peak at the window's edges.
+
+The width of the bell follows the tank amplitude, and the amplitude moves by about 10% across the bands that cover 5.85 to 6.15 GHz and further across corners. We checked a two-slice arrangement (0.75 and 1.15 V) with the tail at 75, 100 and 125 uA. It was flat at 100 uA (0.88) but opened a dip at low amplitude (0.68) and a hump at high amplitude (0.71).
+
+## Fix
+
+- Gate biases 0.25 V apart at taps 14, 19 and 24 (0.70, 0.95 and 1.20 V at 1.2 V), with the slices weighted about 0.9 : 1 : 1.2 (W 3.25, 3.5 and 4.25 um at L 0.5 um).
+- Coupling capacitors at about 12 fF per um of varactor, which keeps the gate swing near 0.75 of the tank's.
+- With the tail at 75, 100 and 125 uA this arrangement holds 0.87, 0.89 and 0.84 of its peak from VL to VH, so the shape no longer hangs on the amplitude.
+
+The bias block must move vg0 to tap 14 and vg1 to tap 19, and vg2 to the top of the string (tap 24).
