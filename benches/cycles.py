@@ -142,6 +142,46 @@ def tank_edges(time, wave):
     return measure.crossings(time, wave["tp"] - wave["tn"], 0.0)
 
 
+def fb_period_counts(tank, ref_times, offsets, cycles=CYCLES):
+    """Tank cycles in each fb period, taking as fb edges the ones paired with the ref edges."""
+    paired_fb = np.asarray(ref_times, dtype=float) + np.asarray(offsets, dtype=float)
+    counts = measure.cycle_counts(tank, paired_fb)
+    if counts.size != cycles:
+        raise ValueError(f"{counts.size} fb periods counted, expected {cycles}")
+    return counts
+
+
+def c1_correction(time, c1, ref_times, start_offset):
+    """C1 at the first ref edge, and its move to the last one, positive when it cancels the starting offset.
+
+    A lagging fb (positive offset) needs C1 to rise, because the tank then runs faster.
+    """
+    ref = measure.edges(ref_times, "ref times")
+    time = measure.edges(time, "time")
+    c1 = np.asarray(c1, dtype=float)
+    start_offset = float(start_offset)
+    if ref.size < 2:
+        raise ValueError("one ref edge gives no move of C1")
+    if c1.shape != time.shape or not np.all(np.isfinite(c1)):
+        raise ValueError("c1 is not a finite waveform on the time axis")
+    if ref[0] < time[0] or ref[-1] > time[-1]:
+        raise ValueError("ref edges lie outside the c1 data")
+    if start_offset == 0 or not np.isfinite(start_offset):
+        raise ValueError(f"starting offset {start_offset:g} s gives no direction to correct")
+    c1_start, c1_end = np.interp([ref[0], ref[-1]], time, c1)
+    return c1_start, np.sign(start_offset) * (c1_end - c1_start)
+
+
+def supply_power(time, supply_current, vdd, ref_times):
+    """Mean supply power between the first and the last ref edge.
+
+    ngspice gives the current into the source's positive node, so it goes in negated.
+    """
+    window = measure.edges(ref_times, "ref times")
+    delivered = -np.asarray(supply_current, dtype=float)
+    return measure.average_power(time, delivered, vdd, window[0], window[-1])
+
+
 def probe(vdd, code, vtune, includes, name):
     """Pump held off: tank frequency, fb edges and the reference buffer's delay."""
     time, wave = simulate(name, vdd, code, vtune, PROBE_REF_DELAY, None, PROBE_STOP, includes)
@@ -188,13 +228,9 @@ def main():
         if not 0.5 * START_ERROR < offsets[0] < 2 * START_ERROR:
             raise ValueError(f"starting phase error {offsets[0] * 1e12:.1f} ps, placed for {START_ERROR * 1e12:.0f} ps")
 
-        paired_fb = ref_times + offsets
-        counts = measure.cycle_counts(tank_edges(time, wave), paired_fb)
-        if counts.size != CYCLES:
-            raise ValueError(f"{counts.size} fb periods counted, expected {CYCLES}")
-        c1_start, c1_end = np.interp([ref_times[0], ref_times[-1]], time, wave["c1"])
-        correction = np.sign(offsets[0]) * (c1_end - c1_start)
-        power = measure.average_power(time, -wave["supply"], vdd, ref_times[0], ref_times[-1])
+        counts = fb_period_counts(tank_edges(time, wave), ref_times, offsets)
+        c1_start, correction = c1_correction(time, wave["c1"], ref_times, offsets[0])
+        power = supply_power(time, wave["supply"], vdd, ref_times)
     except (RuntimeError, ValueError, OSError) as error:
         simrun.fail(str(error))
 

@@ -112,8 +112,8 @@ def division_ratio(tank_edges, fb_edges):
     picoseconds of a tank edge and its delay is still settling, so the periods are divided
     by the mean tank period instead.
     """
-    tank = measure._edges(tank_edges, "tank edges")
-    fb = measure._edges(fb_edges, "fb edges")
+    tank = measure.edges(tank_edges, "tank edges")
+    fb = measure.edges(fb_edges, "fb edges")
     if fb.size < 2:
         raise ValueError("one fb edge gives no whole fb period")
     if fb[0] < tank[0] or fb[-1] > tank[-1]:

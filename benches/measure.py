@@ -33,8 +33,9 @@ def _waveform(t, v, minimum=2):
     return time, value
 
 
-def _edges(edges, name):
-    return _increasing(_vector(edges, name), name)
+def edges(values, name):
+    """Edge times as a float array; refused unless finite, one-dimensional, not empty and strictly increasing."""
+    return _increasing(_vector(values, name), name)
 
 
 def _number(value, name):
@@ -78,12 +79,12 @@ def crossings(t, v, level, rising=True):
 
 def frequency(t, v, level, t_from=None):
     """Mean frequency over the whole cycles between rising crossings at or after t_from."""
-    edges = crossings(t, v, level, rising=True)
+    rises = crossings(t, v, level, rising=True)
     if t_from is not None:
-        edges = edges[edges >= _number(t_from, "t_from")]
-    if edges.size < 2:
-        raise ValueError(f"{edges.size} rising crossings after t_from, need two for a whole cycle")
-    return (edges.size - 1) / (edges[-1] - edges[0])
+        rises = rises[rises >= _number(t_from, "t_from")]
+    if rises.size < 2:
+        raise ValueError(f"{rises.size} rising crossings after t_from, need two for a whole cycle")
+    return (rises.size - 1) / (rises[-1] - rises[0])
 
 
 # PHASE ERROR
@@ -94,8 +95,8 @@ def edge_pairs(ref_edges, fb_edges):
     A fb edge serves one ref edge only, the nearer one, so a ref edge beyond the end of
     the fb data or beside a missing fb edge is left out rather than paired twice.
     """
-    ref = _edges(ref_edges, "ref edges")
-    fb = _edges(fb_edges, "fb edges")
+    ref = edges(ref_edges, "ref edges")
+    fb = edges(fb_edges, "fb edges")
     right = np.clip(np.searchsorted(fb, ref), 0, fb.size - 1)
     left = np.clip(right - 1, 0, fb.size - 1)
     nearest = np.where(np.abs(fb[left] - ref) <= np.abs(fb[right] - ref), left, right)
@@ -130,8 +131,8 @@ def settled_window(offsets, count=20):
 
 def cycle_counts(osc_edges, fb_edges):
     """Oscillator rising edges in each fb period [fb_k, fb_k+1) that the oscillator data covers."""
-    osc = _edges(osc_edges, "oscillator edges")
-    fb = _edges(fb_edges, "fb edges")
+    osc = edges(osc_edges, "oscillator edges")
+    fb = edges(fb_edges, "fb edges")
     if fb.size < 2:
         raise ValueError("one fb edge gives no whole fb period")
     starts, ends = fb[:-1], fb[1:]

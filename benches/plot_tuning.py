@@ -15,6 +15,7 @@ def main():
     parser = argparse.ArgumentParser(description="Tuning curves from a vco bench run")
     parser.add_argument("data", type=Path, help="tuning.json written by benches/vco.py in its run folder")
     parser.add_argument("--out", type=Path, default=ROOT / "doc/plots/tuning_typical.png")
+    parser.add_argument("--note", default="", help="a line added under the title, such as a netlist change")
     arguments = parser.parse_args()
 
     try:
@@ -44,7 +45,7 @@ def main():
     axes.set_xlabel("vtune (V)")
     axes.set_ylabel("frequency (GHz)")
     axes.set_title(f"vco bench, {corner['name']} corner ({corner['process']}, {vdd} V, {corner['temp']:g} C), "
-                   f"schematic\nrun {data['run']}", fontsize=8)
+                   f"schematic\nrun {data['run']}" + (f"\n{arguments.note}" if arguments.note else ""), fontsize=8)
     axes.text(0.01, 0.01, "band codes that cover 5.85 to 6.15 GHz in blue, window VL to VH dashed",
               transform=axes.transAxes, fontsize=6)
     figure.tight_layout()

@@ -29,7 +29,6 @@ EXTRA_OFFSET_LIMIT = 300e-12
 C1 = 40e-12
 C2 = 1.5e-12
 C_HOLD = 0.5e-12
-KVCO_PLAN = 190e6  # Hz/V, used only when the netlist carries no oscillator
 UNTRIMMED = (1, 0)  # trim1, trim0
 POINTS = ("vl", "vmid", "vh")
 COLUMNS = ["v(ref_buf)", "v(fb)", "v(up)", "v(dn)", "v(c1)", "v(pump_out)", "v(vtune)", "v(xhold.sample)"]
@@ -191,13 +190,13 @@ def net_charge_per_cycle(t, charge, ref_edges, skip=1):
         raise ValueError("filter charge is not a waveform on increasing time")
     if not np.all(np.isfinite(values)):
         raise ValueError("filter charge has NaN or infinite values")
-    reads = np.asarray(ref_edges, dtype=float)[skip:] - SAMPLE_BEFORE_EDGE
+    reads = measure.edges(ref_edges, "ref edges")[skip:] - SAMPLE_BEFORE_EDGE
     reads = reads[(reads > time[0]) & (reads <= time[-1])]
     if reads.size < 3:
         raise ValueError(f"{reads.size} filter readings after the first cycle, need three")
     samples = np.interp(reads, time, values)
-    slope = np.polyfit(np.arange(reads.size), samples, 1)[0]
-    return float(slope)
+    slope = np.polyfit(reads, samples, 1)[0]
+    return float(slope * REF_PERIOD)
 
 
 def mean_offset(ref_edges, fb_edges, skip=1):
@@ -210,13 +209,19 @@ def mean_offset(ref_edges, fb_edges, skip=1):
 
 def balance_point(offsets, charges):
     """Offset of zero net charge, interpolated between the measured offsets."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.shape != charges.shape:
+        raise ValueError(f"{offsets.size} offsets but {charges.size} charges")
     order = np.argsort(offsets)
-    return measure.zero_crossing(np.asarray(offsets)[order], np.asarray(charges)[order])
+    return measure.zero_crossing(offsets[order], charges[order])
 
 
 def detrended(t, v, ref_edges):
     """v less the straight line through its values one read time before each ref edge."""
-    reads = np.asarray(ref_edges)[1:] - SAMPLE_BEFORE_EDGE
+    reads = measure.edges(ref_edges, "ref edges")[1:] - SAMPLE_BEFORE_EDGE
+    if reads.size < 2:
+        raise ValueError(f"{reads.size} read times after the first cycle, need two for a line")
     samples = np.interp(reads, t, v)
     slope, intercept = np.polyfit(reads, samples, 1)
     return np.asarray(v) - (slope * np.asarray(t) + intercept)
@@ -270,9 +275,9 @@ def netlist_has(cell):
 
 def oscillator_gain(vdd):
     """Kvco (Hz/V) at VL, vmid and VH on the band that locks 6.0 GHz, at the bench's corner."""
-    if not all(netlist_has(cell) for cell in ("vco_core", "obuf", "div2")):
-        print(f"note: the netlist has no oscillator, so Kvco is the plan's {KVCO_PLAN / 1e6:.0f} MHz/V")
-        return {point: KVCO_PLAN for point in POINTS}
+    missing = [cell for cell in ("bias", "vco_core", "obuf", "div2") if not netlist_has(cell)]
+    if missing:
+        raise ValueError(f"the netlist lacks {', '.join(missing)}, so Kvco cannot be fitted")
     import vco
     code, _, _ = vco.find_lock(BENCH)
     vtunes = vco.tuning_points(vdd)
@@ -363,32 +368,42 @@ def pump_currents(vdd):
 
 
 def mismatch_pct(up, dn):
+    """Up less dn over their mean, in percent; both currents are magnitudes and must be positive."""
+    up, dn = float(up), float(dn)
+    if not (np.isfinite(up) and np.isfinite(dn)):
+        raise ValueError(f"pump currents must be finite, got up {up} and dn {dn}")
+    if up <= 0 or dn <= 0:
+        raise ValueError(f"pump currents must be positive, got up {up * 1e6:.4g} uA and dn {dn * 1e6:.4g} uA")
     return 100 * (up - dn) / (0.5 * (up + dn))
+
+
+def largest_magnitude(values):
+    return abs(measure.worst(values))
+
+
+def highest(values):
+    return measure.worst(values, key=lambda value: value)
 
 
 # REPORT
 
-def main():
-    try:
-        vdd = simrun.corner()["vdd"]
-        if not netlist_has("bias"):
-            raise ValueError("the netlist has no bias block")
-        currents = pump_currents(vdd)
-        errors, settings = static_errors(vdd)
-        kvco = oscillator_gain(vdd)
-        spurs, (gap, width) = spur_runs(vdd, settings, kvco)
-    except (simrun.SimulationError, ValueError, OSError) as error:
-        simrun.fail(str(error))
+def figures(vdd):
+    if not netlist_has("bias"):
+        raise ValueError("the netlist has no bias block")
+    currents = pump_currents(vdd)
+    errors, settings = static_errors(vdd)
+    kvco = oscillator_gain(vdd)
+    spurs, (gap, width) = spur_runs(vdd, settings, kvco)
 
     lines = {}
     for point in POINTS:
         lines[f"kvco_mhz_per_v_{point}"] = kvco[point] / 1e6
     for point in POINTS:
         lines[f"phase_error_ps_{point}"] = errors[point] * 1e12
-    lines["phase_error_ps"] = abs(measure.worst(errors.values())) * 1e12
+    lines["phase_error_ps"] = largest_magnitude(errors.values()) * 1e12
     for point in POINTS:
         lines[f"spur_dbc_{point}"] = spurs[point]
-    lines["spur_dbc"] = max(spurs.values())
+    lines["spur_dbc"] = highest(spurs.values())
     mismatch = {}
     for point in ("vl", "vh"):
         up, dn = currents[f"up_{point}"], currents[f"dn_{point}"]
@@ -396,10 +411,18 @@ def main():
         lines[f"dn_ua_{point}"] = dn * 1e6
         mismatch[point] = mismatch_pct(up, dn)
         lines[f"mismatch_pct_{point}"] = mismatch[point]
-    lines["mismatch_pct"] = abs(measure.worst(mismatch.values()))
+    lines["mismatch_pct"] = largest_magnitude(mismatch.values())
     lines["pump_power_mw"] = currents["power_vmid"] * 1e3
     lines["sample_gap_ns"] = gap * 1e9
     lines["sample_width_ns"] = width * 1e9
+    return lines
+
+
+def main():
+    try:
+        lines = figures(simrun.corner()["vdd"])
+    except (simrun.SimulationError, ValueError, OSError) as error:
+        simrun.fail(" ".join(str(error).split()) or type(error).__name__)
     for name, value in lines.items():
         print(f"{name} = {value:.4g}")
 

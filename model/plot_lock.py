@@ -36,7 +36,7 @@ def main():
     axis.axhline(0, color="0.5", linewidth=0.6)
     axis.set_xlabel("time from first ref edge (us)")
     axis.set_ylabel("fb minus ref edge (ps)")
-    axis.set_title(f"Settling run, {info['corner']} corner, {info['netlist']} "
+    axis.set_title(f"Settling run (bench loop), {info['corner']} corner, {info['netlist']} "
                    f"({', '.join(info['transistor'])} on transistors;\n"
                    f"oscillator and dividers behavioural, fitted at the corner)", fontsize=8)
     axis.text(0.98, 0.95, f"residual {info['residual_ps']:.1f} ps\nripple {info['ripple_ps']:.2f} ps\n"

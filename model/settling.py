@@ -26,10 +26,17 @@ def phase_errors(time, ref, fb, vdd):
     return measure.edge_pairs(ref_edges, fb_edges)
 
 
+def finite_offsets(offsets):
+    offsets = np.asarray(offsets, dtype=float)
+    if not np.all(np.isfinite(offsets)):
+        raise ValueError("offsets contain NaN or infinite values")
+    return offsets
+
+
 def settling_time(times, offsets, band=BAND):
     """Time from the first ref edge to the first edge after which every |offset| stays within band."""
     times = np.asarray(times, dtype=float)
-    offsets = np.asarray(offsets, dtype=float)
+    offsets = finite_offsets(offsets)
     if times.size != offsets.size or times.size < 2:
         raise ValueError("settling time needs matching edge times and offsets, two or more")
     outside = np.flatnonzero(np.abs(offsets) > band)
@@ -41,7 +48,7 @@ def settling_time(times, offsets, band=BAND):
 
 def overshoot(offsets):
     """Largest excursion past zero after the start, as a share of the starting offset."""
-    offsets = np.asarray(offsets, dtype=float)
+    offsets = finite_offsets(offsets)
     if offsets.size < 2 or offsets[0] == 0:
         raise ValueError("overshoot needs a nonzero starting offset and later offsets")
     beyond = -np.sign(offsets[0]) * offsets[1:]
@@ -50,7 +57,7 @@ def overshoot(offsets):
 
 def drift(offsets, count=WINDOW):
     """Change of a straight-line fit across the last count offsets; small when they are flat."""
-    offsets = np.asarray(offsets, dtype=float)
+    offsets = finite_offsets(offsets)
     if offsets.size < count:
         raise ValueError(f"{offsets.size} offsets, need the last {count}")
     last = offsets[-count:]

@@ -12,7 +12,7 @@ Xref_drive2 ref_drive2 ref_mid vdd vss sg13g2_inv_1
 XRref_delay2 ref_drive2 ref_rc2 vss rppd w=0.5u l=22u b=0
 XCref_delay2 ref_rc2 vss cap_cmim w=3.6u l=3.6u
 Xref_sharp2 ref_late ref_rc2 vdd vss sg13g2_inv_1
-Xref_flop fb_early ref_late fb vdd vdd vss sg13g2_dfrbpq_1 ; samples fb 0.7 ns after ref
+Xref_flop fb_early ref_late fb vdd vdd vss sg13g2_dfrbpq_1 ; samples fb about 0.65 ns after ref
 Cw_ref_mid_wire ref_mid vss 1f ; 5 um of Metal1
 Cw_ref_late_wire ref_late vss 1f
 

@@ -146,6 +146,13 @@ def test_garbled_waveforms_are_refused(t, v):
         measure.average_power(t, v, 1.2, 0.0, 1.0)
 
 
+def test_edges_pass_increasing_times_and_refuse_the_rest():
+    assert measure.edges([1e-9, 5e-9, 9e-9], "ref edges") == pytest.approx([1e-9, 5e-9, 9e-9])
+    for garbled in ([], [1e-9, np.nan], [5e-9, 1e-9], [1e-9, 1e-9], [[1e-9, 5e-9]], ["x"]):
+        with pytest.raises(ValueError):
+            measure.edges(garbled, "ref edges")
+
+
 def test_unmeasurable_inputs_are_refused():
     with pytest.raises(ValueError, match="no rising"):
         measure.crossings([0.0, 1.0, 2.0], [0.0, 0.1, 0.2], 0.6)

@@ -1,15 +1,12 @@
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-MODEL = Path(__file__).resolve().parent
-sys.path.insert(0, str(MODEL))
-from loop_deck import Oscillator, Settling, deck, fit_tuning_curve  # noqa: E402
-from settling import distinct_times, drift, overshoot, phase_errors, settling_time  # noqa: E402
+from loop_deck import Oscillator, Settling, deck, fit_tuning_curve
+from settling import distinct_times, drift, overshoot, phase_errors, settling_time
 
 
 # TUNING CURVE
@@ -58,6 +55,16 @@ def test_late_fb_gives_positive_offset():
     assert np.allclose(offsets, -37e-12, atol=0.5e-12)
 
 
+def test_phase_errors_refuse_a_missing_or_garbled_clock():
+    t = np.arange(0, 40e-9, 1e-12)
+    ref = clock(t, 4e-9, 1e-9)
+    with pytest.raises(ValueError, match="no rising"):
+        phase_errors(t, ref, np.zeros_like(t), 1.2)
+    ref[500] = np.nan
+    with pytest.raises(ValueError):
+        phase_errors(t, ref, clock(t, 4e-9, 1e-9), 1.2)
+
+
 def test_settling_time_counts_the_last_excursion():
     times = np.arange(8) * 4e-9
     offsets = np.array([300, 120, 30, -25, 10, 5, 2, 1]) * 1e-12
@@ -65,15 +72,27 @@ def test_settling_time_counts_the_last_excursion():
     assert settling_time(times, np.full(8, 1e-12)) == 0.0
 
 
-def test_settling_time_refuses_an_unsettled_end():
+def test_settling_time_counts_a_large_late_excursion():
+    times = np.arange(6) * 4e-9
+    assert settling_time(times, np.array([30, 5, -300, 2, 1, 0]) * 1e-12) == pytest.approx(12e-9)
+
+
+def test_settling_time_refuses_an_unsettled_end_or_unequal_lists():
     with pytest.raises(ValueError):
         settling_time(np.arange(3) * 4e-9, np.array([300, 50, 25]) * 1e-12)
+    with pytest.raises(ValueError):
+        settling_time(np.arange(4) * 4e-9, np.array([300, 5, 1]) * 1e-12)
 
 
 def test_overshoot_in_both_directions():
     assert overshoot(np.array([300, 100, -60, -20, 0]) * 1e-12) == pytest.approx(0.2)
     assert overshoot(np.array([-300, -100, 45, 20, 0]) * 1e-12) == pytest.approx(0.15)
+    assert overshoot(np.array([300, 100, -20, -60, 0]) * 1e-12) == pytest.approx(0.2)
     assert overshoot(np.array([300, 100, 10, 1]) * 1e-12) == 0.0
+    with pytest.raises(ValueError):
+        overshoot(np.array([0, 100, -60]) * 1e-12)
+    with pytest.raises(ValueError):
+        overshoot(np.array([300e-12]))
 
 
 def test_drift_tells_a_ramp_from_a_flat_tail():
@@ -82,6 +101,18 @@ def test_drift_tells_a_ramp_from_a_flat_tail():
     assert drift(-np.arange(20) * 1e-12) == pytest.approx(-19e-12)
     with pytest.raises(ValueError):
         drift(np.zeros(5))
+
+
+@pytest.mark.parametrize("measure_offsets", [
+    lambda offsets: settling_time(np.arange(offsets.size) * 4e-9, offsets),
+    overshoot,
+    drift,
+], ids=["settling_time", "overshoot", "drift"])
+def test_offsets_with_a_nan_are_refused(measure_offsets):
+    offsets = np.concatenate([[300e-12], np.full(19, 1e-12)])
+    offsets[-1] = np.nan
+    with pytest.raises(ValueError):
+        measure_offsets(offsets)
 
 
 # DECK
@@ -104,7 +135,7 @@ def test_deck_refuses_an_unknown_block():
 
 @pytest.mark.skipif(not (shutil.which("openvaf") and shutil.which("ngspice")), reason="needs openvaf and ngspice")
 def test_oscillator_model_divides_the_fitted_frequency(tmp_path):
-    subprocess.run(["openvaf", str(MODEL / "vco.va"), "-o", str(tmp_path / "vco.osdi")], check=True,
+    subprocess.run(["openvaf", str(Path(__file__).resolve().parents[1] / "model" / "vco.va"), "-o", str(tmp_path / "vco.osdi")], check=True,
                    capture_output=True)
     osc = Oscillator(f0=6.0e9, vcenter=0.6, k1=190e6, k2=-50e6, code=16, fstep=31e6, delay=1e-9)
     # code 17 at 0.7 V: 6.0 GHz + 19 MHz - 0.5 MHz - 31 MHz

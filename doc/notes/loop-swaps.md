@@ -1,6 +1,6 @@
 # Settling loop: swapping blocks to transistors
 
-We closed the loop on behavioural blocks first (model/blocks_behav.spice around model/vco.va) and then swapped one block at a time to its transistor netlist in spice/. The oscillator kept the plan's values for these runs (6.0 GHz at 0.6 V on code 16, 190 MHz/V, 0.4 ns divider delay). Each run started with fb about 300 ps late at the PFD and the filter, C1 and hold node at 0.6 V, at the typical corner by hand (`python3 model/loop_behav.py --transistor BLOCK`). These runs had no varactor load on vtune and ran at ngspice's default truncation tolerance (loop-time-step.md), and loop_behav.py has since gained both.
+We closed the loop on behavioural blocks first (model/blocks_behav.spice around model/vco.va) and then swapped one block at a time to its transistor netlist in spice/. The oscillator kept its target values for these runs (6.0 GHz at 0.6 V on code 16, 190 MHz/V, 0.4 ns divider delay). Each run started with fb about 300 ps late at the PFD and the filter, C1 and hold node at 0.6 V, at the typical corner by hand (`python3 model/loop_behav.py --transistor BLOCK`). These runs had no varactor load on vtune and ran at ngspice's default truncation tolerance (loop-time-step.md), and loop_behav.py has since gained both.
 
 ## Outcome
 

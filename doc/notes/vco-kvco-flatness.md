@@ -17,3 +17,7 @@ The width of the bell follows the tank amplitude, and the amplitude moves by abo
 - With the tail at 75, 100 and 125 uA this arrangement holds 0.87, 0.89 and 0.84 of its peak from VL to VH, so the shape no longer hangs on the amplitude.
 
 The bias block must move vg0 to tap 14 and vg1 to tap 19, and vg2 to the top of the string (tap 24).
+
+## Open at the fast corner
+
+With the taps moved, three codes run at the fast corner (ff, 1.26 V, -40 C) gave a tank amplitude of 0.81 V at code 16 against 0.65 V at typical, and Kvco at VL fell to 141 MHz/V (174 to 197 MHz/V over the rest of the window). The tail follows VDD over an rppd resistor and is 2.27 mA there, so the bells widen and the low slice spills below VL. At the slow corner (0.51 V at code 12) the window stays within 183 to 205 MHz/V. An amplitude that moves less over the corners, or a smaller gate swing per slice, would close this, and neither is done yet.
