@@ -279,9 +279,8 @@ def oscillator_gain(vdd):
     if missing:
         raise ValueError(f"the netlist lacks {', '.join(missing)}, so Kvco cannot be fitted")
     import vco
-    code, _, _ = vco.find_lock(BENCH)
-    vtunes = vco.tuning_points(vdd)
-    freqs = np.asarray(vco.tuning_curve(BENCH, code, vtunes))
+    code, _, _, band = vco.lock_band(BENCH)
+    vtunes, freqs = vco.curve(band)
     slopes = np.diff(freqs) / np.diff(vtunes)
     if np.any(slopes <= 0):
         raise ValueError(f"band {code}: frequency does not rise with vtune")

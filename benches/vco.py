@@ -290,7 +290,7 @@ def tuning_curve(bench, code, vtunes):
     if code not in CODES:
         raise ValueError(f"band code {code} outside 0 to 31")
     result = run_codes(bench, [code], vtunes)[code]
-    return [point["f_hz"] for point in result["points"]]
+    return [float(point["f_hz"]) for point in result["points"]]
 
 
 # ANALYSIS
@@ -352,8 +352,8 @@ def lock_point(results, vdd, target_hz):
     return best
 
 
-def find_lock(bench, target_hz=6.0e9):
-    """(code, vtune, Kvco in Hz/V) for the target at the bench's corner."""
+def lock_band(bench, target_hz=6.0e9):
+    """(code, vtune, Kvco in Hz/V, that band's result) for the target at the bench's corner."""
     vdd = simrun.corner()["vdd"]
     middle = window(vdd)[1]
     guide = run_codes(bench, [8, 16, 24], [middle])
@@ -361,7 +361,14 @@ def find_lock(bench, target_hz=6.0e9):
     fit = np.polyfit([8, 16, 24], inverse, 2)
     guess = int(round(min(CODES, key=lambda c: abs(np.polyval(fit, c) - target_hz ** -2))))
     codes = [c for c in (guess - 1, guess, guess + 1) if c in CODES]
-    return lock_point(run_codes(bench, codes, tuning_points(vdd)), vdd, target_hz)
+    results = run_codes(bench, codes, tuning_points(vdd))
+    code, vtune, kvco = lock_point(results, vdd, target_hz)
+    return code, vtune, kvco, results[code]
+
+
+def find_lock(bench, target_hz=6.0e9):
+    """(code, vtune, Kvco in Hz/V) for the target at the bench's corner."""
+    return lock_band(bench, target_hz)[:3]
 
 
 def overlap(results, covering, vdd):

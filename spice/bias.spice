@@ -1,4 +1,3 @@
-* bias
 .subckt bias vdd vss en vmid vl vh vg0 vg1 vg2 ib_tail ib_cp ib_div1 ib_div2 ib_obuf
 
 * ENABLE
@@ -6,9 +5,8 @@ xenable_inv enb en vdd vss sg13g2_inv_1   ; drives two gates only
 
 * RESISTOR STRING
 * The top switch adds about 0.2 % to the string, which lowers every tap by about 1 mV per 0.6 V.
-xstring_switch string_top enb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 m=1   ; triode at |Vgs| 1.2, about 110 Ohm against 60 kOhm
-xseg24 string_top vg2 vss rppd w=1u l=9.46u b=0   ; 2.5 kOhm a segment, 20 uA in the string
-xseg1 tap1 vss vss rppd w=1u l=9.46u b=0
+xstring_switch vg2 enb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 m=1   ; triode at |Vgs| 1.2, about 110 Ohm against 60 kOhm
+xseg1 tap1 vss vss rppd w=1u l=9.46u b=0   ; 2.5 kOhm a segment, 20 uA in the string
 xseg2 tap2 tap1 vss rppd w=1u l=9.46u b=0
 xseg3 tap3 tap2 vss rppd w=1u l=9.46u b=0
 xseg4 tap4 tap3 vss rppd w=1u l=9.46u b=0
@@ -21,19 +19,22 @@ xseg10 tap10 tap9 vss rppd w=1u l=9.46u b=0
 xseg11 tap11 tap10 vss rppd w=1u l=9.46u b=0
 xseg12 vmid tap11 vss rppd w=1u l=9.46u b=0
 xseg13 tap13 vmid vss rppd w=1u l=9.46u b=0
-xseg14 tap14 tap13 vss rppd w=1u l=9.46u b=0
-xseg15 tap15 tap14 vss rppd w=1u l=9.46u b=0
+xseg15 tap15 vg0 vss rppd w=1u l=9.46u b=0
 xseg16 vh tap15 vss rppd w=1u l=9.46u b=0
 
 * VARACTOR GATE TAPS
+* Taps 14, 19 and 24 (0.70, 0.95 and 1.20 V), 0.25 V apart, because the tank's swing on the
+* varactor gates widens each slice's C-V step to about 0.4 V and closer taps add up to a hump.
 * A tap moves by renaming its node in the two segments around it.
-xseg17 vg0 vh vss rppd w=1u l=9.46u b=0
-xseg18 tap18 vg0 vss rppd w=1u l=9.46u b=0
-xseg19 tap19 tap18 vss rppd w=1u l=9.46u b=0
-xseg20 vg1 tap19 vss rppd w=1u l=9.46u b=0
-xseg21 tap21 vg1 vss rppd w=1u l=9.46u b=0
+xseg14 vg0 tap13 vss rppd w=1u l=9.46u b=0
+xseg17 tap17 vh vss rppd w=1u l=9.46u b=0
+xseg18 tap18 tap17 vss rppd w=1u l=9.46u b=0
+xseg19 vg1 tap18 vss rppd w=1u l=9.46u b=0
+xseg20 tap20 vg1 vss rppd w=1u l=9.46u b=0
+xseg21 tap21 tap20 vss rppd w=1u l=9.46u b=0
 xseg22 tap22 tap21 vss rppd w=1u l=9.46u b=0
-xseg23 vg2 tap22 vss rppd w=1u l=9.46u b=0
+xseg23 tap23 tap22 vss rppd w=1u l=9.46u b=0
+xseg24 vg2 tap23 vss rppd w=1u l=9.46u b=0
 
 * REFERENCE CURRENT
 * The amplifier forces vmid across xreference, so Iref = VDD / (2 Rref) = 12.5 uA and Icp R1 moves only with VDD.

@@ -41,6 +41,7 @@ Xvaractor2_n vtune gate2_n vtune vss sg13_lv_nmos w=4.6u l=0.5u ng=2 rfmode=1
 
 Cw_vtune_wire vtune vss 10f ; 100 um of Metal2 along the six varactors
 
+* GATE BIAS HOLD
 * The bias string's taps have about 15 kOhm of source resistance. Without these capacitors the
 * gates' common-mode charge moves the taps on every vtune step and adds a 3 ns tail to the tuning.
 Xvg0_hold vg0 vss cap_cmim w=18u l=18u ; 0.49 pF
