@@ -391,18 +391,24 @@ def figures(vdd):
         raise ValueError("the netlist has no bias block")
     currents = pump_currents(vdd)
     errors, settings = static_errors(vdd)
-    kvco = oscillator_gain(vdd)
-    spurs, (gap, width) = spur_runs(vdd, settings, kvco)
 
     lines = {}
     for point in POINTS:
-        lines[f"kvco_mhz_per_v_{point}"] = kvco[point] / 1e6
-    for point in POINTS:
         lines[f"phase_error_ps_{point}"] = errors[point] * 1e12
     lines["phase_error_ps"] = largest_magnitude(errors.values()) * 1e12
-    for point in POINTS:
-        lines[f"spur_dbc_{point}"] = spurs[point]
-    lines["spur_dbc"] = highest(spurs.values())
+
+    # A mismatch sample is judged on its static error alone, so the oscillator
+    # fit and the spur runs are left to the corners.
+    if not simrun.corner()["seed"]:
+        kvco = oscillator_gain(vdd)
+        spurs, (gap, width) = spur_runs(vdd, settings, kvco)
+        for point in POINTS:
+            lines[f"kvco_mhz_per_v_{point}"] = kvco[point] / 1e6
+        for point in POINTS:
+            lines[f"spur_dbc_{point}"] = spurs[point]
+        lines["spur_dbc"] = highest(spurs.values())
+        lines["sample_gap_ns"] = gap * 1e9
+        lines["sample_width_ns"] = width * 1e9
     mismatch = {}
     for point in ("vl", "vh"):
         up, dn = currents[f"up_{point}"], currents[f"dn_{point}"]
@@ -412,8 +418,6 @@ def figures(vdd):
         lines[f"mismatch_pct_{point}"] = mismatch[point]
     lines["mismatch_pct"] = largest_magnitude(mismatch.values())
     lines["pump_power_mw"] = currents["power_vmid"] * 1e3
-    lines["sample_gap_ns"] = gap * 1e9
-    lines["sample_width_ns"] = width * 1e9
     return lines
 
 

@@ -31,6 +31,8 @@ STRESSED_BLOCKS = ("xcore", "xbuffer")
 
 def window(vdd):
     """(VL, vmid, VH) of the tuning window at this supply."""
+    if not vdd > 0:
+        raise ValueError(f"supply {vdd} V is not a positive number")
     return vdd / 3, vdd / 2, 2 * vdd / 3
 
 
@@ -216,7 +218,11 @@ def stress_pairs(netlist):
 
 def measure_transient(path, vtunes, vdd):
     """Frequency, tank amplitude and buffer swing in each window, and the core's supply power."""
+    if len(vtunes) == 0:
+        raise ValueError("no tuning voltages given")
     t, (tank_p, tank_n, out_p, out_n, core_current) = simrun.read_wrdata(path, 5)
+    if not np.all(np.isfinite([tank_p, tank_n, out_p, out_n])):
+        raise ValueError(f"{path}: the tank or output waveform is not finite")
     tank = tank_p - tank_n
     output = out_p - out_n
     points = []
@@ -246,6 +252,8 @@ def measure_small_signal(log, path):
     data = np.loadtxt(path, ndmin=2)
     if data.shape[1] != 4:
         raise ValueError(f"{path}: {data.shape[1]} columns, expected 4")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: the tank impedance is not finite")
     frequency, impedance = data[:, 0], data[:, 1] + 1j * data[:, 3]
     resonance = measure.zero_crossing(frequency, impedance.imag)
     admittance = 1.0 / np.interp(resonance, frequency, impedance.real)
@@ -298,6 +306,10 @@ def tuning_curve(bench, code, vtunes):
 def curve(result):
     vtunes = np.array([p["vtune"] for p in result["points"]])
     freqs = np.array([p["f_hz"] for p in result["points"]])
+    if vtunes.size < 2 or not np.all(np.isfinite(vtunes)) or not np.all(np.isfinite(freqs)):
+        raise ValueError(f"code {result['code']}: fewer than two finite tuning points")
+    if np.any(np.diff(vtunes) <= 0):
+        raise ValueError(f"code {result['code']}: tuning points are not in rising order of vtune")
     if np.any(np.diff(freqs) <= 0):
         raise ValueError(f"code {result['code']}: frequency does not rise with vtune")
     return vtunes, freqs
@@ -307,6 +319,8 @@ def ends(result, vdd):
     """Frequencies at VL, vmid and VH (vmid between the two middle points)."""
     vtunes, freqs = curve(result)
     low, middle, high = window(vdd)
+    if low < vtunes[0] or high > vtunes[-1]:
+        raise ValueError(f"code {result['code']}: window {low:.3f} to {high:.3f} V beyond the measured points")
     return tuple(float(np.interp(v, vtunes, freqs)) for v in (low, middle, high))
 
 
@@ -360,8 +374,12 @@ def lock_band(bench, target_hz=6.0e9):
     inverse = [guide[c]["points"][0]["f_hz"] ** -2 for c in (8, 16, 24)]
     fit = np.polyfit([8, 16, 24], inverse, 2)
     guess = int(round(min(CODES, key=lambda c: abs(np.polyval(fit, c) - target_hz ** -2))))
-    codes = [c for c in (guess - 1, guess, guess + 1) if c in CODES]
-    results = run_codes(bench, codes, tuning_points(vdd))
+    results = run_codes(bench, [guess], tuning_points(vdd))
+    low, _, high = ends(results[guess], vdd)
+    if not low <= target_hz <= high:
+        # the guide missed by a band, so its neighbours decide
+        neighbours = [c for c in (guess - 1, guess + 1) if c in CODES]
+        results.update(run_codes(bench, neighbours, tuning_points(vdd)))
     code, vtune, kvco = lock_point(results, vdd, target_hz)
     return code, vtune, kvco, results[code]
 
@@ -412,6 +430,12 @@ def report(results, covering, vdd):
 
     if not covering:
         raise ValueError("no band reaches 5.85 to 6.15 GHz inside the tuning window")
+    # Python's min and max pass over a NaN unless it comes first, so refuse one here
+    for c, result in results.items():
+        figures = [result[key] for key in ("core_power_w", "stress_v", "pair_gm_s", "tank_rp_ohm", "loop_gain")]
+        figures += [point[key] for point in result["points"] for key in ("tank_amplitude_v", "swing_v")]
+        if not np.all(np.isfinite(figures)):
+            raise ValueError(f"code {c}: a measured figure is not finite")
     lows = [ends(r, vdd)[0] for r in results.values()]
     highs = [ends(r, vdd)[2] for r in results.values()]
     f_low, f_high = min(lows), max(highs)

@@ -62,9 +62,9 @@ Vdd vdd 0 {vdd}
 Vtune vtune 0 DC {vtune:.6f} AC 1
 Ven en 0 0
 Iib vdd ib 100u
-Vg0 vg0 0 {17 * vdd / 24:.6f}
-Vg1 vg1 0 {20 * vdd / 24:.6f}
-Vg2 vg2 0 {23 * vdd / 24:.6f}
+Vg0 vg0 0 {14 * vdd / 24:.6f}
+Vg1 vg1 0 {19 * vdd / 24:.6f}
+Vg2 vg2 0 {vdd:.6f}
 {bits}
 Xcore vdd 0 tp tn vtune b0 b1 b2 b3 b4 ib vg0 vg1 vg2 en vco_core
 Xcoil tp tn vdd coil

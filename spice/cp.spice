@@ -1,5 +1,3 @@
-* Current-steering charge pump with a buffered dummy branch
-
 .subckt cp vdd vss up upb dn dnb out ib trim0 trim1 en
 
 * CONTROL INVERTERS

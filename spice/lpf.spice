@@ -1,5 +1,3 @@
-* Loop filter with preset to vmid
-
 .subckt lpf vdd vss in c1 vmid preset
 
 * FILTER

@@ -1,5 +1,3 @@
-* Sample-and-hold between the loop filter and the varactors
-
 .subckt sh vdd vss in ref out vmid preset
 
 * SAMPLING PULSE

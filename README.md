@@ -1,0 +1,72 @@
+# sarfwd
+
+sarfwd is the forwarded-clock PLL of a die-to-die link in IHP SG13G2. It makes the 6.0 GHz differential clock that each transmitter forwards beside its data, from a 250 MHz reference (N = 24), with sg13_lv devices at 1.2 V ±5% from -40 to 125 °C. A tri-state PFD drives a current-steering charge pump into a passive R-C1||C2 filter. A switched-capacitor sample-and-hold, clocked from the falling edge of the reference, passes the filter voltage to the varactors only after the pump has switched off, so the varactors never see pump ripple. The oscillator is a cross-coupled NMOS LC core with AC-coupled MOS varactors in three slices and a 5-bit binary-weighted cap_cmim bank.
+
+## Block diagram
+
+```
+ ref 250 MHz
+     |
+  refbuf ---------------+---------------------+--------------------+
+     |                  |                     |                    |
+     v                  v                     v                    v
+    pfd --up/dn--> cp --+--> lpf (R1, C1, C2)  sh (samples on the   pwin --> pe_flag
+     ^             ^    |       |              falling ref edge)
+     |             |    +-------)-----------> in      out --vtune--> vco_core <-- coil
+     |           bias --------- window (on C1) --> win_hi, win_lo       |    (pi model, Q 10)
+     |                                                                  +--> obuf --> clk_p, clk_n
+     |                                                                  |
+    fb <-- div6 <-- cml2cmos <-- div2 (3 GHz) <-- div2 (6 GHz) <--------+
+```
+
+Every block is a hand-written SPICE subcircuit in spice/, one block a file, sized from the gm/ID and delay tables in tables/. The top netlist spice/sarfwd.spice wires them. The control logic (band search, lock detection, drift tracking) is not written yet, so the benches drive the band code, enables and preset directly.
+
+## Results
+
+Figures from `signoff run signoff/sarfwd.toml` (run RUN_NAME), all from the schematic: no block is drawn yet. The limits are the specification's.
+
+RESULTS_TABLE
+
+Random jitter and phase noise are not estimated yet (the noise bench is not built). The simulations are noiseless, and no figure here is a jitter figure.
+
+## Sign-off
+
+The project needs the sign-off command `signoff` on the PATH. It reads signoff/sarfwd.toml, which includes the specification's limits (signoff/sarfwd.limits.toml, a locked copy), runs every bench at the typical, slow and fast corners and over 20 fixed-seed mismatch samples where a row asks for them, and ends with one verdict line. Only SIGNOFF PASS is signed off. The present run ends SIGNOFF OPEN: every row not yet met, and every part of the specification not yet built, is listed in signoff/pending with its reason, and CI prints that list.
+
+| Bench | Run | What it prints |
+|---|---|---|
+| vco | benches/vco.py | range, band overlap, buffer swing and device stress over the bands that cover 5.85 to 6.15 GHz, with Kvco from local slopes near VL, vmid and VH, tank amplitude and start-up gain per code |
+| pump | benches/pump.py | static phase error by charge balance at VL, vmid and VH, and the reference spur from the tone on the varactor control with the fitted Kvco |
+| loop | model/loop_bench.py | the settling run: transistor refbuf, PFD, pump, filter, sample-and-hold, bias and window around the Verilog-A oscillator and dividers fitted at the run's corner |
+| cycles | benches/cycles.py | ten reference cycles with every block on transistors, started in lock: cycle count, correction on C1 and supply power |
+
+A whole transistor loop costs about 45 CPU minutes per simulated microsecond, so the settling run and the ten-cycle run stand in for it, as the specification allows above 30 minutes a corner.
+
+## Getting started
+
+The machine needs ngspice 45, OpenVAF, the `signoff` command, python3 with pip, and the IHP SG13G2 kit under $PDK_ROOT. Two commands do the whole set-up and run:
+
+```
+make loop    # installs the Python packages, compiles the oscillator model, runs the settling run at typical and draws doc/plots/lock_typical.png
+make test    # installs the Python packages, compiles the oscillator model, runs the tests
+```
+
+`make vco`, `make pump` and `make cycles` run the other benches at typical, and `make signoff` runs the whole sign-off. CI (.ci/run) installs what it uses, runs `make test`, then `signoff run signoff/sarfwd.toml`, and fails on SIGNOFF FAIL or ERROR.
+
+## Design notes
+
+- The varactors are sg13_lv_nmos devices with rfmode=1. The kit's accumulation varactor is thick-oxide and its model stops a transient above 50 °C, so the thin-oxide NMOS serves. Their gates are AC-coupled from the tank through cap_cmim and biased through rppd at 0.70, 0.95 and 1.20 V (taps 14, 19 and 24 of the bias string). The plan's spacing of 0.12 to 0.15 V added up to a hump in Kvco, see doc/notes/vco-kvco-flatness.md.
+- The bias block forces VDD/2 across an rppd resistor of the same type as R1, so Icp·R1 moves only with VDD.
+- Design failures met on the way are kept in doc/notes/, and the review findings with the test that covers each are in doc/design_review.rst.
+
+## Repository
+
+| Folder | Holds |
+|---|---|
+| spice/ | one block a file, the coil model and the top sarfwd.spice |
+| benches/ | the vco, pump and cycles benches, the divider-chain fit, the measurement module and hand-run checks |
+| model/ | the Verilog-A oscillator (vco.va), behavioural blocks, the settling bench and its fits |
+| tables/ | gm/ID and delay tables with their generator |
+| signoff/ | sarfwd.toml, the locked limits and the pending list |
+| tests/ | pytest for the measurement code, with cases/ |
+| doc/ | design_review.rst, notes/ on design failures, plots/ |
