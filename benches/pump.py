@@ -55,7 +55,6 @@ Vtrim0 trim0 0 {vdd * trim0}
 
 * BIAS
 Xbias vdd 0 bias_en vmid vl vh vg0 vg1 vg2 ib_tail ib_cp ib_div1 ib_div2 ib_obuf bias
-Xtail_diode ib_tail ib_tail 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 ; the core's tail diode
 Xdiv1_diode ib_div1 ib_div1 0 0 sg13_lv_nmos w=10u l=0.3u ng=4 ; the dividers' and buffer's diodes
 Xdiv2_diode ib_div2 ib_div2 0 0 sg13_lv_nmos w=10u l=0.3u ng=4
 Xobuf_diode ib_obuf ib_obuf 0 0 sg13_lv_nmos w=10u l=0.3u ng=4
@@ -76,27 +75,10 @@ Cw_c1_wire c1 0 15f ; 100 um to the window comparators
 Xhold vdd 0 pump_out ref_buf vtune {lock_node} preset sh
 
 * VARACTOR LOAD
-* Three slices of two varactors as in the core, with their coupling capacitors returned to
-* the tank's common mode at VDD and their gates biased from vg0, vg1 and vg2.
-Xcouple0_p vdd gate0_p cap_cmim w=8.1u l=8.1u
-Xcouple0_n vdd gate0_n cap_cmim w=8.1u l=8.1u
-Xgate_bias0_p gate0_p vg0 0 rppd w=0.5u l=29u
-Xgate_bias0_n gate0_n vg0 0 rppd w=0.5u l=29u
-Xvaractor0_p vtune gate0_p vtune 0 sg13_lv_nmos w=6u l=0.3u ng=2 rfmode=1
-Xvaractor0_n vtune gate0_n vtune 0 sg13_lv_nmos w=6u l=0.3u ng=2 rfmode=1
-Xcouple1_p vdd gate1_p cap_cmim w=8.1u l=8.1u
-Xcouple1_n vdd gate1_n cap_cmim w=8.1u l=8.1u
-Xgate_bias1_p gate1_p vg1 0 rppd w=0.5u l=29u
-Xgate_bias1_n gate1_n vg1 0 rppd w=0.5u l=29u
-Xvaractor1_p vtune gate1_p vtune 0 sg13_lv_nmos w=6u l=0.3u ng=2 rfmode=1
-Xvaractor1_n vtune gate1_n vtune 0 sg13_lv_nmos w=6u l=0.3u ng=2 rfmode=1
-Xcouple2_p vdd gate2_p cap_cmim w=8.1u l=8.1u
-Xcouple2_n vdd gate2_n cap_cmim w=8.1u l=8.1u
-Xgate_bias2_p gate2_p vg2 0 rppd w=0.5u l=29u
-Xgate_bias2_n gate2_n vg2 0 rppd w=0.5u l=29u
-Xvaractor2_p vtune gate2_p vtune 0 sg13_lv_nmos w=6u l=0.3u ng=2 rfmode=1
-Xvaractor2_n vtune gate2_n vtune 0 sg13_lv_nmos w=6u l=0.3u ng=2 rfmode=1
-Cw_vtune_wire vtune 0 10f ; 100 um of Metal2 along the varactors
+* The core itself, with its tail off and the band code at zero, loads vtune with its
+* varactors at their bias. Its tail diode takes ib_tail.
+Xcore vdd 0 tank_p tank_n vtune 0 0 0 0 0 ib_tail vg0 vg1 vg2 0 vco_core
+Xcoil tank_p tank_n vdd coil
 """
 
 

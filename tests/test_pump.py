@@ -208,6 +208,7 @@ def stub_runs(monkeypatch, dn_vh=290e-6, spur_vh=-70.0):
     currents = {f"{name}_{point}": 300e-6 for name in ("up", "dn", "idle") for point in pump.POINTS}
     currents.update({f"power_{point}": 0.5e-3 for point in pump.POINTS}, dn_vh=dn_vh)
     errors = {point: 10 * PS for point in pump.POINTS}
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
     monkeypatch.setattr(pump, "netlist_has", lambda cell: True)
     monkeypatch.setattr(pump, "pump_currents", lambda vdd: currents)
     monkeypatch.setattr(pump, "static_errors", lambda vdd: (errors, errors))
@@ -233,3 +234,13 @@ def test_main_fails_with_one_line_on_a_garbled_measurement(monkeypatch, capsys, 
     output = capsys.readouterr()
     assert output.out == ""
     assert output.err.startswith("bench failed: ") and output.err.count("\n") == 1
+
+
+def test_mismatch_sample_prints_the_static_error_without_the_spur(monkeypatch, capsys):
+    stub_runs(monkeypatch)
+    monkeypatch.setenv("SIGNOFF_SEED", "7")
+    monkeypatch.setattr(pump, "oscillator_gain", lambda vdd: pytest.fail("no oscillator fit in a sample"))
+    pump.main()
+    printed = capsys.readouterr().out
+    assert "phase_error_ps = 10" in printed
+    assert "spur_dbc" not in printed
