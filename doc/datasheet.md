@@ -45,7 +45,36 @@ Every figure below names the run that made it and comes from the schematic with 
 
 ## Performance
 
-PERFORMANCE_TABLE
+| Row | Figure | Limit | Typical | Slow | Fast | Bench |
+|---|---|---|---|---|---|---|
+| range_low | lowest frequency in the window (GHz) | at most 5.85 | 5.499 | 5.323 | 5.667 | vco |
+| range_high | highest frequency in the window (GHz) | at least 6.15 | 6.545 | 6.421 | 6.628 | vco |
+| band_overlap | least overlap of adjacent bands (% of step) | at least 30 | 139.5 | 110.1 | 163.1 | vco |
+| output_swing | least differential swing at the buffer (mV) | at least 300 | 532 | 390 | 649 | vco |
+| device_stress (stretch) | largest thin-oxide voltage (V) | at most 1.32 | 1.257 | 1.192 | 1.312 | vco |
+| reference_spur | spur from the tone on vtune (dBc) | at most -42 | -68.4 | -64.0 | -71.4 | pump |
+| static_phase_error | worst of VL, vmid, VH (ps) | at most 150 | 15.8 | 29.4 | 19.8 | pump |
+| static_phase_error_mismatch | 20 fixed-seed samples at typical (ps) | at most 150 | 14.4 to 38.3 | | | pump |
+| lock_typical, lock_corners | residual offset, last 20 cycles (ps) | at most 150 | 5.2 | 13.1 | 10.9 | loop |
+| lock_typical_ripple, lock_corners_ripple | peak-to-peak, last 20 cycles (ps) | at most 10 | 0.26 | 0.83 | 0.59 | loop |
+| lock_typical_count, lock_corners_count | cycles per fb period, difference from 24 | 0 | 0 | 0 | 0 | cycles |
+| lock_typical_correction, lock_corners_correction | C1 move against the starting error (mV) | at least 1 | 2.62 | 1.25 | 3.79 | cycles |
+| power, power_corners (stretch) | supply power in lock (mW) | at most 30 | 11.3 | 8.5 | 15.0 | cycles |
+
+Other figures of the same run:
+
+| Figure | Typical | Slow | Fast | Bench |
+|---|---|---|---|---|
+| Band step (MHz) | 31.5 | 36.0 | 26.9 | vco |
+| Kvco over the covering bands, local slopes (MHz/V) | 164 to 217 | 177 to 229 | 132 to 203 | vco |
+| Range margin below 5.85 / above 6.15 GHz (%) | 6.0 / 6.4 | 9.0 / 4.4 | 3.1 / 7.8 | vco |
+| Lock code and vtune at 6.0 GHz | 14, 0.554 V | 10, 0.646 V | 19, 0.640 V | vco |
+| Least tank amplitude over the covering bands (V) | 0.62 | 0.49 | 0.75 | vco |
+| Least start-up gain gm·Rp over all codes | 3.77 | 2.80 (code 31) | 4.82 | vco |
+| Up/down mismatch, worst of VL and VH (%) | 3.1 | 2.1 | 5.0 | pump |
+| Sampling pulse start after the pump is off / width (ns) | 1.50 / 0.60 | 1.30 / 0.85 | 1.65 / 0.42 | pump |
+| Settling from 300 ps to within 20 ps (ns) | 492 | 388 | 524 | loop |
+| Ten-cycle run, phase error start / end (ps) | 50.0 / 34.6 | | | cycles |
 
 ## Power by block
 
