@@ -84,7 +84,7 @@ make test    # installs the Python packages, compiles the oscillator model, runs
 
 ## Design notes
 
-- The varactors are sg13_lv_nmos devices with rfmode=1. The kit's accumulation varactor is thick-oxide and its model stops a transient above 50 °C, so the thin-oxide NMOS serves. Their gates are AC-coupled from the tank through cap_cmim and biased through rppd at 0.70, 0.95 and 1.20 V (taps 14, 19 and 24 of the bias string). The plan's spacing of 0.12 to 0.15 V added up to a hump in Kvco, see doc/notes/vco-kvco-flatness.md.
+- The varactors are sg13_lv_nmos devices with rfmode=1. The kit's accumulation varactor is thick-oxide and its model stops a transient above 50 °C, so the thin-oxide NMOS serves. Their gates are AC-coupled from the tank through cap_cmim and biased through rppd at 0.70, 0.95 and 1.20 V (taps 14, 19 and 24 of the bias string). A spacing of 0.12 to 0.15 V added up to a hump in Kvco (doc/notes/vco-kvco-flatness.md).
 - The bias block forces VDD/2 across an rppd resistor of the same type as R1, so Icp·R1 moves only with VDD.
 - Design failures met on the way are kept in doc/notes/, and the review findings with the test that covers each are in doc/design_review.rst.
 
