@@ -74,7 +74,7 @@ come from a second reading of the plan, in which nothing was simulated.
      - With the tank centred at VDD the gate and drain nodes peak at 1.46 to
        1.66 V.
      - moderate
-     - stress_v counts only |Vgs|, |Vgd| and |Vds|, varactors AC-coupled,
+     - stress_v counts only the magnitudes of Vgs, Vgd and Vds, varactors AC-coupled,
        amplitude near 0.7 V. The stretch row is expected slightly unmet at
        fast.
      - vco bench stress_v at every corner (built)
