@@ -22,7 +22,7 @@ test: setup osdi
 # SETTLING RUN AT TYPICAL AND ITS PLOT
 loop: setup osdi
 	signoff sim signoff/sarfwd.toml loop --corner typical
-	$(PYTHON) model/plot_lock.py build/signoff/sarfwd.sim.loop/spec/loop/typical --output doc/plots/lock_typical.png
+	$(PYTHON) benches/plot_lock.py build/signoff/sarfwd.sim.loop/spec/loop/typical --output doc/plots/lock_typical.png
 
 vco pump cycles: setup osdi
 	signoff sim signoff/sarfwd.toml $@ --corner typical

@@ -1,6 +1,7 @@
 import concurrent.futures
 import os
 import re
+import resource
 import subprocess
 import sys
 import threading
@@ -160,3 +161,10 @@ def measured(log, name):
     if not found:
         raise SimulationError(f"measure {name} missing or failed")
     return float(found[-1])
+
+
+def cpu_minutes():
+    """User and system CPU time of this bench and every ngspice it has waited for, in minutes."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
 import divchain  # noqa: E402
 import simrun  # noqa: E402
 import vco  # noqa: E402

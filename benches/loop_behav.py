@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import measure  # noqa: E402
 import simrun  # noqa: E402
 from fits import vtune_load  # noqa: E402

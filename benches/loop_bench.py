@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
 import measure  # noqa: E402
 import simrun  # noqa: E402
 from fits import TARGET_HZ, fit_oscillator, vtune_load  # noqa: E402
