@@ -1,6 +1,6 @@
 PYTHON ?= python3
 
-.PHONY: all setup osdi tables test loop vco pump cycles signoff clean
+.PHONY: all setup osdi tables test loop vco pump cycles model crossings signoff clean
 
 all: osdi
 
@@ -24,8 +24,12 @@ loop: setup osdi
 	signoff sim signoff/sarfwd.toml loop --corner typical
 	$(PYTHON) benches/plot_lock.py build/signoff/sarfwd.sim.loop/spec/loop/typical --output doc/plots/lock_typical.png
 
-vco pump cycles: setup osdi
+vco pump cycles model: setup osdi
 	signoff sim signoff/sarfwd.toml $@ --corner typical
+
+# BLOCK BENCHES AT THE CROSSINGS, OUTSIDE CI
+crossings: setup osdi
+	$(PYTHON) benches/crossings.py
 
 signoff: setup osdi
 	signoff run signoff/sarfwd.toml

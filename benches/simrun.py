@@ -54,7 +54,8 @@ def workdir(bench):
     if under_signoff():
         folder = Path(os.environ["SIGNOFF_DIR"])
     else:
-        folder = ROOT / "build" / "hand" / bench
+        # SARFWD_HAND_ROOT keeps hand runs at several corners apart
+        folder = Path(os.environ.get("SARFWD_HAND_ROOT", ROOT / "build" / "hand")) / bench
     folder.mkdir(parents=True, exist_ok=True)
     return folder
 

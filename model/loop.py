@@ -1,0 +1,227 @@
+from dataclasses import dataclass, fields
+
+import numpy as np
+from scipy.linalg import expm
+from scipy.optimize import bisect, minimize_scalar
+
+V_C1, V_IN, V_HOLD, TIMING = range(4)
+GRID_START = 1e3                    # Hz
+GRID_POINTS = 1500
+
+
+@dataclass(frozen=True)
+class LoopParameters:
+    icp: float = 300e-6             # A, mean of up and down
+    r1: float = 6.8e3               # ohm
+    c1: float = 40e-12              # F
+    c2: float = 1.5e-12             # F, from in to ground
+    c_hold: float = 0.5e-12         # F
+    c_load: float = 30e-15          # F, varactors on the hold node
+    r_switch: float = 350.0         # ohm, sampling switch on
+    kvco: float = 190e6             # Hz/V
+    ratio: float = 24.0
+    f_ref: float = 250e6            # Hz
+    duty: float = 0.5               # high share of the reference period
+    sample_delay: float = 0.05e-9   # s, falling reference edge to sample opening
+    sample_width: float = 0.6e-9    # s
+
+    def __post_init__(self):
+        for field in fields(self):
+            value = getattr(self, field.name)
+            try:
+                valid = np.isfinite(value) and (value >= 0 if field.name == "sample_delay" else value > 0)
+            except TypeError:
+                valid = False
+            if not valid:
+                raise ValueError(f"{field.name} = {value!r} must be a finite positive number")
+        if not 0 < self.duty < 1:
+            raise ValueError(f"duty = {self.duty} must lie between 0 and 1")
+        if self.sample_close >= self.period:
+            raise ValueError(f"sample closes at {self.sample_close * 1e9:.3f} ns, "
+                             f"not before the next rising edge at {self.period * 1e9:.3f} ns")
+
+    @property
+    def period(self):
+        return 1.0 / self.f_ref
+
+    @property
+    def sample_open(self):
+        return self.duty * self.period + self.sample_delay
+
+    @property
+    def sample_close(self):
+        return self.sample_open + self.sample_width
+
+    @property
+    def c_node(self):
+        return self.c_hold + self.c_load
+
+    @property
+    def timing_gain(self):
+        """Drift of the fb edge, seconds per second per volt on the hold node."""
+        return self.kvco / (self.ratio * self.f_ref)
+
+
+# SAMPLED LOOP
+
+def network_matrix(parameters, switch_closed):
+    """d/dt of (v_c1, v_in, v_hold, fb timing) between pump pulses, loop open.
+
+    The fb timing is counted in reference periods.
+    """
+    p = parameters
+    rate = np.zeros((4, 4))
+    rate[V_C1, [V_C1, V_IN]] = np.array([-1, 1]) / (p.r1 * p.c1)
+    rate[V_IN, [V_IN, V_C1]] = np.array([-1, 1]) / (p.r1 * p.c2)
+    if switch_closed:
+        rate[V_IN, [V_IN, V_HOLD]] += np.array([-1, 1]) / (p.r_switch * p.c2)
+        rate[V_HOLD, [V_HOLD, V_IN]] = np.array([-1, 1]) / (p.r_switch * p.c_node)
+
+    # a higher hold voltage raises the frequency, so the fb edge comes earlier
+    rate[TIMING, V_HOLD] = -p.timing_gain / p.period
+    return rate
+
+
+def period_map(parameters):
+    """State just before one rising reference edge to the state just before the next."""
+    p = parameters
+    held = network_matrix(p, switch_closed=False)
+    sampling = network_matrix(p, switch_closed=True)
+    before = expm(held * p.sample_open)
+    during = expm(sampling * p.sample_width)
+    after = expm(held * (p.period - p.sample_close))
+    return after @ during @ before
+
+
+def pump_kick(parameters):
+    """State step per reference period of phase error at the rising edge."""
+    # The pump pulse is short against the period, so its charge icp*e lands on C2 as an impulse.
+    kick = np.zeros(4)
+    kick[V_IN] = parameters.icp * parameters.period / parameters.c2
+    return kick
+
+
+def closed_loop_map(parameters):
+    """Per-period map with the phase error fed back to the pump (reference held still)."""
+    feedback = np.eye(4) + np.outer(pump_kick(parameters), np.eye(4)[TIMING])
+    return period_map(parameters) @ feedback
+
+
+def closed_loop_poles(parameters):
+    return np.linalg.eigvals(closed_loop_map(parameters))
+
+
+def open_loop(parameters, frequencies):
+    """L(z) at exp(j w T), broken at the pump input; the loop is 1 + L."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    z = np.exp(2j * np.pi * frequencies.ravel() / parameters.f_ref)
+    phi = period_map(parameters)
+    drive = phi @ pump_kick(parameters)
+    resolvent = z[:, None, None] * np.eye(4) - phi
+    state = np.linalg.solve(resolvent, np.broadcast_to(drive, (z.size, 4))[..., None])
+    return -state[:, TIMING, 0].reshape(frequencies.shape)
+
+
+def closed_loop(parameters, frequencies):
+    """Output phase over reference phase."""
+    gain = open_loop(parameters, frequencies)
+    return gain / (1 + gain)
+
+
+def step_response(parameters, step_seconds, cycles):
+    """Phase error (fb minus ref, positive when fb lags) at each rising reference edge.
+
+    The fb edge starts step_seconds late with the filter and hold at rest, which is the
+    same as the reference stepping early by step_seconds.
+    """
+    if not np.isfinite(step_seconds) or int(cycles) < 1:
+        raise ValueError("step response needs a finite step and at least one cycle")
+    state = np.zeros(4)
+    state[TIMING] = step_seconds / parameters.period
+    transition = closed_loop_map(parameters)
+    errors = np.empty(int(cycles))
+    for cycle in range(errors.size):
+        errors[cycle] = state[TIMING] * parameters.period
+        state = transition @ state
+    return errors
+
+
+# CONTINUOUS LOOP
+
+def filter_impedance(parameters, s):
+    """R1 in series with C1, in parallel with C2."""
+    p = parameters
+    return 1 / (s * p.c2 + 1 / (p.r1 + 1 / (s * p.c1)))
+
+
+def continuous_open_loop(parameters, frequencies):
+    """Icp Z(s) Kvco / (N s), with charge sharing and the hold ignored."""
+    p = parameters
+    s = 2j * np.pi * np.asarray(frequencies, dtype=float)
+    return p.icp * filter_impedance(p, s) * p.kvco / (p.ratio * s)
+
+
+# FIGURES OF MERIT
+
+def frequency_grid(parameters):
+    return np.geomspace(GRID_START, parameters.f_ref / 2, GRID_POINTS)
+
+
+def loop_gain(parameters, continuous):
+    if continuous:
+        return lambda frequencies: continuous_open_loop(parameters, frequencies)
+    return lambda frequencies: open_loop(parameters, frequencies)
+
+
+def check_stable(parameters):
+    # The continuous third-order loop is stable for any positive values, since R1*C1 > R1*C2*C1/(C1+C2).
+    radius = np.max(np.abs(closed_loop_poles(parameters)))
+    if radius >= 1:
+        raise ValueError(f"closed loop is unstable, pole at radius {radius:.4f}")
+
+
+def first_fall(function, grid, level, start=0):
+    """Frequency, refined by bisection, where function first drops below level after grid[start]."""
+    values = function(grid)
+    below = np.flatnonzero(values[start:] < level)
+    if below.size == 0:
+        raise ValueError(f"no fall below {level:.4g} up to {grid[-1] / 1e6:.1f} MHz")
+    index = start + below[0]
+    if index == 0:
+        raise ValueError(f"already below {level:.4g} at {grid[0]:.0f} Hz")
+    return bisect(lambda f: function(f) - level, grid[index - 1], grid[index], xtol=1e-3)
+
+
+def bandwidth(parameters, continuous=False):
+    """Closed-loop -3 dB frequency above the peaking, Hz."""
+    if not continuous:
+        check_stable(parameters)
+    gain = loop_gain(parameters, continuous)
+    magnitude = lambda f: np.abs(gain(f) / (1 + gain(f)))
+    grid = frequency_grid(parameters)
+    peak = int(np.argmax(magnitude(grid)))
+    return first_fall(magnitude, grid, 1 / np.sqrt(2), start=peak)
+
+
+def crossover(parameters, continuous=False):
+    """Unity-gain frequency of |L|, Hz."""
+    gain = loop_gain(parameters, continuous)
+    return first_fall(lambda f: np.abs(gain(f)), frequency_grid(parameters), 1.0)
+
+
+def phase_margin(parameters, continuous=False):
+    """Degrees at the crossover of |L|."""
+    gain = loop_gain(parameters, continuous)
+    return float(np.degrees(np.angle(-gain(crossover(parameters, continuous)))))
+
+
+def peaking_db(parameters, continuous=False):
+    """Largest closed-loop gain, dB."""
+    gain = loop_gain(parameters, continuous)
+    decibels = lambda f: 20 * np.log10(np.abs(gain(f) / (1 + gain(f))))
+    grid = frequency_grid(parameters)
+    peak = int(np.argmax(decibels(grid)))
+    bounds = np.log(grid[max(peak - 1, 0)]), np.log(grid[min(peak + 1, grid.size - 1)])
+    best = minimize_scalar(lambda x: -decibels(np.exp(x)), bounds=bounds, method="bounded",
+                           options={"xatol": 1e-9})
+    return float(max(-best.fun, decibels(grid[peak])))
