@@ -108,3 +108,119 @@ def test_division_ratio_refuses_a_period_between_whole_counts():
     fb_edges = np.array([10, 34, 58.5]) / F_IN
     with pytest.raises(ValueError, match="not whole"):
         divchain.division_ratio(tank_edges, fb_edges)
+
+
+# DIV6 FROM AN ILLEGAL STATE
+
+CLOCK = 1 / 1.5e9
+
+
+def ring_edges(out_clocks, clocks=31, delay=200 * PS):
+    """Clock edges from half a period in, and output edges launched by the given clock numbers."""
+    clock = (np.arange(clocks) + 0.5) * CLOCK
+    return clock, clock[np.asarray(out_clocks) - 1] + delay
+
+
+@pytest.mark.parametrize("out_clocks, settled", [
+    ([1, 5, 11, 17, 23, 29], 5),   # 010 to 001, then the legal loop
+    ([2, 6, 12, 18, 24, 30], 6),   # 101 to 010 to 001
+    ([6, 12, 18, 24, 30], 6),      # legal start from reset
+])
+def test_settling_clocks_counts_to_the_first_regular_period(out_clocks, settled):
+    clock, out = ring_edges(out_clocks)
+    assert divchain.settling_clocks(clock, out) == settled
+
+
+def test_clocks_per_period_gives_the_launching_clock_and_period():
+    clock, out = ring_edges([1, 5, 11, 17])
+    index, periods = divchain.clocks_per_period(clock, out)
+    assert index.tolist() == [1, 5, 11, 17]
+    assert periods.tolist() == [4, 6, 6]
+
+
+def test_settling_clocks_waits_for_the_last_irregular_period():
+    clock, out = ring_edges([1, 7, 14, 20, 26, 32, 38], clocks=40)
+    assert divchain.settling_clocks(clock, out, limit=20) == 14
+    with pytest.raises(ValueError, match="beyond 12"):
+        divchain.settling_clocks(clock, out)
+
+
+def test_settling_clocks_refuses_the_two_state_loop():
+    clock, out = ring_edges(list(range(1, 31, 2)))
+    with pytest.raises(ValueError, match="division by 6"):
+        divchain.settling_clocks(clock, out)
+
+
+def test_settling_clocks_refuses_division_by_twelve():
+    clock, out = ring_edges([1, 13, 25, 37, 49], clocks=55)
+    with pytest.raises(ValueError, match="division by 6"):
+        divchain.settling_clocks(clock, out)
+    assert divchain.settling_clocks(clock, out, ratio=12) == 1
+
+
+def test_settling_clocks_needs_three_regular_periods():
+    clock, out = ring_edges([3, 9, 15], clocks=20)
+    with pytest.raises(ValueError, match="fewer than 3"):
+        divchain.settling_clocks(clock, out)
+
+
+def test_settling_clocks_refuses_a_late_start():
+    clock, out = ring_edges([13, 19, 25, 31], clocks=33)
+    with pytest.raises(ValueError, match="clock 13, beyond 12"):
+        divchain.settling_clocks(clock, out)
+
+
+def test_settling_clocks_refuses_an_output_that_stops():
+    clock, out = ring_edges([1, 5, 11, 17, 23], clocks=40)
+    with pytest.raises(ValueError, match="no output edge"):
+        divchain.settling_clocks(clock, out)
+
+
+@pytest.mark.parametrize("garble", ["early", "double", "nan", "unsorted", "empty"])
+def test_settling_clocks_refuses_garbled_edges(garble):
+    clock, out = ring_edges([1, 5, 11, 17, 23, 29])
+    if garble == "early":
+        out = np.concatenate(([0.1 * CLOCK], out))
+    elif garble == "double":
+        out = np.sort(np.concatenate((out, [out[2] + 50 * PS])))
+    elif garble == "nan":
+        out[3] = np.nan
+    elif garble == "unsorted":
+        out[[2, 3]] = out[[3, 2]]
+    else:
+        out = np.array([])
+    with pytest.raises(ValueError):
+        divchain.settling_clocks(clock, out)
+
+
+def clock_wave(runt=None):
+    """1.5 GHz square clock at 1.2 V from 0.5 period in, with an optional runt pulse of that height."""
+    t = np.arange(0.0, 10 * CLOCK, STEP * 10)
+    phase = (t / CLOCK) % 1.0
+    wave = np.where((phase >= 0.5) & (phase < 1.0), VDD, 0.0)
+    if runt is not None:
+        wave[(t > 4.1 * CLOCK) & (t < 4.2 * CLOCK)] = runt
+    return t, wave
+
+
+def test_full_swing_edges_finds_each_rising_edge():
+    t, wave = clock_wave()
+    edges = divchain.full_swing_edges(t, wave, VDD)
+    assert edges.size == 10
+    assert edges[0] == pytest.approx(0.5 * CLOCK, abs=10 * STEP)
+
+
+@pytest.mark.parametrize("runt", [0.4, 0.75])
+def test_full_swing_edges_refuses_a_runt(runt):
+    t, wave = clock_wave(runt)
+    with pytest.raises(ValueError, match="runts"):
+        divchain.full_swing_edges(t, wave, VDD)
+
+
+def test_state_at_reads_each_count_node():
+    t = np.linspace(0, 1e-9, 11)
+    counts = [np.full_like(t, VDD), np.zeros_like(t), np.linspace(0, VDD, 11)]
+    assert divchain.state_at(t, counts, 0.9e-9, VDD) == (1, 0, 1)
+    assert divchain.state_at(t, counts[::-1], 0.1e-9, VDD) == (0, 0, 1)
+    with pytest.raises(ValueError, match="count3"):
+        divchain.state_at(t, counts, 0.5e-9, VDD)
