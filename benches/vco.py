@@ -12,16 +12,34 @@ import simrun  # noqa: E402
 BENCH = "vco"
 RANGE_LOW_HZ = 5.85e9
 RANGE_HIGH_HZ = 6.15e9
-COARSE_CODES = (0, 8, 16, 24, 31)
+GUIDE_CODES = (0, 16, 31)
+SMALL_SIGNAL_CODES = (0, 8, 16, 24, 31)
 CODES = range(32)
 
 TIME_STEP = 3.3e-12        # 50 steps a cycle at 6 GHz
-START_TIME = 8e-9
-SETTLE_TIME = 5e-9         # five time constants of the varactor gate bias
-MEASURE_TIME = 3e-9
+START_TIME = 2.5e-9
+SETTLE_TIME = 1.5e-9
+MEASURE_TIME = 1.5e-9
 VTUNE_EDGE = 100e-12
+FIT_MARGIN = 0.05          # V beyond VL and VH, so that the cubic's slope at the window's edges is not an end effect
+FIT_RESIDUAL_LIMIT = 3e6   # Hz; a cubic that misses a point by more reads Kvco wrongly
+KVCO_GRID = 81
+PREDICTION_MARGIN = -0.003
 MINIMUM_AMPLITUDE = 0.1    # V differential; below this the tank is taken as not oscillating
 LEVEL_CONVERTER_INPUT = 8e-15   # cml2cmos gates behind its coupling caps, and 20 um of wire
+
+# The pump's output reaches within about 50 mV of either rail, so a failed calibration or a
+# wrong band can leave vtune at these two points.
+RAIL_REACH = 0.05
+
+# A 0.5 pF hold capacitor as in the sample-and-hold, fed through 200 Ohm (0.1 ns)
+HOLD_CAPACITOR = "cap_cmim w=18.2u l=18.2u"
+TUNE_RESISTANCE = 200
+
+# The tank starts at about its steady amplitude. The coil's series resistance turns the
+# initial offset of tp and tn into a coil current of kick / 3.4 Ohm, which rings up to about
+# kick * 10 V single-ended.
+TANK_KICK = 0.03
 
 THIN_OXIDE = ("sg13_lv_nmos", "sg13_lv_pmos")
 STRESSED_BLOCKS = ("xcore", "xbuffer")
@@ -37,9 +55,18 @@ def window(vdd):
 
 
 def tuning_points(vdd):
-    """Pairs of points at the window's ends and middle, so that each gives a local slope."""
+    """Points for the cubic fit: the window's ends and middle, the quarter points and a margin beyond each end."""
     low, middle, high = window(vdd)
-    return [low, low + 0.05, middle - 0.025, middle + 0.025, high - 0.05, high]
+    return [low - FIT_MARGIN, low, (low + middle) / 2, middle, (middle + high) / 2, high, high + FIT_MARGIN]
+
+
+def probe_points(vdd):
+    return list(window(vdd))
+
+
+def guide_points(vdd):
+    """The window's ends and middle between the pump's two compliance limits."""
+    return [RAIL_REACH, *window(vdd), vdd - RAIL_REACH]
 
 
 def point_label(vtune):
@@ -67,6 +94,7 @@ def blocks(code, vdd, tune_source):
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vdd_core vdd_core 0 {vdd}
+Vdd_buffer vdd_buffer 0 {vdd}
 Venable en 0 {vdd}
 
 * BIAS
@@ -75,7 +103,8 @@ Xpump_diode ib_cp ib_cp 0 0 sg13_lv_nmos w=10u l=3u ng=5 ; the pump's input diod
 
 * TUNING AND BAND
 {tune_source}
-Rtune tune_source vtune 1k
+Rtune tune_source vtune {TUNE_RESISTANCE}
+Xhold vtune 0 {HOLD_CAPACITOR}
 {bits}
 
 * OSCILLATOR
@@ -83,7 +112,7 @@ Xcore vdd_core 0 tp tn vtune b0 b1 b2 b3 b4 ib_tail vg0 vg1 vg2 en vco_core
 Xcoil tp tn vdd_core coil
 
 * LOADS
-Xbuffer vdd 0 tp tn outp outn ib_obuf obuf
+Xbuffer vdd_buffer 0 tp tn outp outn ib_obuf obuf
 Cload_p outp 0 100f
 Cload_n outn 0 100f
 Xdivider vdd 0 tp tn half_p half_n ib_div1 div2
@@ -105,18 +134,20 @@ def transient_deck(code, vtunes, vdd, stress_pairs=()):
     source = f"Vtune_source tune_source 0 PWL({' '.join(corners)})"
     stop = slots[-1][2] + 20 * TIME_STEP
 
-    # The stress figure covers every measured window, steps between points included
+    # Stress per point once vtune has settled. The loop never steps vtune by a tenth of a volt
+    # in 0.1 ns, so the bench's own steps are left out.
     stress = []
     for i, (high, low) in enumerate(stress_pairs):
         stress.append(f"let stress{i} = abs({voltage(high)} - {voltage(low)})")
-        stress.append(f"meas tran stress{i}_max max stress{i} from={slots[0][1]:.4e} to={slots[-1][2]:.4e}")
+        for j, (_, t_from, t_to) in enumerate(slots):
+            stress.append(f"meas tran stress{i}_p{j} max stress{i} from={t_from:.4e} to={t_to:.4e}")
 
     return blocks(code, vdd, source) + f"""
-.ic v(tp)={vdd + 0.05} v(tn)={vdd - 0.05}
+.ic v(tp)={vdd + TANK_KICK:.4f} v(tn)={vdd - TANK_KICK:.4f}
 
 .control
 tran {TIME_STEP} {stop:.4e} 0 {TIME_STEP}
-wrdata vco_tank_c{code}.txt v(tp) v(tn) v(outp) v(outn) i(Vdd_core)
+wrdata vco_tank_c{code}.txt v(tp) v(tn) v(outp) v(outn) i(Vdd_core) i(Vdd_buffer)
 {chr(10).join(stress)}
 .endc
 """
@@ -134,7 +165,7 @@ let gm_p = @n.xcore.xpair_p.nsg13_lv_nmos[gm]
 let gm_n = @n.xcore.xpair_n.nsg13_lv_nmos[gm]
 echo "pair_gm_p = $&gm_p"
 echo "pair_gm_n = $&gm_n"
-ac lin 1101 3.5e9 9e9
+ac lin 276 3.5e9 9e9
 wrdata vco_tank_ac_c{code}.txt real(v(tp) - v(tn)) imag(v(tp) - v(tn))
 .endc
 """
@@ -205,7 +236,7 @@ def stress_pairs(netlist):
     subcircuits = read_subcircuits(netlist)
     top = {
         "xcore": ("vco_core", "vdd_core 0 tp tn vtune b0 b1 b2 b3 b4 ib_tail vg0 vg1 vg2 en"),
-        "xbuffer": ("obuf", "vdd 0 tp tn outp outn ib_obuf"),
+        "xbuffer": ("obuf", "vdd_buffer 0 tp tn outp outn ib_obuf"),
     }
     pairs = set()
     for instance in STRESSED_BLOCKS:
@@ -217,16 +248,17 @@ def stress_pairs(netlist):
 # MEASUREMENT
 
 def measure_transient(path, vtunes, vdd):
-    """Frequency, tank amplitude and buffer swing in each window, and the core's supply power."""
+    """Frequency, tank amplitude and buffer swing in each window, and the core's and buffer's supply power."""
     if len(vtunes) == 0:
         raise ValueError("no tuning voltages given")
-    t, (tank_p, tank_n, out_p, out_n, core_current) = simrun.read_wrdata(path, 5)
+    t, (tank_p, tank_n, out_p, out_n, core_current, buffer_current) = simrun.read_wrdata(path, 6)
     if not np.all(np.isfinite([tank_p, tank_n, out_p, out_n])):
         raise ValueError(f"{path}: the tank or output waveform is not finite")
     tank = tank_p - tank_n
     output = out_p - out_n
     points = []
-    for vtune, (_, t_from, t_to) in zip(vtunes, schedule(len(vtunes))):
+    slots = schedule(len(vtunes))
+    for vtune, (_, t_from, t_to) in zip(vtunes, slots):
         inside = (t >= t_from) & (t <= t_to)
         amplitude = min(tank[inside].max(), -tank[inside].min())
         if amplitude < MINIMUM_AMPLITUDE:
@@ -237,9 +269,10 @@ def measure_transient(path, vtunes, vdd):
             "tank_amplitude_v": float(amplitude),
             "swing_v": float(min(output[inside].max(), -output[inside].min())),
         })
-    first, last = schedule(len(vtunes))[0][1], schedule(len(vtunes))[-1][2]
-    power = measure.average_power(t, -core_current, vdd, first, last)
-    return points, power
+    first, last = slots[0][1], slots[-1][2]
+    core = measure.average_power(t, -core_current, vdd, first, last)
+    buffer = measure.average_power(t, -buffer_current, vdd, first, last)
+    return points, core, buffer
 
 
 def measure_small_signal(log, path):
@@ -266,8 +299,9 @@ def measure_small_signal(log, path):
 
 # RUNS
 
-def run_codes(bench, codes, vtunes, with_small_signal=False, with_stress=False):
-    vdd = simrun.corner()["vdd"]
+def run_codes(bench, codes, vtunes, with_small_signal=False, with_stress=False, vdd=None):
+    vdd = simrun.corner()["vdd"] if vdd is None else vdd
+    codes = list(codes)
     pairs = stress_pairs(simrun.inputs(bench)[1]) if with_stress else ()
     jobs = [(f"vco_tran_c{code}", transient_deck(code, vtunes, vdd, pairs), ()) for code in codes]
     if with_small_signal:
@@ -278,16 +312,28 @@ def run_codes(bench, codes, vtunes, with_small_signal=False, with_stress=False):
     folder = simrun.workdir(bench)
     results = {}
     for code in codes:
-        points, power = measure_transient(folder / f"vco_tank_c{code}.txt", vtunes, vdd)
-        result = {"code": code, "points": points, "core_power_w": power}
+        points, core, buffer = measure_transient(folder / f"vco_tank_c{code}.txt", vtunes, vdd)
+        result = {"code": code, "points": points, "core_power_w": core, "buffer_power_w": buffer}
         if with_stress:
             log = logs[f"vco_tran_c{code}"]
-            result["stress_v"] = max(simrun.measured(log, f"stress{i}_max") for i in range(len(pairs)))
+            for j, point in enumerate(points):
+                point["stress_v"] = max(simrun.measured(log, f"stress{i}_p{j}") for i in range(len(pairs)))
+            result["stress_v"] = max(point["stress_v"] for point in points)
         if with_small_signal:
             gm, rp, gain = measure_small_signal(logs[f"vco_ac_c{code}"], folder / f"vco_tank_ac_c{code}.txt")
             result.update(pair_gm_s=gm, tank_rp_ohm=rp, loop_gain=gain)
         results[code] = result
     return results
+
+
+def small_signal(bench, codes, vdd=None):
+    """{code: (gm, Rp, gm Rp)} from .op and .ac runs alone."""
+    vdd = simrun.corner()["vdd"] if vdd is None else vdd
+    jobs = [(f"vco_ac_c{code}", small_signal_deck(code, vdd), ()) for code in codes]
+    workers = min(4, int(os.environ.get("SARFWD_JOBS", "4")))
+    logs = simrun.run_many(bench, jobs, workers=workers)
+    folder = simrun.workdir(bench)
+    return {code: measure_small_signal(logs[f"vco_ac_c{code}"], folder / f"vco_tank_ac_c{code}.txt") for code in codes}
 
 
 def tuning_curve(bench, code, vtunes):
@@ -316,18 +362,47 @@ def curve(result):
 
 
 def ends(result, vdd):
-    """Frequencies at VL, vmid and VH (vmid between the two middle points)."""
+    """Frequencies at VL, vmid and VH, interpolated between measured points."""
     vtunes, freqs = curve(result)
     low, middle, high = window(vdd)
-    if low < vtunes[0] or high > vtunes[-1]:
+    if low < vtunes[0] - 1e-9 or high > vtunes[-1] + 1e-9:
         raise ValueError(f"code {result['code']}: window {low:.3f} to {high:.3f} V beyond the measured points")
     return tuple(float(np.interp(v, vtunes, freqs)) for v in (low, middle, high))
 
 
 def local_slopes(result):
-    """Slopes (Hz/V) between neighbouring points; the first, middle and last are the local ones."""
+    """Slopes (Hz/V) between neighbouring points."""
     vtunes, freqs = curve(result)
     return np.diff(freqs) / np.diff(vtunes)
+
+
+def fit(result, vdd):
+    """(cubic coefficients in vtune - vmid, highest power first, and vmid) through the measured points."""
+    vtunes, freqs = curve(result)
+    low, middle, high = window(vdd)
+    if vtunes.size < 5:
+        raise ValueError(f"code {result['code']}: {vtunes.size} points, a cubic fit needs five")
+    if vtunes[0] > low + 1e-9 or vtunes[-1] < high - 1e-9:
+        raise ValueError(f"code {result['code']}: the points do not span the window {low:.3f} to {high:.3f} V")
+    poly = np.polyfit(vtunes - middle, freqs, 3)
+    residual = np.max(np.abs(np.polyval(poly, vtunes - middle) - freqs))
+    if residual > FIT_RESIDUAL_LIMIT:
+        raise ValueError(f"code {result['code']}: the cubic misses a point by {residual / 1e6:.1f} MHz")
+    return poly, middle
+
+
+def kvco(poly, centre, vtune):
+    """Derivative of the fitted cubic (Hz/V) at vtune."""
+    return np.polyval(np.polyder(poly), np.asarray(vtune, dtype=float) - centre)
+
+
+def kvco_figures(result, vdd):
+    """Kvco (Hz/V) from the fit: at VL, vmid and VH, and the least and largest from VL to VH."""
+    poly, centre = fit(result, vdd)
+    low, middle, high = window(vdd)
+    grid = kvco(poly, centre, np.linspace(low, high, KVCO_GRID))
+    at = [float(kvco(poly, centre, v)) for v in (low, middle, high)]
+    return {"vl": at[0], "vmid": at[1], "vh": at[2], "min": float(grid.min()), "max": float(grid.max())}
 
 
 def covers(result, vdd):
@@ -335,17 +410,17 @@ def covers(result, vdd):
     return high >= RANGE_LOW_HZ and low <= RANGE_HIGH_HZ
 
 
-def predict_codes(results, vdd):
-    """Codes whose window may reach the range, from 1/f^2 interpolated between measured codes."""
+def predict_codes(results, vdd, margin=0.0):
+    """Codes whose window may reach the range, from 1/f^2 at VL and VH interpolated between measured codes."""
     measured = sorted(results)
-    wanted = set()
+    if len(measured) < 2:
+        raise ValueError("fewer than two measured codes to interpolate between")
+    edges = []
     for column in (0, 2):
         inverse = [ends(results[c], vdd)[column] ** -2 for c in measured]
-        for code in CODES:
-            f_code = np.interp(code, measured, inverse) ** -0.5
-            if RANGE_LOW_HZ * 0.99 <= f_code <= RANGE_HIGH_HZ * 1.01:
-                wanted.add(code)
-    return wanted
+        edges.append(np.interp(list(CODES), measured, inverse) ** -0.5)
+    return {code for code, low, high in zip(CODES, *edges)
+            if low <= RANGE_HIGH_HZ * (1 + margin) and high >= RANGE_LOW_HZ * (1 - margin)}
 
 
 def lock_point(results, vdd, target_hz):
@@ -357,10 +432,14 @@ def lock_point(results, vdd, target_hz):
         if not freqs[0] <= target_hz <= freqs[-1]:
             continue
         vtune = float(np.interp(target_hz, freqs, vtunes))
-        segment = min(int(np.searchsorted(vtunes, vtune)) - 1, len(vtunes) - 2)
-        kvco = float(local_slopes(result)[max(segment, 0)])
+        if vtunes.size >= 5:
+            poly, centre = fit(result, vdd)
+            slope = float(kvco(poly, centre, vtune))
+        else:
+            segment = min(int(np.searchsorted(vtunes, vtune)) - 1, len(vtunes) - 2)
+            slope = float(local_slopes(result)[max(segment, 0)])
         if best is None or abs(vtune - middle) < abs(best[1] - middle):
-            best = (code, vtune, kvco)
+            best = (code, vtune, slope)
     if best is None:
         raise ValueError(f"no band reaches {target_hz / 1e9:.3f} GHz inside the tuning window")
     return best
@@ -372,16 +451,16 @@ def lock_band(bench, target_hz=6.0e9):
     middle = window(vdd)[1]
     guide = run_codes(bench, [8, 16, 24], [middle])
     inverse = [guide[c]["points"][0]["f_hz"] ** -2 for c in (8, 16, 24)]
-    fit = np.polyfit([8, 16, 24], inverse, 2)
-    guess = int(round(min(CODES, key=lambda c: abs(np.polyval(fit, c) - target_hz ** -2))))
+    fit_inverse = np.polyfit([8, 16, 24], inverse, 2)
+    guess = int(round(min(CODES, key=lambda c: abs(np.polyval(fit_inverse, c) - target_hz ** -2))))
     results = run_codes(bench, [guess], tuning_points(vdd))
     low, _, high = ends(results[guess], vdd)
     if not low <= target_hz <= high:
         # the guide missed by a band, so its neighbours decide
         neighbours = [c for c in (guess - 1, guess + 1) if c in CODES]
         results.update(run_codes(bench, neighbours, tuning_points(vdd)))
-    code, vtune, kvco = lock_point(results, vdd, target_hz)
-    return code, vtune, kvco, results[code]
+    code, vtune, slope = lock_point(results, vdd, target_hz)
+    return code, vtune, slope, results[code]
 
 
 def find_lock(bench, target_hz=6.0e9):
@@ -406,23 +485,85 @@ def overlap(results, covering, vdd):
     return min(shares)
 
 
+def check_coverage(results, covering, vdd):
+    """Raise unless 5.85 and 6.15 GHz each lie inside some covering band's window."""
+    for target in (RANGE_LOW_HZ, RANGE_HIGH_HZ):
+        if not any(ends(results[c], vdd)[0] <= target <= ends(results[c], vdd)[2] for c in covering):
+            raise ValueError(f"no band holds {target / 1e9:.2f} GHz inside its tuning window")
+
+
+# SWEEP
+
+def find_covering(bench, vdd, with_stress):
+    """(fitted runs by code, other runs by code, covering codes). The guide runs three codes,
+    the codes it predicts get fitted runs, and each neighbour of a covering code gets a short
+    run at VL, vmid and VH that decides whether it covers too."""
+    others = run_codes(bench, GUIDE_CODES, guide_points(vdd), with_stress=with_stress, vdd=vdd)
+    full = {}
+    # A slightly narrow prediction leaves the codes at its edges to the cheaper probes
+    wanted = predict_codes(others, vdd, PREDICTION_MARGIN)
+    while True:
+        missing = sorted(wanted - set(full))
+        if missing:
+            full.update(run_codes(bench, missing, tuning_points(vdd), with_stress=with_stress, vdd=vdd))
+        covering = {c for c, r in full.items() if covers(r, vdd)}
+        if not covering:
+            raise ValueError("no band reaches 5.85 to 6.15 GHz inside the tuning window")
+        around = {c + s for c in covering for s in (-1, 1) if c + s in CODES} - covering
+        unknown = around - set(full) - set(others)
+        if unknown:
+            others.update(run_codes(bench, sorted(unknown), probe_points(vdd), with_stress=with_stress, vdd=vdd))
+        found = {c for c in around - set(full) if covers(others[c], vdd)}
+        if not found:
+            return full, others, sorted(covering)
+        wanted |= found
+
+
+def steps(runs, covering, vdd):
+    """{code: f(vmid) of the code less that of the next code} over the covering codes."""
+    return {code: ends(runs[code], vdd)[1] - ends(runs[code + 1], vdd)[1]
+            for code in covering if code + 1 in runs}
+
+
+def band_fits(bench, vdd=None):
+    """One dict per covering code at the bench's corner: frequencies, Kvco (Hz/V) from the
+    derivative of a cubic fit, the step to the next code at vmid, and the least tank amplitude."""
+    vdd = simrun.corner()["vdd"] if vdd is None else vdd
+    full, others, covering = find_covering(bench, vdd, with_stress=False)
+    step_by_code = steps({**others, **full}, covering, vdd)
+    fits = []
+    for code in covering:
+        result = full[code]
+        poly, centre = fit(result, vdd)
+        figures = kvco_figures(result, vdd)
+        f_vl, f_vmid, f_vh = ends(result, vdd)
+        step = step_by_code.get(code)
+        if step is None:
+            # code 31 has no next code, so its step is that of the code above it
+            step = step_by_code[code - 1]
+        if not step > 0:
+            raise ValueError(f"code {code + 1} does not lie below code {code} in frequency")
+        vtunes, freqs = curve(result)
+        fits.append({
+            "code": code, "f_vl_hz": f_vl, "f_vmid_hz": f_vmid, "f_vh_hz": f_vh,
+            "kvco_vl": figures["vl"], "kvco_vmid": figures["vmid"], "kvco_vh": figures["vh"],
+            "kvco_min": figures["min"], "kvco_max": figures["max"], "step_hz": float(step),
+            "tank_amplitude_v": min(p["tank_amplitude_v"] for p in result["points"]),
+            "poly": {"coefficients": [float(x) for x in poly], "centre": float(centre)},
+            "vtunes": [float(v) for v in vtunes], "freqs": [float(f) for f in freqs]})
+    return fits
+
+
 # BENCH
 
-def sweep(bench):
-    vdd = simrun.corner()["vdd"]
-    points = tuning_points(vdd)
-    results = run_codes(bench, COARSE_CODES, points, with_small_signal=True, with_stress=True)
-    while True:
-        covering = {c for c, r in results.items() if covers(r, vdd)}
-        wanted = predict_codes(results, vdd) | covering
-        wanted |= {c + step for c in covering for step in (-1, 1) if c + step in CODES}
-        missing = sorted(wanted - set(results))
-        if not missing:
-            return results, sorted(covering)
-        results.update(run_codes(bench, missing, points, with_small_signal=True, with_stress=True))
+def sweep(bench, vdd=None):
+    vdd = simrun.corner()["vdd"] if vdd is None else vdd
+    full, others, covering = find_covering(bench, vdd, with_stress=True)
+    gains = small_signal(bench, SMALL_SIGNAL_CODES, vdd)
+    return full, others, covering, gains
 
 
-def report(results, covering, vdd):
+def report(full, others, covering, gains, vdd):
     lines = []
 
     def say(name, value, digits=4):
@@ -430,68 +571,103 @@ def report(results, covering, vdd):
 
     if not covering:
         raise ValueError("no band reaches 5.85 to 6.15 GHz inside the tuning window")
+    if not gains:
+        raise ValueError("no start-up gain measured")
     # Python's min and max pass over a NaN unless it comes first, so refuse one here
-    for c, result in results.items():
-        figures = [result[key] for key in ("core_power_w", "stress_v", "pair_gm_s", "tank_rp_ohm", "loop_gain")]
-        figures += [point[key] for point in result["points"] for key in ("tank_amplitude_v", "swing_v")]
+    everything = {**others, **full}
+    for c, result in everything.items():
+        figures = [result[key] for key in ("core_power_w", "buffer_power_w", "stress_v")]
+        figures += [point[key] for point in result["points"]
+                    for key in ("f_hz", "tank_amplitude_v", "swing_v", "stress_v")]
         if not np.all(np.isfinite(figures)):
             raise ValueError(f"code {c}: a measured figure is not finite")
-    lows = [ends(r, vdd)[0] for r in results.values()]
-    highs = [ends(r, vdd)[2] for r in results.values()]
+    if not np.all(np.isfinite([x for g in gains.values() for x in g])):
+        raise ValueError("a start-up gain figure is not finite")
+    check_coverage(full, covering, vdd)
+
+    low, _, high = window(vdd)
+    in_window = [p for r in everything.values() for p in r["points"]
+                 if low - FIT_MARGIN - 1e-9 <= p["vtune"] <= high + FIT_MARGIN + 1e-9]
+    at_rails = [p for r in everything.values() for p in r["points"]
+                if p["vtune"] < low - FIT_MARGIN - 1e-9 or p["vtune"] > high + FIT_MARGIN + 1e-9]
+    if not at_rails:
+        raise ValueError("no stress run at the pump's compliance limits")
+    lows = [ends(r, vdd)[0] for r in everything.values() if len(r["points"]) >= 2]
+    highs = [ends(r, vdd)[2] for r in everything.values() if len(r["points"]) >= 2]
     f_low, f_high = min(lows), max(highs)
-    least_overlap = overlap(results, covering, vdd)
-    slopes = np.concatenate([local_slopes(results[c]) for c in covering])
-    steps = [ends(results[c], vdd)[1] - ends(results[c + 1], vdd)[1] for c in covering if c + 1 in covering]
-    code, vtune, kvco = lock_point({c: results[c] for c in covering}, vdd, 6.0e9)
+    least_overlap = overlap(full, covering, vdd)
+    kvcos = {c: kvco_figures(full[c], vdd) for c in covering}
+    kvco_min = min(k["min"] for k in kvcos.values())
+    kvco_max = max(k["max"] for k in kvcos.values())
+    step_values = list(steps(everything, covering, vdd).values())
+    code, vtune, lock_kvco = lock_point({c: full[c] for c in covering}, vdd, 6.0e9)
+    amplitudes = [p["tank_amplitude_v"] for c in covering for p in full[c]["points"]]
 
     say("f_low_ghz", f_low / 1e9)
     say("f_high_ghz", f_high / 1e9)
     say("overlap_pct", least_overlap, 1)
-    say("swing_mv", 1e3 * min(p["swing_v"] for c in covering for p in results[c]["points"]), 1)
-    say("stress_v", max(r["stress_v"] for r in results.values()), 3)
-    say("kvco_min_mhz_per_v", float(slopes.min()) / 1e6, 1)
-    say("kvco_max_mhz_per_v", float(slopes.max()) / 1e6, 1)
-    say("step_mhz", float(np.mean(steps)) / 1e6, 1)
+    say("swing_mv", 1e3 * min(p["swing_v"] for c in covering for p in full[c]["points"]), 1)
+    say("stress_v", max(p["stress_v"] for p in in_window + at_rails), 3)
+    say("stress_v_window", max(p["stress_v"] for p in in_window), 3)
+    say("stress_v_rails", max(p["stress_v"] for p in at_rails), 3)
+    say("kvco_min_mhz_per_v", kvco_min / 1e6, 1)
+    say("kvco_max_mhz_per_v", kvco_max / 1e6, 1)
+    say("kvco_scaled_min_mhz_per_v", vdd / 1.2 * kvco_min / 1e6, 1)
+    say("kvco_scaled_max_mhz_per_v", vdd / 1.2 * kvco_max / 1e6, 1)
+    say("kvco_spread", kvco_max / kvco_min, 3)
+    if step_values:
+        say("step_mhz", float(np.mean(step_values)) / 1e6, 1)
     say("margin_low_pct", 100 * (RANGE_LOW_HZ - f_low) / RANGE_LOW_HZ, 2)
     say("margin_high_pct", 100 * (f_high - RANGE_HIGH_HZ) / RANGE_HIGH_HZ, 2)
     say("covering_code_first", covering[0])
     say("covering_code_last", covering[-1])
     say("lock_code", code)
     say("lock_vtune", vtune, 4)
-    say("lock_kvco_mhz_per_v", kvco / 1e6, 1)
-    say("loop_gain_min", min(r["loop_gain"] for r in results.values()), 2)
-    say("tank_amplitude_min_v", min(p["tank_amplitude_v"] for c in covering for p in results[c]["points"]), 3)
-    say("core_power_mw", 1e3 * max(results[c]["core_power_w"] for c in covering), 3)
+    say("lock_kvco_mhz_per_v", lock_kvco / 1e6, 1)
+    say("loop_gain_min", min(g[2] for g in gains.values()), 2)
+    say("tank_amplitude_min_v", min(amplitudes), 3)
+    say("tank_amplitude_max_v", max(amplitudes), 3)
+    say("core_power_mw", 1e3 * max(full[c]["core_power_w"] for c in covering), 3)
+    say("core_current_ma", 1e3 * max(full[c]["core_power_w"] for c in covering) / vdd, 3)
+    say("obuf_power_mw", 1e3 * max(full[c]["buffer_power_w"] for c in covering), 3)
 
-    for c in sorted(results):
-        result = results[c]
+    for c in sorted(everything):
+        result = everything[c]
         for point in result["points"]:
             say(f"f_ghz_c{c}_{point_label(point['vtune'])}", point["f_hz"] / 1e9, 4)
-        local = local_slopes(result)
-        for place, slope in (("vl", local[0]), ("vmid", local[len(local) // 2]), ("vh", local[-1])):
-            say(f"kvco_mhz_per_v_c{c}_{place}", float(slope) / 1e6, 1)
+        if c in kvcos:
+            figures = kvcos[c]
+            for place in ("vl", "vmid", "vh"):
+                say(f"kvco_mhz_per_v_c{c}_{place}", figures[place] / 1e6, 1)
         say(f"tank_amplitude_v_c{c}", min(p["tank_amplitude_v"] for p in result["points"]), 3)
         say(f"swing_mv_c{c}", 1e3 * min(p["swing_v"] for p in result["points"]), 1)
         say(f"stress_v_c{c}", result["stress_v"], 3)
-        say(f"pair_gm_ms_c{c}", 1e3 * result["pair_gm_s"], 2)
-        say(f"tank_rp_ohm_c{c}", result["tank_rp_ohm"], 0)
-        say(f"loop_gain_c{c}", result["loop_gain"], 2)
         say(f"core_power_mw_c{c}", 1e3 * result["core_power_w"], 3)
+    for c in sorted(gains):
+        gm, rp, gain = gains[c]
+        say(f"pair_gm_ms_c{c}", 1e3 * gm, 2)
+        say(f"tank_rp_ohm_c{c}", rp, 0)
+        say(f"loop_gain_c{c}", gain, 2)
     return lines
 
 
 def main():
     corner = simrun.corner()
+    # hand runs keep one folder per corner, so that corners can run side by side
+    bench = BENCH if simrun.under_signoff() else f"{BENCH}/{corner['name']}"
     try:
-        results, covering = sweep(BENCH)
-        lines = report(results, covering, corner["vdd"])
+        full, others, covering, gains = sweep(bench, corner["vdd"])
+        lines = report(full, others, covering, gains, corner["vdd"])
     except (simrun.SimulationError, ValueError, OSError) as error:
         simrun.fail(str(error).splitlines()[0])
     data = {"corner": corner, "covering": covering,
-            "run": os.path.relpath(simrun.workdir(BENCH), simrun.ROOT),
-            "results": {str(c): r for c, r in results.items()}}
-    (simrun.workdir(BENCH) / "tuning.json").write_text(json.dumps(data, indent=1))
+            "run": os.path.relpath(simrun.workdir(bench), simrun.ROOT),
+            "results": {str(c): r for c, r in full.items()},
+            "others": {str(c): r for c, r in others.items()},
+            "gains": {str(c): list(g) for c, g in gains.items()}}
+    (simrun.workdir(bench) / "tuning.json").write_text(json.dumps(data, indent=1))
     print("\n".join(lines))
+    print(f"cpu_minutes = {simrun.cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

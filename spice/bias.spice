@@ -62,8 +62,30 @@ xcascode_load vbc cascode_foot vss rppd w=0.5u l=131u b=0   ; 67 kOhm, about 6 u
 xcascode_switch cascode_foot en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1   ; about 1 kOhm, negligible against 67 kOhm
 Cw_vbc_wire vbc vss 8f   ; about 80 um of metal 2 along the cascode row
 
+* TAIL REFERENCE
+* The oscillator's tail has a loop of its own that forces the Vgs of a long NMOS diode, fed
+* from Iref, across rppd. With the tail on VDD/R it went from 1.45 mA slow to 2.27 mA fast,
+* and the tank amplitude and the varactors' smearing with it. The diode's Vgs rises at slow
+* (ss, 125 C) and falls at fast (ff, -40 C), against the resistor, so the tail moves by about
+* -7% slow and +11% fast. rhigh in place of rppd evens the two corners further but moves the
+* tail by half over temperature at typical, so it was not taken.
+xtail_set_source tail_set_cascode vbp vdd vdd sg13_lv_pmos w=6.8u l=0.5u ng=1 m=1   ; one reference unit, 12.5 uA
+xtail_set_cascode tail_set vbc tail_set_cascode vdd sg13_lv_pmos w=4.8u l=0.2u ng=1 m=1
+xtail_set_diode tail_set tail_set vss vss sg13_lv_nmos w=1u l=2u ng=1 m=1   ; 0.62 V at 12.5 uA, 0.68 V slow, 0.57 V fast
+xtail_ref_mirror tail_ref_cascode vbt vdd vdd sg13_lv_pmos w=6.8u l=0.5u ng=1 m=1   ; as xref_mirror
+xtail_ref_cascode vt vbc tail_ref_cascode vdd sg13_lv_pmos w=4.8u l=0.2u ng=1 m=1   ; as xref_cascode
+xtail_reference vt vss vss rppd w=1u l=192u b=0   ; 49.6 kOhm, 12.5 uA at 0.62 V
+xvbt_cap vbt vdd cap_cmim w=25.8u l=25.8u   ; 1 pF, as xvbp_cap
+Cw_vbt_wire vbt vss 5f   ; about 50 um of metal 2 to the tail mirror
+xtail_amp_in_ref tail_amp_load vt tail_amp_tail vss sg13_lv_nmos w=2u l=1u ng=1 m=1   ; as the reference amplifier
+xtail_amp_in_set vbt tail_set tail_amp_tail vss sg13_lv_nmos w=2u l=1u ng=1 m=1
+xtail_amp_load_diode tail_amp_load tail_amp_load vdd vdd sg13_lv_pmos w=1.7u l=0.5u ng=1 m=1
+xtail_amp_load vbt tail_amp_load vdd vdd sg13_lv_pmos w=1.7u l=0.5u ng=1 m=1
+xtail_amp_tail tail_amp_tail amp_bias vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1   ; biased from the reference loop, which also starts this one
+xvbt_off vbt en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1   ; minimum switch
+
 * OUTPUT MIRRORS
-xtail_mirror tail_cascode vbp vdd vdd sg13_lv_pmos w=54.4u l=0.5u ng=8 m=1   ; 8 reference units, 100 uA
+xtail_mirror tail_cascode vbt vdd vdd sg13_lv_pmos w=54.4u l=0.5u ng=8 m=1   ; 8 tail reference units, 100 uA
 xtail_cascode ib_tail vbc tail_cascode vdd sg13_lv_pmos w=38.4u l=0.2u ng=8 m=1   ; 8 cascode units
 xcp_mirror cp_cascode vbp vdd vdd sg13_lv_pmos w=13.6u l=0.5u ng=2 m=1   ; 2 reference units, 25 uA
 xcp_cascode ib_cp vbc cp_cascode vdd sg13_lv_pmos w=9.6u l=0.2u ng=2 m=1   ; 2 cascode units

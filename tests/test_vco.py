@@ -14,15 +14,31 @@ VDD = 1.2
 KVCO = 150 * MHZ
 
 
-def band(code, middle_hz, slopes=(KVCO,) * 5, swing=0.4, stress=1.3, vdd=VDD):
+def band(code, middle_hz, slopes=(KVCO,) * 6, swing=0.4, stress=1.3, vdd=VDD, vtunes=None):
     """One band's result at the tuning points, with the given slope in each segment."""
-    vtunes = vco.tuning_points(vdd)
+    vtunes = vco.tuning_points(vdd) if vtunes is None else vtunes
     freqs = np.concatenate(([0.0], np.cumsum(np.multiply(slopes, np.diff(vtunes)))))
     freqs += middle_hz - np.interp(vco.window(vdd)[1], vtunes, freqs)
-    points = [{"vtune": v, "f_hz": float(f), "tank_amplitude_v": 0.8, "swing_v": swing}
+    points = [{"vtune": v, "f_hz": float(f), "tank_amplitude_v": 0.8, "swing_v": swing, "stress_v": stress}
               for v, f in zip(vtunes, freqs)]
-    return {"code": code, "points": points, "core_power_w": 2.4e-3, "stress_v": stress,
-            "pair_gm_s": 12e-3, "tank_rp_ohm": 400.0, "loop_gain": 4.8}
+    return {"code": code, "points": points, "core_power_w": 2.4e-3, "buffer_power_w": 5e-3, "stress_v": stress}
+
+
+def cubic_band(code, coefficients, vdd=VDD):
+    """A band whose frequency is a cubic in vtune - vmid, highest power first."""
+    vtunes = vco.tuning_points(vdd)
+    middle = vco.window(vdd)[1]
+    points = [{"vtune": v, "f_hz": float(np.polyval(coefficients, v - middle)), "tank_amplitude_v": 0.8,
+               "swing_v": 0.4, "stress_v": 1.2} for v in vtunes]
+    return {"code": code, "points": points, "core_power_w": 2.4e-3, "buffer_power_w": 5e-3, "stress_v": 1.2}
+
+
+def rails(code=31, stress=1.25, middle_hz=5.4 * GHZ):
+    """A guide run with points at the pump's compliance limits."""
+    return band(code, middle_hz, slopes=(KVCO,) * 4, stress=stress, vtunes=vco.guide_points(VDD))
+
+
+GAINS = {0: (12e-3, 450.0, 5.4), 31: (12e-3, 300.0, 3.6)}
 
 
 def linear(code, middle_hz, slope_hz_per_v, vtunes=None):
@@ -53,18 +69,23 @@ def test_window_refuses_a_garbled_supply(vdd):
         vco.window(vdd)
 
 
-def test_tuning_points_pair_up_at_the_ends_and_around_vmid():
-    assert vco.tuning_points(1.2) == pytest.approx([0.4, 0.45, 0.575, 0.625, 0.75, 0.8], abs=1e-12)
-    assert vco.tuning_points(1.14) == pytest.approx([0.38, 0.43, 0.545, 0.595, 0.71, 0.76], abs=1e-12)
+def test_tuning_points_span_the_window_and_a_margin_beyond_it():
+    assert vco.tuning_points(1.2) == pytest.approx([0.35, 0.4, 0.5, 0.6, 0.7, 0.8, 0.85], abs=1e-12)
+    assert vco.tuning_points(1.14) == pytest.approx([0.33, 0.38, 0.475, 0.57, 0.665, 0.76, 0.81], abs=1e-12)
+
+
+def test_guide_points_reach_the_pump_compliance_limits():
+    assert vco.guide_points(1.2) == pytest.approx([0.05, 0.4, 0.6, 0.8, 1.15], abs=1e-12)
+    assert vco.guide_points(1.26) == pytest.approx([0.05, 0.42, 0.63, 0.84, 1.21], abs=1e-12)
 
 
 # CURVE, ENDS AND SLOPES
 
 def test_curve_returns_vtune_and_frequency_in_order():
     vtunes, freqs = vco.curve(linear(16, 6.0 * GHZ, 200 * MHZ))
-    assert vtunes == pytest.approx([0.4, 0.45, 0.575, 0.625, 0.75, 0.8])
-    assert freqs[0] == pytest.approx(5.96 * GHZ, rel=1e-12)
-    assert freqs[-1] == pytest.approx(6.04 * GHZ, rel=1e-12)
+    assert vtunes == pytest.approx([0.35, 0.4, 0.5, 0.6, 0.7, 0.8, 0.85])
+    assert freqs[0] == pytest.approx(5.95 * GHZ, rel=1e-12)
+    assert freqs[-1] == pytest.approx(6.05 * GHZ, rel=1e-12)
 
 
 def test_frequency_falling_with_vtune_fails():
@@ -94,7 +115,8 @@ def test_curve_refuses_garbled_points(garbled):
 def test_ends_give_vl_vmid_and_vh():
     assert vco.ends(linear(16, 6.0 * GHZ, 200 * MHZ), VDD) == pytest.approx((5.96e9, 6.0e9, 6.04e9), rel=1e-12)
     freqs = [5.95e9, 5.96e9, 5.98e9, 6.00e9, 6.02e9, 6.05e9]
-    bent = {"code": 16, "points": [{"vtune": v, "f_hz": f} for v, f in zip(vco.tuning_points(VDD), freqs)]}
+    vtunes = [0.4, 0.45, 0.575, 0.625, 0.75, 0.8]
+    bent = {"code": 16, "points": [{"vtune": v, "f_hz": f} for v, f in zip(vtunes, freqs)]}
     assert vco.ends(bent, VDD) == pytest.approx((5.95e9, 5.99e9, 6.05e9), rel=1e-12)
 
 
@@ -106,12 +128,53 @@ def test_ends_refuse_a_window_beyond_the_measured_points():
 
 def test_local_slopes_of_a_straight_band():
     slopes = vco.local_slopes(linear(16, 6.0 * GHZ, 200 * MHZ))
-    assert slopes == pytest.approx(np.full(5, 200 * MHZ), rel=1e-9)
+    assert slopes == pytest.approx(np.full(6, 200 * MHZ), rel=1e-9)
 
 
 def test_local_slopes_keep_each_segment_in_place():
-    slopes = (240 * MHZ, 114 * MHZ, 150 * MHZ, 180 * MHZ, 60 * MHZ)
+    slopes = (240 * MHZ, 114 * MHZ, 150 * MHZ, 180 * MHZ, 60 * MHZ, 90 * MHZ)
     assert vco.local_slopes(band(16, 6.0 * GHZ, slopes)) == pytest.approx(slopes, rel=1e-9)
+
+
+# CUBIC FIT
+
+# f = 6 GHz + 190 MHz/V x + 50 MHz/V^2 x^2 - 250 MHz/V^3 x^3 with x = vtune - 0.6,
+# so Kvco = 190 + 100 x - 750 x^2: 140 MHz/V at VL, 190 at vmid, 180 at VH, peak at x = 1/15
+KNOWN_CUBIC = (-250 * MHZ, 50 * MHZ, 190 * MHZ, 6.0 * GHZ)
+
+
+def test_kvco_is_the_derivative_of_a_known_cubic():
+    figures = vco.kvco_figures(cubic_band(16, KNOWN_CUBIC), VDD)
+    assert figures["vl"] == pytest.approx(140 * MHZ, rel=1e-6)
+    assert figures["vmid"] == pytest.approx(190 * MHZ, rel=1e-6)
+    assert figures["vh"] == pytest.approx(180 * MHZ, rel=1e-6)
+    assert figures["max"] == pytest.approx(190 * MHZ + 10 * MHZ / 3, rel=1e-4)
+    assert figures["min"] == pytest.approx(140 * MHZ, rel=1e-6)
+
+
+def test_kvco_of_a_mirrored_cubic_swaps_the_window_edges():
+    mirrored = (-250 * MHZ, -50 * MHZ, 190 * MHZ, 6.0 * GHZ)
+    figures = vco.kvco_figures(cubic_band(16, mirrored), VDD)
+    assert (figures["vl"], figures["vh"]) == pytest.approx((180 * MHZ, 140 * MHZ), rel=1e-6)
+    assert figures["min"] == pytest.approx(140 * MHZ, rel=1e-6)
+
+
+def test_fit_returns_the_cubic_about_vmid():
+    poly, centre = vco.fit(cubic_band(16, KNOWN_CUBIC), VDD)
+    assert centre == pytest.approx(0.6)
+    assert poly == pytest.approx(KNOWN_CUBIC, rel=1e-6)
+    assert vco.kvco(poly, centre, [0.4, 0.8]) == pytest.approx([140 * MHZ, 180 * MHZ], rel=1e-6)
+
+
+def test_fit_refuses_too_few_points_a_short_span_or_a_bad_fit():
+    with pytest.raises(ValueError, match="five"):
+        vco.fit(linear(16, 6.0 * GHZ, 200 * MHZ, [0.35, 0.6, 0.85]), VDD)
+    with pytest.raises(ValueError, match="span"):
+        vco.fit(linear(16, 6.0 * GHZ, 200 * MHZ, [0.45, 0.5, 0.6, 0.7, 0.8, 0.85]), VDD)
+    kinked = cubic_band(16, KNOWN_CUBIC)
+    kinked["points"][3]["f_hz"] += 10 * MHZ
+    with pytest.raises(ValueError, match="misses"):
+        vco.fit(kinked, VDD)
 
 
 # RANGE
@@ -129,8 +192,15 @@ def test_predict_codes_interpolates_one_over_f_squared():
         inverse = [(1 + 0.01 * (code - 16) - 0.05 * (v - 0.6)) / (6.0 * GHZ) ** 2 for v in vtunes]
         return {"code": code, "points": [{"vtune": v, "f_hz": x ** -0.5} for v, x in zip(vtunes, inverse)]}
 
-    results = {code: result(code) for code in vco.COARSE_CODES}
-    assert vco.predict_codes(results, VDD) == set(range(9, 25))
+    results = {code: result(code) for code in (0, 8, 16, 24, 31)}
+    # VL of code c is 6 GHz at (1 + 0.01 (c - 16) + 0.01)^-0.5 and VH at (... - 0.01)^-0.5
+    low = {c: 6.0 * GHZ * (1 + 0.01 * (c - 16) + 0.01) ** -0.5 for c in range(32)}
+    high = {c: 6.0 * GHZ * (1 + 0.01 * (c - 16) - 0.01) ** -0.5 for c in range(32)}
+    expected = {c for c in range(32) if low[c] <= vco.RANGE_HIGH_HZ and high[c] >= vco.RANGE_LOW_HZ}
+    assert vco.predict_codes(results, VDD) == expected
+    assert min(expected) > 0 and max(expected) < 31
+    guide = {code: result(code) for code in vco.GUIDE_CODES}
+    assert vco.predict_codes(guide, VDD) == expected
     with pytest.raises(ValueError):
         vco.predict_codes({}, VDD)
 
@@ -147,12 +217,19 @@ def test_lock_point_takes_the_band_nearest_vmid_in_either_order():
         assert kvco == pytest.approx(KVCO, rel=1e-9)
 
 
-def test_lock_point_kvco_is_the_slope_of_the_segment_it_sits_in():
-    slopes = (100 * MHZ, 150 * MHZ, 200 * MHZ, 250 * MHZ, 300 * MHZ)
-    result = band(16, 6.0 * GHZ, slopes)
-    assert vco.lock_point({16: result}, VDD, 6.0 * GHZ) == pytest.approx((16, 0.6, 200 * MHZ))
-    below = 6.0 * GHZ - 200 * MHZ * 0.025 - 150 * MHZ * 0.075
-    assert vco.lock_point({16: result}, VDD, below) == pytest.approx((16, 0.5, 150 * MHZ))
+def test_lock_point_kvco_is_the_fitted_slope_where_it_sits():
+    result = cubic_band(16, KNOWN_CUBIC)
+    assert vco.lock_point({16: result}, VDD, 6.0 * GHZ) == pytest.approx((16, 0.6, 190 * MHZ))
+    below = float(np.polyval(KNOWN_CUBIC, -0.1))
+    code, vtune, kvco = vco.lock_point({16: result}, VDD, below)
+    assert vtune == pytest.approx(0.5, abs=2e-3)
+    assert kvco == pytest.approx(172.5 * MHZ, rel=0.01)
+
+
+def test_lock_point_of_a_short_run_takes_the_segment_slope():
+    vtunes = [0.4, 0.6, 0.8]
+    result = {"code": 16, "points": [{"vtune": v, "f_hz": f} for v, f in zip(vtunes, (5.96e9, 6.0e9, 6.06e9))]}
+    assert vco.lock_point({16: result}, VDD, 6.03e9) == pytest.approx((16, 0.7, 300 * MHZ))
 
 
 def test_lock_point_fails_when_no_band_reaches_the_target():
@@ -182,6 +259,38 @@ def test_overlap_refuses_bands_that_step_up_or_stand_alone():
     apart = bank([6.0 * GHZ, 5.97 * GHZ, 5.94 * GHZ])
     with pytest.raises(ValueError, match="fewer than two"):
         vco.overlap(apart, [14, 16], VDD)
+
+
+def middles(top_hz, count):
+    return [top_hz - k * 30 * MHZ for k in range(count)]
+
+
+def test_coverage_passes_a_clean_set():
+    # windows 60 MHz wide, 30 MHz apart, from 6.11 to 6.17 GHz down to 5.84 to 5.90 GHz
+    results = bank(middles(6.14 * GHZ, 10))
+    vco.check_coverage(results, sorted(results), VDD)
+
+
+def test_coverage_fails_on_a_gap_at_the_bottom_of_the_range():
+    # the lowest band's window starts at 5.87 GHz and the next one down ends at 5.84 GHz
+    results = bank(middles(6.14 * GHZ, 9))
+    assert min(ends_of(r)[0] for r in results.values()) == pytest.approx(5.87 * GHZ)
+    with pytest.raises(ValueError, match="5.85"):
+        vco.check_coverage(results, sorted(results), VDD)
+
+
+def test_coverage_fails_on_a_gap_at_the_top_of_the_range():
+    results = bank(middles(6.11 * GHZ, 9))
+    assert max(ends_of(r)[2] for r in results.values()) == pytest.approx(6.14 * GHZ)
+    with pytest.raises(ValueError, match="6.15"):
+        vco.check_coverage(results, sorted(results), VDD)
+    # the same set passes once a band reaches past 6.15 GHz
+    results[13] = band(13, 6.13 * GHZ)
+    vco.check_coverage(results, sorted(results), VDD)
+
+
+def ends_of(result):
+    return vco.ends(result, VDD)
 
 
 # SMALL SIGNAL
@@ -267,7 +376,7 @@ def test_stress_pairs_fail_on_a_missing_block_or_file(tmp_path):
 
 # TRANSIENT
 
-def transient_file(path, slots, step=2 * PS, current=-2e-3, startup_current=-5e-3):
+def transient_file(path, slots, step=2 * PS, current=-2e-3, startup_current=-5e-3, buffer_current=-4e-3):
     """wrdata of the tank, buffer output and core current; slots are
     (frequency, tank amplitude, tank offset, output amplitude, output offset) for each point."""
     windows = vco.schedule(len(slots))
@@ -278,7 +387,8 @@ def transient_file(path, slots, step=2 * PS, current=-2e-3, startup_current=-5e-
     tank = tank_amplitude * np.sin(phase) + tank_offset
     output = output_amplitude * np.sin(phase + 0.7) + output_offset
     supply = np.where(t < windows[0][1] - 100 * PS, startup_current, current)
-    columns = [VDD + tank / 2, VDD - tank / 2, 0.9 + output / 2, 0.9 - output / 2, supply]
+    buffer = np.where(t < windows[0][1] - 100 * PS, 2 * buffer_current, buffer_current)
+    columns = [VDD + tank / 2, VDD - tank / 2, 0.9 + output / 2, 0.9 - output / 2, supply, buffer]
     np.savetxt(path, np.column_stack([x for column in columns for x in (t, column)]), fmt="%.9e")
     return path
 
@@ -288,17 +398,18 @@ SLOTS = [(5.9 * GHZ, 0.8, 0.0, 0.4, 0.05), (6.1 * GHZ, 0.6, -0.03, 0.3, -0.02)]
 
 def test_transient_measures_each_window_on_its_own(tmp_path):
     path = transient_file(tmp_path / "tank.txt", SLOTS)
-    points, power = vco.measure_transient(path, [0.4, 0.8], VDD)
+    points, power, buffer_power = vco.measure_transient(path, [0.4, 0.8], VDD)
     assert [p["vtune"] for p in points] == [0.4, 0.8]
     assert [p["f_hz"] for p in points] == pytest.approx([5.9 * GHZ, 6.1 * GHZ], rel=1e-5)
     assert [p["tank_amplitude_v"] for p in points] == pytest.approx([0.8, 0.57], rel=2e-3)
     assert [p["swing_v"] for p in points] == pytest.approx([0.35, 0.28], rel=2e-3)
     assert power == pytest.approx(2.4e-3, rel=1e-6)
+    assert buffer_power == pytest.approx(4.8e-3, rel=1e-6)
 
 
 def test_transient_takes_the_smaller_side_of_an_offset_tank(tmp_path):
     swapped = [(6.1 * GHZ, 0.6, 0.03, 0.3, 0.02), (5.9 * GHZ, 0.8, 0.0, 0.4, -0.05)]
-    points, _ = vco.measure_transient(transient_file(tmp_path / "tank.txt", swapped), [0.4, 0.8], VDD)
+    points, _, _ = vco.measure_transient(transient_file(tmp_path / "tank.txt", swapped), [0.4, 0.8], VDD)
     assert [p["f_hz"] for p in points] == pytest.approx([6.1 * GHZ, 5.9 * GHZ], rel=1e-5)
     assert [p["tank_amplitude_v"] for p in points] == pytest.approx([0.57, 0.8], rel=2e-3)
     assert [p["swing_v"] for p in points] == pytest.approx([0.28, 0.35], rel=2e-3)
@@ -321,14 +432,19 @@ def test_transient_refuses_garbled_data(tmp_path, garbled):
     path = transient_file(tmp_path / "tank.txt", SLOTS)
     vtunes = [0.4, 0.8]
     data = np.loadtxt(path)
+    windows = vco.schedule(2)
+
+    def index(time):
+        return int(np.searchsorted(data[:, 0], time))
+
     if garbled == "nan_output":
-        data[4500, 5] = np.nan
+        data[index(windows[0][1] + 0.5e-9), 5] = np.nan
     elif garbled == "nan_tank":
-        data[8500, 1] = np.nan
+        data[index(windows[1][1] + 0.5e-9), 1] = np.nan
     elif garbled == "truncated":
-        data = data[:7000]
+        data = data[:index(windows[1][1] - 0.5e-9)]
     elif garbled == "truncated_in_window":
-        data = data[:9000]
+        data = data[:index(windows[1][1] + 0.5e-9)]
     else:
         vtunes = []
     np.savetxt(path, data)
@@ -340,80 +456,184 @@ def test_transient_refuses_a_missing_or_short_file(tmp_path):
     with pytest.raises(OSError):
         vco.measure_transient(tmp_path / "absent.txt", [0.4, 0.8], VDD)
     short = tmp_path / "short.txt"
-    np.savetxt(short, np.loadtxt(transient_file(tmp_path / "tank.txt", SLOTS))[:, :8])
+    np.savetxt(short, np.loadtxt(transient_file(tmp_path / "tank.txt", SLOTS))[:, :10])
     with pytest.raises(simrun.SimulationError):
         vco.measure_transient(short, [0.4, 0.8], VDD)
 
 
 # REPORT
 
+def report(results, covering=None, others=None, gains=GAINS):
+    others = {31: rails()} if others is None else others
+    return figures(vco.report(results, others, sorted(results) if covering is None else covering, gains, VDD))
+
+
 def test_report_prints_the_bank_figures():
-    results = bank([6.06 * GHZ, 6.03 * GHZ, 6.0 * GHZ, 5.97 * GHZ, 5.94 * GHZ])
-    printed = figures(vco.report(results, sorted(results), VDD))
-    assert printed["f_low_ghz"] == "5.9100"
-    assert printed["f_high_ghz"] == "6.0900"
+    results = bank([6.16 * GHZ, 6.13 * GHZ, 6.10 * GHZ, 6.07 * GHZ, 6.04 * GHZ, 6.01 * GHZ, 5.98 * GHZ,
+                    5.95 * GHZ, 5.92 * GHZ, 5.89 * GHZ, 5.86 * GHZ])
+    printed = report(results)
+    assert printed["f_low_ghz"] == "5.3700"
+    assert printed["f_high_ghz"] == "6.1900"
     assert printed["overlap_pct"] == "100.0"
     assert printed["step_mhz"] == "30.0"
-    assert printed["lock_code"] == "16"
-    assert printed["lock_vtune"] == "0.6000"
+    assert printed["lock_code"] == "19"
+    assert printed["lock_vtune"] == "0.5333"
     assert printed["kvco_mhz_per_v_c15_vmid"] == "150.0"
+    assert printed["kvco_min_mhz_per_v"] == "150.0"
+    assert printed["loop_gain_min"] == "3.60"
+    assert printed["obuf_power_mw"] == "5.000"
 
 
-@pytest.mark.parametrize("third_band_hz, swings", [(5.96 * GHZ, (0.30, 0.35)), (5.98 * GHZ, (0.35, 0.30))])
+@pytest.mark.parametrize("third_band_hz, swings", [(6.08 * GHZ, (0.30, 0.35)), (6.10 * GHZ, (0.35, 0.30))])
 def test_report_picks_the_least_overlap_and_swing(third_band_hz, swings):
-    middles = [6.03 * GHZ, 6.0 * GHZ, third_band_hz, 5.94 * GHZ]
+    middles = [6.15 * GHZ, 6.12 * GHZ, third_band_hz, 6.06 * GHZ, 6.03 * GHZ, 6.0 * GHZ, 5.97 * GHZ, 5.94 * GHZ,
+               5.91 * GHZ, 5.88 * GHZ]
     results = bank(middles)
     results[15] = band(15, middles[1], swing=swings[0])
     results[16] = band(16, middles[2], swing=swings[1])
-    printed = figures(vco.report(results, sorted(results), VDD))
+    printed = report(results)
     assert printed["overlap_pct"] == "50.0"
     assert printed["swing_mv"] == "300.0"
 
 
 @pytest.mark.parametrize("stresses", [(1.45, 1.32), (1.32, 1.45)])
-def test_report_picks_the_largest_stress(stresses):
-    results = bank([6.03 * GHZ, 6.0 * GHZ, 5.97 * GHZ])
-    results[14]["stress_v"], results[16]["stress_v"] = stresses
-    assert figures(vco.report(results, sorted(results), VDD))["stress_v"] == "1.450"
+def test_report_picks_the_largest_stress_in_the_window(stresses):
+    results = bank(middles(6.14 * GHZ, 10))
+    results[14]["points"][3]["stress_v"], results[16]["points"][5]["stress_v"] = stresses
+    printed = report(results)
+    assert printed["stress_v_window"] == "1.450"
+    assert printed["stress_v_rails"] == "1.250"
+    assert printed["stress_v"] == "1.450"
 
 
-STEEP_FIRST = (240 * MHZ, 114 * MHZ, KVCO, KVCO, KVCO)
-SHALLOW_FIRST = (60 * MHZ, 186 * MHZ, KVCO, KVCO, KVCO)
+@pytest.mark.parametrize("rail", [0, -1])
+def test_report_takes_stress_at_either_rail(rail):
+    others = {31: rails(stress=1.2)}
+    others[31]["points"][rail]["stress_v"] = 1.47
+    printed = report(bank(middles(6.14 * GHZ, 10)), others=others)
+    assert printed["stress_v_window"] == "1.300"
+    assert printed["stress_v_rails"] == "1.470"
+    assert printed["stress_v"] == "1.470"
 
 
-# Both shapes keep the ends and vmid of a straight 150 MHz/V band
-@pytest.mark.parametrize("shapes", [(STEEP_FIRST, SHALLOW_FIRST), (SHALLOW_FIRST, STEEP_FIRST)])
-def test_report_picks_the_kvco_extremes(shapes):
-    results = bank([6.03 * GHZ, 6.0 * GHZ, 5.97 * GHZ])
-    results[14] = band(14, 6.03 * GHZ, shapes[0])
-    results[16] = band(16, 5.97 * GHZ, shapes[1])
-    printed = figures(vco.report(results, sorted(results), VDD))
-    assert printed["kvco_min_mhz_per_v"] == "60.0"
-    assert printed["kvco_max_mhz_per_v"] == "240.0"
-    assert printed["overlap_pct"] == "100.0"
+def test_report_fails_without_a_run_at_the_rails():
+    with pytest.raises(ValueError, match="compliance"):
+        report(bank(middles(6.14 * GHZ, 10)), others={})
+
+
+def test_report_fails_on_a_gap_at_either_end_of_the_range():
+    with pytest.raises(ValueError, match="5.85"):
+        report(bank(middles(6.14 * GHZ, 9)))
+    with pytest.raises(ValueError, match="6.15"):
+        report(bank(middles(6.11 * GHZ, 9)))
+
+
+@pytest.mark.parametrize("order", [(16, 20), (20, 16)])
+def test_report_picks_the_kvco_extremes_from_the_fits(order):
+    results = bank(middles(6.14 * GHZ, 10))
+    centre = {16: 6.08 * GHZ, 20: 5.96 * GHZ}
+    rising = (-250 * MHZ, 50 * MHZ, 190 * MHZ, centre[order[0]])
+    falling = (-250 * MHZ, -50 * MHZ, 190 * MHZ, centre[order[1]])
+    results[order[0]] = cubic_band(order[0], rising)
+    results[order[1]] = cubic_band(order[1], falling)
+    printed = report(results)
+    assert printed["kvco_min_mhz_per_v"] == "140.0"
+    assert printed["kvco_max_mhz_per_v"] == "193.3"
+    assert printed[f"kvco_mhz_per_v_c{order[0]}_vl"] == "140.0"
+    assert printed[f"kvco_mhz_per_v_c{order[1]}_vh"] == "140.0"
+
+
+def test_report_scales_kvco_with_the_supply():
+    results = {14 + k: band(14 + k, m, vdd=1.26) for k, m in enumerate(middles(6.14 * GHZ, 10))}
+    others = {31: band(31, 5.4 * GHZ, slopes=(KVCO,) * 4, vtunes=vco.guide_points(1.26))}
+    printed = figures(vco.report(results, others, sorted(results), GAINS, 1.26))
+    assert printed["kvco_min_mhz_per_v"] == "150.0"
+    assert printed["kvco_scaled_min_mhz_per_v"] == "157.5"
 
 
 def test_report_leaves_bands_outside_the_range_out_of_kvco_and_swing():
-    results = bank([6.03 * GHZ, 6.0 * GHZ, 5.97 * GHZ])
-    results[13] = band(13, 6.4 * GHZ, slopes=(400 * MHZ,) * 5, swing=0.1)
-    printed = figures(vco.report(results, [14, 15, 16], VDD))
+    results = bank(middles(6.14 * GHZ, 10))
+    results[13] = band(13, 6.4 * GHZ, slopes=(400 * MHZ,) * 6, swing=0.1)
+    printed = report(results, covering=list(range(14, 24)))
     assert printed["kvco_max_mhz_per_v"] == "150.0"
     assert printed["swing_mv"] == "400.0"
+    assert "kvco_mhz_per_v_c13_vl" not in printed
 
 
-@pytest.mark.parametrize("code", [14, 16])
+@pytest.mark.parametrize("code", [14, 23])
 def test_report_refuses_a_garbled_figure_in_first_or_last_band(code):
-    results = bank([6.03 * GHZ, 6.0 * GHZ, 5.97 * GHZ])
-    results[code]["points"][2]["swing_v"] = np.nan
+    for key in ("swing_v", "stress_v", "f_hz"):
+        results = bank(middles(6.14 * GHZ, 10))
+        results[code]["points"][2][key] = np.nan
+        with pytest.raises(ValueError):
+            report(results)
+    results = bank(middles(6.14 * GHZ, 10))
+    results[code]["buffer_power_w"] = np.nan
     with pytest.raises(ValueError):
-        vco.report(results, sorted(results), VDD)
-    results = bank([6.03 * GHZ, 6.0 * GHZ, 5.97 * GHZ])
-    results[code]["stress_v"] = np.nan
+        report(results)
+
+
+def test_report_refuses_a_garbled_or_missing_gain():
     with pytest.raises(ValueError):
-        vco.report(results, sorted(results), VDD)
+        report(bank(middles(6.14 * GHZ, 10)), gains={31: (12e-3, np.nan, 3.6)})
+    with pytest.raises(ValueError):
+        report(bank(middles(6.14 * GHZ, 10)), gains={})
 
 
 def test_report_fails_without_a_covering_band():
     results = bank([6.4 * GHZ, 6.37 * GHZ])
     with pytest.raises(ValueError, match="no band"):
-        vco.report(results, [], VDD)
+        report(results, covering=[])
+
+
+# SWEEP
+
+def fake_bank(vdd=VDD, top_code=8):
+    """run_codes stand-in: bands 30 MHz apart, 60 MHz over the window, code top_code at 6.2 GHz."""
+    calls = []
+
+    def run_codes(bench, codes, vtunes, with_small_signal=False, with_stress=False, vdd=None):
+        calls.append((tuple(codes), len(vtunes)))
+        results = {}
+        for code in codes:
+            middle = 6.2 * GHZ - 30 * MHZ * (code - top_code)
+            points = [{"vtune": v, "f_hz": middle + KVCO * (v - 0.6), "tank_amplitude_v": 0.6,
+                       "swing_v": 0.4, "stress_v": 1.2} for v in vtunes]
+            results[code] = {"code": code, "points": points, "core_power_w": 2e-3, "buffer_power_w": 5e-3,
+                             "stress_v": 1.2}
+        return results
+
+    return run_codes, calls
+
+
+def test_find_covering_runs_the_guide_the_predicted_codes_and_probes_the_neighbours(monkeypatch):
+    run_codes, calls = fake_bank()
+    monkeypatch.setattr(vco, "run_codes", run_codes)
+    full, others, covering = vco.find_covering("test", VDD, with_stress=False)
+    # code c spans 6.2 GHz - 30 MHz (c - 8) +- 30 MHz, so codes 9 to 20 reach 5.85 to 6.15 GHz
+    assert covering == list(range(9, 21))
+    assert calls[0] == (vco.GUIDE_CODES, 5)
+    assert {8, 21} <= set(others) | set(full)
+    assert all(len(r["points"]) == 7 for r in full.values())
+
+
+def test_band_fits_gives_every_covering_code_with_its_step(monkeypatch):
+    run_codes, _ = fake_bank()
+    monkeypatch.setattr(vco, "run_codes", run_codes)
+    fits = vco.band_fits("test", VDD)
+    assert [f["code"] for f in fits] == list(range(9, 21))
+    first = fits[0]
+    assert first["f_vmid_hz"] == pytest.approx(6.17 * GHZ)
+    assert first["f_vl_hz"] == pytest.approx(6.14 * GHZ)
+    assert first["kvco_vl"] == pytest.approx(KVCO, rel=1e-6)
+    assert first["kvco_min"] == pytest.approx(KVCO, rel=1e-6)
+    assert all(f["step_hz"] == pytest.approx(30 * MHZ) for f in fits)
+    assert len(first["vtunes"]) == len(first["freqs"]) == 7
+    assert first["poly"]["centre"] == pytest.approx(0.6)
+
+
+def test_band_fits_fails_when_no_band_covers(monkeypatch):
+    run_codes, _ = fake_bank(top_code=-40)
+    monkeypatch.setattr(vco, "run_codes", run_codes)
+    with pytest.raises(ValueError, match="no band"):
+        vco.band_fits("test", VDD)
