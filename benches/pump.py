@@ -15,23 +15,42 @@ EDGE = 50e-12
 SOURCE_OHMS = 50
 TIME_STEP = 20e-12
 
-RELEASE = 0.5e-9  # preset and PFD enable let go half a period before the first edge
+RELEASE = 0.5e-9  # the PFD enable lets go half a period before the first edge
 FIRST_EDGE = 1e-9
-BALANCE_CYCLES = 5
 SPUR_CYCLES = 9
 SPUR_PERIODS = 4  # whole periods at the end of the spur run
 SAMPLE_BEFORE_EDGE = 0.3e-9  # filter read after the hold pulse and before the next pump pulse
+STOP_AFTER_EDGE = 0.3e-9  # the last ref edge reaches the PFD inside the run
 
 OFFSETS = (-50e-12, 50e-12)  # fb minus ref at the sources
+SEGMENT_CYCLES = 2  # cycles at each offset of a balance run, after the first
 EXTRA_OFFSET_STEP = 100e-12
 EXTRA_OFFSET_LIMIT = 300e-12
+
+# The PFD acts on rising edges only, so the static error is judged at 50% duty and the
+# other duties move only the sampling pulse.
+DUTIES = (0.4, 0.5, 0.6)
+NOMINAL_DUTY = 0.5
+
+FIT_CYCLES = 4  # cycles of each duty run in loop_fits, enough for three timed cycles
+SWITCH_TEST_CURRENT = 10e-6
+
+# Bias step of the control sequence, and the preset run that sizes it. The bias block's own
+# start-up at the slow corner sets it (tail at 95% about 205 ns after the enable), not the preset.
+BIAS_STEP_CYCLES = 64
+BIAS_START = 0.1e-9
+PRESET_TOLERANCE = 10e-3
+TAIL_SHARE = 0.95
+PRESET_MAX_STEP = 0.5e-9
 
 C1 = 40e-12
 C2 = 1.5e-12
 C_HOLD = 0.5e-12
 UNTRIMMED = (1, 0)  # trim1, trim0
 POINTS = ("vl", "vmid", "vh")
+SPUR_PLAN = {0.4: ("vmid",), 0.5: POINTS, 0.6: ("vmid",)}  # the spur hardly moves with duty
 COLUMNS = ["v(ref_buf)", "v(fb)", "v(up)", "v(dn)", "v(c1)", "v(pump_out)", "v(vtune)", "v(xhold.sample)"]
+PRESET_COLUMNS = ["v(c1)", "v(vmid)", "i(vtail_probe)", "v(vtune)"]
 
 
 def lock_voltages(vdd):
@@ -40,16 +59,37 @@ def lock_voltages(vdd):
 
 # DECKS
 
-def fixture(vdd, lock_node):
-    """Supplies, bias and its loads, the blocks under test and the varactor load on vtune."""
+def fixture(vdd, bias_enable=None, varactor_load=None):
+    """Supplies, bias and its loads, the blocks under test and the varactor load on vtune.
+
+    bias_enable is the source text of the enable (default on from the start). With
+    varactor_load (F) a capacitor and a diode stand in for the core.
+    """
     trim1, trim0 = UNTRIMMED
+    enable = bias_enable or f"{vdd}"
+    if varactor_load is None:
+        load = """* VARACTOR LOAD
+* The core itself, with its tail off and the band code at zero, loads vtune with its
+* varactors at their bias. Its tail diode takes ib_tail.
+Vtail_probe ib_tail tail_in 0
+Xcore vdd 0 tank_p tank_n vtune 0 0 0 0 0 tail_in vg0 vg1 vg2 0 vco_core
+Xcoil tank_p tank_n vdd coil
+"""
+    else:
+        load = f"""* VARACTOR LOAD
+* The core's varactor capacitance at this point, measured by varactor_load(), and a diode for its tail.
+Vtail_probe ib_tail tail_in 0
+Xtail_diode tail_in tail_in 0 0 sg13_lv_nmos w=10u l=0.3u ng=4
+"""
+        if varactor_load > 0:
+            load += f"Cvaractors vtune 0 {varactor_load:.4e}\n"
     return f"""
 .options method=trap
 
 * SUPPLIES
 Vsupply vdd 0 {vdd}
 Vpump_supply vdd_pump 0 {vdd}
-Vbias_enable bias_en 0 {vdd}
+Vbias_enable bias_en 0 {enable}
 Vtrim1 trim1 0 {vdd * trim1}
 Vtrim0 trim0 0 {vdd * trim0}
 
@@ -59,7 +99,6 @@ Xdiv1_diode ib_div1 ib_div1 0 0 sg13_lv_nmos w=10u l=0.3u ng=4 ; the dividers' a
 Xdiv2_diode ib_div2 ib_div2 0 0 sg13_lv_nmos w=10u l=0.3u ng=4
 Xobuf_diode ib_obuf ib_obuf 0 0 sg13_lv_nmos w=10u l=0.3u ng=4
 Cw_ib_cp_wire ib_cp 0 30f ; 200 um of Metal2 at 0.15 fF/um to the pump
-Cw_vmid_wire vmid 0 30f ; 200 um to the filter and the hold switch
 Cw_vl_wire vl 0 15f
 Cw_vh_wire vh 0 15f
 
@@ -70,54 +109,113 @@ Cw_dn_wire dn 0 4f
 Cw_dnb_wire dnb 0 4f
 Xpump vdd_pump 0 up upb dn dnb pump_out ib_cp trim0 trim1 bias_en cp
 Cw_pump_out_wire pump_out 0 5f ; 30 um branch to the hold switch
-Xfilter vdd 0 pump_out c1 {lock_node} preset lpf
+Xfilter vdd 0 pump_out c1 preset lpf
 Cw_c1_wire c1 0 15f ; 100 um to the window comparators
-Xhold vdd 0 pump_out ref_buf vtune {lock_node} preset sh
+Xhold vdd 0 pump_out ref_buf vtune preset sh
 
-* VARACTOR LOAD
-* The core itself, with its tail off and the band code at zero, loads vtune with its
-* varactors at their bias. Its tail diode takes ib_tail.
-Xcore vdd 0 tank_p tank_n vtune 0 0 0 0 0 ib_tail vg0 vg1 vg2 0 vco_core
-Xcoil tank_p tank_n vdd coil
-"""
+{load}"""
 
 
-def clock_source(name, node, vdd, first_edge):
-    high = REF_PERIOD / 2 - EDGE
+def clock_source(name, node, vdd, first_edge, duty=NOMINAL_DUTY):
+    high = duty * REF_PERIOD - EDGE
     return f"V{name} {node} 0 PULSE(0 {vdd} {first_edge:.4e} {EDGE:.1e} {EDGE:.1e} {high:.4e} {REF_PERIOD:.4e})"
 
 
-def transient_deck(vdd, point, offset, cycles, data):
-    """Filter and hold preset to the point through their vmid pins, then ref and fb at a fixed offset."""
-    stop = FIRST_EDGE + cycles * REF_PERIOD
-    release = f"{RELEASE:.4e} {vdd} {RELEASE + EDGE:.4e} 0"
+def feedback_source(vdd, cycle_offsets):
+    """fb at 50% duty with its own offset from ref in each cycle, then held low."""
+    points = [(0.0, 0.0)]
+    for cycle, offset in enumerate(cycle_offsets):
+        rise = FIRST_EDGE + cycle * REF_PERIOD + offset
+        fall = rise + REF_PERIOD / 2
+        points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
+    return "Vfb fb_source 0 PWL(" + " ".join(f"{t:.5e} {v:g}" for t, v in points) + ")"
+
+
+def segment_offsets(offsets):
+    """Offset of each cycle of a balance run: the first offset for the start cycle, then each for its segment."""
+    return [offsets[0]] + [offset for offset in offsets for _ in range(SEGMENT_CYCLES)]
+
+
+def transient_deck(vdd, point, cycle_offsets, data, duty=NOMINAL_DUTY, varactor_load=None):
+    """Filter and hold started at the point, then ref and fb with the given offset in each cycle."""
+    level = lock_voltages(vdd)[point]
+    cycles = len(cycle_offsets)
+    stop = FIRST_EDGE + cycles * REF_PERIOD + STOP_AFTER_EDGE
     enable = f"{RELEASE:.4e} 0 {RELEASE + EDGE:.4e} {vdd}"
-    return fixture(vdd, point) + f"""
+    return fixture(vdd, varactor_load=varactor_load) + f"""
 * CONTROLS
-Vpreset preset 0 PWL(0 {vdd} {release})
+Vpreset preset 0 0
 Vpfd_enable pfd_en 0 PWL(0 0 {enable})
 
 * PFD
 Xpfd vdd 0 ref_buf fb pfd_en up upb dn dnb pfd
 
 * REFERENCE
-{clock_source("ref", "ref_source", vdd, FIRST_EDGE)}
+{clock_source("ref", "ref_source", vdd, FIRST_EDGE, duty)}
 Rref_source ref_source ref {SOURCE_OHMS}
 Xrefbuf vdd 0 ref ref_buf refbuf
 Cw_ref_buf_wire ref_buf 0 30f ; 200 um to the PFD, the phase window and the sampling pulse
 Cpwin_ref ref_buf 0 4f ; the phase window's delay gate and flip-flop inputs
 
 * FEEDBACK
-{clock_source("fb", "fb_source", vdd, FIRST_EDGE + offset)}
+{feedback_source(vdd, cycle_offsets)}
 Rfb_source fb_source fb_in {SOURCE_OHMS}
 Xfb_first fb_mid fb_in vdd 0 sg13g2_inv_2
 Xfb_second fb fb_mid vdd 0 sg13g2_inv_2
 Cw_fb_wire fb 0 15f ; 100 um to the PFD and the phase window
 Cpwin_fb fb 0 4f
 
+* START AT THE POINT
+.ic v(c1)={level:.5f} v(pump_out)={level:.5f} v(vtune)={level:.5f}
+
 .control
 tran {TIME_STEP:.1e} {stop:.4e} 0 {TIME_STEP:.1e}
 wrdata {data} {" ".join(COLUMNS)}
+.endc
+"""
+
+
+def preset_deck(vdd, start, stop, data, preset=True):
+    """Bias enabled from off with preset asserted, C1, C2 and the hold node started at start."""
+    enable = f"PWL(0 0 {BIAS_START:.4e} 0 {BIAS_START + EDGE:.4e} {vdd})"
+    return fixture(vdd, bias_enable=enable) + f"""
+* CONTROLS
+* The PFD is held in reset through Bias, so its outputs are static and the reference,
+* whose sampling pulses only touch nodes the dividers already hold, is left low.
+Vpreset preset 0 {vdd if preset else 0}
+Vref_low ref_buf 0 0
+Vup up 0 0
+Vupb upb 0 {vdd}
+Vdn dn 0 0
+Vdnb dnb 0 {vdd}
+
+* START
+.ic v(c1)={start:.5f} v(pump_out)={start:.5f} v(vtune)={start:.5f}
+
+.control
+tran {TIME_STEP:.1e} {stop:.4e} 0 {PRESET_MAX_STEP:.1e}
+wrdata {data} {" ".join(PRESET_COLUMNS)}
+.endc
+"""
+
+
+def varactor_deck(vdd):
+    """Small-signal capacitance of the core on vtune at VL, vmid and VH, tail off."""
+    lines = []
+    for point, level in lock_voltages(vdd).items():
+        lines += [f"alter Vtune dc = {level:.5f}", "ac lin 1 10meg 10meg",
+                  f"let c_{point} = -imag(i(Vtune)) / (2 * 3.14159265359 * 1e7)", f"print c_{point}"]
+    body = "\n".join(lines)
+    return f"""
+Vsupply vdd 0 {vdd}
+Vbias_enable bias_en 0 {vdd}
+Xbias vdd 0 bias_en vmid vl vh vg0 vg1 vg2 ib_tail ib_cp ib_div1 ib_div2 ib_obuf bias
+Xcore vdd 0 tank_p tank_n vtune 0 0 0 0 0 ib_tail vg0 vg1 vg2 0 vco_core
+Xcoil tank_p tank_n vdd coil
+Vtune vtune 0 dc {vdd / 2:.5f} ac 1
+
+.control
+{body}
 .endc
 """
 
@@ -138,7 +236,7 @@ def current_deck(vdd):
                 f"print {name}_{point} supply_{name}_{point}",
             ]
     body = "\n".join(lines)
-    return fixture(vdd, "vmid") + f"""
+    return fixture(vdd, varactor_load=0.0) + f"""
 * CONTROLS
 Vpreset preset 0 0
 Vref_low ref_buf 0 0
@@ -210,27 +308,106 @@ def detrended(t, v, ref_edges):
 
 
 def pump_timing(t, ref, up, dn, sample, vdd):
-    """(gap from the pump turning off to the sample opening, sample width), means over the run."""
+    """Means over the run of the sampling pulse's timing, in seconds, as a dict:
+
+    gap (pump off to sample opening), width, opening (from the rising ref edge) and
+    end_margin (sample closing to the next rising ref edge).
+    """
     level = vdd / 2
     ref_edges = measure.crossings(t, ref, level)
     up_off = measure.crossings(t, up, level, rising=False)
     dn_off = measure.crossings(t, dn, level, rising=False)
     opens = measure.crossings(t, sample, level)
     closes = measure.crossings(t, sample, level, rising=False)
-    gaps, widths = [], []
+    gaps, widths, openings, margins = [], [], [], []
     for edge, following in zip(ref_edges[1:-1], ref_edges[2:]):
         off = [x[(x > edge) & (x < following)] for x in (up_off, dn_off)]
         opened = opens[(opens > edge) & (opens < following)]
         if any(x.size == 0 for x in off) or opened.size != 1:
             continue
         closed = closes[closes > opened[0]]
-        if closed.size == 0:
+        if closed.size == 0 or closed[0] > following:
             continue
         gaps.append(opened[0] - max(off[0][0], off[1][0]))
         widths.append(closed[0] - opened[0])
+        openings.append(opened[0] - edge)
+        margins.append(following - closed[0])
     if not gaps:
         raise ValueError("no cycle with both pump pulses and one sampling pulse")
-    return float(np.mean(gaps)), float(np.mean(widths))
+    return {"gap": float(np.mean(gaps)), "width": float(np.mean(widths)),
+            "opening": float(np.mean(openings)), "end_margin": float(np.mean(margins))}
+
+
+def overlap(t, ref, up, dn, vdd):
+    """Mean width of the shorter of the up and dn pulses in each whole cycle after the first."""
+    level = vdd / 2
+    ref_edges = measure.crossings(t, ref, level)
+    pulses = []
+    for signal in (up, dn):
+        rises = measure.crossings(t, signal, level)
+        falls = measure.crossings(t, signal, level, rising=False)
+        pulses.append((rises, falls))
+    widths = []
+    for edge, following in zip(ref_edges[1:-1], ref_edges[2:]):
+        shortest = None
+        for rises, falls in pulses:
+            rise = rises[(rises > edge - REF_PERIOD / 4) & (rises < following - REF_PERIOD / 4)]
+            if rise.size != 1:
+                break
+            fall = falls[falls > rise[0]]
+            if fall.size == 0:
+                break
+            width = fall[0] - rise[0]
+            shortest = width if shortest is None else min(shortest, width)
+        else:
+            widths.append(shortest)
+    if not widths:
+        raise ValueError("no cycle with one up and one dn pulse")
+    return float(np.mean(widths))
+
+
+def settle_time(t, error, tolerance, t_from=0.0):
+    """Time after t_from from which |error| stays within tolerance to the end of the data."""
+    time, value = np.asarray(t, dtype=float), np.asarray(error, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise ValueError("error is not a waveform on increasing time")
+    if not np.all(np.isfinite(value)):
+        raise ValueError("error has NaN or infinite values")
+    if not tolerance > 0:
+        raise ValueError(f"tolerance must be positive, got {tolerance!r}")
+    outside = np.flatnonzero(np.abs(value) > tolerance)
+    if outside.size and outside[-1] == value.size - 1:
+        raise ValueError(f"still {abs(value[-1]) * 1e3:.3g} mV out at the end of the run")
+    if outside.size == 0:
+        return max(time[0] - t_from, 0.0)
+    i = outside[-1]
+    target = np.sign(value[i]) * tolerance
+    crossing = time[i] + (target - value[i]) * (time[i + 1] - time[i]) / (value[i + 1] - value[i])
+    return max(float(crossing) - t_from, 0.0)
+
+
+def largest_dip(t, v, t_reference, v_reference):
+    """Largest departure of v from the reference waveform, on the times of v (both directions)."""
+    time, value = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    reference_time, reference = np.asarray(t_reference, dtype=float), np.asarray(v_reference, dtype=float)
+    for x, y, name in ((time, value, "v"), (reference_time, reference, "reference")):
+        if x.ndim != 1 or x.shape != y.shape or x.size < 2 or np.any(np.diff(x) <= 0):
+            raise ValueError(f"{name} is not a waveform on increasing time")
+        if not np.all(np.isfinite(y)):
+            raise ValueError(f"{name} has NaN or infinite values")
+    if time[0] < reference_time[0] or time[-1] > reference_time[-1]:
+        raise ValueError("the reference waveform does not cover the run")
+    return float(np.max(np.abs(value - np.interp(time, reference_time, reference))))
+
+
+def value_at(t, v, when):
+    """v at time when, interpolated; when must lie inside the data."""
+    time, value = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if time.shape != value.shape or time.size < 2 or not np.all(np.isfinite(value)):
+        raise ValueError("waveform is garbled")
+    if not time[0] <= when <= time[-1]:
+        raise ValueError(f"{when * 1e9:.4g} ns lies outside the run ({time[0] * 1e9:.4g} to {time[-1] * 1e9:.4g} ns)")
+    return float(np.interp(when, time, value))
 
 
 def read_run(path, vdd):
@@ -262,44 +439,69 @@ def oscillator_gain(vdd):
         raise ValueError(f"the netlist lacks {', '.join(missing)}, so Kvco cannot be fitted")
     import vco
     code, _, _, band = vco.lock_band(BENCH)
-    vtunes, freqs = vco.curve(band)
-    slopes = np.diff(freqs) / np.diff(vtunes)
-    if np.any(slopes <= 0):
+    slopes = vco.kvco_figures(band, vdd)
+    if min(slopes.values()) <= 0:
         raise ValueError(f"band {code}: frequency does not rise with vtune")
-    return {"vl": float(slopes[0]), "vmid": float(slopes[len(slopes) // 2]), "vh": float(slopes[-1])}
+    return {point: slopes[point] for point in POINTS}
 
 
 # RUNS
 
-def balance_runs(vdd, jobs_offsets):
-    """Run the charge-balance decks for {(point, offset)} and return {(point, offset): (offset, charge)}."""
-    folder = simrun.workdir(BENCH)
-    jobs = []
-    names = {}
-    for point, offset in jobs_offsets:
-        name = f"balance_{point}_{offset * 1e12:+.0f}ps".replace("+", "p").replace("-", "m")
-        data = folder / f"{name}.txt"
-        jobs.append((name, transient_deck(vdd, point, offset, BALANCE_CYCLES, data.name), ()))
-        names[(point, offset)] = data
-    simrun.run_many(BENCH, jobs)
-    results = {}
-    for key, data in names.items():
-        run = read_run(data, vdd)
-        charge = filter_charge(run["c1"], run["pump_out"], run["vtune"])
-        results[key] = (mean_offset(run["ref_edges"], run["fb_edges"]),
-                        net_charge_per_cycle(run["t"], charge, run["ref_edges"]))
+def varactor_load(vdd):
+    """The core's capacitance on vtune at each point, from an .ac run."""
+    log = simrun.run(BENCH, "varactors", varactor_deck(vdd))
+    loads = {point: simrun.measured(log, f"c_{point}") for point in POINTS}
+    if not all(0 < value < 5e-12 for value in loads.values()):
+        raise ValueError("varactor load outside 0 to 5 pF: " + ", ".join(f"{p} {v:.3g}" for p, v in loads.items()))
+    return loads
+
+
+def segment_results(run, count):
+    """(mean offset, net charge per cycle) of each offset segment of a balance run."""
+    charge = filter_charge(run["c1"], run["pump_out"], run["vtune"])
+    results = []
+    for segment in range(count):
+        first = 1 + segment * SEGMENT_CYCLES
+        edges = run["ref_edges"][first:first + SEGMENT_CYCLES + 1]
+        if edges.size != SEGMENT_CYCLES + 1:
+            raise ValueError(f"segment {segment}: {edges.size} ref edges, need {SEGMENT_CYCLES + 1}")
+        results.append((mean_offset(edges[:-1], run["fb_edges"], skip=0),
+                        net_charge_per_cycle(run["t"], charge, edges, skip=0)))
     return results
 
 
-def static_errors(vdd):
+def balance_runs(vdd, jobs_offsets, loads):
+    """Run one charge-balance deck for each (point, offsets) and return {(point, offset): (offset, charge)}.
+
+    Each run holds fb at each offset in turn, SEGMENT_CYCLES cycles at a time, after one start cycle.
+    """
+    folder = simrun.workdir(BENCH)
+    jobs, names = [], {}
+    for point, offsets in jobs_offsets:
+        label = "_".join(f"{offset * 1e12:+.0f}ps" for offset in offsets).replace("+", "p").replace("-", "m")
+        name = f"balance_{point}_{label}"
+        data = folder / f"{name}.txt"
+        deck = transient_deck(vdd, point, segment_offsets(offsets), data.name, varactor_load=loads[point])
+        jobs.append((name, deck, ()))
+        names[(point, tuple(offsets))] = data
+    simrun.run_many(BENCH, jobs)
+    results = {}
+    for (point, offsets), data in names.items():
+        measured = segment_results(read_run(data, vdd), len(offsets))
+        for offset, result in zip(offsets, measured):
+            results[(point, offset)] = result
+    return results
+
+
+def static_errors(vdd, loads, points=POINTS):
     """Locked offset at each point, and the source offset that gives it."""
-    results = balance_runs(vdd, [(p, o) for p in POINTS for o in OFFSETS])
+    results = balance_runs(vdd, [(p, OFFSETS) for p in points], loads)
 
     # Widen the sweep on the side the zero lies, one step a round, where it was not bracketed
     reach = max(OFFSETS)
     while True:
         missing = []
-        for point in POINTS:
+        for point in points:
             charges = [results[(point, o)][1] for o in sorted(o for p, o in results if p == point)]
             if min(charges) > 0 or max(charges) < 0:
                 missing.append((point, 1 if max(charges) < 0 else -1))
@@ -309,10 +511,10 @@ def static_errors(vdd):
         if reach > EXTRA_OFFSET_LIMIT:
             raise ValueError(f"no zero of net charge within {EXTRA_OFFSET_LIMIT * 1e12:.0f} ps at "
                              + ", ".join(point for point, _ in missing))
-        results.update(balance_runs(vdd, [(point, side * reach) for point, side in missing]))
+        results.update(balance_runs(vdd, [(point, (side * reach,)) for point, side in missing], loads))
 
     errors, settings = {}, {}
-    for point in POINTS:
+    for point in points:
         keys = sorted(o for p, o in results if p == point)
         measured = [results[(point, o)][0] for o in keys]
         charges = [results[(point, o)][1] for o in keys]
@@ -321,21 +523,91 @@ def static_errors(vdd):
     return errors, settings
 
 
-def spur_runs(vdd, settings, kvco):
+def duty_label(duty):
+    return f"d{round(duty * 100):d}"
+
+
+def duty_runs(vdd, settings, loads, kvco=None, plan=None, cycles=SPUR_CYCLES):
+    """Runs at the balance setting for each duty and its points ({duty: points}, default SPUR_PLAN):
+    the spur (dBc) for each (duty, point) when kvco is given, and the sampling timing and PFD
+    overlap at vmid for each duty."""
+    plan = plan or SPUR_PLAN
     folder = simrun.workdir(BENCH)
-    jobs = [(f"spur_{point}", transient_deck(vdd, point, settings[point], SPUR_CYCLES, f"spur_{point}.txt"), ())
-            for point in POINTS]
+    jobs = []
+    for duty, points in plan.items():
+        for point in points:
+            name = f"duty_{point}_{duty_label(duty)}"
+            deck = transient_deck(vdd, point, [settings[point]] * cycles, f"{name}.txt", duty, loads[point])
+            jobs.append((name, deck, ()))
     simrun.run_many(BENCH, jobs)
-    spurs, timing = {}, None
-    for point in POINTS:
-        run = read_run(folder / f"spur_{point}.txt", vdd)
-        t_from = run["ref_edges"][-1] - SPUR_PERIODS * REF_PERIOD
-        held = detrended(run["t"], run["vtune"], run["ref_edges"])
-        amplitude = measure.tone_amplitude(run["t"], held, FREF, t_from, SPUR_PERIODS)
-        spurs[point] = measure.spur_dbc(amplitude, kvco[point], FREF)
-        if point == "vmid":
-            timing = pump_timing(run["t"], run["ref"], run["up"], run["dn"], run["sample"], vdd)
+    spurs, timing = {}, {}
+    for duty, points in plan.items():
+        for point in points:
+            run = read_run(folder / f"duty_{point}_{duty_label(duty)}.txt", vdd)
+            if kvco is not None:
+                t_from = run["ref_edges"][-1] - SPUR_PERIODS * REF_PERIOD
+                held = detrended(run["t"], run["vtune"], run["ref_edges"])
+                amplitude = measure.tone_amplitude(run["t"], held, FREF, t_from, SPUR_PERIODS)
+                spurs[(duty, point)] = measure.spur_dbc(amplitude, kvco[point], FREF)
+            if point == "vmid":
+                timing[duty] = pump_timing(run["t"], run["ref"], run["up"], run["dn"], run["sample"], vdd)
+                timing[duty]["overlap"] = overlap(run["t"], run["ref"], run["up"], run["dn"], vdd)
+    if set(timing) != set(plan):
+        raise ValueError("every duty needs a run at vmid for its timing")
     return spurs, timing
+
+
+def bias_step():
+    return BIAS_STEP_CYCLES * REF_PERIOD
+
+
+def preset_runs(vdd):
+    """Preset figures from two runs, C1, C2 and the hold node started at 0 V and at VDD.
+
+    A third run with preset low gives vmid as the bias brings it up unloaded, and the dip is
+    the largest departure of vmid from it.
+    """
+    folder = simrun.workdir(BENCH)
+    end = BIAS_START + bias_step()
+    stop = BIAS_START + 2 * bias_step()
+    starts = {"from0": 0.0, "fromvdd": vdd}
+    jobs = [(f"preset_{label}", preset_deck(vdd, level, stop, f"preset_{label}.txt"), ()) for label, level in starts.items()]
+    jobs.append(("preset_off", preset_deck(vdd, vdd / 2, stop, "preset_off.txt", preset=False), ()))
+    simrun.run_many(BENCH, jobs)
+    t_off, (_, vmid_off, _, _) = simrun.read_wrdata(folder / "preset_off.txt", len(PRESET_COLUMNS))
+    found = {}
+    for label in starts:
+        t, (c1, vmid, tail, vtune) = simrun.read_wrdata(folder / f"preset_{label}.txt", len(PRESET_COLUMNS))
+        found[label] = {
+            "settle": settle_time(t, c1 - vmid, PRESET_TOLERANCE, BIAS_START),
+            "c1_error": value_at(t, c1 - vmid, end),
+            "hold_error": value_at(t, vtune - vmid, end),
+            "tail": value_at(t, tail, end),
+            "tail_settled": value_at(t, tail, t[-1]),
+            "dip": largest_dip(t, vmid, t_off, vmid_off),
+        }
+    tails = [run["tail"] for run in found.values()]
+    return {
+        "settle": highest(run["settle"] for run in found.values()),
+        "c1_error_from0": found["from0"]["c1_error"],
+        "c1_error_fromvdd": found["fromvdd"]["c1_error"],
+        "hold_error": largest_magnitude(run["hold_error"] for run in found.values()),
+        "tail": min(tails),
+        "tail_share": min(run["tail"] / run["tail_settled"] for run in found.values()),
+        "dip": highest(run["dip"] for run in found.values()),
+    }
+
+
+def preset_failures(preset):
+    """Reasons the preset misses the Bias step, empty when it meets it."""
+    reasons = []
+    for label in ("from0", "fromvdd"):
+        error = preset[f"c1_error_{label}"]
+        if abs(error) > PRESET_TOLERANCE:
+            reasons.append(f"c1 is {error * 1e3:.1f} mV from vmid at the end of Bias ({label})")
+    if preset["tail_share"] < TAIL_SHARE:
+        reasons.append(f"tail current at {preset['tail_share'] * 100:.1f}% of settled at the end of Bias")
+    return reasons
 
 
 def pump_currents(vdd):
@@ -366,31 +638,110 @@ def highest(values):
     return measure.worst(values, key=lambda value: value)
 
 
+def switch_deck(vdd):
+    """Sampling switch held on: its resistance at VL, vmid and VH from a small test current."""
+    lines = []
+    for point, level in lock_voltages(vdd).items():
+        lines += [f"alter Vin dc = {level:.5f}", "op",
+                  f"let r_{point} = (v(pump_out) - v(vtune)) / {SWITCH_TEST_CURRENT:g}", f"print r_{point}"]
+    body = "\n".join(lines)
+    return fixture(vdd, varactor_load=0.0) + f"""
+* CONTROLS
+* The pulse nodes inside the hold are driven from here, which overrides their gates.
+Vpreset preset 0 0
+Vref_low ref_buf 0 0
+Vup up 0 0
+Vupb upb 0 {vdd}
+Vdn dn 0 0
+Vdnb dnb 0 {vdd}
+Vsample xhold.sample 0 {vdd}
+Vsampleb xhold.sampleb 0 0
+Vin pump_out 0 {vdd / 2:.5f}
+Itest vtune 0 {SWITCH_TEST_CURRENT:g}
+
+.control
+{body}
+.endc
+"""
+
+
+def switch_resistance(vdd):
+    log = simrun.run(BENCH, "switch", switch_deck(vdd))
+    values = {point: simrun.measured(log, f"r_{point}") for point in POINTS}
+    if not all(0 < value < 1e5 for value in values.values()):
+        raise ValueError("switch resistance outside 0 to 100 kOhm: " + ", ".join(f"{p} {v:.4g}" for p, v in values.items()))
+    return values
+
+
+def loop_fits(vdd):
+    """Pump, PFD and sampling figures for the loop model, in SI units.
+
+    up_a, dn_a: pump currents at VL, vmid and VH. overlap_s: the shorter of the up and dn
+    pulses at the balance offset at vmid (50% duty). sample_open_s, sample_width_s: the sampling
+    pulse from the rising ref edge at the PFD input, by duty. switch_ohms: the sampling switch
+    held on, at VL, vmid and VH.
+    """
+    currents = pump_currents(vdd)
+    loads = varactor_load(vdd)
+    _, settings = static_errors(vdd, loads, points=("vmid",))
+    _, timing = duty_runs(vdd, settings, loads, plan={duty: ("vmid",) for duty in DUTIES}, cycles=FIT_CYCLES)
+    return {
+        "up_a": {point: currents[f"up_{point}"] for point in POINTS},
+        "dn_a": {point: currents[f"dn_{point}"] for point in POINTS},
+        "overlap_s": timing[NOMINAL_DUTY]["overlap"],
+        "balance_offset_s": settings["vmid"],
+        "sample_open_s": {duty: timing[duty]["opening"] for duty in DUTIES},
+        "sample_width_s": {duty: timing[duty]["width"] for duty in DUTIES},
+        "switch_ohms": switch_resistance(vdd),
+    }
+
+
 # REPORT
 
 def figures(vdd):
+    """(figures to print, reasons the bench fails)."""
     if not netlist_has("bias"):
         raise ValueError("the netlist has no bias block")
     currents = pump_currents(vdd)
-    errors, settings = static_errors(vdd)
+    loads = varactor_load(vdd)
+    errors, settings = static_errors(vdd, loads)
 
-    lines = {}
+    lines, failures = {}, []
     for point in POINTS:
         lines[f"phase_error_ps_{point}"] = errors[point] * 1e12
     lines["phase_error_ps"] = largest_magnitude(errors.values()) * 1e12
 
     # A mismatch sample is judged on its static error alone, so the oscillator
-    # fit and the spur runs are left to the corners.
+    # fit, the spur runs and the preset runs are left to the corners.
     if not simrun.corner()["seed"]:
         kvco = oscillator_gain(vdd)
-        spurs, (gap, width) = spur_runs(vdd, settings, kvco)
+        spurs, timing = duty_runs(vdd, settings, loads, kvco)
         for point in POINTS:
             lines[f"kvco_mhz_per_v_{point}"] = kvco[point] / 1e6
         for point in POINTS:
-            lines[f"spur_dbc_{point}"] = spurs[point]
+            lines[f"spur_dbc_{point}"] = highest(value for (_, at), value in spurs.items() if at == point)
+        for duty in DUTIES:
+            lines[f"spur_dbc_{duty_label(duty)}"] = highest(value for (at, _), value in spurs.items() if at == duty)
         lines["spur_dbc"] = highest(spurs.values())
-        lines["sample_gap_ns"] = gap * 1e9
-        lines["sample_width_ns"] = width * 1e9
+        nominal = timing[NOMINAL_DUTY]
+        lines["sample_gap_ns"] = nominal["gap"] * 1e9
+        lines["sample_width_ns"] = nominal["width"] * 1e9
+        lines["pfd_overlap_ns"] = nominal["overlap"] * 1e9
+        for duty in DUTIES:
+            label = duty_label(duty)
+            lines[f"sample_gap_ns_{label}"] = timing[duty]["gap"] * 1e9
+            lines[f"sample_end_margin_ns_{label}"] = timing[duty]["end_margin"] * 1e9
+
+        preset = preset_runs(vdd)
+        lines["bias_step_ns"] = bias_step() * 1e9
+        lines["preset_settle_ns"] = preset["settle"] * 1e9
+        lines["preset_c1_error_mv_from0"] = preset["c1_error_from0"] * 1e3
+        lines["preset_c1_error_mv_fromvdd"] = preset["c1_error_fromvdd"] * 1e3
+        lines["preset_hold_error_mv"] = preset["hold_error"] * 1e3
+        lines["preset_tail_ua"] = preset["tail"] * 1e6
+        lines["preset_tail_pct"] = preset["tail_share"] * 100
+        lines["preset_vmid_dip_mv"] = preset["dip"] * 1e3
+        failures += preset_failures(preset)
     mismatch = {}
     for point in ("vl", "vh"):
         up, dn = currents[f"up_{point}"], currents[f"dn_{point}"]
@@ -400,16 +751,19 @@ def figures(vdd):
         lines[f"mismatch_pct_{point}"] = mismatch[point]
     lines["mismatch_pct"] = largest_magnitude(mismatch.values())
     lines["pump_power_mw"] = currents["power_vmid"] * 1e3
-    return lines
+    return lines, failures
 
 
 def main():
     try:
-        lines = figures(simrun.corner()["vdd"])
+        lines, failures = figures(simrun.corner()["vdd"])
     except (simrun.SimulationError, ValueError, OSError) as error:
         simrun.fail(" ".join(str(error).split()) or type(error).__name__)
     for name, value in lines.items():
         print(f"{name} = {value:.4g}")
+    print(f"cpu_minutes = {simrun.cpu_minutes():.4g}")
+    if failures:
+        simrun.fail("; ".join(failures))
 
 
 if __name__ == "__main__":

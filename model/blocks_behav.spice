@@ -42,18 +42,18 @@ Bpump vss out I = icp * (i(Vsense) / 25u) * (8 + 2 * logic_level(V(trim1, vss), 
 .ends cp_behav
 
 * LOOP FILTER
-.subckt lpf_behav vdd vss in c1 vmid preset r_zero=6.8k c_integral=40p c_pole=1.5p r_switch=500
+.subckt lpf_behav vdd vss in c1 preset r_zero=6.8k c_integral=40p c_pole=1.5p r_switch=500
 Rzero in c1 {r_zero}
 Cintegral c1 vss {c_integral}
 Cpole in vss {c_pole}
-Bpreset_in in vmid I = V(in, vmid) / {r_switch} * logic_level(V(preset, vss), V(vdd, vss) / 2)
-Bpreset_c1 c1 vmid I = V(c1, vmid) / {r_switch} * logic_level(V(preset, vss), V(vdd, vss) / 2)
+Bpreset_in in vss I = (V(in, vss) - V(vdd, vss) / 2) / {r_switch} * logic_level(V(preset, vss), V(vdd, vss) / 2)
+Bpreset_c1 c1 vss I = (V(c1, vss) - V(vdd, vss) / 2) / {r_switch} * logic_level(V(preset, vss), V(vdd, vss) / 2)
 .ends lpf_behav
 
 * SAMPLE AND HOLD
 * The sampling pulse is the low phase of ref gated by ref delayed by the pulse width,
 * so it opens at the falling edge and closes width later.
-.subckt sh_behav vdd vss in ref out vmid preset width=0.6n c_hold=0.5p r_switch=500
+.subckt sh_behav vdd vss in ref out preset width=0.6n c_hold=0.5p r_switch=500
 Asense [ref] [dref] sh_sense
 Alow dref dref_low sh_inverter
 Alate dref dref_late sh_width
@@ -61,7 +61,7 @@ Asample [dref_low dref_late] dsample sh_and
 Adrive [dsample] [sample] sh_drive
 Bswitch in out I = V(in, out) / {r_switch} * logic_level(V(sample, vss), V(vdd, vss) / 2)
 Chold out vss {c_hold}
-Bpreset out vmid I = V(out, vmid) / {r_switch} * logic_level(V(preset, vss), V(vdd, vss) / 2)
+Bpreset out vss I = (V(out, vss) - V(vdd, vss) / 2) / {r_switch} * logic_level(V(preset, vss), V(vdd, vss) / 2)
 .model sh_sense adc_bridge(in_low={vdd / 2 - 1m} in_high={vdd / 2 + 1m} rise_delay=1p fall_delay=1p)
 .model sh_inverter d_inverter(rise_delay=1p fall_delay=1p)
 .model sh_width d_buffer(rise_delay={width} fall_delay={width})

@@ -1,19 +1,24 @@
-.subckt lpf vdd vss in c1 vmid preset
+.subckt lpf vdd vss in c1 preset
 
 * FILTER
 xr1 in c1 vss rppd w=2u l=52.35u b=0 ; 6.80 kOhm, 260 Ohm/sq over 26 squares plus two 17.5 Ohm heads
-xc1 c1 vss cap_cmim w=163.2u l=163.2u ; 40 pF at 1.5 fF/um2
+xc1 c1 vss cap_cmim w=73u l=73u m=5 ; 40.0 pF in five plates within the 75 um MIM limit, 1.5 fF/um2 plus the edge term
 xc2 in vss cap_cmim w=31.6u l=31.6u ; 1.5 pF
 
-* PRESET
-xinv presetb preset vdd vss sg13g2_inv_1
-xnin in preset vmid vss sg13_lv_nmos w=8u l=0.13u ng=4 ; with the PMOS about 540 Ohm at vmid, 22 ns on C1, six time constants in the 32-cycle preset
-xpin in presetb vmid vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; twice the NMOS for an even resistance over VL to VH
-xnc1 c1 preset vmid vss sg13_lv_nmos w=8u l=0.13u ng=4
-xpc1 c1 presetb vmid vdd sg13_lv_pmos w=16u l=0.13u ng=8
+* PRESET DIVIDER
+* Two equal resistors from VDD to ground set C1 to VDD/2, with their switches at the rails
+* where they have the full supply as gate drive. A switch at vmid would have only about
+* 0.15 V of overdrive. The node in follows C1 through R1 in about 10 ns.
+xinvpreset presetb preset vdd vss sg13g2_inv_2 ; drives 100 fF of PMOS gate, preset timing is not critical
+xbufpreset preset_on presetb vdd vss sg13g2_inv_2
+xptop top presetb vdd vdd sg13_lv_pmos w=64u l=0.13u ng=32 ; about 31 Ohm in triode at Vsg 1.2, 89 uA/um at Vds 0.2, tables/gmid_pmos.csv
+xrtop top c1 vss rppd w=4u l=11.77u b=0 ; 780 Ohm, with the switches 405 Ohm Thevenin, 16 ns on C1, 0.74 mA only in preset
+xrbot c1 bottom vss rppd w=4u l=11.77u b=0 ; matched to xrtop, 0.19 mA/um
+xnbot bottom preset_on vss vss sg13_lv_nmos w=24u l=0.13u ng=12 ; about 28 Ohm, 219 uA/um at Vds 0.2, tables/gmid_nmos.csv, 3:8 to the PMOS for equal legs
 
 * WIRES
 Cw_in_wire in vss 10f ; 100 um of Metal2 at 0.1 fF/um from the pump to the filter
 Cw_c1_top_wire c1 vss 4f ; 40 um from the top plate of C1 to R1
+Cw_divider_wire c1 vss 6f ; 60 um from the divider to C1
 
 .ends lpf

@@ -8,7 +8,6 @@ Cw_ib_cp_wire ib_cp vss 30f ; 200 um to the pump
 Cw_ib_div1_wire ib_div1 vss 15f ; 100 um to the first divider
 Cw_ib_div2_wire ib_div2 vss 15f ; 100 um to the second divider
 Cw_ib_obuf_wire ib_obuf vss 30f ; 200 um to the output buffer beside the core
-Cw_vmid_wire vmid vss 30f ; 200 um to the filter and the hold switch
 Cw_vl_wire vl vss 15f ; 100 um to the window comparators
 Cw_vh_wire vh vss 15f
 Cw_vg0_wire vg0 vss 15f ; 100 um to the varactor gate resistors
@@ -54,11 +53,11 @@ Xpwin vdd vss ref_buf fb pe_flag pwin
 * before pfd_en releases the PFD.
 Xpump vdd vss up upb dn dnb pump_out ib_cp trim0 trim1 bias_en cp
 Cw_pump_out_wire pump_out vss 5f ; 30 um branch to the hold switch, the run to the filter is in lpf
-Xfilter vdd vss pump_out c1 vmid preset lpf
+Xfilter vdd vss pump_out c1 preset lpf
 Cw_c1_wire c1 vss 15f ; 100 um to the window comparators
 
 * SAMPLE AND HOLD
-Xhold vdd vss pump_out ref_buf vtune vmid preset sh
+Xhold vdd vss pump_out ref_buf vtune preset sh
 
 * TUNING WINDOW
 Xwindow vdd vss c1 vl vh win_hi win_lo window

@@ -1,4 +1,4 @@
-.subckt sh vdd vss in ref out vmid preset
+.subckt sh vdd vss in ref out preset
 
 * SAMPLING PULSE
 * The pulse is refb AND a delayed copy of ref, so it opens on the falling edge of ref and
@@ -26,10 +26,14 @@ xpd_out out sample out vdd sg13_lv_pmos w=12u l=0.13u ng=6
 * HOLD CAPACITOR
 xchold out vss cap_cmim w=18.2u l=18.2u ; 0.5 pF at 1.5 fF/um2
 
-* PRESET
+* PRESET DIVIDER
+* As in lpf, two equal resistors set the hold node to VDD/2 through switches at the rails.
+* The sampling pulses go on during preset, so in and out meet at nearly the same level.
 xinvpreset presetb preset vdd vss sg13g2_inv_1
-xnpre out preset vmid vss sg13_lv_nmos w=2u l=0.13u ng=1 ; about 2 kOhm, 1 ns on C_hold
-xppre out presetb vmid vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xptop top presetb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ; about 250 Ohm in triode, 2.5% of the leg, tables/gmid_pmos.csv
+xrtop top out vss rppd w=1u l=38.6u b=0 ; 10 kOhm, 5 kOhm Thevenin, about 4 ns on C_hold and the varactors, 60 uA only in preset
+xrbot out bottom vss rppd w=1u l=38.6u b=0 ; matched to xrtop
+xnbot bottom preset vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ; about 220 Ohm, 3:8 to the PMOS as in lpf
 
 * WIRES
 Cw_out_wire out vss 6f ; 60 um of Metal2 at 0.1 fF/um to the varactors

@@ -159,8 +159,21 @@ def timing_run(up_off=0.5 * NS, dn_off=0.6 * NS, opens=2.3 * NS, width=0.6 * NS,
 
 
 def test_pump_timing_from_the_later_pump_pulse_in_either_order():
-    assert pump.pump_timing(*timing_run(), VDD) == pytest.approx((1.7 * NS, 0.6 * NS), abs=0.1 * PS)
-    assert pump.pump_timing(*timing_run(up_off=0.7 * NS), VDD) == pytest.approx((1.6 * NS, 0.6 * NS), abs=0.1 * PS)
+    timing = pump.pump_timing(*timing_run(), VDD)
+    assert timing["gap"] == pytest.approx(1.7 * NS, abs=0.1 * PS)
+    assert timing["width"] == pytest.approx(0.6 * NS, abs=0.1 * PS)
+    assert timing["opening"] == pytest.approx(2.3 * NS, abs=0.1 * PS)
+    assert timing["end_margin"] == pytest.approx(1.1 * NS, abs=0.1 * PS)
+    later_up = pump.pump_timing(*timing_run(up_off=0.7 * NS), VDD)
+    assert later_up["gap"] == pytest.approx(1.6 * NS, abs=0.1 * PS)
+
+
+def test_pump_timing_end_margin_follows_the_duty():
+    early = pump.pump_timing(*timing_run(opens=1.6 * NS), VDD)
+    late = pump.pump_timing(*timing_run(opens=2.4 * NS), VDD)
+    assert early["end_margin"] == pytest.approx(1.8 * NS, abs=0.1 * PS)
+    assert late["end_margin"] == pytest.approx(1.0 * NS, abs=0.1 * PS)
+    assert early["gap"] == pytest.approx(1.0 * NS, abs=0.1 * PS)
 
 
 def test_pump_timing_refuses_missing_or_garbled_pulses():
@@ -174,6 +187,160 @@ def test_pump_timing_refuses_missing_or_garbled_pulses():
     up[50] = np.nan
     with pytest.raises(ValueError):
         pump.pump_timing(t, ref, up, dn, sample, VDD)
+
+
+# PFD OVERLAP
+
+def overlap_run(up_width, dn_width, cycles=6):
+    t = np.arange(0.0, pump.FIRST_EDGE + cycles * PERIOD, 10 * PS)
+    edges = pump.FIRST_EDGE + np.arange(cycles) * PERIOD
+    ref = pulses(t, edges, PERIOD / 2)
+    up = pulses(t, edges + 30 * PS, up_width)
+    dn = pulses(t, edges + 30 * PS + up_width - dn_width, dn_width)
+    return t, ref, up, dn
+
+
+def test_overlap_is_the_shorter_pulse_in_either_order():
+    assert pump.overlap(*overlap_run(0.55 * NS, 0.5 * NS), VDD) == pytest.approx(0.5 * NS, abs=0.1 * PS)
+    assert pump.overlap(*overlap_run(0.5 * NS, 0.55 * NS), VDD) == pytest.approx(0.5 * NS, abs=0.1 * PS)
+
+
+def test_overlap_refuses_missing_or_garbled_pulses():
+    t, ref, up, dn = overlap_run(0.55 * NS, 0.5 * NS)
+    with pytest.raises(ValueError):
+        pump.overlap(t, ref, up, np.zeros_like(t), VDD)
+    dn[40] = np.nan
+    with pytest.raises(ValueError):
+        pump.overlap(t, ref, up, dn, VDD)
+
+
+# BALANCE SEGMENTS
+
+def test_segment_offsets_hold_each_offset_after_a_start_cycle():
+    assert pump.segment_offsets((-50 * PS, 50 * PS)) == [-50 * PS] + [-50 * PS] * pump.SEGMENT_CYCLES \
+        + [50 * PS] * pump.SEGMENT_CYCLES
+
+
+def test_segment_results_give_each_segment_its_own_offset_and_charge():
+    cycles = 1 + 2 * pump.SEGMENT_CYCLES
+    t = np.arange(0.0, pump.FIRST_EDGE + cycles * PERIOD + 0.2 * NS, 10 * PS)
+    edges = pump.FIRST_EDGE + np.arange(cycles + 1) * PERIOD
+    offsets = np.array(pump.segment_offsets((-50 * PS, 50 * PS)) + [0.0])
+    per_cycle = np.where(offsets < 0, -2 * FC, 3 * FC)
+    per_cycle[0] = 20 * FC
+    charge = sum(q * ramp(t, edge, 0.5 * NS) for q, edge in zip(per_cycle, edges))
+    run = {"t": t, "c1": charge / pump.C1, "pump_out": np.zeros_like(t), "vtune": np.zeros_like(t),
+           "ref_edges": edges, "fb_edges": edges + offsets}
+    first, second = pump.segment_results(run, 2)
+    assert first == pytest.approx((-50 * PS, -2 * FC), rel=1e-6)
+    assert second == pytest.approx((50 * PS, 3 * FC), rel=1e-6)
+    with pytest.raises(ValueError, match="ref edges"):
+        pump.segment_results(dict(run, ref_edges=edges[:-2]), 2)
+
+
+# PRESET
+
+def test_settle_time_is_the_last_exit_from_the_band():
+    t = np.arange(0.0, 300 * NS, 0.1 * NS)
+    error = -0.6 * np.exp(-t / (20 * NS))
+    expected = 20 * NS * np.log(60)
+    assert pump.settle_time(t, error, 10e-3) == pytest.approx(expected, rel=1e-3)
+    assert pump.settle_time(t, -error, 10e-3) == pytest.approx(expected, rel=1e-3)
+    assert pump.settle_time(t, error, 10e-3, t_from=10 * NS) == pytest.approx(expected - 10 * NS, rel=1e-3)
+    ringing = error + np.where((t > 150 * NS) & (t < 160 * NS), 20e-3, 0.0)
+    assert pump.settle_time(t, ringing, 10e-3) == pytest.approx(160 * NS, abs=0.2 * NS)
+
+
+def test_settle_time_refuses_a_run_that_ends_outside_or_is_garbled():
+    t = np.arange(0.0, 100 * NS, 0.1 * NS)
+    error = -0.6 * np.exp(-t / (40 * NS))
+    with pytest.raises(ValueError, match="at the end"):
+        pump.settle_time(t, error, 10e-3)
+    garbled = -0.6 * np.exp(-t / (10 * NS))
+    garbled[5] = np.nan
+    with pytest.raises(ValueError):
+        pump.settle_time(t, garbled, 10e-3)
+    with pytest.raises(ValueError):
+        pump.settle_time(t[:-1], garbled, 10e-3)
+
+
+def test_largest_dip_against_the_unloaded_rise_in_either_direction():
+    t = np.arange(0.0, 200 * NS, 0.1 * NS)
+    unloaded = 0.6 * (1 - np.exp(-t / (15 * NS)))
+    dragged = unloaded - 0.03 * np.exp(-((t - 40 * NS) / (5 * NS)) ** 2)
+    pushed = unloaded + 0.02 * np.exp(-((t - 40 * NS) / (5 * NS)) ** 2)
+    coarse = np.append(t[:-1:7], t[-1])
+    assert pump.largest_dip(t, dragged, coarse, np.interp(coarse, t, unloaded)) == pytest.approx(30e-3, rel=1e-2)
+    assert pump.largest_dip(t, pushed, t, unloaded) == pytest.approx(20e-3, rel=1e-3)
+    assert pump.largest_dip(t, unloaded, t, unloaded) == 0.0
+
+
+def test_largest_dip_refuses_a_short_or_garbled_reference():
+    t = np.arange(0.0, 200 * NS, 0.1 * NS)
+    vmid = np.full_like(t, 0.6)
+    with pytest.raises(ValueError, match="cover"):
+        pump.largest_dip(t, vmid, t[:100], vmid[:100])
+    garbled = vmid.copy()
+    garbled[3] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        pump.largest_dip(t, vmid, t, garbled)
+
+
+def test_value_at_refuses_a_time_outside_the_run():
+    t = np.arange(0.0, 10 * NS, 1 * NS)
+    assert pump.value_at(t, 2 * t / NS, 2.5 * NS) == pytest.approx(5.0)
+    with pytest.raises(ValueError, match="outside"):
+        pump.value_at(t, t, 20 * NS)
+
+
+def preset_files(monkeypatch, tmp_path, later_from, tail_from):
+    """Preset runs written as ngspice would, C1 settling later from the start named later_from."""
+    monkeypatch.setattr(pump.simrun, "workdir", lambda bench: tmp_path)
+    monkeypatch.setattr(pump.simrun, "run_many", lambda bench, jobs: {})
+    stop = pump.BIAS_START + 2 * pump.bias_step()
+    t = np.linspace(0.0, stop, 4001)
+    for label, level in (("from0", 0.0), ("fromvdd", VDD)):
+        tau = 30 * NS if label == later_from else 20 * NS
+        vmid = np.full_like(t, 0.6)
+        c1 = 0.6 + (level - 0.6) * np.exp(-t / tau)
+        tail = 100e-6 * (1 - np.exp(-t / (40 * NS if label == tail_from else 10 * NS)))
+        columns = [c1, vmid, tail, c1]
+        data = np.column_stack([x for column in columns for x in (t, column)])
+        np.savetxt(tmp_path / f"preset_{label}.txt", data)
+    unloaded = [np.full_like(t, 0.6)] * 4
+    np.savetxt(tmp_path / "preset_off.txt", np.column_stack([x for column in unloaded for x in (t, column)]))
+    return 30 * NS * np.log(60) - pump.BIAS_START
+
+
+@pytest.mark.parametrize("later_from, tail_from", [("from0", "fromvdd"), ("fromvdd", "from0")])
+def test_preset_runs_report_the_worse_start(monkeypatch, tmp_path, later_from, tail_from):
+    settle = preset_files(monkeypatch, tmp_path, later_from, tail_from)
+    preset = pump.preset_runs(VDD)
+    assert preset["settle"] == pytest.approx(settle, rel=1e-3)
+    end = pump.BIAS_START + pump.bias_step()
+    assert preset["tail"] == pytest.approx(100e-6 * (1 - np.exp(-end / (40 * NS))), rel=1e-3)
+    assert preset["c1_error_fromvdd"] > 0 > preset["c1_error_from0"]
+    assert preset["dip"] == 0.0
+    assert pump.preset_failures(preset) == []
+
+
+def test_preset_runs_refuse_a_garbled_file(monkeypatch, tmp_path):
+    preset_files(monkeypatch, tmp_path, "from0", "from0")
+    (tmp_path / "preset_fromvdd.txt").write_text("0 0.6 0 0.6\n")
+    with pytest.raises((ValueError, pump.simrun.SimulationError)):
+        pump.preset_runs(VDD)
+
+
+@pytest.mark.parametrize("changes, expected", [
+    ({"c1_error_from0": -12e-3}, "from0"),
+    ({"c1_error_fromvdd": 12e-3}, "fromvdd"),
+    ({"tail_share": 0.94}, "tail current"),
+])
+def test_preset_failures_name_each_miss(changes, expected):
+    preset = {"c1_error_from0": -2e-3, "c1_error_fromvdd": 2e-3, "tail_share": 0.99}
+    assert pump.preset_failures(preset) == []
+    reasons = pump.preset_failures(dict(preset, **changes))
+    assert len(reasons) == 1 and expected in reasons[0]
 
 
 # CURRENT MISMATCH AND WORST CASES
@@ -204,17 +371,27 @@ def test_worst_cases_in_both_orders():
 
 # REPORT
 
-def stub_runs(monkeypatch, dn_vh=290e-6, spur_vh=-70.0):
+PRESET = {"settle": 80 * NS, "c1_error_from0": -1e-3, "c1_error_fromvdd": 1e-3, "hold_error": 0.5e-3,
+          "tail": 99e-6, "tail_share": 0.99, "dip": 2e-3}
+
+
+def stub_runs(monkeypatch, dn_vh=290e-6, spur_d60=-70.0, preset=None):
     currents = {f"{name}_{point}": 300e-6 for name in ("up", "dn", "idle") for point in pump.POINTS}
     currents.update({f"power_{point}": 0.5e-3 for point in pump.POINTS}, dn_vh=dn_vh)
     errors = {point: 10 * PS for point in pump.POINTS}
     monkeypatch.delenv("SIGNOFF_SEED", raising=False)
     monkeypatch.setattr(pump, "netlist_has", lambda cell: True)
     monkeypatch.setattr(pump, "pump_currents", lambda vdd: currents)
-    monkeypatch.setattr(pump, "static_errors", lambda vdd: (errors, errors))
+    monkeypatch.setattr(pump, "varactor_load", lambda vdd: {point: 0.1e-12 for point in pump.POINTS})
+    monkeypatch.setattr(pump, "static_errors", lambda vdd, loads, points=pump.POINTS: (errors, errors))
     monkeypatch.setattr(pump, "oscillator_gain", lambda vdd: {point: 190e6 for point in pump.POINTS})
-    spurs = {"vl": -62.0, "vmid": -65.0, "vh": spur_vh}
-    monkeypatch.setattr(pump, "spur_runs", lambda vdd, settings, kvco: (spurs, (1.7 * NS, 0.6 * NS)))
+    spurs = {(duty, point): -65.0 for duty, points in pump.SPUR_PLAN.items() for point in points}
+    spurs[(0.5, "vl")] = -62.0
+    spurs[(0.6, "vmid")] = spur_d60
+    timing = {duty: {"gap": (1.0 + duty) * NS, "width": 0.6 * NS, "opening": 4 * duty * NS + 0.3 * NS,
+                     "end_margin": (3.4 - 4 * duty) * NS, "overlap": 0.5 * NS} for duty in pump.DUTIES}
+    monkeypatch.setattr(pump, "duty_runs", lambda vdd, settings, loads, kvco=None, **options: (spurs, timing))
+    monkeypatch.setattr(pump, "preset_runs", lambda vdd: dict(PRESET, **(preset or {})))
 
 
 def test_main_prints_every_figure(monkeypatch, capsys):
@@ -223,9 +400,27 @@ def test_main_prints_every_figure(monkeypatch, capsys):
     printed = capsys.readouterr().out
     assert "mismatch_pct = 3.39" in printed
     assert "spur_dbc = -62" in printed
+    assert "spur_dbc_d50 = -62" in printed
+    assert "spur_dbc_d40 = -65" in printed
+    assert "spur_dbc_d60 = -70" in printed
+    assert "sample_gap_ns_d40 = 1.4" in printed
+    assert "sample_end_margin_ns_d60 = 1" in printed
+    assert f"bias_step_ns = {pump.BIAS_STEP_CYCLES * 4:g}" in printed
+    assert "preset_tail_ua = 99" in printed
+    assert printed.strip().splitlines()[-1].startswith("cpu_minutes = ")
 
 
-@pytest.mark.parametrize("garbled", [{"dn_vh": -290e-6}, {"dn_vh": np.nan}, {"spur_vh": np.nan}])
+def test_worst_spur_over_duties_in_both_orders(monkeypatch, capsys):
+    stub_runs(monkeypatch, spur_d60=-55.0)
+    pump.main()
+    printed = capsys.readouterr().out
+    assert "spur_dbc = -55" in printed
+    assert "spur_dbc_d60 = -55" in printed
+    assert "spur_dbc_vmid = -55" in printed
+    assert "spur_dbc_vh = -65" in printed
+
+
+@pytest.mark.parametrize("garbled", [{"dn_vh": -290e-6}, {"dn_vh": np.nan}, {"spur_d60": np.nan}])
 def test_main_fails_with_one_line_on_a_garbled_measurement(monkeypatch, capsys, garbled):
     stub_runs(monkeypatch, **garbled)
     with pytest.raises(SystemExit) as exit_info:
@@ -236,11 +431,41 @@ def test_main_fails_with_one_line_on_a_garbled_measurement(monkeypatch, capsys, 
     assert output.err.startswith("bench failed: ") and output.err.count("\n") == 1
 
 
+@pytest.mark.parametrize("preset", [{"c1_error_fromvdd": 15e-3}, {"tail_share": 0.9}])
+def test_main_prints_the_figures_then_fails_on_a_slow_preset(monkeypatch, capsys, preset):
+    stub_runs(monkeypatch, preset=preset)
+    with pytest.raises(SystemExit) as exit_info:
+        pump.main()
+    assert exit_info.value.code == 1
+    output = capsys.readouterr()
+    assert "preset_c1_error_mv_fromvdd" in output.out
+    assert output.out.strip().splitlines()[-1].startswith("cpu_minutes = ")
+    assert output.err.startswith("bench failed: ")
+
+
 def test_mismatch_sample_prints_the_static_error_without_the_spur(monkeypatch, capsys):
     stub_runs(monkeypatch)
     monkeypatch.setenv("SIGNOFF_SEED", "7")
     monkeypatch.setattr(pump, "oscillator_gain", lambda vdd: pytest.fail("no oscillator fit in a sample"))
+    monkeypatch.setattr(pump, "preset_runs", lambda vdd: pytest.fail("no preset run in a sample"))
     pump.main()
     printed = capsys.readouterr().out
     assert "phase_error_ps = 10" in printed
     assert "spur_dbc" not in printed
+    assert "preset" not in printed
+
+
+# LOOP FITS
+
+def test_loop_fits_returns_si_units_without_the_oscillator(monkeypatch):
+    stub_runs(monkeypatch)
+    monkeypatch.setattr(pump, "oscillator_gain", lambda vdd: pytest.fail("no oscillator fit in loop_fits"))
+    monkeypatch.setattr(pump, "switch_resistance", lambda vdd: {point: 390.0 for point in pump.POINTS})
+    fits = pump.loop_fits(VDD)
+    assert fits["up_a"]["vmid"] == pytest.approx(300e-6)
+    assert fits["dn_a"]["vh"] == pytest.approx(290e-6)
+    assert fits["overlap_s"] == pytest.approx(0.5e-9)
+    assert fits["sample_open_s"][0.4] == pytest.approx(1.9e-9)
+    assert fits["sample_open_s"][0.6] == pytest.approx(2.7e-9)
+    assert fits["sample_width_s"][0.5] == pytest.approx(0.6e-9)
+    assert fits["switch_ohms"]["vmid"] == pytest.approx(390.0)

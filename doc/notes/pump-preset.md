@@ -10,4 +10,4 @@ We did not find the cause inside ngspice. With the real bias block the same `.ic
 
 ## Fix
 
-The bench does not use `.ic`. The vmid pins of lpf and sh are tied to the bias output of the point under test (vl, vmid or vh), and preset is held high through the operating point and released 0.5 ns before the first reference edge. The operating point then has in, c1 and vtune at the point through the blocks' own preset switches, which also exercises those switches. The PFD is held in reset by its enable over the same time, so that its flip-flops start cleared.
+The bench first avoided `.ic` and preset the filter and hold through their vmid pins, tied to the point under test. Those pins are gone now that lpf and sh preset from dividers of their own (see the note on the preset source), so the balance and spur decks start in, c1 and vtune at the point with `.ic` and preset low. With the real bias block this exits cleanly. The PFD is still held in reset by its enable until 0.5 ns before the first reference edge, so that its flip-flops start cleared. The preset switches are exercised by the bench's preset runs instead.
