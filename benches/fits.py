@@ -1,5 +1,3 @@
-import concurrent.futures
-import os
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -11,60 +9,73 @@ sys.path.insert(0, str(ROOT / "model"))
 import divchain  # noqa: E402
 import simrun  # noqa: E402
 import vco  # noqa: E402
-from loop_deck import fit_tuning_curve  # noqa: E402
+from loop_deck import Oscillator  # noqa: E402
 
 TARGET_HZ = 6.0e9
-FIT_MARGIN = 0.05               # V beyond VL and VH, so the fit covers overshoot of vtune
 LOAD_FREQUENCY = 10e6
 
 
 # OSCILLATOR AND DIVIDER FIT
 
-def fit_points(vdd):
-    low, middle, high = vdd / 3, vdd / 2, 2 * vdd / 3
-    return [low - FIT_MARGIN, low, (low + middle) / 2, middle, (middle + high) / 2, high, high + FIT_MARGIN]
+def oscillator_from_fit(poly, centre, vtunes, code):
+    """Behavioural oscillator card from the vco bench's cubic (highest power first) about centre."""
+    k3, k2, k1, f0 = (float(value) for value in poly)
+    return Oscillator(f0=f0, vcenter=float(centre), k1=k1, k2=k2, k3=k3,
+                      vlow=float(min(vtunes)), vhigh=float(max(vtunes)), code=int(code))
+
+
+def band_oscillator(band, vdd):
+    """Behavioural oscillator of one band of vco.band_fits."""
+    return oscillator_from_fit(band["poly"]["coefficients"], band["poly"]["centre"], band["vtunes"], band["code"])
 
 
 def fit_oscillator(bench, vdd):
-    """Tuning curve at the lock code, step to the next code and the divider chain's delay."""
-    code, lock_vtune, lock_kvco = vco.find_lock(bench, TARGET_HZ)
-    points = fit_points(vdd)
-    neighbour = code + 1 if code < 31 else code - 1
-    workers = min(2, int(os.environ.get("SARFWD_JOBS", "2")))
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        curve_job = pool.submit(vco.tuning_curve, bench, code, points)
-        neighbour_job = pool.submit(vco.tuning_curve, bench, neighbour, [vdd / 2])
-        curve, neighbour_curve = curve_job.result(), neighbour_job.result()
+    """Tuning curve at the lock code, step to the next code and the divider chain's delay.
 
-    oscillator = fit_tuning_curve(points, curve, code, vcenter=vdd / 2)
-    residual = np.max(np.abs(oscillator.frequency(points) - np.asarray(curve)))
-    if residual > 5e6:
-        raise ValueError(f"cubic misses the tuning curve by {residual / 1e6:.1f} MHz")
-    step = (neighbour_curve[0] - oscillator.frequency(vdd / 2)) / (neighbour - code)
+    The chain is fitted at the least tank amplitude of the lock band, as the core drives it.
+    """
+    code, lock_vtune, lock_kvco, band = vco.lock_band(bench, TARGET_HZ)
+    poly, centre = vco.fit(band, vdd)
+    vtunes, _ = vco.curve(band)
+    oscillator = oscillator_from_fit(poly, centre, vtunes, code)
+    neighbour = code + 1 if code < 31 else code - 1
+    neighbour_hz = vco.tuning_curve(bench, neighbour, [vdd / 2])[0]
+    step = (neighbour_hz - oscillator.frequency(vdd / 2)) / (neighbour - code)
     if not step < 0:
         raise ValueError(f"code {neighbour} does not lie below code {code} in frequency")
 
-    chain = divchain.chain_delay(bench, TARGET_HZ)
+    amplitude = min(point["tank_amplitude_v"] for point in band["points"])
+    chain = divchain.chain_delay(bench, TARGET_HZ, amplitude=amplitude)
     if round(chain["ratio"]) != 24:
         raise ValueError(f"divider chain divides by {chain['ratio']}, not 24")
     oscillator = replace(oscillator, fstep=float(-step), delay=float(chain["delay_s"]),
                          ratio=int(round(chain["ratio"])))
-    return oscillator, {"lock_code": code, "lock_vtune": lock_vtune, "lock_kvco": lock_kvco}
+    return oscillator, {"lock_code": code, "lock_vtune": lock_vtune, "lock_kvco": lock_kvco,
+                        "tank_amplitude_v": amplitude}
 
 
 # VARACTOR LOAD ON VTUNE
 
-def vtune_load(bench, vdd, code, vtune):
-    """Capacitance that the core's varactors put on vtune, from an .ac run with the tail off.
+def vtune_loads(bench, vdd, pairs):
+    """Capacitance that the core's varactors put on vtune for each (code, vtune), from .ac runs
+    with the tail off, all in one deck.
 
     The gate biases come from the bias block itself, because the varactors' load depends
     on where the string's taps put the slices.
     """
-    bits = "\n".join(f"Vb{k} b{k} 0 {vdd if (code >> k) & 1 else 0}" for k in range(5))
+    pairs = [(int(code), float(vtune)) for code, vtune in pairs]
+    if not pairs:
+        raise ValueError("no band code and tuning voltage to load")
+    steps = []
+    for index, (code, vtune) in enumerate(pairs):
+        steps += [f"alter Vb{k} dc = {vdd if (code >> k) & 1 else 0}" for k in range(5)]
+        steps += [f"alter Vtune dc = {vtune:.6f}", "ac lin 1 {0:g} {0:g}".format(LOAD_FREQUENCY),
+                  f"let load{index} = -imag(i(Vtune)) / (2 * pi * {LOAD_FREQUENCY:g})", f"print load{index}"]
+    bits = "\n".join(f"Vb{k} b{k} 0 0" for k in range(5))
     body = f"""
 Vdd vdd 0 {vdd}
 Vbias_en bias_en 0 {vdd}
-Vtune vtune 0 DC {vtune:.6f} AC 1
+Vtune vtune 0 DC {pairs[0][1]:.6f} AC 1
 Ven en 0 0
 {bits}
 Xbias vdd 0 bias_en vmid vl vh vg0 vg1 vg2 ib_tail ib_cp ib_div1 ib_div2 ib_obuf bias
@@ -74,19 +85,25 @@ Xdiv2_diode ib_div2 ib_div2 0 0 sg13_lv_nmos w=10u l=0.3u ng=4
 Xobuf_diode ib_obuf ib_obuf 0 0 sg13_lv_nmos w=10u l=0.3u ng=4
 Xcore vdd 0 tp tn vtune b0 b1 b2 b3 b4 ib_tail vg0 vg1 vg2 en vco_core
 Xcoil tp tn vdd coil
-.ac lin 1 {LOAD_FREQUENCY:g} {LOAD_FREQUENCY:g}
 .control
 set num_threads=1
-run
-let load = -imag(i(Vtune)) / (2 * pi * {LOAD_FREQUENCY:g})
-print load
+""" + "\n".join(steps) + """
 .endc
 """
     log = simrun.run(bench, "vtune_load", body)
-    capacitance = simrun.measured(log, "load")
-    if not 1e-15 < capacitance < 2e-12:
-        raise ValueError(f"varactor load on vtune reads {capacitance * 1e15:.1f} fF")
-    return capacitance
+    loads = {}
+    for index, pair in enumerate(pairs):
+        capacitance = simrun.measured(log, f"load{index}")
+        if not 1e-15 < capacitance < 2e-12:
+            raise ValueError(f"varactor load on vtune reads {capacitance * 1e15:.1f} fF at code {pair[0]}, "
+                             f"{pair[1]:.3f} V")
+        loads[pair] = capacitance
+    return loads
+
+
+def vtune_load(bench, vdd, code, vtune):
+    """Varactor load on vtune at one band code and tuning voltage."""
+    return vtune_loads(bench, vdd, [(code, vtune)])[(int(code), float(vtune))]
 
 
 # FILTER AND HOLD CAPACITANCES
@@ -97,14 +114,18 @@ FILTER_FREQUENCIES = np.logspace(3, 9, 25)
 HOLD_FREQUENCY = 100e6
 
 
-def filter_admittance(frequencies, r1, c1, c2):
-    """Admittance into the pump node of C2 in parallel with R1 in series with C1."""
+def filter_admittance(frequencies, r1, c1, c2, leak=0.0):
+    """Admittance into the pump node of C2 in parallel with R1 in series with C1, and a leak."""
     omega = 2j * np.pi * np.asarray(frequencies, dtype=float)
-    return omega * c2 + omega * c1 / (1 + omega * r1 * c1)
+    return leak + omega * c2 + omega * c1 / (1 + omega * r1 * c1)
 
 
 def fit_filter(frequencies, admittance):
-    """(R1, C1, C2) from the admittance into the pump node over frequency."""
+    """(R1, C1, C2, leak conductance) from the admittance into the pump node over frequency.
+
+    The leak is the off preset switches' conductance, which reaches tens of nS at 125 C and
+    would otherwise pull the fit at the lowest frequencies.
+    """
     from scipy.optimize import least_squares
 
     frequencies = np.asarray(frequencies, dtype=float)
@@ -121,30 +142,30 @@ def fit_filter(frequencies, admittance):
                          f"at {frequencies[-1]:g} Hz, not a falling positive capacitance")
     # The real part peaks near 1 / (2 pi R1 C1), which gives the start for R1
     peak = frequencies[np.argmax(admittance.real)]
-    start = np.log([1 / (2 * np.pi * peak * (total - last)), total - last, last])
+    start = [*np.log([1 / (2 * np.pi * peak * (total - last)), total - last, last]), max(admittance[0].real, 0.0)]
     scale = np.abs(admittance)
 
-    def residual(logs):
-        error = (filter_admittance(frequencies, *np.exp(logs)) - admittance) / scale
+    def residual(values):
+        error = (filter_admittance(frequencies, *np.exp(values[:3]), values[3]) - admittance) / scale
         return np.concatenate([error.real, error.imag])
 
-    solution = least_squares(residual, start, xtol=1e-12, ftol=1e-12)
-    r1, c1, c2 = np.exp(solution.x)
+    bounds = ([-np.inf] * 3 + [0.0], [np.inf] * 4)
+    solution = least_squares(residual, start, bounds=bounds, xtol=1e-12, ftol=1e-12)
     worst = np.max(np.abs(residual(solution.x)))
     if worst > 0.02:
         raise ValueError(f"R1-C1-C2 network misses the filter's admittance by {worst * 100:.1f}%")
-    return float(r1), float(c1), float(c2)
+    r1, c1, c2 = np.exp(solution.x[:3])
+    return float(r1), float(c1), float(c2), float(solution.x[3])
 
 
 def filter_network(bench, vdd):
-    """R1, C1 and C2 of the filter block at this corner, from an .ac run with preset off."""
+    """R1, C1, C2 and the leak of the filter block at this corner, from an .ac run with preset off."""
     body = f"""
 Vdd vdd 0 {vdd}
 Vpreset preset 0 0
-Vmid vmid 0 {vdd / 2}
 Vdrive drive 0 DC {vdd / 2} AC 1
 Vsense drive filter 0
-Xfilter vdd 0 filter c1 vmid preset lpf
+Xfilter vdd 0 filter c1 preset lpf
 .ac dec 4 1k 1g
 .control
 set num_threads=1
@@ -164,11 +185,10 @@ def hold_capacitance(bench, vdd):
     body = f"""
 Vdd vdd 0 {vdd}
 Vpreset preset 0 0
-Vmid vmid 0 {vdd / 2}
 Vref ref 0 0
 Vin in 0 {vdd / 2}
 Vdrive out 0 DC {vdd / 2} AC 1
-Xhold vdd 0 in ref out vmid preset sh
+Xhold vdd 0 in ref out preset sh
 .ac lin 1 {HOLD_FREQUENCY:g} {HOLD_FREQUENCY:g}
 .control
 set num_threads=1
@@ -238,3 +258,37 @@ wrdata window_{name}.txt v(hi) v(lo) v(vl) v(vh)
         result[f"lo_{name}"] = single_switch(sweep, lo, vdd / 2, f"win_lo sweeping {name}")
         result["vl"], result["vh"] = float(np.mean(vl)), float(np.mean(vh))
     return result
+
+
+# BEHAVIOURAL LOOP
+
+PFD_FLOP_DELAY = 80e-12         # the behavioural PFD's flip-flop delay, as in blocks_behav.spice
+NOMINAL_DUTY = 0.5
+REF_PERIOD = 4e-9
+
+
+def at_vtune(figures, vdd, vtune):
+    """A figure given at VL, vmid and VH, interpolated at vtune."""
+    points = [vdd / 3, vdd / 2, 2 * vdd / 3]
+    values = [figures[name] for name in ("vl", "vmid", "vh")]
+    if not all(np.isfinite(values)) or min(values) <= 0:
+        raise ValueError(f"figures {values} at VL, vmid and VH are not positive")
+    return float(np.interp(vtune, points, values))
+
+
+def behavioural_parameters(pump_fit, network, c_hold, vdd, vtune):
+    """Parameters of the behavioural pump, filter, hold and PFD from their fits, at vtune."""
+    r1, c1, c2, _ = network
+    up = at_vtune(pump_fit["up_a"], vdd, vtune)
+    down = at_vtune(pump_fit["dn_a"], vdd, vtune)
+    reset_delay = pump_fit["overlap_s"] - PFD_FLOP_DELAY
+    if reset_delay <= 0:
+        raise ValueError(f"PFD overlap {pump_fit['overlap_s'] * 1e12:.0f} ps is shorter than the flip-flop delay")
+    return {
+        "cp": {"icp": up, "mismatch": down / up - 1},
+        "lpf": {"r_zero": r1, "c_integral": c1, "c_pole": c2},
+        "sh": {"width": pump_fit["sample_width_s"][NOMINAL_DUTY], "c_hold": c_hold,
+               "r_switch": at_vtune(pump_fit["switch_ohms"], vdd, vtune),
+               "delay": pump_fit["sample_open_s"][NOMINAL_DUTY] - NOMINAL_DUTY * REF_PERIOD},
+        "pfd": {"reset_delay": reset_delay, "flop_delay": PFD_FLOP_DELAY},
+    }

@@ -8,15 +8,18 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
+import fits  # noqa: E402
+import loop  # noqa: E402
 import measure  # noqa: E402
+import pump  # noqa: E402
 import simrun  # noqa: E402
 from fits import TARGET_HZ, fit_oscillator, vtune_load  # noqa: E402
 from loop_deck import REF_EDGE, REF_PERIOD, REF_START, SAVED, SWAPPABLE, Settling, deck  # noqa: E402
-from settling import BAND, WINDOW, distinct_times, drift, overshoot, phase_errors, settling_time  # noqa: E402
+from settling import BAND, WINDOW, agreement, distinct_times, drift, overshoot, phase_errors, settling_time  # noqa: E402
 
 BENCH = "loop"
 START_ERROR = 300e-12           # fb late, so the pump starts with up pulses
-STOP = 1.2e-6
+STOP = 0.8e-6
 CALIBRATION_STOP = 6e-9
 FLAT_LIMIT = 2e-12              # s of drift across the last 20 offsets
 
@@ -31,10 +34,10 @@ def run_settling(settling, name):
     return time_axis, dict(zip(SAVED, values))
 
 
-def calibrate(settling):
+def calibrate(settling, name="calibrate"):
     """Measure the refbuf delay with a short run, so the first fb edge lands where intended."""
     short = replace(settling, stop=CALIBRATION_STOP)
-    time_axis, waves = run_settling(short, "calibrate")
+    time_axis, waves = run_settling(short, name)
     first_ref = measure.crossings(time_axis, waves["ref"], settling.vdd / 2)[0]
     return replace(settling, ref_delay=float(first_ref - REF_START - REF_EDGE / 2))
 
@@ -60,6 +63,31 @@ def analyse(time_axis, waves, vdd):
     }
 
 
+def model_runs(settling, vdd, offsets):
+    """The model's own settling from the same step: the behavioural ngspice loop with the blocks
+    fitted at this corner, and the sampled loop of loop.py. Returns their trajectories and fits."""
+    pump_fit = pump.loop_fits(vdd)
+    network = fits.filter_network(BENCH, vdd)
+    c_hold = fits.hold_capacitance(BENCH, vdd)
+    vstart = settling.vstart
+    behavioural = replace(settling, transistor=(),
+                          block_parameters=fits.behavioural_parameters(pump_fit, network, c_hold, vdd, vstart))
+    behavioural = calibrate(behavioural, "calibrate_model")
+    time_axis, waves = run_settling(behavioural, "model_settling")
+    _, model_offsets = phase_errors(time_axis, waves["ref"], waves["fb"], vdd)
+
+    r1, c1, c2, _ = network
+    parameters = loop.LoopParameters(
+        icp=0.5 * (fits.at_vtune(pump_fit["up_a"], vdd, vstart) + fits.at_vtune(pump_fit["dn_a"], vdd, vstart)),
+        r1=r1, c1=c1, c2=c2, c_hold=c_hold, c_load=settling.vtune_load,
+        r_switch=fits.at_vtune(pump_fit["switch_ohms"], vdd, vstart),
+        kvco=float(settling.oscillator.kvco(vstart)), duty=0.5,
+        sample_delay=pump_fit["sample_open_s"][0.5] - 0.5 * REF_PERIOD,
+        sample_width=pump_fit["sample_width_s"][0.5])
+    linear = loop.step_response(parameters, offsets[0], offsets.size)
+    return model_offsets, linear, parameters
+
+
 def main():
     corner = simrun.corner()
     vdd = corner["vdd"]
@@ -75,13 +103,20 @@ def main():
         fitted = time.time()
         time_axis, waves = run_settling(settling, "settling")
         edges, offsets, figures = analyse(time_axis, waves, vdd)
+        settled = time.time()
+        model_offsets, linear, parameters = model_runs(settling, vdd, offsets)
+        figures["agreement_pct"] = 100 * agreement(offsets, model_offsets)
+        figures["agreement_linear_pct"] = 100 * agreement(offsets, linear)
+        figures["model_bw_mhz"] = loop.bandwidth(parameters) / 1e6
     except (simrun.SimulationError, ValueError, KeyError) as error:
         simrun.fail(str(error))
     finished = time.time()
 
     folder = simrun.workdir(BENCH)
-    np.savetxt(folder / "offsets.csv", np.column_stack([edges, offsets]), delimiter=",",
-               header="ref_edge_s,offset_s", comments="")
+    count = min(offsets.size, model_offsets.size)
+    np.savetxt(folder / "offsets.csv",
+               np.column_stack([edges[:count], offsets[:count], model_offsets[:count], linear[:count]]),
+               delimiter=",", header="ref_edge_s,offset_s,model_offset_s,linear_offset_s", comments="")
     (folder / "settling.json").write_text(json.dumps({
         "corner": corner["name"], "netlist": "schematic",
         "transistor": list(SWAPPABLE), "behavioural": ["oscillator", "dividers"],
@@ -100,13 +135,17 @@ def main():
     print(f"fit_delay_ps = {oscillator.delay * 1e12:.1f}")
     print(f"fit_ratio = {oscillator.ratio}")
     print(f"fit_vtune_load_ff = {load * 1e15:.1f}")
+    print(f"fit_divider_amplitude_v = {lock['tank_amplitude_v']:.3f}")
     print(f"lock_vtune_v = {vstart:.4f}")
     print(f"vco_lock_vtune_v = {lock['lock_vtune']:.4f}")
     print(f"vco_lock_kvco_mhz_per_v = {lock['lock_kvco'] / 1e6:.2f}")
     print(f"fit_minutes = {(fitted - started) / 60:.2f}")
-    print(f"settling_minutes = {(finished - fitted) / 60:.2f}")
+    print(f"settling_minutes = {(settled - fitted) / 60:.2f}")
+    print(f"model_minutes = {(finished - settled) / 60:.2f}")
     print(f"note: settling run on {corner['name']}, transistor {' '.join(SWAPPABLE)}, behavioural "
-          f"oscillator and dividers, fb starts {START_ERROR * 1e12:.0f} ps late")
+          f"oscillator and dividers, fb starts {START_ERROR * 1e12:.0f} ps late; the model's run has "
+          f"every block behavioural with the fits of the same corner")
+    print(f"cpu_minutes = {simrun.cpu_minutes():.3f}")
 
 
 if __name__ == "__main__":

@@ -63,3 +63,15 @@ def drift(offsets, count=WINDOW):
     last = offsets[-count:]
     slope = np.polyfit(np.arange(count), last, 1)[0]
     return float(slope * (count - 1))
+
+
+def agreement(measured, model):
+    """Largest difference of two phase-error trajectories, cycle by cycle, as a share of the first's start."""
+    measured = finite_offsets(measured)
+    model = finite_offsets(model)
+    count = min(measured.size, model.size)
+    if count < 2:
+        raise ValueError(f"trajectories of {measured.size} and {model.size} cycles, need two or more each")
+    if measured[0] == 0:
+        raise ValueError("the measured trajectory starts at zero, so it has no step to compare against")
+    return float(np.max(np.abs(measured[:count] - model[:count])) / abs(measured[0]))

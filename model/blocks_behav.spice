@@ -31,12 +31,13 @@ Adrive [dup dupb ddn ddnb] [up upb dn dnb] pfd_drive
 
 * CHARGE PUMP
 * Pump current follows the bias current at ib, so a transistor bias block still sets it.
-* Trim (trim1 trim0) scales it by 0.8, 0.9, 1.0 and 1.1.
-.subckt cp_behav vdd vss up upb dn dnb out ib trim0 trim1 en icp=300u mismatch=0 compliance=0.1
+* Trim (trim1 trim0) gives 310, 340, 370 and 400 uA of 62 + 6 trim0 + 12 trim1 fingers,
+* with icp the untrimmed current (trim1 alone).
+.subckt cp_behav vdd vss up upb dn dnb out ib trim0 trim1 en icp=370u mismatch=0 compliance=0.1
 Vsense ib ib_diode 0
 Rdiode ib_diode vss 24k
-Bpump vss out I = icp * (i(Vsense) / 25u) * (8 + 2 * logic_level(V(trim1, vss), V(vdd, vss) / 2)
-+ + logic_level(V(trim0, vss), V(vdd, vss) / 2)) / 10 * logic_level(V(en, vss), V(vdd, vss) / 2)
+Bpump vss out I = icp * (i(Vsense) / 25u) * (62 + 12 * logic_level(V(trim1, vss), V(vdd, vss) / 2)
++ + 6 * logic_level(V(trim0, vss), V(vdd, vss) / 2)) / 74 * logic_level(V(en, vss), V(vdd, vss) / 2)
 + * (logic_level(V(up, vss), V(vdd, vss) / 2) * tanh(max(V(vdd, out), 0) / compliance)
 + - (1 + mismatch) * logic_level(V(dn, vss), V(vdd, vss) / 2) * tanh(max(V(out, vss), 0) / compliance))
 .ends cp_behav
@@ -52,8 +53,8 @@ Bpreset_c1 c1 vss I = (V(c1, vss) - V(vdd, vss) / 2) / {r_switch} * logic_level(
 
 * SAMPLE AND HOLD
 * The sampling pulse is the low phase of ref gated by ref delayed by the pulse width,
-* so it opens at the falling edge and closes width later.
-.subckt sh_behav vdd vss in ref out preset width=0.6n c_hold=0.5p r_switch=500
+* so it opens delay after the falling edge and closes width later.
+.subckt sh_behav vdd vss in ref out preset width=0.6n c_hold=0.5p r_switch=500 delay=1p
 Asense [ref] [dref] sh_sense
 Alow dref dref_low sh_inverter
 Alate dref dref_late sh_width
@@ -62,7 +63,7 @@ Adrive [dsample] [sample] sh_drive
 Bswitch in out I = V(in, out) / {r_switch} * logic_level(V(sample, vss), V(vdd, vss) / 2)
 Chold out vss {c_hold}
 Bpreset out vss I = (V(out, vss) - V(vdd, vss) / 2) / {r_switch} * logic_level(V(preset, vss), V(vdd, vss) / 2)
-.model sh_sense adc_bridge(in_low={vdd / 2 - 1m} in_high={vdd / 2 + 1m} rise_delay=1p fall_delay=1p)
+.model sh_sense adc_bridge(in_low={vdd / 2 - 1m} in_high={vdd / 2 + 1m} rise_delay={delay} fall_delay={delay})
 .model sh_inverter d_inverter(rise_delay=1p fall_delay=1p)
 .model sh_width d_buffer(rise_delay={width} fall_delay={width})
 .model sh_and d_and(rise_delay=1p fall_delay=1p)

@@ -9,15 +9,24 @@ import fits
 def test_filter_fit_recovers_a_known_network():
     frequencies = np.logspace(3, 9, 25)
     admittance = fits.filter_admittance(frequencies, 6.8e3, 40e-12, 1.5e-12)
-    r1, c1, c2 = fits.fit_filter(frequencies, admittance)
+    r1, c1, c2, leak = fits.fit_filter(frequencies, admittance)
     assert r1 == pytest.approx(6.8e3, rel=1e-4)
     assert c1 == pytest.approx(40e-12, rel=1e-4)
     assert c2 == pytest.approx(1.5e-12, rel=1e-4)
+    assert leak == pytest.approx(0, abs=1e-10)
+
+
+def test_filter_fit_takes_a_leak_apart_from_the_network():
+    frequencies = np.logspace(3, 9, 25)
+    admittance = fits.filter_admittance(frequencies, 6.8e3, 40e-12, 1.5e-12, leak=20e-9)
+    r1, c1, c2, leak = fits.fit_filter(frequencies, admittance)
+    assert (r1, c1, c2) == pytest.approx((6.8e3, 40e-12, 1.5e-12), rel=1e-3)
+    assert leak == pytest.approx(20e-9, rel=1e-2)
 
 
 def test_filter_fit_tells_c1_from_c2():
     frequencies = np.logspace(3, 9, 25)
-    r1, c1, c2 = fits.fit_filter(frequencies, fits.filter_admittance(frequencies, 3.4e3, 20e-12, 3e-12))
+    r1, c1, c2, _ = fits.fit_filter(frequencies, fits.filter_admittance(frequencies, 3.4e3, 20e-12, 3e-12))
     assert (r1, c1, c2) == pytest.approx((3.4e3, 20e-12, 3e-12), rel=1e-4)
 
 
@@ -32,9 +41,13 @@ def test_filter_fit_refuses_garbled_input():
         fits.fit_filter(frequencies, broken)
     with pytest.raises(ValueError):
         fits.fit_filter(frequencies, -admittance)
-    # a plain capacitor is no R1-C1-C2 network
+    # admittances against the wrong frequencies
     with pytest.raises(ValueError):
-        fits.fit_filter(frequencies, 2j * np.pi * frequencies * 40e-12 + 1e-9 * frequencies / frequencies)
+        fits.fit_filter(frequencies, admittance[::-1])
+    # a second zero in the network is more than R1-C1-C2 can follow
+    two_zeros = admittance + fits.filter_admittance(frequencies, 200e3, 40e-12, 0)
+    with pytest.raises(ValueError):
+        fits.fit_filter(frequencies, two_zeros)
 
 
 # COMPARATOR SWITCHING POINTS

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from loop_deck import Oscillator, Settling, deck, fit_tuning_curve
-from settling import distinct_times, drift, overshoot, phase_errors, settling_time
+from settling import agreement, distinct_times, drift, overshoot, phase_errors, settling_time
 
 
 # TUNING CURVE
@@ -176,3 +176,28 @@ def test_repeated_print_times_are_dropped():
     assert list(wave) == [0.0, 0.1, 0.3]
     with pytest.raises(ValueError):
         distinct_times([0.0, 2e-12, 1e-12], [0.0, 0.1, 0.2])
+
+
+# AGREEMENT OF TWO SETTLING RUNS
+
+def test_agreement_is_the_largest_gap_over_the_step():
+    measured = np.array([300, 150, 60, 10, 0]) * 1e-12
+    model = np.array([300, 120, 70, 10, 2]) * 1e-12
+    assert agreement(measured, model) == pytest.approx(0.1)
+    assert agreement(model, measured) == pytest.approx(0.1)
+    assert agreement(-measured, -model) == pytest.approx(0.1)
+
+
+def test_agreement_compares_the_common_cycles_only():
+    measured = np.array([200, 100, 50]) * 1e-12
+    model = np.array([200, 80, 50, 40, 30]) * 1e-12
+    assert agreement(measured, model) == pytest.approx(0.1)
+
+
+def test_agreement_refuses_garbled_runs():
+    with pytest.raises(ValueError):
+        agreement(np.array([300e-12]), np.array([300e-12, 1e-12]))
+    with pytest.raises(ValueError):
+        agreement(np.array([0.0, 1e-12]), np.array([0.0, 1e-12]))
+    with pytest.raises(ValueError):
+        agreement(np.array([300e-12, np.nan]), np.array([300e-12, 1e-12]))

@@ -1,0 +1,149 @@
+import json
+import sys
+from dataclasses import asdict
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+import divchain  # noqa: E402
+import fits  # noqa: E402
+import loop  # noqa: E402
+import pump  # noqa: E402
+import simrun  # noqa: E402
+import vco  # noqa: E402
+
+BENCH = "model"
+TARGET_HZ = 6.0e9
+DUTIES = (0.4, 0.5, 0.6)
+REF_PERIOD = 4e-9
+KVCO_GRID = 81
+
+
+# PUMP CURRENT AT A TUNING VOLTAGE
+
+def pump_current(pump_fit, vdd, vtune):
+    """Mean of the up and down currents at vtune."""
+    return 0.5 * (fits.at_vtune(pump_fit["up_a"], vdd, vtune) + fits.at_vtune(pump_fit["dn_a"], vdd, vtune))
+
+
+# KVCO EXTREMES INSIDE A BAND'S WINDOW
+
+def kvco_extremes(band, vdd):
+    """((vtune, Kvco) at the lowest and at the highest Kvco between VL and VH) from the band's cubic."""
+    grid = np.linspace(vdd / 3, 2 * vdd / 3, KVCO_GRID)
+    slopes = vco.kvco(band["poly"]["coefficients"], band["poly"]["centre"], grid)
+    if not np.all(np.isfinite(slopes)) or slopes.min() <= 0:
+        raise ValueError(f"code {band['code']}: Kvco is not positive across the window")
+    low, high = int(np.argmin(slopes)), int(np.argmax(slopes))
+    return (float(grid[low]), float(slopes[low])), (float(grid[high]), float(slopes[high]))
+
+
+# LOOP PER BAND, KVCO EXTREME AND DUTY
+
+def loop_cases(bands, pump_fit, network, c_hold, loads, vdd):
+    """One loop.LoopParameters for every covering band, Kvco extreme and reference duty."""
+    r1, c1, c2, _ = network
+    cases = []
+    for band in bands:
+        for label, (vtune, kvco) in zip(("kmin", "kmax"), kvco_extremes(band, vdd)):
+            for duty in DUTIES:
+                parameters = loop.LoopParameters(
+                    icp=pump_current(pump_fit, vdd, vtune), r1=r1, c1=c1, c2=c2,
+                    c_hold=c_hold, c_load=loads[(band["code"], label)],
+                    r_switch=fits.at_vtune(pump_fit["switch_ohms"], vdd, vtune), kvco=kvco, duty=duty,
+                    sample_delay=pump_fit["sample_open_s"][duty] - duty * REF_PERIOD,
+                    sample_width=pump_fit["sample_width_s"][duty])
+                cases.append({"code": band["code"], "extreme": label, "vtune": vtune, "duty": duty,
+                              "parameters": parameters})
+    return cases
+
+
+def main():
+    corner = simrun.corner()
+    vdd = corner["vdd"]
+    lines = []
+
+    def say(name, value, digits=4):
+        lines.append(f"{name} = {value:.{digits}g}" if isinstance(value, float) else f"{name} = {value}")
+
+    try:
+        bands = vco.band_fits(BENCH)
+        if not bands:
+            raise ValueError("no band covers 5.85 to 6.15 GHz")
+        pump_fit = pump.loop_fits(vdd)
+        network = fits.filter_network(BENCH, vdd)
+        c_hold = fits.hold_capacitance(BENCH, vdd)
+        thresholds = fits.window_thresholds(BENCH, vdd)
+        amplitude = min(band["tank_amplitude_v"] for band in bands)
+        chain = divchain.chain_delay(BENCH, TARGET_HZ, amplitude=amplitude)
+        if chain["ratio"] != 24:
+            raise ValueError(f"divider chain divides by {chain['ratio']}, not 24")
+        recovery = divchain.illegal_start(BENCH)
+
+        points = {(band["code"], label): vtune for band in bands
+                  for label, (vtune, _) in zip(("kmin", "kmax"), kvco_extremes(band, vdd))}
+        measured = fits.vtune_loads(BENCH, vdd, [(code, vtune) for (code, _), vtune in points.items()])
+        loads = {key: measured[(key[0], vtune)] for key, vtune in points.items()}
+        cases = loop_cases(bands, pump_fit, network, c_hold, loads, vdd)
+        for case in cases:
+            case["bw"] = loop.bandwidth(case["parameters"])
+            case["pm"] = loop.phase_margin(case["parameters"])
+    except (simrun.SimulationError, ValueError, KeyError, OSError) as error:
+        simrun.fail(" ".join(str(error).split()) or type(error).__name__)
+
+    # FITS
+    r1, c1, c2, leak = network
+    say("fit_r1_kohm", r1 / 1e3)
+    say("fit_filter_leak_ns", leak * 1e9)
+    say("fit_c1_pf", c1 * 1e12)
+    say("fit_c2_pf", c2 * 1e12)
+    say("fit_c_hold_pf", c_hold * 1e12)
+    for point in ("vl", "vmid", "vh"):
+        say(f"fit_up_ua_{point}", pump_fit["up_a"][point] * 1e6)
+        say(f"fit_dn_ua_{point}", pump_fit["dn_a"][point] * 1e6)
+        say(f"fit_switch_ohm_{point}", pump_fit["switch_ohms"][point])
+    say("fit_overlap_ns", pump_fit["overlap_s"] * 1e9)
+    for duty in DUTIES:
+        say(f"fit_sample_open_ns_d{duty * 100:.0f}", pump_fit["sample_open_s"][duty] * 1e9)
+        say(f"fit_sample_width_ns_d{duty * 100:.0f}", pump_fit["sample_width_s"][duty] * 1e9)
+    for key, value in thresholds.items():
+        say(f"fit_window_{key}_v", value)
+    say("fit_divider_delay_ps", chain["delay_s"] * 1e12)
+    say("fit_divider_amplitude_v", amplitude)
+    for block, power in chain["block_power_w"].items():
+        say(f"power_mw_{block}", power * 1e3)
+    for state, clocks in recovery.items():
+        say(f"div6_recovery_clocks_from_{state}", clocks)
+    say("div6_recovery_clocks", max(recovery.values()))
+    for band in bands:
+        code = band["code"]
+        say(f"fit_f_ghz_c{code}_vl", band["f_vl_hz"] / 1e9)
+        say(f"fit_f_ghz_c{code}_vh", band["f_vh_hz"] / 1e9)
+        say(f"fit_kvco_mhz_per_v_c{code}_vl", band["kvco_vl"] / 1e6)
+        say(f"fit_kvco_mhz_per_v_c{code}_vh", band["kvco_vh"] / 1e6)
+        say(f"fit_step_mhz_c{code}", band["step_hz"] / 1e6)
+
+    # LOOP ROWS
+    # Each case prints its own named figures and then the judged bw_mhz and pm_deg.
+    for case in cases:
+        label = f"c{case['code']}_{case['extreme']}_d{case['duty'] * 100:.0f}"
+        say(f"kvco_mhz_per_v_{label}", case["parameters"].kvco / 1e6)
+        say(f"icp_ua_{label}", case["parameters"].icp * 1e6)
+        say(f"bw_mhz_{label}", case["bw"] / 1e6)
+        say(f"pm_deg_{label}", case["pm"])
+        say("bw_mhz", case["bw"] / 1e6)
+        say("pm_deg", case["pm"])
+    say("bw_mhz_min", min(case["bw"] for case in cases) / 1e6)
+    say("bw_mhz_max", max(case["bw"] for case in cases) / 1e6)
+    say("pm_deg_min", min(case["pm"] for case in cases))
+    say("cpu_minutes", simrun.cpu_minutes(), 3)
+    (simrun.workdir(BENCH) / "model.json").write_text(json.dumps({
+        "corner": corner, "cases": [{**{key: case[key] for key in ("code", "extreme", "vtune", "duty", "bw", "pm")},
+                                     "parameters": asdict(case["parameters"])} for case in cases]}, indent=1))
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    main()
