@@ -76,9 +76,9 @@ Bpreset out vss I = (V(out, vss) - V(vdd, vss) / 2) / {r_switch} * logic_level(V
 Bmid mid_tap vss V = V(vdd, vss) / 2
 Blow low_tap vss V = V(vdd, vss) / 3
 Bhigh high_tap vss V = 2 * V(vdd, vss) / 3
-Bgate0 gate0_tap vss V = 14 * V(vdd, vss) / 24
-Bgate1 gate1_tap vss V = 19 * V(vdd, vss) / 24
-Bgate2 gate2_tap vss V = 24 * V(vdd, vss) / 24
+Bgate0 gate0_tap vss V = 13 * V(vdd, vss) / 24
+Bgate1 gate1_tap vss V = 17 * V(vdd, vss) / 24
+Bgate2 gate2_tap vss V = 22 * V(vdd, vss) / 24
 Rmid mid_tap vmid {r_tap}
 Rlow low_tap vl {r_tap}
 Rhigh high_tap vh {r_tap}

@@ -5,7 +5,7 @@ xenable_inv enb en vdd vss sg13g2_inv_1   ; drives two gates only
 
 * RESISTOR STRING
 * The top switch adds about 0.2 % to the string, which lowers every tap by about 1 mV per 0.6 V.
-xstring_switch vg2 enb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 m=1   ; triode at |Vgs| 1.2, about 110 Ohm against 60 kOhm
+xstring_switch tap24 enb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 m=1   ; triode at |Vgs| 1.2, about 110 Ohm against 60 kOhm
 xseg1 tap1 vss vss rppd w=1u l=9.46u b=0   ; 2.5 kOhm a segment, 20 uA in the string
 xseg2 tap2 tap1 vss rppd w=1u l=9.46u b=0
 xseg3 tap3 tap2 vss rppd w=1u l=9.46u b=0
@@ -18,23 +18,24 @@ xseg9 tap9 vl vss rppd w=1u l=9.46u b=0
 xseg10 tap10 tap9 vss rppd w=1u l=9.46u b=0
 xseg11 tap11 tap10 vss rppd w=1u l=9.46u b=0
 xseg12 vmid tap11 vss rppd w=1u l=9.46u b=0
-xseg13 tap13 vmid vss rppd w=1u l=9.46u b=0
-xseg15 tap15 vg0 vss rppd w=1u l=9.46u b=0
+xseg13 vg0 vmid vss rppd w=1u l=9.46u b=0
+xseg15 tap15 tap14 vss rppd w=1u l=9.46u b=0
 xseg16 vh tap15 vss rppd w=1u l=9.46u b=0
 
 * VARACTOR GATE TAPS
-* Taps 14, 19 and 24 (0.70, 0.95 and 1.20 V), 0.25 V apart, because the tank's swing on the
-* varactor gates widens each slice's C-V step to about 0.4 V and closer taps add up to a hump.
+* Taps 13, 17 and 22 (0.65, 0.85 and 1.10 V at 1.2 V). The tank's swing on the varactor gates
+* widens each slice's C-V step to about 0.4 V and closer taps add up to a hump. vg2 stays below
+* the top of the string because with vtune near 0 V the top slice's oxide sees vg2 plus its swing.
 * A tap moves by renaming its node in the two segments around it.
-xseg14 vg0 tap13 vss rppd w=1u l=9.46u b=0
-xseg17 tap17 vh vss rppd w=1u l=9.46u b=0
-xseg18 tap18 tap17 vss rppd w=1u l=9.46u b=0
-xseg19 vg1 tap18 vss rppd w=1u l=9.46u b=0
-xseg20 tap20 vg1 vss rppd w=1u l=9.46u b=0
+xseg14 tap14 vg0 vss rppd w=1u l=9.46u b=0
+xseg17 vg1 vh vss rppd w=1u l=9.46u b=0
+xseg18 tap18 vg1 vss rppd w=1u l=9.46u b=0
+xseg19 tap19 tap18 vss rppd w=1u l=9.46u b=0
+xseg20 tap20 tap19 vss rppd w=1u l=9.46u b=0
 xseg21 tap21 tap20 vss rppd w=1u l=9.46u b=0
-xseg22 tap22 tap21 vss rppd w=1u l=9.46u b=0
-xseg23 tap23 tap22 vss rppd w=1u l=9.46u b=0
-xseg24 vg2 tap23 vss rppd w=1u l=9.46u b=0
+xseg22 vg2 tap21 vss rppd w=1u l=9.46u b=0
+xseg23 tap23 vg2 vss rppd w=1u l=9.46u b=0
+xseg24 tap24 tap23 vss rppd w=1u l=9.46u b=0
 
 * REFERENCE CURRENT
 * The amplifier forces vmid across xreference, so Iref = VDD / (2 Rref) = 12.5 uA and Icp R1 moves only with VDD.

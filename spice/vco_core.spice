@@ -14,16 +14,18 @@ Xenable_inverter enable_n en vdd vss sg13g2_inv_1
 Xtail_gate_cap tail_gate vss cap_cmim w=8u l=8u ; 100 fF, filters the mirror's noise behind the pass switch
 
 * VARACTOR SLICES
-* The gate biases are 0.25 V apart (taps 14, 19 and 24 of 24). Each slice's C-V step is smeared
-* over about 0.4 V by the gate swing, and this spacing keeps Kvco within about 0.85 of its peak
-* from VL to VH while the tank amplitude moves by 20%. At 0.15 V the three steps add up to a
-* hump that falls to 0.7 at the window's edges.
-Xcouple0_p tp gate0_p cap_cmim w=5.38u l=5.38u ; 44 fF, 12 fF per um of varactor keeps the gate swing near 0.75 of the tank's
-Xcouple0_n tn gate0_n cap_cmim w=5.38u l=5.38u
+* The gate biases sit at taps 13, 17 and 22 (0.65, 0.85 and 1.10 V). Each slice's C-V step lies
+* about 0.32 V below its gate bias and is smeared over about 0.4 V by the gate swing, so the top
+* step lands near VH and the bottom one below VL. Steps 0.15 V apart add up to a hump.
+* With vtune at the pump's lower limit the top slice's oxide sees vg2 plus its gate swing, so
+* vg2 is held at 1.10 V and that slice has the least coupling per um, which keeps it under
+* 1.32 V at the fast corner.
+Xcouple0_p tp gate0_p cap_cmim w=4.89u l=4.89u ; 37 fF, 12 fF per um of varactor keeps the gate swing near 0.75 of the tank's
+Xcouple0_n tn gate0_n cap_cmim w=4.89u l=4.89u
 Xgate_bias0_p gate0_p vg0 vss rppd w=0.5u l=29u ; 15 kOhm, gate settles within 1 ns, 2% of the tank's loss
 Xgate_bias0_n gate0_n vg0 vss rppd w=0.5u l=29u
-Xvaractor0_p vtune gate0_p vtune vss sg13_lv_nmos w=3.6u l=0.5u ng=2 rfmode=1 ; weights 1.1 : 1 : 1.4 from the slice sweep, 190 MHz/V at vmid
-Xvaractor0_n vtune gate0_n vtune vss sg13_lv_nmos w=3.6u l=0.5u ng=2 rfmode=1
+Xvaractor0_p vtune gate0_p vtune vss sg13_lv_nmos w=3u l=0.5u ng=2 rfmode=1 ; weights 0.9 : 1 : 1.75 from the slice sweep, top heaviest because its step sits nearest VH
+Xvaractor0_n vtune gate0_n vtune vss sg13_lv_nmos w=3u l=0.5u ng=2 rfmode=1
 
 Xcouple1_p tp gate1_p cap_cmim w=5.21u l=5.21u ; 42 fF
 Xcouple1_n tn gate1_n cap_cmim w=5.21u l=5.21u
@@ -32,12 +34,12 @@ Xgate_bias1_n gate1_n vg1 vss rppd w=0.5u l=29u
 Xvaractor1_p vtune gate1_p vtune vss sg13_lv_nmos w=3.3u l=0.5u ng=2 rfmode=1
 Xvaractor1_n vtune gate1_n vtune vss sg13_lv_nmos w=3.3u l=0.5u ng=2 rfmode=1
 
-Xcouple2_p tp gate2_p cap_cmim w=6.14u l=6.14u ; 58 fF
-Xcouple2_n tn gate2_n cap_cmim w=6.14u l=6.14u
+Xcouple2_p tp gate2_p cap_cmim w=5.95u l=5.95u ; 54 fF, 9.3 fF per um, the least of the three, for a smaller gate swing
+Xcouple2_n tn gate2_n cap_cmim w=5.95u l=5.95u
 Xgate_bias2_p gate2_p vg2 vss rppd w=0.5u l=29u
 Xgate_bias2_n gate2_n vg2 vss rppd w=0.5u l=29u
-Xvaractor2_p vtune gate2_p vtune vss sg13_lv_nmos w=4.6u l=0.5u ng=2 rfmode=1
-Xvaractor2_n vtune gate2_n vtune vss sg13_lv_nmos w=4.6u l=0.5u ng=2 rfmode=1
+Xvaractor2_p vtune gate2_p vtune vss sg13_lv_nmos w=5.8u l=0.5u ng=2 rfmode=1
+Xvaractor2_n vtune gate2_n vtune vss sg13_lv_nmos w=5.8u l=0.5u ng=2 rfmode=1
 
 Cw_vtune_wire vtune vss 10f ; 100 um of Metal2 along the six varactors
 
@@ -98,7 +100,7 @@ Xbit4_ground_n bit4_n b4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 Xbit4_park_p bit4_p b4 bank_park vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 Xbit4_park_n bit4_n b4 bank_park vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 * FIXED CAPACITANCE
-Xfixed tp tn cap_cmim w=10.55u l=10.55u ; 169 fF across the tank (338 fF a side), 10 fF a side above centring the range on 6.0 GHz
+Xfixed tp tn cap_cmim w=10.58u l=10.58u ; 170 fF across the tank (340 fF a side), 10 fF a side above centring the range on 6.0 GHz
 
 * WIRES
 Cw_tank_p tp vss 15f ; 150 um of Metal5 pair to the coil, divider and buffer taps
