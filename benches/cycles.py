@@ -248,6 +248,7 @@ def main():
     print(f"c1_start_v = {c1_start:.5f}")
     print(f"correction_mv = {correction * 1e3:.3f}")
     print(f"power_mw = {power * 1e3:.3f}")
+    print(f"cpu_minutes = {simrun.cpu_minutes():.3f}")
 
 
 if __name__ == "__main__":

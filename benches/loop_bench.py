@@ -19,7 +19,7 @@ from settling import BAND, WINDOW, agreement, distinct_times, drift, overshoot, 
 
 BENCH = "loop"
 START_ERROR = 300e-12           # fb late, so the pump starts with up pulses
-STOP = 0.8e-6
+STOP = 0.9e-6
 CALIBRATION_STOP = 6e-9
 FLAT_LIMIT = 2e-12              # s of drift across the last 20 offsets
 

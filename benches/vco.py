@@ -19,7 +19,7 @@ CODES = range(32)
 TIME_STEP = 3.3e-12        # 50 steps a cycle at 6 GHz
 START_TIME = 2.5e-9
 SETTLE_TIME = 1.5e-9
-MEASURE_TIME = 1.5e-9
+MEASURE_TIME = 1.0e-9       # six cycles; against 1.5 ns it moved Kvco by at most 2 MHz/V on codes 14 and 20
 VTUNE_EDGE = 100e-12
 FIT_MARGIN = 0.05          # V beyond VL and VH, so that the cubic's slope at the window's edges is not an end effect
 FIT_RESIDUAL_LIMIT = 3e6   # Hz; a cubic that misses a point by more reads Kvco wrongly
@@ -456,9 +456,10 @@ def lock_band(bench, target_hz=6.0e9):
     results = run_codes(bench, [guess], tuning_points(vdd))
     low, _, high = ends(results[guess], vdd)
     if not low <= target_hz <= high:
-        # the guide missed by a band, so its neighbours decide
-        neighbours = [c for c in (guess - 1, guess + 1) if c in CODES]
-        results.update(run_codes(bench, neighbours, tuning_points(vdd)))
+        # the guide missed by a band, and a set bit lowers the frequency, so the side is known
+        neighbour = guess - 1 if target_hz > high else guess + 1
+        if neighbour in CODES:
+            results.update(run_codes(bench, [neighbour], tuning_points(vdd)))
     code, vtune, slope = lock_point(results, vdd, target_hz)
     return code, vtune, slope, results[code]
 
@@ -498,7 +499,9 @@ def find_covering(bench, vdd, with_stress):
     """(fitted runs by code, other runs by code, covering codes). The guide runs three codes,
     the codes it predicts get fitted runs, and each neighbour of a covering code gets a short
     run at VL, vmid and VH that decides whether it covers too."""
-    others = run_codes(bench, GUIDE_CODES, guide_points(vdd), with_stress=with_stress, vdd=vdd)
+    # The guide reaches the pump's limits only where the stress figure needs them
+    guide = guide_points(vdd) if with_stress else probe_points(vdd)
+    others = run_codes(bench, GUIDE_CODES, guide, with_stress=with_stress, vdd=vdd)
     full = {}
     # A slightly narrow prediction leaves the codes at its edges to the cheaper probes
     wanted = predict_codes(others, vdd, PREDICTION_MARGIN)

@@ -6,7 +6,9 @@ requirements, the plan and the locked limits. Each finding below gives the
 failing case, its severity, the fix taken into the design (or the reason for
 none) and the test or run that covers it. Status says whether that test exists
 in the project today. Findings R1 to R14 come from the first review. S1 and S2
-come from a second reading of the plan, in which nothing was simulated.
+come from a second reading of the plan, in which nothing was simulated. F1 to
+F8 come from a review of the first closed loop, which read every netlist and
+bench and ran one preset case of its own.
 
 .. list-table::
    :header-rows: 1
@@ -23,8 +25,9 @@ come from a second reading of the plan, in which nothing was simulated.
      - serious
      - Icp 300 uA with trim, C1 40 pF. Bandwidth is always quoted from the
        sampled model.
-     - model bench at every corner and band, and unit tests of loop.py
-       against a hand-worked case (open: the model bench is not built yet)
+     - model bench bw_mhz and pm_deg at every corner, covering band, Kvco
+       extreme and duty; tests/test_loop.py against hand-worked sampled and
+       continuous cases (closed)
    * - R2
      - One count in 256 is 0.76 of a band step, so up to 41% of starts end
        outside the tuning window and never lock.
@@ -47,8 +50,9 @@ come from a second reading of the plan, in which nothing was simulated.
      - serious
      - Varactor gates AC-coupled through cap_cmim and biased through rppd in
        slices with distributed gate bias.
-     - vco bench prints Kvco near VL, vmid and VH per code from local slopes
-       (built); model bench rows (open)
+     - vco bench prints Kvco at VL, vmid and VH per code from the fitted
+       curve's derivative; model bench rows at every corner and band
+       (closed)
    * - R5
      - The vco bench ran only the ends of the bank, so band_overlap was never
        measured on the codes that matter.
@@ -108,7 +112,8 @@ come from a second reading of the plan, in which nothing was simulated.
      - minor
      - Margins stated at 40 and 60%, loop.py gives bandwidth and margin at
        40, 50 and 60%.
-     - loop.py cases at three duty cycles (open)
+     - model bench at 40, 50 and 60% duty, pump bench spur and sampling
+       margins at the three duties (closed)
    * - R14
      - The hold capacitor's kT/C noise does not appear in .noise.
      - minor
@@ -125,8 +130,8 @@ come from a second reading of the plan, in which nothing was simulated.
        and reports local slopes. The model bench must judge bandwidth and
        phase margin at the lowest and highest local Kvco inside the window of
        each band.
-     - vco bench local slopes (built); model bench rule (open, in the
-       pending list)
+     - model bench judges every covering band at its lowest and highest
+       Kvco between VL and VH, from the fitted curve (closed)
    * - S2
      - The drift run does not fix the tuning voltage at which the ramp
        starts. From 0.60 V a one-step drift ends at 0.44 V, still inside the
@@ -137,3 +142,71 @@ come from a second reading of the plan, in which nothing was simulated.
        VL at 125 °C, so that cooling forces a bank step, and the bench fails
        when no step occurs.
      - drift bench (open, in the pending list with this rule)
+   * - F1
+     - Preset tied C1, C2 and the hold node to vmid, a string tap of about
+       15 kOhm that also sets the bias reference. From 0 V at typical, vmid
+       fell to 0.11 V, the tail got 34 of 100 uA and C1 ended a 128 ns preset
+       at 0.11 V.
+     - serious
+     - Filter and hold node preset from switched rppd dividers of their own,
+       with the switches at the rails. The Bias step is 64 reference cycles,
+       set by the slow corner's tail start-up with the new tail reference.
+     - pump bench preset case from 0 V and from VDD at every corner, which
+       fails the bench when C1 is more than 10 mV from vmid or the tail is
+       below 95% at the end of the Bias step (closed)
+   * - F2
+     - The tail followed VDD/R (1.45 mA slow, 2.27 mA fast), so Kvco fell to
+       132 MHz/V at fast and loop_bandwidth projected below 3.0 MHz.
+     - serious
+     - The tail has its own reference, a Vgs over rppd that moves less over
+       corners, and Icp is centred at 370 uA (doc/notes/vco-kvco-corners.md,
+       doc/notes/loop-bandwidth-centring.md).
+     - model bench bw_mhz and pm_deg at every corner, covering band, Kvco
+       extreme and duty (closed)
+   * - F3
+     - band_overlap skipped the pairs at the ends of the covering set, so a
+       gap at 5.85 or 6.15 GHz passed.
+     - moderate
+     - The vco bench fails unless 5.85 and 6.15 GHz each lie inside some
+       band's window.
+     - tests/test_vco.py cases with a gap at 5.85 GHz and at 6.15 GHz
+       (closed)
+   * - F4
+     - The divide-by-6 Johnson ring divided by 2 from states 010 and 101
+       until div_en was cycled.
+     - moderate
+     - The first stage takes !Q3 & (Q1 | !Q2), which leaves the six legal
+       states and sends 010 and 101 to 001.
+     - model bench div6_recovery_clocks, runs started in each illegal state
+       by .ic at every corner, 6 clocks at most (closed)
+   * - F5
+     - C1 was one cap_cmim of 163 um square, beyond the kit's 75 um.
+     - moderate
+     - C1 is five plates of 73 um. Every other cap_cmim is within 75 um.
+     - the schematic; DRC once drawn (open for the layout)
+   * - F6
+     - With vtune near 0 V the top varactor slice sees about 1.47 V across
+       its oxide.
+     - moderate
+     - The varactor taps moved to 13, 17 and 22 (vg2 at 1.10 V) with the
+       slices re-weighted, so Kvco stays flat (doc/notes/vco-gate-stress-rails.md).
+       The vco bench runs vtune at 0.05 V and VDD - 0.05 V and counts both
+       in stress_v.
+     - vco bench stress_v_rails at every corner, judged by the device_stress
+       stretch row (closed)
+   * - F7
+     - Kvco at the window edges came from 50 mV chords, about 10 MHz/V high
+       at VL.
+     - minor
+     - Kvco is the derivative of a cubic through seven points from VL - 0.05
+       to VH + 0.05 V.
+     - tests/test_vco.py derivative of a known cubic; vco and model benches
+       (closed)
+   * - F8
+     - The datasheet gave 40 to 60% reference duty and block powers that no
+       run made.
+     - minor
+     - The pump bench runs the spur and sampling margins at 40, 50 and 60%,
+       and the model bench judges the loop at all three. Block powers come
+       from the vco, model and cycles benches.
+     - pump and model benches (closed)

@@ -612,9 +612,17 @@ def test_find_covering_runs_the_guide_the_predicted_codes_and_probes_the_neighbo
     full, others, covering = vco.find_covering("test", VDD, with_stress=False)
     # code c spans 6.2 GHz - 30 MHz (c - 8) +- 30 MHz, so codes 9 to 20 reach 5.85 to 6.15 GHz
     assert covering == list(range(9, 21))
-    assert calls[0] == (vco.GUIDE_CODES, 5)
+    # without the stress figure the guide stays inside the window
+    assert calls[0] == (vco.GUIDE_CODES, 3)
     assert {8, 21} <= set(others) | set(full)
     assert all(len(r["points"]) == 7 for r in full.values())
+
+
+def test_find_covering_takes_the_guide_to_the_rails_for_stress(monkeypatch):
+    run_codes, calls = fake_bank()
+    monkeypatch.setattr(vco, "run_codes", run_codes)
+    vco.find_covering("test", VDD, with_stress=True)
+    assert calls[0] == (vco.GUIDE_CODES, 5)
 
 
 def test_band_fits_gives_every_covering_code_with_its_step(monkeypatch):
@@ -637,3 +645,26 @@ def test_band_fits_fails_when_no_band_covers(monkeypatch):
     monkeypatch.setattr(vco, "run_codes", run_codes)
     with pytest.raises(ValueError, match="no band"):
         vco.band_fits("test", VDD)
+
+
+@pytest.mark.parametrize("guide_offset, expected_step", [(45 * MHZ, -1), (-45 * MHZ, 1)])
+def test_lock_band_runs_only_the_neighbour_on_the_target_side(monkeypatch, guide_offset, expected_step):
+    monkeypatch.setattr(vco.simrun, "corner", lambda: {"vdd": VDD})
+    bank, _ = fake_bank()
+    calls = []
+
+    def run_codes(bench, codes, vtunes, **options):
+        calls.append(tuple(codes))
+        results = bank(bench, codes, vtunes, **options)
+        if len(vtunes) == 1:
+            for result in results.values():
+                for point in result["points"]:
+                    point["f_hz"] += guide_offset
+        return results
+
+    monkeypatch.setattr(vco, "run_codes", run_codes)
+    code, vtune, _, _ = vco.lock_band("test", 6.0 * GHZ)
+    guess = calls[1][0]
+    assert calls[2:] == [(guess + expected_step,)]
+    assert code == guess + expected_step
+    assert VDD / 3 <= vtune <= 2 * VDD / 3
