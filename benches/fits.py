@@ -14,6 +14,14 @@ from loop_deck import Oscillator  # noqa: E402
 TARGET_HZ = 6.0e9
 LOAD_FREQUENCY = 10e6
 
+# The bias block with diode NMOS in place of the pump, divider and buffer mirrors it feeds
+BIAS_WITH_LOADS = """Xbias vdd 0 bias_en vmid vl vh vg0 vg1 vg2 ib_tail ib_cp ib_div1 ib_div2 ib_obuf bias
+Xcp_diode ib_cp ib_cp 0 0 sg13_lv_nmos w=10u l=3u ng=5
+Xdiv1_diode ib_div1 ib_div1 0 0 sg13_lv_nmos w=10u l=0.3u ng=4
+Xdiv2_diode ib_div2 ib_div2 0 0 sg13_lv_nmos w=10u l=0.3u ng=4
+Xobuf_diode ib_obuf ib_obuf 0 0 sg13_lv_nmos w=10u l=0.3u ng=4
+"""
+
 
 # OSCILLATOR AND DIVIDER FIT
 
@@ -78,12 +86,7 @@ Vbias_en bias_en 0 {vdd}
 Vtune vtune 0 DC {pairs[0][1]:.6f} AC 1
 Ven en 0 0
 {bits}
-Xbias vdd 0 bias_en vmid vl vh vg0 vg1 vg2 ib_tail ib_cp ib_div1 ib_div2 ib_obuf bias
-Xcp_diode ib_cp ib_cp 0 0 sg13_lv_nmos w=10u l=3u ng=5
-Xdiv1_diode ib_div1 ib_div1 0 0 sg13_lv_nmos w=10u l=0.3u ng=4
-Xdiv2_diode ib_div2 ib_div2 0 0 sg13_lv_nmos w=10u l=0.3u ng=4
-Xobuf_diode ib_obuf ib_obuf 0 0 sg13_lv_nmos w=10u l=0.3u ng=4
-Xcore vdd 0 tp tn vtune b0 b1 b2 b3 b4 ib_tail vg0 vg1 vg2 en vco_core
+{BIAS_WITH_LOADS}Xcore vdd 0 tp tn vtune b0 b1 b2 b3 b4 ib_tail vg0 vg1 vg2 en vco_core
 Xcoil tp tn vdd coil
 .control
 set num_threads=1
@@ -237,12 +240,7 @@ def window_thresholds(bench, vdd):
 Vdd vdd 0 {vdd}
 Vbias_en bias_en 0 {vdd}
 Vsense sense 0 {start}
-Xbias vdd 0 bias_en vmid vl vh vg0 vg1 vg2 ib_tail ib_cp ib_div1 ib_div2 ib_obuf bias
-Xtail_diode ib_tail ib_tail 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
-Xcp_diode ib_cp ib_cp 0 0 sg13_lv_nmos w=10u l=3u ng=5
-Xdiv1_diode ib_div1 ib_div1 0 0 sg13_lv_nmos w=10u l=0.3u ng=4
-Xdiv2_diode ib_div2 ib_div2 0 0 sg13_lv_nmos w=10u l=0.3u ng=4
-Xobuf_diode ib_obuf ib_obuf 0 0 sg13_lv_nmos w=10u l=0.3u ng=4
+{BIAS_WITH_LOADS}Xtail_diode ib_tail ib_tail 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
 Xwindow vdd 0 sense vl vh hi lo window
 .control
 set num_threads=1

@@ -24,14 +24,15 @@ def main():
     except (OSError, ValueError) as error:
         print(f"plot failed: {error}", file=sys.stderr)
         sys.exit(1)
-    if data.shape[1] != 2 or data.shape[0] < 2:
-        print(f"plot failed: {arguments.run / 'offsets.csv'} holds no offsets", file=sys.stderr)
+    if data.shape[1] != 4 or data.shape[0] < 2:
+        print(f"plot failed: {arguments.run / 'offsets.csv'} does not hold four columns of offsets", file=sys.stderr)
         sys.exit(1)
 
     time_us = (data[:, 0] - data[0, 0]) * 1e6
-    offset_ps = data[:, 1] * 1e12
     figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=110)
-    axis.plot(time_us, offset_ps, ".-", markersize=2, linewidth=0.8)
+    axis.plot(time_us, data[:, 1] * 1e12, ".-", markersize=2, linewidth=0.8, label="settling run")
+    axis.plot(time_us, data[:, 2] * 1e12, linewidth=0.8, label="behavioural model")
+    axis.plot(time_us, data[:, 3] * 1e12, "--", linewidth=0.8, label="sampled model (loop.py)")
     axis.axhspan(-20, 20, color="0.9", zorder=0, label="within 20 ps")
     axis.axhline(0, color="0.5", linewidth=0.6)
     axis.set_xlabel("time from first ref edge (us)")
@@ -40,7 +41,7 @@ def main():
                    f"({', '.join(info['transistor'])} on transistors;\n"
                    f"oscillator and dividers behavioural, fitted at the corner)", fontsize=8)
     axis.text(0.98, 0.95, f"residual {info['residual_ps']:.1f} ps\nripple {info['ripple_ps']:.2f} ps\n"
-              f"settled to 20 ps in {info['settle_ns']:.0f} ns",
+              f"settled to 20 ps in {info['settle_ns']:.0f} ns\nmodel agreement {info['agreement_pct']:.1f}%",
               transform=axis.transAxes, ha="right", va="top", fontsize=8)
     axis.grid(True, linewidth=0.3)
     axis.legend(loc="lower right", fontsize=8)

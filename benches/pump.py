@@ -76,7 +76,7 @@ Xcore vdd 0 tank_p tank_n vtune 0 0 0 0 0 tail_in vg0 vg1 vg2 0 vco_core
 Xcoil tank_p tank_n vdd coil
 """
     else:
-        load = f"""* VARACTOR LOAD
+        load = """* VARACTOR LOAD
 * The core's varactor capacitance at this point, measured by varactor_load(), and a diode for its tail.
 Vtail_probe ib_tail tail_in 0
 Xtail_diode tail_in tail_in 0 0 sg13_lv_nmos w=10u l=0.3u ng=4
@@ -238,13 +238,7 @@ def current_deck(vdd):
     body = "\n".join(lines)
     return fixture(vdd, varactor_load=0.0) + f"""
 * CONTROLS
-Vpreset preset 0 0
-Vref_low ref_buf 0 0
-Vup up 0 0
-Vupb upb 0 {vdd}
-Vdn dn 0 0
-Vdnb dnb 0 {vdd}
-Vout pump_out 0 {window["vmid"]}
+{static_controls(vdd)}Vout pump_out 0 {window["vmid"]}
 
 .control
 {body}
@@ -638,6 +632,17 @@ def highest(values):
     return measure.worst(values, key=lambda value: value)
 
 
+def static_controls(vdd):
+    """Preset off, reference low and the pump's switches off, for the .op decks."""
+    return f"""Vpreset preset 0 0
+Vref_low ref_buf 0 0
+Vup up 0 0
+Vupb upb 0 {vdd}
+Vdn dn 0 0
+Vdnb dnb 0 {vdd}
+"""
+
+
 def switch_deck(vdd):
     """Sampling switch held on: its resistance at VL, vmid and VH from a small test current."""
     lines = []
@@ -648,13 +653,7 @@ def switch_deck(vdd):
     return fixture(vdd, varactor_load=0.0) + f"""
 * CONTROLS
 * The pulse nodes inside the hold are driven from here, which overrides their gates.
-Vpreset preset 0 0
-Vref_low ref_buf 0 0
-Vup up 0 0
-Vupb upb 0 {vdd}
-Vdn dn 0 0
-Vdnb dnb 0 {vdd}
-Vsample xhold.sample 0 {vdd}
+{static_controls(vdd)}Vsample xhold.sample 0 {vdd}
 Vsampleb xhold.sampleb 0 0
 Vin pump_out 0 {vdd / 2:.5f}
 Itest vtune 0 {SWITCH_TEST_CURRENT:g}
