@@ -25,13 +25,71 @@ The loop model lives in model/: the Verilog-A oscillator (vco.va), the behaviour
 
 ## Results
 
-@RESULTS@
+Figures from one run of .ci/run on a clean clone of main (`signoff run signoff/sarfwd.toml`), all from the schematic with estimated wire loads, since no block is drawn yet. The vco, pump and cycles benches are transistor runs. The model bench fits the loop model at each corner from short transistor runs and judges bandwidth and phase margin with the sampled loop of model/loop.py. The loop bench is the settling run with the oscillator and dividers behavioural (fitted at the corner), followed by the model's own run of the same step. The limits are the specification's.
+
+| Row | Figure | Limit | Typical | Slow | Fast | Bench |
+|---|---|---|---|---|---|---|
+| range_low | lowest frequency in the window (GHz) | at most 5.85 | 5.495 | 5.321 | 5.673 | vco |
+| range_high | highest frequency in the window (GHz) | at least 6.15 | 6.543 | 6.405 | 6.657 | vco |
+| band_overlap | least overlap of adjacent bands (% of step) | at least 30 | 120.1 | 91.4 | 150.6 | vco |
+| output_swing | least differential swing at the buffer (mV) | at least 300 | 527 | 403 | 635 | vco |
+| device_stress (stretch) | largest thin-oxide voltage, window and pump limits (V) | at most 1.32 | 1.259 | 1.201 | 1.314 | vco |
+| loop_bandwidth | closed-loop bandwidth, every covering band, Kvco extreme and duty (MHz) | 3.0 to 5.5 | 3.60 to 4.84 | 3.38 to 4.64 | 3.66 to 4.94 | model |
+| phase_margin | least phase margin over the same cases (deg) | at least 50 | 58.9 | 58.7 | 57.6 | model |
+| reference_spur | spur from the tone on vtune, worst of 40, 50 and 60% duty (dBc) | at most -42 | -69.0 | -65.2 | -72.3 | pump |
+| static_phase_error | worst of VL, vmid, VH (ps) | at most 150 | 17.2 | 24.2 | 20.6 | pump |
+| static_phase_error_mismatch | 20 fixed-seed samples at typical (ps) | at most 150 | 13.7 to 35.1 | | | pump |
+| lock_typical, lock_corners | residual offset, last 20 cycles (ps) | at most 150 | 8.4 | 8.0 | 11.6 | loop |
+| lock_typical_ripple, lock_corners_ripple | peak-to-peak, last 20 cycles (ps) | at most 10 | 0.42 | 1.17 | 0.46 | loop |
+| model_agreement | largest difference of the model's and the settling run's phase error, share of the step (%) | at most 20 | 6.5 | 12.8 | 6.6 | loop |
+| lock_typical_count, lock_corners_count | cycles per fb period, difference from 24 | 0 | 0 | 0 | 0 | cycles |
+| lock_typical_correction, lock_corners_correction | C1 move against the starting error (mV) | at least 1 | 3.24 | 1.89 | 4.50 | cycles |
+| power, power_corners (stretch) | supply power in lock (mW) | at most 30 | 11.5 | 9.0 | 14.6 | cycles |
+
+Other figures of the same run:
+
+| Figure | Typical | Slow | Fast | Bench |
+|---|---|---|---|---|
+| Band step (MHz) | 31.6 | 35.6 | 27.4 | vco |
+| Kvco over the covering bands, from the fitted curve between VL and VH (MHz/V) | 160 to 199 | 161 to 207 | 150 to 186 | vco |
+| Range margin below 5.85 / above 6.15 GHz (%) | 6.1 / 6.4 | 9.1 / 4.2 | 3.0 / 8.3 | vco |
+| Lock code and vtune at 6.0 GHz | 14, 0.536 V | 10, 0.650 V | 20, 0.677 V | vco |
+| Least tank amplitude over the covering bands (V) | 0.61 | 0.57 | 0.67 | vco |
+| Least start-up gain gm·Rp, codes 0, 8, 16, 24 and 31 | 3.80 | 3.06 | 4.52 | vco |
+| Gate stress with vtune at 0.05 V and VDD - 0.05 V (V) | 1.242 | 1.193 | 1.302 | vco |
+| Untrimmed pump up / down current at vmid (µA) | 372 / 370 | 309 / 308 | 452 / 444 | model |
+| Up/down mismatch, worst of VL and VH (%) | 3.4 | 2.5 | 5.3 | pump |
+| PFD overlap of up and dn in lock (ns) | 0.47 | 0.67 | 0.34 | pump |
+| Sampling pulse start after the pump is off at 40% / 50% duty (ns) | 1.10 / 1.50 | 0.90 / 1.30 | 1.25 / 1.65 | pump |
+| Sampling pulse width / end before the next edge at 60% duty (ns) | 0.59 / 0.73 | 0.85 / 0.37 | 0.43 / 0.97 | pump |
+| Preset: C1 within 10 mV of vmid from 0 V or VDD (ns), tail current at the end of the 256 ns Bias step (µA) | 80, 100.3 | 98, 97.6 | 68, 103.9 | pump |
+| Filter fit R1 / C1 / C2 / C_hold (kΩ, pF) | 6.80 / 40.1 / 1.52 / 0.58 | 7.63 / 44.1 / 1.67 / 0.62 | 6.07 / 36.1 / 1.37 / 0.53 | model |
+| Divider chain delay at the core's amplitude (ps) | 552 | 737 | 440 | model |
+| Clocks for div6 to divide by 6 from 010 or 101 | 6 | 6 | 6 | model |
+| Settling from 300 ps to within 20 ps (ns) | 488 | 384 | 508 | loop |
+| Sampled model's own agreement with the settling run (%) | 5.0 | 14.7 | 8.0 | loop |
+| Ten-cycle run, phase error start / end (ps) | 50.0 / 30.3 | 50.0 / 37.6 | 49.9 / 28.6 | cycles |
+
+The plots in doc/plots/ come from the same run: tuning curves at typical (tuning_typical.png), the settling run at typical beside the model's runs (lock_typical.png), and bandwidth and phase margin against Kvco over the bands at the three corners (loop_bandwidth.png).
+
+At the crossings of the specification's ranges (slow and cold, fast and hot at 1.14 V, and the passives against the transistors) every block works, but the model bench's bandwidth leaves its limits, from 2.70 to 5.89 MHz (doc/crossings.md, doc/notes/crossings-loop-bandwidth.md). This is listed in signoff/pending.
+
+Random jitter and phase noise are not estimated yet (the noise bench is not built). The simulations are noiseless, and no figure here is a jitter figure.
 
 ## Sign-off
 
 The project needs the sign-off command `signoff` on the PATH. It reads signoff/sarfwd.toml, which includes the specification's limits (signoff/sarfwd.limits.toml, a locked copy), runs every bench at the typical, slow and fast corners and over 20 fixed-seed mismatch samples where a row asks for them, plants the fault in tests/faults/ in a copy and checks that a row catches it, and ends with one verdict line. Only SIGNOFF PASS is signed off. The present run ends SIGNOFF OPEN: every row not yet met, and every part of the specification not yet built, is listed in signoff/pending with its reason, and CI prints that list. signoff/vco_core.limits.toml is the locked row of the drawn core, kept as an equal copy for the layout that follows.
 
-@BENCHES@
+| Bench | Run | What it prints | Wall minutes a corner | CPU minutes, all runs |
+|---|---|---|---|---|
+| vco | benches/vco.py | range, band overlap, buffer swing and device stress over the bands that cover 5.85 to 6.15 GHz, Kvco from the fitted curve, tank amplitude, start-up gain, core and buffer power | 8.0 to 10.3 | 24.8 |
+| model | benches/model.py | the block fits at the corner (every covering band's tuning curve, pump currents, PFD overlap, sampling pulse at three duties, filter and hold, window thresholds, divider chain, div6 from its illegal states) and bw_mhz and pm_deg for every covering band at its lowest and highest Kvco and at 40, 50 and 60% duty | 10.8 to 13.3 | 28.6 |
+| pump | benches/pump.py | static phase error by charge balance at VL, vmid and VH, the reference spur at three duties, sampling margins, and the preset case from 0 V and VDD; 20 mismatch samples of the static error | 6.2 to 8.3 (samples about 1) | 29.1 |
+| loop | benches/loop_bench.py | the settling run (transistor refbuf, PFD, pump, filter, sample-and-hold, bias and window around the fitted oscillator and dividers), then the all-behavioural model and the sampled model from the same step | 11.4 to 12.3 | 30.7 |
+| cycles | benches/cycles.py | ten reference cycles with every block on transistors, started in lock: cycle count, correction on C1 and supply power | 12.0 to 12.6 | 31.8 |
+| fault | tests/faults/pump_mirror_ratio.patch | the model bench at the three corners on a copy with the pump's input diode twice as wide; loop_bandwidth must fail | 4.3 (all corners) | about 23, the rest of the total |
+
+The CPU minutes are each bench's own figure (cpu_minutes, the user and system time of the bench and its ngspice runs). The whole of .ci/run took 169 CPU minutes, and its sign-off took 31 minutes of wall time on 8 cores, with the crossings runs sharing the machine for part of it. A 2-core machine needs about 85 minutes.
 
 A whole transistor loop costs about 45 CPU minutes per simulated microsecond, so the settling run and the ten-cycle run stand in for it, as the specification allows above 30 minutes a corner.
 

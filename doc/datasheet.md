@@ -39,7 +39,7 @@ The logic that will drive these pins is not written yet. The sequence it must fo
 
 | Step | Duration | Pins |
 |---|---|---|
-| Bias | 64 reference cycles (256 ns) | bias_en and preset high. The slow corner's tail reaches 95% of its settled current about 205 ns after bias_en, and C1 is within 10 mV of vmid after @PRESET@ ns from 0 V or from VDD |
+| Bias | 64 reference cycles (256 ns) | bias_en and preset high. The slow corner's tail reaches 95% of its settled current about 205 ns after bias_en, and C1 is within 10 mV of vmid 98 ns after preset from 0 V or from VDD at the slow corner (pump bench, sign-off run) |
 | Start | 16 cycles | vco_en, div_en |
 | Band search | 5 × (16 + 256) cycles, 5.4 µs | band code set bit by bit from the MSB; a trial bit is kept when fb counts 256 or more in 256 reference cycles |
 | Acquire | until lock, timeout 1024 cycles | preset low, pfd_en high |
@@ -54,18 +54,58 @@ The logic that will drive these pins is not written yet. The sequence it must fo
 | Icp | 370 µA untrimmed at typical, following VDD/R of rppd |
 | R1, C1, C2, C_hold | 6.8 kΩ rppd, 40 pF (five cap_cmim plates), 1.5 pF, 0.5 pF cap_cmim |
 | Tuning window | VL = VDD/3 to VH = 2VDD/3 |
-| Sampling pulse | opens 0.27 ns after the falling reference edge, about 0.6 ns wide at typical |
+| Sampling pulse | opens 0.27 ns after the falling reference edge and lasts 0.59 ns at typical (0.85 ns at slow) |
 
 The bandwidth and phase margin come from the sampled loop of model/loop.py, with the pump currents, filter and hold capacitances, sampling pulse and varactor load fitted at each corner from transistor runs in the model bench, and judged for every band that covers 5.85 to 6.15 GHz at its lowest and highest Kvco between VL and VH, at 40, 50 and 60% reference duty.
 
 ## Performance
 
-@PERFORMANCE@
+All rows come from the sign-off run on the schematic with estimated wire loads. Margin is the distance from the limit at the worst corner, as a share of the limit.
+
+| Row | Limit | Typical | Slow | Fast | Margin | Run | Netlist |
+|---|---|---|---|---|---|---|---|
+| range_low (GHz) | at most 5.85 | 5.495 | 5.321 | 5.673 | 3.0% (fast) | vco bench | schematic |
+| range_high (GHz) | at least 6.15 | 6.543 | 6.405 | 6.657 | 4.1% (slow) | vco bench | schematic |
+| band_overlap (% of step) | at least 30 | 120.1 | 91.4 | 150.6 | 61 points (slow) | vco bench | schematic |
+| output_swing (mV) | at least 300 | 527 | 403 | 635 | 34% (slow) | vco bench | schematic |
+| loop_bandwidth (MHz) | 3.0 to 5.5 | 3.60 to 4.84 | 3.38 to 4.64 | 3.66 to 4.94 | 12.7% above 3.0 (slow), 10.3% below 5.5 (fast) | model bench | model fitted to the schematic |
+| phase_margin (deg) | at least 50 | 58.9 | 58.7 | 57.6 | 7.6 deg (fast) | model bench | model fitted to the schematic |
+| reference_spur (dBc) | at most -42 | -69.0 | -65.2 | -72.3 | 23 dB (slow) | pump bench | schematic, oscillator as its fitted Kvco |
+| static_phase_error (ps) | at most 150 | 17.2 | 24.2 | 20.6 | 84% (slow) | pump bench | schematic |
+| static_phase_error_mismatch (ps) | at most 150 | 13.7 to 35.1 (20 samples) | | | 77% | pump bench | schematic |
+| lock_typical, lock_corners (ps) | at most 150 | 8.4 | 8.0 | 11.6 | 92% (fast) | loop bench, settling run | schematic around the fitted oscillator and dividers |
+| lock ripple (ps) | at most 10 | 0.42 | 1.17 | 0.46 | 88% (slow) | loop bench, settling run | as above |
+| model_agreement (%) | at most 20 | 6.5 | 12.8 | 6.6 | 7.2 points (slow) | loop bench | model against the settling run |
+| lock count (cycles from 24) | 0 | 0 | 0 | 0 | | cycles bench | schematic |
+| lock correction (mV) | at least 1 | 3.24 | 1.89 | 4.50 | 89% (slow) | cycles bench | schematic |
+| power (mW) | at most 30 | 11.5 | 9.0 | 14.6 | 62% (typical, where it binds) | cycles bench | schematic |
+| device_stress, stretch (V) | at most 1.32 | 1.259 | 1.201 | 1.314 | 0.5% (fast) | vco bench | schematic |
+| lock_time, drift, jitter, logic rows | | | | | not built | | |
+
+The bandwidth and phase margin are judged for every covering band (codes 9 to 20 at typical, 5 to 14 at slow and 14 to 26 at fast) at the lowest and highest Kvco of the fitted curve between VL and VH, and at 40, 50 and 60% reference duty. The worst stress at fast is a bank switch's gate against its switch node. With vtune at the pump's limits (0.05 V and VDD - 0.05 V) the varactors see at most 1.302 V. Random jitter and phase noise are not estimated yet, and no figure here is a jitter figure.
 
 ## Power by block
 
-@POWER@
+At typical, in lock, from the sign-off run. The vco bench gives the core and the output buffer on supplies of their own, the model bench gives the divider chain by stage, and the pump bench gives the pump idle at vmid. The rest (bias, window, reference buffer, PFD, phase window, sample-and-hold) is the cycles bench's total less these, and is not split further.
+
+| Block | Power (mW) | Run |
+|---|---|---|
+| vco_core | 2.26 | vco bench, the largest over the covering bands |
+| obuf | 4.54 | vco bench |
+| div2, first (6 GHz) | 1.53 | model bench, divider chain at 6.0 GHz |
+| div2, second (3 GHz) | 1.37 | model bench |
+| cml2cmos | 0.21 | model bench |
+| div6 | 0.08 | model bench |
+| cp | 0.65 | pump bench, idle at vmid |
+| the rest | 0.85 | cycles bench total (11.49) less the above |
+
+Area is not known yet, because nothing is drawn.
 
 ## Known limits of this release
 
-@LIMITS@
+- At the crossings of the specification's ranges the loop bandwidth leaves 3.0 to 5.5 MHz (2.70 MHz with ss devices and bcs passives, 5.89 MHz with ff devices and wcs passives), because the tail reference balances only corners where process and passives move together (doc/notes/crossings-loop-bandwidth.md). The three signed-off corners meet it.
+- At the slow corner with 60% reference duty the sampling pulse ends 0.37 ns before the next rising edge. The sampled model takes the pulse where it is measured.
+- The range margin at the fast corner's low end is 3.0%, and the layout's extraction will move the range down by a few percent.
+- The start-up gain gm·Rp of the pair is 3.06 at the slow corner, close to the design target of 3.
+- Random jitter and phase noise are not estimated yet. The simulations are noiseless.
+- The control logic is not written. The Bias step above comes from the pump bench's preset case, and the other steps are the plan's.

@@ -16,4 +16,4 @@ The spread of 2.73 to 4.04 MHz (1.48) fits inside 3.0 to 5.5 MHz (1.83), but sit
 
 The pump's base array went from 48 to 62 fingers on each side, so the untrimmed setting (trim1 alone) gives 370 uA, and the trim steps are 310, 340, 370 and 400 uA. Bandwidth scales almost exactly with Icp in the sampled model (1.25 times the current gave 1.253 times the bandwidth on the slow runs), so 1.23 times puts the geometric centre of the spread near 4.06 MHz, the centre of the limits on a log scale. The switches keep their size, because at 15 uA/um they still drop little of the headroom at VL and VH.
 
-The figures after the change are in the README, from the sign-off run.
+After the change the sign-off run's model bench gives 3.60 to 4.84 MHz at typical, 3.38 to 4.64 at slow and 3.66 to 4.94 at fast, with at least 57.6 degrees of margin. These runs also carry the later varactor taps (13, 17 and 22), which narrowed the Kvco spread to 150 to 207 MHz/V over the corners.
