@@ -22,6 +22,7 @@ CROSSINGS = {
 # and the vco bench holds the core and buffer with range, swing and stress.
 BENCHES = {"model": "benches/model.py", "pump": "benches/pump.py", "vco": "benches/vco.py"}
 FIGURE = re.compile(r"^([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|\w+)\s*$")
+PER_CODE = re.compile(r"_c\d+(_|$)")  # figures of one band code; the summaries cover them
 
 
 def run(crossing, bench):
@@ -74,7 +75,8 @@ def write(results):
         lines.append(f"Wall time {result['minutes']:.1f} minutes.")
         if result["figures"]:
             lines += ["", "| Figure | Value |", "|---|---|"]
-            lines += [f"| {name} | {describe(values)} |" for name, values in result["figures"].items()]
+            lines += [f"| {name} | {describe(values)} |" for name, values in result["figures"].items()
+                      if not PER_CODE.search(name)]
     OUTPUT.write_text("\n".join(lines) + "\n")
 
 
