@@ -208,5 +208,5 @@ bench and ran one preset case of its own.
      - minor
      - The pump bench runs the spur and sampling margins at 40, 50 and 60%,
        and the model bench judges the loop at all three. Block powers come
-       from the vco, model and cycles benches.
+       from the vco, model, pump and cycles benches.
      - pump and model benches (closed)
