@@ -82,14 +82,14 @@ The project needs the sign-off command `signoff` on the PATH. It reads signoff/s
 
 | Bench | Run | What it prints | Wall minutes a corner | CPU minutes, all runs |
 |---|---|---|---|---|
-| vco | benches/vco.py | range, band overlap, buffer swing and device stress over the bands that cover 5.85 to 6.15 GHz, Kvco from the fitted curve, tank amplitude, start-up gain, core and buffer power | 5.8 to 7.3 | 22.9 |
-| model | benches/model.py | the block fits at the corner (every covering band's tuning curve, pump currents, PFD overlap, sampling pulse at three duties, filter and hold, window thresholds, divider chain, div6 from its illegal states) and bw_mhz and pm_deg for every covering band at its lowest and highest Kvco and at 40, 50 and 60% duty | 7.5 to 9.0 | 26.4 |
-| pump | benches/pump.py | static phase error by charge balance at VL, vmid and VH, the reference spur at three duties, sampling margins, and the preset case from 0 V and VDD; 20 mismatch samples of the static error | 3.6 to 5.9 (samples 0.6 to 1.0) | 26.7 |
-| loop | benches/loop_bench.py | the settling run (transistor refbuf, PFD, pump, filter, sample-and-hold, bias and window around the fitted oscillator and dividers), then the all-behavioural model and the sampled model from the same step | 9.9 to 11.8 | 33.3 |
-| cycles | benches/cycles.py | ten reference cycles with every block on transistors, started in lock: cycle count, correction on C1 and supply power | 11.5 to 11.8 | 35.1 |
-| fault | tests/faults/pump_mirror_ratio.patch | the model bench at the three corners on a copy with the pump's input diode twice as wide; loop_bandwidth must fail | 5.6 (all corners) | about 29, the rest of the total |
+| vco | benches/vco.py | range, band overlap, buffer swing and device stress over the bands that cover 5.85 to 6.15 GHz, Kvco from the fitted curve, tank amplitude, start-up gain, core and buffer power | 7.6 to 8.9 | 28.3 |
+| model | benches/model.py | the block fits at the corner (every covering band's tuning curve, pump currents, PFD overlap, sampling pulse at three duties, filter and hold, window thresholds, divider chain, div6 from its illegal states) and bw_mhz and pm_deg for every covering band at its lowest and highest Kvco and at 40, 50 and 60% duty | 9.2 to 11.0 | 31.8 |
+| pump | benches/pump.py | static phase error by charge balance at VL, vmid and VH, the reference spur at three duties, sampling margins, and the preset case from 0 V and VDD; 20 mismatch samples of the static error | 4.0 to 7.7 (samples about 1) | 30.2 |
+| loop | benches/loop_bench.py | the settling run (transistor refbuf, PFD, pump, filter, sample-and-hold, bias and window around the fitted oscillator and dividers), then the all-behavioural model and the sampled model from the same step | 10.7 to 11.8 | 33.9 |
+| cycles | benches/cycles.py | ten reference cycles with every block on transistors, started in lock: cycle count, correction on C1 and supply power | 11.4 to 12.0 | 34.5 |
+| fault | tests/faults/pump_mirror_ratio.patch | the model bench at the three corners on a copy with the pump's input diode twice as wide; loop_bandwidth must fail | 5.3 (all corners) | about 30, the rest of the total |
 
-The CPU minutes are each bench's own figure (cpu_minutes, the user and system time of the bench and its ngspice runs), from the last clean-clone run of .ci/run. That run took 174 CPU minutes in all, and its sign-off 27 minutes of wall time on 8 cores, so a 2-core machine needs about 90 minutes. The figures of every row were identical in an earlier clean-clone run of the same circuits and benches, but the CPU minutes vary by a few percent between runs (169 in all there), with the load on the machine.
+The CPU minutes are each bench's own figure (cpu_minutes, the user and system time of the bench and its ngspice runs), from the last clean-clone run of .ci/run. That run took 189 CPU minutes in all, and its sign-off 29 minutes of wall time on 8 cores, so a 2-core machine needs about 95 minutes. Three clean-clone runs of the same circuits and benches gave identical figures for every row, but took 169, 174 and 189 CPU minutes, so the CPU time moves by about 10% with the machine's state and the budget of 200 has little room left.
 
 A whole transistor loop costs about 45 CPU minutes per simulated microsecond, so the settling run and the ten-cycle run stand in for it, as the specification allows above 30 minutes a corner.
 
