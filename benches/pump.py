@@ -199,27 +199,6 @@ wrdata {data} {" ".join(PRESET_COLUMNS)}
 """
 
 
-def varactor_deck(vdd):
-    """Small-signal capacitance of the core on vtune at VL, vmid and VH, tail off."""
-    lines = []
-    for point, level in lock_voltages(vdd).items():
-        lines += [f"alter Vtune dc = {level:.5f}", "ac lin 1 10meg 10meg",
-                  f"let c_{point} = -imag(i(Vtune)) / (2 * 3.14159265359 * 1e7)", f"print c_{point}"]
-    body = "\n".join(lines)
-    return f"""
-Vsupply vdd 0 {vdd}
-Vbias_enable bias_en 0 {vdd}
-Xbias vdd 0 bias_en vmid vl vh vg0 vg1 vg2 ib_tail ib_cp ib_div1 ib_div2 ib_obuf bias
-Xcore vdd 0 tank_p tank_n vtune 0 0 0 0 0 ib_tail vg0 vg1 vg2 0 vco_core
-Xcoil tank_p tank_n vdd coil
-Vtune vtune 0 dc {vdd / 2:.5f} ac 1
-
-.control
-{body}
-.endc
-"""
-
-
 def current_deck(vdd):
     """Pump alone with static controls: up and dn currents at VL and VH, idle supply power at vmid."""
     window = lock_voltages(vdd)
@@ -442,12 +421,11 @@ def oscillator_gain(vdd):
 # RUNS
 
 def varactor_load(vdd):
-    """The core's capacitance on vtune at each point, from an .ac run."""
-    log = simrun.run(BENCH, "varactors", varactor_deck(vdd))
-    loads = {point: simrun.measured(log, f"c_{point}") for point in POINTS}
-    if not all(0 < value < 5e-12 for value in loads.values()):
-        raise ValueError("varactor load outside 0 to 5 pF: " + ", ".join(f"{p} {v:.3g}" for p, v in loads.items()))
-    return loads
+    """The core's capacitance on vtune at each point, band code zero as in the fixture."""
+    import fits
+    levels = lock_voltages(vdd)
+    loads = fits.vtune_loads(BENCH, vdd, [(0, level) for level in levels.values()])
+    return {point: loads[(0, float(level))] for point, level in levels.items()}
 
 
 def segment_results(run, count):
