@@ -89,7 +89,7 @@ The project needs the sign-off command `signoff` on the PATH. It reads signoff/s
 | cycles | benches/cycles.py | ten reference cycles with every block on transistors, started in lock: cycle count, correction on C1 and supply power | 11.4 to 12.0 | 34.5 |
 | fault | tests/faults/pump_mirror_ratio.patch | the model bench at the three corners on a copy with the pump's input diode twice as wide; loop_bandwidth must fail | 5.3 (all corners) | about 30, the rest of the total |
 
-The CPU minutes are each bench's own figure (cpu_minutes, the user and system time of the bench and its ngspice runs), from a clean-clone run of .ci/run on commit 001c997, whose circuits and benches the later commits do not change in any figure. That run took 189 CPU minutes in all, and its sign-off 29 minutes of wall time on 8 cores, so a 2-core machine needs about 95 minutes. Three clean-clone runs of the same circuits and benches gave identical figures for every row, but took 169, 174 and 189 CPU minutes, so the CPU time moves by about 10% with the machine's state and the budget of 200 has little room left.
+The CPU minutes are each bench's own figure (cpu_minutes, the user and system time of the bench and its ngspice runs), from a clean-clone run of .ci/run on commit 001c997. A later run, after the pump bench took its varactor load from the shared fit, gave the same figures here (single mismatch samples moved by 0.01 ps) in 187 CPU minutes. The run of 001c997 took 189 CPU minutes in all, and its sign-off 29 minutes of wall time on 8 cores, so a 2-core machine needs about 95 minutes. Clean-clone runs of the same circuits gave identical figures for every row, but took 169, 174, 189 and 187 CPU minutes, so the CPU time moves by about 10% with the machine's state and the budget of 200 has little room left.
 
 A whole transistor loop costs about 45 CPU minutes per simulated microsecond, so the settling run and the ten-cycle run stand in for it, as the specification allows above 30 minutes a corner.
 
