@@ -1,8 +1,8 @@
 PYTHON ?= python3
 
-.PHONY: all setup osdi tables test loop vco pump cycles model crossings signoff clean
+.PHONY: all setup osdi cosim tables test loop vco pump cycles model crossings signoff clean
 
-all: osdi
+all: osdi cosim
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -13,10 +13,20 @@ build/osdi/vco.osdi: model/vco.va
 	mkdir -p build/osdi
 	openvaf model/vco.va -o $@
 
+# LOGIC FOR D_COSIM
+# vlnggen writes its library and work folder into the current directory, so it runs in build/cosim.
+cosim: build/cosim/ctrl_cosim.so
+
+build/cosim/ctrl_cosim.so: model/ctrl_cosim.v $(wildcard rtl/*.sv)
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	cd build/cosim && { ngspice vlnggen -- --top-module ctrl_cosim $(abspath $^) > vlnggen.log 2>&1; \
+	  test -f ctrl_cosim.so || { tail -n 30 vlnggen.log; exit 1; }; }
+
 tables:
 	$(PYTHON) tables/generate.py
 
-test: setup osdi
+test: setup osdi cosim
 	$(PYTHON) -m pytest -q tests
 
 # SETTLING RUN AT TYPICAL AND ITS PLOT
