@@ -1,6 +1,6 @@
 PYTHON ?= python3
 
-.PHONY: all setup osdi cosim tables test loop vco pump cycles model crossings signoff clean
+.PHONY: all setup osdi cosim tables test loop vco pump cycles model start logic drift reset crossings signoff clean
 
 all: osdi cosim
 
@@ -37,11 +37,19 @@ loop: setup osdi
 vco pump cycles model: setup osdi
 	signoff sim signoff/sarfwd.toml $@ --corner typical
 
+# COLD START AT TYPICAL AND ITS PLOT
+start: setup osdi cosim
+	signoff sim signoff/sarfwd.toml start --corner typical
+	$(PYTHON) benches/plot_start.py build/signoff/sarfwd.sim.start/spec/start/typical --output doc/plots/start_typical.png
+
+logic drift reset: setup osdi cosim
+	signoff sim signoff/sarfwd.toml $@ --corner typical
+
 # BLOCK BENCHES AT THE CROSSINGS, OUTSIDE CI
 crossings: setup osdi
 	$(PYTHON) benches/crossings.py
 
-signoff: setup osdi
+signoff: setup osdi cosim
 	signoff run signoff/sarfwd.toml
 
 clean:

@@ -23,7 +23,7 @@ SOURCE_OHMS = 50
 
 DIV_RELEASE = 5e-9  # the dividers count once the tank has built up its swing
 FIRST_FB = 12e-9  # earliest fb edge that the first reference edge is placed against
-PROBE_STOP = 26e-9
+PROBE_STOP = 17.5e-9  # an fb edge past FIRST_FB, and 9.5 ns of tank for the frequency
 PROBE_REF_DELAY = 10e-9
 FREQUENCY_TOLERANCE = 2e6  # 1.3 ps of drift per reference cycle
 STEP_MAX = 3.3e-12  # 50 steps per oscillator cycle

@@ -7,9 +7,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 import divchain  # noqa: E402
+import measure  # noqa: E402
 import simrun  # noqa: E402
 import vco  # noqa: E402
-from loop_deck import Oscillator  # noqa: E402
+from loop_deck import BankOscillator, Oscillator  # noqa: E402
 
 TARGET_HZ = 6.0e9
 LOAD_FREQUENCY = 10e6
@@ -60,6 +61,187 @@ def fit_oscillator(bench, vdd):
                          ratio=int(round(chain["ratio"])))
     return oscillator, {"lock_code": code, "lock_vtune": lock_vtune, "lock_kvco": lock_kvco,
                         "tank_amplitude_v": amplitude}
+
+
+# OSCILLATOR OVER THE BANK
+
+SURVEY_CODES = (0, 8, 16, 24, 31)
+COMPLIANCE_REACH = 0.15     # V from either rail, where the lock code's curve ends
+OUTER_STEP = 0.1            # V, largest vtune step between points beyond the window
+OUTER_LIMIT = 10e6          # Hz, largest miss of the continuations beyond the fit range
+
+
+def outer_points(vdd):
+    """Two runs of tuning points that extend the vco bench's own out to the pump's compliance.
+
+    The first climbs from the bench's lowest point to VDD - 0.15 V and the second falls from the
+    same point to 0.15 V, so both start from the operating point there and no step exceeds
+    0.1 V. The varactor gates are AC-coupled, and a run started far from the window stays off
+    by about 2 MHz for its whole length.
+    """
+    inner = vco.tuning_points(vdd)
+    top = vdd - COMPLIANCE_REACH
+    high = np.linspace(inner[-1], top, int(np.ceil((top - inner[-1]) / OUTER_STEP - 1e-9)) + 1)
+    low = np.linspace(inner[0], COMPLIANCE_REACH, int(np.ceil((inner[0] - COMPLIANCE_REACH) / OUTER_STEP - 1e-9)) + 1)
+    return list(inner) + [float(v) for v in high[1:]], [float(v) for v in low]
+
+
+def _bank_measurements(measurements):
+    codes, vtunes, freqs = [], [], []
+    if not measurements:
+        raise ValueError("no band codes to fit")
+    for code, (v, f) in measurements.items():
+        v = np.atleast_1d(np.asarray(v, dtype=float))
+        f = np.atleast_1d(np.asarray(f, dtype=float))
+        if int(code) != code or not 0 <= code <= 31:
+            raise ValueError(f"band code {code} is not an integer from 0 to 31")
+        if v.shape != f.shape or v.ndim != 1 or v.size == 0:
+            raise ValueError(f"code {code}: {v.size} tuning voltages against {f.size} frequencies")
+        if not (np.all(np.isfinite(v)) and np.all(np.isfinite(f)) and np.all(f > 0)):
+            raise ValueError(f"code {code}: a tuning voltage or frequency is not a finite positive number")
+        codes += [float(code)] * v.size
+        vtunes.append(v)
+        freqs.append(f)
+    return np.array(codes), np.concatenate(vtunes), np.concatenate(freqs)
+
+
+def fit_bank(measurements, vdd, limit=vco.FIT_RESIDUAL_LIMIT):
+    """BankOscillator through {code: (vtunes, frequencies)}, and its worst miss in Hz inside the
+    fit range.
+
+    Q comes from the code with the most tuning points inside the fit range (VL and VH widened by
+    the vco bench's margin) alone, as a cubic there and linear continuations through its points
+    beyond. P(code) and the swing's change with code then come from every code with Q held. A
+    joint fit lets the codes measured at VL, vmid and VH bend the cubic, and it then misread
+    Kvco at the window's edges by 15%. Rows of 1/f^2 are weighted by f^3/2, so both fits
+    minimise Hz.
+    """
+    codes, vtunes, freqs = _bank_measurements(measurements)
+    low, middle, high = vco.window(vdd)
+    vlow, vhigh = low - vco.FIT_MARGIN, high + vco.FIT_MARGIN
+    if np.unique(codes).size < 3:
+        raise ValueError(f"{np.unique(codes).size} band codes, the bank's quadratic needs three")
+    inside = (vtunes >= vlow - 1e-9) & (vtunes <= vhigh + 1e-9)
+    counts = {code: np.unique(np.round(vtunes[inside & (codes == code)], 6)).size for code in np.unique(codes)}
+    reference = max(counts, key=lambda code: (counts[code], -code))
+    if counts[reference] < 4:
+        raise ValueError(f"no code has four tuning voltages from {vlow:.3f} to {vhigh:.3f} V for the cubic")
+    weight = freqs ** 3 / 2
+
+    def solve(columns, target, rows):
+        matrix = np.column_stack(columns)[rows] * weight[rows, None]
+        scale = np.max(np.abs(matrix), axis=0)
+        solution, *_ = np.linalg.lstsq(matrix / scale, target[rows] * weight[rows], rcond=None)
+        return solution / scale
+
+    # TUNING LAW FROM THE REFERENCE CODE
+    # The cubic takes the points inside the fit range alone, and each continuation is then one
+    # slope from the cubic's end through the points beyond. Fitted together, the knee where the
+    # varactors flatten out beyond VH bent the cubic's ends.
+    own = codes == reference
+    below, above = vtunes < vlow - 1e-9, vtunes > vhigh + 1e-9
+    x = vtunes - middle
+    names = ["centre", "q1", "q2", "q3"]
+    if (own & inside).sum() <= len(names):
+        raise ValueError(f"code {reference:.0f}: {(own & inside).sum()} points cannot fix its cubic")
+    law = dict(zip(names, solve([np.ones_like(codes), x, x ** 2, x ** 3], freqs ** -2.0, own & inside)))
+    shape = BankOscillator(p0=1.0, p1=0.0, p2=0.0, vcenter=middle, q1=law["q1"], q2=law["q2"], q3=law["q3"],
+                           vlow=vlow, vhigh=vhigh)
+    slopes = {}
+    for name, side, edge in (("slope_low", below, vlow), ("slope_high", above, vhigh)):
+        rows = own & side
+        if rows.any():
+            end = law["centre"] + shape.tuning(edge)[0]
+            slopes[name] = float(solve([vtunes - edge], freqs ** -2.0 - end, rows)[0])
+    shape = replace(shape, **slopes)
+    q, _ = shape.tuning(vtunes)
+
+    # BANK WITH Q HELD
+    offset = codes - reference
+    columns = [np.ones_like(codes), codes, codes ** 2]
+    names = ["p0", "p1", "p2"]
+    # the swing's change with code needs Q away from zero on codes besides the reference
+    if np.any((offset != 0) & (np.abs(q) > 0)):
+        columns.append(offset * q)
+        names.append("gain_code")
+    matrix = np.column_stack(columns)
+    if np.linalg.matrix_rank(matrix / np.max(np.abs(matrix), axis=0)) < len(names):
+        raise ValueError(f"{np.unique(codes).size} band codes cannot fix the bank's {len(names)} terms")
+    bank = dict(zip(names, solve(columns, freqs ** -2.0 - q, inside)))
+    oscillator = BankOscillator(p0=bank["p0"], p1=bank["p1"], p2=bank["p2"], vcenter=middle,
+                                q1=law["q1"], q2=law["q2"], q3=law["q3"], vlow=vlow, vhigh=vhigh,
+                                slope_low=shape.slope_low, slope_high=shape.slope_high,
+                                gain_code=bank.get("gain_code", 0.0), code_ref=float(reference))
+
+    # The limit holds inside the fit range. Each continuation beyond it is one straight line
+    # through a knee, so it is held to a looser limit of its own.
+    misses = np.abs(oscillator.frequency(codes, vtunes) - freqs)
+    for rows, bound in ((inside, limit), (~inside, OUTER_LIMIT)):
+        if rows.any() and misses[rows].max() > bound:
+            at = int(np.flatnonzero(rows)[np.argmax(misses[rows])])
+            raise ValueError(f"the separable bank misses code {codes[at]:.0f} at {vtunes[at]:.3f} V by "
+                             f"{misses[at] / 1e6:.2f} MHz")
+    worst = float(misses[inside].max())
+    bank = np.arange(32)
+    if not np.all(oscillator.p1 + 2 * oscillator.p2 * bank > 0):
+        raise ValueError("the fitted bank does not fall in frequency with every code from 0 to 31")
+    span = np.linspace(min(vtunes.min(), vlow), max(vtunes.max(), vhigh), 201)
+    if not np.all(oscillator.tuning(span)[1] < 0):
+        raise ValueError("the fitted frequency does not rise with vtune over the measured span")
+    return oscillator, worst
+
+
+def lock_code_guess(survey, vdd, target_hz=TARGET_HZ):
+    """Band code whose frequency at vmid lies nearest target_hz, from 1/f^2 at vmid against code."""
+    middle = vco.window(vdd)[1]
+    codes = sorted(survey)
+    if len(codes) < 2:
+        raise ValueError("fewer than two surveyed codes to place the lock band")
+    inverse = []
+    for code in codes:
+        vtunes, freqs = vco.curve(survey[code])
+        inverse.append(float(np.interp(middle, vtunes, freqs)) ** -2)
+    fit = np.polyfit(codes, inverse, min(2, len(codes) - 1))
+    return int(min(vco.CODES, key=lambda code: abs(np.polyval(fit, code) - target_hz ** -2)))
+
+
+def bank_oscillator(bench, vdd, codes=None):
+    """(BankOscillator, info) at the bench's corner, with the divider chain's delay.
+
+    info holds lock_code, residual_hz (the fit's worst miss), tank_amplitude_v (the lock
+    code's least inside the fit range, at which the chain runs), measurements ({code:
+    (vtunes, freqs)}) and chain (divchain.chain_delay's result).
+
+    codes (SURVEY_CODES by default) run at VL, vmid and VH. The code nearest 6.0 GHz at vmid
+    then runs from 0.15 V to VDD - 0.15 V, so that the model holds beyond the window.
+    """
+    codes = list(SURVEY_CODES if codes is None else codes)
+    survey = vco.run_codes(bench, codes, vco.probe_points(vdd), vdd=vdd)
+    lock_code = lock_code_guess(survey, vdd)
+    rising, falling = outer_points(vdd)
+    runs = [vco.run_codes(bench, [lock_code], points, vdd=vdd)[lock_code] for points in (rising, falling)]
+
+    measurements = {code: vco.curve(result) for code, result in survey.items()}
+    lock_points = {}
+    for run in runs:
+        for point in run["points"]:
+            lock_points.setdefault(round(point["vtune"], 6), point)
+    ordered = [lock_points[v] for v in sorted(lock_points)]
+    lock_curve = vco.curve({"code": lock_code, "points": ordered})
+    if lock_code in measurements:
+        measurements[lock_code] = tuple(np.concatenate(pair) for pair in zip(measurements[lock_code], lock_curve))
+    else:
+        measurements[lock_code] = lock_curve
+    oscillator, worst = fit_bank(measurements, vdd)
+
+    amplitude = min(point["tank_amplitude_v"] for point in ordered
+                    if oscillator.vlow - 1e-9 <= point["vtune"] <= oscillator.vhigh + 1e-9)
+    chain = divchain.chain_delay(bench, TARGET_HZ, amplitude=amplitude)
+    if round(chain["ratio"]) != 24:
+        raise ValueError(f"divider chain divides by {chain['ratio']}, not 24")
+    oscillator = replace(oscillator, delay=float(chain["delay_s"]), ratio=int(round(chain["ratio"])))
+    return oscillator, {"lock_code": lock_code, "residual_hz": worst, "tank_amplitude_v": amplitude,
+                        "measurements": measurements, "chain": chain}
 
 
 # VARACTOR LOAD ON VTUNE
@@ -257,6 +439,161 @@ wrdata window_{name}.txt v(hi) v(lo) v(vl) v(vh)
         result["vl"], result["vh"] = float(np.mean(vl)), float(np.mean(vh))
     return result
 
+
+
+# PHASE WINDOW
+# One transient holds fb at a different offset in each reference cycle. The flag in a cycle
+# depends on that cycle's edges alone, because each flop samples once a cycle, so a run reads
+# a whole row of offsets. A coarse row finds the step where the flag sets on either side and
+# a fine row inside that step gives the threshold.
+
+PWIN_COARSE_NS = np.linspace(0.3, 1.05, 8)
+PWIN_FINE_COUNT = 5
+PWIN_LEAD_CYCLES = 2            # cycles at zero offset before the row
+PWIN_READ_AFTER = 2.9e-9        # flag read this long after each ref edge at the pins
+PWIN_FIRST_EDGE = 1e-9
+PWIN_EDGE = 50e-12
+PWIN_MAX_STEP = 20e-12
+
+
+def pwin_row(late, early, skew=0.0):
+    """Source offsets of one row (None for a cycle without an fb pulse): lead cycles at zero,
+    the late side rising, a cycle without fb, then the early side from small to large.
+
+    The step from the last late to the first early offset would leave fb low for well under a
+    nanosecond, which the block's RC delay stages do not pass cleanly, hence the empty cycle.
+    skew is the pin offset at zero source offset, taken off every offset.
+    """
+    return ([0.0] * PWIN_LEAD_CYCLES + [value - skew for value in sorted(late)] + [None]
+            + [-value - skew for value in sorted(early)])
+
+
+def pwin_deck(vdd, offsets, data):
+    """refbuf and the phase window, with fb from a kit inverter pair at the given offsets."""
+    corners = ["0 0"]
+    for k, offset in enumerate(offsets):
+        if offset is None:
+            continue
+        rise = PWIN_FIRST_EDGE + k * REF_PERIOD + offset
+        fall = rise + REF_PERIOD / 2
+        corners.append(f"{rise:.5e} 0 {rise + PWIN_EDGE:.5e} {vdd} {fall:.5e} {vdd} {fall + PWIN_EDGE:.5e} 0")
+    stop = PWIN_FIRST_EDGE + len(offsets) * REF_PERIOD
+    delay, high = PWIN_FIRST_EDGE - PWIN_EDGE / 2, REF_PERIOD / 2 - PWIN_EDGE
+    return f"""
+Vdd vdd 0 {vdd}
+Vref ref_source 0 PULSE(0 {vdd} {delay:.4e} {PWIN_EDGE} {PWIN_EDGE} {high:.4e} {REF_PERIOD:g})
+Rref_source ref_source ref_in 50
+Xrefbuf vdd 0 ref_in ref refbuf
+Cw_ref_wire ref 0 30f ; 200 um of Metal2 to the PFD, the phase window and the sampling pulse
+Cpfd_ref ref 0 3f ; the PFD's input, which this bench leaves out
+Vfb fb_source 0 PWL({' '.join(corners)})
+Rfb_source fb_source fb_in 50
+Xfb_first fb_mid fb_in vdd 0 sg13g2_inv_1
+Xfb_second fb fb_mid vdd 0 sg13g2_inv_2
+Cw_fb_wire fb 0 15f ; 100 um to the PFD and the phase window
+Cpfd_fb fb 0 3f
+Xpwin vdd 0 ref fb pe_flag pwin
+Cw_flag_wire pe_flag 0 20f ; to the logic's input
+.options method=trap
+.control
+set num_threads=1
+tran 0.5p {stop:.5e} 0 {PWIN_MAX_STEP:g}
+wrdata {data} v(ref) v(fb) v(pe_flag)
+.endc
+"""
+
+
+def pwin_cycles(t, ref, fb, flag, vdd):
+    """(pin offset, flag level, flag rise time) of each ref cycle of a pwin run.
+
+    The flag is read PWIN_READ_AFTER after the cycle's ref edge and must sit near a rail. The
+    rise is the flag's first rising crossing in the cycle, from the ref edge, NaN without one.
+    """
+    ref_edges = measure.crossings(t, ref, vdd / 2)
+    fb_edges = measure.crossings(t, fb, vdd / 2)
+    flag_rises = measure.crossings(t, flag, vdd / 2)
+    if ref_edges.size < 2 or fb_edges.size < 2:
+        raise ValueError(f"pwin run has {ref_edges.size} ref and {fb_edges.size} fb edges")
+    rows = []
+    for edge in ref_edges:
+        read = edge + PWIN_READ_AFTER
+        if read > t[-1]:
+            break
+        nearest = fb_edges[np.argmin(np.abs(fb_edges - edge))]
+        level = float(np.interp(read, t, flag))
+        if 0.1 * vdd < level < 0.9 * vdd:
+            raise ValueError(f"pe_flag at {level:.3f} V {read * 1e9:.2f} ns in, neither high nor low")
+        inside = flag_rises[(flag_rises > min(edge, nearest)) & (flag_rises <= read)]
+        rows.append((float(nearest - edge), level > vdd / 2, float(inside[0] - edge) if inside.size else np.nan))
+    return rows
+
+
+def flag_threshold(offsets, flagged, side):
+    """Midpoint between the largest unflagged and the smallest flagged offset magnitude.
+
+    The flag must be clear below the step and set above it, with a point on each side.
+    """
+    magnitude = np.abs(np.asarray(offsets, dtype=float))
+    flagged = np.asarray(flagged, dtype=bool)
+    if magnitude.size != flagged.size or magnitude.size < 2 or not np.all(np.isfinite(magnitude)):
+        raise ValueError(f"{side} side: offsets and flags are empty, unequal or not finite")
+    if flagged.all() or not flagged.any():
+        raise ValueError(f"{side} side: the flag is {'set' if flagged.all() else 'clear'} at every offset")
+    clear, set_ = magnitude[~flagged].max(), magnitude[flagged].min()
+    if clear >= set_:
+        raise ValueError(f"{side} side: flag clear at {clear * 1e12:.0f} ps but set at {set_ * 1e12:.0f} ps")
+    return float(clear), float(set_)
+
+
+def pwin_run(bench, vdd, name, late, early, skew=0.0):
+    """(lead, late, early) rows of (pin offset, flagged, flag rise from the ref edge)."""
+    data = f"{name}.txt"
+    simrun.run(bench, name, pwin_deck(vdd, pwin_row(late, early, skew), data))
+    t, (ref, fb, flag) = simrun.read_wrdata(simrun.workdir(bench) / data, 3)
+    rows = pwin_cycles(t, ref, fb, flag, vdd)
+    if len(rows) != PWIN_LEAD_CYCLES + len(late) + 1 + len(early):
+        raise ValueError(f"{name}: {len(rows)} cycles read, {PWIN_LEAD_CYCLES + len(late) + 1 + len(early)} placed")
+    first = PWIN_LEAD_CYCLES + len(late)
+    return rows[:PWIN_LEAD_CYCLES], rows[PWIN_LEAD_CYCLES:first], rows[first + 1:]
+
+
+def pwin_fit(bench, vdd):
+    """Phase window thresholds with fb early and late at the pins (s), and the flag's delay
+    from the sampling edge to the flag's rise at VDD/2."""
+    coarse = PWIN_COARSE_NS * 1e-9
+    lead, *rows = pwin_run(bench, vdd, "pwin_coarse", coarse, coarse)
+    if any(flagged for _, flagged, _ in lead):
+        raise ValueError("pe_flag is set with fb on time")
+    skew = float(np.mean([offset for offset, _, _ in lead]))
+    sides = dict(zip(("late", "early"), rows))
+    brackets = {side: flag_threshold([row[0] for row in rows], [row[1] for row in rows], side)
+                for side, rows in sides.items()}
+    fine = {side: np.linspace(low, high, PWIN_FINE_COUNT + 2)[1:-1] for side, (low, high) in brackets.items()}
+    _, *rows = pwin_run(bench, vdd, "pwin_fine", fine["late"], fine["early"], skew)
+    result = {}
+    delays = []
+    for side, fine_rows in zip(("late", "early"), rows):
+        clear, set_ = flag_threshold([row[0] for row in sides[side] + fine_rows],
+                                     [row[1] for row in sides[side] + fine_rows], side)
+        threshold = 0.5 * (clear + set_)
+        result[f"{side}_s"] = threshold
+        # The delay comes from the coarse row's first flagged cycle, which follows a clear one
+        # and lies clear of the flop's slow resolution right at the threshold. The behavioural
+        # flop samples at ref + late or at fb + early.
+        offset, _, rise = next(row for row in sides[side] if row[1])
+        if not np.isfinite(rise):
+            raise ValueError(f"{side} side: the flag did not rise in the first flagged cycle")
+        delays.append(rise - (threshold if side == "late" else threshold - abs(offset)))
+    result["flag_delay_s"] = float(np.mean(delays))
+    if not 0 < result["flag_delay_s"] < 1e-9:
+        raise ValueError(f"pe_flag rises {result['flag_delay_s'] * 1e12:.0f} ps after its sampling edge")
+    return result
+
+
+def pwin_threshold(bench, vdd):
+    """(early_s, late_s): fb offsets at the pins beyond which pe_flag sets, at this corner."""
+    fit = pwin_fit(bench, vdd)
+    return fit["early_s"], fit["late_s"]
 
 # BEHAVIOURAL LOOP
 

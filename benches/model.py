@@ -12,10 +12,11 @@ import fits  # noqa: E402
 import loop  # noqa: E402
 import pump  # noqa: E402
 import simrun  # noqa: E402
-import vco  # noqa: E402
 
 BENCH = "model"
 TARGET_HZ = 6.0e9
+RANGE_LOW_HZ = 5.85e9
+RANGE_HIGH_HZ = 6.15e9
 DUTIES = (0.4, 0.5, 0.6)
 REF_PERIOD = 4e-9
 KVCO_GRID = 81
@@ -28,26 +29,46 @@ def pump_current(pump_fit, vdd, vtune):
     return 0.5 * (fits.at_vtune(pump_fit["up_a"], vdd, vtune) + fits.at_vtune(pump_fit["dn_a"], vdd, vtune))
 
 
-# KVCO EXTREMES INSIDE A BAND'S WINDOW
+# BANDS FROM THE FITTED BANK
 
-def kvco_extremes(band, vdd):
-    """((vtune, Kvco) at the lowest and at the highest Kvco between VL and VH) from the band's cubic."""
+def kvco_extremes(oscillator, code, vdd):
+    """((vtune, Kvco) at the lowest and at the highest Kvco between VL and VH) of one band code."""
     grid = np.linspace(vdd / 3, 2 * vdd / 3, KVCO_GRID)
-    slopes = vco.kvco(band["poly"]["coefficients"], band["poly"]["centre"], grid)
+    slopes = np.asarray(oscillator.kvco(code, grid), dtype=float)
     if not np.all(np.isfinite(slopes)) or slopes.min() <= 0:
-        raise ValueError(f"code {band['code']}: Kvco is not positive across the window")
+        raise ValueError(f"code {code}: Kvco is not positive across the window")
     low, high = int(np.argmin(slopes)), int(np.argmax(slopes))
     return (float(grid[low]), float(slopes[low])), (float(grid[high]), float(slopes[high]))
 
 
+def covering_bands(oscillator, vdd):
+    """One dict per code whose window reaches 5.85 to 6.15 GHz: frequencies at VL, vmid and VH,
+    Kvco at VL and VH and the step to the next code at vmid, all from the fitted bank."""
+    low, middle, high = vdd / 3, vdd / 2, 2 * vdd / 3
+    bands = []
+    for code in range(32):
+        f_vl, f_vmid, f_vh = (float(oscillator.frequency(code, v)) for v in (low, middle, high))
+        if not (f_vh >= RANGE_LOW_HZ and f_vl <= RANGE_HIGH_HZ):
+            continue
+        # code 31 has no next code, so its step is that of the code above it
+        neighbour = code + 1 if code < 31 else code - 1
+        step = abs(f_vmid - float(oscillator.frequency(neighbour, middle)))
+        bands.append({"code": code, "f_vl_hz": f_vl, "f_vmid_hz": f_vmid, "f_vh_hz": f_vh,
+                      "kvco_vl": float(oscillator.kvco(code, low)), "kvco_vh": float(oscillator.kvco(code, high)),
+                      "step_hz": step})
+    if not bands:
+        raise ValueError("no band of the fitted bank covers 5.85 to 6.15 GHz")
+    return bands
+
+
 # LOOP PER BAND, KVCO EXTREME AND DUTY
 
-def loop_cases(bands, pump_fit, network, c_hold, loads, vdd):
+def loop_cases(oscillator, bands, pump_fit, network, c_hold, loads, vdd):
     """One loop.LoopParameters for every covering band, Kvco extreme and reference duty."""
     r1, c1, c2, _ = network
     cases = []
     for band in bands:
-        for label, (vtune, kvco) in zip(("kmin", "kmax"), kvco_extremes(band, vdd)):
+        for label, (vtune, kvco) in zip(("kmin", "kmax"), kvco_extremes(oscillator, band["code"], vdd)):
             for duty in DUTIES:
                 parameters = loop.LoopParameters(
                     icp=pump_current(pump_fit, vdd, vtune), r1=r1, c1=c1, c2=c2,
@@ -69,24 +90,20 @@ def main():
         lines.append(f"{name} = {value:.{digits}g}" if isinstance(value, float) else f"{name} = {value}")
 
     try:
-        bands = vco.band_fits(BENCH)
-        if not bands:
-            raise ValueError("no band covers 5.85 to 6.15 GHz")
+        oscillator, bank = fits.bank_oscillator(BENCH, vdd)
+        bands = covering_bands(oscillator, vdd)
         pump_fit = pump.loop_fits(vdd)
         network = fits.filter_network(BENCH, vdd)
         c_hold = fits.hold_capacitance(BENCH, vdd)
         thresholds = fits.window_thresholds(BENCH, vdd)
-        amplitude = min(band["tank_amplitude_v"] for band in bands)
-        chain = divchain.chain_delay(BENCH, TARGET_HZ, amplitude=amplitude)
-        if chain["ratio"] != 24:
-            raise ValueError(f"divider chain divides by {chain['ratio']}, not 24")
+        chain = bank["chain"]
         recovery = divchain.illegal_start(BENCH)
 
         points = {(band["code"], label): vtune for band in bands
-                  for label, (vtune, _) in zip(("kmin", "kmax"), kvco_extremes(band, vdd))}
+                  for label, (vtune, _) in zip(("kmin", "kmax"), kvco_extremes(oscillator, band["code"], vdd))}
         measured = fits.vtune_loads(BENCH, vdd, [(code, vtune) for (code, _), vtune in points.items()])
         loads = {key: measured[(key[0], vtune)] for key, vtune in points.items()}
-        cases = loop_cases(bands, pump_fit, network, c_hold, loads, vdd)
+        cases = loop_cases(oscillator, bands, pump_fit, network, c_hold, loads, vdd)
         for case in cases:
             case["bw"] = loop.bandwidth(case["parameters"])
             case["pm"] = loop.phase_margin(case["parameters"])
@@ -110,8 +127,10 @@ def main():
         say(f"fit_sample_width_ns_d{duty * 100:.0f}", pump_fit["sample_width_s"][duty] * 1e9)
     for key, value in thresholds.items():
         say(f"fit_window_{key}_v", value)
+    say("fit_bank_residual_mhz", bank["residual_hz"] / 1e6)
+    say("fit_bank_full_code", bank["lock_code"])
     say("fit_divider_delay_ps", chain["delay_s"] * 1e12)
-    say("fit_divider_amplitude_v", amplitude)
+    say("fit_divider_amplitude_v", bank["tank_amplitude_v"])
     for block, power in chain["block_power_w"].items():
         say(f"power_mw_{block}", power * 1e3)
     for state, clocks in recovery.items():

@@ -650,25 +650,28 @@ def switch_resistance(vdd):
     return values
 
 
-def loop_fits(vdd):
-    """Pump, PFD and sampling figures for the loop model, in SI units.
+def loop_fits(vdd, duties=DUTIES):
+    """Pump, PFD and sampling figures for the loop model, in SI units, with the sampling pulse
+    at each of duties (which must hold the nominal duty).
 
     up_a, dn_a: pump currents at VL, vmid and VH. overlap_s: the shorter of the up and dn
     pulses at the balance offset at vmid (50% duty). sample_open_s, sample_width_s: the sampling
     pulse from the rising ref edge at the PFD input, by duty. switch_ohms: the sampling switch
     held on, at VL, vmid and VH.
     """
+    if NOMINAL_DUTY not in duties:
+        raise ValueError(f"duties {duties} leave out the nominal {NOMINAL_DUTY}")
     currents = pump_currents(vdd)
     loads = varactor_load(vdd)
     _, settings = static_errors(vdd, loads, points=("vmid",))
-    _, timing = duty_runs(vdd, settings, loads, plan={duty: ("vmid",) for duty in DUTIES}, cycles=FIT_CYCLES)
+    _, timing = duty_runs(vdd, settings, loads, plan={duty: ("vmid",) for duty in duties}, cycles=FIT_CYCLES)
     return {
         "up_a": {point: currents[f"up_{point}"] for point in POINTS},
         "dn_a": {point: currents[f"dn_{point}"] for point in POINTS},
         "overlap_s": timing[NOMINAL_DUTY]["overlap"],
         "balance_offset_s": settings["vmid"],
-        "sample_open_s": {duty: timing[duty]["opening"] for duty in DUTIES},
-        "sample_width_s": {duty: timing[duty]["width"] for duty in DUTIES},
+        "sample_open_s": {duty: timing[duty]["opening"] for duty in duties},
+        "sample_width_s": {duty: timing[duty]["width"] for duty in duties},
         "switch_ohms": switch_resistance(vdd),
     }
 

@@ -67,6 +67,113 @@ class Oscillator:
                 f"delay={self.delay:.6g} phase0={phase0:.9f} sharpness={self.sharpness:g}")
 
 
+
+@dataclass
+class BankOscillator:
+    """Behavioural oscillator over the whole bank, 1/f^2 = P(code) + Q(vtune) at 27 C."""
+    p0: float                   # s^2, at code 0 and vcenter
+    p1: float                   # s^2 per code
+    p2: float                   # s^2 per code^2
+    vcenter: float
+    q1: float                   # s^2/V
+    q2: float = 0.0
+    q3: float = 0.0
+    vlow: float = 0.35
+    vhigh: float = 0.85
+    slope_low: float = None     # s^2/V below vlow, the cubic's end tangent when None
+    slope_high: float = None
+    tcf1: float = 0.0           # centre frequency, relative, per volt of temp
+    tcf2: float = 0.0
+    tck1: float = 0.0           # tuning swing, relative, per volt of temp
+    tck2: float = 0.0
+    delay: float = 0.0          # divider chain, tank crossing to fb at VDD/2
+    ratio: int = 24
+    sharpness: float = 30.0
+    gain_code: float = 0.0      # relative change of Q per code away from code_ref
+    code_ref: float = 0.0       # the code whose whole tuning curve sets Q
+
+    def __post_init__(self):
+        if not self.vhigh > self.vlow:
+            raise ValueError(f"vhigh {self.vhigh} V is not above vlow {self.vlow} V")
+        if self.slope_low is None:
+            self.slope_low = self._cubic_slope(self.vlow - self.vcenter)
+        if self.slope_high is None:
+            self.slope_high = self._cubic_slope(self.vhigh - self.vcenter)
+
+    def _cubic(self, x):
+        return self.q1 * x + self.q2 * x ** 2 + self.q3 * x ** 3
+
+    def _cubic_slope(self, x):
+        return self.q1 + 2 * self.q2 * x + 3 * self.q3 * x ** 2
+
+    def centre(self, code):
+        """P(code), 1/f^2 at vcenter."""
+        code = np.asarray(code, dtype=float)
+        return self.p0 + self.p1 * code + self.p2 * code ** 2
+
+    def tuning(self, vtune):
+        """(Q, dQ/dvtune) with the linear continuations beyond vlow and vhigh."""
+        v = np.asarray(vtune, dtype=float)
+        x = np.clip(v, self.vlow, self.vhigh) - self.vcenter
+        q = self._cubic(x)
+        slope = self._cubic_slope(x)
+        below, above = v < self.vlow, v > self.vhigh
+        q = np.where(below, q + self.slope_low * (v - self.vlow), q)
+        q = np.where(above, q + self.slope_high * (v - self.vhigh), q)
+        slope = np.where(below, self.slope_low, np.where(above, self.slope_high, slope))
+        return q, slope
+
+    def swing(self, code):
+        """Scale of Q at code, 1 at code_ref."""
+        return 1 + self.gain_code * (np.asarray(code, dtype=float) - self.code_ref)
+
+    def frequency(self, code, vtune, temp_v=0.0):
+        centre = self.centre(code)
+        q, _ = self.tuning(vtune)
+        # floored as in vco.va
+        inverse = np.maximum(centre + self.swing(code) * q, 0.25 * centre)
+        x = np.asarray(temp_v, dtype=float)
+        fc = 1 / np.sqrt(centre)
+        return (fc * (1 + self.tcf1 * x + self.tcf2 * x ** 2)
+                + (1 / np.sqrt(inverse) - fc) * (1 + self.tck1 * x + self.tck2 * x ** 2))
+
+    def kvco(self, code, vtune, temp_v=0.0):
+        centre = self.centre(code)
+        q, slope = self.tuning(vtune)
+        swing = self.swing(code)
+        inverse = centre + swing * q
+        x = np.asarray(temp_v, dtype=float)
+        gain = -0.5 * swing * slope * inverse ** -1.5
+        gain = np.where(inverse > 0.25 * centre, gain, 0.0)
+        return gain * (1 + self.tck1 * x + self.tck2 * x ** 2)
+
+    def vtune_for(self, code, target_hz, temp_v=0.0, low=None, high=None):
+        """Tuning voltage between low and high (vlow and vhigh by default) where code meets target_hz."""
+        low = self.vlow if low is None else low
+        high = self.vhigh if high is None else high
+        f_low = float(self.frequency(code, low, temp_v))
+        f_high = float(self.frequency(code, high, temp_v))
+        if not f_low <= target_hz <= f_high:
+            raise ValueError(f"code {code} spans {f_low / 1e9:.4f} to {f_high / 1e9:.4f} GHz from {low:.3f} "
+                             f"to {high:.3f} V, not {target_hz / 1e9:.4f} GHz")
+        for _ in range(60):
+            middle = 0.5 * (low + high)
+            if float(self.frequency(code, middle, temp_v)) < target_hz:
+                low = middle
+            else:
+                high = middle
+        return 0.5 * (low + high)
+
+    def model_card(self, phase0, name="vco_bank"):
+        values = {"p0": self.p0, "p1": self.p1, "p2": self.p2, "vcenter": self.vcenter, "q1": self.q1,
+                  "q2": self.q2, "q3": self.q3, "vlow": self.vlow, "vhigh": self.vhigh,
+                  "slope_low": self.slope_low, "slope_high": self.slope_high, "tcf1": self.tcf1,
+                  "tcf2": self.tcf2, "tck1": self.tck1, "tck2": self.tck2, "delay": self.delay,
+                  "gain_code": self.gain_code, "code_ref": self.code_ref}
+        text = " ".join(f"{key}={value:.10g}" for key, value in values.items())
+        return (f".model {name} vco bank=1 {text} ratio={self.ratio} phase0={phase0:.9f} "
+                f"sharpness={self.sharpness:g}")
+
 def fit_tuning_curve(vtunes, frequencies, code, vcenter=None, degree=3):
     """Least-squares polynomial of frequency in (vtune - vcenter); returns an Oscillator."""
     v = np.asarray(vtunes, dtype=float)

@@ -46,9 +46,11 @@ module sarfwd_track #(
       run_lo  <= '0;
       holdoff <= '0;
     end else if (!active) begin
+      // Tracking starts behind a hold-off, as after a step, because C1 swings out of the
+      // window while the loop pulls in from the free-running phase at the start of ACQUIRE.
       run_hi  <= '0;
       run_lo  <= '0;
-      holdoff <= '0;
+      holdoff <= HOLDOFF_BITS'(HOLDOFF_CYCLES);
     end else if (holdoff != '0) begin
       run_hi  <= '0;
       run_lo  <= '0;

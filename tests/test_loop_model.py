@@ -1,4 +1,3 @@
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -133,7 +132,6 @@ def test_deck_refuses_an_unknown_block():
 
 # VERILOG-A OSCILLATOR
 
-@pytest.mark.skipif(not (shutil.which("openvaf") and shutil.which("ngspice")), reason="needs openvaf and ngspice")
 def test_oscillator_model_divides_the_fitted_frequency(tmp_path):
     subprocess.run(["openvaf", str(Path(__file__).resolve().parents[1] / "model" / "vco.va"), "-o", str(tmp_path / "vco.osdi")], check=True,
                    capture_output=True)

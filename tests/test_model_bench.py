@@ -4,42 +4,62 @@ import pytest
 import fits
 import loop
 import model as model_bench
-import vco
+from loop_deck import BankOscillator
 
 VDD = 1.2
 
 
-def band(code, coefficients):
-    return {"code": code, "poly": {"coefficients": coefficients, "centre": VDD / 2}}
+def bank(q2=0.0, p0=6.5e9 ** -2):
+    """Bank of 31 MHz steps near 6 GHz and 190 MHz/V at vmid when q2 is zero."""
+    return BankOscillator(p0=p0, p1=2.26e-22, p2=0.0, vcenter=VDD / 2, q1=-1.76e-21, q2=q2,
+                          vlow=VDD / 3 - 0.05, vhigh=2 * VDD / 3 + 0.05)
+
+
+def slope(oscillator, code, vtune, dv=1e-5):
+    return (oscillator.frequency(code, vtune + dv) - oscillator.frequency(code, vtune - dv)) / (2 * dv)
 
 
 # KVCO EXTREMES
 
-def test_kvco_extremes_find_a_falling_and_a_rising_slope():
-    # f = 6 GHz + 180 MHz/V x - 100 MHz/V^2 x^2 about vmid: Kvco falls from 220 at VL to 140 at VH
-    falling = band(14, [0.0, -100e6, 180e6, 6e9])
-    (v_low, k_low), (v_high, k_high) = model_bench.kvco_extremes(falling, VDD)
-    assert (v_low, k_low) == pytest.approx((0.8, 140e6))
-    assert (v_high, k_high) == pytest.approx((0.4, 220e6))
-    rising = band(14, [0.0, 100e6, 180e6, 6e9])
-    (v_low, k_low), (v_high, k_high) = model_bench.kvco_extremes(rising, VDD)
-    assert (v_low, k_low) == pytest.approx((0.4, 140e6))
-    assert (v_high, k_high) == pytest.approx((0.8, 220e6))
-
-
-def test_kvco_extremes_find_a_peak_inside_the_window():
-    # Kvco = 190 MHz/V - 1500 MHz/V^3 x^2 peaks at vmid
-    peaked = band(9, [-500e6, 0.0, 190e6, 6e9])
-    (v_low, k_low), (v_high, k_high) = model_bench.kvco_extremes(peaked, VDD)
-    assert v_high == pytest.approx(0.6) and k_high == pytest.approx(190e6)
-    assert k_low == pytest.approx(190e6 - 1500e6 * 0.04)
+def test_kvco_extremes_follow_the_slope_either_way():
+    # With Q linear Kvco follows f cubed and rises with vtune; a large q2 makes it fall instead
+    rising = bank()
+    (v_low, k_low), (v_high, k_high) = model_bench.kvco_extremes(rising, 14, VDD)
+    assert (v_low, v_high) == pytest.approx((0.4, 0.8))
+    assert k_low == pytest.approx(slope(rising, 14, 0.4), rel=1e-4)
+    assert k_high == pytest.approx(slope(rising, 14, 0.8), rel=1e-4)
+    assert 150e6 < k_low < k_high < 250e6
+    falling = bank(q2=3e-21)
+    (v_low, k_low), (v_high, k_high) = model_bench.kvco_extremes(falling, 14, VDD)
+    assert (v_low, v_high) == pytest.approx((0.8, 0.4))
+    assert k_low == pytest.approx(slope(falling, 14, 0.8), rel=1e-4)
+    assert k_high == pytest.approx(slope(falling, 14, 0.4), rel=1e-4)
 
 
 def test_kvco_extremes_refuse_a_curve_that_turns_over():
     with pytest.raises(ValueError, match="not positive"):
-        model_bench.kvco_extremes(band(14, [0.0, -600e6, 180e6, 6e9]), VDD)
-    with pytest.raises(ValueError):
-        model_bench.kvco_extremes(band(14, [0.0, np.nan, 180e6, 6e9]), VDD)
+        model_bench.kvco_extremes(bank(q2=1e-20), 14, VDD)
+
+
+# COVERING BANDS
+
+def test_covering_bands_reach_the_range_and_their_neighbours_do_not():
+    oscillator = bank()
+    bands = model_bench.covering_bands(oscillator, VDD)
+    codes = [band["code"] for band in bands]
+    assert codes == list(range(codes[0], codes[-1] + 1)) and len(codes) >= 5
+    for band in bands:
+        assert band["f_vh_hz"] >= 5.85e9 and band["f_vl_hz"] <= 6.15e9
+        assert band["f_vl_hz"] < band["f_vmid_hz"] < band["f_vh_hz"]
+        assert 20e6 < band["step_hz"] < 40e6
+        assert band["kvco_vl"] == pytest.approx(slope(oscillator, band["code"], 0.4), rel=1e-4)
+    assert oscillator.frequency(codes[0] - 1, 0.4) > 6.15e9
+    assert oscillator.frequency(codes[-1] + 1, 0.8) < 5.85e9
+
+
+def test_covering_bands_refuse_a_bank_beside_the_range():
+    with pytest.raises(ValueError, match="no band"):
+        model_bench.covering_bands(bank(p0=7.5e9 ** -2), VDD)
 
 
 # PUMP CURRENT AND OTHER FIGURES AT A TUNING VOLTAGE
@@ -89,13 +109,19 @@ def test_behavioural_parameters_carry_the_fits():
 # LOOP CASES
 
 def test_loop_cases_cover_every_band_extreme_and_duty():
-    bands = [band(14, [0.0, -100e6, 180e6, 6e9]), band(15, [0.0, -100e6, 170e6, 5.97e9])]
+    oscillator = bank(q2=3e-21)
+    bands = [{"code": 14}, {"code": 15}]
     loads = {(code, label): 100e-15 for code in (14, 15) for label in ("kmin", "kmax")}
-    cases = model_bench.loop_cases(bands, PUMP_FIT, (6.8e3, 40e-12, 1.5e-12, 0.0), 0.58e-12, loads, VDD)
+    cases = model_bench.loop_cases(oscillator, bands, PUMP_FIT, (6.8e3, 40e-12, 1.5e-12, 0.0), 0.58e-12,
+                                   loads, VDD)
     assert len(cases) == 2 * 2 * 3
     first = cases[0]
     assert (first["code"], first["extreme"], first["duty"]) == (14, "kmin", 0.4)
-    assert first["parameters"].kvco == pytest.approx(140e6)
+    assert first["vtune"] == pytest.approx(0.8)
+    assert first["parameters"].kvco == pytest.approx(slope(oscillator, 14, 0.8), rel=1e-4)
+    assert first["parameters"].icp == pytest.approx(0.5 * (350e-6 + 380e-6))
     assert first["parameters"].sample_delay == pytest.approx(1.87e-9 - 1.6e-9)
     assert isinstance(first["parameters"], loop.LoopParameters)
-    assert vco.kvco(bands[1]["poly"]["coefficients"], VDD / 2, 0.4) == pytest.approx(210e6)
+    last = cases[-1]
+    assert (last["code"], last["extreme"], last["duty"]) == (15, "kmax", 0.6)
+    assert last["parameters"].kvco == pytest.approx(slope(oscillator, 15, 0.4), rel=1e-4)

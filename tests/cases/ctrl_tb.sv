@@ -206,20 +206,21 @@ module ctrl_tb;
           $sformatf("%0d", entered[BIAS] - entered[ACQUIRE]));
     check("restart_band", band == 5'd16 && !cal_fail && preset, $sformatf("band %0d", band));
 
-    // Band 31 with win_lo held: no wrap, cal_fail after 64 cycles
+    // Band 31 with win_lo held from the ACQUIRE entry: hold-off, then cal_fail after 64 cycles
     write(4'd1, 8'h1f);
     restart(8'h2d);
     wait_state(ACQUIRE, 200, cycles);
     check("override_skips_search", cycles > 0 && band == 5'd31, $sformatf("band %0d", band));
     win_lo = 1'b1;
-    @(posedge dut.win_lo_sync);
-    wait_state(FAIL, 200, cycles);
-    check("cal_fail_top_cycles", cycles == 64 && cal_fail && band == 5'd31, $sformatf("%0d cycles, band %0d", cycles, band));
+    wait_state(FAIL, 600, cycles);
+    check("cal_fail_top_cycles", entered[FAIL] - entered[ACQUIRE] == 256 + 64 && cal_fail && band == 5'd31,
+          $sformatf("%0d cycles, band %0d", entered[FAIL] - entered[ACQUIRE], band));
 
     // Band 30: one step to 31, hold-off, then cal_fail
     write(4'd1, 8'h1e);
     restart(8'h2d);
     wait_state(ACQUIRE, 200, cycles);
+    repeat (256) @(negedge ref_clk);
     win_lo = 1'b1;
     @(posedge dut.win_lo_sync);
     wait_state(FAIL, 600, cycles);
@@ -229,6 +230,7 @@ module ctrl_tb;
     write(4'd1, 8'h00);
     restart(8'h2d);
     wait_state(ACQUIRE, 200, cycles);
+    repeat (256) @(negedge ref_clk);
     win_hi = 1'b1;
     @(posedge dut.win_hi_sync);
     wait_state(FAIL, 200, cycles);
