@@ -182,6 +182,23 @@ def supply_power(time, supply_current, vdd, ref_times):
     return measure.average_power(time, delivered, vdd, window[0], window[-1])
 
 
+def retimed_edges(fb_edges, f_probe, f_new, release=DIV_RELEASE):
+    """fb edges of a run whose tank runs at f_new, from a probe at f_probe. The dividers count
+    tank cycles from their release, so each edge's time after it scales with the period."""
+    edges = measure.edges(fb_edges, "fb edges")
+    if not (np.isfinite(f_probe) and np.isfinite(f_new) and f_probe > 0 and f_new > 0):
+        raise ValueError(f"tank frequencies {f_probe:g} and {f_new:g} Hz are not positive")
+    if edges.size == 0 or edges[0] <= release:
+        raise ValueError(f"fb edges do not all come after the divider release at {release * 1e9:g} ns")
+    return release + (edges - release) * f_probe / f_new
+
+
+def open_loop_frequency(time, wave, t_to):
+    """Tank frequency from FIRST_FB less a period to t_to, while the PFD is still held off."""
+    inside = time <= t_to
+    return measure.frequency(time[inside], (wave["tp"] - wave["tn"])[inside], 0.0, t_from=FIRST_FB - REF_PERIOD)
+
+
 def probe(vdd, code, vtune, includes, name):
     """Pump held off: tank frequency, fb edges and the reference buffer's delay."""
     time, wave = simulate(name, vdd, code, vtune, PROBE_REF_DELAY, None, PROBE_STOP, includes)
@@ -201,12 +218,14 @@ def main():
         includes = kit_cells_missing(netlist) + [TOP]
 
         # FREQUENCY TRIM
+        # One probe serves: the trim is linear in Kvco, and fb's edges move with the tank's
+        # period. The ten-cycle run checks the trimmed frequency before the PFD starts.
         vtune = lock_vtune
         f_tank, fb_edges, refbuf_delay = probe(vdd, code, vtune, includes, "probe")
         first_probe_hz = f_tank
         if abs(f_tank - TARGET_HZ) > FREQUENCY_TOLERANCE:
             vtune += (TARGET_HZ - f_tank) / kvco
-            f_tank, fb_edges, refbuf_delay = probe(vdd, code, vtune, includes, "probe_trimmed")
+            fb_edges = retimed_edges(fb_edges, f_tank, TARGET_HZ)
 
         # REFERENCE PLACEMENT
         later = fb_edges[fb_edges >= FIRST_FB]
@@ -219,6 +238,9 @@ def main():
 
         # TEN CYCLES
         time, wave = simulate("cycles", vdd, code, vtune, ref_delay, pfd_on, stop, includes)
+        f_tank = open_loop_frequency(time, wave, pfd_on)
+        if abs(f_tank - TARGET_HZ) > FREQUENCY_TOLERANCE:
+            raise ValueError(f"the trimmed tank runs at {f_tank / 1e9:.5f} GHz before the PFD starts")
         ref_edges = measure.crossings(time, wave["ref_buf"], vdd / 2)
         fb_edges = measure.crossings(time, wave["fb"], vdd / 2)
         ref_times, offsets = measure.edge_pairs(ref_edges, fb_edges)

@@ -37,6 +37,7 @@ LOCK_DEADLINE = 8e-6            # s from the enable write to the end of a run wi
 COUNT_SLACK = 1.2               # counts between a trial's count and the model's
 END_SETTLE_SAMPLES = 25         # samples averaged for the final vtune
 BEYOND_MARGIN = 0.03            # a target 3% beyond the bank's reach at the rails
+END_INSIDE_STEPS = 0.25         # a target this many steps inside an end code's reach, beyond its neighbour's
 # Cycles after the search that a calibration beyond the bank is given to fail: 256 of
 # tracking hold-off at the entry to ACQUIRE, 64 of win_hi or win_lo at an end code, and
 # room for C1 to leave the window.
@@ -344,6 +345,34 @@ def plan_boundary(model, offset):
     return name, run, judge, [name]
 
 
+def plan_end_inside(model, top):
+    """A target a quarter step above code 0 at vmid (or below code 31), inside the end code's
+    window: the search must end at that code and the loop lock there without cal_fail (R10)."""
+    oscillator = model.oscillator
+    middle = model.vdd / 2
+    end_code, neighbour = (0, 1) if top else (31, 30)
+    end_hz = float(oscillator.frequency(end_code, middle))
+    step = abs(end_hz - float(oscillator.frequency(neighbour, middle)))
+    target = end_hz + END_INSIDE_STEPS * step * (1 if top else -1)
+    period = oscillator.ratio / target
+    enable = 8 * period
+    control = ENABLE | TRACK_ENABLE | UNTRIMMED
+    run = cosim.LogicRun(model=model, stop=whole_periods(enable + LOCK_DEADLINE, period), ref_period=period,
+                         sample=period, writes=[(enable, CONTROL, control)], reads=count_reads(enable, period))
+    name = "end_top_inside" if top else "end_bottom_inside"
+
+    def judge(trace):
+        case = Case(name)
+        end = check_search(case, trace, enable, oscillator, period)
+        case.figures["end_code"] = end
+        case.check(end == end_code, f"search ended at code {end}, expected {end_code}")
+        check_locked_at_end(case, trace, model, enable)
+        case.check(np.all(trace.band[trace.lock] == end_code), f"locked away from code {end_code}")
+        return [case]
+
+    return name, run, judge, [name]
+
+
 def plan_beyond(model, top):
     """A target the bank cannot reach: above code 0 at VDD, or below code 31 at 0 V."""
     oscillator = model.oscillator
@@ -415,9 +444,11 @@ def judge_all(plans, results):
 def main():
     corner = simrun.corner()
     try:
+        simrun.ensure_built()
         model = cosim.fit_model(BENCH, corner["vdd"])
         plans = [plan_reset_and_start(model), plan_override(model), plan_boundary(model, 0.5),
-                 plan_boundary(model, -0.5), plan_beyond(model, top=True), plan_beyond(model, top=False)]
+                 plan_boundary(model, -0.5), plan_end_inside(model, top=True), plan_end_inside(model, top=False),
+                 plan_beyond(model, top=True), plan_beyond(model, top=False)]
     except (simrun.SimulationError, ValueError, OSError) as error:
         simrun.fail(str(error).splitlines()[0])
     cases = judge_all(plans, run_plans(plans))

@@ -93,6 +93,7 @@ def main():
     vdd = corner["vdd"]
     started = time.time()
     try:
+        simrun.ensure_built()
         oscillator, lock = fit_oscillator(BENCH, vdd)
         vstart = oscillator.vtune_for(TARGET_HZ)
         load = vtune_load(BENCH, vdd, oscillator.code, vstart)

@@ -31,6 +31,30 @@ def fail(reason):
     sys.exit(1)
 
 
+BUILT = [ROOT / "build" / "osdi" / "vco.osdi", ROOT / "build" / "cosim" / "ctrl_cosim.so"]
+
+
+def ensure_built():
+    """Builds the compiled oscillator model and the logic's co-simulation library where a fresh
+    clone lacks them. Benches that start together take turns on a lock, because the cosim rule
+    empties its folder first."""
+    if all(path.exists() for path in BUILT):
+        return
+    import fcntl
+
+    (ROOT / "build").mkdir(exist_ok=True)
+    with open(ROOT / "build" / "make.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if all(path.exists() for path in BUILT):
+            return
+        log = ROOT / "build" / "make-benches.log"
+        with open(log, "w") as out:
+            done = subprocess.run(["make", "-s", "osdi", "cosim"], cwd=ROOT, stdout=out, stderr=subprocess.STDOUT)
+        missing = [str(path) for path in BUILT if not path.exists()]
+        if done.returncode != 0 or missing:
+            raise SimulationError(f"make osdi cosim failed, see {log}")
+
+
 def corner():
     """The corner of this run, from signoff's variables; a hand run is typical."""
     env = os.environ

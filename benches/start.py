@@ -61,6 +61,7 @@ def main():
     corner = simrun.corner()
     vdd = corner["vdd"]
     try:
+        simrun.ensure_built()
         model = cosim.fit_model(BENCH, vdd)
         fit_minutes = simrun.cpu_minutes()
         run = LogicRun(model=model, stop=STOP, writes=[(WRITE_TIME, CONTROL, ENABLE | TRACK_ENABLE | UNTRIMMED)])

@@ -114,3 +114,36 @@ def test_supply_power_refuses_missing_edges_or_current():
         cycles.supply_power(t, np.full(t.size, -10e-3), VDD, [])
     with pytest.raises(ValueError):
         cycles.supply_power(t, np.full(t.size - 1, -10e-3), VDD, ref_times)
+
+
+# ONE PROBE
+
+def test_retimed_edges_scale_the_time_after_the_release():
+    # 8 ns after the release at 6.004 GHz is 8.005333 ns at 6.000 GHz
+    edges = cycles.retimed_edges([13e-9, 17e-9], 6.004e9, 6.0e9)
+    assert edges == pytest.approx([5e-9 + 8e-9 * 6.004 / 6.0, 5e-9 + 12e-9 * 6.004 / 6.0], rel=1e-12)
+    # a slower probe moves the edges earlier, and twice the frequency halves the time after the release
+    assert cycles.retimed_edges([13e-9], 5.996e9, 6.0e9)[0] < 13e-9
+    assert cycles.retimed_edges([13e-9], 6e9, 12e9)[0] == pytest.approx(9e-9)
+
+
+def test_retimed_edges_refuse_garbled_input():
+    with pytest.raises(ValueError):
+        cycles.retimed_edges([], 6e9, 6e9)
+    with pytest.raises(ValueError):
+        cycles.retimed_edges([4e-9, 13e-9], 6e9, 6e9)
+    with pytest.raises(ValueError):
+        cycles.retimed_edges([13e-9], 0.0, 6e9)
+    with pytest.raises(ValueError):
+        cycles.retimed_edges([13e-9], 6e9, np.nan)
+
+
+def test_open_loop_frequency_stops_at_the_pfd_release():
+    time = np.linspace(0, 20e-9, 200001)
+    # 6.0 GHz until 15 ns, then 6.3 GHz
+    phase = np.where(time < 15e-9, 6.0e9 * time, 6.0e9 * 15e-9 + 6.3e9 * (time - 15e-9))
+    wave = {"tp": 0.5 * np.sin(2 * np.pi * phase), "tn": -0.5 * np.sin(2 * np.pi * phase)}
+    assert cycles.open_loop_frequency(time, wave, 15e-9) == pytest.approx(6.0e9, rel=1e-5)
+    assert cycles.open_loop_frequency(time, wave, 20e-9) > 6.05e9
+    with pytest.raises(ValueError):
+        cycles.open_loop_frequency(time, wave, 8.1e-9)

@@ -1,6 +1,6 @@
 # sarfwd datasheet
 
-sarfwd is an integer-N charge-pump PLL in IHP SG13G2 that makes a 6.0 GHz differential clock from a 250 MHz reference for a die-to-die forwarded-clock link. A sample-and-hold after the passive loop filter, clocked from the falling reference edge, keeps pump ripple off the varactors. This release is a set of transistor schematics with a fitted loop model. Nothing is drawn yet, and the control logic is not written, so the band code, enables and preset are pins driven from outside.
+sarfwd is an integer-N charge-pump PLL in IHP SG13G2 that makes a 6.0 GHz differential clock from a 250 MHz reference for a die-to-die forwarded-clock link. A sample-and-hold after the passive loop filter, clocked from the falling reference edge, keeps pump ripple off the varactors. This release is a set of transistor schematics, the control logic in SystemVerilog and a loop model fitted to the schematics. Nothing is drawn yet. The logic picks the band, brings the loop up and tracks drift, and it is verified as RTL closed around the fitted model.
 
 Every figure below names the run that made it and says whether it comes from the schematic (with estimated wire loads) or from the model. The sign-off run is `signoff run signoff/sarfwd.toml` by .ci/run on a clean clone, called "sign-off run" here. Figures marked "hand run" come from a block's own check script at the typical corner and are not part of sign-off.
 
@@ -33,18 +33,48 @@ Every figure below names the run that made it and says whether it comes from the
 | win_hi, win_lo | output | C1 above VH or below VL |
 | vtune, c1 | probe | varactor control and integrating capacitor |
 
-## Control sequence
+## Control logic
 
-The logic that will drive these pins is not written yet. The sequence it must follow, with the Bias step sized from the pump bench's preset case, is:
+The logic (rtl/sarfwd_ctrl.sv) drives the analog top's control pins. `ref` is a keyword of SystemVerilog, so its clock ports are ref_clk and fb_clk.
+
+| Pin | Direction | Function |
+|---|---|---|
+| ref_clk | input | reference from refbuf |
+| fb_clk | input | divided clock; the fb-domain counter is reset while div_en is low |
+| rst_n | input | asynchronous reset, active low |
+| pe_flag, win_hi, win_lo | input | from pwin and window, synchronised by two flip-flops |
+| addr[3:0], wdata[7:0], we | input | register port, written on a rising ref_clk edge |
+| rdata[7:0] | output | register read data, combinational from addr |
+| band[4:0], bias_en, vco_en, div_en, pfd_en, preset, trim[1:0] | output | to the analog top |
+| lock, cal_fail | output | status |
 
 | Step | Duration | Pins |
 |---|---|---|
 | Bias | 64 reference cycles (256 ns) | bias_en and preset high. The slow corner's tail reaches 95% of its settled current about 205 ns after bias_en, and C1 is within 10 mV of vmid 98 ns after preset from 0 V or from VDD at the slow corner (pump bench, sign-off run) |
 | Start | 16 cycles | vco_en, div_en |
-| Band search | 5 × (16 + 256) cycles, 5.4 µs | band code set bit by bit from the MSB; a trial bit is kept when fb counts 256 or more in 256 reference cycles |
-| Acquire | until lock, timeout 1024 cycles | preset low, pfd_en high |
+| Band search | 5 trials of 16 + 256 cycles and the count's return, 1112 ns each | band code set bit by bit from the MSB, a trial bit kept when fb counts 256 or more in 256 reference cycles |
+| Acquire | until lock, time-out 1024 cycles | preset low, pfd_en high; tracking after a 256-cycle hold-off |
 | Lock | 64 cycles with pe_flag low | lock |
-| Track | from Acquire on | win_hi or win_lo for 32 cycles steps the band code by one, then 256 cycles of hold-off |
+| Track | in Acquire and Lock | win_hi or win_lo for 32 cycles steps the band code by one, then 256 cycles of hold-off |
+
+Lock is lost after 32 cycles of pe_flag, or when a 256-cycle count is more than 2 from 256. The logic then restarts through Bias when auto_restart is set, and otherwise returns to Acquire. A band code at 0 with win_hi, or at 31 with win_lo, for 64 cycles raises cal_fail, and so does the Acquire time-out without auto_restart.
+
+| Address | Register | Bits | Reset |
+|---|---|---|---|
+| 0 | CONTROL | [0] enable, [1] auto_restart, [2] band_override, [3] track_enable, [5:4] trim | 0x28 |
+| 1 | BAND_VALUE | [4:0] start code with band_override | 0x10 |
+| 2 | STATUS (read only) | [2:0] state (0 idle, 1 bias, 2 start, 3 search, 4 acquire, 5 locked, 6 fail), [3] lock, [4] cal_fail | 0x00 |
+| 3 | BAND (read only) | [4:0] band code | 0x00 |
+| 4 | COUNT_LOW (read only) | last fb count [7:0] | 0x00 |
+| 5 | COUNT_HIGH (read only) | last fb count [9:8] in [1:0] | 0x00 |
+
+Cold start in the model (start bench, sign-off run), from the CONTROL write with enable to the lock flag:
+
+| Corner | Lock time (µs) | Search end code | Lock vtune (V) |
+|---|---|---|---|
+| typical | LOCK_TYP | END_TYP | VT_TYP |
+| slow | LOCK_SLOW | END_SLOW | VT_SLOW |
+| fast | LOCK_FAST | END_FAST | VT_FAST |
 
 ## Loop
 
