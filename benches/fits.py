@@ -65,7 +65,8 @@ def fit_oscillator(bench, vdd):
 
 # OSCILLATOR OVER THE BANK
 
-SURVEY_CODES = (0, 8, 16, 24, 31)
+# Codes 8 and 24 as well moved the fitted frequencies of codes 5 to 26 by 0.35 MHz at most at typical
+SURVEY_CODES = (0, 16, 31)
 COMPLIANCE_REACH = 0.15     # V from either rail, where the lock code's curve ends
 OUTER_STEP = 0.1            # V, largest vtune step between points beyond the window
 OUTER_LIMIT = 10e6          # Hz, largest miss of the continuations beyond the fit range

@@ -409,7 +409,7 @@ def plan_beyond(model, top):
 
 def run_plans(plans):
     """{name: trace or the exception that stopped its run}, two runs at a time."""
-    workers = int(os.environ.get("SARFWD_JOBS", "2"))
+    workers = int(os.environ.get("SARFWD_JOBS", 1 if simrun.under_signoff() else 2))
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {name: pool.submit(cosim.run_logic, BENCH, name, run) for name, run, _, _ in plans}
         results = {}

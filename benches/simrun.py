@@ -165,8 +165,8 @@ def run(bench, name, body, extra_includes=(), timeout_steps=None):
 
 def run_many(bench, jobs, workers=None):
     """Run [(name, body, extra_includes)] side by side, one thread per ngspice. Returns {name: log}."""
-    # signoff already runs benches side by side, so a bench under it keeps to two
-    workers = workers or int(os.environ.get("SARFWD_JOBS", 2 if under_signoff() else 4))
+    # signoff already runs one bench a core, so a bench under it runs its decks one at a time
+    workers = workers or int(os.environ.get("SARFWD_JOBS", 1 if under_signoff() else 4))
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {name: pool.submit(run, bench, name, body, includes) for name, body, includes in jobs}
         return {name: future.result() for name, future in futures.items()}

@@ -306,7 +306,7 @@ def run_codes(bench, codes, vtunes, with_small_signal=False, with_stress=False, 
     jobs = [(f"vco_tran_c{code}", transient_deck(code, vtunes, vdd, pairs), ()) for code in codes]
     if with_small_signal:
         jobs += [(f"vco_ac_c{code}", small_signal_deck(code, vdd), ()) for code in codes]
-    workers = min(4, int(os.environ.get("SARFWD_JOBS", 2 if simrun.under_signoff() else 4)))
+    workers = min(4, int(os.environ.get("SARFWD_JOBS", 1 if simrun.under_signoff() else 4)))
     logs = simrun.run_many(bench, jobs, workers=workers)
 
     folder = simrun.workdir(bench)
@@ -330,7 +330,7 @@ def small_signal(bench, codes, vdd=None):
     """{code: (gm, Rp, gm Rp)} from .op and .ac runs alone."""
     vdd = simrun.corner()["vdd"] if vdd is None else vdd
     jobs = [(f"vco_ac_c{code}", small_signal_deck(code, vdd), ()) for code in codes]
-    workers = min(4, int(os.environ.get("SARFWD_JOBS", 2 if simrun.under_signoff() else 4)))
+    workers = min(4, int(os.environ.get("SARFWD_JOBS", 1 if simrun.under_signoff() else 4)))
     logs = simrun.run_many(bench, jobs, workers=workers)
     folder = simrun.workdir(bench)
     return {code: measure_small_signal(logs[f"vco_ac_c{code}"], folder / f"vco_tank_ac_c{code}.txt") for code in codes}

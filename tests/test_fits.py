@@ -75,6 +75,7 @@ def test_switching_point_refuses_none_or_two():
 # OSCILLATOR OVER THE BANK
 
 VDD = 1.2
+SYNTHETIC_CODES = (0, 8, 16, 24, 31)
 
 
 def synthetic_bank():
@@ -86,7 +87,7 @@ def synthetic_bank():
 
 
 def synthetic_measurements(oscillator, lock_code=14):
-    points = {code: np.array([0.4, 0.6, 0.8]) for code in fits.SURVEY_CODES}
+    points = {code: np.array([0.4, 0.6, 0.8]) for code in SYNTHETIC_CODES}
     rising, falling = fits.outer_points(VDD)
     points[lock_code] = np.array(sorted(set(rising) | set(falling)))
     return {code: (v, oscillator.frequency(code, v)) for code, v in points.items()}
@@ -117,13 +118,24 @@ def test_bank_fit_keeps_the_reference_curve_against_noisy_codes():
     # 1.5 MHz of alternating error on the codes run at VL, vmid and VH must not bend Q
     truth = synthetic_bank()
     measurements = synthetic_measurements(truth)
-    for code in fits.SURVEY_CODES:
+    for code in SYNTHETIC_CODES:
         v, f = measurements[code]
         measurements[code] = (v, f + np.array([1.5e6, -1.5e6, 1.5e6]) * (1 if code % 16 else -1))
     oscillator, _ = fits.fit_bank(measurements, VDD)
     assert oscillator.code_ref == 14
     for vtune in (0.4, 0.6, 0.8):
         assert oscillator.kvco(14, vtune) == pytest.approx(truth.kvco(14, vtune), rel=1e-3)
+
+
+def test_bank_fit_from_the_survey_codes_alone():
+    from dataclasses import replace
+    truth = replace(synthetic_bank(), gain_code=0.004, code_ref=14.0)
+    measurements = synthetic_measurements(truth)
+    oscillator, worst = fits.fit_bank({code: measurements[code] for code in (*fits.SURVEY_CODES, 14)}, VDD)
+    assert worst < 1e3
+    for code in (5, 20, 26):
+        assert oscillator.frequency(code, 0.4) == pytest.approx(truth.frequency(code, 0.4), abs=1e4)
+        assert oscillator.kvco(code, 0.8) == pytest.approx(truth.kvco(code, 0.8), rel=2e-3)
 
 
 def test_bank_fit_keeps_the_tangent_without_outer_points():
@@ -209,7 +221,7 @@ def test_outer_points_reach_the_compliance_in_small_steps():
 def test_lock_code_guess_picks_the_code_nearest_6_ghz():
     truth = synthetic_bank()
     survey = {code: {"code": code, "points": [{"vtune": v, "f_hz": float(truth.frequency(code, v))}
-                                              for v in (0.4, 0.6, 0.8)]} for code in fits.SURVEY_CODES}
+                                              for v in (0.4, 0.6, 0.8)]} for code in SYNTHETIC_CODES}
     nearest = min(range(32), key=lambda code: abs(truth.frequency(code, 0.6) - 6.0e9))
     assert fits.lock_code_guess(survey, VDD) == nearest
     with pytest.raises(ValueError):
