@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had only the
 requirements, the plan and the locked limits. Each finding below gives the
 failing case, its severity, the fix taken into the design (or the reason for
 none) and the test or run that covers it. Status says whether that test exists
-in the project today. Findings R1 to R14 come from the first review. S1 and S2
+in the project today. The runs named here are those of the clean-clone sign-off
+run of commit 8264f7d. Findings R1 to R14 come from the first review. S1 and S2
 come from a second reading of the plan, in which nothing was simulated. F1 to
 F8 come from a review of the first closed loop, which read every netlist and
 bench and ran one preset case of its own.
@@ -34,8 +35,10 @@ bench and ran one preset case of its own.
      - serious
      - Trial bit kept at a count of 256 or more, tracking from Acquire on,
        Acquire time-out into cal_fail or a restart.
-     - logic bench cases half a count either side of a band boundary, and the
-       start bench (open: logic and start bench not built yet)
+     - logic bench cases boundary_above and boundary_below (reference period
+       set so that code 16's trial counts 256.5 or 255.5), each ending locked
+       with vtune inside the window and every trial decided by the rule; start
+       bench at every corner, lock in 6.14 to 6.31 us (closed)
    * - R3
      - 1.2 mA into 685 Ohm gives at most 0.52 V, and a start-up gain of 3
        needs weak inversion at 125 °C.
@@ -59,8 +62,9 @@ bench and ran one preset case of its own.
      - serious
      - Coarse pass at codes 0, 8, 16, 24 and 31, then every code whose window
        reaches 5.85 to 6.15 GHz.
-     - vco bench (built); typical runs at -40 and 125 °C for the drift fit
-       (open: model fits are not built yet)
+     - vco bench (built); the drift bench's oscillator runs at -40, 27 and
+       125 °C at the typical process and supply, two codes at VL, vmid and VH
+       (closed)
    * - R6
      - The up/down overlap of 0.47 to 0.70 ns with 10% pump mismatch costs 47
        to 70 ps, and the mismatch run nears 150 ps.
@@ -73,7 +77,9 @@ bench and ran one preset case of its own.
        window, so lock drops during the drift ramp.
      - moderate
      - pwin window ±0.6 ns, loss of lock after 32 flagged cycles.
-     - drift bench and a logic bench case (open: not built yet)
+     - logic bench case bank_step_in_lock (two steps in lock, no drop of
+       lock, no slip, no search); drift bench lock_drops 0 with
+       1 bank step over the 200 us ramp (closed)
    * - R8
      - With the tank centred at VDD the gate and drain nodes peak at 1.46 to
        1.66 V.
@@ -93,14 +99,19 @@ bench and ran one preset case of its own.
      - moderate
      - cal_fail from the window comparators at an end code for 64 cycles, or
        from the Acquire time-out.
-     - logic bench cases one step inside and outside each end (open)
+     - logic bench cases end_top_inside and end_bottom_inside (a target a
+       quarter step inside code 0 or 31 locks there without cal_fail) and
+       beyond_top and beyond_bottom (3% beyond the bank: cal_fail rises and the
+       code stays at 0 or 31) (closed)
    * - R11
      - fb does not toggle while div_en is low, so fb-domain flip-flops with
        a synchronous reset stay unknown.
      - moderate
      - Asynchronous assert and synchronous release through two flip-flops on
        fb, handshake cleared in both domains.
-     - Icarus reset test with fb static until div_en (open)
+     - reset bench (Icarus, outputs checked for X and Z after reset with fb
+       held static and with fb running, unknown_outputs 0); logic
+       bench case reset_with_fb_stopped (closed)
    * - R12
      - At the fast corner the low end of the range had 1.4 to 2.6% of margin.
      - minor
@@ -131,7 +142,8 @@ bench and ran one preset case of its own.
        phase margin at the lowest and highest local Kvco inside the window of
        each band.
      - model bench judges every covering band at its lowest and highest
-       Kvco between VL and VH, from the fitted curve (closed)
+       Kvco between VL and VH, from the fitted bank, whose tuning law is the
+       cubic through the lock code's seven points (closed)
    * - S2
      - The drift run does not fix the tuning voltage at which the ramp
        starts. From 0.60 V a one-step drift ends at 0.44 V, still inside the
@@ -141,7 +153,9 @@ bench and ran one preset case of its own.
      - The drift run must start from a valid code that puts vtune just above
        VL at 125 °C, so that cooling forces a bank step, and the bench fails
        when no step occurs.
-     - drift bench (open, in the pending list with this rule)
+     - drift bench, which starts from code 13 at 125 °C (lock vtune
+       0.451 V against VL of 0.394 V) and fails when no step
+       occurs; the ramp took 1 step (closed)
    * - F1
      - Preset tied C1, C2 and the hold node to vmid, a string tap of about
        15 kOhm that also sets the bias reference. From 0 V at typical, vmid
@@ -200,8 +214,9 @@ bench and ran one preset case of its own.
      - minor
      - Kvco is the derivative of a cubic through seven points from VL - 0.05
        to VH + 0.05 V.
-     - tests/test_vco.py derivative of a known cubic; vco and model benches
-       (closed)
+     - tests/test_vco.py derivative of a known cubic; vco bench per covering
+       band; model bench through the bank fit, tests/test_fits.py and
+       tests/test_model_bench.py against a known bank (closed)
    * - F8
      - The datasheet gave 40 to 60% reference duty and block powers that no
        run made.

@@ -68,13 +68,13 @@ Lock is lost after 32 cycles of pe_flag, or when a 256-cycle count is more than 
 | 4 | COUNT_LOW (read only) | last fb count [7:0] | 0x00 |
 | 5 | COUNT_HIGH (read only) | last fb count [9:8] in [1:0] | 0x00 |
 
-Cold start in the model (start bench, sign-off run), from the CONTROL write with enable to the lock flag:
+Cold start in the model fitted at each corner, from 0 V (start bench, sign-off run), from the CONTROL write with enable to the lock flag. The search can end a code away from the one nearest vmid, because one count in 256 is about 0.8 of a band step, and the loop then locks nearer a window edge:
 
 | Corner | Lock time (µs) | Search end code | Lock vtune (V) |
 |---|---|---|---|
-| typical | LOCK_TYP | END_TYP | VT_TYP |
-| slow | LOCK_SLOW | END_SLOW | VT_SLOW |
-| fast | LOCK_FAST | END_FAST | VT_FAST |
+| typical | 6.14 | 15 | 0.727 |
+| slow | 6.14 | 9 | 0.443 |
+| fast | 6.31 | 20 | 0.728 |
 
 ## Loop
 
@@ -98,21 +98,27 @@ All rows come from the sign-off run on the schematic with estimated wire loads. 
 | range_high (GHz) | at least 6.15 | 6.543 | 6.405 | 6.657 | 4.1% (slow) | vco bench | schematic |
 | band_overlap (% of step) | at least 30 | 120.1 | 91.4 | 150.6 | 61 points (slow) | vco bench | schematic |
 | output_swing (mV) | at least 300 | 527 | 403 | 635 | 34% (slow) | vco bench | schematic |
-| loop_bandwidth (MHz) | 3.0 to 5.5 | 3.60 to 4.84 | 3.38 to 4.64 | 3.66 to 4.94 | 12.7% above 3.0 (slow), 10.3% below 5.5 (fast) | model bench | model fitted to the schematic |
+| loop_bandwidth (MHz) | 3.0 to 5.5 | 3.51 to 4.84 | 3.29 to 4.61 | 3.64 to 4.89 | 9.7% above 3.0 (slow), 11.1% below 5.5 (fast) | model bench | model fitted to the schematic |
 | phase_margin (deg) | at least 50 | 58.9 | 58.7 | 57.6 | 7.6 deg (fast) | model bench | model fitted to the schematic |
 | reference_spur (dBc) | at most -42 | -69.0 | -65.2 | -72.3 | 23 dB (slow) | pump bench | schematic, oscillator as its fitted Kvco |
 | static_phase_error (ps) | at most 150 | 17.2 | 24.2 | 20.6 | 84% (slow) | pump bench | schematic |
 | static_phase_error_mismatch (ps) | at most 150 | 13.7 to 35.1 (20 samples) | | | 77% | pump bench | schematic |
-| lock_typical, lock_corners (ps) | at most 150 | 8.4 | 8.0 | 11.6 | 92% (fast) | loop bench, settling run | schematic around the fitted oscillator and dividers |
-| lock ripple (ps) | at most 10 | 0.42 | 1.17 | 0.46 | 88% (slow) | loop bench, settling run | as above |
-| model_agreement (%) | at most 20 | 6.5 | 12.8 | 6.6 | 7.2 points (slow) | loop bench | model against the settling run |
+| lock_typical, lock_corners (ps) | at most 150 | 8.4 | 8.2 | 11.5 | 92% (fast) | loop bench, settling run | schematic around the fitted oscillator and dividers |
+| lock ripple (ps) | at most 10 | 0.44 | 1.68 | 0.27 | 83% (slow) | loop bench, settling run | as above |
+| model_agreement (%) | at most 20 | 6.5 | 12.9 | 6.6 | 7.1 points (slow) | loop bench | model against the settling run |
 | lock count (cycles from 24) | 0 | 0 | 0 | 0 | | cycles bench | schematic |
-| lock correction (mV) | at least 1 | 3.24 | 1.89 | 4.50 | 89% (slow) | cycles bench | schematic |
+| lock correction (mV) | at least 1 | 3.46 | 2.09 | 4.95 | 109% (slow) | cycles bench | schematic |
 | power (mW) | at most 30 | 11.5 | 9.0 | 14.6 | 62% (typical, where it binds) | cycles bench | schematic |
 | device_stress, stretch (V) | at most 1.32 | 1.259 | 1.201 | 1.314 | 0.5% (fast) | vco bench | schematic |
-| lock_time, drift, jitter, logic rows | | | | | not built | | |
+| lock_time (µs) | at most 10 | 6.14 | 6.14 (stretch) | 6.31 (stretch) | 37% (typical, where it binds) | start bench | model fitted to the schematic, with the logic |
+| drift slips, searches, lock drops | 0 | 0, 0, 0 | | | | drift bench, 200 µs from 125 to -40 °C | model fitted at typical, with the logic |
+| drift_band_steps, stretch | at least 1 | 1 | not measured | not measured | | drift bench | as above |
+| logic_bench (failed checks) | 0 | 0 | | | | logic bench, eleven cases | RTL around the model fitted at typical |
+| logic_cases | at least 5 | 11 | | | | logic bench | as above |
+| logic_reset (unknown outputs) | 0 | 0 | | | | reset bench | RTL in Icarus |
+| jitter, logic timing and routing | | | | | not built | | |
 
-The bandwidth and phase margin are judged for every covering band (codes 9 to 20 at typical, 5 to 14 at slow and 14 to 26 at fast) at the lowest and highest Kvco of the fitted curve between VL and VH, and at 40, 50 and 60% reference duty. The worst stress at fast is a bank switch's gate against its switch node. With vtune at the pump's limits (0.05 V and VDD - 0.05 V) the varactors see at most 1.302 V. Random jitter and phase noise are not estimated yet, and no figure here is a jitter figure.
+The bandwidth and phase margin are judged for every covering band (codes 9 to 20 at typical, 5 to 14 at slow and 14 to 26 at fast) at the lowest and highest Kvco between VL and VH, and at 40, 50 and 60% reference duty. The model bench takes Kvco from the fitted bank: the cubic through the lock code's curve, scaled to each code by the fit of codes 0, 16 and 31 at VL, vmid and VH, which misses no measured point inside the window by more than 1.8 MHz. Its Kvco spans 155 to 199 MHz/V over the covering bands at typical, against 160 to 199 MHz/V from the vco bench's own cubic of each band, and at VL and VH it lies within 4% of those cubics. The worst stress at fast is a bank switch's gate against its switch node. With vtune at the pump's limits (0.05 V and VDD - 0.05 V) the varactors see at most 1.302 V. Random jitter and phase noise are not estimated yet, and no figure here is a jitter figure.
 
 ## Power by block
 
@@ -122,12 +128,14 @@ At typical, in lock, from the sign-off run. The vco bench gives the core and the
 |---|---|---|
 | vco_core | 2.26 | vco bench, the largest over the covering bands |
 | obuf | 4.54 | vco bench |
-| div2, first (6 GHz) | 1.53 | model bench, divider chain at 6.0 GHz |
-| div2, second (3 GHz) | 1.37 | model bench |
+| div2, first (6 GHz) | 1.58 | model bench, divider chain at 6.0 GHz and the lock code's amplitude |
+| div2, second (3 GHz) | 1.40 | model bench |
 | cml2cmos | 0.21 | model bench |
 | div6 | 0.08 | model bench |
 | cp | 0.65 | pump bench, idle at vmid |
-| the rest | 0.85 | cycles bench total (11.49) less the above |
+| the rest | 0.77 | cycles bench total (11.49) less the above |
+
+The logic's power is not known yet, because it has not been through the flow.
 
 Area is not known yet, because nothing is drawn.
 
@@ -138,4 +146,7 @@ Area is not known yet, because nothing is drawn.
 - The range margin at the fast corner's low end is 3.0%, and the layout's extraction will move the range down by a few percent.
 - The start-up gain gm·Rp of the pair is 3.06 at the slow corner, close to the design target of 3.
 - Random jitter and phase noise are not estimated yet. The simulations are noiseless.
-- The control logic is not written. The Bias step above comes from the pump bench's preset case, and the other steps are the plan's.
+- The drift ramp is run at the typical process and supply only, where the specification binds it. The stretch row of bank steps at slow and fast is not measured.
+- The logic has not been through the OpenROAD flow, so its timing at the slow and fast corners is not known.
+- At the start of Acquire the loop pulls in from a free-running phase, and C1 swings out of the window for tens of cycles. Tracking therefore waits 256 cycles first (doc/notes/acquire-bank-step.md).
+- The logic's Bias step of 64 cycles comes from the pump bench's preset case at the slow corner.
