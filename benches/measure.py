@@ -38,7 +38,8 @@ def edges(values, name):
     return _increasing(_vector(values, name), name)
 
 
-def _number(value, name):
+def finite_number(value, name):
+    """value as a float; refused unless it is a finite number."""
     try:
         number = float(value)
     except (TypeError, ValueError):
@@ -49,8 +50,8 @@ def _number(value, name):
 
 
 def _window(time, t_from, t_to):
-    t_from = _number(t_from, "t_from")
-    t_to = _number(t_to, "t_to")
+    t_from = finite_number(t_from, "t_from")
+    t_to = finite_number(t_to, "t_to")
     if t_to <= t_from:
         raise ValueError(f"empty window {t_from:g} to {t_to:g} s")
     if t_from < time[0] or t_to > time[-1]:
@@ -64,7 +65,7 @@ def _window(time, t_from, t_to):
 def crossings(t, v, level, rising=True):
     """Times where v crosses level in one direction, interpolated linearly between samples."""
     time, value = _waveform(t, v)
-    level = _number(level, "level")
+    level = finite_number(level, "level")
     before, after = value[:-1], value[1:]
     if rising:
         found = np.flatnonzero((before < level) & (after >= level))
@@ -81,7 +82,7 @@ def frequency(t, v, level, t_from=None):
     """Mean frequency over the whole cycles between rising crossings at or after t_from."""
     rises = crossings(t, v, level, rising=True)
     if t_from is not None:
-        rises = rises[rises >= _number(t_from, "t_from")]
+        rises = rises[rises >= finite_number(t_from, "t_from")]
     if rises.size < 2:
         raise ValueError(f"{rises.size} rising crossings after t_from, need two for a whole cycle")
     return (rises.size - 1) / (rises[-1] - rises[0])
@@ -159,7 +160,7 @@ def average_power(t, current, vdd, t_from, t_to):
     """
     time, delivered = _waveform(t, current)
     if np.ndim(vdd) == 0:
-        power = _number(vdd, "vdd") * delivered
+        power = finite_number(vdd, "vdd") * delivered
     else:
         power = delivered * _waveform(time, vdd)[1]
     t_from, t_to = _window(time, t_from, t_to)
@@ -176,7 +177,7 @@ def average_power(t, current, vdd, t_from, t_to):
 def tone_amplitude(t, v, freq, t_from, periods):
     """Amplitude of the component at freq over a whole number of periods from t_from."""
     time, value = _waveform(t, v)
-    freq = _number(freq, "freq")
+    freq = finite_number(freq, "freq")
     if freq <= 0:
         raise ValueError(f"freq must be positive, got {freq:g}")
     if int(periods) != periods or periods < 1:
@@ -193,9 +194,9 @@ def tone_amplitude(t, v, freq, t_from, periods):
 
 def spur_dbc(amplitude_v, kvco_hz_per_v, fref_hz):
     """Sideband level from a control tone of amplitude_v, 20 log10(Kvco A / (2 fref))."""
-    amplitude = _number(amplitude_v, "amplitude_v")
-    kvco = _number(kvco_hz_per_v, "kvco_hz_per_v")
-    fref = _number(fref_hz, "fref_hz")
+    amplitude = finite_number(amplitude_v, "amplitude_v")
+    kvco = finite_number(kvco_hz_per_v, "kvco_hz_per_v")
+    fref = finite_number(fref_hz, "fref_hz")
     if amplitude <= 0 or kvco <= 0 or fref <= 0:
         raise ValueError("amplitude, Kvco and fref must be positive")
     return 20.0 * math.log10(kvco * amplitude / (2.0 * fref))
@@ -223,5 +224,5 @@ def worst(values, key=abs):
     items = list(values)
     if not items:
         raise ValueError("no values to pick the worst from")
-    scores = [_number(key(item), "key of a value") for item in items]
+    scores = [finite_number(key(item), "key of a value") for item in items]
     return items[int(np.argmax(scores))]

@@ -122,7 +122,8 @@ def _hand_setup(folder):
                        "".join(f".include {path}\n" for path in cells if path.exists()))
     init = folder / "init"
     init.mkdir(exist_ok=True)
-    osdi = sorted((KIT_MODELS / "osdi").glob("*.osdi")) + sorted((ROOT / "build" / "osdi").glob("*.osdi"))
+    # the project's own oscillator model is loaded by the decks that use it
+    osdi = sorted((KIT_MODELS / "osdi").glob("*.osdi"))
     _write(init / ".spiceinit", "\n".join(
         ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"] +
         [f"osdi {path}" for path in osdi]) + "\n")

@@ -1,6 +1,6 @@
-import math
-
 import numpy as np
+
+from measure import finite_number
 
 # SEQUENCER STATES
 IDLE, BIAS, START, SEARCH, ACQUIRE, LOCKED, FAIL = range(7)
@@ -54,20 +54,10 @@ def _signal(trace, name, kind=float):
     return time, values
 
 
-def _instant(value, name):
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise ValueError(f"{name} is not a number: {value!r}") from None
-    if not math.isfinite(number):
-        raise ValueError(f"{name} is not finite")
-    return number
-
-
 def _span(time, t_from, t_to):
     """Mask of samples with t_from < time <= t_to, raised on an empty or outside window."""
-    t_from = _instant(t_from, "t_from")
-    t_to = time[-1] if t_to is None else _instant(t_to, "t_to")
+    t_from = finite_number(t_from, "t_from")
+    t_to = time[-1] if t_to is None else finite_number(t_to, "t_to")
     if t_to <= t_from:
         raise ValueError(f"empty window {t_from:g} to {t_to:g} s")
     if t_from < time[0] or t_to > time[-1] + 1e-15:
@@ -85,7 +75,7 @@ def _changes(values):
 def lock_time(trace, event):
     """Time from event to the first rise of lock after it; raised when lock is already high or never rises."""
     time, lock = _signal(trace, "lock", bool)
-    event = _instant(event, "event")
+    event = finite_number(event, "event")
     if not time[0] <= event < time[-1]:
         raise ValueError(f"event at {event:g} s lies outside the trace")
     at_event = int(np.searchsorted(time, event, side="right")) - 1
@@ -131,7 +121,7 @@ def band_step_sizes(trace, t_from, t_to=None):
 def band_at(trace, instant):
     """Band code at the last sample at or before instant."""
     time, band = _signal(trace, "band", int)
-    instant = _instant(instant, "instant")
+    instant = finite_number(instant, "instant")
     if not time[0] <= instant <= time[-1]:
         raise ValueError(f"{instant:g} s lies outside the trace")
     return int(band[int(np.searchsorted(time, instant, side="right")) - 1])
@@ -149,7 +139,7 @@ def _state(trace):
 def state_at(trace, instant):
     """Sequencer state at the last sample at or before instant."""
     time, state = _state(trace)
-    instant = _instant(instant, "instant")
+    instant = finite_number(instant, "instant")
     if not time[0] <= instant <= time[-1]:
         raise ValueError(f"{instant:g} s lies outside the trace")
     return int(state[int(np.searchsorted(time, instant, side="right")) - 1])
@@ -230,7 +220,7 @@ def search_trials(end_code):
 def slip_times(trace, t_from, t_to=None):
     """(time, direction) of each slip inside the window; +1 when fb fell a period further behind."""
     time, error = _signal(trace, "phase_error")
-    period = _instant(getattr(trace, "ref_period", None), "ref_period")
+    period = finite_number(getattr(trace, "ref_period", None), "ref_period")
     if not period > 0:
         raise ValueError(f"reference period {period:g} s is not positive")
     inside = _span(time, t_from, t_to)

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from loop_deck import BEHAVIOURAL_LIBRARY, BankOscillator
+from loop_deck import BEHAVIOURAL_LIBRARY, BankOscillator, load_oscillator
 
 ROOT = Path(__file__).resolve().parents[1]
 COSIM_LIBRARY = ROOT / "build" / "cosim" / "ctrl_cosim.so"
@@ -225,7 +225,7 @@ def deck(run, data_file="logic.dat"):
         raise ValueError(f"stop {run.stop:g} s is shorter than a ref period")
     high = run.ref_period / 2 - REF_EDGE
 
-    lines = [
+    lines = load_oscillator() + [
         f'.include "{BEHAVIOURAL_LIBRARY}"',
         "",
         "* SUPPLY AND TEMPERATURE",

@@ -5,6 +5,14 @@ import numpy as np
 
 MODEL = Path(__file__).resolve().parent
 BEHAVIOURAL_LIBRARY = MODEL / "blocks_behav.spice"
+OSCILLATOR_LIBRARY = MODEL.parent / "build" / "osdi" / "vco.osdi"
+
+
+def load_oscillator():
+    """Deck lines that load the compiled oscillator before the netlist is read. The decks load
+    it themselves, so that a configuration need not name a build product that a fresh clone
+    lacks."""
+    return [".control", f"pre_osdi {OSCILLATOR_LIBRARY}", ".endc", ""]
 SWAPPABLE = ("refbuf", "pfd", "cp", "lpf", "sh", "bias", "window")
 
 # REFERENCE
@@ -233,7 +241,7 @@ def deck(run, data_file="settling.dat"):
     width = REF_PERIOD / 2 - REF_EDGE
     t, p = run.transistor, run.block_parameters
 
-    lines = [
+    lines = load_oscillator() + [
         f'.include "{BEHAVIOURAL_LIBRARY}"',
         "",
         "* SUPPLIES AND STATIC CONTROLS",
