@@ -114,7 +114,7 @@ def fit_bank(measurements, vdd, limit=vco.FIT_RESIDUAL_LIMIT):
     the vco bench's margin) alone, as a cubic there and linear continuations through its points
     beyond. P(code) and the swing's change with code then come from every code with Q held. A
     joint fit lets the codes measured at VL, vmid and VH bend the cubic, and it then misread
-    Kvco at the window's edges by 15%. Rows of 1/f^2 are weighted by f^3/2, so both fits
+    Kvco at the window's edges by 16 to 19%. Rows of 1/f^2 are weighted by f^3/2, so both fits
     minimise Hz.
     """
     codes, vtunes, freqs = _bank_measurements(measurements)
