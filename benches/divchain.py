@@ -304,7 +304,7 @@ def illegal_start(bench):
         label = "".join(str(bit) for bit in state)
         names[label] = f"div6_from_{label}"
         jobs.append((names[label], div6_deck(state, vdd, names[label]), ()))
-    simrun.run_many(bench, jobs, workers=2)
+    simrun.run_many(bench, jobs)
 
     clocks = {}
     for state, (label, name) in zip(ILLEGAL_STATES, names.items()):

@@ -97,7 +97,7 @@ def oscillator_runs(bench, codes, vtunes, vdd, temperatures=FIT_TEMPS):
             name = f"drift_tran_c{code}_{temperature_label(celsius)}"
             files[(celsius, code)] = f"{name}.txt"
             jobs.append((name, temperature_deck(code, vtunes, vdd, celsius, files[(celsius, code)]), ()))
-    simrun.run_many(bench, jobs, workers=2)
+    simrun.run_many(bench, jobs)
     folder = simrun.workdir(bench)
     runs = {}
     for key, name in files.items():
