@@ -137,7 +137,7 @@ The project needs the sign-off command `signoff` on the PATH. It reads signoff/s
 | reset | benches/reset.py | the logic in Icarus, reset with fb stopped and with fb running: unknown_outputs | under 0.1 | under 0.1 |
 | faults | tests/faults/ | loop_bandwidth at the three corners on a copy whose pump input diode has twice the fingers, and logic_bench on a copy whose search keeps a trial bit only above a count of 256 | 5.6 (both, side by side) | about 17, most of the rest of the total |
 
-The CPU minutes are each bench's own figure (cpu_minutes, the user and system time of the bench and its ngspice runs, from the bench's own output), from the clean-clone run of .ci/run on commit 8264f7d. That run took 188 CPU minutes in all (make test and the tests about 1.5 of them), and its sign-off 32 minutes of wall time on 8 cores, so a 2-core machine needs about 95 minutes. A last clean-clone run of 0211f23, after the decks took over loading the compiled oscillator, gave the same figure for every row in 179 CPU minutes. Under signoff every bench runs its ngspice decks one at a time, because signoff already runs one bench a core, and more at once made each deck slower: the run before (two decks at a time, the drift ramp at every corner, two probes in the ten-cycle run and five codes in the bank survey) took 247 CPU minutes. Earlier clean-clone runs of the same circuits moved by about 10% in CPU time with the machine's state, so the budget of 200 has little room left.
+The CPU minutes are each bench's own figure (cpu_minutes, the user and system time of the bench and its ngspice runs, from the bench's own output), from the clean-clone run of .ci/run on commit 8264f7d. That run took 188 CPU minutes in all (make test and the tests about 1.5 of them), and its sign-off 32 minutes of wall time on 8 cores, so a 2-core machine needs about 95 minutes. A last clean-clone run of 0211f23, after the decks took over loading the compiled oscillator, gave the same figure for every row in 179 CPU minutes, and a run of the final commit (the drift and div6 runs also one deck at a time) gave them again in 191. Under signoff every bench runs its ngspice decks one at a time, because signoff already runs one bench a core, and more at once made each deck slower: the run before (two decks at a time, the drift ramp at every corner, two probes in the ten-cycle run and five codes in the bank survey) took 247 CPU minutes. Earlier clean-clone runs of the same circuits moved by about 10% in CPU time with the machine's state, so the budget of 200 has little room left.
 
 A whole transistor loop costs about 45 CPU minutes per simulated microsecond, so the settling run and the ten-cycle run stand in for it, as the specification allows above 30 minutes a corner.
 
