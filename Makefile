@@ -1,6 +1,6 @@
 PYTHON ?= python3
 
-.PHONY: all setup osdi cosim tables test loop vco pump cycles model start logic drift reset crossings signoff clean
+.PHONY: all setup osdi cosim gds pex tables test loop vco pump cycles model start logic drift reset crossings core signoff clean
 
 all: osdi cosim
 
@@ -23,6 +23,21 @@ build/cosim/ctrl_cosim.so: model/ctrl_cosim.v $(wildcard rtl/*.sv)
 	cd build/cosim && { ngspice vlnggen -- --top-module ctrl_cosim $(abspath $^) > vlnggen.log 2>&1; \
 	  test -f ctrl_cosim.so || { tail -n 30 vlnggen.log; exit 1; }; }
 
+# DRAWN OSCILLATOR CORE
+gds: build/gds/vco_core.gds
+
+build/gds/vco_core.gds: layout/vco_core.py
+	mkdir -p build/gds
+	$(PYTHON) layout/vco_core.py $@
+
+# Magic's netlist of the core, matched to the schematic, with its identical fingers merged
+pex: build/pex/vco_core.spice
+
+build/pex/vco_core.spice: build/gds/vco_core.gds spice/vco_core.spice layout/merge_fingers.py
+	mkdir -p build/pex
+	signoff extract signoff/vco_core.toml vco_core -D netlist= > build/pex/extract.log 2>&1 || { tail -n 20 build/pex/extract.log; exit 1; }
+	$(PYTHON) layout/merge_fingers.py build/extracted/vco_core.spice $@
+
 tables:
 	$(PYTHON) tables/generate.py
 
@@ -30,26 +45,31 @@ test: setup osdi cosim
 	$(PYTHON) -m pytest -q tests
 
 # SETTLING RUN AT TYPICAL AND ITS PLOT
-loop: setup osdi
+loop: setup osdi gds pex
 	signoff sim signoff/sarfwd.toml loop --corner typical
 	$(PYTHON) benches/plot_lock.py build/signoff/sarfwd.sim.loop/spec/loop/typical --output doc/plots/lock_typical.png
 
-vco pump cycles model: setup osdi
+vco pump cycles model: setup osdi gds pex
 	signoff sim signoff/sarfwd.toml $@ --corner typical
 
 # COLD START AT TYPICAL AND ITS PLOT
-start: setup osdi cosim
+start: setup osdi cosim gds pex
 	signoff sim signoff/sarfwd.toml start --corner typical
 	$(PYTHON) benches/plot_start.py build/signoff/sarfwd.sim.start/spec/start/typical --output doc/plots/start_typical.png
 
-logic drift reset: setup osdi cosim
+logic drift reset: setup osdi cosim gds pex
 	signoff sim signoff/sarfwd.toml $@ --corner typical
 
 # BLOCK BENCHES AT THE CROSSINGS, OUTSIDE CI
 crossings: setup osdi
 	$(PYTHON) benches/crossings.py
 
-signoff: setup osdi cosim
+# THE DRAWN CORE ALONE: DRC, LVS, EXTRACTION AND ITS RANGE
+core: setup osdi gds pex
+	signoff run signoff/vco_core.toml
+
+signoff: setup osdi cosim gds pex
+	signoff run signoff/vco_core.toml
 	signoff run signoff/sarfwd.toml
 
 clean:

@@ -16,12 +16,14 @@ def main():
     parser.add_argument("data", type=Path, help="tuning.json written by benches/vco.py in its run folder")
     parser.add_argument("--out", type=Path, default=ROOT / "doc/plots/tuning_typical.png")
     parser.add_argument("--note", default="", help="a line added under the title, such as a netlist change")
+    parser.add_argument("--netlist", default="extracted core", help="what was simulated, for the title")
     arguments = parser.parse_args()
 
     try:
         data = json.loads(arguments.data.read_text())
         corner = data["corner"]
-        results = {int(code): result for code, result in data["results"].items()}
+        # probe runs first, so that a fitted run of the same code is drawn over it
+        results = {int(code): result for code, result in {**data["others"], **data["results"]}.items()}
     except (OSError, ValueError, KeyError) as error:
         print(f"plot failed: {arguments.data}: {error}", file=sys.stderr)
         sys.exit(1)
@@ -45,7 +47,7 @@ def main():
     axes.set_xlabel("vtune (V)")
     axes.set_ylabel("frequency (GHz)")
     axes.set_title(f"vco bench, {corner['name']} corner ({corner['process']}, {vdd} V, {corner['temp']:g} C), "
-                   f"schematic\nrun {data['run']}" + (f"\n{arguments.note}" if arguments.note else ""), fontsize=8)
+                   f"{arguments.netlist}\nrun {data['run']}" + (f"\n{arguments.note}" if arguments.note else ""), fontsize=8)
     axes.text(0.01, 0.01, "band codes that cover 5.85 to 6.15 GHz in blue, window VL to VH dashed",
               transform=axes.transAxes, fontsize=6)
     figure.tight_layout()

@@ -111,11 +111,18 @@ def _hand_setup(folder):
         f".lib {models}/cornerHBT.lib hbt_{run_corner['res']}",
         f".lib {models}/cornerDIO.lib dio_{process}",
         ".option seed=1",
+        ".options rshunt=1e12",
         f".temp {run_corner['temp']:g}",
         f".param vdd={run_corner['vdd']:g}",
         f'.include "{ROOT}/spice/coil.spice"',
         ""]))
     cells = [ROOT / "spice" / f"{name}.spice" for name in LEAF_BLOCKS]
+    # SARFWD_EXTRACTED=1 takes the drawn core's extraction (make pex) in place of its schematic
+    if os.environ.get("SARFWD_EXTRACTED") == "1":
+        extracted = ROOT / "build" / "pex" / "vco_core.spice"
+        if not extracted.exists():
+            raise SimulationError(f"{extracted} is missing, run make pex")
+        cells[LEAF_BLOCKS.index("vco_core")] = extracted
     stdcells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     netlist = folder / "cells.spice"
     _write(netlist, "* hand run\n" + f".include {stdcells}\n" +

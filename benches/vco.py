@@ -153,16 +153,17 @@ wrdata vco_tank_c{code}.txt v(tp) v(tn) v(outp) v(outn) i(Vdd_core) i(Vdd_buffer
 """
 
 
-def small_signal_deck(code, vdd):
+def small_signal_deck(code, vdd, pair):
     """.op for the pair's gm and .ac for the loaded tank, at vmid and the balanced point."""
     middle = window(vdd)[1]
+    gm_p, gm_n = (" + ".join(f"@n.xcore.{name}.nsg13_lv_nmos[gm]" for name in side) for side in pair)
     return blocks(code, vdd, f"Vtune_source tune_source 0 {middle}") + f"""
 Idrive tn tp dc 0 ac 1
 
 .control
 op
-let gm_p = @n.xcore.xpair_p.nsg13_lv_nmos[gm]
-let gm_n = @n.xcore.xpair_n.nsg13_lv_nmos[gm]
+let gm_p = {gm_p}
+let gm_n = {gm_n}
 echo "pair_gm_p = $&gm_p"
 echo "pair_gm_n = $&gm_n"
 ac lin 276 3.5e9 9e9
@@ -230,6 +231,26 @@ def thin_oxide_pairs(subcircuits, instance, model, nets):
         elif child in subcircuits:
             pairs |= thin_oxide_pairs(subcircuits, f"{instance}.{name}", child, mapped)
     return pairs
+
+
+def pair_devices(netlist):
+    """(tp-side, tn-side) instance names of the cross-coupled pair inside vco_core. An extracted
+    core renumbers its devices, splits the pair into units and may swap drain and source, so
+    the pair is found by its wiring: gate on one tank node, drain or source on the other."""
+    subcircuits = read_subcircuits(netlist)
+    if "vco_core" not in subcircuits:
+        raise simrun.SimulationError("subcircuit vco_core not found in the netlist")
+    sides = ([], [])
+    for name, nodes, child in subcircuits["vco_core"][1]:
+        if child != "sg13_lv_nmos" or len(nodes) != 4:
+            continue
+        drain, gate, source, _ = nodes
+        for side, (own, other) in enumerate((("tp", "tn"), ("tn", "tp"))):
+            if gate == other and own in (drain, source) and other not in (drain, source):
+                sides[side].append(name)
+    if not sides[0] or not sides[1] or len(sides[0]) != len(sides[1]):
+        raise simrun.SimulationError(f"cross-coupled pair not found in vco_core: {sides[0]} and {sides[1]}")
+    return sides
 
 
 def stress_pairs(netlist):
@@ -305,7 +326,8 @@ def run_codes(bench, codes, vtunes, with_small_signal=False, with_stress=False, 
     pairs = stress_pairs(simrun.inputs(bench)[1]) if with_stress else ()
     jobs = [(f"vco_tran_c{code}", transient_deck(code, vtunes, vdd, pairs), ()) for code in codes]
     if with_small_signal:
-        jobs += [(f"vco_ac_c{code}", small_signal_deck(code, vdd), ()) for code in codes]
+        pair = pair_devices(simrun.inputs(bench)[1])
+        jobs += [(f"vco_ac_c{code}", small_signal_deck(code, vdd, pair), ()) for code in codes]
     workers = min(4, int(os.environ.get("SARFWD_JOBS", 1 if simrun.under_signoff() else 4)))
     logs = simrun.run_many(bench, jobs, workers=workers)
 
@@ -329,7 +351,8 @@ def run_codes(bench, codes, vtunes, with_small_signal=False, with_stress=False, 
 def small_signal(bench, codes, vdd=None):
     """{code: (gm, Rp, gm Rp)} from .op and .ac runs alone."""
     vdd = simrun.corner()["vdd"] if vdd is None else vdd
-    jobs = [(f"vco_ac_c{code}", small_signal_deck(code, vdd), ()) for code in codes]
+    pair = pair_devices(simrun.inputs(bench)[1])
+    jobs = [(f"vco_ac_c{code}", small_signal_deck(code, vdd, pair), ()) for code in codes]
     workers = min(4, int(os.environ.get("SARFWD_JOBS", 1 if simrun.under_signoff() else 4)))
     logs = simrun.run_many(bench, jobs, workers=workers)
     folder = simrun.workdir(bench)
@@ -497,29 +520,28 @@ def check_coverage(results, covering, vdd):
 
 def find_covering(bench, vdd, with_stress):
     """(fitted runs by code, other runs by code, covering codes). The guide runs three codes,
-    the codes it predicts get fitted runs, and each neighbour of a covering code gets a short
-    run at VL, vmid and VH that decides whether it covers too."""
+    every code it predicts and each neighbour of a covering code gets a short run at VL, vmid
+    and VH, and the cubic's points are run at both ends of the covering bands and at the lock
+    code, where Kvco is largest, least and used."""
     # The guide reaches the pump's limits only where the stress figure needs them
     guide = guide_points(vdd) if with_stress else probe_points(vdd)
     others = run_codes(bench, GUIDE_CODES, guide, with_stress=with_stress, vdd=vdd)
-    full = {}
-    # A slightly narrow prediction leaves the codes at its edges to the cheaper probes
     wanted = predict_codes(others, vdd, PREDICTION_MARGIN)
     while True:
-        missing = sorted(wanted - set(full))
+        missing = sorted(wanted - set(others))
         if missing:
-            full.update(run_codes(bench, missing, tuning_points(vdd), with_stress=with_stress, vdd=vdd))
-        covering = {c for c, r in full.items() if covers(r, vdd)}
+            others.update(run_codes(bench, missing, probe_points(vdd), with_stress=with_stress, vdd=vdd))
+        covering = sorted(c for c, r in others.items() if covers(r, vdd))
         if not covering:
             raise ValueError("no band reaches 5.85 to 6.15 GHz inside the tuning window")
-        around = {c + s for c in covering for s in (-1, 1) if c + s in CODES} - covering
-        unknown = around - set(full) - set(others)
-        if unknown:
-            others.update(run_codes(bench, sorted(unknown), probe_points(vdd), with_stress=with_stress, vdd=vdd))
-        found = {c for c in around - set(full) if covers(others[c], vdd)}
-        if not found:
-            return full, others, sorted(covering)
-        wanted |= found
+        unknown = {c + s for c in covering for s in (-1, 1) if c + s in CODES} - set(others)
+        if not unknown:
+            break
+        wanted |= unknown
+    lock = lock_point({c: others[c] for c in covering}, vdd, 6.0e9)[0]
+    fitted = sorted({covering[0], covering[-1], lock})
+    full = run_codes(bench, fitted, tuning_points(vdd), with_stress=with_stress, vdd=vdd)
+    return full, others, covering
 
 
 def steps(runs, covering, vdd):
@@ -529,13 +551,13 @@ def steps(runs, covering, vdd):
 
 
 def band_fits(bench, vdd=None):
-    """One dict per covering code at the bench's corner: frequencies, Kvco (Hz/V) from the
+    """One dict per fitted covering code at the bench's corner: frequencies, Kvco (Hz/V) from the
     derivative of a cubic fit, the step to the next code at vmid, and the least tank amplitude."""
     vdd = simrun.corner()["vdd"] if vdd is None else vdd
     full, others, covering = find_covering(bench, vdd, with_stress=False)
     step_by_code = steps({**others, **full}, covering, vdd)
     fits = []
-    for code in covering:
+    for code in sorted(set(covering) & set(full)):
         result = full[code]
         poly, centre = fit(result, vdd)
         figures = kvco_figures(result, vdd)
@@ -586,7 +608,7 @@ def report(full, others, covering, gains, vdd):
             raise ValueError(f"code {c}: a measured figure is not finite")
     if not np.all(np.isfinite([x for g in gains.values() for x in g])):
         raise ValueError("a start-up gain figure is not finite")
-    check_coverage(full, covering, vdd)
+    check_coverage(everything, covering, vdd)
 
     low, _, high = window(vdd)
     in_window = [p for r in everything.values() for p in r["points"]
@@ -598,18 +620,18 @@ def report(full, others, covering, gains, vdd):
     lows = [ends(r, vdd)[0] for r in everything.values() if len(r["points"]) >= 2]
     highs = [ends(r, vdd)[2] for r in everything.values() if len(r["points"]) >= 2]
     f_low, f_high = min(lows), max(highs)
-    least_overlap = overlap(full, covering, vdd)
-    kvcos = {c: kvco_figures(full[c], vdd) for c in covering}
+    least_overlap = overlap(everything, covering, vdd)
+    kvcos = {c: kvco_figures(full[c], vdd) for c in covering if c in full}
     kvco_min = min(k["min"] for k in kvcos.values())
     kvco_max = max(k["max"] for k in kvcos.values())
     step_values = list(steps(everything, covering, vdd).values())
-    code, vtune, lock_kvco = lock_point({c: full[c] for c in covering}, vdd, 6.0e9)
-    amplitudes = [p["tank_amplitude_v"] for c in covering for p in full[c]["points"]]
+    code, vtune, lock_kvco = lock_point({c: everything[c] for c in covering}, vdd, 6.0e9)
+    amplitudes = [p["tank_amplitude_v"] for c in covering for p in everything[c]["points"]]
 
     say("f_low_ghz", f_low / 1e9)
     say("f_high_ghz", f_high / 1e9)
     say("overlap_pct", least_overlap, 1)
-    say("swing_mv", 1e3 * min(p["swing_v"] for c in covering for p in full[c]["points"]), 1)
+    say("swing_mv", 1e3 * min(p["swing_v"] for c in covering for p in everything[c]["points"]), 1)
     say("stress_v", max(p["stress_v"] for p in in_window + at_rails), 3)
     say("stress_v_window", max(p["stress_v"] for p in in_window), 3)
     say("stress_v_rails", max(p["stress_v"] for p in at_rails), 3)
@@ -630,9 +652,9 @@ def report(full, others, covering, gains, vdd):
     say("loop_gain_min", min(g[2] for g in gains.values()), 2)
     say("tank_amplitude_min_v", min(amplitudes), 3)
     say("tank_amplitude_max_v", max(amplitudes), 3)
-    say("core_power_mw", 1e3 * max(full[c]["core_power_w"] for c in covering), 3)
-    say("core_current_ma", 1e3 * max(full[c]["core_power_w"] for c in covering) / vdd, 3)
-    say("obuf_power_mw", 1e3 * max(full[c]["buffer_power_w"] for c in covering), 3)
+    say("core_power_mw", 1e3 * max(everything[c]["core_power_w"] for c in covering), 3)
+    say("core_current_ma", 1e3 * max(everything[c]["core_power_w"] for c in covering) / vdd, 3)
+    say("obuf_power_mw", 1e3 * max(everything[c]["buffer_power_w"] for c in covering), 3)
 
     for c in sorted(everything):
         result = everything[c]

@@ -33,10 +33,10 @@ xptrim1pull vbp1 trim1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * CURRENT SOURCES
 * The sources are single long devices, not cascodes, because at 1.14 V and VH only about
 * 0.35 V is left across the PMOS source once its switch has dropped its share.
-xnsink nsrc vbn vss vss sg13_lv_nmos w=124u l=3u ng=62 ; 62 fingers, 310 uA, so that trim1 alone gives the 370 uA that centres the loop bandwidth
+xnsink nsrc vbn vss vss sg13_lv_nmos w=140u l=3u ng=70 ; 70 fingers, 350 uA, so that trim1 alone gives the 410 uA that centres the loop bandwidth on the extracted oscillator
 xnsink0 nsrc vbn0 vss vss sg13_lv_nmos w=12u l=3u ng=6 ; 6 fingers, 30 uA on trim0
 xnsink1 nsrc vbn1 vss vss sg13_lv_nmos w=24u l=3u ng=12 ; 12 fingers, 60 uA on trim1
-xpsource psrc vbp vdd vdd sg13_lv_pmos w=248u l=2u ng=62 ; 62 fingers, 310 uA
+xpsource psrc vbp vdd vdd sg13_lv_pmos w=280u l=2u ng=70 ; 70 fingers, 350 uA
 xpsource0 psrc vbp0 vdd vdd sg13_lv_pmos w=24u l=2u ng=6 ; 30 uA on trim0
 xpsource1 psrc vbp1 vdd vdd sg13_lv_pmos w=48u l=2u ng=12 ; 60 uA on trim1
 

@@ -3,14 +3,14 @@
 * CROSS-COUPLED PAIR
 Xpair_p tp tn tail vss sg13_lv_nmos w=60u l=0.13u ng=24 ; 15 uA/um, gm/ID 11 at L 0.13, Vds 0.6, tables/gmid_nmos.csv
 Xpair_n tn tp tail vss sg13_lv_nmos w=60u l=0.13u ng=24
-Cw_tail_wire tail vss 5f ; 40 um of Metal2 from the pair's sources to the tail
 
 * TAIL MIRROR
 Xdiode ib ib vss vss sg13_lv_nmos w=4u l=0.5u ng=2 ; 25 uA/um, gm/ID 6.7 at L 0.5, tables/gmid_nmos.csv
 Xtail tail tail_gate vss vss sg13_lv_nmos w=4u l=0.5u ng=2 m=18 ; x18 of the diode, 1.8 mA
 Xenable_pass ib en tail_gate vss sg13_lv_nmos w=2u l=0.13u ng=1
 Xenable_clamp tail_gate enable_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-Xenable_inverter enable_n en vdd vss sg13g2_inv_1
+Xenable_inverter_n enable_n en vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ; the kit's sg13g2_inv_1
+Xenable_inverter_p enable_n en vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1
 Xtail_gate_cap tail_gate vss cap_cmim w=8u l=8u ; 100 fF, filters the mirror's noise behind the pass switch
 
 * VARACTOR SLICES
@@ -40,8 +40,6 @@ Xgate_bias2_p gate2_p vg2 vss rppd w=0.5u l=29u
 Xgate_bias2_n gate2_n vg2 vss rppd w=0.5u l=29u
 Xvaractor2_p vtune gate2_p vtune vss sg13_lv_nmos w=5.8u l=0.5u ng=2 rfmode=1
 Xvaractor2_n vtune gate2_n vtune vss sg13_lv_nmos w=5.8u l=0.5u ng=2 rfmode=1
-
-Cw_vtune_wire vtune vss 10f ; 100 um of Metal2 along the six varactors
 
 * GATE BIAS HOLD
 * The bias string's taps have about 15 kOhm of source resistance. Without these capacitors the
@@ -92,18 +90,14 @@ Xbit3_ground_n bit3_n b3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 Xbit3_park_p bit3_p b3 bank_park vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 Xbit3_park_n bit3_n b3 bank_park vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 
-Xbit4_cap_p tp bit4_p cap_cmim w=2.53u l=2.53u m=16 ; 160 fF in units of 10 fF
-Xbit4_cap_n tn bit4_n cap_cmim w=2.53u l=2.53u m=16
+Xbit4_cap_p tp bit4_p cap_cmim w=2.48u l=2.48u m=16 ; 154 fF in units of 9.6 fF, trimmed for the extracted MIM edge, which grows with the sixteen units' perimeter
+Xbit4_cap_n tn bit4_n cap_cmim w=2.48u l=2.48u m=16
 Xbit4_switch bit4_p b4 bit4_n vss sg13_lv_nmos w=64u l=0.13u ng=32
 Xbit4_ground_p bit4_p b4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 Xbit4_ground_n bit4_n b4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 Xbit4_park_p bit4_p b4 bank_park vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 Xbit4_park_n bit4_n b4 bank_park vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 * FIXED CAPACITANCE
-Xfixed tp tn cap_cmim w=10.58u l=10.58u ; 170 fF across the tank (340 fF a side), 10 fF a side above centring the range on 6.0 GHz
-
-* WIRES
-Cw_tank_p tp vss 15f ; 150 um of Metal5 pair to the coil, divider and buffer taps
-Cw_tank_n tn vss 15f
+Xfixed tp tn cap_cmim w=9.87u l=9.87u ; 148 fF across the tank (295 fF a side), centres the extracted range between the slow and fast corners
 
 .ends vco_core

@@ -615,7 +615,10 @@ def test_find_covering_runs_the_guide_the_predicted_codes_and_probes_the_neighbo
     # without the stress figure the guide stays inside the window
     assert calls[0] == (vco.GUIDE_CODES, 3)
     assert {8, 21} <= set(others) | set(full)
+    # the cubic's points only at both ends of the covering bands and at the lock code (6.0 GHz nearest vmid)
+    assert sorted(full) == [9, 15, 20]
     assert all(len(r["points"]) == 7 for r in full.values())
+    assert all(len(others[c]["points"]) == 3 for c in range(10, 20))
 
 
 def test_find_covering_takes_the_guide_to_the_rails_for_stress(monkeypatch):
@@ -625,11 +628,11 @@ def test_find_covering_takes_the_guide_to_the_rails_for_stress(monkeypatch):
     assert calls[0] == (vco.GUIDE_CODES, 5)
 
 
-def test_band_fits_gives_every_covering_code_with_its_step(monkeypatch):
+def test_band_fits_gives_the_fitted_covering_codes_with_their_steps(monkeypatch):
     run_codes, _ = fake_bank()
     monkeypatch.setattr(vco, "run_codes", run_codes)
     fits = vco.band_fits("test", VDD)
-    assert [f["code"] for f in fits] == list(range(9, 21))
+    assert [f["code"] for f in fits] == [9, 15, 20]
     first = fits[0]
     assert first["f_vmid_hz"] == pytest.approx(6.17 * GHZ)
     assert first["f_vl_hz"] == pytest.approx(6.14 * GHZ)
@@ -668,3 +671,36 @@ def test_lock_band_runs_only_the_neighbour_on_the_target_side(monkeypatch, guide
     assert calls[2:] == [(guess + expected_step,)]
     assert code == guess + expected_step
     assert VDD / 3 <= vtune <= 2 * VDD / 3
+
+
+# PAIR DEVICES
+
+def test_pair_devices_of_the_schematic():
+    assert vco.pair_devices(simrun.ROOT / "spice" / "vco_core.spice") == (["xpair_p"], ["xpair_n"])
+
+
+def test_pair_devices_of_a_split_pair_with_swapped_ends():
+    # X1 has drain and source swapped but still switches tp from tn's gate
+    tp_side, tn_side = vco.pair_devices(CASES / "vco_core_split_pair.spice")
+    assert tp_side == ["x0", "x3"]
+    assert tn_side == ["x1", "x2"]
+
+
+def test_pair_devices_fails_without_the_core(tmp_path):
+    netlist = tmp_path / "other.spice"
+    netlist.write_text(".subckt obuf vdd vss inp inn outp outn ib\n.ends obuf\n")
+    with pytest.raises(simrun.SimulationError):
+        vco.pair_devices(netlist)
+
+
+def test_pair_devices_fails_on_a_one_sided_pair(tmp_path):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(".subckt vco_core vdd vss tp tn\nX0 tp tn tail vss sg13_lv_nmos w=60u l=0.13u ng=24\n.ends\n")
+    with pytest.raises(simrun.SimulationError):
+        vco.pair_devices(netlist)
+
+
+def test_small_signal_deck_sums_the_units():
+    deck = vco.small_signal_deck(16, VDD, (["x0", "x3"], ["x1", "x2"]))
+    assert "let gm_p = @n.xcore.x0.nsg13_lv_nmos[gm] + @n.xcore.x3.nsg13_lv_nmos[gm]" in deck
+    assert "let gm_n = @n.xcore.x1.nsg13_lv_nmos[gm] + @n.xcore.x2.nsg13_lv_nmos[gm]" in deck
