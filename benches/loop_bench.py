@@ -119,7 +119,7 @@ def main():
                np.column_stack([edges[:count], offsets[:count], model_offsets[:count], linear[:count]]),
                delimiter=",", header="ref_edge_s,offset_s,model_offset_s,linear_offset_s", comments="")
     (folder / "settling.json").write_text(json.dumps({
-        "corner": corner["name"], "netlist": "schematic",
+        "corner": corner["name"], "netlist": f"schematic blocks, oscillator fitted to the {simrun.core_netlist()} core",
         "transistor": list(SWAPPABLE), "behavioural": ["oscillator", "dividers"],
         "start_error_s": START_ERROR, "stop_s": STOP, **figures}, indent=1))
 

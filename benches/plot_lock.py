@@ -16,6 +16,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("run", type=Path, help="run folder with offsets.csv and settling.json")
     parser.add_argument("--output", type=Path, default=ROOT / "doc" / "plots" / "lock_typical.png")
+    parser.add_argument("--netlist", help="what was simulated, in place of the run's own words")
     arguments = parser.parse_args()
 
     try:
@@ -24,6 +25,8 @@ def main():
     except (OSError, ValueError) as error:
         print(f"plot failed: {error}", file=sys.stderr)
         sys.exit(1)
+    if arguments.netlist:
+        info["netlist"] = arguments.netlist
     if data.shape[1] != 4 or data.shape[0] < 2:
         print(f"plot failed: {arguments.run / 'offsets.csv'} does not hold four columns of offsets", file=sys.stderr)
         sys.exit(1)

@@ -137,6 +137,14 @@ def _hand_setup(folder):
     return header, netlist, init
 
 
+def core_netlist():
+    """"extracted" when the runs take the drawn core's extraction, else "schematic"."""
+    if under_signoff():
+        text = Path(os.environ["SIGNOFF_NETLIST"]).read_text(errors="replace")
+        return "extracted" if re.search(r"(?m)^\* vco_core, extracted", text) else "schematic"
+    return "extracted" if os.environ.get("SARFWD_EXTRACTED") == "1" else "schematic"
+
+
 def inputs(bench):
     """(header, netlist, environment) for ngspice runs of this bench."""
     folder = workdir(bench)

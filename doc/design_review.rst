@@ -6,7 +6,7 @@ requirements, the plan and the locked limits. Each finding below gives the
 failing case, its severity, the fix taken into the design (or the reason for
 none) and the test or run that covers it. Status says whether that test exists
 in the project today. The runs named here are those of the clean-clone sign-off
-run of commit 8264f7d. Findings R1 to R14 come from the first review. S1 and S2
+runs of commit 47717f4, with the oscillator core extracted from its layout. Findings R1 to R14 come from the first review. S1 and S2
 come from a second reading of the plan, in which nothing was simulated. F1 to
 F8 come from a review of the first closed loop, which read every netlist and
 bench and ran one preset case of its own.
@@ -38,7 +38,7 @@ bench and ran one preset case of its own.
      - logic bench cases boundary_above and boundary_below (reference period
        set so that code 16's trial counts 256.5 or 255.5), each ending locked
        with vtune inside the window and every trial decided by the rule; start
-       bench at every corner, lock in 6.14 to 6.31 us (closed)
+       bench at every corner, lock in 6.14 to 6.26 us (closed)
    * - R3
      - 1.2 mA into 685 Ohm gives at most 0.52 V, and a start-up gain of 3
        needs weak inversion at 125 °C.
@@ -116,8 +116,10 @@ bench and ran one preset case of its own.
      - At the fast corner the low end of the range had 1.4 to 2.6% of margin.
      - minor
      - Fixed capacitance 10 fF higher, typical range 5.49 to 6.51 GHz.
-     - vco bench prints margin_low_pct and margin_high_pct at every corner
-       (built, schematic only; extracted open)
+     - vco bench prints margin_low_pct and margin_high_pct at every corner on
+       the extracted core (3.1% at the fast bottom, 3.0% at the slow top), and
+       the core bench of signoff/vco_core.toml prints range_margin_pct (3.02 to
+       5.12%); the fixed capacitor is 148 fF after extraction (closed)
    * - R13
      - The sample-and-hold margins held only at 50% reference duty.
      - minor
@@ -174,7 +176,8 @@ bench and ran one preset case of its own.
      - serious
      - The tail has its own reference, a Vgs over rppd that moves less over
        corners, and Icp is centred at 370 uA (doc/notes/vco-kvco-corners.md,
-       doc/notes/loop-bandwidth-centring.md).
+       doc/notes/loop-bandwidth-centring.md), and at 410 uA on the extracted
+       core (doc/notes/loop-bandwidth-extracted.md).
      - model bench bw_mhz and pm_deg at every corner, covering band, Kvco
        extreme and duty (closed)
    * - F3
@@ -197,7 +200,8 @@ bench and ran one preset case of its own.
      - C1 was one cap_cmim of 163 um square, beyond the kit's 75 um.
      - moderate
      - C1 is five plates of 73 um. Every other cap_cmim is within 75 um.
-     - the schematic; DRC once drawn (open for the layout)
+     - the schematic; DRC once the filter is drawn (open: only the oscillator
+       core is drawn so far)
    * - F6
      - With vtune near 0 V the top varactor slice sees about 1.47 V across
        its oxide.

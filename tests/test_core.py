@@ -102,3 +102,30 @@ def test_wiring_fails_without_the_core(tmp_path):
     netlist.write_text(".subckt obuf a b\nC0 a b 1f\n.ends\n")
     with pytest.raises(ValueError):
         core.wiring(netlist)
+
+
+# NETLIST KIND
+
+def test_core_netlist_under_signoff(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* The cells of bench loop\n* vco_core, extracted by the project\n.subckt vco_core tp tn\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    assert core.simrun.core_netlist() == "extracted"
+    netlist.write_text("* The cells of bench loop\n* vco_core\n.subckt vco_core tp tn\n.ends\n")
+    assert core.simrun.core_netlist() == "schematic"
+
+
+def test_core_netlist_of_a_hand_run(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SARFWD_EXTRACTED", "1")
+    assert core.simrun.core_netlist() == "extracted"
+    monkeypatch.delenv("SARFWD_EXTRACTED")
+    assert core.simrun.core_netlist() == "schematic"
+
+
+def test_core_netlist_fails_without_the_netlist(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing.spice"))
+    with pytest.raises(OSError):
+        core.simrun.core_netlist()

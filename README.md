@@ -23,7 +23,7 @@ sarfwd is the forwarded-clock PLL of a die-to-die link in IHP SG13G2. It makes t
             +--> band[4:0], bias_en, vco_en, div_en, pfd_en, preset, trim[1:0], lock, cal_fail
 ```
 
-Every block is a hand-written SPICE subcircuit in spice/, one block a file, sized from the gm/ID and delay tables in tables/. The top netlist spice/sarfwd.spice wires them. The control logic in rtl/ is synthesisable SystemVerilog: a start-up sequencer with a binary band search, lock and loss-of-lock detection, drift tracking and a register block. The transistor benches drive the band code, enables and preset directly, and the logic runs against the fitted loop model.
+Every block is a hand-written SPICE subcircuit in spice/, one block a file, sized from the gm/ID and delay tables in tables/. The top netlist spice/sarfwd.spice wires them. The oscillator core is drawn (layout/vco_core.py), and every bench that uses it simulates its extraction. The other blocks are simulated as schematics with estimated wire loads. The control logic in rtl/ is synthesisable SystemVerilog: a start-up sequencer with a binary band search, lock and loss-of-lock detection, drift tracking and a register block. The transistor benches drive the band code, enables and preset directly, and the logic runs against the fitted loop model.
 
 The loop model lives in model/: the Verilog-A oscillator (vco.va), the behavioural blocks (blocks_behav.spice), the behavioural loop decks (loop_deck.py for the settling run, cosim_deck.py for the loop with the logic through d_cosim and Verilator), and the sampled loop in z (loop.py), which gives the closed-loop bandwidth and phase margin from the pump charge per cycle, the filter's response at the sampling instant, the charge sharing with the hold capacitor and the zero-order hold. The benches in benches/ fit the model at each corner from short transistor runs.
 
@@ -56,110 +56,141 @@ The search sets the band code from its MSB. Each trial bit settles for 16 cycles
 
 Writes are taken on a rising ref_clk edge while we is high. rdata follows addr without a clock, and unused bits and addresses read 0. The last count is updated by every count (search trials included), so a read of COUNT_LOW and then COUNT_HIGH can straddle an update.
 
+## Drawn oscillator core
+
+layout/vco_core.py draws the core with gdstk from the kit's PCells, which it generates through the klayout module (`make gds` writes build/gds/vco_core.gds, which is never committed). The pair is one ABBA row of four units of 30 µm, the tank runs on TopMetal1 with TopMetal2 over it to the coil's landing at the top edge, the varactor slices and the bank are mirrored about the centre line, each bank switch sits between its two capacitors, the tail mirror lies at the bottom away from the tank, and a substrate ring and tap strips hold vss. The coil stays outside the cell as its pi model. doc/plots/vco_core_layout.png is drawn from the GDS by the same script (`python3 layout/vco_core.py GDS --png PNG`).
+
+signoff/vco_core.toml (kind analog) checks the cell alone with the kit's KLayout DRC deck, Magic and Netgen for LVS, and Magic's extraction with capacitance only, and runs the core bench (benches/core.py) on the extraction with the coil model, the bias block, and the output buffer and the first divider as load. `make pex` takes Magic's netlist (`signoff extract`, one line a finger) and writes build/pex/vco_core.spice with each set of identical fingers as one device with m, which both configurations simulate through their `extracted` key. It gives the same frequencies as Magic's own netlist to 0.1 MHz and halves the CPU time of the core's runs. Every simulation runs with `.options rshunt=1e12`, because the extraction leaves each rppd body on a floating node and one run on it diverged (doc/notes/core-floating-bodies.md).
+
+Extraction moved the range down by 2.7% at the bottom and 5.3% at the top, and Kvco down by about a tenth (doc/notes/core-extraction-shift.md). The bank was redrawn to halve the parasitics on its bit nodes (doc/notes/core-bank-parasitics.md), bit 4's units went from 2.53 to 2.48 µm to restore the carry from code 15 to 16, the fixed capacitor was re-centred from 170 to 148 fF, and the pump's untrimmed current went from 370 to 410 µA to keep the loop bandwidth inside its limits (doc/notes/loop-bandwidth-extracted.md).
+
 ## Results
 
-Figures from one run of .ci/run on a clean clone of main at commit 8264f7d (`signoff run signoff/sarfwd.toml`), all from the schematic with estimated wire loads, since no block is drawn yet. The vco, pump and cycles benches are transistor runs. The model bench fits the loop model at each corner from short transistor runs and judges bandwidth and phase margin with the sampled loop of model/loop.py. The loop bench is the settling run with the oscillator and dividers behavioural (fitted at the corner), followed by the model's own run of the same step. The start, logic and drift benches run the model fitted at their corner with the logic through d_cosim and Verilator, and the reset bench runs the logic in Icarus. The limits are the specification's.
+Figures from one run of .ci/run on a clean clone of main at commit 47717f4 (`signoff run` on signoff/vco_core.toml and on signoff/sarfwd.toml). The oscillator core is its extraction from the layout, capacitance only, and every other block is its schematic with estimated wire loads. The vco, pump and cycles benches are transistor runs. The model bench fits the loop model at each corner from short transistor runs and judges bandwidth and phase margin with the sampled loop of model/loop.py. The loop bench is the settling run with the oscillator and dividers behavioural (fitted at the corner), followed by the model's own run of the same step. The start, logic and drift benches run the model fitted at their corner with the logic through d_cosim and Verilator, and the reset bench runs the logic in Icarus. The limits are the specification's.
+
+The drawn core alone (signoff/vco_core.toml, SIGNOFF PASS):
+
+| Check or row | Figure | Limit | Typical | Slow | Fast |
+|---|---|---|---|---|---|
+| drc | errors in the kit's KLayout deck (density rules are not run on this cell, antenna rules are not run) | 0 | 0 | | |
+| lvs | Magic and Netgen against spice/vco_core.spice | match | 69 devices and 15 ports match | | |
+| pex | wiring capacitance of the cell (fF) | | 398.1 | | |
+| core_range | least of 1 - f_low/5.85 GHz and f_high/6.15 GHz - 1 (%) | at least 0 | 5.12 | 3.03 | 3.02 |
+| core_range_margin (stretch) | the same | at least 3 | 5.12 | 3.03 | 3.02 |
+| | code 31 at VL, f_low (GHz) | | 5.500 | 5.329 | 5.673 |
+| | code 0 at VH, f_high (GHz) | | 6.465 | 6.336 | 6.574 |
+| fault | bank vias stopped at Metal4 (tests/faults/vco_core_bank_via.patch) | caught | caught by lvs | | |
+
+The cell is 120 by 113 µm (13,574 µm² from the LVS check). Each tank node carries 49.7 fF (tp) and 50.2 fF (tn) of extracted wiring capacitance, of which 4.3 fF lies between tp and tn, against the 15 fF a side that the schematic estimated.
+
+The whole PLL (signoff/sarfwd.toml, SIGNOFF OPEN):
 
 | Row | Figure | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|---|
-| range_low | lowest frequency in the window (GHz) | at most 5.85 | 5.495 | 5.321 | 5.673 | vco |
-| range_high | highest frequency in the window (GHz) | at least 6.15 | 6.543 | 6.405 | 6.657 | vco |
-| band_overlap | least overlap of adjacent bands (% of step) | at least 30 | 120.1 | 91.4 | 150.6 | vco |
-| output_swing | least differential swing at the buffer (mV) | at least 300 | 527 | 403 | 635 | vco |
-| device_stress (stretch) | largest thin-oxide voltage, window and pump limits (V) | at most 1.32 | 1.259 | 1.201 | 1.314 | vco |
-| loop_bandwidth | closed-loop bandwidth, every covering band, Kvco extreme and duty (MHz) | 3.0 to 5.5 | 3.51 to 4.84 | 3.29 to 4.61 | 3.64 to 4.89 | model |
-| phase_margin | least phase margin over the same cases (deg) | at least 50 | 58.9 | 58.7 | 57.6 | model |
-| lock_time, lock_time_corners (stretch) | CONTROL write with enable to the lock flag, band search included (µs) | at most 10 | 6.14 | 6.14 | 6.31 | start |
+| range_low | lowest frequency in the window (GHz) | at most 5.85 | 5.496 | 5.325 | 5.669 | vco |
+| range_high | highest frequency in the window (GHz) | at least 6.15 | 6.465 | 6.337 | 6.572 | vco |
+| band_overlap | least overlap of adjacent bands (% of step) | at least 30 | 89.5 | 79.2 | 93.1 | vco |
+| output_swing | least differential swing at the buffer (mV) | at least 300 | 532 | 407 | 638 | vco |
+| device_stress (stretch) | largest thin-oxide voltage, window and pump limits (V) | at most 1.32 | 1.253 | 1.190 | 1.312 | vco |
+| loop_bandwidth | closed-loop bandwidth, every covering band, Kvco extreme and duty (MHz) | 3.0 to 5.5 | 3.51 to 4.97 | 3.24 to 4.77 | 3.60 to 5.04 | model |
+| phase_margin | least phase margin over the same cases (deg) | at least 50 | 58.7 | 58.2 | 57.4 | model |
+| lock_time, lock_time_corners (stretch) | CONTROL write with enable to the lock flag, band search included (µs) | at most 10 | 6.26 | 6.23 | 6.14 | start |
 | drift_slips, drift_searches, drift_lock_drops | cycle slips, searches started and falls of lock over the 200 µs ramp from 125 to -40 °C | 0 | 0, 0, 0 | | | drift |
 | drift_band_steps (stretch) | bank steps over that ramp | at least 1 | 1 | not measured | not measured | drift |
-| reference_spur | spur from the tone on vtune, worst of 40, 50 and 60% duty (dBc) | at most -42 | -69.0 | -65.2 | -72.3 | pump |
-| static_phase_error | worst of VL, vmid, VH (ps) | at most 150 | 17.2 | 24.2 | 20.6 | pump |
-| static_phase_error_mismatch | 20 fixed-seed samples at typical (ps) | at most 150 | 13.7 to 35.1 | | | pump |
-| lock_typical, lock_corners | residual offset, last 20 cycles (ps) | at most 150 | 8.4 | 8.2 | 11.5 | loop |
-| lock_typical_ripple, lock_corners_ripple | peak-to-peak, last 20 cycles (ps) | at most 10 | 0.44 | 1.68 | 0.27 | loop |
-| model_agreement | largest difference of the model's and the settling run's phase error, share of the step (%) | at most 20 | 6.5 | 12.9 | 6.6 | loop |
+| reference_spur | spur from the tone on vtune, worst of 40, 50 and 60% duty (dBc) | at most -42 | -70.1 | -66.2 | -73.3 | pump |
+| static_phase_error | worst of VL, vmid, VH (ps) | at most 150 | 18.2 | 25.6 | 21.5 | pump |
+| static_phase_error_mismatch | 20 fixed-seed samples at typical (ps) | at most 150 | 13.8 to 36.3 | | | pump |
+| lock_typical, lock_corners | residual offset, last 20 cycles (ps) | at most 150 | 8.9 | 8.5 | 11.6 | loop |
+| lock_typical_ripple, lock_corners_ripple | peak-to-peak, last 20 cycles (ps) | at most 10 | 0.89 | 1.20 | 0.55 | loop |
+| model_agreement | largest difference of the model's and the settling run's phase error, share of the step (%) | at most 20 | 7.2 | 14.5 | 7.6 | loop |
 | lock_typical_count, lock_corners_count | cycles per fb period, difference from 24 | 0 | 0 | 0 | 0 | cycles |
-| lock_typical_correction, lock_corners_correction | C1 move against the starting error (mV) | at least 1 | 3.46 | 2.09 | 4.95 | cycles |
-| power, power_corners (stretch) | supply power in lock (mW) | at most 30 | 11.5 | 9.0 | 14.6 | cycles |
+| lock_typical_correction, lock_corners_correction | C1 move against the starting error (mV) | at least 1 | 3.30 | 2.03 | 5.00 | cycles |
+| power, power_corners (stretch) | supply power in lock (mW) | at most 30 | 11.6 | 9.0 | 14.7 | cycles |
 | logic_bench | failed checks of the logic bench | 0 | 0 | | | logic |
 | logic_cases | cases run | at least 5 | 11 | | | logic |
 | logic_reset | outputs unknown after reset | 0 | 0 | | | reset |
 
-The drift rows bind at typical. The drift bench stops at slow and fast with that reason, because signoff starts it there for the stretch row drift_band_steps, and a whole ramp costs about 11 CPU minutes a corner (listed in signoff/pending).
+The drift rows bind at typical. The drift bench stops at slow and fast with that reason, because signoff starts it there for the stretch row drift_band_steps, and a whole ramp costs about 10 CPU minutes a corner (listed in signoff/pending).
 
 Other figures of the same run:
 
 | Figure | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|
-| Band step (MHz) | 31.6 | 35.6 | 27.4 | vco |
-| Kvco over the covering bands, from each band's fitted curve between VL and VH (MHz/V) | 160 to 199 | 161 to 207 | 150 to 186 | vco |
-| Kvco over the covering bands between VL and VH, from the fitted bank (MHz/V) | 155 to 199 | 157 to 205 | 149 to 184 | model |
-| Worst miss of the bank fit inside the window (MHz) | 1.6 | 1.8 | 0.8 | start |
-| Range margin below 5.85 / above 6.15 GHz (%) | 6.1 / 6.4 | 9.1 / 4.2 | 3.0 / 8.3 | vco |
-| Lock code and vtune at 6.0 GHz | 14, 0.536 V | 10, 0.650 V | 20, 0.677 V | vco |
-| Search end code, and vtune in lock, on a cold start | 15, 0.727 V | 9, 0.443 V | 20, 0.728 V | start |
-| Least tank amplitude over the covering bands (V) | 0.61 | 0.57 | 0.67 | vco |
-| Least start-up gain gm·Rp, codes 0, 8, 16, 24 and 31 | 3.80 | 3.06 | 4.52 | vco |
-| Gate stress with vtune at 0.05 V and VDD - 0.05 V (V) | 1.242 | 1.193 | 1.302 | vco |
-| Untrimmed pump up / down current at vmid (µA) | 372 / 370 | 309 / 308 | 452 / 444 | model |
-| Up/down mismatch, worst of VL and VH (%) | 3.4 | 2.5 | 5.3 | pump |
-| PFD overlap of up and dn in lock (ns) | 0.47 | 0.67 | 0.34 | pump |
+| Band step (MHz) | 29.8 | 33.7 | 26.0 | vco |
+| Kvco from the fitted curves of the first and last covering bands and the lock band, between VL and VH (MHz/V) | 142 to 185 | 147 to 193 | 133 to 173 | vco |
+| Kvco over the covering bands between VL and VH, from the fitted bank (MHz/V) | 140 to 184 | 139 to 192 | 133 to 172 | model |
+| Worst miss of the bank fit inside the window (MHz) | 1.5 | 2.1 | 1.1 | start |
+| Range margin below 5.85 / above 6.15 GHz (%) | 6.0 / 5.1 | 9.0 / 3.0 | 3.1 / 6.9 | vco |
+| Lock code and vtune at 6.0 GHz | 13, 0.548 V | 8, 0.474 V | 19, 0.704 V | vco |
+| Search end code, and vtune in lock, on a cold start | 14, 0.714 V | 8, 0.488 V | 18, 0.518 V | start |
+| Least tank amplitude over the covering bands (V) | 0.63 | 0.59 | 0.69 | vco |
+| Least start-up gain gm·Rp, codes 0, 8, 16, 24 and 31 | 3.81 | 3.08 | 4.54 | vco |
+| Untrimmed pump up / down current at vmid (µA) | 412 / 408 | 342 / 341 | 501 / 490 | model |
+| Up/down mismatch, worst of VL and VH (%) | 3.5 | 2.7 | 5.4 | pump |
+| PFD overlap of up and dn in lock (ns) | 0.47 | 0.66 | 0.34 | pump |
 | Phase window threshold, fb late / early (ns) | 0.63 / 0.63 | 0.79 / 0.81 | 0.48 / 0.49 | start |
 | Filter fit R1 / C1 / C2 / C_hold (kΩ, pF) | 6.80 / 40.1 / 1.52 / 0.58 | 7.63 / 44.1 / 1.67 / 0.62 | 6.07 / 36.1 / 1.37 / 0.53 | model |
-| Divider chain delay at the lock code's amplitude (ps) | 550 | 735 | 439 | model |
+| Divider chain delay at the lock code's amplitude (ps) | 549 | 733 | 438 | model |
 | Clocks for div6 to divide by 6 from 010 or 101 | 6 | 6 | 6 | model |
-| Settling from 300 ps to within 20 ps (ns) | 488 | 380 | 508 | loop |
-| Sampled model's own agreement with the settling run (%) | 5.0 | 14.8 | 7.9 | loop |
-| Ten-cycle run, phase error start / end (ps) | 53.0 / 34.9 | 55.1 / 42.7 | 55.3 / 34.0 | cycles |
+| Settling from 300 ps to within 20 ps (ns) | 488 | 392 | 512 | loop |
+| Sampled model's own agreement with the settling run (%) | 5.7 | 18.2 | 9.4 | loop |
+| Ten-cycle run, phase error start / end (ps) | 50.0 / 22.1 | 52.0 / 39.2 | 52.6 / 29.8 | cycles |
 
-The logic bench runs eleven cases at typical, every one passed: reset with fb stopped and a clean start after it (lock 6.20 µs, end code 14), register write and read-back of every register, two bank steps in lock with no drop of lock, loss of lock and restart through Bias with auto_restart, targets half a count above and below 256 at code 16's trial (reference periods 4.0421 and 4.0263 ns, both ending at code 16 in lock), targets a quarter step inside code 0 and code 31 (locked there, no cal_fail), and targets 3% beyond each end of the bank (cal_fail, the code held at 0 or 31). The drift bench starts from code 13 at 125 °C, whose lock vtune of 0.451 V lies just above VL (0.394 V), takes one step to code 14 as it cools, and ends at 0.527 V. Its temperature terms come from oscillator runs at -40, 27 and 125 °C at the typical process and supply: against 27 °C, the centre frequency lies 0.28% lower at 125 °C and 0.04% higher at -40 °C, and the tuning swing 3.3% smaller and 1.4% larger.
+The vco bench runs the inner covering codes at VL, vmid and VH only, and the seven points of the cubic fit at the first and last covering codes and at the lock code, so its Kvco figures come from those three bands (Kvco falls steadily with the code, so the extremes lie at the ends). The band overlap comes from the short runs, which read the top of the window up to about 1.5 MHz low (doc/notes/vco-probe-settling.md).
 
-The plots in doc/plots/ come from the same run: tuning curves at typical (tuning_typical.png), the settling run at typical beside the model's runs (lock_typical.png), bandwidth and phase margin against Kvco over the bands at the three corners (loop_bandwidth.png), and the cold start at typical with its band search (start_typical.png).
+The logic bench runs eleven cases at typical, every one passed: reset with fb stopped and a clean start after it, register write and read-back of every register, two bank steps in lock with no drop of lock, loss of lock and restart through Bias with auto_restart, targets half a count above and below 256 at code 16's trial, targets a quarter step inside code 0 and code 31 (locked there, no cal_fail), and targets 3% beyond each end of the bank (cal_fail, the code held at 0 or 31). The drift bench starts from code 12 at 125 °C, whose lock vtune of 0.498 V lies above VL (0.394 V), takes one step to code 13 as it cools, and ends at 0.507 V. Its temperature terms come from oscillator runs at -40, 27 and 125 °C at the typical process and supply.
 
-At the crossings of the specification's ranges (slow and cold, fast and hot at 1.14 V, and the passives against the transistors) every block works, but the model bench's bandwidth leaves its limits, from 2.70 to 5.89 MHz (doc/crossings.md, doc/notes/crossings-loop-bandwidth.md). These crossing runs were made before the model bench moved to the bank fit, and were not repeated. This is listed in signoff/pending.
+The plots in doc/plots/ come from the same run: tuning curves at typical on the extracted core (tuning_typical.png), the settling run at typical beside the model's runs (lock_typical.png), bandwidth and phase margin against Kvco over the bands at the three corners (loop_bandwidth.png), and the cold start at typical with its band search (start_typical.png). vco_core_layout.png is the layout of the same commit.
+
+At the crossings of the specification's ranges (slow and cold, fast and hot at 1.14 V, and the passives against the transistors) every block worked on the schematic, but the model bench's bandwidth left its limits, from 2.70 to 5.89 MHz (doc/crossings.md, doc/notes/crossings-loop-bandwidth.md). These crossing runs were made on the schematic core before the model bench moved to the bank fit and before the pump current was raised, and were not repeated. This is listed in signoff/pending.
 
 Random jitter and phase noise are not estimated yet (the noise bench is not built). The simulations are noiseless, and no figure here is a jitter figure.
 
 ## Sign-off
 
-The project needs the sign-off command `signoff` on the PATH. It reads signoff/sarfwd.toml, which includes the specification's limits (signoff/sarfwd.limits.toml, a locked copy), runs every bench at the typical, slow and fast corners (the logic and reset benches once) and over 20 fixed-seed mismatch samples where a row asks for them, plants each fault of tests/faults/ in a copy and checks that its row catches it, and ends with one verdict line. Only SIGNOFF PASS is signed off. The present run ends SIGNOFF OPEN: every row not yet met, and every part of the specification not yet built, is listed in signoff/pending with its reason, and CI prints that list. Both faults were caught: the pump fault took loop_bandwidth down to 1.79 MHz at slow, and the logic fault failed two checks of the logic bench (a trial that counted 256 and was cleared, in normal_lock and boundary_below). signoff/vco_core.limits.toml is the locked row of the drawn core, kept as an equal copy for the layout that follows.
+The project needs the sign-off command `signoff` on the PATH. CI runs it on both configurations in signoff/. signoff/vco_core.toml (kind analog) includes the core's locked row (signoff/vco_core.limits.toml) and checks the drawn core alone. signoff/sarfwd.toml (kind models) includes the specification's limits (signoff/sarfwd.limits.toml), simulates the core from its extraction through its `layout` and `extracted` keys, runs every bench at the typical, slow and fast corners (the logic and reset benches once) and over 20 fixed-seed mismatch samples where a row asks for them. Each run plants its faults of tests/faults/ in a copy and checks that its row or check catches them, and ends with one verdict line. Only SIGNOFF PASS is signed off. The present runs end SIGNOFF PASS for vco_core and SIGNOFF OPEN for sarfwd: every row not yet met, and every part of the specification not yet built, is listed in signoff/pending with its reason, and CI prints that list. All three faults were caught: the layout fault (the bank's via stacks stop at Metal4) failed LVS with every bit node split, the pump fault took loop_bandwidth down to 1.76 MHz at slow, and the logic fault failed three checks of the logic bench.
 
-| Bench | Run | What it prints | Wall minutes a corner | CPU minutes, all runs |
+| Bench or check | Run | What it prints or checks | Wall minutes a corner | CPU minutes, all runs |
 |---|---|---|---|---|
-| vco | benches/vco.py | range, band overlap, buffer swing and device stress over the bands that cover 5.85 to 6.15 GHz, Kvco from each band's fitted curve, tank amplitude, start-up gain, core and buffer power | 8.1 to 10.6 | 27.9 |
-| model | benches/model.py | the block fits at the corner (the bank fit, pump currents, PFD overlap, sampling pulse at three duties, filter and hold, window thresholds, divider chain, div6 from its illegal states) and bw_mhz and pm_deg for every covering band at its lowest and highest Kvco and at 40, 50 and 60% duty | 3.9 to 4.7 | 12.7 |
-| pump | benches/pump.py | static phase error by charge balance at VL, vmid and VH, the reference spur at three duties, sampling margins, and the preset case from 0 V and VDD; 20 mismatch samples of the static error | 4.4 to 5.0 (samples about 1) | 31.8, of which the samples 18.3 |
-| loop | benches/loop_bench.py | the settling run (transistor refbuf, PFD, pump, filter, sample-and-hold, bias and window around the fitted oscillator and dividers), then the all-behavioural model and the sampled model from the same step | 12.3 to 14.2 | 39.3 |
-| cycles | benches/cycles.py | ten reference cycles with every block on transistors, started in lock: cycle count, correction on C1 and supply power | 9.5 to 9.8 | 28.6 |
-| start | benches/start.py | the model's fits at the corner, and a cold start from 0 V with the logic: lock_us, the search's end code and the code and vtune in lock | 3.9 to 4.7 | 12.2 |
-| logic | benches/logic_bench.py | the model's fits at typical and the eleven cases with the logic: failures and cases | 5.8 (typical only) | 5.7 |
-| drift | benches/drift.py | the model's fits and the temperature terms at typical, and the 200 µs ramp: slips, searches, lock_drops and band_steps; stops at slow and fast | 10.9 (typical only) | 11.4 |
+| drc, lvs, pex (vco_core) | KLayout, Magic and Netgen through signoff | DRC errors, the LVS match and area, the extracted netlist and its wiring capacitance | 0.17, 0.03 and 0.03 (10, 1.6 and 1.6 s) | not counted apart, inside the 1.7 of the vco_core run |
+| core (vco_core) | benches/core.py | range_margin_pct, f_low and f_high, and the extracted wiring capacitance on tp and tn | 0.3 to 0.4 | 1.1 |
+| faults (vco_core) | tests/faults/vco_core_bank_via.patch | lvs on a copy whose bank vias stop at Metal4 | 0.06 (3.3 s) | inside the 1.7 of the vco_core run |
+| vco | benches/vco.py | range, band overlap, buffer swing and device stress over the bands that cover 5.85 to 6.15 GHz, Kvco from the fitted bands, tank amplitude, start-up gain, core and buffer power | 7.6 to 8.5 | 23.8 |
+| model | benches/model.py | the block fits at the corner (the bank fit, pump currents, PFD overlap, sampling pulse at three duties, filter and hold, window thresholds, divider chain, div6 from its illegal states) and bw_mhz and pm_deg for every covering band at its lowest and highest Kvco and at 40, 50 and 60% duty | 3.9 to 4.5 | 12.3 |
+| pump | benches/pump.py | static phase error by charge balance at VL, vmid and VH, the reference spur at three duties, sampling margins, and the preset case from 0 V and VDD; 20 mismatch samples of the static error | 3.9 to 4.3 (samples about 0.8) | 27.7, of which the samples 15.4 |
+| loop | benches/loop_bench.py | the settling run (transistor refbuf, PFD, pump, filter, sample-and-hold, bias and window around the fitted oscillator and dividers), then the all-behavioural model and the sampled model from the same step | 10.0 to 11.5 | 32.3 |
+| cycles | benches/cycles.py | ten reference cycles with every block on transistors, started in lock: cycle count, correction on C1 and supply power | 7.9 to 8.5 | 24.6 |
+| start | benches/start.py | the model's fits at the corner, and a cold start from 0 V with the logic: lock_us, the search's end code and the code and vtune in lock | 3.7 to 4.3 | 11.8 |
+| logic | benches/logic_bench.py | the model's fits at typical and the eleven cases with the logic: failures and cases | 4.8 (typical only) | 4.8 |
+| drift | benches/drift.py | the model's fits and the temperature terms at typical, and the 200 µs ramp: slips, searches, lock_drops and band_steps; stops at slow and fast | 10.5 (typical only) | 10.4 |
 | reset | benches/reset.py | the logic in Icarus, reset with fb stopped and with fb running: unknown_outputs | under 0.1 | under 0.1 |
-| faults | tests/faults/ | loop_bandwidth at the three corners on a copy whose pump input diode has twice the fingers, and logic_bench on a copy whose search keeps a trial bit only above a count of 256 | 5.6 (both, side by side) | about 17, most of the rest of the total |
+| faults (sarfwd) | tests/faults/ | loop_bandwidth at the three corners on a copy whose pump input diode has twice the fingers, and logic_bench on a copy whose search keeps a trial bit only above a count of 256 | 5.0 (both, side by side) | 14.9 |
 
-The CPU minutes are each bench's own figure (cpu_minutes, the user and system time of the bench and its ngspice runs, from the bench's own output), from the clean-clone run of .ci/run on commit 8264f7d. That run took 188 CPU minutes in all (make test and the tests about 1.5 of them), and its sign-off 32 minutes of wall time on 8 cores, so a 2-core machine needs about 95 minutes. A last clean-clone run of 0211f23, after the decks took over loading the compiled oscillator, gave the same figure for every row in 179 CPU minutes, and a run of the final commit (the drift and div6 runs also one deck at a time) gave them again in 191. Under signoff every bench runs its ngspice decks one at a time, because signoff already runs one bench a core, and more at once made each deck slower: the run before (two decks at a time, the drift ramp at every corner, two probes in the ten-cycle run and five codes in the bank survey) took 247 CPU minutes. Earlier clean-clone runs of the same circuits moved by about 10% in CPU time with the machine's state, so the budget of 200 has little room left.
+The CPU minutes of each bench are its own figure (cpu_minutes, the user and system time of the bench and its ngspice runs, from the bench's own output), from the clean-clone run of .ci/run on commit 47717f4. .ci/run also prints the CPU minutes of each signoff run as a whole (1.7 for vco_core, which holds its checks, and 163.4 for sarfwd) and of the whole job (165.8 of the 200-minute budget, with make test, the GDS and the extraction under one minute). signoff times DRC, LVS and extraction in wall seconds only, so their CPU minutes are not given apart. The two sign-offs took 27.5 minutes of wall time on 8 cores, so a 2-core machine needs about 85 minutes. Under signoff every bench runs its ngspice decks one at a time, because signoff already runs one bench a core. The vco bench runs only the ends of the covering bands and the lock band with seven points, which saved about 3 CPU minutes a corner and paid for the extraction's larger core.
 
 A whole transistor loop costs about 45 CPU minutes per simulated microsecond, so the settling run and the ten-cycle run stand in for it, as the specification allows above 30 minutes a corner.
 
 ## Getting started
 
-The machine needs ngspice 45 (with its vlnggen script), OpenVAF, Verilator, Icarus Verilog, Yosys with read_slang, g++, the `signoff` command, python3 with pip, and the IHP SG13G2 kit under $PDK_ROOT. Two commands do the whole set-up and run:
+The machine needs ngspice 45 (with its vlnggen script), OpenVAF, Verilator, Icarus Verilog, Yosys with read_slang, g++, Magic, Netgen, KLayout with its Python module, the `signoff` command, python3 with pip, and the IHP SG13G2 kit under $PDK_ROOT. Two commands do the whole set-up and run:
 
 ```
-make loop    # installs the Python packages, compiles the oscillator model, runs the settling run at typical and draws doc/plots/lock_typical.png
+make loop    # installs the Python packages, compiles the oscillator model, draws and extracts the core, runs the settling run at typical and draws doc/plots/lock_typical.png
 make test    # installs the Python packages, compiles the oscillator model and the logic for d_cosim, runs the tests
 ```
 
-`make vco`, `make pump`, `make model`, `make cycles`, `make logic`, `make drift` and `make reset` run the other benches at typical, `make start` runs the cold start at typical and draws doc/plots/start_typical.png, and `make signoff` runs the whole sign-off. The benches that run the model build the compiled oscillator and the logic's library themselves when a fresh clone lacks them. The tests lint the logic with `verilator --lint-only -Wall`, read and synthesise it with Yosys's read_slang, and run a short functional test of it in Icarus. `make crossings` runs the model, pump and vco benches at the crossings of the specification's ranges (outside CI) and writes doc/crossings.md. CI (.ci/run) installs what it uses, runs `make test`, then `signoff run signoff/sarfwd.toml`, prints its CPU minutes, and fails on SIGNOFF FAIL or ERROR.
+`make gds` draws the core and `make pex` extracts it. `make vco`, `make pump`, `make model`, `make cycles`, `make logic`, `make drift` and `make reset` run the other benches at typical, `make start` runs the cold start at typical and draws doc/plots/start_typical.png, `make core` runs the drawn core's own sign-off, and `make signoff` runs both sign-offs. A hand run of a bench outside signoff (`python3 benches/vco.py`) simulates the schematic core, or the extracted one with SARFWD_EXTRACTED=1. The benches that run the model build the compiled oscillator and the logic's library themselves when a fresh clone lacks them. The tests lint the logic with `verilator --lint-only -Wall`, read and synthesise it with Yosys's read_slang, and run a short functional test of it in Icarus. `make crossings` runs the model, pump and vco benches at the crossings of the specification's ranges (outside CI) and writes doc/crossings.md. CI (.ci/run) installs what it uses, runs `make test`, builds the GDS and the extracted netlist, then runs `signoff run` on signoff/vco_core.toml and on signoff/sarfwd.toml, prints their CPU minutes, and fails on SIGNOFF FAIL or ERROR from either.
 
 ## Design notes
 
 - The varactors are sg13_lv_nmos devices with rfmode=1. The kit's accumulation varactor is thick-oxide and its model stops a transient above 50 °C, so the thin-oxide NMOS serves. Their gates are AC-coupled from the tank through cap_cmim and biased through rppd at 0.65, 0.85 and 1.10 V (taps 13, 17 and 22 of the bias string), so that the top slice's oxide stays within 1.32 V with vtune at the pump's limits (doc/notes/vco-gate-stress-rails.md, doc/notes/vco-kvco-flatness.md).
-- The pump's reference forces VDD/2 across an rppd resistor of the same type as R1, so Icp·R1 moves only with VDD. The oscillator tail has a reference of its own, a diode's Vgs across rppd, which moves less over corners than VDD/R and keeps the tank amplitude and Kvco closer together (doc/notes/vco-kvco-corners.md). The untrimmed pump current is 370 µA, which centres the loop bandwidth (doc/notes/loop-bandwidth-centring.md).
+- The pump's reference forces VDD/2 across an rppd resistor of the same type as R1, so Icp·R1 moves only with VDD. The oscillator tail has a reference of its own, a diode's Vgs across rppd, which moves less over corners than VDD/R and keeps the tank amplitude and Kvco closer together (doc/notes/vco-kvco-corners.md). The untrimmed pump current is 410 µA, which centres the loop bandwidth on the extracted oscillator's Kvco (doc/notes/loop-bandwidth-centring.md, doc/notes/loop-bandwidth-extracted.md).
 - The filter and the hold node are preset from switched rppd dividers of their own, so the preset no longer loads the bias string (doc/notes/preset-source.md).
 - The divide-by-6 ring corrects itself from its two illegal states (doc/notes/div-illegal-states.md).
 - Drift tracking waits 256 cycles after the start of acquisition, as after a step, because C1 swings below VL while the loop pulls in from the free-running phase, and an early step put the loop one code off (doc/notes/acquire-bank-step.md).
 - The behavioural blocks of the logic runs are leaner than those of the settling run, and the oscillator bounds its step at each fb edge, so a 200 µs ramp steps at the reference rate (doc/notes/model-logic-run-cost.md).
+- The extracted core is Magic's netlist with its identical fingers merged into devices with m, which halves the core's CPU time and gives the same frequencies. The rppd bodies come out on floating nodes, so every run has 1 TΩ from each node to ground (doc/notes/core-floating-bodies.md). Magic does not carry rfmode, and signoff puts rfmode=1 back on the varactors from the schematic, finger by finger (doc/notes/core-varactor-extraction.md).
+- The bank switches are contacted on half of each finger only, sources below and drains above, which cut the coupling across bit 4's switch from 8.2 to 1.2 fF. The diffusion this leaves uncontacted may add about 3.5% to the switch's on-resistance, which the capacitance-only extraction does not show (doc/notes/core-bank-parasitics.md).
 - Design failures met on the way are kept in doc/notes/, and the review findings with the test that covers each are in doc/design_review.rst.
 
 ## Repository
@@ -167,10 +198,11 @@ make test    # installs the Python packages, compiles the oscillator model and t
 | Folder | Holds |
 |---|---|
 | spice/ | one block a file, the coil model and the top sarfwd.spice |
+| layout/ | the core's layout script (vco_core.py) and the finger merge of its extraction (merge_fingers.py) |
 | rtl/ | the control logic in SystemVerilog, one module a file |
 | model/ | the model alone: the Verilog-A oscillator, the behavioural blocks, the loop decks, the d_cosim wrapper of the logic (ctrl_cosim.v) and the sampled loop loop.py |
-| benches/ | every bench and every fit that runs transistors (vco, pump, model, loop, cycles, start, logic, drift, reset, the fits, the divider chain), the measurement modules, the crossings runner, plot scripts and hand-run checks |
+| benches/ | every bench and every fit that runs transistors (vco, core, pump, model, loop, cycles, start, logic, drift, reset, the fits, the divider chain), the measurement modules, the crossings runner, plot scripts and hand-run checks |
 | tables/ | gm/ID and delay tables with their generator |
-| signoff/ | sarfwd.toml, the locked limits and the pending list |
+| signoff/ | sarfwd.toml and vco_core.toml, the locked limits and the pending list |
 | tests/ | pytest for the measurement code, the model and the logic, cases/ (with the logic's Icarus test), and the planted faults in faults/ |
 | doc/ | datasheet, design_review.rst, crossings.md, notes/ on design failures, plots/ |

@@ -1,8 +1,8 @@
 # sarfwd datasheet
 
-sarfwd is an integer-N charge-pump PLL in IHP SG13G2 that makes a 6.0 GHz differential clock from a 250 MHz reference for a die-to-die forwarded-clock link. A sample-and-hold after the passive loop filter, clocked from the falling reference edge, keeps pump ripple off the varactors. This release is a set of transistor schematics, the control logic in SystemVerilog and a loop model fitted to the schematics. Nothing is drawn yet. The logic picks the band, brings the loop up and tracks drift, and it is verified as RTL closed around the fitted model.
+sarfwd is an integer-N charge-pump PLL in IHP SG13G2 that makes a 6.0 GHz differential clock from a 250 MHz reference for a die-to-die forwarded-clock link. A sample-and-hold after the passive loop filter, clocked from the falling reference edge, keeps pump ripple off the varactors. This release is a set of transistor schematics with the oscillator core drawn and extracted, the control logic in SystemVerilog and a loop model fitted to the transistor runs. The logic picks the band, brings the loop up and tracks drift, and it is verified as RTL closed around the fitted model.
 
-Every figure below names the run that made it and says whether it comes from the schematic (with estimated wire loads) or from the model. The sign-off run is `signoff run signoff/sarfwd.toml` by .ci/run on a clean clone, called "sign-off run" here. Figures marked "hand run" come from a block's own check script at the typical corner and are not part of sign-off.
+Every figure below names the run that made it and says whether it comes from the extracted core, the schematic (with estimated wire loads) or the model. The oscillator core is always its extraction from the layout (capacitance only), and the other blocks are schematics. The sign-off run is `signoff run signoff/sarfwd.toml` by .ci/run on a clean clone of commit 47717f4, called "sign-off run" here, and the core's own run is `signoff run signoff/vco_core.toml` in the same job. Figures marked "hand run" come from a block's own check script at the typical corner and are not part of sign-off.
 
 ## Operating conditions
 
@@ -25,7 +25,7 @@ Every figure below names the run that made it and says whether it comes from the
 | div_en | input | releases the ÷6 reset |
 | pfd_en | input | releases the PFD reset |
 | preset | input | sets C1, C2 and the hold node to VDD/2 through switched dividers, which draw about 0.8 mA only while it is high |
-| trim1, trim0 | input | pump current: 00 310 µA, 01 340 µA, 10 370 µA (untrimmed), 11 400 µA at typical |
+| trim1, trim0 | input | pump current: 00 350 µA, 01 380 µA, 10 410 µA (untrimmed), 11 440 µA at typical, by design (the model bench measures 412 µA up and 408 µA down untrimmed) |
 | b4 to b0 | input | band code, b0 the LSB, a set bit adds capacitance |
 | clk_p, clk_n | output | 6.0 GHz CML clock |
 | fb | output | divided clock, 250 MHz in lock |
@@ -81,7 +81,7 @@ Cold start in the model fitted at each corner, from 0 V (start bench, sign-off r
 | Parameter | Value |
 |---|---|
 | N | 24 (÷2, ÷2, ÷6) |
-| Icp | 370 µA untrimmed at typical, following VDD/R of rppd |
+| Icp | 410 µA untrimmed at typical, following VDD/R of rppd |
 | R1, C1, C2, C_hold | 6.8 kΩ rppd, 40 pF (five cap_cmim plates), 1.5 pF, 0.5 pF cap_cmim |
 | Tuning window | VL = VDD/3 to VH = 2VDD/3 |
 | Sampling pulse | opens 0.27 ns after the falling reference edge and lasts 0.59 ns at typical (0.85 ns at slow) |
@@ -90,27 +90,29 @@ The bandwidth and phase margin come from the sampled loop of model/loop.py, with
 
 ## Performance
 
-All rows come from the sign-off run on the schematic with estimated wire loads. Margin is the distance from the limit at the worst corner, as a share of the limit.
+The vco, pump and cycles rows come from transistor runs with the core extracted and the other blocks as schematics, and the model rows from the model fitted to such runs at each corner. Margin is the distance from the limit at the worst corner, as a share of the limit.
 
 | Row | Limit | Typical | Slow | Fast | Margin | Run | Netlist |
 |---|---|---|---|---|---|---|---|
-| range_low (GHz) | at most 5.85 | 5.495 | 5.321 | 5.673 | 3.0% (fast) | vco bench | schematic |
-| range_high (GHz) | at least 6.15 | 6.543 | 6.405 | 6.657 | 4.1% (slow) | vco bench | schematic |
-| band_overlap (% of step) | at least 30 | 120.1 | 91.4 | 150.6 | 61 points (slow) | vco bench | schematic |
-| output_swing (mV) | at least 300 | 527 | 403 | 635 | 34% (slow) | vco bench | schematic |
-| loop_bandwidth (MHz) | 3.0 to 5.5 | 3.51 to 4.84 | 3.29 to 4.61 | 3.64 to 4.89 | 9.7% above 3.0 (slow), 11.1% below 5.5 (fast) | model bench | model fitted to the schematic |
-| phase_margin (deg) | at least 50 | 58.9 | 58.7 | 57.6 | 7.6 deg (fast) | model bench | model fitted to the schematic |
-| reference_spur (dBc) | at most -42 | -69.0 | -65.2 | -72.3 | 23 dB (slow) | pump bench | schematic, oscillator as its fitted Kvco |
-| static_phase_error (ps) | at most 150 | 17.2 | 24.2 | 20.6 | 84% (slow) | pump bench | schematic |
-| static_phase_error_mismatch (ps) | at most 150 | 13.7 to 35.1 (20 samples) | | | 77% | pump bench | schematic |
-| lock_typical, lock_corners (ps) | at most 150 | 8.4 | 8.2 | 11.5 | 92% (fast) | loop bench, settling run | schematic around the fitted oscillator and dividers |
-| lock ripple (ps) | at most 10 | 0.44 | 1.68 | 0.27 | 83% (slow) | loop bench, settling run | as above |
-| model_agreement (%) | at most 20 | 6.5 | 12.9 | 6.6 | 7.1 points (slow) | loop bench | model against the settling run |
-| lock count (cycles from 24) | 0 | 0 | 0 | 0 | | cycles bench | schematic |
-| lock correction (mV) | at least 1 | 3.46 | 2.09 | 4.95 | 109% (slow) | cycles bench | schematic |
-| power (mW) | at most 30 | 11.5 | 9.0 | 14.6 | 62% (typical, where it binds) | cycles bench | schematic |
-| device_stress, stretch (V) | at most 1.32 | 1.259 | 1.201 | 1.314 | 0.5% (fast) | vco bench | schematic |
-| lock_time (µs) | at most 10 | 6.14 | 6.14 (stretch) | 6.31 (stretch) | 37% (typical, where it binds) | start bench | model fitted to the schematic, with the logic |
+| core_range (%) | at least 0 | 5.12 | 3.03 | 3.02 | 3.02 points (fast) | core bench, the core's own run | extracted core with the coil model, bias, buffer and first divider |
+| core_range_margin, stretch (%) | at least 3 | 5.12 | 3.03 | 3.02 | 0.02 points (fast) | core bench | as above |
+| range_low (GHz) | at most 5.85 | 5.496 | 5.325 | 5.669 | 3.1% (fast) | vco bench | extracted core, schematic buffer, dividers and bias |
+| range_high (GHz) | at least 6.15 | 6.465 | 6.337 | 6.572 | 3.0% (slow) | vco bench | as above |
+| band_overlap (% of step) | at least 30 | 89.5 | 79.2 | 93.1 | 49 points (slow) | vco bench | as above |
+| output_swing (mV) | at least 300 | 532 | 407 | 638 | 36% (slow) | vco bench | as above |
+| loop_bandwidth (MHz) | 3.0 to 5.5 | 3.51 to 4.97 | 3.24 to 4.77 | 3.60 to 5.04 | 7.8% above 3.0 (slow), 8.4% below 5.5 (fast) | model bench | model fitted to the extracted core and the schematic blocks |
+| phase_margin (deg) | at least 50 | 58.7 | 58.2 | 57.4 | 7.4 deg (fast) | model bench | as above |
+| reference_spur (dBc) | at most -42 | -70.1 | -66.2 | -73.3 | 24 dB (slow) | pump bench | schematic pump and filter, extracted core for Kvco |
+| static_phase_error (ps) | at most 150 | 18.2 | 25.6 | 21.5 | 83% (slow) | pump bench | as above |
+| static_phase_error_mismatch (ps) | at most 150 | 13.8 to 36.3 (20 samples) | | | 76% | pump bench | as above |
+| lock_typical, lock_corners (ps) | at most 150 | 8.9 | 8.5 | 11.6 | 92% (fast) | loop bench, settling run | schematic blocks around the oscillator and dividers fitted to the extracted core |
+| lock ripple (ps) | at most 10 | 0.89 | 1.20 | 0.55 | 88% (slow) | loop bench, settling run | as above |
+| model_agreement (%) | at most 20 | 7.2 | 14.5 | 7.6 | 5.5 points (slow) | loop bench | model against the settling run |
+| lock count (cycles from 24) | 0 | 0 | 0 | 0 | | cycles bench | extracted core, every other block schematic |
+| lock correction (mV) | at least 1 | 3.30 | 2.03 | 5.00 | 103% (slow) | cycles bench | as above |
+| power (mW) | at most 30 | 11.6 | 9.0 | 14.7 | 61% (typical, where it binds) | cycles bench | as above |
+| device_stress, stretch (V) | at most 1.32 | 1.253 | 1.190 | 1.312 | 0.6% (fast) | vco bench | extracted core, schematic buffer |
+| lock_time (µs) | at most 10 | 6.26 | 6.23 (stretch) | 6.14 (stretch) | 37% (typical, where it binds) | start bench | model fitted at the corner, with the logic |
 | drift slips, searches, lock drops | 0 | 0, 0, 0 | | | | drift bench, 200 µs from 125 to -40 °C | model fitted at typical, with the logic |
 | drift_band_steps, stretch | at least 1 | 1 | not measured | not measured | | drift bench | as above |
 | logic_bench (failed checks) | 0 | 0 | | | | logic bench, eleven cases | RTL around the model fitted at typical |
@@ -118,7 +120,21 @@ All rows come from the sign-off run on the schematic with estimated wire loads. 
 | logic_reset (unknown outputs) | 0 | 0 | | | | reset bench | RTL in Icarus |
 | jitter, logic timing and routing | | | | | not built | | |
 
-The bandwidth and phase margin are judged for every covering band (codes 9 to 20 at typical, 5 to 14 at slow and 14 to 26 at fast) at the lowest and highest Kvco between VL and VH, and at 40, 50 and 60% reference duty. The model bench takes Kvco from the fitted bank: the cubic through the lock code's curve, scaled to each code by the fit of codes 0, 16 and 31 at VL, vmid and VH, which misses no measured point inside the window by more than 1.8 MHz. Its Kvco spans 155 to 199 MHz/V over the covering bands at typical, against 160 to 199 MHz/V from the vco bench's own cubic of each band, and at VL and VH it lies within 4% of those cubics. The worst stress at fast is a bank switch's gate against its switch node. With vtune at the pump's limits (0.05 V and VDD - 0.05 V) the varactors see at most 1.302 V. Random jitter and phase noise are not estimated yet, and no figure here is a jitter figure.
+The bandwidth and phase margin are judged for every covering band (codes 8 to 19 at typical, 4 to 13 at slow and 12 to 25 at fast) at the lowest and highest Kvco between VL and VH, and at 40, 50 and 60% reference duty. The model bench takes Kvco from the fitted bank: the cubic through the lock code's curve, scaled to each code by the fit of codes 0, 16 and 31 at VL, vmid and VH, which misses no measured point inside the window by more than 2.1 MHz. Its Kvco spans 140 to 184 MHz/V over the covering bands at typical, against 142 to 185 MHz/V from the vco bench's cubics of the first, last and lock bands. Random jitter and phase noise are not estimated yet, and no figure here is a jitter figure.
+
+## Layout
+
+The oscillator core (pair, tail mirror, varactor slices with their coupling capacitors and gate resistors, the 5-bit bank, the fixed capacitor and the gate-bias hold capacitors) is drawn by layout/vco_core.py. The coil is not part of the cell. In the core's own run, DRC found no error in the kit's KLayout deck (density and antenna rules are not run on the cell), LVS matched spice/vco_core.spice, and the extraction gave 398.1 fF of wiring capacitance in all.
+
+| Figure | Value | Run |
+|---|---|---|
+| Core size | 120 by 113 µm, 13,574 µm² | lvs check of the core's run |
+| Ports | vdd, vss, tp, tn (TopMetal2 at the top edge), vtune, b0 to b4, ib, vg0 to vg2, en | the layout's labels, matched by LVS |
+| Extracted wiring on tp / tn | 49.7 / 50.2 fF, of which 4.3 fF between tp and tn | core bench (sum of the extracted capacitors on each node) |
+| Estimate the schematic carried for the same wiring | 15 fF a side (150 µm of Metal5), removed with the layout | spice/vco_core.spice before the layout |
+| Fixed capacitor | 148 fF across the tank (9.87 µm cap_cmim) | the schematic and layout of this release |
+
+The layout plot is doc/plots/vco_core_layout.png. Area binds nothing.
 
 ## Power by block
 
@@ -126,25 +142,27 @@ At typical, in lock, from the sign-off run. The vco bench gives the core and the
 
 | Block | Power (mW) | Run |
 |---|---|---|
-| vco_core | 2.26 | vco bench, the largest over the covering bands |
-| obuf | 4.54 | vco bench |
-| div2, first (6 GHz) | 1.58 | model bench, divider chain at 6.0 GHz and the lock code's amplitude |
-| div2, second (3 GHz) | 1.40 | model bench |
+| vco_core | 2.27 | vco bench, the largest over the covering bands, extracted core |
+| obuf | 4.55 | vco bench |
+| div2, first (6 GHz) | 1.60 | model bench, divider chain at 6.0 GHz and the lock code's amplitude |
+| div2, second (3 GHz) | 1.41 | model bench |
 | cml2cmos | 0.21 | model bench |
 | div6 | 0.08 | model bench |
-| cp | 0.65 | pump bench, idle at vmid |
-| the rest | 0.77 | cycles bench total (11.49) less the above |
+| cp | 0.70 | pump bench, idle at vmid |
+| the rest | 0.76 | cycles bench total (11.58) less the above |
 
 The logic's power is not known yet, because it has not been through the flow.
 
-Area is not known yet, because nothing is drawn.
+Only the oscillator core is drawn (13,574 µm², see Layout). The area of the other blocks is not known yet.
 
 ## Known limits of this release
 
 - At the crossings of the specification's ranges the loop bandwidth leaves 3.0 to 5.5 MHz (2.70 MHz with ss devices and bcs passives, 5.89 MHz with ff devices and wcs passives), because the tail reference balances only corners where process and passives move together (doc/notes/crossings-loop-bandwidth.md). The three signed-off corners meet it.
 - At the slow corner with 60% reference duty the sampling pulse ends 0.37 ns before the next rising edge. The sampled model takes the pulse where it is measured.
-- The range margin at the fast corner's low end is 3.0%, and the layout's extraction will move the range down by a few percent.
-- The start-up gain gm·Rp of the pair is 3.06 at the slow corner, close to the design target of 3.
+- The range margin on the extracted core is 3.0% at the slow corner's top and 3.1% at the fast corner's bottom, which leaves the 3% that the stretch row keeps for the wiring outside the core and little more.
+- The bank switches are contacted on half of each finger, which may add about 3.5% to their on-resistance. The capacitance-only extraction does not show it (doc/notes/core-bank-parasitics.md).
+- Only the oscillator core is drawn. Every other block is simulated as its schematic with estimated wire loads.
+- The start-up gain gm·Rp of the pair is 3.08 at the slow corner, close to the design target of 3.
 - Random jitter and phase noise are not estimated yet. The simulations are noiseless.
 - The drift ramp is run at the typical process and supply only, where the specification binds it. The stretch row of bank steps at slow and fast is not measured.
 - The logic has not been through the OpenROAD flow, so its timing at the slow and fast corners is not known.
