@@ -60,9 +60,9 @@ Writes are taken on a rising ref_clk edge while we is high. rdata follows addr w
 
 layout/vco_core.py draws the core with gdstk from the kit's PCells, which it generates through the klayout module (`make gds` writes build/gds/vco_core.gds, which is never committed). The pair is one ABBA row of four units of 30 µm, the tank runs on TopMetal1 with TopMetal2 over it to the coil's landing at the top edge, the varactor slices and the bank are mirrored about the centre line, each bank switch sits between its two capacitors, the tail mirror lies at the bottom away from the tank, and a substrate ring and tap strips hold vss. The coil stays outside the cell as its pi model. doc/plots/vco_core_layout.png is drawn from the GDS by the same script (`python3 layout/vco_core.py GDS --png PNG`).
 
-signoff/vco_core.toml (kind analog) checks the cell alone with the kit's KLayout DRC deck, Magic and Netgen for LVS, and Magic's extraction with capacitance only, and runs the core bench (benches/core.py) on the extraction with the coil model, the bias block, and the output buffer and the first divider as load. `make pex` takes Magic's netlist (`signoff extract`, one line a finger) and writes build/pex/vco_core.spice with each set of identical fingers as one device with m, which both configurations simulate through their `extracted` key. It gives the same frequencies as Magic's own netlist to 0.1 MHz and halves the CPU time of the core's runs. Every simulation runs with `.options rshunt=1e12`, because the extraction leaves each rppd body on a floating node and one run on it diverged (doc/notes/core-floating-bodies.md).
+signoff/vco_core.toml (kind analog) checks the cell alone with the kit's KLayout DRC deck, Magic and Netgen for LVS, and Magic's extraction with capacitance only, and runs the core bench (benches/core.py) on the extraction with the coil model, the bias block, and the output buffer and the first divider as load. `make pex` takes Magic's netlist (`signoff extract`, one line a finger) and writes build/pex/vco_core.spice with each set of identical fingers as one device with m, which both configurations simulate through their `extracted` key. It gives the same frequencies as Magic's own netlist to 0.1 MHz, and the core bench takes 0.5 CPU minutes a corner on it against 0.85 on Magic's. Every simulation runs with `.options rshunt=1e12`, because the extraction leaves each rppd body on a floating node and one run on it diverged (doc/notes/core-floating-bodies.md).
 
-Extraction moved the range down by 2.7% at the bottom and 5.3% at the top, and Kvco down by about a tenth (doc/notes/core-extraction-shift.md). The bank was redrawn to halve the parasitics on its bit nodes (doc/notes/core-bank-parasitics.md), bit 4's units went from 2.53 to 2.48 µm to restore the carry from code 15 to 16, the fixed capacitor was re-centred from 170 to 148 fF, and the pump's untrimmed current went from 370 to 410 µA to keep the loop bandwidth inside its limits (doc/notes/loop-bandwidth-extracted.md).
+At typical, extraction moved the range down by 2.7% at the bottom and 5.3% at the top (core bench, hand runs), and Kvco down by about a tenth (doc/notes/core-extraction-shift.md). The bank was redrawn to halve the parasitics on its bit nodes (doc/notes/core-bank-parasitics.md), bit 4's units went from 2.53 to 2.48 µm to restore the carry from code 15 to 16, the fixed capacitor was re-centred from 170 to 148 fF, and the pump's untrimmed current went from 370 to 410 µA to keep the loop bandwidth inside its limits (doc/notes/loop-bandwidth-extracted.md).
 
 ## Results
 
@@ -166,7 +166,7 @@ The project needs the sign-off command `signoff` on the PATH. CI runs it on both
 | reset | benches/reset.py | the logic in Icarus, reset with fb stopped and with fb running: unknown_outputs | under 0.1 | under 0.1 |
 | faults (sarfwd) | tests/faults/ | loop_bandwidth at the three corners on a copy whose pump input diode has twice the fingers, and logic_bench on a copy whose search keeps a trial bit only above a count of 256 | 5.0 (both, side by side) | 14.9 |
 
-The CPU minutes of each bench are its own figure (cpu_minutes, the user and system time of the bench and its ngspice runs, from the bench's own output), from the clean-clone run of .ci/run on commit 47717f4. .ci/run also prints the CPU minutes of each signoff run as a whole (1.7 for vco_core, which holds its checks, and 163.4 for sarfwd) and of the whole job (165.8 of the 200-minute budget, with make test, the GDS and the extraction under one minute). signoff times DRC, LVS and extraction in wall seconds only, so their CPU minutes are not given apart. The two sign-offs took 27.5 minutes of wall time on 8 cores, so a 2-core machine needs about 85 minutes. Under signoff every bench runs its ngspice decks one at a time, because signoff already runs one bench a core. The vco bench runs only the ends of the covering bands and the lock band with seven points, which saved about 3 CPU minutes a corner and paid for the extraction's larger core.
+The CPU minutes of each bench are its own figure (cpu_minutes, the user and system time of the bench and its ngspice runs, from the bench's own output), from the clean-clone run of .ci/run on commit 47717f4. .ci/run also prints the CPU minutes of each signoff run as a whole (1.7 for vco_core, which holds its checks, and 163.4 for sarfwd) and of the whole job (165.8 of the 200-minute budget, with make test, the GDS and the extraction under one minute). signoff times DRC, LVS and extraction in wall seconds only, so their CPU minutes are not given apart. The two sign-offs took 27.5 minutes of wall time on 8 cores, so a 2-core machine needs about 85 minutes. A clean-clone run of the next commit, bd4999e (which labels the settling run's oscillator fit by its netlist and brings these documents), gave the same figure for every row and check in 179.3 CPU minutes (176.4 for sarfwd, 2.1 for vco_core) and 30 minutes of sign-off wall time, so the CPU time of identical work moved by 8% between the two runs. Under signoff every bench runs its ngspice decks one at a time, because signoff already runs one bench a core. The vco bench runs only the ends of the covering bands and the lock band with seven points, which saved about 3 CPU minutes a corner and paid for the extraction's larger core.
 
 A whole transistor loop costs about 45 CPU minutes per simulated microsecond, so the settling run and the ten-cycle run stand in for it, as the specification allows above 30 minutes a corner.
 
