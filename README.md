@@ -166,7 +166,7 @@ The project needs the sign-off command `signoff` on the PATH. CI runs it on both
 | reset | benches/reset.py | the logic in Icarus, reset with fb stopped and with fb running: unknown_outputs | under 0.1 | under 0.1 |
 | faults (sarfwd) | tests/faults/ | loop_bandwidth at the three corners on a copy whose pump input diode has twice the fingers, and logic_bench on a copy whose search keeps a trial bit only above a count of 256 | 5.0 (both, side by side) | 14.9 |
 
-The CPU minutes of each bench are its own figure (cpu_minutes, the user and system time of the bench and its ngspice runs, from the bench's own output), from the clean-clone run of .ci/run on commit 47717f4. .ci/run also prints the CPU minutes of each signoff run as a whole (1.7 for vco_core, which holds its checks, and 163.4 for sarfwd) and of the whole job (165.8 of the 200-minute budget, with make test, the GDS and the extraction under one minute). signoff times DRC, LVS and extraction in wall seconds only, so their CPU minutes are not given apart. The two sign-offs took 27.5 minutes of wall time on 8 cores, so a 2-core machine needs about 85 minutes. A clean-clone run of the next commit, bd4999e (which labels the settling run's oscillator fit by its netlist and brings these documents), gave the same figure for every row and check in 179.3 CPU minutes (176.4 for sarfwd, 2.1 for vco_core) and 30 minutes of sign-off wall time, so the CPU time of identical work moved by 8% between the two runs. Under signoff every bench runs its ngspice decks one at a time, because signoff already runs one bench a core. The vco bench runs only the ends of the covering bands and the lock band with seven points, which saved about 3 CPU minutes a corner and paid for the extraction's larger core.
+The CPU minutes of each bench are its own figure (cpu_minutes, the user and system time of the bench and its ngspice runs, from the bench's own output), from the clean-clone run of .ci/run on commit 47717f4. .ci/run also prints the CPU minutes of each signoff run as a whole (1.7 for vco_core, which holds its checks, and 163.4 for sarfwd) and of the whole job (165.8 of the 200-minute budget, with make test, the GDS and the extraction under one minute). signoff times DRC, LVS and extraction in wall seconds only, so their CPU minutes are not given apart. The two sign-offs took 27.5 minutes of wall time on 8 cores, so a 2-core machine needs about 85 minutes. A clean-clone run of the next commit, bd4999e (which labels the settling run's oscillator fit by its netlist and brings these documents), gave the same figure for every row and check in 179.3 CPU minutes (176.4 for sarfwd, 2.1 for vco_core) and 30 minutes of sign-off wall time, and a run of 0c527ad (comments in the two configurations only) gave them again in 197.8 CPU minutes (194.9 for sarfwd, 2.1 for vco_core) and 33 minutes of sign-off wall time. Every bench took 10 to 30% longer in that last run for the same decks, so the CPU time of identical work moved by almost 20% between runs on this machine, and the 200-minute budget was met in all three with as little as 2 minutes to spare. Under signoff every bench runs its ngspice decks one at a time, because signoff already runs one bench a core. The vco bench runs only the ends of the covering bands and the lock band with seven points, which saved about 3 CPU minutes a corner and paid for the extraction's larger core.
 
 A whole transistor loop costs about 45 CPU minutes per simulated microsecond, so the settling run and the ten-cycle run stand in for it, as the specification allows above 30 minutes a corner.
 
