@@ -1,6 +1,6 @@
 PYTHON ?= python3
 
-.PHONY: all setup osdi cosim gds pex tables test loop vco pump cycles model start logic drift reset crossings core signoff clean
+.PHONY: all setup osdi cosim gds pex tables test loop vco pump cycles model logic drift reset crossings core signoff clean
 
 all: osdi cosim
 
@@ -49,13 +49,13 @@ loop: setup osdi gds pex
 	signoff sim signoff/sarfwd.toml loop --corner typical
 	$(PYTHON) benches/plot_lock.py build/signoff/sarfwd.sim.loop/spec/loop/typical --output doc/plots/lock_typical.png
 
-vco pump cycles model: setup osdi gds pex
+vco pump cycles: setup osdi gds pex
 	signoff sim signoff/sarfwd.toml $@ --corner typical
 
-# COLD START AT TYPICAL AND ITS PLOT
-start: setup osdi cosim gds pex
-	signoff sim signoff/sarfwd.toml start --corner typical
-	$(PYTHON) benches/plot_start.py build/signoff/sarfwd.sim.start/spec/start/typical --output doc/plots/start_typical.png
+# MODEL FITS, LOOP CASES AND COLD START AT TYPICAL, AND THE COLD START'S PLOT
+model: setup osdi cosim gds pex
+	signoff sim signoff/sarfwd.toml model --corner typical
+	$(PYTHON) benches/plot_start.py build/signoff/sarfwd.sim.model/spec/model/typical --output doc/plots/start_typical.png
 
 logic drift reset: setup osdi cosim gds pex
 	signoff sim signoff/sarfwd.toml $@ --corner typical

@@ -24,11 +24,7 @@ def fit_model(bench, vdd):
     filter, hold, PFD and varactor load are taken at the lock code's tuning voltage for 6.0 GHz.
     """
     oscillator, info = fits.bank_oscillator(bench, vdd)
-    lock_code = info["lock_code"]
-    try:
-        lock_vtune = oscillator.vtune_for(lock_code, TARGET_HZ)
-    except ValueError:
-        lock_vtune = vdd / 2
+    lock_code, lock_vtune = lock_point(oscillator, info, vdd)
     # the logic runs take the nominal duty alone
     pump_fit = pump.loop_fits(vdd, duties=(pump.NOMINAL_DUTY,))
     network = fits.filter_network(bench, vdd)
@@ -36,7 +32,22 @@ def fit_model(bench, vdd):
     window = fits.window_thresholds(bench, vdd)
     phase_window = fits.pwin_fit(bench, vdd)
     load = fits.vtune_load(bench, vdd, lock_code, lock_vtune)
+    return assemble_model(oscillator, info, pump_fit, network, c_hold, window, phase_window, load, vdd)
 
+
+def lock_point(oscillator, info, vdd):
+    """(lock code, vtune for 6.0 GHz on it), vmid where the fitted code misses 6.0 GHz."""
+    lock_code = info["lock_code"]
+    try:
+        lock_vtune = oscillator.vtune_for(lock_code, TARGET_HZ)
+    except ValueError:
+        lock_vtune = vdd / 2
+    return lock_code, lock_vtune
+
+
+def assemble_model(oscillator, info, pump_fit, network, c_hold, window, phase_window, load, vdd):
+    """Model of the closed loop from the block fits of one corner (fit_model's pieces)."""
+    lock_code, lock_vtune = lock_point(oscillator, info, vdd)
     parameters = fits.behavioural_parameters(pump_fit, network, c_hold, vdd, lock_vtune)
     parameters["window"] = {"hi_on": window["hi_up"], "hi_off": window["hi_down"],
                             "lo_on": window["lo_down"], "lo_off": window["lo_up"]}

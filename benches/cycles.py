@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
+import divchain
 import measure
 import simrun
 import vco
@@ -23,13 +24,30 @@ SOURCE_OHMS = 50
 
 DIV_RELEASE = 5e-9  # the dividers count once the tank has built up its swing
 FIRST_FB = 12e-9  # earliest fb edge that the first reference edge is placed against
-PROBE_STOP = 17.5e-9  # an fb edge past FIRST_FB, and 9.5 ns of tank for the frequency
-PROBE_REF_DELAY = 10e-9
+PROBE_FROM = FIRST_FB - REF_PERIOD  # open-loop tank frequency and the first fb edge are read from here
+PERIOD_SPAN = 20  # tank periods that predict the fb edge one fb period ahead
 FREQUENCY_TOLERANCE = 2e6  # 1.3 ps of drift per reference cycle
 STEP_MAX = 3.3e-12  # 50 steps per oscillator cycle
 KICK = 0.01
 
+# The placed run stops shortly before the PFD starts to judge the open-loop frequency
+DECIDE_LEAD = 0.1e-9
+GUARD_POINTS = 3000  # 10 ns at the step limit, and above 4 ns even at half of it
+RUN_LIMIT = FIRST_FB + (CYCLES + 2) * REF_PERIOD  # beyond the latest end of the ten cycles
+
+# Parked sources step through zero-height corners 1 ns apart. A source only schedules its
+# next breakpoint at its own last one, so after an alter the placed edges are met exactly
+# once the next parked corner has passed, well before the PFD starts.
+PARK_STEP = 1e-9
+
+# The buffer's delay comes from a short run of its own, because a reference edge in the
+# placed run would make the sample-and-hold take a sample before the ten cycles.
+DELAY_EDGE = 0.1e-9
+DELAY_STOP = 0.4e-9
+
 COLUMNS = ["v(xtop.tp)", "v(xtop.tn)", "v(fb)", "v(xtop.ref_buf)", "v(c1)", "v(vtune)", "i(vsupply)"]
+NAMES = ["tp", "tn", "fb", "ref_buf", "c1", "vtune", "supply"]
+PLACEMENT = ["fb_first", "tank_period", "fb_target", "ref_delay", "pfd_on", "decide_at", "run_end", "f_probe"]
 
 
 # NETLIST
@@ -66,7 +84,16 @@ def pwl(vdd, changes):
     return "PWL(" + " ".join(f"{t:.4e} {v * vdd:g}" for t, v in points) + ")"
 
 
-def deck(vdd, code, vtune, ref_delay, pfd_on, stop, data):
+def reference_pulse(vdd, delay):
+    return f"PULSE(0 {vdd} {delay:.6e} {EDGE} {EDGE} {REF_PERIOD / 2 - EDGE:.4e} {REF_PERIOD:.4e})"
+
+
+def parked():
+    """Zero-height pulse whose corners fall every PARK_STEP from PROBE_FROM on."""
+    return f"PULSE(0 0 {PROBE_FROM:.4e} {PARK_STEP:.4e} {PARK_STEP:.4e} {PARK_STEP:.4e} {3 * PARK_STEP:.4e})"
+
+
+def circuit(vdd, code, vtune, reference, enable=None):
     bits = " ".join(f"b{k}" for k in range(5))
     lines = [
         "* SUPPLY",
@@ -85,23 +112,25 @@ def deck(vdd, code, vtune, ref_delay, pfd_on, stop, data):
         "",
         "* CONTROLS",
     ]
+    # The sources keep one order in every deck, because the order of the matrix can decide
+    # whether the operating point converges by gmin stepping.
     controls = {
-        "bias_en": [(0, 1)],
-        "vco_en": [(0, 1)],
-        "div_en": [(0, 0), (DIV_RELEASE, 1)],
-        "pfd_en": [(0, 0)] + ([(pfd_on, 1)] if pfd_on is not None else []),
-        "preset": [(0, 0)],
-        "trim0": [(0, 0)],
-        "trim1": [(0, 1)],
+        "bias_en": pwl(vdd, [(0, 1)]),
+        "vco_en": pwl(vdd, [(0, 1)]),
+        "div_en": pwl(vdd, [(0, 0), (DIV_RELEASE, 1)]),
+        "pfd_en": enable or pwl(vdd, [(0, 0)]),
+        "preset": pwl(vdd, [(0, 0)]),
+        "trim0": pwl(vdd, [(0, 0)]),
+        "trim1": pwl(vdd, [(0, 1)]),
     }
-    controls.update({f"b{k}": [(0, (code >> k) & 1)] for k in range(5)})
-    for name, changes in controls.items():
-        lines.append(f"V{name} {name}_source 0 {pwl(vdd, changes)}")
+    controls.update({f"b{k}": pwl(vdd, [(0, (code >> k) & 1)]) for k in range(5)})
+    for name, value in controls.items():
+        lines.append(f"V{name} {name}_source 0 {value}")
         lines.append(f"R{name} {name}_source {name} {SOURCE_OHMS}")
     lines += [
         "",
         "* REFERENCE",
-        f"Vref ref_source 0 PULSE(0 {vdd} {ref_delay:.6e} {EDGE} {EDGE} {REF_PERIOD / 2 - EDGE:.4e} {REF_PERIOD:.4e})",
+        f"Vref ref_source 0 {reference}",
         f"Rref ref_source ref {SOURCE_OHMS}",
         "",
         "* START IN LOCK",
@@ -113,6 +142,12 @@ def deck(vdd, code, vtune, ref_delay, pfd_on, stop, data):
         f".ic v(xtop.half_p)={vdd:.3f} v(xtop.half_n)={vdd - 0.3:.3f}",
         f".ic v(xtop.quarter_p)={vdd:.3f} v(xtop.quarter_n)={vdd - 0.3:.3f}",
         "",
+    ]
+    return lines
+
+
+def plain_run(stop, data):
+    return [
         "* RUN",
         ".options method=trap",
         f".tran 1p {stop:.4e} 0 {STEP_MAX:.3e}",
@@ -121,19 +156,110 @@ def deck(vdd, code, vtune, ref_delay, pfd_on, stop, data):
         f"wrdata {data} " + " ".join(COLUMNS),
         ".endc",
     ]
-    return "\n".join(lines)
 
 
-def simulate(name, vdd, code, vtune, ref_delay, pfd_on, stop, includes):
+def placed_run(vdd, buffer_delay, probe_data, cycles_data):
+    """One transient for the probe and the ten cycles. It stops at the first fb edge after
+    PROBE_FROM, places the reference and pfd_en against the fb edge one fb period later,
+    stops again just before the PFD starts to judge the open-loop frequency, and runs the
+    ten cycles only when that lies within the tolerance.
+
+    ngspice reports the first pause with the operating point's last gmin-stepping message
+    (Too many iterations without convergence), which it had kept. The run is not affected.
+    """
+    half = vdd / 2
+    tank = "v(xtop.tp)=v(xtop.tn)"
+    columns = " ".join(COLUMNS)
+    return [
+        "* RUN",
+        ".options method=trap",
+        f".tran 1p {RUN_LIMIT:.4e} 0 {STEP_MAX:.3e}",
+        ".control",
+        "set numdgt=12",
+        "",
+        "* FIRST FB EDGE",
+        "* The search gives up after a count of time points, because a stop at a set time would",
+        "* leave a breakpoint there, which can fall inside the ten cycles.",
+        f"stop when time > {PROBE_FROM:.4e}",
+        "run",
+        "delete all",
+        f"let guard = length(time) + {GUARD_POINTS}",
+        "let last = length(time) - 1",
+        f"if fb[last] > {half:g}",
+        f"  stop when v(fb) < {half:g}",
+        "  stop after $&guard",
+        "  resume",
+        "  delete all",
+        "end",
+        "let last = length(time) - 1",
+        f"if fb[last] < {half:g}",
+        f"  stop when v(fb) > {half:g}",
+        "  stop after $&guard",
+        "  resume",
+        "  delete all",
+        "end",
+        "if length(time) >= guard",
+        f"  echo cycles: no fb edge in {GUARD_POINTS} time points after {PROBE_FROM * 1e9:g} ns",
+        "else",
+        "",
+        "  * PLACEMENT",
+        f"  meas tran fb_first when v(fb)={half:g} rise=1 from={PROBE_FROM:.4e}",
+        f"  let period_from = fb_first - {REF_PERIOD:.4e}",
+        f"  meas tran tank_start when {tank} rise=1 from=$&period_from",
+        f"  meas tran tank_end when {tank} rise={PERIOD_SPAN + 1} from=$&period_from",
+        f"  let tank_period = (tank_end - tank_start) / {PERIOD_SPAN}",
+        f"  let fb_target = fb_first + {RATIO} * tank_period",
+        f"  let ref_delay = fb_target - {START_ERROR + buffer_delay + EDGE / 2:.6e}",
+        f"  let pfd_on = fb_target - {REF_PERIOD / 2:.4e}",
+        f"  let decide_at = pfd_on - {DECIDE_LEAD:.4e}",
+        f"  let run_end = fb_target + {CYCLES * REF_PERIOD + REF_PERIOD / 4:.4e}",
+        "  print fb_first tank_period fb_target ref_delay pfd_on decide_at run_end",
+        f"  alter @vref[pulse] = [ 0 {vdd} $&ref_delay {EDGE} {EDGE} {REF_PERIOD / 2 - EDGE:.4e} {REF_PERIOD:.4e} ]",
+        f"  alter @vpfd_en[pulse] = [ 0 {vdd} $&pfd_on {EDGE} {EDGE} {RUN_LIMIT:.4e} {2 * RUN_LIMIT:.4e} ]",
+        "  stop when time > $&decide_at",
+        "  resume",
+        "  delete all",
+        f"  wrdata {probe_data} {columns}",
+        "",
+        "  * OPEN-LOOP FREQUENCY",
+        f"  meas tran probe_first when {tank} rise=1 from={PROBE_FROM:.4e}",
+        f"  meas tran probe_last when {tank} rise=last from={PROBE_FROM:.4e}",
+        "  let probe_cycles = floor((probe_last - probe_first) / tank_period + 0.5)",
+        "  let f_probe = probe_cycles / (probe_last - probe_first)",
+        "  print f_probe",
+        f"  if abs(f_probe - {TARGET_HZ:.6e}) > {FREQUENCY_TOLERANCE:.4e}",
+        "    echo cycles: open-loop frequency off target so the run ends before the PFD starts",
+        "  else",
+        "    stop when time > $&run_end",
+        "    resume",
+        f"    wrdata {cycles_data} {columns}",
+        "  end",
+        "end",
+        ".endc",
+    ]
+
+
+def read_data(path):
+    if not path.exists():
+        raise simrun.SimulationError(f"{path.name}: no data written")
+    time, columns = simrun.read_wrdata(path, len(COLUMNS))
+    return time, dict(zip(NAMES, columns))
+
+
+def fresh(folder, name):
+    path = folder / name
+    if path.exists():
+        path.unlink()
+    return path
+
+
+def simulate(name, vdd, code, vtune, ref_delay, stop, includes):
+    """A run with the PFD held off."""
     folder = simrun.workdir(BENCH)
-    data = folder / f"{name}.data"
-    if data.exists():
-        data.unlink()
-    simrun.run(BENCH, name, deck(vdd, code, vtune, ref_delay, pfd_on, stop, data.name), extra_includes=includes)
-    if not data.exists():
-        raise simrun.SimulationError(f"{name}: no data written")
-    time, columns = simrun.read_wrdata(data, len(COLUMNS))
-    return time, dict(zip(["tp", "tn", "fb", "ref_buf", "c1", "vtune", "supply"], columns))
+    data = fresh(folder, f"{name}.data")
+    body = circuit(vdd, code, vtune, reference_pulse(vdd, ref_delay))
+    simrun.run(BENCH, name, "\n".join(body + plain_run(stop, data.name)), extra_includes=includes)
+    return read_data(data)
 
 
 # MEASUREMENTS
@@ -182,31 +308,112 @@ def supply_power(time, supply_current, vdd, ref_times):
     return measure.average_power(time, delivered, vdd, window[0], window[-1])
 
 
-def retimed_edges(fb_edges, f_probe, f_new, release=DIV_RELEASE):
-    """fb edges of a run whose tank runs at f_new, from a probe at f_probe. The dividers count
-    tank cycles from their release, so each edge's time after it scales with the period."""
-    edges = measure.edges(fb_edges, "fb edges")
-    if not (np.isfinite(f_probe) and np.isfinite(f_new) and f_probe > 0 and f_new > 0):
-        raise ValueError(f"tank frequencies {f_probe:g} and {f_new:g} Hz are not positive")
-    if edges.size == 0 or edges[0] <= release:
-        raise ValueError(f"fb edges do not all come after the divider release at {release * 1e9:g} ns")
-    return release + (edges - release) * f_probe / f_new
-
-
 def open_loop_frequency(time, wave, t_to):
-    """Tank frequency from FIRST_FB less a period to t_to, while the PFD is still held off."""
+    """Tank frequency from PROBE_FROM to t_to, while the PFD is still held off."""
     inside = time <= t_to
-    return measure.frequency(time[inside], (wave["tp"] - wave["tn"])[inside], 0.0, t_from=FIRST_FB - REF_PERIOD)
+    return measure.frequency(time[inside], (wave["tp"] - wave["tn"])[inside], 0.0, t_from=PROBE_FROM)
 
 
-def probe(vdd, code, vtune, includes, name):
-    """Pump held off: tank frequency, fb edges and the reference buffer's delay."""
-    time, wave = simulate(name, vdd, code, vtune, PROBE_REF_DELAY, None, PROBE_STOP, includes)
-    f_tank = measure.frequency(time, wave["tp"] - wave["tn"], 0.0, t_from=FIRST_FB - REF_PERIOD)
-    fb_edges = measure.crossings(time, wave["fb"], vdd / 2)
-    ref_buf_edge = measure.crossings(time, wave["ref_buf"], vdd / 2)[0]
-    source_edge = PROBE_REF_DELAY + EDGE / 2
-    return f_tank, fb_edges, ref_buf_edge - source_edge
+def buffer_delay(time, ref_buf, vdd, source_edge):
+    """Delay from the middle of the source's rising edge at source_edge to ref_buf's first rise."""
+    rises = measure.crossings(time, ref_buf, vdd / 2)
+    middle = source_edge + EDGE / 2
+    later = rises[rises > middle]
+    if later.size == 0:
+        raise ValueError(f"ref_buf does not rise after the reference edge at {source_edge * 1e9:g} ns")
+    return later[0] - middle
+
+
+def predicted_target(time, wave, vdd):
+    """(first fb edge after PROBE_FROM, tank period, fb edge one fb period later).
+
+    The period is the mean of PERIOD_SPAN tank periods from one reference period before that
+    fb edge, which the divider turns into RATIO periods of fb.
+    """
+    fb_rises = measure.crossings(time, wave["fb"], vdd / 2)
+    fb_rises = fb_rises[fb_rises >= PROBE_FROM]
+    if fb_rises.size == 0:
+        raise ValueError(f"no fb edge after {PROBE_FROM * 1e9:g} ns")
+    fb_first = fb_rises[0]
+    tank = tank_edges(time, wave)
+    tank = tank[tank >= fb_first - REF_PERIOD]
+    if tank.size < PERIOD_SPAN + 1:
+        raise ValueError(f"{tank.size} tank edges before the fb edge at {fb_first * 1e9:.3f} ns, "
+                         f"need {PERIOD_SPAN + 1}")
+    period = (tank[PERIOD_SPAN] - tank[0]) / PERIOD_SPAN
+    return fb_first, period, fb_first + RATIO * period
+
+
+def placement(fb_target, refbuf_delay):
+    """(reference delay, pfd_en edge, end of the ten cycles) against fb_target."""
+    ref_delay = fb_target - START_ERROR - refbuf_delay - EDGE / 2
+    pfd_on = fb_target - REF_PERIOD / 2
+    stop = fb_target + CYCLES * REF_PERIOD + REF_PERIOD / 4
+    return ref_delay, pfd_on, stop
+
+
+# Differences allowed for the rounding of the printout and for ngspice's own interpolation
+AGREEMENT = {"fb_first": 0.02e-12, "tank_period": 1e-16, "fb_target": 0.05e-12, "ref_delay": 0.05e-12,
+             "pfd_on": 0.05e-12, "run_end": 0.05e-12, "f_probe": 20e3}
+
+
+def check_agreement(control, own):
+    """Raise unless each value that the deck's control block printed matches the bench's own."""
+    for name, tolerance in AGREEMENT.items():
+        if name not in own:
+            continue
+        if name not in control:
+            raise ValueError(f"the control block printed no {name}")
+        if not abs(control[name] - own[name]) <= tolerance:
+            raise ValueError(f"{name}: control block {control[name]:.6e}, bench {own[name]:.6e}")
+
+
+def printed(log, names=PLACEMENT):
+    """{name: value} of the values the control block printed; a missing one is left out."""
+    values = {}
+    for name in names:
+        try:
+            values[name] = simrun.measured(log, name)
+        except simrun.SimulationError:
+            pass
+    return values
+
+
+# RUNS
+
+def measure_buffer_delay(vdd, code, vtune, includes):
+    time, wave = simulate("refbuf_delay", vdd, code, vtune, DELAY_EDGE, DELAY_STOP, includes)
+    return buffer_delay(time, wave["ref_buf"], vdd, DELAY_EDGE)
+
+
+def probe_and_cycles(name, vdd, code, vtune, refbuf_delay, includes):
+    """The placed run. Returns (placement and probe figures, probe data, ten-cycle data or None)."""
+    folder = simrun.workdir(BENCH)
+    probe_data = fresh(folder, f"{name}_probe.data")
+    cycles_data = fresh(folder, f"{name}.data")
+    body = circuit(vdd, code, vtune, parked(), parked())
+    control = placed_run(vdd, refbuf_delay, probe_data.name, cycles_data.name)
+    log = simrun.run(BENCH, name, "\n".join(body + control), extra_includes=includes)
+    if not probe_data.exists():
+        found = re.search(r"(?m)^cycles: .*$", log)
+        raise ValueError(found.group(0) if found else f"{name}: the control block stopped before the PFD")
+
+    probe_time, probe_wave = read_data(probe_data)
+    fb_first, period, target = predicted_target(probe_time, probe_wave, vdd)
+    ref_delay, pfd_on, stop = placement(target, refbuf_delay)
+    f_probe = measure.frequency(probe_time, probe_wave["tp"] - probe_wave["tn"], 0.0, t_from=PROBE_FROM)
+    own = {"fb_first": fb_first, "tank_period": period, "fb_target": target, "ref_delay": ref_delay,
+           "pfd_on": pfd_on, "run_end": stop, "f_probe": f_probe}
+    check_agreement(printed(log), own)
+
+    on_target = abs(f_probe - TARGET_HZ) <= FREQUENCY_TOLERANCE
+    if on_target != cycles_data.exists():
+        raise ValueError(f"{name}: the control block and the bench disagree on the open-loop frequency "
+                         f"{f_probe / 1e9:.6f} GHz")
+    cycles = read_data(cycles_data) if on_target else None
+    if cycles is not None and cycles[0][-1] < stop:
+        raise ValueError(f"{name}: the ten cycles end at {cycles[0][-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
+    return own, (probe_time, probe_wave), cycles
 
 
 def main():
@@ -216,31 +423,27 @@ def main():
         code, lock_vtune, kvco = vco.find_lock(BENCH, TARGET_HZ)
         _, netlist, _ = simrun.inputs(BENCH)
         includes = kit_cells_missing(netlist) + [TOP]
+        refbuf_delay = measure_buffer_delay(vdd, code, lock_vtune, includes)
+
+        # PROBE AND TEN CYCLES
+        vtune = lock_vtune
+        probe, _, cycles = probe_and_cycles("cycles", vdd, code, vtune, refbuf_delay, includes)
+        first_probe_hz = probe["f_probe"]
 
         # FREQUENCY TRIM
-        # One probe serves: the trim is linear in Kvco, and fb's edges move with the tank's
-        # period. The ten-cycle run checks the trimmed frequency before the PFD starts.
-        vtune = lock_vtune
-        f_tank, fb_edges, refbuf_delay = probe(vdd, code, vtune, includes, "probe")
-        first_probe_hz = f_tank
-        if abs(f_tank - TARGET_HZ) > FREQUENCY_TOLERANCE:
-            vtune += (TARGET_HZ - f_tank) / kvco
-            fb_edges = retimed_edges(fb_edges, f_tank, TARGET_HZ)
-
-        # REFERENCE PLACEMENT
-        later = fb_edges[fb_edges >= FIRST_FB]
-        if later.size == 0:
-            raise ValueError(f"no fb edge after {FIRST_FB * 1e9:g} ns in the probe run")
-        fb_target = later[0]
-        ref_delay = fb_target - START_ERROR - refbuf_delay - EDGE / 2
-        pfd_on = fb_target - REF_PERIOD / 2
-        stop = fb_target + CYCLES * REF_PERIOD + REF_PERIOD / 4
+        # The trim is linear in Kvco. The trimmed run starts again from time zero and places
+        # the reference against its own fb edges.
+        if cycles is None:
+            vtune += (TARGET_HZ - first_probe_hz) / kvco
+            probe, _, cycles = probe_and_cycles("trimmed", vdd, code, vtune, refbuf_delay, includes)
+            if cycles is None:
+                raise ValueError(f"the trimmed tank runs at {probe['f_probe'] / 1e9:.5f} GHz before the PFD starts")
 
         # TEN CYCLES
-        time, wave = simulate("cycles", vdd, code, vtune, ref_delay, pfd_on, stop, includes)
-        f_tank = open_loop_frequency(time, wave, pfd_on)
+        time, wave = cycles
+        f_tank = open_loop_frequency(time, wave, probe["pfd_on"])
         if abs(f_tank - TARGET_HZ) > FREQUENCY_TOLERANCE:
-            raise ValueError(f"the trimmed tank runs at {f_tank / 1e9:.5f} GHz before the PFD starts")
+            raise ValueError(f"the tank runs at {f_tank / 1e9:.5f} GHz before the PFD starts")
         ref_edges = measure.crossings(time, wave["ref_buf"], vdd / 2)
         fb_edges = measure.crossings(time, wave["fb"], vdd / 2)
         ref_times, offsets = measure.edge_pairs(ref_edges, fb_edges)
@@ -253,6 +456,9 @@ def main():
         counts = fb_period_counts(tank_edges(time, wave), ref_times, offsets)
         c1_start, correction = c1_correction(time, wave["c1"], ref_times, offsets[0])
         power = supply_power(time, wave["supply"], vdd, ref_times)
+
+        # DIV6 FROM ITS ILLEGAL STATES
+        recovery = divchain.illegal_start(BENCH)
     except (RuntimeError, ValueError, OSError) as error:
         simrun.fail(str(error))
 
@@ -270,6 +476,9 @@ def main():
     print(f"c1_start_v = {c1_start:.5f}")
     print(f"correction_mv = {correction * 1e3:.3f}")
     print(f"power_mw = {power * 1e3:.3f}")
+    for state, clocks in recovery.items():
+        print(f"div6_recovery_clocks_from_{state} = {clocks}")
+    print(f"div6_recovery_clocks = {max(recovery.values())}")
     print(f"cpu_minutes = {simrun.cpu_minutes():.3f}")
 
 

@@ -24,7 +24,6 @@ RAMP_START = 4e-6               # lock at 125 C comes about 1 us after the enabl
 RAMP_TIME = 200e-6
 HOLD_TIME = 4e-6                # a step asked for at the ramp's end is taken inside it
 RAMP_MINBREAK = 20e-12
-NOMINAL_VDD = 1.2
 
 # REGISTERS
 CONTROL, BAND_VALUE = 0, 1
@@ -219,12 +218,6 @@ def ramp_figures(trace, enable):
 def main():
     corner = simrun.corner()
     vdd = corner["vdd"]
-    # The ramp is defined at the typical process and supply. signoff also starts the bench at
-    # the other corners for a stretch row, and a whole ramp there would cost about 13 CPU minutes
-    # a corner of CI's budget, so those runs stop with the reason.
-    if corner["process"] != "tt" or abs(vdd - NOMINAL_VDD) > 1e-9:
-        simrun.fail(f"the temperature ramp is defined at the typical process and supply, not at the "
-                    f"{corner['name']} corner ({corner['process']}, {vdd:g} V), so this run is not made")
     try:
         simrun.ensure_built()
         model = cosim.fit_model(BENCH, vdd)

@@ -47,6 +47,8 @@ def fit_oscillator(bench, vdd):
     poly, centre = vco.fit(band, vdd)
     vtunes, _ = vco.curve(band)
     oscillator = oscillator_from_fit(poly, centre, vtunes, code)
+    # The settling run holds its band code, yet with the card's default step in place of this
+    # one, and nothing else changed, its ripple at typical moved from 0.89 to 0.50 ps
     neighbour = code + 1 if code < 31 else code - 1
     neighbour_hz = vco.tuning_curve(bench, neighbour, [vdd / 2])[0]
     step = (neighbour_hz - oscillator.frequency(vdd / 2)) / (neighbour - code)

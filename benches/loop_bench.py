@@ -19,6 +19,10 @@ from settling import BAND, WINDOW, agreement, distinct_times, drift, overshoot, 
 
 BENCH = "loop"
 START_ERROR = 300e-12           # fb late, so the pump starts with up pulses
+# After the overshoot the transistor loop relaxes to its static error with about 245 ns at
+# typical. Stopped 20 cycles after the offsets enter the 20 ps band (at 566 ns) the run reads
+# a residual of 19.9 ps and a ripple of 4.6 ps against 8.9 and 0.9 ps at 0.9 us, far beyond the
+# ripple, so the run keeps its length.
 STOP = 0.9e-6
 CALIBRATION_STOP = 6e-9
 FLAT_LIMIT = 2e-12              # s of drift across the last 20 offsets

@@ -7,7 +7,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
-import divchain  # noqa: E402
+import coldstart  # noqa: E402
+import cosim  # noqa: E402
 import fits  # noqa: E402
 import loop  # noqa: E402
 import pump  # noqa: E402
@@ -90,23 +91,35 @@ def main():
         lines.append(f"{name} = {value:.{digits}g}" if isinstance(value, float) else f"{name} = {value}")
 
     try:
+        simrun.ensure_built()
         oscillator, bank = fits.bank_oscillator(BENCH, vdd)
         bands = covering_bands(oscillator, vdd)
         pump_fit = pump.loop_fits(vdd)
         network = fits.filter_network(BENCH, vdd)
         c_hold = fits.hold_capacitance(BENCH, vdd)
         thresholds = fits.window_thresholds(BENCH, vdd)
+        phase_window = fits.pwin_fit(BENCH, vdd)
         chain = bank["chain"]
-        recovery = divchain.illegal_start(BENCH)
 
+        # varactor loads of the loop cases and of the cold start's lock point, in one deck
         points = {(band["code"], label): vtune for band in bands
                   for label, (vtune, _) in zip(("kmin", "kmax"), kvco_extremes(oscillator, band["code"], vdd))}
-        measured = fits.vtune_loads(BENCH, vdd, [(code, vtune) for (code, _), vtune in points.items()])
+        lock_code, lock_vtune = cosim.lock_point(oscillator, bank, vdd)
+        pairs = [(code, vtune) for (code, _), vtune in points.items()] + [(lock_code, lock_vtune)]
+        measured = fits.vtune_loads(BENCH, vdd, pairs)
         loads = {key: measured[(key[0], vtune)] for key, vtune in points.items()}
         cases = loop_cases(oscillator, bands, pump_fit, network, c_hold, loads, vdd)
         for case in cases:
             case["bw"] = loop.bandwidth(case["parameters"])
             case["pm"] = loop.phase_margin(case["parameters"])
+
+        # COLD START
+        # The logic runs the same fits, at the nominal duty, through d_cosim.
+        model = cosim.assemble_model(oscillator, bank, pump_fit, network, c_hold, thresholds, phase_window,
+                                     measured[(int(lock_code), float(lock_vtune))], vdd)
+        fit_minutes = simrun.cpu_minutes()
+        start, trace, written = coldstart.cold_start(BENCH, model)
+        start_minutes = simrun.cpu_minutes() - fit_minutes
     except (simrun.SimulationError, ValueError, KeyError, OSError) as error:
         simrun.fail(" ".join(str(error).split()) or type(error).__name__)
 
@@ -133,9 +146,6 @@ def main():
     say("fit_divider_amplitude_v", bank["tank_amplitude_v"])
     for block, power in chain["block_power_w"].items():
         say(f"power_mw_{block}", power * 1e3)
-    for state, clocks in recovery.items():
-        say(f"div6_recovery_clocks_from_{state}", clocks)
-    say("div6_recovery_clocks", max(recovery.values()))
     for band in bands:
         code = band["code"]
         say(f"fit_f_ghz_c{code}_vl", band["f_vl_hz"] / 1e9)
@@ -157,10 +167,24 @@ def main():
     say("bw_mhz_min", min(case["bw"] for case in cases) / 1e6)
     say("bw_mhz_max", max(case["bw"] for case in cases) / 1e6)
     say("pm_deg_min", min(case["pm"] for case in cases))
+
+    # COLD START ROWS
+    for name in ("fit_lock_vtune_v", "fit_kvco_lock_mhz_per_v", "fit_icp_ua", "fit_mismatch_pct", "fit_switch_ohm",
+                 "fit_sample_delay_ns", "fit_sample_width_ns", "fit_pfd_reset_delay_ns", "fit_pwin_late_ns",
+                 "fit_pwin_early_ns", "fit_pwin_flag_delay_ns", "fit_vtune_load_ff"):
+        say(name, model.figures[name], 5)
+    for name, value in start.items():
+        say(name, value)
+    say("start_cpu_minutes", start_minutes, 3)
     say("cpu_minutes", simrun.cpu_minutes(), 3)
-    (simrun.workdir(BENCH) / "model.json").write_text(json.dumps({
+    folder = simrun.workdir(BENCH)
+    (folder / "model.json").write_text(json.dumps({
         "corner": corner, "cases": [{**{key: case[key] for key in ("code", "extreme", "vtune", "duty", "bw", "pm")},
                                      "parameters": asdict(case["parameters"])} for case in cases]}, indent=1))
+    coldstart.save_trace(trace, folder / "start_trace.npz", written)
+    (folder / "start.json").write_text(json.dumps({"corner": corner["name"], **start, **model.figures}, indent=1))
+    lines.append(f"note: cold start on {corner['name']} from 0 V, CONTROL written with enable, track_enable and "
+                 f"the untrimmed pump; every block behavioural with this bench's fits, the logic through d_cosim")
     print("\n".join(lines))
 
 

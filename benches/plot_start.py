@@ -51,7 +51,7 @@ def main():
     for axis in axes:
         axis.axvline(lock, color="0.4", linewidth=0.7, linestyle="--")
         axis.grid(True, linewidth=0.3)
-    axes[0].set_title(f"Cold start (bench start), {info['corner']} corner, model with the logic\n"
+    axes[0].set_title(f"Cold start (model bench), {info['corner']} corner, model with the logic\n"
                       f"search ends at code {info['search_end_code']}, lock at {lock:.2f} us on code "
                       f"{info['lock_code']}", fontsize=8)
     figure.tight_layout()

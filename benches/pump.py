@@ -23,7 +23,10 @@ SAMPLE_BEFORE_EDGE = 0.3e-9  # filter read after the hold pulse and before the n
 STOP_AFTER_EDGE = 0.3e-9  # the last ref edge reaches the PFD inside the run
 
 OFFSETS = (-50e-12, 50e-12)  # fb minus ref at the sources
-SEGMENT_CYCLES = 2  # cycles at each offset of a balance run, after the first
+# Cycles at each offset of a balance run, after the start cycle. One cycle moves the zero by 0.07
+# to 0.67 ps against two (doc/notes/pump-balance-cycles.md), inside the charge read's own change
+# of up to 0.5 fC from cycle to cycle, and the worst of VL, vmid and VH by at most 0.16 ps.
+SEGMENT_CYCLES = 1
 EXTRA_OFFSET_STEP = 100e-12
 EXTRA_OFFSET_LIMIT = 300e-12
 
@@ -232,10 +235,11 @@ def filter_charge(c1, pump_out, vtune):
     return C1 * np.asarray(c1) + C2 * np.asarray(pump_out) + C_HOLD * np.asarray(vtune)
 
 
-def net_charge_per_cycle(t, charge, ref_edges, skip=1):
+def net_charge_per_cycle(t, charge, ref_edges, skip=1, readings=3):
     """Slope of the filter charge per reference period, read once a cycle before each ref edge.
 
-    The first skip cycles carry the PFD's start and are left out; at least three readings remain.
+    The first skip cycles carry the PFD's start and are left out; at least readings remain
+    (two for one cycle of a balance segment).
     """
     time = np.asarray(t, dtype=float)
     values = np.asarray(charge, dtype=float)
@@ -245,8 +249,10 @@ def net_charge_per_cycle(t, charge, ref_edges, skip=1):
         raise ValueError("filter charge has NaN or infinite values")
     reads = measure.edges(ref_edges, "ref edges")[skip:] - SAMPLE_BEFORE_EDGE
     reads = reads[(reads > time[0]) & (reads <= time[-1])]
-    if reads.size < 3:
-        raise ValueError(f"{reads.size} filter readings after the first cycle, need three")
+    if readings < 2:
+        raise ValueError(f"a slope needs two readings, not {readings}")
+    if reads.size < readings:
+        raise ValueError(f"{reads.size} filter readings after the first cycle, need {readings}")
     samples = np.interp(reads, time, values)
     slope = np.polyfit(reads, samples, 1)[0]
     return float(slope * REF_PERIOD)
@@ -431,14 +437,20 @@ def varactor_load(vdd):
 def segment_results(run, count):
     """(mean offset, net charge per cycle) of each offset segment of a balance run."""
     charge = filter_charge(run["c1"], run["pump_out"], run["vtune"])
+    ref_edges = measure.edges(run["ref_edges"], "ref edges")
+
+    # A lost or doubled ref edge would shift every later segment onto the wrong cycles
+    if np.any(np.abs(np.diff(ref_edges) - REF_PERIOD) > 0.1 * REF_PERIOD):
+        raise ValueError("ref edges are not one reference period apart")
+
     results = []
     for segment in range(count):
         first = 1 + segment * SEGMENT_CYCLES
-        edges = run["ref_edges"][first:first + SEGMENT_CYCLES + 1]
+        edges = ref_edges[first:first + SEGMENT_CYCLES + 1]
         if edges.size != SEGMENT_CYCLES + 1:
             raise ValueError(f"segment {segment}: {edges.size} ref edges, need {SEGMENT_CYCLES + 1}")
         results.append((mean_offset(edges[:-1], run["fb_edges"], skip=0),
-                        net_charge_per_cycle(run["t"], charge, edges, skip=0)))
+                        net_charge_per_cycle(run["t"], charge, edges, skip=0, readings=SEGMENT_CYCLES + 1)))
     return results
 
 
@@ -682,7 +694,6 @@ def figures(vdd):
     """(figures to print, reasons the bench fails)."""
     if not netlist_has("bias"):
         raise ValueError("the netlist has no bias block")
-    currents = pump_currents(vdd)
     loads = varactor_load(vdd)
     errors, settings = static_errors(vdd, loads)
 
@@ -692,7 +703,7 @@ def figures(vdd):
     lines["phase_error_ps"] = largest_magnitude(errors.values()) * 1e12
 
     # A mismatch sample is judged on its static error alone, so the oscillator
-    # fit, the spur runs and the preset runs are left to the corners.
+    # fit, the spur runs, the preset runs and the pump currents are left to the corners.
     if not simrun.corner()["seed"]:
         kvco = oscillator_gain(vdd)
         spurs, timing = duty_runs(vdd, settings, loads, kvco)
@@ -722,15 +733,17 @@ def figures(vdd):
         lines["preset_tail_pct"] = preset["tail_share"] * 100
         lines["preset_vmid_dip_mv"] = preset["dip"] * 1e3
         failures += preset_failures(preset)
-    mismatch = {}
-    for point in ("vl", "vh"):
-        up, dn = currents[f"up_{point}"], currents[f"dn_{point}"]
-        lines[f"up_ua_{point}"] = up * 1e6
-        lines[f"dn_ua_{point}"] = dn * 1e6
-        mismatch[point] = mismatch_pct(up, dn)
-        lines[f"mismatch_pct_{point}"] = mismatch[point]
-    lines["mismatch_pct"] = largest_magnitude(mismatch.values())
-    lines["pump_power_mw"] = currents["power_vmid"] * 1e3
+
+        currents = pump_currents(vdd)
+        mismatch = {}
+        for point in ("vl", "vh"):
+            up, dn = currents[f"up_{point}"], currents[f"dn_{point}"]
+            lines[f"up_ua_{point}"] = up * 1e6
+            lines[f"dn_ua_{point}"] = dn * 1e6
+            mismatch[point] = mismatch_pct(up, dn)
+            lines[f"mismatch_pct_{point}"] = mismatch[point]
+        lines["mismatch_pct"] = largest_magnitude(mismatch.values())
+        lines["pump_power_mw"] = currents["power_vmid"] * 1e3
     return lines, failures
 
 

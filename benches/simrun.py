@@ -168,14 +168,19 @@ def run(bench, name, body, extra_includes=(), timeout_steps=None):
     log = folder / f"{name}.log"
     # stderr goes to its own file because a warning can land inside a printed number
     with open(log, "w") as out, open(folder / f"{name}.err", "w") as err:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=environment,
-                              stdout=out, stderr=err)
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, env=environment,
+                                   stdout=out, stderr=err)
+        # wait4 gives this deck's own CPU time, also while other decks run side by side
+        _, status, usage = os.wait4(process.pid, 0)
+        returncode = process.returncode = os.waitstatus_to_exitcode(status)
+    with open(folder / "deck_cpu.txt", "a") as ledger:
+        ledger.write(f"{name} {usage.ru_utime + usage.ru_stime:.2f}\n")
     text = log.read_text(errors="replace")
     found = ERROR_LINE.search(text + "\n" + (folder / f"{name}.err").read_text(errors="replace"))
     if found:
         raise SimulationError(f"{name}: {found.group(0).strip()[:120]} (see {log})")
-    if done.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exit code {done.returncode} (see {log})")
+    if returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit code {returncode} (see {log})")
     return text
 
 

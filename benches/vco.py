@@ -21,6 +21,15 @@ START_TIME = 2.5e-9
 SETTLE_TIME = 1.5e-9
 MEASURE_TIME = 1.0e-9       # six cycles; against 1.5 ns it moved Kvco by at most 2 MHz/V on codes 14 and 20
 VTUNE_EDGE = 100e-12
+
+# lock_band's guide only picks a band code, and the codes lie 26 to 34 MHz apart. The start-up
+# kick has died out 0.75 ns after the start, and from there the guide's frequency stays within
+# 2.5 MHz of the settled one (codes 8, 16 and 24 run for 6 ns at each corner), so its decks
+# measure three cycles from 0.75 ns and stop. Its frequencies feed no figure.
+LOCK_GUIDE_CODES = (8, 16, 24)
+LOCK_GUIDE_START_TIME = 0.75e-9
+LOCK_GUIDE_MEASURE_TIME = 0.5e-9
+
 FIT_MARGIN = 0.05          # V beyond VL and VH, so that the cubic's slope at the window's edges is not an end effect
 FIT_RESIDUAL_LIMIT = 3e6   # Hz; a cubic that misses a point by more reads Kvco wrongly
 KVCO_GRID = 81
@@ -73,14 +82,16 @@ def point_label(vtune):
     return f"v{vtune:.2f}".replace(".", "p")
 
 
-def schedule(count):
+def schedule(count, start_time=None, measure_time=None):
     """(step time, measure from, measure to) of each point in one transient."""
+    start_time = START_TIME if start_time is None else start_time
+    measure_time = MEASURE_TIME if measure_time is None else measure_time
     slots = []
     start = 0.0
     for i in range(count):
-        settle = START_TIME if i == 0 else SETTLE_TIME
-        slots.append((start, start + settle, start + settle + MEASURE_TIME))
-        start += settle + MEASURE_TIME
+        settle = start_time if i == 0 else SETTLE_TIME
+        slots.append((start, start + settle, start + settle + measure_time))
+        start += settle + measure_time
     return slots
 
 
@@ -126,8 +137,8 @@ def voltage(node):
     return "0" if node in ("0", "gnd") else f"v({node})"
 
 
-def transient_deck(code, vtunes, vdd, stress_pairs=()):
-    slots = schedule(len(vtunes))
+def transient_deck(code, vtunes, vdd, stress_pairs=(), start_time=None, measure_time=None):
+    slots = schedule(len(vtunes), start_time, measure_time)
     corners = [f"0 {vtunes[0]:.4f}"]
     for (start, _, _), previous, vtune in zip(slots[1:], vtunes, vtunes[1:]):
         corners.append(f"{start:.4e} {previous:.4f} {start + VTUNE_EDGE:.4e} {vtune:.4f}")
@@ -268,7 +279,7 @@ def stress_pairs(netlist):
 
 # MEASUREMENT
 
-def measure_transient(path, vtunes, vdd):
+def measure_transient(path, vtunes, vdd, start_time=None, measure_time=None):
     """Frequency, tank amplitude and buffer swing in each window, and the core's and buffer's supply power."""
     if len(vtunes) == 0:
         raise ValueError("no tuning voltages given")
@@ -278,7 +289,7 @@ def measure_transient(path, vtunes, vdd):
     tank = tank_p - tank_n
     output = out_p - out_n
     points = []
-    slots = schedule(len(vtunes))
+    slots = schedule(len(vtunes), start_time, measure_time)
     for vtune, (_, t_from, t_to) in zip(vtunes, slots):
         inside = (t >= t_from) & (t <= t_to)
         amplitude = min(tank[inside].max(), -tank[inside].min())
@@ -320,11 +331,13 @@ def measure_small_signal(log, path):
 
 # RUNS
 
-def run_codes(bench, codes, vtunes, with_small_signal=False, with_stress=False, vdd=None):
+def run_codes(bench, codes, vtunes, with_small_signal=False, with_stress=False, vdd=None,
+              start_time=None, measure_time=None):
     vdd = simrun.corner()["vdd"] if vdd is None else vdd
     codes = list(codes)
     pairs = stress_pairs(simrun.inputs(bench)[1]) if with_stress else ()
-    jobs = [(f"vco_tran_c{code}", transient_deck(code, vtunes, vdd, pairs), ()) for code in codes]
+    jobs = [(f"vco_tran_c{code}", transient_deck(code, vtunes, vdd, pairs, start_time, measure_time), ())
+            for code in codes]
     if with_small_signal:
         pair = pair_devices(simrun.inputs(bench)[1])
         jobs += [(f"vco_ac_c{code}", small_signal_deck(code, vdd, pair), ()) for code in codes]
@@ -334,7 +347,8 @@ def run_codes(bench, codes, vtunes, with_small_signal=False, with_stress=False, 
     folder = simrun.workdir(bench)
     results = {}
     for code in codes:
-        points, core, buffer = measure_transient(folder / f"vco_tank_c{code}.txt", vtunes, vdd)
+        points, core, buffer = measure_transient(folder / f"vco_tank_c{code}.txt", vtunes, vdd,
+                                                 start_time, measure_time)
         result = {"code": code, "points": points, "core_power_w": core, "buffer_power_w": buffer}
         if with_stress:
             log = logs[f"vco_tran_c{code}"]
@@ -391,6 +405,20 @@ def ends(result, vdd):
     if low < vtunes[0] - 1e-9 or high > vtunes[-1] + 1e-9:
         raise ValueError(f"code {result['code']}: window {low:.3f} to {high:.3f} V beyond the measured points")
     return tuple(float(np.interp(v, vtunes, freqs)) for v in (low, middle, high))
+
+
+def within_window(result, vdd):
+    """The run without its points outside VL to VH."""
+    low, _, high = window(vdd)
+    points = [p for p in result["points"] if low - 1e-9 <= p["vtune"] <= high + 1e-9]
+    return {**result, "points": points}
+
+
+def chord(result, vdd):
+    """Slope (Hz/V) of the straight line from VL to VH."""
+    low, _, high = window(vdd)
+    f_low, _, f_high = ends(result, vdd)
+    return (f_high - f_low) / (high - low)
 
 
 def local_slopes(result):
@@ -472,9 +500,10 @@ def lock_band(bench, target_hz=6.0e9):
     """(code, vtune, Kvco in Hz/V, that band's result) for the target at the bench's corner."""
     vdd = simrun.corner()["vdd"]
     middle = window(vdd)[1]
-    guide = run_codes(bench, [8, 16, 24], [middle])
-    inverse = [guide[c]["points"][0]["f_hz"] ** -2 for c in (8, 16, 24)]
-    fit_inverse = np.polyfit([8, 16, 24], inverse, 2)
+    guide = run_codes(bench, LOCK_GUIDE_CODES, [middle],
+                      start_time=LOCK_GUIDE_START_TIME, measure_time=LOCK_GUIDE_MEASURE_TIME)
+    inverse = [guide[c]["points"][0]["f_hz"] ** -2 for c in LOCK_GUIDE_CODES]
+    fit_inverse = np.polyfit(LOCK_GUIDE_CODES, inverse, 2)
     guess = int(round(min(CODES, key=lambda c: abs(np.polyval(fit_inverse, c) - target_hz ** -2))))
     results = run_codes(bench, [guess], tuning_points(vdd))
     low, _, high = ends(results[guess], vdd)
@@ -519,29 +548,24 @@ def check_coverage(results, covering, vdd):
 # SWEEP
 
 def find_covering(bench, vdd, with_stress):
-    """(fitted runs by code, other runs by code, covering codes). The guide runs three codes,
-    every code it predicts and each neighbour of a covering code gets a short run at VL, vmid
-    and VH, and the cubic's points are run at both ends of the covering bands and at the lock
-    code, where Kvco is largest, least and used."""
+    """(runs by code, covering codes). The guide runs three codes, and every code it predicts and
+    each neighbour of a covering code gets a short run at VL, vmid and VH."""
     # The guide reaches the pump's limits only where the stress figure needs them
     guide = guide_points(vdd) if with_stress else probe_points(vdd)
-    others = run_codes(bench, GUIDE_CODES, guide, with_stress=with_stress, vdd=vdd)
-    wanted = predict_codes(others, vdd, PREDICTION_MARGIN)
+    runs = run_codes(bench, GUIDE_CODES, guide, with_stress=with_stress, vdd=vdd)
+    wanted = predict_codes(runs, vdd, PREDICTION_MARGIN)
     while True:
-        missing = sorted(wanted - set(others))
+        missing = sorted(wanted - set(runs))
         if missing:
-            others.update(run_codes(bench, missing, probe_points(vdd), with_stress=with_stress, vdd=vdd))
-        covering = sorted(c for c, r in others.items() if covers(r, vdd))
+            runs.update(run_codes(bench, missing, probe_points(vdd), with_stress=with_stress, vdd=vdd))
+        covering = sorted(c for c, r in runs.items() if covers(r, vdd))
         if not covering:
             raise ValueError("no band reaches 5.85 to 6.15 GHz inside the tuning window")
-        unknown = {c + s for c in covering for s in (-1, 1) if c + s in CODES} - set(others)
+        unknown = {c + s for c in covering for s in (-1, 1) if c + s in CODES} - set(runs)
         if not unknown:
             break
         wanted |= unknown
-    lock = lock_point({c: others[c] for c in covering}, vdd, 6.0e9)[0]
-    fitted = sorted({covering[0], covering[-1], lock})
-    full = run_codes(bench, fitted, tuning_points(vdd), with_stress=with_stress, vdd=vdd)
-    return full, others, covering
+    return runs, covering
 
 
 def steps(runs, covering, vdd):
@@ -554,7 +578,12 @@ def band_fits(bench, vdd=None):
     """One dict per fitted covering code at the bench's corner: frequencies, Kvco (Hz/V) from the
     derivative of a cubic fit, the step to the next code at vmid, and the least tank amplitude."""
     vdd = simrun.corner()["vdd"] if vdd is None else vdd
-    full, others, covering = find_covering(bench, vdd, with_stress=False)
+    others, covering = find_covering(bench, vdd, with_stress=False)
+
+    # cubic points at both ends of the covering bands and at the lock code
+    lock = lock_point({c: others[c] for c in covering}, vdd, 6.0e9)[0]
+    fitted = sorted({covering[0], covering[-1], lock})
+    full = run_codes(bench, fitted, tuning_points(vdd), vdd=vdd)
     step_by_code = steps({**others, **full}, covering, vdd)
     fits = []
     for code in sorted(set(covering) & set(full)):
@@ -583,12 +612,12 @@ def band_fits(bench, vdd=None):
 
 def sweep(bench, vdd=None):
     vdd = simrun.corner()["vdd"] if vdd is None else vdd
-    full, others, covering = find_covering(bench, vdd, with_stress=True)
+    runs, covering = find_covering(bench, vdd, with_stress=True)
     gains = small_signal(bench, SMALL_SIGNAL_CODES, vdd)
-    return full, others, covering, gains
+    return runs, covering, gains
 
 
-def report(full, others, covering, gains, vdd):
+def report(runs, covering, gains, vdd):
     lines = []
 
     def say(name, value, digits=4):
@@ -599,8 +628,7 @@ def report(full, others, covering, gains, vdd):
     if not gains:
         raise ValueError("no start-up gain measured")
     # Python's min and max pass over a NaN unless it comes first, so refuse one here
-    everything = {**others, **full}
-    for c, result in everything.items():
+    for c, result in runs.items():
         figures = [result[key] for key in ("core_power_w", "buffer_power_w", "stress_v")]
         figures += [point[key] for point in result["points"]
                     for key in ("f_hz", "tank_amplitude_v", "swing_v", "stress_v")]
@@ -608,38 +636,34 @@ def report(full, others, covering, gains, vdd):
             raise ValueError(f"code {c}: a measured figure is not finite")
     if not np.all(np.isfinite([x for g in gains.values() for x in g])):
         raise ValueError("a start-up gain figure is not finite")
-    check_coverage(everything, covering, vdd)
+    check_coverage(runs, covering, vdd)
 
     low, _, high = window(vdd)
-    in_window = [p for r in everything.values() for p in r["points"]
+    in_window = [p for r in runs.values() for p in r["points"]
                  if low - FIT_MARGIN - 1e-9 <= p["vtune"] <= high + FIT_MARGIN + 1e-9]
-    at_rails = [p for r in everything.values() for p in r["points"]
+    at_rails = [p for r in runs.values() for p in r["points"]
                 if p["vtune"] < low - FIT_MARGIN - 1e-9 or p["vtune"] > high + FIT_MARGIN + 1e-9]
     if not at_rails:
         raise ValueError("no stress run at the pump's compliance limits")
-    lows = [ends(r, vdd)[0] for r in everything.values() if len(r["points"]) >= 2]
-    highs = [ends(r, vdd)[2] for r in everything.values() if len(r["points"]) >= 2]
+    lows = [ends(r, vdd)[0] for r in runs.values() if len(r["points"]) >= 2]
+    highs = [ends(r, vdd)[2] for r in runs.values() if len(r["points"]) >= 2]
     f_low, f_high = min(lows), max(highs)
-    least_overlap = overlap(everything, covering, vdd)
-    kvcos = {c: kvco_figures(full[c], vdd) for c in covering if c in full}
-    kvco_min = min(k["min"] for k in kvcos.values())
-    kvco_max = max(k["max"] for k in kvcos.values())
-    step_values = list(steps(everything, covering, vdd).values())
-    code, vtune, lock_kvco = lock_point({c: everything[c] for c in covering}, vdd, 6.0e9)
-    amplitudes = [p["tank_amplitude_v"] for c in covering for p in everything[c]["points"]]
+    least_overlap = overlap(runs, covering, vdd)
+    chords = {c: chord(runs[c], vdd) for c in covering}
+    step_values = list(steps(runs, covering, vdd).values())
+    # the guide's points at the pump's limits stay out of the lock point's interpolation
+    code, vtune, lock_chord = lock_point({c: within_window(runs[c], vdd) for c in covering}, vdd, 6.0e9)
+    amplitudes = [p["tank_amplitude_v"] for c in covering for p in runs[c]["points"]]
 
     say("f_low_ghz", f_low / 1e9)
     say("f_high_ghz", f_high / 1e9)
     say("overlap_pct", least_overlap, 1)
-    say("swing_mv", 1e3 * min(p["swing_v"] for c in covering for p in everything[c]["points"]), 1)
+    say("swing_mv", 1e3 * min(p["swing_v"] for c in covering for p in runs[c]["points"]), 1)
     say("stress_v", max(p["stress_v"] for p in in_window + at_rails), 3)
     say("stress_v_window", max(p["stress_v"] for p in in_window), 3)
     say("stress_v_rails", max(p["stress_v"] for p in at_rails), 3)
-    say("kvco_min_mhz_per_v", kvco_min / 1e6, 1)
-    say("kvco_max_mhz_per_v", kvco_max / 1e6, 1)
-    say("kvco_scaled_min_mhz_per_v", vdd / 1.2 * kvco_min / 1e6, 1)
-    say("kvco_scaled_max_mhz_per_v", vdd / 1.2 * kvco_max / 1e6, 1)
-    say("kvco_spread", kvco_max / kvco_min, 3)
+    say("kvco_chord_min_mhz_per_v", min(chords.values()) / 1e6, 1)
+    say("kvco_chord_max_mhz_per_v", max(chords.values()) / 1e6, 1)
     if step_values:
         say("step_mhz", float(np.mean(step_values)) / 1e6, 1)
     say("margin_low_pct", 100 * (RANGE_LOW_HZ - f_low) / RANGE_LOW_HZ, 2)
@@ -648,22 +672,20 @@ def report(full, others, covering, gains, vdd):
     say("covering_code_last", covering[-1])
     say("lock_code", code)
     say("lock_vtune", vtune, 4)
-    say("lock_kvco_mhz_per_v", lock_kvco / 1e6, 1)
+    say("lock_kvco_chord_mhz_per_v", lock_chord / 1e6, 1)
     say("loop_gain_min", min(g[2] for g in gains.values()), 2)
     say("tank_amplitude_min_v", min(amplitudes), 3)
     say("tank_amplitude_max_v", max(amplitudes), 3)
-    say("core_power_mw", 1e3 * max(everything[c]["core_power_w"] for c in covering), 3)
-    say("core_current_ma", 1e3 * max(everything[c]["core_power_w"] for c in covering) / vdd, 3)
-    say("obuf_power_mw", 1e3 * max(everything[c]["buffer_power_w"] for c in covering), 3)
+    say("core_power_mw", 1e3 * max(runs[c]["core_power_w"] for c in covering), 3)
+    say("core_current_ma", 1e3 * max(runs[c]["core_power_w"] for c in covering) / vdd, 3)
+    say("obuf_power_mw", 1e3 * max(runs[c]["buffer_power_w"] for c in covering), 3)
 
-    for c in sorted(everything):
-        result = everything[c]
+    for c in sorted(runs):
+        result = runs[c]
         for point in result["points"]:
             say(f"f_ghz_c{c}_{point_label(point['vtune'])}", point["f_hz"] / 1e9, 4)
-        if c in kvcos:
-            figures = kvcos[c]
-            for place in ("vl", "vmid", "vh"):
-                say(f"kvco_mhz_per_v_c{c}_{place}", figures[place] / 1e6, 1)
+        if c in chords:
+            say(f"kvco_chord_mhz_per_v_c{c}", chords[c] / 1e6, 1)
         say(f"tank_amplitude_v_c{c}", min(p["tank_amplitude_v"] for p in result["points"]), 3)
         say(f"swing_mv_c{c}", 1e3 * min(p["swing_v"] for p in result["points"]), 1)
         say(f"stress_v_c{c}", result["stress_v"], 3)
@@ -681,14 +703,13 @@ def main():
     # hand runs keep one folder per corner, so that corners can run side by side
     bench = BENCH if simrun.under_signoff() else f"{BENCH}/{corner['name']}"
     try:
-        full, others, covering, gains = sweep(bench, corner["vdd"])
-        lines = report(full, others, covering, gains, corner["vdd"])
+        runs, covering, gains = sweep(bench, corner["vdd"])
+        lines = report(runs, covering, gains, corner["vdd"])
     except (simrun.SimulationError, ValueError, OSError) as error:
         simrun.fail(str(error).splitlines()[0])
     data = {"corner": corner, "covering": covering,
             "run": os.path.relpath(simrun.workdir(bench), simrun.ROOT),
-            "results": {str(c): r for c, r in full.items()},
-            "others": {str(c): r for c, r in others.items()},
+            "results": {str(c): r for c, r in runs.items()},
             "gains": {str(c): list(g) for c, g in gains.items()}}
     (simrun.workdir(bench) / "tuning.json").write_text(json.dumps(data, indent=1))
     print("\n".join(lines))

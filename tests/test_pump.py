@@ -61,8 +61,23 @@ def test_net_charge_per_cycle_refuses_missing_or_garbled_data():
         pump.net_charge_per_cycle(t, garbled, edges)
     with pytest.raises(ValueError):
         pump.net_charge_per_cycle(t[::-1], charge, edges)
-    with pytest.raises(ValueError, match="need three"):
+    with pytest.raises(ValueError, match="need 3"):
         pump.net_charge_per_cycle(t, charge, edges[:3])
+    short = t < edges[3] - pump.SAMPLE_BEFORE_EDGE
+    with pytest.raises(ValueError, match="need 3"):
+        pump.net_charge_per_cycle(t[short], charge[short], edges)
+    with pytest.raises(ValueError, match="need 2"):
+        pump.net_charge_per_cycle(t, charge, edges[:2], readings=2)
+    with pytest.raises(ValueError, match="two readings"):
+        pump.net_charge_per_cycle(t, charge, edges, readings=1)
+
+
+def test_net_charge_per_cycle_from_two_readings_is_one_cycle_of_charge():
+    t, charge, edges = staircase()
+    assert pump.net_charge_per_cycle(t, charge, edges[2:4], skip=0, readings=2) == pytest.approx(1 * FC, rel=1e-6)
+    assert pump.net_charge_per_cycle(t, -charge, edges[2:4], skip=0, readings=2) == pytest.approx(-1 * FC, rel=1e-6)
+    # the start cycle's step shows when it is not skipped
+    assert pump.net_charge_per_cycle(t, charge, edges[:2], skip=0, readings=2) > 10 * FC
 
 
 @pytest.mark.parametrize("change", ["nan", "swap", "empty"])
@@ -221,7 +236,8 @@ def test_segment_offsets_hold_each_offset_after_a_start_cycle():
         + [50 * PS] * pump.SEGMENT_CYCLES
 
 
-def test_segment_results_give_each_segment_its_own_offset_and_charge():
+def balance_run():
+    """A balance run's waveforms: -2 fC a cycle at -50 ps and 3 fC at +50 ps, after a 20 fC start."""
     cycles = 1 + 2 * pump.SEGMENT_CYCLES
     t = np.arange(0.0, pump.FIRST_EDGE + cycles * PERIOD + 0.2 * NS, 10 * PS)
     edges = pump.FIRST_EDGE + np.arange(cycles + 1) * PERIOD
@@ -229,13 +245,31 @@ def test_segment_results_give_each_segment_its_own_offset_and_charge():
     per_cycle = np.where(offsets < 0, -2 * FC, 3 * FC)
     per_cycle[0] = 20 * FC
     charge = sum(q * ramp(t, edge, 0.5 * NS) for q, edge in zip(per_cycle, edges))
-    run = {"t": t, "c1": charge / pump.C1, "pump_out": np.zeros_like(t), "vtune": np.zeros_like(t),
-           "ref_edges": edges, "fb_edges": edges + offsets}
-    first, second = pump.segment_results(run, 2)
+    return {"t": t, "c1": charge / pump.C1, "pump_out": np.zeros_like(t), "vtune": np.zeros_like(t),
+            "ref_edges": edges, "fb_edges": edges + offsets}
+
+
+def test_segment_results_give_each_segment_its_own_offset_and_charge():
+    first, second = pump.segment_results(balance_run(), 2)
     assert first == pytest.approx((-50 * PS, -2 * FC), rel=1e-6)
     assert second == pytest.approx((50 * PS, 3 * FC), rel=1e-6)
+
+
+def test_segment_results_refuse_missing_or_garbled_edges():
+    run = balance_run()
+    edges = run["ref_edges"]
     with pytest.raises(ValueError, match="ref edges"):
         pump.segment_results(dict(run, ref_edges=edges[:-2]), 2)
+    with pytest.raises(ValueError, match="period apart"):
+        pump.segment_results(dict(run, ref_edges=np.delete(edges, 1)), 2)
+    with pytest.raises(ValueError, match="period apart"):
+        pump.segment_results(dict(run, ref_edges=np.sort(np.append(edges, edges[1] + 0.2 * NS))), 2)
+    short = run["t"] < edges[-1] - pump.SAMPLE_BEFORE_EDGE
+    with pytest.raises(ValueError, match="need"):
+        pump.segment_results({name: value[short] if name in ("t", "c1", "pump_out", "vtune") else value
+                              for name, value in run.items()}, 2)
+    with pytest.raises(ValueError):
+        pump.segment_results(dict(run, ref_edges=np.where(edges == edges[2], np.nan, edges)), 2)
 
 
 # PRESET
@@ -448,11 +482,13 @@ def test_mismatch_sample_prints_the_static_error_without_the_spur(monkeypatch, c
     monkeypatch.setenv("SIGNOFF_SEED", "7")
     monkeypatch.setattr(pump, "oscillator_gain", lambda vdd: pytest.fail("no oscillator fit in a sample"))
     monkeypatch.setattr(pump, "preset_runs", lambda vdd: pytest.fail("no preset run in a sample"))
+    monkeypatch.setattr(pump, "pump_currents", lambda vdd: pytest.fail("no pump currents in a sample"))
     pump.main()
     printed = capsys.readouterr().out
     assert "phase_error_ps = 10" in printed
     assert "spur_dbc" not in printed
     assert "preset" not in printed
+    assert "mismatch_pct" not in printed
 
 
 # LOOP FITS

@@ -1,3 +1,6 @@
+import json
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -47,9 +50,14 @@ def linear(code, middle_hz, slope_hz_per_v, vtunes=None):
     return {"code": code, "points": points}
 
 
+def short(code, middle_hz, slopes=(KVCO, KVCO), **options):
+    """A short run at VL, vmid and VH."""
+    return band(code, middle_hz, slopes=slopes, vtunes=vco.probe_points(options.get("vdd", VDD)), **options)
+
+
 def bank(middles):
-    """Bands 60 MHz wide, one per code from 14 on."""
-    return {14 + k: band(14 + k, middle) for k, middle in enumerate(middles)}
+    """Short runs of bands 60 MHz wide, one per code from 14 on."""
+    return {14 + k: short(14 + k, middle) for k, middle in enumerate(middles)}
 
 
 def figures(lines):
@@ -134,6 +142,36 @@ def test_local_slopes_of_a_straight_band():
 def test_local_slopes_keep_each_segment_in_place():
     slopes = (240 * MHZ, 114 * MHZ, 150 * MHZ, 180 * MHZ, 60 * MHZ, 90 * MHZ)
     assert vco.local_slopes(band(16, 6.0 * GHZ, slopes)) == pytest.approx(slopes, rel=1e-9)
+
+
+# CHORD
+
+def test_chord_runs_from_vl_to_vh():
+    # 120 MHz/V up to vmid and 200 above it, so 160 MHz/V from VL to VH
+    assert vco.chord(short(16, 6.0 * GHZ, (120 * MHZ, 200 * MHZ)), VDD) == pytest.approx(160 * MHZ, rel=1e-9)
+    assert vco.chord(short(16, 6.0 * GHZ, (200 * MHZ, 120 * MHZ)), VDD) == pytest.approx(160 * MHZ, rel=1e-9)
+    # the points beyond the window leave the chord alone
+    steep_rails = band(16, 6.0 * GHZ, (600 * MHZ, 120 * MHZ, 200 * MHZ, 600 * MHZ), vtunes=vco.guide_points(VDD))
+    assert vco.chord(steep_rails, VDD) == pytest.approx(160 * MHZ, rel=1e-9)
+
+
+def test_chord_takes_the_window_of_the_supply():
+    result = linear(16, 6.0 * GHZ, 150 * MHZ, vco.guide_points(1.26))
+    result["points"][1]["f_hz"] -= 2.1 * MHZ          # VL at 1.26 V
+    assert vco.chord(result, 1.26) == pytest.approx(155 * MHZ, rel=1e-9)
+
+
+def test_chord_refuses_a_run_short_of_the_window():
+    with pytest.raises(ValueError):
+        vco.chord(linear(16, 6.0 * GHZ, 150 * MHZ, [0.4, 0.6, 0.7]), VDD)
+
+
+def test_within_window_drops_the_points_at_the_rails_only():
+    guide = rails(code=16, middle_hz=6.0 * GHZ)
+    inner = vco.within_window(guide, VDD)
+    assert [p["vtune"] for p in inner["points"]] == pytest.approx([0.4, 0.6, 0.8])
+    assert len(guide["points"]) == 5
+    assert inner["code"] == 16 and inner["stress_v"] == guide["stress_v"]
 
 
 # CUBIC FIT
@@ -376,10 +414,11 @@ def test_stress_pairs_fail_on_a_missing_block_or_file(tmp_path):
 
 # TRANSIENT
 
-def transient_file(path, slots, step=2 * PS, current=-2e-3, startup_current=-5e-3, buffer_current=-4e-3):
+def transient_file(path, slots, step=2 * PS, current=-2e-3, startup_current=-5e-3, buffer_current=-4e-3,
+                   start_time=None, measure_time=None):
     """wrdata of the tank, buffer output and core current; slots are
     (frequency, tank amplitude, tank offset, output amplitude, output offset) for each point."""
-    windows = vco.schedule(len(slots))
+    windows = vco.schedule(len(slots), start_time, measure_time)
     t = np.arange(0.0, windows[-1][2] + 20 * vco.TIME_STEP, step)
     index = np.searchsorted([start for start, _, _ in windows], t, side="right") - 1
     f, tank_amplitude, tank_offset, output_amplitude, output_offset = np.array(slots, dtype=float)[index].T
@@ -405,6 +444,19 @@ def test_transient_measures_each_window_on_its_own(tmp_path):
     assert [p["swing_v"] for p in points] == pytest.approx([0.35, 0.28], rel=2e-3)
     assert power == pytest.approx(2.4e-3, rel=1e-6)
     assert buffer_power == pytest.approx(4.8e-3, rel=1e-6)
+
+
+def test_transient_measures_the_windows_of_a_short_run(tmp_path):
+    timing = (vco.LOCK_GUIDE_START_TIME, vco.LOCK_GUIDE_MEASURE_TIME)
+    path = transient_file(tmp_path / "tank.txt", SLOTS, start_time=timing[0], measure_time=timing[1])
+    points, _, _ = vco.measure_transient(path, [0.4, 0.8], VDD, *timing)
+    assert [p["f_hz"] for p in points] == pytest.approx([5.9 * GHZ, 6.1 * GHZ], rel=1e-5)
+    assert [p["tank_amplitude_v"] for p in points] == pytest.approx([0.8, 0.57], rel=2e-3)
+    # the bench's own windows, or the two times swapped, run past the end of the short run
+    with pytest.raises(ValueError):
+        vco.measure_transient(path, [0.4, 0.8], VDD)
+    with pytest.raises(ValueError):
+        vco.measure_transient(path, [0.4, 0.8], VDD, timing[1], timing[0])
 
 
 def test_transient_takes_the_smaller_side_of_an_offset_tank(tmp_path):
@@ -464,8 +516,8 @@ def test_transient_refuses_a_missing_or_short_file(tmp_path):
 # REPORT
 
 def report(results, covering=None, others=None, gains=GAINS):
-    others = {31: rails()} if others is None else others
-    return figures(vco.report(results, others, sorted(results) if covering is None else covering, gains, VDD))
+    runs = {**({31: rails()} if others is None else others), **results}
+    return figures(vco.report(runs, sorted(results) if covering is None else covering, gains, VDD))
 
 
 def test_report_prints_the_bank_figures():
@@ -478,8 +530,12 @@ def test_report_prints_the_bank_figures():
     assert printed["step_mhz"] == "30.0"
     assert printed["lock_code"] == "19"
     assert printed["lock_vtune"] == "0.5333"
-    assert printed["kvco_mhz_per_v_c15_vmid"] == "150.0"
-    assert printed["kvco_min_mhz_per_v"] == "150.0"
+    assert printed["lock_kvco_chord_mhz_per_v"] == "150.0"
+    assert printed["kvco_chord_mhz_per_v_c15"] == "150.0"
+    assert printed["kvco_chord_min_mhz_per_v"] == "150.0"
+    assert printed["f_ghz_c15_v0p40"] == "6.1000"
+    # no cubic from short runs
+    assert not [name for name in printed if name.startswith(("kvco_mhz", "kvco_min", "kvco_max", "kvco_spread"))]
     assert printed["loop_gain_min"] == "3.60"
     assert printed["obuf_power_mw"] == "5.000"
 
@@ -489,8 +545,8 @@ def test_report_picks_the_least_overlap_and_swing(third_band_hz, swings):
     middles = [6.15 * GHZ, 6.12 * GHZ, third_band_hz, 6.06 * GHZ, 6.03 * GHZ, 6.0 * GHZ, 5.97 * GHZ, 5.94 * GHZ,
                5.91 * GHZ, 5.88 * GHZ]
     results = bank(middles)
-    results[15] = band(15, middles[1], swing=swings[0])
-    results[16] = band(16, middles[2], swing=swings[1])
+    results[15] = short(15, middles[1], swing=swings[0])
+    results[16] = short(16, middles[2], swing=swings[1])
     printed = report(results)
     assert printed["overlap_pct"] == "50.0"
     assert printed["swing_mv"] == "300.0"
@@ -499,7 +555,7 @@ def test_report_picks_the_least_overlap_and_swing(third_band_hz, swings):
 @pytest.mark.parametrize("stresses", [(1.45, 1.32), (1.32, 1.45)])
 def test_report_picks_the_largest_stress_in_the_window(stresses):
     results = bank(middles(6.14 * GHZ, 10))
-    results[14]["points"][3]["stress_v"], results[16]["points"][5]["stress_v"] = stresses
+    results[14]["points"][1]["stress_v"], results[16]["points"][2]["stress_v"] = stresses
     printed = report(results)
     assert printed["stress_v_window"] == "1.450"
     assert printed["stress_v_rails"] == "1.250"
@@ -529,35 +585,51 @@ def test_report_fails_on_a_gap_at_either_end_of_the_range():
 
 
 @pytest.mark.parametrize("order", [(16, 20), (20, 16)])
-def test_report_picks_the_kvco_extremes_from_the_fits(order):
+def test_report_picks_the_chord_extremes_in_either_order(order):
     results = bank(middles(6.14 * GHZ, 10))
-    centre = {16: 6.08 * GHZ, 20: 5.96 * GHZ}
-    rising = (-250 * MHZ, 50 * MHZ, 190 * MHZ, centre[order[0]])
-    falling = (-250 * MHZ, -50 * MHZ, 190 * MHZ, centre[order[1]])
-    results[order[0]] = cubic_band(order[0], rising)
-    results[order[1]] = cubic_band(order[1], falling)
+    flat, steep = order
+    results[flat] = short(flat, results[flat]["points"][1]["f_hz"], (120 * MHZ, 120 * MHZ))
+    results[steep] = short(steep, results[steep]["points"][1]["f_hz"], (150 * MHZ, 210 * MHZ))
     printed = report(results)
-    assert printed["kvco_min_mhz_per_v"] == "140.0"
-    assert printed["kvco_max_mhz_per_v"] == "193.3"
-    assert printed[f"kvco_mhz_per_v_c{order[0]}_vl"] == "140.0"
-    assert printed[f"kvco_mhz_per_v_c{order[1]}_vh"] == "140.0"
+    assert printed["kvco_chord_min_mhz_per_v"] == "120.0"
+    assert printed["kvco_chord_max_mhz_per_v"] == "180.0"
+    assert printed[f"kvco_chord_mhz_per_v_c{flat}"] == "120.0"
+    assert printed[f"kvco_chord_mhz_per_v_c{steep}"] == "180.0"
 
 
-def test_report_scales_kvco_with_the_supply():
-    results = {14 + k: band(14 + k, m, vdd=1.26) for k, m in enumerate(middles(6.14 * GHZ, 10))}
-    others = {31: band(31, 5.4 * GHZ, slopes=(KVCO,) * 4, vtunes=vco.guide_points(1.26))}
-    printed = figures(vco.report(results, others, sorted(results), GAINS, 1.26))
-    assert printed["kvco_min_mhz_per_v"] == "150.0"
-    assert printed["kvco_scaled_min_mhz_per_v"] == "157.5"
+@pytest.mark.parametrize("slopes, expected", [((100 * MHZ, 200 * MHZ), "100.0"), ((200 * MHZ, 100 * MHZ), "200.0")])
+def test_report_takes_the_lock_chord_from_the_half_window_that_holds_it(slopes, expected):
+    # 6.0 GHz sits at 0.5333 V on code 19, in the lower half of its window
+    results = bank(middles(6.14 * GHZ, 10))
+    lower_half = slopes[0] * 0.2 / 3
+    results[19] = short(19, 6.0 * GHZ + lower_half, slopes)
+    printed = report(results)
+    assert printed["lock_code"] == "19"
+    assert printed["lock_vtune"] == "0.5333"
+    assert printed["lock_kvco_chord_mhz_per_v"] == expected
+
+
+def test_report_locks_inside_the_window_of_a_guide_run():
+    # Code 19 is a guide run with a steep segment below VL, which no cubic through all five points
+    # follows; the lock point is read between VL, vmid and VH alone
+    results = bank(middles(6.14 * GHZ, 10))
+    results[19] = band(19, 5.99 * GHZ, (600 * MHZ, KVCO, KVCO, KVCO), vtunes=vco.guide_points(VDD))
+    with pytest.raises(ValueError, match="misses"):
+        vco.lock_point({19: results[19]}, VDD, 6.0 * GHZ)
+    printed = report(results)
+    assert printed["lock_code"] == "19"
+    assert printed["lock_vtune"] == "0.6667"
+    assert printed["lock_kvco_chord_mhz_per_v"] == "150.0"
 
 
 def test_report_leaves_bands_outside_the_range_out_of_kvco_and_swing():
     results = bank(middles(6.14 * GHZ, 10))
-    results[13] = band(13, 6.4 * GHZ, slopes=(400 * MHZ,) * 6, swing=0.1)
+    results[13] = short(13, 6.4 * GHZ, slopes=(400 * MHZ,) * 2, swing=0.1)
     printed = report(results, covering=list(range(14, 24)))
-    assert printed["kvco_max_mhz_per_v"] == "150.0"
+    assert printed["kvco_chord_max_mhz_per_v"] == "150.0"
     assert printed["swing_mv"] == "400.0"
-    assert "kvco_mhz_per_v_c13_vl" not in printed
+    assert "kvco_chord_mhz_per_v_c13" not in printed
+    assert printed["f_ghz_c13_v0p60"] == "6.4000"
 
 
 @pytest.mark.parametrize("code", [14, 23])
@@ -592,7 +664,7 @@ def fake_bank(vdd=VDD, top_code=8):
     """run_codes stand-in: bands 30 MHz apart, 60 MHz over the window, code top_code at 6.2 GHz."""
     calls = []
 
-    def run_codes(bench, codes, vtunes, with_small_signal=False, with_stress=False, vdd=None):
+    def run_codes(bench, codes, vtunes, with_small_signal=False, with_stress=False, vdd=None, **timing):
         calls.append((tuple(codes), len(vtunes)))
         results = {}
         for code in codes:
@@ -609,16 +681,16 @@ def fake_bank(vdd=VDD, top_code=8):
 def test_find_covering_runs_the_guide_the_predicted_codes_and_probes_the_neighbours(monkeypatch):
     run_codes, calls = fake_bank()
     monkeypatch.setattr(vco, "run_codes", run_codes)
-    full, others, covering = vco.find_covering("test", VDD, with_stress=False)
+    runs, covering = vco.find_covering("test", VDD, with_stress=False)
     # code c spans 6.2 GHz - 30 MHz (c - 8) +- 30 MHz, so codes 9 to 20 reach 5.85 to 6.15 GHz
     assert covering == list(range(9, 21))
     # without the stress figure the guide stays inside the window
     assert calls[0] == (vco.GUIDE_CODES, 3)
-    assert {8, 21} <= set(others) | set(full)
-    # the cubic's points only at both ends of the covering bands and at the lock code (6.0 GHz nearest vmid)
-    assert sorted(full) == [9, 15, 20]
-    assert all(len(r["points"]) == 7 for r in full.values())
-    assert all(len(others[c]["points"]) == 3 for c in range(10, 20))
+    assert {8, 21} <= set(runs)
+    # short runs only, and each code once
+    assert all(count == 3 for _, count in calls)
+    assert sum(len(codes) for codes, _ in calls) == len(runs)
+    assert all(len(runs[c]["points"]) == 3 for c in range(8, 22))
 
 
 def test_find_covering_takes_the_guide_to_the_rails_for_stress(monkeypatch):
@@ -657,7 +729,7 @@ def test_lock_band_runs_only_the_neighbour_on_the_target_side(monkeypatch, guide
     calls = []
 
     def run_codes(bench, codes, vtunes, **options):
-        calls.append(tuple(codes))
+        calls.append((tuple(codes), len(vtunes), options.get("start_time"), options.get("measure_time")))
         results = bank(bench, codes, vtunes, **options)
         if len(vtunes) == 1:
             for result in results.values():
@@ -666,11 +738,76 @@ def test_lock_band_runs_only_the_neighbour_on_the_target_side(monkeypatch, guide
         return results
 
     monkeypatch.setattr(vco, "run_codes", run_codes)
-    code, vtune, _, _ = vco.lock_band("test", 6.0 * GHZ)
-    guess = calls[1][0]
-    assert calls[2:] == [(guess + expected_step,)]
+    code, vtune, _, band = vco.lock_band("test", 6.0 * GHZ)
+    # the guide alone runs short, and every figure comes from seven-point runs
+    assert calls[0] == (vco.LOCK_GUIDE_CODES, 1, vco.LOCK_GUIDE_START_TIME, vco.LOCK_GUIDE_MEASURE_TIME)
+    guess = calls[1][0][0]
+    assert calls[1] == ((guess,), 7, None, None)
+    assert calls[2:] == [((guess + expected_step,), 7, None, None)]
     assert code == guess + expected_step
+    assert len(band["points"]) == 7
     assert VDD / 3 <= vtune <= 2 * VDD / 3
+
+
+def test_lock_guide_is_shorter_than_a_point_of_the_bench():
+    guide = vco.schedule(1, vco.LOCK_GUIDE_START_TIME, vco.LOCK_GUIDE_MEASURE_TIME)
+    assert guide[0] == pytest.approx((0.0, 0.75e-9, 1.25e-9))
+    assert vco.schedule(1)[0] == pytest.approx((0.0, 2.5e-9, 3.5e-9))
+    deck = vco.transient_deck(16, [0.6], VDD, start_time=vco.LOCK_GUIDE_START_TIME,
+                              measure_time=vco.LOCK_GUIDE_MEASURE_TIME)
+    assert f"tran {vco.TIME_STEP} {1.25e-9 + 20 * vco.TIME_STEP:.4e} 0 {vco.TIME_STEP}" in deck
+
+
+# TUNING PLOT
+
+def tuning_file(path, runs, covering):
+    corner = {"name": "typical", "process": "tt", "vdd": VDD, "temp": 27.0}
+    data = {"corner": corner, "covering": covering, "run": "build/test", "gains": {},
+            "results": {str(code): run for code, run in runs.items()}}
+    path.write_text(json.dumps(data))
+    return path
+
+
+def plot(data, out):
+    return subprocess.run([sys.executable, str(simrun.ROOT / "benches" / "plot_tuning.py"), str(data), "--out", str(out)],
+                          capture_output=True, text=True)
+
+
+def test_plot_draws_short_and_guide_runs(tmp_path):
+    runs = {**bank(middles(6.14 * GHZ, 10)), 31: rails()}
+    done = plot(tuning_file(tmp_path / "tuning.json", runs, list(range(14, 24))), tmp_path / "tuning.png")
+    assert done.returncode == 0, done.stderr
+    assert (tmp_path / "tuning.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_plot_reads_a_file_of_the_seven_point_sweep(tmp_path):
+    shorts = bank(middles(6.14 * GHZ, 10))
+    data = tuning_file(tmp_path / "tuning.json", {14: band(14, 6.14 * GHZ)}, list(range(14, 24)))
+    content = json.loads(data.read_text())
+    content["others"] = {str(code): run for code, run in shorts.items()}
+    data.write_text(json.dumps(content))
+    done = plot(data, tmp_path / "tuning.png")
+    assert done.returncode == 0, done.stderr
+
+
+@pytest.mark.parametrize("garbled", ["no_results", "no_frequency", "no_points", "absent"])
+def test_plot_fails_on_a_garbled_or_missing_file(tmp_path, garbled):
+    runs = bank(middles(6.14 * GHZ, 10))
+    data = tuning_file(tmp_path / "tuning.json", runs, list(range(14, 24)))
+    content = json.loads(data.read_text())
+    if garbled == "no_results":
+        del content["results"]
+    elif garbled == "no_frequency":
+        del content["results"]["15"]["points"][1]["f_hz"]
+    elif garbled == "no_points":
+        content["results"]["15"]["points"] = []
+    data.write_text(json.dumps(content))
+    if garbled == "absent":
+        data.unlink()
+    done = plot(data, tmp_path / "tuning.png")
+    assert done.returncode == 1
+    assert "plot failed" in done.stderr
+    assert not (tmp_path / "tuning.png").exists()
 
 
 # PAIR DEVICES

@@ -1,4 +1,3 @@
-import json
 import sys
 from pathlib import Path
 
@@ -7,10 +6,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 import cosim  # noqa: E402
-import simrun  # noqa: E402
 from cosim_deck import LogicRun, schedule  # noqa: E402
 
-BENCH = "start"
 CONTROL = 0
 ENABLE = 0x01
 TRACK_ENABLE = 0x08
@@ -55,42 +52,17 @@ def save_trace(trace, path, written):
                         vdd=trace.vdd)
 
 
-# BENCH
+# RUN
 
-def main():
-    corner = simrun.corner()
-    vdd = corner["vdd"]
-    try:
-        simrun.ensure_built()
-        model = cosim.fit_model(BENCH, vdd)
-        fit_minutes = simrun.cpu_minutes()
-        run = LogicRun(model=model, stop=STOP, writes=[(WRITE_TIME, CONTROL, ENABLE | TRACK_ENABLE | UNTRIMMED)])
-        (write,) = schedule(run)
-        trace = cosim.run_logic(BENCH, "start", run)
-        run_minutes = simrun.cpu_minutes() - fit_minutes
-        written = write["taken"]
-        lock_s = lock_time(trace, written)
-        end_code = search_end_code(trace)
-        lock_code = code_at(trace, written + lock_s)
-    except (simrun.SimulationError, ValueError, KeyError, OSError) as error:
-        simrun.fail(" ".join(str(error).split()) or type(error).__name__)
-
-    folder = simrun.workdir(BENCH)
-    save_trace(trace, folder / "start_trace.npz", written)
-    figures = {"lock_us": lock_s * 1e6, "search_end_code": end_code, "lock_code": lock_code,
+def cold_start(bench, model):
+    """Cold start from 0 V at the model's corner: CONTROL written with enable, track_enable and
+    the untrimmed pump. Returns (figures, trace, time of the write)."""
+    run = LogicRun(model=model, stop=STOP, writes=[(WRITE_TIME, CONTROL, ENABLE | TRACK_ENABLE | UNTRIMMED)])
+    (write,) = schedule(run)
+    trace = cosim.run_logic(bench, "start", run)
+    written = write["taken"]
+    lock_s = lock_time(trace, written)
+    figures = {"lock_us": lock_s * 1e6, "search_end_code": search_end_code(trace),
+               "lock_code": code_at(trace, written + lock_s),
                "lock_vtune_v": float(np.interp(written + lock_s, trace.time, trace.vtune))}
-    (folder / "start.json").write_text(json.dumps({"corner": corner["name"], **figures, **model.figures}, indent=1))
-
-    for name, value in model.figures.items():
-        print(f"{name} = {value:.5g}" if isinstance(value, float) else f"{name} = {value}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"fit_cpu_minutes = {fit_minutes:.3f}")
-    print(f"run_cpu_minutes = {run_minutes:.3f}")
-    print(f"note: cold start on {corner['name']} from 0 V, CONTROL written with enable, track_enable and the "
-          f"untrimmed pump; every block behavioural and fitted at the corner, the logic through d_cosim")
-    print(f"cpu_minutes = {simrun.cpu_minutes():.3f}")
-
-
-if __name__ == "__main__":
-    main()
+    return figures, trace, written
