@@ -194,7 +194,7 @@ bench and ran one preset case of its own.
      - moderate
      - The first stage takes !Q3 & (Q1 | !Q2), which leaves the six legal
        states and sends 010 and 101 to 001.
-     - model bench div6_recovery_clocks, runs started in each illegal state
+     - cycles bench div6_recovery_clocks, runs started in each illegal state
        by .ic at every corner, 6 clocks at most (closed)
    * - F5
      - C1 was one cap_cmim of 163 um square, beyond the kit's 75 um.
@@ -218,9 +218,11 @@ bench and ran one preset case of its own.
      - minor
      - Kvco is the derivative of a cubic through seven points from VL - 0.05
        to VH + 0.05 V.
-     - tests/test_vco.py derivative of a known cubic; vco bench per covering
-       band; model bench through the bank fit, tests/test_fits.py and
-       tests/test_model_bench.py against a known bank (closed)
+     - tests/test_vco.py derivative of a known cubic; the lock band's
+       seven-point cubic in the loop, pump and cycles benches; model bench
+       through the bank fit, tests/test_fits.py and tests/test_model_bench.py
+       against a known bank. The vco bench prints only chords from VL to VH,
+       labelled as such, because none of its rows uses Kvco (closed)
    * - F8
      - The datasheet gave 40 to 60% reference duty and block powers that no
        run made.

@@ -110,7 +110,7 @@ The whole PLL (signoff/sarfwd.toml, SIGNOFF OPEN):
 | logic_cases | cases run | at least 5 | 11 | | | logic |
 | logic_reset | outputs unknown after reset | 0 | 0 | | | reset |
 
-The drift rows bind at typical. The drift bench stops at slow and fast with that reason, because signoff starts it there for the stretch row drift_band_steps, and a whole ramp costs about 10 CPU minutes a corner (listed in signoff/pending).
+Every drift row binds at typical, where the specification defines the ramp, so the drift bench runs there alone.
 
 Other figures of the same run:
 
@@ -136,7 +136,7 @@ Other figures of the same run:
 | Sampled model's own agreement with the settling run (%) | 5.7 | 18.2 | 9.4 | loop |
 | Ten-cycle run, phase error start / end (ps) | 50.0 / 22.1 | 52.0 / 39.2 | 52.6 / 29.8 | cycles |
 
-The vco bench runs the inner covering codes at VL, vmid and VH only, and the seven points of the cubic fit at the first and last covering codes and at the lock code, so its Kvco figures come from those three bands (Kvco falls steadily with the code, so the extremes lie at the ends). The band overlap comes from the short runs, which read the top of the window up to about 1.5 MHz low (doc/notes/vco-probe-settling.md).
+The vco bench runs codes 0, 16 and 31 at the pump's limits, VL, vmid and VH, and every other code near the range at VL, vmid and VH. Its rows use no Kvco, so it fits no cubic. It prints the chord from VL to VH of each covering band instead, labelled as a chord, which reads up to about 4 MHz/V low because a short run reads the top of the window up to about 1.5 MHz low (doc/notes/vco-probe-settling.md, doc/notes/vco-bench-runs.md). The loop's Kvco comes from the model bench's fitted bank.
 
 The logic bench runs eleven cases at typical, every one passed: reset with fb stopped and a clean start after it, register write and read-back of every register, two bank steps in lock with no drop of lock, loss of lock and restart through Bias with auto_restart, targets half a count above and below 256 at code 16's trial, targets a quarter step inside code 0 and code 31 (locked there, no cal_fail), and targets 3% beyond each end of the bank (cal_fail, the code held at 0 or 31). The drift bench starts from code 12 at 125 °C, whose lock vtune of 0.498 V lies above VL (0.394 V), takes one step to code 13 as it cools, and ends at 0.507 V. Its temperature terms come from oscillator runs at -40, 27 and 125 °C at the typical process and supply.
 
@@ -179,7 +179,7 @@ make loop    # installs the Python packages, compiles the oscillator model, draw
 make test    # installs the Python packages, compiles the oscillator model and the logic for d_cosim, runs the tests
 ```
 
-`make gds` draws the core and `make pex` extracts it. `make vco`, `make pump`, `make model`, `make cycles`, `make logic`, `make drift` and `make reset` run the other benches at typical, `make start` runs the cold start at typical and draws doc/plots/start_typical.png, `make core` runs the drawn core's own sign-off, and `make signoff` runs both sign-offs. A hand run of a bench outside signoff (`python3 benches/vco.py`) simulates the schematic core, or the extracted one with SARFWD_EXTRACTED=1. The benches that run the model build the compiled oscillator and the logic's library themselves when a fresh clone lacks them. The tests lint the logic with `verilator --lint-only -Wall`, read and synthesise it with Yosys's read_slang, and run a short functional test of it in Icarus. `make crossings` runs the model, pump and vco benches at the crossings of the specification's ranges (outside CI) and writes doc/crossings.md. CI (.ci/run) installs what it uses, runs `make test`, builds the GDS and the extracted netlist, then runs `signoff run` on signoff/vco_core.toml and on signoff/sarfwd.toml, prints their CPU minutes, and fails on SIGNOFF FAIL or ERROR from either.
+`make gds` draws the core and `make pex` extracts it. `make vco`, `make pump`, `make model`, `make cycles`, `make logic`, `make drift` and `make reset` run the other benches at typical, `make model` also draws the cold start at typical (doc/plots/start_typical.png), `make core` runs the drawn core's own sign-off, and `make signoff` runs both sign-offs. A hand run of a bench outside signoff (`python3 benches/vco.py`) simulates the schematic core, or the extracted one with SARFWD_EXTRACTED=1. The benches that run the model build the compiled oscillator and the logic's library themselves when a fresh clone lacks them. The tests lint the logic with `verilator --lint-only -Wall`, read and synthesise it with Yosys's read_slang, and run a short functional test of it in Icarus. `make crossings` runs the model, pump and vco benches at the crossings of the specification's ranges (outside CI) and writes doc/crossings.md. CI (.ci/run) installs what it uses, runs `make test`, builds the GDS and the extracted netlist, then runs `signoff run` on signoff/vco_core.toml and on signoff/sarfwd.toml, prints their CPU minutes, and fails on SIGNOFF FAIL or ERROR from either.
 
 ## Design notes
 

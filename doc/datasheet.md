@@ -68,7 +68,7 @@ Lock is lost after 32 cycles of pe_flag, or when a 256-cycle count is more than 
 | 4 | COUNT_LOW (read only) | last fb count [7:0] | 0x00 |
 | 5 | COUNT_HIGH (read only) | last fb count [9:8] in [1:0] | 0x00 |
 
-Cold start in the model fitted at each corner, from 0 V (start bench, sign-off run), from the CONTROL write with enable to the lock flag. The search can end a code away from the one nearest vmid, because one count in 256 is about 0.8 of a band step, and the loop then locks nearer a window edge:
+Cold start in the model fitted at each corner, from 0 V (model bench, sign-off run), from the CONTROL write with enable to the lock flag. The search can end a code away from the one nearest vmid, because one count in 256 is about 0.8 of a band step, and the loop then locks nearer a window edge:
 
 | Corner | Lock time (µs) | Search end code | Lock vtune (V) |
 |---|---|---|---|
@@ -114,7 +114,7 @@ The vco, pump and cycles rows come from transistor runs with the core extracted 
 | device_stress, stretch (V) | at most 1.32 | 1.253 | 1.190 | 1.312 | 0.6% (fast) | vco bench | extracted core, schematic buffer |
 | lock_time (µs) | at most 10 | 6.26 | 6.23 (stretch) | 6.14 (stretch) | 37% (typical, where it binds) | start bench | model fitted at the corner, with the logic |
 | drift slips, searches, lock drops | 0 | 0, 0, 0 | | | | drift bench, 200 µs from 125 to -40 °C | model fitted at typical, with the logic |
-| drift_band_steps, stretch | at least 1 | 1 | not measured | not measured | | drift bench | as above |
+| drift_band_steps, stretch | at least 1 | 1 | | | | drift bench | as above |
 | logic_bench (failed checks) | 0 | 0 | | | | logic bench, eleven cases | RTL around the model fitted at typical |
 | logic_cases | at least 5 | 11 | | | | logic bench | as above |
 | logic_reset (unknown outputs) | 0 | 0 | | | | reset bench | RTL in Icarus |
@@ -164,7 +164,7 @@ Only the oscillator core is drawn (13,574 µm², see Layout). The area of the ot
 - Only the oscillator core is drawn. Every other block is simulated as its schematic with estimated wire loads.
 - The start-up gain gm·Rp of the pair is 3.08 at the slow corner, close to the design target of 3.
 - Random jitter and phase noise are not estimated yet. The simulations are noiseless.
-- The drift ramp is run at the typical process and supply only, where the specification binds it. The stretch row of bank steps at slow and fast is not measured.
+- The drift ramp is run at the typical process and supply only, where the specification binds every drift row.
 - The logic has not been through the OpenROAD flow, so its timing at the slow and fast corners is not known.
 - At the start of Acquire the loop pulls in from a free-running phase, and C1 swings out of the window for tens of cycles. Tracking therefore waits 256 cycles first (doc/notes/acquire-bank-step.md).
 - The logic's Bias step of 64 cycles comes from the pump bench's preset case at the slow corner.

@@ -1,6 +1,6 @@
 # Starting phase error of the cycles bench
 
-The cycles bench places the first reference edge 50 ps ahead of an fb edge that a probe run of the same deck has found with the pump held off. The ten-cycle run then depends on the probe run and the main run reaching the same fb timing.
+The cycles bench places the first reference edge 50 ps ahead of an fb edge found with the pump held off. When this was written a separate probe run found that edge, so the ten-cycle run depended on the probe run and the main run reaching the same fb timing. The probe is now the first part of the ten-cycle run itself (doc/notes/cycles-probe-run.md), and a trimmed run places against its own fb edges.
 
 ## What failed
 
