@@ -6,10 +6,11 @@ requirements, the plan and the locked limits. Each finding below gives the
 failing case, its severity, the fix taken into the design (or the reason for
 none) and the test or run that covers it. Status says whether that test exists
 in the project today. The runs named here are those of the clean-clone sign-off
-runs of commit 47717f4, with the oscillator core extracted from its layout. Findings R1 to R14 come from the first review. S1 and S2
+runs of commit 52b8b48, with the oscillator core extracted from its layout. Findings R1 to R14 come from the first review. S1 and S2
 come from a second reading of the plan, in which nothing was simulated. F1 to
 F8 come from a review of the first closed loop, which read every netlist and
-bench and ran one preset case of its own.
+bench and ran one preset case of its own. G3 comes from a review of the drawn
+core and the logic, which ran a clean-clone sign-off of its own.
 
 .. list-table::
    :header-rows: 1
@@ -37,8 +38,9 @@ bench and ran one preset case of its own.
        Acquire time-out into cal_fail or a restart.
      - logic bench cases boundary_above and boundary_below (reference period
        set so that code 16's trial counts 256.5 or 255.5), each ending locked
-       with vtune inside the window and every trial decided by the rule; start
-       bench at every corner, lock in 6.14 to 6.26 us (closed)
+       with vtune inside the window and every trial decided by the rule; the
+       model bench's cold start at every corner, lock in 6.14 to 6.26 us
+       (closed)
    * - R3
      - 1.2 mA into 685 Ohm gives at most 0.52 V, and a start-up gain of 3
        needs weak inversion at 125 °C.
@@ -53,9 +55,9 @@ bench and ran one preset case of its own.
      - serious
      - Varactor gates AC-coupled through cap_cmim and biased through rppd in
        slices with distributed gate bias.
-     - vco bench prints Kvco at VL, vmid and VH per code from the fitted
-       curve's derivative; model bench rows at every corner and band
-       (closed)
+     - model bench rows at every corner, covering band and Kvco extreme,
+       with Kvco from the fitted bank's derivative; the vco bench prints each
+       covering band's chord from VL to VH (closed)
    * - R5
      - The vco bench ran only the ends of the bank, so band_overlap was never
        measured on the codes that matter.
@@ -231,3 +233,19 @@ bench and ran one preset case of its own.
        and the model bench judges the loop at all three. Block powers come
        from the vco, model, pump and cycles benches.
      - pump and model benches (closed)
+   * - G3
+     - A clean-clone sign-off took 223.2 CPU minutes (166 to 198 in earlier
+       runs of the same work) before the flow, the noise bench and the last
+       circuit fault, so a 2-core machine would need about 115 of CI's 120
+       minutes.
+     - moderate
+     - The cold start runs in the model bench on its own fits. Runs are as
+       long as their measurement needs: one-cycle balance segments, no pump
+       currents in a mismatch sample, no seven-point curves in the vco bench,
+       a shorter lock guide, the cycles probe inside the ten-cycle run, and
+       div6's recovery in the cycles bench. signoff runs at most four jobs at
+       a time. The settling run keeps 0.9 us, because a shorter one moved its
+       residual and ripple far beyond the ripple.
+     - README ledger from the clean-clone runs of e389237 (188.7 CPU minutes,
+       eight jobs at a time) and 52b8b48 (131.7 CPU minutes, four at a time),
+       every row with the same figure in both (closed)

@@ -66,7 +66,7 @@ At typical, extraction moved the range down by 2.7% at the bottom and 5.3% at th
 
 ## Results
 
-Figures from one run of .ci/run on a clean clone of main at commit 47717f4 (`signoff run` on signoff/vco_core.toml and on signoff/sarfwd.toml). The oscillator core is its extraction from the layout, capacitance only, and every other block is its schematic with estimated wire loads. The vco, pump and cycles benches are transistor runs. The model bench fits the loop model at each corner from short transistor runs and judges bandwidth and phase margin with the sampled loop of model/loop.py. The loop bench is the settling run with the oscillator and dividers behavioural (fitted at the corner), followed by the model's own run of the same step. The start, logic and drift benches run the model fitted at their corner with the logic through d_cosim and Verilator, and the reset bench runs the logic in Icarus. The limits are the specification's.
+Figures from one run of .ci/run on a clean clone of main at commit 52b8b48 (`signoff run` on signoff/vco_core.toml and on signoff/sarfwd.toml). A clean-clone run of e389237, whose benches and circuits are the same, gave every row and check the same figure. The oscillator core is its extraction from the layout, capacitance only, and every other block is its schematic with estimated wire loads. The vco, pump and cycles benches are transistor runs. The model bench fits the loop model at each corner from short transistor runs and judges bandwidth and phase margin with the sampled loop of model/loop.py. The loop bench is the settling run with the oscillator and dividers behavioural (fitted at the corner), followed by the model's own run of the same step. The model bench also runs a cold start with its own fits and the logic through d_cosim and Verilator, the logic and drift benches run the model fitted at typical with the logic, and the reset bench runs the logic in Icarus. The limits are the specification's.
 
 The drawn core alone (signoff/vco_core.toml, SIGNOFF PASS):
 
@@ -90,21 +90,21 @@ The whole PLL (signoff/sarfwd.toml, SIGNOFF OPEN):
 | range_low | lowest frequency in the window (GHz) | at most 5.85 | 5.496 | 5.325 | 5.669 | vco |
 | range_high | highest frequency in the window (GHz) | at least 6.15 | 6.465 | 6.337 | 6.572 | vco |
 | band_overlap | least overlap of adjacent bands (% of step) | at least 30 | 89.5 | 79.2 | 93.1 | vco |
-| output_swing | least differential swing at the buffer (mV) | at least 300 | 532 | 407 | 638 | vco |
+| output_swing | least differential swing at the buffer (mV) | at least 300 | 531 | 406 | 637 | vco |
 | device_stress (stretch) | largest thin-oxide voltage, window and pump limits (V) | at most 1.32 | 1.253 | 1.190 | 1.312 | vco |
 | loop_bandwidth | closed-loop bandwidth, every covering band, Kvco extreme and duty (MHz) | 3.0 to 5.5 | 3.51 to 4.97 | 3.24 to 4.77 | 3.60 to 5.04 | model |
 | phase_margin | least phase margin over the same cases (deg) | at least 50 | 58.7 | 58.2 | 57.4 | model |
-| lock_time, lock_time_corners (stretch) | CONTROL write with enable to the lock flag, band search included (µs) | at most 10 | 6.26 | 6.23 | 6.14 | start |
+| lock_time, lock_time_corners (stretch) | CONTROL write with enable to the lock flag, band search included (µs) | at most 10 | 6.26 | 6.23 | 6.14 | model |
 | drift_slips, drift_searches, drift_lock_drops | cycle slips, searches started and falls of lock over the 200 µs ramp from 125 to -40 °C | 0 | 0, 0, 0 | | | drift |
-| drift_band_steps (stretch) | bank steps over that ramp | at least 1 | 1 | not measured | not measured | drift |
+| drift_band_steps (stretch) | bank steps over that ramp | at least 1 | 1 | | | drift |
 | reference_spur | spur from the tone on vtune, worst of 40, 50 and 60% duty (dBc) | at most -42 | -70.1 | -66.2 | -73.3 | pump |
-| static_phase_error | worst of VL, vmid, VH (ps) | at most 150 | 18.2 | 25.6 | 21.5 | pump |
-| static_phase_error_mismatch | 20 fixed-seed samples at typical (ps) | at most 150 | 13.8 to 36.3 | | | pump |
+| static_phase_error | worst of VL, vmid, VH (ps) | at most 150 | 18.4 | 25.7 | 21.6 | pump |
+| static_phase_error_mismatch | 20 fixed-seed samples at typical (ps) | at most 150 | 13.9 to 36.3 | | | pump |
 | lock_typical, lock_corners | residual offset, last 20 cycles (ps) | at most 150 | 8.9 | 8.5 | 11.6 | loop |
 | lock_typical_ripple, lock_corners_ripple | peak-to-peak, last 20 cycles (ps) | at most 10 | 0.89 | 1.20 | 0.55 | loop |
-| model_agreement | largest difference of the model's and the settling run's phase error, share of the step (%) | at most 20 | 7.2 | 14.5 | 7.6 | loop |
+| model_agreement | largest difference of the model's and the settling run's phase error, share of the step (%) | at most 20 | 7.3 | 14.5 | 7.7 | loop |
 | lock_typical_count, lock_corners_count | cycles per fb period, difference from 24 | 0 | 0 | 0 | 0 | cycles |
-| lock_typical_correction, lock_corners_correction | C1 move against the starting error (mV) | at least 1 | 3.30 | 2.03 | 5.00 | cycles |
+| lock_typical_correction, lock_corners_correction | C1 move against the starting error (mV) | at least 1 | 3.32 | 2.01 | 4.94 | cycles |
 | power, power_corners (stretch) | supply power in lock (mW) | at most 30 | 11.6 | 9.0 | 14.7 | cycles |
 | logic_bench | failed checks of the logic bench | 0 | 0 | | | logic |
 | logic_cases | cases run | at least 5 | 11 | | | logic |
@@ -117,28 +117,28 @@ Other figures of the same run:
 | Figure | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|
 | Band step (MHz) | 29.8 | 33.7 | 26.0 | vco |
-| Kvco from the fitted curves of the first and last covering bands and the lock band, between VL and VH (MHz/V) | 142 to 185 | 147 to 193 | 133 to 173 | vco |
+| Kvco as the chord from VL to VH of each covering band, short runs (MHz/V) | 148 to 173 | 155 to 177 | 141 to 166 | vco |
 | Kvco over the covering bands between VL and VH, from the fitted bank (MHz/V) | 140 to 184 | 139 to 192 | 133 to 172 | model |
-| Worst miss of the bank fit inside the window (MHz) | 1.5 | 2.1 | 1.1 | start |
+| Worst miss of the bank fit inside the window (MHz) | 1.5 | 2.1 | 1.1 | model |
 | Range margin below 5.85 / above 6.15 GHz (%) | 6.0 / 5.1 | 9.0 / 3.0 | 3.1 / 6.9 | vco |
-| Lock code and vtune at 6.0 GHz | 13, 0.548 V | 8, 0.474 V | 19, 0.704 V | vco |
-| Search end code, and vtune in lock, on a cold start | 14, 0.714 V | 8, 0.488 V | 18, 0.518 V | start |
+| Lock code and vtune at 6.0 GHz, between VL, vmid and VH | 13, 0.549 V | 8, 0.471 V | 19, 0.711 V | vco |
+| Search end code, and vtune in lock, on a cold start | 14, 0.714 V | 8, 0.491 V | 18, 0.519 V | model |
 | Least tank amplitude over the covering bands (V) | 0.63 | 0.59 | 0.69 | vco |
 | Least start-up gain gm·Rp, codes 0, 8, 16, 24 and 31 | 3.81 | 3.08 | 4.54 | vco |
 | Untrimmed pump up / down current at vmid (µA) | 412 / 408 | 342 / 341 | 501 / 490 | model |
 | Up/down mismatch, worst of VL and VH (%) | 3.5 | 2.7 | 5.4 | pump |
 | PFD overlap of up and dn in lock (ns) | 0.47 | 0.66 | 0.34 | pump |
-| Phase window threshold, fb late / early (ns) | 0.63 / 0.63 | 0.79 / 0.81 | 0.48 / 0.49 | start |
+| Phase window threshold, fb late / early (ns) | 0.63 / 0.63 | 0.79 / 0.81 | 0.48 / 0.49 | model |
 | Filter fit R1 / C1 / C2 / C_hold (kΩ, pF) | 6.80 / 40.1 / 1.52 / 0.58 | 7.63 / 44.1 / 1.67 / 0.62 | 6.07 / 36.1 / 1.37 / 0.53 | model |
 | Divider chain delay at the lock code's amplitude (ps) | 549 | 733 | 438 | model |
-| Clocks for div6 to divide by 6 from 010 or 101 | 6 | 6 | 6 | model |
 | Settling from 300 ps to within 20 ps (ns) | 488 | 392 | 512 | loop |
 | Sampled model's own agreement with the settling run (%) | 5.7 | 18.2 | 9.4 | loop |
-| Ten-cycle run, phase error start / end (ps) | 50.0 / 22.1 | 52.0 / 39.2 | 52.6 / 29.8 | cycles |
+| Ten-cycle run, phase error start / end (ps) | 50.2 / 22.3 | 50.7 / 39.7 | 50.2 / 31.3 | cycles |
+| Clocks for div6 to divide by 6 from 010 or 101 | 6 | 6 | 6 | cycles |
 
 The vco bench runs codes 0, 16 and 31 at the pump's limits, VL, vmid and VH, and every other code near the range at VL, vmid and VH. Its rows use no Kvco, so it fits no cubic. It prints the chord from VL to VH of each covering band instead, labelled as a chord, which reads up to about 4 MHz/V low because a short run reads the top of the window up to about 1.5 MHz low (doc/notes/vco-probe-settling.md, doc/notes/vco-bench-runs.md). The loop's Kvco comes from the model bench's fitted bank.
 
-The logic bench runs eleven cases at typical, every one passed: reset with fb stopped and a clean start after it, register write and read-back of every register, two bank steps in lock with no drop of lock, loss of lock and restart through Bias with auto_restart, targets half a count above and below 256 at code 16's trial, targets a quarter step inside code 0 and code 31 (locked there, no cal_fail), and targets 3% beyond each end of the bank (cal_fail, the code held at 0 or 31). The drift bench starts from code 12 at 125 °C, whose lock vtune of 0.498 V lies above VL (0.394 V), takes one step to code 13 as it cools, and ends at 0.507 V. Its temperature terms come from oscillator runs at -40, 27 and 125 °C at the typical process and supply.
+The logic bench runs eleven cases at typical, every one passed: reset with fb stopped and a clean start after it, register write and read-back of every register, two bank steps in lock with no drop of lock, loss of lock and restart through Bias with auto_restart, targets half a count above and below 256 at code 16's trial, targets a quarter step inside code 0 and code 31 (locked there, no cal_fail), and targets 3% beyond each end of the bank (cal_fail, the code held at 0 or 31). The drift bench starts from code 12 at 125 °C, whose lock vtune of 0.498 V lies above VL (0.394 V), takes one step to code 13 as it cools, and ends at 0.508 V. Its temperature terms come from oscillator runs at -40, 27 and 125 °C at the typical process and supply.
 
 The plots in doc/plots/ come from the same run: tuning curves at typical on the extracted core (tuning_typical.png), the settling run at typical beside the model's runs (lock_typical.png), bandwidth and phase margin against Kvco over the bands at the three corners (loop_bandwidth.png), and the cold start at typical with its band search (start_typical.png). vco_core_layout.png is the layout of the same commit.
 
@@ -148,25 +148,44 @@ Random jitter and phase noise are not estimated yet (the noise bench is not buil
 
 ## Sign-off
 
-The project needs the sign-off command `signoff` on the PATH. CI runs it on both configurations in signoff/. signoff/vco_core.toml (kind analog) includes the core's locked row (signoff/vco_core.limits.toml) and checks the drawn core alone. signoff/sarfwd.toml (kind models) includes the specification's limits (signoff/sarfwd.limits.toml), simulates the core from its extraction through its `layout` and `extracted` keys, runs every bench at the typical, slow and fast corners (the logic and reset benches once) and over 20 fixed-seed mismatch samples where a row asks for them. Each run plants its faults of tests/faults/ in a copy and checks that its row or check catches them, and ends with one verdict line. Only SIGNOFF PASS is signed off. The present runs end SIGNOFF PASS for vco_core and SIGNOFF OPEN for sarfwd: every row not yet met, and every part of the specification not yet built, is listed in signoff/pending with its reason, and CI prints that list. All three faults were caught: the layout fault (the bank's via stacks stop at Metal4) failed LVS with every bit node split, the pump fault took loop_bandwidth down to 1.76 MHz at slow, and the logic fault failed three checks of the logic bench.
+The project needs the sign-off command `signoff` on the PATH. CI runs it on both configurations in signoff/. signoff/vco_core.toml (kind analog) includes the core's locked row (signoff/vco_core.limits.toml) and checks the drawn core alone. signoff/sarfwd.toml (kind models) includes the specification's limits (signoff/sarfwd.limits.toml), simulates the core from its extraction through its `layout` and `extracted` keys, runs every bench at the typical, slow and fast corners (the logic, drift and reset benches once, at typical) and over 20 fixed-seed mismatch samples where a row asks for them. Each run plants its faults of tests/faults/ in a copy and checks that its row or check catches them, and ends with one verdict line. Only SIGNOFF PASS is signed off. The present runs end SIGNOFF PASS for vco_core and SIGNOFF OPEN for sarfwd: every row not yet met, and every part of the specification not yet built, is listed in signoff/pending with its reason, and CI prints that list. All three faults were caught: the layout fault (the bank's via stacks stop at Metal4) failed LVS with every bit node split, the pump fault took loop_bandwidth down to 1.76 MHz at slow, and the logic fault failed three checks of the logic bench.
 
-| Bench or check | Run | What it prints or checks | Wall minutes a corner | CPU minutes, all runs |
+### CPU time
+
+The CPU minutes of each bench are its own figure (cpu_minutes, the user and system time of the bench and its ngspice runs, from the bench's own output). The ledger comes from the clean-clone run of .ci/run on commit 52b8b48 (run B), which took 131.7 CPU minutes in all: 128.4 for the sarfwd sign-off, 2.3 for vco_core's (its DRC, LVS, extraction and fault included), and about one for make test, the GDS and the extraction. The sign-offs took 37.7 minutes of wall time on 8 cores. signoff times DRC, LVS and extraction in wall seconds only, so their CPU minutes are not given apart.
+
+| Bench or check | Run | What it prints or checks | CPU minutes a corner (typical / slow / fast) | CPU minutes in all |
 |---|---|---|---|---|
-| drc, lvs, pex (vco_core) | KLayout, Magic and Netgen through signoff | DRC errors, the LVS match and area, the extracted netlist and its wiring capacitance | 0.17, 0.03 and 0.03 (10, 1.6 and 1.6 s) | not counted apart, inside the 1.7 of the vco_core run |
-| core (vco_core) | benches/core.py | range_margin_pct, f_low and f_high, and the extracted wiring capacitance on tp and tn | 0.3 to 0.4 | 1.1 |
-| faults (vco_core) | tests/faults/vco_core_bank_via.patch | lvs on a copy whose bank vias stop at Metal4 | 0.06 (3.3 s) | inside the 1.7 of the vco_core run |
-| vco | benches/vco.py | range, band overlap, buffer swing and device stress over the bands that cover 5.85 to 6.15 GHz, Kvco from the fitted bands, tank amplitude, start-up gain, core and buffer power | 7.6 to 8.5 | 23.8 |
-| model | benches/model.py | the block fits at the corner (the bank fit, pump currents, PFD overlap, sampling pulse at three duties, filter and hold, window thresholds, divider chain, div6 from its illegal states) and bw_mhz and pm_deg for every covering band at its lowest and highest Kvco and at 40, 50 and 60% duty | 3.9 to 4.5 | 12.3 |
-| pump | benches/pump.py | static phase error by charge balance at VL, vmid and VH, the reference spur at three duties, sampling margins, and the preset case from 0 V and VDD; 20 mismatch samples of the static error | 3.9 to 4.3 (samples about 0.8) | 27.7, of which the samples 15.4 |
-| loop | benches/loop_bench.py | the settling run (transistor refbuf, PFD, pump, filter, sample-and-hold, bias and window around the fitted oscillator and dividers), then the all-behavioural model and the sampled model from the same step | 10.0 to 11.5 | 32.3 |
-| cycles | benches/cycles.py | ten reference cycles with every block on transistors, started in lock: cycle count, correction on C1 and supply power | 7.9 to 8.5 | 24.6 |
-| start | benches/start.py | the model's fits at the corner, and a cold start from 0 V with the logic: lock_us, the search's end code and the code and vtune in lock | 3.7 to 4.3 | 11.8 |
-| logic | benches/logic_bench.py | the model's fits at typical and the eleven cases with the logic: failures and cases | 4.8 (typical only) | 4.8 |
-| drift | benches/drift.py | the model's fits and the temperature terms at typical, and the 200 µs ramp: slips, searches, lock_drops and band_steps; stops at slow and fast | 10.5 (typical only) | 10.4 |
+| drc, lvs, pex (vco_core) | KLayout, Magic and Netgen through signoff | DRC errors, the LVS match and area, the extracted netlist and its wiring capacitance | | inside the 2.3 of the vco_core run |
+| core (vco_core) | benches/core.py | range_margin_pct, f_low and f_high, and the extracted wiring capacitance on tp and tn | 0.5 / 0.5 / 0.5 | 1.5 |
+| faults (vco_core) | tests/faults/vco_core_bank_via.patch | lvs on a copy whose bank vias stop at Metal4 | | inside the 2.3 of the vco_core run |
+| vco | benches/vco.py | range, band overlap, buffer swing and device stress over the bands that cover 5.85 to 6.15 GHz, chords from VL to VH, tank amplitude, start-up gain, core and buffer power | 6.3 / 5.9 / 6.9 | 19.2 |
+| model | benches/model.py | the block fits at the corner (the bank fit, pump currents, PFD overlap, sampling pulse at three duties, filter and hold, window and phase window thresholds, divider chain), bw_mhz and pm_deg for every covering band at its lowest and highest Kvco and at 40, 50 and 60% duty, and the cold start from 0 V with the logic (lock_us) | 4.9 / 4.1 / 4.9 | 13.8 |
+| pump | benches/pump.py | static phase error by charge balance at VL, vmid and VH, the reference spur at three duties, sampling margins, the preset case from 0 V and VDD and the pump currents | 3.5 / 3.5 / 4.0 | 11.0 |
+| pump samples | benches/pump.py with mismatch | the static phase error alone, 20 fixed seeds at typical | 0.51 a sample | 10.2 |
+| loop | benches/loop_bench.py | the settling run (transistor refbuf, PFD, pump, filter, sample-and-hold, bias and window around the fitted oscillator and dividers), then the all-behavioural model and the sampled model from the same step | 9.6 / 8.9 / 9.5 | 27.9 |
+| cycles | benches/cycles.py | ten reference cycles with every block on transistors, started in lock: cycle count, correction on C1 and supply power; div6 from its two illegal states | 6.9 / 5.2 / 5.8 | 18.0 |
+| logic | benches/logic_bench.py | the model's fits at typical and the eleven cases with the logic: failures and cases | 3.9 (typical only) | 3.9 |
+| drift | benches/drift.py | the model's fits and the temperature terms at typical, and the 200 µs ramp: slips, searches, lock_drops and band_steps | 11.7 (typical only) | 11.7 |
 | reset | benches/reset.py | the logic in Icarus, reset with fb stopped and with fb running: unknown_outputs | under 0.1 | under 0.1 |
-| faults (sarfwd) | tests/faults/ | loop_bandwidth at the three corners on a copy whose pump input diode has twice the fingers, and logic_bench on a copy whose search keeps a trial bit only above a count of 256 | 5.0 (both, side by side) | 14.9 |
+| fault pump_mirror_ratio | tests/faults/pump_mirror_ratio.patch | loop_bandwidth (the model bench) at the three corners on a copy whose pump input diode has twice the fingers | 2.8 / 2.7 / 3.0 | 8.6 |
+| fault logic_trial_bit | tests/faults/logic_trial_bit.patch | logic_bench on a copy whose search keeps a trial bit only above a count of 256 | 3.5 (typical only) | 3.5 |
 
-The CPU minutes of each bench are its own figure (cpu_minutes, the user and system time of the bench and its ngspice runs, from the bench's own output), from the clean-clone run of .ci/run on commit 47717f4. .ci/run also prints the CPU minutes of each signoff run as a whole (1.7 for vco_core, which holds its checks, and 163.4 for sarfwd) and of the whole job (165.8 of the 200-minute budget, with make test, the GDS and the extraction under one minute). signoff times DRC, LVS and extraction in wall seconds only, so their CPU minutes are not given apart. The two sign-offs took 27.5 minutes of wall time on 8 cores, so a 2-core machine needs about 85 minutes. A clean-clone run of the next commit, bd4999e (which labels the settling run's oscillator fit by its netlist and brings these documents), gave the same figure for every row and check in 179.3 CPU minutes (176.4 for sarfwd, 2.1 for vco_core) and 30 minutes of sign-off wall time, and a run of 0c527ad (comments in the two configurations only) gave them again in 197.8 CPU minutes (194.9 for sarfwd, 2.1 for vco_core) and 33 minutes of sign-off wall time. Every bench took 10 to 30% longer in that last run for the same decks, so the CPU time of identical work moved by almost 20% between runs on this machine, and the 200-minute budget was met in all three with as little as 2 minutes to spare. Under signoff every bench runs its ngspice decks one at a time, because signoff already runs one bench a core. The vco bench runs only the ends of the covering bands and the lock band with seven points, which saved about 3 CPU minutes a corner and paid for the extraction's larger core.
+The run of e389237 (run A) made the same decks, apart from the number of sign-off jobs, and took 188.7 CPU minutes (185.2 for sarfwd, 2.5 for vco_core) and 34 minutes of sign-off wall time. By bench it took vco 23.4, model 18.3, pump 27.6 (samples 13.1), loop 41.0, cycles 29.1, logic 7.3, drift 15.2 and faults 22.2. Two things separate the runs:
+
+- Run A let signoff start eight jobs at a time, and run B four (`signoff run -j 4` in .ci/run, fewer on a smaller machine). The same vco transient took 20.1 CPU s alone, 21.8 with four copies at once and 25.2 with eight, and the model bench's fault runs of run A, which ran with three other jobs at the end, took about 13% less than its own runs there.
+- The machine itself was faster during run B. The logic bench, whose decks did not change, took 7.3 CPU minutes in run A and 3.9 in run B. Earlier clean-clone runs of unchanged benches moved by up to 35% (166 to 223 CPU minutes from 47717f4 to a8def95), so the margin under 150 minutes is smaller than run B shows.
+
+The work behind the cut (finding G3 of doc/design_review.rst):
+
+- The cold start runs in the model bench on the fits that the bench already holds, and the start bench is gone. Its fits had repeated the model bench's, about 5 CPU minutes a corner.
+- A charge-balance segment lasts one reference cycle instead of two, and a mismatch sample leaves out the pump currents, which no row judges there. A sample now costs 0.5 to 0.7 CPU minutes against 1.06 (doc/notes/pump-balance-cycles.md).
+- The vco bench no longer runs the seven-point curves of three bands, which served only Kvco figures, and the lock band's guide measures three cycles from 0.75 ns instead of six from 2.5 ns (doc/notes/vco-bench-runs.md).
+- The cycles bench finds its placement fb edge and the open-loop frequency in the first part of the ten-cycle run itself, so the separate probe run is gone where no trim is needed (typical). Slow and fast still trim and start again (doc/notes/cycles-probe-run.md).
+- div6's recovery from its illegal states is run by the cycles bench, so the pump fault's reruns of the model bench no longer repeat it.
+- The settling run keeps its 0.9 µs. The transistor loop relaxes to its static error with about 245 ns, and a run stopped 20 cycles after the offsets enter the 20 ps band reads a residual of 19.9 ps and a ripple of 4.6 ps at typical, against 8.9 and 0.9 ps at 0.9 µs. The step to the next band code stays fitted for the settling run too, because the card's default step moved its ripple from 0.89 to 0.50 ps.
+
+The row figures that moved are the lock correction (3.30, 2.03 and 5.00 mV before, 3.32, 2.01 and 4.94 mV now, doc/notes/cycles-probe-run.md), the static phase error (by at most 0.16 ps, doc/notes/pump-balance-cycles.md) and the output swing (by about 1 mV, doc/notes/vco-bench-runs.md). Every other row reads as before.
 
 A whole transistor loop costs about 45 CPU minutes per simulated microsecond, so the settling run and the ten-cycle run stand in for it, as the specification allows above 30 minutes a corner.
 

@@ -2,7 +2,7 @@
 
 sarfwd is an integer-N charge-pump PLL in IHP SG13G2 that makes a 6.0 GHz differential clock from a 250 MHz reference for a die-to-die forwarded-clock link. A sample-and-hold after the passive loop filter, clocked from the falling reference edge, keeps pump ripple off the varactors. This release is a set of transistor schematics with the oscillator core drawn and extracted, the control logic in SystemVerilog and a loop model fitted to the transistor runs. The logic picks the band, brings the loop up and tracks drift, and it is verified as RTL closed around the fitted model.
 
-Every figure below names the run that made it and says whether it comes from the extracted core, the schematic (with estimated wire loads) or the model. The oscillator core is always its extraction from the layout (capacitance only), and the other blocks are schematics. The sign-off run is `signoff run signoff/sarfwd.toml` by .ci/run on a clean clone of commit 47717f4, called "sign-off run" here, and the core's own run is `signoff run signoff/vco_core.toml` in the same job. Figures marked "hand run" come from a block's own check script at the typical corner and are not part of sign-off.
+Every figure below names the run that made it and says whether it comes from the extracted core, the schematic (with estimated wire loads) or the model. The oscillator core is always its extraction from the layout (capacitance only), and the other blocks are schematics. The sign-off run is `signoff run signoff/sarfwd.toml` by .ci/run on a clean clone of commit 52b8b48, called "sign-off run" here, and the core's own run is `signoff run signoff/vco_core.toml` in the same job. Figures marked "hand run" come from a block's own check script at the typical corner and are not part of sign-off.
 
 ## Operating conditions
 
@@ -72,9 +72,9 @@ Cold start in the model fitted at each corner, from 0 V (model bench, sign-off r
 
 | Corner | Lock time (µs) | Search end code | Lock vtune (V) |
 |---|---|---|---|
-| typical | 6.14 | 15 | 0.727 |
-| slow | 6.14 | 9 | 0.443 |
-| fast | 6.31 | 20 | 0.728 |
+| typical | 6.26 | 14 | 0.714 |
+| slow | 6.23 | 8 | 0.491 |
+| fast | 6.14 | 18 | 0.519 |
 
 ## Loop
 
@@ -84,7 +84,7 @@ Cold start in the model fitted at each corner, from 0 V (model bench, sign-off r
 | Icp | 410 µA untrimmed at typical, following VDD/R of rppd |
 | R1, C1, C2, C_hold | 6.8 kΩ rppd, 40 pF (five cap_cmim plates), 1.5 pF, 0.5 pF cap_cmim |
 | Tuning window | VL = VDD/3 to VH = 2VDD/3 |
-| Sampling pulse | opens 0.27 ns after the falling reference edge and lasts 0.59 ns at typical (0.85 ns at slow) |
+| Sampling pulse | opens 0.27 ns after the falling reference edge and lasts 0.60 ns at typical (0.85 ns at slow) |
 
 The bandwidth and phase margin come from the sampled loop of model/loop.py, with the pump currents, filter and hold capacitances, sampling pulse and varactor load fitted at each corner from transistor runs in the model bench, and judged for every band that covers 5.85 to 6.15 GHz at its lowest and highest Kvco between VL and VH, at 40, 50 and 60% reference duty.
 
@@ -99,20 +99,20 @@ The vco, pump and cycles rows come from transistor runs with the core extracted 
 | range_low (GHz) | at most 5.85 | 5.496 | 5.325 | 5.669 | 3.1% (fast) | vco bench | extracted core, schematic buffer, dividers and bias |
 | range_high (GHz) | at least 6.15 | 6.465 | 6.337 | 6.572 | 3.0% (slow) | vco bench | as above |
 | band_overlap (% of step) | at least 30 | 89.5 | 79.2 | 93.1 | 49 points (slow) | vco bench | as above |
-| output_swing (mV) | at least 300 | 532 | 407 | 638 | 36% (slow) | vco bench | as above |
+| output_swing (mV) | at least 300 | 531 | 406 | 637 | 35% (slow) | vco bench | as above |
 | loop_bandwidth (MHz) | 3.0 to 5.5 | 3.51 to 4.97 | 3.24 to 4.77 | 3.60 to 5.04 | 7.8% above 3.0 (slow), 8.4% below 5.5 (fast) | model bench | model fitted to the extracted core and the schematic blocks |
 | phase_margin (deg) | at least 50 | 58.7 | 58.2 | 57.4 | 7.4 deg (fast) | model bench | as above |
 | reference_spur (dBc) | at most -42 | -70.1 | -66.2 | -73.3 | 24 dB (slow) | pump bench | schematic pump and filter, extracted core for Kvco |
-| static_phase_error (ps) | at most 150 | 18.2 | 25.6 | 21.5 | 83% (slow) | pump bench | as above |
-| static_phase_error_mismatch (ps) | at most 150 | 13.8 to 36.3 (20 samples) | | | 76% | pump bench | as above |
+| static_phase_error (ps) | at most 150 | 18.4 | 25.7 | 21.6 | 83% (slow) | pump bench | as above |
+| static_phase_error_mismatch (ps) | at most 150 | 13.9 to 36.3 (20 samples) | | | 76% | pump bench | as above |
 | lock_typical, lock_corners (ps) | at most 150 | 8.9 | 8.5 | 11.6 | 92% (fast) | loop bench, settling run | schematic blocks around the oscillator and dividers fitted to the extracted core |
 | lock ripple (ps) | at most 10 | 0.89 | 1.20 | 0.55 | 88% (slow) | loop bench, settling run | as above |
-| model_agreement (%) | at most 20 | 7.2 | 14.5 | 7.6 | 5.5 points (slow) | loop bench | model against the settling run |
+| model_agreement (%) | at most 20 | 7.3 | 14.5 | 7.7 | 5.5 points (slow) | loop bench | model against the settling run |
 | lock count (cycles from 24) | 0 | 0 | 0 | 0 | | cycles bench | extracted core, every other block schematic |
-| lock correction (mV) | at least 1 | 3.30 | 2.03 | 5.00 | 103% (slow) | cycles bench | as above |
+| lock correction (mV) | at least 1 | 3.32 | 2.01 | 4.94 | 101% (slow) | cycles bench | as above |
 | power (mW) | at most 30 | 11.6 | 9.0 | 14.7 | 61% (typical, where it binds) | cycles bench | as above |
 | device_stress, stretch (V) | at most 1.32 | 1.253 | 1.190 | 1.312 | 0.6% (fast) | vco bench | extracted core, schematic buffer |
-| lock_time (µs) | at most 10 | 6.26 | 6.23 (stretch) | 6.14 (stretch) | 37% (typical, where it binds) | start bench | model fitted at the corner, with the logic |
+| lock_time (µs) | at most 10 | 6.26 | 6.23 (stretch) | 6.14 (stretch) | 37% (typical, where it binds) | model bench, cold start | model fitted at the corner, with the logic |
 | drift slips, searches, lock drops | 0 | 0, 0, 0 | | | | drift bench, 200 µs from 125 to -40 °C | model fitted at typical, with the logic |
 | drift_band_steps, stretch | at least 1 | 1 | | | | drift bench | as above |
 | logic_bench (failed checks) | 0 | 0 | | | | logic bench, eleven cases | RTL around the model fitted at typical |
@@ -120,7 +120,7 @@ The vco, pump and cycles rows come from transistor runs with the core extracted 
 | logic_reset (unknown outputs) | 0 | 0 | | | | reset bench | RTL in Icarus |
 | jitter, logic timing and routing | | | | | not built | | |
 
-The bandwidth and phase margin are judged for every covering band (codes 8 to 19 at typical, 4 to 13 at slow and 12 to 25 at fast) at the lowest and highest Kvco between VL and VH, and at 40, 50 and 60% reference duty. The model bench takes Kvco from the fitted bank: the cubic through the lock code's curve, scaled to each code by the fit of codes 0, 16 and 31 at VL, vmid and VH, which misses no measured point inside the window by more than 2.1 MHz. Its Kvco spans 140 to 184 MHz/V over the covering bands at typical, against 142 to 185 MHz/V from the vco bench's cubics of the first, last and lock bands. Random jitter and phase noise are not estimated yet, and no figure here is a jitter figure.
+The bandwidth and phase margin are judged for every covering band (codes 8 to 19 at typical, 4 to 13 at slow and 12 to 25 at fast) at the lowest and highest Kvco between VL and VH, and at 40, 50 and 60% reference duty. The model bench takes Kvco from the fitted bank: the cubic through the lock code's curve, scaled to each code by the fit of codes 0, 16 and 31 at VL, vmid and VH, which misses no measured point inside the window by more than 2.1 MHz. Its Kvco spans 140 to 184 MHz/V over the covering bands at typical. The vco bench fits no cubic. Its chords from VL to VH span 148 to 173 MHz/V over the same bands, a narrower range because a chord averages the slope across the window. Random jitter and phase noise are not estimated yet, and no figure here is a jitter figure.
 
 ## Layout
 
