@@ -33,11 +33,6 @@ def oscillator_from_fit(poly, centre, vtunes, code):
                       vlow=float(min(vtunes)), vhigh=float(max(vtunes)), code=int(code))
 
 
-def band_oscillator(band, vdd):
-    """Behavioural oscillator of one band of vco.band_fits."""
-    return oscillator_from_fit(band["poly"]["coefficients"], band["poly"]["centre"], band["vtunes"], band["code"])
-
-
 def fit_oscillator(bench, vdd):
     """Tuning curve at the lock code, step to the next code and the divider chain's delay.
 

@@ -574,40 +574,6 @@ def steps(runs, covering, vdd):
             for code in covering if code + 1 in runs}
 
 
-def band_fits(bench, vdd=None):
-    """One dict per fitted covering code at the bench's corner: frequencies, Kvco (Hz/V) from the
-    derivative of a cubic fit, the step to the next code at vmid, and the least tank amplitude."""
-    vdd = simrun.corner()["vdd"] if vdd is None else vdd
-    others, covering = find_covering(bench, vdd, with_stress=False)
-
-    # cubic points at both ends of the covering bands and at the lock code
-    lock = lock_point({c: others[c] for c in covering}, vdd, 6.0e9)[0]
-    fitted = sorted({covering[0], covering[-1], lock})
-    full = run_codes(bench, fitted, tuning_points(vdd), vdd=vdd)
-    step_by_code = steps({**others, **full}, covering, vdd)
-    fits = []
-    for code in sorted(set(covering) & set(full)):
-        result = full[code]
-        poly, centre = fit(result, vdd)
-        figures = kvco_figures(result, vdd)
-        f_vl, f_vmid, f_vh = ends(result, vdd)
-        step = step_by_code.get(code)
-        if step is None:
-            # code 31 has no next code, so its step is that of the code above it
-            step = step_by_code[code - 1]
-        if not step > 0:
-            raise ValueError(f"code {code + 1} does not lie below code {code} in frequency")
-        vtunes, freqs = curve(result)
-        fits.append({
-            "code": code, "f_vl_hz": f_vl, "f_vmid_hz": f_vmid, "f_vh_hz": f_vh,
-            "kvco_vl": figures["vl"], "kvco_vmid": figures["vmid"], "kvco_vh": figures["vh"],
-            "kvco_min": figures["min"], "kvco_max": figures["max"], "step_hz": float(step),
-            "tank_amplitude_v": min(p["tank_amplitude_v"] for p in result["points"]),
-            "poly": {"coefficients": [float(x) for x in poly], "centre": float(centre)},
-            "vtunes": [float(v) for v in vtunes], "freqs": [float(f) for f in freqs]})
-    return fits
-
-
 # BENCH
 
 def sweep(bench, vdd=None):

@@ -700,28 +700,6 @@ def test_find_covering_takes_the_guide_to_the_rails_for_stress(monkeypatch):
     assert calls[0] == (vco.GUIDE_CODES, 5)
 
 
-def test_band_fits_gives_the_fitted_covering_codes_with_their_steps(monkeypatch):
-    run_codes, _ = fake_bank()
-    monkeypatch.setattr(vco, "run_codes", run_codes)
-    fits = vco.band_fits("test", VDD)
-    assert [f["code"] for f in fits] == [9, 15, 20]
-    first = fits[0]
-    assert first["f_vmid_hz"] == pytest.approx(6.17 * GHZ)
-    assert first["f_vl_hz"] == pytest.approx(6.14 * GHZ)
-    assert first["kvco_vl"] == pytest.approx(KVCO, rel=1e-6)
-    assert first["kvco_min"] == pytest.approx(KVCO, rel=1e-6)
-    assert all(f["step_hz"] == pytest.approx(30 * MHZ) for f in fits)
-    assert len(first["vtunes"]) == len(first["freqs"]) == 7
-    assert first["poly"]["centre"] == pytest.approx(0.6)
-
-
-def test_band_fits_fails_when_no_band_covers(monkeypatch):
-    run_codes, _ = fake_bank(top_code=-40)
-    monkeypatch.setattr(vco, "run_codes", run_codes)
-    with pytest.raises(ValueError, match="no band"):
-        vco.band_fits("test", VDD)
-
-
 @pytest.mark.parametrize("guide_offset, expected_step", [(45 * MHZ, -1), (-45 * MHZ, 1)])
 def test_lock_band_runs_only_the_neighbour_on_the_target_side(monkeypatch, guide_offset, expected_step):
     monkeypatch.setattr(vco.simrun, "corner", lambda: {"vdd": VDD})
