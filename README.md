@@ -171,6 +171,8 @@ The CPU minutes of each bench are its own figure (cpu_minutes, the user and syst
 | fault pump_mirror_ratio | tests/faults/pump_mirror_ratio.patch | loop_bandwidth (the model bench) at the three corners on a copy whose pump input diode has twice the fingers | 2.8 / 2.7 / 3.0 | 8.6 |
 | fault logic_trial_bit | tests/faults/logic_trial_bit.patch | logic_bench on a copy whose search keeps a trial bit only above a count of 256 | 3.5 (typical only) | 3.5 |
 
+A clean-clone run of c7adfa0 (run C, these documents and plots on top of run B's benches) gave every row and check the same figure in 128.4 CPU minutes (126.4 for sarfwd, 1.3 for vco_core) and 37.4 minutes of sign-off wall time. By bench it took vco 12.2, model 10.5, pump 18.1 (samples 8.9), loop 33.8, cycles 21.6, logic 5.1, drift 9.8 and faults 14.7. Against run B the vco bench took 36% less and the loop bench 21% more for the same decks, so the machine's speed also moved within each run.
+
 The run of e389237 (run A) made the same decks, apart from the number of sign-off jobs, and took 188.7 CPU minutes (185.2 for sarfwd, 2.5 for vco_core) and 34 minutes of sign-off wall time. By bench it took vco 23.4, model 18.3, pump 27.6 (samples 13.1), loop 41.0, cycles 29.1, logic 7.3, drift 15.2 and faults 22.2. Two things separate the runs:
 
 - Run A let signoff start eight jobs at a time, and run B four (`signoff run -j 4` in .ci/run, fewer on a smaller machine). The same vco transient took 20.1 CPU s alone, 21.8 with four copies at once and 25.2 with eight, and the model bench's fault runs of run A, which ran with three other jobs at the end, took about 13% less than its own runs there.
@@ -220,7 +222,7 @@ make test    # installs the Python packages, compiles the oscillator model and t
 | layout/ | the core's layout script (vco_core.py) and the finger merge of its extraction (merge_fingers.py) |
 | rtl/ | the control logic in SystemVerilog, one module a file |
 | model/ | the model alone: the Verilog-A oscillator, the behavioural blocks, the loop decks, the d_cosim wrapper of the logic (ctrl_cosim.v) and the sampled loop loop.py |
-| benches/ | every bench and every fit that runs transistors (vco, core, pump, model, loop, cycles, start, logic, drift, reset, the fits, the divider chain), the measurement modules, the crossings runner, plot scripts and hand-run checks |
+| benches/ | every bench and every fit that runs transistors (vco, core, pump, model, loop, cycles, logic, drift, reset, the fits, the cold start, the divider chain), the measurement modules, the crossings runner, plot scripts and hand-run checks |
 | tables/ | gm/ID and delay tables with their generator |
 | signoff/ | sarfwd.toml and vco_core.toml, the locked limits and the pending list |
 | tests/ | pytest for the measurement code, the model and the logic, cases/ (with the logic's Icarus test), and the planted faults in faults/ |
