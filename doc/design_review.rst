@@ -247,6 +247,6 @@ core and the logic, which ran a clean-clone sign-off of its own.
        a time. The settling run keeps 0.9 us, because a shorter one moved its
        residual and ripple far beyond the ripple.
      - README ledger from the clean-clone runs of e389237 (188.7 CPU minutes,
-       eight jobs at a time), 52b8b48 (131.7), c7adfa0 (128.4) and a138091
+       eight jobs at a time), 52b8b48 (131.7), c7adfa0 (128.4) and ffe4fbc
        (171.5, on a slower machine), the last three four at a time, every row
        with the same figure in all four (open: the last run missed 150)

@@ -173,7 +173,7 @@ The CPU minutes of each bench are its own figure (cpu_minutes, the user and syst
 
 A clean-clone run of c7adfa0 (run C, these documents and plots on top of run B's benches) gave every row and check the same figure in 128.4 CPU minutes (126.4 for sarfwd, 1.3 for vco_core) and 37.4 minutes of sign-off wall time. By bench it took vco 12.2, model 10.5, pump 18.1 (samples 8.9), loop 33.8, cycles 21.6, logic 5.1, drift 9.8 and faults 14.7. Against run B the vco bench took 36% less and the loop bench 21% more for the same decks, so the machine's speed also moved within each run.
 
-A clean-clone run of a138091 (run D, the same benches with two unused functions removed) was green with every row and check at the same figure, but took 171.5 CPU minutes (169.2 for sarfwd, 1.5 for vco_core) and 53 minutes of sign-off wall time: vco 17.0, model 14.8, pump 25.5 (samples 12.4), loop 37.9, cycles 25.6, logic 6.0, drift 14.0 and faults 27.5. The logic bench's unchanged decks took 6.0 CPU minutes there against 3.9 in run B, so the machine ran about 50% slower, and the 150-minute budget of this release was missed in that run.
+A clean-clone run of ffe4fbc (run D, the same benches with two unused functions removed, and run C recorded) was green with every row and check at the same figure, but took 171.5 CPU minutes (169.2 for sarfwd, 1.5 for vco_core) and 53 minutes of sign-off wall time: vco 17.0, model 14.8, pump 25.5 (samples 12.4), loop 37.9, cycles 25.6, logic 6.0, drift 14.0 and faults 27.5. The logic bench's unchanged decks took 6.0 CPU minutes there against 3.9 in run B, so the machine ran about 50% slower, and the 150-minute budget of this release was missed in that run.
 
 The run of e389237 (run A) made the same decks, apart from the number of sign-off jobs, and took 188.7 CPU minutes (185.2 for sarfwd, 2.5 for vco_core) and 34 minutes of sign-off wall time. By bench it took vco 23.4, model 18.3, pump 27.6 (samples 13.1), loop 41.0, cycles 29.1, logic 7.3, drift 15.2 and faults 22.2. Two things separate the runs:
 
