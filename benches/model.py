@@ -168,7 +168,7 @@ def main():
     say("bw_mhz_max", max(case["bw"] for case in cases) / 1e6)
     say("pm_deg_min", min(case["pm"] for case in cases))
 
-    # COLD START ROWS
+    # COLD START FITS AND FIGURES
     for name in ("fit_lock_vtune_v", "fit_kvco_lock_mhz_per_v", "fit_icp_ua", "fit_mismatch_pct", "fit_switch_ohm",
                  "fit_sample_delay_ns", "fit_sample_width_ns", "fit_pfd_reset_delay_ns", "fit_pwin_late_ns",
                  "fit_pwin_early_ns", "fit_pwin_flag_delay_ns", "fit_vtune_load_ff"):
