@@ -463,6 +463,8 @@ def main():
                 print(f"{case.name}_{name} = {value}")
     print(f"cases = {len(cases)}")
     print(f"failures = {failures}")
+    for line in simrun.shared_summary():
+        print(line)
     print(f"cpu_minutes = {simrun.cpu_minutes():.2f}")
 
 
