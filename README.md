@@ -66,7 +66,7 @@ At typical, extraction moved the range down by 2.7% at the bottom and 5.3% at th
 
 ## Results
 
-Figures from one run of .ci/run on a clean clone of main at commit 52b8b48 (`signoff run` on signoff/vco_core.toml and on signoff/sarfwd.toml). A clean-clone run of e389237, whose benches and circuits are the same, gave every row and check the same figure. The oscillator core is its extraction from the layout, capacitance only, and every other block is its schematic with estimated wire loads. The vco, pump and cycles benches are transistor runs. The model bench fits the loop model at each corner from short transistor runs and judges bandwidth and phase margin with the sampled loop of model/loop.py. The loop bench is the settling run with the oscillator and dividers behavioural (fitted at the corner), followed by the model's own run of the same step. The model bench also runs a cold start with its own fits and the logic through d_cosim and Verilator, the logic and drift benches run the model fitted at typical with the logic, and the reset bench runs the logic in Icarus. The limits are the specification's.
+Figures from one run of .ci/run on a clean clone of main at commit 52b8b48 (`signoff run` on signoff/vco_core.toml and on signoff/sarfwd.toml). Clean-clone runs of e389237, c7adfa0, ffe4fbc and a4a48a7, whose benches and circuits are the same, gave every row and check the same figure (a4a48a7 shares decks that several benches build alike, which changes no figure). The oscillator core is its extraction from the layout, capacitance only, and every other block is its schematic with estimated wire loads. The vco, pump and cycles benches are transistor runs. The model bench fits the loop model at each corner from short transistor runs and judges bandwidth and phase margin with the sampled loop of model/loop.py. The loop bench is the settling run with the oscillator and dividers behavioural (fitted at the corner), followed by the model's own run of the same step. The model bench also runs a cold start with its own fits and the logic through d_cosim and Verilator, the logic and drift benches run the model fitted at typical with the logic, and the reset bench runs the logic in Icarus. The limits are the specification's.
 
 The drawn core alone (signoff/vco_core.toml, SIGNOFF PASS):
 
@@ -152,33 +152,37 @@ The project needs the sign-off command `signoff` on the PATH. CI runs it on both
 
 ### CPU time
 
-The CPU minutes of each bench are its own figure (cpu_minutes, the user and system time of the bench and its ngspice runs, from the bench's own output). The ledger comes from the clean-clone run of .ci/run on commit 52b8b48 (run B), which took 131.7 CPU minutes in all: 128.4 for the sarfwd sign-off, 2.3 for vco_core's (its DRC, LVS, extraction and fault included), and about one for make test, the GDS and the extraction. The sign-offs took 37.7 minutes of wall time on 8 cores. signoff times DRC, LVS and extraction in wall seconds only, so their CPU minutes are not given apart.
+The CPU minutes of each bench are its own figure (cpu_minutes, the user and system time of the bench and its ngspice runs, from the bench's own output). The ledger comes from the clean-clone run of .ci/run on commit a4a48a7 (run E), which took 148.9 CPU minutes in all: 145.6 for the sarfwd sign-off, 2.3 for vco_core's (its DRC, LVS, extraction and fault included), and about one for make test, the GDS and the extraction. The sign-offs took 45 minutes of wall time on 8 cores, four jobs at a time. signoff times DRC, LVS and extraction in wall seconds only, so their CPU minutes are not given apart.
 
-| Bench or check | Run | What it prints or checks | CPU minutes a corner (typical / slow / fast) | CPU minutes in all |
-|---|---|---|---|---|
-| drc, lvs, pex (vco_core) | KLayout, Magic and Netgen through signoff | DRC errors, the LVS match and area, the extracted netlist and its wiring capacitance | | inside the 2.3 of the vco_core run |
-| core (vco_core) | benches/core.py | range_margin_pct, f_low and f_high, and the extracted wiring capacitance on tp and tn | 0.5 / 0.5 / 0.5 | 1.5 |
-| faults (vco_core) | tests/faults/vco_core_bank_via.patch | lvs on a copy whose bank vias stop at Metal4 | | inside the 2.3 of the vco_core run |
-| vco | benches/vco.py | range, band overlap, buffer swing and device stress over the bands that cover 5.85 to 6.15 GHz, chords from VL to VH, tank amplitude, start-up gain, core and buffer power | 6.3 / 5.9 / 6.9 | 19.2 |
-| model | benches/model.py | the block fits at the corner (the bank fit, pump currents, PFD overlap, sampling pulse at three duties, filter and hold, window and phase window thresholds, divider chain), bw_mhz and pm_deg for every covering band at its lowest and highest Kvco and at 40, 50 and 60% duty, and the cold start from 0 V with the logic (lock_us) | 4.9 / 4.1 / 4.9 | 13.8 |
-| pump | benches/pump.py | static phase error by charge balance at VL, vmid and VH, the reference spur at three duties, sampling margins, the preset case from 0 V and VDD and the pump currents | 3.5 / 3.5 / 4.0 | 11.0 |
-| pump samples | benches/pump.py with mismatch | the static phase error alone, 20 fixed seeds at typical | 0.51 a sample | 10.2 |
-| loop | benches/loop_bench.py | the settling run (transistor refbuf, PFD, pump, filter, sample-and-hold, bias and window around the fitted oscillator and dividers), then the all-behavioural model and the sampled model from the same step | 9.6 / 8.9 / 9.5 | 27.9 |
-| cycles | benches/cycles.py | ten reference cycles with every block on transistors, started in lock: cycle count, correction on C1 and supply power; div6 from its two illegal states | 6.9 / 5.2 / 5.8 | 18.0 |
-| logic | benches/logic_bench.py | the model's fits at typical and the eleven cases with the logic: failures and cases | 3.9 (typical only) | 3.9 |
-| drift | benches/drift.py | the model's fits and the temperature terms at typical, and the 200 µs ramp: slips, searches, lock_drops and band_steps | 11.7 (typical only) | 11.7 |
-| reset | benches/reset.py | the logic in Icarus, reset with fb stopped and with fb running: unknown_outputs | under 0.1 | under 0.1 |
-| fault pump_mirror_ratio | tests/faults/pump_mirror_ratio.patch | loop_bandwidth (the model bench) at the three corners on a copy whose pump input diode has twice the fingers | 2.8 / 2.7 / 3.0 | 8.6 |
-| fault logic_trial_bit | tests/faults/logic_trial_bit.patch | logic_bench on a copy whose search keeps a trial bit only above a count of 256 | 3.5 (typical only) | 3.5 |
+In run E, decks that several benches (and the faults' copies of the project) build alike were simulated once and shared (benches/shared_runs.py, doc/notes/shared-runs.md). A bench's CPU minutes therefore depend on which bench reached a shared deck first. The last column gives the decks that each bench took from other runs, with the CPU minutes that they cost where they ran. Run E shared 151 decks worth 32.2 CPU minutes, so the same work unshared would have taken about 181.
 
-A clean-clone run of c7adfa0 (run C, these documents and plots on top of run B's benches) gave every row and check the same figure in 128.4 CPU minutes (126.4 for sarfwd, 1.3 for vco_core) and 37.4 minutes of sign-off wall time. By bench it took vco 12.2, model 10.5, pump 18.1 (samples 8.9), loop 33.8, cycles 21.6, logic 5.1, drift 9.8 and faults 14.7. Against run B the vco bench took 36% less and the loop bench 21% more for the same decks, so the machine's speed also moved within each run.
+| Bench or check | Run | What it prints or checks | CPU minutes a corner (typical / slow / fast) | CPU minutes in all | Decks taken from other runs (their CPU minutes there) |
+|---|---|---|---|---|---|
+| drc, lvs, pex (vco_core) | KLayout, Magic and Netgen through signoff | DRC errors, the LVS match and area, the extracted netlist and its wiring capacitance | | inside the 2.3 of the vco_core run | |
+| core (vco_core) | benches/core.py | range_margin_pct, f_low and f_high, and the extracted wiring capacitance on tp and tn | 0.54 / 0.48 / 0.51 | 1.5 | none |
+| faults (vco_core) | tests/faults/vco_core_bank_via.patch | lvs on a copy whose bank vias stop at Metal4 | | inside the 2.3 of the vco_core run | |
+| vco | benches/vco.py | range, band overlap, buffer swing and device stress over the bands that cover 5.85 to 6.15 GHz, chords from VL to VH, tank amplitude, start-up gain, core and buffer power | 6.3 / 5.8 / 7.0 | 19.2 | none |
+| model | benches/model.py | the block fits at the corner (the bank fit, pump currents, PFD overlap, sampling pulse at three duties, filter and hold, window and phase window thresholds, divider chain), bw_mhz and pm_deg for every covering band at its lowest and highest Kvco and at 40, 50 and 60% duty, and the cold start from 0 V with the logic (lock_us) | 5.0 / 5.0 / 5.7 | 15.6 | none |
+| pump | benches/pump.py | static phase error by charge balance at VL, vmid and VH, the reference spur at three duties, sampling margins, the preset case from 0 V and VDD and the pump currents | 3.6 / 3.9 / 4.3 | 11.8 | 9 (1.0) |
+| pump samples | benches/pump.py with mismatch | the static phase error alone, 20 fixed seeds at typical | 0.64 a sample | 12.8 | none |
+| loop | benches/loop_bench.py | the settling run (transistor refbuf, PFD, pump, filter, sample-and-hold, bias and window around the fitted oscillator and dividers), then the all-behavioural model and the sampled model from the same step | 12.5 / 12.1 / 13.4 | 38.0 | 35 (5.7) |
+| cycles | benches/cycles.py | ten reference cycles with every block on transistors, started in lock: cycle count, correction on C1 and supply power; div6 from its two illegal states | 7.7 / 8.8 / 9.9 | 26.4 | 12 (3.0) |
+| logic | benches/logic_bench.py | the model's fits at typical and the eleven cases with the logic: failures and cases | 3.0 (typical only) | 3.0 | 18 (3.8) |
+| drift | benches/drift.py | the model's fits and the temperature terms at typical, and the 200 µs ramp: slips, searches, lock_drops and band_steps | 9.6 (typical only) | 9.6 | 17 (3.8) |
+| reset | benches/reset.py | the logic in Icarus, reset with fb stopped and with fb running: unknown_outputs | under 0.1 | under 0.1 | |
+| fault pump_mirror_ratio | tests/faults/pump_mirror_ratio.patch | loop_bandwidth (the model bench) at the three corners on a copy whose pump input diode has twice the fingers | 1.7 / 1.6 / 2.0 | 5.4 | 42 (11.0) |
+| fault logic_trial_bit | tests/faults/logic_trial_bit.patch | logic_bench on a copy whose search keeps a trial bit only above a count of 256 | 2.8 (typical only) | 2.8 | 18 (3.8) |
 
-A clean-clone run of ffe4fbc (run D, the same benches with two unused functions removed, and run C recorded) was green with every row and check at the same figure, but took 171.5 CPU minutes (169.2 for sarfwd, 1.5 for vco_core) and 53 minutes of sign-off wall time: vco 17.0, model 14.8, pump 25.5 (samples 12.4), loop 37.9, cycles 25.6, logic 6.0, drift 14.0 and faults 27.5. The logic bench's unchanged decks took 6.0 CPU minutes there against 3.9 in run B, so the machine ran about 50% slower, and the 150-minute budget of this release was missed in that run.
+Unshared, run E's work would have taken about 181 CPU minutes, more than the 171.5 of run D for the same decks, so the machine ran slower than in any run before. The ten-cycle deck at typical, unchanged since run B, took 430.7 CPU s against 333.6 (run B), 320.1 (run C) and 381.8 (run D), while the same vco transient (vco_tran_c10 at typical) took 20.4 CPU s against 22.2, 12.6 and 16.6, so the speed also moves from deck to deck. The budget of 150 was met in run E with 1.1 minutes to spare.
 
-The run of e389237 (run A) made the same decks, apart from the number of sign-off jobs, and took 188.7 CPU minutes (185.2 for sarfwd, 2.5 for vco_core) and 34 minutes of sign-off wall time. By bench it took vco 23.4, model 18.3, pump 27.6 (samples 13.1), loop 41.0, cycles 29.1, logic 7.3, drift 15.2 and faults 22.2. Two things separate the runs:
+Earlier runs of the same benches, every one green with every row and check at the same figure, without shared decks:
 
-- Run A let signoff start eight jobs at a time, and run B four (`signoff run -j 4` in .ci/run, fewer on a smaller machine). The same vco transient took 20.1 CPU s alone, 21.8 with four copies at once and 25.2 with eight, and the model bench's fault runs of run A, which ran with three other jobs at the end, took about 13% less than its own runs there.
-- The machine itself was faster during run B. The logic bench, whose decks did not change, took 7.3 CPU minutes in run A and 3.9 in run B. Earlier clean-clone runs of unchanged benches moved by up to 35% (166 to 223 CPU minutes from 47717f4 to a8def95), so the 150-minute budget holds only while the machine runs near run B's speed (run D above).
+- Run A, e389237, eight jobs at a time: 188.7 CPU minutes (185.2 for sarfwd, 2.5 for vco_core), 34 minutes of sign-off wall time. By bench: vco 23.4, model 18.3, pump 27.6 (samples 13.1), loop 41.0, cycles 29.1, logic 7.3, drift 15.2 and faults 22.2.
+- Run B, 52b8b48, four jobs at a time: 131.7 (128.4, 2.3), 37.7 minutes. By bench: vco 19.2, model 13.8, pump 21.2 (samples 10.2), loop 27.9, cycles 18.0, logic 3.9, drift 11.7 and faults 12.1.
+- Run C, c7adfa0: 128.4 (126.4, 1.3), 37.4 minutes. By bench: vco 12.2, model 10.5, pump 18.1 (samples 8.9), loop 33.8, cycles 21.6, logic 5.1, drift 9.8 and faults 14.7.
+- Run D, ffe4fbc: 171.5 (169.2, 1.5), 53 minutes, which missed the budget. By bench: vco 17.0, model 14.8, pump 25.5 (samples 12.4), loop 37.9, cycles 25.6, logic 6.0, drift 14.0 and faults 27.5.
+
+Between runs A and B, signoff went from eight jobs at a time to four (`signoff run -j 4` in .ci/run, fewer on a smaller machine): the same vco transient took 20.1 CPU s alone, 21.8 with four copies at once and 25.2 with eight. The rest of the spread between runs is the machine's own speed: the logic bench's unchanged decks took 7.3, 3.9, 5.1 and 6.0 CPU minutes in runs A to D.
 
 The work behind the cut (finding G3 of doc/design_review.rst):
 
@@ -187,6 +191,7 @@ The work behind the cut (finding G3 of doc/design_review.rst):
 - The vco bench no longer runs the seven-point curves of three bands, which served only Kvco figures, and the lock band's guide measures three cycles from 0.75 ns instead of six from 2.5 ns (doc/notes/vco-bench-runs.md).
 - The cycles bench finds its placement fb edge and the open-loop frequency in the first part of the ten-cycle run itself, so the separate probe run is gone where no trim is needed (typical). Slow and fast still trim and start again (doc/notes/cycles-probe-run.md).
 - div6's recovery from its illegal states is run by the cycles bench, so the pump fault's reruns of the model bench no longer repeat it.
+- Decks that several benches build alike are simulated once in each sign-off run: the fits at typical of the model, logic and drift benches, the lock band's runs of the loop, pump and cycles benches, and the faults' decks that their patches do not reach (doc/notes/shared-runs.md).
 - The settling run keeps its 0.9 µs. The transistor loop relaxes to its static error with about 245 ns, and a run stopped 20 cycles after the offsets enter the 20 ps band reads a residual of 19.9 ps and a ripple of 4.6 ps at typical, against 8.9 and 0.9 ps at 0.9 µs. The step to the next band code stays fitted for the settling run too, because the card's default step moved its ripple from 0.89 to 0.50 ps.
 
 The row figures that moved are the lock correction (3.30, 2.03 and 5.00 mV before, 3.32, 2.01 and 4.94 mV now, doc/notes/cycles-probe-run.md), the static phase error (by at most 0.16 ps, doc/notes/pump-balance-cycles.md) and the output swing (by about 1 mV, doc/notes/vco-bench-runs.md). Every other row reads as before.

@@ -31,6 +31,20 @@ tests/test_shared_runs.py checks the fingerprint against two project roots, an u
 
 `signoff sim` of the cycles and the loop bench at typical, started together with one shared folder, shared the four lock-band transients (c8, c16, c24 and c13). The loop bench took them from the cycles bench's run.
 
+The clean-clone run of .ci/run on a4a48a7 (run E) gave the same spec table and values.csv as the run of ffe4fbc (run D) without sharing, byte for byte, and both faults were caught as before. It shared 151 decks, which had cost 32.2 CPU minutes where they ran, and took 148.9 CPU minutes in all:
+
+| Bench | Decks taken | Their CPU minutes where they ran |
+|---|---|---|
+| loop (three corners) | 35 | 5.7 |
+| cycles (three corners) | 12 | 3.0 |
+| pump (three corners) | 9 | 1.0 |
+| logic | 18 | 3.8 |
+| drift | 17 | 3.8 |
+| fault pump_mirror_ratio (three corners) | 42 | 11.0 |
+| fault logic_trial_bit | 18 | 3.8 |
+
+The model and vco benches took none, because they reached their decks first or build decks of their own.
+
 ## Not done
 
 Sharing between the vco bench and the fits would need the same points in both. The vco bench's guide runs five tuning points with the stress measures, and the bank fit runs three. Aligning them would move the fits, so it was left as it is.
