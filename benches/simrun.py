@@ -174,7 +174,7 @@ def run(bench, name, body, extra_includes=(), timeout_steps=None):
     deck.write_text(deck_text)
     store = shared_runs.store() if under_signoff() else None
     if store is None:
-        return _checked(folder, name, *_simulate(folder, name, deck, environment))
+        return _checked(folder, name, _simulate(folder, name, deck, environment)[0])
     key = shared_runs.fingerprint(deck_text, netlist, ROOT, KIT_ROOT, _start_up(environment, folder))
     with shared_runs.locked(store / f"{key}.lock"):
         kept = store / key
@@ -187,7 +187,7 @@ def run(bench, name, body, extra_includes=(), timeout_steps=None):
         own = {f"{name}.sp", f"{name}.log", f"{name}.err", "deck_cpu.txt"}
         before = shared_runs.snapshot(folder)
         returncode, seconds = _simulate(folder, name, deck, environment)
-        text = _checked(folder, name, returncode, seconds)
+        text = _checked(folder, name, returncode)
         files = [f"{name}.log", f"{name}.err"] + shared_runs.written(before, shared_runs.snapshot(folder), own)
         shared_runs.keep(kept, folder, files, f"{folder.parent.name}/{folder.name}/{name}", seconds)
         return text
@@ -223,7 +223,7 @@ def _simulate(folder, name, deck, environment):
     return returncode, seconds
 
 
-def _checked(folder, name, returncode, seconds=0.0):
+def _checked(folder, name, returncode):
     """The log's text, once neither it nor stderr reports an error and ngspice exited with 0."""
     log = folder / f"{name}.log"
     text = log.read_text(errors="replace")

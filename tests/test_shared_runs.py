@@ -1,5 +1,4 @@
 import os
-import shutil
 
 import pytest
 
@@ -120,8 +119,9 @@ def test_instance_names_skip_parameters():
     assert not {"w", "1u", "l", "m", "outer2", "r1"} & names
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
-def test_second_bench_takes_the_kept_run(tmp_path, monkeypatch):
+@pytest.fixture
+def under_signoff(tmp_path, monkeypatch):
+    """signoff's variables for a run with a header, a netlist and a store of kept decks; returns the store."""
     store = tmp_path / "store"
     header = tmp_path / "header.spice"
     header.write_text("* corner\n.temp 27\n")
@@ -131,6 +131,10 @@ def test_second_bench_takes_the_kept_run(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setenv(shared_runs.ENVIRONMENT, str(store))
     monkeypatch.setattr(simrun, "SHARED", [])
+    return store
+
+
+def test_second_bench_takes_the_kept_run(tmp_path, monkeypatch, under_signoff):
     body = "V1 in 0 1\nX1 in out outer\nR2 out 0 3k\n.control\nop\nprint v(out)\nwrdata out.txt v(out)\n.endc"
     folders = []
     for bench in ("first", "second"):
@@ -146,20 +150,11 @@ def test_second_bench_takes_the_kept_run(tmp_path, monkeypatch):
     assert simrun.shared_summary()[0] == "shared_decks = 1"
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
-def test_failed_run_is_not_kept(tmp_path, monkeypatch):
-    store = tmp_path / "store"
-    header = tmp_path / "header.spice"
-    header.write_text("* corner\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(NETLIST)
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    monkeypatch.setenv(shared_runs.ENVIRONMENT, str(store))
+def test_failed_run_is_not_kept(tmp_path, monkeypatch, under_signoff):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "bench"))
     with pytest.raises(simrun.SimulationError):
         simrun.run("bench", "broken", "V1 in 0 1\nX1 in out nosuchcell\n.control\nop\n.endc")
-    assert not [path for path in store.iterdir() if path.is_dir()]
+    assert not [path for path in under_signoff.iterdir() if path.is_dir()]
 
 
 def test_repeated_kit_cell_counts_once(tmp_path):
