@@ -45,6 +45,8 @@ The clean-clone run of .ci/run on a4a48a7 (run E) gave the same spec table and v
 
 The model and vco benches took none, because they reached their decks first or build decks of their own.
 
+The clean-clone run of 17313b5 (run F, with only a cleanup of simrun's error check and of these tests after run E) gave the same values.csv again and shared the same 151 decks, worth 35.9 CPU minutes there. It took 155.4 CPU minutes in all, because the machine ran slower: the same vco transient took 26.4 CPU s against 20.4 in run E. Sharing alone therefore does not hold the budget of 150 on the slowest machines seen; unshared, run F's work would have taken about 191.
+
 ## Not done
 
 Sharing between the vco bench and the fits would need the same points in both. The vco bench's guide runs five tuning points with the stress measures, and the bank fit runs three. Aligning them would move the fits, so it was left as it is.
