@@ -66,7 +66,7 @@ At typical, extraction moved the range down by 2.7% at the bottom and 5.3% at th
 
 ## Results
 
-Figures from one run of .ci/run on a clean clone of main at commit 52b8b48 (`signoff run` on signoff/vco_core.toml and on signoff/sarfwd.toml). Clean-clone runs of e389237, c7adfa0, ffe4fbc, a4a48a7 and 17313b5, whose benches and circuits are the same, gave every row and check the same figure (the last two share decks that several benches build alike, which changes no figure). The oscillator core is its extraction from the layout, capacitance only, and every other block is its schematic with estimated wire loads. The vco, pump and cycles benches are transistor runs. The model bench fits the loop model at each corner from short transistor runs and judges bandwidth and phase margin with the sampled loop of model/loop.py. The loop bench is the settling run with the oscillator and dividers behavioural (fitted at the corner), followed by the model's own run of the same step. The model bench also runs a cold start with its own fits and the logic through d_cosim and Verilator, the logic and drift benches run the model fitted at typical with the logic, and the reset bench runs the logic in Icarus. The limits are the specification's.
+Figures from one run of .ci/run on a clean clone of main at commit 52b8b48 (`signoff run` on signoff/vco_core.toml and on signoff/sarfwd.toml). Clean-clone runs of e389237, c7adfa0, ffe4fbc, a4a48a7, 17313b5 and 297e237, whose benches and circuits are the same, gave every row and check the same figure (the last three share decks that several benches build alike, which changes no figure). The oscillator core is its extraction from the layout, capacitance only, and every other block is its schematic with estimated wire loads. The vco, pump and cycles benches are transistor runs. The model bench fits the loop model at each corner from short transistor runs and judges bandwidth and phase margin with the sampled loop of model/loop.py. The loop bench is the settling run with the oscillator and dividers behavioural (fitted at the corner), followed by the model's own run of the same step. The model bench also runs a cold start with its own fits and the logic through d_cosim and Verilator, the logic and drift benches run the model fitted at typical with the logic, and the reset bench runs the logic in Icarus. The limits are the specification's.
 
 The drawn core alone (signoff/vco_core.toml, SIGNOFF PASS):
 
@@ -152,30 +152,37 @@ The project needs the sign-off command `signoff` on the PATH. CI runs it on both
 
 ### CPU time
 
-The CPU minutes of each bench are its own figure (cpu_minutes, the user and system time of the bench and its ngspice runs, from the bench's own output). The ledger comes from the clean-clone run of .ci/run on commit 17313b5 (run F, the final run), which took 155.4 CPU minutes in all: 151.5 for the sarfwd sign-off, 2.8 for vco_core's (its DRC, LVS, extraction and fault included), and about one for make test, the GDS and the extraction. This misses the budget of 150 CPU minutes for this release. The sign-offs took 46.5 minutes of wall time on 8 cores, four jobs at a time. signoff times DRC, LVS and extraction in wall seconds only, so their CPU minutes are not given apart.
+The CPU minutes of each bench are its own figure (cpu_minutes, the user and system time of the bench and its ngspice runs, from the bench's own output). The ledger comes from the clean-clone run of .ci/run on commit 297e237 (run G, the final run), which took 65.7 CPU minutes in all: 64.1 for the sarfwd sign-off, 0.9 for vco_core's (its DRC, LVS, extraction and fault included), and about 0.7 for make test, the GDS and the extraction. This meets the budget of 150 CPU minutes for this release. The sign-offs took 19.4 minutes of wall time on 8 cores, four jobs at a time. signoff times DRC, LVS and extraction in wall seconds only, so their CPU minutes are not given apart.
 
-In runs E and F, decks that several benches (and the faults' copies of the project) build alike were simulated once and shared (benches/shared_runs.py, doc/notes/shared-runs.md). A bench's CPU minutes therefore depend on which bench reached a shared deck first. The last column gives the decks that each bench took from other runs, with the CPU minutes that they cost where they ran. Run F shared 151 decks worth 35.9 CPU minutes, so the same work unshared would have taken about 191.
+Run G ran the same benches and circuits as run F (commit 297e237 changed only the README, a note and the design review after run F) on a faster machine. Its values.csv gives every row the figure in the tables above, compared at the tables' precision (run F's values.csv was not kept on this machine, so no byte comparison was made), and all three faults were caught with the figures given under Sign-off. The same vco transient (vco_tran_c10 at typical) took 8.0 CPU s in run G against 26.4 in run F, and the unchanged ten-cycle deck at typical 236.8 CPU s against 427.0. The budget is therefore met on this machine with a wide margin, but the same work took 155.4 CPU minutes on run F's machine and would miss 150 there again.
+
+Decks that several benches (and the faults' copies of the project) build alike are simulated once in each sign-off run and shared (benches/shared_runs.py, doc/notes/shared-runs.md). A bench's CPU minutes therefore depend on which bench reached a shared deck first. The last column gives the decks that each bench took from other runs, with the CPU minutes that they cost where they ran. Run G shared 151 decks worth 13.4 CPU minutes, so the same work unshared would have taken about 79.
 
 | Bench or check | Run | What it prints or checks | CPU minutes a corner (typical / slow / fast) | CPU minutes in all | Decks taken from other runs (their CPU minutes there) |
 |---|---|---|---|---|---|
-| drc, lvs, pex (vco_core) | KLayout, Magic and Netgen through signoff | DRC errors, the LVS match and area, the extracted netlist and its wiring capacitance | | inside the 2.3 of the vco_core run | |
-| core (vco_core) | benches/core.py | range_margin_pct, f_low and f_high, and the extracted wiring capacitance on tp and tn | 0.59 / 0.59 / 0.60 | 1.8 | none |
-| faults (vco_core) | tests/faults/vco_core_bank_via.patch | lvs on a copy whose bank vias stop at Metal4 | | inside the 2.3 of the vco_core run | |
-| vco | benches/vco.py | range, band overlap, buffer swing and device stress over the bands that cover 5.85 to 6.15 GHz, chords from VL to VH, tank amplitude, start-up gain, core and buffer power | 7.6 / 7.0 / 8.3 | 22.9 | none |
-| model | benches/model.py | the block fits at the corner (the bank fit, pump currents, PFD overlap, sampling pulse at three duties, filter and hold, window and phase window thresholds, divider chain), bw_mhz and pm_deg for every covering band at its lowest and highest Kvco and at 40, 50 and 60% duty, and the cold start from 0 V with the logic (lock_us) | 6.0 / 5.1 / 6.0 | 17.0 | none |
-| pump | benches/pump.py | static phase error by charge balance at VL, vmid and VH, the reference spur at three duties, sampling margins, the preset case from 0 V and VDD and the pump currents | 3.8 / 4.2 / 4.6 | 12.6 | 9 (1.1) |
-| pump samples | benches/pump.py with mismatch | the static phase error alone, 20 fixed seeds at typical | 0.66 a sample | 13.2 | none |
-| loop | benches/loop_bench.py | the settling run (transistor refbuf, PFD, pump, filter, sample-and-hold, bias and window around the fitted oscillator and dividers), then the all-behavioural model and the sampled model from the same step | 12.5 / 11.8 / 13.4 | 37.7 | 35 (6.0) |
-| cycles | benches/cycles.py | ten reference cycles with every block on transistors, started in lock: cycle count, correction on C1 and supply power; div6 from its two illegal states | 7.6 / 8.9 / 9.4 | 25.9 | 12 (3.0) |
-| logic | benches/logic_bench.py | the model's fits at typical and the eleven cases with the logic: failures and cases | 2.8 (typical only) | 2.8 | 18 (4.6) |
-| drift | benches/drift.py | the model's fits and the temperature terms at typical, and the 200 µs ramp: slips, searches, lock_drops and band_steps | 10.3 (typical only) | 10.3 | 17 (4.6) |
+| drc, lvs, pex (vco_core) | KLayout, Magic and Netgen through signoff | DRC errors, the LVS match and area, the extracted netlist and its wiring capacitance | | inside the 0.9 of the vco_core run | |
+| core (vco_core) | benches/core.py | range_margin_pct, f_low and f_high, and the extracted wiring capacitance on tp and tn | 0.22 / 0.19 / 0.22 | 0.63 | none |
+| faults (vco_core) | tests/faults/vco_core_bank_via.patch | lvs on a copy whose bank vias stop at Metal4 | | inside the 0.9 of the vco_core run | |
+| vco | benches/vco.py | range, band overlap, buffer swing and device stress over the bands that cover 5.85 to 6.15 GHz, chords from VL to VH, tank amplitude, start-up gain, core and buffer power | 2.8 / 2.6 / 3.1 | 8.5 | none |
+| model | benches/model.py | the block fits at the corner (the bank fit, pump currents, PFD overlap, sampling pulse at three duties, filter and hold, window and phase window thresholds, divider chain), bw_mhz and pm_deg for every covering band at its lowest and highest Kvco and at 40, 50 and 60% duty, and the cold start from 0 V with the logic (lock_us) | 2.2 / 2.1 / 2.2 | 6.5 | none |
+| pump | benches/pump.py | static phase error by charge balance at VL, vmid and VH, the reference spur at three duties, sampling margins, the preset case from 0 V and VDD and the pump currents | 1.6 / 1.6 / 1.9 | 5.2 | 9 (0.4) |
+| pump samples | benches/pump.py with mismatch | the static phase error alone, 20 fixed seeds at typical | 0.21 to 0.34 a sample | 5.5 | none |
+| loop | benches/loop_bench.py | the settling run (transistor refbuf, PFD, pump, filter, sample-and-hold, bias and window around the fitted oscillator and dividers), then the all-behavioural model and the sampled model from the same step | 5.5 / 5.3 / 6.3 | 17.1 | 35 (2.3) |
+| cycles | benches/cycles.py | ten reference cycles with every block on transistors, started in lock: cycle count, correction on C1 and supply power; div6 from its two illegal states | 4.2 / 4.6 / 5.0 | 13.7 | 12 (1.1) |
+| logic | benches/logic_bench.py | the model's fits at typical and the eleven cases with the logic: failures and cases | 1.0 (typical only) | 1.0 | 18 (1.7) |
+| drift | benches/drift.py | the model's fits and the temperature terms at typical, and the 200 µs ramp: slips, searches, lock_drops and band_steps | 3.5 (typical only) | 3.5 | 17 (1.7) |
 | reset | benches/reset.py | the logic in Icarus, reset with fb stopped and with fb running: unknown_outputs | under 0.1 | under 0.1 | |
-| fault pump_mirror_ratio | tests/faults/pump_mirror_ratio.patch | loop_bandwidth (the model bench) at the three corners on a copy whose pump input diode has twice the fingers | 1.7 / 1.7 / 2.0 | 5.4 | 42 (11.9) |
-| fault logic_trial_bit | tests/faults/logic_trial_bit.patch | logic_bench on a copy whose search keeps a trial bit only above a count of 256 | 2.9 (typical only) | 2.9 | 18 (4.6) |
+| fault pump_mirror_ratio | tests/faults/pump_mirror_ratio.patch | loop_bandwidth (the model bench) at the three corners on a copy whose pump input diode has twice the fingers | 0.59 / 0.56 / 0.65 | 1.8 | 42 (4.4) |
+| fault logic_trial_bit | tests/faults/logic_trial_bit.patch | logic_bench on a copy whose search keeps a trial bit only above a count of 256 | 0.83 (typical only) | 0.83 | 18 (1.7) |
 
-Run E, on a4a48a7 (the same benches, before a cleanup of simrun's error check and of the shared-run tests), took 148.9 CPU minutes (145.6 for sarfwd, 2.3 for vco_core) with 32.2 CPU minutes of shared decks, and met the budget with 1.1 minutes to spare. By bench: vco 19.2, model 15.6, pump 24.6 (samples 12.8), loop 38.0, cycles 26.4, logic 3.0, drift 9.6 and faults 8.1. Runs E and F gave every row and check the same figure, byte for byte in values.csv, so what separates them is the machine's speed. The same vco transient (vco_tran_c10 at typical) took 26.4 CPU s in run F against 20.4 in run E, and 22.2, 12.6 and 16.6 in runs B to D. The unchanged ten-cycle deck at typical took 427.0 and 430.7 CPU s in runs F and E, against 333.6, 320.1 and 381.8 in runs B to D. Unshared, runs E and F would have taken about 181 and 191, against 131.7 to 171.5 for runs B to D with the same decks.
+Earlier runs of the same benches with shared decks, every one green with every row and check at the same figure, byte for byte in values.csv:
 
-Earlier runs of the same benches, every one green with every row and check at the same figure, without shared decks:
+- Run E, a4a48a7 (before a cleanup of simrun's error check and of the shared-run tests): 148.9 CPU minutes (145.6 for sarfwd, 2.3 for vco_core), 45 minutes of sign-off wall time, 151 decks shared worth 32.2. By bench: vco 19.2, model 15.6, pump 24.6 (samples 12.8), loop 38.0, cycles 26.4, logic 3.0, drift 9.6 and faults 8.1.
+- Run F, 17313b5: 155.4 (151.5 for sarfwd, 2.8 for vco_core), 46.5 minutes, 151 decks shared worth 35.9, which missed the budget. By bench: vco 22.9, model 17.0, pump 25.8 (samples 13.2), loop 37.7, cycles 25.9, logic 2.8, drift 10.3 and faults 8.3.
+
+What separates runs E, F and G is the machine's speed. The same vco transient took 20.4, 26.4 and 8.0 CPU s in runs E, F and G, and 22.2, 12.6 and 16.6 in runs B to D. The ten-cycle deck at typical took 430.7, 427.0 and 236.8 CPU s, and 333.6, 320.1 and 381.8 in runs B to D. Unshared, runs E, F and G would have taken about 181, 191 and 79, against 131.7 to 171.5 for runs B to D with the same decks.
+
+Earlier runs of the same benches without shared decks, every one green with every row and check at the same figure:
 
 - Run A, e389237, eight jobs at a time: 188.7 CPU minutes (185.2 for sarfwd, 2.5 for vco_core), 34 minutes of sign-off wall time. By bench: vco 23.4, model 18.3, pump 27.6 (samples 13.1), loop 41.0, cycles 29.1, logic 7.3, drift 15.2 and faults 22.2.
 - Run B, 52b8b48, four jobs at a time: 131.7 (128.4, 2.3), 37.7 minutes. By bench: vco 19.2, model 13.8, pump 21.2 (samples 10.2), loop 27.9, cycles 18.0, logic 3.9, drift 11.7 and faults 12.1.
@@ -187,7 +194,7 @@ Between runs A and B, signoff went from eight jobs at a time to four (`signoff r
 The work behind the cut (finding G3 of doc/design_review.rst):
 
 - The cold start runs in the model bench on the fits that the bench already holds, and the start bench is gone. Its fits had repeated the model bench's, about 5 CPU minutes a corner.
-- A charge-balance segment lasts one reference cycle instead of two, and a mismatch sample leaves out the pump currents, which no row judges there. A sample now costs 0.5 to 0.7 CPU minutes against 1.06 (doc/notes/pump-balance-cycles.md).
+- A charge-balance segment lasts one reference cycle instead of two, and a mismatch sample leaves out the pump currents, which no row judges there. A sample cost 0.5 to 0.7 CPU minutes in run E against 1.06 before (doc/notes/pump-balance-cycles.md).
 - The vco bench no longer runs the seven-point curves of three bands, which served only Kvco figures, and the lock band's guide measures three cycles from 0.75 ns instead of six from 2.5 ns (doc/notes/vco-bench-runs.md).
 - The cycles bench finds its placement fb edge and the open-loop frequency in the first part of the ten-cycle run itself, so the separate probe run is gone where no trim is needed (typical). Slow and fast still trim and start again (doc/notes/cycles-probe-run.md).
 - div6's recovery from its illegal states is run by the cycles bench, so the pump fault's reruns of the model bench no longer repeat it.

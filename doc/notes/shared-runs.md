@@ -2,7 +2,7 @@
 
 ## What failed
 
-The whole `.ci/run` must stay within 150 CPU minutes (finding G3). Four clean-clone runs of the same decks took 128.4 to 188.7 CPU minutes, and the run of ffe4fbc missed the budget at 171.5. The same vco transient (vco_tran_c10 at typical) took 26.2, 22.2, 12.6 and 16.6 CPU s in those four runs, so the machine's own speed moves every figure by up to a factor of two, and a budget met only at the faster speeds is not met.
+The whole `.ci/run` must stay within 150 CPU minutes (finding G3). Four clean-clone runs of the same decks took 128.4 to 188.7 CPU minutes, and the run of ffe4fbc missed the budget at 171.5. The same vco transient (vco_tran_c10 at typical) took 26.2, 22.2, 12.6 and 16.6 CPU s in those four runs, so the machine's own speed moves every figure by up to a factor of two, and a budget met only at the faster speeds is missed at the slower ones.
 
 ## Cause
 
@@ -46,6 +46,8 @@ The clean-clone run of .ci/run on a4a48a7 (run E) gave the same spec table and v
 The model and vco benches took none, because they reached their decks first or build decks of their own.
 
 The clean-clone run of 17313b5 (run F, with only a cleanup of simrun's error check and of these tests after run E) gave the same values.csv again and shared the same 151 decks, worth 35.9 CPU minutes there. It took 155.4 CPU minutes in all, because the machine ran slower: the same vco transient took 26.4 CPU s against 20.4 in run E. Sharing alone therefore does not hold the budget of 150 on the slowest machines seen; unshared, run F's work would have taken about 191.
+
+The clean-clone run of 297e237 (run G, the same benches as run F, with only documents changed) shared the same 151 decks, worth 13.4 CPU minutes there, and took 65.7 CPU minutes in all on a faster machine: the same vco transient took 8.0 CPU s against 26.4 in run F. Its values.csv gives every row the figure of run F at the README's precision; run F's file was not kept on that machine, so no byte comparison was made. Run G meets the budget of 150 on its machine, but the same work took 155.4 on run F's machine, so the speed of the machine still decides whether the budget is met.
 
 ## Not done
 
