@@ -40,47 +40,43 @@ def project(root, netlist=NETLIST, header="* corner\n.temp 27\n"):
     return folder, DECK.format(header=folder / "header.spice", netlist=folder / "cells.spice", data="out.txt")
 
 
+@pytest.fixture
+def kit(tmp_path):
+    """An empty kit folder."""
+    folder = tmp_path / "kit"
+    folder.mkdir()
+    return folder
+
+
 def key(root, deck, kit):
     return shared_runs.fingerprint(deck, root / "build" / "run" / "cells.spice", root, kit)
 
 
-def test_same_deck_in_two_projects_shares(tmp_path):
-    kit = tmp_path / "kit"
-    kit.mkdir()
+def test_same_deck_in_two_projects_shares(tmp_path, kit):
     _, first = project(tmp_path / "a")
     _, second = project(tmp_path / "b")
     second = second.replace("* BENCH NAME", "* other bench, other title")
     assert key(tmp_path / "a", first, kit) == key(tmp_path / "b", second, kit)
 
 
-def test_unused_subcircuit_does_not_count(tmp_path):
-    kit = tmp_path / "kit"
-    kit.mkdir()
+@pytest.mark.parametrize("line, edited, shares", [
+    ("R1 a b 2k", "R1 a b 3k", True),       # in the unused subcircuit
+    ("R1 a b 1k", "R1 a b 1.1k", False),    # in inner, which the deck reaches through outer
+])
+def test_netlist_edit_counts_only_where_the_deck_reaches(tmp_path, kit, line, edited, shares):
     _, first = project(tmp_path / "a")
-    _, second = project(tmp_path / "b", NETLIST.replace("R1 a b 2k", "R1 a b 3k"))
-    assert key(tmp_path / "a", first, kit) == key(tmp_path / "b", second, kit)
+    _, second = project(tmp_path / "b", NETLIST.replace(line, edited))
+    assert (key(tmp_path / "a", first, kit) == key(tmp_path / "b", second, kit)) is shares
 
 
-def test_nested_subcircuit_counts(tmp_path):
-    kit = tmp_path / "kit"
-    kit.mkdir()
-    _, first = project(tmp_path / "a")
-    _, second = project(tmp_path / "b", NETLIST.replace("R1 a b 1k", "R1 a b 1.1k"))
-    assert key(tmp_path / "a", first, kit) != key(tmp_path / "b", second, kit)
-
-
-def test_header_and_deck_count(tmp_path):
-    kit = tmp_path / "kit"
-    kit.mkdir()
+def test_header_and_deck_count(tmp_path, kit):
     _, first = project(tmp_path / "a")
     _, second = project(tmp_path / "b", header="* corner\n.temp 125\n")
     assert key(tmp_path / "a", first, kit) != key(tmp_path / "b", second, kit)
     assert key(tmp_path / "a", first, kit) != key(tmp_path / "a", first.replace("V1 in 0 1", "V1 in 0 1.2"), kit)
 
 
-def test_binary_file_counts_by_content(tmp_path):
-    kit = tmp_path / "kit"
-    kit.mkdir()
+def test_binary_file_counts_by_content(tmp_path, kit):
     keys = []
     for name, content in (("a", b"\x00one"), ("b", b"\x00one"), ("c", b"\x00two")):
         folder, deck = project(tmp_path / name)
@@ -90,9 +86,7 @@ def test_binary_file_counts_by_content(tmp_path):
     assert keys[0] == keys[1] != keys[2]
 
 
-def test_kit_file_counts_by_path(tmp_path):
-    kit = tmp_path / "kit"
-    kit.mkdir()
+def test_kit_file_counts_by_path(tmp_path, kit):
     library = kit / "models.lib"
     library.write_text("* models\n")
     folder, deck = project(tmp_path / "a", header=f".lib {library} tt\n")
@@ -102,9 +96,7 @@ def test_kit_file_counts_by_path(tmp_path):
     assert key(tmp_path / "a", deck, kit) != first
 
 
-def test_garbled_netlist_takes_all_of_it(tmp_path):
-    kit = tmp_path / "kit"
-    kit.mkdir()
+def test_garbled_netlist_takes_all_of_it(tmp_path, kit):
     garbled = NETLIST.replace(".ends unused\n", "")
     with pytest.raises(ValueError):
         shared_runs.split_netlist(garbled)
@@ -157,9 +149,7 @@ def test_failed_run_is_not_kept(tmp_path, monkeypatch, under_signoff):
     assert not [path for path in under_signoff.iterdir() if path.is_dir()]
 
 
-def test_repeated_kit_cell_counts_once(tmp_path):
-    kit = tmp_path / "kit"
-    kit.mkdir()
+def test_repeated_kit_cell_counts_once(tmp_path, kit):
     cell = ".subckt leaf a b\nR1 a b 5k\n.ends leaf\n"
     netlist = NETLIST.replace("R1 a b 1k", "Xleaf a b leaf")
     _, first = project(tmp_path / "a", cell + netlist)
