@@ -6,7 +6,7 @@ requirements, the plan and the locked limits. Each finding below gives the
 failing case, its severity, the fix taken into the design (or the reason for
 none) and the test or run that covers it. Status says whether that test exists
 in the project today. The runs named here are those of the clean-clone sign-off
-runs of commits 52b8b48, 17313b5 and 297e237, which gave every row the same figure, with the oscillator core extracted from its layout. Findings R1 to R14 come from the first review. S1 and S2
+runs of commits 52b8b48, 17313b5, 297e237 and 9e01268, which gave every row the same figure, with the oscillator core extracted from its layout. Findings R1 to R14 come from the first review. S1 and S2
 come from a second reading of the plan, in which nothing was simulated. F1 to
 F8 come from a review of the first closed loop, which read every netlist and
 bench and ran one preset case of its own. G3 comes from a review of the drawn
@@ -248,10 +248,11 @@ core and the logic, which ran a clean-clone sign-off of its own.
        run once in each sign-off run (doc/notes/shared-runs.md). The settling
        run keeps 0.9 us, because a shorter one moved its residual and ripple
        far beyond the ripple.
-     - README ledger from the clean-clone run of 297e237 (65.7 CPU minutes,
-       with 13.4 CPU minutes of shared decks, on a faster machine), after runs
+     - README ledger from the clean-clone run of 9e01268 (66.9 CPU minutes,
+       with 12.5 CPU minutes of shared decks, on a faster machine), after runs
        of e389237 (188.7, eight jobs at a time), 52b8b48 (131.7), c7adfa0
-       (128.4), ffe4fbc (171.5), a4a48a7 (148.9, shared decks) and 17313b5
-       (155.4, shared decks), every row with the same figure in all seven
+       (128.4), ffe4fbc (171.5), a4a48a7 (148.9, shared decks), 17313b5
+       (155.4, shared decks) and 297e237 (65.7, shared decks), every row with
+       the same figure in all eight
        (closed for this release: the final run is within 150, but the same
        work took 155.4 on run F's slower machine)

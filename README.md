@@ -66,7 +66,7 @@ At typical, extraction moved the range down by 2.7% at the bottom and 5.3% at th
 
 ## Results
 
-Figures from one run of .ci/run on a clean clone of main at commit 52b8b48 (`signoff run` on signoff/vco_core.toml and on signoff/sarfwd.toml). Clean-clone runs of e389237, c7adfa0, ffe4fbc, a4a48a7, 17313b5 and 297e237, whose benches and circuits are the same, gave every row and check the same figure (the last three share decks that several benches build alike, which changes no figure). The oscillator core is its extraction from the layout, capacitance only, and every other block is its schematic with estimated wire loads. The vco, pump and cycles benches are transistor runs. The model bench fits the loop model at each corner from short transistor runs and judges bandwidth and phase margin with the sampled loop of model/loop.py. The loop bench is the settling run with the oscillator and dividers behavioural (fitted at the corner), followed by the model's own run of the same step. The model bench also runs a cold start with its own fits and the logic through d_cosim and Verilator, the logic and drift benches run the model fitted at typical with the logic, and the reset bench runs the logic in Icarus. The limits are the specification's.
+Figures from one run of .ci/run on a clean clone of main at commit 52b8b48 (`signoff run` on signoff/vco_core.toml and on signoff/sarfwd.toml). Clean-clone runs of e389237, c7adfa0, ffe4fbc, a4a48a7, 17313b5, 297e237 and 9e01268, whose benches and circuits are the same, gave every row and check the same figure (the last four share decks that several benches build alike, which changes no figure). The oscillator core is its extraction from the layout, capacitance only, and every other block is its schematic with estimated wire loads. The vco, pump and cycles benches are transistor runs. The model bench fits the loop model at each corner from short transistor runs and judges bandwidth and phase margin with the sampled loop of model/loop.py. The loop bench is the settling run with the oscillator and dividers behavioural (fitted at the corner), followed by the model's own run of the same step. The model bench also runs a cold start with its own fits and the logic through d_cosim and Verilator, the logic and drift benches run the model fitted at typical with the logic, and the reset bench runs the logic in Icarus. The limits are the specification's.
 
 The drawn core alone (signoff/vco_core.toml, SIGNOFF PASS):
 
@@ -152,35 +152,36 @@ The project needs the sign-off command `signoff` on the PATH. CI runs it on both
 
 ### CPU time
 
-The CPU minutes of each bench are its own figure (cpu_minutes, the user and system time of the bench and its ngspice runs, from the bench's own output). The ledger comes from the clean-clone run of .ci/run on commit 297e237 (run G, the final run), which took 65.7 CPU minutes in all: 64.1 for the sarfwd sign-off, 0.9 for vco_core's (its DRC, LVS, extraction and fault included), and about 0.7 for make test, the GDS and the extraction. This meets the budget of 150 CPU minutes for this release. The sign-offs took 19.4 minutes of wall time on 8 cores, four jobs at a time. signoff times DRC, LVS and extraction in wall seconds only, so their CPU minutes are not given apart.
+The CPU minutes of each bench are its own figure (cpu_minutes, the user and system time of the bench and its ngspice runs, from the bench's own output). The ledger comes from the clean-clone run of .ci/run on commit 9e01268 (run H, the final run), which took 66.9 CPU minutes in all: 65.5 for the sarfwd sign-off, 0.9 for vco_core's (its DRC, LVS, extraction and fault included), and about 0.5 for make test, the GDS and the extraction. This meets the budget of 150 CPU minutes for this release. The sign-offs took 20.2 minutes of wall time on 8 cores, four jobs at a time. signoff times DRC, LVS and extraction in wall seconds only, so their CPU minutes are not given apart.
 
-Run G ran the same benches and circuits as run F (commit 297e237 changed only the README, a note and the design review after run F) on a faster machine. Its values.csv gives every row the figure in the tables above, compared at the tables' precision (run F's values.csv was not kept on this machine, so no byte comparison was made), and all three faults were caught with the figures given under Sign-off. The same vco transient (vco_tran_c10 at typical) took 8.0 CPU s in run G against 26.4 in run F, and the unchanged ten-cycle deck at typical 236.8 CPU s against 427.0. The budget is therefore met on this machine with a wide margin, but the same work took 155.4 CPU minutes on run F's machine and would miss 150 there again.
+Runs G (297e237) and H (9e01268) ran the same benches and circuits as run F on a faster machine: after run F only the README, a note, the design review and the shared-run tests changed. Run G's values.csv gives every row the figure in the tables above, compared at the tables' precision (run F's values.csv was not kept on this machine, so no byte comparison was made), run H's is byte for byte run G's, and in both all three faults were caught with the figures given under Sign-off. The same vco transient (vco_tran_c10 at typical) took 8.3 CPU s in run H against 26.4 in run F, and the unchanged ten-cycle deck at typical 257.8 CPU s against 427.0. The budget is therefore met on this machine with a wide margin, but the same work took 155.4 CPU minutes on run F's machine and would miss 150 there again.
 
-Decks that several benches (and the faults' copies of the project) build alike are simulated once in each sign-off run and shared (benches/shared_runs.py, doc/notes/shared-runs.md). A bench's CPU minutes therefore depend on which bench reached a shared deck first. The last column gives the decks that each bench took from other runs, with the CPU minutes that they cost where they ran. Run G shared 151 decks worth 13.4 CPU minutes, so the same work unshared would have taken about 79.
+Decks that several benches (and the faults' copies of the project) build alike are simulated once in each sign-off run and shared (benches/shared_runs.py, doc/notes/shared-runs.md). A bench's CPU minutes therefore depend on which bench reached a shared deck first. The last column gives the decks that each bench took from other runs, with the CPU minutes that they cost where they ran. Run H shared 151 decks worth 12.5 CPU minutes, so the same work unshared would have taken about 79.
 
 | Bench or check | Run | What it prints or checks | CPU minutes a corner (typical / slow / fast) | CPU minutes in all | Decks taken from other runs (their CPU minutes there) |
 |---|---|---|---|---|---|
 | drc, lvs, pex (vco_core) | KLayout, Magic and Netgen through signoff | DRC errors, the LVS match and area, the extracted netlist and its wiring capacitance | | inside the 0.9 of the vco_core run | |
-| core (vco_core) | benches/core.py | range_margin_pct, f_low and f_high, and the extracted wiring capacitance on tp and tn | 0.22 / 0.19 / 0.22 | 0.63 | none |
+| core (vco_core) | benches/core.py | range_margin_pct, f_low and f_high, and the extracted wiring capacitance on tp and tn | 0.20 / 0.17 / 0.18 | 0.55 | none |
 | faults (vco_core) | tests/faults/vco_core_bank_via.patch | lvs on a copy whose bank vias stop at Metal4 | | inside the 0.9 of the vco_core run | |
-| vco | benches/vco.py | range, band overlap, buffer swing and device stress over the bands that cover 5.85 to 6.15 GHz, chords from VL to VH, tank amplitude, start-up gain, core and buffer power | 2.8 / 2.6 / 3.1 | 8.5 | none |
-| model | benches/model.py | the block fits at the corner (the bank fit, pump currents, PFD overlap, sampling pulse at three duties, filter and hold, window and phase window thresholds, divider chain), bw_mhz and pm_deg for every covering band at its lowest and highest Kvco and at 40, 50 and 60% duty, and the cold start from 0 V with the logic (lock_us) | 2.2 / 2.1 / 2.2 | 6.5 | none |
-| pump | benches/pump.py | static phase error by charge balance at VL, vmid and VH, the reference spur at three duties, sampling margins, the preset case from 0 V and VDD and the pump currents | 1.6 / 1.6 / 1.9 | 5.2 | 9 (0.4) |
-| pump samples | benches/pump.py with mismatch | the static phase error alone, 20 fixed seeds at typical | 0.21 to 0.34 a sample | 5.5 | none |
-| loop | benches/loop_bench.py | the settling run (transistor refbuf, PFD, pump, filter, sample-and-hold, bias and window around the fitted oscillator and dividers), then the all-behavioural model and the sampled model from the same step | 5.5 / 5.3 / 6.3 | 17.1 | 35 (2.3) |
-| cycles | benches/cycles.py | ten reference cycles with every block on transistors, started in lock: cycle count, correction on C1 and supply power; div6 from its two illegal states | 4.2 / 4.6 / 5.0 | 13.7 | 12 (1.1) |
+| vco | benches/vco.py | range, band overlap, buffer swing and device stress over the bands that cover 5.85 to 6.15 GHz, chords from VL to VH, tank amplitude, start-up gain, core and buffer power | 2.8 / 2.6 / 3.0 | 8.4 | none |
+| model | benches/model.py | the block fits at the corner (the bank fit, pump currents, PFD overlap, sampling pulse at three duties, filter and hold, window and phase window thresholds, divider chain), bw_mhz and pm_deg for every covering band at its lowest and highest Kvco and at 40, 50 and 60% duty, and the cold start from 0 V with the logic (lock_us) | 2.2 / 1.7 / 1.9 | 5.8 | none |
+| pump | benches/pump.py | static phase error by charge balance at VL, vmid and VH, the reference spur at three duties, sampling margins, the preset case from 0 V and VDD and the pump currents | 1.3 / 1.4 / 1.7 | 4.4 | 9 (0.4) |
+| pump samples | benches/pump.py with mismatch | the static phase error alone, 20 fixed seeds at typical | 0.19 to 0.35 a sample | 5.3 | none |
+| loop | benches/loop_bench.py | the settling run (transistor refbuf, PFD, pump, filter, sample-and-hold, bias and window around the fitted oscillator and dividers), then the all-behavioural model and the sampled model from the same step | 6.0 / 5.7 / 6.6 | 18.4 | 35 (2.0) |
+| cycles | benches/cycles.py | ten reference cycles with every block on transistors, started in lock: cycle count, correction on C1 and supply power; div6 from its two illegal states | 4.6 / 5.4 / 5.8 | 15.7 | 12 (0.9) |
 | logic | benches/logic_bench.py | the model's fits at typical and the eleven cases with the logic: failures and cases | 1.0 (typical only) | 1.0 | 18 (1.7) |
-| drift | benches/drift.py | the model's fits and the temperature terms at typical, and the 200 µs ramp: slips, searches, lock_drops and band_steps | 3.5 (typical only) | 3.5 | 17 (1.7) |
+| drift | benches/drift.py | the model's fits and the temperature terms at typical, and the 200 µs ramp: slips, searches, lock_drops and band_steps | 3.1 (typical only) | 3.1 | 17 (1.7) |
 | reset | benches/reset.py | the logic in Icarus, reset with fb stopped and with fb running: unknown_outputs | under 0.1 | under 0.1 | |
-| fault pump_mirror_ratio | tests/faults/pump_mirror_ratio.patch | loop_bandwidth (the model bench) at the three corners on a copy whose pump input diode has twice the fingers | 0.59 / 0.56 / 0.65 | 1.8 | 42 (4.4) |
-| fault logic_trial_bit | tests/faults/logic_trial_bit.patch | logic_bench on a copy whose search keeps a trial bit only above a count of 256 | 0.83 (typical only) | 0.83 | 18 (1.7) |
+| fault pump_mirror_ratio | tests/faults/pump_mirror_ratio.patch | loop_bandwidth (the model bench) at the three corners on a copy whose pump input diode has twice the fingers | 0.65 / 0.55 / 0.77 | 2.0 | 42 (4.1) |
+| fault logic_trial_bit | tests/faults/logic_trial_bit.patch | logic_bench on a copy whose search keeps a trial bit only above a count of 256 | 0.99 (typical only) | 0.99 | 18 (1.7) |
 
-Earlier runs of the same benches with shared decks, every one green with every row and check at the same figure, byte for byte in values.csv:
+Earlier runs of the same benches with shared decks, every one green with every row and check at the same figure (byte for byte in values.csv from run D to run F, and between runs G and H):
 
 - Run E, a4a48a7 (before a cleanup of simrun's error check and of the shared-run tests): 148.9 CPU minutes (145.6 for sarfwd, 2.3 for vco_core), 45 minutes of sign-off wall time, 151 decks shared worth 32.2. By bench: vco 19.2, model 15.6, pump 24.6 (samples 12.8), loop 38.0, cycles 26.4, logic 3.0, drift 9.6 and faults 8.1.
 - Run F, 17313b5: 155.4 (151.5 for sarfwd, 2.8 for vco_core), 46.5 minutes, 151 decks shared worth 35.9, which missed the budget. By bench: vco 22.9, model 17.0, pump 25.8 (samples 13.2), loop 37.7, cycles 25.9, logic 2.8, drift 10.3 and faults 8.3.
+- Run G, 297e237, on a faster machine: 65.7 (64.1 for sarfwd, 0.9 for vco_core), 19.4 minutes, 151 decks shared worth 13.4. By bench: vco 8.5, model 6.5, pump 10.7 (samples 5.5), loop 17.1, cycles 13.7, logic 1.0, drift 3.5 and faults 2.6.
 
-What separates runs E, F and G is the machine's speed. The same vco transient took 20.4, 26.4 and 8.0 CPU s in runs E, F and G, and 22.2, 12.6 and 16.6 in runs B to D. The ten-cycle deck at typical took 430.7, 427.0 and 236.8 CPU s, and 333.6, 320.1 and 381.8 in runs B to D. Unshared, runs E, F and G would have taken about 181, 191 and 79, against 131.7 to 171.5 for runs B to D with the same decks.
+What separates runs E to H is the machine's speed. The same vco transient took 20.4, 26.4, 8.0 and 8.3 CPU s in runs E to H, and 22.2, 12.6 and 16.6 in runs B to D. The ten-cycle deck at typical took 430.7, 427.0, 236.8 and 257.8 CPU s, and 333.6, 320.1 and 381.8 in runs B to D. Unshared, runs E to H would have taken about 181, 191, 79 and 79, against 131.7 to 171.5 for runs B to D with the same decks.
 
 Earlier runs of the same benches without shared decks, every one green with every row and check at the same figure:
 

@@ -47,7 +47,7 @@ The model and vco benches took none, because they reached their decks first or b
 
 The clean-clone run of 17313b5 (run F, with only a cleanup of simrun's error check and of these tests after run E) gave the same values.csv again and shared the same 151 decks, worth 35.9 CPU minutes there. It took 155.4 CPU minutes in all, because the machine ran slower: the same vco transient took 26.4 CPU s against 20.4 in run E. Sharing alone therefore does not hold the budget of 150 on the slowest machines seen; unshared, run F's work would have taken about 191.
 
-The clean-clone run of 297e237 (run G, the same benches as run F, with only documents changed) shared the same 151 decks, worth 13.4 CPU minutes there, and took 65.7 CPU minutes in all on a faster machine: the same vco transient took 8.0 CPU s against 26.4 in run F. Its values.csv gives every row the figure of run F at the README's precision; run F's file was not kept on that machine, so no byte comparison was made. Run G meets the budget of 150 on its machine, but the same work took 155.4 on run F's machine, so the speed of the machine still decides whether the budget is met.
+The clean-clone run of 297e237 (run G, the same benches as run F, with only documents changed) shared the same 151 decks, worth 13.4 CPU minutes there, and took 65.7 CPU minutes in all on a faster machine: the same vco transient took 8.0 CPU s against 26.4 in run F. Its values.csv gives every row the figure of run F at the README's precision; run F's file was not kept on that machine, so no byte comparison was made. Run G meets the budget of 150 on its machine, but the same work took 155.4 on run F's machine, so the speed of the machine still decides whether the budget is met. The run of 9e01268 (run H, after a cleanup of these tests) on the same faster machine gave run G's values.csv byte for byte, shared the same 151 decks, worth 12.5 CPU minutes, and took 66.9 CPU minutes in all.
 
 ## Not done
 
