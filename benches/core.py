@@ -124,8 +124,6 @@ def main():
         {"corner": corner, "run": os.path.relpath(simrun.workdir(bench), simrun.ROOT),
          "results": {str(c): r for c, r in results.items()}}, indent=1))
     print("\n".join(lines))
-    for line in simrun.shared_summary():
-        print(line)
     print(f"cpu_minutes = {simrun.cpu_minutes():.2f}")
 
 

@@ -479,8 +479,6 @@ def main():
     for state, clocks in recovery.items():
         print(f"div6_recovery_clocks_from_{state} = {clocks}")
     print(f"div6_recovery_clocks = {max(recovery.values())}")
-    for line in simrun.shared_summary():
-        print(line)
     print(f"cpu_minutes = {simrun.cpu_minutes():.3f}")
 
 

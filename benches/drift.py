@@ -258,8 +258,6 @@ def main():
     for name in ("slips", "searches", "lock_drops", "band_steps", "band_steps_before_ramp", "end_code"):
         print(f"{name} = {figures[name]}")
     print(f"vtune_end_v = {figures['vtune_end_v']:.4f}")
-    for line in simrun.shared_summary():
-        print(line)
     print(f"cpu_minutes = {simrun.cpu_minutes():.2f}")
     if figures["band_steps"] == 0:
         simrun.fail(f"no bank step over the ramp, so drift tracking was not exercised (start code {code}, "

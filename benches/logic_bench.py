@@ -463,8 +463,6 @@ def main():
                 print(f"{case.name}_{name} = {value}")
     print(f"cases = {len(cases)}")
     print(f"failures = {failures}")
-    for line in simrun.shared_summary():
-        print(line)
     print(f"cpu_minutes = {simrun.cpu_minutes():.2f}")
 
 

@@ -150,8 +150,6 @@ def main():
     print(f"note: settling run on {corner['name']}, transistor {' '.join(SWAPPABLE)}, behavioural "
           f"oscillator and dividers, fb starts {START_ERROR * 1e12:.0f} ps late; the model's run has "
           f"every block behavioural with the fits of the same corner")
-    for line in simrun.shared_summary():
-        print(line)
     print(f"cpu_minutes = {simrun.cpu_minutes():.3f}")
 
 

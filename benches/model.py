@@ -176,7 +176,6 @@ def main():
     for name, value in start.items():
         say(name, value)
     say("start_cpu_minutes", start_minutes, 3)
-    lines.extend(simrun.shared_summary())
     say("cpu_minutes", simrun.cpu_minutes(), 3)
     folder = simrun.workdir(BENCH)
     (folder / "model.json").write_text(json.dumps({

@@ -754,8 +754,6 @@ def main():
         simrun.fail(" ".join(str(error).split()) or type(error).__name__)
     for name, value in lines.items():
         print(f"{name} = {value:.4g}")
-    for line in simrun.shared_summary():
-        print(line)
     print(f"cpu_minutes = {simrun.cpu_minutes():.4g}")
     if failures:
         simrun.fail("; ".join(failures))

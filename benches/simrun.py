@@ -9,8 +9,6 @@ from pathlib import Path
 
 import numpy as np
 
-import shared_runs
-
 ROOT = Path(__file__).resolve().parents[1]
 KIT_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT_MODELS = KIT_ROOT / "ihp-sg13g2/libs.tech/ngspice"
@@ -160,51 +158,15 @@ def inputs(bench):
 
 # RUNNING NGSPICE
 
-def run(bench, name, body, extra_includes=(), timeout_steps=None):
-    """Run one deck (body without title, models or .end). Returns the log text; raises SimulationError.
-
-    Under signoff with SARFWD_SHARED_RUNS set, a deck that another bench of the same sign-off
-    run has already simulated alike is taken from there (shared_runs.py)."""
+def run(bench, name, body, extra_includes=()):
+    """Run one deck (body without title, models or .end). Returns the log text; raises SimulationError."""
     folder = workdir(bench)
     header, netlist, environment = inputs(bench)
     deck = folder / f"{name}.sp"
     lines = [f"* {bench} {name}", f'.include "{header}"', f'.include "{netlist}"']
     lines += [f'.include "{path}"' for path in extra_includes]
-    deck_text = "\n".join(lines) + "\n" + body.strip() + "\n.end\n"
-    deck.write_text(deck_text)
-    store = shared_runs.store() if under_signoff() else None
-    if store is None:
-        return _checked(folder, name, _simulate(folder, name, deck, environment)[0])
-    key = shared_runs.fingerprint(deck_text, netlist, ROOT, KIT_ROOT, _start_up(environment, folder))
-    with shared_runs.locked(store / f"{key}.lock"):
-        kept = store / key
-        if kept.is_dir():
-            origin, seconds = shared_runs.take(kept, folder)
-            SHARED.append(seconds)
-            with open(folder / "deck_cpu.txt", "a") as ledger:
-                ledger.write(f"{name} 0.00 shared from {origin} where it took {seconds:.2f}\n")
-            return _checked(folder, name, 0)
-        own = {f"{name}.sp", f"{name}.log", f"{name}.err", "deck_cpu.txt"}
-        before = shared_runs.snapshot(folder)
-        returncode, seconds = _simulate(folder, name, deck, environment)
-        text = _checked(folder, name, returncode)
-        files = [f"{name}.log", f"{name}.err"] + shared_runs.written(before, shared_runs.snapshot(folder), own)
-        shared_runs.keep(kept, folder, files, f"{folder.parent.name}/{folder.name}/{name}", seconds)
-        return text
-
-
-# CPU seconds, where they ran, of the decks that this bench took from other runs
-SHARED = []
-
-
-def shared_summary():
-    """Lines for a bench's printout: decks taken from other runs and their CPU minutes there."""
-    return [f"shared_decks = {len(SHARED)}", f"shared_cpu_minutes = {sum(SHARED) / 60:.3f}"]
-
-
-def _start_up(environment, folder):
-    candidates = [Path(environment[key]) / ".spiceinit" for key in ("SPICE_USERINIT_DIR", "HOME") if environment.get(key)]
-    return "\n".join(path.read_text(errors="replace") for path in candidates + [folder / ".spiceinit"] if path.is_file())
+    deck.write_text("\n".join(lines) + "\n" + body.strip() + "\n.end\n")
+    return _checked(folder, name, _simulate(folder, name, deck, environment)[0])
 
 
 def _simulate(folder, name, deck, environment):

@@ -679,8 +679,6 @@ def main():
             "gains": {str(c): list(g) for c, g in gains.items()}}
     (simrun.workdir(bench) / "tuning.json").write_text(json.dumps(data, indent=1))
     print("\n".join(lines))
-    for line in simrun.shared_summary():
-        print(line)
     print(f"cpu_minutes = {simrun.cpu_minutes():.2f}")
 
 

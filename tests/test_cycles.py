@@ -257,7 +257,7 @@ def fake_top(vdd, f_tank, fb_start, fb_level=None):
 
 
 def bare_run(folder):
-    def run(bench, name, body, extra_includes=(), timeout_steps=None):
+    def run(bench, name, body, extra_includes=()):
         deck = folder / f"{name}.sp"
         deck.write_text(f"* {bench} {name}\n" + body + "\n.end\n")
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
