@@ -61,7 +61,7 @@ logic drift reset: setup osdi cosim gds pex
 	signoff sim signoff/sarfwd.toml $@ --corner typical
 
 # BLOCK BENCHES AT THE CROSSINGS, OUTSIDE CI
-crossings: setup osdi
+crossings: setup osdi cosim gds pex
 	$(PYTHON) benches/crossings.py
 
 # THE DRAWN CORE ALONE: DRC, LVS, EXTRACTION AND ITS RANGE
