@@ -102,8 +102,9 @@ class Kit:
             os.remove(path)
         cells = {cell.name: cell for cell in library.cells}
         for cell in cells.values():
-            # the PCells' texts (sub!, well, pin names) would name nets inside the devices
-            cell.remove(*cell.labels)
+            # The PCells' texts (sub!, well, pin names) would name nets inside the devices. The
+            # rfnmos text stays, because the kit's LVS finds an RF MOS by it.
+            cell.remove(*[text for text in cell.labels if text.text.lower() != "rfnmos"])
         return cells
 
 
@@ -230,15 +231,24 @@ def box(layer, x, y, width, height=None):
 
 # SUBSTRATE RING
 
+RING_GAP = (-2.0, -1.0)   # break in the ring's diffusion along the bottom
+
+
 def substrate_ring():
-    for x0, y0, x1, y1 in [(-HALF, 0, HALF, 1), (-HALF, TOP - 1, HALF, TOP),
+    # The kit's LVS takes the hole of a closed ptap ring as an RF MOS marker wherever an rfnmos
+    # text lies inside it. A closed ring round the core would turn every nmos into rfmode=1, so
+    # its diffusion is broken and only the metal goes round.
+    for x0, y0, x1, y1 in [(-HALF, 0, RING_GAP[0], 1), (RING_GAP[1], 0, HALF, 1), (-HALF, TOP - 1, HALF, TOP),
                            (-HALF, 0, -HALF + 1, TOP), (HALF - 1, 0, HALF, TOP)]:
         rect("Activ", x0, y0, x1, y1)
         rect("pSD", x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03)
+    for x0, y0, x1, y1 in [(-HALF, 0, HALF, 1), (-HALF, TOP - 1, HALF, TOP),
+                           (-HALF, 0, -HALF + 1, TOP), (HALF - 1, 0, HALF, TOP)]:
         rect("Metal1", x0, y0, x1, y1)
     for index in range(int((2 * HALF - 1) / 0.5)):
         x = -HALF + 0.75 + index * 0.5
-        box("Cont", x, 0.5, 0.16)
+        if not RING_GAP[0] - 0.2 < x < RING_GAP[1] + 0.2:
+            box("Cont", x, 0.5, 0.16)
         box("Cont", x, TOP - 0.5, 0.16)
     for index in range(int((TOP - 2) / 0.5)):
         y = 1.5 + index * 0.5
@@ -419,6 +429,9 @@ def bias_lines():
 # VARACTOR SLICES
 
 VARACTORS = [(4.89, 3), (5.21, 3.3), (5.95, 5.8)]  # coupling side and varactor width, um
+VARACTOR_LEFT = -35.0   # outer edge of each rfnmos cell, clear of the tap strip at 36 um
+GATE_RING_Y = 3.70      # centre of the gate ring's top bar above the cell's lower edge
+ROWS_Y = (1.40, 2.28, 3.16)  # source, drain and source rows above the cell's lower edge
 
 
 def varactors(sign):
@@ -430,19 +443,22 @@ def varactors(sign):
         cap_x = -21.0 - coupling
         cmim(coupling, min(mirror(cap_x), mirror(cap_x + coupling)), y - coupling / 2)
         rect("TopMetal1", mirror(cap_x + coupling / 2), y - 0.82, mirror(-18.5), y + 0.82)
-        rect("Metal5", mirror(-29.3), y - 0.3, mirror(cap_x - 0.3), y + 0.3)
-        via(mirror(-29.0), y, "Metal2", "Metal5")
 
-        finger = width / 2
-        left = -32.56 if sign < 0 else 30.5
-        device = mos("nmos", width, 0.5, 2, left, y - finger - 0.33, flip=sign > 0)
-        gate_x = (device["gate"][0] + device["gate"][2]) / 2
-        via(gate_x, y, "Metal1", "Metal2")
+        # The kit's rfnmos cell: the ptap ring and its rfnmos text make it rfmode=1 in the kit's LVS
+        key = kit.cell("rfnmos", w=f"{width}u", l="0.5u", ng=2)
+        cell_width = max(b[2] for b in kit.boxes(key, "Activ")) + 0.03
+        bottom = y - GATE_RING_Y
+        place(key, mirror(VARACTOR_LEFT), bottom, flip=sign > 0)
+
+        # gate ring to the coupling capacitor and the bias resistor
+        gate_x = mirror(VARACTOR_LEFT + cell_width - 1.0)
+        via(gate_x, y, "Metal1", "Metal5")
+        rect("Metal5", gate_x, y - 0.3, mirror(cap_x - 0.3), y + 0.3)
 
         resistor_x = RESISTOR_X[index] if sign < 0 else -RESISTOR_X[index] - 0.5
         head_x = resistor_x + 0.25
         place(kit.cell("rppd", w="0.5u", l="29u"), resistor_x, 31.5)
-        rect("Metal2", min(head_x - 0.15, mirror(-28.7)), y - 0.15, max(head_x + 0.15, mirror(-28.7)), y + 0.15)
+        rect("Metal2", min(head_x - 0.15, gate_x), y - 0.15, max(head_x + 0.15, gate_x), y + 0.15)
         rect("Metal2", head_x - 0.15, y - 0.15, head_x + 0.15, 60.88)
         via(head_x, 60.78, "Metal1", "Metal2")
         name = f"vg{index}"
@@ -450,15 +466,16 @@ def varactors(sign):
         rect("Metal2", head_x - 0.15, LINE_Y[name] - 0.1, head_x + 0.15, 31.32)
         via(head_x, LINE_Y[name], "Metal2", "Metal3")
 
-        # vtune on both diffusions
-        drain, source = device["drain"], device["source"]
-        edge = mirror(-34.15)
-        rect("Metal2", min(edge, drain[0]), drain[1], max(edge, drain[2]), drain[3])
-        via(mirror(-34.0), centre_y(drain), "Metal2", "Metal3")
-        rect("Metal1", min(edge, source[0]), source[1], max(edge, source[2]), source[3])
-        via(mirror(-34.0), centre_y(source), "Metal1", "Metal3")
+        # vtune on every source and drain row
+        for row in ROWS_Y:
+            rect("Metal2", mirror(VARACTOR_LEFT + 0.85), bottom + row - 0.1, mirror(VARACTOR_LEFT + 1.3),
+                 bottom + row + 0.1)
+            via(mirror(-34.0), bottom + row, "Metal2", "Metal3")
         if index == 2:
-            rect("Metal3", mirror(-34.15), 5.8, mirror(-33.85), centre_y(drain) + 0.1)
+            rect("Metal3", mirror(-34.15), 5.8, mirror(-33.85), bottom + ROWS_Y[-1] + 0.1)
+
+        # guard ring to the vss tap strip
+        rect("Metal1", mirror(-35.75), bottom + 2.13, mirror(VARACTOR_LEFT + 0.2), bottom + 2.43)
 
 
 # SWITCHED BANK
