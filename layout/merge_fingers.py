@@ -6,6 +6,9 @@ from pathlib import Path
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SCALE = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
          "f": 1e-15, "a": 1e-18}
+# The kit's MOS subcircuit recomputes as and ad from w and ng when as is at most 1e-50, which
+# would add junction to a finger that Magic gave none. A zero area is written as this instead.
+EMPTY_AREA = 1e-24
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
 
 
@@ -54,6 +57,8 @@ def merge(lines):
             drain, source = source, drain
             for first, second in (("as", "ad"), ("ps", "pd")):
                 parameters[first], parameters[second] = parameters.get(second, 0.0), parameters.get(first, 0.0)
+        if "as" in parameters and parameters["as"] <= 1e-50:
+            parameters["as"] = EMPTY_AREA
         count = parameters.pop("m", 1.0)
         key = (cell, model, drain, gate, source, bulk, tuple(sorted(parameters.items())))
         if key not in groups:

@@ -68,3 +68,18 @@ def test_fingers_of_two_subcircuits_stay_apart():
 def test_garbled_lines_fail(line):
     with pytest.raises(ValueError):
         merge_fingers.merge([".subckt core a g b vss", line, ".ends"])
+
+
+def test_a_finger_with_no_source_area_keeps_its_areas():
+    lines = [".subckt core vtune g vss",
+             "X0 vtune g vtune vss sg13_lv_nmos ad=0.285p pd=1.88u as=12.96p ps=129u w=1.5u l=0.5u rfmode=1",
+             "X1 vtune g vtune vss sg13_lv_nmos ad=0.51p pd=3.68u as=0 ps=0 w=1.5u l=0.5u rfmode=1",
+             "X2 vtune g vtune vss sg13_lv_nmos ad=0.51p pd=3.68u as=0 ps=0 w=1.5u l=0.5u rfmode=1", ".ends"]
+    merged = {words[0]: parameters(words) for words in devices(merge_fingers.merge(lines))}
+    assert merged["X1"]["m"] == "2"
+    # the kit recomputes both areas at as <= 1e-50, so the empty source must stay above that and negligible
+    assert 1e-50 < float(merged["X1"]["as"]) < 1e-20
+    assert float(merged["X1"]["ad"]) == pytest.approx(0.51e-12)
+    assert float(merged["X0"]["as"]) == pytest.approx(12.96e-12)
+    total = sum((float(p["as"]) + float(p["ad"])) * float(p["m"]) for p in merged.values())
+    assert total == pytest.approx((12.96 + 0.285 + 2 * 0.51) * 1e-12, rel=1e-9)
