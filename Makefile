@@ -1,6 +1,7 @@
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup osdi cosim gds pex tables test loop vco pump cycles model logic drift reset crossings core signoff clean
+.PHONY: all setup osdi cosim gds pex klvs tables test loop vco pump cycles model logic drift reset crossings core signoff clean
 
 all: osdi cosim
 
@@ -37,6 +38,17 @@ build/pex/vco_core.spice: build/gds/vco_core.gds spice/vco_core.spice layout/mer
 	mkdir -p build/pex
 	signoff extract signoff/vco_core.toml vco_core -D netlist= > build/pex/extract.log 2>&1 || { tail -n 20 build/pex/extract.log; exit 1; }
 	$(PYTHON) layout/merge_fingers.py build/extracted/vco_core.spice $@
+
+# THE KIT'S KLAYOUT LVS OF THE CORE
+# Magic does not extract rfmode, so the kit's own extraction shows whether each varactor is drawn
+# as the rfnmos cell (rfmode=1) and every other device as a plain one (rfmode=0).
+klvs: build/gds/vco_core.gds
+	rm -rf build/klvs
+	mkdir -p build/klvs
+	$(PYTHON) $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py --layout=build/gds/vco_core.gds \
+	  --topcell=vco_core --run_mode=deep --net_only --run_dir=build/klvs > build/klvs/run.log 2>&1 \
+	  || { tail -n 20 build/klvs/run.log; exit 1; }
+	$(PYTHON) layout/rfmode_check.py build/klvs/vco_core_extracted.cir spice/vco_core.spice vco_core
 
 tables:
 	$(PYTHON) tables/generate.py
