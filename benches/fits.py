@@ -268,6 +268,7 @@ Ven en 0 0
 {bits}
 {BIAS_WITH_LOADS}Xcore vdd 0 tp tn vtune b0 b1 b2 b3 b4 ib_tail vg0 vg1 vg2 en vco_core
 Xcoil tp tn vdd coil
+Xroute tp tn 0 tank_route
 .control
 set num_threads=1
 """ + "\n".join(steps) + """

@@ -116,6 +116,7 @@ def _hand_setup(folder):
         f".temp {run_corner['temp']:g}",
         f".param vdd={run_corner['vdd']:g}",
         f'.include "{ROOT}/spice/coil.spice"',
+        f'.include "{ROOT}/spice/tank_route.spice"',
         ""]))
     cells = [ROOT / "spice" / f"{name}.spice" for name in LEAF_BLOCKS]
     # SARFWD_EXTRACTED=1 takes the drawn core's extraction (make pex) in place of its schematic

@@ -121,6 +121,7 @@ Xhold vtune 0 {HOLD_CAPACITOR}
 * OSCILLATOR
 Xcore vdd_core 0 tp tn vtune b0 b1 b2 b3 b4 ib_tail vg0 vg1 vg2 en vco_core
 Xcoil tp tn vdd_core coil
+Xroute tp tn 0 tank_route
 
 * LOADS
 Xbuffer vdd_buffer 0 tp tn outp outn ib_obuf obuf

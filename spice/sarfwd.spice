@@ -15,9 +15,9 @@ Cw_vg1_wire vg1 vss 15f
 Cw_vg2_wire vg2 vss 15f
 
 * OSCILLATOR
-* The tank's wiring to the divider and buffer taps is loaded inside vco_core.
 Xcore vdd vss tp tn vtune b0 b1 b2 b3 b4 ib_tail vg0 vg1 vg2 vco_en vco_core
 Xcoil tp tn vdd coil
+Xroute tp tn vss tank_route ; the tank's route to the buffer and the first divider, outside the drawn core
 
 * OUTPUT BUFFER
 Xobuf vdd vss tp tn clk_p clk_n ib_obuf obuf
