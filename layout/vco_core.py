@@ -480,7 +480,7 @@ def varactors(sign):
 
 # SWITCHED BANK
 
-BITS = [(2.69, 4, 2), (3.71, 8, 4), (5.18, 16, 8), (7.28, 32, 16), (2.48, 64, 32)]  # cap side, switch w, fingers
+BITS = [(2.77, 4, 2), (3.82, 8, 4), (5.34, 16, 8), (7.5, 32, 16), (2.555, 64, 32)]  # cap side, switch w, fingers
 PITCH = 4.17          # bit 4 units, TopMetal1 pads 1.65 um apart
 
 
@@ -574,7 +574,7 @@ def bank():
 
 # FIXED CAPACITOR AND PARK DIVIDER
 
-FIXED_SIDE = 9.87     # um, as Xfixed in the schematic
+FIXED_SIDE = 9.49     # um, as Xfixed in the schematic
 FIXED_Y = 50.29       # centre line of the fixed capacitor's leads
 
 

@@ -58,46 +58,46 @@ Xpark_top vdd bank_park vss rppd w=0.5u l=96u ; 50 kOhm each, 12 uA
 Xpark_bottom bank_park vss vss rppd w=0.5u l=96u
 Xpark_hold bank_park vss cap_cmim w=8u l=8u ; 100 fF
 
-Xbit0_cap_p tp bit0_p cap_cmim w=2.69u l=2.69u ; 11.3 fF, switches 8.1 fF with the off switch in series
-Xbit0_cap_n tn bit0_n cap_cmim w=2.69u l=2.69u
+Xbit0_cap_p tp bit0_p cap_cmim w=2.77u l=2.77u ; 12.0 fF, switches about 8.6 fF with the off switch in series
+Xbit0_cap_n tn bit0_n cap_cmim w=2.77u l=2.77u
 Xbit0_switch bit0_p b0 bit0_n vss sg13_lv_nmos w=4u l=0.13u ng=2 ; about 700 Ohm um at Vgs 1.2, Q 30 with its caps at 6 GHz
 Xbit0_ground_p bit0_p b0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; holds the nodes at 0 V while on
 Xbit0_ground_n bit0_n b0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 Xbit0_park_p bit0_p b0 bank_park vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 ; about 100 kOhm at |Vgs| 0.6, recharges the MSB nodes in 20 ns
 Xbit0_park_n bit0_n b0 bank_park vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 
-Xbit1_cap_p tp bit1_p cap_cmim w=3.71u l=3.71u ; 21.2 fF
-Xbit1_cap_n tn bit1_n cap_cmim w=3.71u l=3.71u
+Xbit1_cap_p tp bit1_p cap_cmim w=3.82u l=3.82u ; 22.5 fF
+Xbit1_cap_n tn bit1_n cap_cmim w=3.82u l=3.82u
 Xbit1_switch bit1_p b1 bit1_n vss sg13_lv_nmos w=8u l=0.13u ng=4
 Xbit1_ground_p bit1_p b1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 Xbit1_ground_n bit1_n b1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 Xbit1_park_p bit1_p b1 bank_park vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 Xbit1_park_n bit1_n b1 bank_park vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 
-Xbit2_cap_p tp bit2_p cap_cmim w=5.18u l=5.18u ; 41.1 fF
-Xbit2_cap_n tn bit2_n cap_cmim w=5.18u l=5.18u
+Xbit2_cap_p tp bit2_p cap_cmim w=5.34u l=5.34u ; 43.6 fF
+Xbit2_cap_n tn bit2_n cap_cmim w=5.34u l=5.34u
 Xbit2_switch bit2_p b2 bit2_n vss sg13_lv_nmos w=16u l=0.13u ng=8
 Xbit2_ground_p bit2_p b2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 Xbit2_ground_n bit2_n b2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 Xbit2_park_p bit2_p b2 bank_park vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 Xbit2_park_n bit2_n b2 bank_park vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 
-Xbit3_cap_p tp bit3_p cap_cmim w=7.28u l=7.28u ; 80.6 fF
-Xbit3_cap_n tn bit3_n cap_cmim w=7.28u l=7.28u
+Xbit3_cap_p tp bit3_p cap_cmim w=7.5u l=7.5u ; 85.6 fF
+Xbit3_cap_n tn bit3_n cap_cmim w=7.5u l=7.5u
 Xbit3_switch bit3_p b3 bit3_n vss sg13_lv_nmos w=32u l=0.13u ng=16
 Xbit3_ground_p bit3_p b3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 Xbit3_ground_n bit3_n b3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 Xbit3_park_p bit3_p b3 bank_park vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 Xbit3_park_n bit3_n b3 bank_park vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 
-Xbit4_cap_p tp bit4_p cap_cmim w=2.48u l=2.48u m=16 ; 154 fF in units of 9.6 fF, trimmed for the extracted MIM edge, which grows with the sixteen units' perimeter
-Xbit4_cap_n tn bit4_n cap_cmim w=2.48u l=2.48u m=16
+Xbit4_cap_p tp bit4_p cap_cmim w=2.555u l=2.555u m=16 ; 163 fF in units of 10.2 fF, trimmed for the extracted MIM edge, which grows with the sixteen units' perimeter
+Xbit4_cap_n tn bit4_n cap_cmim w=2.555u l=2.555u m=16
 Xbit4_switch bit4_p b4 bit4_n vss sg13_lv_nmos w=64u l=0.13u ng=32
 Xbit4_ground_p bit4_p b4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 Xbit4_ground_n bit4_n b4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 Xbit4_park_p bit4_p b4 bank_park vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 Xbit4_park_n bit4_n b4 bank_park vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 * FIXED CAPACITANCE
-Xfixed tp tn cap_cmim w=9.87u l=9.87u ; 148 fF across the tank (295 fF a side), centres the extracted range between the slow and fast corners
+Xfixed tp tn cap_cmim w=9.49u l=9.49u ; 136 fF across the tank (273 fF a side), centres the extracted range between the slow and fast corners
 
 .ends vco_core
