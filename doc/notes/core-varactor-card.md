@@ -28,7 +28,7 @@ Every figure is from the extracted core (make pex) with the schematic bias, buff
 
 With rfmode=0 Kvco is 12 to 15% lower at the lock code and 12 to 14% lower at codes 0 and 31 than with the rfnmos cell, the range margin misses the 3% stretch row at slow and fast, and the stress at fast is 1.329 V, above the 1.32 V row. The margin lost at slow (the top of the range) and at fast (the bottom) is the tuning range itself, so the fixed capacitor cannot restore both.
 
-The two columns differ also in the route load, the bank and the fixed capacitor, which together move Kvco by a few percent at most. The card's own share is the 34 to 39% of capacitance of the slice above.
+The two columns differ also in the route load, the bank and the fixed capacitor, so their Kvco ratio is not the card's alone. The rfnmos cell was not run without those changes.
 
 ## Choice
 
