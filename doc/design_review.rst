@@ -256,3 +256,21 @@ core and the logic, which ran a clean-clone sign-off of its own.
        the same figure in all eight
        (closed for this release: the final run is within 150, but the same
        work took 155.4 on run F's slower machine)
+   * - G1
+     - The core drew its varactors with the plain nmos cell, which the kit's
+       LVS maps to rfmode=0, while every run simulated them with rfmode=1.
+       With rfmode=0 Kvco fell 16 to 19% and the loop's bandwidth at slow
+       fell to 2.60 MHz.
+     - serious
+     - The varactors are drawn with the kit's rfnmos cell, the layout of the
+       rfmode=1 card, and the core's substrate ring is broken in its
+       diffusion so that only the varactors read as RF MOS. Both ways were
+       run on the extraction (doc/notes/core-varactor-card.md): the plain
+       cell at rfmode=0 lost 12 to 15% of Kvco, missed the 3% range margin
+       at slow and fast and reached 1.329 V of stress at fast. The bank was
+       scaled by 6% and the fixed capacitor moved from 148 to 136 fF.
+     - `make klvs` in CI (the kit's KLayout LVS: 12 varactor fingers at
+       rfmode=1, 172 other fingers at rfmode=0, as in the schematic), with
+       tests/test_rfmode_check.py; the vco, core and model benches on the
+       extraction; signoff/pending row vco_core_varactor_cell says why
+       signoff's LVS cannot show it (closed)

@@ -23,47 +23,6 @@ sarfwd is the forwarded-clock PLL of a die-to-die link in IHP SG13G2. It makes t
             +--> band[4:0], bias_en, vco_en, div_en, pfd_en, preset, trim[1:0], lock, cal_fail
 ```
 
-Every block is a hand-written SPICE subcircuit in spice/, one block a file, sized from the gm/ID and delay tables in tables/. The top netlist spice/sarfwd.spice wires them. The oscillator core is drawn (layout/vco_core.py), and every bench that uses it simulates its extraction. The other blocks are simulated as schematics with estimated wire loads. The control logic in rtl/ is synthesisable SystemVerilog: a start-up sequencer with a binary band search, lock and loss-of-lock detection, drift tracking and a register block. The transistor benches drive the band code, enables and preset directly, and the logic runs against the fitted loop model.
-
-The loop model lives in model/: the Verilog-A oscillator (vco.va), the behavioural blocks (blocks_behav.spice), the behavioural loop decks (loop_deck.py for the settling run, cosim_deck.py for the loop with the logic through d_cosim and Verilator), and the sampled loop in z (loop.py), which gives the closed-loop bandwidth and phase margin from the pump charge per cycle, the filter's response at the sampling instant, the charge sharing with the hold capacitor and the zero-order hold. The benches in benches/ fit the model at each corner from short transistor runs.
-
-The oscillator model covers the whole bank as a tank, 1/f² = P(code) + (1 + g·(code - code_ref))·Q(vtune). Q is a cubic through one code's whole tuning curve (the code nearest 6.0 GHz, run from 0.15 V to VDD - 0.15 V), continued by straight lines beyond VL and VH. P is a quadratic in the code and g a small change of the tuning swing with the code, both fitted with Q held to codes 0, 8, 16, 24 and 31 at VL, vmid and VH. The fit fails when it misses any point inside the window by more than 3 MHz. Temperature enters as a voltage, (T - 27 °C)/100 °C, that moves the centre frequency and the tuning swing by quadratics fitted from oscillator runs at -40, 27 and 125 °C.
-
-## Control logic
-
-sarfwd_ctrl (rtl/sarfwd_ctrl.sv) runs on the reference clock, except for a counter of fb cycles in the fb domain. `ref` is a keyword of SystemVerilog, so the clock ports are ref_clk and fb_clk. pe_flag, win_hi and win_lo pass through two-flip-flop synchronisers. The fb count crosses back through a synchroniser with hold-until-read, and the fb domain's reset is asserted at once while rst_n or div_en is low and released by two fb_clk edges, because fb does not toggle while div_en is low.
-
-| State (STATUS[2:0]) | Outputs high | Leaves when |
-|---|---|---|
-| 0 IDLE | none | CONTROL.enable is set |
-| 1 BIAS | bias_en, preset | 64 reference cycles have passed (the pump bench's preset case sizes this) |
-| 2 START | bias_en, vco_en, div_en, preset | 16 cycles have passed; to ACQUIRE at once when band_override is set |
-| 3 SEARCH | as START | five trials have been decided |
-| 4 ACQUIRE | bias_en, vco_en, div_en, pfd_en | pe_flag stays low for 64 cycles (to LOCKED), or 1024 cycles pass (to BIAS with auto_restart, else FAIL) |
-| 5 LOCKED | as ACQUIRE, and lock | pe_flag is high for 32 cycles or a 256-cycle count is more than 2 away from 256 (to BIAS with auto_restart, else ACQUIRE) |
-| 6 FAIL | as ACQUIRE, and cal_fail | CONTROL.enable is cleared |
-
-The search sets the band code from its MSB. Each trial bit settles for 16 cycles, fb is counted over 256 reference cycles, and the bit is kept when the count is 256 or more. Tracking acts in ACQUIRE and LOCKED: win_hi held for 32 cycles steps the code down by one, win_lo held for 32 cycles steps it up, and a hold-off of 256 cycles follows each step and the entry to ACQUIRE (doc/notes/acquire-bank-step.md). At code 0 with win_hi, or code 31 with win_lo, held for 64 cycles the logic goes to FAIL. Clearing CONTROL.enable returns to IDLE from any state.
-
-| Address | Register | Bits | Reset |
-|---|---|---|---|
-| 0 | CONTROL (read and write) | [0] enable, [1] auto_restart, [2] band_override (skip the search and start from BAND_VALUE), [3] track_enable, [5:4] trim (trim1, trim0) | 0x28 |
-| 1 | BAND_VALUE (read and write) | [4:0] start code when band_override is set | 0x10 |
-| 2 | STATUS (read only) | [2:0] state, [3] lock, [4] cal_fail | 0x00 |
-| 3 | BAND (read only) | [4:0] band code | 0x00 |
-| 4 | COUNT_LOW (read only) | [7:0] of the last fb count | 0x00 |
-| 5 | COUNT_HIGH (read only) | [1:0] holds bits 9 and 8 of the last fb count | 0x00 |
-
-Writes are taken on a rising ref_clk edge while we is high. rdata follows addr without a clock, and unused bits and addresses read 0. The last count is updated by every count (search trials included), so a read of COUNT_LOW and then COUNT_HIGH can straddle an update.
-
-## Drawn oscillator core
-
-layout/vco_core.py draws the core with gdstk from the kit's PCells, which it generates through the klayout module (`make gds` writes build/gds/vco_core.gds, which is never committed). The pair is one ABBA row of four units of 30 µm, the tank runs on TopMetal1 with TopMetal2 over it to the coil's landing at the top edge, the varactor slices and the bank are mirrored about the centre line, each bank switch sits between its two capacitors, the tail mirror lies at the bottom away from the tank, and a substrate ring and tap strips hold vss. The coil stays outside the cell as its pi model. doc/plots/vco_core_layout.png is drawn from the GDS by the same script (`python3 layout/vco_core.py GDS --png PNG`).
-
-signoff/vco_core.toml (kind analog) checks the cell alone with the kit's KLayout DRC deck, Magic and Netgen for LVS, and Magic's extraction with capacitance only, and runs the core bench (benches/core.py) on the extraction with the coil model, the bias block, and the output buffer and the first divider as load. `make pex` takes Magic's netlist (`signoff extract`, one line a finger) and writes build/pex/vco_core.spice with each set of identical fingers as one device with m, which both configurations simulate through their `extracted` key. It gives the same frequencies as Magic's own netlist to 0.1 MHz, and the core bench takes 0.5 CPU minutes a corner on it against 0.85 on Magic's. Every simulation runs with `.options rshunt=1e12`, because the extraction leaves each rppd body on a floating node and one run on it diverged (doc/notes/core-floating-bodies.md).
-
-At typical, extraction moved the range down by 2.7% at the bottom and 5.3% at the top (core bench, hand runs), and Kvco down by about a tenth (doc/notes/core-extraction-shift.md). The bank was redrawn to halve the parasitics on its bit nodes (doc/notes/core-bank-parasitics.md), bit 4's units went from 2.53 to 2.48 µm to restore the carry from code 15 to 16, the fixed capacitor was re-centred from 170 to 148 fF, and the pump's untrimmed current went from 370 to 410 µA to keep the loop bandwidth inside its limits (doc/notes/loop-bandwidth-extracted.md).
-
 ## Results
 
 Figures from one run of .ci/run on a clean clone of main at commit 52b8b48 (`signoff run` on signoff/vco_core.toml and on signoff/sarfwd.toml). Clean-clone runs of e389237, c7adfa0, ffe4fbc, a4a48a7, 17313b5, 297e237 and 9e01268, whose benches and circuits are the same, gave every row and check the same figure (the last four share decks that several benches build alike, which changes no figure). The oscillator core is its extraction from the layout, capacitance only, and every other block is its schematic with estimated wire loads. The vco, pump and cycles benches are transistor runs. The model bench fits the loop model at each corner from short transistor runs and judges bandwidth and phase margin with the sampled loop of model/loop.py. The loop bench is the settling run with the oscillator and dividers behavioural (fitted at the corner), followed by the model's own run of the same step. The model bench also runs a cold start with its own fits and the logic through d_cosim and Verilator, the logic and drift benches run the model fitted at typical with the logic, and the reset bench runs the logic in Icarus. The limits are the specification's.
@@ -205,6 +164,49 @@ The work behind the cut (finding G3 of doc/design_review.rst):
 The row figures that moved are the lock correction (3.30, 2.03 and 5.00 mV before, 3.32, 2.01 and 4.94 mV now, doc/notes/cycles-probe-run.md), the static phase error (by at most 0.16 ps, doc/notes/pump-balance-cycles.md) and the output swing (by about 1 mV, doc/notes/vco-bench-runs.md). Every other row reads as before.
 
 A whole transistor loop costs about 45 CPU minutes per simulated microsecond, so the settling run and the ten-cycle run stand in for it, as the specification allows above 30 minutes a corner.
+
+## Design
+
+Every block is a hand-written SPICE subcircuit in spice/, one block a file, sized from the gm/ID and delay tables in tables/. The top netlist spice/sarfwd.spice wires them. The oscillator core is drawn (layout/vco_core.py), and every bench that uses it simulates its extraction. The other blocks are simulated as schematics with estimated wire loads. The control logic in rtl/ is synthesisable SystemVerilog: a start-up sequencer with a binary band search, lock and loss-of-lock detection, drift tracking and a register block. The transistor benches drive the band code, enables and preset directly, and the logic runs against the fitted loop model.
+
+The loop model lives in model/: the Verilog-A oscillator (vco.va), the behavioural blocks (blocks_behav.spice), the behavioural loop decks (loop_deck.py for the settling run, cosim_deck.py for the loop with the logic through d_cosim and Verilator), and the sampled loop in z (loop.py), which gives the closed-loop bandwidth and phase margin from the pump charge per cycle, the filter's response at the sampling instant, the charge sharing with the hold capacitor and the zero-order hold. The benches in benches/ fit the model at each corner from short transistor runs.
+
+The oscillator model covers the whole bank as a tank, 1/f² = P(code) + (1 + g·(code - code_ref))·Q(vtune). Q is a cubic through one code's whole tuning curve (the code nearest 6.0 GHz, run from 0.15 V to VDD - 0.15 V), continued by straight lines beyond VL and VH. P is a quadratic in the code and g a small change of the tuning swing with the code, both fitted with Q held to codes 0, 8, 16, 24 and 31 at VL, vmid and VH. The fit fails when it misses any point inside the window by more than 3 MHz. Temperature enters as a voltage, (T - 27 °C)/100 °C, that moves the centre frequency and the tuning swing by quadratics fitted from oscillator runs at -40, 27 and 125 °C.
+
+## Control logic
+
+sarfwd_ctrl (rtl/sarfwd_ctrl.sv) runs on the reference clock, except for a counter of fb cycles in the fb domain. `ref` is a keyword of SystemVerilog, so the clock ports are ref_clk and fb_clk. pe_flag, win_hi and win_lo pass through two-flip-flop synchronisers. The fb count crosses back through a synchroniser with hold-until-read, and the fb domain's reset is asserted at once while rst_n or div_en is low and released by two fb_clk edges, because fb does not toggle while div_en is low.
+
+| State (STATUS[2:0]) | Outputs high | Leaves when |
+|---|---|---|
+| 0 IDLE | none | CONTROL.enable is set |
+| 1 BIAS | bias_en, preset | 64 reference cycles have passed (the pump bench's preset case sizes this) |
+| 2 START | bias_en, vco_en, div_en, preset | 16 cycles have passed; to ACQUIRE at once when band_override is set |
+| 3 SEARCH | as START | five trials have been decided |
+| 4 ACQUIRE | bias_en, vco_en, div_en, pfd_en | pe_flag stays low for 64 cycles (to LOCKED), or 1024 cycles pass (to BIAS with auto_restart, else FAIL) |
+| 5 LOCKED | as ACQUIRE, and lock | pe_flag is high for 32 cycles or a 256-cycle count is more than 2 away from 256 (to BIAS with auto_restart, else ACQUIRE) |
+| 6 FAIL | as ACQUIRE, and cal_fail | CONTROL.enable is cleared |
+
+The search sets the band code from its MSB. Each trial bit settles for 16 cycles, fb is counted over 256 reference cycles, and the bit is kept when the count is 256 or more. Tracking acts in ACQUIRE and LOCKED: win_hi held for 32 cycles steps the code down by one, win_lo held for 32 cycles steps it up, and a hold-off of 256 cycles follows each step and the entry to ACQUIRE (doc/notes/acquire-bank-step.md). At code 0 with win_hi, or code 31 with win_lo, held for 64 cycles the logic goes to FAIL. Clearing CONTROL.enable returns to IDLE from any state.
+
+| Address | Register | Bits | Reset |
+|---|---|---|---|
+| 0 | CONTROL (read and write) | [0] enable, [1] auto_restart, [2] band_override (skip the search and start from BAND_VALUE), [3] track_enable, [5:4] trim (trim1, trim0) | 0x28 |
+| 1 | BAND_VALUE (read and write) | [4:0] start code when band_override is set | 0x10 |
+| 2 | STATUS (read only) | [2:0] state, [3] lock, [4] cal_fail | 0x00 |
+| 3 | BAND (read only) | [4:0] band code | 0x00 |
+| 4 | COUNT_LOW (read only) | [7:0] of the last fb count | 0x00 |
+| 5 | COUNT_HIGH (read only) | [1:0] holds bits 9 and 8 of the last fb count | 0x00 |
+
+Writes are taken on a rising ref_clk edge while we is high. rdata follows addr without a clock, and unused bits and addresses read 0. The last count is updated by every count (search trials included), so a read of COUNT_LOW and then COUNT_HIGH can straddle an update.
+
+## Drawn oscillator core
+
+layout/vco_core.py draws the core with gdstk from the kit's PCells, which it generates through the klayout module (`make gds` writes build/gds/vco_core.gds, which is never committed). The pair is one ABBA row of four units of 30 µm, the tank runs on TopMetal1 with TopMetal2 over it to the coil's landing at the top edge, the varactor slices and the bank are mirrored about the centre line, each bank switch sits between its two capacitors, the tail mirror lies at the bottom away from the tank, and a substrate ring and tap strips hold vss. The coil stays outside the cell as its pi model. doc/plots/vco_core_layout.png is drawn from the GDS by the same script (`python3 layout/vco_core.py GDS --png PNG`).
+
+signoff/vco_core.toml (kind analog) checks the cell alone with the kit's KLayout DRC deck, Magic and Netgen for LVS, and Magic's extraction with capacitance only, and runs the core bench (benches/core.py) on the extraction with the coil model, the bias block, and the output buffer and the first divider as load. `make pex` takes Magic's netlist (`signoff extract`, one line a finger) and writes build/pex/vco_core.spice with each set of identical fingers as one device with m, which both configurations simulate through their `extracted` key. It gives the same frequencies as Magic's own netlist to 0.1 MHz, and the core bench takes 0.5 CPU minutes a corner on it against 0.85 on Magic's. Every simulation runs with `.options rshunt=1e12`, because the extraction leaves each rppd body on a floating node and one run on it diverged (doc/notes/core-floating-bodies.md).
+
+At typical, extraction moved the range down by 2.7% at the bottom and 5.3% at the top (core bench, hand runs), and Kvco down by about a tenth (doc/notes/core-extraction-shift.md). The bank was redrawn to halve the parasitics on its bit nodes (doc/notes/core-bank-parasitics.md), bit 4's units went from 2.53 to 2.48 µm to restore the carry from code 15 to 16, the fixed capacitor was re-centred from 170 to 148 fF, and the pump's untrimmed current went from 370 to 410 µA to keep the loop bandwidth inside its limits (doc/notes/loop-bandwidth-extracted.md).
 
 ## Getting started
 
