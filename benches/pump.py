@@ -53,6 +53,12 @@ UNTRIMMED = (1, 0)  # trim1, trim0
 POINTS = ("vl", "vmid", "vh")
 SPUR_PLAN = {0.4: ("vmid",), 0.5: POINTS, 0.6: ("vmid",)}  # the spur hardly moves with duty
 COLUMNS = ["v(ref_buf)", "v(fb)", "v(up)", "v(dn)", "v(c1)", "v(pump_out)", "v(vtune)", "v(xhold.sample)"]
+
+# Delivered charge gain. Each offset cycle follows a zero-offset cycle, its reference, and the
+# charge is the channel current of the two output switches, so no probe enters the pump.
+GAIN_OFFSETS = (-25e-12, 25e-12, -50e-12, 50e-12, -100e-12, 100e-12, -200e-12, 200e-12, -1e-9, 1e-9)
+GAIN_WINDOW_LEAD = 1.5e-9  # a cycle's charge is counted from this long before its ref edge
+SWITCH_CURRENTS = ["@n.xpump.xpupout.nsg13_lv_pmos[ids]", "@n.xpump.xndnout.nsg13_lv_nmos[ids]"]
 PRESET_COLUMNS = ["v(c1)", "v(vmid)", "i(vtail_probe)", "v(vtune)"]
 
 
@@ -139,9 +145,13 @@ def segment_offsets(offsets):
     return [offsets[0]] + [offset for offset in offsets for _ in range(SEGMENT_CYCLES)]
 
 
-def transient_deck(vdd, point, cycle_offsets, data, duty=NOMINAL_DUTY, varactor_load=None):
-    """Filter and hold started at the point, then ref and fb with the given offset in each cycle."""
+def transient_deck(vdd, point, cycle_offsets, data, duty=NOMINAL_DUTY, varactor_load=None, currents=()):
+    """Filter and hold started at the point, then ref and fb with the given offset in each cycle.
+
+    currents are device vectors written after COLUMNS.
+    """
     level = lock_voltages(vdd)[point]
+    saved = f"save all {' '.join(currents)}\n" if currents else ""
     cycles = len(cycle_offsets)
     stop = FIRST_EDGE + cycles * REF_PERIOD + STOP_AFTER_EDGE
     enable = f"{RELEASE:.4e} 0 {RELEASE + EDGE:.4e} {vdd}"
@@ -172,8 +182,8 @@ Cpwin_fb fb 0 4f
 .ic v(c1)={level:.5f} v(pump_out)={level:.5f} v(vtune)={level:.5f}
 
 .control
-tran {TIME_STEP:.1e} {stop:.4e} 0 {TIME_STEP:.1e}
-wrdata {data} {" ".join(COLUMNS)}
+{saved}tran {TIME_STEP:.1e} {stop:.4e} 0 {TIME_STEP:.1e}
+wrdata {data} {" ".join(COLUMNS + list(currents))}
 .endc
 """
 
@@ -274,6 +284,80 @@ def balance_point(offsets, charges):
         raise ValueError(f"{offsets.size} offsets but {charges.size} charges")
     order = np.argsort(offsets)
     return measure.zero_crossing(offsets[order], charges[order])
+
+
+def gain_sequence(offsets=GAIN_OFFSETS):
+    """Source offset of each cycle of a gain run: the start cycle, then a zero-offset cycle before
+    each offset. A cycle of 1 ns or more leaves dummy off out at the next edge, so one more
+    zero-offset cycle follows it before the next reference cycle."""
+    sequence = [0.0]
+    for offset in offsets:
+        if abs(sequence[-1]) >= 1e-9:
+            sequence.append(0.0)
+        sequence += [0.0, offset]
+    return sequence
+
+
+def cycle_charges(t, current, ref_edges, lead=GAIN_WINDOW_LEAD):
+    """Charge of current in one reference period from lead before each ref edge."""
+    time = np.asarray(t, dtype=float)
+    value = np.asarray(current, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise ValueError("current is not a waveform on increasing time")
+    if not np.all(np.isfinite(value)):
+        raise ValueError("current has NaN or infinite values")
+    starts = measure.edges(ref_edges, "ref edges") - lead
+    ends = starts + REF_PERIOD
+    if starts[0] < time[0] or ends[-1] > time[-1]:
+        raise ValueError(f"cycle windows run from {starts[0] * 1e9:.4g} to {ends[-1] * 1e9:.4g} ns, "
+                         f"outside the data ({time[0] * 1e9:.4g} to {time[-1] * 1e9:.4g} ns)")
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)))
+    return np.interp(ends, time, integral) - np.interp(starts, time, integral)
+
+
+def charge_gains(sequence, measured_offsets, charges):
+    """Delivered charge per second of phase error (A, positive) at each nominal offset of sequence.
+
+    sequence holds the source offset of each cycle, measured_offsets its fb minus ref and charges
+    its net charge into out. Each offset cycle is taken against the zero-offset cycle before it.
+    """
+    nominal = np.asarray(sequence, dtype=float)
+    measured = np.asarray(measured_offsets, dtype=float)
+    delivered = np.asarray(charges, dtype=float)
+    if measured.shape != nominal.shape or delivered.shape != nominal.shape:
+        raise ValueError(f"{nominal.size} cycles but {measured.size} offsets and {delivered.size} charges")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(delivered))):
+        raise ValueError("offsets or charges have NaN or infinite values")
+    gains = {}
+    for cycle in np.flatnonzero(nominal):
+        offset = float(nominal[cycle])
+        if cycle == 0 or nominal[cycle - 1] != 0:
+            raise ValueError(f"the {offset * 1e12:.0f} ps cycle has no zero-offset cycle before it")
+        error = measured[cycle] - measured[cycle - 1]
+        if error * offset <= 0:
+            raise ValueError(f"at {offset * 1e12:.0f} ps the measured phase error is {error * 1e12:.4g} ps")
+        gain = (delivered[cycle] - delivered[cycle - 1]) / error
+        if gain <= 0:
+            raise ValueError(f"at {offset * 1e12:.0f} ps the pump delivers charge against the phase error")
+        gains[offset] = float(gain)
+    return gains
+
+
+def charge_ratios(gains, up, dn):
+    """Each delivered gain over the DC current of its side: up when fb lags (positive offset), else dn."""
+    ratios = {}
+    for offset, gain in gains.items():
+        current = float(up if offset > 0 else dn)
+        if not (np.isfinite(current) and current > 0):
+            raise ValueError(f"pump current must be positive and finite, got {current}")
+        ratios[offset] = gain / current
+    return ratios
+
+
+def gain_label(offset):
+    side = "up" if offset > 0 else "dn"
+    size = abs(offset)
+    return f"{side}_{size * 1e9:.0f}ns" if size >= 1e-9 else f"{side}_{size * 1e12:.0f}ps"
 
 
 def detrended(t, v, ref_edges):
@@ -389,9 +473,10 @@ def value_at(t, v, when):
     return float(np.interp(when, time, value))
 
 
-def read_run(path, vdd):
-    t, values = simrun.read_wrdata(path, len(COLUMNS))
-    signals = dict(zip(("ref", "fb", "up", "dn", "c1", "pump_out", "vtune", "sample"), values))
+def read_run(path, vdd, currents=()):
+    t, values = simrun.read_wrdata(path, len(COLUMNS) + len(currents))
+    names = ("ref", "fb", "up", "dn", "c1", "pump_out", "vtune", "sample") + tuple(currents)
+    signals = dict(zip(names, values))
     signals["t"] = t
     signals["ref_edges"] = measure.crossings(t, signals["ref"], vdd / 2)
     signals["fb_edges"] = measure.crossings(t, signals["fb"], vdd / 2)
@@ -505,6 +590,35 @@ def static_errors(vdd, loads, points=POINTS):
         errors[point] = balance_point(measured, charges)
         settings[point] = float(np.interp(errors[point], measured, keys))
     return errors, settings
+
+
+def gain_runs(vdd, loads):
+    """{point: {offset: delivered charge per second of phase error (A)}} from one gain run a point."""
+    folder = simrun.workdir(BENCH)
+    sequence = gain_sequence()
+    jobs = []
+    for point in POINTS:
+        deck = transient_deck(vdd, point, sequence, f"gain_{point}.txt", varactor_load=loads[point],
+                              currents=SWITCH_CURRENTS)
+        jobs.append((f"gain_{point}", deck, ()))
+    simrun.run_many(BENCH, jobs)
+    gains = {}
+    for point in POINTS:
+        run = read_run(folder / f"gain_{point}.txt", vdd, SWITCH_CURRENTS)
+        # the run ends just after one more ref edge, which starts no counted cycle
+        ref_edges = measure.edges(run["ref_edges"], "ref edges")
+        if ref_edges.size != len(sequence) + 1 or np.any(np.abs(np.diff(ref_edges) - REF_PERIOD) > 0.1 * REF_PERIOD):
+            raise ValueError(f"gain run at {point}: {ref_edges.size} ref edges, need {len(sequence) + 1} a period apart")
+        ref_edges = ref_edges[:-1]
+        paired, offsets = measure.edge_pairs(ref_edges, run["fb_edges"])
+        if paired.size != ref_edges.size:
+            raise ValueError(f"gain run at {point}: a ref edge has no fb edge")
+
+        # the up switch carries psrc to out and the dn switch out to nsrc
+        delivered = run[SWITCH_CURRENTS[0]] - run[SWITCH_CURRENTS[1]]
+        charges = cycle_charges(run["t"], delivered, ref_edges[1:])
+        gains[point] = charge_gains(sequence[1:], offsets[1:], charges)
+    return gains
 
 
 def duty_label(duty):
@@ -669,7 +783,8 @@ def loop_fits(vdd, duties=DUTIES):
     up_a, dn_a: pump currents at VL, vmid and VH. overlap_s: the shorter of the up and dn
     pulses at the balance offset at vmid (50% duty). sample_open_s, sample_width_s: the sampling
     pulse from the rising ref edge at the PFD input, by duty. switch_ohms: the sampling switch
-    held on, at VL, vmid and VH.
+    held on, at VL, vmid and VH. charge_gain_a: the delivered charge per second of phase error
+    at VL, vmid and VH, by signed offset (positive when fb lags), every value positive.
     """
     if NOMINAL_DUTY not in duties:
         raise ValueError(f"duties {duties} leave out the nominal {NOMINAL_DUTY}")
@@ -685,6 +800,7 @@ def loop_fits(vdd, duties=DUTIES):
         "sample_open_s": {duty: timing[duty]["opening"] for duty in duties},
         "sample_width_s": {duty: timing[duty]["width"] for duty in duties},
         "switch_ohms": switch_resistance(vdd),
+        "charge_gain_a": gain_runs(vdd, loads),
     }
 
 
@@ -744,6 +860,17 @@ def figures(vdd):
             lines[f"mismatch_pct_{point}"] = mismatch[point]
         lines["mismatch_pct"] = largest_magnitude(mismatch.values())
         lines["pump_power_mw"] = currents["power_vmid"] * 1e3
+
+        small, large = [], []
+        for point, gains in gain_runs(vdd, loads).items():
+            ratios = charge_ratios(gains, currents[f"up_{point}"], currents[f"dn_{point}"])
+            for offset, ratio in ratios.items():
+                lines[f"charge_gain_{point}_{gain_label(offset)}"] = ratio
+                (large if abs(offset) >= 1e-9 else small).append(ratio)
+        lines["charge_gain_min"] = min(small)
+        lines["charge_gain_max"] = max(small)
+        lines["charge_gain_1ns_min"] = min(large)
+        lines["charge_gain_1ns_max"] = max(large)
     return lines, failures
 
 

@@ -272,6 +272,148 @@ def test_segment_results_refuse_missing_or_garbled_edges():
         pump.segment_results(dict(run, ref_edges=np.where(edges == edges[2], np.nan, edges)), 2)
 
 
+# DELIVERED CHARGE GAIN
+
+UP_CURRENT = 400e-6
+DN_CURRENT = 300e-6
+ZERO_CHARGE = -2 * FC  # net charge of a zero-offset cycle
+
+
+def test_gain_sequence_puts_a_zero_cycle_before_each_offset():
+    sequence = pump.gain_sequence((-25 * PS, 25 * PS, -1 * NS, 1 * NS))
+    assert sequence == [0.0, 0.0, -25 * PS, 0.0, 25 * PS, 0.0, -1 * NS, 0.0, 0.0, 1 * NS]
+
+
+def test_cycle_charges_count_one_period_from_the_lead():
+    t = np.arange(0.0, 20 * NS, 5 * PS)
+    edges = np.array([2, 6, 10]) * NS
+    current = np.zeros_like(t)
+    current += UP_CURRENT * ((t >= 6 * NS) & (t < 6 * NS + 100 * PS))
+    current -= DN_CURRENT * ((t >= 9.2 * NS) & (t < 9.2 * NS + 200 * PS))  # fb early, before the third edge
+    charges = pump.cycle_charges(t, current, edges)
+    assert charges == pytest.approx([0.0, 40 * FC, -60 * FC], abs=0.5 * FC)
+
+
+def test_cycle_charges_refuse_missing_or_garbled_data():
+    t = np.arange(0.0, 20 * NS, 5 * PS)
+    current = np.zeros_like(t)
+    with pytest.raises(ValueError, match="outside the data"):
+        pump.cycle_charges(t, current, [1 * NS, 5 * NS])
+    with pytest.raises(ValueError, match="outside the data"):
+        pump.cycle_charges(t, current, [10 * NS, 14 * NS, 18 * NS])
+    garbled = current.copy()
+    garbled[100] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        pump.cycle_charges(t, garbled, [2 * NS])
+    with pytest.raises(ValueError):
+        pump.cycle_charges(t[:-1], current, [2 * NS])
+    with pytest.raises(ValueError):
+        pump.cycle_charges(t, current, [])
+
+
+def known_cycles(offsets, lag=-9 * PS, up=UP_CURRENT, dn=DN_CURRENT):
+    """(sequence, measured offsets, charges) of the cycles after the start cycle of an ideal pump."""
+    sequence = pump.gain_sequence(offsets)[1:]
+    measured = [lag + offset for offset in sequence]
+    charges = [ZERO_CHARGE + (up if offset > 0 else dn) * offset for offset in sequence]
+    return sequence, measured, charges
+
+
+def test_charge_gains_give_each_side_its_own_current():
+    offsets = (-25 * PS, 25 * PS, -200 * PS, 200 * PS, -1 * NS, 1 * NS)
+    gains = pump.charge_gains(*known_cycles(offsets))
+    assert list(gains) == list(offsets)
+    for offset, gain in gains.items():
+        assert gain == pytest.approx(UP_CURRENT if offset > 0 else DN_CURRENT, rel=1e-9)
+
+
+def test_charge_gains_are_against_the_zero_cycle_before():
+    sequence, measured, charges = known_cycles((-50 * PS, 50 * PS))
+    charges[2] += 5 * FC  # the reference of the 50 ps cycle
+    gains = pump.charge_gains(sequence, measured, charges)
+    assert gains[-50 * PS] == pytest.approx(DN_CURRENT, rel=1e-9)
+    assert gains[50 * PS] == pytest.approx(UP_CURRENT - 5 * FC / (50 * PS), rel=1e-9)
+
+
+def test_charge_gains_refuse_a_swapped_side():
+    sequence, measured, charges = known_cycles((-50 * PS, 50 * PS))
+    swapped = [-charge for charge in charges]
+    with pytest.raises(ValueError, match="against the phase error"):
+        pump.charge_gains(sequence, measured, swapped)
+    with pytest.raises(ValueError, match="measured phase error"):
+        pump.charge_gains(sequence, [-value for value in measured], charges)
+
+
+@pytest.mark.parametrize("change", ["short", "nan", "no zero"])
+def test_charge_gains_refuse_missing_or_garbled_cycles(change):
+    sequence, measured, charges = known_cycles((-50 * PS, 50 * PS))
+    if change == "short":
+        charges = charges[:-1]
+    elif change == "nan":
+        charges[1] = np.nan
+    else:
+        sequence[2] = 10 * PS
+    with pytest.raises(ValueError):
+        pump.charge_gains(sequence, measured, charges)
+
+
+def test_charge_ratios_take_the_dc_current_of_each_side_in_either_order():
+    gains = {-50 * PS: 270e-6, 50 * PS: 380e-6}
+    ratios = pump.charge_ratios(gains, UP_CURRENT, DN_CURRENT)
+    assert ratios[50 * PS] == pytest.approx(0.95)
+    assert ratios[-50 * PS] == pytest.approx(0.9)
+    swapped = pump.charge_ratios(gains, DN_CURRENT, UP_CURRENT)
+    assert swapped[50 * PS] == pytest.approx(380 / 300)
+    assert swapped[-50 * PS] == pytest.approx(270 / 400)
+    with pytest.raises(ValueError):
+        pump.charge_ratios(gains, UP_CURRENT, np.nan)
+    with pytest.raises(ValueError):
+        pump.charge_ratios(gains, -UP_CURRENT, DN_CURRENT)
+
+
+def gain_files(monkeypatch, tmp_path, delivered=0.9):
+    """Gain runs of a pump that delivers the given share of its current on each side."""
+    monkeypatch.setattr(pump.simrun, "workdir", lambda bench: tmp_path)
+    monkeypatch.setattr(pump.simrun, "run_many", lambda bench, jobs: {})
+    sequence = pump.gain_sequence()
+    stop = pump.FIRST_EDGE + len(sequence) * PERIOD + pump.STOP_AFTER_EDGE
+    t = np.arange(0.0, stop, 5 * PS)
+    refs = pump.FIRST_EDGE + 50 * PS + np.arange(len(sequence) + 1) * PERIOD
+    ref = pulses(t, refs, PERIOD / 2)
+    fb = pulses(t, refs[:-1] + np.array(sequence) - 9 * PS, PERIOD / 2)
+    up = np.full_like(t, 1e-12)
+    dn = np.full_like(t, 1e-12)
+    for edge, offset in zip(refs, sequence):
+        start = edge + min(offset, 0) - 9 * PS
+        width = abs(offset)
+        side, current = (up, UP_CURRENT) if offset > 0 else (dn, DN_CURRENT)
+        side += delivered * current * ((t >= start) & (t < start + width))
+    zeros = np.zeros_like(t)
+    columns = [ref, fb, zeros, zeros, zeros, zeros, zeros, zeros, up, dn]
+    for point in pump.POINTS:
+        np.savetxt(tmp_path / f"gain_{point}.txt", np.column_stack([x for column in columns for x in (t, column)]))
+
+
+def test_gain_runs_measure_a_known_delivered_charge(monkeypatch, tmp_path):
+    gain_files(monkeypatch, tmp_path, delivered=0.9)
+    gains = pump.gain_runs(VDD, {point: 0.1e-12 for point in pump.POINTS})
+    assert set(gains) == set(pump.POINTS)
+    for point in pump.POINTS:
+        assert set(gains[point]) == set(pump.GAIN_OFFSETS)
+        ratios = pump.charge_ratios(gains[point], UP_CURRENT, DN_CURRENT)
+        assert list(ratios.values()) == pytest.approx([0.9] * len(pump.GAIN_OFFSETS), rel=0.02)
+
+
+def test_gain_runs_refuse_a_missing_or_garbled_file(monkeypatch, tmp_path):
+    gain_files(monkeypatch, tmp_path)
+    (tmp_path / "gain_vh.txt").write_text("0 0.6 0 0.6\n")
+    with pytest.raises((ValueError, pump.simrun.SimulationError)):
+        pump.gain_runs(VDD, {point: 0.1e-12 for point in pump.POINTS})
+    (tmp_path / "gain_vh.txt").unlink()
+    with pytest.raises(OSError):
+        pump.gain_runs(VDD, {point: 0.1e-12 for point in pump.POINTS})
+
+
 # PRESET
 
 def test_settle_time_is_the_last_exit_from_the_band():
@@ -426,6 +568,11 @@ def stub_runs(monkeypatch, dn_vh=290e-6, spur_d60=-70.0, preset=None):
                      "end_margin": (3.4 - 4 * duty) * NS, "overlap": 0.5 * NS} for duty in pump.DUTIES}
     monkeypatch.setattr(pump, "duty_runs", lambda vdd, settings, loads, kvco=None, **options: (spurs, timing))
     monkeypatch.setattr(pump, "preset_runs", lambda vdd: dict(PRESET, **(preset or {})))
+    gains = {offset: 0.9 * 300e-6 for offset in pump.GAIN_OFFSETS}
+    gains[-1e-9] = 0.8 * 290e-6
+    gains[1e-9] = 0.7 * 300e-6
+    gains[-25e-12] = 0.96 * 290e-6
+    monkeypatch.setattr(pump, "gain_runs", lambda vdd, loads: {point: dict(gains) for point in pump.POINTS})
 
 
 def test_main_prints_every_figure(monkeypatch, capsys):
@@ -441,6 +588,13 @@ def test_main_prints_every_figure(monkeypatch, capsys):
     assert "sample_end_margin_ns_d60 = 1" in printed
     assert f"bias_step_ns = {pump.BIAS_STEP_CYCLES * 4:g}" in printed
     assert "preset_tail_ua = 99" in printed
+    assert "charge_gain_vmid_up_25ps = 0.9\n" in printed
+    assert "charge_gain_vh_dn_1ns = 0.8\n" in printed
+    assert "charge_gain_vl_up_1ns = 0.7\n" in printed
+    assert "charge_gain_min = 0.9\n" in printed
+    assert "charge_gain_max = 0.96\n" in printed
+    assert "charge_gain_1ns_min = 0.7\n" in printed
+    assert "charge_gain_1ns_max = 0.8\n" in printed
     assert printed.strip().splitlines()[-1].startswith("cpu_minutes = ")
 
 
@@ -483,6 +637,7 @@ def test_mismatch_sample_prints_the_static_error_without_the_spur(monkeypatch, c
     monkeypatch.setattr(pump, "oscillator_gain", lambda vdd: pytest.fail("no oscillator fit in a sample"))
     monkeypatch.setattr(pump, "preset_runs", lambda vdd: pytest.fail("no preset run in a sample"))
     monkeypatch.setattr(pump, "pump_currents", lambda vdd: pytest.fail("no pump currents in a sample"))
+    monkeypatch.setattr(pump, "gain_runs", lambda vdd, loads: pytest.fail("no gain runs in a sample"))
     pump.main()
     printed = capsys.readouterr().out
     assert "phase_error_ps = 10" in printed
@@ -505,3 +660,5 @@ def test_loop_fits_returns_si_units_without_the_oscillator(monkeypatch):
     assert fits["sample_open_s"][0.6] == pytest.approx(2.7e-9)
     assert fits["sample_width_s"][0.5] == pytest.approx(0.6e-9)
     assert fits["switch_ohms"]["vmid"] == pytest.approx(390.0)
+    assert fits["charge_gain_a"]["vh"][-1e-9] == pytest.approx(232e-6)
+    assert set(fits["charge_gain_a"]["vl"]) == set(pump.GAIN_OFFSETS)
