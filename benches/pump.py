@@ -58,6 +58,9 @@ COLUMNS = ["v(ref_buf)", "v(fb)", "v(up)", "v(dn)", "v(c1)", "v(pump_out)", "v(v
 # charge is the channel current of the two output switches, so no probe enters the pump.
 GAIN_OFFSETS = (-25e-12, 25e-12, -50e-12, 50e-12, -100e-12, 100e-12, -200e-12, 200e-12, -1e-9, 1e-9)
 GAIN_WINDOW_LEAD = 1.5e-9  # a cycle's charge is counted from this long before its ref edge
+# At the 20 ps step the 25 ps points move by up to 4% from edge timing and charge error,
+# at 10 ps they lie within 0.6% of a 5 ps run.
+GAIN_TIME_STEP = 10e-12
 SWITCH_CURRENTS = ["@n.xpump.xpupout.nsg13_lv_pmos[ids]", "@n.xpump.xndnout.nsg13_lv_nmos[ids]"]
 PRESET_COLUMNS = ["v(c1)", "v(vmid)", "i(vtail_probe)", "v(vtune)"]
 
@@ -145,7 +148,8 @@ def segment_offsets(offsets):
     return [offsets[0]] + [offset for offset in offsets for _ in range(SEGMENT_CYCLES)]
 
 
-def transient_deck(vdd, point, cycle_offsets, data, duty=NOMINAL_DUTY, varactor_load=None, currents=()):
+def transient_deck(vdd, point, cycle_offsets, data, duty=NOMINAL_DUTY, varactor_load=None, currents=(),
+                   step=TIME_STEP):
     """Filter and hold started at the point, then ref and fb with the given offset in each cycle.
 
     currents are device vectors written after COLUMNS.
@@ -182,7 +186,7 @@ Cpwin_fb fb 0 4f
 .ic v(c1)={level:.5f} v(pump_out)={level:.5f} v(vtune)={level:.5f}
 
 .control
-{saved}tran {TIME_STEP:.1e} {stop:.4e} 0 {TIME_STEP:.1e}
+{saved}tran {step:.1e} {stop:.4e} 0 {step:.1e}
 wrdata {data} {" ".join(COLUMNS + list(currents))}
 .endc
 """
@@ -599,7 +603,7 @@ def gain_runs(vdd, loads):
     jobs = []
     for point in POINTS:
         deck = transient_deck(vdd, point, sequence, f"gain_{point}.txt", varactor_load=loads[point],
-                              currents=SWITCH_CURRENTS)
+                              currents=SWITCH_CURRENTS, step=GAIN_TIME_STEP)
         jobs.append((f"gain_{point}", deck, ()))
     simrun.run_many(BENCH, jobs)
     gains = {}
