@@ -40,11 +40,37 @@ xpsource psrc vbp vdd vdd sg13_lv_pmos w=280u l=2u ng=70 ; 70 fingers, 350 uA
 xpsource0 psrc vbp0 vdd vdd sg13_lv_pmos w=24u l=2u ng=6 ; 30 uA on trim0
 xpsource1 psrc vbp1 vdd vdd sg13_lv_pmos w=48u l=2u ng=12 ; 60 uA on trim1
 
+* GATE LEVELS
+* The switches conduct in saturation, so psrc and nsrc hold still while out and dummy move and a
+* switch-over takes no charge from out. Their on-level gates sit at vglp and vghn, about 0.26 V
+* inside each source's own drain. Each level is two wide diodes in series, which keep the level
+* within about 0.1 V while the gate drivers return their charge into it every cycle.
+xpglpupper vglp_mid vglp_mid vdd vdd sg13_lv_pmos w=400u l=0.5u ng=50 ; 8 um fingers, vglp 0.34 V at typical in DC
+xpglplower vglp vglp vglp_mid vdd sg13_lv_pmos w=400u l=0.5u ng=50
+xnglpsink vglp vbn vss vss sg13_lv_nmos w=60u l=3u ng=30 ; 30 fingers, 150 uA
+xcglp vglp vss cap_cmim w=36u l=36u ; 2 pF, 18 mV step for the 36 fC of one switch gate
+xnghnlower vghn_mid vghn_mid vss vss sg13_lv_nmos w=12.5u l=0.5u ng=2 ; vghn 0.92 V at typical in DC
+xnghnupper vghn vghn vghn_mid vss sg13_lv_nmos w=12.5u l=0.5u ng=2
+xpghnsource vghn vbp vdd vdd sg13_lv_pmos w=100u l=2u ng=25 ; 25 fingers, 125 uA
+xcghn vghn vss cap_cmim w=36u l=36u
+
+* GATE DRIVERS
+* Each driver turns its switch on faster than it turns the other off, so psrc and nsrc never
+* float while up and upb or dn and dnb cross.
+xpdriveout gate_up_out up vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xndriveout gate_up_out up vglp vss sg13_lv_nmos w=6u l=0.13u ng=1 ; pulls 55 fF of switch gate to vglp in about 40 ps
+xpdrivedummy gate_up_dummy upb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xndrivedummy gate_up_dummy upb vglp vss sg13_lv_nmos w=6u l=0.13u ng=1
+xpdrivedn gate_dn_out dnb vghn vdd sg13_lv_pmos w=8u l=0.13u ng=1 ; about 0.9 V of drive from vghn
+xndrivedn gate_dn_out dnb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xpdrivedndummy gate_dn_dummy dn vghn vdd sg13_lv_pmos w=8u l=0.13u ng=1
+xndrivedndummy gate_dn_dummy dn vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
 * STEERING SWITCHES
-xpupout psrc upb out vdd sg13_lv_pmos w=24u l=0.13u ng=12 ; 34 uA/um at Vsg 0.8, gm/ID 4.3 at L 0.13, tables/gmid_pmos.csv
-xpupdummy psrc up dummy vdd sg13_lv_pmos w=24u l=0.13u ng=12 ; about 33 fF of gate on each PFD driver
-xndnout nsrc dn out vss sg13_lv_nmos w=8u l=0.13u ng=4 ; 64 uA/um at Vgs 0.8, gm/ID 5.4 at L 0.13, tables/gmid_nmos.csv
-xndndummy nsrc dnb dummy vss sg13_lv_nmos w=8u l=0.13u ng=4
+xpupout psrc gate_up_out out vdd sg13_lv_pmos w=48u l=0.13u ng=24 ; 8.5 uA/um, saturated with 0.12 V across at VH and slow
+xpupdummy psrc gate_up_dummy dummy vdd sg13_lv_pmos w=48u l=0.13u ng=24
+xndnout nsrc gate_dn_out out vss sg13_lv_nmos w=24u l=0.13u ng=12 ; 17 uA/um, saturated with 0.1 V across at VL
+xndndummy nsrc gate_dn_dummy dummy vss sg13_lv_nmos w=24u l=0.13u ng=12
 
 * DUMMY BUFFER
 * Two five-transistor amplifiers, NMOS-input and PMOS-input, drive the dummy node in parallel,
@@ -60,7 +86,7 @@ xpin1 pload out ptail vdd sg13_lv_pmos w=32u l=0.5u ng=16 ; 1.25 uA/um, gm/ID 13
 xpin2 dummy dummy ptail vdd sg13_lv_pmos w=32u l=0.5u ng=16
 xnload1 pload pload vss vss sg13_lv_nmos w=4u l=0.5u ng=2 ; 10 uA/um, gm/ID 10 at L 0.5, tables/gmid_nmos.csv
 xnload2 dummy pload vss vss sg13_lv_nmos w=4u l=0.5u ng=2
-xcdummy dummy vss cap_cmim w=13u l=13u ; 0.25 pF takes the up/dn edge skew that the buffer cannot follow
+xcdummy dummy vss cap_cmim w=36.5u l=36.5u ; 2 pF, moves 40 mV in a 200 ps pulse while one switch points at dummy
 
 * WIRES
 Cw_out_wire out vss 5f ; 50 um of Metal2 at 0.1 fF/um from the switches to the pin
