@@ -165,7 +165,7 @@ Decks that several benches (and the faults' copies of the project) build alike a
 | faults (vco_core) | tests/faults/vco_core_bank_via.patch | lvs on a copy whose bank vias stop at Metal4 | | inside the 0.9 of the vco_core run | |
 | vco | benches/vco.py | range, band overlap, buffer swing and device stress over the bands that cover 5.85 to 6.15 GHz, chords from VL to VH, tank amplitude, start-up gain, core and buffer power | 2.8 / 2.6 / 3.0 | 8.4 | none |
 | model | benches/model.py | the block fits at the corner (the bank fit, pump currents, PFD overlap, sampling pulse at three duties, filter and hold, window and phase window thresholds, divider chain), bw_mhz and pm_deg for every covering band at its lowest and highest Kvco and at 40, 50 and 60% duty, and the cold start from 0 V with the logic (lock_us) | 2.2 / 1.7 / 1.9 | 5.8 | none |
-| pump | benches/pump.py | static phase error by charge balance at VL, vmid and VH, the reference spur at three duties, sampling margins, the preset case from 0 V and VDD and the pump currents | 1.3 / 1.4 / 1.7 | 4.4 | 9 (0.4) |
+| pump | benches/pump.py | static phase error by charge balance at VL, vmid and VH, the reference spur at three duties, sampling margins, the preset case from 0 V and VDD, the pump currents and the delivered charge per unit of phase error from 25 ps to 1 ns either way (printed, not judged) | 1.3 / 1.4 / 1.7 | 4.4 | 9 (0.4) |
 | pump samples | benches/pump.py with mismatch | the static phase error alone, 20 fixed seeds at typical | 0.19 to 0.35 a sample | 5.3 | none |
 | loop | benches/loop_bench.py | the settling run (transistor refbuf, PFD, pump, filter, sample-and-hold, bias and window around the fitted oscillator and dividers), then the all-behavioural model and the sampled model from the same step | 6.0 / 5.7 / 6.6 | 18.4 | 35 (2.0) |
 | cycles | benches/cycles.py | ten reference cycles with every block on transistors, started in lock: cycle count, correction on C1 and supply power; div6 from its two illegal states | 4.6 / 5.4 / 5.8 | 15.7 | 12 (0.9) |
