@@ -55,8 +55,8 @@ xpghnsource vghn vbp vdd vdd sg13_lv_pmos w=100u l=2u ng=25 ; 25 fingers, 125 uA
 xcghn vghn vss cap_cmim w=36u l=36u
 
 * GATE DRIVERS
-* Each driver turns its switch on faster than it turns the other off, so psrc and nsrc never
-* float while up and upb or dn and dnb cross.
+* Each driver turns its switch on faster than off, so the two switches of a side overlap and
+* psrc and nsrc never float while up and upb or dn and dnb cross.
 xpdriveout gate_up_out up vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xndriveout gate_up_out up vglp vss sg13_lv_nmos w=6u l=0.13u ng=1 ; pulls 55 fF of switch gate to vglp in about 40 ps
 xpdrivedummy gate_up_dummy upb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -67,9 +67,9 @@ xpdrivedndummy gate_dn_dummy dn vghn vdd sg13_lv_pmos w=8u l=0.13u ng=1
 xndrivedndummy gate_dn_dummy dn vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * STEERING SWITCHES
-xpupout psrc gate_up_out out vdd sg13_lv_pmos w=48u l=0.13u ng=24 ; 8.5 uA/um, saturated with 0.12 V across at VH and slow
+xpupout psrc gate_up_out out vdd sg13_lv_pmos w=48u l=0.13u ng=24 ; 8.5 uA/um, gm/ID 10 at L 0.13, tables/gmid_pmos.csv
 xpupdummy psrc gate_up_dummy dummy vdd sg13_lv_pmos w=48u l=0.13u ng=24
-xndnout nsrc gate_dn_out out vss sg13_lv_nmos w=24u l=0.13u ng=12 ; 17 uA/um, saturated with 0.1 V across at VL
+xndnout nsrc gate_dn_out out vss sg13_lv_nmos w=24u l=0.13u ng=12 ; 17 uA/um, gm/ID 10 at L 0.13, tables/gmid_nmos.csv
 xndndummy nsrc gate_dn_dummy dummy vss sg13_lv_nmos w=24u l=0.13u ng=12
 
 * DUMMY BUFFER

@@ -11,7 +11,7 @@ The pump bench now measures the ratio (`charge_gain_*`), as the channel current 
 
 ## Fix
 
-The switches now conduct in saturation. Their gates are driven from inside the pump, the PMOS switches between vdd and vglp and the NMOS switches between vss and vghn, which keeps psrc and nsrc about 0.26 V inside their supply rails whichever switch conducts and wherever out and dummy sit. vglp and vghn each come from two wide diodes in series. The drivers turn a switch on faster than they turn the other off, so the source nodes never float at a switch-over. The dummy capacitor grows to 2 pF, which keeps dummy within about 40 mV in a 200 ps pulse and holds the dummy switches in saturation.
+The switches now conduct in saturation. Their gates are driven from inside the pump, the PMOS switches between vdd and vglp and the NMOS switches between vss and vghn, which keeps psrc and nsrc about 0.26 V inside their supply rails whichever switch conducts and wherever out and dummy sit. vglp and vghn each come from two wide diodes in series. Each driver turns its switch on faster than off, so the two switches of a side overlap and the source nodes never float at a switch-over. The dummy capacitor grows to 2 pF, which keeps dummy within about 40 mV in a 200 ps pulse and holds the dummy switches in saturation.
 
 doc/plots/pump_delivered_charge.png shows dummy minus out, and the movement of psrc and nsrc, in the ±200 ps cycles at vmid and typical, before and after (schematic, gain deck with the source nodes and dummy written as well).
 
@@ -22,8 +22,8 @@ Ratios from 25 to 200 ps either way at VL, vmid and VH (schematic, hand runs of 
 | Attempt | typical | slow | Notes |
 |---|---|---|---|
 | first pump (pump bench, signoff runs, typical at a hand run) | 0.69 to 0.93 | 0.70 to 0.94 | fast 0.67 to 0.99, down side at VH worst |
-| 1. switch gates at ideal levels (0.3 V and 0.85 V), dummy held still | 0.93 to 1.09 | 0.92 to 1.06 | weak drivers first left both switches off for 300 ps at slow and gave up to 1.37 |
-| 2. levels from single diodes, 40 uA, 0.6 pF | 0.77 to 1.26 | 0.71 to 1.82 | the drivers return about 25 uA of gate charge into each level, which moved vglp up and vghn down by 0.15 V and starved both sources |
+| 1. switch gates at ideal levels (0.3 V and 0.85 V), dummy held still by a capacitor far beyond a drawable one | 0.93 to 1.09 | 0.92 to 1.06 | weak drivers first left both switches off for 300 ps at slow and gave up to 1.37 |
+| 2. levels from single diodes, 40 uA, 0.6 pF on each, dummy still held | 0.77 to 1.26 | 0.71 to 1.82 | the drivers return about 25 uA of gate charge into each level, which moved vglp up and vghn down by 0.15 V and starved both sources |
 | 3. two wide diodes in series, 60 and 40 uA, 2 pF on dummy | 0.86 to 1.03 | 0.74 to 1.06 | levels still moved by 0.07 and 0.11 V at slow |
 | 4. the same at 150 and 125 uA | 0.92 to 1.00 | 0.86 to 1.01 | kept, see the results |
 
