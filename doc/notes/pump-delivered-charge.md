@@ -11,9 +11,9 @@ The pump bench now measures the ratio (`charge_gain_*`), as the channel current 
 
 ## Fix
 
-The switches now conduct in saturation. Their gates are driven from inside the pump, the PMOS switches between vdd and vglp and the NMOS switches between vss and vghn, which keeps psrc and nsrc about 0.26 V inside their supply rails whichever switch conducts and wherever out and dummy sit. vglp and vghn each come from two wide diodes in series. Each driver turns its switch on faster than off, so the two switches of a side overlap and the source nodes never float at a switch-over. The dummy capacitor grows to 2 pF, which keeps dummy within about 40 mV in a 200 ps pulse and holds the dummy switches in saturation.
+The switches now conduct in saturation. Their gates are driven from inside the pump, the PMOS switches between vdd and vglp and the NMOS switches between vss and vghn, which keeps psrc and nsrc about 0.26 V inside their supply rails whichever switch conducts and wherever out and dummy sit. vglp and vghn each come from two wide diodes in series. Each driver turns its switch on faster than off, so the two switches of a side overlap and the source nodes never float at a switch-over. The dummy capacitor grows to 2 pF, so dummy itself moves by about 40 mV in a 200 ps pulse and the dummy switches stay in saturation.
 
-doc/plots/pump_delivered_charge.png shows dummy minus out, and the movement of psrc and nsrc, in the ±200 ps cycles at vmid and typical, before and after (schematic, gain deck with the source nodes and dummy written as well).
+doc/plots/pump_delivered_charge.png shows dummy minus out, and the movement of psrc and nsrc, in the ±200 ps cycles at vmid and typical, before and after (schematic, the gain deck at vmid with the source nodes and dummy written as well). Dummy minus out peaks at 224 mV and -167 mV before and at 98 mV and -66 mV after, most of it now the step of out on C2. psrc moved by up to 150 mV at each switch-over before and now by about 25 mV. nsrc still swings by up to 95 mV for about 100 ps at each switch-over, and the down side keeps the larger loss.
 
 ## Attempts
 
