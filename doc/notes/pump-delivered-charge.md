@@ -64,6 +64,8 @@ From 25 to 200 ps the ratio now lies within 0.92 to 1.00 at typical, 0.86 to 1.0
 | dn at VH (uA) | 411 / 397 | 343 / 336 | 494 / 467 |
 | idle pump power at vmid (mW) | 0.70 / 1.01 | 0.55 / 0.79 | 0.90 / 1.29 |
 
+Over the 20 mismatch samples at typical (`--samples 20`) the static error lies within 17.9 to 45.1 ps, the worst at sample 3, against 13.9 to 36.3 ps before.
+
 The slow corner loses about 20 uA of up current, because vglp rises by about 0.07 V under the returned gate charge and leaves the PMOS source 0.15 to 0.2 V. That mismatch of 7% is what doubles the static error there. The sampling gaps and end margins moved by at most 0.02 ns and the preset's C1 error by at most 0.09 mV.
 
 ## Open
