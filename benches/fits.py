@@ -609,16 +609,75 @@ def at_vtune(figures, vdd, vtune):
     return float(np.interp(vtune, points, values))
 
 
+# PUMP GAIN FROM THE DELIVERED CHARGE
+
+SMALL_OFFSETS = (25e-12, 200e-12)   # s, the span of the small-signal gain
+ACQUISITION_OFFSET = 1e-9
+POINTS = ("vl", "vmid", "vh")
+
+
+def side_offsets(gains, side, span):
+    """Offsets of one side ("up" late fb, positive; "dn" early fb, negative) whose size lies in span."""
+    if side not in ("up", "dn"):
+        raise ValueError(f"side {side!r} is neither up nor dn")
+    sign = 1 if side == "up" else -1
+    chosen = [offset for offset in gains if sign * offset > 0 and span[0] - 1e-15 <= abs(offset) <= span[1] + 1e-15]
+    if not chosen:
+        raise ValueError(f"no {side} offset between {span[0] * 1e12:.0f} and {span[1] * 1e12:.0f} ps")
+    return chosen
+
+
+def delivered_gain(pump_fit, side, span=SMALL_OFFSETS):
+    """{point: mean delivered charge per second of phase error over the offsets of side in span}."""
+    result = {}
+    for point in POINTS:
+        gains = pump_fit["charge_gain_a"][point]
+        values = [gains[offset] for offset in side_offsets(gains, side, span)]
+        if not all(np.isfinite(values)) or min(values) <= 0:
+            raise ValueError(f"delivered gains {values} at {point} are not positive")
+        result[point] = float(np.mean(values))
+    return result
+
+
+def loop_gain_current(pump_fit, vdd, vtune):
+    """Mean of the up and down delivered gains over 25 to 200 ps at vtune, the sampled model's icp."""
+    up = at_vtune(delivered_gain(pump_fit, "up"), vdd, vtune)
+    down = at_vtune(delivered_gain(pump_fit, "dn"), vdd, vtune)
+    return 0.5 * (up + down)
+
+
+def gain_cover(pump_fit):
+    """Largest share by which a delivered gain at +-50 ps or +-1 ns misses its side's gain over
+    25 to 200 ps, over the three points; what one gain a side leaves out in acquisition."""
+    worst = 0.0
+    for side in ("up", "dn"):
+        small = delivered_gain(pump_fit, side)
+        for size in (50e-12, ACQUISITION_OFFSET):
+            at = delivered_gain(pump_fit, side, (size, size))
+            worst = max(worst, *(abs(at[point] / small[point] - 1) for point in POINTS))
+    return worst
+
+
 def behavioural_parameters(pump_fit, network, c_hold, vdd, vtune):
     """Parameters of the behavioural pump, filter, hold and PFD from their fits, at vtune."""
     r1, c1, c2, _ = network
-    up = at_vtune(pump_fit["up_a"], vdd, vtune)
-    down = at_vtune(pump_fit["dn_a"], vdd, vtune)
-    reset_delay = pump_fit["overlap_s"] - PFD_FLOP_DELAY
+    up = at_vtune(delivered_gain(pump_fit, "up"), vdd, vtune)
+    down = at_vtune(delivered_gain(pump_fit, "dn"), vdd, vtune)
+    overlap = pump_fit["overlap_s"]
+    reset_delay = overlap - PFD_FLOP_DELAY
     if reset_delay <= 0:
-        raise ValueError(f"PFD overlap {pump_fit['overlap_s'] * 1e12:.0f} ps is shorter than the flip-flop delay")
+        raise ValueError(f"PFD overlap {overlap * 1e12:.0f} ps is shorter than the flip-flop delay")
+
+    # The delivered gains set the slopes either side of zero, but their difference would also
+    # set the charge of the overlap. A current while both switches are on puts the zero of the
+    # net charge back at the pump's own balance offset.
+    balance = pump_fit["balance_offset_s"]
+    if balance >= 0:
+        net = up * (overlap + balance) - down * overlap
+    else:
+        net = up * overlap - down * (overlap - balance)
     return {
-        "cp": {"icp": up, "mismatch": down / up - 1},
+        "cp": {"icp": up, "mismatch": down / up - 1, "overlap": -net / (overlap * up)},
         "lpf": {"r_zero": r1, "c_integral": c1, "c_pole": c2},
         "sh": {"width": pump_fit["sample_width_s"][NOMINAL_DUTY], "c_hold": c_hold,
                "r_switch": at_vtune(pump_fit["switch_ohms"], vdd, vtune),

@@ -23,11 +23,11 @@ REF_PERIOD = 4e-9
 KVCO_GRID = 81
 
 
-# PUMP CURRENT AT A TUNING VOLTAGE
+# PUMP GAIN AT A TUNING VOLTAGE
 
 def pump_current(pump_fit, vdd, vtune):
-    """Mean of the up and down currents at vtune."""
-    return 0.5 * (fits.at_vtune(pump_fit["up_a"], vdd, vtune) + fits.at_vtune(pump_fit["dn_a"], vdd, vtune))
+    """Mean of the up and down delivered charge gains over 25 to 200 ps at vtune."""
+    return fits.loop_gain_current(pump_fit, vdd, vtune)
 
 
 # BANDS FROM THE FITTED BANK
@@ -134,6 +134,12 @@ def main():
         say(f"fit_up_ua_{point}", pump_fit["up_a"][point] * 1e6)
         say(f"fit_dn_ua_{point}", pump_fit["dn_a"][point] * 1e6)
         say(f"fit_switch_ohm_{point}", pump_fit["switch_ohms"][point])
+    for side in ("up", "dn"):
+        small, wide = fits.delivered_gain(pump_fit, side), fits.delivered_gain(pump_fit, side, (1e-9, 1e-9))
+        for point in ("vl", "vmid", "vh"):
+            say(f"fit_cp_gain_{side}_ua_{point}", small[point] * 1e6)
+            say(f"fit_cp_gain_{side}_1ns_ua_{point}", wide[point] * 1e6)
+    say("fit_cp_gain_cover_pct", fits.gain_cover(pump_fit) * 100)
     say("fit_overlap_ns", pump_fit["overlap_s"] * 1e9)
     for duty in DUTIES:
         say(f"fit_sample_open_ns_d{duty * 100:.0f}", pump_fit["sample_open_s"][duty] * 1e9)
@@ -169,7 +175,8 @@ def main():
     say("pm_deg_min", min(case["pm"] for case in cases))
 
     # COLD START FITS AND FIGURES
-    for name in ("fit_lock_vtune_v", "fit_kvco_lock_mhz_per_v", "fit_icp_ua", "fit_mismatch_pct", "fit_switch_ohm",
+    for name in ("fit_lock_vtune_v", "fit_kvco_lock_mhz_per_v", "fit_icp_ua", "fit_mismatch_pct", "fit_overlap_current_pct",
+                 "fit_switch_ohm",
                  "fit_sample_delay_ns", "fit_sample_width_ns", "fit_pfd_reset_delay_ns", "fit_pwin_late_ns",
                  "fit_pwin_early_ns", "fit_pwin_flag_delay_ns", "fit_vtune_load_ff"):
         say(name, model.figures[name], 5)

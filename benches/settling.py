@@ -75,3 +75,47 @@ def agreement(measured, model):
     if measured[0] == 0:
         raise ValueError("the measured trajectory starts at zero, so it has no step to compare against")
     return float(np.max(np.abs(measured[:count] - model[:count])) / abs(measured[0]))
+
+
+# PUMP CHARGE IN THE LOOP
+
+def loop_charges(time, waves, edges, capacitances, lead=100e-12):
+    """Charge held on C1, C2 and the hold node lead before each ref edge, in coulombs.
+
+    capacitances is (C1, C2, hold node); the sum moves only with the pump's charge, since
+    the filter resistor and the sampling switch move charge between the three.
+    """
+    time = np.asarray(time, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 3 or np.any(np.diff(edges) <= 0):
+        raise ValueError("loop charges need three or more rising ref edges in order")
+    at = edges - lead
+    if at[0] < time[0] or at[-1] > time[-1]:
+        raise ValueError("a ref edge lies outside the simulated time")
+    total = np.zeros(edges.size)
+    for name, capacitance in zip(("c1", "filter", "vtune"), capacitances):
+        if not capacitance > 0:
+            raise ValueError(f"capacitance on {name} is {capacitance!r}, not positive")
+        total += capacitance * np.interp(at, time, np.asarray(waves[name], dtype=float))
+    return total
+
+
+def charge_gain(offsets, charges, limit=300e-12):
+    """(up gain, down gain, charge at zero offset) of the pump from the charge each cycle
+    delivers against that cycle's phase error, with one slope on each side of zero.
+
+    Cycles beyond +-limit are left out. Gains in A (C per second of phase error), charge in C.
+    """
+    offsets = finite_offsets(offsets)
+    charges = finite_offsets(charges)
+    if charges.size != offsets.size:
+        raise ValueError(f"{offsets.size} offsets but {charges.size} charges")
+    error, delivered = offsets[:-1], np.diff(charges)
+    used = np.abs(error) <= limit
+    late, early = used & (error > 0), used & (error < 0)
+    if np.count_nonzero(late) < 3 or np.count_nonzero(early) < 3:
+        raise ValueError(f"{np.count_nonzero(late)} late and {np.count_nonzero(early)} early cycles, "
+                         "need three of each")
+    columns = np.column_stack([np.where(late, error, 0), np.where(early, error, 0), np.ones(error.size)])[used]
+    (up, down, zero), *_ = np.linalg.lstsq(columns, delivered[used], rcond=None)
+    return float(up), float(down), float(zero)

@@ -32,14 +32,17 @@ Adrive [dup dupb ddn ddnb] [up upb dn dnb] pfd_drive
 * CHARGE PUMP
 * Pump current follows the bias current at ib, so a transistor bias block still sets it.
 * Trim (trim1 trim0) gives 310, 340, 370 and 400 uA of 62 + 6 trim0 + 12 trim1 fingers,
-* with icp the untrimmed current (trim1 alone).
-.subckt cp_behav vdd vss up upb dn dnb out ib trim0 trim1 en icp=370u mismatch=0 compliance=0.1
+* with icp the untrimmed current (trim1 alone). icp and icp * (1 + mismatch) are the charge
+* delivered per second of phase error on either side, and overlap (a share of icp, out while up
+* and dn are both on) sets the net charge of the overlap apart from them.
+.subckt cp_behav vdd vss up upb dn dnb out ib trim0 trim1 en icp=370u mismatch=0 overlap=0 compliance=0.1
 Vsense ib ib_diode 0
 Rdiode ib_diode vss 24k
 Bpump vss out I = icp * (i(Vsense) / 25u) * (62 + 12 * logic_level(V(trim1, vss), V(vdd, vss) / 2)
 + + 6 * logic_level(V(trim0, vss), V(vdd, vss) / 2)) / 74 * logic_level(V(en, vss), V(vdd, vss) / 2)
 + * (logic_level(V(up, vss), V(vdd, vss) / 2) * tanh(max(V(vdd, out), 0) / compliance)
-+ - (1 + mismatch) * logic_level(V(dn, vss), V(vdd, vss) / 2) * tanh(max(V(out, vss), 0) / compliance))
++ - (1 + mismatch) * logic_level(V(dn, vss), V(vdd, vss) / 2) * tanh(max(V(out, vss), 0) / compliance)
++ + overlap * logic_level(V(up, vss), V(vdd, vss) / 2) * logic_level(V(dn, vss), V(vdd, vss) / 2))
 .ends cp_behav
 
 * LOOP FILTER
@@ -185,14 +188,15 @@ Adrive [dout] [out] refbuf_drive
 .model refbuf_drive dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise={edge} t_fall={edge})
 .ends refbuf_lean
 
-.subckt cp_lean vdd vss up upb dn dnb out ib trim0 trim1 en icp=370u mismatch=0 compliance=0.1
+.subckt cp_lean vdd vss up upb dn dnb out ib trim0 trim1 en icp=370u mismatch=0 overlap=0 compliance=0.1
 * The pump follows en alone, because the bias current that sets it here is switched by the
 * same bias_en.
 Rdiode ib vss 24k
 Bgain gain vss V = icp / (74 * vdd * vdd) * (62 + 12 / vdd * V(trim1, vss) + 6 / vdd * V(trim0, vss))
 + * V(en, vss)
 Bpump vss out I = V(gain, vss) * (V(up, vss) * tanh(max(V(vdd, out), 0) / compliance)
-+ - (1 + mismatch) * V(dn, vss) * tanh(max(V(out, vss), 0) / compliance))
++ - (1 + mismatch) * V(dn, vss) * tanh(max(V(out, vss), 0) / compliance)
++ + overlap * V(up, vss) * V(dn, vss) / vdd)
 .ends cp_lean
 
 .subckt lpf_lean vdd vss in c1 preset r_zero=6.8k c_integral=40p c_pole=1.5p r_switch=500

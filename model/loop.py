@@ -1,4 +1,4 @@
-from dataclasses import dataclass, fields
+from dataclasses import dataclass, fields, replace
 
 import numpy as np
 from scipy.linalg import expm
@@ -7,6 +7,10 @@ from scipy.optimize import bisect, minimize_scalar
 V_C1, V_IN, V_HOLD, TIMING = range(4)
 GRID_START = 1e3                    # Hz
 GRID_POINTS = 1500
+FIT_FACTORS = (0.25, 4.0)          # range searched for the loop-gain factor
+FIT_GRID = 61
+FIT_MIN_CYCLES = 20
+FIT_MISFIT_LIMIT = 0.05         # rms of the fit's miss, share of the step
 
 
 @dataclass(frozen=True)
@@ -225,3 +229,45 @@ def peaking_db(parameters, continuous=False):
     best = minimize_scalar(lambda x: -decibels(np.exp(x)), bounds=bounds, method="bounded",
                            options={"xatol": 1e-9})
     return float(max(-best.fun, decibels(grid[peak])))
+
+
+# LOOP-GAIN FACTOR FROM A SETTLING TRAJECTORY
+
+def scaled_step_response(parameters, factor, step_seconds, cycles, residual=0.0):
+    """Step response with icp scaled by factor, settling to residual instead of zero."""
+    scaled = replace(parameters, icp=factor * parameters.icp)
+    return residual + step_response(scaled, step_seconds - residual, cycles)
+
+
+def fit_gain_factor(parameters, offsets, residual=0.0):
+    """(factor on icp, rms miss as a share of the step) that best matches offsets, the phase
+    error at each rising reference edge after a step, with the loop settling to residual.
+
+    The loop is taken as linear about its own static error, so the step it corrects is the
+    first offset less the residual and the model's trajectory is shifted by the residual.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.ndim != 1 or offsets.size < FIT_MIN_CYCLES:
+        raise ValueError(f"{offsets.size} offsets, the fit needs at least {FIT_MIN_CYCLES}")
+    if not np.all(np.isfinite(offsets)) or not np.isfinite(residual):
+        raise ValueError("offsets or residual are not finite")
+    step = offsets[0] - residual
+    if step == 0:
+        raise ValueError("the trajectory starts at its residual, so it has no step to fit")
+
+    def miss(log_factor):
+        model = scaled_step_response(parameters, np.exp(log_factor), offsets[0], offsets.size, residual)
+        return float(np.sqrt(np.mean((model - offsets) ** 2)) / abs(step))
+
+    # coarse scan first, since a slow and a fast loop can both cross a ringing trajectory
+    grid = np.linspace(*np.log(FIT_FACTORS), FIT_GRID)
+    misses = [miss(value) for value in grid]
+    best = int(np.argmin(misses))
+    if best in (0, grid.size - 1):
+        raise ValueError(f"best loop-gain factor lies at the end of {FIT_FACTORS[0]} to {FIT_FACTORS[1]}")
+    refined = minimize_scalar(miss, bounds=(grid[best - 1], grid[best + 1]), method="bounded",
+                              options={"xatol": 1e-5})
+    factor, misfit = float(np.exp(refined.x)), float(refined.fun)
+    if misfit > FIT_MISFIT_LIMIT:
+        raise ValueError(f"best loop-gain factor {factor:.3f} still misses by {misfit * 100:.1f}% of the step")
+    return factor, misfit

@@ -159,3 +159,43 @@ def test_step_response_refuses_garbled_input():
         loop.step_response(TYPICAL, float("nan"), 10)
     with pytest.raises(ValueError):
         loop.step_response(TYPICAL, 1e-12, 0)
+
+
+# LOOP-GAIN FACTOR
+
+@pytest.mark.parametrize("factor", [0.8, 2.0, 0.45])
+def test_fit_recovers_a_known_loop_gain_factor(factor):
+    trajectory = loop.scaled_step_response(TYPICAL, factor, 300e-12, 225, residual=9e-12)
+    fitted, misfit = loop.fit_gain_factor(TYPICAL, trajectory, residual=9e-12)
+    assert fitted == pytest.approx(factor, rel=0.01)
+    assert misfit < 1e-3
+
+
+def test_fit_factor_is_relative_to_the_model_icp():
+    trajectory = loop.scaled_step_response(TYPICAL, 0.8, 300e-12, 225)
+    fitted, _ = loop.fit_gain_factor(replace(TYPICAL, icp=2 * TYPICAL.icp), trajectory)
+    assert fitted == pytest.approx(0.4, rel=0.01)
+
+
+def test_fit_keeps_the_residual_apart_from_the_gain():
+    # a loop that settles to -12 ps, read as if it settled to zero, fits a different factor
+    trajectory = loop.scaled_step_response(TYPICAL, 0.8, -250e-12, 225, residual=-12e-12)
+    assert loop.fit_gain_factor(TYPICAL, trajectory, residual=-12e-12)[0] == pytest.approx(0.8, rel=0.01)
+    assert loop.fit_gain_factor(TYPICAL, trajectory, residual=0.0)[0] != pytest.approx(0.8, rel=0.01)
+
+
+def test_fit_refuses_a_garbled_or_short_trajectory():
+    trajectory = loop.scaled_step_response(TYPICAL, 0.8, 300e-12, 225)
+    with pytest.raises(ValueError, match="at least"):
+        loop.fit_gain_factor(TYPICAL, trajectory[:10])
+    with pytest.raises(ValueError, match="not finite"):
+        loop.fit_gain_factor(TYPICAL, np.where(np.arange(225) == 40, np.nan, trajectory))
+    noise = np.random.default_rng(7).normal(0, 100e-12, 225)
+    noise[0] = 300e-12
+    with pytest.raises(ValueError):
+        loop.fit_gain_factor(TYPICAL, noise)
+    # fb drifting away from ref fits no positive gain
+    with pytest.raises(ValueError):
+        loop.fit_gain_factor(TYPICAL, 300e-12 * (1 + 0.01 * np.arange(225)))
+    with pytest.raises(ValueError, match="no step"):
+        loop.fit_gain_factor(TYPICAL, np.full(225, 5e-12), residual=5e-12)

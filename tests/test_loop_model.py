@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 from loop_deck import Oscillator, Settling, deck, fit_tuning_curve
-from settling import agreement, distinct_times, drift, overshoot, phase_errors, settling_time
+from settling import (agreement, charge_gain, distinct_times, drift, loop_charges, overshoot, phase_errors,
+                      settling_time)
 
 
 # TUNING CURVE
@@ -199,3 +200,56 @@ def test_agreement_refuses_garbled_runs():
         agreement(np.array([0.0, 1e-12]), np.array([0.0, 1e-12]))
     with pytest.raises(ValueError):
         agreement(np.array([300e-12, np.nan]), np.array([300e-12, 1e-12]))
+
+
+# PUMP CHARGE IN THE LOOP
+
+def charge_run(up, down, zero, offsets, capacitances=(40e-12, 1.5e-12, 0.6e-12)):
+    """Waves whose C1, C2 and hold charges before each 4 ns ref edge step by the pump's charge."""
+    edges = 4e-9 * np.arange(1, offsets.size + 1)
+    delivered = np.where(offsets > 0, up, down) * offsets + zero
+    totals = np.concatenate([[0.0], np.cumsum(delivered[:-1])])
+    time = np.arange(0, edges[-1] + 4e-9, 50e-12)
+    steps = np.interp(time, edges - 100e-12, totals)
+    share = np.array([0.7, 0.2, 0.1])
+    waves = {name: 0.6 + part * steps / capacitance
+             for name, part, capacitance in zip(("c1", "filter", "vtune"), share, capacitances)}
+    return time, waves, edges
+
+
+OFFSETS = 1e-12 * np.array([300, 220, 150, 90, 40, 5, -20, -35, -30, -18, -6, 3, 8, 7, 4, 1, 0.5])
+
+
+def test_charge_gain_tells_the_two_sides_apart():
+    for up, down in ((330e-6, 290e-6), (290e-6, 330e-6)):
+        time, waves, edges = charge_run(up, down, -4e-15, OFFSETS)
+        charges = loop_charges(time, waves, edges, (40e-12, 1.5e-12, 0.6e-12))
+        gain_up, gain_down, zero = charge_gain(OFFSETS, charges)
+        assert gain_up == pytest.approx(up, rel=1e-6)
+        assert gain_down == pytest.approx(down, rel=1e-6)
+        assert zero == pytest.approx(-4e-15, rel=1e-6)
+
+
+def test_charge_gain_scales_with_the_capacitances_it_is_given():
+    time, waves, edges = charge_run(330e-6, 330e-6, 0.0, OFFSETS)
+    charges = loop_charges(time, waves, edges, (80e-12, 3e-12, 1.2e-12))
+    assert charge_gain(OFFSETS, charges)[0] == pytest.approx(660e-6, rel=1e-6)
+
+
+def test_loop_charges_refuse_garbled_input():
+    time, waves, edges = charge_run(330e-6, 330e-6, 0.0, OFFSETS)
+    with pytest.raises(ValueError):
+        loop_charges(time, waves, edges, (40e-12, 0.0, 0.6e-12))
+    with pytest.raises(ValueError):
+        loop_charges(time, waves, edges[::-1], (40e-12, 1.5e-12, 0.6e-12))
+    with pytest.raises(ValueError, match="outside"):
+        loop_charges(time, waves, edges + 1e-6, (40e-12, 1.5e-12, 0.6e-12))
+    with pytest.raises(KeyError):
+        loop_charges(time, {"c1": waves["c1"]}, edges, (40e-12, 1.5e-12, 0.6e-12))
+    charges = loop_charges(time, waves, edges, (40e-12, 1.5e-12, 0.6e-12))
+    with pytest.raises(ValueError, match="early"):
+        charge_gain(np.abs(OFFSETS), charges)
+    with pytest.raises(ValueError):
+        charge_gain(OFFSETS[:-1], charges)
+    with pytest.raises(ValueError):
+        charge_gain(np.where(OFFSETS == OFFSETS[3], np.nan, OFFSETS), charges)

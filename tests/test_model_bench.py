@@ -64,7 +64,25 @@ def test_covering_bands_refuse_a_bank_beside_the_range():
 
 # PUMP CURRENT AND OTHER FIGURES AT A TUNING VOLTAGE
 
+CHARGE_OFFSETS = (-1e-9, -200e-12, -100e-12, -50e-12, -25e-12, 25e-12, 50e-12, 100e-12, 200e-12, 1e-9)
+
+
+def charge_gains(up, down, slope=0.0, acquisition=0.0):
+    """{offset: gain}: up for late fb and down for early, falling by slope per 100 ps from
+    62.5 ps, and by acquisition more at 1 ns."""
+    gains = {}
+    for offset in CHARGE_OFFSETS:
+        base = up if offset > 0 else down
+        size = min(abs(offset), 200e-12)
+        gains[offset] = base * (1 - slope * (size - 62.5e-12) / 100e-12
+                                - (acquisition if abs(offset) == 1e-9 else 0.0))
+    return gains
+
+
 PUMP_FIT = {
+    "charge_gain_a": {"vl": charge_gains(340e-6, 310e-6), "vmid": charge_gains(330e-6, 330e-6, slope=0.02),
+                      "vh": charge_gains(310e-6, 340e-6, acquisition=0.1)},
+    "balance_offset_s": 0.0,
     "up_a": {"vl": 380e-6, "vmid": 370e-6, "vh": 350e-6},
     "dn_a": {"vl": 350e-6, "vmid": 368e-6, "vh": 380e-6},
     "switch_ohms": {"vl": 160.0, "vmid": 390.0, "vh": 200.0},
@@ -74,9 +92,44 @@ PUMP_FIT = {
 }
 
 
-def test_pump_current_is_the_mean_at_vtune():
-    assert model_bench.pump_current(PUMP_FIT, VDD, 0.4) == pytest.approx(365e-6)
-    assert model_bench.pump_current(PUMP_FIT, VDD, 0.7) == pytest.approx(0.5 * (360e-6 + 374e-6))
+def test_pump_current_is_the_mean_delivered_gain_at_vtune():
+    assert model_bench.pump_current(PUMP_FIT, VDD, 0.4) == pytest.approx(325e-6)
+    vmid = 330e-6 * (1 - 0.02 * 0.3125)
+    assert model_bench.pump_current(PUMP_FIT, VDD, 0.7) == pytest.approx(0.5 * (vmid + 325e-6))
+    assert model_bench.pump_current(PUMP_FIT, VDD, 0.8) == pytest.approx(325e-6)
+
+
+def test_delivered_gain_takes_each_side_over_25_to_200_ps():
+    assert fits.delivered_gain(PUMP_FIT, "up")["vl"] == pytest.approx(340e-6)
+    assert fits.delivered_gain(PUMP_FIT, "dn")["vl"] == pytest.approx(310e-6)
+    # the mean over 25, 50, 100 and 200 ps of a gain falling 2% per 100 ps from 62.5 ps
+    expected = 330e-6 * (1 - 0.02 * np.mean([-0.375, -0.125, 0.375, 1.375]))
+    assert fits.delivered_gain(PUMP_FIT, "up")["vmid"] == pytest.approx(expected)
+    assert fits.delivered_gain(PUMP_FIT, "dn", (1e-9, 1e-9))["vh"] == pytest.approx(340e-6 * 0.9)
+
+
+def test_delivered_gain_refuses_a_missing_side_or_a_bad_gain():
+    late_only = {point: {offset: gain for offset, gain in gains.items() if offset > 0}
+                 for point, gains in PUMP_FIT["charge_gain_a"].items()}
+    with pytest.raises(ValueError, match="no dn offset"):
+        fits.delivered_gain({"charge_gain_a": late_only}, "dn")
+    bad = {point: dict(gains) for point, gains in PUMP_FIT["charge_gain_a"].items()}
+    bad["vmid"][50e-12] = -1e-6
+    with pytest.raises(ValueError):
+        fits.delivered_gain({"charge_gain_a": bad}, "up")
+    with pytest.raises(KeyError):
+        fits.delivered_gain({"up_a": PUMP_FIT["up_a"]}, "up")
+    with pytest.raises(ValueError):
+        fits.delivered_gain(PUMP_FIT, "both")
+
+
+def test_gain_cover_finds_the_acquisition_droop():
+    # 1 ns delivers 10% below the 25 to 200 ps gain at VH
+    assert fits.gain_cover(PUMP_FIT) == pytest.approx(0.1, abs=1e-9)
+    droop = {"charge_gain_a": dict(PUMP_FIT["charge_gain_a"], vh=charge_gains(310e-6, 340e-6))}
+    assert fits.gain_cover(droop) == pytest.approx(1 - 0.9725 / 0.99375, abs=1e-9)
+    flat = {point: charge_gains(330e-6, 320e-6) for point in ("vl", "vmid", "vh")}
+    assert fits.gain_cover({"charge_gain_a": flat}) == pytest.approx(0.0, abs=1e-12)
 
 
 def test_at_vtune_interpolates_between_the_three_points():
@@ -96,14 +149,28 @@ def test_at_vtune_refuses_missing_or_bad_figures():
 def test_behavioural_parameters_carry_the_fits():
     network = (6.8e3, 40e-12, 1.5e-12, 1e-9)
     parameters = fits.behavioural_parameters(PUMP_FIT, network, 0.58e-12, VDD, 0.8)
-    assert parameters["cp"]["icp"] == pytest.approx(350e-6)
+    assert parameters["cp"]["icp"] == pytest.approx(310e-6)
     # down stronger than up at VH, so the mismatch is positive
-    assert parameters["cp"]["mismatch"] == pytest.approx(380 / 350 - 1)
+    assert parameters["cp"]["mismatch"] == pytest.approx(340 / 310 - 1)
     assert parameters["lpf"] == {"r_zero": 6.8e3, "c_integral": 40e-12, "c_pole": 1.5e-12}
     assert parameters["sh"]["delay"] == pytest.approx(0.27e-9)
     assert parameters["pfd"]["reset_delay"] == pytest.approx(0.47e-9 - fits.PFD_FLOP_DELAY)
     with pytest.raises(ValueError):
         fits.behavioural_parameters(dict(PUMP_FIT, overlap_s=50e-12), network, 0.58e-12, VDD, 0.8)
+
+
+@pytest.mark.parametrize("balance", [-12e-12, 0.0, 20e-12])
+def test_overlap_current_puts_the_zero_charge_at_the_balance_offset(balance):
+    network = (6.8e3, 40e-12, 1.5e-12, 1e-9)
+    cp = fits.behavioural_parameters(dict(PUMP_FIT, balance_offset_s=balance), network, 0.58e-12, VDD, 0.8)["cp"]
+    up, down, overlap = cp["icp"], cp["icp"] * (1 + cp["mismatch"]), PUMP_FIT["overlap_s"]
+    both = cp["overlap"] * up
+
+    def net(offset):
+        return up * (overlap + max(offset, 0)) - down * (overlap + max(-offset, 0)) + both * overlap
+
+    assert net(balance) == pytest.approx(0.0, abs=1e-20)
+    assert net(balance + 10e-12) > 0 > net(balance - 10e-12)
 
 
 # LOOP CASES
@@ -119,7 +186,7 @@ def test_loop_cases_cover_every_band_extreme_and_duty():
     assert (first["code"], first["extreme"], first["duty"]) == (14, "kmin", 0.4)
     assert first["vtune"] == pytest.approx(0.8)
     assert first["parameters"].kvco == pytest.approx(slope(oscillator, 14, 0.8), rel=1e-4)
-    assert first["parameters"].icp == pytest.approx(0.5 * (350e-6 + 380e-6))
+    assert first["parameters"].icp == pytest.approx(0.5 * (310e-6 + 340e-6))
     assert first["parameters"].sample_delay == pytest.approx(1.87e-9 - 1.6e-9)
     assert isinstance(first["parameters"], loop.LoopParameters)
     last = cases[-1]
