@@ -1,7 +1,7 @@
 import json
 import sys
 import time
-from dataclasses import replace
+from dataclasses import asdict, replace
 from pathlib import Path
 
 import numpy as np
@@ -150,7 +150,8 @@ def main():
     (folder / "settling.json").write_text(json.dumps({
         "corner": corner["name"], "netlist": f"schematic blocks, oscillator fitted to the {simrun.core_netlist()} core",
         "transistor": list(SWAPPABLE), "behavioural": ["oscillator", "dividers"],
-        "start_error_s": START_ERROR, "stop_s": STOP, **figures}, indent=1))
+        "start_error_s": START_ERROR, "stop_s": STOP, "lock_vtune_v": vstart, "model": asdict(parameters),
+        **figures}, indent=1))
 
     for key, value in figures.items():
         print(f"{key} = {value:.4g}")
