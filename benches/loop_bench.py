@@ -125,6 +125,9 @@ def main():
         figures["fit_loop_gain_miss_pct"] = misfit * 100
         figures["model_bw_mhz"] = loop.bandwidth(parameters) / 1e6
         figures["bw_fit_mhz"] = loop.bandwidth(replace(parameters, icp=factor * parameters.icp)) / 1e6
+        for scale in (0.8, 1.2):
+            figures[f"bw_fit_mhz_icp{scale * 100:.0f}"] = loop.bandwidth(
+                replace(parameters, icp=scale * factor * parameters.icp)) / 1e6
         figures["model_icp_ua"] = parameters.icp * 1e6
         figures["fit_icp_ua"] = factor * parameters.icp * 1e6
 

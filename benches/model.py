@@ -1,6 +1,6 @@
 import json
 import sys
-from dataclasses import asdict
+from dataclasses import asdict, replace
 from pathlib import Path
 
 import numpy as np
@@ -21,6 +21,7 @@ RANGE_HIGH_HZ = 6.15e9
 DUTIES = (0.4, 0.5, 0.6)
 REF_PERIOD = 4e-9
 KVCO_GRID = 81
+ICP_SCALES = (0.8, 1.2)
 
 
 # PUMP GAIN AT A TUNING VOLTAGE
@@ -112,6 +113,9 @@ def main():
         for case in cases:
             case["bw"] = loop.bandwidth(case["parameters"])
             case["pm"] = loop.phase_margin(case["parameters"])
+            for scale in ICP_SCALES:
+                case[f"bw_icp{scale * 100:.0f}"] = loop.bandwidth(
+                    replace(case["parameters"], icp=scale * case["parameters"].icp))
 
         # COLD START
         # The logic runs the same fits, at the nominal duty, through d_cosim.
@@ -173,6 +177,11 @@ def main():
     say("bw_mhz_min", min(case["bw"] for case in cases) / 1e6)
     say("bw_mhz_max", max(case["bw"] for case in cases) / 1e6)
     say("pm_deg_min", min(case["pm"] for case in cases))
+    # for re-centring Icp: the same cases with every pump gain scaled
+    for scale in ICP_SCALES:
+        label = f"icp{scale * 100:.0f}"
+        say(f"bw_mhz_min_{label}", min(case[f"bw_{label}"] for case in cases) / 1e6)
+        say(f"bw_mhz_max_{label}", max(case[f"bw_{label}"] for case in cases) / 1e6)
 
     # COLD START FITS AND FIGURES
     for name in ("fit_lock_vtune_v", "fit_kvco_lock_mhz_per_v", "fit_icp_ua", "fit_mismatch_pct", "fit_overlap_current_pct",
@@ -186,7 +195,8 @@ def main():
     say("cpu_minutes", simrun.cpu_minutes(), 3)
     folder = simrun.workdir(BENCH)
     (folder / "model.json").write_text(json.dumps({
-        "corner": corner, "cases": [{**{key: case[key] for key in ("code", "extreme", "vtune", "duty", "bw", "pm")},
+        "corner": corner, "cases": [{**{key: case[key] for key in ("code", "extreme", "vtune", "duty", "bw", "pm",
+                                                                   "bw_icp80", "bw_icp120")},
                                      "parameters": asdict(case["parameters"])} for case in cases]}, indent=1))
     coldstart.save_trace(trace, folder / "start_trace.npz", written)
     (folder / "start.json").write_text(json.dumps({"corner": corner["name"], **start, **model.figures}, indent=1))
