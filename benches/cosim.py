@@ -32,7 +32,8 @@ def fit_model(bench, vdd):
     window = fits.window_thresholds(bench, vdd)
     phase_window = fits.pwin_fit(bench, vdd)
     load = fits.vtune_load(bench, vdd, lock_code, lock_vtune)
-    return assemble_model(oscillator, info, pump_fit, network, c_hold, window, phase_window, load, vdd)
+    filter_load = fits.filter_node_load(bench, vdd, lock_vtune)
+    return assemble_model(oscillator, info, pump_fit, network, c_hold, window, phase_window, load, vdd, filter_load)
 
 
 def lock_point(oscillator, info, vdd):
@@ -45,10 +46,10 @@ def lock_point(oscillator, info, vdd):
     return lock_code, lock_vtune
 
 
-def assemble_model(oscillator, info, pump_fit, network, c_hold, window, phase_window, load, vdd):
+def assemble_model(oscillator, info, pump_fit, network, c_hold, window, phase_window, load, vdd, filter_load=0.0):
     """Model of the closed loop from the block fits of one corner (fit_model's pieces)."""
     lock_code, lock_vtune = lock_point(oscillator, info, vdd)
-    parameters = fits.behavioural_parameters(pump_fit, network, c_hold, vdd, lock_vtune)
+    parameters = fits.behavioural_parameters(pump_fit, network, c_hold, vdd, lock_vtune, filter_load)
     parameters["window"] = {"hi_on": window["hi_up"], "hi_off": window["hi_down"],
                             "lo_on": window["lo_down"], "lo_off": window["lo_up"]}
     parameters["pwin"] = {"late": phase_window["late_s"], "early": phase_window["early_s"],
@@ -69,7 +70,7 @@ def assemble_model(oscillator, info, pump_fit, network, c_hold, window, phase_wi
         "fit_icp_ua": parameters["cp"]["icp"] * 1e6, "fit_mismatch_pct": parameters["cp"]["mismatch"] * 100,
         "fit_overlap_current_pct": parameters["cp"]["overlap"] * 100,
         "fit_r1_kohm": r1 / 1e3, "fit_c1_pf": c1 * 1e12, "fit_c2_pf": c2 * 1e12, "fit_filter_leak_ns": leak * 1e9,
-        "fit_c_hold_pf": c_hold * 1e12, "fit_switch_ohm": parameters["sh"]["r_switch"],
+        "fit_c_hold_pf": c_hold * 1e12, "fit_filter_load_ff": filter_load * 1e15, "fit_switch_ohm": parameters["sh"]["r_switch"],
         "fit_sample_delay_ns": parameters["sh"]["delay"] * 1e9, "fit_sample_width_ns": parameters["sh"]["width"] * 1e9,
         "fit_pfd_reset_delay_ns": parameters["pfd"]["reset_delay"] * 1e9,
         "fit_window_hi_on_v": window["hi_up"], "fit_window_hi_off_v": window["hi_down"],

@@ -386,6 +386,39 @@ print hold
     return capacitance
 
 
+def filter_node_loads(bench, vdd):
+    """filter_node_load at VL, vmid and VH, for at_vtune."""
+    return {point: filter_node_load(bench, vdd, v) for point, v in zip(POINTS, (vdd / 3, vdd / 2, 2 * vdd / 3))}
+
+
+def filter_node_load(bench, vdd, vtune):
+    """Capacitance that the pump's output and the hold's input add to the filter node at vtune,
+    with the pump idle and the sampling switch open (reference low)."""
+    body = f"""
+Vdd vdd 0 {vdd}
+Vpreset preset 0 0
+Vref ref 0 0
+Vhold out 0 {vtune}
+Vlow low 0 0
+Vhigh high 0 {vdd}
+Ibias vdd ib 25u
+Vdrive in 0 DC {vtune} AC 1
+Xcp vdd 0 low high low high in ib low high high cp
+Xhold vdd 0 in ref out preset sh
+.ac lin 1 {HOLD_FREQUENCY:g} {HOLD_FREQUENCY:g}
+.control
+set num_threads=1
+run
+let load = -imag(i(Vdrive)) / (2 * pi * {HOLD_FREQUENCY:g})
+print load
+.endc
+"""
+    capacitance = simrun.measured(simrun.run(bench, f"filter_node_ac_{vtune * 1e3:.0f}mv", body), "load")
+    if not 1e-15 < capacitance < 2e-12:
+        raise ValueError(f"pump and hold load on the filter node reads {capacitance * 1e15:.1f} fF")
+    return capacitance
+
+
 # TUNING WINDOW
 
 def switching_points(sweep, output, level):
@@ -658,8 +691,9 @@ def gain_cover(pump_fit):
     return worst
 
 
-def behavioural_parameters(pump_fit, network, c_hold, vdd, vtune):
-    """Parameters of the behavioural pump, filter, hold and PFD from their fits, at vtune."""
+def behavioural_parameters(pump_fit, network, c_hold, vdd, vtune, filter_load=0.0):
+    """Parameters of the behavioural pump, filter, hold and PFD from their fits, at vtune, with
+    filter_load (the pump's output and the hold's input) added to C2."""
     r1, c1, c2, _ = network
     up = at_vtune(delivered_gain(pump_fit, "up"), vdd, vtune)
     down = at_vtune(delivered_gain(pump_fit, "dn"), vdd, vtune)
@@ -678,7 +712,7 @@ def behavioural_parameters(pump_fit, network, c_hold, vdd, vtune):
         net = up * overlap - down * (overlap - balance)
     return {
         "cp": {"icp": up, "mismatch": down / up - 1, "overlap": -net / (overlap * up)},
-        "lpf": {"r_zero": r1, "c_integral": c1, "c_pole": c2},
+        "lpf": {"r_zero": r1, "c_integral": c1, "c_pole": c2 + filter_load},
         "sh": {"width": pump_fit["sample_width_s"][NOMINAL_DUTY], "c_hold": c_hold,
                "r_switch": at_vtune(pump_fit["switch_ohms"], vdd, vtune),
                "delay": pump_fit["sample_open_s"][NOMINAL_DUTY] - NOMINAL_DUTY * REF_PERIOD},

@@ -65,19 +65,21 @@ def covering_bands(oscillator, vdd):
 
 # LOOP PER BAND, KVCO EXTREME AND DUTY
 
-def loop_cases(oscillator, bands, pump_fit, network, c_hold, loads, vdd):
-    """One loop.LoopParameters for every covering band, Kvco extreme and reference duty."""
+def loop_cases(oscillator, bands, pump_fit, network, c_hold, loads, vdd, filter_loads=None):
+    """One loop.LoopParameters for every covering band, Kvco extreme and reference duty, with
+    filter_loads ({point: F}, the pump's output and the hold's input) added to C2."""
     r1, c1, c2, _ = network
     cases = []
     for band in bands:
         for label, (vtune, kvco) in zip(("kmin", "kmax"), kvco_extremes(oscillator, band["code"], vdd)):
             for duty in DUTIES:
+                extra = fits.at_vtune(filter_loads, vdd, vtune) if filter_loads else 0.0
                 parameters = loop.LoopParameters(
-                    icp=pump_current(pump_fit, vdd, vtune), r1=r1, c1=c1, c2=c2,
+                    icp=pump_current(pump_fit, vdd, vtune), r1=r1, c1=c1, c2=c2 + extra,
                     c_hold=c_hold, c_load=loads[(band["code"], label)],
                     r_switch=fits.at_vtune(pump_fit["switch_ohms"], vdd, vtune), kvco=kvco, duty=duty,
                     sample_delay=pump_fit["sample_open_s"][duty] - duty * REF_PERIOD,
-                    sample_width=pump_fit["sample_width_s"][duty])
+                    sample_width=pump_fit["sample_width_s"][duty], loop_delay=oscillator.delay)
                 cases.append({"code": band["code"], "extreme": label, "vtune": vtune, "duty": duty,
                               "parameters": parameters})
     return cases
@@ -109,7 +111,8 @@ def main():
         pairs = [(code, vtune) for (code, _), vtune in points.items()] + [(lock_code, lock_vtune)]
         measured = fits.vtune_loads(BENCH, vdd, pairs)
         loads = {key: measured[(key[0], vtune)] for key, vtune in points.items()}
-        cases = loop_cases(oscillator, bands, pump_fit, network, c_hold, loads, vdd)
+        filter_loads = fits.filter_node_loads(BENCH, vdd)
+        cases = loop_cases(oscillator, bands, pump_fit, network, c_hold, loads, vdd, filter_loads)
         for case in cases:
             case["bw"] = loop.bandwidth(case["parameters"])
             case["pm"] = loop.phase_margin(case["parameters"])
@@ -120,7 +123,8 @@ def main():
         # COLD START
         # The logic runs the same fits, at the nominal duty, through d_cosim.
         model = cosim.assemble_model(oscillator, bank, pump_fit, network, c_hold, thresholds, phase_window,
-                                     measured[(int(lock_code), float(lock_vtune))], vdd)
+                                     measured[(int(lock_code), float(lock_vtune))], vdd,
+                                     fits.at_vtune(filter_loads, vdd, lock_vtune))
         fit_minutes = simrun.cpu_minutes()
         start, trace, written = coldstart.cold_start(BENCH, model)
         start_minutes = simrun.cpu_minutes() - fit_minutes
@@ -134,6 +138,8 @@ def main():
     say("fit_c1_pf", c1 * 1e12)
     say("fit_c2_pf", c2 * 1e12)
     say("fit_c_hold_pf", c_hold * 1e12)
+    for point in ("vl", "vmid", "vh"):
+        say(f"fit_filter_load_ff_{point}", filter_loads[point] * 1e15)
     for point in ("vl", "vmid", "vh"):
         say(f"fit_up_ua_{point}", pump_fit["up_a"][point] * 1e6)
         say(f"fit_dn_ua_{point}", pump_fit["dn_a"][point] * 1e6)
@@ -184,9 +190,8 @@ def main():
         say(f"bw_mhz_max_{label}", max(case[f"bw_{label}"] for case in cases) / 1e6)
 
     # COLD START FITS AND FIGURES
-    for name in ("fit_lock_vtune_v", "fit_kvco_lock_mhz_per_v", "fit_icp_ua", "fit_mismatch_pct", "fit_overlap_current_pct",
-                 "fit_switch_ohm",
-                 "fit_sample_delay_ns", "fit_sample_width_ns", "fit_pfd_reset_delay_ns", "fit_pwin_late_ns",
+    for name in ("fit_lock_vtune_v", "fit_kvco_lock_mhz_per_v", "fit_icp_ua", "fit_mismatch_pct",
+                 "fit_overlap_current_pct", "fit_filter_load_ff", "fit_switch_ohm", "fit_sample_delay_ns", "fit_sample_width_ns", "fit_pfd_reset_delay_ns", "fit_pwin_late_ns",
                  "fit_pwin_early_ns", "fit_pwin_flag_delay_ns", "fit_vtune_load_ff"):
         say(name, model.figures[name], 5)
     for name, value in start.items():

@@ -28,21 +28,22 @@ class LoopParameters:
     duty: float = 0.5               # high share of the reference period
     sample_delay: float = 0.05e-9   # s, falling reference edge to sample opening
     sample_width: float = 0.6e-9    # s
+    loop_delay: float = 0.0         # s, oscillator phase to the fb edge at the PFD (dividers)
 
     def __post_init__(self):
         for field in fields(self):
             value = getattr(self, field.name)
             try:
-                valid = np.isfinite(value) and (value >= 0 if field.name == "sample_delay" else value > 0)
+                valid = np.isfinite(value) and (value >= 0 if field.name in ("sample_delay", "loop_delay") else value > 0)
             except TypeError:
                 valid = False
             if not valid:
                 raise ValueError(f"{field.name} = {value!r} must be a finite positive number")
         if not 0 < self.duty < 1:
             raise ValueError(f"duty = {self.duty} must lie between 0 and 1")
-        if self.sample_close >= self.period:
-            raise ValueError(f"sample closes at {self.sample_close * 1e9:.3f} ns, "
-                             f"not before the next rising edge at {self.period * 1e9:.3f} ns")
+        if self.sample_close + self.loop_delay >= self.period:
+            raise ValueError(f"sample closes at {self.sample_close * 1e9:.3f} ns, not {self.loop_delay * 1e9:.3f} ns "
+                             f"before the next rising edge at {self.period * 1e9:.3f} ns")
 
     @property
     def period(self):
@@ -86,15 +87,26 @@ def network_matrix(parameters, switch_closed):
     return rate
 
 
-def period_map(parameters):
-    """State just before one rising reference edge to the state just before the next."""
+def period_maps(parameters):
+    """(state loop_delay before one rising edge to the edge, the edge to loop_delay before the next).
+
+    The PFD sees at each rising edge the fb timing of loop_delay earlier, so the loop's period
+    runs between those instants.
+    """
     p = parameters
     held = network_matrix(p, switch_closed=False)
     sampling = network_matrix(p, switch_closed=True)
+    to_edge = expm(held * p.loop_delay)
     before = expm(held * p.sample_open)
     during = expm(sampling * p.sample_width)
-    after = expm(held * (p.period - p.sample_close))
-    return after @ during @ before
+    after = expm(held * (p.period - p.sample_close - p.loop_delay))
+    return to_edge, after @ during @ before
+
+
+def period_map(parameters):
+    """State loop_delay before one rising reference edge to the same instant before the next."""
+    to_edge, from_edge = period_maps(parameters)
+    return from_edge @ to_edge
 
 
 def pump_kick(parameters):
@@ -107,8 +119,8 @@ def pump_kick(parameters):
 
 def closed_loop_map(parameters):
     """Per-period map with the phase error fed back to the pump (reference held still)."""
-    feedback = np.eye(4) + np.outer(pump_kick(parameters), np.eye(4)[TIMING])
-    return period_map(parameters) @ feedback
+    to_edge, from_edge = period_maps(parameters)
+    return from_edge @ (to_edge + np.outer(pump_kick(parameters), np.eye(4)[TIMING]))
 
 
 def closed_loop_poles(parameters):
@@ -119,8 +131,9 @@ def open_loop(parameters, frequencies):
     """L(z) at exp(j w T), broken at the pump input; the loop is 1 + L."""
     frequencies = np.asarray(frequencies, dtype=float)
     z = np.exp(2j * np.pi * frequencies.ravel() / parameters.f_ref)
-    phi = period_map(parameters)
-    drive = phi @ pump_kick(parameters)
+    to_edge, from_edge = period_maps(parameters)
+    phi = from_edge @ to_edge
+    drive = from_edge @ pump_kick(parameters)
     resolvent = z[:, None, None] * np.eye(4) - phi
     state = np.linalg.solve(resolvent, np.broadcast_to(drive, (z.size, 4))[..., None])
     return -state[:, TIMING, 0].reshape(frequencies.shape)

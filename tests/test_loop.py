@@ -136,12 +136,36 @@ def test_first_cycle_matches_charge_on_the_filter():
     assert (step - shared[1]) * 1e12 == pytest.approx(0.6666, rel=1e-3)
 
 
+def test_loop_delay_shortens_the_first_cycle_integral():
+    # as above, with the fb edge showing the oscillator's phase of 0.55 ns earlier
+    delay = 0.55e-9
+    p = replace(TYPICAL, c_hold=1e-18, c_load=1e-18, r_switch=10.0, loop_delay=delay)
+    step = 100e-12
+    charge = p.icp * step
+    total = p.c1 + p.c2
+    tau = p.r1 * p.c1 * p.c2 / total
+    excess = charge * (1 / p.c2 - 1 / total)
+    during = charge / total * p.sample_width + excess * tau * (
+        np.exp(-p.sample_open / tau) - np.exp(-p.sample_close / tau))
+    after = (charge / total + excess * np.exp(-p.sample_close / tau)) * (p.period - p.sample_close - delay)
+    expected = step - p.timing_gain * (during + after)
+    assert loop.step_response(p, step, 2)[1] / expected == pytest.approx(1, abs=1e-6)
+
+
+def test_loop_delay_costs_margin():
+    delayed = replace(TYPICAL, loop_delay=0.55e-9)
+    assert loop.phase_margin(delayed) < loop.phase_margin(TYPICAL) - 0.3
+    assert loop.peaking_db(delayed) > loop.peaking_db(TYPICAL)
+    with pytest.raises(ValueError, match="next rising edge"):
+        replace(TYPICAL, loop_delay=1.5e-9)
+
+
 # GARBLED INPUT
 
 @pytest.mark.parametrize("change", [
     {"c1": -40e-12}, {"c2": float("nan")}, {"c_hold": 0.0}, {"c_load": float("inf")},
     {"icp": -300e-6}, {"kvco": "190e6"}, {"duty": 0.0}, {"duty": 1.0}, {"sample_delay": -1e-12},
-    {"duty": 0.6, "sample_width": 1.6e-9},
+    {"duty": 0.6, "sample_width": 1.6e-9}, {"loop_delay": -1e-12}, {"loop_delay": float("nan")},
 ])
 def test_garbled_parameters_fail(change):
     with pytest.raises(ValueError):

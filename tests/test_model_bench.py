@@ -1,3 +1,5 @@
+from dataclasses import replace
+
 import numpy as np
 import pytest
 
@@ -192,3 +194,18 @@ def test_loop_cases_cover_every_band_extreme_and_duty():
     last = cases[-1]
     assert (last["code"], last["extreme"], last["duty"]) == (15, "kmax", 0.6)
     assert last["parameters"].kvco == pytest.approx(slope(oscillator, 15, 0.4), rel=1e-4)
+
+
+def test_loop_cases_add_the_filter_node_load_and_the_divider_delay():
+    oscillator = replace(bank(q2=3e-21), delay=0.55e-9)
+    loads = {(14, label): 100e-15 for label in ("kmin", "kmax")}
+    filter_loads = {"vl": 160e-15, "vmid": 170e-15, "vh": 190e-15}
+    cases = model_bench.loop_cases(oscillator, [{"code": 14}], PUMP_FIT, (6.8e3, 40e-12, 1.5e-12, 0.0), 0.58e-12,
+                                   loads, VDD, filter_loads)
+    assert cases[0]["vtune"] == pytest.approx(0.8)
+    assert cases[0]["parameters"].c2 == pytest.approx(1.69e-12)
+    assert cases[-1]["parameters"].c2 == pytest.approx(1.66e-12)
+    assert all(case["parameters"].loop_delay == pytest.approx(0.55e-9) for case in cases)
+    network = (6.8e3, 40e-12, 1.5e-12, 1e-9)
+    lpf = fits.behavioural_parameters(PUMP_FIT, network, 0.58e-12, VDD, 0.8, 170e-15)["lpf"]
+    assert lpf["c_pole"] == pytest.approx(1.67e-12)
