@@ -679,15 +679,38 @@ def loop_gain_current(pump_fit, vdd, vtune):
     return 0.5 * (up + down)
 
 
+def long_pulse_gain(pump_fit, side):
+    """{point: delivered gain beyond 200 ps of phase error} that makes the charge at 1 ns that
+    of the pump, with the 25 to 200 ps gain up to 200 ps."""
+    small = delivered_gain(pump_fit, side)
+    wide = delivered_gain(pump_fit, side, (ACQUISITION_OFFSET, ACQUISITION_OFFSET))
+    knee = SMALL_OFFSETS[1]
+    result = {}
+    for point in POINTS:
+        gain = (wide[point] * ACQUISITION_OFFSET - small[point] * knee) / (ACQUISITION_OFFSET - knee)
+        if gain <= 0:
+            raise ValueError(f"{side} side at {point} delivers no charge beyond {knee * 1e12:.0f} ps")
+        result[point] = gain
+    return result
+
+
+def modelled_gain(small, long, offset):
+    """Delivered charge per second of phase error of the behavioural pump at offset."""
+    knee = SMALL_OFFSETS[1]
+    size = abs(offset)
+    return (small * min(size, knee) + long * max(size - knee, 0.0)) / size
+
+
 def gain_cover(pump_fit):
-    """Largest share by which a delivered gain at +-50 ps or +-1 ns misses its side's gain over
-    25 to 200 ps, over the three points; what one gain a side leaves out in acquisition."""
+    """Largest share by which the behavioural pump's gain misses the pump's at +-50 ps and
+    +-1 ns, over the three points."""
     worst = 0.0
     for side in ("up", "dn"):
-        small = delivered_gain(pump_fit, side)
+        small, long = delivered_gain(pump_fit, side), long_pulse_gain(pump_fit, side)
         for size in (50e-12, ACQUISITION_OFFSET):
-            at = delivered_gain(pump_fit, side, (size, size))
-            worst = max(worst, *(abs(at[point] / small[point] - 1) for point in POINTS))
+            measured = delivered_gain(pump_fit, side, (size, size))
+            worst = max(worst, *(abs(modelled_gain(small[point], long[point], size) / measured[point] - 1)
+                                 for point in POINTS))
     return worst
 
 
@@ -710,8 +733,11 @@ def behavioural_parameters(pump_fit, network, c_hold, vdd, vtune, filter_load=0.
         net = up * (overlap + balance) - down * overlap
     else:
         net = up * overlap - down * (overlap - balance)
+    late_up = at_vtune(long_pulse_gain(pump_fit, "up"), vdd, vtune) / up - 1
+    late_down = at_vtune(long_pulse_gain(pump_fit, "dn"), vdd, vtune) / down - 1
     return {
-        "cp": {"icp": up, "mismatch": down / up - 1, "overlap": -net / (overlap * up)},
+        "cp": {"icp": up, "mismatch": down / up - 1, "overlap": -net / (overlap * up),
+               "knee": overlap + SMALL_OFFSETS[1], "late_up": late_up, "late_dn": late_down},
         "lpf": {"r_zero": r1, "c_integral": c1, "c_pole": c2 + filter_load},
         "sh": {"width": pump_fit["sample_width_s"][NOMINAL_DUTY], "c_hold": c_hold,
                "r_switch": at_vtune(pump_fit["switch_ohms"], vdd, vtune),

@@ -146,9 +146,11 @@ def main():
         say(f"fit_switch_ohm_{point}", pump_fit["switch_ohms"][point])
     for side in ("up", "dn"):
         small, wide = fits.delivered_gain(pump_fit, side), fits.delivered_gain(pump_fit, side, (1e-9, 1e-9))
+        long = fits.long_pulse_gain(pump_fit, side)
         for point in ("vl", "vmid", "vh"):
             say(f"fit_cp_gain_{side}_ua_{point}", small[point] * 1e6)
             say(f"fit_cp_gain_{side}_1ns_ua_{point}", wide[point] * 1e6)
+            say(f"fit_cp_gain_{side}_beyond_knee_ua_{point}", long[point] * 1e6)
     say("fit_cp_gain_cover_pct", fits.gain_cover(pump_fit) * 100)
     say("fit_overlap_ns", pump_fit["overlap_s"] * 1e9)
     for duty in DUTIES:

@@ -253,3 +253,51 @@ def test_loop_charges_refuse_garbled_input():
         charge_gain(OFFSETS[:-1], charges)
     with pytest.raises(ValueError):
         charge_gain(np.where(OFFSETS == OFFSETS[3], np.nan, OFFSETS), charges)
+
+
+# BEHAVIOURAL PUMP
+
+def pump_charge(tmp_path, subcircuit, width, side, **parameters):
+    """Charge (C) into out from one pulse of up (side "up") or dn of width, with the other
+    side on for the first 0.35 ns."""
+    card = " ".join(f"{key}={value:g}" for key, value in parameters.items())
+    long_pulse, short_pulse = f"PULSE(0 1.2 1n 10p 10p {width:g} 10n)", "PULSE(0 1.2 1n 10p 10p 0.35n 10n)"
+    up, down = (long_pulse, short_pulse) if side == "up" else (short_pulse, long_pulse)
+    library = Path(__file__).resolve().parents[1] / "model" / "blocks_behav.spice"
+    (tmp_path / "pump.sp").write_text(f"""pump check
+.param vdd=1.2
+.include "{library}"
+Vdd vdd 0 1.2
+Vup up 0 {up}
+Vdn dn 0 {down}
+Vtrim1 trim1 0 1.2
+Ven en 0 1.2
+Vout out 0 0.6
+Ibias vdd ib 25u
+Xcp vdd 0 up 0 dn 0 out ib 0 trim1 en {subcircuit} {card}
+.tran 1p 4n 0 5p
+.control
+set num_threads=1
+run
+let delivered = i(Vout)
+meas tran charge integ delivered from=0 to=4n
+.endc
+.end
+""")
+    log = subprocess.run(["ngspice", "-b", "pump.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
+    found = [line for line in log.splitlines() if line.startswith("charge")]
+    assert found, log[-2000:]
+    return float(found[0].split("=")[1].split()[0])
+
+
+@pytest.mark.parametrize("subcircuit", ["cp_behav", "cp_lean"])
+def test_behavioural_pump_gain_changes_beyond_the_knee(tmp_path, subcircuit):
+    fitted = {"icp": 350e-6, "mismatch": 0.1, "overlap": -0.05, "knee": 0.55e-9, "late_up": -0.2, "late_dn": -0.3}
+    # both sides on for 0.35 ns
+    overlap = 0.35e-9 * 350e-6 * (1 - 1.1 - 0.05)
+    short_up = pump_charge(tmp_path, subcircuit, 0.5e-9, "up", **fitted)
+    assert short_up == pytest.approx(overlap + 0.15e-9 * 350e-6, abs=1.5e-15)
+    long_up = pump_charge(tmp_path, subcircuit, 1.35e-9, "up", **fitted)
+    assert long_up == pytest.approx(overlap + 350e-6 * (0.2e-9 + 0.8 * 0.8e-9), abs=1.5e-15)
+    long_down = pump_charge(tmp_path, subcircuit, 1.35e-9, "dn", **fitted)
+    assert long_down == pytest.approx(overlap - 385e-6 * (0.2e-9 + 0.7 * 0.8e-9), abs=1.5e-15)

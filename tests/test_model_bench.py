@@ -125,12 +125,22 @@ def test_delivered_gain_refuses_a_missing_side_or_a_bad_gain():
         fits.delivered_gain(PUMP_FIT, "both")
 
 
-def test_gain_cover_finds_the_acquisition_droop():
-    # 1 ns delivers 10% below the 25 to 200 ps gain at VH
-    assert fits.gain_cover(PUMP_FIT) == pytest.approx(0.1, abs=1e-9)
-    droop = {"charge_gain_a": dict(PUMP_FIT["charge_gain_a"], vh=charge_gains(310e-6, 340e-6))}
-    assert fits.gain_cover(droop) == pytest.approx(1 - 0.9725 / 0.99375, abs=1e-9)
-    flat = {point: charge_gains(330e-6, 320e-6) for point in ("vl", "vmid", "vh")}
+def test_long_pulse_gain_keeps_the_charge_at_1_ns():
+    # at VH the up side delivers 279 uA at 1 ns: 310 uA for 200 ps and 271.25 uA for the rest
+    assert fits.long_pulse_gain(PUMP_FIT, "up")["vh"] == pytest.approx((279e-6 - 62e-6) / 0.8)
+    assert fits.long_pulse_gain(PUMP_FIT, "dn")["vl"] == pytest.approx(310e-6)
+    small, long = 310e-6, fits.long_pulse_gain(PUMP_FIT, "up")["vh"]
+    assert fits.modelled_gain(small, long, 1e-9) == pytest.approx(279e-6)
+    assert fits.modelled_gain(small, long, -50e-12) == pytest.approx(310e-6)
+    starved = {"charge_gain_a": dict(PUMP_FIT["charge_gain_a"], vl=charge_gains(340e-6, 310e-6, acquisition=0.9))}
+    with pytest.raises(ValueError, match="no charge beyond"):
+        fits.long_pulse_gain(starved, "dn")
+
+
+def test_gain_cover_reads_the_spread_the_model_leaves():
+    # the knee takes the 1 ns droop, so what is left is vmid's slope at 50 ps
+    assert fits.gain_cover(PUMP_FIT) == pytest.approx(1 - (1 - 0.02 * 0.3125) / (1 + 0.02 * 0.125), abs=1e-9)
+    flat = {point: charge_gains(330e-6, 320e-6, acquisition=0.1) for point in ("vl", "vmid", "vh")}
     assert fits.gain_cover({"charge_gain_a": flat}) == pytest.approx(0.0, abs=1e-12)
 
 
@@ -154,6 +164,9 @@ def test_behavioural_parameters_carry_the_fits():
     assert parameters["cp"]["icp"] == pytest.approx(310e-6)
     # down stronger than up at VH, so the mismatch is positive
     assert parameters["cp"]["mismatch"] == pytest.approx(340 / 310 - 1)
+    assert parameters["cp"]["knee"] == pytest.approx(0.47e-9 + 200e-12)
+    assert parameters["cp"]["late_up"] == pytest.approx((279 - 62) / 0.8 / 310 - 1)
+    assert parameters["cp"]["late_dn"] == pytest.approx((306 - 68) / 0.8 / 340 - 1)
     assert parameters["lpf"] == {"r_zero": 6.8e3, "c_integral": 40e-12, "c_pole": 1.5e-12}
     assert parameters["sh"]["delay"] == pytest.approx(0.27e-9)
     assert parameters["pfd"]["reset_delay"] == pytest.approx(0.47e-9 - fits.PFD_FLOP_DELAY)
