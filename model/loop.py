@@ -41,9 +41,11 @@ class LoopParameters:
                 raise ValueError(f"{field.name} = {value!r} must be a finite positive number")
         if not 0 < self.duty < 1:
             raise ValueError(f"duty = {self.duty} must lie between 0 and 1")
-        if self.sample_close + self.loop_delay >= self.period:
-            raise ValueError(f"sample closes at {self.sample_close * 1e9:.3f} ns, not {self.loop_delay * 1e9:.3f} ns "
-                             f"before the next rising edge at {self.period * 1e9:.3f} ns")
+        if self.sample_close >= self.period:
+            raise ValueError(f"sample closes at {self.sample_close * 1e9:.3f} ns, "
+                             f"not before the next rising edge at {self.period * 1e9:.3f} ns")
+        if self.loop_delay >= self.period - self.sample_open:
+            raise ValueError(f"loop delay {self.loop_delay * 1e9:.3f} ns reaches back past the sample opening")
 
     @property
     def period(self):
@@ -87,20 +89,29 @@ def network_matrix(parameters, switch_closed):
     return rate
 
 
+def evolution(parameters, start, stop):
+    """State map from start to stop, in seconds from a rising reference edge, loop open."""
+    p = parameters
+    held = network_matrix(p, switch_closed=False)
+    sampling = network_matrix(p, switch_closed=True)
+    windows = [(p.sample_open + shift, p.sample_close + shift) for shift in (-p.period, 0.0)]
+    bounds = sorted({start, stop} | {time for window in windows for time in window if start < time < stop})
+    result = np.eye(4)
+    for begin, end in zip(bounds[:-1], bounds[1:]):
+        middle = 0.5 * (begin + end)
+        closed = any(low < middle < high for low, high in windows)
+        result = expm((sampling if closed else held) * (end - begin)) @ result
+    return result
+
+
 def period_maps(parameters):
     """(state loop_delay before one rising edge to the edge, the edge to loop_delay before the next).
 
     The PFD sees at each rising edge the fb timing of loop_delay earlier, so the loop's period
-    runs between those instants.
+    runs between those instants. With a long delay the sampling pulse reaches into the next one.
     """
     p = parameters
-    held = network_matrix(p, switch_closed=False)
-    sampling = network_matrix(p, switch_closed=True)
-    to_edge = expm(held * p.loop_delay)
-    before = expm(held * p.sample_open)
-    during = expm(sampling * p.sample_width)
-    after = expm(held * (p.period - p.sample_close - p.loop_delay))
-    return to_edge, after @ during @ before
+    return evolution(p, -p.loop_delay, 0.0), evolution(p, 0.0, p.period - p.loop_delay)
 
 
 def period_map(parameters):

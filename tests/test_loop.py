@@ -156,8 +156,17 @@ def test_loop_delay_costs_margin():
     delayed = replace(TYPICAL, loop_delay=0.55e-9)
     assert loop.phase_margin(delayed) < loop.phase_margin(TYPICAL) - 0.3
     assert loop.peaking_db(delayed) > loop.peaking_db(TYPICAL)
-    with pytest.raises(ValueError, match="next rising edge"):
-        replace(TYPICAL, loop_delay=1.5e-9)
+    with pytest.raises(ValueError, match="sample opening"):
+        replace(TYPICAL, loop_delay=2.0e-9)
+
+
+def test_loop_delay_past_the_sample_close_keeps_the_dynamics_smooth():
+    # the sample of 60% duty closes 0.55 ns before the edge, so a 0.6 ns delay wraps it round
+    late = replace(TYPICAL, duty=0.6, sample_delay=0.25e-9)
+    bandwidths = [loop.bandwidth(replace(late, loop_delay=delay)) for delay in (0.5e-9, 0.55e-9, 0.6e-9, 0.7e-9)]
+    assert np.all(np.abs(np.diff(bandwidths)) < 0.01 * bandwidths[0])
+    errors = loop.step_response(replace(late, loop_delay=0.7e-9), 100e-12, 400)
+    assert np.max(np.abs(errors[-100:])) < 0.1e-12
 
 
 # GARBLED INPUT
