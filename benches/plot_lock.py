@@ -44,7 +44,8 @@ def main():
                    f"({', '.join(info['transistor'])} on transistors;\n"
                    f"oscillator and dividers behavioural, fitted at the corner)", fontsize=8)
     axis.text(0.98, 0.95, f"residual {info['residual_ps']:.1f} ps\nripple {info['ripple_ps']:.2f} ps\n"
-              f"settled to 20 ps in {info['settle_ns']:.0f} ns\nmodel agreement {info['agreement_pct']:.1f}%",
+              f"settled to 20 ps in {info['settle_ns']:.0f} ns\nagreement {info['agreement_behavioural_pct']:.1f}% "
+              f"(behavioural), {info['agreement_sampled_pct']:.1f}% (sampled)",
               transform=axis.transAxes, ha="right", va="top", fontsize=8)
     axis.grid(True, linewidth=0.3)
     axis.legend(loc="lower right", fontsize=8)
