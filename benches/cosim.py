@@ -68,6 +68,7 @@ def assemble_model(oscillator, info, pump_fit, network, c_hold, window, phase_wi
         "fit_kvco_lock_mhz_per_v": float(oscillator.kvco(lock_code, lock_vtune)) / 1e6,
         "fit_divider_delay_ps": oscillator.delay * 1e12, "fit_divider_amplitude_v": info["tank_amplitude_v"],
         "fit_icp_ua": parameters["cp"]["icp"] * 1e6, "fit_mismatch_pct": parameters["cp"]["mismatch"] * 100,
+        "fit_overlap_current_pct": parameters["cp"]["overlap"] * 100,
         "fit_r1_kohm": r1 / 1e3, "fit_c1_pf": c1 * 1e12, "fit_c2_pf": c2 * 1e12, "fit_filter_leak_ns": leak * 1e9,
         "fit_c_hold_pf": c_hold * 1e12, "fit_filter_load_ff": filter_load * 1e15, "fit_switch_ohm": parameters["sh"]["r_switch"],
         "fit_sample_delay_ns": parameters["sh"]["delay"] * 1e9, "fit_sample_width_ns": parameters["sh"]["width"] * 1e9,

@@ -725,11 +725,19 @@ def behavioural_parameters(pump_fit, network, c_hold, vdd, vtune, filter_load=0.
     if reset_delay <= 0:
         raise ValueError(f"PFD overlap {overlap * 1e12:.0f} ps is shorter than the flip-flop delay")
 
+    # The delivered gains set the slopes either side of zero, but their difference would also
+    # set the charge of the overlap. A current while both switches are on puts the zero of the
+    # net charge back at the pump's own balance offset.
+    balance = pump_fit["balance_offset_s"]
+    if balance >= 0:
+        net = up * (overlap + balance) - down * overlap
+    else:
+        net = up * overlap - down * (overlap - balance)
     late_up = at_vtune(long_pulse_gain(pump_fit, "up"), vdd, vtune) / up - 1
     late_down = at_vtune(long_pulse_gain(pump_fit, "dn"), vdd, vtune) / down - 1
     return {
-        "cp": {"icp": up, "mismatch": down / up - 1, "knee": overlap + SMALL_OFFSETS[1],
-               "late_up": late_up, "late_dn": late_down},
+        "cp": {"icp": up, "mismatch": down / up - 1, "overlap": -net / (overlap * up),
+               "knee": overlap + SMALL_OFFSETS[1], "late_up": late_up, "late_dn": late_down},
         "lpf": {"r_zero": r1, "c_integral": c1, "c_pole": c2 + filter_load},
         "sh": {"width": pump_fit["sample_width_s"][NOMINAL_DUTY], "c_hold": c_hold,
                "r_switch": at_vtune(pump_fit["switch_ohms"], vdd, vtune),

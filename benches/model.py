@@ -193,7 +193,7 @@ def main():
 
     # COLD START FITS AND FIGURES
     for name in ("fit_lock_vtune_v", "fit_kvco_lock_mhz_per_v", "fit_icp_ua", "fit_mismatch_pct",
-                 "fit_filter_load_ff", "fit_switch_ohm", "fit_sample_delay_ns", "fit_sample_width_ns", "fit_pfd_reset_delay_ns", "fit_pwin_late_ns",
+                 "fit_overlap_current_pct", "fit_filter_load_ff", "fit_switch_ohm", "fit_sample_delay_ns", "fit_sample_width_ns", "fit_pfd_reset_delay_ns", "fit_pwin_late_ns",
                  "fit_pwin_early_ns", "fit_pwin_flag_delay_ns", "fit_vtune_load_ff"):
         say(name, model.figures[name], 5)
     for name, value in start.items():

@@ -33,9 +33,10 @@ Adrive [dup dupb ddn ddnb] [up upb dn dnb] pfd_drive
 * Pump current follows the bias current at ib, so a transistor bias block still sets it.
 * Trim (trim1 trim0) gives 310, 340, 370 and 400 uA of 62 + 6 trim0 + 12 trim1 fingers,
 * with icp the untrimmed current (trim1 alone). icp and icp * (1 + mismatch) are the charge
-* delivered per second of phase error on either side. A pulse longer than knee delivers
-* 1 + late_up (late_dn) of that for the rest of its width.
-.subckt cp_behav vdd vss up upb dn dnb out ib trim0 trim1 en icp=370u mismatch=0 knee=1
+* delivered per second of phase error on either side, and overlap (a share of icp, out while up
+* and dn are both on) sets the net charge of the overlap apart from them. A pulse longer than
+* knee delivers 1 + late_up (late_dn) of that for the rest of its width.
+.subckt cp_behav vdd vss up upb dn dnb out ib trim0 trim1 en icp=370u mismatch=0 overlap=0 knee=1
 + late_up=0 late_dn=0 compliance=0.1
 Vsense ib ib_diode 0
 Rdiode ib_diode vss 24k
@@ -43,7 +44,8 @@ Bpump vss out I = icp * (i(Vsense) / 25u) * (62 + 12 * logic_level(V(trim1, vss)
 + + 6 * logic_level(V(trim0, vss), V(vdd, vss) / 2)) / 74 * logic_level(V(en, vss), V(vdd, vss) / 2)
 + * (logic_level(V(up, vss), V(vdd, vss) / 2) * (1 + late_up * V(up_long, vss)) * tanh(max(V(vdd, out), 0) / compliance)
 + - (1 + mismatch) * logic_level(V(dn, vss), V(vdd, vss) / 2) * (1 + late_dn * V(dn_long, vss))
-+ * tanh(max(V(out, vss), 0) / compliance))
++ * tanh(max(V(out, vss), 0) / compliance)
++ + overlap * logic_level(V(up, vss), V(vdd, vss) / 2) * logic_level(V(dn, vss), V(vdd, vss) / 2))
 Asense [up dn] [dup ddn] cp_sense
 Aup_late dup dup_late cp_knee
 Adn_late ddn ddn_late cp_knee
@@ -199,7 +201,7 @@ Adrive [dout] [out] refbuf_drive
 .model refbuf_drive dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise={edge} t_fall={edge})
 .ends refbuf_lean
 
-.subckt cp_lean vdd vss up upb dn dnb out ib trim0 trim1 en icp=370u mismatch=0 knee=1
+.subckt cp_lean vdd vss up upb dn dnb out ib trim0 trim1 en icp=370u mismatch=0 overlap=0 knee=1
 + late_up=0 late_dn=0 compliance=0.1
 * The pump follows en alone, because the bias current that sets it here is switched by the
 * same bias_en.
@@ -207,7 +209,8 @@ Rdiode ib vss 24k
 Bgain gain vss V = icp / (74 * vdd * vdd) * (62 + 12 / vdd * V(trim1, vss) + 6 / vdd * V(trim0, vss))
 + * V(en, vss)
 Bpump vss out I = V(gain, vss) * (V(up, vss) * (1 + late_up * V(up_long, vss)) * tanh(max(V(vdd, out), 0) / compliance)
-+ - (1 + mismatch) * V(dn, vss) * (1 + late_dn * V(dn_long, vss)) * tanh(max(V(out, vss), 0) / compliance))
++ - (1 + mismatch) * V(dn, vss) * (1 + late_dn * V(dn_long, vss)) * tanh(max(V(out, vss), 0) / compliance)
++ + overlap * V(up, vss) * V(dn, vss) / vdd)
 Asense [up dn] [dup ddn] cp_sense
 Aup_late dup dup_late cp_knee
 Adn_late ddn ddn_late cp_knee

@@ -292,9 +292,9 @@ meas tran charge integ delivered from=0 to=4n
 
 @pytest.mark.parametrize("subcircuit", ["cp_behav", "cp_lean"])
 def test_behavioural_pump_gain_changes_beyond_the_knee(tmp_path, subcircuit):
-    fitted = {"icp": 350e-6, "mismatch": 0.1, "knee": 0.55e-9, "late_up": -0.2, "late_dn": -0.3}
+    fitted = {"icp": 350e-6, "mismatch": 0.1, "overlap": -0.05, "knee": 0.55e-9, "late_up": -0.2, "late_dn": -0.3}
     # both sides on for 0.35 ns
-    overlap = 0.35e-9 * 350e-6 * (1 - 1.1)
+    overlap = 0.35e-9 * 350e-6 * (1 - 1.1 - 0.05)
     short_up = pump_charge(tmp_path, subcircuit, 0.5e-9, "up", **fitted)
     assert short_up == pytest.approx(overlap + 0.15e-9 * 350e-6, abs=1.5e-15)
     long_up = pump_charge(tmp_path, subcircuit, 1.35e-9, "up", **fitted)

@@ -84,6 +84,7 @@ def charge_gains(up, down, slope=0.0, acquisition=0.0):
 PUMP_FIT = {
     "charge_gain_a": {"vl": charge_gains(340e-6, 310e-6), "vmid": charge_gains(330e-6, 330e-6, slope=0.02),
                       "vh": charge_gains(310e-6, 340e-6, acquisition=0.1)},
+    "balance_offset_s": 0.0,
     "up_a": {"vl": 380e-6, "vmid": 370e-6, "vh": 350e-6},
     "dn_a": {"vl": 350e-6, "vmid": 368e-6, "vh": 380e-6},
     "switch_ohms": {"vl": 160.0, "vmid": 390.0, "vh": 200.0},
@@ -171,6 +172,20 @@ def test_behavioural_parameters_carry_the_fits():
     assert parameters["pfd"]["reset_delay"] == pytest.approx(0.47e-9 - fits.PFD_FLOP_DELAY)
     with pytest.raises(ValueError):
         fits.behavioural_parameters(dict(PUMP_FIT, overlap_s=50e-12), network, 0.58e-12, VDD, 0.8)
+
+
+@pytest.mark.parametrize("balance", [-12e-12, 0.0, 20e-12])
+def test_overlap_current_puts_the_zero_charge_at_the_balance_offset(balance):
+    network = (6.8e3, 40e-12, 1.5e-12, 1e-9)
+    cp = fits.behavioural_parameters(dict(PUMP_FIT, balance_offset_s=balance), network, 0.58e-12, VDD, 0.8)["cp"]
+    up, down, overlap = cp["icp"], cp["icp"] * (1 + cp["mismatch"]), PUMP_FIT["overlap_s"]
+    both = cp["overlap"] * up
+
+    def net(offset):
+        return up * (overlap + max(offset, 0)) - down * (overlap + max(-offset, 0)) + both * overlap
+
+    assert net(balance) == pytest.approx(0.0, abs=1e-20)
+    assert net(balance + 10e-12) > 0 > net(balance - 10e-12)
 
 
 # LOOP CASES
