@@ -69,3 +69,7 @@ Bandwidth follows the pump gain almost in proportion (1.2 times the gain gives 1
 | Fast | 2.71 to 3.46 | 3.33 to 4.32 | 3.97 to 5.21 | 56.2 | 3.14 / 3.90 / 4.69 |
 
 With the delivered charge the model bench now misses loop_bandwidth at typical and slow (7 and 24 cases below 3.0 MHz). Over the three corners the cases span 2.64 to 4.51 MHz, a ratio of 1.71 against the 1.83 of the limits, so a pump gain between 1.14 and 1.22 times the present one puts every case inside, and 1.18 centres them. The settling run at slow sits 0.935 of the model, so for the transistors the lower end asks for 1.21 at least.
+
+## With the mended pump
+
+After the pump's switches were moved into saturation (pump commit 96e305a, merged as d949695), the settling run no longer settles to zero within the loop bench's 20 ps band. It ends at -25 ps at typical and +48 ps at slow (flat, 1.4 and 2.3 ps peak to peak over the last 30 offsets), so the bench stops at the settling time and prints no agreement or factor there (loop bench runs of d949695, schematic blocks). The mended pump's zero of net charge has moved, and the static error has to come back before the loop's gain can be read against the model.
