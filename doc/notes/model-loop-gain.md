@@ -72,4 +72,4 @@ With the delivered charge the model bench now misses loop_bandwidth at typical a
 
 ## With the mended pump
 
-After the pump's switches were moved into saturation (pump commit 96e305a, merged as d949695), the settling run no longer settles to zero within the loop bench's 20 ps band. It ends at -25 ps at typical and +48 ps at slow (flat, 1.4 and 2.3 ps peak to peak over the last 30 offsets), so the bench stops at the settling time and prints no agreement or factor there (loop bench runs of d949695, schematic blocks). The mended pump's zero of net charge has moved, and the static error has to come back before the loop's gain can be read against the model.
+After the pump's switches were moved into saturation (pump commit 96e305a, merged as d949695), the settling run no longer settles to zero within the loop bench's 20 ps band. It ends at -25, +48 and -29 ps at typical, slow and fast (flat within 2.3 ps over the last 30 offsets), so the bench stops at the settling time and prints no agreement or factor (loop bench runs of d949695, schematic blocks). Fitted by hand to those trajectories, with the sampled model of the runs at ee8ccce (the same blocks apart from the pump), the loop gain is 391, 267 and 460 uA and the settling bandwidth 4.35, 3.24 and 4.25 MHz at typical, slow and fast. At slow the mended pump delivers no more in the loop than the first one (268 uA). The mended pump's zero of net charge has moved, and the static error has to come back before the loop's gain can be read against the model.
