@@ -73,3 +73,5 @@ With the delivered charge the model bench now misses loop_bandwidth at typical a
 ## With the mended pump
 
 After the pump's switches were moved into saturation (pump commit 96e305a, merged as d949695), the settling run no longer settles to zero within the loop bench's 20 ps band. It ends at -25, +48 and -29 ps at typical, slow and fast (flat within 2.3 ps over the last 30 offsets), so the bench stops at the settling time and prints no agreement or factor (loop bench runs of d949695, schematic blocks). Fitted by hand to those trajectories, with the sampled model of the runs at ee8ccce (the same blocks apart from the pump), the loop gain is 391, 267 and 460 uA and the settling bandwidth 4.35, 3.24 and 4.25 MHz at typical, slow and fast. At slow the mended pump delivers no more in the loop than the first one (268 uA). The mended pump's zero of net charge has moved, and the static error has to come back before the loop's gain can be read against the model.
+
+The model bench with the mended pump (d949695, typical and slow) gives 3.33 to 4.80 MHz at typical and 2.97 to 4.38 MHz at slow, with at least 57.2 degrees of margin. At 0.8 and 1.2 times the pump gain the cases span 2.68 to 3.82 and 4.01 to 5.77 MHz at typical, 2.38 to 3.48 and 3.58 to 5.24 MHz at slow. The one gain a side with its knee misses the pump bench's delivered gain by at most 1.2% (typical) and 1.9% (slow) at ±50 ps and ±1 ns.
