@@ -387,6 +387,39 @@ print hold
     return capacitance
 
 
+def filter_node_loads(bench, vdd):
+    """filter_node_load at VL, vmid and VH, for at_vtune."""
+    return {point: filter_node_load(bench, vdd, v) for point, v in zip(POINTS, (vdd / 3, vdd / 2, 2 * vdd / 3))}
+
+
+def filter_node_load(bench, vdd, vtune):
+    """Capacitance that the pump's output and the hold's input add to the filter node at vtune,
+    with the pump idle and the sampling switch open (reference low)."""
+    body = f"""
+Vdd vdd 0 {vdd}
+Vpreset preset 0 0
+Vref ref 0 0
+Vhold out 0 {vtune}
+Vlow low 0 0
+Vhigh high 0 {vdd}
+Ibias vdd ib 25u
+Vdrive in 0 DC {vtune} AC 1
+Xcp vdd 0 low high low high in ib low high high cp
+Xhold vdd 0 in ref out preset sh
+.ac lin 1 {HOLD_FREQUENCY:g} {HOLD_FREQUENCY:g}
+.control
+set num_threads=1
+run
+let load = -imag(i(Vdrive)) / (2 * pi * {HOLD_FREQUENCY:g})
+print load
+.endc
+"""
+    capacitance = simrun.measured(simrun.run(bench, f"filter_node_ac_{vtune * 1e3:.0f}mv", body), "load")
+    if not 1e-15 < capacitance < 2e-12:
+        raise ValueError(f"pump and hold load on the filter node reads {capacitance * 1e15:.1f} fF")
+    return capacitance
+
+
 # TUNING WINDOW
 
 def switching_points(sweep, output, level):
@@ -610,17 +643,103 @@ def at_vtune(figures, vdd, vtune):
     return float(np.interp(vtune, points, values))
 
 
-def behavioural_parameters(pump_fit, network, c_hold, vdd, vtune):
-    """Parameters of the behavioural pump, filter, hold and PFD from their fits, at vtune."""
+# PUMP GAIN FROM THE DELIVERED CHARGE
+
+SMALL_OFFSETS = (25e-12, 200e-12)   # s, the span of the small-signal gain
+ACQUISITION_OFFSET = 1e-9
+POINTS = ("vl", "vmid", "vh")
+
+
+def side_offsets(gains, side, span):
+    """Offsets of one side ("up" late fb, positive; "dn" early fb, negative) whose size lies in span."""
+    if side not in ("up", "dn"):
+        raise ValueError(f"side {side!r} is neither up nor dn")
+    sign = 1 if side == "up" else -1
+    chosen = [offset for offset in gains if sign * offset > 0 and span[0] - 1e-15 <= abs(offset) <= span[1] + 1e-15]
+    if not chosen:
+        raise ValueError(f"no {side} offset between {span[0] * 1e12:.0f} and {span[1] * 1e12:.0f} ps")
+    return chosen
+
+
+def delivered_gain(pump_fit, side, span=SMALL_OFFSETS):
+    """{point: mean delivered charge per second of phase error over the offsets of side in span}."""
+    result = {}
+    for point in POINTS:
+        gains = pump_fit["charge_gain_a"][point]
+        values = [gains[offset] for offset in side_offsets(gains, side, span)]
+        if not all(np.isfinite(values)) or min(values) <= 0:
+            raise ValueError(f"delivered gains {values} at {point} are not positive")
+        result[point] = float(np.mean(values))
+    return result
+
+
+def loop_gain_current(pump_fit, vdd, vtune):
+    """Mean of the up and down delivered gains over 25 to 200 ps at vtune, the sampled model's icp."""
+    up = at_vtune(delivered_gain(pump_fit, "up"), vdd, vtune)
+    down = at_vtune(delivered_gain(pump_fit, "dn"), vdd, vtune)
+    return 0.5 * (up + down)
+
+
+def long_pulse_gain(pump_fit, side):
+    """{point: delivered gain beyond 200 ps of phase error} that makes the charge at 1 ns that
+    of the pump, with the 25 to 200 ps gain up to 200 ps."""
+    small = delivered_gain(pump_fit, side)
+    wide = delivered_gain(pump_fit, side, (ACQUISITION_OFFSET, ACQUISITION_OFFSET))
+    knee = SMALL_OFFSETS[1]
+    result = {}
+    for point in POINTS:
+        gain = (wide[point] * ACQUISITION_OFFSET - small[point] * knee) / (ACQUISITION_OFFSET - knee)
+        if gain <= 0:
+            raise ValueError(f"{side} side at {point} delivers no charge beyond {knee * 1e12:.0f} ps")
+        result[point] = gain
+    return result
+
+
+def modelled_gain(small, long, offset):
+    """Delivered charge per second of phase error of the behavioural pump at offset."""
+    knee = SMALL_OFFSETS[1]
+    size = abs(offset)
+    return (small * min(size, knee) + long * max(size - knee, 0.0)) / size
+
+
+def gain_cover(pump_fit):
+    """Largest share by which the behavioural pump's gain misses the pump's at +-50 ps and
+    +-1 ns, over the three points."""
+    worst = 0.0
+    for side in ("up", "dn"):
+        small, long = delivered_gain(pump_fit, side), long_pulse_gain(pump_fit, side)
+        for size in (50e-12, ACQUISITION_OFFSET):
+            measured = delivered_gain(pump_fit, side, (size, size))
+            worst = max(worst, *(abs(modelled_gain(small[point], long[point], size) / measured[point] - 1)
+                                 for point in POINTS))
+    return worst
+
+
+def behavioural_parameters(pump_fit, network, c_hold, vdd, vtune, filter_load=0.0):
+    """Parameters of the behavioural pump, filter, hold and PFD from their fits, at vtune, with
+    filter_load (the pump's output and the hold's input) added to C2."""
     r1, c1, c2, _ = network
-    up = at_vtune(pump_fit["up_a"], vdd, vtune)
-    down = at_vtune(pump_fit["dn_a"], vdd, vtune)
-    reset_delay = pump_fit["overlap_s"] - PFD_FLOP_DELAY
+    up = at_vtune(delivered_gain(pump_fit, "up"), vdd, vtune)
+    down = at_vtune(delivered_gain(pump_fit, "dn"), vdd, vtune)
+    overlap = pump_fit["overlap_s"]
+    reset_delay = overlap - PFD_FLOP_DELAY
     if reset_delay <= 0:
-        raise ValueError(f"PFD overlap {pump_fit['overlap_s'] * 1e12:.0f} ps is shorter than the flip-flop delay")
+        raise ValueError(f"PFD overlap {overlap * 1e12:.0f} ps is shorter than the flip-flop delay")
+
+    # The delivered gains set the slopes either side of zero, but their difference would also
+    # set the charge of the overlap. A current while both switches are on puts the zero of the
+    # net charge back at the pump's own balance offset.
+    balance = pump_fit["balance_offset_s"]
+    if balance >= 0:
+        net = up * (overlap + balance) - down * overlap
+    else:
+        net = up * overlap - down * (overlap - balance)
+    late_up = at_vtune(long_pulse_gain(pump_fit, "up"), vdd, vtune) / up - 1
+    late_down = at_vtune(long_pulse_gain(pump_fit, "dn"), vdd, vtune) / down - 1
     return {
-        "cp": {"icp": up, "mismatch": down / up - 1},
-        "lpf": {"r_zero": r1, "c_integral": c1, "c_pole": c2},
+        "cp": {"icp": up, "mismatch": down / up - 1, "overlap": -net / (overlap * up),
+               "knee": overlap + SMALL_OFFSETS[1], "late_up": late_up, "late_dn": late_down},
+        "lpf": {"r_zero": r1, "c_integral": c1, "c_pole": c2 + filter_load},
         "sh": {"width": pump_fit["sample_width_s"][NOMINAL_DUTY], "c_hold": c_hold,
                "r_switch": at_vtune(pump_fit["switch_ohms"], vdd, vtune),
                "delay": pump_fit["sample_open_s"][NOMINAL_DUTY] - NOMINAL_DUTY * REF_PERIOD},

@@ -1,6 +1,6 @@
 import json
 import sys
-from dataclasses import asdict
+from dataclasses import asdict, replace
 from pathlib import Path
 
 import numpy as np
@@ -21,13 +21,14 @@ RANGE_HIGH_HZ = 6.15e9
 DUTIES = (0.4, 0.5, 0.6)
 REF_PERIOD = 4e-9
 KVCO_GRID = 81
+ICP_SCALES = (0.8, 1.2)
 
 
-# PUMP CURRENT AT A TUNING VOLTAGE
+# PUMP GAIN AT A TUNING VOLTAGE
 
 def pump_current(pump_fit, vdd, vtune):
-    """Mean of the up and down currents at vtune."""
-    return 0.5 * (fits.at_vtune(pump_fit["up_a"], vdd, vtune) + fits.at_vtune(pump_fit["dn_a"], vdd, vtune))
+    """Mean of the up and down delivered charge gains over 25 to 200 ps at vtune."""
+    return fits.loop_gain_current(pump_fit, vdd, vtune)
 
 
 # BANDS FROM THE FITTED BANK
@@ -64,19 +65,21 @@ def covering_bands(oscillator, vdd):
 
 # LOOP PER BAND, KVCO EXTREME AND DUTY
 
-def loop_cases(oscillator, bands, pump_fit, network, c_hold, loads, vdd):
-    """One loop.LoopParameters for every covering band, Kvco extreme and reference duty."""
+def loop_cases(oscillator, bands, pump_fit, network, c_hold, loads, vdd, filter_loads=None):
+    """One loop.LoopParameters for every covering band, Kvco extreme and reference duty, with
+    filter_loads ({point: F}, the pump's output and the hold's input) added to C2."""
     r1, c1, c2, _ = network
     cases = []
     for band in bands:
         for label, (vtune, kvco) in zip(("kmin", "kmax"), kvco_extremes(oscillator, band["code"], vdd)):
             for duty in DUTIES:
+                extra = fits.at_vtune(filter_loads, vdd, vtune) if filter_loads else 0.0
                 parameters = loop.LoopParameters(
-                    icp=pump_current(pump_fit, vdd, vtune), r1=r1, c1=c1, c2=c2,
+                    icp=pump_current(pump_fit, vdd, vtune), r1=r1, c1=c1, c2=c2 + extra,
                     c_hold=c_hold, c_load=loads[(band["code"], label)],
                     r_switch=fits.at_vtune(pump_fit["switch_ohms"], vdd, vtune), kvco=kvco, duty=duty,
                     sample_delay=pump_fit["sample_open_s"][duty] - duty * REF_PERIOD,
-                    sample_width=pump_fit["sample_width_s"][duty])
+                    sample_width=pump_fit["sample_width_s"][duty], loop_delay=oscillator.delay)
                 cases.append({"code": band["code"], "extreme": label, "vtune": vtune, "duty": duty,
                               "parameters": parameters})
     return cases
@@ -108,15 +111,20 @@ def main():
         pairs = [(code, vtune) for (code, _), vtune in points.items()] + [(lock_code, lock_vtune)]
         measured = fits.vtune_loads(BENCH, vdd, pairs)
         loads = {key: measured[(key[0], vtune)] for key, vtune in points.items()}
-        cases = loop_cases(oscillator, bands, pump_fit, network, c_hold, loads, vdd)
+        filter_loads = fits.filter_node_loads(BENCH, vdd)
+        cases = loop_cases(oscillator, bands, pump_fit, network, c_hold, loads, vdd, filter_loads)
         for case in cases:
             case["bw"] = loop.bandwidth(case["parameters"])
             case["pm"] = loop.phase_margin(case["parameters"])
+            for scale in ICP_SCALES:
+                case[f"bw_icp{scale * 100:.0f}"] = loop.bandwidth(
+                    replace(case["parameters"], icp=scale * case["parameters"].icp))
 
         # COLD START
         # The logic runs the same fits, at the nominal duty, through d_cosim.
         model = cosim.assemble_model(oscillator, bank, pump_fit, network, c_hold, thresholds, phase_window,
-                                     measured[(int(lock_code), float(lock_vtune))], vdd)
+                                     measured[(int(lock_code), float(lock_vtune))], vdd,
+                                     fits.at_vtune(filter_loads, vdd, lock_vtune))
         fit_minutes = simrun.cpu_minutes()
         start, trace, written = coldstart.cold_start(BENCH, model)
         start_minutes = simrun.cpu_minutes() - fit_minutes
@@ -131,9 +139,19 @@ def main():
     say("fit_c2_pf", c2 * 1e12)
     say("fit_c_hold_pf", c_hold * 1e12)
     for point in ("vl", "vmid", "vh"):
+        say(f"fit_filter_load_ff_{point}", filter_loads[point] * 1e15)
+    for point in ("vl", "vmid", "vh"):
         say(f"fit_up_ua_{point}", pump_fit["up_a"][point] * 1e6)
         say(f"fit_dn_ua_{point}", pump_fit["dn_a"][point] * 1e6)
         say(f"fit_switch_ohm_{point}", pump_fit["switch_ohms"][point])
+    for side in ("up", "dn"):
+        small, wide = fits.delivered_gain(pump_fit, side), fits.delivered_gain(pump_fit, side, (1e-9, 1e-9))
+        long = fits.long_pulse_gain(pump_fit, side)
+        for point in ("vl", "vmid", "vh"):
+            say(f"fit_cp_gain_{side}_ua_{point}", small[point] * 1e6)
+            say(f"fit_cp_gain_{side}_1ns_ua_{point}", wide[point] * 1e6)
+            say(f"fit_cp_gain_{side}_beyond_knee_ua_{point}", long[point] * 1e6)
+    say("fit_cp_gain_cover_pct", fits.gain_cover(pump_fit) * 100)
     say("fit_overlap_ns", pump_fit["overlap_s"] * 1e9)
     for duty in DUTIES:
         say(f"fit_sample_open_ns_d{duty * 100:.0f}", pump_fit["sample_open_s"][duty] * 1e9)
@@ -167,10 +185,15 @@ def main():
     say("bw_mhz_min", min(case["bw"] for case in cases) / 1e6)
     say("bw_mhz_max", max(case["bw"] for case in cases) / 1e6)
     say("pm_deg_min", min(case["pm"] for case in cases))
+    # for re-centring Icp: the same cases with every pump gain scaled
+    for scale in ICP_SCALES:
+        label = f"icp{scale * 100:.0f}"
+        say(f"bw_mhz_min_{label}", min(case[f"bw_{label}"] for case in cases) / 1e6)
+        say(f"bw_mhz_max_{label}", max(case[f"bw_{label}"] for case in cases) / 1e6)
 
     # COLD START FITS AND FIGURES
-    for name in ("fit_lock_vtune_v", "fit_kvco_lock_mhz_per_v", "fit_icp_ua", "fit_mismatch_pct", "fit_switch_ohm",
-                 "fit_sample_delay_ns", "fit_sample_width_ns", "fit_pfd_reset_delay_ns", "fit_pwin_late_ns",
+    for name in ("fit_lock_vtune_v", "fit_kvco_lock_mhz_per_v", "fit_icp_ua", "fit_mismatch_pct",
+                 "fit_overlap_current_pct", "fit_filter_load_ff", "fit_switch_ohm", "fit_sample_delay_ns", "fit_sample_width_ns", "fit_pfd_reset_delay_ns", "fit_pwin_late_ns",
                  "fit_pwin_early_ns", "fit_pwin_flag_delay_ns", "fit_vtune_load_ff"):
         say(name, model.figures[name], 5)
     for name, value in start.items():
@@ -179,7 +202,8 @@ def main():
     say("cpu_minutes", simrun.cpu_minutes(), 3)
     folder = simrun.workdir(BENCH)
     (folder / "model.json").write_text(json.dumps({
-        "corner": corner, "cases": [{**{key: case[key] for key in ("code", "extreme", "vtune", "duty", "bw", "pm")},
+        "corner": corner, "cases": [{**{key: case[key] for key in ("code", "extreme", "vtune", "duty", "bw", "pm",
+                                                                   "bw_icp80", "bw_icp120")},
                                      "parameters": asdict(case["parameters"])} for case in cases]}, indent=1))
     coldstart.save_trace(trace, folder / "start_trace.npz", written)
     (folder / "start.json").write_text(json.dumps({"corner": corner["name"], **start, **model.figures}, indent=1))

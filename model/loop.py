@@ -1,4 +1,4 @@
-from dataclasses import dataclass, fields
+from dataclasses import dataclass, fields, replace
 
 import numpy as np
 from scipy.linalg import expm
@@ -7,6 +7,10 @@ from scipy.optimize import bisect, minimize_scalar
 V_C1, V_IN, V_HOLD, TIMING = range(4)
 GRID_START = 1e3                    # Hz
 GRID_POINTS = 1500
+FIT_FACTORS = (0.25, 4.0)          # range searched for the loop-gain factor
+FIT_GRID = 61
+FIT_MIN_CYCLES = 20
+FIT_MISFIT_LIMIT = 0.05         # rms of the fit's miss, share of the step
 
 
 @dataclass(frozen=True)
@@ -24,12 +28,13 @@ class LoopParameters:
     duty: float = 0.5               # high share of the reference period
     sample_delay: float = 0.05e-9   # s, falling reference edge to sample opening
     sample_width: float = 0.6e-9    # s
+    loop_delay: float = 0.0         # s, oscillator phase to the fb edge at the PFD (dividers)
 
     def __post_init__(self):
         for field in fields(self):
             value = getattr(self, field.name)
             try:
-                valid = np.isfinite(value) and (value >= 0 if field.name == "sample_delay" else value > 0)
+                valid = np.isfinite(value) and (value >= 0 if field.name in ("sample_delay", "loop_delay") else value > 0)
             except TypeError:
                 valid = False
             if not valid:
@@ -39,6 +44,8 @@ class LoopParameters:
         if self.sample_close >= self.period:
             raise ValueError(f"sample closes at {self.sample_close * 1e9:.3f} ns, "
                              f"not before the next rising edge at {self.period * 1e9:.3f} ns")
+        if self.loop_delay >= self.period - self.sample_open:
+            raise ValueError(f"loop delay {self.loop_delay * 1e9:.3f} ns reaches back past the sample opening")
 
     @property
     def period(self):
@@ -82,15 +89,35 @@ def network_matrix(parameters, switch_closed):
     return rate
 
 
-def period_map(parameters):
-    """State just before one rising reference edge to the state just before the next."""
+def evolution(parameters, start, stop):
+    """State map from start to stop, in seconds from a rising reference edge, loop open."""
     p = parameters
     held = network_matrix(p, switch_closed=False)
     sampling = network_matrix(p, switch_closed=True)
-    before = expm(held * p.sample_open)
-    during = expm(sampling * p.sample_width)
-    after = expm(held * (p.period - p.sample_close))
-    return after @ during @ before
+    windows = [(p.sample_open + shift, p.sample_close + shift) for shift in (-p.period, 0.0)]
+    bounds = sorted({start, stop} | {time for window in windows for time in window if start < time < stop})
+    result = np.eye(4)
+    for begin, end in zip(bounds[:-1], bounds[1:]):
+        middle = 0.5 * (begin + end)
+        closed = any(low < middle < high for low, high in windows)
+        result = expm((sampling if closed else held) * (end - begin)) @ result
+    return result
+
+
+def period_maps(parameters):
+    """(state loop_delay before one rising edge to the edge, the edge to loop_delay before the next).
+
+    The PFD sees at each rising edge the fb timing of loop_delay earlier, so the loop's period
+    runs between those instants. With a long delay the sampling pulse reaches into the next one.
+    """
+    p = parameters
+    return evolution(p, -p.loop_delay, 0.0), evolution(p, 0.0, p.period - p.loop_delay)
+
+
+def period_map(parameters):
+    """State loop_delay before one rising reference edge to the same instant before the next."""
+    to_edge, from_edge = period_maps(parameters)
+    return from_edge @ to_edge
 
 
 def pump_kick(parameters):
@@ -103,8 +130,8 @@ def pump_kick(parameters):
 
 def closed_loop_map(parameters):
     """Per-period map with the phase error fed back to the pump (reference held still)."""
-    feedback = np.eye(4) + np.outer(pump_kick(parameters), np.eye(4)[TIMING])
-    return period_map(parameters) @ feedback
+    to_edge, from_edge = period_maps(parameters)
+    return from_edge @ (to_edge + np.outer(pump_kick(parameters), np.eye(4)[TIMING]))
 
 
 def closed_loop_poles(parameters):
@@ -115,8 +142,9 @@ def open_loop(parameters, frequencies):
     """L(z) at exp(j w T), broken at the pump input; the loop is 1 + L."""
     frequencies = np.asarray(frequencies, dtype=float)
     z = np.exp(2j * np.pi * frequencies.ravel() / parameters.f_ref)
-    phi = period_map(parameters)
-    drive = phi @ pump_kick(parameters)
+    to_edge, from_edge = period_maps(parameters)
+    phi = from_edge @ to_edge
+    drive = from_edge @ pump_kick(parameters)
     resolvent = z[:, None, None] * np.eye(4) - phi
     state = np.linalg.solve(resolvent, np.broadcast_to(drive, (z.size, 4))[..., None])
     return -state[:, TIMING, 0].reshape(frequencies.shape)
@@ -225,3 +253,45 @@ def peaking_db(parameters, continuous=False):
     best = minimize_scalar(lambda x: -decibels(np.exp(x)), bounds=bounds, method="bounded",
                            options={"xatol": 1e-9})
     return float(max(-best.fun, decibels(grid[peak])))
+
+
+# LOOP-GAIN FACTOR FROM A SETTLING TRAJECTORY
+
+def scaled_step_response(parameters, factor, step_seconds, cycles, residual=0.0):
+    """Step response with icp scaled by factor, settling to residual instead of zero."""
+    scaled = replace(parameters, icp=factor * parameters.icp)
+    return residual + step_response(scaled, step_seconds - residual, cycles)
+
+
+def fit_gain_factor(parameters, offsets, residual=0.0):
+    """(factor on icp, rms miss as a share of the step) that best matches offsets, the phase
+    error at each rising reference edge after a step, with the loop settling to residual.
+
+    The loop is taken as linear about its own static error, so the step it corrects is the
+    first offset less the residual and the model's trajectory is shifted by the residual.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.ndim != 1 or offsets.size < FIT_MIN_CYCLES:
+        raise ValueError(f"{offsets.size} offsets, the fit needs at least {FIT_MIN_CYCLES}")
+    if not np.all(np.isfinite(offsets)) or not np.isfinite(residual):
+        raise ValueError("offsets or residual are not finite")
+    step = offsets[0] - residual
+    if step == 0:
+        raise ValueError("the trajectory starts at its residual, so it has no step to fit")
+
+    def miss(log_factor):
+        model = scaled_step_response(parameters, np.exp(log_factor), offsets[0], offsets.size, residual)
+        return float(np.sqrt(np.mean((model - offsets) ** 2)) / abs(step))
+
+    # coarse scan first, since a slow and a fast loop can both cross a ringing trajectory
+    grid = np.linspace(*np.log(FIT_FACTORS), FIT_GRID)
+    misses = [miss(value) for value in grid]
+    best = int(np.argmin(misses))
+    if best in (0, grid.size - 1):
+        raise ValueError(f"best loop-gain factor lies at the end of {FIT_FACTORS[0]} to {FIT_FACTORS[1]}")
+    refined = minimize_scalar(miss, bounds=(grid[best - 1], grid[best + 1]), method="bounded",
+                              options={"xatol": 1e-5})
+    factor, misfit = float(np.exp(refined.x)), float(refined.fun)
+    if misfit > FIT_MISFIT_LIMIT:
+        raise ValueError(f"best loop-gain factor {factor:.3f} still misses by {misfit * 100:.1f}% of the step")
+    return factor, misfit

@@ -136,12 +136,45 @@ def test_first_cycle_matches_charge_on_the_filter():
     assert (step - shared[1]) * 1e12 == pytest.approx(0.6666, rel=1e-3)
 
 
+def test_loop_delay_shortens_the_first_cycle_integral():
+    # as above, with the fb edge showing the oscillator's phase of 0.55 ns earlier
+    delay = 0.55e-9
+    p = replace(TYPICAL, c_hold=1e-18, c_load=1e-18, r_switch=10.0, loop_delay=delay)
+    step = 100e-12
+    charge = p.icp * step
+    total = p.c1 + p.c2
+    tau = p.r1 * p.c1 * p.c2 / total
+    excess = charge * (1 / p.c2 - 1 / total)
+    during = charge / total * p.sample_width + excess * tau * (
+        np.exp(-p.sample_open / tau) - np.exp(-p.sample_close / tau))
+    after = (charge / total + excess * np.exp(-p.sample_close / tau)) * (p.period - p.sample_close - delay)
+    expected = step - p.timing_gain * (during + after)
+    assert loop.step_response(p, step, 2)[1] / expected == pytest.approx(1, abs=1e-6)
+
+
+def test_loop_delay_costs_margin():
+    delayed = replace(TYPICAL, loop_delay=0.55e-9)
+    assert loop.phase_margin(delayed) < loop.phase_margin(TYPICAL) - 0.3
+    assert loop.peaking_db(delayed) > loop.peaking_db(TYPICAL)
+    with pytest.raises(ValueError, match="sample opening"):
+        replace(TYPICAL, loop_delay=2.0e-9)
+
+
+def test_loop_delay_past_the_sample_close_keeps_the_dynamics_smooth():
+    # the sample of 60% duty closes 0.55 ns before the edge, so a 0.6 ns delay wraps it round
+    late = replace(TYPICAL, duty=0.6, sample_delay=0.25e-9)
+    bandwidths = [loop.bandwidth(replace(late, loop_delay=delay)) for delay in (0.5e-9, 0.55e-9, 0.6e-9, 0.7e-9)]
+    assert np.all(np.abs(np.diff(bandwidths)) < 0.01 * bandwidths[0])
+    errors = loop.step_response(replace(late, loop_delay=0.7e-9), 100e-12, 400)
+    assert np.max(np.abs(errors[-100:])) < 0.1e-12
+
+
 # GARBLED INPUT
 
 @pytest.mark.parametrize("change", [
     {"c1": -40e-12}, {"c2": float("nan")}, {"c_hold": 0.0}, {"c_load": float("inf")},
     {"icp": -300e-6}, {"kvco": "190e6"}, {"duty": 0.0}, {"duty": 1.0}, {"sample_delay": -1e-12},
-    {"duty": 0.6, "sample_width": 1.6e-9},
+    {"duty": 0.6, "sample_width": 1.6e-9}, {"loop_delay": -1e-12}, {"loop_delay": float("nan")},
 ])
 def test_garbled_parameters_fail(change):
     with pytest.raises(ValueError):
@@ -159,3 +192,43 @@ def test_step_response_refuses_garbled_input():
         loop.step_response(TYPICAL, float("nan"), 10)
     with pytest.raises(ValueError):
         loop.step_response(TYPICAL, 1e-12, 0)
+
+
+# LOOP-GAIN FACTOR
+
+@pytest.mark.parametrize("factor", [0.8, 2.0, 0.45])
+def test_fit_recovers_a_known_loop_gain_factor(factor):
+    trajectory = loop.scaled_step_response(TYPICAL, factor, 300e-12, 225, residual=9e-12)
+    fitted, misfit = loop.fit_gain_factor(TYPICAL, trajectory, residual=9e-12)
+    assert fitted == pytest.approx(factor, rel=0.01)
+    assert misfit < 1e-3
+
+
+def test_fit_factor_is_relative_to_the_model_icp():
+    trajectory = loop.scaled_step_response(TYPICAL, 0.8, 300e-12, 225)
+    fitted, _ = loop.fit_gain_factor(replace(TYPICAL, icp=2 * TYPICAL.icp), trajectory)
+    assert fitted == pytest.approx(0.4, rel=0.01)
+
+
+def test_fit_keeps_the_residual_apart_from_the_gain():
+    # a loop that settles to -12 ps, read as if it settled to zero, fits a different factor
+    trajectory = loop.scaled_step_response(TYPICAL, 0.8, -250e-12, 225, residual=-12e-12)
+    assert loop.fit_gain_factor(TYPICAL, trajectory, residual=-12e-12)[0] == pytest.approx(0.8, rel=0.01)
+    assert loop.fit_gain_factor(TYPICAL, trajectory, residual=0.0)[0] != pytest.approx(0.8, rel=0.01)
+
+
+def test_fit_refuses_a_garbled_or_short_trajectory():
+    trajectory = loop.scaled_step_response(TYPICAL, 0.8, 300e-12, 225)
+    with pytest.raises(ValueError, match="at least"):
+        loop.fit_gain_factor(TYPICAL, trajectory[:10])
+    with pytest.raises(ValueError, match="not finite"):
+        loop.fit_gain_factor(TYPICAL, np.where(np.arange(225) == 40, np.nan, trajectory))
+    noise = np.random.default_rng(7).normal(0, 100e-12, 225)
+    noise[0] = 300e-12
+    with pytest.raises(ValueError):
+        loop.fit_gain_factor(TYPICAL, noise)
+    # fb drifting away from ref fits no positive gain
+    with pytest.raises(ValueError):
+        loop.fit_gain_factor(TYPICAL, 300e-12 * (1 + 0.01 * np.arange(225)))
+    with pytest.raises(ValueError, match="no step"):
+        loop.fit_gain_factor(TYPICAL, np.full(225, 5e-12), residual=5e-12)

@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 from loop_deck import Oscillator, Settling, deck, fit_tuning_curve
-from settling import agreement, distinct_times, drift, overshoot, phase_errors, settling_time
+from settling import (agreement, charge_gain, distinct_times, drift, loop_charges, overshoot, phase_errors,
+                      settling_time)
 
 
 # TUNING CURVE
@@ -199,3 +200,104 @@ def test_agreement_refuses_garbled_runs():
         agreement(np.array([0.0, 1e-12]), np.array([0.0, 1e-12]))
     with pytest.raises(ValueError):
         agreement(np.array([300e-12, np.nan]), np.array([300e-12, 1e-12]))
+
+
+# PUMP CHARGE IN THE LOOP
+
+def charge_run(up, down, zero, offsets, capacitances=(40e-12, 1.5e-12, 0.6e-12)):
+    """Waves whose C1, C2 and hold charges before each 4 ns ref edge step by the pump's charge."""
+    edges = 4e-9 * np.arange(1, offsets.size + 1)
+    delivered = np.where(offsets > 0, up, down) * offsets + zero
+    totals = np.concatenate([[0.0], np.cumsum(delivered[:-1])])
+    time = np.arange(0, edges[-1] + 4e-9, 50e-12)
+    steps = np.interp(time, edges - 100e-12, totals)
+    share = np.array([0.7, 0.2, 0.1])
+    waves = {name: 0.6 + part * steps / capacitance
+             for name, part, capacitance in zip(("c1", "filter", "vtune"), share, capacitances)}
+    return time, waves, edges
+
+
+OFFSETS = 1e-12 * np.array([300, 220, 150, 90, 40, 5, -20, -35, -30, -18, -6, 3, 8, 7, 4, 1, 0.5])
+
+
+def test_charge_gain_tells_the_two_sides_apart():
+    for up, down in ((330e-6, 290e-6), (290e-6, 330e-6)):
+        time, waves, edges = charge_run(up, down, -4e-15, OFFSETS)
+        charges = loop_charges(time, waves, edges, (40e-12, 1.5e-12, 0.6e-12))
+        gain_up, gain_down, zero = charge_gain(OFFSETS, charges)
+        assert gain_up == pytest.approx(up, rel=1e-6)
+        assert gain_down == pytest.approx(down, rel=1e-6)
+        assert zero == pytest.approx(-4e-15, rel=1e-6)
+
+
+def test_charge_gain_scales_with_the_capacitances_it_is_given():
+    time, waves, edges = charge_run(330e-6, 330e-6, 0.0, OFFSETS)
+    charges = loop_charges(time, waves, edges, (80e-12, 3e-12, 1.2e-12))
+    assert charge_gain(OFFSETS, charges)[0] == pytest.approx(660e-6, rel=1e-6)
+
+
+def test_loop_charges_refuse_garbled_input():
+    time, waves, edges = charge_run(330e-6, 330e-6, 0.0, OFFSETS)
+    with pytest.raises(ValueError):
+        loop_charges(time, waves, edges, (40e-12, 0.0, 0.6e-12))
+    with pytest.raises(ValueError):
+        loop_charges(time, waves, edges[::-1], (40e-12, 1.5e-12, 0.6e-12))
+    with pytest.raises(ValueError, match="outside"):
+        loop_charges(time, waves, edges + 1e-6, (40e-12, 1.5e-12, 0.6e-12))
+    with pytest.raises(KeyError):
+        loop_charges(time, {"c1": waves["c1"]}, edges, (40e-12, 1.5e-12, 0.6e-12))
+    charges = loop_charges(time, waves, edges, (40e-12, 1.5e-12, 0.6e-12))
+    with pytest.raises(ValueError, match="early"):
+        charge_gain(np.abs(OFFSETS), charges)
+    with pytest.raises(ValueError):
+        charge_gain(OFFSETS[:-1], charges)
+    with pytest.raises(ValueError):
+        charge_gain(np.where(OFFSETS == OFFSETS[3], np.nan, OFFSETS), charges)
+
+
+# BEHAVIOURAL PUMP
+
+def pump_charge(tmp_path, subcircuit, width, side, **parameters):
+    """Charge (C) into out from one pulse of up (side "up") or dn of width, with the other
+    side on for the first 0.35 ns."""
+    card = " ".join(f"{key}={value:g}" for key, value in parameters.items())
+    long_pulse, short_pulse = f"PULSE(0 1.2 1n 10p 10p {width:g} 10n)", "PULSE(0 1.2 1n 10p 10p 0.35n 10n)"
+    up, down = (long_pulse, short_pulse) if side == "up" else (short_pulse, long_pulse)
+    library = Path(__file__).resolve().parents[1] / "model" / "blocks_behav.spice"
+    (tmp_path / "pump.sp").write_text(f"""pump check
+.param vdd=1.2
+.include "{library}"
+Vdd vdd 0 1.2
+Vup up 0 {up}
+Vdn dn 0 {down}
+Vtrim1 trim1 0 1.2
+Ven en 0 1.2
+Vout out 0 0.6
+Ibias vdd ib 25u
+Xcp vdd 0 up 0 dn 0 out ib 0 trim1 en {subcircuit} {card}
+.tran 1p 4n 0 5p
+.control
+set num_threads=1
+run
+let delivered = i(Vout)
+meas tran charge integ delivered from=0 to=4n
+.endc
+.end
+""")
+    log = subprocess.run(["ngspice", "-b", "pump.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
+    found = [line for line in log.splitlines() if line.startswith("charge")]
+    assert found, log[-2000:]
+    return float(found[0].split("=")[1].split()[0])
+
+
+@pytest.mark.parametrize("subcircuit", ["cp_behav", "cp_lean"])
+def test_behavioural_pump_gain_changes_beyond_the_knee(tmp_path, subcircuit):
+    fitted = {"icp": 350e-6, "mismatch": 0.1, "overlap": -0.05, "knee": 0.55e-9, "late_up": -0.2, "late_dn": -0.3}
+    # both sides on for 0.35 ns
+    overlap = 0.35e-9 * 350e-6 * (1 - 1.1 - 0.05)
+    short_up = pump_charge(tmp_path, subcircuit, 0.5e-9, "up", **fitted)
+    assert short_up == pytest.approx(overlap + 0.15e-9 * 350e-6, abs=1.5e-15)
+    long_up = pump_charge(tmp_path, subcircuit, 1.35e-9, "up", **fitted)
+    assert long_up == pytest.approx(overlap + 350e-6 * (0.2e-9 + 0.8 * 0.8e-9), abs=1.5e-15)
+    long_down = pump_charge(tmp_path, subcircuit, 1.35e-9, "dn", **fitted)
+    assert long_down == pytest.approx(overlap - 385e-6 * (0.2e-9 + 0.7 * 0.8e-9), abs=1.5e-15)
