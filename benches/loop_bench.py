@@ -60,7 +60,8 @@ def analyse(time_axis, waves, vdd):
         "residual_ps": residual * 1e12,
         "ripple_ps": ripple * 1e12,
         "start_error_ps": offsets[0] * 1e12,
-        "settle_ns": settling_time(edges, offsets, BAND) * 1e9,
+        # settling is counted towards the loop's own static error, which lock_corners judges
+        "settle_ns": settling_time(edges, offsets - np.mean(offsets[-WINDOW:]), BAND) * 1e9,
         "overshoot_pct": overshoot(offsets) * 100,
         "drift_ps": change * 1e12,
         "final_vtune_v": float(np.mean(waves["vtune"][last])),

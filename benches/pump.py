@@ -785,7 +785,8 @@ def loop_fits(vdd, duties=DUTIES):
     at each of duties (which must hold the nominal duty).
 
     up_a, dn_a: pump currents at VL, vmid and VH. overlap_s: the shorter of the up and dn
-    pulses at the balance offset at vmid (50% duty). sample_open_s, sample_width_s: the sampling
+    pulses at the balance offset at vmid (50% duty). balance_offset_s: that offset, fb minus ref
+    at the PFD inputs. sample_open_s, sample_width_s: the sampling
     pulse from the rising ref edge at the PFD input, by duty. switch_ohms: the sampling switch
     held on, at VL, vmid and VH. charge_gain_a: the delivered charge per second of phase error
     at VL, vmid and VH, by signed offset (positive when fb lags), every value positive.
@@ -794,13 +795,13 @@ def loop_fits(vdd, duties=DUTIES):
         raise ValueError(f"duties {duties} leave out the nominal {NOMINAL_DUTY}")
     currents = pump_currents(vdd)
     loads = varactor_load(vdd)
-    _, settings = static_errors(vdd, loads, points=("vmid",))
+    errors, settings = static_errors(vdd, loads, points=("vmid",))
     _, timing = duty_runs(vdd, settings, loads, plan={duty: ("vmid",) for duty in duties}, cycles=FIT_CYCLES)
     return {
         "up_a": {point: currents[f"up_{point}"] for point in POINTS},
         "dn_a": {point: currents[f"dn_{point}"] for point in POINTS},
         "overlap_s": timing[NOMINAL_DUTY]["overlap"],
-        "balance_offset_s": settings["vmid"],
+        "balance_offset_s": errors["vmid"],
         "sample_open_s": {duty: timing[duty]["opening"] for duty in duties},
         "sample_width_s": {duty: timing[duty]["width"] for duty in duties},
         "switch_ohms": switch_resistance(vdd),
