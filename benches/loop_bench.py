@@ -133,9 +133,11 @@ def main():
         figures["model_icp_ua"] = parameters.icp * 1e6
         figures["fit_icp_ua"] = factor * parameters.icp * 1e6
 
-        # the pump's charge each cycle in the settling run, from the fitted capacitances
+        # The pump's charge each cycle in the settling run, from the fitted capacitances. The two
+        # sides are taken about the loop's static error, because a loop that settles at +48 ps
+        # never sees an early cycle.
         charges = loop_charges(time_axis, waves, edges, (parameters.c1, parameters.c2, parameters.c_node))
-        up, down, zero = charge_gain(offsets, charges)
+        up, down, zero = charge_gain(offsets - static, charges)
         figures["settling_gain_up_ua"] = up * 1e6
         figures["settling_gain_dn_ua"] = down * 1e6
         figures["settling_zero_charge_fc"] = zero * 1e15
