@@ -62,8 +62,8 @@ def fit_oscillator(bench, vdd):
 
 # OSCILLATOR OVER THE BANK
 
-# Codes 8 and 24 as well moved the fitted frequencies of codes 5 to 26 by 0.35 MHz at most at typical
-SURVEY_CODES = (0, 16, 31)
+# Codes 8 and 24 leave the fit a check on bit 4's own weight
+SURVEY_CODES = (0, 8, 16, 24, 31)
 COMPLIANCE_REACH = 0.15     # V from either rail, where the lock code's curve ends
 OUTER_STEP = 0.1            # V, largest vtune step between points beyond the window
 OUTER_LIMIT = 10e6          # Hz, largest miss of the continuations beyond the fit range
@@ -155,9 +155,15 @@ def fit_bank(measurements, vdd, limit=vco.FIT_RESIDUAL_LIMIT):
     q, _ = shape.tuning(vtunes)
 
     # BANK WITH Q HELD
+    # Bit 4 gets a weight of its own beyond the quadratic where codes on both sides of the carry
+    # leave a check on it, because its step from 15 to 16 misses the smooth law by about 2 MHz.
     offset = codes - reference
     columns = [np.ones_like(codes), codes, codes ** 2]
     names = ["p0", "p1", "p2"]
+    below_carry, above_carry = np.unique(codes[codes < 16]).size, np.unique(codes[codes >= 16]).size
+    if min(below_carry, above_carry) >= 2 and below_carry + above_carry >= 5:
+        columns.append((codes >= 16).astype(float))
+        names.append("p_msb")
     # the swing's change with code needs Q away from zero on codes besides the reference
     if np.any((offset != 0) & (np.abs(q) > 0)):
         columns.append(offset * q)
@@ -169,7 +175,8 @@ def fit_bank(measurements, vdd, limit=vco.FIT_RESIDUAL_LIMIT):
     oscillator = BankOscillator(p0=bank["p0"], p1=bank["p1"], p2=bank["p2"], vcenter=middle,
                                 q1=law["q1"], q2=law["q2"], q3=law["q3"], vlow=vlow, vhigh=vhigh,
                                 slope_low=shape.slope_low, slope_high=shape.slope_high,
-                                gain_code=bank.get("gain_code", 0.0), code_ref=float(reference))
+                                gain_code=bank.get("gain_code", 0.0), code_ref=float(reference),
+                                p_msb=bank.get("p_msb", 0.0))
 
     # The limit holds inside the fit range. Each continuation beyond it is one straight line
     # through a knee, so it is held to a looser limit of its own.
@@ -181,7 +188,7 @@ def fit_bank(measurements, vdd, limit=vco.FIT_RESIDUAL_LIMIT):
                              f"{misses[at] / 1e6:.2f} MHz")
     worst = float(misses[inside].max())
     bank = np.arange(32)
-    if not np.all(oscillator.p1 + 2 * oscillator.p2 * bank > 0):
+    if not np.all(np.diff(oscillator.centre(bank)) > 0):
         raise ValueError("the fitted bank does not fall in frequency with every code from 0 to 31")
     span = np.linspace(min(vtunes.min(), vlow), max(vtunes.max(), vhigh), 201)
     if not np.all(oscillator.tuning(span)[1] < 0):

@@ -99,6 +99,7 @@ class BankOscillator:
     sharpness: float = 30.0
     gain_code: float = 0.0      # relative change of Q per code away from code_ref
     code_ref: float = 0.0       # the code whose whole tuning curve sets Q
+    p_msb: float = 0.0          # s^2 that bit 4 adds beyond the quadratic, the carry from 15 to 16
 
     def __post_init__(self):
         if not self.vhigh > self.vlow:
@@ -117,7 +118,7 @@ class BankOscillator:
     def centre(self, code):
         """P(code), 1/f^2 at vcenter."""
         code = np.asarray(code, dtype=float)
-        return self.p0 + self.p1 * code + self.p2 * code ** 2
+        return self.p0 + self.p1 * code + self.p2 * code ** 2 + self.p_msb * (code >= 15.5)
 
     def tuning(self, vtune):
         """(Q, dQ/dvtune) with the linear continuations beyond vlow and vhigh."""
@@ -177,7 +178,7 @@ class BankOscillator:
                   "q2": self.q2, "q3": self.q3, "vlow": self.vlow, "vhigh": self.vhigh,
                   "slope_low": self.slope_low, "slope_high": self.slope_high, "tcf1": self.tcf1,
                   "tcf2": self.tcf2, "tck1": self.tck1, "tck2": self.tck2, "delay": self.delay,
-                  "gain_code": self.gain_code, "code_ref": self.code_ref}
+                  "gain_code": self.gain_code, "code_ref": self.code_ref, "p_msb": self.p_msb}
         text = " ".join(f"{key}={value:.10g}" for key, value in values.items())
         return (f".model {name} vco bank=1 {text} ratio={self.ratio} phase0={phase0:.9f} "
                 f"sharpness={self.sharpness:g}")

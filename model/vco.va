@@ -29,6 +29,7 @@ parameter real tck = 0.0;                      // relative gain change per volt 
 parameter real p0 = 2.78e-20 from (0:inf);     // s^2, 1/f^2 at code 0 and vcenter
 parameter real p1 = 2.9e-22;                   // s^2 per code
 parameter real p2 = 0.0;                       // s^2 per code^2
+parameter real p_msb = 0.0;                    // s^2 that bit 4 adds beyond the quadratic
 parameter real q1 = -1.7e-21;                  // s^2/V
 parameter real q2 = 0.0;                       // s^2/V^2
 parameter real q3 = 0.0;                       // s^2/V^3
@@ -49,7 +50,7 @@ parameter real sharpness = 30 from (0:inf);
 parameter real bit_width = 0.02 from (0:inf);  // V
 parameter real edge_guard = 5e-12 from (0:inf); // s, largest step past an fb edge, whole bank only
 
-real supply, code, x, xt, slope_low_fit, slope_high_fit, poly, fosc, fdiv, theta;
+real supply, code, msb, x, xt, slope_low_fit, slope_high_fit, poly, fosc, fdiv, theta;
 real inverse, centre, tuned, enable, remaining;
 
 analog begin
@@ -64,6 +65,7 @@ analog begin
          + 2.0 * (1 + tanh((V(b2, vss) - supply / 2) / bit_width))
          + 4.0 * (1 + tanh((V(b3, vss) - supply / 2) / bit_width))
          + 8.0 * (1 + tanh((V(b4, vss) - supply / 2) / bit_width));
+    msb = 0.5 * (1 + tanh((V(b4, vss) - supply / 2) / bit_width));
 
     if (bank == 0) begin
         // Tuning polynomial
@@ -97,7 +99,7 @@ analog begin
             x = V(vtune, vss) - vcenter;
             poly = q1 * x + q2 * x * x + q3 * x * x * x;
         end
-        centre = p0 + p1 * code + p2 * code * code;
+        centre = p0 + p1 * code + p2 * code * code + p_msb * msb;
         // A tuning voltage far beyond the fitted range could drive 1/f^2 to zero, so it is
         // floored at a quarter of the centre's.
         inverse = max(centre + (1 + gain_code * (code - code_ref)) * poly, 0.25 * centre);

@@ -114,6 +114,22 @@ def test_bank_fit_recovers_a_swing_that_changes_with_code():
             assert oscillator.kvco(code, vtune) == pytest.approx(truth.kvco(code, vtune), rel=2e-3)
 
 
+def test_bank_fit_recovers_the_carry_of_bit_4():
+    # bit 4 short of 16 steps by 2.5e-23 s^2, about 2 MHz at code 16
+    from dataclasses import replace
+    truth = replace(synthetic_bank(), p_msb=-2.5e-23)
+    oscillator, worst = fits.fit_bank(synthetic_measurements(truth), VDD)
+    assert worst < 1e3
+    assert oscillator.p_msb == pytest.approx(-2.5e-23, rel=1e-3)
+    step = truth.frequency(15, 0.6) - truth.frequency(16, 0.6)
+    assert oscillator.frequency(15, 0.6) - oscillator.frequency(16, 0.6) == pytest.approx(step, abs=1e3)
+
+    # without codes on both sides of the carry the term is left out, and the quadratic misses
+    plain, _ = fits.fit_bank({code: synthetic_measurements(truth)[code] for code in (0, 16, 31, 14)}, VDD,
+                             limit=1e9)
+    assert plain.p_msb == 0.0
+
+
 def test_bank_fit_keeps_the_reference_curve_against_noisy_codes():
     # 1.5 MHz of alternating error on the codes run at VL, vmid and VH must not bend Q
     truth = synthetic_bank()
