@@ -155,6 +155,11 @@ The logic's power is not known yet, because it has not been through the flow.
 
 Only the oscillator core is drawn (13,574 µm², see Layout). The area of the other blocks is not known yet.
 
+## Design notes
+
+- The varactors are thin-oxide sg13_lv_nmos devices drawn with the kit's rfnmos cell and simulated with its card (rfmode=1), in three slices a side (w 3, 3.3 and 5.8 µm, l 0.5 µm, two fingers). Source, drain and vtune are tied and the bulk is at ground, so they work in inversion mode. The specification names MOS accumulation varactors, but the kit's accumulation varicap (svaricap) is thick-oxide and its model stops a transient above 50 °C, so the thin-oxide device serves. Each gate is AC-coupled from the tank through cap_cmim and biased through rppd at 0.65, 0.85 or 1.10 V, so that the top slice's oxide stays within 1.32 V at the pump's limits.
+- The kit's KLayout LVS maps the rfnmos cell to rfmode=1 and a plain nmos cell to rfmode=0, and `make klvs` checks in CI that the drawn varactors, and only they, come out at rfmode=1. The plain cell at rfmode=0 would give 12 to 15% less Kvco, less than 3% of range margin at slow and fast and 1.329 V of stress at fast (doc/notes/core-varactor-card.md).
+
 ## Known limits of this release
 
 - At the crossings of the specification's ranges the loop bandwidth leaves 3.0 to 5.5 MHz (2.70 MHz with ss devices and bcs passives, 5.89 MHz with ff devices and wcs passives), because the tail reference balances only corners where process and passives move together (doc/notes/crossings-loop-bandwidth.md). The three signed-off corners meet it.
