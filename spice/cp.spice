@@ -15,7 +15,7 @@ xnenpull vbn enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * PMOS REFERENCE
 xnref vbp vbn vss vss sg13_lv_nmos w=11.7u l=3u ng=6 ; 30 uA, fingers 2.5% narrow so that up equals dn at vmid
-xpdiode vbp vbp vdd vdd sg13_lv_pmos w=24u l=2u ng=6 ; 6 fingers of 4 um at 5 uA, Vsg about 0.59 V
+xpdiode vbp vbp vdd vdd sg13_lv_pmos w=36u l=2u ng=9 ; 9 fingers of 4 um at 3.3 uA, Vsg about 0.56 V
 xpenpull vbp en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * TRIM GATES
@@ -33,12 +33,12 @@ xptrim1pull vbp1 trim1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * CURRENT SOURCES
 * The sources are single long devices, not cascodes, because at 1.14 V and VH only about
 * 0.35 V is left across the PMOS source once its switch has dropped its share.
-xnsink nsrc vbn vss vss sg13_lv_nmos w=140u l=3u ng=70 ; 70 fingers, 350 uA, so that trim1 alone gives the 410 uA that centres the loop bandwidth on the extracted oscillator
+xnsink nsrc vbn vss vss sg13_lv_nmos w=144u l=3u ng=72 ; 72 fingers, 360 uA, so that trim1 alone gives about 410 uA, two fingers more than the PMOS side to make up the NMOS source's loss at VL
 xnsink0 nsrc vbn0 vss vss sg13_lv_nmos w=12u l=3u ng=6 ; 6 fingers, 30 uA on trim0
 xnsink1 nsrc vbn1 vss vss sg13_lv_nmos w=24u l=3u ng=12 ; 12 fingers, 60 uA on trim1
-xpsource psrc vbp vdd vdd sg13_lv_pmos w=280u l=2u ng=70 ; 70 fingers, 350 uA
-xpsource0 psrc vbp0 vdd vdd sg13_lv_pmos w=24u l=2u ng=6 ; 30 uA on trim0
-xpsource1 psrc vbp1 vdd vdd sg13_lv_pmos w=48u l=2u ng=12 ; 60 uA on trim1
+xpsource psrc vbp vdd vdd sg13_lv_pmos w=420u l=2u ng=105 ; 105 fingers, 350 uA, 1.5 times the width of the first pump for 0.2 V of Vsd at slow
+xpsource0 psrc vbp0 vdd vdd sg13_lv_pmos w=36u l=2u ng=9 ; 30 uA on trim0
+xpsource1 psrc vbp1 vdd vdd sg13_lv_pmos w=72u l=2u ng=18 ; 60 uA on trim1
 
 * GATE LEVELS
 * The switches conduct in saturation, so psrc and nsrc hold still while out and dummy move and a
@@ -47,11 +47,11 @@ xpsource1 psrc vbp1 vdd vdd sg13_lv_pmos w=48u l=2u ng=12 ; 60 uA on trim1
 * within about 0.1 V while the gate drivers return their charge into it every cycle.
 xpglpupper vglp_mid vglp_mid vdd vdd sg13_lv_pmos w=400u l=0.5u ng=50 ; 8 um fingers, vglp 0.34 V at typical in DC
 xpglplower vglp vglp vglp_mid vdd sg13_lv_pmos w=400u l=0.5u ng=50
-xnglpsink vglp vbn vss vss sg13_lv_nmos w=60u l=3u ng=30 ; 30 fingers, 150 uA
+xnglpsink vglp vbn vss vss sg13_lv_nmos w=90u l=3u ng=45 ; 45 fingers, 225 uA
 xcglp vglp vss cap_cmim w=36u l=36u ; 2 pF, 18 mV step for the 36 fC of one switch gate
-xnghnlower vghn_mid vghn_mid vss vss sg13_lv_nmos w=12.5u l=0.5u ng=2 ; vghn 0.92 V at typical in DC
-xnghnupper vghn vghn vghn_mid vss sg13_lv_nmos w=12.5u l=0.5u ng=2
-xpghnsource vghn vbp vdd vdd sg13_lv_pmos w=100u l=2u ng=25 ; 25 fingers, 125 uA
+xnghnlower vghn_mid vghn_mid vss vss sg13_lv_nmos w=20u l=0.5u ng=2 ; vghn 0.92 V at typical in DC
+xnghnupper vghn vghn vghn_mid vss sg13_lv_nmos w=20u l=0.5u ng=2
+xpghnsource vghn vbp vdd vdd sg13_lv_pmos w=240u l=2u ng=60 ; 60 fingers, 200 uA
 xcghn vghn vss cap_cmim w=36u l=36u
 
 * GATE DRIVERS
@@ -81,7 +81,7 @@ xnin1 nload out ntail vss sg13_lv_nmos w=16u l=0.5u ng=8 ; 2.5 uA/um, gm/ID 16 a
 xnin2 dummy dummy ntail vss sg13_lv_nmos w=16u l=0.5u ng=8
 xpload1 nload nload vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 ; 5 uA/um, gm/ID 7.7 at L 0.5, tables/gmid_pmos.csv
 xpload2 dummy nload vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4
-xptail ptail vbp vdd vdd sg13_lv_pmos w=64u l=2u ng=16 ; 16 fingers, 80 uA
+xptail ptail vbp vdd vdd sg13_lv_pmos w=96u l=2u ng=24 ; 24 fingers, 80 uA
 xpin1 pload out ptail vdd sg13_lv_pmos w=32u l=0.5u ng=16 ; 1.25 uA/um, gm/ID 13 at L 0.5, tables/gmid_pmos.csv
 xpin2 dummy dummy ptail vdd sg13_lv_pmos w=32u l=0.5u ng=16
 xnload1 pload pload vss vss sg13_lv_nmos w=4u l=0.5u ng=2 ; 10 uA/um, gm/ID 10 at L 0.5, tables/gmid_nmos.csv
