@@ -33,7 +33,7 @@ xptrim1pull vbp1 trim1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * CURRENT SOURCES
 * The sources are single long devices, not cascodes, because at 1.14 V and VH only about
 * 0.35 V is left across the PMOS source once its switch has dropped its share.
-xnsink nsrc vbn vss vss sg13_lv_nmos w=144u l=3u ng=72 ; 72 fingers, 360 uA, so that trim1 alone gives about 410 uA, two fingers more than the PMOS side to make up the NMOS source's loss at VL
+xnsink nsrc vbn vss vss sg13_lv_nmos w=148u l=3u ng=74 ; 74 fingers, 370 uA, four more than the PMOS side, which centres the static error at every corner with trim1 alone
 xnsink0 nsrc vbn0 vss vss sg13_lv_nmos w=12u l=3u ng=6 ; 6 fingers, 30 uA on trim0
 xnsink1 nsrc vbn1 vss vss sg13_lv_nmos w=24u l=3u ng=12 ; 12 fingers, 60 uA on trim1
 xpsource psrc vbp vdd vdd sg13_lv_pmos w=420u l=2u ng=105 ; 105 fingers, 350 uA, 1.5 times the width of the first pump for 0.2 V of Vsd at slow
@@ -43,14 +43,14 @@ xpsource1 psrc vbp1 vdd vdd sg13_lv_pmos w=72u l=2u ng=18 ; 60 uA on trim1
 * GATE LEVELS
 * The switches conduct in saturation, so psrc and nsrc hold still while out and dummy move and a
 * switch-over takes no charge from out. Their on-level gates sit at vglp and vghn, about 0.26 V
-* inside each source's own drain. Each level is two wide diodes in series, which keep the level
-* within about 0.1 V while the gate drivers return their charge into it every cycle.
-xpglpupper vglp_mid vglp_mid vdd vdd sg13_lv_pmos w=400u l=0.5u ng=50 ; 8 um fingers, vglp 0.34 V at typical in DC
+* inside each source's own drain. Each level is two wide diodes in series. Their bias is set so
+* that the gate charge the drivers return every cycle moves the level by less than 20 mV.
+xpglpupper vglp_mid vglp_mid vdd vdd sg13_lv_pmos w=400u l=0.5u ng=50 ; 8 um fingers, vglp 0.29 V at slow in DC
 xpglplower vglp vglp vglp_mid vdd sg13_lv_pmos w=400u l=0.5u ng=50
-xnglpsink vglp vbn vss vss sg13_lv_nmos w=90u l=3u ng=45 ; 45 fingers, 225 uA
+xnglpsink vglp vbn vss vss sg13_lv_nmos w=90u l=3u ng=45 ; 45 fingers, 225 uA, 11 mV rise under the returned charge at slow
 xcglp vglp vss cap_cmim w=36u l=36u ; 2 pF, 18 mV step for the 36 fC of one switch gate
-xnghnlower vghn_mid vghn_mid vss vss sg13_lv_nmos w=20u l=0.5u ng=2 ; vghn 0.92 V at typical in DC
-xnghnupper vghn vghn vghn_mid vss sg13_lv_nmos w=20u l=0.5u ng=2
+xnghnlower vghn_mid vghn_mid vss vss sg13_lv_nmos w=18u l=0.5u ng=2 ; vghn 0.92 V at typical in DC, 20 um gives 0.89 V because the source above it then runs short of headroom
+xnghnupper vghn vghn vghn_mid vss sg13_lv_nmos w=18u l=0.5u ng=2
 xpghnsource vghn vbp vdd vdd sg13_lv_pmos w=240u l=2u ng=60 ; 60 fingers, 200 uA
 xcghn vghn vss cap_cmim w=36u l=36u
 
