@@ -414,6 +414,33 @@ def test_gain_runs_refuse_a_missing_or_garbled_file(monkeypatch, tmp_path):
         pump.gain_runs(VDD, {point: 0.1e-12 for point in pump.POINTS})
 
 
+def test_distinct_times_keep_the_first_of_each_repeated_time():
+    t, (values,) = pump.distinct_times([0.0, 1.0, 1.0, 1.0, 2.0], [[5.0, 6.0, 7.0, 8.0, 9.0]])
+    assert list(t) == [0.0, 1.0, 2.0]
+    assert list(values) == [5.0, 6.0, 9.0]
+
+
+def test_gain_runs_read_through_repeated_rows(monkeypatch, tmp_path):
+    gain_files(monkeypatch, tmp_path, delivered=0.9)
+    path = tmp_path / "gain_vmid.txt"
+    rows = np.loadtxt(path)
+    middle = rows.shape[0] // 2
+    np.savetxt(path, np.insert(rows, middle, np.repeat(rows[middle:middle + 1], 5, axis=0), axis=0))
+    gains = pump.gain_runs(VDD, {point: 0.1e-12 for point in pump.POINTS})
+    ratios = pump.charge_ratios(gains["vmid"], UP_CURRENT, DN_CURRENT)
+    assert list(ratios.values()) == pytest.approx([0.9] * len(pump.GAIN_OFFSETS), rel=0.02)
+
+
+def test_gain_runs_refuse_a_time_that_falls(monkeypatch, tmp_path):
+    gain_files(monkeypatch, tmp_path)
+    path = tmp_path / "gain_vmid.txt"
+    rows = np.loadtxt(path)
+    rows[[100, 101]] = rows[[101, 100]]
+    np.savetxt(path, rows)
+    with pytest.raises(ValueError):
+        pump.gain_runs(VDD, {point: 0.1e-12 for point in pump.POINTS})
+
+
 # PRESET
 
 def test_settle_time_is_the_last_exit_from_the_band():
