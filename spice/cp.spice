@@ -33,7 +33,7 @@ xptrim1pull vbp1 trim1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * CURRENT SOURCES
 * The sources are single long devices, not cascodes, because at 1.14 V and VH only about
 * 0.35 V is left across the PMOS source once its switch has dropped its share.
-xnsink nsrc vbn vss vss sg13_lv_nmos w=148u l=3u ng=74 ; 74 fingers, 370 uA, four more than the PMOS side, which centres the static error at every corner with trim1 alone
+xnsink nsrc vbn vss vss sg13_lv_nmos w=148u l=3u ng=74 ; 74 fingers, 370 uA, four more than the PMOS side to centre the static error, about 410 uA with trim1
 xnsink0 nsrc vbn0 vss vss sg13_lv_nmos w=12u l=3u ng=6 ; 6 fingers, 30 uA on trim0
 xnsink1 nsrc vbn1 vss vss sg13_lv_nmos w=24u l=3u ng=12 ; 12 fingers, 60 uA on trim1
 xpsource psrc vbp vdd vdd sg13_lv_pmos w=420u l=2u ng=105 ; 105 fingers, 350 uA, 1.5 times the width of the first pump for 0.2 V of Vsd at slow
@@ -49,7 +49,7 @@ xpglpupper vglp_mid vglp_mid vdd vdd sg13_lv_pmos w=400u l=0.5u ng=50 ; 8 um fin
 xpglplower vglp vglp vglp_mid vdd sg13_lv_pmos w=400u l=0.5u ng=50
 xnglpsink vglp vbn vss vss sg13_lv_nmos w=90u l=3u ng=45 ; 45 fingers, 225 uA, 11 mV rise under the returned charge at slow
 xcglp vglp vss cap_cmim w=36u l=36u ; 2 pF, 18 mV step for the 36 fC of one switch gate
-xnghnlower vghn_mid vghn_mid vss vss sg13_lv_nmos w=18u l=0.5u ng=2 ; vghn 0.92 V at typical in DC, 20 um gives 0.89 V because the source above it then runs short of headroom
+xnghnlower vghn_mid vghn_mid vss vss sg13_lv_nmos w=18u l=0.5u ng=2 ; vghn 0.92 V at typical in DC, about 14 mV lower for each um wider
 xnghnupper vghn vghn vghn_mid vss sg13_lv_nmos w=18u l=0.5u ng=2
 xpghnsource vghn vbp vdd vdd sg13_lv_pmos w=240u l=2u ng=60 ; 60 fingers, 200 uA
 xcghn vghn vss cap_cmim w=36u l=36u

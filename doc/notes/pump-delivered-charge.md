@@ -31,8 +31,8 @@ Ratios from 25 to 200 ps either way at VL, vmid and VH (schematic, hand runs of 
 
 In attempt 4 the levels were still the weak point. In hand runs of six cycles of ±150 ps after two zero cycles at slow (no varactor load, repeated-pulse deck), vglp settled 17 mV above its DC level and vghn 30 mV below, and the static current deck at slow put vglp at 0.34 V, which left the PMOS source 0.19 V at VH and up at 313 uA against 336 uA for dn.
 
-- Attempt 5 raised the vglp sink to 225 uA with the same diodes, which lowers vglp to 0.29 V at slow in DC and cuts its rise under the gate charge to 11 mV. The vghn source went to 200 uA with the diodes widened to keep the density, and vghn then fell by 16 mV instead of 30 mV. Up at VH at slow rose to 326 uA. Every PMOS device on vbp (the diode, sources, trims, the vghn source and the buffer tail) was then made 1.5 times wider at the same current, which gave 335 uA. The pump bench put the static error at one sign at every corner (up ahead), and the vghn level had dropped to 0.89 V in DC because its 200 uA source ran short of headroom, which cost the down side at VH about 2%.
-- Attempt 6 narrowed the vghn diodes to 18 um (0.92 V at typical in DC, 14 um gives 0.99 V) and added two NMOS source fingers (74), which moves the static error by about 20 ps towards zero. The slow corner is now centred (-13.5, 6.8 and 26.8 ps at VL, vmid and VH).
+- Attempt 5 raised the vglp sink to 225 uA with the same diodes, which lowers vglp to 0.29 V at slow in DC and cuts its rise under the gate charge to 11 mV. The vghn source went to 200 uA with the diodes widened to keep the density, and vghn then fell by 16 mV instead of 30 mV. Up at VH at slow rose to 326 uA. Every PMOS device on vbp (the diode, sources, trims, the vghn source and the buffer tail) was then made 1.5 times wider at the same current, which gave 335 uA. The pump bench put the static error at one sign at every corner (up ahead), and the wider vghn diodes had put vghn at 0.89 V in DC, which cost the down side at VH about 2%.
+- Attempt 6 narrowed the vghn diodes to 18 um (0.92 V at typical in DC, about 14 mV more for each um narrower) and added two NMOS source fingers (74), which moves the static error by about 20 ps towards zero. The slow corner is now centred (-13.5, 6.8 and 26.8 ps at VL, vmid and VH).
 
 The up source now has the headroom it lacked, so the mismatch at slow is dn ahead by 2 to 5% where it was up behind by 7%. The delivered ratio of the down side for short pulses at slow is what remains low (0.87 at 25 ps at VL and VH), the figure attempt 5 held at 0.89 with two fewer NMOS fingers.
 
