@@ -57,6 +57,9 @@ COLUMNS = ["v(ref_buf)", "v(fb)", "v(up)", "v(dn)", "v(c1)", "v(pump_out)", "v(v
 # Delivered charge gain. Each offset cycle follows a zero-offset cycle, its reference, and the
 # charge is the channel current of the two output switches, so no probe enters the pump.
 GAIN_OFFSETS = (-25e-12, 25e-12, -50e-12, 50e-12, -100e-12, 100e-12, -200e-12, 200e-12, -1e-9, 1e-9)
+# The model's fit takes +-50 and +-200 ps for the small-signal gain and +-1 ns for acquisition,
+# which keeps its gain runs at 14 cycles instead of 22
+FIT_GAIN_OFFSETS = (-50e-12, 50e-12, -200e-12, 200e-12, -1e-9, 1e-9)
 GAIN_WINDOW_LEAD = 1.5e-9  # a cycle's charge is counted from this long before its ref edge
 # At the 20 ps step the 25 ps points move by up to 4% from edge timing and charge error,
 # at 10 ps they lie within 0.6% of a 5 ps run.
@@ -607,10 +610,10 @@ def static_errors(vdd, loads, points=POINTS):
     return errors, settings
 
 
-def gain_runs(vdd, loads):
+def gain_runs(vdd, loads, offsets=GAIN_OFFSETS):
     """{point: {offset: delivered charge per second of phase error (A)}} from one gain run a point."""
     folder = simrun.workdir(BENCH)
-    sequence = gain_sequence()
+    sequence = gain_sequence(offsets)
     jobs = []
     for point in POINTS:
         deck = transient_deck(vdd, point, sequence, f"gain_{point}.txt", varactor_load=loads[point],
@@ -800,7 +803,8 @@ def loop_fits(vdd, duties=DUTIES):
     at the PFD inputs. sample_open_s, sample_width_s: the sampling
     pulse from the rising ref edge at the PFD input, by duty. switch_ohms: the sampling switch
     held on, at VL, vmid and VH. charge_gain_a: the delivered charge per second of phase error
-    at VL, vmid and VH, by signed offset (positive when fb lags), every value positive.
+    at VL, vmid and VH, by signed offset of FIT_GAIN_OFFSETS (positive when fb lags), every
+    value positive.
     """
     if NOMINAL_DUTY not in duties:
         raise ValueError(f"duties {duties} leave out the nominal {NOMINAL_DUTY}")
@@ -816,7 +820,7 @@ def loop_fits(vdd, duties=DUTIES):
         "sample_open_s": {duty: timing[duty]["opening"] for duty in duties},
         "sample_width_s": {duty: timing[duty]["width"] for duty in duties},
         "switch_ohms": switch_resistance(vdd),
-        "charge_gain_a": gain_runs(vdd, loads),
+        "charge_gain_a": gain_runs(vdd, loads, FIT_GAIN_OFFSETS),
     }
 
 

@@ -274,3 +274,99 @@ core and the logic, which ran a clean-clone sign-off of its own.
        tests/test_rfmode_check.py; the vco, core and model benches on the
        extraction; signoff/pending row vco_core_varactor_cell says why
        signoff's LVS cannot show it (closed)
+   * - G2
+     - The sampled model ran hot. A loop-gain factor fitted to each settling
+       run gave the transistor loop 0.89, 0.78 and 0.87 of the model's gain,
+       and its agreement (5.7, 18.2 and 9.4%) was printed but not judged.
+     - serious
+     - The model takes its pump gain from the pump bench's delivered charge
+       (charge_gain_a), with a knee that keeps the charge at 1 ns. The
+       filter node's load from the pump and the hold, and the divider delay,
+       are in both models. The loop bench fits one factor to the settling
+       run and prints bw_fit_mhz, and both models' agreement is printed under
+       agreement_pct (doc/notes/model-loop-gain.md). The loop was re-centred
+       on the delivered gain (doc/notes/loop-recentring.md).
+     - loop bench at every corner: model_agreement (both models) and the
+       stretch row loop_bandwidth_settling; model bench loop_bandwidth and
+       phase_margin; tests/test_loop.py (factor recovered from known
+       trajectories) (RECENTRE_STATUS)
+   * - G4
+     - The tank's route from the core to the buffer and the first divider was
+       loaded nowhere once the core was drawn.
+     - moderate
+     - spice/tank_route.spice: 6 fF of TopMetal2 a side to the buffer and 6 fF
+       to the first divider, named for their wires, in the top netlist and in
+       every deck that loads the tank (doc/notes/core-tank-route.md).
+     - vco bench range rows at every corner, core bench (closed)
+   * - G5
+     - The merged extraction left as=0 on all but one varactor finger, and the
+       kit recomputed their areas, so vtune carried about 29 instead of 19 pm²
+       of junction.
+     - minor
+     - layout/merge_fingers.py writes a zero extracted area as 1e-24 m², so
+       the extracted areas stand (16.1 pm² on vtune with the rfnmos cell).
+     - tests/test_merge_fingers.py (closed)
+   * - G6
+     - doc/crossings.md came from the schematic core with 370 µA.
+     - minor
+     - `make crossings` runs on the extracted core (SARFWD_EXTRACTED=1) and
+       the present pump.
+     - doc/crossings.md and the pending row crossings_loop_bandwidth
+       (CROSSINGS_STATUS)
+   * - G7
+     - The datasheet did not say that the varactors are thin-oxide
+       inversion-mode NMOS rather than accumulation-mode devices.
+     - minor
+     - The datasheet's design notes give the device, its mode, its cell and
+       the reason.
+     - datasheet (closed)
+   * - H1
+     - benches/shared_runs.py handed one bench's deck results to later
+       benches, corners and faults' copies within a sign-off run.
+     - serious
+     - Removed with its tests and note. Every bench, corner, sample and
+       fault's copy simulates each deck that its rows need.
+     - .ci/run with no shared runs (closed)
+   * - H2
+     - The CPU budget was judged on the machine at hand, whose speed moves the
+       same work by a factor of 2.4.
+     - moderate
+     - The README's ledger gives the final run's CPU minutes by bench with the
+       CPU s of vco_tran_c10 at typical, so that it can be scaled.
+     - README ledger (closed)
+   * - H3
+     - The pump delivered 0.82 to 0.94 of its DC current per unit of phase
+       error, because the dummy node slewed while one switch pointed at out
+       and the on-switch in triode let its source node follow out.
+     - serious
+     - The switches conduct in saturation with gates driven between the rails
+       and biased levels, and dummy has 2 pF (doc/notes/pump-delivered-charge.md).
+       PUMP_STATUS The model takes the delivered charge in every case.
+     - pump bench charge_gain_* at every corner, point, side and offset;
+       tests/test_pump.py (PUMP_CLOSE)
+   * - H4
+     - The README's results came late and its CPU section kept eight ledgers.
+     - minor
+     - The README opens with the IP, its block diagram and its results, and
+       keeps one ledger from the final run.
+     - README (closed)
+   * - H5
+     - At VH and slow the down side delivered 0.69 to 0.71 against 0.82 to
+       0.85 up.
+     - serious
+     - The mend of H3, run at VL, vmid and VH at every corner.
+     - pump bench at VL, vmid and VH (H5_STATUS)
+   * - H6
+     - At ±1 ns the pump delivered 0.74 to 0.80 and the error carried into the
+       next cycle, while the model's lock time assumed the DC current.
+     - serious
+     - The mend of H3. The behavioural pump keeps the 25 to 200 ps gain up to
+       a knee and a lower gain beyond it, so that its charge at 1 ns equals
+       the pump bench's (fit_cp_gain_cover_pct).
+     - pump bench at ±1 ns; model bench lock_us (closed)
+   * - H7
+     - A probe at the output over one cycle reads about 2.5% low.
+     - moderate
+     - The pump bench integrates the channel current of the output switches
+       over each reference period.
+     - tests/test_pump.py with a known charge on each side (closed)

@@ -55,7 +55,7 @@ def nominal_model(vdd=1.2):
                                 slope_low=-1.1426e-21, slope_high=-5.845e-22, delay=0.55e-9)
     parameters = {
         "cp": {"icp": 372e-6, "mismatch": -0.0166},
-        "lpf": {"r_zero": 6.8e3, "c_integral": 40.1e-12, "c_pole": 1.52e-12},
+        "lpf": {"r_zero": 7.48e3, "c_integral": 40.1e-12, "c_pole": 1.52e-12},
         "sh": {"width": 0.594e-9, "c_hold": 0.576e-12, "r_switch": 307.0, "delay": 0.272e-9},
         "pfd": {"reset_delay": 0.392e-9, "flop_delay": 80e-12},
         "window": {"hi_on": 0.8022 * vdd / 1.2, "hi_off": 0.7952 * vdd / 1.2,

@@ -599,7 +599,8 @@ def stub_runs(monkeypatch, dn_vh=290e-6, spur_d60=-70.0, preset=None):
     gains[-1e-9] = 0.8 * 290e-6
     gains[1e-9] = 0.7 * 300e-6
     gains[-25e-12] = 0.96 * 290e-6
-    monkeypatch.setattr(pump, "gain_runs", lambda vdd, loads: {point: dict(gains) for point in pump.POINTS})
+    monkeypatch.setattr(pump, "gain_runs", lambda vdd, loads, offsets=pump.GAIN_OFFSETS:
+                        {point: {offset: gains[offset] for offset in offsets} for point in pump.POINTS})
 
 
 def test_main_prints_every_figure(monkeypatch, capsys):
@@ -664,7 +665,7 @@ def test_mismatch_sample_prints_the_static_error_without_the_spur(monkeypatch, c
     monkeypatch.setattr(pump, "oscillator_gain", lambda vdd: pytest.fail("no oscillator fit in a sample"))
     monkeypatch.setattr(pump, "preset_runs", lambda vdd: pytest.fail("no preset run in a sample"))
     monkeypatch.setattr(pump, "pump_currents", lambda vdd: pytest.fail("no pump currents in a sample"))
-    monkeypatch.setattr(pump, "gain_runs", lambda vdd, loads: pytest.fail("no gain runs in a sample"))
+    monkeypatch.setattr(pump, "gain_runs", lambda vdd, loads, offsets=None: pytest.fail("no gain runs in a sample"))
     pump.main()
     printed = capsys.readouterr().out
     assert "phase_error_ps = 10" in printed
@@ -688,4 +689,4 @@ def test_loop_fits_returns_si_units_without_the_oscillator(monkeypatch):
     assert fits["sample_width_s"][0.5] == pytest.approx(0.6e-9)
     assert fits["switch_ohms"]["vmid"] == pytest.approx(390.0)
     assert fits["charge_gain_a"]["vh"][-1e-9] == pytest.approx(232e-6)
-    assert set(fits["charge_gain_a"]["vl"]) == set(pump.GAIN_OFFSETS)
+    assert set(fits["charge_gain_a"]["vl"]) == set(pump.FIT_GAIN_OFFSETS)
