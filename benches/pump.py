@@ -58,8 +58,10 @@ COLUMNS = ["v(ref_buf)", "v(fb)", "v(up)", "v(dn)", "v(c1)", "v(pump_out)", "v(v
 # charge is the channel current of the two output switches, so no probe enters the pump.
 GAIN_OFFSETS = (-25e-12, 25e-12, -50e-12, 50e-12, -100e-12, 100e-12, -200e-12, 200e-12, -1e-9, 1e-9)
 # The model's fit takes +-50 and +-200 ps for the small-signal gain and +-1 ns for acquisition,
-# which keeps its gain runs at 14 cycles instead of 22
+# which keeps its gain runs at 14 cycles instead of 22. At a 20 ps step these points lay within
+# 0.53% of the 10 ps run (slow, vmid) at less than half its CPU time.
 FIT_GAIN_OFFSETS = (-50e-12, 50e-12, -200e-12, 200e-12, -1e-9, 1e-9)
+FIT_GAIN_TIME_STEP = 20e-12
 GAIN_WINDOW_LEAD = 1.5e-9  # a cycle's charge is counted from this long before its ref edge
 # At the 20 ps step the 25 ps points move by up to 4% from edge timing and charge error,
 # at 10 ps they lie within 0.6% of a 5 ps run.
@@ -610,14 +612,14 @@ def static_errors(vdd, loads, points=POINTS):
     return errors, settings
 
 
-def gain_runs(vdd, loads, offsets=GAIN_OFFSETS):
+def gain_runs(vdd, loads, offsets=GAIN_OFFSETS, step=GAIN_TIME_STEP):
     """{point: {offset: delivered charge per second of phase error (A)}} from one gain run a point."""
     folder = simrun.workdir(BENCH)
     sequence = gain_sequence(offsets)
     jobs = []
     for point in POINTS:
         deck = transient_deck(vdd, point, sequence, f"gain_{point}.txt", varactor_load=loads[point],
-                              currents=SWITCH_CURRENTS, step=GAIN_TIME_STEP)
+                              currents=SWITCH_CURRENTS, step=step)
         jobs.append((f"gain_{point}", deck, ()))
     simrun.run_many(BENCH, jobs)
     gains = {}
@@ -820,7 +822,7 @@ def loop_fits(vdd, duties=DUTIES):
         "sample_open_s": {duty: timing[duty]["opening"] for duty in duties},
         "sample_width_s": {duty: timing[duty]["width"] for duty in duties},
         "switch_ohms": switch_resistance(vdd),
-        "charge_gain_a": gain_runs(vdd, loads, FIT_GAIN_OFFSETS),
+        "charge_gain_a": gain_runs(vdd, loads, FIT_GAIN_OFFSETS, FIT_GAIN_TIME_STEP),
     }
 
 

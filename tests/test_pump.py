@@ -599,7 +599,7 @@ def stub_runs(monkeypatch, dn_vh=290e-6, spur_d60=-70.0, preset=None):
     gains[-1e-9] = 0.8 * 290e-6
     gains[1e-9] = 0.7 * 300e-6
     gains[-25e-12] = 0.96 * 290e-6
-    monkeypatch.setattr(pump, "gain_runs", lambda vdd, loads, offsets=pump.GAIN_OFFSETS:
+    monkeypatch.setattr(pump, "gain_runs", lambda vdd, loads, offsets=pump.GAIN_OFFSETS, step=None:
                         {point: {offset: gains[offset] for offset in offsets} for point in pump.POINTS})
 
 
@@ -665,7 +665,7 @@ def test_mismatch_sample_prints_the_static_error_without_the_spur(monkeypatch, c
     monkeypatch.setattr(pump, "oscillator_gain", lambda vdd: pytest.fail("no oscillator fit in a sample"))
     monkeypatch.setattr(pump, "preset_runs", lambda vdd: pytest.fail("no preset run in a sample"))
     monkeypatch.setattr(pump, "pump_currents", lambda vdd: pytest.fail("no pump currents in a sample"))
-    monkeypatch.setattr(pump, "gain_runs", lambda vdd, loads, offsets=None: pytest.fail("no gain runs in a sample"))
+    monkeypatch.setattr(pump, "gain_runs", lambda vdd, loads, offsets=None, step=None: pytest.fail("no gain runs in a sample"))
     pump.main()
     printed = capsys.readouterr().out
     assert "phase_error_ps = 10" in printed
