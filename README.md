@@ -221,13 +221,16 @@ make test    # installs the Python packages, compiles the oscillator model and t
 
 ## Design notes
 
-- The varactors are sg13_lv_nmos devices with rfmode=1. The kit's accumulation varactor is thick-oxide and its model stops a transient above 50 °C, so the thin-oxide NMOS serves. Their gates are AC-coupled from the tank through cap_cmim and biased through rppd at 0.65, 0.85 and 1.10 V (taps 13, 17 and 22 of the bias string), so that the top slice's oxide stays within 1.32 V with vtune at the pump's limits (doc/notes/vco-gate-stress-rails.md, doc/notes/vco-kvco-flatness.md).
-- The pump's reference forces VDD/2 across an rppd resistor of the same type as R1, so Icp·R1 moves only with VDD. The oscillator tail has a reference of its own, a diode's Vgs across rppd, which moves less over corners than VDD/R and keeps the tank amplitude and Kvco closer together (doc/notes/vco-kvco-corners.md). The untrimmed pump current is 410 µA, which centres the loop bandwidth on the extracted oscillator's Kvco (doc/notes/loop-bandwidth-centring.md, doc/notes/loop-bandwidth-extracted.md).
+- The varactors are sg13_lv_nmos devices drawn with the kit's rfnmos cell and simulated with its card (rfmode=1). The kit's accumulation varactor is thick-oxide and its model stops a transient above 50 °C, so the thin-oxide NMOS serves, in inversion mode. Their gates are AC-coupled from the tank through cap_cmim and biased through rppd at 0.65, 0.85 and 1.10 V (taps 13, 17 and 22 of the bias string), so that the top slice's oxide stays within 1.32 V with vtune at the pump's limits (doc/notes/vco-gate-stress-rails.md, doc/notes/vco-kvco-flatness.md). signoff's LVS cannot tell the rfnmos cell from a plain one, so `make klvs` runs the kit's KLayout LVS on the core in CI and checks that the varactors, and only they, come out at rfmode=1 (doc/notes/core-varactor-card.md).
+- The pump steers its current with switches held in saturation. Their gates swing between the rails and biased levels (vglp and vghn), so the source nodes stay still while out and dummy move, and dummy has 2 pF. The pump delivers 0.87 to 1.02 of its DC current per unit of phase error from 25 to 200 ps at every corner, against 0.67 to 0.99 before, short of the 0.95 to 1.05 aimed for after six recorded attempts (doc/notes/pump-delivered-charge.md).
+- The model takes its pump gain from the delivered charge, not the DC current, and the loop was re-centred on it through R1 (7.48 kΩ) with Icp kept at 410 µA untrimmed, because more current would take the PMOS source's headroom at the slow corner (doc/notes/model-loop-gain.md, doc/notes/loop-recentring.md). The pump's reference forces VDD/2 across an rppd resistor of the same type as R1, so Icp·R1 moves only with VDD. The oscillator tail has a reference of its own, a diode's Vgs across rppd, which moves less over corners than VDD/R and keeps the tank amplitude and Kvco closer together (doc/notes/vco-kvco-corners.md).
+- The tank's route to the output buffer and the first divider is loaded with 12 fF a side of estimated TopMetal2 (spice/tank_route.spice, doc/notes/core-tank-route.md) until those blocks are drawn.
+- The bank fit gives bit 4 a weight of its own beyond the quadratic in the code, from codes 0, 8, 16, 24 and 31 and the lock code, because with the rfnmos varactors and the scaled bank the carry from 15 to 16 missed the quadratic by up to 3.3 MHz.
 - The filter and the hold node are preset from switched rppd dividers of their own, so the preset no longer loads the bias string (doc/notes/preset-source.md).
 - The divide-by-6 ring corrects itself from its two illegal states (doc/notes/div-illegal-states.md).
 - Drift tracking waits 256 cycles after the start of acquisition, as after a step, because C1 swings below VL while the loop pulls in from the free-running phase, and an early step put the loop one code off (doc/notes/acquire-bank-step.md).
 - The behavioural blocks of the logic runs are leaner than those of the settling run, and the oscillator bounds its step at each fb edge, so a 200 µs ramp steps at the reference rate (doc/notes/model-logic-run-cost.md).
-- The extracted core is Magic's netlist with its identical fingers merged into devices with m, which halves the core's CPU time and gives the same frequencies. The rppd bodies come out on floating nodes, so every run has 1 TΩ from each node to ground (doc/notes/core-floating-bodies.md). Magic does not carry rfmode, and signoff puts rfmode=1 back on the varactors from the schematic, finger by finger (doc/notes/core-varactor-extraction.md).
+- The extracted core is Magic's netlist with its identical fingers merged into devices with m, which halves the core's CPU time and gives the same frequencies. The rppd bodies come out on floating nodes, so every run has 1 TΩ from each node to ground (doc/notes/core-floating-bodies.md). Magic does not carry rfmode, and signoff puts rfmode=1 back on the varactors from the schematic, finger by finger (doc/notes/core-varactor-extraction.md). A finger with no extracted source area keeps a token 1e-24 m², so the kit's subcircuit does not recompute its junctions from w and ng.
 - The bank switches are contacted on half of each finger only, sources below and drains above, which cut the coupling across bit 4's switch from 8.2 to 1.2 fF. The diffusion this leaves uncontacted may add about 3.5% to the switch's on-resistance, which the capacitance-only extraction does not show (doc/notes/core-bank-parasitics.md).
 - Design failures met on the way are kept in doc/notes/, and the review findings with the test that covers each are in doc/design_review.rst.
 
