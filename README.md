@@ -202,11 +202,11 @@ Writes are taken on a rising ref_clk edge while we is high. rdata follows addr w
 
 ## Drawn oscillator core
 
-layout/vco_core.py draws the core with gdstk from the kit's PCells, which it generates through the klayout module (`make gds` writes build/gds/vco_core.gds, which is never committed). The pair is one ABBA row of four units of 30 µm, the tank runs on TopMetal1 with TopMetal2 over it to the coil's landing at the top edge, the varactor slices and the bank are mirrored about the centre line, each bank switch sits between its two capacitors, the tail mirror lies at the bottom away from the tank, and a substrate ring and tap strips hold vss. The coil stays outside the cell as its pi model. doc/plots/vco_core_layout.png is drawn from the GDS by the same script (`python3 layout/vco_core.py GDS --png PNG`).
+layout/vco_core.py draws the core with gdstk from the kit's PCells, which it generates through the klayout module (`make gds` writes build/gds/vco_core.gds, which is never committed). The pair is one ABBA row of four units of 30 µm, the tank runs on TopMetal1 with TopMetal2 over it to the coil's landing at the top edge, the varactor slices and the bank are mirrored about the centre line, each bank switch sits between its two capacitors, the tail mirror lies at the bottom away from the tank, and a substrate ring and tap strips hold vss. Each varactor is the kit's rfnmos cell with its own guard ring, and the substrate ring's diffusion is broken for 1 µm so that the kit's LVS does not take the whole core for an RF device. The coil stays outside the cell as its pi model. doc/plots/vco_core_layout.png is drawn from the GDS by the same script (`python3 layout/vco_core.py GDS --png PNG`).
 
 signoff/vco_core.toml (kind analog) checks the cell alone with the kit's KLayout DRC deck, Magic and Netgen for LVS, and Magic's extraction with capacitance only, and runs the core bench (benches/core.py) on the extraction with the coil model, the bias block, and the output buffer and the first divider as load. `make pex` takes Magic's netlist (`signoff extract`, one line a finger) and writes build/pex/vco_core.spice with each set of identical fingers as one device with m, which both configurations simulate through their `extracted` key. It gives the same frequencies as Magic's own netlist to 0.1 MHz, and the core bench takes 0.5 CPU minutes a corner on it against 0.85 on Magic's. Every simulation runs with `.options rshunt=1e12`, because the extraction leaves each rppd body on a floating node and one run on it diverged (doc/notes/core-floating-bodies.md).
 
-At typical, extraction moved the range down by 2.7% at the bottom and 5.3% at the top (core bench, hand runs), and Kvco down by about a tenth (doc/notes/core-extraction-shift.md). The bank was redrawn to halve the parasitics on its bit nodes (doc/notes/core-bank-parasitics.md), bit 4's units went from 2.53 to 2.48 µm to restore the carry from code 15 to 16, the fixed capacitor was re-centred from 170 to 148 fF, and the pump's untrimmed current went from 370 to 410 µA to keep the loop bandwidth inside its limits (doc/notes/loop-bandwidth-extracted.md).
+At typical, extraction moved the range down by 2.7% at the bottom and 5.3% at the top (core bench, hand runs), and Kvco down by about a tenth (doc/notes/core-extraction-shift.md). The bank was redrawn to halve the parasitics on its bit nodes (doc/notes/core-bank-parasitics.md), bit 4's units went from 2.53 to 2.48 µm to restore the carry from code 15 to 16, the fixed capacitor was re-centred from 170 to 148 fF, and the pump's untrimmed current went from 370 to 410 µA to keep the loop bandwidth inside its limits (doc/notes/loop-bandwidth-extracted.md). With the rfnmos varactors and the route load, the bank's capacitors were scaled by 6% in area (bit 4's units 2.555 µm) and the fixed capacitor went to 136 fF (doc/notes/core-varactor-card.md).
 
 ## Getting started
 
@@ -217,7 +217,7 @@ make loop    # installs the Python packages, compiles the oscillator model, draw
 make test    # installs the Python packages, compiles the oscillator model and the logic for d_cosim, runs the tests
 ```
 
-`make gds` draws the core and `make pex` extracts it. `make vco`, `make pump`, `make model`, `make cycles`, `make logic`, `make drift` and `make reset` run the other benches at typical, `make model` also draws the cold start at typical (doc/plots/start_typical.png), `make core` runs the drawn core's own sign-off, and `make signoff` runs both sign-offs. A hand run of a bench outside signoff (`python3 benches/vco.py`) simulates the schematic core, or the extracted one with SARFWD_EXTRACTED=1. The benches that run the model build the compiled oscillator and the logic's library themselves when a fresh clone lacks them. The tests lint the logic with `verilator --lint-only -Wall`, read and synthesise it with Yosys's read_slang, and run a short functional test of it in Icarus. `make crossings` runs the model, pump and vco benches at the crossings of the specification's ranges (outside CI) and writes doc/crossings.md. CI (.ci/run) installs what it uses, runs `make test`, builds the GDS and the extracted netlist, then runs `signoff run` on signoff/vco_core.toml and on signoff/sarfwd.toml, prints their CPU minutes, and fails on SIGNOFF FAIL or ERROR from either.
+`make gds` draws the core, `make pex` extracts it, and `make klvs` runs the kit's KLayout LVS on it and checks the varactors' rfmode. `make vco`, `make pump`, `make model`, `make cycles`, `make logic`, `make drift` and `make reset` run the other benches at typical, `make model` also draws the cold start at typical (doc/plots/start_typical.png), `make core` runs the drawn core's own sign-off, and `make signoff` runs both sign-offs. A hand run of a bench outside signoff (`python3 benches/vco.py`) simulates the schematic core, or the extracted one with SARFWD_EXTRACTED=1. The benches that run the model build the compiled oscillator and the logic's library themselves when a fresh clone lacks them. The tests lint the logic with `verilator --lint-only -Wall`, read and synthesise it with Yosys's read_slang, and run a short functional test of it in Icarus. `make crossings` runs the model, pump and vco benches at the crossings of the specification's ranges (outside CI) and writes doc/crossings.md. CI (.ci/run) installs what it uses, runs `make test`, builds the GDS and the extracted netlist, runs `make klvs`, then runs `signoff run` on signoff/vco_core.toml and on signoff/sarfwd.toml, prints their CPU minutes, and fails on SIGNOFF FAIL or ERROR from either.
 
 ## Design notes
 
