@@ -3,17 +3,8 @@ import re
 import sys
 from pathlib import Path
 
-MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
-SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]?)$")
-
-
-def number(text):
-    found = NUMBER.match(text)
-    unit = found.group(2).lower() if found else None
-    if unit not in SCALE:
-        raise ValueError(f"value {text!r} not understood")
-    return float(found.group(1)) * SCALE[unit]
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from merge_fingers import MOS, number  # noqa: E402
 
 
 def joined(text):
