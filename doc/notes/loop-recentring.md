@@ -26,4 +26,12 @@ The trim keeps its four steps, so a part can still be moved by ±7% or ±15% fro
 
 ## After
 
-FIGURES_AFTER
+Runs of commit adb8409 (`signoff sim signoff/sarfwd.toml model loop pump cycles --corner typical,slow,fast`, extracted core, schematic blocks). The sign-off figures of the final commit are in the README.
+
+| Corner | bw_mhz (model) | pm_deg, least | bw_fit_mhz (settling) | loop-gain factor | agreement, behavioural / sampled (%) |
+|---|---|---|---|---|---|
+| typical | 3.55 to 5.15 | 56.8 | 4.58 | 0.98 | 3.0 / 4.5 |
+| slow | 3.35 to 4.92 | 55.7 | 4.03 | 0.92 | 6.9 / 11.3 |
+| fast | 3.67 to 5.02 | 57.4 | 4.55 | 1.00 | 4.0 / 8.1 |
+
+The fitted R1 is 7.44, 8.34 and 6.63 kΩ at typical, slow and fast. Every case lies 11% or more above 3.0 MHz and 6% or more below 5.5 MHz. The settling run at slow still carries 0.92 of the sampled model's gain, from the up side's loss over pulses that follow each other (doc/notes/model-loop-gain.md), so its bandwidth sits 8% below the model's at the same operating point. The pump's static error (16.9, 26.4 and 21.2 ps), spur (-70.4, -66.1 and -73.4 dBc) and the cycles bench's correction (3.63, 2.04 and 5.43 mV) stay met with the larger R1.
