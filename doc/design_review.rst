@@ -9,8 +9,10 @@ in the project today. The runs named here are those of the clean-clone sign-off
 runs of commits 52b8b48, 17313b5, 297e237 and 9e01268, which gave every row the same figure, with the oscillator core extracted from its layout. Findings R1 to R14 come from the first review. S1 and S2
 come from a second reading of the plan, in which nothing was simulated. F1 to
 F8 come from a review of the first closed loop, which read every netlist and
-bench and ran one preset case of its own. G3 comes from a review of the drawn
-core and the logic, which ran a clean-clone sign-off of its own.
+bench and ran one preset case of its own. G1 to G7 come from a review of the
+drawn core and the logic, which ran a clean-clone sign-off of its own. H1 to H7
+come from a review of the room made in CI, which ran the pump's balance deck
+with a current probe at its output.
 
 .. list-table::
    :header-rows: 1
@@ -289,7 +291,7 @@ core and the logic, which ran a clean-clone sign-off of its own.
      - loop bench at every corner: model_agreement (both models) and the
        stretch row loop_bandwidth_settling; model bench loop_bandwidth and
        phase_margin; tests/test_loop.py (factor recovered from known
-       trajectories) (RECENTRE_STATUS)
+       trajectories) (closed: both models within 20% at every corner, bw_fit_mhz and every loop_bandwidth case inside 3.0 to 5.5 MHz after re-centring through R1)
    * - G4
      - The tank's route from the core to the buffer and the first divider was
        loaded nowhere once the core was drawn.
@@ -312,7 +314,7 @@ core and the logic, which ran a clean-clone sign-off of its own.
      - `make crossings` runs on the extracted core (SARFWD_EXTRACTED=1) and
        the present pump.
      - doc/crossings.md and the pending row crossings_loop_bandwidth
-       (CROSSINGS_STATUS)
+       (open: the bandwidth still leaves its limits at some crossings, see the pending row)
    * - G7
      - The datasheet did not say that the varactors are thin-oxide
        inversion-mode NMOS rather than accumulation-mode devices.
@@ -341,9 +343,9 @@ core and the logic, which ran a clean-clone sign-off of its own.
      - serious
      - The switches conduct in saturation with gates driven between the rails
        and biased levels, and dummy has 2 pF (doc/notes/pump-delivered-charge.md).
-       PUMP_STATUS The model takes the delivered charge in every case.
+       After six recorded attempts it delivers 0.87 to 1.02 of its DC current from 25 to 200 ps, short of the 0.95 to 1.05 asked for, and the best figures stand in signoff/pending (pump_delivered_charge). The model takes the delivered charge in every case.
      - pump bench charge_gain_* at every corner, point, side and offset;
-       tests/test_pump.py (PUMP_CLOSE)
+       tests/test_pump.py (open: target not met, see the pending row)
    * - H4
      - The README's results came late and its CPU section kept eight ledgers.
      - minor
@@ -355,7 +357,7 @@ core and the logic, which ran a clean-clone sign-off of its own.
        0.85 up.
      - serious
      - The mend of H3, run at VL, vmid and VH at every corner.
-     - pump bench at VL, vmid and VH (H5_STATUS)
+     - pump bench at VL, vmid and VH (open with H3: the down side at VH and slow delivers 0.88 to 0.91)
    * - H6
      - At ±1 ns the pump delivered 0.74 to 0.80 and the error carried into the
        next cycle, while the model's lock time assumed the DC current.
