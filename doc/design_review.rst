@@ -357,7 +357,7 @@ with a current probe at its output.
        0.85 up.
      - serious
      - The mend of H3, run at VL, vmid and VH at every corner.
-     - pump bench at VL, vmid and VH (open with H3: the down side at VH and slow delivers 0.88 to 0.91)
+     - pump bench at VL, vmid and VH (open with H3: at slow the down side delivers 0.87 to 0.91 at VH, against 0.70 to 0.75 before)
    * - H6
      - At ±1 ns the pump delivered 0.74 to 0.80 and the error carried into the
        next cycle, while the model's lock time assumed the DC current.
