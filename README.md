@@ -25,7 +25,7 @@ sarfwd is the forwarded-clock PLL of a die-to-die link in IHP SG13G2. It makes t
 
 ## Results
 
-Figures from one run of .ci/run on a clean clone of main at commit 52b8b48 (`signoff run` on signoff/vco_core.toml and on signoff/sarfwd.toml). Clean-clone runs of e389237, c7adfa0, ffe4fbc, a4a48a7, 17313b5, 297e237 and 9e01268, whose benches and circuits are the same, gave every row and check the same figure (the last four share decks that several benches build alike, which changes no figure). The oscillator core is its extraction from the layout, capacitance only, and every other block is its schematic with estimated wire loads. The vco, pump and cycles benches are transistor runs. The model bench fits the loop model at each corner from short transistor runs and judges bandwidth and phase margin with the sampled loop of model/loop.py. The loop bench is the settling run with the oscillator and dividers behavioural (fitted at the corner), followed by the model's own run of the same step. The model bench also runs a cold start with its own fits and the logic through d_cosim and Verilator, the logic and drift benches run the model fitted at typical with the logic, and the reset bench runs the logic in Icarus. The limits are the specification's.
+Figures from one run of .ci/run on a clean clone of main at commit f319db9 (`signoff run` on signoff/vco_core.toml and on signoff/sarfwd.toml, no decks shared between benches). The oscillator core is its extraction from the layout, capacitance only, and every other block is its schematic with estimated wire loads. The vco, pump and cycles benches are transistor runs. The model bench fits the loop model at each corner from short transistor runs and judges bandwidth and phase margin with the sampled loop of model/loop.py, whose pump gain is the charge the pump delivers per unit of phase error. The loop bench is the settling run with the oscillator and dividers behavioural (fitted at the corner), followed by the model's own runs of the same step. The model bench also runs a cold start with its own fits and the logic through d_cosim and Verilator, the logic and drift benches run the model fitted at typical with the logic, and the reset bench runs the logic in Icarus. The limits are the specification's.
 
 The drawn core alone (signoff/vco_core.toml, SIGNOFF PASS):
 
@@ -33,137 +33,78 @@ The drawn core alone (signoff/vco_core.toml, SIGNOFF PASS):
 |---|---|---|---|---|---|
 | drc | errors in the kit's KLayout deck (density rules are not run on this cell, antenna rules are not run) | 0 | 0 | | |
 | lvs | Magic and Netgen against spice/vco_core.spice | match | 69 devices and 15 ports match | | |
-| pex | wiring capacitance of the cell (fF) | | 398.1 | | |
-| core_range | least of 1 - f_low/5.85 GHz and f_high/6.15 GHz - 1 (%) | at least 0 | 5.12 | 3.03 | 3.02 |
-| core_range_margin (stretch) | the same | at least 3 | 5.12 | 3.03 | 3.02 |
-| | code 31 at VL, f_low (GHz) | | 5.500 | 5.329 | 5.673 |
-| | code 0 at VH, f_high (GHz) | | 6.465 | 6.336 | 6.574 |
+| klvs (own check, `make klvs`) | the kit's KLayout LVS: MOS fingers at rfmode=1 / rfmode=0, against the schematic | equal | 12 / 172, equal | | |
+| core_range | least of 1 - f_low/5.85 GHz and f_high/6.15 GHz - 1 (%) | at least 0 | 5.51 | 3.57 | 3.61 |
+| core_range_margin (stretch) | the same | at least 3 | 5.51 | 3.57 | 3.61 |
 | fault | bank vias stopped at Metal4 (tests/faults/vco_core_bank_via.patch) | caught | caught by lvs | | |
 
-The cell is 120 by 113 µm (13,574 µm² from the LVS check). Each tank node carries 49.7 fF (tp) and 50.2 fF (tn) of extracted wiring capacitance, of which 4.3 fF lies between tp and tn, against the 15 fF a side that the schematic estimated.
+The cell is 120 by 113 µm (13,574 µm² from the LVS check). Each tank node carries 49.7 fF (tp) and 50.1 fF (tn) of extracted wiring capacitance, of which 4.3 fF lies between tp and tn, and the route outside the cell adds an estimated 12 fF a side (spice/tank_route.spice).
 
 The whole PLL (signoff/sarfwd.toml, SIGNOFF OPEN):
 
 | Row | Figure | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|---|
-| range_low | lowest frequency in the window (GHz) | at most 5.85 | 5.496 | 5.325 | 5.669 | vco |
-| range_high | highest frequency in the window (GHz) | at least 6.15 | 6.465 | 6.337 | 6.572 | vco |
-| band_overlap | least overlap of adjacent bands (% of step) | at least 30 | 89.5 | 79.2 | 93.1 | vco |
-| output_swing | least differential swing at the buffer (mV) | at least 300 | 531 | 406 | 637 | vco |
-| device_stress (stretch) | largest thin-oxide voltage, window and pump limits (V) | at most 1.32 | 1.253 | 1.190 | 1.312 | vco |
-| loop_bandwidth | closed-loop bandwidth, every covering band, Kvco extreme and duty (MHz) | 3.0 to 5.5 | 3.51 to 4.97 | 3.24 to 4.77 | 3.60 to 5.04 | model |
-| phase_margin | least phase margin over the same cases (deg) | at least 50 | 58.7 | 58.2 | 57.4 | model |
-| lock_time, lock_time_corners (stretch) | CONTROL write with enable to the lock flag, band search included (µs) | at most 10 | 6.26 | 6.23 | 6.14 | model |
+| range_low | lowest frequency in the window (GHz) | at most 5.85 | 5.465 | 5.296 | 5.635 | vco |
+| range_high | highest frequency in the window (GHz) | at least 6.15 | 6.489 | 6.370 | 6.586 | vco |
+| band_overlap | least overlap of adjacent bands (% of step) | at least 30 | 81.1 | 59.9 | 90.5 | vco |
+| output_swing | least differential swing at the buffer (mV) | at least 300 | 533 | 407 | 638 | vco |
+| device_stress (stretch) | largest thin-oxide voltage, window and pump limits (V) | at most 1.32 | 1.252 | 1.191 | 1.309 | vco |
+| loop_bandwidth | closed-loop bandwidth, every covering band, Kvco extreme and duty (MHz) | 3.0 to 5.5 | 3.53 to 5.11 | 3.34 to 4.91 | 3.62 to 4.92 | model |
+| phase_margin | least phase margin over the same cases (deg) | at least 50 | 56.9 | 55.7 | 57.4 | model |
+| lock_time, lock_time_corners (stretch) | CONTROL write with enable to the lock flag, band search included (µs) | at most 10 | 6.34 | 6.27 | 6.14 | model |
 | drift_slips, drift_searches, drift_lock_drops | cycle slips, searches started and falls of lock over the 200 µs ramp from 125 to -40 °C | 0 | 0, 0, 0 | | | drift |
 | drift_band_steps (stretch) | bank steps over that ramp | at least 1 | 1 | | | drift |
-| reference_spur | spur from the tone on vtune, worst of 40, 50 and 60% duty (dBc) | at most -42 | -70.1 | -66.2 | -73.3 | pump |
-| static_phase_error | worst of VL, vmid, VH (ps) | at most 150 | 18.4 | 25.7 | 21.6 | pump |
-| static_phase_error_mismatch | 20 fixed-seed samples at typical (ps) | at most 150 | 13.9 to 36.3 | | | pump |
-| lock_typical, lock_corners | residual offset, last 20 cycles (ps) | at most 150 | 8.9 | 8.5 | 11.6 | loop |
-| lock_typical_ripple, lock_corners_ripple | peak-to-peak, last 20 cycles (ps) | at most 10 | 0.89 | 1.20 | 0.55 | loop |
-| model_agreement | largest difference of the model's and the settling run's phase error, share of the step (%) | at most 20 | 7.3 | 14.5 | 7.7 | loop |
+| reference_spur | spur from the tone on vtune, worst of 40, 50 and 60% duty (dBc) | at most -42 | -70.4 | -66.1 | -73.4 | pump |
+| static_phase_error | worst of VL, vmid, VH (ps) | at most 150 | 16.9 | 26.4 | 21.2 | pump |
+| static_phase_error_mismatch | 20 fixed-seed samples at typical (ps) | at most 150 | 8.6 to 32.5 | | | pump |
+| lock_typical, lock_corners | residual offset, last 20 cycles (ps) | at most 150 | 12.7 | 10.8 | 20.1 | loop |
+| lock_typical_ripple, lock_corners_ripple | peak-to-peak, last 20 cycles (ps) | at most 10 | 1.12 | 1.49 | 0.43 | loop |
+| model_agreement | largest difference of each model's and the settling run's phase error, share of the step, behavioural / sampled (%) | at most 20 | 2.9 / 4.4 | 6.9 / 11.2 | 3.6 / 8.2 | loop |
+| loop_bandwidth_settling (stretch) | loop.py's bandwidth with one loop-gain factor fitted to the settling run (MHz) | 3.0 to 5.5 | 4.58 | 4.03 | 4.55 | loop |
 | lock_typical_count, lock_corners_count | cycles per fb period, difference from 24 | 0 | 0 | 0 | 0 | cycles |
-| lock_typical_correction, lock_corners_correction | C1 move against the starting error (mV) | at least 1 | 3.32 | 2.01 | 4.94 | cycles |
-| power, power_corners (stretch) | supply power in lock (mW) | at most 30 | 11.6 | 9.0 | 14.7 | cycles |
+| lock_typical_correction, lock_corners_correction | C1 move against the starting error (mV) | at least 1 | 3.63 | 2.04 | 5.43 | cycles |
+| power, power_corners (stretch) | supply power in lock (mW) | at most 30 | 12.1 | 9.4 | 15.3 | cycles |
 | logic_bench | failed checks of the logic bench | 0 | 0 | | | logic |
 | logic_cases | cases run | at least 5 | 11 | | | logic |
 | logic_reset | outputs unknown after reset | 0 | 0 | | | reset |
 
-Every drift row binds at typical, where the specification defines the ramp, so the drift bench runs there alone.
+Every drift row binds at typical, where the specification defines the ramp, so the drift bench runs there alone. The jitter row and the three rows of the logic's flow have no bench yet and stand in signoff/pending.
 
 Other figures of the same run:
 
 | Figure | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|
-| Band step (MHz) | 29.8 | 33.7 | 26.0 | vco |
-| Kvco as the chord from VL to VH of each covering band, short runs (MHz/V) | 148 to 173 | 155 to 177 | 141 to 166 | vco |
-| Kvco over the covering bands between VL and VH, from the fitted bank (MHz/V) | 140 to 184 | 139 to 192 | 133 to 172 | model |
-| Worst miss of the bank fit inside the window (MHz) | 1.5 | 2.1 | 1.1 | model |
-| Range margin below 5.85 / above 6.15 GHz (%) | 6.0 / 5.1 | 9.0 / 3.0 | 3.1 / 6.9 | vco |
-| Lock code and vtune at 6.0 GHz, between VL, vmid and VH | 13, 0.549 V | 8, 0.471 V | 19, 0.711 V | vco |
-| Search end code, and vtune in lock, on a cold start | 14, 0.714 V | 8, 0.491 V | 18, 0.519 V | model |
-| Least tank amplitude over the covering bands (V) | 0.63 | 0.59 | 0.69 | vco |
-| Least start-up gain gm·Rp, codes 0, 8, 16, 24 and 31 | 3.81 | 3.08 | 4.54 | vco |
-| Untrimmed pump up / down current at vmid (µA) | 412 / 408 | 342 / 341 | 501 / 490 | model |
-| Up/down mismatch, worst of VL and VH (%) | 3.5 | 2.7 | 5.4 | pump |
-| PFD overlap of up and dn in lock (ns) | 0.47 | 0.66 | 0.34 | pump |
+| Worst miss of the bank fit inside the window (MHz) | 1.83 | 2.66 | 1.35 | model |
+| Search end code, and vtune in lock, on a cold start | 13, 0.626 V | 9, 0.654 V | 17, 0.427 V | model |
+| Untrimmed pump DC current up / down at vmid (µA) | 411 / 415 | 338 / 351 | 496 / 488 | model |
+| Delivered gain up / down at vmid, 50 and 200 ps (µA) | 404 / 397 | 333 / 327 | 479 / 467 | model |
+| Delivered charge over DC current, 25 to 200 ps, VL, vmid and VH | 0.918 to 1.016 | 0.867 to 1.004 | 0.926 to 1.010 | pump |
+| The same at 1 ns | 0.868 to 0.967 | 0.799 to 0.949 | 0.878 to 0.967 | pump |
+| Loop-gain factor of the settling run against the sampled model | 0.991 | 0.922 | 1.018 | loop |
+| PFD overlap of up and dn in lock (ns) | 0.48 | 0.66 | 0.35 | model |
 | Phase window threshold, fb late / early (ns) | 0.63 / 0.63 | 0.79 / 0.81 | 0.48 / 0.49 | model |
-| Filter fit R1 / C1 / C2 / C_hold (kΩ, pF) | 6.80 / 40.1 / 1.52 / 0.58 | 7.63 / 44.1 / 1.67 / 0.62 | 6.07 / 36.1 / 1.37 / 0.53 | model |
-| Divider chain delay at the lock code's amplitude (ps) | 549 | 733 | 438 | model |
-| Settling from 300 ps to within 20 ps (ns) | 488 | 392 | 512 | loop |
-| Sampled model's own agreement with the settling run (%) | 5.7 | 18.2 | 9.4 | loop |
-| Ten-cycle run, phase error start / end (ps) | 50.2 / 22.3 | 50.7 / 39.7 | 50.2 / 31.3 | cycles |
-| Clocks for div6 to divide by 6 from 010 or 101 | 6 | 6 | 6 | cycles |
+| Filter fit R1 / C1 / C2 / C_hold (kΩ, pF) | 7.44 / 40.1 / 1.52 / 0.58 | 8.34 / 44.1 / 1.67 / 0.62 | 6.63 / 36.1 / 1.37 / 0.53 | model |
+| Divider chain delay at the lock code's amplitude (ps) | 549 | 734 | 438 | model |
+| Settling from 300 ps to within 20 ps of the static error (ns) | 372 | 356 | 388 | loop |
+| Idle pump power at vmid (mW) | 1.21 | 0.95 | 1.54 | pump |
 
-The vco bench runs codes 0, 16 and 31 at the pump's limits, VL, vmid and VH, and every other code near the range at VL, vmid and VH. Its rows use no Kvco, so it fits no cubic. It prints the chord from VL to VH of each covering band instead, labelled as a chord, which reads up to about 4 MHz/V low because a short run reads the top of the window up to about 1.5 MHz low (doc/notes/vco-probe-settling.md, doc/notes/vco-bench-runs.md). The loop's Kvco comes from the model bench's fitted bank.
+The pump's delivered charge misses the 0.95 to 1.05 that the design review asked for, after six recorded attempts (doc/notes/pump-delivered-charge.md, signoff/pending). The model takes the delivered charge in every case, so its bandwidth is that of the pump as it is.
 
-The logic bench runs eleven cases at typical, every one passed: reset with fb stopped and a clean start after it, register write and read-back of every register, two bank steps in lock with no drop of lock, loss of lock and restart through Bias with auto_restart, targets half a count above and below 256 at code 16's trial, targets a quarter step inside code 0 and code 31 (locked there, no cal_fail), and targets 3% beyond each end of the bank (cal_fail, the code held at 0 or 31). The drift bench starts from code 12 at 125 °C, whose lock vtune of 0.498 V lies above VL (0.394 V), takes one step to code 13 as it cools, and ends at 0.508 V. Its temperature terms come from oscillator runs at -40, 27 and 125 °C at the typical process and supply.
+The logic bench runs eleven cases at typical: reset with fb stopped and a clean start after it, register write and read-back of every register, two bank steps in lock with no drop of lock, loss of lock and restart through Bias with auto_restart, targets half a count above and below 256 at code 16's trial, targets a quarter step inside code 0 and code 31 (locked there, no cal_fail), and targets 3% beyond each end of the bank (cal_fail, the code held at 0 or 31). Its temperature terms come from oscillator runs at -40, 27 and 125 °C at the typical process and supply.
 
-The plots in doc/plots/ come from the same run: tuning curves at typical on the extracted core (tuning_typical.png), the settling run at typical beside the model's runs (lock_typical.png), bandwidth and phase margin against Kvco over the bands at the three corners (loop_bandwidth.png), and the cold start at typical with its band search (start_typical.png). vco_core_layout.png is the layout of the same commit.
+The plots in doc/plots/ come from the same run: the settling run at typical beside the model's runs (lock_typical.png), bandwidth and phase margin against Kvco over the bands at the three corners (loop_bandwidth.png) and the cold start at typical with its band search (start_typical.png). tuning_typical.png comes from the vco bench on the same core (commit 5ccad67), vco_core_layout.png from the layout of the same commit, and pump_delivered_charge.png from the pump's gain deck (doc/notes/pump-delivered-charge.md).
 
-At the crossings of the specification's ranges (slow and cold, fast and hot at 1.14 V, and the passives against the transistors) every block worked on the schematic, but the model bench's bandwidth left its limits, from 2.70 to 5.89 MHz (doc/crossings.md, doc/notes/crossings-loop-bandwidth.md). These crossing runs were made on the schematic core before the model bench moved to the bank fit and before the pump current was raised, and were not repeated. This is listed in signoff/pending.
+At the crossings of the specification's ranges (`make crossings`, outside CI, on the extracted core) the model bench's bandwidth leaves its limits with the process and the passives at opposite corners, 2.59 to 3.93 MHz with ss devices and bcs passives and 4.44 to 6.41 MHz with ff devices and wcs passives. The slow-and-cold crossing stopped on the bank fit (3.25 MHz at code 0 and VH), and the fast-and-hot crossing at 1.14 V stopped in every bench on a time step too small in the oscillator transients (doc/crossings.md). This is listed in signoff/pending.
 
 Random jitter and phase noise are not estimated yet (the noise bench is not built). The simulations are noiseless, and no figure here is a jitter figure.
 
 ## Sign-off
 
-The project needs the sign-off command `signoff` on the PATH. CI runs it on both configurations in signoff/. signoff/vco_core.toml (kind analog) includes the core's locked row (signoff/vco_core.limits.toml) and checks the drawn core alone. signoff/sarfwd.toml (kind models) includes the specification's limits (signoff/sarfwd.limits.toml), simulates the core from its extraction through its `layout` and `extracted` keys, runs every bench at the typical, slow and fast corners (the logic, drift and reset benches once, at typical) and over 20 fixed-seed mismatch samples where a row asks for them. Each run plants its faults of tests/faults/ in a copy and checks that its row or check catches them, and ends with one verdict line. Only SIGNOFF PASS is signed off. The present runs end SIGNOFF PASS for vco_core and SIGNOFF OPEN for sarfwd: every row not yet met, and every part of the specification not yet built, is listed in signoff/pending with its reason, and CI prints that list. All three faults were caught: the layout fault (the bank's via stacks stop at Metal4) failed LVS with every bit node split, the pump fault took loop_bandwidth down to 1.76 MHz at slow, and the logic fault failed three checks of the logic bench.
+The project needs the sign-off command `signoff` on the PATH. CI runs it on both configurations in signoff/. signoff/vco_core.toml (kind analog) includes the core's locked row (signoff/vco_core.limits.toml) and checks the drawn core alone. signoff/sarfwd.toml (kind models) includes the specification's limits (signoff/sarfwd.limits.toml), simulates the core from its extraction through its `layout` and `extracted` keys, runs every bench at the typical, slow and fast corners (the logic, drift and reset benches once, at typical) and over 20 fixed-seed mismatch samples where a row asks for them. Each run plants its faults of tests/faults/ in a copy and checks that its row or check catches them, and ends with one verdict line. Only SIGNOFF PASS is signed off. The present runs end SIGNOFF PASS for vco_core and SIGNOFF OPEN for sarfwd: every row not yet met, and every part of the specification not yet built, is listed in signoff/pending with its reason, and CI prints that list. {faults}
 
 ### CPU time
 
-The CPU minutes of each bench are its own figure (cpu_minutes, the user and system time of the bench and its ngspice runs, from the bench's own output). The ledger comes from the clean-clone run of .ci/run on commit 9e01268 (run H, the final run), which took 66.9 CPU minutes in all: 65.5 for the sarfwd sign-off, 0.9 for vco_core's (its DRC, LVS, extraction and fault included), and about 0.5 for make test, the GDS and the extraction. This meets the budget of 150 CPU minutes for this release. The sign-offs took 20.2 minutes of wall time on 8 cores, four jobs at a time. signoff times DRC, LVS and extraction in wall seconds only, so their CPU minutes are not given apart.
-
-Runs G (297e237) and H (9e01268) ran the same benches and circuits as run F on a faster machine: after run F only the README, a note, the design review and the shared-run tests changed. Run G's values.csv gives every row the figure in the tables above, compared at the tables' precision (run F's values.csv was not kept on this machine, so no byte comparison was made), run H's is byte for byte run G's, and in both all three faults were caught with the figures given under Sign-off. The same vco transient (vco_tran_c10 at typical) took 8.3 CPU s in run H against 26.4 in run F, and the unchanged ten-cycle deck at typical 257.8 CPU s against 427.0. The budget is therefore met on this machine with a wide margin, but the same work took 155.4 CPU minutes on run F's machine and would miss 150 there again.
-
-Decks that several benches (and the faults' copies of the project) build alike are simulated once in each sign-off run and shared (benches/shared_runs.py, doc/notes/shared-runs.md). A bench's CPU minutes therefore depend on which bench reached a shared deck first. The last column gives the decks that each bench took from other runs, with the CPU minutes that they cost where they ran. Run H shared 151 decks worth 12.5 CPU minutes, so the same work unshared would have taken about 79.
-
-| Bench or check | Run | What it prints or checks | CPU minutes a corner (typical / slow / fast) | CPU minutes in all | Decks taken from other runs (their CPU minutes there) |
-|---|---|---|---|---|---|
-| drc, lvs, pex (vco_core) | KLayout, Magic and Netgen through signoff | DRC errors, the LVS match and area, the extracted netlist and its wiring capacitance | | inside the 0.9 of the vco_core run | |
-| core (vco_core) | benches/core.py | range_margin_pct, f_low and f_high, and the extracted wiring capacitance on tp and tn | 0.20 / 0.17 / 0.18 | 0.55 | none |
-| faults (vco_core) | tests/faults/vco_core_bank_via.patch | lvs on a copy whose bank vias stop at Metal4 | | inside the 0.9 of the vco_core run | |
-| vco | benches/vco.py | range, band overlap, buffer swing and device stress over the bands that cover 5.85 to 6.15 GHz, chords from VL to VH, tank amplitude, start-up gain, core and buffer power | 2.8 / 2.6 / 3.0 | 8.4 | none |
-| model | benches/model.py | the block fits at the corner (the bank fit, pump currents, PFD overlap, sampling pulse at three duties, filter and hold, window and phase window thresholds, divider chain), bw_mhz and pm_deg for every covering band at its lowest and highest Kvco and at 40, 50 and 60% duty, and the cold start from 0 V with the logic (lock_us) | 2.2 / 1.7 / 1.9 | 5.8 | none |
-| pump | benches/pump.py | static phase error by charge balance at VL, vmid and VH, the reference spur at three duties, sampling margins, the preset case from 0 V and VDD, the pump currents and the delivered charge per unit of phase error from 25 ps to 1 ns either way (printed, not judged) | 1.3 / 1.4 / 1.7 | 4.4 | 9 (0.4) |
-| pump samples | benches/pump.py with mismatch | the static phase error alone, 20 fixed seeds at typical | 0.19 to 0.35 a sample | 5.3 | none |
-| loop | benches/loop_bench.py | the settling run (transistor refbuf, PFD, pump, filter, sample-and-hold, bias and window around the fitted oscillator and dividers), then the all-behavioural model and the sampled model from the same step | 6.0 / 5.7 / 6.6 | 18.4 | 35 (2.0) |
-| cycles | benches/cycles.py | ten reference cycles with every block on transistors, started in lock: cycle count, correction on C1 and supply power; div6 from its two illegal states | 4.6 / 5.4 / 5.8 | 15.7 | 12 (0.9) |
-| logic | benches/logic_bench.py | the model's fits at typical and the eleven cases with the logic: failures and cases | 1.0 (typical only) | 1.0 | 18 (1.7) |
-| drift | benches/drift.py | the model's fits and the temperature terms at typical, and the 200 µs ramp: slips, searches, lock_drops and band_steps | 3.1 (typical only) | 3.1 | 17 (1.7) |
-| reset | benches/reset.py | the logic in Icarus, reset with fb stopped and with fb running: unknown_outputs | under 0.1 | under 0.1 | |
-| fault pump_mirror_ratio | tests/faults/pump_mirror_ratio.patch | loop_bandwidth (the model bench) at the three corners on a copy whose pump input diode has twice the fingers | 0.65 / 0.55 / 0.77 | 2.0 | 42 (4.1) |
-| fault logic_trial_bit | tests/faults/logic_trial_bit.patch | logic_bench on a copy whose search keeps a trial bit only above a count of 256 | 0.99 (typical only) | 0.99 | 18 (1.7) |
-
-Earlier runs of the same benches with shared decks, every one green with every row and check at the same figure (byte for byte in values.csv from run D to run F, and between runs G and H):
-
-- Run E, a4a48a7 (before a cleanup of simrun's error check and of the shared-run tests): 148.9 CPU minutes (145.6 for sarfwd, 2.3 for vco_core), 45 minutes of sign-off wall time, 151 decks shared worth 32.2. By bench: vco 19.2, model 15.6, pump 24.6 (samples 12.8), loop 38.0, cycles 26.4, logic 3.0, drift 9.6 and faults 8.1.
-- Run F, 17313b5: 155.4 (151.5 for sarfwd, 2.8 for vco_core), 46.5 minutes, 151 decks shared worth 35.9, which missed the budget. By bench: vco 22.9, model 17.0, pump 25.8 (samples 13.2), loop 37.7, cycles 25.9, logic 2.8, drift 10.3 and faults 8.3.
-- Run G, 297e237, on a faster machine: 65.7 (64.1 for sarfwd, 0.9 for vco_core), 19.4 minutes, 151 decks shared worth 13.4. By bench: vco 8.5, model 6.5, pump 10.7 (samples 5.5), loop 17.1, cycles 13.7, logic 1.0, drift 3.5 and faults 2.6.
-
-What separates runs E to H is the machine's speed. The same vco transient took 20.4, 26.4, 8.0 and 8.3 CPU s in runs E to H, and 22.2, 12.6 and 16.6 in runs B to D. The ten-cycle deck at typical took 430.7, 427.0, 236.8 and 257.8 CPU s, and 333.6, 320.1 and 381.8 in runs B to D. Unshared, runs E to H would have taken about 181, 191, 79 and 79, against 131.7 to 171.5 for runs B to D with the same decks.
-
-Earlier runs of the same benches without shared decks, every one green with every row and check at the same figure:
-
-- Run A, e389237, eight jobs at a time: 188.7 CPU minutes (185.2 for sarfwd, 2.5 for vco_core), 34 minutes of sign-off wall time. By bench: vco 23.4, model 18.3, pump 27.6 (samples 13.1), loop 41.0, cycles 29.1, logic 7.3, drift 15.2 and faults 22.2.
-- Run B, 52b8b48, four jobs at a time: 131.7 (128.4, 2.3), 37.7 minutes. By bench: vco 19.2, model 13.8, pump 21.2 (samples 10.2), loop 27.9, cycles 18.0, logic 3.9, drift 11.7 and faults 12.1.
-- Run C, c7adfa0: 128.4 (126.4, 1.3), 37.4 minutes. By bench: vco 12.2, model 10.5, pump 18.1 (samples 8.9), loop 33.8, cycles 21.6, logic 5.1, drift 9.8 and faults 14.7.
-- Run D, ffe4fbc: 171.5 (169.2, 1.5), 53 minutes, which missed the budget. By bench: vco 17.0, model 14.8, pump 25.5 (samples 12.4), loop 37.9, cycles 25.6, logic 6.0, drift 14.0 and faults 27.5.
-
-Between runs A and B, signoff went from eight jobs at a time to four (`signoff run -j 4` in .ci/run, fewer on a smaller machine): the same vco transient took 20.1 CPU s alone, 21.8 with four copies at once and 25.2 with eight. The rest of the spread between runs is the machine's own speed: the logic bench's unchanged decks took 7.3, 3.9, 5.1 and 6.0 CPU minutes in runs A to D.
-
-The work behind the cut (finding G3 of doc/design_review.rst):
-
-- The cold start runs in the model bench on the fits that the bench already holds, and the start bench is gone. Its fits had repeated the model bench's, about 5 CPU minutes a corner.
-- A charge-balance segment lasts one reference cycle instead of two, and a mismatch sample leaves out the pump currents, which no row judges there. A sample cost 0.5 to 0.7 CPU minutes in run E against 1.06 before (doc/notes/pump-balance-cycles.md).
-- The vco bench no longer runs the seven-point curves of three bands, which served only Kvco figures, and the lock band's guide measures three cycles from 0.75 ns instead of six from 2.5 ns (doc/notes/vco-bench-runs.md).
-- The cycles bench finds its placement fb edge and the open-loop frequency in the first part of the ten-cycle run itself, so the separate probe run is gone where no trim is needed (typical). Slow and fast still trim and start again (doc/notes/cycles-probe-run.md).
-- div6's recovery from its illegal states is run by the cycles bench, so the pump fault's reruns of the model bench no longer repeat it.
-- Decks that several benches build alike are simulated once in each sign-off run: the fits at typical of the model, logic and drift benches, the lock band's runs of the loop, pump and cycles benches, and the faults' decks that their patches do not reach (doc/notes/shared-runs.md).
-- The settling run keeps its 0.9 µs. The transistor loop relaxes to its static error with about 245 ns, and a run stopped 20 cycles after the offsets enter the 20 ps band reads a residual of 19.9 ps and a ripple of 4.6 ps at typical, against 8.9 and 0.9 ps at 0.9 µs. The step to the next band code stays fitted for the settling run too, because the card's default step moved its ripple from 0.89 to 0.50 ps.
-
-The row figures that moved are the lock correction (3.30, 2.03 and 5.00 mV before, 3.32, 2.01 and 4.94 mV now, doc/notes/cycles-probe-run.md), the static phase error (by at most 0.16 ps, doc/notes/pump-balance-cycles.md) and the output swing (by about 1 mV, doc/notes/vco-bench-runs.md). Every other row reads as before.
-
-A whole transistor loop costs about 45 CPU minutes per simulated microsecond, so the settling run and the ten-cycle run stand in for it, as the specification allows above 30 minutes a corner.
+{cpu}
 
 ## Design
 

@@ -2,7 +2,7 @@
 
 sarfwd is an integer-N charge-pump PLL in IHP SG13G2 that makes a 6.0 GHz differential clock from a 250 MHz reference for a die-to-die forwarded-clock link. A sample-and-hold after the passive loop filter, clocked from the falling reference edge, keeps pump ripple off the varactors. This release is a set of transistor schematics with the oscillator core drawn and extracted, the control logic in SystemVerilog and a loop model fitted to the transistor runs. The logic picks the band, brings the loop up and tracks drift, and it is verified as RTL closed around the fitted model.
 
-Every figure below names the run that made it and says whether it comes from the extracted core, the schematic (with estimated wire loads) or the model. The oscillator core is always its extraction from the layout (capacitance only), and the other blocks are schematics. The sign-off run is `signoff run signoff/sarfwd.toml` by .ci/run on a clean clone of commit 52b8b48, called "sign-off run" here, and the core's own run is `signoff run signoff/vco_core.toml` in the same job. Figures marked "hand run" come from a block's own check script at the typical corner and are not part of sign-off.
+Every figure below names the run that made it and says whether it comes from the extracted core, the schematic (with estimated wire loads) or the model. The oscillator core is always its extraction from the layout (capacitance only), and the other blocks are schematics. The sign-off run is `signoff run signoff/sarfwd.toml` by .ci/run on a clean clone of commit f319db9, called "sign-off run" here, and the core's own run is `signoff run signoff/vco_core.toml` in the same job. Figures marked "hand run" come from a block's own check script at the typical corner and are not part of sign-off.
 
 ## Operating conditions
 
@@ -25,7 +25,7 @@ Every figure below names the run that made it and says whether it comes from the
 | div_en | input | releases the ÷6 reset |
 | pfd_en | input | releases the PFD reset |
 | preset | input | sets C1, C2 and the hold node to VDD/2 through switched dividers, which draw about 0.8 mA only while it is high |
-| trim1, trim0 | input | pump current: 00 350 µA, 01 380 µA, 10 410 µA (untrimmed), 11 440 µA at typical, by design (the model bench measures 412 µA up and 408 µA down untrimmed) |
+| trim1, trim0 | input | pump current: 00 350 µA, 01 380 µA, 10 410 µA (untrimmed), 11 440 µA at typical, by design (the model bench measures 411 µA up and 415 µA down untrimmed, and a delivered gain of 404 and 397 µA per unit of phase error) |
 | b4 to b0 | input | band code, b0 the LSB, a set bit adds capacitance |
 | clk_p, clk_n | output | 6.0 GHz CML clock |
 | fb | output | divided clock, 250 MHz in lock |
@@ -72,21 +72,21 @@ Cold start in the model fitted at each corner, from 0 V (model bench, sign-off r
 
 | Corner | Lock time (µs) | Search end code | Lock vtune (V) |
 |---|---|---|---|
-| typical | 6.26 | 14 | 0.714 |
-| slow | 6.23 | 8 | 0.491 |
-| fast | 6.14 | 18 | 0.519 |
+| typical | 6.34 | 13 | 0.626 |
+| slow | 6.27 | 9 | 0.654 |
+| fast | 6.14 | 17 | 0.427 |
 
 ## Loop
 
 | Parameter | Value |
 |---|---|
 | N | 24 (÷2, ÷2, ÷6) |
-| Icp | 410 µA untrimmed at typical, following VDD/R of rppd |
-| R1, C1, C2, C_hold | 6.8 kΩ rppd, 40 pF (five cap_cmim plates), 1.5 pF, 0.5 pF cap_cmim |
+| Icp | 410 µA untrimmed at typical, following VDD/R of rppd. The pump delivers 0.87 to 1.02 of it per unit of phase error from 25 to 200 ps over the three corners |
+| R1, C1, C2, C_hold | 7.48 kΩ rppd, 40 pF (five cap_cmim plates), 1.5 pF, 0.5 pF cap_cmim |
 | Tuning window | VL = VDD/3 to VH = 2VDD/3 |
 | Sampling pulse | opens 0.27 ns after the falling reference edge and lasts 0.60 ns at typical (0.85 ns at slow) |
 
-The bandwidth and phase margin come from the sampled loop of model/loop.py, with the pump currents, filter and hold capacitances, sampling pulse and varactor load fitted at each corner from transistor runs in the model bench, and judged for every band that covers 5.85 to 6.15 GHz at its lowest and highest Kvco between VL and VH, at 40, 50 and 60% reference duty.
+The bandwidth and phase margin come from the sampled loop of model/loop.py, with the pump's delivered charge per unit of phase error, the filter and hold capacitances, sampling pulse and varactor load fitted at each corner from transistor runs in the model bench, and judged for every band that covers 5.85 to 6.15 GHz at its lowest and highest Kvco between VL and VH, at 40, 50 and 60% reference duty.
 
 ## Performance
 
@@ -94,25 +94,26 @@ The vco, pump and cycles rows come from transistor runs with the core extracted 
 
 | Row | Limit | Typical | Slow | Fast | Margin | Run | Netlist |
 |---|---|---|---|---|---|---|---|
-| core_range (%) | at least 0 | 5.12 | 3.03 | 3.02 | 3.02 points (fast) | core bench, the core's own run | extracted core with the coil model, bias, buffer and first divider |
-| core_range_margin, stretch (%) | at least 3 | 5.12 | 3.03 | 3.02 | 0.02 points (fast) | core bench | as above |
-| range_low (GHz) | at most 5.85 | 5.496 | 5.325 | 5.669 | 3.1% (fast) | vco bench | extracted core, schematic buffer, dividers and bias |
-| range_high (GHz) | at least 6.15 | 6.465 | 6.337 | 6.572 | 3.0% (slow) | vco bench | as above |
-| band_overlap (% of step) | at least 30 | 89.5 | 79.2 | 93.1 | 49 points (slow) | vco bench | as above |
-| output_swing (mV) | at least 300 | 531 | 406 | 637 | 35% (slow) | vco bench | as above |
-| loop_bandwidth (MHz) | 3.0 to 5.5 | 3.51 to 4.97 | 3.24 to 4.77 | 3.60 to 5.04 | 7.8% above 3.0 (slow), 8.4% below 5.5 (fast) | model bench | model fitted to the extracted core and the schematic blocks |
-| phase_margin (deg) | at least 50 | 58.7 | 58.2 | 57.4 | 7.4 deg (fast) | model bench | as above |
-| reference_spur (dBc) | at most -42 | -70.1 | -66.2 | -73.3 | 24 dB (slow) | pump bench | schematic pump and filter, extracted core for Kvco |
-| static_phase_error (ps) | at most 150 | 18.4 | 25.7 | 21.6 | 83% (slow) | pump bench | as above |
-| static_phase_error_mismatch (ps) | at most 150 | 13.9 to 36.3 (20 samples) | | | 76% | pump bench | as above |
-| lock_typical, lock_corners (ps) | at most 150 | 8.9 | 8.5 | 11.6 | 92% (fast) | loop bench, settling run | schematic blocks around the oscillator and dividers fitted to the extracted core |
-| lock ripple (ps) | at most 10 | 0.89 | 1.20 | 0.55 | 88% (slow) | loop bench, settling run | as above |
-| model_agreement (%) | at most 20 | 7.3 | 14.5 | 7.7 | 5.5 points (slow) | loop bench | model against the settling run |
+| core_range (%) | at least 0 | 5.51 | 3.57 | 3.61 | 3.57 points (slow) | core bench, the core's own run | extracted core with the coil model, route load, bias, buffer and first divider |
+| core_range_margin, stretch (%) | at least 3 | 5.51 | 3.57 | 3.61 | 0.57 points (slow) | core bench | as above |
+| range_low (GHz) | at most 5.85 | 5.465 | 5.296 | 5.635 | 3.7% (fast) | vco bench | extracted core, schematic buffer, dividers and bias |
+| range_high (GHz) | at least 6.15 | 6.489 | 6.370 | 6.586 | 3.6% (slow) | vco bench | as above |
+| band_overlap (% of step) | at least 30 | 81.1 | 59.9 | 90.5 | 29.9 points (slow) | vco bench | as above |
+| output_swing (mV) | at least 300 | 533 | 407 | 638 | 36% (slow) | vco bench | as above |
+| loop_bandwidth (MHz) | 3.0 to 5.5 | 3.53 to 5.11 | 3.34 to 4.91 | 3.62 to 4.92 | 11% above 3.0 (slow), 7.2% below 5.5 (typical) | model bench | model fitted to the extracted core and the schematic blocks |
+| phase_margin (deg) | at least 50 | 56.9 | 55.7 | 57.4 | 5.7 deg (slow) | model bench | as above |
+| reference_spur (dBc) | at most -42 | -70.4 | -66.1 | -73.4 | 24 dB (slow) | pump bench | schematic pump and filter, extracted core for Kvco |
+| static_phase_error (ps) | at most 150 | 16.9 | 26.4 | 21.2 | 82% (slow) | pump bench | as above |
+| static_phase_error_mismatch (ps) | at most 150 | 8.6 to 32.5 (20 samples) | | | 78% | pump bench | as above |
+| lock_typical, lock_corners (ps) | at most 150 | 12.7 | 10.8 | 20.1 | 87% (fast) | loop bench, settling run | schematic blocks around the oscillator and dividers fitted to the extracted core |
+| lock ripple (ps) | at most 10 | 1.12 | 1.49 | 0.43 | 85% (slow) | loop bench, settling run | as above |
+| model_agreement, behavioural / sampled (%) | at most 20 | 2.9 / 4.4 | 6.9 / 11.2 | 3.6 / 8.2 | 8.8 points (slow, sampled) | loop bench | each model against the settling run |
+| loop_bandwidth_settling, stretch (MHz) | 3.0 to 5.5 | 4.58 | 4.03 | 4.55 | 1.03 above 3.0 (slow), 0.92 below 5.5 (typical) | loop bench | loop.py with one gain factor fitted to the settling run |
 | lock count (cycles from 24) | 0 | 0 | 0 | 0 | | cycles bench | extracted core, every other block schematic |
-| lock correction (mV) | at least 1 | 3.32 | 2.01 | 4.94 | 101% (slow) | cycles bench | as above |
-| power (mW) | at most 30 | 11.6 | 9.0 | 14.7 | 61% (typical, where it binds) | cycles bench | as above |
-| device_stress, stretch (V) | at most 1.32 | 1.253 | 1.190 | 1.312 | 0.6% (fast) | vco bench | extracted core, schematic buffer |
-| lock_time (µs) | at most 10 | 6.26 | 6.23 (stretch) | 6.14 (stretch) | 37% (typical, where it binds) | model bench, cold start | model fitted at the corner, with the logic |
+| lock correction (mV) | at least 1 | 3.63 | 2.04 | 5.43 | 104% (slow) | cycles bench | as above |
+| power (mW) | at most 30 | 12.1 | 9.4 | 15.3 | 60% (typical, where it binds) | cycles bench | as above |
+| device_stress, stretch (V) | at most 1.32 | 1.252 | 1.191 | 1.309 | 0.8% (fast) | vco bench | extracted core, schematic buffer |
+| lock_time (µs) | at most 10 | 6.34 | 6.27 (stretch) | 6.14 (stretch) | 37% (typical, where it binds) | model bench, cold start | model fitted at the corner, with the logic |
 | drift slips, searches, lock drops | 0 | 0, 0, 0 | | | | drift bench, 200 µs from 125 to -40 °C | model fitted at typical, with the logic |
 | drift_band_steps, stretch | at least 1 | 1 | | | | drift bench | as above |
 | logic_bench (failed checks) | 0 | 0 | | | | logic bench, eleven cases | RTL around the model fitted at typical |
@@ -120,19 +121,20 @@ The vco, pump and cycles rows come from transistor runs with the core extracted 
 | logic_reset (unknown outputs) | 0 | 0 | | | | reset bench | RTL in Icarus |
 | jitter, logic timing and routing | | | | | not built | | |
 
-The bandwidth and phase margin are judged for every covering band (codes 8 to 19 at typical, 4 to 13 at slow and 12 to 25 at fast) at the lowest and highest Kvco between VL and VH, and at 40, 50 and 60% reference duty. The model bench takes Kvco from the fitted bank: the cubic through the lock code's curve, scaled to each code by the fit of codes 0, 16 and 31 at VL, vmid and VH, which misses no measured point inside the window by more than 2.1 MHz. Its Kvco spans 140 to 184 MHz/V over the covering bands at typical. The vco bench fits no cubic. Its chords from VL to VH span 148 to 173 MHz/V over the same bands, a narrower range because a chord averages the slope across the window. Random jitter and phase noise are not estimated yet, and no figure here is a jitter figure.
+The bandwidth and phase margin are judged for every covering band (codes 8 to 19 at typical, 4 to 13 at slow and 12 to 24 at fast) at the lowest and highest Kvco between VL and VH, and at 40, 50 and 60% reference duty. The model bench takes Kvco from the fitted bank: the cubic through the lock code's curve, scaled to each code by the fit of codes 0, 8, 16, 24 and 31 at VL, vmid and VH with a weight of its own for bit 4, which misses no measured point inside the window by more than 2.7 MHz. Its Kvco spans 132 to 174 MHz/V over the covering bands at typical, 135 to 184 at slow and 125 to 160 at fast. The pump's gain in each case is its delivered charge per unit of phase error at the case's vtune. Random jitter and phase noise are not estimated yet, and no figure here is a jitter figure.
 
 ## Layout
 
-The oscillator core (pair, tail mirror, varactor slices with their coupling capacitors and gate resistors, the 5-bit bank, the fixed capacitor and the gate-bias hold capacitors) is drawn by layout/vco_core.py. The coil is not part of the cell. In the core's own run, DRC found no error in the kit's KLayout deck (density and antenna rules are not run on the cell), LVS matched spice/vco_core.spice, and the extraction gave 398.1 fF of wiring capacitance in all.
+The oscillator core (pair, tail mirror, varactor slices with their coupling capacitors and gate resistors, the 5-bit bank, the fixed capacitor and the gate-bias hold capacitors) is drawn by layout/vco_core.py. The coil is not part of the cell. In the core's own run, DRC found no error in the kit's KLayout deck (density and antenna rules are not run on the cell), LVS matched spice/vco_core.spice, the kit's KLayout LVS found the 12 varactor fingers at rfmode=1 and the 172 other MOS fingers at rfmode=0 as in the schematic (`make klvs`), and the extraction gave 411 fF of wiring capacitance in all.
 
 | Figure | Value | Run |
 |---|---|---|
 | Core size | 120 by 113 µm, 13,574 µm² | lvs check of the core's run |
 | Ports | vdd, vss, tp, tn (TopMetal2 at the top edge), vtune, b0 to b4, ib, vg0 to vg2, en | the layout's labels, matched by LVS |
-| Extracted wiring on tp / tn | 49.7 / 50.2 fF, of which 4.3 fF between tp and tn | core bench (sum of the extracted capacitors on each node) |
+| Extracted wiring on tp / tn | 49.7 / 50.1 fF, of which 4.3 fF between tp and tn | core bench (sum of the extracted capacitors on each node) |
 | Estimate the schematic carried for the same wiring | 15 fF a side (150 µm of Metal5), removed with the layout | spice/vco_core.spice before the layout |
-| Fixed capacitor | 148 fF across the tank (9.87 µm cap_cmim) | the schematic and layout of this release |
+| Fixed capacitor | 136 fF across the tank (9.49 µm cap_cmim) | the schematic and layout of this release |
+| Route from the core to the buffer and the first divider | 12 fF a side, estimated (60 µm of TopMetal2 to each) | spice/tank_route.spice |
 
 The layout plot is doc/plots/vco_core_layout.png. Area binds nothing.
 
@@ -148,7 +150,7 @@ At typical, in lock, from the sign-off run. The vco bench gives the core and the
 | div2, second (3 GHz) | 1.41 | model bench |
 | cml2cmos | 0.21 | model bench |
 | div6 | 0.08 | model bench |
-| cp | 0.70 | pump bench, idle at vmid |
+| cp | 1.21 | pump bench, idle at vmid |
 | the rest | 0.76 | cycles bench total (11.58) less the above |
 
 The logic's power is not known yet, because it has not been through the flow.
@@ -162,9 +164,10 @@ Only the oscillator core is drawn (13,574 µm², see Layout). The area of the ot
 
 ## Known limits of this release
 
-- At the crossings of the specification's ranges the loop bandwidth leaves 3.0 to 5.5 MHz (2.70 MHz with ss devices and bcs passives, 5.89 MHz with ff devices and wcs passives), because the tail reference balances only corners where process and passives move together (doc/notes/crossings-loop-bandwidth.md). The three signed-off corners meet it.
+- At the crossings of the specification's ranges the loop bandwidth leaves 3.0 to 5.5 MHz (2.59 MHz with ss devices and bcs passives, 6.41 MHz with ff devices and wcs passives), because the tail reference balances only corners where process and passives move together (doc/notes/crossings-loop-bandwidth.md). The three signed-off corners meet it. The slow-and-cold crossing stopped on the bank fit and the fast-and-hot one at 1.14 V on a time step too small in the oscillator transients, so neither has a bandwidth (doc/crossings.md).
+- The pump delivers 0.87 to 1.02 of its DC current per unit of phase error from 25 to 200 ps, and 0.80 to 0.97 at 1 ns, short of the 0.95 to 1.05 aimed for (doc/notes/pump-delivered-charge.md). The model and the bandwidths above take the delivered charge.
 - At the slow corner with 60% reference duty the sampling pulse ends 0.37 ns before the next rising edge. The sampled model takes the pulse where it is measured.
-- The range margin on the extracted core is 3.0% at the slow corner's top and 3.1% at the fast corner's bottom, which leaves the 3% that the stretch row keeps for the wiring outside the core and little more.
+- The range margin on the extracted core is 3.57% at the slow corner's top and 3.61% at the fast corner's bottom, with 12 fF a side of estimated route load outside the core.
 - The bank switches are contacted on half of each finger, which may add about 3.5% to their on-resistance. The capacitance-only extraction does not show it (doc/notes/core-bank-parasitics.md).
 - Only the oscillator core is drawn. Every other block is simulated as its schematic with estimated wire loads.
 - The start-up gain gm·Rp of the pair is 3.08 at the slow corner, close to the design target of 3.
