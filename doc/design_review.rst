@@ -6,7 +6,7 @@ requirements, the plan and the locked limits. Each finding below gives the
 failing case, its severity, the fix taken into the design (or the reason for
 none) and the test or run that covers it. Status says whether that test exists
 in the project today. The runs named here are those of the clean-clone sign-off
-runs of commits 52b8b48, 17313b5, 297e237 and 9e01268, which gave every row the same figure, with the oscillator core extracted from its layout. Findings R1 to R14 come from the first review. S1 and S2
+runs of commits 52b8b48, 17313b5, 297e237 and 9e01268 for the findings up to G3, and of f319db9 for G1, G2 and G4 to H7, with the oscillator core extracted from its layout. Findings R1 to R14 come from the first review. S1 and S2
 come from a second reading of the plan, in which nothing was simulated. F1 to
 F8 come from a review of the first closed loop, which read every netlist and
 bench and ran one preset case of its own. G1 to G7 come from a review of the
@@ -335,7 +335,9 @@ with a current probe at its output.
      - moderate
      - The README's ledger gives the final run's CPU minutes by bench with the
        CPU s of vco_tran_c10 at typical, so that it can be scaled.
-     - README ledger (closed)
+     - README ledger of the clean-clone run of f319db9 (open: 247.2 CPU
+       minutes where vco_tran_c10 took 26.98 CPU s, about 130 at 14.4 CPU s;
+       listed in signoff/pending)
    * - H3
      - The pump delivered 0.82 to 0.94 of its DC current per unit of phase
        error, because the dummy node slewed while one switch pointed at out

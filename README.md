@@ -100,11 +100,31 @@ Random jitter and phase noise are not estimated yet (the noise bench is not buil
 
 ## Sign-off
 
-The project needs the sign-off command `signoff` on the PATH. CI runs it on both configurations in signoff/. signoff/vco_core.toml (kind analog) includes the core's locked row (signoff/vco_core.limits.toml) and checks the drawn core alone. signoff/sarfwd.toml (kind models) includes the specification's limits (signoff/sarfwd.limits.toml), simulates the core from its extraction through its `layout` and `extracted` keys, runs every bench at the typical, slow and fast corners (the logic, drift and reset benches once, at typical) and over 20 fixed-seed mismatch samples where a row asks for them. Each run plants its faults of tests/faults/ in a copy and checks that its row or check catches them, and ends with one verdict line. Only SIGNOFF PASS is signed off. The present runs end SIGNOFF PASS for vco_core and SIGNOFF OPEN for sarfwd: every row not yet met, and every part of the specification not yet built, is listed in signoff/pending with its reason, and CI prints that list. {faults}
+The project needs the sign-off command `signoff` on the PATH. CI runs it on both configurations in signoff/. signoff/vco_core.toml (kind analog) includes the core's locked row (signoff/vco_core.limits.toml) and checks the drawn core alone. signoff/sarfwd.toml (kind models) includes the specification's limits (signoff/sarfwd.limits.toml), simulates the core from its extraction through its `layout` and `extracted` keys, runs every bench at the typical, slow and fast corners (the logic, drift and reset benches once, at typical) and over 20 fixed-seed mismatch samples where a row asks for them. Each run plants its faults of tests/faults/ in a copy and checks that its row or check catches them, and ends with one verdict line. Only SIGNOFF PASS is signed off. The present runs end SIGNOFF PASS for vco_core and SIGNOFF OPEN for sarfwd: every row not yet met, and every part of the specification not yet built, is listed in signoff/pending with its reason, and CI prints that list. All three faults were caught: the layout fault (the bank's via stacks stop at Metal4) failed LVS, the pump fault took loop_bandwidth down to 1.81 MHz at slow (1.92 at typical, 2.05 at fast), and the logic fault failed five checks of the logic bench.
 
 ### CPU time
 
-{cpu}
+The CPU minutes of each bench are its own figure (cpu_minutes, the user and system time of the bench and its ngspice runs, from the bench's own output). The ledger comes from the clean-clone run of .ci/run on commit f319db9, with an empty HOME, six sign-off runs at a time and no decks shared between benches. On that machine the vco transient vco_tran_c10 at typical took 26.98 CPU s, so a reader can scale the ledger to another machine by that deck's time.
+
+| Bench or check | What it prints or checks | CPU minutes typical / slow / fast | CPU minutes in all |
+|---|---|---|---|
+| vco_core sign-off | DRC, LVS, extraction, the core bench on the extraction and the bank-via fault | | 2.6 |
+| vco | range, band overlap, buffer swing and device stress over the covering bands | 7.06 / 7.22 / 7.93 | 22.2 |
+| model | the block fits at the corner, bw_mhz and pm_deg for every covering band, Kvco extreme and duty, and the cold start with the logic | 8.62 / 8.91 / 9.14 | 26.7 |
+| pump | static error, spur at three duties, sampling margins, preset, pump currents and the delivered charge gain | 10.01 / 10.05 / 9.54 | 29.6 |
+| pump samples | the static error on 20 fixed-seed mismatch samples at typical | 0.56 to 0.84 a sample | 13.8 |
+| loop | the settling run, the behavioural and sampled models from the same step, the fitted loop-gain factor | 16.97 / 16.99 / 18.75 | 52.7 |
+| cycles | ten reference cycles on transistors, and div6 from its two illegal states | 9.70 / 10.45 / 10.29 | 30.4 |
+| logic | the model's fits at typical and the eleven cases with the logic | 10.53 (typical only) | 10.5 |
+| drift | the model's fits and temperature terms at typical, and the 200 µs ramp | 18.29 (typical only) | 18.3 |
+| reset | the logic in Icarus | under 0.1 | under 0.1 |
+| fault pump_mirror_ratio | the model bench at three corners on a copy whose pump input diode has twice the fingers | 9.26 / 8.78 / 9.39 | 27.4 |
+| fault logic_trial_bit | the logic bench on a copy whose search keeps a trial bit only above 256 | 10.18 (typical only) | 10.18 |
+
+The sarfwd sign-off took 243.1 CPU minutes and 48.6 minutes of wall time (2914 s for both sign-offs), the vco_core sign-off 2.6, and the whole .ci/run 247.2 with make test, the GDS, the extraction and `make klvs` (about 0.2 CPU minutes).
+
+The whole .ci/run took 247.2 CPU minutes, over the 200 that the budget allows. The same work scales with vco_tran_c10, which took 26.98 CPU s here against 8.3 to 26.4 CPU s on the machines of earlier runs, so at 14.4 CPU s it would take about 130. What grew in this release: the model's pump fit runs three gain decks at every corner (in the model, loop, logic and drift benches and the pump fault's copies), the bank fit runs codes 8 and 24 again, the pump has about twice its devices, and no deck is shared between benches any more. A machine with two cores at this speed would need about 125 minutes, beyond CI's 120.
+
 
 ## Design
 

@@ -151,7 +151,7 @@ At typical, in lock, from the sign-off run. The vco bench gives the core and the
 | cml2cmos | 0.21 | model bench |
 | div6 | 0.08 | model bench |
 | cp | 1.21 | pump bench, idle at vmid |
-| the rest | 0.76 | cycles bench total (11.58) less the above |
+| the rest | 0.74 | cycles bench total (12.07) less the above |
 
 The logic's power is not known yet, because it has not been through the flow.
 
