@@ -681,7 +681,8 @@ def delivered_gain(pump_fit, side, span=SMALL_OFFSETS):
 
 
 def loop_gain_current(pump_fit, vdd, vtune):
-    """Mean of the up and down delivered gains over 25 to 200 ps at vtune, the sampled model's icp."""
+    """Mean of the up and down delivered gains at the fit's offsets from 25 to 200 ps (50 and
+    200 ps from loop_fits) at vtune, the sampled model's icp."""
     up = at_vtune(delivered_gain(pump_fit, "up"), vdd, vtune)
     down = at_vtune(delivered_gain(pump_fit, "dn"), vdd, vtune)
     return 0.5 * (up + down)

@@ -7,6 +7,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import simrun  # noqa: E402
+from settling import distinct_times  # noqa: E402
 
 BENCH = "pump"
 FREF = 250e6
@@ -482,19 +483,11 @@ def value_at(t, v, when):
     return float(np.interp(when, time, value))
 
 
-def distinct_times(t, values):
-    """Drops each row whose time equals the row before; a time that falls is left for the checks."""
-    t = np.asarray(t, dtype=float)
-    keep = np.ones(t.size, dtype=bool)
-    keep[1:] = np.diff(t) != 0
-    return t[keep], [np.asarray(value)[keep] for value in values]
-
-
 def read_run(path, vdd, currents=()):
     t, values = simrun.read_wrdata(path, len(COLUMNS) + len(currents))
     # At a source's breakpoint ngspice can take steps below the printed resolution of the time,
     # which leaves rows with one time; the first of each is kept.
-    t, values = distinct_times(t, values)
+    t, *values = distinct_times(t, *values)
     names = ("ref", "fb", "up", "dn", "c1", "pump_out", "vtune", "sample") + tuple(currents)
     signals = dict(zip(names, values))
     signals["t"] = t

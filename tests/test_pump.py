@@ -414,12 +414,6 @@ def test_gain_runs_refuse_a_missing_or_garbled_file(monkeypatch, tmp_path):
         pump.gain_runs(VDD, {point: 0.1e-12 for point in pump.POINTS})
 
 
-def test_distinct_times_keep_the_first_of_each_repeated_time():
-    t, (values,) = pump.distinct_times([0.0, 1.0, 1.0, 1.0, 2.0], [[5.0, 6.0, 7.0, 8.0, 9.0]])
-    assert list(t) == [0.0, 1.0, 2.0]
-    assert list(values) == [5.0, 6.0, 9.0]
-
-
 def test_gain_runs_read_through_repeated_rows(monkeypatch, tmp_path):
     gain_files(monkeypatch, tmp_path, delivered=0.9)
     path = tmp_path / "gain_vmid.txt"
