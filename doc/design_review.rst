@@ -374,3 +374,45 @@ with a current probe at its output.
      - The pump bench integrates the channel current of the output switches
        over each reference period.
      - tests/test_pump.py with a known charge on each side (closed)
+
+Planted faults
+--------------
+
+Each fault is a patch in tests/faults/ that the sign-off applies to a copy of
+the project. The row or check named beside it must fail on that copy and pass
+on the project itself. The figures are those of the clean-clone sign-off run
+named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 40 30
+
+   * - Fault
+     - Kind
+     - Slip
+     - Caught by
+   * - vco_core_bank_via
+     - layout
+     - The via stacks from each bank bit's Metal3 line stop at Metal4, so no
+       bank capacitor reaches its switch.
+     - LVS of the drawn core (signoff/vco_core.toml)
+   * - pump_mirror_ratio
+     - circuit, moves a row of the model
+     - The pump's input diode is drawn with 10 fingers instead of 5, so Icp
+       halves.
+     - loop_bandwidth, through the model bench's pump fit
+   * - sample_rising_edge
+     - circuit, block bench
+     - The sampling pulse's inverter takes the delayed copy of ref, so the
+       hold opens on the rising edge of ref while the pump pulses are on.
+     - reference_spur, through the pump bench's sampling-timing check. The
+       spur itself hardly moves (-70.7 against -70.4 dBc at typical in our
+       own run), because at balance the up and down pulses overlap and little
+       net charge passes the open hold. The bench stops once the pulse opens
+       before the pump is off (0.51 ns before at typical, 0.72 ns at slow),
+       so the row has no value and fails.
+   * - logic_trial_bit
+     - logic
+     - The band search keeps a trial bit only when the count is above 256,
+       instead of 256 or more.
+     - logic_bench, through the logic bench's search checks
