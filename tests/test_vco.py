@@ -746,9 +746,9 @@ def tuning_file(path, runs, covering):
     return path
 
 
-def plot(data, out):
-    return subprocess.run([sys.executable, str(simrun.ROOT / "benches" / "plot_tuning.py"), str(data), "--out", str(out)],
-                          capture_output=True, text=True)
+def plot(data, out, *more):
+    return subprocess.run([sys.executable, str(simrun.ROOT / "benches" / "plot_tuning.py"), str(data), *map(str, more),
+                           "--out", str(out), "--run", "test run"], capture_output=True, text=True)
 
 
 def test_plot_draws_short_and_guide_runs(tmp_path):
@@ -766,6 +766,22 @@ def test_plot_reads_a_file_of_the_seven_point_sweep(tmp_path):
     data.write_text(json.dumps(content))
     done = plot(data, tmp_path / "tuning.png")
     assert done.returncode == 0, done.stderr
+
+
+def test_plot_draws_one_panel_a_corner(tmp_path):
+    runs = bank(middles(6.14 * GHZ, 10))
+    first = tuning_file(tmp_path / "typical.json", runs, list(range(14, 24)))
+    second = tuning_file(tmp_path / "slow.json", runs, list(range(12, 22)))
+    done = plot(first, tmp_path / "tuning.png", second)
+    assert done.returncode == 0, done.stderr
+
+
+def test_plot_fails_when_one_of_several_files_is_missing(tmp_path):
+    first = tuning_file(tmp_path / "typical.json", bank(middles(6.14 * GHZ, 10)), list(range(14, 24)))
+    done = plot(first, tmp_path / "tuning.png", tmp_path / "slow.json")
+    assert done.returncode == 1
+    assert "plot failed" in done.stderr
+    assert not (tmp_path / "tuning.png").exists()
 
 
 @pytest.mark.parametrize("garbled", ["no_results", "no_frequency", "no_points", "absent"])
