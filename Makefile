@@ -1,7 +1,7 @@
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup osdi cosim gds pex klvs tables test loop vco pump cycles model logic drift reset crossings core signoff clean
+.PHONY: all setup osdi cosim gds pex klvs tables test loop vco pump cycles model logic drift reset flow crossings core signoff clean
 
 all: osdi cosim
 
@@ -71,6 +71,11 @@ model: setup osdi cosim gds pex
 
 logic drift reset: setup osdi cosim gds pex
 	signoff sim signoff/sarfwd.toml $@ --corner typical
+
+# THE LOGIC THROUGH THE KIT'S OPENROAD FLOW, AND THE ROUTED BLOCK'S PLOT
+flow: setup
+	signoff sim signoff/sarfwd.toml flow
+	$(PYTHON) benches/plot_logic_layout.py build/signoff/sarfwd.sim.flow/spec/flow/typical
 
 # BLOCK BENCHES AT THE CROSSINGS, OUTSIDE CI
 crossings: setup osdi cosim gds pex
