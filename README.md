@@ -161,6 +161,10 @@ The search sets the band code from its MSB. Each trial bit settles for 16 cycles
 
 Writes are taken on a rising ref_clk edge while we is high. rdata follows addr without a clock, and unused bits and addresses read 0. The last count is updated by every count (search trials included), so a read of COUNT_LOW and then COUNT_HIGH can straddle an update.
 
+## Logic through the flow
+
+The flow bench (benches/flow_bench.py, `make flow`) runs the logic through the ihp-sg13g2 platform of OpenROAD-flow-scripts with flow/run.sh, flow/config.mk and the constraints in flow/sarfwd_ctrl.sdc, and writes only under its own run folder (build/flow for a hand run). Both clocks are timed at 300 MHz, because the free-running oscillator can reach 6.8 GHz and fb is a 24th of it, with a 5% derate. The routed block is then loaded in OpenSTA once with the slow and once with the fast Liberty, each with the flow's extracted parasitics (flow/sta.tcl), and the bench prints the worse setup and hold slack of the two corners, the detailed router's remaining violations, and the cell count, area and power. The kit's slow Liberty is at 1.08 V and 125 °C, below the specification's 1.14 V. The flow's own `make lvs` fails as installed, so the run stops at the final GDS and the logic has no LVS. doc/plots/logic_layout.png is drawn from the routed GDS by benches/plot_logic_layout.py. The setup margin at the slow corner depends on the synthesis settings and on the placement that the flow reaches, and two runs of the flow bench (`signoff sim signoff/sarfwd.toml flow`) of commit ab5933c, side by side, gave the same slacks to the picosecond (doc/notes/logic-flow-setup-slack.md).
+
 ## Drawn oscillator core
 
 layout/vco_core.py draws the core with gdstk from the kit's PCells, which it generates through the klayout module (`make gds` writes build/gds/vco_core.gds, which is never committed). The pair is one ABBA row of four units of 30 µm, the tank runs on TopMetal1 with TopMetal2 over it to the coil's landing at the top edge, the varactor slices and the bank are mirrored about the centre line, each bank switch sits between its two capacitors, the tail mirror lies at the bottom away from the tank, and a substrate ring and tap strips hold vss. Each varactor is the kit's rfnmos cell with its own guard ring, and the substrate ring's diffusion is broken for 1 µm so that the kit's LVS does not take the whole core for an RF device. The coil stays outside the cell as its pi model. doc/plots/vco_core_layout.png is drawn from the GDS by the same script (`python3 layout/vco_core.py GDS --png PNG`).
@@ -171,14 +175,14 @@ At typical, extraction moved the range down by 2.7% at the bottom and 5.3% at th
 
 ## Getting started
 
-The machine needs ngspice 45 (with its vlnggen script), OpenVAF, Verilator, Icarus Verilog, Yosys with read_slang, g++, Magic, Netgen, KLayout with its Python module, the `signoff` command, python3 with pip, and the IHP SG13G2 kit under $PDK_ROOT. Two commands do the whole set-up and run:
+The machine needs ngspice 45 (with its vlnggen script), OpenVAF, Verilator, Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, g++, Magic, Netgen, KLayout with its Python module, the `signoff` command, python3 with pip, and the IHP SG13G2 kit under $PDK_ROOT. Two commands do the whole set-up and run:
 
 ```
 make loop    # installs the Python packages, compiles the oscillator model, draws and extracts the core, runs the settling run at typical and draws doc/plots/lock_typical.png
 make test    # installs the Python packages, compiles the oscillator model and the logic for d_cosim, runs the tests
 ```
 
-`make gds` draws the core, `make pex` extracts it, and `make klvs` runs the kit's KLayout LVS on it and checks the varactors' rfmode. `make vco`, `make pump`, `make model`, `make cycles`, `make logic`, `make drift` and `make reset` run the other benches at typical, `make model` also draws the cold start at typical (doc/plots/start_typical.png), `make core` runs the drawn core's own sign-off, and `make signoff` runs both sign-offs. A hand run of a bench outside signoff (`python3 benches/vco.py`) simulates the schematic core, or the extracted one with SARFWD_EXTRACTED=1. The benches that run the model build the compiled oscillator and the logic's library themselves when a fresh clone lacks them. The tests lint the logic with `verilator --lint-only -Wall`, read and synthesise it with Yosys's read_slang, and run a short functional test of it in Icarus. `make crossings` runs the model, pump and vco benches at the crossings of the specification's ranges (outside CI) and writes doc/crossings.md. CI (.ci/run) installs what it uses, runs `make test`, builds the GDS and the extracted netlist, runs `make klvs`, then runs `signoff run` on signoff/vco_core.toml and on signoff/sarfwd.toml, prints their CPU minutes, and fails on SIGNOFF FAIL or ERROR from either.
+`make gds` draws the core, `make pex` extracts it, and `make klvs` runs the kit's KLayout LVS on it and checks the varactors' rfmode. `make vco`, `make pump`, `make model`, `make cycles`, `make logic`, `make drift` and `make reset` run the other benches at typical, `make flow` runs the logic through the OpenROAD flow and draws doc/plots/logic_layout.png, `make model` also draws the cold start at typical (doc/plots/start_typical.png), `make core` runs the drawn core's own sign-off, and `make signoff` runs both sign-offs. A hand run of a bench outside signoff (`python3 benches/vco.py`) simulates the schematic core, or the extracted one with SARFWD_EXTRACTED=1. The benches that run the model build the compiled oscillator and the logic's library themselves when a fresh clone lacks them. The tests lint the logic with `verilator --lint-only -Wall`, read and synthesise it with Yosys's read_slang, and run a short functional test of it in Icarus. `make crossings` runs the model, pump and vco benches at the crossings of the specification's ranges (outside CI) and writes doc/crossings.md. CI (.ci/run) installs what it uses, runs `make test`, builds the GDS and the extracted netlist, runs `make klvs`, then runs `signoff run` on signoff/vco_core.toml and on signoff/sarfwd.toml, prints their CPU minutes, and fails on SIGNOFF FAIL or ERROR from either.
 
 ## Design notes
 
@@ -203,7 +207,8 @@ make test    # installs the Python packages, compiles the oscillator model and t
 | layout/ | the core's layout script (vco_core.py) and the finger merge of its extraction (merge_fingers.py) |
 | rtl/ | the control logic in SystemVerilog, one module a file |
 | model/ | the model alone: the Verilog-A oscillator, the behavioural blocks, the loop decks, the d_cosim wrapper of the logic (ctrl_cosim.v) and the sampled loop loop.py |
-| benches/ | every bench and every fit that runs transistors (vco, core, pump, model, loop, cycles, logic, drift, reset, the fits, the cold start, the divider chain), the measurement modules, the crossings runner, plot scripts and hand-run checks |
+| benches/ | every bench and every fit that runs transistors (vco, core, pump, model, loop, cycles, logic, drift, reset, the fits, the cold start, the divider chain), the flow bench, the measurement modules, the crossings runner, plot scripts and hand-run checks |
+| flow/ | the logic's run through OpenROAD-flow-scripts: run.sh, config.mk, the constraints sarfwd_ctrl.sdc and the per-corner timing script sta.tcl |
 | tables/ | gm/ID and delay tables with their generator |
 | signoff/ | sarfwd.toml and vco_core.toml, the locked limits and the pending list |
 | tests/ | pytest for the measurement code, the model and the logic, cases/ (with the logic's Icarus test), and the planted faults in faults/ |
