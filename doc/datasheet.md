@@ -153,9 +153,17 @@ At typical, in lock, from the sign-off run. The vco bench gives the core and the
 | cp | 1.21 | pump bench, idle at vmid |
 | the rest | 0.74 | cycles bench total (12.07) less the above |
 
-The logic's power is not known yet, because it has not been through the flow.
+The logic's power comes from the flow bench: 6.15 mW at the fast corner (1.32 V, -40 °C) and 3.99 mW at the slow one, with both clocks at 300 MHz and OpenSTA's default switching activity, so both lie above the logic's power at the 250 MHz of lock. It is not part of the cycles bench's total, which simulates the analog top alone.
 
-Only the oscillator core is drawn (13,574 µm², see Layout). The area of the other blocks is not known yet.
+## Area
+
+| Block | Area | Run |
+|---|---|---|
+| vco_core, drawn | 120 by 113 µm, 13,574 µm² | LVS check of the core's own run |
+| sarfwd_ctrl, placed and routed | 930 standard cells in 15,548 µm² on a 200 by 200 µm die (core 160 by 160 µm) | flow bench |
+| every other block | not drawn | |
+
+The coil lies outside the core as its pi model, and its area is not counted.
 
 ## Design notes
 
@@ -173,6 +181,6 @@ Only the oscillator core is drawn (13,574 µm², see Layout). The area of the ot
 - The start-up gain gm·Rp of the pair is 3.08 at the slow corner, close to the design target of 3.
 - Random jitter and phase noise are not estimated yet. The simulations are noiseless.
 - The drift ramp is run at the typical process and supply only, where the specification binds every drift row.
-- The logic has not been through the OpenROAD flow, so its timing at the slow and fast corners is not known.
+- The logic's setup slack at the slow corner (0.125 ns at 300 MHz) depends on the synthesis settings and the placement that the flow reaches. A register between the count's handshake and the sequencer's decisions would make it robust (doc/notes/logic-flow-setup-slack.md).
 - At the start of Acquire the loop pulls in from a free-running phase, and C1 swings out of the window for tens of cycles. Tracking therefore waits 256 cycles first (doc/notes/acquire-bank-step.md).
 - The logic's Bias step of 64 cycles comes from the pump bench's preset case at the slow corner.
