@@ -1,7 +1,7 @@
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup osdi cosim gds pex klvs tables test loop vco pump cycles model logic drift reset crossings core signoff clean
+.PHONY: all setup osdi cosim gds pex klvs tables test loop vco pump cycles model logic drift reset noise crossings core signoff clean
 
 all: osdi cosim
 
@@ -71,6 +71,11 @@ model: setup osdi cosim gds pex
 
 logic drift reset: setup osdi cosim gds pex
 	signoff sim signoff/sarfwd.toml $@ --corner typical
+
+# NOISE BUDGET AT THE SLOW CORNER, WHERE THE JITTER ROW BINDS, AND ITS PLOT
+noise: setup osdi gds pex
+	signoff sim signoff/sarfwd.toml noise --corner slow
+	$(PYTHON) benches/plot_noise.py build/signoff/sarfwd.sim.noise/spec/noise/slow/budget.json
 
 # BLOCK BENCHES AT THE CROSSINGS, OUTSIDE CI
 crossings: setup osdi cosim gds pex

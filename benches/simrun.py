@@ -170,8 +170,29 @@ def run(bench, name, body, extra_includes=()):
     return _checked(folder, name, _simulate(folder, name, deck, environment)[0])
 
 
-def _simulate(folder, name, deck, environment):
-    """ngspice on one deck; returns (exit code, CPU seconds) and adds a line to deck_cpu.txt."""
+def run_deck(bench, name, deck, parameters):
+    """Run one deck of benches/decks with its .param values overridden; returns the log text.
+
+    The deck runs in a folder of its own, name/ in the bench's folder, where it writes its
+    files, and its CPU time goes to the bench's deck_cpu.txt.
+    """
+    bench_folder = workdir(bench)
+    folder = bench_folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist, environment = inputs(bench)
+    # the last .param of a name wins in ngspice, so the overrides follow the deck
+    lines = [f"* {bench} {name}", f'.include "{header}"', f'.include "{netlist}"', f'.include "{Path(deck).resolve()}"']
+    lines += [f".param {key}={value:.10g}" if isinstance(value, float) else f".param {key}={value}"
+              for key, value in parameters.items()]
+    wrapper = folder / f"{name}.sp"
+    wrapper.write_text("\n".join(lines) + "\n")
+    returncode, _ = _simulate(folder, name, wrapper, environment, ledger=bench_folder)
+    return _checked(folder, name, returncode)
+
+
+def _simulate(folder, name, deck, environment, ledger=None):
+    """ngspice on one deck; returns (exit code, CPU seconds) and adds a line to deck_cpu.txt
+    in ledger (default folder)."""
     log = folder / f"{name}.log"
     # stderr goes to its own file because a warning can land inside a printed number
     with open(log, "w") as out, open(folder / f"{name}.err", "w") as err:
@@ -181,8 +202,8 @@ def _simulate(folder, name, deck, environment):
         _, status, usage = os.wait4(process.pid, 0)
         returncode = process.returncode = os.waitstatus_to_exitcode(status)
     seconds = usage.ru_utime + usage.ru_stime
-    with open(folder / "deck_cpu.txt", "a") as ledger:
-        ledger.write(f"{name} {seconds:.2f}\n")
+    with open(Path(ledger or folder) / "deck_cpu.txt", "a") as lines:
+        lines.write(f"{name} {seconds:.2f}\n")
     return returncode, seconds
 
 
