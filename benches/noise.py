@@ -496,8 +496,6 @@ def main():
     temperature = budget.kelvin(corner["temp"])
     figures = {}
     try:
-        if simrun.core_netlist() != "extracted":
-            raise ValueError("the noise bench simulates the drawn core's extraction, and the netlist holds its schematic")
         netlist = simrun.inputs(BENCH)[1]
         frequency = budget.grid()
 
@@ -569,7 +567,7 @@ def main():
 
     folder = simrun.workdir(BENCH)
     (folder / "budget.json").write_text(json.dumps({
-        "corner": corner["name"], "commit": commit(), "run": str(folder),
+        "corner": corner["name"], "commit": commit(), "run": str(folder), "core": simrun.core_netlist(),
         "frequency": frequency.tolist(), "carrier": TARGET_HZ,
         "output": {name: value.tolist() for name, value in result.sources.items()},
         "free_running": {name: value.tolist() for name, value in free.items()},
@@ -577,8 +575,8 @@ def main():
         "figures": figures}, indent=1))
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
-    print("note: random jitter estimated from simulated impulse sensitivities and .noise at bias points; "
-          "ngspice has no periodic noise analysis")
+    print(f"note: random jitter estimated from simulated impulse sensitivities and .noise at bias points, with the "
+          f"oscillator core's {simrun.core_netlist()} netlist; ngspice has no periodic noise analysis")
     print(f"cpu_minutes = {simrun.cpu_minutes():.4g}")
 
 
