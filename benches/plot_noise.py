@@ -49,7 +49,7 @@ def main():
         return 10 * np.log10(np.maximum(density / 2, 1e-300))
 
     figure, axis = plt.subplots(figsize=(9.0, 4.6), dpi=100)
-    colours = iter(plt.get_cmap("tab20").colors)
+    colours = iter(plt.get_cmap("tab10").colors)
     megahertz = frequency / 1e6
     total = sum(output.values())
     axis.semilogx(megahertz, decibels(total), color="black", linewidth=1.6,
@@ -66,9 +66,10 @@ def main():
     axis.set_ylim(decibels(total).max() - 60, decibels(total).max() + 25)
     axis.set_xlabel("offset from 6.0 GHz (MHz)")
     axis.set_ylabel("single-sideband phase noise (dBc/Hz)")
-    run = arguments.run or f"noise bench at the {data['corner']} corner, commit {data['commit']}"
+    run = arguments.run or (f"Noise bench at the {data['corner']} corner, {data.get('core', 'unknown')} oscillator core, "
+                            f"commit {data['commit']}.")
     axis.set_title("Estimate from simulated impulse sensitivities and .noise at bias points, not a periodic\n"
-                   f"noise analysis (ngspice has none). {run}", fontsize=8)
+                   f"noise analysis (ngspice has none).\n{run}", fontsize=8)
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0))
     figure.tight_layout()
