@@ -134,8 +134,10 @@ with a current probe at its output.
    * - R14
      - The hold capacitor's kT/C noise does not appear in .noise.
      - minor
-     - budget.py adds it by hand.
-     - budget.py unit test (open)
+     - model/budget.py adds it by hand, kT/(C_hold + varactors) sampled once
+       a reference period and held, through Kvco (33 fs at slow).
+     - noise bench at slow (jitter row); tests/test_budget.py, whose held
+       sample integrates to kT/C (closed)
    * - S1
      - The vco bench stepped vtune through VL, vmid and VH only. If Kvco
        falls parabolically from 225 MHz/V at vmid to 112 MHz/V at VL and VH,
