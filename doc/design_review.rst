@@ -403,18 +403,28 @@ named in the README.
      - The pump's input diode is drawn with 10 fingers instead of 5, so Icp
        halves.
      - loop_bandwidth, through the model bench's pump fit
-   * - sample_rising_edge
+   * - obuf_second_tail
      - circuit, block bench
-     - The sampling pulse's inverter takes the delayed copy of ref, so the
-       hold opens on the rising edge of ref while the pump pulses are on.
-     - reference_spur, through the pump bench's sampling-timing check. The
-       spur itself hardly moves (-70.7 against -70.4 dBc at typical in our
-       own run), because at balance the up and down pulses overlap and little
-       net charge passes the open hold. The bench stops once the pulse opens
-       before the pump is off (0.51 ns before at typical, 0.72 ns at slow),
-       so the row has no value and fails.
+     - The output buffer's second tail is written with m=3 instead of m=30,
+       so its current falls to a tenth.
+     - output_swing, through the vco bench (77 mV at slow and 91 mV at
+       typical against at least 300 in hand runs of the vco bench on the
+       patched copy, while range and overlap stay met)
    * - logic_trial_bit
      - logic
      - The band search keeps a trial bit only when the count is above 256,
        instead of 256 or more.
      - logic_bench, through the logic bench's search checks
+
+Two slips in the sample-and-hold were tried first as the circuit fault of a
+block bench, and the reference_spur row (at most -42 dBc) caught neither in
+hand runs of the pump bench. With the sampling pulse taken from the rising
+edge of ref, the hold opens while the pump pulses are on, and the spur stayed
+at -70.7 dBc at typical, because at balance the up and down pulses overlap and
+little net charge passes the open hold. With the hold capacitor drawn at a
+tenth of its side (5 fF), the spur rose to -56.1 dBc at typical and -52.6 dBc
+at slow. The pump bench now stops with a reason when the sampling pulse opens
+before the pump is off or closes after the next ref edge, but sign-off counts
+a stopped bench as an error of its row, not as a caught fault, so the
+sampling pulse is guarded by that check alone and no row of the
+specification judges its timing.
