@@ -96,7 +96,7 @@ The plots in doc/plots/ come from the same run: the settling run at typical besi
 
 At the crossings of the specification's ranges (`make crossings`, outside CI, on the extracted core) the model bench's bandwidth leaves its limits with the process and the passives at opposite corners, 2.59 to 3.93 MHz with ss devices and bcs passives and 4.44 to 6.41 MHz with ff devices and wcs passives. The slow-and-cold crossing stopped on the bank fit (3.25 MHz at code 0 and VH), and the fast-and-hot crossing at 1.14 V stopped in every bench on a time step too small in the oscillator transients (doc/crossings.md). This is listed in signoff/pending.
 
-Random jitter and phase noise are not estimated yet (the noise bench is not built). The simulations are noiseless, and no figure here is a jitter figure.
+Random jitter is an estimate, not a measurement: ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench (benches/noise.py, `make noise`) runs at the slow corner, where the jitter row binds, with its own fits of the pump's delivered charge gain, the filter and hold, and Kvco at the lock code. It takes the oscillator's impulse sensitivity from one transient of 24 small charge kicks at 200 steps a cycle, and the device noise from .noise at 24 bias points of the cycle (`.options sparse`). It adds the pump's .noise with up and dn on for the PFD overlap, R1, the hold capacitor's kT/C by hand, and the edge noise of 23 stages of the reference buffer, PFD and dividers, and model/budget.py combines them through the sampled loop of model/loop.py. Its decks are plain ngspice files in benches/decks/ with .param defaults. The method, the check against Leeson's formula and what it leaves out are in doc/notes/noise-bench.md, and the phase noise by source is doc/plots/phase_noise_slow.png.
 
 ## Sign-off
 
