@@ -7,7 +7,7 @@ import numpy as np  # noqa: E402
 import simrun  # noqa: E402
 
 BENCH = "bias_check"
-CURRENTS = {"ib_tail": 100e-6, "ib_cp": 25e-6, "ib_div1": 100e-6, "ib_div2": 100e-6, "ib_obuf": 100e-6}
+CURRENTS = {"ib_tail": 100e-6, "ib_cp": 21.3e-6, "ib_div1": 100e-6, "ib_div2": 100e-6, "ib_obuf": 100e-6}
 VOLTAGES = {"vmid": 12 / 24, "vl": 8 / 24, "vh": 16 / 24, "vg0": 13 / 24, "vg1": 17 / 24, "vg2": 22 / 24}
 SUPPLIES = {"low": 1.14, "nominal": 1.2, "high": 1.26}
 ENABLE_TIME = 1e-6

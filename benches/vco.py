@@ -17,6 +17,9 @@ SMALL_SIGNAL_CODES = (0, 8, 16, 24, 31)
 CODES = range(32)
 
 TIME_STEP = 3.3e-12        # 50 steps a cycle at 6 GHz
+# tran's tstep also sets its first step. With tstep at the step limit, the extracted core at ff,
+# 125 C and 1.14 V stopped on a time step too small at 4 fs with vtune at 0.05 V. The step limit stays.
+FIRST_STEP = 1e-14
 START_TIME = 2.5e-9
 SETTLE_TIME = 1.5e-9
 MEASURE_TIME = 1.0e-9       # six cycles; against 1.5 ns it moved Kvco by at most 2 MHz/V on codes 14 and 20
@@ -158,7 +161,7 @@ def transient_deck(code, vtunes, vdd, stress_pairs=(), start_time=None, measure_
 .ic v(tp)={vdd + TANK_KICK:.4f} v(tn)={vdd - TANK_KICK:.4f}
 
 .control
-tran {TIME_STEP} {stop:.4e} 0 {TIME_STEP}
+tran {FIRST_STEP} {stop:.4e} 0 {TIME_STEP}
 wrdata vco_tank_c{code}.txt v(tp) v(tn) v(outp) v(outn) i(Vdd_core) i(Vdd_buffer)
 {chr(10).join(stress)}
 .endc

@@ -31,6 +31,8 @@ xptrim1pass vbp trim1b vbp1 vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xptrim1pull vbp1 trim1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * CURRENT SOURCES
+* Every current in this file is given at 25 uA into ib. The bias block gives 21.3 uA at typical,
+* so the pump runs at 0.85 of them, about 350 uA untrimmed.
 * The sources are single long devices, not cascodes, because at 1.14 V and VH only about
 * 0.35 V is left across the PMOS source once its switch has dropped its share.
 xnsink nsrc vbn vss vss sg13_lv_nmos w=148u l=3u ng=74 ; 74 fingers, 370 uA, four more than the PMOS side to centre the static error, about 410 uA with trim1

@@ -733,7 +733,7 @@ def test_lock_guide_is_shorter_than_a_point_of_the_bench():
     assert vco.schedule(1)[0] == pytest.approx((0.0, 2.5e-9, 3.5e-9))
     deck = vco.transient_deck(16, [0.6], VDD, start_time=vco.LOCK_GUIDE_START_TIME,
                               measure_time=vco.LOCK_GUIDE_MEASURE_TIME)
-    assert f"tran {vco.TIME_STEP} {1.25e-9 + 20 * vco.TIME_STEP:.4e} 0 {vco.TIME_STEP}" in deck
+    assert f"tran {vco.FIRST_STEP} {1.25e-9 + 20 * vco.TIME_STEP:.4e} 0 {vco.TIME_STEP}" in deck
 
 
 # TUNING PLOT

@@ -16,101 +16,101 @@ build/crossings/CROSSING/BENCH.
 ## slow_cold, model bench
 
 The bench stopped with exit code 1: bench failed: the separable bank misses code 0 at 0.760 V by 3.25 MHz.
-Wall time 2.5 minutes.
+Wall time 1.5 minutes.
 
 ## slow_cold, pump bench
 
-Wall time 5.9 minutes.
+Wall time 4.7 minutes.
 
 | Figure | Value |
 |---|---|
-| phase_error_ps_vl | -5.957 |
-| phase_error_ps_vmid | -1.412 |
-| phase_error_ps_vh | 13.61 |
-| phase_error_ps | 13.61 |
-| kvco_mhz_per_v_vl | 159.9 |
-| kvco_mhz_per_v_vmid | 174.5 |
+| phase_error_ps_vl | -17.98 |
+| phase_error_ps_vmid | -11.69 |
+| phase_error_ps_vh | -0.9798 |
+| phase_error_ps | 17.98 |
+| kvco_mhz_per_v_vl | 160 |
+| kvco_mhz_per_v_vmid | 174.4 |
 | kvco_mhz_per_v_vh | 110.1 |
-| spur_dbc_vl | -66.72 |
-| spur_dbc_vmid | -66.09 |
-| spur_dbc_vh | -68.9 |
-| spur_dbc_d40 | -66.09 |
-| spur_dbc_d50 | -66.12 |
-| spur_dbc_d60 | -66.13 |
-| spur_dbc | -66.09 |
-| sample_gap_ns | 1.337 |
-| sample_width_ns | 0.7153 |
-| pfd_overlap_ns | 0.6459 |
-| sample_gap_ns_d40 | 0.9359 |
-| sample_end_margin_ns_d40 | 1.313 |
-| sample_gap_ns_d50 | 1.337 |
-| sample_end_margin_ns_d50 | 0.91 |
-| sample_gap_ns_d60 | 1.736 |
-| sample_end_margin_ns_d60 | 0.5105 |
+| spur_dbc_vl | -66.77 |
+| spur_dbc_vmid | -66.05 |
+| spur_dbc_vh | -68.96 |
+| spur_dbc_d40 | -66.05 |
+| spur_dbc_d50 | -66.11 |
+| spur_dbc_d60 | -66.11 |
+| spur_dbc | -66.05 |
+| sample_gap_ns | 1.341 |
+| sample_width_ns | 0.7146 |
+| pfd_overlap_ns | 0.6533 |
+| sample_gap_ns_d40 | 0.9405 |
+| sample_end_margin_ns_d40 | 1.31 |
+| sample_gap_ns_d50 | 1.341 |
+| sample_end_margin_ns_d50 | 0.9103 |
+| sample_gap_ns_d60 | 1.74 |
+| sample_end_margin_ns_d60 | 0.5097 |
 | bias_step_ns | 256 |
-| preset_settle_ns | 94.57 |
-| preset_hold_error_mv | 0.07821 |
+| preset_settle_ns | 94.79 |
+| preset_hold_error_mv | 0.07824 |
 | preset_tail_ua | 92.54 |
-| preset_tail_pct | 100 |
-| preset_vmid_dip_mv | 4.166 |
-| up_ua_vl | 349.4 |
-| dn_ua_vl | 354.3 |
-| mismatch_pct_vl | -1.393 |
-| up_ua_vh | 347.4 |
-| dn_ua_vh | 358.4 |
-| mismatch_pct_vh | -3.128 |
-| mismatch_pct | 3.128 |
-| pump_power_mw | 0.9084 |
-| charge_gain_vl_dn_25ps | 0.8911 |
-| charge_gain_vl_up_25ps | 0.9233 |
-| charge_gain_vl_dn_50ps | 0.9032 |
-| charge_gain_vl_up_50ps | 0.9186 |
-| charge_gain_vl_dn_100ps | 0.9089 |
-| charge_gain_vl_up_100ps | 0.9237 |
-| charge_gain_vl_dn_200ps | 0.9174 |
-| charge_gain_vl_up_200ps | 0.9254 |
-| charge_gain_vl_dn_1ns | 0.9051 |
-| charge_gain_vl_up_1ns | 0.9124 |
-| charge_gain_vmid_dn_25ps | 0.922 |
-| charge_gain_vmid_up_25ps | 0.9706 |
-| charge_gain_vmid_dn_50ps | 0.9294 |
-| charge_gain_vmid_up_50ps | 0.9628 |
-| charge_gain_vmid_dn_100ps | 0.9348 |
-| charge_gain_vmid_up_100ps | 0.9598 |
-| charge_gain_vmid_dn_200ps | 0.947 |
-| charge_gain_vmid_up_200ps | 0.9655 |
-| charge_gain_vmid_dn_1ns | 0.9444 |
-| charge_gain_vmid_up_1ns | 0.9549 |
-| charge_gain_vh_dn_25ps | 0.8501 |
-| charge_gain_vh_up_25ps | 0.9201 |
-| charge_gain_vh_dn_50ps | 0.8642 |
-| charge_gain_vh_up_50ps | 0.9093 |
-| charge_gain_vh_dn_100ps | 0.8723 |
-| charge_gain_vh_up_100ps | 0.9039 |
-| charge_gain_vh_dn_200ps | 0.8828 |
-| charge_gain_vh_up_200ps | 0.9097 |
-| charge_gain_vh_dn_1ns | 0.8955 |
-| charge_gain_vh_up_1ns | 0.8948 |
-| charge_gain_min | 0.8501 |
-| charge_gain_max | 0.9706 |
-| charge_gain_1ns_min | 0.8948 |
-| charge_gain_1ns_max | 0.9549 |
-| cpu_minutes | 11.79 |
+| preset_tail_pct | 99.99 |
+| preset_vmid_dip_mv | 4.167 |
+| up_ua_vl | 270 |
+| dn_ua_vl | 269.4 |
+| mismatch_pct_vl | 0.2566 |
+| up_ua_vh | 268.6 |
+| dn_ua_vh | 272.3 |
+| mismatch_pct_vh | -1.364 |
+| mismatch_pct | 1.364 |
+| pump_power_mw | 0.7186 |
+| charge_gain_vl_dn_25ps | 0.9392 |
+| charge_gain_vl_up_25ps | 0.9681 |
+| charge_gain_vl_dn_50ps | 0.9467 |
+| charge_gain_vl_up_50ps | 0.9663 |
+| charge_gain_vl_dn_100ps | 0.9415 |
+| charge_gain_vl_up_100ps | 0.9606 |
+| charge_gain_vl_dn_200ps | 0.939 |
+| charge_gain_vl_up_200ps | 0.9505 |
+| charge_gain_vl_dn_1ns | 0.9293 |
+| charge_gain_vl_up_1ns | 0.9279 |
+| charge_gain_vmid_dn_25ps | 0.9623 |
+| charge_gain_vmid_up_25ps | 1.006 |
+| charge_gain_vmid_dn_50ps | 0.9643 |
+| charge_gain_vmid_up_50ps | 1.003 |
+| charge_gain_vmid_dn_100ps | 0.9602 |
+| charge_gain_vmid_up_100ps | 0.9932 |
+| charge_gain_vmid_dn_200ps | 0.9608 |
+| charge_gain_vmid_up_200ps | 0.9858 |
+| charge_gain_vmid_dn_1ns | 0.9548 |
+| charge_gain_vmid_up_1ns | 0.9725 |
+| charge_gain_vh_dn_25ps | 0.8934 |
+| charge_gain_vh_up_25ps | 0.9513 |
+| charge_gain_vh_dn_50ps | 0.897 |
+| charge_gain_vh_up_50ps | 0.9448 |
+| charge_gain_vh_dn_100ps | 0.8925 |
+| charge_gain_vh_up_100ps | 0.932 |
+| charge_gain_vh_dn_200ps | 0.8905 |
+| charge_gain_vh_up_200ps | 0.9219 |
+| charge_gain_vh_dn_1ns | 0.8966 |
+| charge_gain_vh_up_1ns | 0.9054 |
+| charge_gain_min | 0.8905 |
+| charge_gain_max | 1.006 |
+| charge_gain_1ns_min | 0.8966 |
+| charge_gain_1ns_max | 0.9725 |
+| cpu_minutes | 4.683 |
 
 ## slow_cold, vco bench
 
-Wall time 3.5 minutes.
+Wall time 3.3 minutes.
 
 | Figure | Value |
 |---|---|
 | f_low_ghz | 5.3070 |
 | f_high_ghz | 6.3983 |
-| overlap_pct | 59.8 |
-| swing_mv | 448.0 |
+| overlap_pct | 59.9 |
+| swing_mv | 448.2 |
 | stress_v | 1.194 |
 | stress_v_window | 1.182 |
 | stress_v_rails | 1.194 |
-| kvco_chord_min_mhz_per_v | 149.5 |
+| kvco_chord_min_mhz_per_v | 149.6 |
 | kvco_chord_max_mhz_per_v | 166.9 |
 | step_mhz | 36.4 |
 | margin_low_pct | 9.28 |
@@ -118,7 +118,7 @@ Wall time 3.5 minutes.
 | covering_code_first | 5 |
 | covering_code_last | 14 |
 | lock_code | 9 |
-| lock_vtune | 0.4658 |
+| lock_vtune | 0.4659 |
 | lock_kvco_chord_mhz_per_v | 171.9 |
 | loop_gain_min | 3.74 |
 | tank_amplitude_min_v | 0.613 |
@@ -126,68 +126,254 @@ Wall time 3.5 minutes.
 | core_power_mw | 2.053 |
 | core_current_ma | 1.801 |
 | obuf_power_mw | 3.374 |
-| cpu_minutes | 7.92 |
+| cpu_minutes | 3.27 |
 
 ## fast_hot_low_supply, model bench
 
-The bench stopped with exit code 1: bench failed: vco_tran_c17: Timestep too small (see /work/main/build/crossings/fast_hot_low_supply/model/vco_tran_c17.log).
-Wall time 1.1 minutes.
-
-## fast_hot_low_supply, pump bench
-
-The bench stopped with exit code 1: bench failed: vco_tran_c17: Timestep too small (see /work/main/build/crossings/fast_hot_low_supply/pump/vco_tran_c17.log).
-Wall time 0.7 minutes.
-
-## fast_hot_low_supply, vco bench
-
-The bench stopped with exit code 1: bench failed: vco_tran_c0: Timestep too small (see /work/main/build/crossings/fast_hot_low_supply/vco/fast_hot_low_supply/vco_tran_c0.log).
-Wall time 0.1 minutes.
-
-## ss_bcs_passives, model bench
-
-Wall time 6.6 minutes.
+Wall time 4.3 minutes.
 
 | Figure | Value |
 |---|---|
-| fit_r1_kohm | 6.83 |
+| fit_r1_kohm | 7.376 |
+| fit_filter_leak_ns | 494.9 |
+| fit_c_hold_pf | 0.5276 |
+| fit_filter_load_ff_vl | 211.6 |
+| fit_filter_load_ff_vmid | 218.3 |
+| fit_filter_load_ff_vh | 238.1 |
+| fit_up_ua_vl | 458.7 |
+| fit_dn_ua_vl | 466.4 |
+| fit_switch_ohm_vl | 145.9 |
+| fit_up_ua_vmid | 454.5 |
+| fit_dn_ua_vmid | 475.9 |
+| fit_switch_ohm_vmid | 201.7 |
+| fit_up_ua_vh | 445.7 |
+| fit_dn_ua_vh | 479.5 |
+| fit_switch_ohm_vh | 155.5 |
+| fit_cp_gain_up_ua_vl | 394.4 |
+| fit_cp_gain_up_1ns_ua_vl | 368.6 |
+| fit_cp_gain_up_beyond_knee_ua_vl | 362.1 |
+| fit_cp_gain_up_ua_vmid | 435.6 |
+| fit_cp_gain_up_1ns_ua_vmid | 404.4 |
+| fit_cp_gain_up_beyond_knee_ua_vmid | 396.7 |
+| fit_cp_gain_up_ua_vh | 425.3 |
+| fit_cp_gain_up_1ns_ua_vh | 385.5 |
+| fit_cp_gain_up_beyond_knee_ua_vh | 375.6 |
+| fit_cp_gain_dn_ua_vl | 380.3 |
+| fit_cp_gain_dn_1ns_ua_vl | 298.6 |
+| fit_cp_gain_dn_beyond_knee_ua_vl | 278.2 |
+| fit_cp_gain_dn_ua_vmid | 430.6 |
+| fit_cp_gain_dn_1ns_ua_vmid | 399.1 |
+| fit_cp_gain_dn_beyond_knee_ua_vmid | 391.3 |
+| fit_cp_gain_dn_ua_vh | 425.4 |
+| fit_cp_gain_dn_1ns_ua_vh | 425.4 |
+| fit_cp_gain_dn_beyond_knee_ua_vh | 425.4 |
+| fit_cp_gain_cover_pct | 1.881 |
+| fit_overlap_ns | 0.4276 |
+| fit_sample_open_ns_d40 | 1.857 |
+| fit_sample_width_ns_d40 | 0.6035 |
+| fit_sample_open_ns_d50 | 2.257 |
+| fit_sample_width_ns_d50 | 0.6035 |
+| fit_sample_open_ns_d60 | 2.657 |
+| fit_sample_width_ns_d60 | 0.6037 |
+| fit_window_hi_up_v | 0.7622 |
+| fit_window_lo_up_v | 0.3818 |
+| fit_window_vl_v | 0.3794 |
+| fit_window_vh_v | 0.7587 |
+| fit_window_hi_down_v | 0.7552 |
+| fit_window_lo_down_v | 0.3768 |
+| fit_bank_residual_mhz | 1.548 |
+| fit_bank_full_code | 17 |
+| fit_divider_delay_ps | 512.1 |
+| fit_divider_amplitude_v | 0.6881 |
+| power_mw_div2_first | 1.511 |
+| power_mw_div2_second | 1.29 |
+| power_mw_cml2cmos | 0.2212 |
+| power_mw_div6 | 0.07459 |
+| bw_mhz | 3.094 to 5.115 (78 values) |
+| pm_deg | 57.12 to 59.19 (78 values) |
+| bw_mhz_min | 3.094 |
+| bw_mhz_max | 5.115 |
+| pm_deg_min | 57.12 |
+| bw_mhz_min_icp80 | 2.507 |
+| bw_mhz_max_icp80 | 4.073 |
+| bw_mhz_min_icp120 | 3.706 |
+| bw_mhz_max_icp120 | 6.135 |
+| fit_lock_vtune_v | 0.58613 |
+| fit_kvco_lock_mhz_per_v | 151.02 |
+| fit_icp_ua | 434.71 |
+| fit_mismatch_pct | -1.0504 |
+| fit_overlap_current_pct | -7.8133 |
+| fit_filter_load_ff | 219.96 |
+| fit_switch_ohm | 197.75 |
+| fit_sample_delay_ns | 0.25749 |
+| fit_sample_width_ns | 0.60347 |
+| fit_pfd_reset_delay_ns | 0.34759 |
+| fit_pwin_late_ns | 0.49965 |
+| fit_pwin_early_ns | 0.51105 |
+| fit_pwin_flag_delay_ns | 0.32026 |
+| fit_vtune_load_ff | 140.25 |
+| lock_us | 6.205 |
+| search_end_code | 17 |
+| lock_code | 17 |
+| lock_vtune_v | 0.5767 |
+| start_cpu_minutes | 0.323 |
+| cpu_minutes | 4.48 |
+
+## fast_hot_low_supply, pump bench
+
+Wall time 5.0 minutes.
+
+| Figure | Value |
+|---|---|
+| phase_error_ps_vl | -4.736 |
+| phase_error_ps_vmid | 28.92 |
+| phase_error_ps_vh | 55.57 |
+| phase_error_ps | 55.57 |
+| kvco_mhz_per_v_vl | 124.3 |
+| kvco_mhz_per_v_vmid | 149.9 |
+| kvco_mhz_per_v_vh | 153.8 |
+| spur_dbc_vl | -75.32 |
+| spur_dbc_vmid | -72.61 |
+| spur_dbc_vh | -70.39 |
+| spur_dbc_d40 | -72.61 |
+| spur_dbc_d50 | -70.39 |
+| spur_dbc_d60 | -72.63 |
+| spur_dbc | -70.39 |
+| sample_gap_ns | 1.554 |
+| sample_width_ns | 0.6035 |
+| pfd_overlap_ns | 0.4276 |
+| sample_gap_ns_d40 | 1.154 |
+| sample_end_margin_ns_d40 | 1.539 |
+| sample_gap_ns_d50 | 1.554 |
+| sample_end_margin_ns_d50 | 1.139 |
+| sample_gap_ns_d60 | 1.954 |
+| sample_end_margin_ns_d60 | 0.739 |
+| bias_step_ns | 256 |
+| preset_settle_ns | 74.42 |
+| preset_hold_error_mv | 2.867 |
+| preset_tail_ua | 110 |
+| preset_tail_pct | 100 |
+| preset_vmid_dip_mv | 5.083 |
+| up_ua_vl | 458.7 |
+| dn_ua_vl | 466.4 |
+| mismatch_pct_vl | -1.663 |
+| up_ua_vh | 445.7 |
+| dn_ua_vh | 479.5 |
+| mismatch_pct_vh | -7.297 |
+| mismatch_pct | 7.297 |
+| pump_power_mw | 1.334 |
+| charge_gain_vl_dn_25ps | 0.8218 |
+| charge_gain_vl_up_25ps | 0.8914 |
+| charge_gain_vl_dn_50ps | 0.8345 |
+| charge_gain_vl_up_50ps | 0.885 |
+| charge_gain_vl_dn_100ps | 0.8156 |
+| charge_gain_vl_up_100ps | 0.865 |
+| charge_gain_vl_dn_200ps | 0.7997 |
+| charge_gain_vl_up_200ps | 0.8467 |
+| charge_gain_vl_dn_1ns | 0.6418 |
+| charge_gain_vl_up_1ns | 0.8046 |
+| charge_gain_vmid_dn_25ps | 0.8856 |
+| charge_gain_vmid_up_25ps | 0.9918 |
+| charge_gain_vmid_dn_50ps | 0.908 |
+| charge_gain_vmid_up_50ps | 0.9794 |
+| charge_gain_vmid_dn_100ps | 0.9019 |
+| charge_gain_vmid_up_100ps | 0.9605 |
+| charge_gain_vmid_dn_200ps | 0.9022 |
+| charge_gain_vmid_up_200ps | 0.9466 |
+| charge_gain_vmid_dn_1ns | 0.837 |
+| charge_gain_vmid_up_1ns | 0.8902 |
+| charge_gain_vh_dn_25ps | 0.8431 |
+| charge_gain_vh_up_25ps | 0.9993 |
+| charge_gain_vh_dn_50ps | 0.8916 |
+| charge_gain_vh_up_50ps | 0.9772 |
+| charge_gain_vh_dn_100ps | 0.894 |
+| charge_gain_vh_up_100ps | 0.9562 |
+| charge_gain_vh_dn_200ps | 0.8991 |
+| charge_gain_vh_up_200ps | 0.9415 |
+| charge_gain_vh_dn_1ns | 0.8886 |
+| charge_gain_vh_up_1ns | 0.8695 |
+| charge_gain_min | 0.7997 |
+| charge_gain_max | 0.9993 |
+| charge_gain_1ns_min | 0.6418 |
+| charge_gain_1ns_max | 0.8902 |
+| cpu_minutes | 5.055 |
+
+## fast_hot_low_supply, vco bench
+
+Wall time 3.2 minutes.
+
+| Figure | Value |
+|---|---|
+| f_low_ghz | 5.6195 |
+| f_high_ghz | 6.5456 |
+| overlap_pct | 79.8 |
+| swing_mv | 498.8 |
+| stress_v | 1.197 |
+| stress_v_window | 1.170 |
+| stress_v_rails | 1.197 |
+| kvco_chord_min_mhz_per_v | 133.0 |
+| kvco_chord_max_mhz_per_v | 154.2 |
+| step_mhz | 27.2 |
+| margin_low_pct | 3.94 |
+| margin_high_pct | 6.43 |
+| covering_code_first | 11 |
+| covering_code_last | 23 |
+| lock_code | 17 |
+| lock_vtune | 0.5929 |
+| lock_kvco_chord_mhz_per_v | 151.0 |
+| loop_gain_min | 3.58 |
+| tank_amplitude_min_v | 0.655 |
+| tank_amplitude_max_v | 0.737 |
+| core_power_mw | 2.361 |
+| core_current_ma | 2.071 |
+| obuf_power_mw | 4.758 |
+| cpu_minutes | 3.26 |
+
+## ss_bcs_passives, model bench
+
+Wall time 4.6 minutes.
+
+| Figure | Value |
+|---|---|
+| fit_r1_kohm | 7.35 |
 | fit_filter_leak_ns | 19.31 |
 | fit_c_hold_pf | 0.5252 |
 | fit_filter_load_ff_vl | 212.6 |
 | fit_filter_load_ff_vmid | 226.9 |
 | fit_filter_load_ff_vh | 230.3 |
-| fit_up_ua_vl | 408.8 |
-| fit_dn_ua_vl | 421.6 |
+| fit_up_ua_vl | 501.9 |
+| fit_dn_ua_vl | 519.9 |
 | fit_switch_ohm_vl | 234.4 |
-| fit_up_ua_vmid | 407.1 |
-| fit_dn_ua_vmid | 427.7 |
+| fit_up_ua_vmid | 499.1 |
+| fit_dn_ua_vmid | 530.8 |
 | fit_switch_ohm_vmid | 608.1 |
-| fit_up_ua_vh | 402.3 |
-| fit_dn_ua_vh | 429.8 |
+| fit_up_ua_vh | 490.4 |
+| fit_dn_ua_vh | 533.8 |
 | fit_switch_ohm_vh | 291 |
-| fit_cp_gain_up_ua_vl | 348 |
-| fit_cp_gain_up_1ns_ua_vl | 330.7 |
-| fit_cp_gain_up_beyond_knee_ua_vl | 326.4 |
-| fit_cp_gain_up_ua_vmid | 389.4 |
-| fit_cp_gain_up_1ns_ua_vmid | 370.8 |
-| fit_cp_gain_up_beyond_knee_ua_vmid | 366.1 |
-| fit_cp_gain_up_ua_vh | 373.2 |
-| fit_cp_gain_up_1ns_ua_vh | 341.2 |
-| fit_cp_gain_up_beyond_knee_ua_vh | 333.1 |
-| fit_cp_gain_dn_ua_vl | 344.8 |
-| fit_cp_gain_dn_1ns_ua_vl | 279.3 |
-| fit_cp_gain_dn_beyond_knee_ua_vl | 262.9 |
-| fit_cp_gain_dn_ua_vmid | 386.9 |
-| fit_cp_gain_dn_1ns_ua_vmid | 376.2 |
-| fit_cp_gain_dn_beyond_knee_ua_vmid | 373.5 |
-| fit_cp_gain_dn_ua_vh | 371.2 |
-| fit_cp_gain_dn_1ns_ua_vh | 380.3 |
-| fit_cp_gain_dn_beyond_knee_ua_vh | 382.6 |
-| fit_cp_gain_cover_pct | 2.325 |
-| fit_overlap_ns | 0.6566 |
+| fit_cp_gain_up_ua_vl | 385 |
+| fit_cp_gain_up_1ns_ua_vl | 378.8 |
+| fit_cp_gain_up_beyond_knee_ua_vl | 377.3 |
+| fit_cp_gain_up_ua_vmid | 460.5 |
+| fit_cp_gain_up_1ns_ua_vmid | 428.9 |
+| fit_cp_gain_up_beyond_knee_ua_vmid | 421 |
+| fit_cp_gain_up_ua_vh | 442.4 |
+| fit_cp_gain_up_1ns_ua_vh | 393.8 |
+| fit_cp_gain_up_beyond_knee_ua_vh | 381.7 |
+| fit_cp_gain_dn_ua_vl | 386.1 |
+| fit_cp_gain_dn_1ns_ua_vl | 291.7 |
+| fit_cp_gain_dn_beyond_knee_ua_vl | 268.1 |
+| fit_cp_gain_dn_ua_vmid | 463.1 |
+| fit_cp_gain_dn_1ns_ua_vmid | 419.2 |
+| fit_cp_gain_dn_beyond_knee_ua_vmid | 408.2 |
+| fit_cp_gain_dn_ua_vh | 442.4 |
+| fit_cp_gain_dn_1ns_ua_vh | 456.6 |
+| fit_cp_gain_dn_beyond_knee_ua_vh | 460.2 |
+| fit_cp_gain_cover_pct | 3.929 |
+| fit_overlap_ns | 0.6547 |
 | fit_sample_open_ns_d40 | 1.978 |
-| fit_sample_width_ns_d40 | 0.8478 |
-| fit_sample_open_ns_d50 | 2.379 |
-| fit_sample_width_ns_d50 | 0.8477 |
+| fit_sample_width_ns_d40 | 0.8474 |
+| fit_sample_open_ns_d50 | 2.378 |
+| fit_sample_width_ns_d50 | 0.8474 |
 | fit_sample_open_ns_d60 | 2.778 |
 | fit_sample_width_ns_d60 | 0.8474 |
 | fit_window_hi_up_v | 0.7622 |
@@ -195,8 +381,8 @@ Wall time 6.6 minutes.
 | fit_window_vl_v | 0.3791 |
 | fit_window_vh_v | 0.7581 |
 | fit_window_hi_down_v | 0.7542 |
-| fit_window_lo_down_v | 0.3733 |
-| fit_bank_residual_mhz | 1.97 |
+| fit_window_lo_down_v | 0.3732 |
+| fit_bank_residual_mhz | 1.973 |
 | fit_bank_full_code | 19 |
 | fit_divider_delay_ps | 708.7 |
 | fit_divider_amplitude_v | 0.7985 |
@@ -204,25 +390,25 @@ Wall time 6.6 minutes.
 | power_mw_div2_second | 1.152 |
 | power_mw_cml2cmos | 0.1718 |
 | power_mw_div6 | 0.06889 |
-| bw_mhz | 2.593 to 3.933 (78 values) |
-| pm_deg | 55.02 to 58.5 (78 values) |
-| bw_mhz_min | 2.593 |
-| bw_mhz_max | 3.933 |
-| pm_deg_min | 55.02 |
-| bw_mhz_min_icp80 | 2.137 |
-| bw_mhz_max_icp80 | 3.15 |
-| bw_mhz_min_icp120 | 3.07 |
-| bw_mhz_max_icp120 | 4.741 |
+| bw_mhz | 3.27 to 5.025 (78 values) |
+| pm_deg | 56.41 to 59.3 (78 values) |
+| bw_mhz_min | 3.27 |
+| bw_mhz_max | 5.025 |
+| pm_deg_min | 56.41 |
+| bw_mhz_min_icp80 | 2.641 |
+| bw_mhz_max_icp80 | 3.996 |
+| bw_mhz_min_icp120 | 3.929 |
+| bw_mhz_max_icp120 | 6.033 |
 | fit_lock_vtune_v | 0.54415 |
-| fit_kvco_lock_mhz_per_v | 148.08 |
-| fit_icp_ua | 383.79 |
-| fit_mismatch_pct | -0.68269 |
-| fit_overlap_current_pct | -3.5751 |
+| fit_kvco_lock_mhz_per_v | 148.07 |
+| fit_icp_ua | 450.24 |
+| fit_mismatch_pct | 0.52269 |
+| fit_overlap_current_pct | -3.6734 |
 | fit_filter_load_ff | 224.99 |
 | fit_switch_ohm | 557.23 |
-| fit_sample_delay_ns | 0.37905 |
-| fit_sample_width_ns | 0.8477 |
-| fit_pfd_reset_delay_ns | 0.57665 |
+| fit_sample_delay_ns | 0.37836 |
+| fit_sample_width_ns | 0.84739 |
+| fit_pfd_reset_delay_ns | 0.57467 |
 | fit_pwin_late_ns | 0.61011 |
 | fit_pwin_early_ns | 0.63285 |
 | fit_pwin_flag_delay_ns | 0.4948 |
@@ -230,104 +416,104 @@ Wall time 6.6 minutes.
 | lock_us | 6.285 |
 | search_end_code | 19 |
 | lock_code | 19 |
-| lock_vtune_v | 0.5797 |
-| start_cpu_minutes | 0.649 |
-| cpu_minutes | 10.7 |
+| lock_vtune_v | 0.583 |
+| start_cpu_minutes | 0.303 |
+| cpu_minutes | 5.56 |
 
 ## ss_bcs_passives, pump bench
 
-Wall time 5.3 minutes.
+Wall time 4.7 minutes.
 
 | Figure | Value |
 |---|---|
-| phase_error_ps_vl | -6.348 |
-| phase_error_ps_vmid | 18.99 |
-| phase_error_ps_vh | 42.97 |
-| phase_error_ps | 42.97 |
+| phase_error_ps_vl | -7.301 |
+| phase_error_ps_vmid | 27.47 |
+| phase_error_ps_vh | 59.77 |
+| phase_error_ps | 59.77 |
 | kvco_mhz_per_v_vl | 130.7 |
 | kvco_mhz_per_v_vmid | 147.6 |
 | kvco_mhz_per_v_vh | 115.9 |
-| spur_dbc_vl | -67.32 |
-| spur_dbc_vmid | -66.01 |
-| spur_dbc_vh | -67.03 |
-| spur_dbc_d40 | -66.29 |
-| spur_dbc_d50 | -66.2 |
-| spur_dbc_d60 | -66.01 |
-| spur_dbc | -66.01 |
-| sample_gap_ns | 1.312 |
-| sample_width_ns | 0.8477 |
-| pfd_overlap_ns | 0.6567 |
-| sample_gap_ns_d40 | 0.9112 |
+| spur_dbc_vl | -67.35 |
+| spur_dbc_vmid | -66.09 |
+| spur_dbc_vh | -67.07 |
+| spur_dbc_d40 | -66.3 |
+| spur_dbc_d50 | -66.21 |
+| spur_dbc_d60 | -66.09 |
+| spur_dbc | -66.09 |
+| sample_gap_ns | 1.304 |
+| sample_width_ns | 0.8474 |
+| pfd_overlap_ns | 0.6547 |
+| sample_gap_ns_d40 | 0.9038 |
 | sample_end_margin_ns_d40 | 1.174 |
-| sample_gap_ns_d50 | 1.312 |
-| sample_end_margin_ns_d50 | 0.7733 |
-| sample_gap_ns_d60 | 1.711 |
-| sample_end_margin_ns_d60 | 0.3742 |
+| sample_gap_ns_d50 | 1.304 |
+| sample_end_margin_ns_d50 | 0.7743 |
+| sample_gap_ns_d60 | 1.704 |
+| sample_end_margin_ns_d60 | 0.3748 |
 | bias_step_ns | 256 |
-| preset_settle_ns | 68.63 |
-| preset_hold_error_mv | 0.7973 |
+| preset_settle_ns | 68.78 |
+| preset_hold_error_mv | 0.7974 |
 | preset_tail_ua | 127.9 |
 | preset_tail_pct | 100 |
-| preset_vmid_dip_mv | 4.919 |
-| up_ua_vl | 408.8 |
-| dn_ua_vl | 421.6 |
-| mismatch_pct_vl | -3.065 |
-| up_ua_vh | 402.3 |
-| dn_ua_vh | 429.8 |
-| mismatch_pct_vh | -6.6 |
-| mismatch_pct | 6.6 |
-| pump_power_mw | 1.128 |
-| charge_gain_vl_dn_25ps | 0.8216 |
-| charge_gain_vl_up_25ps | 0.8666 |
-| charge_gain_vl_dn_50ps | 0.8375 |
-| charge_gain_vl_up_50ps | 0.8674 |
-| charge_gain_vl_dn_100ps | 0.8192 |
-| charge_gain_vl_up_100ps | 0.8552 |
-| charge_gain_vl_dn_200ps | 0.8097 |
-| charge_gain_vl_up_200ps | 0.8385 |
-| charge_gain_vl_dn_1ns | 0.663 |
-| charge_gain_vl_up_1ns | 0.8081 |
-| charge_gain_vmid_dn_25ps | 0.8863 |
-| charge_gain_vmid_up_25ps | 0.9732 |
-| charge_gain_vmid_dn_50ps | 0.9095 |
-| charge_gain_vmid_up_50ps | 0.9667 |
-| charge_gain_vmid_dn_100ps | 0.9021 |
-| charge_gain_vmid_up_100ps | 0.9563 |
-| charge_gain_vmid_dn_200ps | 0.9114 |
-| charge_gain_vmid_up_200ps | 0.9444 |
-| charge_gain_vmid_dn_1ns | 0.8784 |
-| charge_gain_vmid_up_1ns | 0.9097 |
-| charge_gain_vh_dn_25ps | 0.8219 |
-| charge_gain_vh_up_25ps | 0.9554 |
-| charge_gain_vh_dn_50ps | 0.87 |
-| charge_gain_vh_up_50ps | 0.9412 |
-| charge_gain_vh_dn_100ps | 0.87 |
-| charge_gain_vh_up_100ps | 0.9284 |
-| charge_gain_vh_dn_200ps | 0.8823 |
-| charge_gain_vh_up_200ps | 0.9156 |
-| charge_gain_vh_dn_1ns | 0.8869 |
-| charge_gain_vh_up_1ns | 0.8516 |
-| charge_gain_min | 0.8097 |
-| charge_gain_max | 0.9732 |
-| charge_gain_1ns_min | 0.663 |
-| charge_gain_1ns_max | 0.9097 |
-| cpu_minutes | 11.9 |
+| preset_vmid_dip_mv | 4.931 |
+| up_ua_vl | 501.9 |
+| dn_ua_vl | 519.9 |
+| mismatch_pct_vl | -3.516 |
+| up_ua_vh | 490.4 |
+| dn_ua_vh | 533.8 |
+| mismatch_pct_vh | -8.466 |
+| mismatch_pct | 8.466 |
+| pump_power_mw | 1.343 |
+| charge_gain_vl_dn_25ps | 0.7557 |
+| charge_gain_vl_up_25ps | 0.7846 |
+| charge_gain_vl_dn_50ps | 0.759 |
+| charge_gain_vl_up_50ps | 0.7819 |
+| charge_gain_vl_dn_100ps | 0.7397 |
+| charge_gain_vl_up_100ps | 0.769 |
+| charge_gain_vl_dn_200ps | 0.7276 |
+| charge_gain_vl_up_200ps | 0.7553 |
+| charge_gain_vl_dn_1ns | 0.5617 |
+| charge_gain_vl_up_1ns | 0.754 |
+| charge_gain_vmid_dn_25ps | 0.8446 |
+| charge_gain_vmid_up_25ps | 0.9453 |
+| charge_gain_vmid_dn_50ps | 0.8712 |
+| charge_gain_vmid_up_50ps | 0.9284 |
+| charge_gain_vmid_dn_100ps | 0.8675 |
+| charge_gain_vmid_up_100ps | 0.9169 |
+| charge_gain_vmid_dn_200ps | 0.88 |
+| charge_gain_vmid_up_200ps | 0.9088 |
+| charge_gain_vmid_dn_1ns | 0.7861 |
+| charge_gain_vmid_up_1ns | 0.8574 |
+| charge_gain_vh_dn_25ps | 0.7572 |
+| charge_gain_vh_up_25ps | 0.9406 |
+| charge_gain_vh_dn_50ps | 0.832 |
+| charge_gain_vh_up_50ps | 0.9114 |
+| charge_gain_vh_dn_100ps | 0.8411 |
+| charge_gain_vh_up_100ps | 0.898 |
+| charge_gain_vh_dn_200ps | 0.8609 |
+| charge_gain_vh_up_200ps | 0.8904 |
+| charge_gain_vh_dn_1ns | 0.8572 |
+| charge_gain_vh_up_1ns | 0.8082 |
+| charge_gain_min | 0.7276 |
+| charge_gain_max | 0.9453 |
+| charge_gain_1ns_min | 0.5617 |
+| charge_gain_1ns_max | 0.8574 |
+| cpu_minutes | 4.68 |
 
 ## ss_bcs_passives, vco bench
 
-Wall time 3.0 minutes.
+Wall time 3.6 minutes.
 
 | Figure | Value |
 |---|---|
 | f_low_ghz | 5.6710 |
 | f_high_ghz | 6.6096 |
-| overlap_pct | 67.4 |
+| overlap_pct | 67.3 |
 | swing_mv | 478.9 |
 | stress_v | 1.240 |
 | stress_v_window | 1.180 |
 | stress_v_rails | 1.240 |
-| kvco_chord_min_mhz_per_v | 125.6 |
-| kvco_chord_max_mhz_per_v | 145.4 |
+| kvco_chord_min_mhz_per_v | 125.5 |
+| kvco_chord_max_mhz_per_v | 145.3 |
 | step_mhz | 27.3 |
 | margin_low_pct | 3.06 |
 | margin_high_pct | 7.47 |
@@ -335,64 +521,64 @@ Wall time 3.0 minutes.
 | covering_code_last | 25 |
 | lock_code | 19 |
 | lock_vtune | 0.5479 |
-| lock_kvco_chord_mhz_per_v | 135.4 |
+| lock_kvco_chord_mhz_per_v | 135.7 |
 | loop_gain_min | 3.92 |
 | tank_amplitude_min_v | 0.756 |
 | tank_amplitude_max_v | 0.860 |
 | core_power_mw | 2.697 |
 | core_current_ma | 2.366 |
-| obuf_power_mw | 4.243 |
-| cpu_minutes | 8.05 |
+| obuf_power_mw | 4.244 |
+| cpu_minutes | 3.61 |
 
 ## ff_wcs_passives, model bench
 
-Wall time 5.9 minutes.
+Wall time 4.6 minutes.
 
 | Figure | Value |
 |---|---|
-| fit_r1_kohm | 8.1 |
+| fit_r1_kohm | 8.717 |
 | fit_filter_leak_ns | 0.7381 |
 | fit_c_hold_pf | 0.6266 |
 | fit_filter_load_ff_vl | 201.8 |
 | fit_filter_load_ff_vmid | 206.3 |
 | fit_filter_load_ff_vh | 236.1 |
-| fit_up_ua_vl | 413 |
-| fit_dn_ua_vl | 396.3 |
+| fit_up_ua_vl | 279.3 |
+| fit_dn_ua_vl | 258.1 |
 | fit_switch_ohm_vl | 116.8 |
-| fit_up_ua_vmid | 412.3 |
-| fit_dn_ua_vmid | 398.5 |
+| fit_up_ua_vmid | 278.8 |
+| fit_dn_ua_vmid | 259.6 |
 | fit_switch_ohm_vmid | 219.7 |
-| fit_up_ua_vh | 411 |
-| fit_dn_ua_vh | 400 |
+| fit_up_ua_vh | 278.1 |
+| fit_dn_ua_vh | 260.7 |
 | fit_switch_ohm_vh | 133.7 |
-| fit_cp_gain_up_ua_vl | 399.4 |
-| fit_cp_gain_up_1ns_ua_vl | 392.4 |
-| fit_cp_gain_up_beyond_knee_ua_vl | 390.7 |
-| fit_cp_gain_up_ua_vmid | 400.9 |
-| fit_cp_gain_up_1ns_ua_vmid | 403.3 |
-| fit_cp_gain_up_beyond_knee_ua_vmid | 403.9 |
-| fit_cp_gain_up_ua_vh | 393.9 |
-| fit_cp_gain_up_1ns_ua_vh | 387.7 |
-| fit_cp_gain_up_beyond_knee_ua_vh | 386.2 |
-| fit_cp_gain_dn_ua_vl | 386.4 |
-| fit_cp_gain_dn_1ns_ua_vl | 374.8 |
-| fit_cp_gain_dn_beyond_knee_ua_vl | 371.9 |
-| fit_cp_gain_dn_ua_vmid | 388.7 |
-| fit_cp_gain_dn_1ns_ua_vmid | 384.5 |
-| fit_cp_gain_dn_beyond_knee_ua_vmid | 383.5 |
-| fit_cp_gain_dn_ua_vh | 381.7 |
-| fit_cp_gain_dn_1ns_ua_vh | 373.1 |
-| fit_cp_gain_dn_beyond_knee_ua_vh | 370.9 |
-| fit_cp_gain_cover_pct | 1.628 |
-| fit_overlap_ns | 0.3447 |
-| fit_sample_open_ns_d40 | 1.802 |
-| fit_sample_width_ns_d40 | 0.4217 |
+| fit_cp_gain_up_ua_vl | 279.4 |
+| fit_cp_gain_up_1ns_ua_vl | 272 |
+| fit_cp_gain_up_beyond_knee_ua_vl | 270.1 |
+| fit_cp_gain_up_ua_vmid | 279.3 |
+| fit_cp_gain_up_1ns_ua_vmid | 274.4 |
+| fit_cp_gain_up_beyond_knee_ua_vmid | 273.1 |
+| fit_cp_gain_up_ua_vh | 275.5 |
+| fit_cp_gain_up_1ns_ua_vh | 268 |
+| fit_cp_gain_up_beyond_knee_ua_vh | 266.2 |
+| fit_cp_gain_dn_ua_vl | 254.7 |
+| fit_cp_gain_dn_1ns_ua_vl | 249.1 |
+| fit_cp_gain_dn_beyond_knee_ua_vl | 247.7 |
+| fit_cp_gain_dn_ua_vmid | 256.7 |
+| fit_cp_gain_dn_1ns_ua_vmid | 251.8 |
+| fit_cp_gain_dn_beyond_knee_ua_vmid | 250.5 |
+| fit_cp_gain_dn_ua_vh | 255.4 |
+| fit_cp_gain_dn_1ns_ua_vh | 246.1 |
+| fit_cp_gain_dn_beyond_knee_ua_vh | 243.8 |
+| fit_cp_gain_cover_pct | 2.989 |
+| fit_overlap_ns | 0.3435 |
+| fit_sample_open_ns_d40 | 1.801 |
+| fit_sample_width_ns_d40 | 0.423 |
 | fit_sample_open_ns_d50 | 2.202 |
-| fit_sample_width_ns_d50 | 0.4235 |
-| fit_sample_open_ns_d60 | 2.602 |
+| fit_sample_width_ns_d50 | 0.4249 |
+| fit_sample_open_ns_d60 | 2.601 |
 | fit_sample_width_ns_d60 | 0.4264 |
 | fit_window_hi_up_v | 0.8422 |
-| fit_window_lo_up_v | 0.4232 |
+| fit_window_lo_up_v | 0.4233 |
 | fit_window_vl_v | 0.4195 |
 | fit_window_vh_v | 0.8391 |
 | fit_window_hi_down_v | 0.8362 |
@@ -405,114 +591,114 @@ Wall time 5.9 minutes.
 | power_mw_div2_second | 1.556 |
 | power_mw_cml2cmos | 0.2468 |
 | power_mw_div6 | 0.08856 |
-| bw_mhz | 4.439 to 6.412 (60 values) |
-| pm_deg | 53.48 to 58.2 (60 values) |
-| bw_mhz_min | 4.439 |
-| bw_mhz_max | 6.412 |
-| pm_deg_min | 53.48 |
-| bw_mhz_min_icp80 | 3.542 |
-| bw_mhz_max_icp80 | 5.227 |
-| bw_mhz_min_icp120 | 5.294 |
-| bw_mhz_max_icp120 | 7.475 |
+| bw_mhz | 3.236 to 4.803 (60 values) |
+| pm_deg | 56.93 to 60.31 (60 values) |
+| bw_mhz_min | 3.236 |
+| bw_mhz_max | 4.803 |
+| pm_deg_min | 56.93 |
+| bw_mhz_min_icp80 | 2.578 |
+| bw_mhz_max_icp80 | 3.852 |
+| bw_mhz_min_icp120 | 3.895 |
+| bw_mhz_max_icp120 | 5.687 |
 | fit_lock_vtune_v | 0.69983 |
-| fit_kvco_lock_mhz_per_v | 171.44 |
-| fit_icp_ua | 398.56 |
-| fit_mismatch_pct | -3.0617 |
-| fit_overlap_current_pct | 3.5811 |
-| fit_filter_load_ff | 216.25 |
+| fit_kvco_lock_mhz_per_v | 171.47 |
+| fit_icp_ua | 278.05 |
+| fit_mismatch_pct | -7.8274 |
+| fit_overlap_current_pct | 2.4347 |
+| fit_filter_load_ff | 216.26 |
 | fit_switch_ohm | 191.14 |
-| fit_sample_delay_ns | 0.202 |
-| fit_sample_width_ns | 0.42354 |
-| fit_pfd_reset_delay_ns | 0.26474 |
+| fit_sample_delay_ns | 0.20203 |
+| fit_sample_width_ns | 0.42489 |
+| fit_pfd_reset_delay_ns | 0.26352 |
 | fit_pwin_late_ns | 0.6422 |
 | fit_pwin_early_ns | 0.65435 |
 | fit_pwin_flag_delay_ns | 0.272 |
 | fit_vtune_load_ff | 121.29 |
-| lock_us | 6.181 |
+| lock_us | 6.185 |
 | search_end_code | 8 |
 | lock_code | 8 |
-| lock_vtune_v | 0.7122 |
-| start_cpu_minutes | 0.658 |
-| cpu_minutes | 9.68 |
+| lock_vtune_v | 0.7153 |
+| start_cpu_minutes | 0.36 |
+| cpu_minutes | 5.42 |
 
 ## ff_wcs_passives, pump bench
 
-Wall time 4.5 minutes.
+Wall time 4.3 minutes.
 
 | Figure | Value |
 |---|---|
-| phase_error_ps_vl | -28.47 |
-| phase_error_ps_vmid | -23.62 |
-| phase_error_ps_vh | -20.9 |
-| phase_error_ps | 28.47 |
-| kvco_mhz_per_v_vl | 157.4 |
+| phase_error_ps_vl | -43.55 |
+| phase_error_ps_vmid | -38.25 |
+| phase_error_ps_vh | -36 |
+| phase_error_ps | 43.55 |
+| kvco_mhz_per_v_vl | 157.2 |
 | kvco_mhz_per_v_vmid | 168.6 |
 | kvco_mhz_per_v_vh | 189.5 |
-| spur_dbc_vl | -76.42 |
-| spur_dbc_vmid | -76.05 |
-| spur_dbc_vh | -72.77 |
-| spur_dbc_d40 | -76.07 |
-| spur_dbc_d50 | -72.77 |
-| spur_dbc_d60 | -76.05 |
-| spur_dbc | -72.77 |
-| sample_gap_ns | 1.662 |
-| sample_width_ns | 0.4235 |
-| pfd_overlap_ns | 0.3447 |
-| sample_gap_ns_d40 | 1.262 |
-| sample_end_margin_ns_d40 | 1.777 |
-| sample_gap_ns_d50 | 1.662 |
-| sample_end_margin_ns_d50 | 1.374 |
+| spur_dbc_vl | -76.43 |
+| spur_dbc_vmid | -75.66 |
+| spur_dbc_vh | -72.66 |
+| spur_dbc_d40 | -75.67 |
+| spur_dbc_d50 | -72.66 |
+| spur_dbc_d60 | -75.66 |
+| spur_dbc | -72.66 |
+| sample_gap_ns | 1.664 |
+| sample_width_ns | 0.425 |
+| pfd_overlap_ns | 0.3436 |
+| sample_gap_ns_d40 | 1.263 |
+| sample_end_margin_ns_d40 | 1.776 |
+| sample_gap_ns_d50 | 1.664 |
+| sample_end_margin_ns_d50 | 1.373 |
 | sample_gap_ns_d60 | 2.062 |
-| sample_end_margin_ns_d60 | 0.9718 |
+| sample_end_margin_ns_d60 | 0.9727 |
 | bias_step_ns | 256 |
-| preset_settle_ns | 100.5 |
+| preset_settle_ns | 100.8 |
 | preset_hold_error_mv | 1.152 |
-| preset_tail_ua | 80.35 |
+| preset_tail_ua | 80.37 |
 | preset_tail_pct | 100 |
-| preset_vmid_dip_mv | 4.738 |
-| up_ua_vl | 413 |
-| dn_ua_vl | 396.3 |
-| mismatch_pct_vl | 4.123 |
-| up_ua_vh | 411 |
-| dn_ua_vh | 400 |
-| mismatch_pct_vh | 2.698 |
-| mismatch_pct | 4.123 |
-| pump_power_mw | 1.276 |
-| charge_gain_vl_dn_25ps | 0.9927 |
-| charge_gain_vl_up_25ps | 1.002 |
-| charge_gain_vl_dn_50ps | 0.9777 |
-| charge_gain_vl_up_50ps | 1.006 |
-| charge_gain_vl_dn_100ps | 0.9656 |
-| charge_gain_vl_up_100ps | 0.9904 |
-| charge_gain_vl_dn_200ps | 0.9636 |
-| charge_gain_vl_up_200ps | 0.981 |
-| charge_gain_vl_dn_1ns | 0.9457 |
-| charge_gain_vl_up_1ns | 0.9521 |
-| charge_gain_vmid_dn_25ps | 0.9932 |
-| charge_gain_vmid_up_25ps | 1.017 |
-| charge_gain_vmid_dn_50ps | 0.9818 |
-| charge_gain_vmid_up_50ps | 1.016 |
-| charge_gain_vmid_dn_100ps | 0.9708 |
-| charge_gain_vmid_up_100ps | 0.999 |
-| charge_gain_vmid_dn_200ps | 0.9693 |
-| charge_gain_vmid_up_200ps | 0.9914 |
-| charge_gain_vmid_dn_1ns | 0.9645 |
-| charge_gain_vmid_up_1ns | 0.9801 |
-| charge_gain_vh_dn_25ps | 0.9755 |
-| charge_gain_vh_up_25ps | 1.002 |
-| charge_gain_vh_dn_50ps | 0.9601 |
-| charge_gain_vh_up_50ps | 0.9998 |
-| charge_gain_vh_dn_100ps | 0.9458 |
-| charge_gain_vh_up_100ps | 0.9806 |
-| charge_gain_vh_dn_200ps | 0.9408 |
-| charge_gain_vh_up_200ps | 0.9702 |
-| charge_gain_vh_dn_1ns | 0.9309 |
-| charge_gain_vh_up_1ns | 0.944 |
-| charge_gain_min | 0.9408 |
-| charge_gain_max | 1.017 |
-| charge_gain_1ns_min | 0.9309 |
-| charge_gain_1ns_max | 0.9801 |
-| cpu_minutes | 10.33 |
+| preset_vmid_dip_mv | 4.748 |
+| up_ua_vl | 279.3 |
+| dn_ua_vl | 258.1 |
+| mismatch_pct_vl | 7.885 |
+| up_ua_vh | 278.1 |
+| dn_ua_vh | 260.7 |
+| mismatch_pct_vh | 6.442 |
+| mismatch_pct | 7.885 |
+| pump_power_mw | 0.8571 |
+| charge_gain_vl_dn_25ps | 0.9962 |
+| charge_gain_vl_up_25ps | 1.028 |
+| charge_gain_vl_dn_50ps | 0.9862 |
+| charge_gain_vl_up_50ps | 1.02 |
+| charge_gain_vl_dn_100ps | 0.9719 |
+| charge_gain_vl_up_100ps | 1.003 |
+| charge_gain_vl_dn_200ps | 0.9693 |
+| charge_gain_vl_up_200ps | 0.9946 |
+| charge_gain_vl_dn_1ns | 0.9638 |
+| charge_gain_vl_up_1ns | 0.9751 |
+| charge_gain_vmid_dn_25ps | 0.993 |
+| charge_gain_vmid_up_25ps | 1.036 |
+| charge_gain_vmid_dn_50ps | 0.9855 |
+| charge_gain_vmid_up_50ps | 1.025 |
+| charge_gain_vmid_dn_100ps | 0.9722 |
+| charge_gain_vmid_up_100ps | 1.006 |
+| charge_gain_vmid_dn_200ps | 0.97 |
+| charge_gain_vmid_up_200ps | 0.9978 |
+| charge_gain_vmid_dn_1ns | 0.9693 |
+| charge_gain_vmid_up_1ns | 0.9857 |
+| charge_gain_vh_dn_25ps | 0.9877 |
+| charge_gain_vh_up_25ps | 1.025 |
+| charge_gain_vh_dn_50ps | 0.9726 |
+| charge_gain_vh_up_50ps | 1.016 |
+| charge_gain_vh_dn_100ps | 0.9562 |
+| charge_gain_vh_up_100ps | 0.9945 |
+| charge_gain_vh_dn_200ps | 0.9498 |
+| charge_gain_vh_up_200ps | 0.9829 |
+| charge_gain_vh_dn_1ns | 0.9411 |
+| charge_gain_vh_up_1ns | 0.964 |
+| charge_gain_min | 0.9498 |
+| charge_gain_max | 1.036 |
+| charge_gain_1ns_min | 0.9411 |
+| charge_gain_1ns_max | 0.9857 |
+| cpu_minutes | 4.302 |
 
 ## ff_wcs_passives, vco bench
 
@@ -543,4 +729,4 @@ Wall time 2.8 minutes.
 | core_power_mw | 2.005 |
 | core_current_ma | 1.592 |
 | obuf_power_mw | 4.839 |
-| cpu_minutes | 7.13 |
+| cpu_minutes | 2.79 |
