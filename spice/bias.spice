@@ -38,7 +38,7 @@ xseg23 tap23 vg2 vss rppd w=1u l=9.46u b=0
 xseg24 tap24 tap23 vss rppd w=1u l=9.46u b=0
 
 * REFERENCE CURRENT
-* The amplifier forces vmid across xreference, so Iref = VDD / (2 Rref) = 12.5 uA and Icp R1 moves only with VDD.
+* The amplifier forces vmid across xreference, so Iref = VDD / (2 Rref) = 12.5 uA. A quarter of the pump's current follows it, so that part of Icp R1 moves only with VDD.
 xref_mirror ref_cascode vbp vdd vdd sg13_lv_pmos w=6.8u l=0.5u ng=1 m=1   ; gm/ID 11.4 at L 0.5, |Vds| 0.2, 1.85 uA/um, tables/gmid_pmos.csv
 xref_cascode vr vbc ref_cascode vdd sg13_lv_pmos w=4.8u l=0.2u ng=1 m=1   ; gm/ID 13 at L 0.2, |Vds| 0.2, 2.66 uA/um, tables/gmid_pmos.csv
 xreference vr vss vss rppd w=1u l=186.2u b=0   ; 48 kOhm less the share of the string switch, same width and type as the string
