@@ -188,7 +188,7 @@ make test    # installs the Python packages, compiles the oscillator model and t
 
 - The varactors are sg13_lv_nmos devices drawn with the kit's rfnmos cell and simulated with its card (rfmode=1). The kit's accumulation varactor is thick-oxide and its model stops a transient above 50 °C, so the thin-oxide NMOS serves, in inversion mode. Their gates are AC-coupled from the tank through cap_cmim and biased through rppd at 0.65, 0.85 and 1.10 V (taps 13, 17 and 22 of the bias string), so that the top slice's oxide stays within 1.32 V with vtune at the pump's limits (doc/notes/vco-gate-stress-rails.md, doc/notes/vco-kvco-flatness.md). signoff's LVS cannot tell the rfnmos cell from a plain one, so `make klvs` runs the kit's KLayout LVS on the core in CI and checks that the varactors, and only they, come out at rfmode=1 (doc/notes/core-varactor-card.md).
 - The pump steers its current with switches held in saturation. Their gates swing between the rails and biased levels (vglp and vghn), so the source nodes stay still while out and dummy move, and dummy has 2 pF. The pump delivers 0.87 to 1.02 of its DC current per unit of phase error from 25 to 200 ps at every corner, against 0.67 to 0.99 before, short of the 0.95 to 1.05 aimed for after six recorded attempts (doc/notes/pump-delivered-charge.md).
-- The model takes its pump gain from the delivered charge, not the DC current, and the loop was re-centred on it through R1 (7.48 kΩ) with Icp kept at 410 µA untrimmed, because more current would take the PMOS source's headroom at the slow corner (doc/notes/model-loop-gain.md, doc/notes/loop-recentring.md). The pump's reference forces VDD/2 across an rppd resistor of the same type as R1, so Icp·R1 moves only with VDD. The oscillator tail has a reference of its own, a diode's Vgs across rppd, which moves less over corners than VDD/R and keeps the tank amplitude and Kvco closer together (doc/notes/vco-kvco-corners.md).
+- The model takes its pump gain from the delivered charge, not the DC current (doc/notes/model-loop-gain.md). The pump's reference takes three quarters of its current from the tail diode's Vgs forced across rppd and rhigh in series, and a quarter from VDD/2 across rppd. Icp then rises where the oscillator's tail runs high and Kvco low, and rhigh's wider spread against R1's rppd lets Icp·R1 follow the resistor corner as well, which brought the loop bandwidth inside its limits at three of the four crossings of the specification's ranges after three recorded attempts (doc/notes/crossings-loop-bandwidth.md). The pump runs at about 350 µA untrimmed at typical with R1 at 8.05 kΩ, less than before, which keeps the PMOS source's headroom at 1.14 V when hot (doc/notes/loop-recentring.md). The oscillator tail has a reference of its own, a diode's Vgs across rppd, which keeps the tank amplitude and Kvco closer together over corners (doc/notes/vco-kvco-corners.md).
 - The tank's route to the output buffer and the first divider is loaded with 12 fF a side of estimated TopMetal2 (spice/tank_route.spice, doc/notes/core-tank-route.md) until those blocks are drawn.
 - The bank fit gives bit 4 a weight of its own beyond the quadratic in the code, from codes 0, 8, 16, 24 and 31 and the lock code, because with the rfnmos varactors and the scaled bank the carry from 15 to 16 missed the quadratic by up to 3.3 MHz.
 - The filter and the hold node are preset from switched rppd dividers of their own, so the preset no longer loads the bias string (doc/notes/preset-source.md).
