@@ -25,7 +25,7 @@ sarfwd is the forwarded-clock PLL of a die-to-die link in IHP SG13G2. It makes t
 
 ## Results
 
-Figures from one run of .ci/run on a clean clone of main at commit f319db9 (`signoff run` on signoff/vco_core.toml and on signoff/sarfwd.toml, no decks shared between benches). The oscillator core is its extraction from the layout, capacitance only, and every other block is its schematic with estimated wire loads. The vco, pump and cycles benches are transistor runs. The model bench fits the loop model at each corner from short transistor runs and judges bandwidth and phase margin with the sampled loop of model/loop.py, whose pump gain is the charge the pump delivers per unit of phase error. The loop bench is the settling run with the oscillator and dividers behavioural (fitted at the corner), followed by the model's own runs of the same step. The model bench also runs a cold start with its own fits and the logic through d_cosim and Verilator, the logic and drift benches run the model fitted at typical with the logic, and the reset bench runs the logic in Icarus. The limits are the specification's.
+Figures from one run of .ci/run on a clean clone of main at commit a2dbb6e (`signoff run` on signoff/vco_core.toml and on signoff/sarfwd.toml, no decks shared between benches). The oscillator core is its extraction from the layout, capacitance only, and every other block is its schematic with estimated wire loads. The vco, pump and cycles benches are transistor runs. The model bench fits the loop model at each corner from short transistor runs and judges bandwidth and phase margin with the sampled loop of model/loop.py, whose pump gain is the charge the pump delivers per unit of phase error. The loop bench is the settling run with the oscillator and dividers behavioural (fitted at the corner), followed by the model's own runs of the same step. The model bench also runs a cold start with its own fits and the logic through d_cosim and Verilator, the logic and drift benches run the model fitted at typical with the logic, and the reset bench runs the logic in Icarus. The limits are the specification's.
 
 The drawn core alone (signoff/vco_core.toml, SIGNOFF PASS):
 
@@ -49,44 +49,52 @@ The whole PLL (signoff/sarfwd.toml, SIGNOFF OPEN):
 | band_overlap | least overlap of adjacent bands (% of step) | at least 30 | 81.1 | 59.9 | 90.5 | vco |
 | output_swing | least differential swing at the buffer (mV) | at least 300 | 533 | 407 | 638 | vco |
 | device_stress (stretch) | largest thin-oxide voltage, window and pump limits (V) | at most 1.32 | 1.252 | 1.191 | 1.309 | vco |
-| loop_bandwidth | closed-loop bandwidth, every covering band, Kvco extreme and duty (MHz) | 3.0 to 5.5 | 3.53 to 5.11 | 3.34 to 4.91 | 3.62 to 4.92 | model |
-| phase_margin | least phase margin over the same cases (deg) | at least 50 | 56.9 | 55.7 | 57.4 | model |
-| lock_time, lock_time_corners (stretch) | CONTROL write with enable to the lock flag, band search included (µs) | at most 10 | 6.34 | 6.27 | 6.14 | model |
+| loop_bandwidth | closed-loop bandwidth, every covering band, Kvco extreme and duty (MHz) | 3.0 to 5.5 | 3.28 to 4.71 | 3.64 to 5.26 | 3.16 to 4.25 | model |
+| phase_margin | least phase margin over the same cases (deg) | at least 50 | 57.2 | 54.0 | 57.6 | model |
+| lock_time, lock_time_corners (stretch) | CONTROL write with enable to the lock flag, band search included (µs) | at most 10 | 6.35 | 6.27 | 6.14 | model |
 | drift_slips, drift_searches, drift_lock_drops | cycle slips, searches started and falls of lock over the 200 µs ramp from 125 to -40 °C | 0 | 0, 0, 0 | | | drift |
 | drift_band_steps (stretch) | bank steps over that ramp | at least 1 | 1 | | | drift |
-| reference_spur | spur from the tone on vtune, worst of 40, 50 and 60% duty (dBc) | at most -42 | -70.4 | -66.1 | -73.4 | pump |
-| static_phase_error | worst of VL, vmid, VH (ps) | at most 150 | 16.9 | 26.4 | 21.2 | pump |
-| static_phase_error_mismatch | 20 fixed-seed samples at typical (ps) | at most 150 | 8.6 to 32.5 | | | pump |
-| lock_typical, lock_corners | residual offset, last 20 cycles (ps) | at most 150 | 12.7 | 10.8 | 20.1 | loop |
-| lock_typical_ripple, lock_corners_ripple | peak-to-peak, last 20 cycles (ps) | at most 10 | 1.12 | 1.49 | 0.43 | loop |
-| model_agreement | largest difference of each model's and the settling run's phase error, share of the step, behavioural / sampled (%) | at most 20 | 2.9 / 4.4 | 6.9 / 11.2 | 3.6 / 8.2 | loop |
-| loop_bandwidth_settling (stretch) | loop.py's bandwidth with one loop-gain factor fitted to the settling run (MHz) | 3.0 to 5.5 | 4.58 | 4.03 | 4.55 | loop |
+| reference_spur | spur from the tone on vtune, worst of 40, 50 and 60% duty (dBc) | at most -42 | -70.4 | -66.1 | -73.6 | pump |
+| static_phase_error | worst of VL, vmid, VH (ps) | at most 150 | 24.0 | 26.5 | 29.1 | pump |
+| static_phase_error_mismatch | 20 fixed-seed samples at typical (ps) | at most 150 | 6.5 to 37.7 | | | pump |
+| lock_typical, lock_corners | residual offset, last 20 cycles (ps) | at most 150 | 19.6 | 11.1 | 28.8 | loop |
+| lock_typical_ripple, lock_corners_ripple | peak-to-peak, last 20 cycles (ps) | at most 10 | 1.03 | 1.25 | 0.60 | loop |
+| model_agreement | largest difference of each model's and the settling run's phase error, share of the step, behavioural / sampled (%) | at most 20 | 3.0 / 7.0 | 8.3 / 12.3 | 2.0 / 11.3 | loop |
+| loop_bandwidth_settling (stretch) | loop.py's bandwidth with one loop-gain factor fitted to the settling run (MHz) | 3.0 to 5.5 | 4.27 | 4.29 | 3.96 | loop |
 | lock_typical_count, lock_corners_count | cycles per fb period, difference from 24 | 0 | 0 | 0 | 0 | cycles |
-| lock_typical_correction, lock_corners_correction | C1 move against the starting error (mV) | at least 1 | 3.63 | 2.04 | 5.43 | cycles |
-| power, power_corners (stretch) | supply power in lock (mW) | at most 30 | 12.1 | 9.4 | 15.3 | cycles |
+| lock_typical_correction, lock_corners_correction | C1 move against the starting error (mV) | at least 1 | 3.40 | 1.95 | 4.86 | cycles |
+| power, power_corners (stretch) | supply power in lock, analog top (mW) | at most 30 | 11.9 | 9.5 | 15.0 | cycles |
 | logic_bench | failed checks of the logic bench | 0 | 0 | | | logic |
 | logic_cases | cases run | at least 5 | 11 | | | logic |
 | logic_reset | outputs unknown after reset | 0 | 0 | | | reset |
+| logic_setup_slack | worst setup slack of the slow and the fast corner, routed, 5% derate, 300 MHz (ns) | at least 0 | 0.125 | | | flow |
+| logic_hold_slack | worst hold slack of the slow and the fast corner, routed, 5% derate (ns) | at least 0 | 0.125 | | | flow |
+| logic_route | detailed-route violations | 0 | 0 | | | flow |
+| jitter, jitter_stretch (stretch) | rms jitter from 100 kHz to 100 MHz, reference noise excluded, estimated from .noise and impulse sensitivities (ps) | at most 1.5 (stretch 1.2) | | 0.375 | | noise |
 
-Every drift row binds at typical, where the specification defines the ramp, so the drift bench runs there alone. The jitter row and the three rows of the logic's flow have no bench yet and stand in signoff/pending.
+Every drift row binds at typical, where the specification defines the ramp, so the drift bench runs there alone. The jitter rows bind at slow, so the noise bench runs there alone, and the flow bench times its own slow and fast corners in one run.
 
 Other figures of the same run:
 
 | Figure | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|
 | Worst miss of the bank fit inside the window (MHz) | 1.83 | 2.66 | 1.35 | model |
-| Search end code, and vtune in lock, on a cold start | 13, 0.626 V | 9, 0.654 V | 17, 0.427 V | model |
-| Untrimmed pump DC current up / down at vmid (µA) | 411 / 415 | 338 / 351 | 496 / 488 | model |
-| Delivered gain up / down at vmid, 50 and 200 ps (µA) | 404 / 397 | 333 / 327 | 479 / 467 | model |
-| Delivered charge over DC current, 25 to 200 ps, VL, vmid and VH | 0.918 to 1.016 | 0.867 to 1.004 | 0.926 to 1.010 | pump |
-| The same at 1 ns | 0.868 to 0.967 | 0.799 to 0.949 | 0.878 to 0.967 | pump |
-| Loop-gain factor of the settling run against the sampled model | 0.991 | 0.922 | 1.018 | loop |
-| PFD overlap of up and dn in lock (ns) | 0.48 | 0.66 | 0.35 | model |
+| Search end code, and vtune in lock, on a cold start | 13, 0.618 V | 9, 0.656 V | 17, 0.426 V | model |
+| Untrimmed pump DC current up / down at vmid (µA) | 354 / 353 | 340 / 353 | 399 / 385 | model |
+| Delivered gain up / down at vmid, 50 and 200 ps (µA) | 351 / 337 | 335 / 329 | 388 / 373 | model |
+| Delivered charge over DC current, 25 to 200 ps, VL, vmid and VH | 0.923 to 1.020 | 0.865 to 1.004 | 0.933 to 1.017 | pump |
+| The same at 1 ns | 0.912 to 0.975 | 0.796 to 0.948 | 0.919 to 0.975 | pump |
+| Loop-gain factor of the settling run against the sampled model | 0.999 | 0.907 | 1.025 | loop |
+| PFD overlap of up and dn in lock (ns) | 0.48 | 0.66 | 0.34 | model |
 | Phase window threshold, fb late / early (ns) | 0.63 / 0.63 | 0.79 / 0.81 | 0.48 / 0.49 | model |
-| Filter fit R1 / C1 / C2 / C_hold (kΩ, pF) | 7.44 / 40.1 / 1.52 / 0.58 | 8.34 / 44.1 / 1.67 / 0.62 | 6.63 / 36.1 / 1.37 / 0.53 | model |
+| Filter fit R1 / C1 / C2 / C_hold (kΩ, pF) | 8.00 / 40.1 / 1.52 / 0.58 | 8.98 / 44.1 / 1.67 / 0.62 | 7.14 / 36.1 / 1.37 / 0.53 | model |
 | Divider chain delay at the lock code's amplitude (ps) | 549 | 734 | 438 | model |
-| Settling from 300 ps to within 20 ps of the static error (ns) | 372 | 356 | 388 | loop |
-| Idle pump power at vmid (mW) | 1.21 | 0.95 | 1.54 | pump |
+| Settling from 300 ps to within 20 ps of the static error (ns) | 400 | 320 | 444 | loop |
+| Idle pump power at vmid (mW) | 1.04 | 0.96 | 1.23 | pump |
+| Jitter from the oscillator's own noise / from the in-band sources (ps rms, estimate) | | 0.122 / 0.355 | | noise |
+| Free-running phase noise at 1 MHz, all sources / Leeson with the loaded Q of 7.68 (dBc/Hz, estimate) | | -108.4 / -113.7 | | noise |
+| Bandwidth and phase margin at the noise bench's lock point (MHz, deg) | | 4.71, 55.9 | | noise |
+| Routed logic: standard cells, cell area (µm²), power at the fast corner and 300 MHz (mW) | 930, 15,548, 6.15 | | | flow |
 
 The pump's delivered charge misses the 0.95 to 1.05 that the design review asked for, after six recorded attempts (doc/notes/pump-delivered-charge.md, signoff/pending). The model takes the delivered charge in every case, so its bandwidth is that of the pump as it is.
 
@@ -94,7 +102,7 @@ The logic bench runs eleven cases at typical: reset with fb stopped and a clean 
 
 The plots in doc/plots/ come from the same run: the settling run at typical beside the model's runs (lock_typical.png), bandwidth and phase margin against Kvco over the bands at the three corners (loop_bandwidth.png) and the cold start at typical with its band search (start_typical.png). tuning_typical.png comes from the vco bench on the same core (commit 5ccad67), vco_core_layout.png from the layout of the same commit, and pump_delivered_charge.png from the pump's gain deck (doc/notes/pump-delivered-charge.md).
 
-At the crossings of the specification's ranges (`make crossings`, outside CI, on the extracted core) the model bench's bandwidth leaves its limits with the process and the passives at opposite corners, 2.59 to 3.93 MHz with ss devices and bcs passives and 4.44 to 6.41 MHz with ff devices and wcs passives. The slow-and-cold crossing stopped on the bank fit (3.25 MHz at code 0 and VH), and the fast-and-hot crossing at 1.14 V stopped in every bench on a time step too small in the oscillator transients (doc/crossings.md). This is listed in signoff/pending.
+At the crossings of the specification's ranges (`make crossings`, outside CI, on the extracted core, commit ac86c43) the model bench's bandwidth is 3.27 to 5.03 MHz with ss devices and bcs passives, 3.24 to 4.80 MHz with ff devices and wcs passives, and 3.09 to 5.12 MHz with ff devices at 1.14 V and 125 °C, after three recorded attempts on the pump's reference (doc/notes/crossings-loop-bandwidth.md, doc/crossings.md). The slow-and-cold crossing still stops on the bank fit (3.25 MHz at code 0 and VH, against its 3 MHz limit). With that limit raised in a scratch copy its bandwidth spans 2.45 to 5.21 MHz, a ratio of 2.13 that no pump current or R1 can place inside the limits' 1.83, so it stands in signoff/pending with its analysis.
 
 Random jitter is an estimate, not a measurement: ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench (benches/noise.py, `make noise`) runs at the slow corner, where the jitter row binds, with its own fits of the pump's delivered charge gain, the filter and hold, and Kvco at the lock code. It takes the oscillator's impulse sensitivity from one transient of 24 small charge kicks at 200 steps a cycle, and the device noise from .noise at 24 bias points of the cycle (`.options sparse`). It adds the pump's .noise with up and dn on for the PFD overlap, R1, the hold capacitor's kT/C by hand, and the edge noise of 23 stages of the reference buffer, PFD and dividers, and model/budget.py combines them through the sampled loop of model/loop.py. Its decks are plain ngspice files in benches/decks/ with .param defaults. The method, the check against Leeson's formula and what it leaves out are in doc/notes/noise-bench.md, and the phase noise by source is doc/plots/phase_noise_slow.png.
 
