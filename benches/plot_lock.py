@@ -17,6 +17,7 @@ def main():
     parser.add_argument("run", type=Path, help="run folder with offsets.csv and settling.json")
     parser.add_argument("--output", type=Path, default=ROOT / "doc" / "plots" / "lock_typical.png")
     parser.add_argument("--netlist", help="what was simulated, in place of the run's own words")
+    parser.add_argument("--run-name", default="", help="the run that made the folder, for the title")
     arguments = parser.parse_args()
 
     try:
@@ -40,9 +41,10 @@ def main():
     axis.axhline(0, color="0.5", linewidth=0.6)
     axis.set_xlabel("time from first ref edge (us)")
     axis.set_ylabel("fb minus ref edge (ps)")
-    axis.set_title(f"Settling run (bench loop), {info['corner']} corner, {info['netlist']} "
+    axis.set_title(f"Settling run (bench loop), {info['corner']} corner, {info['netlist']}\n"
                    f"({', '.join(info['transistor'])} on transistors;\n"
-                   f"oscillator and dividers behavioural, fitted at the corner)", fontsize=8)
+                   f"oscillator and dividers behavioural, fitted at the corner)"
+                   + (f"\n{arguments.run_name}" if arguments.run_name else ""), fontsize=8)
     axis.text(0.98, 0.95, f"residual {info['residual_ps']:.1f} ps\nripple {info['ripple_ps']:.2f} ps\n"
               f"settled to 20 ps in {info['settle_ns']:.0f} ns\nagreement {info['agreement_behavioural_pct']:.1f}% "
               f"(behavioural), {info['agreement_sampled_pct']:.1f}% (sampled)",

@@ -16,6 +16,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("run", type=Path, help="run folder with start_trace.npz and start.json")
     parser.add_argument("--output", type=Path, default=ROOT / "doc" / "plots" / "start_typical.png")
+    parser.add_argument("--run-name", default="", help="the run that made the folder, for the title")
     arguments = parser.parse_args()
 
     try:
@@ -53,7 +54,7 @@ def main():
         axis.grid(True, linewidth=0.3)
     axes[0].set_title(f"Cold start (model bench), {info['corner']} corner, model with the logic\n"
                       f"search ends at code {info['search_end_code']}, lock at {lock:.2f} us on code "
-                      f"{info['lock_code']}", fontsize=8)
+                      f"{info['lock_code']}" + (f", {arguments.run_name}" if arguments.run_name else ""), fontsize=8)
     figure.tight_layout()
     arguments.output.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(arguments.output)

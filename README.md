@@ -40,7 +40,7 @@ The drawn core alone (signoff/vco_core.toml, SIGNOFF PASS):
 
 The cell is 120 by 113 µm (13,574 µm² from the LVS check). Each tank node carries 49.7 fF (tp) and 50.1 fF (tn) of extracted wiring capacitance, of which 4.3 fF lies between tp and tn, and the route outside the cell adds an estimated 12 fF a side (spice/tank_route.spice).
 
-The whole PLL (signoff/sarfwd.toml, SIGNOFF OPEN):
+The whole PLL (signoff/sarfwd.toml, SIGNOFF PASS):
 
 | Row | Figure | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|---|
@@ -100,7 +100,7 @@ The pump's delivered charge misses the 0.95 to 1.05 that the design review asked
 
 The logic bench runs eleven cases at typical: reset with fb stopped and a clean start after it, register write and read-back of every register, two bank steps in lock with no drop of lock, loss of lock and restart through Bias with auto_restart, targets half a count above and below 256 at code 16's trial, targets a quarter step inside code 0 and code 31 (locked there, no cal_fail), and targets 3% beyond each end of the bank (cal_fail, the code held at 0 or 31). Its temperature terms come from oscillator runs at -40, 27 and 125 °C at the typical process and supply.
 
-The plots in doc/plots/ come from the same run: the settling run at typical beside the model's runs (lock_typical.png), bandwidth and phase margin against Kvco over the bands at the three corners (loop_bandwidth.png) and the cold start at typical with its band search (start_typical.png). tuning_typical.png comes from the vco bench on the same core (commit 5ccad67), vco_core_layout.png from the layout of the same commit, and pump_delivered_charge.png from the pump's gain deck (doc/notes/pump-delivered-charge.md).
+The plots in doc/plots/ come from the same run: the tuning curves at the three corners (tuning_corners.png), the settling run at typical beside the model's runs (lock_typical.png), bandwidth and phase margin against Kvco over the bands at the three corners (loop_bandwidth.png), the cold start at typical with its band search (start_typical.png), the phase noise by source at slow (phase_noise_slow.png, an estimate from impulse sensitivities and .noise) and the routed logic (logic_layout.png). vco_core_layout.png is drawn from the core's layout, which this release leaves as it was, and pump_delivered_charge.png from the pump's gain deck before the pump's new reference (doc/notes/pump-delivered-charge.md).
 
 At the crossings of the specification's ranges (`make crossings`, outside CI, on the extracted core, commit ac86c43) the model bench's bandwidth is 3.27 to 5.03 MHz with ss devices and bcs passives, 3.24 to 4.80 MHz with ff devices and wcs passives, and 3.09 to 5.12 MHz with ff devices at 1.14 V and 125 °C, after three recorded attempts on the pump's reference (doc/notes/crossings-loop-bandwidth.md, doc/crossings.md). The slow-and-cold crossing still stops on the bank fit (3.25 MHz at code 0 and VH, against its 3 MHz limit). With that limit raised in a scratch copy its bandwidth spans 2.45 to 5.21 MHz, a ratio of 2.13 that no pump current or R1 can place inside the limits' 1.83, so it stands in signoff/pending with its analysis.
 
@@ -108,31 +108,31 @@ Random jitter is an estimate, not a measurement: ngspice has no periodic noise a
 
 ## Sign-off
 
-The project needs the sign-off command `signoff` on the PATH. CI runs it on both configurations in signoff/. signoff/vco_core.toml (kind analog) includes the core's locked row (signoff/vco_core.limits.toml) and checks the drawn core alone. signoff/sarfwd.toml (kind models) includes the specification's limits (signoff/sarfwd.limits.toml), simulates the core from its extraction through its `layout` and `extracted` keys, runs every bench at the typical, slow and fast corners (the logic, drift and reset benches once, at typical) and over 20 fixed-seed mismatch samples where a row asks for them. Each run plants its faults of tests/faults/ in a copy and checks that its row or check catches them, and ends with one verdict line. Only SIGNOFF PASS is signed off. The present runs end SIGNOFF PASS for vco_core and SIGNOFF OPEN for sarfwd: every row not yet met, and every part of the specification not yet built, is listed in signoff/pending with its reason, and CI prints that list. All three faults were caught: the layout fault (the bank's via stacks stop at Metal4) failed LVS, the pump fault took loop_bandwidth down to 1.81 MHz at slow (1.92 at typical, 2.05 at fast), and the logic fault failed five checks of the logic bench.
+The project needs the sign-off command `signoff` on the PATH. CI runs it on both configurations in signoff/. signoff/vco_core.toml (kind analog) includes the core's locked row (signoff/vco_core.limits.toml) and checks the drawn core alone. signoff/sarfwd.toml (kind models) includes the specification's limits (signoff/sarfwd.limits.toml), simulates the core from its extraction through its `layout` and `extracted` keys, runs every bench at the typical, slow and fast corners (the logic, drift and reset benches once at typical, the noise bench at slow, and the flow bench once) and over 20 fixed-seed mismatch samples where a row asks for them. Each run plants its faults of tests/faults/ in a copy and checks that its row or check catches them, and ends with one verdict line. Only SIGNOFF PASS is signed off. In the run of a2dbb6e both configurations end SIGNOFF PASS: every row of the specification is met at every corner where it binds. signoff/pending, which CI prints, still lists the project's own open items: the loop bandwidth at the slow-and-cold crossing, the pump's delivered charge against the design review's target, and the varactor cell that signoff's LVS cannot see. All four faults were caught: the layout fault (the bank's via stacks stop at Metal4) failed LVS, the pump fault took loop_bandwidth down to 1.79 MHz at typical, the buffer fault took output_swing down to 77.3 mV at slow (104.6 mV at most), and the logic fault failed five checks of the logic bench.
 
 ### CPU time
 
-The CPU minutes of each bench are its own figure (cpu_minutes, the user and system time of the bench and its ngspice runs, from the bench's own output). The ledger comes from the clean-clone run of .ci/run on commit f319db9, with an empty HOME, six sign-off runs at a time and no decks shared between benches. On that machine the vco transient vco_tran_c10 at typical took 26.98 CPU s, so a reader can scale the ledger to another machine by that deck's time.
+The CPU minutes of each bench are its own figure (cpu_minutes, the user and system time of the bench and its ngspice runs, from the bench's own output). The ledger comes from the clean-clone run of .ci/run on commit a2dbb6e, with an empty HOME, six sign-off runs at a time and no decks shared between benches. On that machine the vco transient vco_tran_c10 at typical took 10.06 CPU s, so a reader can scale the ledger to another machine by that deck's time.
 
 | Bench or check | What it prints or checks | CPU minutes typical / slow / fast | CPU minutes in all |
 |---|---|---|---|
-| vco_core sign-off | DRC, LVS, extraction, the core bench on the extraction and the bank-via fault | | 2.6 |
-| vco | range, band overlap, buffer swing and device stress over the covering bands | 7.06 / 7.22 / 7.93 | 22.2 |
-| model | the block fits at the corner, bw_mhz and pm_deg for every covering band, Kvco extreme and duty, and the cold start with the logic | 8.62 / 8.91 / 9.14 | 26.7 |
-| pump | static error, spur at three duties, sampling margins, preset, pump currents and the delivered charge gain | 10.01 / 10.05 / 9.54 | 29.6 |
-| pump samples | the static error on 20 fixed-seed mismatch samples at typical | 0.56 to 0.84 a sample | 13.8 |
-| loop | the settling run, the behavioural and sampled models from the same step, the fitted loop-gain factor | 16.97 / 16.99 / 18.75 | 52.7 |
-| cycles | ten reference cycles on transistors, and div6 from its two illegal states | 9.70 / 10.45 / 10.29 | 30.4 |
-| logic | the model's fits at typical and the eleven cases with the logic | 10.53 (typical only) | 10.5 |
-| drift | the model's fits and temperature terms at typical, and the 200 µs ramp | 18.29 (typical only) | 18.3 |
+| vco_core sign-off | DRC, LVS, extraction, the core bench on the extraction and the bank-via fault | | 1.0 |
+| vco | range, band overlap, buffer swing and device stress over the covering bands | 3.03 / 2.96 / 3.38 | 9.4 |
+| model | the block fits at the corner, bw_mhz and pm_deg for every covering band, Kvco extreme and duty, and the cold start with the logic | 3.97 / 3.74 / 4.15 | 11.9 |
+| pump | static error, spur at three duties, sampling margins, preset, pump currents and the delivered charge gain | 4.54 / 4.75 / 4.44 | 13.7 |
+| pump samples | the static error on 20 fixed-seed mismatch samples at typical | 0.26 to 0.41 a sample | 6.6 |
+| loop | the settling run, the behavioural and sampled models from the same step, the fitted loop-gain factor | 8.69 / 7.57 / 8.86 | 25.1 |
+| cycles | ten reference cycles on transistors, and div6 from its two illegal states | 4.58 / 5.42 / 4.95 | 15.0 |
+| noise | the slow corner's own fits, the impulse sensitivity, .noise at 24 bias points, the pump's and the edges' noise, and the budget | 4.81 (slow only) | 4.8 |
+| logic | the model's fits at typical and the eleven cases with the logic | 4.98 (typical only) | 5.0 |
+| drift | the model's fits and temperature terms at typical, and the 200 µs ramp | 9.30 (typical only) | 9.3 |
+| flow | the logic through OpenROAD-flow-scripts and OpenSTA at the slow and fast corners | 4.44 (once) | 4.4 |
 | reset | the logic in Icarus | under 0.1 | under 0.1 |
-| fault pump_mirror_ratio | the model bench at three corners on a copy whose pump input diode has twice the fingers | 9.26 / 8.78 / 9.39 | 27.4 |
-| fault logic_trial_bit | the logic bench on a copy whose search keeps a trial bit only above 256 | 10.18 (typical only) | 10.18 |
+| fault pump_mirror_ratio | the model bench at three corners on a copy whose pump input diode has twice the fingers | 4.05 / 3.91 / 4.28 | 12.2 |
+| fault obuf_second_tail | the vco bench at three corners on a copy whose buffer's second tail has a tenth of its devices | 3.10 / 3.05 / 3.51 | 9.7 |
+| fault logic_trial_bit | the logic bench on a copy whose search keeps a trial bit only above 256 | 4.76 (typical only) | 4.8 |
 
-The sarfwd sign-off took 243.1 CPU minutes and 48.6 minutes of wall time (2914 s for both sign-offs), the vco_core sign-off 2.6, and the whole .ci/run 247.2 with make test, the GDS, the extraction and `make klvs` (about 0.2 CPU minutes).
-
-The whole .ci/run took 247.2 CPU minutes, over the 200 that the budget allows. The same work scales with vco_tran_c10, which took 26.98 CPU s here against 8.3 to 26.4 CPU s on the machines of earlier runs, so at 14.4 CPU s it would take about 130. What grew in this release: the model's pump fit runs three gain decks at every corner (in the model, loop, logic and drift benches and the pump fault's copies), the bank fit runs codes 8 and 24 again, the pump has about twice its devices, and no deck is shared between benches any more. A machine with two cores at this speed would need about 125 minutes, beyond CI's 120.
-
+The sarfwd sign-off took 132.4 CPU minutes and the vco_core sign-off 1.0, the two sign-offs 1667 s of wall time (about 28 minutes), and the whole .ci/run 134.4 CPU minutes with make test, the GDS, the extraction and `make klvs`. That is within the budget of 200 on this machine. The same work scales with vco_tran_c10, which took 10.06 CPU s here against 8.0 to 27.0 CPU s on the machines of earlier runs. At the review machine's 14.4 CPU s it would take about 192 CPU minutes, and at 27 CPU s about 360, so on the slowest machine seen so far the budget would not hold. A machine with two cores at this run's speed would need about 70 minutes.
 
 ## Design
 
