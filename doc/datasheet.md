@@ -1,8 +1,8 @@
 # sarfwd datasheet
 
-sarfwd is an integer-N charge-pump PLL in IHP SG13G2 that makes a 6.0 GHz differential clock from a 250 MHz reference for a die-to-die forwarded-clock link. A sample-and-hold after the passive loop filter, clocked from the falling reference edge, keeps pump ripple off the varactors. This release is a set of transistor schematics with the oscillator core drawn and extracted, the control logic in SystemVerilog and a loop model fitted to the transistor runs. The logic picks the band, brings the loop up and tracks drift, and it is verified as RTL closed around the fitted model.
+sarfwd is an integer-N charge-pump PLL in IHP SG13G2 that makes a 6.0 GHz differential clock from a 250 MHz reference for a die-to-die forwarded-clock link. A sample-and-hold after the passive loop filter, clocked from the falling reference edge, keeps pump ripple off the varactors. This release is a set of transistor schematics with the oscillator core drawn and extracted, the control logic in SystemVerilog, placed and routed through the kit's OpenROAD flow, and a loop model fitted to the transistor runs. The logic picks the band, brings the loop up and tracks drift, and it is verified as RTL closed around the fitted model.
 
-Every figure below names the run that made it and says whether it comes from the extracted core, the schematic (with estimated wire loads) or the model. The oscillator core is always its extraction from the layout (capacitance only), and the other blocks are schematics. The sign-off run is `signoff run signoff/sarfwd.toml` by .ci/run on a clean clone of commit f319db9, called "sign-off run" here, and the core's own run is `signoff run signoff/vco_core.toml` in the same job. Figures marked "hand run" come from a block's own check script at the typical corner and are not part of sign-off.
+Every figure below names the run that made it and says whether it comes from the extracted core, the schematic (with estimated wire loads) or the model. The oscillator core is always its extraction from the layout (capacitance only), and the other blocks are schematics. The sign-off run is `signoff run signoff/sarfwd.toml` by .ci/run on a clean clone of commit a2dbb6e, called "sign-off run" here, and the core's own run is `signoff run signoff/vco_core.toml` in the same job. Figures marked "hand run" come from a block's own check script at the typical corner and are not part of sign-off.
 
 ## Operating conditions
 
@@ -25,7 +25,7 @@ Every figure below names the run that made it and says whether it comes from the
 | div_en | input | releases the ÷6 reset |
 | pfd_en | input | releases the PFD reset |
 | preset | input | sets C1, C2 and the hold node to VDD/2 through switched dividers, which draw about 0.8 mA only while it is high |
-| trim1, trim0 | input | pump current: 00 350 µA, 01 380 µA, 10 410 µA (untrimmed), 11 440 µA at typical, by design (the model bench measures 411 µA up and 415 µA down untrimmed, and a delivered gain of 404 and 397 µA per unit of phase error) |
+| trim1, trim0 | input | pump current: 00 300 µA, 01 325 µA, 10 350 µA (untrimmed), 11 375 µA at typical, by design (the model bench measures 354 µA up and 353 µA down untrimmed, and a delivered gain of 351 and 337 µA per unit of phase error) |
 | b4 to b0 | input | band code, b0 the LSB, a set bit adds capacitance |
 | clk_p, clk_n | output | 6.0 GHz CML clock |
 | fb | output | divided clock, 250 MHz in lock |
@@ -72,17 +72,17 @@ Cold start in the model fitted at each corner, from 0 V (model bench, sign-off r
 
 | Corner | Lock time (µs) | Search end code | Lock vtune (V) |
 |---|---|---|---|
-| typical | 6.34 | 13 | 0.626 |
-| slow | 6.27 | 9 | 0.654 |
-| fast | 6.14 | 17 | 0.427 |
+| typical | 6.35 | 13 | 0.618 |
+| slow | 6.27 | 9 | 0.656 |
+| fast | 6.14 | 17 | 0.426 |
 
 ## Loop
 
 | Parameter | Value |
 |---|---|
 | N | 24 (÷2, ÷2, ÷6) |
-| Icp | 410 µA untrimmed at typical, following VDD/R of rppd. The pump delivers 0.87 to 1.02 of it per unit of phase error from 25 to 200 ps over the three corners |
-| R1, C1, C2, C_hold | 7.48 kΩ rppd, 40 pF (five cap_cmim plates), 1.5 pF, 0.5 pF cap_cmim |
+| Icp | 350 µA untrimmed at typical. Three quarters follow the oscillator tail diode's Vgs across rppd and rhigh in series, a quarter VDD/2 across rppd, so that Icp rises where the tail runs high and Kvco low. The pump delivers 0.87 to 1.02 of it per unit of phase error from 25 to 200 ps over the three corners |
+| R1, C1, C2, C_hold | 8.05 kΩ rppd, 40 pF (five cap_cmim plates), 1.5 pF, 0.5 pF cap_cmim |
 | Tuning window | VL = VDD/3 to VH = 2VDD/3 |
 | Sampling pulse | opens 0.27 ns after the falling reference edge and lasts 0.60 ns at typical (0.85 ns at slow) |
 
@@ -100,28 +100,41 @@ The vco, pump and cycles rows come from transistor runs with the core extracted 
 | range_high (GHz) | at least 6.15 | 6.489 | 6.370 | 6.586 | 3.6% (slow) | vco bench | as above |
 | band_overlap (% of step) | at least 30 | 81.1 | 59.9 | 90.5 | 29.9 points (slow) | vco bench | as above |
 | output_swing (mV) | at least 300 | 533 | 407 | 638 | 36% (slow) | vco bench | as above |
-| loop_bandwidth (MHz) | 3.0 to 5.5 | 3.53 to 5.11 | 3.34 to 4.91 | 3.62 to 4.92 | 11% above 3.0 (slow), 7.2% below 5.5 (typical) | model bench | model fitted to the extracted core and the schematic blocks |
-| phase_margin (deg) | at least 50 | 56.9 | 55.7 | 57.4 | 5.7 deg (slow) | model bench | as above |
-| reference_spur (dBc) | at most -42 | -70.4 | -66.1 | -73.4 | 24 dB (slow) | pump bench | schematic pump and filter, extracted core for Kvco |
-| static_phase_error (ps) | at most 150 | 16.9 | 26.4 | 21.2 | 82% (slow) | pump bench | as above |
-| static_phase_error_mismatch (ps) | at most 150 | 8.6 to 32.5 (20 samples) | | | 78% | pump bench | as above |
-| lock_typical, lock_corners (ps) | at most 150 | 12.7 | 10.8 | 20.1 | 87% (fast) | loop bench, settling run | schematic blocks around the oscillator and dividers fitted to the extracted core |
-| lock ripple (ps) | at most 10 | 1.12 | 1.49 | 0.43 | 85% (slow) | loop bench, settling run | as above |
-| model_agreement, behavioural / sampled (%) | at most 20 | 2.9 / 4.4 | 6.9 / 11.2 | 3.6 / 8.2 | 8.8 points (slow, sampled) | loop bench | each model against the settling run |
-| loop_bandwidth_settling, stretch (MHz) | 3.0 to 5.5 | 4.58 | 4.03 | 4.55 | 1.03 above 3.0 (slow), 0.92 below 5.5 (typical) | loop bench | loop.py with one gain factor fitted to the settling run |
+| loop_bandwidth (MHz) | 3.0 to 5.5 | 3.28 to 4.71 | 3.64 to 5.26 | 3.16 to 4.25 | 5.3% above 3.0 (fast), 4.4% below 5.5 (slow) | model bench | model fitted to the extracted core and the schematic blocks |
+| phase_margin (deg) | at least 50 | 57.2 | 54.0 | 57.6 | 4.0 deg (slow) | model bench | as above |
+| reference_spur (dBc) | at most -42 | -70.4 | -66.1 | -73.6 | 24 dB (slow) | pump bench | schematic pump and filter, extracted core for Kvco |
+| static_phase_error (ps) | at most 150 | 24.0 | 26.5 | 29.1 | 81% (fast) | pump bench | as above |
+| static_phase_error_mismatch (ps) | at most 150 | 6.5 to 37.7 (20 samples) | | | 75% | pump bench | as above |
+| lock_typical, lock_corners (ps) | at most 150 | 19.6 | 11.1 | 28.8 | 81% (fast) | loop bench, settling run | schematic blocks around the oscillator and dividers fitted to the extracted core |
+| lock ripple (ps) | at most 10 | 1.03 | 1.25 | 0.60 | 88% (slow) | loop bench, settling run | as above |
+| model_agreement, behavioural / sampled (%) | at most 20 | 3.0 / 7.0 | 8.3 / 12.3 | 2.0 / 11.3 | 7.7 points (slow, sampled) | loop bench | each model against the settling run |
+| loop_bandwidth_settling, stretch (MHz) | 3.0 to 5.5 | 4.27 | 4.29 | 3.96 | 0.96 above 3.0 (fast), 1.21 below 5.5 (slow) | loop bench | loop.py with one gain factor fitted to the settling run |
 | lock count (cycles from 24) | 0 | 0 | 0 | 0 | | cycles bench | extracted core, every other block schematic |
-| lock correction (mV) | at least 1 | 3.63 | 2.04 | 5.43 | 104% (slow) | cycles bench | as above |
-| power (mW) | at most 30 | 12.1 | 9.4 | 15.3 | 60% (typical, where it binds) | cycles bench | as above |
+| lock correction (mV) | at least 1 | 3.40 | 1.95 | 4.86 | 95% (slow) | cycles bench | as above |
+| power (mW) | at most 30 | 11.9 | 9.5 | 15.0 | 60% (typical, where it binds) | cycles bench | as above, the analog top without the logic |
 | device_stress, stretch (V) | at most 1.32 | 1.252 | 1.191 | 1.309 | 0.8% (fast) | vco bench | extracted core, schematic buffer |
-| lock_time (µs) | at most 10 | 6.34 | 6.27 (stretch) | 6.14 (stretch) | 37% (typical, where it binds) | model bench, cold start | model fitted at the corner, with the logic |
+| lock_time (µs) | at most 10 | 6.35 | 6.27 (stretch) | 6.14 (stretch) | 37% (typical, where it binds) | model bench, cold start | model fitted at the corner, with the logic |
 | drift slips, searches, lock drops | 0 | 0, 0, 0 | | | | drift bench, 200 µs from 125 to -40 °C | model fitted at typical, with the logic |
 | drift_band_steps, stretch | at least 1 | 1 | | | | drift bench | as above |
 | logic_bench (failed checks) | 0 | 0 | | | | logic bench, eleven cases | RTL around the model fitted at typical |
 | logic_cases | at least 5 | 11 | | | | logic bench | as above |
 | logic_reset (unknown outputs) | 0 | 0 | | | | reset bench | RTL in Icarus |
-| jitter, logic timing and routing | | | | | not built | | |
+| logic_setup_slack (ns) | at least 0 | 0.125 | | | 0.125 ns (slow Liberty) | flow bench | routed logic, slow and fast Liberty each alone, 5% derate, 300 MHz |
+| logic_hold_slack (ns) | at least 0 | 0.125 | | | 0.125 ns (fast Liberty) | flow bench | as above |
+| logic_route (violations) | 0 | 0 | | | | flow bench | routed logic |
+| jitter (ps rms, 100 kHz to 100 MHz) | at most 1.5 (stretch 1.2) | | 0.375 | | 75% (slow, where it binds) | noise bench | estimate from impulse sensitivities and .noise, extracted core and schematic blocks, through the sampled loop |
 
-The bandwidth and phase margin are judged for every covering band (codes 8 to 19 at typical, 4 to 13 at slow and 12 to 24 at fast) at the lowest and highest Kvco between VL and VH, and at 40, 50 and 60% reference duty. The model bench takes Kvco from the fitted bank: the cubic through the lock code's curve, scaled to each code by the fit of codes 0, 8, 16, 24 and 31 at VL, vmid and VH with a weight of its own for bit 4, which misses no measured point inside the window by more than 2.7 MHz. Its Kvco spans 132 to 174 MHz/V over the covering bands at typical, 135 to 184 at slow and 125 to 160 at fast. The pump's gain in each case is its delivered charge per unit of phase error at the case's vtune. Random jitter and phase noise are not estimated yet, and no figure here is a jitter figure.
+The bandwidth and phase margin are judged for every covering band (codes 8 to 19 at typical, 4 to 13 at slow and 12 to 24 at fast) at the lowest and highest Kvco between VL and VH, and at 40, 50 and 60% reference duty. The model bench takes Kvco from the fitted bank: the cubic through the lock code's curve, scaled to each code by the fit of codes 0, 8, 16, 24 and 31 at VL, vmid and VH with a weight of its own for bit 4, which misses no measured point inside the window by more than 2.7 MHz. Its Kvco spans 132 to 174 MHz/V over the covering bands at typical, 135 to 184 at slow and 125 to 160 at fast. The pump's gain in each case is its delivered charge per unit of phase error at the case's vtune.
+
+## Noise
+
+Random jitter is estimated by the noise bench at the slow corner, where the specification binds it: 0.375 ps rms from 100 kHz to 100 MHz with the reference's own noise left out (sign-off run). ngspice has no periodic noise analysis and its devices are silent in transient, so this is an estimate from simulated impulse sensitivities and .noise at frozen bias points, combined with the sampled loop of model/loop.py at the slow corner's own fits, and not a measured jitter. The in-band sources give 0.355 ps, most of it from the pump's mirror reference during the PFD overlap, and the oscillator's own noise 0.122 ps. The free-running oscillator is estimated at -108.4 dBc/Hz at 1 MHz, against -113.7 dBc/Hz from Leeson's formula with F = 1 and the loaded tank's Q of 7.68 (doc/notes/noise-bench.md). doc/plots/phase_noise_slow.png gives the phase noise by source.
+
+| Figure | Slow | Run and netlist |
+|---|---|---|
+| Jitter, 100 kHz to 100 MHz (ps rms) | 0.375 | noise bench, estimate, extracted core and schematic blocks |
+| Largest shares of the jitter variance | pump in the overlap 46%, PFD 20%, dividers 13%, pump flicker 7%, oscillator 11% in all | as above |
+| Jitter-power figure of merit, 10·log10((σ/1 s)²·(P/1 mW)) | -238.8 dB | σ from the noise bench and P = 9.46 mW from the cycles bench at slow, both of the sign-off run; P is the analog top without the logic |
 
 ## Layout
 
@@ -150,10 +163,10 @@ At typical, in lock, from the sign-off run. The vco bench gives the core and the
 | div2, second (3 GHz) | 1.41 | model bench |
 | cml2cmos | 0.21 | model bench |
 | div6 | 0.08 | model bench |
-| cp | 1.21 | pump bench, idle at vmid |
-| the rest | 0.74 | cycles bench total (12.07) less the above |
+| cp | 1.04 | pump bench, idle at vmid |
+| the rest | 0.76 | cycles bench total (11.92) less the above |
 
-The logic's power comes from the flow bench: 6.15 mW at the fast corner (1.32 V, -40 °C) and 3.99 mW at the slow one, with both clocks at 300 MHz and OpenSTA's default switching activity, so both lie above the logic's power at the 250 MHz of lock. It is not part of the cycles bench's total, which simulates the analog top alone.
+The logic's power comes from the flow bench of the sign-off run: 6.15 mW at the fast corner (1.32 V, -40 °C, the bench's power_fast_mw) and 3.99 mW at the slow one (the flow's final report), with both clocks at 300 MHz and OpenSTA's default switching activity, so both lie above the logic's power at the 250 MHz of lock. It is not part of the cycles bench's total, which simulates the analog top alone.
 
 ## Area
 
@@ -172,14 +185,15 @@ The coil lies outside the core as its pi model, and its area is not counted.
 
 ## Known limits of this release
 
-- At the crossings of the specification's ranges the loop bandwidth leaves 3.0 to 5.5 MHz (2.59 MHz with ss devices and bcs passives, 6.41 MHz with ff devices and wcs passives), because the tail reference balances only corners where process and passives move together (doc/notes/crossings-loop-bandwidth.md). The three signed-off corners meet it. The slow-and-cold crossing stopped on the bank fit and the fast-and-hot one at 1.14 V on a time step too small in the oscillator transients, so neither has a bandwidth (doc/crossings.md).
-- The pump delivers 0.87 to 1.02 of its DC current per unit of phase error from 25 to 200 ps, and 0.80 to 0.97 at 1 ns, short of the 0.95 to 1.05 aimed for (doc/notes/pump-delivered-charge.md). The model and the bandwidths above take the delivered charge.
+- At the crossings of the specification's ranges (`make crossings`, commit ac86c43) the loop bandwidth is 3.27 to 5.03 MHz with ss devices and bcs passives, 3.24 to 4.80 MHz with ff devices and wcs passives and 3.09 to 5.12 MHz at ff, 1.14 V and 125 °C. The slow-and-cold crossing stops on the bank fit, and with the fit's limit raised it spans 2.45 to 5.21 MHz, a spread of Kvco at VH that no pump current can place inside 3.0 to 5.5 MHz (doc/notes/crossings-loop-bandwidth.md).
+- The pump delivers 0.87 to 1.02 of its DC current per unit of phase error from 25 to 200 ps, and 0.80 to 0.98 at 1 ns, short of the 0.95 to 1.05 aimed for (doc/notes/pump-delivered-charge.md). The model and the bandwidths above take the delivered charge.
+- The pump's current follows rhigh's temperature coefficient in three quarters of its reference. At typical process its input moves by -10% at -40 °C and +17% at 125 °C against 27 °C. The signed-off corners pair hot with wcs passives and cold with bcs, and meet the bandwidth there, but no row judges typical process at the temperature ends.
 - At the slow corner with 60% reference duty the sampling pulse ends 0.37 ns before the next rising edge. The sampled model takes the pulse where it is measured.
 - The range margin on the extracted core is 3.57% at the slow corner's top and 3.61% at the fast corner's bottom, with 12 fF a side of estimated route load outside the core.
 - The bank switches are contacted on half of each finger, which may add about 3.5% to their on-resistance. The capacitance-only extraction does not show it (doc/notes/core-bank-parasitics.md).
 - Only the oscillator core is drawn. Every other block is simulated as its schematic with estimated wire loads.
 - The start-up gain gm·Rp of the pair is 3.08 at the slow corner, close to the design target of 3.
-- Random jitter and phase noise are not estimated yet. The simulations are noiseless.
+- Random jitter and phase noise are estimates from impulse sensitivities and .noise at frozen bias points (see Noise). Low-frequency noise on the varactor gates, the pump's gate drivers and the sampling pulse are not covered (doc/notes/noise-bench.md).
 - The drift ramp is run at the typical process and supply only, where the specification binds every drift row.
 - The logic's setup slack at the slow corner (0.125 ns at 300 MHz) depends on the synthesis settings and the placement that the flow reaches. A register between the count's handshake and the sequencer's decisions would make it robust (doc/notes/logic-flow-setup-slack.md).
 - At the start of Acquire the loop pulls in from a free-running phase, and C1 swings out of the window for tens of cycles. Tracking therefore waits 256 cycles first (doc/notes/acquire-bank-step.md).
