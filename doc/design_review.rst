@@ -337,9 +337,10 @@ with a current probe at its output.
      - moderate
      - The README's ledger gives the final run's CPU minutes by bench with the
        CPU s of vco_tran_c10 at typical, so that it can be scaled.
-     - README ledger of the clean-clone run of f319db9 (open: 247.2 CPU
-       minutes where vco_tran_c10 took 26.98 CPU s, about 130 at 14.4 CPU s;
-       listed in signoff/pending)
+     - README ledger of the clean-clone run of a2dbb6e, with the flow, the
+       noise bench and the fourth fault: 134.4 CPU minutes where vco_tran_c10
+       took 10.06 CPU s, about 192 at 14.4 CPU s (closed on that run; on the
+       slowest machine seen, 27 CPU s, it would not hold)
    * - H3
      - The pump delivered 0.82 to 0.94 of its DC current per unit of phase
        error, because the dummy node slewed while one switch pointed at out
@@ -402,19 +403,20 @@ named in the README.
      - circuit, moves a row of the model
      - The pump's input diode is drawn with 10 fingers instead of 5, so Icp
        halves.
-     - loop_bandwidth, through the model bench's pump fit
+     - loop_bandwidth, through the model bench's pump fit (1.79 to 2.77 MHz
+       over every case at the three corners)
    * - obuf_second_tail
      - circuit, block bench
      - The output buffer's second tail is written with m=3 instead of m=30,
        so its current falls to a tenth.
-     - output_swing, through the vco bench (77 mV at slow and 91 mV at
-       typical against at least 300 in hand runs of the vco bench on the
-       patched copy, while range and overlap stay met)
+     - output_swing, through the vco bench (77.3 to 104.6 mV over the three
+       corners against at least 300, while range and overlap stay met)
    * - logic_trial_bit
      - logic
      - The band search keeps a trial bit only when the count is above 256,
        instead of 256 or more.
-     - logic_bench, through the logic bench's search checks
+     - logic_bench, through the logic bench's search checks (five failed
+       checks)
 
 Two slips in the sample-and-hold were tried first as the circuit fault of a
 block bench, and the reference_spur row (at most -42 dBc) caught neither in
