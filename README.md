@@ -179,7 +179,7 @@ layout/vco_core.py draws the core with gdstk from the kit's PCells, which it gen
 
 signoff/vco_core.toml (kind analog) checks the cell alone with the kit's KLayout DRC deck, Magic and Netgen for LVS, and Magic's extraction with capacitance only, and runs the core bench (benches/core.py) on the extraction with the coil model, the bias block, and the output buffer and the first divider as load. `make pex` takes Magic's netlist (`signoff extract`, one line a finger) and writes build/pex/vco_core.spice with each set of identical fingers as one device with m, which both configurations simulate through their `extracted` key. It gives the same frequencies as Magic's own netlist to 0.1 MHz, and the core bench takes 0.5 CPU minutes a corner on it against 0.85 on Magic's. Every simulation runs with `.options rshunt=1e12`, because the extraction leaves each rppd body on a floating node and one run on it diverged (doc/notes/core-floating-bodies.md).
 
-At typical, extraction moved the range down by 2.7% at the bottom and 5.3% at the top (core bench, hand runs), and Kvco down by about a tenth (doc/notes/core-extraction-shift.md). The bank was redrawn to halve the parasitics on its bit nodes (doc/notes/core-bank-parasitics.md), bit 4's units went from 2.53 to 2.48 µm to restore the carry from code 15 to 16, the fixed capacitor was re-centred from 170 to 148 fF, and the pump's untrimmed current went from 370 to 410 µA to keep the loop bandwidth inside its limits (doc/notes/loop-bandwidth-extracted.md). With the rfnmos varactors and the route load, the bank's capacitors were scaled by 6% in area (bit 4's units 2.555 µm) and the fixed capacitor went to 136 fF (doc/notes/core-varactor-card.md).
+At typical, extraction moved the range down by 2.7% at the bottom and 5.3% at the top (core bench, hand runs), and Kvco down by about a tenth (doc/notes/core-extraction-shift.md). The bank was redrawn to halve the parasitics on its bit nodes (doc/notes/core-bank-parasitics.md), bit 4's units went from 2.53 to 2.48 µm to restore the carry from code 15 to 16, the fixed capacitor was re-centred from 170 to 148 fF, and the pump's untrimmed current went from 370 to 410 µA to keep the loop bandwidth inside its limits (doc/notes/loop-bandwidth-extracted.md), and later to 350 µA with R1 at 8.05 kΩ under the pump's new reference (doc/notes/crossings-loop-bandwidth.md). With the rfnmos varactors and the route load, the bank's capacitors were scaled by 6% in area (bit 4's units 2.555 µm) and the fixed capacitor went to 136 fF (doc/notes/core-varactor-card.md).
 
 ## Getting started
 
