@@ -110,6 +110,10 @@ Random jitter is an estimate, not a measurement: ngspice has no periodic noise a
 
 The project needs the sign-off command `signoff` on the PATH. CI runs it on both configurations in signoff/. signoff/vco_core.toml (kind analog) includes the core's locked row (signoff/vco_core.limits.toml) and checks the drawn core alone. signoff/sarfwd.toml (kind models) includes the specification's limits (signoff/sarfwd.limits.toml), simulates the core from its extraction through its `layout` and `extracted` keys, runs every bench at the typical, slow and fast corners (the logic, drift and reset benches once at typical, the noise bench at slow, and the flow bench once) and over 20 fixed-seed mismatch samples where a row asks for them. Each run plants its faults of tests/faults/ in a copy and checks that its row or check catches them, and ends with one verdict line. Only SIGNOFF PASS is signed off. In the run of a2dbb6e both configurations end SIGNOFF PASS: every row of the specification is met at every corner where it binds. signoff/pending, which CI prints, still lists the project's own open items: the loop bandwidth at the slow-and-cold crossing, the pump's delivered charge against the design review's target, and the varactor cell that signoff's LVS cannot see. All four faults were caught: the layout fault (the bank's via stacks stop at Metal4) failed LVS, the pump fault took loop_bandwidth down to 1.79 MHz at typical, the buffer fault took output_swing down to 77.3 mV at slow (104.6 mV at most), and the logic fault failed five checks of the logic bench.
 
+### Release run
+
+`signoff run --release` was run outside CI on a clean clone of commit 4c7298b, whose design is that of a2dbb6e (it changes only the README and signoff/pending). Both configurations ended SIGNOFF PASS with the release bars: vco_core with 6 checks passed, and sarfwd with all 30 rows of the specification met and the three planted faults of its configuration caught. An earlier release run, of commit 90b7f46, ended SIGNOFF FAIL on its faults check, because the circuit fault of that commit (the sampling pulse taken from the rising ref edge) stopped the pump bench instead of moving the spur row, and signoff counts a stopped bench as an error rather than a caught fault. That fault was replaced by the buffer fault (doc/design_review.rst, Planted faults). The project's own items in signoff/pending (the slow-and-cold crossing and the pump's delivered charge, each with its recorded attempts, and the varactor cell that signoff's LVS cannot see) are not signoff's rows, so they did not stop either verdict.
+
 ### CPU time
 
 The CPU minutes of each bench are its own figure (cpu_minutes, the user and system time of the bench and its ngspice runs, from the bench's own output). The ledger comes from the clean-clone run of .ci/run on commit a2dbb6e, with an empty HOME, six sign-off runs at a time and no decks shared between benches. On that machine the vco transient vco_tran_c10 at typical took 10.06 CPU s, so a reader can scale the ledger to another machine by that deck's time.
