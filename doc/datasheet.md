@@ -50,7 +50,7 @@ The logic (rtl/sarfwd_ctrl.sv) drives the analog top's control pins. `ref` is a 
 
 | Step | Duration | Pins |
 |---|---|---|
-| Bias | 64 reference cycles (256 ns) | bias_en and preset high. The slow corner's tail reaches 95% of its settled current about 205 ns after bias_en, and C1 is within 10 mV of vmid 98 ns after preset from 0 V or from VDD at the slow corner (pump bench, sign-off run) |
+| Bias | 64 reference cycles (256 ns) | bias_en and preset high. The slow corner's tail reaches 95% of its settled current about 205 ns after bias_en, and C1 is within 10 mV of vmid 100 ns after preset from 0 V or from VDD at the slow corner (pump bench, sign-off run) |
 | Start | 16 cycles | vco_en, div_en |
 | Band search | 5 trials of 16 + 256 cycles and the count's return, 1112 ns each | band code set bit by bit from the MSB, a trial bit kept when fb counts 256 or more in 256 reference cycles |
 | Acquire | until lock, time-out 1024 cycles | preset low, pfd_en high; tracking after a 256-cycle hold-off |
