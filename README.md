@@ -218,8 +218,8 @@ make test    # installs the Python packages, compiles the oscillator model and t
 | spice/ | one block a file, the coil model and the top sarfwd.spice |
 | layout/ | the core's layout script (vco_core.py) and the finger merge of its extraction (merge_fingers.py) |
 | rtl/ | the control logic in SystemVerilog, one module a file |
-| model/ | the model alone: the Verilog-A oscillator, the behavioural blocks, the loop decks, the d_cosim wrapper of the logic (ctrl_cosim.v) and the sampled loop loop.py |
-| benches/ | every bench and every fit that runs transistors (vco, core, pump, model, loop, cycles, logic, drift, reset, the fits, the cold start, the divider chain), the flow bench, the measurement modules, the crossings runner, plot scripts and hand-run checks |
+| model/ | the model alone: the Verilog-A oscillator, the behavioural blocks, the loop decks, the d_cosim wrapper of the logic (ctrl_cosim.v), the sampled loop loop.py and the noise budget budget.py |
+| benches/ | every bench and every fit that runs transistors (vco, core, pump, model, loop, cycles, logic, drift, reset, the fits, the cold start, the divider chain), the flow bench, the noise bench with its plain ngspice decks in decks/, the measurement modules, the crossings runner, plot scripts and hand-run checks |
 | flow/ | the logic's run through OpenROAD-flow-scripts: run.sh, config.mk, the constraints sarfwd_ctrl.sdc and the per-corner timing script sta.tcl |
 | tables/ | gm/ID and delay tables with their generator |
 | signoff/ | sarfwd.toml and vco_core.toml, the locked limits and the pending list |
