@@ -8,6 +8,44 @@ import budget
 CASES = Path(__file__).resolve().parent / "cases"
 CARRIER = 6e9
 
+# A noise file as ngspice writes it in ascii, with two points of each vector
+NOISE_FILE = """Title: * noise case
+Date: none
+Plotname: Noise Spectral Density Curves - (V^2 or A^2)/Hz
+Flags: real
+No. Variables: 9
+No. Points: 2
+Variables:
+	0	frequency	frequency grid=3
+	1	inoise_spectrum	voltage^2-density
+	2	onoise_n.xcore.x4.nsg13_lv_nmos	voltage^2-density
+	3	onoise_n.xcore.x4.nsg13_lv_nmos_flicker	voltage^2-density
+	4	onoise_n.xcore.x4.nsg13_lv_nmos_flicker	voltage^2-density
+	5	onoise_n.xcore.x4.nsg13_lv_nmos_idid	voltage^2-density
+	6	onoise_r.xcoil.rp	voltage^2-density
+	7	onoise_r.xcoil.rp_thermal	voltage^2-density
+	8	onoise_spectrum	voltage^2-density
+Values:
+ 0	1.000000000000000e+06
+	1.0e-20
+	6.0e-24
+	0.0e+00
+	4.0e-24
+	2.0e-24
+	1.0e-24
+	1.0e-24
+	7.0e-24
+ 1	1.000000000000000e+09
+	1.0e-20
+	3.004e-24
+	0.0e+00
+	4.0e-27
+	2.0e-24
+	1.0e-24
+	1.0e-24
+	3.004e-24
+"""
+
 
 # JITTER OF KNOWN SPECTRA
 
@@ -65,8 +103,14 @@ def test_combine_refuses_a_negative_or_misplaced_density():
 
 # NGSPICE NOISE FILES
 
-def test_noise_file_is_read_with_its_sources():
-    frequency, spectra = budget.read_noise(CASES / "noise_spectra.raw")
+def noise_file(folder, text=NOISE_FILE):
+    path = folder / "noise.raw"
+    path.write_text(text)
+    return path
+
+
+def test_noise_file_is_read_with_its_sources(tmp_path):
+    frequency, spectra = budget.read_noise(noise_file(tmp_path))
     assert frequency == pytest.approx([1e6, 1e9])
     # the two flicker vectors of one PSP device add up
     assert spectra["onoise_n.xcore.x4.nsg13_lv_nmos_flicker"] == pytest.approx([4e-24, 4e-27])
@@ -84,22 +128,23 @@ def test_missing_noise_file_fails():
 
 
 def test_garbled_noise_file_fails(tmp_path):
+    # cut short in its last point
     with pytest.raises(ValueError):
-        budget.read_noise(CASES / "noise_garbled.raw")
+        budget.read_noise(noise_file(tmp_path, NOISE_FILE.replace("\t1.0e-24\n\t1.0e-24\n\t3.004e-24\n", "", 1)))
+    # the integrated noise plot in place of the spectra
     with pytest.raises(ValueError):
-        budget.read_noise(CASES / "noise_integrated.raw")
-    broken = tmp_path / "word.raw"
-    broken.write_text((CASES / "noise_spectra.raw").read_text().replace("2.0e-24", "two", 1))
+        budget.read_noise(noise_file(tmp_path, NOISE_FILE.replace("Noise Spectral Density Curves - (V^2 or A^2)/Hz",
+                                                                  "Integrated Noise - V^2 or A^2")))
     with pytest.raises(ValueError):
-        budget.read_noise(broken)
+        budget.read_noise(noise_file(tmp_path, NOISE_FILE.replace("2.0e-24", "two", 1)))
     empty = tmp_path / "empty.raw"
     empty.write_text("")
     with pytest.raises(ValueError):
         budget.read_noise(empty)
 
 
-def test_sources_that_miss_the_total_fail():
-    _, spectra = budget.read_noise(CASES / "noise_spectra.raw")
+def test_sources_that_miss_the_total_fail(tmp_path):
+    _, spectra = budget.read_noise(noise_file(tmp_path))
     spectra["onoise_spectrum"] = spectra["onoise_spectrum"] * 2
     with pytest.raises(ValueError):
         budget.contributions(spectra)
