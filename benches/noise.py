@@ -386,24 +386,20 @@ def divider_levels(t, signals, vdd, after=EDGES_SETTLED):
 
 
 def loop_parameters(vdd, code, vtune, kvco, delay):
-    """(loop.LoopParameters at the lock point, figures) from the pump's gain runs at the fit's
-    offsets, the filter, the hold and the varactor load at this corner."""
-    loads = pump.varactor_load(vdd)
-    gains = pump.gain_runs(vdd, loads, pump.FIT_GAIN_OFFSETS, pump.FIT_GAIN_TIME_STEP)
-    run = pump.read_run(simrun.workdir(pump.BENCH) / "gain_vmid.txt", vdd, pump.SWITCH_CURRENTS)
-    overlap = pump.overlap(run["t"], run["ref"], run["up"], run["dn"], vdd)
-    timing = pump.pump_timing(run["t"], run["ref"], run["up"], run["dn"], run["sample"], vdd)
-    switch = pump.switch_resistance(vdd)
+    """(loop.LoopParameters at the lock point, figures) from the model's own pump fit at the
+    nominal duty (pump.loop_fits: delivered charge gain, PFD overlap and sampling pulse at the
+    balance offset), the filter, the hold and the varactor load at this corner."""
+    pump_fit = pump.loop_fits(vdd, duties=(pump.NOMINAL_DUTY,))
     r1, c1, c2, _ = fits.filter_network(BENCH, vdd)
     c_hold = fits.hold_capacitance(BENCH, vdd)
     filter_load = fits.filter_node_load(BENCH, vdd, vtune)
     c_load = fits.vtune_load(BENCH, vdd, code, vtune)
-    icp = fits.loop_gain_current({"charge_gain_a": gains}, vdd, vtune)
     parameters = loop.LoopParameters(
-        icp=icp, r1=r1, c1=c1, c2=c2 + filter_load, c_hold=c_hold, c_load=c_load,
-        r_switch=fits.at_vtune(switch, vdd, vtune), kvco=kvco, duty=0.5,
-        sample_delay=timing["opening"] - 0.5 / F_REF, sample_width=timing["width"], loop_delay=delay)
-    return parameters, {"overlap": overlap, "r1": r1, "c1": c1, "c2": c2}
+        icp=fits.loop_gain_current(pump_fit, vdd, vtune), r1=r1, c1=c1, c2=c2 + filter_load, c_hold=c_hold,
+        c_load=c_load, r_switch=fits.at_vtune(pump_fit["switch_ohms"], vdd, vtune), kvco=kvco,
+        duty=pump.NOMINAL_DUTY, sample_delay=pump_fit["sample_open_s"][pump.NOMINAL_DUTY] - pump.NOMINAL_DUTY / F_REF,
+        sample_width=pump_fit["sample_width_s"][pump.NOMINAL_DUTY], loop_delay=delay)
+    return parameters, {"overlap": pump_fit["overlap_s"], "r1": r1, "c1": c1, "c2": c2}
 
 
 # IN-BAND SOURCES

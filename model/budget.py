@@ -415,8 +415,8 @@ def combine(frequency, carrier, high_pass, low_pass, oscillator=None, timing=Non
 
 def loop_transfers(parameters, frequency):
     """(1/(1+L), L/(1+L)) of the sampled loop at its fitted parameters."""
-    gain = loop.open_loop(parameters, frequency)
-    return 1 / (1 + gain), gain / (1 + gain)
+    low_pass = loop.closed_loop(parameters, frequency)
+    return 1 - low_pass, low_pass
 
 
 def kelvin(celsius):

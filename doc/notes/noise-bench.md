@@ -19,7 +19,7 @@ What the bias points leave out:
 
 ## Loop and in-band sources
 
-The loop is loop.LoopParameters at the lock point, from the bench's own fits: the pump's delivered charge gain from the pump bench's gain runs at the model fit's offsets (±50 ps, ±200 ps, ±1 ns at a 20 ps step), the PFD overlap and the sampling pulse from the vmid gain run, the filter (fits.filter_network, with the pump's and the hold's load on C2), the hold (fits.hold_capacitance and the varactors at the lock point), the sampling switch, Kvco at the lock point, and the divider chain's delay from the edges transient (benches/decks/noise_edges.sp).
+The loop is loop.LoopParameters at the lock point, from the bench's own fits: the model's pump fit at 50% duty (pump.loop_fits, run by this bench), with the delivered charge gain at the fit's offsets (±50 ps, ±200 ps, ±1 ns at a 20 ps step) and the PFD overlap and the sampling pulse at the balance offset at vmid, the filter (fits.filter_network, with the pump's and the hold's load on C2), the hold (fits.hold_capacitance and the varactors at the lock point), the sampling switch, Kvco at the lock point, and the divider chain's delay from the edges transient (benches/decks/noise_edges.sp).
 
 - Pump. benches/decks/noise_pump.sp holds the filter node at the lock vtune with up and dn both on, as during the PFD's reset overlap, and gives the current into it from 10 kHz to 20 GHz. The pump's part flows only in the overlap, so its density is folded by the window's harmonics, duty^2 sinc^2(k duty) around each multiple of 250 MHz. A white noise thus scales with the duty (0.166) and a noise slow against the period with its square. Most of the pump's noise comes from its mirror reference and the bias block, filtered by their gate capacitors, and falls in between.
 - Filter. R1's thermal noise reaches the held node through C1 in the same run and flows all the time.
