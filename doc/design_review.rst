@@ -337,9 +337,9 @@ with a current probe at its output.
      - moderate
      - The README's ledger gives the final run's CPU minutes by bench with the
        CPU s of vco_tran_c10 at typical, so that it can be scaled.
-     - README ledger of the clean-clone run of a2dbb6e, with the flow, the
-       noise bench and the fourth fault: 134.4 CPU minutes where vco_tran_c10
-       took 10.06 CPU s, about 192 at 14.4 CPU s (closed on that run; on the
+     - README ledger of the clean-clone run of 59bb3ba, with the flow, the
+       noise bench and the fourth fault: 117.1 CPU minutes where vco_tran_c10
+       took 11.94 CPU s, about 141 at 14.4 CPU s (closed on that run; on the
        slowest machine seen, 27 CPU s, it would not hold)
    * - H3
      - The pump delivered 0.82 to 0.94 of its DC current per unit of phase

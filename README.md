@@ -25,7 +25,7 @@ sarfwd is the forwarded-clock PLL of a die-to-die link in IHP SG13G2. It makes t
 
 ## Results
 
-Figures from one run of .ci/run on a clean clone of main at commit a2dbb6e (`signoff run` on signoff/vco_core.toml and on signoff/sarfwd.toml, no decks shared between benches). The oscillator core is its extraction from the layout, capacitance only, and every other block is its schematic with estimated wire loads. The vco, pump and cycles benches are transistor runs. The model bench fits the loop model at each corner from short transistor runs and judges bandwidth and phase margin with the sampled loop of model/loop.py, whose pump gain is the charge the pump delivers per unit of phase error. The loop bench is the settling run with the oscillator and dividers behavioural (fitted at the corner), followed by the model's own runs of the same step. The model bench also runs a cold start with its own fits and the logic through d_cosim and Verilator, the logic and drift benches run the model fitted at typical with the logic, and the reset bench runs the logic in Icarus. The noise bench estimates random jitter at slow from impulse sensitivities and .noise through the sampled loop, and the flow bench places and routes the logic through OpenROAD-flow-scripts and times it at the slow and fast corners. The limits are the specification's.
+Figures from one run of .ci/run on a clean clone of main at commit 59bb3ba (`signoff run` on signoff/vco_core.toml and on signoff/sarfwd.toml, no decks shared between benches). The oscillator core is its extraction from the layout, capacitance only, and every other block is its schematic with estimated wire loads. The vco, pump and cycles benches are transistor runs. The model bench fits the loop model at each corner from short transistor runs and judges bandwidth and phase margin with the sampled loop of model/loop.py, whose pump gain is the charge the pump delivers per unit of phase error. The loop bench is the settling run with the oscillator and dividers behavioural (fitted at the corner), followed by the model's own runs of the same step. The model bench also runs a cold start with its own fits and the logic through d_cosim and Verilator, the logic and drift benches run the model fitted at typical with the logic, and the reset bench runs the logic in Icarus. The noise bench estimates random jitter at slow from impulse sensitivities and .noise through the sampled loop, and the flow bench places and routes the logic through OpenROAD-flow-scripts and times it at the slow and fast corners. The limits are the specification's.
 
 The drawn core alone (signoff/vco_core.toml, SIGNOFF PASS):
 
@@ -70,7 +70,7 @@ The whole PLL (signoff/sarfwd.toml, SIGNOFF PASS):
 | logic_setup_slack | worst setup slack of the slow and the fast corner, routed, 5% derate, 300 MHz (ns) | at least 0 | 0.125 | | | flow |
 | logic_hold_slack | worst hold slack of the slow and the fast corner, routed, 5% derate (ns) | at least 0 | 0.125 | | | flow |
 | logic_route | detailed-route violations | 0 | 0 | | | flow |
-| jitter, jitter_stretch (stretch) | rms jitter from 100 kHz to 100 MHz, reference noise excluded, estimated from .noise and impulse sensitivities (ps) | at most 1.5 (stretch 1.2) | | 0.375 | | noise |
+| jitter, jitter_stretch (stretch) | rms jitter from 100 kHz to 100 MHz, reference noise excluded, estimated from .noise and impulse sensitivities (ps) | at most 1.5 (stretch 1.2) | | 0.3745 | | noise |
 
 Every drift row binds at typical, where the specification defines the ramp, so the drift bench runs there alone. The jitter rows bind at slow, so the noise bench runs there alone, and the flow bench times its own slow and fast corners in one run.
 
@@ -91,7 +91,7 @@ Other figures of the same run:
 | Divider chain delay at the lock code's amplitude (ps) | 549 | 734 | 438 | model |
 | Settling from 300 ps to within 20 ps of the static error (ns) | 400 | 320 | 444 | loop |
 | Idle pump power at vmid (mW) | 1.04 | 0.96 | 1.23 | pump |
-| Jitter from the oscillator's own noise / from the in-band sources (ps rms, estimate) | | 0.122 / 0.355 | | noise |
+| Jitter from the oscillator's own noise / from the in-band sources (ps rms, estimate) | | 0.122 / 0.354 | | noise |
 | Free-running phase noise at 1 MHz, all sources / Leeson with the loaded Q of 7.68 (dBc/Hz, estimate) | | -108.4 / -113.7 | | noise |
 | Bandwidth and phase margin at the noise bench's lock point (MHz, deg) | | 4.71, 55.9 | | noise |
 | Routed logic: standard cells, cell area (µm²), power at the fast corner and 300 MHz (mW) | 930, 15,548, 6.15 | | | flow |
@@ -108,35 +108,35 @@ Random jitter is an estimate, not a measurement: ngspice has no periodic noise a
 
 ## Sign-off
 
-The project needs the sign-off command `signoff` on the PATH. CI runs it on both configurations in signoff/. signoff/vco_core.toml (kind analog) includes the core's locked row (signoff/vco_core.limits.toml) and checks the drawn core alone. signoff/sarfwd.toml (kind models) includes the specification's limits (signoff/sarfwd.limits.toml), simulates the core from its extraction through its `layout` and `extracted` keys, runs every bench at the typical, slow and fast corners (the logic, drift and reset benches once at typical, the noise bench at slow, and the flow bench once) and over 20 fixed-seed mismatch samples where a row asks for them. Each run plants its faults of tests/faults/ in a copy and checks that its row or check catches them, and ends with one verdict line. Only SIGNOFF PASS is signed off. In the run of a2dbb6e both configurations end SIGNOFF PASS: every row of the specification is met at every corner where it binds. signoff/pending, which CI prints, still lists the project's own open items: the loop bandwidth at the slow-and-cold crossing, the pump's delivered charge against the design review's target, and the varactor cell that signoff's LVS cannot see. All four faults were caught: the layout fault (the bank's via stacks stop at Metal4) failed LVS, the pump fault took loop_bandwidth down to 1.79 MHz at typical, the buffer fault took output_swing down to 77.3 mV at slow (104.6 mV at most), and the logic fault failed five checks of the logic bench.
+The project needs the sign-off command `signoff` on the PATH. CI runs it on both configurations in signoff/. signoff/vco_core.toml (kind analog) includes the core's locked row (signoff/vco_core.limits.toml) and checks the drawn core alone. signoff/sarfwd.toml (kind models) includes the specification's limits (signoff/sarfwd.limits.toml), simulates the core from its extraction through its `layout` and `extracted` keys, runs every bench at the typical, slow and fast corners (the logic, drift and reset benches once at typical, the noise bench at slow, and the flow bench once) and over 20 fixed-seed mismatch samples where a row asks for them. Each run plants its faults of tests/faults/ in a copy and checks that its row or check catches them, and ends with one verdict line. Only SIGNOFF PASS is signed off. In the run of 59bb3ba both configurations end SIGNOFF PASS: every row of the specification is met at every corner where it binds. signoff/pending, which CI prints, still lists the project's own open items: the loop bandwidth at the slow-and-cold crossing, the pump's delivered charge against the design review's target, and the varactor cell that signoff's LVS cannot see. All four faults were caught: the layout fault (the bank's via stacks stop at Metal4) failed LVS, the pump fault took loop_bandwidth down to 1.79 MHz at typical, the buffer fault took output_swing down to 77.3 mV at slow (104.6 mV at most), and the logic fault failed five checks of the logic bench.
 
 ### Release run
 
-`signoff run --release` was run outside CI on a clean clone of commit 4c7298b, whose design is that of a2dbb6e (it changes only the README and signoff/pending). Both configurations ended SIGNOFF PASS with the release bars: vco_core with 6 checks passed, and sarfwd with all 30 rows of the specification met and the three planted faults of its configuration caught. An earlier release run, of commit 90b7f46, ended SIGNOFF FAIL on its faults check, because the circuit fault of that commit (the sampling pulse taken from the rising ref edge) stopped the pump bench instead of moving the spur row, and signoff counts a stopped bench as an error rather than a caught fault. That fault was replaced by the buffer fault (doc/design_review.rst, Planted faults). The project's own items in signoff/pending (the slow-and-cold crossing and the pump's delivered charge, each with its recorded attempts, and the varactor cell that signoff's LVS cannot see) are not signoff's rows, so they did not stop either verdict.
+`signoff run --release` was run outside CI on a clean clone of commit 4c7298b. Its circuits, layout and logic are those of 59bb3ba, and its noise bench took the PFD overlap and the sampling pulse from its own gain run instead of the model's pump fit (0.3749 against 0.3745 ps). Both configurations ended SIGNOFF PASS with the release bars: vco_core with 6 checks passed, and sarfwd with all 30 rows of the specification met and the three planted faults of its configuration caught. An earlier release run, of commit 90b7f46, ended SIGNOFF FAIL on its faults check, because the circuit fault of that commit (the sampling pulse taken from the rising ref edge) stopped the pump bench instead of moving the spur row, and signoff counts a stopped bench as an error rather than a caught fault. That fault was replaced by the buffer fault (doc/design_review.rst, Planted faults). The project's own items in signoff/pending (the slow-and-cold crossing and the pump's delivered charge, each with its recorded attempts, and the varactor cell that signoff's LVS cannot see) are not signoff's rows, so they did not stop either verdict.
 
 ### CPU time
 
-The CPU minutes of each bench are its own figure (cpu_minutes, the user and system time of the bench and its ngspice runs, from the bench's own output). The ledger comes from the clean-clone run of .ci/run on commit a2dbb6e, with an empty HOME, six sign-off runs at a time and no decks shared between benches. On that machine the vco transient vco_tran_c10 at typical took 10.06 CPU s, so a reader can scale the ledger to another machine by that deck's time.
+The CPU minutes of each bench are its own figure (cpu_minutes, the user and system time of the bench and its ngspice runs, from the bench's own output). The ledger comes from the clean-clone run of .ci/run on commit 59bb3ba, with an empty HOME, six sign-off runs at a time and no decks shared between benches. On that machine the vco transient vco_tran_c10 at typical took 11.94 CPU s, so a reader can scale the ledger to another machine by that deck's time.
 
 | Bench or check | What it prints or checks | CPU minutes typical / slow / fast | CPU minutes in all |
 |---|---|---|---|
-| vco_core sign-off | DRC, LVS, extraction, the core bench on the extraction and the bank-via fault | | 1.0 |
-| vco | range, band overlap, buffer swing and device stress over the covering bands | 3.03 / 2.96 / 3.38 | 9.4 |
-| model | the block fits at the corner, bw_mhz and pm_deg for every covering band, Kvco extreme and duty, and the cold start with the logic | 3.97 / 3.74 / 4.15 | 11.9 |
-| pump | static error, spur at three duties, sampling margins, preset, pump currents and the delivered charge gain | 4.54 / 4.75 / 4.44 | 13.7 |
-| pump samples | the static error on 20 fixed-seed mismatch samples at typical | 0.26 to 0.41 a sample | 6.6 |
-| loop | the settling run, the behavioural and sampled models from the same step, the fitted loop-gain factor | 8.69 / 7.57 / 8.86 | 25.1 |
-| cycles | ten reference cycles on transistors, and div6 from its two illegal states | 4.58 / 5.42 / 4.95 | 15.0 |
-| noise | the slow corner's own fits, the impulse sensitivity, .noise at 24 bias points, the pump's and the edges' noise, and the budget | 4.81 (slow only) | 4.8 |
-| logic | the model's fits at typical and the eleven cases with the logic | 4.98 (typical only) | 5.0 |
-| drift | the model's fits and temperature terms at typical, and the 200 µs ramp | 9.30 (typical only) | 9.3 |
-| flow | the logic through OpenROAD-flow-scripts and OpenSTA at the slow and fast corners | 4.44 (once) | 4.4 |
+| vco_core sign-off | DRC, LVS, extraction, the core bench on the extraction and the bank-via fault | | 1.2 |
+| vco | range, band overlap, buffer swing and device stress over the covering bands | 3.08 / 2.94 / 3.54 | 9.6 |
+| model | the block fits at the corner, bw_mhz and pm_deg for every covering band, Kvco extreme and duty, and the cold start with the logic | 4.25 / 3.96 / 4.18 | 12.4 |
+| pump | static error, spur at three duties, sampling margins, preset, pump currents and the delivered charge gain | 3.86 / 3.85 / 3.71 | 11.4 |
+| pump samples | the static error on 20 fixed-seed mismatch samples at typical | 0.23 to 0.39 a sample | 5.5 |
+| loop | the settling run, the behavioural and sampled models from the same step, the fitted loop-gain factor | 7.10 / 6.64 / 7.48 | 21.2 |
+| cycles | ten reference cycles on transistors, and div6 from its two illegal states | 3.92 / 4.26 / 3.68 | 11.9 |
+| noise | the slow corner's own fits, the impulse sensitivity, .noise at 24 bias points, the pump's and the edges' noise, and the budget | 4.71 (slow only) | 4.7 |
+| logic | the model's fits at typical and the eleven cases with the logic | 4.12 (typical only) | 4.1 |
+| drift | the model's fits and temperature terms at typical, and the 200 µs ramp | 8.21 (typical only) | 8.2 |
+| flow | the logic through OpenROAD-flow-scripts and OpenSTA at the slow and fast corners | 4.06 (once) | 4.1 |
 | reset | the logic in Icarus | under 0.1 | under 0.1 |
-| fault pump_mirror_ratio | the model bench at three corners on a copy whose pump input diode has twice the fingers | 4.05 / 3.91 / 4.28 | 12.2 |
-| fault obuf_second_tail | the vco bench at three corners on a copy whose buffer's second tail has a tenth of its devices | 3.10 / 3.05 / 3.51 | 9.7 |
-| fault logic_trial_bit | the logic bench on a copy whose search keeps a trial bit only above 256 | 4.76 (typical only) | 4.8 |
+| fault pump_mirror_ratio | the model bench at three corners on a copy whose pump input diode has twice the fingers | 3.16 / 3.09 / 3.73 | 10.0 |
+| fault obuf_second_tail | the vco bench at three corners on a copy whose buffer's second tail has a tenth of its devices | 2.38 / 2.28 / 2.83 | 7.5 |
+| fault logic_trial_bit | the logic bench on a copy whose search keeps a trial bit only above 256 | 3.80 (typical only) | 3.8 |
 
-The sarfwd sign-off took 132.4 CPU minutes and the vco_core sign-off 1.0, the two sign-offs 1667 s of wall time (about 28 minutes), and the whole .ci/run 134.4 CPU minutes with make test, the GDS, the extraction and `make klvs`. That is within the budget of 200 on this machine. The same work scales with vco_tran_c10, which took 10.06 CPU s here against 8.0 to 27.0 CPU s on the machines of earlier runs. At the review machine's 14.4 CPU s it would take about 192 CPU minutes, and at 27 CPU s about 360, so on the slowest machine seen so far the budget would not hold. A machine with two cores at this run's speed would need about 70 minutes.
+The sarfwd sign-off took 114.9 CPU minutes and the vco_core sign-off 1.2, the two sign-offs 1467 s of wall time (about 24 minutes), and the whole .ci/run 117.1 CPU minutes with make test, the GDS, the extraction and `make klvs`. That is within the budget of 200 on this machine. The same work scales with vco_tran_c10, which took 11.94 CPU s here against 8.0 to 27.0 CPU s on the machines of earlier runs. At the review machine's 14.4 CPU s it would take about 141 CPU minutes, and at 27 CPU s about 265, so on the slowest machine seen so far the budget would not hold. A machine with two cores at this run's speed would need about 60 minutes.
 
 ## Design
 

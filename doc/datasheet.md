@@ -2,7 +2,7 @@
 
 sarfwd is an integer-N charge-pump PLL in IHP SG13G2 that makes a 6.0 GHz differential clock from a 250 MHz reference for a die-to-die forwarded-clock link. A sample-and-hold after the passive loop filter, clocked from the falling reference edge, keeps pump ripple off the varactors. This release is a set of transistor schematics with the oscillator core drawn and extracted, the control logic in SystemVerilog, placed and routed through the kit's OpenROAD flow, and a loop model fitted to the transistor runs. The logic picks the band, brings the loop up and tracks drift, and it is verified as RTL closed around the fitted model.
 
-Every figure below names the run that made it and says whether it comes from the extracted core, the schematic (with estimated wire loads) or the model. The oscillator core is always its extraction from the layout (capacitance only), and the other blocks are schematics. The sign-off run is `signoff run signoff/sarfwd.toml` by .ci/run on a clean clone of commit a2dbb6e, called "sign-off run" here, and the core's own run is `signoff run signoff/vco_core.toml` in the same job. Figures marked "hand run" come from a block's own check script at the typical corner and are not part of sign-off.
+Every figure below names the run that made it and says whether it comes from the extracted core, the schematic (with estimated wire loads) or the model. The oscillator core is always its extraction from the layout (capacitance only), and the other blocks are schematics. The sign-off run is `signoff run signoff/sarfwd.toml` by .ci/run on a clean clone of commit 59bb3ba, called "sign-off run" here, and the core's own run is `signoff run signoff/vco_core.toml` in the same job. Figures marked "hand run" come from a block's own check script at the typical corner and are not part of sign-off.
 
 ## Operating conditions
 
@@ -122,19 +122,19 @@ The vco, pump and cycles rows come from transistor runs with the core extracted 
 | logic_setup_slack (ns) | at least 0 | 0.125 | | | 0.125 ns (slow Liberty) | flow bench | routed logic, slow and fast Liberty each alone, 5% derate, 300 MHz |
 | logic_hold_slack (ns) | at least 0 | 0.125 | | | 0.125 ns (fast Liberty) | flow bench | as above |
 | logic_route (violations) | 0 | 0 | | | | flow bench | routed logic |
-| jitter (ps rms, 100 kHz to 100 MHz) | at most 1.5 (stretch 1.2) | | 0.375 | | 75% (slow, where it binds) | noise bench | estimate from impulse sensitivities and .noise, extracted core and schematic blocks, through the sampled loop |
+| jitter (ps rms, 100 kHz to 100 MHz) | at most 1.5 (stretch 1.2) | | 0.3745 | | 75% (slow, where it binds) | noise bench | estimate from impulse sensitivities and .noise, extracted core and schematic blocks, through the sampled loop |
 
 The bandwidth and phase margin are judged for every covering band (codes 8 to 19 at typical, 4 to 13 at slow and 12 to 24 at fast) at the lowest and highest Kvco between VL and VH, and at 40, 50 and 60% reference duty. The model bench takes Kvco from the fitted bank: the cubic through the lock code's curve, scaled to each code by the fit of codes 0, 8, 16, 24 and 31 at VL, vmid and VH with a weight of its own for bit 4, which misses no measured point inside the window by more than 2.7 MHz. Its Kvco spans 132 to 174 MHz/V over the covering bands at typical, 135 to 184 at slow and 125 to 160 at fast. The pump's gain in each case is its delivered charge per unit of phase error at the case's vtune.
 
 ## Noise
 
-Random jitter is estimated by the noise bench at the slow corner, where the specification binds it: 0.375 ps rms from 100 kHz to 100 MHz with the reference's own noise left out (sign-off run). ngspice has no periodic noise analysis and its devices are silent in transient, so this is an estimate from simulated impulse sensitivities and .noise at frozen bias points, combined with the sampled loop of model/loop.py at the slow corner's own fits, and not a measured jitter. The in-band sources give 0.355 ps, most of it from the pump's mirror reference during the PFD overlap, and the oscillator's own noise 0.122 ps. The free-running oscillator is estimated at -108.4 dBc/Hz at 1 MHz, against -113.7 dBc/Hz from Leeson's formula with F = 1 and the loaded tank's Q of 7.68 (doc/notes/noise-bench.md). doc/plots/phase_noise_slow.png gives the phase noise by source.
+Random jitter is estimated by the noise bench at the slow corner, where the specification binds it: 0.3745 ps rms from 100 kHz to 100 MHz with the reference's own noise left out (sign-off run). ngspice has no periodic noise analysis and its devices are silent in transient, so this is an estimate from simulated impulse sensitivities and .noise at frozen bias points, combined with the sampled loop of model/loop.py at the slow corner's own fits, and not a measured jitter. The in-band sources give 0.354 ps, most of it from the pump's mirror reference during the PFD overlap, and the oscillator's own noise 0.122 ps. The free-running oscillator is estimated at -108.4 dBc/Hz at 1 MHz, against -113.7 dBc/Hz from Leeson's formula with F = 1 and the loaded tank's Q of 7.68 (doc/notes/noise-bench.md). doc/plots/phase_noise_slow.png gives the phase noise by source.
 
 | Figure | Slow | Run and netlist |
 |---|---|---|
-| Jitter, 100 kHz to 100 MHz (ps rms) | 0.375 | noise bench, estimate, extracted core and schematic blocks |
+| Jitter, 100 kHz to 100 MHz (ps rms) | 0.3745 | noise bench, estimate, extracted core and schematic blocks |
 | Largest shares of the jitter variance | pump in the overlap 46%, PFD 20%, dividers 13%, pump flicker 7%, oscillator 11% in all | as above |
-| Jitter-power figure of merit, 10·log10((σ/1 s)²·(P/1 mW)) | -238.8 dB | σ from the noise bench and P = 9.46 mW from the cycles bench at slow, both of the sign-off run; P is the analog top without the logic |
+| Jitter-power figure of merit, 10·log10((σ/1 s)²·(P/1 mW)) | -238.8 dB | σ = 0.3745 ps from the noise bench and P = 9.46 mW from the cycles bench at slow, both of the sign-off run; P is the analog top without the logic |
 
 ## Layout
 
