@@ -60,6 +60,8 @@ def assemble_model(oscillator, info, pump_fit, network, c_hold, window, phase_wi
         "fit_lock_code": lock_code, "fit_lock_vtune_v": lock_vtune, "fit_bank_residual_mhz": info["residual_hz"] / 1e6,
         "fit_p0_per_ghz2": oscillator.p0 * 1e18, "fit_p1_per_ghz2": oscillator.p1 * 1e18,
         "fit_p2_per_ghz2": oscillator.p2 * 1e18, "fit_p_msb_per_ghz2": oscillator.p_msb * 1e18,
+        "fit_p_bit3_per_ghz2": oscillator.p_bit3 * 1e18, "fit_gain_code": oscillator.gain_code,
+        "fit_gain_code2": oscillator.gain_code2,
         "fit_q1_per_ghz2_v": oscillator.q1 * 1e18,
         "fit_q2_per_ghz2_v2": oscillator.q2 * 1e18, "fit_q3_per_ghz2_v3": oscillator.q3 * 1e18,
         "fit_slope_low_per_ghz2_v": oscillator.slope_low * 1e18,

@@ -1,3 +1,4 @@
+import json
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -84,6 +85,14 @@ def outer_points(vdd):
     return list(inner) + [float(v) for v in high[1:]], [float(v) for v in low]
 
 
+class BankFitError(ValueError):
+    """A bank fit that stopped after its misses were known, with the worst inside the fit range."""
+
+    def __init__(self, message, worst_hz):
+        super().__init__(message)
+        self.worst_hz = worst_hz
+
+
 def _bank_measurements(measurements):
     codes, vtunes, freqs = [], [], []
     if not measurements:
@@ -164,10 +173,23 @@ def fit_bank(measurements, vdd, limit=vco.FIT_RESIDUAL_LIMIT):
     if min(below_carry, above_carry) >= 2 and below_carry + above_carry >= 5:
         columns.append((codes >= 16).astype(float))
         names.append("p_msb")
-    # the swing's change with code needs Q away from zero on codes besides the reference
-    if np.any((offset != 0) & (np.abs(q) > 0)):
+    # Bit 3 gets one as well where a sixth code leaves a check on the five terms. It comes out
+    # near +1e-23 s^2 at typical and at ss and -40 C alike, and without it the latter misses
+    # code 24 by 3.0 MHz.
+    bit3 = (np.round(codes).astype(int) & 8) > 0
+    if ("p_msb" in names and min(np.unique(codes[bit3]).size, np.unique(codes[~bit3]).size) >= 2
+            and np.unique(codes).size > len(names) + 1):
+        columns.append(bit3.astype(float))
+        names.append("p_bit3")
+    # The swing's change with code needs Q away from zero on codes besides the reference. Its
+    # curvature is added where three offsets or more leave one of them as a check.
+    swung = np.unique(offset[(offset != 0) & (np.abs(q) > 0)]).size
+    if swung >= 1:
         columns.append(offset * q)
         names.append("gain_code")
+    if swung >= 3:
+        columns.append(offset ** 2 * q)
+        names.append("gain_code2")
     matrix = np.column_stack(columns)
     if np.linalg.matrix_rank(matrix / np.max(np.abs(matrix), axis=0)) < len(names):
         raise ValueError(f"{np.unique(codes).size} band codes cannot fix the bank's {len(names)} terms")
@@ -175,24 +197,27 @@ def fit_bank(measurements, vdd, limit=vco.FIT_RESIDUAL_LIMIT):
     oscillator = BankOscillator(p0=bank["p0"], p1=bank["p1"], p2=bank["p2"], vcenter=middle,
                                 q1=law["q1"], q2=law["q2"], q3=law["q3"], vlow=vlow, vhigh=vhigh,
                                 slope_low=shape.slope_low, slope_high=shape.slope_high,
-                                gain_code=bank.get("gain_code", 0.0), code_ref=float(reference),
-                                p_msb=bank.get("p_msb", 0.0))
+                                gain_code=bank.get("gain_code", 0.0), gain_code2=bank.get("gain_code2", 0.0),
+                                code_ref=float(reference), p_msb=bank.get("p_msb", 0.0),
+                                p_bit3=bank.get("p_bit3", 0.0))
 
     # The limit holds inside the fit range. Each continuation beyond it is one straight line
     # through a knee, so it is held to a looser limit of its own.
     misses = np.abs(oscillator.frequency(codes, vtunes) - freqs)
+    worst = float(misses[inside].max())
     for rows, bound in ((inside, limit), (~inside, OUTER_LIMIT)):
         if rows.any() and misses[rows].max() > bound:
             at = int(np.flatnonzero(rows)[np.argmax(misses[rows])])
-            raise ValueError(f"the separable bank misses code {codes[at]:.0f} at {vtunes[at]:.3f} V by "
-                             f"{misses[at] / 1e6:.2f} MHz")
-    worst = float(misses[inside].max())
+            raise BankFitError(f"the separable bank misses code {codes[at]:.0f} at {vtunes[at]:.3f} V by "
+                               f"{misses[at] / 1e6:.2f} MHz", worst)
     bank = np.arange(32)
     if not np.all(np.diff(oscillator.centre(bank)) > 0):
-        raise ValueError("the fitted bank does not fall in frequency with every code from 0 to 31")
+        raise BankFitError("the fitted bank does not fall in frequency with every code from 0 to 31", worst)
+    if not np.all(oscillator.swing(bank) > 0):
+        raise BankFitError("the fitted swing is not positive at every code from 0 to 31", worst)
     span = np.linspace(min(vtunes.min(), vlow), max(vtunes.max(), vhigh), 201)
     if not np.all(oscillator.tuning(span)[1] < 0):
-        raise ValueError("the fitted frequency does not rise with vtune over the measured span")
+        raise BankFitError("the fitted frequency does not rise with vtune over the measured span", worst)
     return oscillator, worst
 
 
@@ -237,6 +262,10 @@ def bank_oscillator(bench, vdd, codes=None):
         measurements[lock_code] = tuple(np.concatenate(pair) for pair in zip(measurements[lock_code], lock_curve))
     else:
         measurements[lock_code] = lock_curve
+    # the points go to the run folder before the fit, so that a fit that stops can be refitted
+    (simrun.workdir(bench) / "bank_points.json").write_text(json.dumps(
+        {str(code): {"vtune": [float(x) for x in v], "f_hz": [float(x) for x in f]}
+         for code, (v, f) in sorted(measurements.items())}, indent=1))
     oscillator, worst = fit_bank(measurements, vdd)
 
     amplitude = min(point["tank_amplitude_v"] for point in ordered

@@ -129,6 +129,8 @@ def main():
         start, trace, written = coldstart.cold_start(BENCH, model)
         start_minutes = simrun.cpu_minutes() - fit_minutes
     except (simrun.SimulationError, ValueError, KeyError, OSError) as error:
+        if isinstance(error, fits.BankFitError):
+            print(f"fit_bank_residual_mhz = {error.worst_hz / 1e6:.4g}", flush=True)
         simrun.fail(" ".join(str(error).split()) or type(error).__name__)
 
     # FITS
@@ -160,6 +162,9 @@ def main():
         say(f"fit_window_{key}_v", value)
     say("fit_bank_residual_mhz", bank["residual_hz"] / 1e6)
     say("fit_bank_full_code", bank["lock_code"])
+    say("fit_bank_gain_code", oscillator.gain_code)
+    say("fit_bank_gain_code2", oscillator.gain_code2)
+    say("fit_bank_p_bit3_per_ghz2", oscillator.p_bit3 * 1e18)
     say("fit_divider_delay_ps", chain["delay_s"] * 1e12)
     say("fit_divider_amplitude_v", bank["tank_amplitude_v"])
     for block, power in chain["block_power_w"].items():

@@ -98,8 +98,10 @@ class BankOscillator:
     ratio: int = 24
     sharpness: float = 30.0
     gain_code: float = 0.0      # relative change of Q per code away from code_ref
+    gain_code2: float = 0.0     # relative change of Q per code^2 away from code_ref
     code_ref: float = 0.0       # the code whose whole tuning curve sets Q
     p_msb: float = 0.0          # s^2 that bit 4 adds beyond the quadratic, the carry from 15 to 16
+    p_bit3: float = 0.0         # s^2 that bit 3 adds beyond the quadratic
 
     def __post_init__(self):
         if not self.vhigh > self.vlow:
@@ -118,7 +120,8 @@ class BankOscillator:
     def centre(self, code):
         """P(code), 1/f^2 at vcenter."""
         code = np.asarray(code, dtype=float)
-        return self.p0 + self.p1 * code + self.p2 * code ** 2 + self.p_msb * (code >= 15.5)
+        bit3 = np.floor(code + 0.5) % 16 >= 8
+        return self.p0 + self.p1 * code + self.p2 * code ** 2 + self.p_msb * (code >= 15.5) + self.p_bit3 * bit3
 
     def tuning(self, vtune):
         """(Q, dQ/dvtune) with the linear continuations beyond vlow and vhigh."""
@@ -134,7 +137,8 @@ class BankOscillator:
 
     def swing(self, code):
         """Scale of Q at code, 1 at code_ref."""
-        return 1 + self.gain_code * (np.asarray(code, dtype=float) - self.code_ref)
+        offset = np.asarray(code, dtype=float) - self.code_ref
+        return 1 + self.gain_code * offset + self.gain_code2 * offset ** 2
 
     def frequency(self, code, vtune, temp_v=0.0):
         centre = self.centre(code)
@@ -178,7 +182,8 @@ class BankOscillator:
                   "q2": self.q2, "q3": self.q3, "vlow": self.vlow, "vhigh": self.vhigh,
                   "slope_low": self.slope_low, "slope_high": self.slope_high, "tcf1": self.tcf1,
                   "tcf2": self.tcf2, "tck1": self.tck1, "tck2": self.tck2, "delay": self.delay,
-                  "gain_code": self.gain_code, "code_ref": self.code_ref, "p_msb": self.p_msb}
+                  "gain_code": self.gain_code, "gain_code2": self.gain_code2, "code_ref": self.code_ref,
+                  "p_msb": self.p_msb, "p_bit3": self.p_bit3}
         text = " ".join(f"{key}={value:.10g}" for key, value in values.items())
         return (f".model {name} vco bank=1 {text} ratio={self.ratio} phase0={phase0:.9f} "
                 f"sharpness={self.sharpness:g}")

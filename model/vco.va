@@ -30,6 +30,7 @@ parameter real p0 = 2.78e-20 from (0:inf);     // s^2, 1/f^2 at code 0 and vcent
 parameter real p1 = 2.9e-22;                   // s^2 per code
 parameter real p2 = 0.0;                       // s^2 per code^2
 parameter real p_msb = 0.0;                    // s^2 that bit 4 adds beyond the quadratic
+parameter real p_bit3 = 0.0;                   // s^2 that bit 3 adds beyond the quadratic
 parameter real q1 = -1.7e-21;                  // s^2/V
 parameter real q2 = 0.0;                       // s^2/V^2
 parameter real q3 = 0.0;                       // s^2/V^3
@@ -40,6 +41,7 @@ parameter real tcf2 = 0.0;                     // per volt^2
 parameter real tck1 = 0.0;                     // tuning swing, per volt of temp
 parameter real tck2 = 0.0;                     // per volt^2
 parameter real gain_code = 0.0;                // relative change of Q per code away from code_ref
+parameter real gain_code2 = 0.0;               // relative change of Q per code^2 away from code_ref
 parameter real code_ref = 0.0;                 // the code whose whole tuning curve sets Q
 
 // DIVIDER CHAIN
@@ -50,8 +52,8 @@ parameter real sharpness = 30 from (0:inf);
 parameter real bit_width = 0.02 from (0:inf);  // V
 parameter real edge_guard = 5e-12 from (0:inf); // s, largest step past an fb edge, whole bank only
 
-real supply, code, msb, x, xt, slope_low_fit, slope_high_fit, poly, fosc, fdiv, theta;
-real inverse, centre, tuned, enable, remaining;
+real supply, code, msb, bit3, x, xt, slope_low_fit, slope_high_fit, poly, fosc, fdiv, theta;
+real inverse, centre, offset, tuned, enable, remaining;
 
 analog begin
     supply = V(vdd, vss);
@@ -66,6 +68,7 @@ analog begin
          + 4.0 * (1 + tanh((V(b3, vss) - supply / 2) / bit_width))
          + 8.0 * (1 + tanh((V(b4, vss) - supply / 2) / bit_width));
     msb = 0.5 * (1 + tanh((V(b4, vss) - supply / 2) / bit_width));
+    bit3 = 0.5 * (1 + tanh((V(b3, vss) - supply / 2) / bit_width));
 
     if (bank == 0) begin
         // Tuning polynomial
@@ -99,10 +102,11 @@ analog begin
             x = V(vtune, vss) - vcenter;
             poly = q1 * x + q2 * x * x + q3 * x * x * x;
         end
-        centre = p0 + p1 * code + p2 * code * code + p_msb * msb;
+        centre = p0 + p1 * code + p2 * code * code + p_msb * msb + p_bit3 * bit3;
         // A tuning voltage far beyond the fitted range could drive 1/f^2 to zero, so it is
         // floored at a quarter of the centre's.
-        inverse = max(centre + (1 + gain_code * (code - code_ref)) * poly, 0.25 * centre);
+        offset = code - code_ref;
+        inverse = max(centre + (1 + gain_code * offset + gain_code2 * offset * offset) * poly, 0.25 * centre);
         tuned = 1 / sqrt(inverse) - 1 / sqrt(centre);
         fosc = (1 + tcf1 * xt + tcf2 * xt * xt) / sqrt(centre) + tuned * (1 + tck1 * xt + tck2 * xt * xt);
         enable = 0.5 * (1 + tanh((V(div_en, vss) - supply / 2) / bit_width));

@@ -64,6 +64,27 @@ def test_swing_scales_q_with_the_code_away_from_the_reference():
         assert bank.kvco(code, 0.7) == pytest.approx(slope, rel=1e-5)
 
 
+def test_second_swing_term_bends_the_swing_with_the_code():
+    bank = simple_bank(gain_code=0.01, gain_code2=-5e-4, code_ref=10)
+    # code 20: swing 1 + 0.1 - 0.05 = 1.05, so 1/f^2 = 2.7e-20 - 1.05e-22 at 0.7 V
+    assert bank.frequency(20, 0.7) == pytest.approx((2.7e-20 - 1.05e-22) ** -0.5, rel=1e-9)
+    # code 0: swing 1 - 0.1 - 0.05 = 0.85
+    assert bank.frequency(0, 0.7) == pytest.approx((2.5e-20 - 0.85e-22) ** -0.5, rel=1e-9)
+    assert bank.frequency(10, 0.7) == pytest.approx(simple_bank().frequency(10, 0.7), rel=1e-12)
+    for code in (0, 20, 31):
+        slope = (bank.frequency(code, 0.7 + 1e-6) - bank.frequency(code, 0.7 - 1e-6)) / 2e-6
+        assert bank.kvco(code, 0.7) == pytest.approx(slope, rel=1e-5)
+
+
+def test_bit_3_weight_moves_the_codes_that_set_it():
+    bank = simple_bank(p_bit3=1e-22, p_msb=-2e-22)
+    assert bank.centre(7) == pytest.approx(2.5e-20 + 7e-22)
+    assert bank.centre(8) == pytest.approx(2.5e-20 + 9e-22)
+    assert bank.centre(16) == pytest.approx(2.5e-20 + 14e-22)
+    assert bank.centre(27) == pytest.approx(2.5e-20 + 27e-22 - 1e-22)
+    assert bank.frequency(8, 0.6) == pytest.approx(2.59e-20 ** -0.5, rel=1e-9)
+
+
 def test_temperature_moves_the_centre_and_the_swing_apart():
     bank = simple_bank(tcf1=0.02, tck1=0.5)
     centre, swing = 6.2017367e9, 6.2136977e9 - 6.2017367e9
@@ -92,13 +113,20 @@ def test_model_card_names_the_bank_form():
     assert float(values["slope_low"]) == pytest.approx(-1e-21)
     assert float(values["delay"]) == pytest.approx(0.5e-9)
     assert float(values["phase0"]) == pytest.approx(0.75)
+    card = simple_bank(gain_code2=-5e-4, p_bit3=1e-23).model_card(0.75)
+    values = dict(re.findall(r"(\w+)=([-+.\deE]+)", card))
+    assert (float(values["gain_code2"]), float(values["p_bit3"])) == pytest.approx((-5e-4, 1e-23))
 
 
 def test_verilog_a_bank_matches_the_python_bank(tmp_path):
     subprocess.run(["openvaf", str(ROOT / "model" / "vco.va"), "-o", str(tmp_path / "vco.osdi")], check=True,
                    capture_output=True)
-    bank = simple_bank(q2=2e-22, q3=-1e-21, tcf1=0.02, tck1=0.3, delay=0.5e-9, gain_code=0.01, code_ref=20)
-    # code 13 (b0, b2, b3) at 0.7 V and 77 C, fb released at 20 ns
+    bank = simple_bank(q2=2e-22, q3=-1e-21, tcf1=0.02, tck1=0.3, delay=0.5e-9, gain_code=0.01, code_ref=20,
+                       gain_code2=2e-3, p_bit3=5e-23, p_msb=-3e-23)
+    # code 13 (b0, b2, b3) at 0.7 V and 77 C, fb released at 20 ns; each swing term and bit 3's
+    # weight move it by 1.3 and 5.9 MHz
+    assert abs(bank.frequency(13, 0.7, 0.5) - replace(bank, gain_code2=0.0).frequency(13, 0.7, 0.5)) > 1e6
+    assert abs(bank.frequency(13, 0.7, 0.5) - replace(bank, p_bit3=0.0).frequency(13, 0.7, 0.5)) > 1e6
     expected = float(bank.frequency(13, 0.7, temp_v=0.5)) / 24
     (tmp_path / "check.sp").write_text(f"""bank check
 .control

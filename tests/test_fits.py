@@ -114,6 +114,54 @@ def test_bank_fit_recovers_a_swing_that_changes_with_code():
             assert oscillator.kvco(code, vtune) == pytest.approx(truth.kvco(code, vtune), rel=2e-3)
 
 
+def test_bank_fit_recovers_a_swing_that_bends_with_code():
+    from dataclasses import replace
+    truth = replace(synthetic_bank(), gain_code=0.004, gain_code2=-4e-4, code_ref=14.0)
+    oscillator, worst = fits.fit_bank(synthetic_measurements(truth), VDD)
+    assert worst < 1e3
+    assert (oscillator.gain_code, oscillator.gain_code2) == pytest.approx((0.004, -4e-4), rel=1e-3)
+    for code in (0, 5, 20, 31):
+        assert oscillator.swing(code) == pytest.approx(truth.swing(code), rel=1e-4)
+        for vtune in (0.4, 0.8):
+            assert oscillator.kvco(code, vtune) == pytest.approx(truth.kvco(code, vtune), rel=2e-3)
+
+
+def test_one_swing_term_misses_a_swing_that_bends():
+    # codes on two offsets leave the second term out, and the straight swing then misses
+    # code 31 by 3.8 MHz at VL
+    from dataclasses import replace
+    truth = replace(synthetic_bank(), gain_code=0.004, gain_code2=-4e-4, code_ref=14.0)
+    measurements = synthetic_measurements(truth)
+    with pytest.raises(fits.BankFitError, match="misses code") as stopped:
+        fits.fit_bank({code: measurements[code] for code in (0, 14, 31)}, VDD)
+    assert stopped.value.worst_hz == pytest.approx(3.82e6, abs=0.01e6)
+    plain, _ = fits.fit_bank({code: measurements[code] for code in (0, 14, 31)}, VDD, limit=1e9)
+    assert plain.gain_code2 == 0.0
+
+
+def test_bank_fit_refuses_a_swing_that_turns_negative():
+    from dataclasses import replace
+    truth = replace(synthetic_bank(), gain_code=0.004, gain_code2=-4e-3, code_ref=14.0)
+    with pytest.raises(fits.BankFitError, match="swing is not positive"):
+        fits.fit_bank(synthetic_measurements(truth), VDD)
+
+
+def test_bank_fit_recovers_the_weight_of_bit_3():
+    # bit 3 heavier by 1.2e-23 s^2, about 0.9 MHz, beside the carry of bit 4
+    from dataclasses import replace
+    truth = replace(synthetic_bank(), p_msb=-2.5e-23, p_bit3=1.2e-23)
+    measurements = synthetic_measurements(truth)
+    oscillator, worst = fits.fit_bank(measurements, VDD)
+    assert worst < 1e3
+    assert (oscillator.p_msb, oscillator.p_bit3) == pytest.approx((-2.5e-23, 1.2e-23), rel=1e-3)
+    step = truth.frequency(7, 0.6) - truth.frequency(8, 0.6)
+    assert oscillator.frequency(7, 0.6) - oscillator.frequency(8, 0.6) == pytest.approx(step, abs=1e3)
+
+    # five codes leave no check on five centre terms, so bit 3 keeps no weight of its own
+    five, _ = fits.fit_bank({code: measurements[code] for code in (0, 8, 16, 31, 14)}, VDD, limit=1e9)
+    assert five.p_bit3 == 0.0 and five.p_msb != 0.0
+
+
 def test_bank_fit_recovers_the_carry_of_bit_4():
     # bit 4 short of 16 steps by 2.5e-23 s^2, about 2 MHz at code 16
     from dataclasses import replace
@@ -171,8 +219,9 @@ def test_bank_fit_refuses_a_miss_above_3_mhz():
     f = f.copy()
     f[1] += 8e6
     measurements[16] = (v, f)
-    with pytest.raises(ValueError, match="misses code"):
+    with pytest.raises(ValueError, match="misses code") as stopped:
         fits.fit_bank(measurements, VDD)
+    assert stopped.value.worst_hz == pytest.approx(5.52e6, abs=0.01e6)
     # below the limit the worst miss is returned
     f[1] -= 6e6
     _, worst = fits.fit_bank(measurements, VDD)

@@ -222,3 +222,19 @@ def test_loop_cases_add_the_filter_node_load_and_the_divider_delay():
     network = (6.8e3, 40e-12, 1.5e-12, 1e-9)
     lpf = fits.behavioural_parameters(PUMP_FIT, network, 0.58e-12, VDD, 0.8, 170e-15)["lpf"]
     assert lpf["c_pole"] == pytest.approx(1.67e-12)
+
+
+# A BANK FIT THAT STOPS
+
+def test_a_stopped_bank_fit_prints_its_worst_miss(monkeypatch, capsys):
+    def stopped(bench, vdd):
+        raise fits.BankFitError("the separable bank misses code 0 at 0.760 V by 3.25 MHz", 3.25e6)
+
+    monkeypatch.setattr(model_bench.simrun, "ensure_built", lambda: None)
+    monkeypatch.setattr(model_bench.fits, "bank_oscillator", stopped)
+    with pytest.raises(SystemExit) as exit_status:
+        model_bench.main()
+    assert exit_status.value.code == 1
+    printed = capsys.readouterr()
+    assert printed.out.splitlines() == ["fit_bank_residual_mhz = 3.25"]
+    assert "misses code 0 at 0.760 V by 3.25 MHz" in printed.err
