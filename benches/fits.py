@@ -173,9 +173,9 @@ def fit_bank(measurements, vdd, limit=vco.FIT_RESIDUAL_LIMIT):
     if min(below_carry, above_carry) >= 2 and below_carry + above_carry >= 5:
         columns.append((codes >= 16).astype(float))
         names.append("p_msb")
-    # Bit 3 gets one as well where a sixth code leaves a check on the five terms. It comes out
-    # near +1e-23 s^2 at typical and at ss and -40 C alike, and without it the latter misses
-    # code 24 by 3.0 MHz.
+    # Bit 3 gets one as well where a sixth code leaves a check on the five terms. It came out
+    # at 0.4e-23 to 1.7e-23 s^2 at every point run, and without it ss at -40 C missed code 24
+    # by 3.01 MHz.
     bit3 = (np.round(codes).astype(int) & 8) > 0
     if ("p_msb" in names and min(np.unique(codes[bit3]).size, np.unique(codes[~bit3]).size) >= 2
             and np.unique(codes).size > len(names) + 1):

@@ -123,7 +123,7 @@ def test_verilog_a_bank_matches_the_python_bank(tmp_path):
                    capture_output=True)
     bank = simple_bank(q2=2e-22, q3=-1e-21, tcf1=0.02, tck1=0.3, delay=0.5e-9, gain_code=0.01, code_ref=20,
                        gain_code2=2e-3, p_bit3=5e-23, p_msb=-3e-23)
-    # code 13 (b0, b2, b3) at 0.7 V and 77 C, fb released at 20 ns; each swing term and bit 3's
+    # code 13 (b0, b2, b3) at 0.7 V and 77 C, fb released at 20 ns; the second swing term and bit 3's
     # weight move it by 1.3 and 5.9 MHz
     assert abs(bank.frequency(13, 0.7, 0.5) - replace(bank, gain_code2=0.0).frequency(13, 0.7, 0.5)) > 1e6
     assert abs(bank.frequency(13, 0.7, 0.5) - replace(bank, p_bit3=0.0).frequency(13, 0.7, 0.5)) > 1e6

@@ -147,7 +147,7 @@ def test_bank_fit_refuses_a_swing_that_turns_negative():
 
 
 def test_bank_fit_recovers_the_weight_of_bit_3():
-    # bit 3 heavier by 1.2e-23 s^2, about 0.9 MHz, beside the carry of bit 4
+    # bit 3 heavier by 1.2e-23 s^2, about 1.4 MHz, beside the carry of bit 4
     from dataclasses import replace
     truth = replace(synthetic_bank(), p_msb=-2.5e-23, p_bit3=1.2e-23)
     measurements = synthetic_measurements(truth)
