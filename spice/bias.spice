@@ -38,7 +38,7 @@ xseg23 tap23 vg2 vss rppd w=1u l=9.46u b=0
 xseg24 tap24 tap23 vss rppd w=1u l=9.46u b=0
 
 * REFERENCE CURRENT
-* The amplifier forces vmid across xreference, so Iref = VDD / (2 Rref) = 12.5 uA. A quarter of the pump's current follows it, so that part of Icp R1 moves only with VDD.
+* The amplifier forces vmid across xreference, so Iref = VDD / (2 Rref) = 12.5 uA. The pump's current follows it, and R1 is rppd too, so Icp R1 moves only with VDD.
 xref_mirror ref_cascode vbp vdd vdd sg13_lv_pmos w=6.8u l=0.5u ng=1 m=1   ; gm/ID 11.4 at L 0.5, |Vds| 0.2, 1.85 uA/um, tables/gmid_pmos.csv
 xref_cascode vr vbc ref_cascode vdd sg13_lv_pmos w=4.8u l=0.2u ng=1 m=1   ; gm/ID 13 at L 0.2, |Vds| 0.2, 2.66 uA/um, tables/gmid_pmos.csv
 xreference vr vss vss rppd w=1u l=186.2u b=0   ; 48 kOhm less the share of the string switch, same width and type as the string
@@ -85,33 +85,11 @@ xtail_amp_load vbt tail_amp_load vdd vdd sg13_lv_pmos w=1.7u l=0.5u ng=1 m=1
 xtail_amp_tail tail_amp_tail amp_bias vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1   ; biased from the reference loop, which also starts this one
 xvbt_off vbt en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1   ; minimum switch
 
-* PUMP REFERENCE
-* Three quarters of the pump's current come from the tail diode's Vgs forced across rppd and
-* rhigh in series, so that Icp rises where the tail runs high and Kvco low. On rppd alone Icp
-* would cancel against R1 and Icp R1 would not see the resistor corner. rhigh spreads by +-25%
-* against rppd's +-10%, so Icp R1 rises at bcs, where the tail runs high, and falls at wcs.
-* rhigh's -2300 ppm/K also raises Icp when hot, which the signed-off corners take because they
-* pair hot with wcs.
-xcp_ref_mirror cp_ref_cascode vbq vdd vdd sg13_lv_pmos w=6.8u l=0.5u ng=1 m=1   ; as xref_mirror
-xcp_ref_cascode vq vbc cp_ref_cascode vdd sg13_lv_pmos w=4.8u l=0.2u ng=1 m=1   ; as xref_cascode
-xcp_reference_ppd vq vq_mid vss rppd w=1u l=60.9u b=0   ; 15.7 kOhm
-xcp_reference_high vq_mid vss vss rhigh w=1u l=24.5u b=0   ; 36.7 kOhm at 1.36 kOhm/sq, about 12 uA at 0.62 V with xcp_reference_ppd
-xvbq_cap vbq vdd cap_cmim w=25.8u l=25.8u   ; 1 pF, as xvbp_cap
-Cw_vbq_wire vbq vss 5f   ; about 50 um of metal 2 to the pump mirror
-xcp_amp_in_ref cp_amp_load vq cp_amp_tail vss sg13_lv_nmos w=2u l=1u ng=1 m=1   ; as the reference amplifier
-xcp_amp_in_set vbq tail_set cp_amp_tail vss sg13_lv_nmos w=2u l=1u ng=1 m=1
-xcp_amp_load_diode cp_amp_load cp_amp_load vdd vdd sg13_lv_pmos w=1.7u l=0.5u ng=1 m=1
-xcp_amp_load vbq cp_amp_load vdd vdd sg13_lv_pmos w=1.7u l=0.5u ng=1 m=1
-xcp_amp_tail cp_amp_tail amp_bias vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1
-xvbq_off vbq en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1   ; minimum switch
-
 * OUTPUT MIRRORS
 xtail_mirror tail_cascode vbt vdd vdd sg13_lv_pmos w=54.4u l=0.5u ng=8 m=1   ; 8 tail reference units, 100 uA
 xtail_cascode ib_tail vbc tail_cascode vdd sg13_lv_pmos w=38.4u l=0.2u ng=8 m=1   ; 8 cascode units
-xcp_mirror cp_cascode vbq vdd vdd sg13_lv_pmos w=8.67u l=0.5u ng=3 m=1   ; 3 fingers of 0.425 unit, 15.8 uA, the narrow fingers carry about 4% more than their width
-xcp_cascode ib_cp vbc cp_cascode vdd sg13_lv_pmos w=6.12u l=0.2u ng=3 m=1   ; cascode fingers of the same share
-xcp_share_mirror cp_share_cascode vbp vdd vdd sg13_lv_pmos w=2.89u l=0.5u ng=1 m=1   ; one such finger on vbp, 5.5 uA that keeps a quarter of Icp R1 on VDD
-xcp_share_cascode ib_cp vbc cp_share_cascode vdd sg13_lv_pmos w=2.04u l=0.2u ng=1 m=1
+xcp_mirror cp_cascode vbp vdd vdd sg13_lv_pmos w=11.12u l=0.5u ng=4 m=1   ; 4 fingers of 0.41 unit, 21.3 uA, the narrow fingers carry about 4% more than their width
+xcp_cascode ib_cp vbc cp_cascode vdd sg13_lv_pmos w=7.84u l=0.2u ng=4 m=1   ; cascode fingers of the same share
 xdiv1_mirror div1_cascode vbp vdd vdd sg13_lv_pmos w=54.4u l=0.5u ng=8 m=1   ; as xtail_mirror
 xdiv1_cascode ib_div1 vbc div1_cascode vdd sg13_lv_pmos w=38.4u l=0.2u ng=8 m=1   ; as xtail_cascode
 xdiv2_mirror div2_cascode vbp vdd vdd sg13_lv_pmos w=54.4u l=0.5u ng=8 m=1   ; as xtail_mirror
