@@ -1,9 +1,9 @@
 * Pump reference in DC: the pump's input current, up and dn at VL, vmid and VH, the sources' headroom and Icp R1
-* Run by hand as: ngspice -b HEADER CELLS benches/decks/pump_reference_dc.sp (prints name = value lines)
+* Run by hand as: ngspice -b WRAPPER, where WRAPPER includes HEADER, CELLS and this deck and then sets the corner's .param vdd (prints name = value lines)
 
 * The pump's output is held at each point with one side switched on. psrc_headroom is VDD less
 * the PMOS source's drain with up on, nsrc_headroom the NMOS source's drain with dn on. R1 is a
-* replica of the filter's resistor, and icp_r1 takes the mean of up and dn at vmid.
+* replica of the filter's resistor.
 .param vdd=1.2 trim1=1 trim0=0 r1_test=0.1
 .csparam vdd={vdd}
 .csparam r1_test={r1_test}
