@@ -6,6 +6,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cosim  # noqa: E402
+import fits  # noqa: E402
+import pump  # noqa: E402
 import simrun  # noqa: E402
 import traces  # noqa: E402
 import vco  # noqa: E402
@@ -171,6 +173,53 @@ def fit_temperature(runs, vtunes, vcenter):
     return float(tcf1), float(tcf2), float(tck1), float(tck2), worst
 
 
+def pump_runs(vdd, vtune, temperatures):
+    """{celsius: (up, dn)} delivered charge gains (A) at vtune, from the gain runs and offsets that
+    give the model's pump gain, run at each of temperatures."""
+    loads = pump.varactor_load(vdd)
+    gains = {}
+    for celsius in temperatures:
+        runs = pump.gain_runs(vdd, loads, pump.FIT_GAIN_OFFSETS, pump.FIT_GAIN_TIME_STEP, celsius=celsius,
+                              name=f"drift_gain_{temperature_label(celsius)}")
+        fit = {"charge_gain_a": runs}
+        gains[celsius] = tuple(fits.at_vtune(fits.delivered_gain(fit, side), vdd, vtune) for side in ("up", "dn"))
+    return gains
+
+
+def fit_pump_temperature(temperatures, up, down):
+    """(tci1, tci2, worst relative miss) of g(T) = g27 (1 + tci1 x + tci2 x^2), x = (T - 27 C) / 100 C,
+    fitted to the up and down delivered gains over their own values at 27 C.
+
+    temperatures must rise and hold 27 C; up and down are the gains (A) at each.
+    """
+    celsius = np.asarray(temperatures, dtype=float)
+    sides = [np.asarray(side, dtype=float) for side in (up, down)]
+    if celsius.ndim != 1 or any(side.shape != celsius.shape for side in sides):
+        raise ValueError(f"{celsius.size} temperatures but {sides[0].size} up and {sides[1].size} down gains")
+    gains = np.array(sides)
+    if not np.all(np.isfinite(celsius)) or np.any(np.diff(celsius) <= 0):
+        raise ValueError(f"temperatures {list(celsius)} must rise")
+    if not np.all(np.isfinite(gains)) or np.any(gains <= 0):
+        raise ValueError("pump gains are missing, garbled or not positive")
+    nominal = np.flatnonzero(np.abs(celsius - NOMINAL_TEMP) < 1e-9)
+    if nominal.size != 1:
+        raise ValueError("no pump run at 27 C")
+    if celsius.size - 1 < 2:
+        raise ValueError(f"pump runs at {celsius.size - 1} temperatures besides 27 C, the quadratic needs two")
+
+    x = (celsius - NOMINAL_TEMP) / 100.0
+    ratios = gains / gains[:, nominal]
+    others = np.flatnonzero(np.arange(celsius.size) != nominal[0])
+    rows = np.array([[x[k], x[k] ** 2] for _ in range(2) for k in others])
+    values = np.concatenate([ratios[side, others] - 1 for side in range(2)])
+    tci1, tci2 = np.linalg.lstsq(rows, values, rcond=None)[0]
+    model = 1 + tci1 * x + tci2 * x * x
+    if np.any(model <= 0):
+        raise ValueError("the fitted pump gain is not positive at every run's temperature")
+    worst = float(np.max(np.abs(ratios / model - 1)))
+    return float(tci1), float(tci2), worst
+
+
 # CLOSED LOOP OVER THE RAMP
 
 def centre_code(oscillator, target_hz, vmid, low, high):
@@ -234,7 +283,19 @@ def main():
         if worst > FIT_RESIDUAL_LIMIT:
             raise ValueError(f"the temperature terms miss a transistor run by {worst / 1e6:.2f} MHz")
         oscillator = replace(oscillator, tcf1=tcf1, tcf2=tcf2, tck1=tck1, tck2=tck2)
-        model = replace(model, oscillator=oscillator)
+
+        # pump terms against the model's own 27 C gain, the corner's fit
+        if abs(corner["temp"] - NOMINAL_TEMP) > 1e-9:
+            raise ValueError(f"the model's pump gain is fitted at {corner['temp']:g} C, the pump terms need 27 C")
+        cp = model.block_parameters["cp"]
+        others = [celsius for celsius in FIT_TEMPS if celsius != NOMINAL_TEMP]
+        pump_gains = pump_runs(vdd, model.figures["fit_lock_vtune_v"], others)
+        pump_gains[NOMINAL_TEMP] = (cp["icp"], cp["icp"] * (1 + cp["mismatch"]))
+        temperatures = sorted(pump_gains)
+        up, down = zip(*(pump_gains[celsius] for celsius in temperatures))
+        tci1, tci2, pump_miss = fit_pump_temperature(temperatures, up, down)
+        parameters = {**model.block_parameters, "cp": {**cp, "tci1": tci1, "tci2": tci2}}
+        model = replace(model, oscillator=oscillator, block_parameters=parameters)
 
         hot = temperature_volts(HOT_TEMP)
         code, vtune = start_code(lambda c, v: oscillator.frequency(c, v, hot), TARGET_HZ, low, high)
@@ -251,6 +312,11 @@ def main():
     print(f"fit_temp_residual_mhz = {worst / 1e6:.3f}")
     print(f"fit_temp_code_first = {codes[0]}")
     print(f"fit_temp_code_last = {codes[-1]}")
+    print(f"fit_tci1 = {tci1:.6g}")
+    print(f"fit_tci2 = {tci2:.6g}")
+    print(f"fit_pump_residual_pct = {pump_miss * 100:.3f}")
+    for celsius in temperatures:
+        print(f"fit_pump_gain_{temperature_label(celsius)}_ua = {np.mean(pump_gains[celsius]) * 1e6:.2f}")
     print(f"start_code = {code}")
     print(f"start_vtune_v = {vtune:.4f}")
     print(f"window_low_v = {low:.4f}")

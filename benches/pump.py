@@ -610,19 +610,22 @@ def static_errors(vdd, loads, points=POINTS):
     return errors, settings
 
 
-def gain_runs(vdd, loads, offsets=GAIN_OFFSETS, step=GAIN_TIME_STEP):
-    """{point: {offset: delivered charge per second of phase error (A)}} from one gain run a point."""
+def gain_runs(vdd, loads, offsets=GAIN_OFFSETS, step=GAIN_TIME_STEP, celsius=None, name="gain"):
+    """{point: {offset: delivered charge per second of phase error (A)}} from one gain run a point,
+    at the corner's temperature or at celsius. The runs are named name_point."""
     folder = simrun.workdir(BENCH)
     sequence = gain_sequence(offsets)
+    # a .temp after the corner header replaces its temperature
+    temperature = "" if celsius is None else f".temp {celsius:g}\n"
     jobs = []
     for point in POINTS:
-        deck = transient_deck(vdd, point, sequence, f"gain_{point}.txt", varactor_load=loads[point],
+        deck = transient_deck(vdd, point, sequence, f"{name}_{point}.txt", varactor_load=loads[point],
                               currents=SWITCH_CURRENTS, step=step)
-        jobs.append((f"gain_{point}", deck, ()))
+        jobs.append((f"{name}_{point}", temperature + deck, ()))
     simrun.run_many(BENCH, jobs)
     gains = {}
     for point in POINTS:
-        run = read_run(folder / f"gain_{point}.txt", vdd, SWITCH_CURRENTS)
+        run = read_run(folder / f"{name}_{point}.txt", vdd, SWITCH_CURRENTS)
         # the run ends just after one more ref edge, which starts no counted cycle
         ref_edges = measure.edges(run["ref_edges"], "ref edges")
         if ref_edges.size != len(sequence) + 1 or np.any(np.abs(np.diff(ref_edges) - REF_PERIOD) > 0.1 * REF_PERIOD):

@@ -201,13 +201,14 @@ Adrive [dout] [out] refbuf_drive
 .model refbuf_drive dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise={edge} t_fall={edge})
 .ends refbuf_lean
 
-.subckt cp_lean vdd vss up upb dn dnb out ib trim0 trim1 en icp=370u mismatch=0 overlap=0 knee=1
-+ late_up=0 late_dn=0 compliance=0.1
+.subckt cp_lean vdd vss up upb dn dnb out ib trim0 trim1 en temp icp=370u mismatch=0 overlap=0 knee=1
++ late_up=0 late_dn=0 compliance=0.1 tci1=0 tci2=0
 * The pump follows en alone, because the bias current that sets it here is switched by the
-* same bias_en.
+* same bias_en. tci1 and tci2 scale icp with the temp input, (T - 27 C) / 100 C in volts,
+* in the form of the oscillator's tcf1 and tcf2.
 Rdiode ib vss 24k
 Bgain gain vss V = icp / (74 * vdd * vdd) * (62 + 12 / vdd * V(trim1, vss) + 6 / vdd * V(trim0, vss))
-+ * V(en, vss)
++ * V(en, vss) * (1 + V(temp, vss) * (tci1 + tci2 * V(temp, vss)))
 Bpump vss out I = V(gain, vss) * (V(up, vss) * (1 + late_up * V(up_long, vss)) * tanh(max(V(vdd, out), 0) / compliance)
 + - (1 + mismatch) * V(dn, vss) * (1 + late_dn * V(dn_long, vss)) * tanh(max(V(out, vss), 0) / compliance)
 + + overlap * V(up, vss) * V(dn, vss) / vdd)

@@ -254,7 +254,7 @@ def deck(run, data_file="logic.dat"):
         _block("refbuf", ["vdd", "0", "ref_in", "ref"], None),
         _block("pfd", ["vdd", "0", "ref", "fb", "pfd_en", "up", "upb", "dn", "dnb"], p.get("pfd")),
         _block("cp", ["vdd", "0", "up", "upb", "dn", "dnb", "filter", "ib_cp", "trim0", "trim1",
-                      "bias_en"], p.get("cp")),
+                      "bias_en", "temp"], p.get("cp")),
         _block("lpf", ["vdd", "0", "filter", "c1", "preset"], p.get("lpf")),
         _block("sh", ["vdd", "0", "filter", "ref", "vtune", "preset"], p.get("sh")),
         _block("window", ["vdd", "0", "c1", "win_hi", "win_lo"], p.get("window")),

@@ -1,7 +1,11 @@
+import subprocess
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 import drift
+import pump
 
 VTUNES = [0.4, 0.6, 0.8]
 CENTRE = {12: 6.076e9, 13: 6.043e9}
@@ -72,6 +76,103 @@ def test_deck_sets_the_temperature_after_the_header_and_its_own_data_file():
     assert deck.startswith(".temp -40\n")
     assert "wrdata drift_tank_c13_m40.txt" in deck
     assert "vco_tank_c13.txt" not in deck
+
+
+# PUMP TEMPERATURE TERMS
+
+def pump_gains(tci1, tci2, temperatures=drift.FIT_TEMPS, up=372e-6, down=366e-6):
+    scale = [1 + tci1 * drift.temperature_volts(c) + tci2 * drift.temperature_volts(c) ** 2 for c in temperatures]
+    return list(temperatures), [up * s for s in scale], [down * s for s in scale]
+
+
+@pytest.mark.parametrize("terms", [(0.21, -0.035), (-0.12, 0.06)])
+def test_pump_fit_recovers_a_known_quadratic(terms):
+    tci1, tci2, worst = drift.fit_pump_temperature(*pump_gains(*terms))
+    assert (tci1, tci2) == pytest.approx(terms, rel=1e-9)
+    assert worst < 1e-12
+
+
+def test_pump_fit_reports_a_side_that_moves_alone():
+    temperatures, up, down = pump_gains(0.21, -0.035)
+    down[-1] *= 1.01
+    tci1, _, worst = drift.fit_pump_temperature(temperatures, up, down)
+    assert tci1 == pytest.approx(0.21, abs=0.01)
+    assert 0.003 < worst < 0.01
+
+
+def test_pump_fit_refuses_a_swapped_or_missing_temperature():
+    temperatures, up, down = pump_gains(0.21, -0.035)
+    with pytest.raises(ValueError, match="must rise"):
+        drift.fit_pump_temperature(temperatures[::-1], up, down)
+    with pytest.raises(ValueError, match="needs two"):
+        drift.fit_pump_temperature(temperatures[1:], up[1:], down[1:])
+    with pytest.raises(ValueError, match="at 27 C"):
+        drift.fit_pump_temperature(*pump_gains(0.21, -0.035, temperatures=(-40.0, 0.0, 125.0)))
+    with pytest.raises(ValueError, match="temperatures but"):
+        drift.fit_pump_temperature(temperatures, up[:2], down)
+    with pytest.raises(ValueError, match="garbled"):
+        drift.fit_pump_temperature(temperatures, [up[0], float("nan"), up[2]], down)
+    with pytest.raises(ValueError, match="garbled"):
+        drift.fit_pump_temperature(temperatures, up, [down[0], down[1], 0.0])
+
+
+def test_pump_runs_set_their_temperature_after_the_header(monkeypatch):
+    decks = {}
+
+    def record(bench, jobs):
+        decks.update({name: body for name, body, _ in jobs})
+        raise RuntimeError("recorded")
+
+    monkeypatch.setattr(pump.simrun, "run_many", record)
+    loads = {point: 100e-15 for point in pump.POINTS}
+    with pytest.raises(RuntimeError, match="recorded"):
+        pump.gain_runs(1.2, loads, pump.FIT_GAIN_OFFSETS, celsius=-40.0, name="drift_gain_m40")
+    assert sorted(decks) == [f"drift_gain_m40_{point}" for point in ("vh", "vl", "vmid")]
+    for name, body in decks.items():
+        assert body.startswith(".temp -40\n")
+        assert f"wrdata {name}.txt" in body
+    decks.clear()
+    with pytest.raises(RuntimeError, match="recorded"):
+        pump.gain_runs(1.2, loads)
+    assert all(name.startswith("gain_") and ".temp" not in body for name, body in decks.items())
+
+
+def lean_pump_current(tmp_path, temp_v, **parameters):
+    """Current (A) that cp_lean drives into out at 0.6 V with up held on, untrimmed, at temp_v."""
+    card = " ".join(f"{key}={value:g}" for key, value in parameters.items())
+    library = Path(__file__).resolve().parents[1] / "model" / "blocks_behav.spice"
+    (tmp_path / "lean.sp").write_text(f"""lean pump check
+.param vdd=1.2
+.include "{library}"
+Vdd vdd 0 1.2
+Vup up 0 1.2
+Vdn dn 0 0
+Vtrim1 trim1 0 1.2
+Ven en 0 1.2
+Vtemp temp 0 {temp_v:g}
+Vout out 0 0.6
+Xcp vdd 0 up 0 dn 0 out ib 0 trim1 en temp cp_lean {card}
+.tran 1p 100p
+.control
+set num_threads=1
+run
+meas tran current find i(Vout) at=80p
+.endc
+.end
+""")
+    log = subprocess.run(["ngspice", "-b", "lean.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
+    found = [line for line in log.splitlines() if line.startswith("current")]
+    assert found, log[-2000:]
+    return float(found[0].split("=")[1].split()[0])
+
+
+def test_lean_pump_scales_with_the_temp_pin(tmp_path):
+    # tanh(0.6 / compliance) leaves the current 12 ppm short of icp
+    terms = {"icp": 300e-6, "tci1": 0.25, "tci2": 0.1}
+    assert lean_pump_current(tmp_path, 0.0, **terms) == pytest.approx(300e-6, rel=1e-4)
+    assert lean_pump_current(tmp_path, 0.98, **terms) == pytest.approx(300e-6 * (1 + 0.245 + 0.09604), rel=1e-4)
+    assert lean_pump_current(tmp_path, -0.67, **terms) == pytest.approx(300e-6 * (1 - 0.1675 + 0.04489), rel=1e-4)
+    assert lean_pump_current(tmp_path, 0.98, icp=300e-6) == pytest.approx(300e-6, rel=1e-4)
 
 
 # START CODE

@@ -261,6 +261,7 @@ def pump_charge(tmp_path, subcircuit, width, side, **parameters):
     """Charge (C) into out from one pulse of up (side "up") or dn of width, with the other
     side on for the first 0.35 ns."""
     card = " ".join(f"{key}={value:g}" for key, value in parameters.items())
+    temperature = " temp" if subcircuit == "cp_lean" else ""
     long_pulse, short_pulse = f"PULSE(0 1.2 1n 10p 10p {width:g} 10n)", "PULSE(0 1.2 1n 10p 10p 0.35n 10n)"
     up, down = (long_pulse, short_pulse) if side == "up" else (short_pulse, long_pulse)
     library = Path(__file__).resolve().parents[1] / "model" / "blocks_behav.spice"
@@ -273,8 +274,9 @@ Vdn dn 0 {down}
 Vtrim1 trim1 0 1.2
 Ven en 0 1.2
 Vout out 0 0.6
+Vtemp temp 0 0
 Ibias vdd ib 25u
-Xcp vdd 0 up 0 dn 0 out ib 0 trim1 en {subcircuit} {card}
+Xcp vdd 0 up 0 dn 0 out ib 0 trim1 en{temperature} {subcircuit} {card}
 .tran 1p 4n 0 5p
 .control
 set num_threads=1
