@@ -187,6 +187,16 @@ def test_deck_holds_the_logic_the_blocks_and_the_sources():
     assert "wrdata logic.dat" in text
 
 
+def test_pump_takes_the_temp_pin_and_its_terms_only_when_fitted():
+    pump_line = re.compile(r"^Xcp .* bias_en temp cp_lean (.*)$", re.M)
+    plain = pump_line.search(deck(run_with(), "logic.dat"))
+    assert plain and "tci" not in plain.group(1)
+    model = nominal_model()
+    model.block_parameters["cp"].update(tci1=0.146, tci2=-0.0196)
+    fitted = pump_line.search(deck(run_with(model=model), "logic.dat"))
+    assert fitted and "tci1=0.146 tci2=-0.0196" in fitted.group(1)
+
+
 def test_every_bridge_and_gate_sets_its_delays():
     text = BEHAVIOURAL_LIBRARY.read_text() + deck(run_with(), "logic.dat")
     models = re.findall(r"^\.model\s+\S+\s+(\w+)\s*\(?(.*(?:\n\+.*)*)", text, re.M)
