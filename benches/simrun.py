@@ -97,6 +97,29 @@ def _write(path, text):
     os.replace(temporary, path)
 
 
+SHEET_RESISTORS = ("rhigh", "rppd", "rsil")  # the kit's rsh_ parameters
+
+
+def sheet_lines():
+    """.param lines for SARFWD_SHEETS ("rppd=234 rhigh=1700", Ohm/sq), which set resistor types
+    apart from the kit's res corner in a hand run."""
+    text = os.environ.get("SARFWD_SHEETS", "")
+    values = {}
+    for item in text.split():
+        name, equals, value = item.partition("=")
+        if name not in SHEET_RESISTORS or not equals or name in values:
+            raise SimulationError(f"SARFWD_SHEETS: {item!r} is not one of {', '.join(SHEET_RESISTORS)} given once")
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise SimulationError(f"SARFWD_SHEETS: {item!r} has no number") from None
+        if not 0 < values[name] < 1e5:
+            raise SimulationError(f"SARFWD_SHEETS: {item!r} is no sheet resistance")
+    if text and not values:
+        raise SimulationError("SARFWD_SHEETS is set but empty")
+    return [f".param rsh_{name}={value:g}" for name, value in values.items()]
+
+
 def _hand_setup(folder):
     models = KIT_MODELS / "models"
     header = folder / "header.spice"
@@ -108,6 +131,8 @@ def _hand_setup(folder):
         f".lib {models}/cornerMOSlv.lib mos_{process}",
         f".lib {models}/cornerMOShv.lib mos_{process}",
         f".lib {models}/cornerRES.lib res_{run_corner['res']}",
+        # the last .param of a name wins, also in the kit's resistor models above
+        *sheet_lines(),
         f".lib {models}/cornerCAP.lib cap_{run_corner['cap']}",
         f".lib {models}/cornerHBT.lib hbt_{run_corner['res']}",
         f".lib {models}/cornerDIO.lib dio_{process}",
@@ -151,6 +176,9 @@ def inputs(bench):
     """(header, netlist, environment) for ngspice runs of this bench."""
     folder = workdir(bench)
     if under_signoff():
+        # signoff writes its own header, which would drop the sheet resistances unseen
+        if os.environ.get("SARFWD_SHEETS"):
+            raise SimulationError("SARFWD_SHEETS applies to hand runs only")
         return Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), dict(os.environ)
     header, netlist, init = _hand_setup(folder)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(init), PDK="ihp-sg13g2")
