@@ -215,6 +215,13 @@ def _block(name, ports, parameters):
     return f"X{name} {' '.join(ports)} {SUBCIRCUITS.get(name, name + '_behav')} {extra}".rstrip()
 
 
+
+def _tran_times(run):
+    """Step and stop of the .tran line. The stop is a whole number of the printed step, because
+    a stop a rounding beyond the last step makes ngspice write one more sample a picosecond on."""
+    step = float(f"{run.sample:.6e}")
+    return f"{step:.6e} {round(run.stop / run.sample) * step:.12e}"
+
 def deck(run, data_file="logic.dat"):
     """Deck body for simrun.run: the behavioural loop fitted at one corner around the logic."""
     model = run.model
@@ -289,7 +296,7 @@ def deck(run, data_file="logic.dat"):
         "* A breakpoint restarts the step at a tenth of the gap to the next one, and every bridge",
         "* ramp sets two, so close breakpoints are merged.",
         f".options method=trap interp minbreak={run.minbreak:.4g}",
-        f".tran {run.sample:.6e} {run.stop:.6e} 0 {run.max_step:.4e}",
+        f".tran {_tran_times(run)} 0 {run.max_step:.4e}",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",

@@ -210,7 +210,8 @@ def test_deck_holds_the_logic_the_blocks_and_the_sources():
         assert re.search(rf"^X\w+ .* {block}\b|^\.model {block}\b", text, re.M), block
     assert "Vtemp temp 0 PWL(0.000000e+00 0.98 4.000000e-06 -0.67)" in text
     assert "Bfb fb 0" in text and "fb_gate" in text
-    assert f".tran {run.sample:.6e} {run.stop:.6e}" in text
+    step, stop = re.search(r"^\.tran (\S+) (\S+) ", text, re.M).groups()
+    assert (float(step), float(stop)) == (run.sample, run.stop)
     assert "interp" in text
     assert "wrdata logic.dat" in text
 
@@ -321,3 +322,13 @@ def test_trace_refuses_an_undefined_logic_output(tmp_path):
 
 def test_columns_cover_the_trace():
     assert {"vtune", "c1", "temp_v", "phase", "band", "state", "rdata", "trim", "lock", "undefined"} <= set(COLUMNS)
+
+
+def test_tran_stop_is_a_whole_number_of_printed_steps():
+    # the period of the logic bench's target below code 31, whose stop printed at 7 digits
+    # lay 1.04 ps beyond the last step
+    period = 4.5518759876e-9
+    run = run_with(ref_period=period, sample=period, stop=1960 * period)
+    step, stop = re.search(r"^\.tran (\S+) (\S+) ", deck(run, "logic.dat"), re.M).groups()
+    assert float(step) == pytest.approx(period, rel=1e-6)
+    assert float(stop) / float(step) == pytest.approx(1960, abs=1e-9)
