@@ -38,7 +38,7 @@ xseg23 tap23 vg2 vss rppd w=1u l=9.46u b=0
 xseg24 tap24 tap23 vss rppd w=1u l=9.46u b=0
 
 * REFERENCE CURRENT
-* The amplifier forces vmid across xreference, so Iref = VDD / (2 Rref) = 12.5 uA. The pump's current follows it, and R1 is rppd too, so Icp R1 moves only with VDD.
+* The amplifier forces vmid across xreference, so Iref = VDD / (2 Rref) = 12.5 uA.
 xref_mirror ref_cascode vbp vdd vdd sg13_lv_pmos w=6.8u l=0.5u ng=1 m=1   ; gm/ID 11.4 at L 0.5, |Vds| 0.2, 1.85 uA/um, tables/gmid_pmos.csv
 xref_cascode vr vbc ref_cascode vdd sg13_lv_pmos w=4.8u l=0.2u ng=1 m=1   ; gm/ID 13 at L 0.2, |Vds| 0.2, 2.66 uA/um, tables/gmid_pmos.csv
 xreference vr vss vss rppd w=1u l=186.2u b=0   ; 48 kOhm less the share of the string switch, same width and type as the string
@@ -70,6 +70,8 @@ Cw_vbc_wire vbc vss 8f   ; about 80 um of metal 2 along the cascode row
 * (ss, 125 C) and falls at fast (ff, -40 C), against the resistor, so the tail moves by about
 * -7% slow and +11% fast. rhigh in place of rppd evens the two corners further but moves the
 * tail by half over temperature at typical, so it was not taken.
+* The pump mirrors this reference too. R1 is rppd, so Icp R1 follows the diode's Vgs alone,
+* which rises at slow and hot, where Kvco is lowest, and does not move with VDD.
 xtail_set_source tail_set_cascode vbp vdd vdd sg13_lv_pmos w=6.8u l=0.5u ng=1 m=1   ; one reference unit, 12.5 uA
 xtail_set_cascode tail_set vbc tail_set_cascode vdd sg13_lv_pmos w=4.8u l=0.2u ng=1 m=1
 xtail_set_diode tail_set tail_set vss vss sg13_lv_nmos w=1u l=2u ng=1 m=1   ; 0.62 V at 12.5 uA, 0.68 V slow, 0.57 V fast
@@ -88,7 +90,7 @@ xvbt_off vbt en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1   ; minimum switch
 * OUTPUT MIRRORS
 xtail_mirror tail_cascode vbt vdd vdd sg13_lv_pmos w=54.4u l=0.5u ng=8 m=1   ; 8 tail reference units, 100 uA
 xtail_cascode ib_tail vbc tail_cascode vdd sg13_lv_pmos w=38.4u l=0.2u ng=8 m=1   ; 8 cascode units
-xcp_mirror cp_cascode vbp vdd vdd sg13_lv_pmos w=11.12u l=0.5u ng=4 m=1   ; 4 fingers of 0.41 unit, 21.3 uA, the narrow fingers carry about 4% more than their width
+xcp_mirror cp_cascode vbt vdd vdd sg13_lv_pmos w=11.12u l=0.5u ng=4 m=1   ; 4 fingers of 0.41 tail reference unit, 21.3 uA, the narrow fingers carry about 4% more than their width
 xcp_cascode ib_cp vbc cp_cascode vdd sg13_lv_pmos w=7.84u l=0.2u ng=4 m=1   ; cascode fingers of the same share
 xdiv1_mirror div1_cascode vbp vdd vdd sg13_lv_pmos w=54.4u l=0.5u ng=8 m=1   ; as xtail_mirror
 xdiv1_cascode ib_div1 vbc div1_cascode vdd sg13_lv_pmos w=38.4u l=0.2u ng=8 m=1   ; as xtail_cascode
