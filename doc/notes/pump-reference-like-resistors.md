@@ -1,6 +1,6 @@
 # Pump reference from like resistors
 
-The pump's input is now a mirror of vbp, the bias block's main reference, where the amplifier forces vmid (VDD/2) across an rppd resistor. R1 is rppd as well, so Icp·R1 follows VDD and the ratio of two rppd resistors, and no temperature coefficient but the small difference between their heads. The mirror is four fingers of 0.41 of a reference unit (xcp_mirror and xcp_cascode), sized for the same 21.3 uA into the pump at typical as before, so the pump still runs at about 354 uA untrimmed and R1 stays at 8.05 kOhm. The pump's own reference loop (rppd and rhigh in series under the tail diode's Vgs) is gone, with its amplifier, its 1 pF gate capacitor and its pull-up.
+The pump's input was first made a mirror of vbp, the bias block's main reference, where the amplifier forces vmid (VDD/2) across an rppd resistor, and now mirrors vbt, the tail's reference, where the tail diode's Vgs lies across rppd (see the last section). R1 is rppd as well, so with vbp Icp·R1 followed VDD and the ratio of two rppd resistors, and no temperature coefficient but the small difference between their heads. The mirror is four fingers of 0.41 of a reference unit (xcp_mirror and xcp_cascode), sized for the same 21.3 uA into the pump at typical as before, so the pump still runs at about 354 uA untrimmed and R1 stays at 8.05 kOhm. The pump's own reference loop (rppd and rhigh in series under the tail diode's Vgs) is gone, with its amplifier, its 1 pF gate capacitor and its pull-up.
 
 ## What failed
 
@@ -85,3 +85,30 @@ Over the three temperatures the bandwidth at typical now spans 3.01 to 4.91 MHz 
 - The crossings of passives against transistors were not run on the model bench. Against the design before, Icp·R1 now falls by 31% at ss with bcs passives and rises by 30% at ff with wcs, where the tail still moves Kvco the other way (the design review's finding K2). Those crossings wait on the oscillator's amplitude loop, and the pump current and R1 are re-centred after it.
 - The delivered charge at ss with bcs passives (0.855) and at slow (0.889) stays below the 0.95 of the design review's target, from the down side for short pulses, as the note on the pump's delivered charge describes.
 - The pump's mismatch samples and the loop, cycles, noise, drift and vco benches were not rerun.
+
+## Vgs after the temperature ends
+
+The model bench at the four temperature ends reversed the choice. The pump's mirror (the same four fingers) now sits on vbt, so Icp·R1 follows the tail diode's Vgs and a ratio of two rppd resistors. Runs of the model bench with the gate biases of the time (taps 13, 17 and 22), extracted core, schematic blocks: VDD/2 from a copy of the tree at 3cad532 (`signoff sim signoff/sarfwd.toml model --corner slow,fast -j 2 --out /work/runs/vdd2_model_sf`, and the section above for typical), Vgs from 625d74e (`--corner typical`, `slow` and `fast` into /work/runs/vgs_model_typ, vgs_model_slow and vgs_model_fast).
+
+| Point | bw_mhz, VDD/2 | bw_mhz, Vgs | Change of the least case (%) |
+|---|---|---|---|
+| typical | 3.28 to 4.71 | 3.28 to 4.70 | 0 |
+| slow (ss, 1.14 V, 125 °C, wcs) | 3.10 to 4.45 | 3.54 to 5.03 | +14 |
+| fast (ff, 1.26 V, -40 °C, bcs) | 3.37 to 4.62 | 3.01 to 4.11 | -11 |
+| typical, -40 °C | 3.12 to 4.91 | 3.00 to 4.71 | -4 |
+| typical, 125 °C | 3.01 to 4.37 | 3.18 to 4.61 | +6 |
+| slow, -40 °C | 2.30 to 4.78 | 2.43 to 5.00 | +6 |
+| fast, 125 °C | 2.68 to 4.45 | 2.68 to 4.45 | 0 |
+
+With either voltage the two cold and hot ends miss 3.0 MHz by the spread of Kvco across the window, which the gate-bias work addresses. What the pump's reference decides is how the points sit against each other once that spread is narrowed. VDD/2 keeps typical's temperature ends apart only by Kvco's own movement, but it moves Icp·R1 by ±5% with the supply, and the supply's ends come with the process ends (slow at 1.14 V, fast at 1.26 V), where Kvco already sits lowest and highest. The Vgs rises at ss and in the heat, and does not follow the supply, so the highest bandwidth of the fast corner comes down by 11% and the lowest of slow goes up by 14%, which leaves room for the re-centring. It also answers the crossings of passives against transistors (the design review's K2: 2.91 and 3.11 MHz with Vgs against 2.59 and 6.41 MHz with VDD/2 at ss with bcs and ff with wcs), because the tail, which sets Kvco through the amplitude, now moves the pump with it.
+
+The bias block's own check (`SARFWD_HAND_ROOT=/work/runs/vgs_bias_check python3 benches/bias_check.py`, typical) gives 21.3 uA into the pump. It moves by 3.2% from 1.14 to 1.26 V (10.1% on vbp) and by +7.4% from -40 to 125 °C, as the tail does. The pump bench (`signoff sim signoff/sarfwd.toml pump --corner typical,slow,fast --samples 0 -j 3 --out /work/runs/vgs_pump`, schematic pump, extracted core as the load):
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Reference spur (dBc) | -70.5 | -66.1 | -73.6 |
+| Static phase error (ps) | 23.9 | 24.7 | 30.5 |
+| Delivered charge over DC current, 25 to 200 ps | 0.923 to 1.020 | 0.870 to 1.005 | 0.934 to 1.019 |
+| Up and dn at VH (uA) | 354, 356 | 329, 345 | 383, 371 |
+
+At the I4 crossing (ss, 1.14 V, 125 °C, bcs passives; the pump bench run by hand with the settings of benches/crossings.py into /work/runs/vgs_x_ssbcs_pump) the pump runs at 422 / 452 uA at VH, 7.0% apart, and delivers 0.791 to 0.968 of its DC current from 25 to 200 ps, with a static error of 46.4 ps and a spur of -66.0 dBc. That is 20% above typical, against +43% with the first reference and -2% with VDD/2, and the model takes the delivered charge there as everywhere.
