@@ -33,9 +33,26 @@ xseg18 tap18 vg1 vss rppd w=1u l=9.46u b=0
 xseg19 tap19 tap18 vss rppd w=1u l=9.46u b=0
 xseg20 tap20 tap19 vss rppd w=1u l=9.46u b=0
 xseg21 tap21 tap20 vss rppd w=1u l=9.46u b=0
-xseg22 vg2 tap21 vss rppd w=1u l=9.46u b=0
-xseg23 tap23 vg2 vss rppd w=1u l=9.46u b=0
+xseg22 tap22 tap21 vss rppd w=1u l=9.46u b=0
+xseg23 tap23 tap22 vss rppd w=1u l=9.46u b=0
 xseg24 tap24 tap23 vss rppd w=1u l=9.46u b=0
+
+* TOP GATE BIAS
+* vg2 is vmid plus the Vgs of a long NMOS diode at about its zero-temperature-coefficient
+* current, so it follows VDD/2 and the threshold but not temperature. The amplifier holds the
+* diode's source at vmid through the PMOS source, which runs in triode at 1.14 V and has no
+* cascode for that reason. The source's gate is parked at vdd while en is low.
+xvg2_source vg2_set vg2_gate vdd vdd sg13_lv_pmos w=3.4u l=0.5u ng=1 m=1   ; half a reference unit, matched to the amplifier's loads
+xvg2_diode vg2_set vg2_set vg2_foot vss sg13_lv_nmos w=2.2u l=3u ng=1 m=1   ; 3 uA/um, Vgs 0.52 V from -40 to 125 C with the source at 0.6 V
+xvg2_sink vg2_foot amp_bias vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1   ; as xamp_tail, 6.25 uA
+xvg2_amp_in_foot vg2_amp_load vg2_foot vg2_amp_tail vss sg13_lv_nmos w=2u l=1u ng=1 m=1   ; as the reference amplifier
+xvg2_amp_in_mid vg2_gate vmid vg2_amp_tail vss sg13_lv_nmos w=2u l=1u ng=1 m=1
+xvg2_amp_load_diode vg2_amp_load vg2_amp_load vdd vdd sg13_lv_pmos w=1.7u l=0.5u ng=1 m=1
+xvg2_amp_load vg2_gate vg2_amp_load vdd vdd sg13_lv_pmos w=1.7u l=0.5u ng=1 m=1
+xvg2_amp_tail vg2_amp_tail amp_bias vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1
+xvg2_miller vg2_gate vg2_set cap_cmim w=11.5u l=11.5u   ; 0.2 pF, the set node alone is a pure capacitance
+xvg2_off vg2_gate en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1   ; minimum switch
+xvg2_filter vg2_set vg2 vss rppd w=0.5u l=58u b=0   ; 30 kOhm into the core's 0.49 pF, 11 MHz
 
 * REFERENCE CURRENT
 * The amplifier forces vmid across xreference, so Iref = VDD / (2 Rref) = 12.5 uA. The pump's current follows it, and R1 is rppd too, so Icp R1 moves only with VDD.
