@@ -18,24 +18,34 @@ xseg9 tap9 vl vss rppd w=1u l=9.46u b=0
 xseg10 tap10 tap9 vss rppd w=1u l=9.46u b=0
 xseg11 tap11 tap10 vss rppd w=1u l=9.46u b=0
 xseg12 vmid tap11 vss rppd w=1u l=9.46u b=0
-xseg13 vg0 vmid vss rppd w=1u l=9.46u b=0
+xseg13 tap13 vmid vss rppd w=1u l=9.46u b=0
+xseg14 tap14 tap13 vss rppd w=1u l=9.46u b=0
 xseg15 tap15 tap14 vss rppd w=1u l=9.46u b=0
 xseg16 vh tap15 vss rppd w=1u l=9.46u b=0
-
-* VARACTOR GATE TAPS
-* Taps 13, 17 and 22 (0.65, 0.85 and 1.10 V at 1.2 V). The tank's swing on the varactor gates
-* widens each slice's C-V step to about 0.4 V and closer taps add up to a hump. vg2 stays below
-* the top of the string because with vtune near 0 V the top slice's oxide sees vg2 plus its swing.
-* A tap moves by renaming its node in the two segments around it.
-xseg14 tap14 vg0 vss rppd w=1u l=9.46u b=0
-xseg17 vg1 vh vss rppd w=1u l=9.46u b=0
-xseg18 tap18 vg1 vss rppd w=1u l=9.46u b=0
+xseg17 tap17 vh vss rppd w=1u l=9.46u b=0
+xseg18 tap18 tap17 vss rppd w=1u l=9.46u b=0
 xseg19 tap19 tap18 vss rppd w=1u l=9.46u b=0
 xseg20 tap20 tap19 vss rppd w=1u l=9.46u b=0
 xseg21 tap21 tap20 vss rppd w=1u l=9.46u b=0
 xseg22 tap22 tap21 vss rppd w=1u l=9.46u b=0
 xseg23 tap23 tap22 vss rppd w=1u l=9.46u b=0
 xseg24 tap24 tap23 vss rppd w=1u l=9.46u b=0
+
+* LOWER GATE BIASES
+* Each bias is the middle of a divider that carries two reference units, with an NMOS diode
+* below its upper half, so it is a share of VDD plus half the diode's Vgs. vg0's diode runs at
+* a low current density and follows the threshold with process and temperature. vg1's diode
+* runs near its zero-temperature-coefficient current and follows process alone, because at
+* typical and 125 C a lower vg1 takes Kvco down at VH. The sources have no cascode, because
+* vg1 leaves only 0.29 V at 1.14 V.
+xvg0_source vg0 vbp vdd vdd sg13_lv_pmos w=13.6u l=0.5u ng=2 m=1   ; two reference units, 25 uA
+xvg0_lower vg0 vss vss rppd w=1u l=139.5u b=0   ; 36 kOhm, sets vg0 at 0.65 V at 1.2 V
+xvg0_upper vg0 vg0_diode vss rppd w=1u l=139.5u b=0
+xvg0_diode vg0_diode vg0_diode vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1   ; 2 uA/um at L 1.0, Vgs falls 0.46 mV/K, tables/gmid_nmos.csv
+xvg1_source vg1 vbp vdd vdd sg13_lv_pmos w=13.6u l=0.5u ng=2 m=1   ; as xvg0_source
+xvg1_lower vg1 vss vss rppd w=1u l=173.5u b=0   ; 45 kOhm, sets vg1 at 0.85 V at 1.2 V
+xvg1_upper vg1 vg1_diode vss rppd w=1u l=173.5u b=0
+xvg1_diode vg1_diode vg1_diode vss vss sg13_lv_nmos w=0.8u l=2u ng=1 m=1   ; about 8 uA/um at L 2, where Vgs hardly moves from -40 to 125 C
 
 * TOP GATE BIAS
 * vg2 is vmid plus the Vgs of a long NMOS diode at about its zero-temperature-coefficient
