@@ -32,20 +32,26 @@ xseg23 tap23 tap22 vss rppd w=1u l=9.46u b=0
 xseg24 tap24 tap23 vss rppd w=1u l=9.46u b=0
 
 * LOWER GATE BIASES
-* Each bias is the middle of a divider that carries two reference units, with an NMOS diode
-* below its upper half, so it is a share of VDD plus half the diode's Vgs. vg0's diode runs at
-* a low current density and follows the threshold with process and temperature. vg1's diode
-* runs near its zero-temperature-coefficient current and follows process alone, because at
-* typical and 125 C a lower vg1 takes Kvco down at VH. The sources have no cascode, because
-* vg1 leaves only 0.29 V at 1.14 V.
-xvg0_source vg0 vbp vdd vdd sg13_lv_pmos w=13.6u l=0.5u ng=2 m=1   ; two reference units, 25 uA
-xvg0_lower vg0 vss vss rppd w=1u l=139.5u b=0   ; 36 kOhm, sets vg0 at 0.65 V at 1.2 V
-xvg0_upper vg0 vg0_diode vss rppd w=1u l=139.5u b=0
-xvg0_diode vg0_diode vg0_diode vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1   ; 2 uA/um at L 1.0, Vgs falls 0.46 mV/K, tables/gmid_nmos.csv
-xvg1_source vg1 vbp vdd vdd sg13_lv_pmos w=13.6u l=0.5u ng=2 m=1   ; as xvg0_source
-xvg1_lower vg1 vss vss rppd w=1u l=173.5u b=0   ; 45 kOhm, sets vg1 at 0.85 V at 1.2 V
-xvg1_upper vg1 vg1_diode vss rppd w=1u l=173.5u b=0
-xvg1_diode vg1_diode vg1_diode vss vss sg13_lv_nmos w=0.8u l=2u ng=1 m=1   ; about 8 uA/um at L 2, where Vgs hardly moves from -40 to 125 C
+* vg1 and vg0 divide a copy of the reference current, so they keep the string's ratios (0.85 and
+* 0.65 V at 1.2 V) at every corner and temperature.
+xvgl_source vgl_cascode vbp vdd vdd sg13_lv_pmos w=13.6u l=0.5u ng=2 m=1   ; two reference units, 25 uA
+xvgl_cascode vg1 vbc vgl_cascode vdd sg13_lv_pmos w=9.6u l=0.2u ng=2 m=1   ; two cascode units, saturated down to 1.14 V at vg1 0.80 V
+xvgl_step vg1 vg0 vss rppd w=1u l=31u b=0   ; 8 kOhm, vg1 - vg0
+xvgl_load vg0 vss vss rppd w=1u l=101.5u b=0   ; 26 kOhm
+
+* FAST AND HOT PULL-DOWN
+* At ff and 125 C the slices' steps sit high in the window and Kvco at VL falls to about 0.8 of
+* that at VH. A lower vg1 and vg0 level it there, but at typical and 125 C or at ss and -40 C they
+* move the least Kvco to the other end of the window, so the pull-down must act at ff and hot
+* alone. A long NMOS in weak inversion at VDD/4 outruns a fixed quarter unit only when its
+* threshold is low, and the excess, mirrored, pulls the divider down (about -50 mV on vg1 and
+* -36 mV on vg0 at ff, 125 C, a few mV at typical, 125 C, none when cold).
+xhot_sense hot_sense tap6 vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1   ; Vgs 0.3 V, about 1 uA/um at typical and 27 C, tables/gmid_nmos.csv
+xhot_threshold hot_sense vbp vdd vdd sg13_lv_pmos w=1.7u l=0.5u ng=1 m=1   ; a quarter unit, 3.1 uA
+xhot_diode hot_sense hot_sense vdd vdd sg13_lv_pmos w=1.7u l=0.5u ng=1 m=1   ; carries the excess only
+xhot_mirror hot_fold hot_sense vdd vdd sg13_lv_pmos w=1.7u l=0.5u ng=1 m=1   ; 1:1
+xhot_fold hot_fold hot_fold vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1
+xvgl_pull vg1 hot_fold vss vss sg13_lv_nmos w=1.9u l=1u ng=1 m=1   ; 1.9 times the excess into 34 kOhm
 
 * TOP GATE BIAS
 * vg2 is vmid plus the Vgs of a long NMOS diode at about its zero-temperature-coefficient
