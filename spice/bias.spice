@@ -46,7 +46,7 @@ xvgl_load vg0 vss vss rppd w=1u l=101.5u b=0   ; 26 kOhm
 * alone. A long NMOS in weak inversion at VDD/4 outruns a fixed quarter unit only when its
 * threshold is low, and the excess, mirrored, pulls the divider down (about -50 mV on vg1 and
 * -36 mV on vg0 at ff, 125 C, a few mV at typical, 125 C, none when cold).
-xhot_sense hot_sense tap6 vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1   ; Vgs 0.3 V, about 1 uA/um at typical and 27 C, tables/gmid_nmos.csv
+xhot_sense hot_sense tap6 vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1   ; Vgs 0.3 V, gm/ID 18 and 0.9 uA/um at L 1.0, tables/gmid_nmos.csv
 xhot_threshold hot_sense vbp vdd vdd sg13_lv_pmos w=1.7u l=0.5u ng=1 m=1   ; a quarter unit, 3.1 uA
 xhot_diode hot_sense hot_sense vdd vdd sg13_lv_pmos w=1.7u l=0.5u ng=1 m=1   ; carries the excess only
 xhot_mirror hot_fold hot_sense vdd vdd sg13_lv_pmos w=1.7u l=0.5u ng=1 m=1   ; 1:1
