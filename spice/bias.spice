@@ -36,7 +36,7 @@ xseg24 tap24 tap23 vss rppd w=1u l=9.46u b=0
 * 0.65 V at 1.2 V) at every corner and temperature.
 xvgl_source vgl_cascode vbp vdd vdd sg13_lv_pmos w=13.6u l=0.5u ng=2 m=1   ; two reference units, 25 uA
 xvgl_cascode vg1 vbc vgl_cascode vdd sg13_lv_pmos w=9.6u l=0.2u ng=2 m=1   ; two cascode units, saturated down to 1.14 V at vg1 0.80 V
-xvgl_step vg1 vg0 vss rppd w=1u l=31u b=0   ; 8 kOhm, vg1 - vg0
+xvgl_step vg1 vg0 vss rppd w=1u l=31u b=0   ; 8 kOhm, vg1 - vg0, same width and type as xreference
 xvgl_load vg0 vss vss rppd w=1u l=101.5u b=0   ; 26 kOhm
 
 * FAST AND HOT PULL-DOWN
@@ -50,7 +50,7 @@ xhot_sense hot_sense tap6 vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1   ; Vgs 0.3 V,
 xhot_threshold hot_sense vbp vdd vdd sg13_lv_pmos w=1.7u l=0.5u ng=1 m=1   ; a quarter unit, 3.1 uA
 xhot_diode hot_sense hot_sense vdd vdd sg13_lv_pmos w=1.7u l=0.5u ng=1 m=1   ; carries the excess only
 xhot_mirror hot_fold hot_sense vdd vdd sg13_lv_pmos w=1.7u l=0.5u ng=1 m=1   ; 1:1
-xhot_fold hot_fold hot_fold vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1
+xhot_fold hot_fold hot_fold vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1   ; unit of the pull-down, L 1.0 for matching at a few uA
 xvgl_pull vg1 hot_fold vss vss sg13_lv_nmos w=1.9u l=1u ng=1 m=1   ; 1.9 times the excess into 34 kOhm
 
 * TOP GATE BIAS
@@ -59,13 +59,13 @@ xvgl_pull vg1 hot_fold vss vss sg13_lv_nmos w=1.9u l=1u ng=1 m=1   ; 1.9 times t
 * diode's source at vmid through the PMOS source, which runs in triode at 1.14 V and has no
 * cascode for that reason. The source's gate is parked at vdd while en is low.
 xvg2_source vg2_set vg2_gate vdd vdd sg13_lv_pmos w=3.4u l=0.5u ng=1 m=1   ; half a reference unit, matched to the amplifier's loads
-xvg2_diode vg2_set vg2_set vg2_foot vss sg13_lv_nmos w=2.3u l=3u ng=1 m=1   ; 2.9 uA/um, Vgs 0.52 V from -40 to 125 C with the source at 0.6 V
+xvg2_diode vg2_set vg2_set vg2_foot vss sg13_lv_nmos w=2.9u l=3u ng=1 m=1   ; 2.3 uA/um with the source at 0.6 V, just below the zero-temperature-coefficient current (3.0 uA/um), so that vg2 stays under 1.165 V at ss, 1.26 V
 xvg2_sink vg2_foot amp_bias vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1   ; as xamp_tail, 6.25 uA
 xvg2_amp_in_foot vg2_amp_load vg2_foot vg2_amp_tail vss sg13_lv_nmos w=2u l=1u ng=1 m=1   ; as the reference amplifier
-xvg2_amp_in_mid vg2_gate vmid vg2_amp_tail vss sg13_lv_nmos w=2u l=1u ng=1 m=1
-xvg2_amp_load_diode vg2_amp_load vg2_amp_load vdd vdd sg13_lv_pmos w=1.7u l=0.5u ng=1 m=1
-xvg2_amp_load vg2_gate vg2_amp_load vdd vdd sg13_lv_pmos w=1.7u l=0.5u ng=1 m=1
-xvg2_amp_tail vg2_amp_tail amp_bias vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1
+xvg2_amp_in_mid vg2_gate vmid vg2_amp_tail vss sg13_lv_nmos w=2u l=1u ng=1 m=1   ; matched pair
+xvg2_amp_load_diode vg2_amp_load vg2_amp_load vdd vdd sg13_lv_pmos w=1.7u l=0.5u ng=1 m=1   ; same density as xvg2_source, so the output rests at its gate voltage
+xvg2_amp_load vg2_gate vg2_amp_load vdd vdd sg13_lv_pmos w=1.7u l=0.5u ng=1 m=1   ; matched load
+xvg2_amp_tail vg2_amp_tail amp_bias vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1   ; 6.25 uA, as xamp_tail
 xvg2_miller vg2_gate vg2_set cap_cmim w=11.5u l=11.5u   ; 0.2 pF, the set node alone is a pure capacitance
 xvg2_off vg2_gate en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1   ; minimum switch
 xvg2_filter vg2_set vg2 vss rppd w=0.5u l=58u b=0   ; 30 kOhm into the core's 0.49 pF, 11 MHz
