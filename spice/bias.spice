@@ -59,7 +59,7 @@ xvgl_pull vg1 hot_fold vss vss sg13_lv_nmos w=1.9u l=1u ng=1 m=1   ; 1.9 times t
 * diode's source at vmid through the PMOS source, which runs in triode at 1.14 V and has no
 * cascode for that reason. The source's gate is parked at vdd while en is low.
 xvg2_source vg2_set vg2_gate vdd vdd sg13_lv_pmos w=3.4u l=0.5u ng=1 m=1   ; half a reference unit, matched to the amplifier's loads
-xvg2_diode vg2_set vg2_set vg2_foot vss sg13_lv_nmos w=2.9u l=3u ng=1 m=1   ; 2.3 uA/um with the source at 0.6 V, just below the zero-temperature-coefficient current (3.0 uA/um), so that vg2 stays under 1.165 V at ss, 1.26 V
+xvg2_diode vg2_set vg2_set vg2_foot vss sg13_lv_nmos w=2.4u l=3u ng=1 m=1   ; 2.8 uA/um with the source at 0.6 V, at about the zero-temperature-coefficient current (3.0 uA/um)
 xvg2_sink vg2_foot amp_bias vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1   ; as xamp_tail, 6.25 uA
 xvg2_amp_in_foot vg2_amp_load vg2_foot vg2_amp_tail vss sg13_lv_nmos w=2u l=1u ng=1 m=1   ; as the reference amplifier
 xvg2_amp_in_mid vg2_gate vmid vg2_amp_tail vss sg13_lv_nmos w=2u l=1u ng=1 m=1   ; matched pair
