@@ -43,9 +43,9 @@ xvgl_load vg0 vss vss rppd w=1u l=101.5u b=0   ; 26 kOhm
 * At ff and 125 C the slices' steps sit high in the window and Kvco at VL falls to about 0.8 of
 * that at VH. A lower vg1 and vg0 level it there, but at typical and 125 C or at ss and -40 C they
 * move the least Kvco to the other end of the window, so the pull-down must act at ff and hot
-* alone. A long NMOS in weak inversion at VDD/4 outruns a fixed quarter unit only when its
-* threshold is low, and the excess, mirrored, pulls the divider down (about -50 mV on vg1 and
-* -36 mV on vg0 at ff, 125 C, a few mV at typical, 125 C, none when cold).
+* alone. An NMOS in weak inversion at VDD/4 outruns a fixed quarter unit only when its
+* threshold is low, and the excess, mirrored, pulls the divider down (-54 mV on vg1 and
+* -41 mV on vg0 at ff, 125 C, a few mV at typical, 125 C, none when cold).
 xhot_sense hot_sense tap6 vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1   ; Vgs 0.3 V, gm/ID 18 and 0.9 uA/um at L 1.0, tables/gmid_nmos.csv
 xhot_threshold hot_sense vbp vdd vdd sg13_lv_pmos w=1.7u l=0.5u ng=1 m=1   ; a quarter unit, 3.1 uA
 xhot_diode hot_sense hot_sense vdd vdd sg13_lv_pmos w=1.7u l=0.5u ng=1 m=1   ; carries the excess only
