@@ -18,24 +18,57 @@ xseg9 tap9 vl vss rppd w=1u l=9.46u b=0
 xseg10 tap10 tap9 vss rppd w=1u l=9.46u b=0
 xseg11 tap11 tap10 vss rppd w=1u l=9.46u b=0
 xseg12 vmid tap11 vss rppd w=1u l=9.46u b=0
-xseg13 vg0 vmid vss rppd w=1u l=9.46u b=0
+xseg13 tap13 vmid vss rppd w=1u l=9.46u b=0
+xseg14 tap14 tap13 vss rppd w=1u l=9.46u b=0
 xseg15 tap15 tap14 vss rppd w=1u l=9.46u b=0
 xseg16 vh tap15 vss rppd w=1u l=9.46u b=0
-
-* VARACTOR GATE TAPS
-* Taps 13, 17 and 22 (0.65, 0.85 and 1.10 V at 1.2 V). The tank's swing on the varactor gates
-* widens each slice's C-V step to about 0.4 V and closer taps add up to a hump. vg2 stays below
-* the top of the string because with vtune near 0 V the top slice's oxide sees vg2 plus its swing.
-* A tap moves by renaming its node in the two segments around it.
-xseg14 tap14 vg0 vss rppd w=1u l=9.46u b=0
-xseg17 vg1 vh vss rppd w=1u l=9.46u b=0
-xseg18 tap18 vg1 vss rppd w=1u l=9.46u b=0
+xseg17 tap17 vh vss rppd w=1u l=9.46u b=0
+xseg18 tap18 tap17 vss rppd w=1u l=9.46u b=0
 xseg19 tap19 tap18 vss rppd w=1u l=9.46u b=0
 xseg20 tap20 tap19 vss rppd w=1u l=9.46u b=0
 xseg21 tap21 tap20 vss rppd w=1u l=9.46u b=0
-xseg22 vg2 tap21 vss rppd w=1u l=9.46u b=0
-xseg23 tap23 vg2 vss rppd w=1u l=9.46u b=0
+xseg22 tap22 tap21 vss rppd w=1u l=9.46u b=0
+xseg23 tap23 tap22 vss rppd w=1u l=9.46u b=0
 xseg24 tap24 tap23 vss rppd w=1u l=9.46u b=0
+
+* LOWER GATE BIASES
+* vg1 and vg0 divide a copy of the reference current, so they keep the string's ratios (0.85 and
+* 0.65 V at 1.2 V) at every corner and temperature.
+xvgl_source vgl_cascode vbp vdd vdd sg13_lv_pmos w=13.6u l=0.5u ng=2 m=1   ; two reference units, 25 uA
+xvgl_cascode vg1 vbc vgl_cascode vdd sg13_lv_pmos w=9.6u l=0.2u ng=2 m=1   ; two cascode units, saturated down to 1.14 V at vg1 0.80 V
+xvgl_step vg1 vg0 vss rppd w=1u l=31u b=0   ; 8 kOhm, vg1 - vg0, same width and type as xreference
+xvgl_load vg0 vss vss rppd w=1u l=101.5u b=0   ; 26 kOhm
+
+* FAST AND HOT PULL-DOWN
+* At ff and 125 C the slices' steps sit high in the window and Kvco at VL falls to about 0.8 of
+* that at VH. A lower vg1 and vg0 level it there, but at typical and 125 C or at ss and -40 C they
+* move the least Kvco to the other end of the window, so the pull-down must act at ff and hot
+* alone. An NMOS in weak inversion at VDD/4 outruns a fixed quarter unit only when its
+* threshold is low, and the excess, mirrored, pulls the divider down (-54 mV on vg1 and
+* -41 mV on vg0 at ff, 125 C, a few mV at typical, 125 C, none when cold).
+xhot_sense hot_sense tap6 vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1   ; Vgs 0.3 V, gm/ID 18 and 0.9 uA/um at L 1.0, tables/gmid_nmos.csv
+xhot_threshold hot_sense vbp vdd vdd sg13_lv_pmos w=1.7u l=0.5u ng=1 m=1   ; a quarter unit, 3.1 uA
+xhot_diode hot_sense hot_sense vdd vdd sg13_lv_pmos w=1.7u l=0.5u ng=1 m=1   ; carries the excess only
+xhot_mirror hot_fold hot_sense vdd vdd sg13_lv_pmos w=1.7u l=0.5u ng=1 m=1   ; 1:1
+xhot_fold hot_fold hot_fold vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1   ; unit of the pull-down, L 1.0 for matching at a few uA
+xvgl_pull vg1 hot_fold vss vss sg13_lv_nmos w=1.9u l=1u ng=1 m=1   ; 1.9 times the excess into 34 kOhm
+
+* TOP GATE BIAS
+* vg2 is vmid plus the Vgs of a long NMOS diode at about its zero-temperature-coefficient
+* current, so it follows VDD/2 and the threshold but not temperature. The amplifier holds the
+* diode's source at vmid through the PMOS source, which runs in triode at 1.14 V and has no
+* cascode for that reason. The source's gate is parked at vdd while en is low.
+xvg2_source vg2_set vg2_gate vdd vdd sg13_lv_pmos w=3.4u l=0.5u ng=1 m=1   ; half a reference unit, matched to the amplifier's loads
+xvg2_diode vg2_set vg2_set vg2_foot vss sg13_lv_nmos w=2.4u l=3u ng=1 m=1   ; 2.8 uA/um with the source at 0.6 V, at about the zero-temperature-coefficient current (3.0 uA/um)
+xvg2_sink vg2_foot amp_bias vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1   ; as xamp_tail, 6.25 uA
+xvg2_amp_in_foot vg2_amp_load vg2_foot vg2_amp_tail vss sg13_lv_nmos w=2u l=1u ng=1 m=1   ; as the reference amplifier
+xvg2_amp_in_mid vg2_gate vmid vg2_amp_tail vss sg13_lv_nmos w=2u l=1u ng=1 m=1   ; matched pair
+xvg2_amp_load_diode vg2_amp_load vg2_amp_load vdd vdd sg13_lv_pmos w=1.7u l=0.5u ng=1 m=1   ; same density as xvg2_source, so the output rests at its gate voltage
+xvg2_amp_load vg2_gate vg2_amp_load vdd vdd sg13_lv_pmos w=1.7u l=0.5u ng=1 m=1   ; matched load
+xvg2_amp_tail vg2_amp_tail amp_bias vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1   ; 6.25 uA, as xamp_tail
+xvg2_miller vg2_gate vg2_set cap_cmim w=11.5u l=11.5u   ; 0.2 pF, the set node alone is a pure capacitance
+xvg2_off vg2_gate en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1   ; minimum switch
+xvg2_filter vg2_set vg2 vss rppd w=0.5u l=58u b=0   ; 30 kOhm into the core's 0.49 pF, 11 MHz
 
 * REFERENCE CURRENT
 * The amplifier forces vmid across xreference, so Iref = VDD / (2 Rref) = 12.5 uA.
