@@ -8,7 +8,10 @@ import simrun  # noqa: E402
 
 BENCH = "bias_check"
 CURRENTS = {"ib_tail": 100e-6, "ib_cp": 21.3e-6, "ib_div1": 100e-6, "ib_div2": 100e-6, "ib_obuf": 100e-6}
-VOLTAGES = {"vmid": 12 / 24, "vl": 8 / 24, "vh": 16 / 24, "vg0": 13 / 24, "vg1": 17 / 24, "vg2": 22 / 24}
+VOLTAGES = {"vmid": 12 / 24, "vl": 8 / 24, "vh": 16 / 24, "vg0": 13 / 24, "vg1": 17 / 24, "vg2": None}
+# vg2 is vmid plus a diode's Vgs, not a share of VDD: its figure is the voltage at 1.2 V and its
+# range over the supplies and the temperature ends, which the top slice's oxide bounds.
+ABSOLUTE = {"vg2": 1.112}
 SUPPLIES = {"low": 1.14, "nominal": 1.2, "high": 1.26}
 ENABLE_TIME = 1e-6
 
@@ -122,7 +125,12 @@ def main():
         print(f"{pin}_ua = {nominal[pin] * 1e6:.2f}")
     for node, fraction in VOLTAGES.items():
         print(f"{node}_v = {nominal[node]:.4f}")
-        print(f"{node}_error_mv = {(nominal[node] - fraction * 1.2) * 1e3:.2f}")
+        expected = ABSOLUTE[node] if fraction is None else fraction * 1.2
+        print(f"{node}_error_mv = {(nominal[node] - expected) * 1e3:.2f}")
+    for node in ABSOLUTE:
+        found = [supply[suffix][node] for suffix in SUPPLIES] + [cold[node], hot[node]]
+        print(f"{node}_lowest_v = {min(found):.4f}")
+        print(f"{node}_highest_v = {max(found):.4f}")
     print(f"power_mw = {nominal['power'] * 1e3:.4f}")
     for pin in CURRENTS:
         print(f"{pin}_supply_change_pct = {(supply['high'][pin] - supply['low'][pin]) / nominal[pin] * 100:.2f}")
