@@ -33,7 +33,7 @@ Xpump vdd_pump 0 up upb dn dnb pump_out ib_pump trim0 trim1 bias_en cp
 
 * FILTER RESISTOR
 Vr1 r1_top 0 {r1_test}
-Xr1_replica r1_top 0 0 rppd w=2u l=61.65u b=0 ; as xr1 of the filter
+Xr1_replica r1_top 0 0 rppd w=2u l=67.85u b=0 ; as xr1 of the filter
 
 .control
 * VL
