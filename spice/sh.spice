@@ -8,20 +8,20 @@ xinvref refb ref vdd vss sg13g2_inv_1 ; 23 ps at 2 fF, tables/delay.csv
 xdelay1 refd1 ref vdd vss sg13g2_dlygate4sd3_1 ; 0.36 ns in our own run, the delay cells are not in the table
 xdelay2 refd2 refd1 vdd vss sg13g2_dlygate4sd2_1 ; 0.18 ns
 xdelay3 refd refd2 vdd vss sg13g2_dlygate4sd1_1 ; 0.13 ns, brings the pulse to about 0.6 ns
-xgate sampleb refb refd vdd vss sg13g2_nand2_2 ; drives 30 fF of PMOS switch and NMOS dummy gates
-xinvsample sample sampleb vdd vss sg13g2_inv_4 ; drives 30 fF of NMOS switch and PMOS dummy gates
+xgate sampleb refb refd vdd vss sg13g2_nand2_2 ; drives 60 fF of PMOS switch and NMOS dummy gates, the kit's largest nand2
+xinvsample sample sampleb vdd vss sg13g2_inv_8 ; drives 60 fF of NMOS switch and PMOS dummy gates
 
 * SAMPLING SWITCH
-xns in sample out vss sg13_lv_nmos w=12u l=0.13u ng=6 ; with the PMOS about 350 Ohm at vmid, 4 time constants of C_hold in series with C2 per pulse
-xps in sampleb out vdd sg13_lv_pmos w=24u l=0.13u ng=12 ; twice the NMOS for an even resistance over VL to VH
+xns in sample out vss sg13_lv_nmos w=24u l=0.13u ng=12 ; with the PMOS about 175 Ohm at vmid at typical and 1.5 kOhm at ss, 1.14 V, -40 C, where both devices are near threshold
+xps in sampleb out vdd sg13_lv_pmos w=48u l=0.13u ng=24 ; twice the NMOS for an even resistance over VL to VH
 
 * DUMMIES
 * Half-size shorted devices on each side, driven by the opposite phase, take up the channel
 * charge that the switch releases when it opens.
-xnd_in in sampleb in vss sg13_lv_nmos w=6u l=0.13u ng=3
-xpd_in in sample in vdd sg13_lv_pmos w=12u l=0.13u ng=6
-xnd_out out sampleb out vss sg13_lv_nmos w=6u l=0.13u ng=3
-xpd_out out sample out vdd sg13_lv_pmos w=12u l=0.13u ng=6
+xnd_in in sampleb in vss sg13_lv_nmos w=12u l=0.13u ng=6
+xpd_in in sample in vdd sg13_lv_pmos w=24u l=0.13u ng=12
+xnd_out out sampleb out vss sg13_lv_nmos w=12u l=0.13u ng=6
+xpd_out out sample out vdd sg13_lv_pmos w=24u l=0.13u ng=12
 
 * HOLD CAPACITOR
 xchold out vss cap_cmim w=18.2u l=18.2u ; 0.5 pF at 1.5 fF/um2
@@ -37,7 +37,7 @@ xnbot bottom preset vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ; about 220 Ohm, 3:8 
 
 * WIRES
 Cw_out_wire out vss 6f ; 60 um of Metal2 at 0.1 fF/um to the varactors
-Cw_sample_wire sample vss 3f ; 30 um from the drivers to the switch and dummies
-Cw_sampleb_wire sampleb vss 3f
+Cw_sample_wire sample vss 5f ; 50 um from the drivers to the switch and dummies
+Cw_sampleb_wire sampleb vss 5f
 
 .ends sh
