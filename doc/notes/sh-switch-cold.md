@@ -18,4 +18,4 @@ The switch and its dummies are twice as wide (24/48 um), and the pulse's inverte
 | Least phase margin (deg) | 49.94 | 52.32 |
 | Bandwidth (MHz) | 3.52 to 4.53 | 3.50 to 4.46 |
 
-Runs /work/runs/r1_model_slow and /work/runs/sh2_model_slowc (`--corner slow --at temp=-40`). The larger switch releases more charge as it opens, so the reference spur rises from -66.1 to -59.5 dBc at slow and from -70.5 to -63.0 dBc at typical (`signoff sim signoff/sarfwd.toml pump --corner slow,typical --samples 0 -j 2 --out /work/runs/sh2_pump`), still 17 dB inside the -42 dBc row. The static error (25.2 and 24.0 ps) does not move.
+Runs /work/runs/r1_model_slow and /work/runs/sh2_model_slowc (`--corner slow --at temp=-40`). The larger switch releases more charge as it opens. The reference spur rises from -66.1 to -59.5 dBc at slow and from -70.5 to -63.0 dBc at typical (`signoff sim signoff/sarfwd.toml pump --corner slow,typical --samples 0 -j 2 --out /work/runs/sh2_pump`, against /work/runs/vgs_pump, which also had R1 at 8.05 kOhm), still 17 dB inside the -42 dBc row. The static error (25.2 and 24.0 ps) does not move.
