@@ -194,7 +194,7 @@ make loop    # installs the Python packages, compiles the oscillator model, draw
 make test    # installs the Python packages, compiles the oscillator model and the logic for d_cosim, runs the tests
 ```
 
-`make gds` draws the core, `make pex` extracts it, and `make klvs` runs the kit's KLayout LVS on it and checks the varactors' rfmode. `make vco`, `make pump`, `make model`, `make cycles`, `make logic`, `make drift` and `make reset` run the other benches at typical, `make flow` runs the logic through the OpenROAD flow and draws doc/plots/logic_layout.png, `make noise` runs the noise bench at slow and draws doc/plots/phase_noise_slow.png, `make model` also draws the cold start at typical (doc/plots/start_typical.png), `make core` runs the drawn core's own sign-off, and `make signoff` runs both sign-offs. A hand run of a bench outside signoff (`python3 benches/vco.py`) simulates the schematic core, or the extracted one with SARFWD_EXTRACTED=1. The benches that run the model build the compiled oscillator and the logic's library themselves when a fresh clone lacks them. The tests lint the logic with `verilator --lint-only -Wall`, read and synthesise it with Yosys's read_slang, and run a short functional test of it in Icarus. `make crossings` runs the model, pump and vco benches at the crossings of the specification's ranges and at typical with rppd and rhigh at opposite ends of their spread, and the vco bench alone at typical, -40 °C and 1.26 V (outside CI), and writes doc/crossings.md. A hand run takes sheet resistances apart from the kit's res corner through SARFWD_SHEETS (for example `rppd=234 rhigh=1700`, in Ω/sq), which the hand header writes as .param lines after the kit's resistor library, because ngspice takes the last value of a parameter also in the models before it. CI (.ci/run) installs what it uses, runs `make test`, builds the GDS and the extracted netlist, runs `make klvs`, then runs `signoff run` on signoff/vco_core.toml and on signoff/sarfwd.toml, prints their CPU minutes, and fails on SIGNOFF FAIL or ERROR from either.
+`make gds` draws the core, `make pex` extracts it, and `make klvs` runs the kit's KLayout LVS on it and checks the varactors' rfmode. `make vco`, `make pump`, `make model`, `make cycles`, `make logic`, `make drift` and `make reset` run the other benches at typical, `make flow` runs the logic through the OpenROAD flow and draws doc/plots/logic_layout.png, `make noise` runs the noise bench at slow and draws doc/plots/phase_noise_slow.png, `make model` also draws the cold start at typical (doc/plots/start_typical.png), `make core` runs the drawn core's own sign-off, and `make signoff` runs both sign-offs. A hand run of a bench outside signoff (`python3 benches/vco.py`) simulates the schematic core, or the extracted one with SARFWD_EXTRACTED=1. The benches that run the model build the compiled oscillator and the logic's library themselves when a fresh clone lacks them. The tests lint the logic with `verilator --lint-only -Wall`, read and synthesise it with Yosys's read_slang, and run a short functional test of it in Icarus. `make crossings` runs the model, pump and vco benches at the crossings of the specification's ranges and at typical with rppd and rhigh at opposite ends of their spread, and the vco bench alone at -40 °C and 1.26 V at typical and at ss with wcs passives (outside CI), and writes doc/crossings.md. A hand run takes sheet resistances apart from the kit's res corner through SARFWD_SHEETS (for example `rppd=234 rhigh=1700`, in Ω/sq), which the hand header writes as .param lines after the kit's resistor library, because ngspice takes the last value of a parameter also in the models before it. CI (.ci/run) installs what it uses, runs `make test`, builds the GDS and the extracted netlist, runs `make klvs`, then runs `signoff run` on signoff/vco_core.toml and on signoff/sarfwd.toml, prints their CPU minutes, and fails on SIGNOFF FAIL or ERROR from either.
 
 ## Design notes
 
