@@ -68,11 +68,18 @@ def check(crossing, settings):
         raise ValueError(f"{crossing}: benches {settings['benches']} are not among {list(BENCHES)}")
 
 
-def environment(crossing, settings=None):
-    """The variables of a hand run at this crossing, on the extracted core."""
+def environment(crossing, bench, settings=None):
+    """The variables of a hand run of one bench at this crossing, on the extracted core.
+
+    Each bench gets a run root of its own, because a bench writes the decks of the fixtures it
+    imports under their own names (the model bench's pump fit under pump/), and two benches of
+    one crossing run side by side.
+    """
     settings = CROSSINGS[crossing] if settings is None else settings
     check(crossing, settings)
-    variables = dict(os.environ, SARFWD_HAND_ROOT=str(RUNS / crossing), SARFWD_JOBS="4", SARFWD_EXTRACTED="1",
+    if bench not in BENCHES:
+        raise ValueError(f"{crossing}: bench {bench!r} is not among {list(BENCHES)}")
+    variables = dict(os.environ, SARFWD_HAND_ROOT=str(RUNS / crossing / bench), SARFWD_JOBS="4", SARFWD_EXTRACTED="1",
                      SIGNOFF_CORNER=crossing,
                      SIGNOFF_PROCESS=settings["process"], SIGNOFF_VDD=str(settings["vdd"]),
                      SIGNOFF_TEMP=str(settings["temp"]), SIGNOFF_RES=settings["res"],
@@ -83,9 +90,9 @@ def environment(crossing, settings=None):
 
 
 def run(crossing, bench):
-    folder = RUNS / crossing
+    folder = RUNS / crossing / bench
     started = time.time()
-    done = subprocess.run([sys.executable, BENCHES[bench]], cwd=ROOT, env=environment(crossing),
+    done = subprocess.run([sys.executable, BENCHES[bench]], cwd=ROOT, env=environment(crossing, bench),
                           capture_output=True, text=True)
     figures = {}
     for line in done.stdout.splitlines():
@@ -120,7 +127,8 @@ def write(results, output=OUTPUT):
         "ends of their spread, and at the cold and high-supply points of device stress. These runs are",
         "not part of CI. The oscillator core is its extraction from the layout (make pex, capacitance",
         "only), and every other block is its schematic with estimated wire loads. Each run's decks and",
-        "logs are in build/crossings/CROSSING/BENCH.",
+        "logs are in build/crossings/CROSSING/BENCH/BENCH, and those of the fixtures that a bench",
+        "imports (the model bench's pump fit) in folders of their own beside it.",
         "",
         "| Crossing | Process | VDD (V) | Temperature (C) | Resistors | Capacitors | Benches |",
         "|---|---|---|---|---|---|---|",

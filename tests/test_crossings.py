@@ -9,7 +9,7 @@ MODELS = simrun.KIT_MODELS / "models"
 
 
 def hand_header(monkeypatch, folder, crossing):
-    for name, value in crossings.environment(crossing).items():
+    for name, value in crossings.environment(crossing, "model").items():
         monkeypatch.setenv(name, value)
     # the schematic core keeps the test free of make pex
     monkeypatch.delenv("SARFWD_EXTRACTED")
@@ -52,14 +52,26 @@ def test_each_crossing_with_its_benches():
 def test_a_crossing_with_an_unknown_setting_fails(change):
     settings = dict(crossings.CROSSINGS["rppd_low_rhigh_high"], **change)
     with pytest.raises(ValueError):
-        crossings.environment("trial", settings)
+        crossings.environment("trial", "model", settings)
+
+
+def test_benches_of_one_crossing_run_in_folders_apart():
+    # the model bench writes its pump fit's decks under pump/, beside a pump bench of its own
+    roots = {bench: crossings.environment("slow_cold", bench)["SARFWD_HAND_ROOT"] for bench in crossings.BENCHES}
+    assert len(set(roots.values())) == len(crossings.BENCHES)
+    assert roots["model"].endswith("slow_cold/model") and roots["pump"].endswith("slow_cold/pump")
+
+
+def test_an_unknown_bench_fails():
+    with pytest.raises(ValueError, match="bench"):
+        crossings.environment("slow_cold", "loop")
 
 
 def test_a_crossing_without_its_supply_fails():
     settings = dict(crossings.CROSSINGS["slow_cold"])
     del settings["vdd"]
     with pytest.raises(ValueError, match="missing"):
-        crossings.environment("trial", settings)
+        crossings.environment("trial", "model", settings)
 
 
 # HAND HEADER
