@@ -1,5 +1,6 @@
 import json
 import sys
+import tomllib
 from dataclasses import asdict, replace
 from pathlib import Path
 
@@ -85,6 +86,28 @@ def loop_cases(oscillator, bands, pump_fit, network, c_hold, loads, vdd, filter_
     return cases
 
 
+LIMITS = ROOT / "signoff" / "sarfwd.limits.toml"
+
+
+def at_point(corner, limits=LIMITS):
+    """True when signoff runs this corner at a temperature other than its own, for the rows with
+    at = {temp = ...} (the loop's bandwidth and phase margin at the temperature ends).
+
+    Those rows read only the loop cases, so the cold start is left to the corners themselves. A
+    corner that the limits do not name (a hand run, a crossing) is never an at-point, and a named
+    corner without a temperature fails.
+    """
+    if not simrun.under_signoff():
+        return False
+    corners = {entry["name"]: entry for entry in tomllib.loads(Path(limits).read_text())["corner"]}
+    if corner["name"] not in corners:
+        return False
+    own = corners[corner["name"]].get("temp")
+    if own is None:
+        raise ValueError(f"corner {corner['name']} has no temperature in {limits}")
+    return abs(float(own) - float(corner["temp"])) > 1e-6
+
+
 def main():
     corner = simrun.corner()
     vdd = corner["vdd"]
@@ -100,8 +123,11 @@ def main():
         pump_fit = pump.loop_fits(vdd)
         network = fits.filter_network(BENCH, vdd)
         c_hold = fits.hold_capacitance(BENCH, vdd)
-        thresholds = fits.window_thresholds(BENCH, vdd)
-        phase_window = fits.pwin_fit(BENCH, vdd)
+        # the temperature ends' rows read the loop cases alone (the design review's K5)
+        cold_start = not at_point(corner)
+        if cold_start:
+            thresholds = fits.window_thresholds(BENCH, vdd)
+            phase_window = fits.pwin_fit(BENCH, vdd)
         chain = bank["chain"]
 
         # varactor loads of the loop cases and of the cold start's lock point, in one deck
@@ -122,12 +148,13 @@ def main():
 
         # COLD START
         # The logic runs the same fits, at the nominal duty, through d_cosim.
-        model = cosim.assemble_model(oscillator, bank, pump_fit, network, c_hold, thresholds, phase_window,
-                                     measured[(int(lock_code), float(lock_vtune))], vdd,
-                                     fits.at_vtune(filter_loads, vdd, lock_vtune))
-        fit_minutes = simrun.cpu_minutes()
-        start, trace, written = coldstart.cold_start(BENCH, model)
-        start_minutes = simrun.cpu_minutes() - fit_minutes
+        if cold_start:
+            model = cosim.assemble_model(oscillator, bank, pump_fit, network, c_hold, thresholds, phase_window,
+                                         measured[(int(lock_code), float(lock_vtune))], vdd,
+                                         fits.at_vtune(filter_loads, vdd, lock_vtune))
+            fit_minutes = simrun.cpu_minutes()
+            start, trace, written = coldstart.cold_start(BENCH, model)
+            start_minutes = simrun.cpu_minutes() - fit_minutes
     except (simrun.SimulationError, ValueError, KeyError, OSError) as error:
         if isinstance(error, fits.BankFitError):
             print(f"fit_bank_residual_mhz = {error.worst_hz / 1e6:.4g}", flush=True)
@@ -158,8 +185,9 @@ def main():
     for duty in DUTIES:
         say(f"fit_sample_open_ns_d{duty * 100:.0f}", pump_fit["sample_open_s"][duty] * 1e9)
         say(f"fit_sample_width_ns_d{duty * 100:.0f}", pump_fit["sample_width_s"][duty] * 1e9)
-    for key, value in thresholds.items():
-        say(f"fit_window_{key}_v", value)
+    if cold_start:
+        for key, value in thresholds.items():
+            say(f"fit_window_{key}_v", value)
     say("fit_bank_residual_mhz", bank["residual_hz"] / 1e6)
     say("fit_bank_full_code", bank["lock_code"])
     say("fit_bank_gain_code", oscillator.gain_code)
@@ -197,23 +225,26 @@ def main():
         say(f"bw_mhz_max_{label}", max(case[f"bw_{label}"] for case in cases) / 1e6)
 
     # COLD START FITS AND FIGURES
-    for name in ("fit_lock_vtune_v", "fit_kvco_lock_mhz_per_v", "fit_icp_ua", "fit_mismatch_pct",
-                 "fit_overlap_current_pct", "fit_filter_load_ff", "fit_switch_ohm", "fit_sample_delay_ns", "fit_sample_width_ns", "fit_pfd_reset_delay_ns", "fit_pwin_late_ns",
-                 "fit_pwin_early_ns", "fit_pwin_flag_delay_ns", "fit_vtune_load_ff"):
-        say(name, model.figures[name], 5)
-    for name, value in start.items():
-        say(name, value)
-    say("start_cpu_minutes", start_minutes, 3)
-    say("cpu_minutes", simrun.cpu_minutes(), 3)
     folder = simrun.workdir(BENCH)
-    (folder / "model.json").write_text(json.dumps({
-        "corner": corner, "cases": [{**{key: case[key] for key in ("code", "extreme", "vtune", "duty", "bw", "pm",
-                                                                   "bw_icp80", "bw_icp120")},
-                                     "parameters": asdict(case["parameters"])} for case in cases]}, indent=1))
-    coldstart.save_trace(trace, folder / "start_trace.npz", written)
-    (folder / "start.json").write_text(json.dumps({"corner": corner["name"], **start, **model.figures}, indent=1))
-    lines.append(f"note: cold start on {corner['name']} from 0 V, CONTROL written with enable, track_enable and "
-                 f"the untrimmed pump; every block behavioural with this bench's fits, the logic through d_cosim")
+    cases_json = [{**{key: case[key] for key in ("code", "extreme", "vtune", "duty", "bw", "pm", "bw_icp80", "bw_icp120")},
+                   "parameters": asdict(case["parameters"])} for case in cases]
+    (folder / "model.json").write_text(json.dumps({"corner": corner, "cases": cases_json}, indent=1))
+    if cold_start:
+        for name in ("fit_lock_vtune_v", "fit_kvco_lock_mhz_per_v", "fit_icp_ua", "fit_mismatch_pct",
+                     "fit_overlap_current_pct", "fit_filter_load_ff", "fit_switch_ohm", "fit_sample_delay_ns", "fit_sample_width_ns", "fit_pfd_reset_delay_ns", "fit_pwin_late_ns",
+                     "fit_pwin_early_ns", "fit_pwin_flag_delay_ns", "fit_vtune_load_ff"):
+            say(name, model.figures[name], 5)
+        for name, value in start.items():
+            say(name, value)
+        say("start_cpu_minutes", start_minutes, 3)
+        coldstart.save_trace(trace, folder / "start_trace.npz", written)
+        (folder / "start.json").write_text(json.dumps({"corner": corner["name"], **start, **model.figures}, indent=1))
+        lines.append(f"note: cold start on {corner['name']} from 0 V, CONTROL written with enable, track_enable and "
+                     f"the untrimmed pump; every block behavioural with this bench's fits, the logic through d_cosim")
+    else:
+        lines.append(f"note: {corner['name']} at {corner['temp']:g} C runs the loop cases alone; the cold start "
+                     f"binds at the corners themselves")
+    say("cpu_minutes", simrun.cpu_minutes(), 3)
     print("\n".join(lines))
 
 

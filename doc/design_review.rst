@@ -12,7 +12,14 @@ F8 come from a review of the first closed loop, which read every netlist and
 bench and ran one preset case of its own. G1 to G7 come from a review of the
 drawn core and the logic, which ran a clean-clone sign-off of its own. H1 to H7
 come from a review of the room made in CI, which ran the pump's balance deck
-with a current probe at its output.
+with a current probe at its output. I1 to I5 come from a review of the
+finished specification, which ran the model bench at the temperature ends and
+with rhigh and rppd at opposite ends of their spread, and K1, K2, K3 and K5
+from a review of the plan for the temperature range, which ran one varactor of
+the top slice and the tail diode's Vgs; their runs are the clean-clone
+sign-off run of 8a1b615 and `make crossings` on the design of commit 7512e5d.
+The findings on the sampling instant and the noise budget (I6, J1 to J5, K4)
+come with the timing bench and are not listed yet.
 
 .. list-table::
    :header-rows: 1
@@ -377,6 +384,115 @@ with a current probe at its output.
      - The pump bench integrates the channel current of the output switches
        over each reference period.
      - tests/test_pump.py with a known charge on each side (closed)
+   * - I1
+     - At typical process, 1.2 V and -40 °C the model bench gave 2.80 to 4.40
+       MHz, 12 of 72 cases below 3.0, because rhigh's -2300 ppm/K in the
+       pump's reference took Icp down by 9 to 10% where Kvco is lowest. The
+       signed-off corners pair cold with ff and bcs and hid it.
+     - serious
+     - The pump mirrors the tail's reference, the tail diode's Vgs across
+       rppd, so Icp·R1 follows that Vgs and a ratio of two rppd resistors
+       (doc/notes/pump-reference-like-resistors.md); the varactor gate biases
+       come from generators of their own (doc/notes/vco-kvco-cold.md); R1 went
+       to 8.86 kOhm and the hold switch is twice as wide
+       (doc/notes/loop-temperature-range.md, doc/notes/sh-switch-cold.md).
+     - loop_bandwidth_cold, phase_margin_cold (model bench at -40 °C at
+       typical and slow), loop_bandwidth_hot, phase_margin_hot (125 °C at
+       typical and fast): 3.38 to 4.58 MHz and at least 56.5° at typical and -40 °C, 3.50 to 4.46 MHz and 52.3° at slow and -40 °C, 3.58 to 4.68 MHz and 56.1° at typical and 125 °C, 3.32 to 4.22 MHz and 57.4° at fast and 125 °C, in the clean-clone run of 8a1b615 (closed)
+   * - I2
+     - The pump's reference made the loop gain follow rhigh against rppd,
+       which the kit draws from independent statistics (σ 8.3% and 3.3%).
+       With rhigh at 1700 Ω/sq and rppd at 234 Ω/sq at typical: 2.63 to 3.99
+       MHz.
+     - serious
+     - Icp and R1 from one resistor type: the pump's reference is a Vgs
+       across rppd, R1 is rppd.
+     - make crossings at typical with rppd and rhigh at opposite ends of
+       their spread: 3.38 to 4.68 MHz with rppd at 234 and rhigh at 1700 Ω/sq, 3.74 to 4.64 MHz with rppd at 286 and rhigh at 1020 Ω/sq (closed)
+   * - I3
+     - At ss, 1.14 V and -40 °C the model bench gave 2.08 to 4.46 MHz with
+       its bank fit's limit raised, and within each code the bandwidth
+       spanned a ratio of 1.89 to 1.90 across the window, wider than the
+       limits' 1.83. The pending row and the README still quoted a figure of
+       the design before.
+     - serious
+     - vg2 is vmid plus an NMOS diode's Vgs near its zero-temperature-
+       coefficient current, so the top slice's step follows the threshold
+       within the gate stress's room; vg0 and vg1 keep the string's ratios,
+       and a detector lowers them at ff and 125 °C alone
+       (doc/notes/vco-kvco-cold.md). The bank fit has its second swing term
+       (K3). A loop gain set by the logic was not built; the note on the loop
+       over the temperature range says what it would add.
+     - loop_bandwidth_cold at slow: 3.50 to 4.46 MHz, phase margin at least 52.3°, in the clean-clone run of 8a1b615, and the same at the crossing; the slow_cold crossing of
+       make crossings (closed)
+   * - I4
+     - At ss, 1.14 V, 125 °C with bcs passives Icp rose 43% (490/534 µA at
+       VH), the mismatch reached 8.5% and the delivered charge fell to 0.73
+       at VL.
+     - moderate
+     - The mend of I1 and I2: Icp follows the tail's Vgs across rppd.
+     - make crossings, pump bench at ss with bcs passives: up and dn 422 and 452 µA at VH, 7.0% apart, delivered charge 0.795 to 0.974 from 25 to 200 ps, bandwidth 3.03 to 3.71 MHz (closed
+       for the current's rise; the delivered charge stays below the design
+       review's 0.95, see pump_delivered_charge in signoff/pending)
+   * - I5
+     - The drift bench kept the pump fitted at 27 °C while the ramp moved its
+       current by 27%.
+     - moderate
+     - The logic runs' pump takes a gain that follows temperature, fitted
+       from the pump's gain runs at -40, 27 and 125 °C
+       (doc/notes/drift-pump-temperature.md).
+     - drift bench at typical: fit_tci1, fit_tci2 and fit_pump_residual_pct
+       printed, no slip, search or drop of lock over the ramp (fit_tci1 0.0452, fit_tci2 -0.0261, fit_pump_residual_pct 1.38, one bank step, in the clean-clone run of 8a1b615); tests
+       of the pump's temp pin in tests/test_loop_deck.py (closed)
+   * - K1
+     - Gate biases that follow the threshold had no room in the cold: the
+       top slice's step sat 0.15 V below VH at ss and -40 °C, and tracking it
+       would need vg2 at 1.23 V, 1.38 V of oxide stress at 1.26 V.
+     - serious
+     - vg2 follows the threshold only through one diode near its zero-
+       temperature-coefficient current, three widths tried (2.2, 2.3 and 2.9
+       µm) and 2.4 µm kept; vg0 and vg1 keep their ratios and move only at ff
+       and 125 °C (doc/notes/vco-kvco-cold.md).
+     - vco bench at the corners, rows met; make crossings at typical, -40 °C,
+       1.26 V: 1.309 V; at ss, -40 °C, 1.26 V: 1.340 V (open: stress
+       above 1.32 V at ss, -40 °C, 1.26 V, see vco_gate_stress_ss_cold_high_supply
+       in signoff/pending)
+   * - K2
+     - One resistor type for Icp·R1 reopens the crossings of passives
+       against transistors, because Kvco follows rppd through the tail's
+       current (d ln Kvco / d ln I_tail about -0.5).
+     - serious
+     - An amplitude loop on the oscillator's tail was built and run, and held
+       Kvco's dependence on rppd to 0.09 or less, but the core's tail filter
+       made it too slow for the benches' transients and for start-up, so it
+       was not taken (doc/notes/vco-amplitude-loop.md). The pump's reference
+       took the tail's Vgs across rppd, so Icp rises where the tail and Kvco
+       move the other way.
+     - make crossings at ss with bcs passives and ff with wcs passives:
+       3.03 to 3.71 MHz and 3.77 to 5.37 MHz; Kvco against rppd from the two rppd crossings: d ln Kvco / d ln R of -0.02, +0.36 and +0.78 at VL, vmid and VH
+       (open, see kvco_rppd and crossings_loop_bandwidth in signoff/pending)
+   * - K3
+     - The slow row at -40 °C ran where the model bench stopped on the bank
+       fit (3.25 MHz miss against 3 MHz).
+     - serious
+     - The bank fit has a second swing term and bit 3's own weight, in the
+       fit, the behavioural oscillator and the Verilog-A model; a stopped
+       fit prints its worst miss and writes its points
+       (doc/notes/model-bank-swing.md).
+     - model bench at slow and -40 °C, fit_bank_residual_mhz 1.94 MHz (3 MHz allowed) in the clean-clone run of 8a1b615;
+       tests/test_fits.py (closed at the corners and temperature ends; at ff,
+       1.14 V and 125 °C with bcs passives the fit stops on a measurement of
+       the oscillator that ends before its gate bias settles, see
+       vco_gate_bias_settling in signoff/pending)
+   * - K5
+     - Four model runs, a fault on the pump bench and more vco runs would take
+       CI from 119 to about 153 CPU minutes.
+     - moderate
+     - The temperature ends run the model bench alone, and there it leaves out
+       the cold start, whose rows bind at the corners; no fault was added to
+       the pump bench.
+     - README ledger from the clean-clone run of 8a1b615: @CPU@ CPU minutes
+       (closed)
 
 Planted faults
 --------------
@@ -403,13 +519,13 @@ named in the README.
      - circuit, moves a row of the model
      - The pump's input diode is drawn with 10 fingers instead of 5, so Icp
        halves.
-     - loop_bandwidth, through the model bench's pump fit (1.79 to 2.77 MHz
+     - loop_bandwidth, through the model bench's pump fit (1.88 to 2.50 MHz
        over every case at the three corners)
    * - obuf_second_tail
      - circuit, block bench
      - The output buffer's second tail is written with m=3 instead of m=30,
        so its current falls to a tenth.
-     - output_swing, through the vco bench (77.3 to 104.6 mV over the three
+     - output_swing, through the vco bench (77.5 to 104.8 mV over the three
        corners against at least 300, while range and overlap stay met)
    * - logic_trial_bit
      - logic

@@ -238,3 +238,52 @@ def test_a_stopped_bank_fit_prints_its_worst_miss(monkeypatch, capsys):
     printed = capsys.readouterr()
     assert printed.out.splitlines() == ["fit_bank_residual_mhz = 3.25"]
     assert "misses code 0 at 0.760 V by 3.25 MHz" in printed.err
+
+
+# AT-POINTS OF THE TEMPERATURE ENDS
+
+LIMITS_TEXT = """
+[[corner]]
+name = "typical"
+temp = 27
+[[corner]]
+name = "fast"
+temp = -40
+[[corner]]
+name = "nokit_corner"
+"""
+
+
+def at_point_of(tmp_path, monkeypatch, name, temp):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS_TEXT)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    return model_bench.at_point({"name": name, "temp": temp}, limits)
+
+
+def test_a_corner_at_another_temperature_is_an_at_point(tmp_path, monkeypatch):
+    assert at_point_of(tmp_path, monkeypatch, "typical", -40.0)
+    assert at_point_of(tmp_path, monkeypatch, "typical", 125.0)
+    assert at_point_of(tmp_path, monkeypatch, "fast", 125.0)
+
+
+def test_a_corner_at_its_own_temperature_runs_the_cold_start(tmp_path, monkeypatch):
+    assert not at_point_of(tmp_path, monkeypatch, "typical", 27.0)
+    assert not at_point_of(tmp_path, monkeypatch, "fast", -40.0)
+
+
+def test_a_hand_run_or_a_crossing_is_never_an_at_point(tmp_path, monkeypatch):
+    assert not at_point_of(tmp_path, monkeypatch, "slow_cold", -40.0)
+    monkeypatch.delenv("SIGNOFF_HEADER")
+    assert not model_bench.at_point({"name": "typical", "temp": -40.0}, tmp_path / "limits.toml")
+
+
+def test_a_named_corner_without_a_temperature_fails(tmp_path, monkeypatch):
+    with pytest.raises(ValueError, match="no temperature"):
+        at_point_of(tmp_path, monkeypatch, "nokit_corner", 27.0)
+
+
+def test_the_limits_name_the_three_corners_at_their_temperatures():
+    import tomllib
+    corners = {entry["name"]: entry["temp"] for entry in tomllib.loads(model_bench.LIMITS.read_text())["corner"]}
+    assert corners == {"typical": 27, "slow": 125, "fast": -40}

@@ -25,7 +25,7 @@ sarfwd is the forwarded-clock PLL of a die-to-die link in IHP SG13G2. It makes t
 
 ## Results
 
-Figures from one run of .ci/run on a clean clone of main at commit 59bb3ba (`signoff run` on signoff/vco_core.toml and on signoff/sarfwd.toml, no decks shared between benches). The oscillator core is its extraction from the layout, capacitance only, and every other block is its schematic with estimated wire loads. The vco, pump and cycles benches are transistor runs. The model bench fits the loop model at each corner from short transistor runs and judges bandwidth and phase margin with the sampled loop of model/loop.py, whose pump gain is the charge the pump delivers per unit of phase error. The loop bench is the settling run with the oscillator and dividers behavioural (fitted at the corner), followed by the model's own runs of the same step. The model bench also runs a cold start with its own fits and the logic through d_cosim and Verilator, the logic and drift benches run the model fitted at typical with the logic, and the reset bench runs the logic in Icarus. The noise bench estimates random jitter at slow from impulse sensitivities and .noise through the sampled loop, and the flow bench places and routes the logic through OpenROAD-flow-scripts and times it at the slow and fast corners. The limits are the specification's.
+Figures from one run of .ci/run on a clean clone of main at commit 8a1b615 (`signoff run` on signoff/vco_core.toml and on signoff/sarfwd.toml, no decks shared between benches). The oscillator core is its extraction from the layout, capacitance only, and every other block is its schematic with estimated wire loads. The vco, pump and cycles benches are transistor runs. The model bench fits the loop model at each corner from short transistor runs and judges bandwidth and phase margin with the sampled loop of model/loop.py, whose pump gain is the charge the pump delivers per unit of phase error. The loop bench is the settling run with the oscillator and dividers behavioural (fitted at the corner), followed by the model's own runs of the same step. The model bench also runs a cold start with its own fits and the logic through d_cosim and Verilator, the logic and drift benches run the model fitted at typical with the logic, and the reset bench runs the logic in Icarus. The noise bench estimates random jitter at slow from impulse sensitivities and .noise through the sampled loop, and the flow bench places and routes the logic through OpenROAD-flow-scripts and times it at the slow and fast corners. The limits are the specification's.
 
 The drawn core alone (signoff/vco_core.toml, SIGNOFF PASS):
 
@@ -34,66 +34,68 @@ The drawn core alone (signoff/vco_core.toml, SIGNOFF PASS):
 | drc | errors in the kit's KLayout deck (density rules are not run on this cell, antenna rules are not run) | 0 | 0 | | |
 | lvs | Magic and Netgen against spice/vco_core.spice | match | 69 devices and 15 ports match | | |
 | klvs (own check, `make klvs`) | the kit's KLayout LVS: MOS fingers at rfmode=1 / rfmode=0, against the schematic | equal | 12 / 172, equal | | |
-| core_range | least of 1 - f_low/5.85 GHz and f_high/6.15 GHz - 1 (%) | at least 0 | 5.51 | 3.57 | 3.61 |
-| core_range_margin (stretch) | the same | at least 3 | 5.51 | 3.57 | 3.61 |
+| core_range | least of 1 - f_low/5.85 GHz and f_high/6.15 GHz - 1 (%) | at least 0 | 5.47 | 3.47 | 3.61 |
+| core_range_margin (stretch) | the same | at least 3 | 5.47 | 3.47 | 3.61 |
 | fault | bank vias stopped at Metal4 (tests/faults/vco_core_bank_via.patch) | caught | caught by lvs | | |
 
 The cell is 120 by 113 µm (13,574 µm² from the LVS check). Each tank node carries 49.7 fF (tp) and 50.1 fF (tn) of extracted wiring capacitance, of which 4.3 fF lies between tp and tn, and the route outside the cell adds an estimated 12 fF a side (spice/tank_route.spice).
 
-The whole PLL (signoff/sarfwd.toml, SIGNOFF PASS):
+The whole PLL (signoff/sarfwd.toml, SIGNOFF OPEN: every row met but the two sampling rows, whose timing bench is not built yet):
 
 | Row | Figure | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|---|
-| range_low | lowest frequency in the window (GHz) | at most 5.85 | 5.465 | 5.296 | 5.635 | vco |
-| range_high | highest frequency in the window (GHz) | at least 6.15 | 6.489 | 6.370 | 6.586 | vco |
-| band_overlap | least overlap of adjacent bands (% of step) | at least 30 | 81.1 | 59.9 | 90.5 | vco |
+| range_low | lowest frequency in the window (GHz) | at most 5.85 | 5.465 | 5.295 | 5.635 | vco |
+| range_high | highest frequency in the window (GHz) | at least 6.15 | 6.483 | 6.362 | 6.586 | vco |
+| band_overlap | least overlap of adjacent bands (% of step) | at least 30 | 72.2 | 44.3 | 83.9 | vco |
 | output_swing | least differential swing at the buffer (mV) | at least 300 | 533 | 407 | 638 | vco |
-| device_stress (stretch) | largest thin-oxide voltage, window and pump limits (V) | at most 1.32 | 1.252 | 1.191 | 1.309 | vco |
-| loop_bandwidth | closed-loop bandwidth, every covering band, Kvco extreme and duty (MHz) | 3.0 to 5.5 | 3.28 to 4.71 | 3.64 to 5.26 | 3.16 to 4.25 | model |
-| phase_margin | least phase margin over the same cases (deg) | at least 50 | 57.2 | 54.0 | 57.6 | model |
-| lock_time, lock_time_corners (stretch) | CONTROL write with enable to the lock flag, band search included (µs) | at most 10 | 6.35 | 6.27 | 6.14 | model |
+| device_stress (stretch) | largest thin-oxide voltage, window and pump limits (V) | at most 1.32 | 1.266 | 1.234 | 1.297 | vco |
+| loop_bandwidth | closed-loop bandwidth, every covering band, Kvco extreme and duty (MHz) | 3.0 to 5.5 | 3.60 to 4.64 | 3.89 to 4.56 | 3.38 to 4.62 | model |
+| loop_bandwidth_cold, loop_bandwidth_hot | the same at -40 °C at typical and slow, and at 125 °C at typical and fast (MHz) | 3.0 to 5.5 | 3.38 to 4.58 (-40 °C), 3.58 to 4.68 (125 °C) | 3.50 to 4.46 (-40 °C) | 3.32 to 4.22 (125 °C) | model |
+| phase_margin | least phase margin over the same cases (deg) | at least 50 | 56.4 | 54.6 | 57.4 | model |
+| phase_margin_cold, phase_margin_hot | the same at those temperature ends (deg) | at least 50 | 56.5 (-40 °C), 56.1 (125 °C) | 52.3 (-40 °C) | 57.4 (125 °C) | model |
+| lock_time, lock_time_corners (stretch) | CONTROL write with enable to the lock flag, band search included (µs) | at most 10 | 6.22 | 6.14 | 6.39 | model |
 | drift_slips, drift_searches, drift_lock_drops | cycle slips, searches started and falls of lock over the 200 µs ramp from 125 to -40 °C | 0 | 0, 0, 0 | | | drift |
 | drift_band_steps (stretch) | bank steps over that ramp | at least 1 | 1 | | | drift |
-| reference_spur | spur from the tone on vtune, worst of 40, 50 and 60% duty (dBc) | at most -42 | -70.4 | -66.1 | -73.6 | pump |
-| static_phase_error | worst of VL, vmid, VH (ps) | at most 150 | 24.0 | 26.5 | 29.1 | pump |
-| static_phase_error_mismatch | 20 fixed-seed samples at typical (ps) | at most 150 | 6.5 to 37.7 | | | pump |
-| lock_typical, lock_corners | residual offset, last 20 cycles (ps) | at most 150 | 19.6 | 11.1 | 28.8 | loop |
-| lock_typical_ripple, lock_corners_ripple | peak-to-peak, last 20 cycles (ps) | at most 10 | 1.03 | 1.25 | 0.60 | loop |
-| model_agreement | largest difference of each model's and the settling run's phase error, share of the step, behavioural / sampled (%) | at most 20 | 3.0 / 7.0 | 8.3 / 12.3 | 2.0 / 11.3 | loop |
-| loop_bandwidth_settling (stretch) | loop.py's bandwidth with one loop-gain factor fitted to the settling run (MHz) | 3.0 to 5.5 | 4.27 | 4.29 | 3.96 | loop |
+| reference_spur | spur from the tone on vtune, worst of 40, 50 and 60% duty (dBc) | at most -42 | -63.0 | -59.5 | -65.4 | pump |
+| static_phase_error | worst of VL, vmid, VH (ps) | at most 150 | 24.0 | 25.2 | 30.8 | pump |
+| static_phase_error_mismatch | 20 fixed-seed samples at typical (ps) | at most 150 | 7.4 to 45.2 | | | pump |
+| lock_typical, lock_corners | residual offset, last 20 cycles (ps) | at most 150 | 19.4 | 11.4 | 30.9 | loop |
+| lock_typical_ripple, lock_corners_ripple | peak-to-peak, last 20 cycles (ps) | at most 10 | 0.87 | 1.13 | 0.75 | loop |
+| model_agreement | largest difference of each model's and the settling run's phase error, share of the step, behavioural / sampled (%) | at most 20 | 4.9 / 5.4 | 12.0 / 13.7 | 3.2 / 10.1 | loop |
+| loop_bandwidth_settling (stretch) | loop.py's bandwidth with one loop-gain factor fitted to the settling run (MHz) | 3.0 to 5.5 | 4.23 | 3.83 | 4.22 | loop |
 | lock_typical_count, lock_corners_count | cycles per fb period, difference from 24 | 0 | 0 | 0 | 0 | cycles |
-| lock_typical_correction, lock_corners_correction | C1 move against the starting error (mV) | at least 1 | 3.40 | 1.95 | 4.86 | cycles |
-| power, power_corners (stretch) | supply power in lock, analog top (mW) | at most 30 | 11.9 | 9.5 | 15.0 | cycles |
+| lock_typical_correction, lock_corners_correction | C1 move against the starting error (mV) | at least 1 | 3.58 | 1.84 | 5.19 | cycles |
+| power, power_corners (stretch) | supply power in lock, analog top (mW) | at most 30 | 12.0 | 9.5 | 15.0 | cycles |
 | logic_bench | failed checks of the logic bench | 0 | 0 | | | logic |
 | logic_cases | cases run | at least 5 | 11 | | | logic |
 | logic_reset | outputs unknown after reset | 0 | 0 | | | reset |
 | logic_setup_slack | worst setup slack of the slow and the fast corner, routed, 5% derate, 300 MHz (ns) | at least 0 | 0.125 | | | flow |
 | logic_hold_slack | worst hold slack of the slow and the fast corner, routed, 5% derate (ns) | at least 0 | 0.125 | | | flow |
 | logic_route | detailed-route violations | 0 | 0 | | | flow |
-| jitter, jitter_stretch (stretch) | rms jitter from 100 kHz to 100 MHz, reference noise excluded, estimated from .noise and impulse sensitivities (ps) | at most 1.5 (stretch 1.2) | | 0.3745 | | noise |
+| jitter, jitter_stretch (stretch) | rms jitter from 100 kHz to 100 MHz, reference noise excluded, estimated from .noise and impulse sensitivities (ps) | at most 1.5 (stretch 1.2) | | 0.3697 | | noise |
 
-Every drift row binds at typical, where the specification defines the ramp, so the drift bench runs there alone. The jitter rows bind at slow, so the noise bench runs there alone, and the flow bench times its own slow and fast corners in one run.
+The temperature-end rows run the model bench at the other end of the temperature range from each corner's own: typical at -40 and 125 °C, slow at -40 °C and fast at 125 °C. The sampling rows (sample_after_pump and sample_before_edge) are not built yet and stand in signoff/pending. Every drift row binds at typical, where the specification defines the ramp, so the drift bench runs there alone. The jitter rows bind at slow, so the noise bench runs there alone, and the flow bench times its own slow and fast corners in one run.
 
 Other figures of the same run:
 
 | Figure | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|
-| Worst miss of the bank fit inside the window (MHz) | 1.83 | 2.66 | 1.35 | model |
-| Search end code, and vtune in lock, on a cold start | 13, 0.618 V | 9, 0.656 V | 17, 0.426 V | model |
-| Untrimmed pump DC current up / down at vmid (µA) | 354 / 353 | 340 / 353 | 399 / 385 | model |
-| Delivered gain up / down at vmid, 50 and 200 ps (µA) | 351 / 337 | 335 / 329 | 388 / 373 | model |
-| Delivered charge over DC current, 25 to 200 ps, VL, vmid and VH | 0.923 to 1.020 | 0.865 to 1.004 | 0.933 to 1.017 | pump |
-| The same at 1 ns | 0.912 to 0.975 | 0.796 to 0.948 | 0.919 to 0.975 | pump |
-| Loop-gain factor of the settling run against the sampled model | 0.999 | 0.907 | 1.025 | loop |
+| Worst miss of the bank fit inside the window (MHz) | 1.24 | 1.39 | 1.13 | model |
+| Search end code, and vtune at the lock flag, on a cold start | 13, 0.604 V | 8, 0.357 V (0.40 V at 12.5 µs) | 18, 0.702 V | model |
+| Untrimmed pump DC current up / down at vmid (µA) | 355 / 354 | 332 / 344 | 384 / 369 | model |
+| Delivered gain up / down at vmid, 50 and 200 ps (µA) | 353 / 339 | 328 / 321 | 374 / 359 | model |
+| Delivered charge over DC current, 25 to 200 ps, VL, vmid and VH | 0.924 to 1.021 | 0.867 to 1.009 | 0.934 to 1.020 | pump |
+| The same at 1 ns | 0.916 to 0.976 | 0.812 to 0.952 | 0.920 to 0.977 | pump |
+| Loop-gain factor of the settling run against the sampled model | 0.990 | 0.906 | 1.006 | loop |
 | PFD overlap of up and dn in lock (ns) | 0.48 | 0.66 | 0.34 | model |
 | Phase window threshold, fb late / early (ns) | 0.63 / 0.63 | 0.79 / 0.81 | 0.48 / 0.49 | model |
-| Filter fit R1 / C1 / C2 / C_hold (kΩ, pF) | 8.00 / 40.1 / 1.52 / 0.58 | 8.98 / 44.1 / 1.67 / 0.62 | 7.14 / 36.1 / 1.37 / 0.53 | model |
+| Filter fit R1 / C1 / C2 / C_hold (kΩ, pF) | 8.80 / 40.1 / 1.52 / 0.62 | 9.88 / 44.1 / 1.67 / 0.67 | 7.85 / 36.1 / 1.37 / 0.58 | model |
 | Divider chain delay at the lock code's amplitude (ps) | 549 | 734 | 438 | model |
-| Settling from 300 ps to within 20 ps of the static error (ns) | 400 | 320 | 444 | loop |
-| Idle pump power at vmid (mW) | 1.04 | 0.96 | 1.23 | pump |
-| Jitter from the oscillator's own noise / from the in-band sources (ps rms, estimate) | | 0.122 / 0.354 | | noise |
-| Free-running phase noise at 1 MHz, all sources / Leeson with the loaded Q of 7.68 (dBc/Hz, estimate) | | -108.4 / -113.7 | | noise |
-| Bandwidth and phase margin at the noise bench's lock point (MHz, deg) | | 4.71, 55.9 | | noise |
+| Settling from 300 ps to within 20 ps of the static error (ns) | 360 | 328 | 392 | loop |
+| Idle pump power at vmid (mW) | 1.05 | 0.93 | 1.19 | pump |
+| Jitter from the oscillator's own noise / from the in-band sources (ps rms, estimate) | | 0.116 / 0.351 | | noise |
+| Free-running phase noise at 1 MHz, all sources / Leeson with the loaded Q of 7.68 (dBc/Hz, estimate) | | -110.1 / -113.7 | | noise |
+| Bandwidth and phase margin at the noise bench's lock point (MHz, deg) | | 4.22, 56.0 | | noise |
 | Routed logic: standard cells, cell area (µm²), power at the fast corner and 300 MHz (mW) | 930, 15,548, 6.15 | | | flow |
 
 The pump's delivered charge misses the 0.95 to 1.05 that the design review asked for, after six recorded attempts (doc/notes/pump-delivered-charge.md, signoff/pending). The model takes the delivered charge in every case, so its bandwidth is that of the pump as it is.
@@ -102,41 +104,42 @@ The logic bench runs eleven cases at typical: reset with fb stopped and a clean 
 
 The plots in doc/plots/ come from the same run: the tuning curves at the three corners (tuning_corners.png), the settling run at typical beside the model's runs (lock_typical.png), bandwidth and phase margin against Kvco over the bands at the three corners (loop_bandwidth.png), the cold start at typical with its band search (start_typical.png), the phase noise by source at slow (phase_noise_slow.png, an estimate from impulse sensitivities and .noise) and the routed logic (logic_layout.png). vco_core_layout.png is drawn from the core's layout, which this release leaves as it was, and pump_delivered_charge.png from the pump's gain deck before the pump's new reference (doc/notes/pump-delivered-charge.md).
 
-At the crossings of the specification's ranges (`make crossings`, outside CI, on the extracted core, commit ac86c43) the model bench's bandwidth is 3.27 to 5.03 MHz with ss devices and bcs passives, 3.24 to 4.80 MHz with ff devices and wcs passives, and 3.09 to 5.12 MHz with ff devices at 1.14 V and 125 °C, after three recorded attempts on the pump's reference (doc/notes/crossings-loop-bandwidth.md, doc/crossings.md). The slow-and-cold crossing still stops on the bank fit (3.25 MHz at code 0 and VH, against its 3 MHz limit). With that limit raised in a scratch copy its bandwidth spans 2.45 to 5.21 MHz, a ratio of 2.13 that no pump current or R1 can place inside the limits' 1.83, so it stands in signoff/pending with its analysis.
+At the crossings of the specification's ranges (`make crossings`, outside CI, on the extracted core, design of commit 7512e5d) the model bench's bandwidth is 3.50 to 4.46 MHz at ss, 1.14 V and -40 °C, 3.03 to 3.71 MHz with ss devices and bcs passives, 3.77 to 5.37 MHz with ff devices and wcs passives, and 3.38 to 4.68 and 3.74 to 4.64 MHz at typical with rppd and rhigh at opposite ends of their spread (doc/crossings.md). At ff, 1.14 V and 125 °C the bench stops on its bank fit, because the oscillator's transients end before the top gate bias settles; with the fit's limit raised in a scratch copy it gives 3.05 to 4.33 MHz. The same settling makes the model bench read Kvco about 8% low at typical, most of it at VH, so the loop's bandwidth lies up to that much above the model's figures (doc/notes/vco-gate-bias-settling.md). device_stress reaches 1.340 V at ss, 1.26 V and -40 °C, outside the signed-off points, and Kvco still follows rppd by +0.36 at vmid and +0.78 at VH per unit of d ln R. These stand in signoff/pending.
 
 Random jitter is an estimate, not a measurement: ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench (benches/noise.py, `make noise`) runs at the slow corner, where the jitter row binds, with its own fits of the pump's delivered charge gain, the filter and hold, and Kvco at the lock code. It takes the oscillator's impulse sensitivity from one transient of 24 small charge kicks at 200 steps a cycle, and the device noise from .noise at 24 bias points of the cycle (`.options sparse`). It adds the pump's .noise with up and dn on for the PFD overlap, R1, the hold capacitor's kT/C by hand, and the edge noise of 23 stages of the reference buffer, PFD and dividers, and model/budget.py combines them through the sampled loop of model/loop.py. Its decks are plain ngspice files in benches/decks/ with .param defaults. The method, the check against Leeson's formula and what it leaves out are in doc/notes/noise-bench.md, and the phase noise by source is doc/plots/phase_noise_slow.png.
 
 ## Sign-off
 
-The project needs the sign-off command `signoff` on the PATH. CI runs it on both configurations in signoff/. signoff/vco_core.toml (kind analog) includes the core's locked row (signoff/vco_core.limits.toml) and checks the drawn core alone. signoff/sarfwd.toml (kind models) includes the specification's limits (signoff/sarfwd.limits.toml), simulates the core from its extraction through its `layout` and `extracted` keys, runs every bench at the typical, slow and fast corners (the logic, drift and reset benches once at typical, the noise bench at slow, and the flow bench once) and over 20 fixed-seed mismatch samples where a row asks for them. Each run plants its faults of tests/faults/ in a copy and checks that its row or check catches them, and ends with one verdict line. Only SIGNOFF PASS is signed off. In the run of 59bb3ba both configurations end SIGNOFF PASS: every row of the specification is met at every corner where it binds. signoff/pending, which CI prints, still lists the project's own open items: the loop bandwidth at the slow-and-cold crossing, the pump's delivered charge against the design review's target, and the varactor cell that signoff's LVS cannot see. All four faults were caught: the layout fault (the bank's via stacks stop at Metal4) failed LVS, the pump fault took loop_bandwidth down to 1.79 MHz at typical, the buffer fault took output_swing down to 77.3 mV at slow (104.6 mV at most), and the logic fault failed five checks of the logic bench.
+The project needs the sign-off command `signoff` on the PATH. CI runs it on both configurations in signoff/. signoff/vco_core.toml (kind analog) includes the core's locked row (signoff/vco_core.limits.toml) and checks the drawn core alone. signoff/sarfwd.toml (kind models) includes the specification's limits (signoff/sarfwd.limits.toml), simulates the core from its extraction through its `layout` and `extracted` keys, runs every bench at the typical, slow and fast corners (the logic, drift and reset benches once at typical, the noise bench at slow, and the flow bench once) and over 20 fixed-seed mismatch samples where a row asks for them. Each run plants its faults of tests/faults/ in a copy and checks that its row or check catches them, and ends with one verdict line. Only SIGNOFF PASS is signed off. In the run of 8a1b615 vco_core ends SIGNOFF PASS and sarfwd SIGNOFF OPEN: every row of the specification is met at every corner and temperature end where it binds, except sample_after_pump and sample_before_edge, whose timing bench is not built yet and which stand in signoff/pending. signoff/pending, which CI prints, also lists the project's own open items: the loop bandwidth at the ff, 1.14 V and 125 °C crossing, where the bank fit stops, the settling of the top gate bias inside the oscillator's transients, Kvco's dependence on rppd, device stress at ss, 1.26 V and -40 °C, the pump's delivered charge against the design review's target, the varactor cell that signoff's LVS cannot see, and the quadrature output's rows, which are not built yet. All four faults were caught: the layout fault (the bank's via stacks stop at Metal4) failed LVS, the pump fault took loop_bandwidth down to 1.88 to 2.50 MHz over the three corners, the buffer fault took output_swing down to 77.5 mV at slow (104.8 mV at most), and the logic fault failed five checks of the logic bench.
 
 ### Release run
 
-`signoff run --release` was run outside CI on a clean clone of commit 4c7298b. Its circuits, layout and logic are those of 59bb3ba, and its noise bench took the PFD overlap and the sampling pulse from its own gain run instead of the model's pump fit (0.3749 against 0.3745 ps). Both configurations ended SIGNOFF PASS with the release bars: vco_core with 6 checks passed, and sarfwd with all 30 rows of the specification met and the three planted faults of its configuration caught. An earlier release run, of commit 90b7f46, ended SIGNOFF FAIL on its faults check, because the circuit fault of that commit (the sampling pulse taken from the rising ref edge) stopped the pump bench instead of moving the spur row, and signoff counts a stopped bench as an error rather than a caught fault. That fault was replaced by the buffer fault (doc/design_review.rst, Planted faults). The project's own items in signoff/pending (the slow-and-cold crossing and the pump's delivered charge, each with its recorded attempts, and the varactor cell that signoff's LVS cannot see) are not signoff's rows, so they did not stop either verdict.
+No release run was made of this design, because the release bars allow nothing open and the two sampling rows are not built yet. The last one, `signoff run --release` outside CI on a clean clone of commit 4c7298b, came before the temperature-end and sampling rows were added to the limits. Its circuits, layout and logic are those of 59bb3ba, and its noise bench took the PFD overlap and the sampling pulse from its own gain run instead of the model's pump fit (0.3749 against 0.3745 ps). Both configurations ended SIGNOFF PASS with the release bars: vco_core with 6 checks passed, and sarfwd with all 30 rows of the specification met and the three planted faults of its configuration caught. An earlier release run, of commit 90b7f46, ended SIGNOFF FAIL on its faults check, because the circuit fault of that commit (the sampling pulse taken from the rising ref edge) stopped the pump bench instead of moving the spur row, and signoff counts a stopped bench as an error rather than a caught fault. That fault was replaced by the buffer fault (doc/design_review.rst, Planted faults). The project's own items in signoff/pending (the slow-and-cold crossing and the pump's delivered charge, each with its recorded attempts, and the varactor cell that signoff's LVS cannot see) are not signoff's rows, so they did not stop either verdict.
 
 ### CPU time
 
-The CPU minutes of each bench are its own figure (cpu_minutes, the user and system time of the bench and its ngspice runs, from the bench's own output). The ledger comes from the clean-clone run of .ci/run on commit 59bb3ba, with an empty HOME, six sign-off runs at a time and no decks shared between benches. On that machine the vco transient vco_tran_c10 at typical took 11.94 CPU s, so a reader can scale the ledger to another machine by that deck's time.
+The CPU minutes of each bench are its own figure (cpu_minutes, the user and system time of the bench and its ngspice runs, from the bench's own output). The ledger comes from the clean-clone run of .ci/run on commit 8a1b615, with an empty HOME, six sign-off runs at a time and no decks shared between benches. On that machine the vco transient vco_tran_c10 at typical took 13.97 CPU s, so a reader can scale the ledger to another machine by that deck's time.
 
 | Bench or check | What it prints or checks | CPU minutes typical / slow / fast | CPU minutes in all |
 |---|---|---|---|
-| vco_core sign-off | DRC, LVS, extraction, the core bench on the extraction and the bank-via fault | | 1.2 |
-| vco | range, band overlap, buffer swing and device stress over the covering bands | 3.08 / 2.94 / 3.54 | 9.6 |
-| model | the block fits at the corner, bw_mhz and pm_deg for every covering band, Kvco extreme and duty, and the cold start with the logic | 4.25 / 3.96 / 4.18 | 12.4 |
-| pump | static error, spur at three duties, sampling margins, preset, pump currents and the delivered charge gain | 3.86 / 3.85 / 3.71 | 11.4 |
-| pump samples | the static error on 20 fixed-seed mismatch samples at typical | 0.23 to 0.39 a sample | 5.5 |
-| loop | the settling run, the behavioural and sampled models from the same step, the fitted loop-gain factor | 7.10 / 6.64 / 7.48 | 21.2 |
-| cycles | ten reference cycles on transistors, and div6 from its two illegal states | 3.92 / 4.26 / 3.68 | 11.9 |
-| noise | the slow corner's own fits, the impulse sensitivity, .noise at 24 bias points, the pump's and the edges' noise, and the budget | 4.71 (slow only) | 4.7 |
-| logic | the model's fits at typical and the eleven cases with the logic | 4.12 (typical only) | 4.1 |
-| drift | the model's fits and temperature terms at typical, and the 200 µs ramp | 8.21 (typical only) | 8.2 |
-| flow | the logic through OpenROAD-flow-scripts and OpenSTA at the slow and fast corners | 4.06 (once) | 4.1 |
+| vco_core sign-off | DRC, LVS, extraction, the core bench on the extraction and the bank-via fault | | 1.4 |
+| vco | range, band overlap, buffer swing and device stress over the covering bands | 4.67 / 4.43 / 5.41 | 14.5 |
+| model | the block fits at the corner, bw_mhz and pm_deg for every covering band, Kvco extreme and duty, and the cold start with the logic | 6.12 / 6.29 / 6.55 | 19.0 |
+| model at the temperature ends | the same fits and loop cases at typical at -40 and 125 °C, slow at -40 °C and fast at 125 °C, without the cold start | 5.90 / 5.44 / 5.94 / 5.37 | 22.7 |
+| pump | static error, spur at three duties, sampling margins, preset, pump currents and the delivered charge gain | 6.01 / 5.79 / 5.66 | 17.5 |
+| pump samples | the static error on 20 fixed-seed mismatch samples at typical | 0.35 to 0.48 a sample (20) | 8.0 |
+| loop | the settling run, the behavioural and sampled models from the same step, the fitted loop-gain factor | 10.36 / 9.44 / 10.80 | 30.6 |
+| cycles | ten reference cycles on transistors, and div6 from its two illegal states | 5.91 / 6.45 / 6.78 | 19.1 |
+| noise | the slow corner's own fits, the impulse sensitivity, .noise at 24 bias points, the pump's and the edges' noise, and the budget | 6.89 (slow only) | 6.9 |
+| logic | the model's fits at typical and the eleven cases with the logic | 6.16 (typical only) | 6.2 |
+| drift | the model's fits and temperature terms at typical, the pump's gain runs at -40 and 125 °C, and the 200 µs ramp | 13.95 (typical only) | 13.9 |
+| flow | the logic through OpenROAD-flow-scripts and OpenSTA at the slow and fast corners | 5.97 (once) | 6.0 |
 | reset | the logic in Icarus | under 0.1 | under 0.1 |
-| fault pump_mirror_ratio | the model bench at three corners on a copy whose pump input diode has twice the fingers | 3.16 / 3.09 / 3.73 | 10.0 |
-| fault obuf_second_tail | the vco bench at three corners on a copy whose buffer's second tail has a tenth of its devices | 2.38 / 2.28 / 2.83 | 7.5 |
-| fault logic_trial_bit | the logic bench on a copy whose search keeps a trial bit only above 256 | 3.80 (typical only) | 3.8 |
+| fault pump_mirror_ratio | the model bench at three corners on a copy whose pump input diode has twice the fingers | 5.92 / 5.92 / 5.50 | 17.3 |
+| fault obuf_second_tail | the vco bench at three corners on a copy whose buffer's second tail has a tenth of its devices | 4.79 / 4.67 / 4.48 | 13.9 |
+| fault logic_trial_bit | the logic bench on a copy whose search keeps a trial bit only above 256 | 6.73 (typical only) | 6.7 |
 
-The sarfwd sign-off took 114.9 CPU minutes and the vco_core sign-off 1.2, the two sign-offs 1467 s of wall time (about 24 minutes), and the whole .ci/run 117.1 CPU minutes with make test, the GDS, the extraction and `make klvs`. That is within the budget of 200 on this machine. The same work scales with vco_tran_c10, which took 11.94 CPU s here against 8.0 to 27.0 CPU s on the machines of earlier runs. At the review machine's 14.4 CPU s it would take about 141 CPU minutes, and at 27 CPU s about 265, so on the slowest machine seen so far the budget would not hold. A machine with two cores at this run's speed would need about 60 minutes.
+The sarfwd sign-off took 203.1 CPU minutes and the vco_core sign-off 1.4, the two sign-offs 2474 s of wall time (about 41 minutes), and the whole .ci/run 205.5 CPU minutes with make test, the GDS, the extraction and `make klvs`. The same work scales with vco_tran_c10, which took 13.97 CPU s here against 8.0 to 27.0 CPU s on the machines of earlier runs. At the 11.94 CPU s of the previous ledger's machine it would take about 176 CPU minutes, at the review machine's 9.96 CPU s about 147, and at 27 CPU s about 397. A machine with two cores at this run's speed would need about 103 minutes.
 
 ## Design
 
@@ -144,7 +147,7 @@ Every block is a hand-written SPICE subcircuit in spice/, one block a file, size
 
 The loop model lives in model/: the Verilog-A oscillator (vco.va), the behavioural blocks (blocks_behav.spice), the behavioural loop decks (loop_deck.py for the settling run, cosim_deck.py for the loop with the logic through d_cosim and Verilator), and the sampled loop in z (loop.py), which gives the closed-loop bandwidth and phase margin from the pump charge per cycle, the filter's response at the sampling instant, the charge sharing with the hold capacitor and the zero-order hold. The benches in benches/ fit the model at each corner from short transistor runs.
 
-The oscillator model covers the whole bank as a tank, 1/f² = P(code) + (1 + g·(code - code_ref))·Q(vtune). Q is a cubic through one code's whole tuning curve (the code nearest 6.0 GHz, run from 0.15 V to VDD - 0.15 V), continued by straight lines beyond VL and VH. P is a quadratic in the code and g a small change of the tuning swing with the code, both fitted with Q held to codes 0, 8, 16, 24 and 31 at VL, vmid and VH. The fit fails when it misses any point inside the window by more than 3 MHz. Temperature enters as a voltage, (T - 27 °C)/100 °C, that moves the centre frequency and the tuning swing by quadratics fitted from oscillator runs at -40, 27 and 125 °C.
+The oscillator model covers the whole bank as a tank, 1/f² = P(code) + (1 + g1·d + g2·d²)·Q(vtune), with d = code - code_ref. Q is a cubic through one code's whole tuning curve (the code nearest 6.0 GHz, run from 0.15 V to VDD - 0.15 V), continued by straight lines beyond VL and VH. P is a quadratic in the code with weights of their own for bits 4 and 3, and g1 and g2 bend the tuning swing with the code, all fitted with Q held to codes 0, 8, 16, 24 and 31 at VL, vmid and VH (doc/notes/model-bank-swing.md). The fit fails when it misses any point inside the window by more than 3 MHz, and prints its worst miss either way. Temperature enters as a voltage, (T - 27 °C)/100 °C, that moves the centre frequency and the tuning swing by quadratics fitted from oscillator runs at -40, 27 and 125 °C.
 
 ## Control logic
 
@@ -183,7 +186,7 @@ layout/vco_core.py draws the core with gdstk from the kit's PCells, which it gen
 
 signoff/vco_core.toml (kind analog) checks the cell alone with the kit's KLayout DRC deck, Magic and Netgen for LVS, and Magic's extraction with capacitance only, and runs the core bench (benches/core.py) on the extraction with the coil model, the bias block, and the output buffer and the first divider as load. `make pex` takes Magic's netlist (`signoff extract`, one line a finger) and writes build/pex/vco_core.spice with each set of identical fingers as one device with m, which both configurations simulate through their `extracted` key. It gives the same frequencies as Magic's own netlist to 0.1 MHz, and the core bench takes 0.5 CPU minutes a corner on it against 0.85 on Magic's. Every simulation runs with `.options rshunt=1e12`, because the extraction leaves each rppd body on a floating node and one run on it diverged (doc/notes/core-floating-bodies.md).
 
-At typical, extraction moved the range down by 2.7% at the bottom and 5.3% at the top (core bench, hand runs), and Kvco down by about a tenth (doc/notes/core-extraction-shift.md). The bank was redrawn to halve the parasitics on its bit nodes (doc/notes/core-bank-parasitics.md), bit 4's units went from 2.53 to 2.48 µm to restore the carry from code 15 to 16, the fixed capacitor was re-centred from 170 to 148 fF, and the pump's untrimmed current went from 370 to 410 µA to keep the loop bandwidth inside its limits (doc/notes/loop-bandwidth-extracted.md), and later to 350 µA with R1 at 8.05 kΩ under the pump's new reference (doc/notes/crossings-loop-bandwidth.md). With the rfnmos varactors and the route load, the bank's capacitors were scaled by 6% in area (bit 4's units 2.555 µm) and the fixed capacitor went to 136 fF (doc/notes/core-varactor-card.md).
+At typical, extraction moved the range down by 2.7% at the bottom and 5.3% at the top (core bench, hand runs), and Kvco down by about a tenth (doc/notes/core-extraction-shift.md). The bank was redrawn to halve the parasitics on its bit nodes (doc/notes/core-bank-parasitics.md), bit 4's units went from 2.53 to 2.48 µm to restore the carry from code 15 to 16, the fixed capacitor was re-centred from 170 to 148 fF, and the pump's untrimmed current went from 370 to 410 µA to keep the loop bandwidth inside its limits (doc/notes/loop-bandwidth-extracted.md), later to 350 µA with R1 at 8.05 kΩ under the pump's new reference (doc/notes/crossings-loop-bandwidth.md), and R1 to 8.86 kΩ for the temperature ends (doc/notes/loop-temperature-range.md). With the rfnmos varactors and the route load, the bank's capacitors were scaled by 6% in area (bit 4's units 2.555 µm) and the fixed capacitor went to 136 fF (doc/notes/core-varactor-card.md).
 
 ## Getting started
 
@@ -200,7 +203,7 @@ make test    # installs the Python packages, compiles the oscillator model and t
 
 - The varactors are sg13_lv_nmos devices drawn with the kit's rfnmos cell and simulated with its card (rfmode=1). The kit's accumulation varactor is thick-oxide and its model stops a transient above 50 °C, so the thin-oxide NMOS serves, in inversion mode. Their gates are AC-coupled from the tank through cap_cmim and biased through rppd at 0.65, 0.85 and 1.10 V (taps 13, 17 and 22 of the bias string), so that the top slice's oxide stays within 1.32 V with vtune at the pump's limits (doc/notes/vco-gate-stress-rails.md, doc/notes/vco-kvco-flatness.md). signoff's LVS cannot tell the rfnmos cell from a plain one, so `make klvs` runs the kit's KLayout LVS on the core in CI and checks that the varactors, and only they, come out at rfmode=1 (doc/notes/core-varactor-card.md).
 - The pump steers its current with switches held in saturation. Their gates swing between the rails and biased levels (vglp and vghn), so the source nodes stay still while out and dummy move, and dummy has 2 pF. The pump delivers 0.87 to 1.02 of its DC current per unit of phase error from 25 to 200 ps at every corner, against 0.67 to 0.99 before, short of the 0.95 to 1.05 aimed for after six recorded attempts (doc/notes/pump-delivered-charge.md).
-- The model takes its pump gain from the delivered charge, not the DC current (doc/notes/model-loop-gain.md). The pump's reference takes three quarters of its current from the tail diode's Vgs forced across rppd and rhigh in series, and a quarter from VDD/2 across rppd. Icp then rises where the oscillator's tail runs high and Kvco low, and rhigh's wider spread against R1's rppd lets Icp·R1 follow the resistor corner as well, which brought the loop bandwidth inside its limits at three of the four crossings of the specification's ranges after three recorded attempts (doc/notes/crossings-loop-bandwidth.md). The pump runs at about 350 µA untrimmed at typical with R1 at 8.05 kΩ, less than before, which keeps the PMOS source's headroom at 1.14 V when hot (doc/notes/loop-recentring.md). The oscillator tail has a reference of its own, a diode's Vgs across rppd, which keeps the tank amplitude and Kvco closer together over corners (doc/notes/vco-kvco-corners.md).
+- The model takes its pump gain from the delivered charge, not the DC current (doc/notes/model-loop-gain.md). The pump's input mirrors the oscillator tail's reference, a diode's Vgs across rppd, and R1 is rppd too, so Icp·R1 follows that Vgs and a ratio of like resistors, with no temperature coefficient of a second resistor type, and Icp rises where the tail runs high and Kvco low (doc/notes/pump-reference-like-resistors.md). The varactor gate biases come from generators of their own, which keep Kvco flat across the window at ss and -40 °C and at ff and 125 °C (doc/notes/vco-kvco-cold.md). R1 is 8.86 kΩ and the pump runs at about 350 µA untrimmed at typical, which places the loop bandwidth inside its limits at the three corners and the four temperature ends with a phase margin of at least 50° (doc/notes/loop-temperature-range.md). The oscillator tail has a reference of its own, a diode's Vgs across rppd, which keeps the tank amplitude and Kvco closer together over corners (doc/notes/vco-kvco-corners.md).
 - The tank's route to the output buffer and the first divider is loaded with 12 fF a side of estimated TopMetal2 (spice/tank_route.spice, doc/notes/core-tank-route.md) until those blocks are drawn.
 - The bank fit gives bit 4 a weight of its own beyond the quadratic in the code, from codes 0, 8, 16, 24 and 31 and the lock code, because with the rfnmos varactors and the scaled bank the carry from 15 to 16 missed the quadratic by up to 3.3 MHz.
 - The filter and the hold node are preset from switched rppd dividers of their own, so the preset no longer loads the bias string (doc/notes/preset-source.md).

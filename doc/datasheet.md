@@ -2,7 +2,7 @@
 
 sarfwd is an integer-N charge-pump PLL in IHP SG13G2 that makes a 6.0 GHz differential clock from a 250 MHz reference for a die-to-die forwarded-clock link. A sample-and-hold after the passive loop filter, clocked from the falling reference edge, keeps pump ripple off the varactors. This release is a set of transistor schematics with the oscillator core drawn and extracted, the control logic in SystemVerilog, placed and routed through the kit's OpenROAD flow, and a loop model fitted to the transistor runs. The logic picks the band, brings the loop up and tracks drift, and it is verified as RTL closed around the fitted model.
 
-Every figure below names the run that made it and says whether it comes from the extracted core, the schematic (with estimated wire loads) or the model. The oscillator core is always its extraction from the layout (capacitance only), and the other blocks are schematics. The sign-off run is `signoff run signoff/sarfwd.toml` by .ci/run on a clean clone of commit 59bb3ba, called "sign-off run" here, and the core's own run is `signoff run signoff/vco_core.toml` in the same job. Figures marked "hand run" come from a block's own check script at the typical corner and are not part of sign-off.
+Every figure below names the run that made it and says whether it comes from the extracted core, the schematic (with estimated wire loads) or the model. The oscillator core is always its extraction from the layout (capacitance only), and the other blocks are schematics. The sign-off run is `signoff run signoff/sarfwd.toml` by .ci/run on a clean clone of commit 8a1b615, called "sign-off run" here, and the core's own run is `signoff run signoff/vco_core.toml` in the same job. Figures marked "hand run" come from a block's own check script at the typical corner and are not part of sign-off.
 
 ## Operating conditions
 
@@ -25,7 +25,7 @@ Every figure below names the run that made it and says whether it comes from the
 | div_en | input | releases the ÷6 reset |
 | pfd_en | input | releases the PFD reset |
 | preset | input | sets C1, C2 and the hold node to VDD/2 through switched dividers, which draw about 0.8 mA only while it is high |
-| trim1, trim0 | input | pump current: 00 300 µA, 01 325 µA, 10 350 µA (untrimmed), 11 375 µA at typical, by design (the model bench measures 354 µA up and 353 µA down untrimmed, and a delivered gain of 351 and 337 µA per unit of phase error) |
+| trim1, trim0 | input | pump current: 00 300 µA, 01 325 µA, 10 350 µA (untrimmed), 11 375 µA at typical, by design (the model bench measures 355 µA up and 354 µA down untrimmed, and a delivered gain of 353 and 339 µA per unit of phase error) |
 | b4 to b0 | input | band code, b0 the LSB, a set bit adds capacitance |
 | clk_p, clk_n | output | 6.0 GHz CML clock |
 | fb | output | divided clock, 250 MHz in lock |
@@ -50,7 +50,7 @@ The logic (rtl/sarfwd_ctrl.sv) drives the analog top's control pins. `ref` is a 
 
 | Step | Duration | Pins |
 |---|---|---|
-| Bias | 64 reference cycles (256 ns) | bias_en and preset high. The slow corner's tail reaches 95% of its settled current about 205 ns after bias_en, and C1 is within 10 mV of vmid 100 ns after preset from 0 V or from VDD at the slow corner (pump bench, sign-off run) |
+| Bias | 64 reference cycles (256 ns) | bias_en and preset high. At the slow corner the tail is at its settled current at the end of the step, and C1 is within 10 mV of vmid 89 ns after preset from 0 V or from VDD (pump bench, sign-off run) |
 | Start | 16 cycles | vco_en, div_en |
 | Band search | 5 trials of 16 + 256 cycles and the count's return, 1112 ns each | band code set bit by bit from the MSB, a trial bit kept when fb counts 256 or more in 256 reference cycles |
 | Acquire | until lock, time-out 1024 cycles | preset low, pfd_en high; tracking after a 256-cycle hold-off |
@@ -72,19 +72,19 @@ Cold start in the model fitted at each corner, from 0 V (model bench, sign-off r
 
 | Corner | Lock time (µs) | Search end code | Lock vtune (V) |
 |---|---|---|---|
-| typical | 6.35 | 13 | 0.618 |
-| slow | 6.27 | 9 | 0.656 |
-| fast | 6.14 | 17 | 0.426 |
+| typical | 6.22 | 13 | 0.604 |
+| slow | 6.14 | 8 | 0.357 (0.40 at 12.5 µs) |
+| fast | 6.39 | 18 | 0.702 |
 
 ## Loop
 
 | Parameter | Value |
 |---|---|
 | N | 24 (÷2, ÷2, ÷6) |
-| Icp | 350 µA untrimmed at typical. Three quarters follow the oscillator tail diode's Vgs across rppd and rhigh in series, a quarter VDD/2 across rppd, so that Icp rises where the tail runs high and Kvco low. The pump delivers 0.87 to 1.02 of it per unit of phase error from 25 to 200 ps over the three corners |
-| R1, C1, C2, C_hold | 8.05 kΩ rppd, 40 pF (five cap_cmim plates), 1.5 pF, 0.5 pF cap_cmim |
+| Icp | 350 µA untrimmed at typical. The pump's input mirrors the oscillator tail's reference, a diode's Vgs across rppd, so Icp·R1 follows that Vgs and a ratio of two rppd resistors, and rises where the tail runs high and Kvco low. The pump delivers 0.87 to 1.02 of it per unit of phase error from 25 to 200 ps over the three corners |
+| R1, C1, C2, C_hold | 8.86 kΩ rppd, 40 pF (five cap_cmim plates), 1.5 pF, 0.5 pF cap_cmim; the hold switch is an NMOS of 24 µm and a PMOS of 48 µm, so that it stays well on at vmid at ss and -40 °C |
 | Tuning window | VL = VDD/3 to VH = 2VDD/3 |
-| Sampling pulse | opens 0.27 ns after the falling reference edge and lasts 0.60 ns at typical (0.85 ns at slow) |
+| Sampling pulse | opens 0.39 ns after the falling reference edge and lasts 0.56 ns at typical (0.79 ns at slow) |
 
 The bandwidth and phase margin come from the sampled loop of model/loop.py, with the pump's delivered charge per unit of phase error, the filter and hold capacitances, sampling pulse and varactor load fitted at each corner from transistor runs in the model bench, and judged for every band that covers 5.85 to 6.15 GHz at its lowest and highest Kvco between VL and VH, at 40, 50 and 60% reference duty.
 
@@ -94,26 +94,30 @@ The vco, pump and cycles rows come from transistor runs with the core extracted 
 
 | Row | Limit | Typical | Slow | Fast | Margin | Run | Netlist |
 |---|---|---|---|---|---|---|---|
-| core_range (%) | at least 0 | 5.51 | 3.57 | 3.61 | 3.57 points (slow) | core bench, the core's own run | extracted core with the coil model, route load, bias, buffer and first divider |
-| core_range_margin, stretch (%) | at least 3 | 5.51 | 3.57 | 3.61 | 0.57 points (slow) | core bench | as above |
-| range_low (GHz) | at most 5.85 | 5.465 | 5.296 | 5.635 | 3.7% (fast) | vco bench | extracted core, schematic buffer, dividers and bias |
-| range_high (GHz) | at least 6.15 | 6.489 | 6.370 | 6.586 | 3.6% (slow) | vco bench | as above |
-| band_overlap (% of step) | at least 30 | 81.1 | 59.9 | 90.5 | 29.9 points (slow) | vco bench | as above |
+| core_range (%) | at least 0 | 5.47 | 3.47 | 3.61 | 3.47 points (slow) | core bench, the core's own run | extracted core with the coil model, route load, bias, buffer and first divider |
+| core_range_margin, stretch (%) | at least 3 | 5.47 | 3.47 | 3.61 | 0.47 points (slow) | core bench | as above |
+| range_low (GHz) | at most 5.85 | 5.465 | 5.295 | 5.635 | 3.7% (fast) | vco bench | extracted core, schematic buffer, dividers and bias |
+| range_high (GHz) | at least 6.15 | 6.483 | 6.362 | 6.586 | 3.4% (slow) | vco bench | as above |
+| band_overlap (% of step) | at least 30 | 72.2 | 44.3 | 83.9 | 14.3 points (slow) | vco bench | as above |
 | output_swing (mV) | at least 300 | 533 | 407 | 638 | 36% (slow) | vco bench | as above |
-| loop_bandwidth (MHz) | 3.0 to 5.5 | 3.28 to 4.71 | 3.64 to 5.26 | 3.16 to 4.25 | 5.3% above 3.0 (fast), 4.4% below 5.5 (slow) | model bench | model fitted to the extracted core and the schematic blocks |
-| phase_margin (deg) | at least 50 | 57.2 | 54.0 | 57.6 | 4.0 deg (slow) | model bench | as above |
-| reference_spur (dBc) | at most -42 | -70.4 | -66.1 | -73.6 | 24 dB (slow) | pump bench | schematic pump and filter, extracted core for Kvco |
-| static_phase_error (ps) | at most 150 | 24.0 | 26.5 | 29.1 | 81% (fast) | pump bench | as above |
-| static_phase_error_mismatch (ps) | at most 150 | 6.5 to 37.7 (20 samples) | | | 75% | pump bench | as above |
-| lock_typical, lock_corners (ps) | at most 150 | 19.6 | 11.1 | 28.8 | 81% (fast) | loop bench, settling run | schematic blocks around the oscillator and dividers fitted to the extracted core |
-| lock ripple (ps) | at most 10 | 1.03 | 1.25 | 0.60 | 88% (slow) | loop bench, settling run | as above |
-| model_agreement, behavioural / sampled (%) | at most 20 | 3.0 / 7.0 | 8.3 / 12.3 | 2.0 / 11.3 | 7.7 points (slow, sampled) | loop bench | each model against the settling run |
-| loop_bandwidth_settling, stretch (MHz) | 3.0 to 5.5 | 4.27 | 4.29 | 3.96 | 0.96 above 3.0 (fast), 1.21 below 5.5 (slow) | loop bench | loop.py with one gain factor fitted to the settling run |
+| loop_bandwidth (MHz) | 3.0 to 5.5 | 3.60 to 4.64 | 3.89 to 4.56 | 3.38 to 4.62 | 12.8% above 3.0 (fast), 15.7% below 5.5 (typical) | model bench | model fitted to the extracted core and the schematic blocks |
+| loop_bandwidth_cold (MHz), -40 °C | 3.0 to 5.5 | 3.38 to 4.58 | 3.50 to 4.46 | | 12.5% above 3.0 (typical) | model bench at -40 °C | as above |
+| loop_bandwidth_hot (MHz), 125 °C | 3.0 to 5.5 | 3.58 to 4.68 | | 3.32 to 4.22 | 10.8% above 3.0 (fast), 14.9% below 5.5 (typical) | model bench at 125 °C | as above |
+| phase_margin (deg) | at least 50 | 56.4 | 54.6 | 57.4 | 4.6 deg (slow) | model bench | as above |
+| phase_margin_cold (deg), -40 °C | at least 50 | 56.5 | 52.3 | | 2.3 deg (slow) | model bench at -40 °C | as above |
+| phase_margin_hot (deg), 125 °C | at least 50 | 56.1 | | 57.4 | 6.1 deg (typical) | model bench at 125 °C | as above |
+| reference_spur (dBc) | at most -42 | -63.0 | -59.5 | -65.4 | 17.5 dB (slow) | pump bench | schematic pump and filter, extracted core for Kvco |
+| static_phase_error (ps) | at most 150 | 24.0 | 25.2 | 30.8 | 79% (fast) | pump bench | as above |
+| static_phase_error_mismatch (ps) | at most 150 | 7.4 to 45.2 (20 samples) | | | 70% | pump bench | as above |
+| lock_typical, lock_corners (ps) | at most 150 | 19.4 | 11.4 | 30.9 | 79% (fast) | loop bench, settling run | schematic blocks around the oscillator and dividers fitted to the extracted core |
+| lock ripple (ps) | at most 10 | 0.87 | 1.13 | 0.75 | 89% (slow) | loop bench, settling run | as above |
+| model_agreement, behavioural / sampled (%) | at most 20 | 4.9 / 5.4 | 12.0 / 13.7 | 3.2 / 10.1 | 6.3 points (slow, sampled) | loop bench | each model against the settling run |
+| loop_bandwidth_settling, stretch (MHz) | 3.0 to 5.5 | 4.23 | 3.83 | 4.22 | 0.83 above 3.0 (slow), 1.28 below 5.5 (typical) | loop bench | loop.py with one gain factor fitted to the settling run |
 | lock count (cycles from 24) | 0 | 0 | 0 | 0 | | cycles bench | extracted core, every other block schematic |
-| lock correction (mV) | at least 1 | 3.40 | 1.95 | 4.86 | 95% (slow) | cycles bench | as above |
-| power (mW) | at most 30 | 11.9 | 9.5 | 15.0 | 60% (typical, where it binds) | cycles bench | as above, the analog top without the logic |
-| device_stress, stretch (V) | at most 1.32 | 1.252 | 1.191 | 1.309 | 0.8% (fast) | vco bench | extracted core, schematic buffer |
-| lock_time (µs) | at most 10 | 6.35 | 6.27 (stretch) | 6.14 (stretch) | 37% (typical, where it binds) | model bench, cold start | model fitted at the corner, with the logic |
+| lock correction (mV) | at least 1 | 3.58 | 1.84 | 5.19 | 84% (slow) | cycles bench | as above |
+| power (mW) | at most 30 | 12.0 | 9.5 | 15.0 | 60% (typical, where it binds) | cycles bench | as above, the analog top without the logic |
+| device_stress, stretch (V) | at most 1.32 | 1.266 | 1.234 | 1.297 | 1.7% (fast) | vco bench | extracted core, schematic buffer |
+| lock_time (µs) | at most 10 | 6.22 | 6.14 (stretch) | 6.39 (stretch) | 38% (typical, where it binds) | model bench, cold start | model fitted at the corner, with the logic |
 | drift slips, searches, lock drops | 0 | 0, 0, 0 | | | | drift bench, 200 µs from 125 to -40 °C | model fitted at typical, with the logic |
 | drift_band_steps, stretch | at least 1 | 1 | | | | drift bench | as above |
 | logic_bench (failed checks) | 0 | 0 | | | | logic bench, eleven cases | RTL around the model fitted at typical |
@@ -122,19 +126,19 @@ The vco, pump and cycles rows come from transistor runs with the core extracted 
 | logic_setup_slack (ns) | at least 0 | 0.125 | | | 0.125 ns (slow Liberty) | flow bench | routed logic, slow and fast Liberty each alone, 5% derate, 300 MHz |
 | logic_hold_slack (ns) | at least 0 | 0.125 | | | 0.125 ns (fast Liberty) | flow bench | as above |
 | logic_route (violations) | 0 | 0 | | | | flow bench | routed logic |
-| jitter (ps rms, 100 kHz to 100 MHz) | at most 1.5 (stretch 1.2) | | 0.3745 | | 75% (slow, where it binds) | noise bench | estimate from impulse sensitivities and .noise, extracted core and schematic blocks, through the sampled loop |
+| jitter (ps rms, 100 kHz to 100 MHz) | at most 1.5 (stretch 1.2) | | 0.3697 | | 75% (slow, where it binds) | noise bench | estimate from impulse sensitivities and .noise, extracted core and schematic blocks, through the sampled loop |
 
-The bandwidth and phase margin are judged for every covering band (codes 8 to 19 at typical, 4 to 13 at slow and 12 to 24 at fast) at the lowest and highest Kvco between VL and VH, and at 40, 50 and 60% reference duty. The model bench takes Kvco from the fitted bank: the cubic through the lock code's curve, scaled to each code by the fit of codes 0, 8, 16, 24 and 31 at VL, vmid and VH with a weight of its own for bit 4, which misses no measured point inside the window by more than 2.7 MHz. Its Kvco spans 132 to 174 MHz/V over the covering bands at typical, 135 to 184 at slow and 125 to 160 at fast. The pump's gain in each case is its delivered charge per unit of phase error at the case's vtune.
+The bandwidth and phase margin are judged for every covering band (codes 8 to 18 at typical, 4 to 13 at slow and 12 to 24 at fast) at the lowest and highest Kvco between VL and VH, and at 40, 50 and 60% reference duty, at the three corners and at the four temperature ends (typical at -40 and 125 °C, slow at -40 °C, fast at 125 °C). The model bench takes Kvco from the fitted bank: the cubic through the lock code's curve, scaled to each code by the fit of codes 0, 8, 16, 24 and 31 at VL, vmid and VH with weights of their own for bits 4 and 3 and a swing that bends with the code, which misses no measured point inside the window by more than 1.94 MHz at any of the seven points. Its Kvco spans 130 to 159 MHz/V over the covering bands at typical, 133 to 161 at slow and 126 to 163 at fast. The oscillator runs behind these fits end before the top gate bias settles, so Kvco reads low near VH by up to about 8% at typical (doc/notes/vco-gate-bias-settling.md). The pump's gain in each case is its delivered charge per unit of phase error at the case's vtune.
 
 ## Noise
 
-Random jitter is estimated by the noise bench at the slow corner, where the specification binds it: 0.3745 ps rms from 100 kHz to 100 MHz with the reference's own noise left out (sign-off run). ngspice has no periodic noise analysis and its devices are silent in transient, so this is an estimate from simulated impulse sensitivities and .noise at frozen bias points, combined with the sampled loop of model/loop.py at the slow corner's own fits, and not a measured jitter. The in-band sources give 0.354 ps, most of it from the pump's mirror reference during the PFD overlap, and the oscillator's own noise 0.122 ps. The free-running oscillator is estimated at -108.4 dBc/Hz at 1 MHz, against -113.7 dBc/Hz from Leeson's formula with F = 1 and the loaded tank's Q of 7.68 (doc/notes/noise-bench.md). doc/plots/phase_noise_slow.png gives the phase noise by source.
+Random jitter is estimated by the noise bench at the slow corner, where the specification binds it: 0.3697 ps rms from 100 kHz to 100 MHz with the reference's own noise left out (sign-off run). ngspice has no periodic noise analysis and its devices are silent in transient, so this is an estimate from simulated impulse sensitivities and .noise at frozen bias points, combined with the sampled loop of model/loop.py at the slow corner's own fits, and not a measured jitter. The in-band sources give 0.351 ps, most of it from the pump's mirror reference during the PFD overlap, and the oscillator's own noise 0.116 ps. The free-running oscillator is estimated at -110.1 dBc/Hz at 1 MHz, against -113.7 dBc/Hz from Leeson's formula with F = 1 and the loaded tank's Q of 7.68 (doc/notes/noise-bench.md). doc/plots/phase_noise_slow.png gives the phase noise by source.
 
 | Figure | Slow | Run and netlist |
 |---|---|---|
-| Jitter, 100 kHz to 100 MHz (ps rms) | 0.3745 | noise bench, estimate, extracted core and schematic blocks |
-| Largest shares of the jitter variance | pump in the overlap 46%, PFD 20%, dividers 13%, pump flicker 7%, oscillator 11% in all | as above |
-| Jitter-power figure of merit, 10·log10((σ/1 s)²·(P/1 mW)) | -238.8 dB | σ = 0.3745 ps from the noise bench and P = 9.46 mW from the cycles bench at slow, both of the sign-off run; P is the analog top without the logic |
+| Jitter, 100 kHz to 100 MHz (ps rms) | 0.3697 | noise bench, estimate, extracted core and schematic blocks |
+| Largest shares of the jitter variance | pump in the overlap 47%, PFD 19%, dividers 13%, pump flicker 9%, oscillator 10% in all | as above |
+| Jitter-power figure of merit, 10·log10((σ/1 s)²·(P/1 mW)) | -238.9 dB | σ = 0.3697 ps from the noise bench and P = 9.48 mW from the cycles bench at slow, both of the sign-off run; P is the analog top without the logic |
 
 ## Layout
 
@@ -158,13 +162,13 @@ At typical, in lock, from the sign-off run. The vco bench gives the core and the
 | Block | Power (mW) | Run |
 |---|---|---|
 | vco_core | 2.27 | vco bench, the largest over the covering bands, extracted core |
-| obuf | 4.55 | vco bench |
+| obuf | 4.54 | vco bench |
 | div2, first (6 GHz) | 1.60 | model bench, divider chain at 6.0 GHz and the lock code's amplitude |
 | div2, second (3 GHz) | 1.41 | model bench |
 | cml2cmos | 0.21 | model bench |
 | div6 | 0.08 | model bench |
-| cp | 1.04 | pump bench, idle at vmid |
-| the rest | 0.76 | cycles bench total (11.92) less the above |
+| cp | 1.05 | pump bench, idle at vmid |
+| the rest | 0.82 | cycles bench total (11.98) less the above |
 
 The logic's power comes from the flow bench of the sign-off run: 6.15 mW at the fast corner (1.32 V, -40 °C, the bench's power_fast_mw) and 3.99 mW at the slow one (the flow's final report), with both clocks at 300 MHz and OpenSTA's default switching activity, so both lie above the logic's power at the 250 MHz of lock. It is not part of the cycles bench's total, which simulates the analog top alone.
 
@@ -180,19 +184,20 @@ The coil lies outside the core as its pi model, and its area is not counted.
 
 ## Design notes
 
-- The varactors are thin-oxide sg13_lv_nmos devices drawn with the kit's rfnmos cell and simulated with its card (rfmode=1), in three slices a side (w 3, 3.3 and 5.8 µm, l 0.5 µm, two fingers). Source, drain and vtune are tied and the bulk is at ground, so they work in inversion mode. The specification names MOS accumulation varactors, but the kit's accumulation varicap (svaricap) is thick-oxide and its model stops a transient above 50 °C, so the thin-oxide device serves. Each gate is AC-coupled from the tank through cap_cmim and biased through rppd at 0.65, 0.85 or 1.10 V, so that the top slice's oxide stays within 1.32 V at the pump's limits.
+- The varactors are thin-oxide sg13_lv_nmos devices drawn with the kit's rfnmos cell and simulated with its card (rfmode=1), in three slices a side (w 3, 3.3 and 5.8 µm, l 0.5 µm, two fingers). Source, drain and vtune are tied and the bulk is at ground, so they work in inversion mode. The specification names MOS accumulation varactors, but the kit's accumulation varicap (svaricap) is thick-oxide and its model stops a transient above 50 °C, so the thin-oxide device serves. Each gate is AC-coupled from the tank through cap_cmim and biased through rppd from generators in the bias block: vg0 and vg1 (0.65 and 0.85 V at 1.2 V) divide a copy of the reference current over rppd, so they keep fixed shares of VDD, and a detector lowers them at ff and 125 °C only; vg2 (1.11 V at typical, 1.04 V at ff, 1.14 V and 125 °C, 1.18 V at ss, 1.26 V and -40 °C) is vmid plus the Vgs of an NMOS diode near its zero-temperature-coefficient current, so the top slice's step follows the threshold. This keeps Kvco flat across the window at ss and -40 °C and at ff and 125 °C (doc/notes/vco-kvco-cold.md).
 - The kit's KLayout LVS maps the rfnmos cell to rfmode=1 and a plain nmos cell to rfmode=0, and `make klvs` checks in CI that the drawn varactors, and only they, come out at rfmode=1. The plain cell at rfmode=0 would give 12 to 15% less Kvco, less than 3% of range margin at slow and fast and 1.329 V of stress at fast (doc/notes/core-varactor-card.md).
 
 ## Known limits of this release
 
-- At the crossings of the specification's ranges (`make crossings`, commit ac86c43) the loop bandwidth is 3.27 to 5.03 MHz with ss devices and bcs passives, 3.24 to 4.80 MHz with ff devices and wcs passives and 3.09 to 5.12 MHz at ff, 1.14 V and 125 °C. The slow-and-cold crossing stops on the bank fit, and with the fit's limit raised it spans 2.45 to 5.21 MHz, a spread of Kvco at VH that no pump current can place inside 3.0 to 5.5 MHz (doc/notes/crossings-loop-bandwidth.md).
-- The pump delivers 0.87 to 1.02 of its DC current per unit of phase error from 25 to 200 ps, and 0.80 to 0.98 at 1 ns, short of the 0.95 to 1.05 aimed for (doc/notes/pump-delivered-charge.md). The model and the bandwidths above take the delivered charge.
-- The pump's current follows rhigh's temperature coefficient in three quarters of its reference. At typical process its input moves by -10% at -40 °C and +17% at 125 °C against 27 °C. The signed-off corners pair hot with wcs passives and cold with bcs, and meet the bandwidth there, but no row judges typical process at the temperature ends.
+- At the crossings of the specification's ranges (`make crossings`, on the design of commit 7512e5d, extracted core, outside CI) the loop bandwidth is 3.50 to 4.46 MHz at ss, 1.14 V and -40 °C, 3.03 to 3.71 MHz with ss devices and bcs passives, 3.77 to 5.37 MHz with ff devices and wcs passives, and 3.38 to 4.68 and 3.74 to 4.64 MHz at typical with rppd and rhigh at opposite ends of their spread (doc/crossings.md). At ff, 1.14 V and 125 °C the model bench stops on its bank fit; with the fit's limit raised in a scratch copy it gives 3.05 to 4.33 MHz.
+- The vco and model benches read the oscillator 1.5 ns after each step of vtune, before the top gate bias has settled, so Kvco over the window reads about 8% low at typical and 14% low at ff, 1.14 V and 125 °C, most of it at VH. The loop sees the settled curve, so its bandwidth lies up to that much above the model's figures (doc/notes/vco-gate-bias-settling.md).
+- Kvco still follows rppd through the tail's current, by +0.36 at vmid and +0.78 at VH per unit of d ln R (the two rppd crossings), against the design review's aim of 0.15. The pump's current follows the same reference, so the loop's bandwidth holds at those crossings.
+- device_stress reaches 1.340 V at ss, 1.26 V and -40 °C with wcs passives, where vg2 is highest (1.184 V), against the stretch row's 1.32 V; 1.309 V at typical at the same supply and temperature.
 - At the slow corner with 60% reference duty the sampling pulse ends 0.37 ns before the next rising edge. The sampled model takes the pulse where it is measured.
-- The range margin on the extracted core is 3.57% at the slow corner's top and 3.61% at the fast corner's bottom, with 12 fF a side of estimated route load outside the core.
+- The range margin on the extracted core is 3.47% at the slow corner's top and 3.61% at the fast corner's bottom, with 12 fF a side of estimated route load outside the core.
 - The bank switches are contacted on half of each finger, which may add about 3.5% to their on-resistance. The capacitance-only extraction does not show it (doc/notes/core-bank-parasitics.md).
 - Only the oscillator core is drawn. Every other block is simulated as its schematic with estimated wire loads.
-- The start-up gain gm·Rp of the pair is 3.08 at the slow corner, close to the design target of 3.
+- The start-up gain gm·Rp of the pair is 3.03 at the slow corner (vco bench, sign-off run), close to the design target of 3.
 - Random jitter and phase noise are estimates from impulse sensitivities and .noise at frozen bias points (see Noise). Low-frequency noise on the varactor gates, the pump's gate drivers and the sampling pulse are not covered (doc/notes/noise-bench.md).
 - The drift ramp is run at the typical process and supply only, where the specification binds every drift row.
 - The logic's setup slack at the slow corner (0.125 ns at 300 MHz) depends on the synthesis settings and the placement that the flow reaches. A register between the count's handshake and the sequencer's decisions would make it robust (doc/notes/logic-flow-setup-slack.md).
