@@ -491,8 +491,10 @@ come with the timing bench and are not listed yet.
      - The temperature ends run the model bench alone, and there it leaves out
        the cold start, whose rows bind at the corners; no fault was added to
        the pump bench.
-     - README ledger from the clean-clone run of 8a1b615: @CPU@ CPU minutes
-       (closed)
+     - README ledger from the clean-clone runs of 8a1b615 and c6c83a4: 205.5
+       and 218.1 CPU minutes, with the temperature ends at 22.7 and 20.6 (open:
+       over the 200 of the plan on this machine, see ci_cpu_budget in
+       signoff/pending)
 
 Planted faults
 --------------

@@ -25,7 +25,7 @@ sarfwd is the forwarded-clock PLL of a die-to-die link in IHP SG13G2. It makes t
 
 ## Results
 
-Figures from one run of .ci/run on a clean clone of main at commit 8a1b615 (`signoff run` on signoff/vco_core.toml and on signoff/sarfwd.toml, no decks shared between benches). The oscillator core is its extraction from the layout, capacitance only, and every other block is its schematic with estimated wire loads. The vco, pump and cycles benches are transistor runs. The model bench fits the loop model at each corner from short transistor runs and judges bandwidth and phase margin with the sampled loop of model/loop.py, whose pump gain is the charge the pump delivers per unit of phase error. The loop bench is the settling run with the oscillator and dividers behavioural (fitted at the corner), followed by the model's own runs of the same step. The model bench also runs a cold start with its own fits and the logic through d_cosim and Verilator, the logic and drift benches run the model fitted at typical with the logic, and the reset bench runs the logic in Icarus. The noise bench estimates random jitter at slow from impulse sensitivities and .noise through the sampled loop, and the flow bench places and routes the logic through OpenROAD-flow-scripts and times it at the slow and fast corners. The limits are the specification's.
+Figures from one run of .ci/run on a clean clone of main at commit 8a1b615 (`signoff run` on signoff/vco_core.toml and on signoff/sarfwd.toml, no decks shared between benches). The run of c6c83a4, whose temperature ends leave out the cold start, printed the same values row by row (spec/values.csv) and gives the CPU ledger below. The oscillator core is its extraction from the layout, capacitance only, and every other block is its schematic with estimated wire loads. The vco, pump and cycles benches are transistor runs. The model bench fits the loop model at each corner from short transistor runs and judges bandwidth and phase margin with the sampled loop of model/loop.py, whose pump gain is the charge the pump delivers per unit of phase error. The loop bench is the settling run with the oscillator and dividers behavioural (fitted at the corner), followed by the model's own runs of the same step. The model bench also runs a cold start with its own fits and the logic through d_cosim and Verilator, the logic and drift benches run the model fitted at typical with the logic, and the reset bench runs the logic in Icarus. The noise bench estimates random jitter at slow from impulse sensitivities and .noise through the sampled loop, and the flow bench places and routes the logic through OpenROAD-flow-scripts and times it at the slow and fast corners. The limits are the specification's.
 
 The drawn core alone (signoff/vco_core.toml, SIGNOFF PASS):
 
@@ -110,7 +110,7 @@ Random jitter is an estimate, not a measurement: ngspice has no periodic noise a
 
 ## Sign-off
 
-The project needs the sign-off command `signoff` on the PATH. CI runs it on both configurations in signoff/. signoff/vco_core.toml (kind analog) includes the core's locked row (signoff/vco_core.limits.toml) and checks the drawn core alone. signoff/sarfwd.toml (kind models) includes the specification's limits (signoff/sarfwd.limits.toml), simulates the core from its extraction through its `layout` and `extracted` keys, runs every bench at the typical, slow and fast corners (the logic, drift and reset benches once at typical, the noise bench at slow, and the flow bench once) and over 20 fixed-seed mismatch samples where a row asks for them. Each run plants its faults of tests/faults/ in a copy and checks that its row or check catches them, and ends with one verdict line. Only SIGNOFF PASS is signed off. In the run of 8a1b615 vco_core ends SIGNOFF PASS and sarfwd SIGNOFF OPEN: every row of the specification is met at every corner and temperature end where it binds, except sample_after_pump and sample_before_edge, whose timing bench is not built yet and which stand in signoff/pending. signoff/pending, which CI prints, also lists the project's own open items: the loop bandwidth at the ff, 1.14 V and 125 °C crossing, where the bank fit stops, the settling of the top gate bias inside the oscillator's transients, Kvco's dependence on rppd, device stress at ss, 1.26 V and -40 °C, the pump's delivered charge against the design review's target, the varactor cell that signoff's LVS cannot see, and the quadrature output's rows, which are not built yet. All four faults were caught: the layout fault (the bank's via stacks stop at Metal4) failed LVS, the pump fault took loop_bandwidth down to 1.88 to 2.50 MHz over the three corners, the buffer fault took output_swing down to 77.5 mV at slow (104.8 mV at most), and the logic fault failed five checks of the logic bench.
+The project needs the sign-off command `signoff` on the PATH. CI runs it on both configurations in signoff/. signoff/vco_core.toml (kind analog) includes the core's locked row (signoff/vco_core.limits.toml) and checks the drawn core alone. signoff/sarfwd.toml (kind models) includes the specification's limits (signoff/sarfwd.limits.toml), simulates the core from its extraction through its `layout` and `extracted` keys, runs every bench at the typical, slow and fast corners (the logic, drift and reset benches once at typical, the noise bench at slow, and the flow bench once), the model bench also at the four temperature ends that the rows' `at` keys name and over 20 fixed-seed mismatch samples where a row asks for them. Each run plants its faults of tests/faults/ in a copy and checks that its row or check catches them, and ends with one verdict line. Only SIGNOFF PASS is signed off. In the run of 8a1b615 vco_core ends SIGNOFF PASS and sarfwd SIGNOFF OPEN: every row of the specification is met at every corner and temperature end where it binds, except sample_after_pump and sample_before_edge, whose timing bench is not built yet and which stand in signoff/pending. signoff/pending, which CI prints, also lists the project's own open items: the loop bandwidth at the ff, 1.14 V and 125 °C crossing, where the bank fit stops, the settling of the top gate bias inside the oscillator's transients, Kvco's dependence on rppd, device stress at ss, 1.26 V and -40 °C, the pump's delivered charge against the design review's target, the varactor cell that signoff's LVS cannot see, and the quadrature output's rows, which are not built yet. All four faults were caught: the layout fault (the bank's via stacks stop at Metal4) failed LVS, the pump fault took loop_bandwidth down to 1.88 to 2.50 MHz over the three corners, the buffer fault took output_swing down to 77.5 mV at slow (104.8 mV at most), and the logic fault failed five checks of the logic bench.
 
 ### Release run
 
@@ -118,28 +118,28 @@ No release run was made of this design, because the release bars allow nothing o
 
 ### CPU time
 
-The CPU minutes of each bench are its own figure (cpu_minutes, the user and system time of the bench and its ngspice runs, from the bench's own output). The ledger comes from the clean-clone run of .ci/run on commit 8a1b615, with an empty HOME, six sign-off runs at a time and no decks shared between benches. On that machine the vco transient vco_tran_c10 at typical took 13.97 CPU s, so a reader can scale the ledger to another machine by that deck's time.
+The CPU minutes of each bench are its own figure (cpu_minutes, the user and system time of the bench and its ngspice runs, from the bench's own output). The ledger comes from the clean-clone run of .ci/run on commit c6c83a4, with an empty HOME, six sign-off runs at a time and no decks shared between benches. On that machine the vco transient vco_tran_c10 at typical took 13.77 CPU s, so a reader can scale the ledger to another machine by that deck's time.
 
 | Bench or check | What it prints or checks | CPU minutes typical / slow / fast | CPU minutes in all |
 |---|---|---|---|
-| vco_core sign-off | DRC, LVS, extraction, the core bench on the extraction and the bank-via fault | | 1.4 |
-| vco | range, band overlap, buffer swing and device stress over the covering bands | 4.67 / 4.43 / 5.41 | 14.5 |
-| model | the block fits at the corner, bw_mhz and pm_deg for every covering band, Kvco extreme and duty, and the cold start with the logic | 6.12 / 6.29 / 6.55 | 19.0 |
-| model at the temperature ends | the same fits and loop cases at typical at -40 and 125 °C, slow at -40 °C and fast at 125 °C, without the cold start | 5.90 / 5.44 / 5.94 / 5.37 | 22.7 |
-| pump | static error, spur at three duties, sampling margins, preset, pump currents and the delivered charge gain | 6.01 / 5.79 / 5.66 | 17.5 |
-| pump samples | the static error on 20 fixed-seed mismatch samples at typical | 0.35 to 0.48 a sample (20) | 8.0 |
-| loop | the settling run, the behavioural and sampled models from the same step, the fitted loop-gain factor | 10.36 / 9.44 / 10.80 | 30.6 |
-| cycles | ten reference cycles on transistors, and div6 from its two illegal states | 5.91 / 6.45 / 6.78 | 19.1 |
-| noise | the slow corner's own fits, the impulse sensitivity, .noise at 24 bias points, the pump's and the edges' noise, and the budget | 6.89 (slow only) | 6.9 |
-| logic | the model's fits at typical and the eleven cases with the logic | 6.16 (typical only) | 6.2 |
-| drift | the model's fits and temperature terms at typical, the pump's gain runs at -40 and 125 °C, and the 200 µs ramp | 13.95 (typical only) | 13.9 |
-| flow | the logic through OpenROAD-flow-scripts and OpenSTA at the slow and fast corners | 5.97 (once) | 6.0 |
+| vco_core sign-off | DRC, LVS, extraction, the core bench on the extraction and the bank-via fault | | 1.6 |
+| vco | range, band overlap, buffer swing and device stress over the covering bands | 4.47 / 4.41 / 5.10 | 14.0 |
+| model | the block fits at the corner, bw_mhz and pm_deg for every covering band, Kvco extreme and duty, and the cold start with the logic | 5.85 / 5.90 / 6.21 | 18.0 |
+| model at the temperature ends | the same fits and loop cases at typical at -40 and 125 °C, slow at -40 °C and fast at 125 °C, without the cold start | 5.25 / 4.93 / 5.30 / 5.09 | 20.6 |
+| pump | static error, spur at three duties, sampling margins, preset, pump currents and the delivered charge gain | 6.46 / 6.95 / 6.61 | 20.0 |
+| pump samples | the static error on 20 fixed-seed mismatch samples at typical | 0.39 to 0.63 a sample (20) | 9.7 |
+| loop | the settling run, the behavioural and sampled models from the same step, the fitted loop-gain factor | 12.13 / 11.29 / 12.57 | 36.0 |
+| cycles | ten reference cycles on transistors, and div6 from its two illegal states | 7.20 / 7.23 / 7.29 | 21.7 |
+| noise | the slow corner's own fits, the impulse sensitivity, .noise at 24 bias points, the pump's and the edges' noise, and the budget | 8.79 (slow only) | 8.8 |
+| logic | the model's fits at typical and the eleven cases with the logic | 6.95 (typical only) | 7.0 |
+| drift | the model's fits and temperature terms at typical, the pump's gain runs at -40 and 125 °C, and the 200 µs ramp | 16.44 (typical only) | 16.4 |
+| flow | the logic through OpenROAD-flow-scripts and OpenSTA at the slow and fast corners | 6.31 (once) | 6.3 |
 | reset | the logic in Icarus | under 0.1 | under 0.1 |
-| fault pump_mirror_ratio | the model bench at three corners on a copy whose pump input diode has twice the fingers | 5.92 / 5.92 / 5.50 | 17.3 |
-| fault obuf_second_tail | the vco bench at three corners on a copy whose buffer's second tail has a tenth of its devices | 4.79 / 4.67 / 4.48 | 13.9 |
-| fault logic_trial_bit | the logic bench on a copy whose search keeps a trial bit only above 256 | 6.73 (typical only) | 6.7 |
+| fault pump_mirror_ratio | the model bench at three corners on a copy whose pump input diode has twice the fingers | 5.49 / 5.46 / 5.60 | 16.5 |
+| fault obuf_second_tail | the vco bench at three corners on a copy whose buffer's second tail has a tenth of its devices | 4.21 / 4.16 / 4.71 | 13.1 |
+| fault logic_trial_bit | the logic bench on a copy whose search keeps a trial bit only above 256 | 6.45 (typical only) | 6.5 |
 
-The sarfwd sign-off took 203.1 CPU minutes and the vco_core sign-off 1.4, the two sign-offs 2474 s of wall time (about 41 minutes), and the whole .ci/run 205.5 CPU minutes with make test, the GDS, the extraction and `make klvs`. The same work scales with vco_tran_c10, which took 13.97 CPU s here against 8.0 to 27.0 CPU s on the machines of earlier runs. At the 11.94 CPU s of the previous ledger's machine it would take about 176 CPU minutes, at the review machine's 9.96 CPU s about 147, and at 27 CPU s about 397. A machine with two cores at this run's speed would need about 103 minutes.
+The sarfwd sign-off took 215.3 CPU minutes and the vco_core sign-off 1.6, the two sign-offs 2588 s of wall time (about 43 minutes), and the whole .ci/run 218.1 CPU minutes with make test, the GDS, the extraction and `make klvs`. The same work scales with vco_tran_c10, which took 13.77 CPU s here against 8.0 to 27.0 CPU s on the machines of earlier runs. At the 11.94 CPU s of the previous ledger's machine it would take about 189 CPU minutes, at the review machine's 9.96 CPU s about 158, and at 27 CPU s about 428. A machine with two cores at this run's speed would need about 109 minutes. That is over the budget of 200 CPU minutes on this machine, and so was the run of 8a1b615 (205.5 CPU minutes, with the cold start still in the temperature ends' runs). The same benches moved by up to 18% between the two runs (the loop bench 30.6 and 36.0 CPU minutes), while vco_tran_c10 moved by 1.5%, so that deck scales the ledger only roughly. The budget stands open in signoff/pending (ci_cpu_budget).
 
 ## Design
 

@@ -121,4 +121,4 @@ Main has since moved the pump's mirror to vbt (commit 625d74e), so that Icp foll
 - The least bandwidth lies within 2% of 3.0 MHz at ss and -40 C, at tt and 125 C and at ff and 125 C. Kvco is flat within each code at those points, so no gate bias moves them further, and vg2 is bounded by the gate stress. The bandwidth's spread now fits the limits at every point (the largest ratio is 1.39 at tt and -40 C), but its geometric centre lies 8 to 17% below that of 3.0 to 5.5 MHz everywhere except at ff and -40 C. The model bench's own figures with every pump gain scaled by 1.2 span 3.60 to 5.71 MHz over the seven points, so with this commit's pump a loop gain raised by about 8% would place all of them with margin. R1 was then raised by 10% (doc/notes/loop-temperature-range.md).
 - vg2 reaches 1.184 V at ss, 1.26 V and -40 C, and device_stress there is 1.340 V (cold_w24_vco_slow_m40_1.26) against 1.309 V with vg2 at tap 22 (cold_before_vco_slow_m40_1.26, main's bias block after 625d74e, whose gate taps equal e0c9f55's). That point is neither a signed-off corner nor a crossing, but it lies inside the specification's ranges. A wider diode (2.9 um) keeps vg2 within 1.165 V there but stops the bank fit at ff and 125 C.
 - The detector's knee rests on the difference between a weak-inversion current and a quarter unit, with 20% between typical and the knee at 125 C. It has not been run with mismatch or at the crossings of benches/crossings.py.
-- The vg pins' source resistance rose from about 15 kOhm at the taps to 26 kOhm (vg0), 34 kOhm (vg1) and 30 kOhm (vg2), so the gates relax from a tuning step in 13 to 17 ns against about 7 ns.
+- The vg pins' source resistance rose from about 15 kOhm at the taps to 26 kOhm (vg0), 34 kOhm (vg1) and 30 kOhm (vg2), so the gates relax from a tuning step in 13 to 17 ns against about 7 ns. vg2 also rises by 36 to 50 mV when the tank starts at VL and returns over 20 to 30 ns, longer than the vco and model benches wait before they read the oscillator (doc/notes/vco-gate-bias-settling.md).
