@@ -49,7 +49,7 @@ def lock_point(oscillator, info, vdd):
 def assemble_model(oscillator, info, pump_fit, network, c_hold, window, phase_window, load, vdd, filter_load=0.0):
     """Model of the closed loop from the block fits of one corner (fit_model's pieces)."""
     lock_code, lock_vtune = lock_point(oscillator, info, vdd)
-    parameters = fits.behavioural_parameters(pump_fit, network, c_hold, vdd, lock_vtune, filter_load)
+    parameters = fits.behavioural_parameters(pump_fit, network, c_hold, vdd, lock_vtune, filter_load, load)
     parameters["window"] = {"hi_on": window["hi_up"], "hi_off": window["hi_down"],
                             "lo_on": window["lo_down"], "lo_off": window["lo_up"]}
     parameters["pwin"] = {"late": phase_window["late_s"], "early": phase_window["early_s"],

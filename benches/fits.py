@@ -11,6 +11,7 @@ import divchain  # noqa: E402
 import measure  # noqa: E402
 import simrun  # noqa: E402
 import vco  # noqa: E402
+import loop  # noqa: E402
 from loop_deck import BankOscillator, Oscillator  # noqa: E402
 
 TARGET_HZ = 6.0e9
@@ -670,13 +671,38 @@ NOMINAL_DUTY = 0.5
 REF_PERIOD = 4e-9
 
 
+# Points of the window as shares of VDD. The pump's figures come at VL, vmid and VH, the hold's
+# share at the two midpoints too, because the switch is weakest between vmid and VH.
+HOLD_LEVELS = {"vl": 1 / 3, "vl_vmid": 5 / 12, "vmid": 1 / 2, "vmid_vh": 7 / 12, "vh": 2 / 3}
+WINDOW_POINTS = ("vl", "vmid", "vh")
+
+
+def hold_levels(vdd):
+    return {name: share * vdd for name, share in HOLD_LEVELS.items()}
+
+
 def at_vtune(figures, vdd, vtune):
-    """A figure given at VL, vmid and VH, interpolated at vtune."""
-    points = [vdd / 3, vdd / 2, 2 * vdd / 3]
-    values = [figures[name] for name in ("vl", "vmid", "vh")]
+    """A figure given at VL, vmid and VH, or at the five levels of HOLD_LEVELS, interpolated at vtune."""
+    unknown = set(figures) - set(HOLD_LEVELS)
+    if unknown:
+        raise ValueError(f"figures at {', '.join(map(str, unknown))}, which is no level of the window")
+    names = tuple(HOLD_LEVELS) if set(figures) - set(WINDOW_POINTS) else WINDOW_POINTS
+    values = [figures[name] for name in names]
+    points = [HOLD_LEVELS[name] * vdd for name in names]
     if not all(np.isfinite(values)) or min(values) <= 0:
-        raise ValueError(f"figures {values} at VL, vmid and VH are not positive")
+        raise ValueError(f"figures {values} at {', '.join(names)} are not positive")
     return float(np.interp(vtune, points, values))
+
+
+def hold_switch_ohms(pump_fit, parameters, vdd, vtune):
+    """Switch resistance with which the model's own network (parameters, a loop.LoopParameters)
+    removes the hold's measured share at vtune in the nominal duty's pulse, where the share
+    was measured. The same ohms then serve every duty's pulse."""
+    share = at_vtune(pump_fit["hold_share"], vdd, vtune)
+    nominal = replace(parameters, duty=NOMINAL_DUTY,
+                      sample_delay=pump_fit["sample_open_s"][NOMINAL_DUTY] - NOMINAL_DUTY * REF_PERIOD,
+                      sample_width=pump_fit["sample_width_s"][NOMINAL_DUTY])
+    return loop.switch_for_share(nominal, share)
 
 
 # PUMP GAIN FROM THE DELIVERED CHARGE
@@ -752,10 +778,12 @@ def gain_cover(pump_fit):
     return worst
 
 
-def behavioural_parameters(pump_fit, network, c_hold, vdd, vtune, filter_load=0.0):
+def behavioural_parameters(pump_fit, network, c_hold, vdd, vtune, filter_load, vtune_load):
     """Parameters of the behavioural pump, filter, hold and PFD from their fits, at vtune, with
-    filter_load (the pump's output and the hold's input) added to C2."""
+    filter_load (the pump's output and the hold's input) added to C2 and vtune_load (the
+    varactors) on the hold node, which set the hold switch's ohms from its measured share."""
     r1, c1, c2, _ = network
+    hold = loop.LoopParameters(r1=r1, c1=c1, c2=c2 + filter_load, c_hold=c_hold, c_load=vtune_load)
     up = at_vtune(delivered_gain(pump_fit, "up"), vdd, vtune)
     down = at_vtune(delivered_gain(pump_fit, "dn"), vdd, vtune)
     overlap = pump_fit["overlap_s"]
@@ -778,7 +806,7 @@ def behavioural_parameters(pump_fit, network, c_hold, vdd, vtune, filter_load=0.
                "knee": overlap + SMALL_OFFSETS[1], "late_up": late_up, "late_dn": late_down},
         "lpf": {"r_zero": r1, "c_integral": c1, "c_pole": c2 + filter_load},
         "sh": {"width": pump_fit["sample_width_s"][NOMINAL_DUTY], "c_hold": c_hold,
-               "r_switch": at_vtune(pump_fit["switch_ohms"], vdd, vtune),
+               "r_switch": hold_switch_ohms(pump_fit, hold, vdd, vtune),
                "delay": pump_fit["sample_open_s"][NOMINAL_DUTY] - NOMINAL_DUTY * REF_PERIOD},
         "pfd": {"reset_delay": reset_delay, "flop_delay": PFD_FLOP_DELAY},
     }

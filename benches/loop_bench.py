@@ -78,7 +78,7 @@ def model_runs(settling, vdd, offsets):
     vstart = settling.vstart
     filter_load = fits.filter_node_load(BENCH, vdd, vstart)
     behavioural = replace(settling, transistor=(), block_parameters=fits.behavioural_parameters(
-        pump_fit, network, c_hold, vdd, vstart, filter_load))
+        pump_fit, network, c_hold, vdd, vstart, filter_load, settling.vtune_load))
     behavioural = calibrate(behavioural, "calibrate_model")
     time_axis, waves = run_settling(behavioural, "model_settling")
     _, model_offsets = phase_errors(time_axis, waves["ref"], waves["fb"], vdd)
@@ -87,10 +87,10 @@ def model_runs(settling, vdd, offsets):
     parameters = loop.LoopParameters(
         icp=fits.loop_gain_current(pump_fit, vdd, vstart),
         r1=r1, c1=c1, c2=c2 + filter_load, c_hold=c_hold, c_load=settling.vtune_load,
-        r_switch=fits.at_vtune(pump_fit["switch_ohms"], vdd, vstart),
         kvco=float(settling.oscillator.kvco(vstart)), duty=0.5,
         sample_delay=pump_fit["sample_open_s"][0.5] - 0.5 * REF_PERIOD,
         sample_width=pump_fit["sample_width_s"][0.5], loop_delay=settling.oscillator.delay)
+    parameters = replace(parameters, r_switch=fits.hold_switch_ohms(pump_fit, parameters, vdd, vstart))
     linear = loop.step_response(parameters, offsets[0], offsets.size)
     return model_offsets, linear, parameters, pump_fit
 

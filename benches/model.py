@@ -77,10 +77,10 @@ def loop_cases(oscillator, bands, pump_fit, network, c_hold, loads, vdd, filter_
                 extra = fits.at_vtune(filter_loads, vdd, vtune) if filter_loads else 0.0
                 parameters = loop.LoopParameters(
                     icp=pump_current(pump_fit, vdd, vtune), r1=r1, c1=c1, c2=c2 + extra,
-                    c_hold=c_hold, c_load=loads[(band["code"], label)],
-                    r_switch=fits.at_vtune(pump_fit["switch_ohms"], vdd, vtune), kvco=kvco, duty=duty,
+                    c_hold=c_hold, c_load=loads[(band["code"], label)], kvco=kvco, duty=duty,
                     sample_delay=pump_fit["sample_open_s"][duty] - duty * REF_PERIOD,
                     sample_width=pump_fit["sample_width_s"][duty], loop_delay=oscillator.delay)
+                parameters = replace(parameters, r_switch=fits.hold_switch_ohms(pump_fit, parameters, vdd, vtune))
                 cases.append({"code": band["code"], "extreme": label, "vtune": vtune, "duty": duty,
                               "parameters": parameters})
     return cases
@@ -172,7 +172,6 @@ def main():
     for point in ("vl", "vmid", "vh"):
         say(f"fit_up_ua_{point}", pump_fit["up_a"][point] * 1e6)
         say(f"fit_dn_ua_{point}", pump_fit["dn_a"][point] * 1e6)
-        say(f"fit_switch_ohm_{point}", pump_fit["switch_ohms"][point])
     for side in ("up", "dn"):
         small, wide = fits.delivered_gain(pump_fit, side), fits.delivered_gain(pump_fit, side, (1e-9, 1e-9))
         long = fits.long_pulse_gain(pump_fit, side)
@@ -181,6 +180,8 @@ def main():
             say(f"fit_cp_gain_{side}_1ns_ua_{point}", wide[point] * 1e6)
             say(f"fit_cp_gain_{side}_beyond_knee_ua_{point}", long[point] * 1e6)
     say("fit_cp_gain_cover_pct", fits.gain_cover(pump_fit) * 100)
+    for level, share in pump_fit["hold_share"].items():
+        say(f"hold_share_{level}", share)
     say("fit_overlap_ns", pump_fit["overlap_s"] * 1e9)
     for duty in DUTIES:
         say(f"fit_sample_open_ns_d{duty * 100:.0f}", pump_fit["sample_open_s"][duty] * 1e9)
@@ -211,6 +212,7 @@ def main():
         label = f"c{case['code']}_{case['extreme']}_d{case['duty'] * 100:.0f}"
         say(f"kvco_mhz_per_v_{label}", case["parameters"].kvco / 1e6)
         say(f"icp_ua_{label}", case["parameters"].icp * 1e6)
+        say(f"switch_ohm_{label}", case["parameters"].r_switch)
         say(f"bw_mhz_{label}", case["bw"] / 1e6)
         say(f"pm_deg_{label}", case["pm"])
         say("bw_mhz", case["bw"] / 1e6)

@@ -1,5 +1,6 @@
 import json
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -396,9 +397,10 @@ def loop_parameters(vdd, code, vtune, kvco, delay):
     c_load = fits.vtune_load(BENCH, vdd, code, vtune)
     parameters = loop.LoopParameters(
         icp=fits.loop_gain_current(pump_fit, vdd, vtune), r1=r1, c1=c1, c2=c2 + filter_load, c_hold=c_hold,
-        c_load=c_load, r_switch=fits.at_vtune(pump_fit["switch_ohms"], vdd, vtune), kvco=kvco,
+        c_load=c_load, kvco=kvco,
         duty=pump.NOMINAL_DUTY, sample_delay=pump_fit["sample_open_s"][pump.NOMINAL_DUTY] - pump.NOMINAL_DUTY / F_REF,
         sample_width=pump_fit["sample_width_s"][pump.NOMINAL_DUTY], loop_delay=delay)
+    parameters = replace(parameters, r_switch=fits.hold_switch_ohms(pump_fit, parameters, vdd, vtune))
     return parameters, {"overlap": pump_fit["overlap_s"], "r1": r1, "c1": c1, "c2": c2}
 
 

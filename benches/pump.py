@@ -1,3 +1,5 @@
+import concurrent.futures
+import os
 import re
 import sys
 from pathlib import Path
@@ -37,7 +39,13 @@ DUTIES = (0.4, 0.5, 0.6)
 NOMINAL_DUTY = 0.5
 
 FIT_CYCLES = 4  # cycles of each duty run in loop_fits, enough for three timed cycles
-SWITCH_TEST_CURRENT = 10e-6
+
+# Hold switch in its own pulse. A 10 mV step keeps both switch devices at the point's bias,
+# and at VL the pedestal, which the steady copy takes out, is about a tenth of it.
+DECKS = Path(__file__).resolve().parent / "decks"
+HOLD_STEP = 10e-3
+SHARE_LIMIT = 1.1
+SHARE_FIGURES = ("hold_share", "step_mv", "sample_open_ns", "sample_width_ns", "sample_end_margin_ns", "switch_off_ns")
 
 # Bias step of the control sequence, and the preset run that sizes it. The bias block's own
 # start-up at the slow corner sets it (tail at 95% about 205 ns after the enable), not the preset.
@@ -529,10 +537,11 @@ def oscillator_gain(vdd):
 
 # RUNS
 
-def varactor_load(vdd):
-    """The core's capacitance on vtune at each point, band code zero as in the fixture."""
+def varactor_load(vdd, levels=None):
+    """The core's capacitance on vtune at each point ({name: V}, default VL, vmid and VH), band
+    code zero as in the fixture."""
     import fits
-    levels = lock_voltages(vdd)
+    levels = levels or lock_voltages(vdd)
     loads = fits.vtune_loads(BENCH, vdd, [(0, level) for level in levels.values()])
     return {point: loads[(0, float(level))] for point, level in levels.items()}
 
@@ -785,33 +794,41 @@ Vdnb dnb 0 {vdd}
 """
 
 
-def switch_deck(vdd):
-    """Sampling switch held on: its resistance at VL, vmid and VH from a small test current."""
-    lines = []
-    for point, level in lock_voltages(vdd).items():
-        lines += [f"alter Vin dc = {level:.5f}", "op",
-                  f"let r_{point} = (v(pump_out) - v(vtune)) / {SWITCH_TEST_CURRENT:g}", f"print r_{point}"]
-    body = "\n".join(lines)
-    return fixture(vdd, varactor_load=0.0) + f"""
-* CONTROLS
-* The pulse nodes inside the hold are driven from here, which overrides their gates.
-{static_controls(vdd)}Vsample xhold.sample 0 {vdd}
-Vsampleb xhold.sampleb 0 0
-Vin pump_out 0 {vdd / 2:.5f}
-Itest vtune 0 {SWITCH_TEST_CURRENT:g}
-
-.control
-{body}
-.endc
-"""
+def read_share(log, step=HOLD_STEP):
+    """Figures of one hold_share run from its log. The share must lie between 0 and SHARE_LIMIT
+    and the step read before the pulse must be the one the deck was given."""
+    figures = {name: simrun.measured(log, name) for name in SHARE_FIGURES}
+    if not all(np.isfinite(value) for value in figures.values()):
+        raise ValueError("hold_share run printed a figure that is not finite")
+    if abs(figures["step_mv"] * 1e-3 - step) > 0.02 * abs(step):
+        raise ValueError(f"hold_share run read a step of {figures['step_mv']:.4g} mV, "
+                         f"not the {step * 1e3:.4g} mV it was given")
+    # The pedestal moves a little with the level, so a switch that is fully on can read just over 1
+    if not 0 < figures["hold_share"] < SHARE_LIMIT:
+        raise ValueError(f"one pulse removes {figures['hold_share']:.4g} of the step")
+    if not figures["sample_width_ns"] > 0:
+        raise ValueError(f"sampling pulse of {figures['sample_width_ns']:.4g} ns")
+    return figures
 
 
-def switch_resistance(vdd):
-    log = simrun.run(BENCH, "switch", switch_deck(vdd))
-    values = {point: simrun.measured(log, f"r_{point}") for point in POINTS}
-    if not all(0 < value < 1e5 for value in values.values()):
-        raise ValueError("switch resistance outside 0 to 100 kOhm: " + ", ".join(f"{p} {v:.4g}" for p, v in values.items()))
-    return values
+def hold_shares(vdd, loads, duty=NOMINAL_DUTY, step=HOLD_STEP, levels=None):
+    """{level name: read_share's figures} of the hold_share deck at each level ({name: V}, default
+    fits.HOLD_LEVELS), with the varactor load of that level (loads, F)."""
+    import fits
+    levels = levels or fits.hold_levels(vdd)
+    missing = [name for name in levels if name not in loads]
+    if missing:
+        raise ValueError(f"no varactor load at {', '.join(missing)}")
+
+    def one(name):
+        parameters = {"vdd": vdd, "level": levels[name], "step": step, "duty": duty, "c_varactor": loads[name],
+                      "period": REF_PERIOD, "edge": EDGE, "first_edge": FIRST_EDGE}
+        return read_share(simrun.run_deck(BENCH, f"hold_share_{name}", DECKS / "hold_share.sp", parameters), step)
+
+    workers = int(os.environ.get("SARFWD_JOBS", 1 if simrun.under_signoff() else 4))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {name: pool.submit(one, name) for name in levels}
+        return {name: future.result() for name, future in futures.items()}
 
 
 def loop_fits(vdd, duties=DUTIES):
@@ -821,15 +838,19 @@ def loop_fits(vdd, duties=DUTIES):
     up_a, dn_a: pump currents at VL, vmid and VH. overlap_s: the shorter of the up and dn
     pulses at the balance offset at vmid (50% duty). balance_offset_s: that offset, fb minus ref
     at the PFD inputs. sample_open_s, sample_width_s: the sampling
-    pulse from the rising ref edge at the PFD input, by duty. switch_ohms: the sampling switch
-    held on, at VL, vmid and VH. charge_gain_a: the delivered charge per second of phase error
+    pulse from the rising ref edge at the PFD input, by duty. hold_share: the share of a step
+    between the filter and the hold node that one sampling pulse removes, at the five levels of
+    fits.HOLD_LEVELS (50% duty). charge_gain_a: the delivered charge per second of phase error
     at VL, vmid and VH, by signed offset of FIT_GAIN_OFFSETS (positive when fb lags), every
     value positive.
     """
     if NOMINAL_DUTY not in duties:
         raise ValueError(f"duties {duties} leave out the nominal {NOMINAL_DUTY}")
+    import fits
     currents = pump_currents(vdd)
-    loads = varactor_load(vdd)
+    levels = varactor_load(vdd, fits.hold_levels(vdd))
+    loads = {point: levels[point] for point in POINTS}
+    shares = hold_shares(vdd, levels)
     errors, settings = static_errors(vdd, loads, points=("vmid",))
     _, timing = duty_runs(vdd, settings, loads, plan={duty: ("vmid",) for duty in duties}, cycles=FIT_CYCLES)
     return {
@@ -839,7 +860,7 @@ def loop_fits(vdd, duties=DUTIES):
         "balance_offset_s": errors["vmid"],
         "sample_open_s": {duty: timing[duty]["opening"] for duty in duties},
         "sample_width_s": {duty: timing[duty]["width"] for duty in duties},
-        "switch_ohms": switch_resistance(vdd),
+        "hold_share": {name: figures["hold_share"] for name, figures in shares.items()},
         "charge_gain_a": gain_runs(vdd, loads, FIT_GAIN_OFFSETS, FIT_GAIN_TIME_STEP),
     }
 

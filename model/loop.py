@@ -11,6 +11,12 @@ FIT_FACTORS = (0.25, 4.0)          # range searched for the loop-gain factor
 FIT_GRID = 61
 FIT_MIN_CYCLES = 20
 FIT_MISFIT_LIMIT = 0.05         # rms of the fit's miss, share of the step
+# A switch that is fully on can read a share just over 1, because the pedestal moves a little
+# with the level, so shares above the ceiling are taken at it. The ohms it gives leave the hold
+# settled well inside the pulse.
+SHARE_CEILING = 0.999
+SHARE_LIMIT = 1.1
+SWITCH_OHMS_RANGE = (1e-2, 1e8)
 
 
 @dataclass(frozen=True)
@@ -172,6 +178,39 @@ def step_response(parameters, step_seconds, cycles):
         errors[cycle] = state[TIMING] * parameters.period
         state = transition @ state
     return errors
+
+
+# HOLD SWITCH FROM ITS MEASURED SHARE
+
+def hold_share(parameters):
+    """Share of a difference between the filter node and the hold node that one sampling
+    pulse removes, with the filter's own R1 and C1 in the network."""
+    start = np.zeros(4)
+    start[V_HOLD] = 1.0
+    state = expm(network_matrix(parameters, switch_closed=True) * parameters.sample_width) @ start
+    return float(1.0 - (state[V_HOLD] - state[V_IN]))
+
+
+def switch_for_share(parameters, share):
+    """r_switch that makes hold_share of parameters equal share (a measured share, up to
+    SHARE_LIMIT), in ohms."""
+    try:
+        share = float(share)
+    except (TypeError, ValueError):
+        raise ValueError(f"hold share {share!r} is not a number") from None
+    if not np.isfinite(share) or not 0 < share < SHARE_LIMIT:
+        raise ValueError(f"hold share {share!r} lies outside 0 to {SHARE_LIMIT}")
+    share = min(share, SHARE_CEILING)
+    low, high = np.log(SWITCH_OHMS_RANGE)
+    miss = lambda log_ohms: hold_share(replace(parameters, r_switch=float(np.exp(log_ohms)))) - share
+    if miss(high) > 0:
+        raise ValueError(f"hold share {share:.4g} needs more than {SWITCH_OHMS_RANGE[1]:.0e} ohm")
+    return float(np.exp(bisect(miss, low, high, xtol=1e-9)))
+
+
+def with_hold_share(parameters, share):
+    """parameters with r_switch set from the measured share of the hold."""
+    return replace(parameters, r_switch=switch_for_share(parameters, share))
 
 
 # CONTINUOUS LOOP

@@ -87,7 +87,7 @@ PUMP_FIT = {
     "balance_offset_s": 0.0,
     "up_a": {"vl": 380e-6, "vmid": 370e-6, "vh": 350e-6},
     "dn_a": {"vl": 350e-6, "vmid": 368e-6, "vh": 380e-6},
-    "switch_ohms": {"vl": 160.0, "vmid": 390.0, "vh": 200.0},
+    "hold_share": {"vl": 0.99, "vl_vmid": 0.95, "vmid": 0.84, "vmid_vh": 0.9, "vh": 0.98},
     "overlap_s": 0.47e-9,
     "sample_open_s": {0.4: 1.87e-9, 0.5: 2.27e-9, 0.6: 2.67e-9},
     "sample_width_s": {0.4: 0.6e-9, 0.5: 0.6e-9, 0.6: 0.6e-9},
@@ -145,8 +145,16 @@ def test_gain_cover_reads_the_spread_the_model_leaves():
 
 
 def test_at_vtune_interpolates_between_the_three_points():
-    assert fits.at_vtune(PUMP_FIT["switch_ohms"], VDD, 0.5) == pytest.approx(275.0)
-    assert fits.at_vtune(PUMP_FIT["switch_ohms"], VDD, 0.8) == pytest.approx(200.0)
+    ohms = {"vl": 160.0, "vmid": 390.0, "vh": 200.0}
+    assert fits.at_vtune(ohms, VDD, 0.5) == pytest.approx(275.0)
+    assert fits.at_vtune(ohms, VDD, 0.8) == pytest.approx(200.0)
+
+
+def test_at_vtune_interpolates_between_the_five_hold_levels():
+    # the levels lie at 0.4, 0.5, 0.6, 0.7 and 0.8 V
+    assert fits.at_vtune(PUMP_FIT["hold_share"], VDD, 0.65) == pytest.approx(0.87)
+    assert fits.at_vtune(PUMP_FIT["hold_share"], VDD, 0.45) == pytest.approx(0.97)
+    assert fits.at_vtune(PUMP_FIT["hold_share"], VDD, 0.3) == pytest.approx(0.99)
 
 
 def test_at_vtune_refuses_missing_or_bad_figures():
@@ -156,11 +164,15 @@ def test_at_vtune_refuses_missing_or_bad_figures():
         fits.at_vtune({"vl": 1.0, "vmid": -1.0, "vh": 2.0}, VDD, 0.6)
     with pytest.raises(ValueError):
         fits.at_vtune({"vl": 1.0, "vmid": np.nan, "vh": 2.0}, VDD, 0.6)
+    with pytest.raises(ValueError):
+        fits.at_vtune({"vl": 1.0, "vmid": 1.0, "vh": 2.0, "middle": 1.5}, VDD, 0.6)
+    with pytest.raises(KeyError):
+        fits.at_vtune({name: 0.9 for name in ("vl", "vl_vmid", "vmid", "vh")}, VDD, 0.6)
 
 
 def test_behavioural_parameters_carry_the_fits():
     network = (6.8e3, 40e-12, 1.5e-12, 1e-9)
-    parameters = fits.behavioural_parameters(PUMP_FIT, network, 0.58e-12, VDD, 0.8)
+    parameters = fits.behavioural_parameters(PUMP_FIT, network, 0.58e-12, VDD, 0.8, 0.0, 100e-15)
     assert parameters["cp"]["icp"] == pytest.approx(310e-6)
     # down stronger than up at VH, so the mismatch is positive
     assert parameters["cp"]["mismatch"] == pytest.approx(340 / 310 - 1)
@@ -169,15 +181,20 @@ def test_behavioural_parameters_carry_the_fits():
     assert parameters["cp"]["late_dn"] == pytest.approx((306 - 68) / 0.8 / 340 - 1)
     assert parameters["lpf"] == {"r_zero": 6.8e3, "c_integral": 40e-12, "c_pole": 1.5e-12}
     assert parameters["sh"]["delay"] == pytest.approx(0.27e-9)
+    # at VH the behavioural switch removes the measured 98% in the 0.6 ns pulse
+    hold = loop.LoopParameters(r1=6.8e3, c1=40e-12, c2=1.5e-12, c_hold=0.58e-12, c_load=100e-15,
+                               r_switch=parameters["sh"]["r_switch"], sample_width=0.6e-9)
+    assert loop.hold_share(hold) == pytest.approx(0.98, abs=1e-6)
     assert parameters["pfd"]["reset_delay"] == pytest.approx(0.47e-9 - fits.PFD_FLOP_DELAY)
     with pytest.raises(ValueError):
-        fits.behavioural_parameters(dict(PUMP_FIT, overlap_s=50e-12), network, 0.58e-12, VDD, 0.8)
+        fits.behavioural_parameters(dict(PUMP_FIT, overlap_s=50e-12), network, 0.58e-12, VDD, 0.8, 0.0, 100e-15)
 
 
 @pytest.mark.parametrize("balance", [-12e-12, 0.0, 20e-12])
 def test_overlap_current_puts_the_zero_charge_at_the_balance_offset(balance):
     network = (6.8e3, 40e-12, 1.5e-12, 1e-9)
-    cp = fits.behavioural_parameters(dict(PUMP_FIT, balance_offset_s=balance), network, 0.58e-12, VDD, 0.8)["cp"]
+    cp = fits.behavioural_parameters(dict(PUMP_FIT, balance_offset_s=balance), network, 0.58e-12, VDD, 0.8, 0.0,
+                                   100e-15)["cp"]
     up, down, overlap = cp["icp"], cp["icp"] * (1 + cp["mismatch"]), PUMP_FIT["overlap_s"]
     both = cp["overlap"] * up
 
@@ -203,6 +220,9 @@ def test_loop_cases_cover_every_band_extreme_and_duty():
     assert first["parameters"].kvco == pytest.approx(slope(oscillator, 14, 0.8), rel=1e-4)
     assert first["parameters"].icp == pytest.approx(0.5 * (310e-6 + 340e-6))
     assert first["parameters"].sample_delay == pytest.approx(1.87e-9 - 1.6e-9)
+    # every duty takes the ohms of the share measured in the 50% pulse at the case's vtune
+    assert loop.hold_share(replace(first["parameters"], duty=0.5, sample_delay=0.27e-9)) == pytest.approx(0.98, abs=1e-6)
+    assert len({case["parameters"].r_switch for case in cases[:3]}) == 1
     assert isinstance(first["parameters"], loop.LoopParameters)
     last = cases[-1]
     assert (last["code"], last["extreme"], last["duty"]) == (15, "kmax", 0.6)
@@ -220,7 +240,7 @@ def test_loop_cases_add_the_filter_node_load_and_the_divider_delay():
     assert cases[-1]["parameters"].c2 == pytest.approx(1.66e-12)
     assert all(case["parameters"].loop_delay == pytest.approx(0.55e-9) for case in cases)
     network = (6.8e3, 40e-12, 1.5e-12, 1e-9)
-    lpf = fits.behavioural_parameters(PUMP_FIT, network, 0.58e-12, VDD, 0.8, 170e-15)["lpf"]
+    lpf = fits.behavioural_parameters(PUMP_FIT, network, 0.58e-12, VDD, 0.8, 170e-15, 100e-15)["lpf"]
     assert lpf["c_pole"] == pytest.approx(1.67e-12)
 
 

@@ -604,7 +604,7 @@ def stub_runs(monkeypatch, dn_vh=290e-6, spur_d60=-70.0, preset=None):
     monkeypatch.delenv("SIGNOFF_SEED", raising=False)
     monkeypatch.setattr(pump, "netlist_has", lambda cell: True)
     monkeypatch.setattr(pump, "pump_currents", lambda vdd: currents)
-    monkeypatch.setattr(pump, "varactor_load", lambda vdd: {point: 0.1e-12 for point in pump.POINTS})
+    monkeypatch.setattr(pump, "varactor_load", lambda vdd, levels=None: {point: 0.1e-12 for point in (levels or pump.POINTS)})
     monkeypatch.setattr(pump, "static_errors", lambda vdd, loads, points=pump.POINTS: (errors, errors))
     monkeypatch.setattr(pump, "oscillator_gain", lambda vdd: {point: 190e6 for point in pump.POINTS})
     spurs = {(duty, point): -65.0 for duty, points in pump.SPUR_PLAN.items() for point in points}
@@ -698,7 +698,13 @@ def test_mismatch_sample_prints_the_static_error_without_the_spur(monkeypatch, c
 def test_loop_fits_returns_si_units_without_the_oscillator(monkeypatch):
     stub_runs(monkeypatch)
     monkeypatch.setattr(pump, "oscillator_gain", lambda vdd: pytest.fail("no oscillator fit in loop_fits"))
-    monkeypatch.setattr(pump, "switch_resistance", lambda vdd: {point: 390.0 for point in pump.POINTS})
+    loaded = {}
+
+    def shares(vdd, loads, **options):
+        loaded.update(loads)
+        return {name: {"hold_share": 0.9} for name in loads}
+
+    monkeypatch.setattr(pump, "hold_shares", shares)
     fits = pump.loop_fits(VDD)
     assert fits["up_a"]["vmid"] == pytest.approx(300e-6)
     assert fits["dn_a"]["vh"] == pytest.approx(290e-6)
@@ -706,6 +712,7 @@ def test_loop_fits_returns_si_units_without_the_oscillator(monkeypatch):
     assert fits["sample_open_s"][0.4] == pytest.approx(1.9e-9)
     assert fits["sample_open_s"][0.6] == pytest.approx(2.7e-9)
     assert fits["sample_width_s"][0.5] == pytest.approx(0.6e-9)
-    assert fits["switch_ohms"]["vmid"] == pytest.approx(390.0)
+    assert set(loaded) == {"vl", "vl_vmid", "vmid", "vmid_vh", "vh"}
+    assert fits["hold_share"]["vmid_vh"] == pytest.approx(0.9)
     assert fits["charge_gain_a"]["vh"][-1e-9] == pytest.approx(232e-6)
     assert set(fits["charge_gain_a"]["vl"]) == set(pump.FIT_GAIN_OFFSETS)
