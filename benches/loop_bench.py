@@ -1,4 +1,5 @@
 import json
+import os
 import sys
 import time
 from dataclasses import asdict, replace
@@ -27,6 +28,32 @@ START_ERROR = 300e-12           # fb late, so the pump starts with up pulses
 STOP = 0.9e-6
 CALIBRATION_STOP = 6e-9
 FLAT_LIMIT = 2e-12              # s of drift across the last 20 offsets
+# A hand run can place the lock at a tuning voltage of its own with SARFWD_LOOP_VTUNE (V). The
+# fitted band's curve is then moved in frequency so that it meets 6.0 GHz there, as a bank
+# landing between two codes would. Adjacent codes lock about 0.25 V apart, so no code may
+# lock near vmid, where the hold switch is weakest. Sign-off never reads it.
+LOCK_VTUNE_VARIABLE = "SARFWD_LOOP_VTUNE"
+
+
+def hand_lock_vtune(vdd):
+    """The lock vtune of a hand run, or None; raises under signoff or on a value outside VL to VH."""
+    text = os.environ.get(LOCK_VTUNE_VARIABLE, "")
+    if not text:
+        return None
+    if simrun.under_signoff():
+        raise simrun.SimulationError(f"{LOCK_VTUNE_VARIABLE} applies to hand runs only")
+    try:
+        vtune = float(text)
+    except ValueError:
+        raise simrun.SimulationError(f"{LOCK_VTUNE_VARIABLE}: {text!r} is no voltage") from None
+    if not vdd / 3 <= vtune <= 2 * vdd / 3:
+        raise simrun.SimulationError(f"{LOCK_VTUNE_VARIABLE}: {vtune:g} V lies outside VL to VH")
+    return vtune
+
+
+def moved_to_lock_at(oscillator, vtune):
+    """oscillator with its curve moved in frequency so that it meets 6.0 GHz at vtune."""
+    return replace(oscillator, f0=oscillator.f0 + TARGET_HZ - float(oscillator.frequency(vtune)))
 
 
 # SETTLING RUN
@@ -101,7 +128,11 @@ def main():
     started = time.time()
     try:
         simrun.ensure_built()
+        chosen = hand_lock_vtune(vdd)
         oscillator, lock = fit_oscillator(BENCH, vdd)
+        fitted_f0 = oscillator.f0
+        if chosen is not None:
+            oscillator = moved_to_lock_at(oscillator, chosen)
         vstart = oscillator.vtune_for(TARGET_HZ)
         load = vtune_load(BENCH, vdd, oscillator.code, vstart)
         settling = Settling(oscillator=oscillator, vstart=vstart, start_error=START_ERROR, stop=STOP,
@@ -186,6 +217,9 @@ def main():
     print(f"note: settling run on {corner['name']}, transistor {' '.join(SWAPPABLE)}, behavioural "
           f"oscillator and dividers, fb starts {START_ERROR * 1e12:.0f} ps late; the model's run has "
           f"every block behavioural with the fits of the same corner")
+    if chosen is not None:
+        print(f"note: hand run with the band's curve moved by {(oscillator.f0 - fitted_f0) / 1e6:.2f} MHz "
+              f"to lock at {chosen:g} V ({LOCK_VTUNE_VARIABLE})")
     print(f"cpu_minutes = {simrun.cpu_minutes():.3f}")
 
 
