@@ -18,6 +18,9 @@ with rhigh and rppd at opposite ends of their spread, and K1, K2, K3 and K5
 from a review of the plan for the temperature range, which ran one varactor of
 the top slice and the tail diode's Vgs; their runs are the clean-clone
 sign-off run of 8a1b615 and `make crossings` on the design of commit 7512e5d.
+L1 comes from a review of the work on the temperature range at commit 0f431b2,
+which ran the sample-and-hold's step test; its runs are hand runs and bench
+runs named in doc/notes/sh-switch-pulse.md.
 The findings on the sampling instant and the noise budget (I6, J1 to J5, K4)
 come with the timing bench and are not listed yet.
 
@@ -495,6 +498,18 @@ come with the timing bench and are not listed yet.
        and 218.1 CPU minutes, with the temperature ends at 22.7 and 20.6 (open:
        over the 200 of the plan on this machine, see ci_cpu_budget in
        signoff/pending)
+   * - L1
+     - At ss, 1.14 V and -40 °C the hold switch barely conducts in its real
+       pulse (24% of a step removed at vmid, 18% at 0.62 V), while the model
+       fitted it held on, so phase_margin_cold at slow failed on the circuit.
+     - serious
+     - Both gates driven alike through matched inv_16 paths, the switch four
+       times as wide (96/192 µm); the model's switch taken from the share of a
+       step that one real pulse removes, at five levels of the window
+       (benches/decks/hold_share.sp, loop.switch_for_share).
+     - step test at every corner, temperature end and the crossing (at least
+       84%); model bench at slow and -40 °C (52.36°); tests/test_hold_share.py
+       (open: make crossings not run on this design)
 
 Planted faults
 --------------

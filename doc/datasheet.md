@@ -82,9 +82,9 @@ Cold start in the model fitted at each corner, from 0 V (model bench, sign-off r
 |---|---|
 | N | 24 (÷2, ÷2, ÷6) |
 | Icp | 350 µA untrimmed at typical. The pump's input mirrors the oscillator tail's reference, a diode's Vgs across rppd, so Icp·R1 follows that Vgs and a ratio of two rppd resistors, and rises where the tail runs high and Kvco low. The pump delivers 0.87 to 1.02 of it per unit of phase error from 25 to 200 ps over the three corners |
-| R1, C1, C2, C_hold | 8.86 kΩ rppd, 40 pF (five cap_cmim plates), 1.5 pF, 0.5 pF cap_cmim; the hold switch is an NMOS of 24 µm and a PMOS of 48 µm, so that it stays well on at vmid at ss and -40 °C |
+| R1, C1, C2, C_hold | 8.86 kΩ rppd, 40 pF (five cap_cmim plates), 1.5 pF, 0.5 pF cap_cmim; the hold switch is an NMOS of 96 µm and a PMOS of 192 µm, both gates driven alike by inv_16, so that one pulse removes at least 84% of a step between filter and hold from VL to VH at ss, 1.14 V and -40 °C |
 | Tuning window | VL = VDD/3 to VH = 2VDD/3 |
-| Sampling pulse | opens 0.39 ns after the falling reference edge and lasts 0.56 ns at typical (0.79 ns at slow) |
+| Sampling pulse | opens 0.30 ns after the falling reference edge and lasts 0.62 ns at typical, and opens after 0.41 ns and lasts 0.89 ns at slow |
 
 The bandwidth and phase margin come from the sampled loop of model/loop.py, with the pump's delivered charge per unit of phase error, the filter and hold capacitances, sampling pulse and varactor load fitted at each corner from transistor runs in the model bench, and judged for every band that covers 5.85 to 6.15 GHz at its lowest and highest Kvco between VL and VH, at 40, 50 and 60% reference duty.
 
@@ -193,7 +193,7 @@ The coil lies outside the core as its pi model, and its area is not counted.
 - The vco and model benches read the oscillator 1.5 ns after each step of vtune, before the top gate bias has settled, so Kvco over the window reads about 8% low at typical and 14% low at ff, 1.14 V and 125 °C, most of it at VH. The loop sees the settled curve, so its bandwidth lies up to that much above the model's figures (doc/notes/vco-gate-bias-settling.md).
 - Kvco still follows rppd through the tail's current, by +0.36 at vmid and +0.78 at VH per unit of d ln R (the two rppd crossings), against the design review's aim of 0.15. The pump's current follows the same reference, so the loop's bandwidth holds at those crossings.
 - device_stress reaches 1.340 V at ss, 1.26 V and -40 °C with wcs passives, where vg2 is highest (1.184 V), against the stretch row's 1.32 V; 1.309 V at typical at the same supply and temperature.
-- At the slow corner with 60% reference duty the sampling pulse ends 0.37 ns before the next rising edge. The sampled model takes the pulse where it is measured.
+- At the slow corner with 60% reference duty the sampling pulse ends 0.30 ns before the next rising edge. The sampled model takes the pulse where it is measured.
 - The range margin on the extracted core is 3.47% at the slow corner's top and 3.61% at the fast corner's bottom, with 12 fF a side of estimated route load outside the core.
 - The bank switches are contacted on half of each finger, which may add about 3.5% to their on-resistance. The capacitance-only extraction does not show it (doc/notes/core-bank-parasitics.md).
 - Only the oscillator core is drawn. Every other block is simulated as its schematic with estimated wire loads.
