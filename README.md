@@ -206,6 +206,7 @@ make test    # installs the Python packages, compiles the oscillator model and t
 - The model takes its pump gain from the delivered charge, not the DC current (doc/notes/model-loop-gain.md). The pump's input mirrors the oscillator tail's reference, a diode's Vgs across rppd, and R1 is rppd too, so Icp·R1 follows that Vgs and a ratio of like resistors, with no temperature coefficient of a second resistor type, and Icp rises where the tail runs high and Kvco low (doc/notes/pump-reference-like-resistors.md). The varactor gate biases come from generators of their own, which keep Kvco flat across the window at ss and -40 °C and at ff and 125 °C (doc/notes/vco-kvco-cold.md). R1 is 8.86 kΩ and the pump runs at about 350 µA untrimmed at typical, which places the loop bandwidth inside its limits at the three corners and the four temperature ends with a phase margin of at least 50° (doc/notes/loop-temperature-range.md). The oscillator tail has a reference of its own, a diode's Vgs across rppd, which keeps the tank amplitude and Kvco closer together over corners (doc/notes/vco-kvco-corners.md).
 - The tank's route to the output buffer and the first divider is loaded with 12 fF a side of estimated TopMetal2 (spice/tank_route.spice, doc/notes/core-tank-route.md) until those blocks are drawn.
 - The bank fit gives bit 4 a weight of its own beyond the quadratic in the code, from codes 0, 8, 16, 24 and 31 and the lock code, because with the rfnmos varactors and the scaled bank the carry from 15 to 16 missed the quadratic by up to 3.3 MHz.
+- The hold switch's two gates are driven alike from one pulse, and the model takes the switch from the share of a step between filter and hold that one real pulse removes (benches/decks/hold_share.sp, at five levels from VL to VH), not from the switch held on (doc/notes/sh-switch-pulse.md).
 - The filter and the hold node are preset from switched rppd dividers of their own, so the preset no longer loads the bias string (doc/notes/preset-source.md).
 - The divide-by-6 ring corrects itself from its two illegal states (doc/notes/div-illegal-states.md).
 - Drift tracking waits 256 cycles after the start of acquisition, as after a step, because C1 swings below VL while the loop pulls in from the free-running phase, and an early step put the loop one code off (doc/notes/acquire-bank-step.md).
