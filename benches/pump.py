@@ -41,7 +41,7 @@ NOMINAL_DUTY = 0.5
 FIT_CYCLES = 4  # cycles of each duty run in loop_fits, enough for three timed cycles
 
 # Hold switch in its own pulse. A 10 mV step keeps both switch devices at the point's bias,
-# and at VL the pedestal, which the steady copy takes out, is about a tenth of it.
+# and the deck's steady copy takes out the pedestal.
 DECKS = Path(__file__).resolve().parent / "decks"
 HOLD_STEP = 10e-3
 SHARE_LIMIT = 1.1
