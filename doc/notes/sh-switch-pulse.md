@@ -60,4 +60,16 @@ Model bench, after, extracted core and schematic blocks:
 
 The larger switch costs phase margin elsewhere. Its dummies are on while the hold is held, so the filter node's load from the pump and the hold rose from 270 to 526 fF at slow and -40 °C and the hold node's capacitance from 0.66 to 0.92 pF. The least margin at typical fell from 56.4° to 53.3°. At slow and -40 °C the bench prints 52.36° against 52.32° before, but the figure before rested on the held-on fit and the figure now on the switch as it conducts in its pulse. The hold_share deck took 26 to 33 CPU seconds of each model bench run.
 
+Loop bench at ss, 1.14 V and -40 °C with the lock at vmid, a hand run on the extracted core (`SIGNOFF_PROCESS=ss SIGNOFF_VDD=1.14 SIGNOFF_TEMP=-40 SIGNOFF_RES=wcs SIGNOFF_CAP=wcs SARFWD_EXTRACTED=1 SARFWD_LOOP_VTUNE=0.57 python3 benches/loop_bench.py`, in /work/runs/hold_loop_slow_cold_vmid). Codes 9 and 10 lock 6.0 GHz there at about 0.50 and 0.75 V, so no band code locks near vmid, and SARFWD_LOOP_VTUNE moves code 9's fitted curve by -10.06 MHz to lock at 0.57 V. The settling run ended at 0.569 V with these figures:
+
+| Figure | Settling run | Model |
+|---|---|---|
+| Residual / ripple, last 20 cycles (ps) | 8.3 / 1.78 | |
+| Agreement, behavioural / sampled (% of the step) | | 5.6 / 4.5 |
+| Loop-gain factor of the settling run against the sampled model | 0.932 (1.75% miss) | |
+| Bandwidth (MHz) | 3.82 (fitted factor) | 4.07 |
+| Overshoot (%), settling to 20 ps (ns) | 22.4, 404 | |
+
+The hold_share deck took 54 CPU seconds of that run. No loop bench was run on the hold of 0f431b2 at this point.
+
 Not run: the pump bench at fast, the model bench at fast and at fast and 125 °C, the crossings of `make crossings`, and the cycles, noise and drift benches on this design.
