@@ -34,10 +34,10 @@ xseg24 tap24 tap23 vss rppd w=1u l=9.46u b=0
 * LOWER GATE BIASES
 * vg1 and vg0 divide a copy of the reference current, so they keep the string's ratios (0.85 and
 * 0.65 V at 1.2 V) at every corner and temperature.
-xvgl_source vgl_cascode vbp vdd vdd sg13_lv_pmos w=13.6u l=0.5u ng=2 m=1   ; two reference units, 25 uA
-xvgl_cascode vg1 vbc vgl_cascode vdd sg13_lv_pmos w=9.6u l=0.2u ng=2 m=1   ; two cascode units, saturated down to 1.14 V at vg1 0.80 V
-xvgl_step vg1 vg0 vss rppd w=1u l=31u b=0   ; 8 kOhm, vg1 - vg0, same width and type as xreference
-xvgl_load vg0 vss vss rppd w=1u l=101.5u b=0   ; 26 kOhm
+xvgl_source vgl_cascode vbp vdd vdd sg13_lv_pmos w=54.4u l=0.5u ng=8 m=1   ; eight reference units, 100 uA, for a quarter of the divider's resistance
+xvgl_cascode vg1 vbc vgl_cascode vdd sg13_lv_pmos w=38.4u l=0.2u ng=8 m=1   ; eight cascode units, saturated down to 1.14 V at vg1 0.80 V
+xvgl_step vg1 vg0 vss rppd w=1u l=31u b=0 m=4   ; 2 kOhm, vg1 - vg0, four of the reference's width and type in parallel
+xvgl_load vg0 vss vss rppd w=1u l=101.5u b=0 m=4   ; 6.5 kOhm
 
 * FAST AND HOT PULL-DOWN
 * At ff and 125 C the slices' steps sit high in the window and Kvco at VL falls to about 0.8 of
@@ -51,24 +51,40 @@ xhot_threshold hot_sense vbp vdd vdd sg13_lv_pmos w=1.7u l=0.5u ng=1 m=1   ; a q
 xhot_diode hot_sense hot_sense vdd vdd sg13_lv_pmos w=1.7u l=0.5u ng=1 m=1   ; carries the excess only
 xhot_mirror hot_fold hot_sense vdd vdd sg13_lv_pmos w=1.7u l=0.5u ng=1 m=1   ; 1:1
 xhot_fold hot_fold hot_fold vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1   ; unit of the pull-down, L 1.0 for matching at a few uA
-xvgl_pull vg1 hot_fold vss vss sg13_lv_nmos w=1.9u l=1u ng=1 m=1   ; 1.9 times the excess into 34 kOhm
+xvgl_pull vg1 hot_fold vss vss sg13_lv_nmos w=1.9u l=1u ng=1 m=4   ; 7.6 times the excess into 8.5 kOhm, the same drop as 1.9 times into 34 kOhm
 
 * TOP GATE BIAS
 * vg2 is vmid plus the Vgs of a long NMOS diode at about its zero-temperature-coefficient
 * current, so it follows VDD/2 and the threshold but not temperature. The amplifier holds the
 * diode's source at vmid through the PMOS source, which runs in triode at 1.14 V and has no
-* cascode for that reason. The source's gate is parked at vdd while en is low.
-xvg2_source vg2_set vg2_gate vdd vdd sg13_lv_pmos w=3.4u l=0.5u ng=1 m=1   ; half a reference unit, matched to the amplifier's loads
-xvg2_diode vg2_set vg2_set vg2_foot vss sg13_lv_nmos w=2.4u l=3u ng=1 m=1   ; 2.8 uA/um with the source at 0.6 V, at about the zero-temperature-coefficient current (3.0 uA/um)
-xvg2_sink vg2_foot amp_bias vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1   ; as xamp_tail, 6.25 uA
-xvg2_amp_in_foot vg2_amp_load vg2_foot vg2_amp_tail vss sg13_lv_nmos w=2u l=1u ng=1 m=1   ; as the reference amplifier
-xvg2_amp_in_mid vg2_gate vmid vg2_amp_tail vss sg13_lv_nmos w=2u l=1u ng=1 m=1   ; matched pair
-xvg2_amp_load_diode vg2_amp_load vg2_amp_load vdd vdd sg13_lv_pmos w=1.7u l=0.5u ng=1 m=1   ; same density as xvg2_source, so the output rests at its gate voltage
-xvg2_amp_load vg2_gate vg2_amp_load vdd vdd sg13_lv_pmos w=1.7u l=0.5u ng=1 m=1   ; matched load
-xvg2_amp_tail vg2_amp_tail amp_bias vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1   ; 6.25 uA, as xamp_tail
+* cascode for that reason. The source's gate is parked at vdd while en is low. The generator
+* runs at four times the current it was drawn for, so that it charges vg2's hold within the
+* Bias step at ss and 125 C and its amplifier's output slews back from the start-up in time.
+xvg2_source vg2_set vg2_gate vdd vdd sg13_lv_pmos w=3.4u l=0.5u ng=1 m=4   ; two reference units, matched to the amplifier's loads
+xvg2_diode vg2_set vg2_set vg2_foot vss sg13_lv_nmos w=2.4u l=3u ng=1 m=4   ; 2.8 uA/um with the source at 0.6 V, at about the zero-temperature-coefficient current (3.0 uA/um)
+xvg2_sink vg2_foot amp_bias vss vss sg13_lv_nmos w=1u l=1u ng=1 m=4   ; four of xamp_tail, 25 uA
+xvg2_amp_in_foot vg2_amp_load vg2_foot vg2_amp_tail vss sg13_lv_nmos w=2u l=1u ng=1 m=4   ; four of the reference amplifier's, same density
+xvg2_amp_in_mid vg2_gate vmid vg2_amp_tail vss sg13_lv_nmos w=2u l=1u ng=1 m=4   ; matched pair
+xvg2_amp_load_diode vg2_amp_load vg2_amp_load vdd vdd sg13_lv_pmos w=1.7u l=0.5u ng=1 m=4   ; same density as xvg2_source, so the output rests at its gate voltage
+xvg2_amp_load vg2_gate vg2_amp_load vdd vdd sg13_lv_pmos w=1.7u l=0.5u ng=1 m=4   ; matched load
+xvg2_amp_tail vg2_amp_tail amp_bias vss vss sg13_lv_nmos w=1u l=1u ng=1 m=4   ; 25 uA, four of xamp_tail
 xvg2_miller vg2_gate vg2_set cap_cmim w=11.5u l=11.5u   ; 0.2 pF, the set node alone is a pure capacitance
 xvg2_off vg2_gate en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1   ; minimum switch
-xvg2_filter vg2_set vg2 vss rppd w=0.5u l=58u b=0   ; 30 kOhm into the core's 0.49 pF, 11 MHz
+xvg2_filter vg2_set vg2 vss rppd w=0.5u l=3.3u b=0   ; 1.7 kOhm into 8.5 pF, 11 MHz as 30 kOhm into the core's hold alone
+
+* GATE BIAS HOLDS
+* The varactors couple about 45 fF (top slice) and 15 fF (lower slices) from vtune onto each
+* gate bus. On the core's 0.49 pF alone a vtune step moved vg2 by 8% of itself and relaxed over
+* 10 to 30 ns, inside the loop's crossover and longer than the tuning benches wait. These holds
+* are placed beside the core, at the end of the bias lines, so that a step moves each bus by
+* about 1% of itself or less. vg2's sensitivity is about -110 MHz/V against a Kvco of 120 to
+* 170 MHz/V, so its hold takes the most.
+xvg2_hold vg2 vss cap_cmim w=25.8u l=25.8u m=8   ; 8 pF, with the core's 0.49 pF the top slice's 45 fF take 0.5% of a step
+xvg1_hold vg1 vss cap_cmim w=25.8u l=25.8u m=1   ; 1 pF, 1.1% of a step, 13 ns behind 8.5 kOhm; 2 pF kept vg1 settling past 256 ns at ss, 125 C
+xvg0_hold vg0 vss cap_cmim w=25.8u l=25.8u m=1   ; 1 pF, 0.9% of a step, 10 ns behind 6.5 kOhm
+Cw_vg2_wire vg2 vss 20f   ; about 200 um of metal 2 from the bias block to the core
+Cw_vg1_wire vg1 vss 20f   ; the same route
+Cw_vg0_wire vg0 vss 20f   ; the same route
 
 * REFERENCE CURRENT
 * The amplifier forces vmid across xreference, so Iref = VDD / (2 Rref) = 12.5 uA.
