@@ -694,6 +694,19 @@ def at_vtune(figures, vdd, vtune):
     return float(np.interp(vtune, points, values))
 
 
+# VARACTOR GATE BUSES
+# A vtune step moves the gate buses by this share of itself, and they return to their bias over
+# GATE_TAU: at most 0.7% and 8 to 12 ns in the lock code's sweeps at typical and at ff, 1.14 V,
+# 125 C (doc/notes/vco-gate-bias-settling.md). The larger figures serve every corner, because
+# the pair moves the phase margin by less than a tenth of a degree.
+GATE_SHARE = 0.007
+GATE_TAU = 12e-9
+
+
+def with_gate_pair(parameters):
+    return replace(parameters, gate_share=GATE_SHARE, gate_tau=GATE_TAU)
+
+
 def hold_switch_ohms(pump_fit, parameters, vdd, vtune):
     """Switch resistance with which the model's own network (parameters, a loop.LoopParameters)
     removes the hold's measured share at vtune in the nominal duty's pulse, where the share

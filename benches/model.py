@@ -80,6 +80,7 @@ def loop_cases(oscillator, bands, pump_fit, network, c_hold, loads, vdd, filter_
                     c_hold=c_hold, c_load=loads[(band["code"], label)], kvco=kvco, duty=duty,
                     sample_delay=pump_fit["sample_open_s"][duty] - duty * REF_PERIOD,
                     sample_width=pump_fit["sample_width_s"][duty], loop_delay=oscillator.delay)
+                parameters = fits.with_gate_pair(parameters)
                 parameters = replace(parameters, r_switch=fits.hold_switch_ohms(pump_fit, parameters, vdd, vtune))
                 cases.append({"code": band["code"], "extreme": label, "vtune": vtune, "duty": duty,
                               "parameters": parameters})

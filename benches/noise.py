@@ -400,6 +400,7 @@ def loop_parameters(vdd, code, vtune, kvco, delay):
         c_load=c_load, kvco=kvco,
         duty=pump.NOMINAL_DUTY, sample_delay=pump_fit["sample_open_s"][pump.NOMINAL_DUTY] - pump.NOMINAL_DUTY / F_REF,
         sample_width=pump_fit["sample_width_s"][pump.NOMINAL_DUTY], loop_delay=delay)
+    parameters = fits.with_gate_pair(parameters)
     parameters = replace(parameters, r_switch=fits.hold_switch_ohms(pump_fit, parameters, vdd, vtune))
     return parameters, {"overlap": pump_fit["overlap_s"], "r1": r1, "c1": c1, "c2": c2}
 

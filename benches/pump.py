@@ -61,7 +61,7 @@ SAMPLE_GAP_MIN = 0.0
 SAMPLE_END_MARGIN_MIN = 0.0
 
 C1 = 40e-12
-C2 = 1.5e-12
+C2 = 1.1e-12
 C_HOLD = 0.5e-12
 UNTRIMMED = (1, 0)  # trim1, trim0
 POINTS = ("vl", "vmid", "vh")

@@ -4,7 +4,8 @@ import numpy as np
 from scipy.linalg import expm
 from scipy.optimize import bisect, minimize_scalar
 
-V_C1, V_IN, V_HOLD, TIMING = range(4)
+V_C1, V_IN, V_HOLD, TIMING, V_GATE = range(5)
+STATES = 5
 GRID_START = 1e3                    # Hz
 GRID_POINTS = 1500
 FIT_FACTORS = (0.25, 4.0)          # range searched for the loop-gain factor
@@ -35,16 +36,20 @@ class LoopParameters:
     sample_delay: float = 0.05e-9   # s, falling reference edge to sample opening
     sample_width: float = 0.6e-9    # s
     loop_delay: float = 0.0         # s, oscillator phase to the fb edge at the PFD (dividers)
+    gate_share: float = 0.0         # share of a vtune step that the varactor gate buses take at first
+    gate_tau: float = 10e-9         # s, the gate buses' return to their bias
 
     def __post_init__(self):
         for field in fields(self):
             value = getattr(self, field.name)
             try:
-                valid = np.isfinite(value) and (value >= 0 if field.name in ("sample_delay", "loop_delay") else value > 0)
+                valid = np.isfinite(value) and (value >= 0 if field.name in ("sample_delay", "loop_delay", "gate_share") else value > 0)
             except TypeError:
                 valid = False
             if not valid:
                 raise ValueError(f"{field.name} = {value!r} must be a finite positive number")
+        if self.gate_share >= 1:
+            raise ValueError(f"gate_share = {self.gate_share} must lie below 1")
         if not 0 < self.duty < 1:
             raise ValueError(f"duty = {self.duty} must lie between 0 and 1")
         if self.sample_close >= self.period:
@@ -78,12 +83,15 @@ class LoopParameters:
 # SAMPLED LOOP
 
 def network_matrix(parameters, switch_closed):
-    """d/dt of (v_c1, v_in, v_hold, fb timing) between pump pulses, loop open.
+    """d/dt of (v_c1, v_in, v_hold, fb timing, v_gate) between pump pulses, loop open.
 
-    The fb timing is counted in reference periods.
+    The fb timing is counted in reference periods. v_gate follows v_hold through the gate buses'
+    time constant. The varactors couple gate_share of each step of v_hold onto their gate buses,
+    which return to their bias over gate_tau, so the oscillator tunes by
+    (1 - gate_share) v_hold + gate_share v_gate, a pole-zero pair that is flat at DC.
     """
     p = parameters
-    rate = np.zeros((4, 4))
+    rate = np.zeros((STATES, STATES))
     rate[V_C1, [V_C1, V_IN]] = np.array([-1, 1]) / (p.r1 * p.c1)
     rate[V_IN, [V_IN, V_C1]] = np.array([-1, 1]) / (p.r1 * p.c2)
     if switch_closed:
@@ -91,7 +99,9 @@ def network_matrix(parameters, switch_closed):
         rate[V_HOLD, [V_HOLD, V_IN]] = np.array([-1, 1]) / (p.r_switch * p.c_node)
 
     # a higher hold voltage raises the frequency, so the fb edge comes earlier
-    rate[TIMING, V_HOLD] = -p.timing_gain / p.period
+    rate[TIMING, V_HOLD] = -(1 - p.gate_share) * p.timing_gain / p.period
+    rate[TIMING, V_GATE] = -p.gate_share * p.timing_gain / p.period
+    rate[V_GATE, [V_GATE, V_HOLD]] = np.array([-1, 1]) / p.gate_tau
     return rate
 
 
@@ -102,7 +112,7 @@ def evolution(parameters, start, stop):
     sampling = network_matrix(p, switch_closed=True)
     windows = [(p.sample_open + shift, p.sample_close + shift) for shift in (-p.period, 0.0)]
     bounds = sorted({start, stop} | {time for window in windows for time in window if start < time < stop})
-    result = np.eye(4)
+    result = np.eye(STATES)
     for begin, end in zip(bounds[:-1], bounds[1:]):
         middle = 0.5 * (begin + end)
         closed = any(low < middle < high for low, high in windows)
@@ -129,7 +139,7 @@ def period_map(parameters):
 def pump_kick(parameters):
     """State step per reference period of phase error at the rising edge."""
     # The pump pulse is short against the period, so its charge icp*e lands on C2 as an impulse.
-    kick = np.zeros(4)
+    kick = np.zeros(STATES)
     kick[V_IN] = parameters.icp * parameters.period / parameters.c2
     return kick
 
@@ -137,7 +147,7 @@ def pump_kick(parameters):
 def closed_loop_map(parameters):
     """Per-period map with the phase error fed back to the pump (reference held still)."""
     to_edge, from_edge = period_maps(parameters)
-    return from_edge @ (to_edge + np.outer(pump_kick(parameters), np.eye(4)[TIMING]))
+    return from_edge @ (to_edge + np.outer(pump_kick(parameters), np.eye(STATES)[TIMING]))
 
 
 def closed_loop_poles(parameters):
@@ -151,8 +161,8 @@ def open_loop(parameters, frequencies):
     to_edge, from_edge = period_maps(parameters)
     phi = from_edge @ to_edge
     drive = from_edge @ pump_kick(parameters)
-    resolvent = z[:, None, None] * np.eye(4) - phi
-    state = np.linalg.solve(resolvent, np.broadcast_to(drive, (z.size, 4))[..., None])
+    resolvent = z[:, None, None] * np.eye(STATES) - phi
+    state = np.linalg.solve(resolvent, np.broadcast_to(drive, (z.size, STATES))[..., None])
     return -state[:, TIMING, 0].reshape(frequencies.shape)
 
 
@@ -170,7 +180,7 @@ def step_response(parameters, step_seconds, cycles):
     """
     if not np.isfinite(step_seconds) or int(cycles) < 1:
         raise ValueError("step response needs a finite step and at least one cycle")
-    state = np.zeros(4)
+    state = np.zeros(STATES)
     state[TIMING] = step_seconds / parameters.period
     transition = closed_loop_map(parameters)
     errors = np.empty(int(cycles))
@@ -185,7 +195,7 @@ def step_response(parameters, step_seconds, cycles):
 def hold_share(parameters):
     """Share of a difference between the filter node and the hold node that one sampling
     pulse removes, with the filter's own R1 and C1 in the network."""
-    start = np.zeros(4)
+    start = np.zeros(STATES)
     start[V_HOLD] = 1.0
     state = expm(network_matrix(parameters, switch_closed=True) * parameters.sample_width) @ start
     return float(1.0 - (state[V_HOLD] - state[V_IN]))
@@ -221,11 +231,17 @@ def filter_impedance(parameters, s):
     return 1 / (s * p.c2 + 1 / (p.r1 + 1 / (s * p.c1)))
 
 
+def gate_pair(parameters, s):
+    """The oscillator's tuning through the gate buses against its DC Kvco."""
+    p = parameters
+    return (1 + s * p.gate_tau * (1 - p.gate_share)) / (1 + s * p.gate_tau)
+
+
 def continuous_open_loop(parameters, frequencies):
-    """Icp Z(s) Kvco / (N s), with charge sharing and the hold ignored."""
+    """Icp Z(s) Kvco / (N s) with the gate buses' pair, charge sharing and the hold ignored."""
     p = parameters
     s = 2j * np.pi * np.asarray(frequencies, dtype=float)
-    return p.icp * filter_impedance(p, s) * p.kvco / (p.ratio * s)
+    return p.icp * filter_impedance(p, s) * p.kvco * gate_pair(p, s) / (p.ratio * s)
 
 
 # FIGURES OF MERIT

@@ -3,7 +3,7 @@
 * FILTER
 xr1 in c1 vss rppd w=2u l=67.85u b=0 ; 8.86 kOhm, 260 Ohm/sq over 33.9 squares plus two 17.5 Ohm heads, sets Icp*R1 for the loop bandwidth
 xc1 c1 vss cap_cmim w=73u l=73u m=5 ; 40.0 pF in five plates within the 75 um MIM limit, 1.5 fF/um2 plus the edge term
-xc2 in vss cap_cmim w=31.6u l=31.6u ; 1.5 pF
+xc2 in vss cap_cmim w=27u l=27u ; 1.1 pF, with the hold switch and its dummies about 1.65 pF on in, which keeps the filter pole far enough above the crossover for 52 deg at slow
 
 * PRESET DIVIDER
 * Two equal resistors from VDD to ground set C1 to VDD/2, with their switches at the rails

@@ -175,6 +175,7 @@ def test_loop_delay_past_the_sample_close_keeps_the_dynamics_smooth():
     {"c1": -40e-12}, {"c2": float("nan")}, {"c_hold": 0.0}, {"c_load": float("inf")},
     {"icp": -300e-6}, {"kvco": "190e6"}, {"duty": 0.0}, {"duty": 1.0}, {"sample_delay": -1e-12},
     {"duty": 0.6, "sample_width": 1.6e-9}, {"loop_delay": -1e-12}, {"loop_delay": float("nan")},
+    {"gate_share": -0.01}, {"gate_share": 1.0}, {"gate_share": float("nan")}, {"gate_tau": 0.0},
 ])
 def test_garbled_parameters_fail(change):
     with pytest.raises(ValueError):
@@ -232,3 +233,31 @@ def test_fit_refuses_a_garbled_or_short_trajectory():
         loop.fit_gain_factor(TYPICAL, 300e-12 * (1 + 0.01 * np.arange(225)))
     with pytest.raises(ValueError, match="no step"):
         loop.fit_gain_factor(TYPICAL, np.full(225, 5e-12), residual=5e-12)
+
+
+# GATE BUSES' POLE-ZERO PAIR
+
+def test_gate_pair_off_leaves_the_loop_as_it_was():
+    frequencies = np.array([1e5, 4e6, 40e6])
+    unpaired = loop.open_loop(TYPICAL, frequencies)
+    paired = loop.open_loop(replace(TYPICAL, gate_share=0.0, gate_tau=3e-9), frequencies)
+    assert np.allclose(paired, unpaired, rtol=1e-12)
+
+
+@pytest.mark.parametrize("share", [0.05, 0.1])
+def test_gate_pair_follows_its_transfer_in_the_sampled_loop(share):
+    # well below the reference the sampled loop's ratio to the unpaired one is the pair itself
+    paired = replace(TYPICAL, gate_share=share, gate_tau=10e-9)
+    frequencies = np.array([1e5, 3e6, 10e6])
+    ratio = loop.open_loop(paired, frequencies) / loop.open_loop(TYPICAL, frequencies)
+    expected = loop.gate_pair(paired, 2j * np.pi * frequencies)
+    assert np.allclose(ratio, expected, rtol=0.01)
+    assert abs(ratio[0] - 1) < 1e-3
+    assert abs(ratio[2]) < 1 - 0.2 * share
+
+
+def test_gate_pair_lowers_the_gain_above_its_pole_by_its_share():
+    paired = replace(TYPICAL, gate_share=0.2, gate_tau=50e-9)
+    high = loop.continuous_open_loop(paired, [60e6]) / loop.continuous_open_loop(TYPICAL, [60e6])
+    assert abs(high[0]) == pytest.approx(0.8, abs=0.01)
+    assert loop.bandwidth(paired) < loop.bandwidth(replace(TYPICAL, gate_share=0.1, gate_tau=50e-9))
