@@ -1,7 +1,7 @@
 .subckt lpf vdd vss in c1 preset
 
 * FILTER
-xr1 in c1 vss rppd w=2u l=67.85u b=0 ; 8.86 kOhm, 260 Ohm/sq over 33.9 squares plus two 17.5 Ohm heads, sets Icp*R1 for the loop bandwidth
+xr1 in c1 vss rppd w=2u l=65.37u b=0 ; 8.53 kOhm, 260 Ohm/sq over 32.7 squares plus two 17.5 Ohm heads, sets Icp*R1, which centres the bandwidth between the ss-with-bcs and ff-with-wcs crossings
 xc1 c1 vss cap_cmim w=73u l=73u m=5 ; 40.0 pF in five plates within the 75 um MIM limit, 1.5 fF/um2 plus the edge term
 xc2 in vss cap_cmim w=27u l=27u ; 1.1 pF, with the hold switch and its dummies about 1.65 pF on in, which keeps the filter pole far enough above the crossover for 52 deg at slow
 

@@ -32,4 +32,4 @@ What is left of the spread is Kvco's. Over the seven points the bandwidth spans 
 
 It would cost lock time and would not follow temperature by itself. The cold start locks in 6.1 to 6.4 µs at the three corners against 10 µs. Counts over 1024 reference cycles at VL and VH (8.4 µs, 1.3 to 2.5%) do not fit beside that, and windows of 384 cycles (3.3 µs, 3.4 to 6.5%) leave under 0.5 µs. After lock, drift tracking would have to carry the trim with every bank step, since Kvco moves with temperature at a fixed code (code 10 at VL at typical: 149.9, 146.9 and 141.7 MHz/V at -40, 27 and 125 °C in the runs above), although the pump's current now moves the other way by about 7%. We did not build it, because every point now lies inside the limits with 10% or more to spare at the low end and 15% at the high end.
 
-The model bench reads Kvco from transients that end before the top gate bias settles, about 8% low at typical and most of it at VH, so the loop's own bandwidth lies up to that much above these figures (doc/notes/vco-gate-bias-settling.md). The largest figure, 4.68 MHz, would stay below 5.5 MHz.
+The model bench reads Kvco from transients that end before the top gate bias settles, about 8% low at typical and most of it at VH, so the loop's own bandwidth lies up to that much above these figures (doc/notes/vco-gate-bias-settling.md). The largest figure, 4.68 MHz, would stay below 5.5 MHz. The gate buses now hold still within the bench's wait, so the model bench reads the settled Kvco, and the figures of this table are superseded by those in doc/notes/loop-c2-hold-load.md.
