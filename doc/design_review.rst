@@ -18,9 +18,12 @@ with rhigh and rppd at opposite ends of their spread, and K1, K2, K3 and K5
 from a review of the plan for the temperature range, which ran one varactor of
 the top slice and the tail diode's Vgs; their runs are the clean-clone
 sign-off run of 8a1b615 and `make crossings` on the design of commit 7512e5d.
-L1 comes from a review of the work on the temperature range at commit 0f431b2,
-which ran the sample-and-hold's step test; its runs are hand runs and bench
-runs named in doc/notes/sh-switch-pulse.md.
+L1 and L2 come from a review of the work on the temperature range at commit
+0f431b2, which ran the sample-and-hold's step test and the vco bench's
+seven-point sweep with and without 40 ns of settling; their runs are the hand
+and bench runs named in doc/notes/sh-switch-pulse.md and
+doc/notes/vco-gate-bias-settling.md, `make crossings` on the final design and
+the clean-clone sign-off run named in the README.
 The findings on the sampling instant and the noise budget (I6, J1 to J5, K4)
 come with the timing bench and are not listed yet.
 
@@ -508,8 +511,27 @@ come with the timing bench and are not listed yet.
        step that one real pulse removes, at five levels of the window
        (benches/decks/hold_share.sp, loop.switch_for_share).
      - step test at every corner, temperature end and the crossing (at least
-       84%); model bench at slow and -40 °C (52.36°); tests/test_hold_share.py
-       (open: make crossings not run on this design)
+       84%); model bench at slow and -40 °C (phase_margin_cold) with the hold
+       fitted in its pulse at every corner and temperature end;
+       tests/test_hold_share.py; loop bench at ss, 1.14 V, -40 °C locked at
+       0.57 V by hand (agreement within 5% of the step); make crossings (closed)
+   * - L2
+     - The benches read Kvco before the varactor gates settle: vtune couples
+       about 8% of each step onto vg2, which relaxed over 11 to 17 ns, so the
+       seven-point sweep read Kvco 7 to 14% low, and at ff, 1.14 V, 125 °C the
+       bank fit stopped.
+     - serious
+     - Holds of 8, 1 and 1 pF on vg2, vg1 and vg0 beside the core, vg0 and vg1
+       from a quarter of the resistance and vg2's generator at four times its
+       current behind 1.7 kOhm; the pair that remains (0.7% of Kvco, 12 ns)
+       is in model/loop.py; C2 down to 1.1 pF and R1 to 8.53 kOhm to re-centre
+       (doc/notes/vco-gate-bias-settling.md, doc/notes/loop-c2-hold-load.md).
+     - seven-point sweep read against 40 ns of settling at typical and at ff,
+       1.14 V, 125 °C, extracted core: chord within 1.03% and 1.38%, each
+       segment inside the window within 3.4% (open for the 0.05 V segments
+       beyond the window, which the core's own transients set, see
+       vco_gate_bias_settling in signoff/pending); make crossings, every
+       crossing run to its end; tests of the pair in tests/test_loop.py
 
 Planted faults
 --------------

@@ -104,7 +104,7 @@ The logic bench runs eleven cases at typical: reset with fb stopped and a clean 
 
 The plots in doc/plots/ come from the same run: the tuning curves at the three corners (tuning_corners.png), the settling run at typical beside the model's runs (lock_typical.png), bandwidth and phase margin against Kvco over the bands at the three corners (loop_bandwidth.png), the cold start at typical with its band search (start_typical.png), the phase noise by source at slow (phase_noise_slow.png, an estimate from impulse sensitivities and .noise) and the routed logic (logic_layout.png). vco_core_layout.png is drawn from the core's layout, which this release leaves as it was, and pump_delivered_charge.png from the pump's gain deck before the pump's new reference (doc/notes/pump-delivered-charge.md).
 
-At the crossings of the specification's ranges (`make crossings`, outside CI, on the extracted core, design of commit 7512e5d) the model bench's bandwidth is 3.50 to 4.46 MHz at ss, 1.14 V and -40 °C, 3.03 to 3.71 MHz with ss devices and bcs passives, 3.77 to 5.37 MHz with ff devices and wcs passives, and 3.38 to 4.68 and 3.74 to 4.64 MHz at typical with rppd and rhigh at opposite ends of their spread (doc/crossings.md). At ff, 1.14 V and 125 °C the bench stops on its bank fit, because the oscillator's transients end before the top gate bias settles; with the fit's limit raised in a scratch copy it gives 3.05 to 4.33 MHz. The same settling makes the model bench read Kvco about 8% low at typical, most of it at VH, so the loop's bandwidth lies up to that much above the model's figures (doc/notes/vco-gate-bias-settling.md). device_stress reaches 1.340 V at ss, 1.26 V and -40 °C, outside the signed-off points, and Kvco still follows rppd by +0.36 at vmid and +0.78 at VH per unit of d ln R. These stand in signoff/pending.
+At the crossings of the specification's ranges (`make crossings`, outside CI, on the extracted core, design of commit 98661aa) every crossing runs to its end, and the model bench's bandwidth is 3.25 to 4.53 MHz at ss, 1.14 V and -40 °C, 3.04 to 4.53 MHz at ff, 1.14 V and 125 °C, 3.03 to 4.13 MHz with ss devices and bcs passives, 3.57 to 5.48 MHz with ff devices and wcs passives, and 3.30 to 4.77 and 3.53 to 4.84 MHz at typical with rppd and rhigh at opposite ends of their spread, all inside 3.0 to 5.5 MHz with a phase margin of at least 51.9° (doc/crossings.md). The room is about 1% at both ends, at ss with bcs passives and at ff with wcs passives, so those two crossings set R1 (doc/notes/loop-c2-hold-load.md). device_stress reaches 1.341 V at ss, 1.26 V and -40 °C, outside the signed-off points, Kvco still follows rppd by +0.44 at vmid and +0.77 at VH per unit of d ln R, and the sweep's 0.05 V segments beyond the window read Kvco 4 to 8% off the settled curve through the core's own transients (doc/notes/vco-gate-bias-settling.md). These stand in signoff/pending.
 
 Random jitter is an estimate, not a measurement: ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench (benches/noise.py, `make noise`) runs at the slow corner, where the jitter row binds, with its own fits of the pump's delivered charge gain, the filter and hold, and Kvco at the lock code. It takes the oscillator's impulse sensitivity from one transient of 24 small charge kicks at 200 steps a cycle, and the device noise from .noise at 24 bias points of the cycle (`.options sparse`). It adds the pump's .noise with up and dn on for the PFD overlap, R1, the hold capacitor's kT/C by hand, and the edge noise of 23 stages of the reference buffer, PFD and dividers, and model/budget.py combines them through the sampled loop of model/loop.py. Its decks are plain ngspice files in benches/decks/ with .param defaults. The method, the check against Leeson's formula and what it leaves out are in doc/notes/noise-bench.md, and the phase noise by source is doc/plots/phase_noise_slow.png.
 

@@ -21,12 +21,12 @@ imports (the model bench's pump fit) in folders of their own beside it.
 
 ## slow_cold, model bench
 
-Wall time 2.4 minutes.
+Wall time 2.8 minutes.
 
 | Figure | Value |
 |---|---|
-| fit_r1_kohm | 9.589 |
-| fit_filter_leak_ns | 0.02614 |
+| fit_r1_kohm | 9.24 |
+| fit_filter_leak_ns | 0.03315 |
 | fit_c_hold_pf | 0.9188 |
 | fit_filter_load_ff_vl | 517.6 |
 | fit_filter_load_ff_vmid | 526.2 |
@@ -38,34 +38,34 @@ Wall time 2.4 minutes.
 | fit_up_ua_vh | 315.3 |
 | fit_dn_ua_vh | 323.3 |
 | fit_cp_gain_up_ua_vl | 296 |
-| fit_cp_gain_up_1ns_ua_vl | 290.1 |
-| fit_cp_gain_up_beyond_knee_ua_vl | 288.6 |
+| fit_cp_gain_up_1ns_ua_vl | 290.2 |
+| fit_cp_gain_up_beyond_knee_ua_vl | 288.8 |
 | fit_cp_gain_up_ua_vmid | 310.1 |
-| fit_cp_gain_up_1ns_ua_vmid | 304.3 |
+| fit_cp_gain_up_1ns_ua_vmid | 304.4 |
 | fit_cp_gain_up_beyond_knee_ua_vmid | 302.9 |
-| fit_cp_gain_up_ua_vh | 289.9 |
-| fit_cp_gain_up_1ns_ua_vh | 282 |
-| fit_cp_gain_up_beyond_knee_ua_vh | 280 |
+| fit_cp_gain_up_ua_vh | 289.8 |
+| fit_cp_gain_up_1ns_ua_vh | 281.7 |
+| fit_cp_gain_up_beyond_knee_ua_vh | 279.6 |
 | fit_cp_gain_dn_ua_vl | 294.1 |
-| fit_cp_gain_dn_1ns_ua_vl | 289.6 |
-| fit_cp_gain_dn_beyond_knee_ua_vl | 288.5 |
+| fit_cp_gain_dn_1ns_ua_vl | 289.7 |
+| fit_cp_gain_dn_beyond_knee_ua_vl | 288.6 |
 | fit_cp_gain_dn_ua_vmid | 304.1 |
-| fit_cp_gain_dn_1ns_ua_vmid | 304.4 |
-| fit_cp_gain_dn_beyond_knee_ua_vmid | 304.5 |
+| fit_cp_gain_dn_1ns_ua_vmid | 304.5 |
+| fit_cp_gain_dn_beyond_knee_ua_vmid | 304.6 |
 | fit_cp_gain_dn_ua_vh | 282.2 |
-| fit_cp_gain_dn_1ns_ua_vh | 290.1 |
-| fit_cp_gain_dn_beyond_knee_ua_vh | 292.1 |
-| fit_cp_gain_cover_pct | 1.885 |
+| fit_cp_gain_dn_1ns_ua_vh | 290 |
+| fit_cp_gain_dn_beyond_knee_ua_vh | 292 |
+| fit_cp_gain_cover_pct | 1.875 |
 | hold_share_vl | 1.004 |
 | hold_share_vl_vmid | 1.011 |
-| hold_share_vmid | 0.8587 |
-| hold_share_vmid_vh | 0.9882 |
-| hold_share_vh | 0.9825 |
-| fit_overlap_ns | 0.6452 |
+| hold_share_vmid | 0.8585 |
+| hold_share_vmid_vh | 0.988 |
+| hold_share_vh | 0.9823 |
+| fit_overlap_ns | 0.6449 |
 | fit_sample_open_ns_d40 | 2.001 |
 | fit_sample_width_ns_d40 | 0.7524 |
 | fit_sample_open_ns_d50 | 2.402 |
-| fit_sample_width_ns_d50 | 0.7543 |
+| fit_sample_width_ns_d50 | 0.7541 |
 | fit_sample_open_ns_d60 | 2.802 |
 | fit_sample_width_ns_d60 | 0.7546 |
 | fit_window_hi_up_v | 0.7618 |
@@ -85,25 +85,25 @@ Wall time 2.4 minutes.
 | power_mw_div2_second | 1.061 |
 | power_mw_cml2cmos | 0.1618 |
 | power_mw_div6 | 0.06692 |
-| bw_mhz | 3.378 to 4.666 (60 values) |
-| pm_deg | 53.39 to 58.45 (60 values) |
-| bw_mhz_min | 3.378 |
-| bw_mhz_max | 4.666 |
-| pm_deg_min | 53.39 |
-| bw_mhz_min_icp80 | 2.694 |
-| bw_mhz_max_icp80 | 3.792 |
-| bw_mhz_min_icp120 | 4.042 |
-| bw_mhz_max_icp120 | 5.457 |
+| bw_mhz | 3.25 to 4.531 (60 values) |
+| pm_deg | 54.19 to 58.9 (60 values) |
+| bw_mhz_min | 3.25 |
+| bw_mhz_max | 4.531 |
+| pm_deg_min | 54.19 |
+| bw_mhz_min_icp80 | 2.591 |
+| bw_mhz_max_icp80 | 3.663 |
+| bw_mhz_min_icp120 | 3.9 |
+| bw_mhz_max_icp120 | 5.323 |
 | fit_lock_vtune_v | 0.49294 |
 | fit_kvco_lock_mhz_per_v | 155.23 |
-| fit_icp_ua | 304.36 |
-| fit_mismatch_pct | -1.4284 |
-| fit_overlap_current_pct | -1.2821 |
+| fit_icp_ua | 304.35 |
+| fit_mismatch_pct | -1.4192 |
+| fit_overlap_current_pct | -1.2976 |
 | fit_filter_load_ff | 522.68 |
-| fit_switch_ohm | 270.18 |
-| fit_sample_delay_ns | 0.40208 |
-| fit_sample_width_ns | 0.75426 |
-| fit_pfd_reset_delay_ns | 0.56523 |
+| fit_switch_ohm | 270.34 |
+| fit_sample_delay_ns | 0.4021 |
+| fit_sample_width_ns | 0.75406 |
+| fit_pfd_reset_delay_ns | 0.56491 |
 | fit_pwin_late_ns | 0.87777 |
 | fit_pwin_early_ns | 0.88291 |
 | fit_pwin_flag_delay_ns | 0.49313 |
@@ -111,45 +111,45 @@ Wall time 2.4 minutes.
 | lock_us | 6.141 |
 | search_end_code | 9 |
 | lock_code | 9 |
-| lock_vtune_v | 0.462 |
-| start_cpu_minutes | 0.257 |
-| cpu_minutes | 4.45 |
+| lock_vtune_v | 0.4669 |
+| start_cpu_minutes | 0.253 |
+| cpu_minutes | 4.96 |
 
 ## slow_cold, pump bench
 
-Wall time 1.6 minutes.
+Wall time 1.9 minutes.
 
 | Figure | Value |
 |---|---|
-| phase_error_ps_vl | -6.93 |
-| phase_error_ps_vmid | -0.9575 |
-| phase_error_ps_vh | 13.33 |
-| phase_error_ps | 13.33 |
+| phase_error_ps_vl | -6.791 |
+| phase_error_ps_vmid | -0.7957 |
+| phase_error_ps_vh | 13.53 |
+| phase_error_ps | 13.53 |
 | kvco_mhz_per_v_vl | 143.7 |
 | kvco_mhz_per_v_vmid | 157.2 |
 | kvco_mhz_per_v_vh | 141.4 |
-| spur_dbc_vl | -71.1 |
-| spur_dbc_vmid | -70.91 |
-| spur_dbc_vh | -65.36 |
-| spur_dbc_d40 | -70.91 |
-| spur_dbc_d50 | -65.36 |
-| spur_dbc_d60 | -71.17 |
-| spur_dbc | -65.36 |
-| sample_gap_ns | 1.364 |
-| sample_width_ns | 0.7543 |
-| pfd_overlap_ns | 0.6453 |
+| spur_dbc_vl | -71.09 |
+| spur_dbc_vmid | -70.92 |
+| spur_dbc_vh | -65.35 |
+| spur_dbc_d40 | -70.92 |
+| spur_dbc_d50 | -65.35 |
+| spur_dbc_d60 | -71.2 |
+| spur_dbc | -65.35 |
+| sample_gap_ns | 1.365 |
+| sample_width_ns | 0.754 |
+| pfd_overlap_ns | 0.6449 |
 | sample_gap_ns_d40 | 0.9637 |
 | sample_end_margin_ns_d40 | 1.246 |
-| sample_gap_ns_d50 | 1.364 |
-| sample_end_margin_ns_d50 | 0.8436 |
+| sample_gap_ns_d50 | 1.365 |
+| sample_end_margin_ns_d50 | 0.8438 |
 | sample_gap_ns_d60 | 1.764 |
 | sample_end_margin_ns_d60 | 0.4438 |
 | bias_step_ns | 256 |
-| preset_settle_ns | 99.44 |
+| preset_settle_ns | 99.29 |
 | preset_hold_error_mv | 0.0803 |
 | preset_tail_ua | 92.55 |
 | preset_tail_pct | 100 |
-| preset_vmid_dip_mv | 6.558 |
+| preset_vmid_dip_mv | 4.123 |
 | up_ua_vl | 317.1 |
 | dn_ua_vl | 319.7 |
 | mismatch_pct_vl | -0.812 |
@@ -159,40 +159,40 @@ Wall time 1.6 minutes.
 | mismatch_pct | 2.503 |
 | pump_power_mw | 0.834 |
 | charge_gain_vl_dn_25ps | 0.9058 |
-| charge_gain_vl_up_25ps | 0.9397 |
-| charge_gain_vl_dn_50ps | 0.9176 |
-| charge_gain_vl_up_50ps | 0.9342 |
-| charge_gain_vl_dn_100ps | 0.9192 |
-| charge_gain_vl_up_100ps | 0.9344 |
-| charge_gain_vl_dn_200ps | 0.9219 |
-| charge_gain_vl_up_200ps | 0.9319 |
-| charge_gain_vl_dn_1ns | 0.9058 |
-| charge_gain_vl_up_1ns | 0.9156 |
-| charge_gain_vmid_dn_25ps | 0.936 |
-| charge_gain_vmid_up_25ps | 0.9899 |
+| charge_gain_vl_up_25ps | 0.9398 |
+| charge_gain_vl_dn_50ps | 0.9177 |
+| charge_gain_vl_up_50ps | 0.9343 |
+| charge_gain_vl_dn_100ps | 0.9193 |
+| charge_gain_vl_up_100ps | 0.9345 |
+| charge_gain_vl_dn_200ps | 0.922 |
+| charge_gain_vl_up_200ps | 0.932 |
+| charge_gain_vl_dn_1ns | 0.906 |
+| charge_gain_vl_up_1ns | 0.9159 |
+| charge_gain_vmid_dn_25ps | 0.9362 |
+| charge_gain_vmid_up_25ps | 0.9898 |
 | charge_gain_vmid_dn_50ps | 0.9433 |
-| charge_gain_vmid_up_50ps | 0.9804 |
+| charge_gain_vmid_up_50ps | 0.9803 |
 | charge_gain_vmid_dn_100ps | 0.9453 |
 | charge_gain_vmid_up_100ps | 0.9735 |
 | charge_gain_vmid_dn_200ps | 0.9516 |
 | charge_gain_vmid_up_200ps | 0.9743 |
-| charge_gain_vmid_dn_1ns | 0.9432 |
-| charge_gain_vmid_up_1ns | 0.9608 |
-| charge_gain_vh_dn_25ps | 0.8559 |
-| charge_gain_vh_up_25ps | 0.9351 |
+| charge_gain_vmid_dn_1ns | 0.9433 |
+| charge_gain_vmid_up_1ns | 0.9609 |
+| charge_gain_vh_dn_25ps | 0.8561 |
+| charge_gain_vh_up_25ps | 0.9349 |
 | charge_gain_vh_dn_50ps | 0.8746 |
-| charge_gain_vh_up_50ps | 0.9234 |
-| charge_gain_vh_dn_100ps | 0.8792 |
-| charge_gain_vh_up_100ps | 0.9139 |
-| charge_gain_vh_dn_200ps | 0.8851 |
-| charge_gain_vh_up_200ps | 0.9133 |
-| charge_gain_vh_dn_1ns | 0.8956 |
-| charge_gain_vh_up_1ns | 0.894 |
-| charge_gain_min | 0.8559 |
-| charge_gain_max | 0.9899 |
-| charge_gain_1ns_min | 0.894 |
-| charge_gain_1ns_max | 0.9608 |
-| cpu_minutes | 3.663 |
+| charge_gain_vh_up_50ps | 0.9232 |
+| charge_gain_vh_dn_100ps | 0.8791 |
+| charge_gain_vh_up_100ps | 0.9137 |
+| charge_gain_vh_dn_200ps | 0.885 |
+| charge_gain_vh_up_200ps | 0.913 |
+| charge_gain_vh_dn_1ns | 0.8954 |
+| charge_gain_vh_up_1ns | 0.8929 |
+| charge_gain_min | 0.8561 |
+| charge_gain_max | 0.9898 |
+| charge_gain_1ns_min | 0.8929 |
+| charge_gain_1ns_max | 0.9609 |
+| cpu_minutes | 4.505 |
 
 ## slow_cold, vco bench
 
@@ -223,16 +223,16 @@ Wall time 1.0 minutes.
 | core_power_mw | 2.053 |
 | core_current_ma | 1.801 |
 | obuf_power_mw | 3.374 |
-| cpu_minutes | 2.34 |
+| cpu_minutes | 2.51 |
 
 ## fast_hot_low_supply, model bench
 
-Wall time 2.4 minutes.
+Wall time 2.6 minutes.
 
 | Figure | Value |
 |---|---|
-| fit_r1_kohm | 8.117 |
-| fit_filter_leak_ns | 494.7 |
+| fit_r1_kohm | 7.82 |
+| fit_filter_leak_ns | 494.8 |
 | fit_c_hold_pf | 0.8776 |
 | fit_filter_load_ff_vl | 536.2 |
 | fit_filter_load_ff_vmid | 568.3 |
@@ -243,35 +243,35 @@ Wall time 2.4 minutes.
 | fit_dn_ua_vmid | 390.3 |
 | fit_up_ua_vh | 374.4 |
 | fit_dn_ua_vh | 393.5 |
-| fit_cp_gain_up_ua_vl | 348.4 |
-| fit_cp_gain_up_1ns_ua_vl | 326.5 |
-| fit_cp_gain_up_beyond_knee_ua_vl | 321 |
+| fit_cp_gain_up_ua_vl | 348.5 |
+| fit_cp_gain_up_1ns_ua_vl | 326.8 |
+| fit_cp_gain_up_beyond_knee_ua_vl | 321.4 |
 | fit_cp_gain_up_ua_vmid | 369.5 |
-| fit_cp_gain_up_1ns_ua_vmid | 350.1 |
-| fit_cp_gain_up_beyond_knee_ua_vmid | 345.3 |
-| fit_cp_gain_up_ua_vh | 361.7 |
-| fit_cp_gain_up_1ns_ua_vh | 333.7 |
-| fit_cp_gain_up_beyond_knee_ua_vh | 326.7 |
+| fit_cp_gain_up_1ns_ua_vmid | 350.2 |
+| fit_cp_gain_up_beyond_knee_ua_vmid | 345.4 |
+| fit_cp_gain_up_ua_vh | 361.5 |
+| fit_cp_gain_up_1ns_ua_vh | 333 |
+| fit_cp_gain_up_beyond_knee_ua_vh | 325.9 |
 | fit_cp_gain_dn_ua_vl | 332.4 |
-| fit_cp_gain_dn_1ns_ua_vl | 274.1 |
-| fit_cp_gain_dn_beyond_knee_ua_vl | 259.5 |
-| fit_cp_gain_dn_ua_vmid | 360.6 |
-| fit_cp_gain_dn_1ns_ua_vmid | 344.3 |
-| fit_cp_gain_dn_beyond_knee_ua_vmid | 340.3 |
+| fit_cp_gain_dn_1ns_ua_vl | 274.4 |
+| fit_cp_gain_dn_beyond_knee_ua_vl | 259.8 |
+| fit_cp_gain_dn_ua_vmid | 360.7 |
+| fit_cp_gain_dn_1ns_ua_vmid | 344.5 |
+| fit_cp_gain_dn_beyond_knee_ua_vmid | 340.5 |
 | fit_cp_gain_dn_ua_vh | 357.3 |
 | fit_cp_gain_dn_1ns_ua_vh | 354.6 |
 | fit_cp_gain_dn_beyond_knee_ua_vh | 353.9 |
-| fit_cp_gain_cover_pct | 1.713 |
-| hold_share_vl | 0.9957 |
-| hold_share_vl_vmid | 1.002 |
+| fit_cp_gain_cover_pct | 1.711 |
+| hold_share_vl | 0.9955 |
+| hold_share_vl_vmid | 1.001 |
 | hold_share_vmid | 1.001 |
-| hold_share_vmid_vh | 0.9967 |
-| hold_share_vh | 0.9981 |
-| fit_overlap_ns | 0.429 |
+| hold_share_vmid_vh | 0.9966 |
+| hold_share_vh | 0.998 |
+| fit_overlap_ns | 0.4284 |
 | fit_sample_open_ns_d40 | 1.879 |
 | fit_sample_width_ns_d40 | 0.6368 |
 | fit_sample_open_ns_d50 | 2.279 |
-| fit_sample_width_ns_d50 | 0.6375 |
+| fit_sample_width_ns_d50 | 0.6367 |
 | fit_sample_open_ns_d60 | 2.679 |
 | fit_sample_width_ns_d60 | 0.6375 |
 | fit_window_hi_up_v | 0.7622 |
@@ -291,118 +291,118 @@ Wall time 2.4 minutes.
 | power_mw_div2_second | 1.29 |
 | power_mw_cml2cmos | 0.2211 |
 | power_mw_div6 | 0.07459 |
-| bw_mhz | 3.153 to 4.687 (78 values) |
-| pm_deg | 55.09 to 57.57 (78 values) |
-| bw_mhz_min | 3.153 |
-| bw_mhz_max | 4.687 |
-| pm_deg_min | 55.09 |
-| bw_mhz_min_icp80 | 2.544 |
-| bw_mhz_max_icp80 | 3.767 |
-| bw_mhz_min_icp120 | 3.773 |
-| bw_mhz_max_icp120 | 5.561 |
+| bw_mhz | 3.041 to 4.529 (78 values) |
+| pm_deg | 55.39 to 57.48 (78 values) |
+| bw_mhz_min | 3.041 |
+| bw_mhz_max | 4.529 |
+| pm_deg_min | 55.39 |
+| bw_mhz_min_icp80 | 2.46 |
+| bw_mhz_max_icp80 | 3.633 |
+| bw_mhz_min_icp120 | 3.635 |
+| bw_mhz_max_icp120 | 5.391 |
 | fit_lock_vtune_v | 0.56879 |
 | fit_kvco_lock_mhz_per_v | 151.96 |
-| fit_icp_ua | 369.37 |
-| fit_mismatch_pct | -2.427 |
-| fit_overlap_current_pct | -8.4928 |
+| fit_icp_ua | 369.34 |
+| fit_mismatch_pct | -2.4005 |
+| fit_overlap_current_pct | -8.539 |
 | fit_filter_load_ff | 568.08 |
-| fit_switch_ohm | 54.071 |
-| fit_sample_delay_ns | 0.27907 |
-| fit_sample_width_ns | 0.63752 |
-| fit_pfd_reset_delay_ns | 0.34902 |
+| fit_switch_ohm | 52.146 |
+| fit_sample_delay_ns | 0.27933 |
+| fit_sample_width_ns | 0.63672 |
+| fit_pfd_reset_delay_ns | 0.34835 |
 | fit_pwin_late_ns | 0.49965 |
 | fit_pwin_early_ns | 0.51105 |
 | fit_pwin_flag_delay_ns | 0.32026 |
 | fit_vtune_load_ff | 143.4 |
-| lock_us | 6.329 |
+| lock_us | 6.349 |
 | search_end_code | 17 |
 | lock_code | 17 |
-| lock_vtune_v | 0.6171 |
-| start_cpu_minutes | 0.288 |
-| cpu_minutes | 4.55 |
+| lock_vtune_v | 0.6202 |
+| start_cpu_minutes | 0.279 |
+| cpu_minutes | 5.13 |
 
 ## fast_hot_low_supply, pump bench
 
-Wall time 1.5 minutes.
+Wall time 1.6 minutes.
 
 | Figure | Value |
 |---|---|
-| phase_error_ps_vl | -10.82 |
-| phase_error_ps_vmid | 26.02 |
-| phase_error_ps_vh | 54.06 |
-| phase_error_ps | 54.06 |
+| phase_error_ps_vl | -10.61 |
+| phase_error_ps_vmid | 26.29 |
+| phase_error_ps_vh | 54.32 |
+| phase_error_ps | 54.32 |
 | kvco_mhz_per_v_vl | 131.4 |
 | kvco_mhz_per_v_vmid | 152 |
 | kvco_mhz_per_v_vh | 146.7 |
-| spur_dbc_vl | -80.53 |
-| spur_dbc_vmid | -70.04 |
+| spur_dbc_vl | -80.67 |
+| spur_dbc_vmid | -69.99 |
 | spur_dbc_vh | -64.86 |
-| spur_dbc_d40 | -70.04 |
+| spur_dbc_d40 | -69.99 |
 | spur_dbc_d50 | -64.86 |
-| spur_dbc_d60 | -70.28 |
+| spur_dbc_d60 | -70.29 |
 | spur_dbc | -64.86 |
 | sample_gap_ns | 1.578 |
-| sample_width_ns | 0.6375 |
-| pfd_overlap_ns | 0.4291 |
+| sample_width_ns | 0.6367 |
+| pfd_overlap_ns | 0.4284 |
 | sample_gap_ns_d40 | 1.178 |
 | sample_end_margin_ns_d40 | 1.484 |
 | sample_gap_ns_d50 | 1.578 |
-| sample_end_margin_ns_d50 | 1.083 |
+| sample_end_margin_ns_d50 | 1.084 |
 | sample_gap_ns_d60 | 1.978 |
-| sample_end_margin_ns_d60 | 0.6836 |
+| sample_end_margin_ns_d60 | 0.6835 |
 | bias_step_ns | 256 |
-| preset_settle_ns | 61.96 |
+| preset_settle_ns | 61.95 |
 | preset_hold_error_mv | 2.967 |
 | preset_tail_ua | 110 |
 | preset_tail_pct | 100 |
-| preset_vmid_dip_mv | 7.161 |
+| preset_vmid_dip_mv | 7.153 |
 | up_ua_vl | 383.7 |
 | dn_ua_vl | 383.3 |
-| mismatch_pct_vl | 0.08166 |
+| mismatch_pct_vl | 0.0817 |
 | up_ua_vh | 374.4 |
 | dn_ua_vh | 393.5 |
 | mismatch_pct_vh | -4.992 |
 | mismatch_pct | 4.992 |
 | pump_power_mw | 1.113 |
-| charge_gain_vl_dn_25ps | 0.8669 |
-| charge_gain_vl_up_25ps | 0.9338 |
-| charge_gain_vl_dn_50ps | 0.8803 |
-| charge_gain_vl_up_50ps | 0.9349 |
-| charge_gain_vl_dn_100ps | 0.8608 |
-| charge_gain_vl_up_100ps | 0.9197 |
-| charge_gain_vl_dn_200ps | 0.8492 |
-| charge_gain_vl_up_200ps | 0.9056 |
-| charge_gain_vl_dn_1ns | 0.7171 |
-| charge_gain_vl_up_1ns | 0.8532 |
-| charge_gain_vmid_dn_25ps | 0.9029 |
-| charge_gain_vmid_up_25ps | 1.005 |
-| charge_gain_vmid_dn_50ps | 0.9249 |
-| charge_gain_vmid_up_50ps | 0.9972 |
-| charge_gain_vmid_dn_100ps | 0.9148 |
+| charge_gain_vl_dn_25ps | 0.867 |
+| charge_gain_vl_up_25ps | 0.9339 |
+| charge_gain_vl_dn_50ps | 0.8804 |
+| charge_gain_vl_up_50ps | 0.935 |
+| charge_gain_vl_dn_100ps | 0.8609 |
+| charge_gain_vl_up_100ps | 0.9199 |
+| charge_gain_vl_dn_200ps | 0.8493 |
+| charge_gain_vl_up_200ps | 0.9058 |
+| charge_gain_vl_dn_1ns | 0.7178 |
+| charge_gain_vl_up_1ns | 0.8541 |
+| charge_gain_vmid_dn_25ps | 0.9033 |
+| charge_gain_vmid_up_25ps | 1.004 |
+| charge_gain_vmid_dn_50ps | 0.9251 |
+| charge_gain_vmid_up_50ps | 0.9971 |
+| charge_gain_vmid_dn_100ps | 0.9149 |
 | charge_gain_vmid_up_100ps | 0.9803 |
-| charge_gain_vmid_dn_200ps | 0.9141 |
+| charge_gain_vmid_dn_200ps | 0.9143 |
 | charge_gain_vmid_up_200ps | 0.9671 |
-| charge_gain_vmid_dn_1ns | 0.8815 |
-| charge_gain_vmid_up_1ns | 0.922 |
-| charge_gain_vh_dn_25ps | 0.8681 |
-| charge_gain_vh_up_25ps | 1.011 |
-| charge_gain_vh_dn_50ps | 0.9086 |
-| charge_gain_vh_up_50ps | 0.9944 |
-| charge_gain_vh_dn_100ps | 0.9065 |
-| charge_gain_vh_up_100ps | 0.9753 |
-| charge_gain_vh_dn_200ps | 0.9093 |
-| charge_gain_vh_up_200ps | 0.9604 |
+| charge_gain_vmid_dn_1ns | 0.8821 |
+| charge_gain_vmid_up_1ns | 0.9223 |
+| charge_gain_vh_dn_25ps | 0.8688 |
+| charge_gain_vh_up_25ps | 1.01 |
+| charge_gain_vh_dn_50ps | 0.9088 |
+| charge_gain_vh_up_50ps | 0.9939 |
+| charge_gain_vh_dn_100ps | 0.9064 |
+| charge_gain_vh_up_100ps | 0.9748 |
+| charge_gain_vh_dn_200ps | 0.9092 |
+| charge_gain_vh_up_200ps | 0.9598 |
 | charge_gain_vh_dn_1ns | 0.9025 |
-| charge_gain_vh_up_1ns | 0.8961 |
-| charge_gain_min | 0.8492 |
-| charge_gain_max | 1.011 |
-| charge_gain_1ns_min | 0.7171 |
-| charge_gain_1ns_max | 0.922 |
-| cpu_minutes | 3.453 |
+| charge_gain_vh_up_1ns | 0.8943 |
+| charge_gain_min | 0.8493 |
+| charge_gain_max | 1.01 |
+| charge_gain_1ns_min | 0.7178 |
+| charge_gain_1ns_max | 0.9223 |
+| cpu_minutes | 3.671 |
 
 ## fast_hot_low_supply, vco bench
 
-Wall time 1.0 minutes.
+Wall time 1.1 minutes.
 
 | Figure | Value |
 |---|---|
@@ -429,15 +429,15 @@ Wall time 1.0 minutes.
 | core_power_mw | 2.362 |
 | core_current_ma | 2.072 |
 | obuf_power_mw | 4.739 |
-| cpu_minutes | 2.80 |
+| cpu_minutes | 2.76 |
 
 ## ss_bcs_passives, model bench
 
-Wall time 2.4 minutes.
+Wall time 2.8 minutes.
 
 | Figure | Value |
 |---|---|
-| fit_r1_kohm | 8.086 |
+| fit_r1_kohm | 7.791 |
 | fit_filter_leak_ns | 19.31 |
 | fit_c_hold_pf | 0.8555 |
 | fit_filter_load_ff_vl | 518 |
@@ -449,30 +449,30 @@ Wall time 2.4 minutes.
 | fit_dn_ua_vmid | 450.2 |
 | fit_up_ua_vh | 421.8 |
 | fit_dn_ua_vh | 452.4 |
-| fit_cp_gain_up_ua_vl | 357 |
-| fit_cp_gain_up_1ns_ua_vl | 340.4 |
-| fit_cp_gain_up_beyond_knee_ua_vl | 336.2 |
+| fit_cp_gain_up_ua_vl | 357.2 |
+| fit_cp_gain_up_1ns_ua_vl | 340.9 |
+| fit_cp_gain_up_beyond_knee_ua_vl | 336.8 |
 | fit_cp_gain_up_ua_vmid | 407.3 |
-| fit_cp_gain_up_1ns_ua_vmid | 384.1 |
-| fit_cp_gain_up_beyond_knee_ua_vmid | 378.3 |
-| fit_cp_gain_up_ua_vh | 390.1 |
-| fit_cp_gain_up_1ns_ua_vh | 354.6 |
-| fit_cp_gain_up_beyond_knee_ua_vh | 345.7 |
-| fit_cp_gain_dn_ua_vl | 352.1 |
-| fit_cp_gain_dn_1ns_ua_vl | 274.6 |
-| fit_cp_gain_dn_beyond_knee_ua_vl | 255.2 |
-| fit_cp_gain_dn_ua_vmid | 403.4 |
-| fit_cp_gain_dn_1ns_ua_vmid | 383.1 |
-| fit_cp_gain_dn_beyond_knee_ua_vmid | 378 |
-| fit_cp_gain_dn_ua_vh | 385.8 |
-| fit_cp_gain_dn_1ns_ua_vh | 397.9 |
-| fit_cp_gain_dn_beyond_knee_ua_vh | 400.9 |
-| fit_cp_gain_cover_pct | 2.933 |
-| hold_share_vl | 0.9977 |
+| fit_cp_gain_up_1ns_ua_vmid | 384.3 |
+| fit_cp_gain_up_beyond_knee_ua_vmid | 378.5 |
+| fit_cp_gain_up_ua_vh | 389.8 |
+| fit_cp_gain_up_1ns_ua_vh | 353.5 |
+| fit_cp_gain_up_beyond_knee_ua_vh | 344.5 |
+| fit_cp_gain_dn_ua_vl | 352.3 |
+| fit_cp_gain_dn_1ns_ua_vl | 275.1 |
+| fit_cp_gain_dn_beyond_knee_ua_vl | 255.7 |
+| fit_cp_gain_dn_ua_vmid | 403.6 |
+| fit_cp_gain_dn_1ns_ua_vmid | 383.6 |
+| fit_cp_gain_dn_beyond_knee_ua_vmid | 378.6 |
+| fit_cp_gain_dn_ua_vh | 385.9 |
+| fit_cp_gain_dn_1ns_ua_vh | 397.8 |
+| fit_cp_gain_dn_beyond_knee_ua_vh | 400.8 |
+| fit_cp_gain_cover_pct | 2.897 |
+| hold_share_vl | 0.9975 |
 | hold_share_vl_vmid | 1.007 |
-| hold_share_vmid | 1.004 |
-| hold_share_vmid_vh | 0.9871 |
-| hold_share_vh | 0.9872 |
+| hold_share_vmid | 1.003 |
+| hold_share_vmid_vh | 0.9868 |
+| hold_share_vh | 0.987 |
 | fit_overlap_ns | 0.6549 |
 | fit_sample_open_ns_d40 | 2.012 |
 | fit_sample_width_ns_d40 | 0.8878 |
@@ -497,25 +497,25 @@ Wall time 2.4 minutes.
 | power_mw_div2_second | 1.152 |
 | power_mw_cml2cmos | 0.1718 |
 | power_mw_div6 | 0.06889 |
-| bw_mhz | 3.147 to 4.282 (78 values) |
-| pm_deg | 55.47 to 57.65 (78 values) |
-| bw_mhz_min | 3.147 |
-| bw_mhz_max | 4.282 |
-| pm_deg_min | 55.47 |
-| bw_mhz_min_icp80 | 2.537 |
-| bw_mhz_max_icp80 | 3.431 |
-| bw_mhz_min_icp120 | 3.773 |
-| bw_mhz_max_icp120 | 5.11 |
+| bw_mhz | 3.031 to 4.128 (78 values) |
+| pm_deg | 55.57 to 57.51 (78 values) |
+| bw_mhz_min | 3.031 |
+| bw_mhz_max | 4.128 |
+| pm_deg_min | 55.57 |
+| bw_mhz_min_icp80 | 2.452 |
+| bw_mhz_max_icp80 | 3.307 |
+| bw_mhz_min_icp120 | 3.629 |
+| bw_mhz_max_icp120 | 4.938 |
 | fit_lock_vtune_v | 0.56322 |
 | fit_kvco_lock_mhz_per_v | 131.73 |
-| fit_icp_ua | 405.51 |
-| fit_mismatch_pct | -0.96295 |
-| fit_overlap_current_pct | -5.4743 |
+| fit_icp_ua | 405.47 |
+| fit_mismatch_pct | -0.92191 |
+| fit_overlap_current_pct | -5.478 |
 | fit_filter_load_ff | 555.8 |
-| fit_switch_ohm | 56.659 |
-| fit_sample_delay_ns | 0.41229 |
+| fit_switch_ohm | 54.679 |
+| fit_sample_delay_ns | 0.41226 |
 | fit_sample_width_ns | 0.88761 |
-| fit_pfd_reset_delay_ns | 0.5749 |
+| fit_pfd_reset_delay_ns | 0.57488 |
 | fit_pwin_late_ns | 0.61011 |
 | fit_pwin_early_ns | 0.63285 |
 | fit_pwin_flag_delay_ns | 0.4948 |
@@ -523,20 +523,20 @@ Wall time 2.4 minutes.
 | lock_us | 6.273 |
 | search_end_code | 19 |
 | lock_code | 19 |
-| lock_vtune_v | 0.5266 |
-| start_cpu_minutes | 0.281 |
-| cpu_minutes | 4.25 |
+| lock_vtune_v | 0.5251 |
+| start_cpu_minutes | 0.308 |
+| cpu_minutes | 5.53 |
 
 ## ss_bcs_passives, pump bench
 
-Wall time 1.7 minutes.
+Wall time 1.8 minutes.
 
 | Figure | Value |
 |---|---|
-| phase_error_ps_vl | -1.56 |
-| phase_error_ps_vmid | 29.55 |
-| phase_error_ps_vh | 55.73 |
-| phase_error_ps | 55.73 |
+| phase_error_ps_vl | -1.33 |
+| phase_error_ps_vmid | 29.84 |
+| phase_error_ps_vh | 56 |
+| phase_error_ps | 56 |
 | kvco_mhz_per_v_vl | 126.6 |
 | kvco_mhz_per_v_vmid | 131.6 |
 | kvco_mhz_per_v_vh | 118.1 |
@@ -548,20 +548,20 @@ Wall time 1.7 minutes.
 | spur_dbc_d60 | -71.74 |
 | spur_dbc | -65.22 |
 | sample_gap_ns | 1.338 |
-| sample_width_ns | 0.8875 |
+| sample_width_ns | 0.8876 |
 | pfd_overlap_ns | 0.6549 |
-| sample_gap_ns_d40 | 0.9372 |
+| sample_gap_ns_d40 | 0.937 |
 | sample_end_margin_ns_d40 | 1.1 |
 | sample_gap_ns_d50 | 1.338 |
 | sample_end_margin_ns_d50 | 0.7 |
 | sample_gap_ns_d60 | 1.737 |
 | sample_end_margin_ns_d60 | 0.3004 |
 | bias_step_ns | 256 |
-| preset_settle_ns | 64.76 |
+| preset_settle_ns | 64.67 |
 | preset_hold_error_mv | 0.8827 |
 | preset_tail_ua | 127.9 |
 | preset_tail_pct | 100 |
-| preset_vmid_dip_mv | 5.116 |
+| preset_vmid_dip_mv | 5.115 |
 | up_ua_vl | 429.2 |
 | dn_ua_vl | 443.2 |
 | mismatch_pct_vl | -3.22 |
@@ -570,45 +570,45 @@ Wall time 1.7 minutes.
 | mismatch_pct_vh | -7.016 |
 | mismatch_pct | 7.016 |
 | pump_power_mw | 1.177 |
-| charge_gain_vl_dn_25ps | 0.8018 |
-| charge_gain_vl_up_25ps | 0.8469 |
-| charge_gain_vl_dn_50ps | 0.8151 |
-| charge_gain_vl_up_50ps | 0.8466 |
-| charge_gain_vl_dn_100ps | 0.7959 |
-| charge_gain_vl_up_100ps | 0.8346 |
-| charge_gain_vl_dn_200ps | 0.7837 |
-| charge_gain_vl_up_200ps | 0.8195 |
-| charge_gain_vl_dn_1ns | 0.62 |
-| charge_gain_vl_up_1ns | 0.7924 |
-| charge_gain_vmid_dn_25ps | 0.874 |
-| charge_gain_vmid_up_25ps | 0.9725 |
-| charge_gain_vmid_dn_50ps | 0.9006 |
-| charge_gain_vmid_up_50ps | 0.9619 |
-| charge_gain_vmid_dn_100ps | 0.8947 |
+| charge_gain_vl_dn_25ps | 0.8023 |
+| charge_gain_vl_up_25ps | 0.847 |
+| charge_gain_vl_dn_50ps | 0.8154 |
+| charge_gain_vl_up_50ps | 0.8469 |
+| charge_gain_vl_dn_100ps | 0.7962 |
+| charge_gain_vl_up_100ps | 0.835 |
+| charge_gain_vl_dn_200ps | 0.7841 |
+| charge_gain_vl_up_200ps | 0.8202 |
+| charge_gain_vl_dn_1ns | 0.6211 |
+| charge_gain_vl_up_1ns | 0.7936 |
+| charge_gain_vmid_dn_25ps | 0.8746 |
+| charge_gain_vmid_up_25ps | 0.9721 |
+| charge_gain_vmid_dn_50ps | 0.9008 |
+| charge_gain_vmid_up_50ps | 0.9618 |
+| charge_gain_vmid_dn_100ps | 0.8949 |
 | charge_gain_vmid_up_100ps | 0.9506 |
-| charge_gain_vmid_dn_200ps | 0.9048 |
-| charge_gain_vmid_up_200ps | 0.9393 |
-| charge_gain_vmid_dn_1ns | 0.8488 |
-| charge_gain_vmid_up_1ns | 0.8975 |
-| charge_gain_vh_dn_25ps | 0.7994 |
-| charge_gain_vh_up_25ps | 0.9583 |
-| charge_gain_vh_dn_50ps | 0.8591 |
-| charge_gain_vh_up_50ps | 0.9382 |
-| charge_gain_vh_dn_100ps | 0.8637 |
-| charge_gain_vh_up_100ps | 0.9247 |
-| charge_gain_vh_dn_200ps | 0.8788 |
-| charge_gain_vh_up_200ps | 0.913 |
-| charge_gain_vh_dn_1ns | 0.8817 |
-| charge_gain_vh_up_1ns | 0.845 |
-| charge_gain_min | 0.7837 |
-| charge_gain_max | 0.9725 |
-| charge_gain_1ns_min | 0.62 |
-| charge_gain_1ns_max | 0.8975 |
-| cpu_minutes | 3.92 |
+| charge_gain_vmid_dn_200ps | 0.905 |
+| charge_gain_vmid_up_200ps | 0.9394 |
+| charge_gain_vmid_dn_1ns | 0.85 |
+| charge_gain_vmid_up_1ns | 0.898 |
+| charge_gain_vh_dn_25ps | 0.8004 |
+| charge_gain_vh_up_25ps | 0.9571 |
+| charge_gain_vh_dn_50ps | 0.8592 |
+| charge_gain_vh_up_50ps | 0.9375 |
+| charge_gain_vh_dn_100ps | 0.8635 |
+| charge_gain_vh_up_100ps | 0.9239 |
+| charge_gain_vh_dn_200ps | 0.8785 |
+| charge_gain_vh_up_200ps | 0.9122 |
+| charge_gain_vh_dn_1ns | 0.8816 |
+| charge_gain_vh_up_1ns | 0.8426 |
+| charge_gain_min | 0.7841 |
+| charge_gain_max | 0.9721 |
+| charge_gain_1ns_min | 0.6211 |
+| charge_gain_1ns_max | 0.898 |
+| cpu_minutes | 4.276 |
 
 ## ss_bcs_passives, vco bench
 
-Wall time 1.0 minutes.
+Wall time 1.2 minutes.
 
 | Figure | Value |
 |---|---|
@@ -635,16 +635,16 @@ Wall time 1.0 minutes.
 | core_power_mw | 2.696 |
 | core_current_ma | 2.365 |
 | obuf_power_mw | 4.235 |
-| cpu_minutes | 2.72 |
+| cpu_minutes | 2.98 |
 
 ## ff_wcs_passives, model bench
 
-Wall time 2.5 minutes.
+Wall time 2.7 minutes.
 
 | Figure | Value |
 |---|---|
-| fit_r1_kohm | 9.589 |
-| fit_filter_leak_ns | 0.7386 |
+| fit_r1_kohm | 9.24 |
+| fit_filter_leak_ns | 0.7382 |
 | fit_c_hold_pf | 0.9784 |
 | fit_filter_load_ff_vl | 509.4 |
 | fit_filter_load_ff_vmid | 558.2 |
@@ -661,30 +661,30 @@ Wall time 2.5 minutes.
 | fit_cp_gain_up_ua_vmid | 301.8 |
 | fit_cp_gain_up_1ns_ua_vmid | 298.2 |
 | fit_cp_gain_up_beyond_knee_ua_vmid | 297.3 |
-| fit_cp_gain_up_ua_vh | 297 |
-| fit_cp_gain_up_1ns_ua_vh | 289.2 |
-| fit_cp_gain_up_beyond_knee_ua_vh | 287.3 |
-| fit_cp_gain_dn_ua_vl | 278.9 |
+| fit_cp_gain_up_ua_vh | 297.1 |
+| fit_cp_gain_up_1ns_ua_vh | 289.1 |
+| fit_cp_gain_up_beyond_knee_ua_vh | 287.1 |
+| fit_cp_gain_dn_ua_vl | 278.8 |
 | fit_cp_gain_dn_1ns_ua_vl | 271.9 |
 | fit_cp_gain_dn_beyond_knee_ua_vl | 270.2 |
 | fit_cp_gain_dn_ua_vmid | 281.5 |
 | fit_cp_gain_dn_1ns_ua_vmid | 276.2 |
 | fit_cp_gain_dn_beyond_knee_ua_vmid | 274.9 |
 | fit_cp_gain_dn_ua_vh | 278.9 |
-| fit_cp_gain_dn_1ns_ua_vh | 269.5 |
+| fit_cp_gain_dn_1ns_ua_vh | 269.6 |
 | fit_cp_gain_dn_beyond_knee_ua_vh | 267.2 |
-| fit_cp_gain_cover_pct | 2.658 |
-| hold_share_vl | 1.001 |
-| hold_share_vl_vmid | 1.009 |
+| fit_cp_gain_cover_pct | 2.653 |
+| hold_share_vl | 1 |
+| hold_share_vl_vmid | 1.008 |
 | hold_share_vmid | 1.006 |
-| hold_share_vmid_vh | 0.9923 |
+| hold_share_vmid_vh | 0.9922 |
 | hold_share_vh | 0.9926 |
-| fit_overlap_ns | 0.3434 |
-| fit_sample_open_ns_d40 | 1.82 |
+| fit_overlap_ns | 0.343 |
+| fit_sample_open_ns_d40 | 1.821 |
 | fit_sample_width_ns_d40 | 0.4476 |
 | fit_sample_open_ns_d50 | 2.221 |
-| fit_sample_width_ns_d50 | 0.4487 |
-| fit_sample_open_ns_d60 | 2.62 |
+| fit_sample_width_ns_d50 | 0.4488 |
+| fit_sample_open_ns_d60 | 2.621 |
 | fit_sample_width_ns_d60 | 0.4491 |
 | fit_window_hi_up_v | 0.8422 |
 | fit_window_lo_up_v | 0.4233 |
@@ -703,25 +703,25 @@ Wall time 2.5 minutes.
 | power_mw_div2_second | 1.555 |
 | power_mw_cml2cmos | 0.2468 |
 | power_mw_div6 | 0.08856 |
-| bw_mhz | 3.702 to 5.613 (66 values) |
-| pm_deg | 50.84 to 57.19 (66 values) |
-| bw_mhz_min | 3.702 |
-| bw_mhz_max | 5.613 |
-| pm_deg_min | 50.84 |
-| bw_mhz_min_icp80 | 2.974 |
-| bw_mhz_max_icp80 | 4.646 |
-| bw_mhz_min_icp120 | 4.388 |
-| bw_mhz_max_icp120 | 6.471 |
+| bw_mhz | 3.573 to 5.483 (66 values) |
+| pm_deg | 51.89 to 57.81 (66 values) |
+| bw_mhz_min | 3.573 |
+| bw_mhz_max | 5.483 |
+| pm_deg_min | 51.89 |
+| bw_mhz_min_icp80 | 2.863 |
+| bw_mhz_max_icp80 | 4.514 |
+| bw_mhz_min_icp120 | 4.252 |
+| bw_mhz_max_icp120 | 6.347 |
 | fit_lock_vtune_v | 0.66295 |
 | fit_kvco_lock_mhz_per_v | 204.33 |
-| fit_icp_ua | 301.02 |
-| fit_mismatch_pct | -6.6234 |
-| fit_overlap_current_pct | 2.5846 |
+| fit_icp_ua | 301.03 |
+| fit_mismatch_pct | -6.628 |
+| fit_overlap_current_pct | 2.5783 |
 | fit_filter_load_ff | 560.93 |
-| fit_switch_ohm | 64.558 |
-| fit_sample_delay_ns | 0.22108 |
-| fit_sample_width_ns | 0.4487 |
-| fit_pfd_reset_delay_ns | 0.26336 |
+| fit_switch_ohm | 62.819 |
+| fit_sample_delay_ns | 0.22128 |
+| fit_sample_width_ns | 0.44882 |
+| fit_pfd_reset_delay_ns | 0.26302 |
 | fit_pwin_late_ns | 0.6422 |
 | fit_pwin_early_ns | 0.65435 |
 | fit_pwin_flag_delay_ns | 0.272 |
@@ -729,41 +729,41 @@ Wall time 2.5 minutes.
 | lock_us | 6.141 |
 | search_end_code | 7 |
 | lock_code | 7 |
-| lock_vtune_v | 0.4419 |
-| start_cpu_minutes | 0.291 |
-| cpu_minutes | 4.38 |
+| lock_vtune_v | 0.4431 |
+| start_cpu_minutes | 0.333 |
+| cpu_minutes | 4.96 |
 
 ## ff_wcs_passives, pump bench
 
-Wall time 1.4 minutes.
+Wall time 1.5 minutes.
 
 | Figure | Value |
 |---|---|
-| phase_error_ps_vl | -39.37 |
-| phase_error_ps_vmid | -33.86 |
-| phase_error_ps_vh | -32.16 |
-| phase_error_ps | 39.37 |
+| phase_error_ps_vl | -39.34 |
+| phase_error_ps_vmid | -33.82 |
+| phase_error_ps_vh | -32.12 |
+| phase_error_ps | 39.34 |
 | kvco_mhz_per_v_vl | 155.3 |
 | kvco_mhz_per_v_vmid | 206.9 |
 | kvco_mhz_per_v_vh | 168.8 |
-| spur_dbc_vl | -81.94 |
-| spur_dbc_vmid | -71.39 |
+| spur_dbc_vl | -82 |
+| spur_dbc_vmid | -71.4 |
 | spur_dbc_vh | -65.2 |
-| spur_dbc_d40 | -71.88 |
+| spur_dbc_d40 | -71.74 |
 | spur_dbc_d50 | -65.2 |
-| spur_dbc_d60 | -71.49 |
+| spur_dbc_d60 | -71.58 |
 | spur_dbc | -65.2 |
 | sample_gap_ns | 1.682 |
-| sample_width_ns | 0.4489 |
-| pfd_overlap_ns | 0.3436 |
+| sample_width_ns | 0.449 |
+| pfd_overlap_ns | 0.3435 |
 | sample_gap_ns_d40 | 1.282 |
 | sample_end_margin_ns_d40 | 1.732 |
 | sample_gap_ns_d50 | 1.682 |
 | sample_end_margin_ns_d50 | 1.33 |
 | sample_gap_ns_d60 | 2.082 |
-| sample_end_margin_ns_d60 | 0.9305 |
+| sample_end_margin_ns_d60 | 0.9304 |
 | bias_step_ns | 256 |
-| preset_settle_ns | 87.43 |
+| preset_settle_ns | 87.3 |
 | preset_hold_error_mv | 1.151 |
 | preset_tail_ua | 80.36 |
 | preset_tail_pct | 100 |
@@ -776,17 +776,17 @@ Wall time 1.4 minutes.
 | mismatch_pct_vh | 5.59 |
 | mismatch_pct | 7.019 |
 | pump_power_mw | 0.9354 |
-| charge_gain_vl_dn_25ps | 0.9974 |
+| charge_gain_vl_dn_25ps | 0.9972 |
 | charge_gain_vl_up_25ps | 1.022 |
-| charge_gain_vl_dn_50ps | 0.984 |
+| charge_gain_vl_dn_50ps | 0.9839 |
 | charge_gain_vl_up_50ps | 1.016 |
 | charge_gain_vl_dn_100ps | 0.9699 |
 | charge_gain_vl_up_100ps | 0.9996 |
 | charge_gain_vl_dn_200ps | 0.9672 |
 | charge_gain_vl_up_200ps | 0.9915 |
 | charge_gain_vl_dn_1ns | 0.9575 |
-| charge_gain_vl_up_1ns | 0.97 |
-| charge_gain_vmid_dn_25ps | 0.9935 |
+| charge_gain_vl_up_1ns | 0.9701 |
+| charge_gain_vmid_dn_25ps | 0.9934 |
 | charge_gain_vmid_up_25ps | 1.033 |
 | charge_gain_vmid_dn_50ps | 0.9844 |
 | charge_gain_vmid_up_50ps | 1.022 |
@@ -795,26 +795,26 @@ Wall time 1.4 minutes.
 | charge_gain_vmid_dn_200ps | 0.9694 |
 | charge_gain_vmid_up_200ps | 0.9961 |
 | charge_gain_vmid_dn_1ns | 0.9676 |
-| charge_gain_vmid_up_1ns | 0.9834 |
-| charge_gain_vh_dn_25ps | 0.9806 |
+| charge_gain_vmid_up_1ns | 0.9833 |
+| charge_gain_vh_dn_25ps | 0.9805 |
 | charge_gain_vh_up_25ps | 1.021 |
 | charge_gain_vh_dn_50ps | 0.9691 |
 | charge_gain_vh_up_50ps | 1.011 |
-| charge_gain_vh_dn_100ps | 0.9531 |
-| charge_gain_vh_up_100ps | 0.9901 |
-| charge_gain_vh_dn_200ps | 0.9468 |
-| charge_gain_vh_up_200ps | 0.9784 |
-| charge_gain_vh_dn_1ns | 0.9379 |
-| charge_gain_vh_up_1ns | 0.9545 |
-| charge_gain_min | 0.9468 |
+| charge_gain_vh_dn_100ps | 0.9532 |
+| charge_gain_vh_up_100ps | 0.9903 |
+| charge_gain_vh_dn_200ps | 0.947 |
+| charge_gain_vh_up_200ps | 0.9785 |
+| charge_gain_vh_dn_1ns | 0.9381 |
+| charge_gain_vh_up_1ns | 0.9542 |
+| charge_gain_min | 0.947 |
 | charge_gain_max | 1.033 |
-| charge_gain_1ns_min | 0.9379 |
-| charge_gain_1ns_max | 0.9834 |
-| cpu_minutes | 3.323 |
+| charge_gain_1ns_min | 0.9381 |
+| charge_gain_1ns_max | 0.9833 |
+| cpu_minutes | 3.663 |
 
 ## ff_wcs_passives, vco bench
 
-Wall time 0.9 minutes.
+Wall time 1.0 minutes.
 
 | Figure | Value |
 |---|---|
@@ -841,7 +841,7 @@ Wall time 0.9 minutes.
 | core_power_mw | 2.007 |
 | core_current_ma | 1.593 |
 | obuf_power_mw | 4.841 |
-| cpu_minutes | 2.41 |
+| cpu_minutes | 2.52 |
 
 ## rppd_low_rhigh_high, model bench
 
@@ -849,7 +849,7 @@ Wall time 2.6 minutes.
 
 | Figure | Value |
 |---|---|
-| fit_r1_kohm | 7.926 |
+| fit_r1_kohm | 7.638 |
 | fit_filter_leak_ns | 1.971 |
 | fit_c_hold_pf | 0.9145 |
 | fit_filter_load_ff_vl | 511.9 |
@@ -862,35 +862,35 @@ Wall time 2.6 minutes.
 | fit_up_ua_vh | 402 |
 | fit_dn_ua_vh | 408.4 |
 | fit_cp_gain_up_ua_vl | 387 |
-| fit_cp_gain_up_1ns_ua_vl | 372.1 |
-| fit_cp_gain_up_beyond_knee_ua_vl | 368.4 |
+| fit_cp_gain_up_1ns_ua_vl | 372.4 |
+| fit_cp_gain_up_beyond_knee_ua_vl | 368.7 |
 | fit_cp_gain_up_ua_vmid | 398.1 |
 | fit_cp_gain_up_1ns_ua_vmid | 390.4 |
 | fit_cp_gain_up_beyond_knee_ua_vmid | 388.5 |
 | fit_cp_gain_up_ua_vh | 383.7 |
-| fit_cp_gain_up_1ns_ua_vh | 363.2 |
-| fit_cp_gain_up_beyond_knee_ua_vh | 358.1 |
+| fit_cp_gain_up_1ns_ua_vh | 362.7 |
+| fit_cp_gain_up_beyond_knee_ua_vh | 357.5 |
 | fit_cp_gain_dn_ua_vl | 378.2 |
-| fit_cp_gain_dn_1ns_ua_vl | 345 |
-| fit_cp_gain_dn_beyond_knee_ua_vl | 336.7 |
+| fit_cp_gain_dn_1ns_ua_vl | 345.2 |
+| fit_cp_gain_dn_beyond_knee_ua_vl | 336.9 |
 | fit_cp_gain_dn_ua_vmid | 389.4 |
 | fit_cp_gain_dn_1ns_ua_vmid | 384.8 |
-| fit_cp_gain_dn_beyond_knee_ua_vmid | 383.6 |
+| fit_cp_gain_dn_beyond_knee_ua_vmid | 383.7 |
 | fit_cp_gain_dn_ua_vh | 375.5 |
 | fit_cp_gain_dn_1ns_ua_vh | 372.8 |
 | fit_cp_gain_dn_beyond_knee_ua_vh | 372.1 |
-| fit_cp_gain_cover_pct | 0.2388 |
-| hold_share_vl | 0.9991 |
+| fit_cp_gain_cover_pct | 0.2462 |
+| hold_share_vl | 0.999 |
 | hold_share_vl_vmid | 1.01 |
-| hold_share_vmid | 1.007 |
-| hold_share_vmid_vh | 0.9875 |
-| hold_share_vh | 0.9871 |
-| fit_overlap_ns | 0.476 |
+| hold_share_vmid | 1.006 |
+| hold_share_vmid_vh | 0.9873 |
+| hold_share_vh | 0.9869 |
+| fit_overlap_ns | 0.4758 |
 | fit_sample_open_ns_d40 | 1.899 |
 | fit_sample_width_ns_d40 | 0.6218 |
 | fit_sample_open_ns_d50 | 2.3 |
-| fit_sample_width_ns_d50 | 0.6215 |
-| fit_sample_open_ns_d60 | 2.699 |
+| fit_sample_width_ns_d50 | 0.6216 |
+| fit_sample_open_ns_d60 | 2.7 |
 | fit_sample_width_ns_d60 | 0.6208 |
 | fit_window_hi_up_v | 0.8022 |
 | fit_window_lo_up_v | 0.4048 |
@@ -909,25 +909,25 @@ Wall time 2.6 minutes.
 | power_mw_div2_second | 1.603 |
 | power_mw_cml2cmos | 0.2083 |
 | power_mw_div6 | 0.07788 |
-| bw_mhz | 3.429 to 4.931 (66 values) |
-| pm_deg | 55.18 to 58.59 (66 values) |
-| bw_mhz_min | 3.429 |
-| bw_mhz_max | 4.931 |
-| pm_deg_min | 55.18 |
-| bw_mhz_min_icp80 | 2.746 |
-| bw_mhz_max_icp80 | 3.968 |
-| bw_mhz_min_icp120 | 4.117 |
-| bw_mhz_max_icp120 | 5.832 |
+| bw_mhz | 3.3 to 4.768 (66 values) |
+| pm_deg | 55.66 to 58.71 (66 values) |
+| bw_mhz_min | 3.3 |
+| bw_mhz_max | 4.768 |
+| pm_deg_min | 55.66 |
+| bw_mhz_min_icp80 | 2.648 |
+| bw_mhz_max_icp80 | 3.825 |
+| bw_mhz_min_icp120 | 3.963 |
+| bw_mhz_max_icp120 | 5.661 |
 | fit_lock_vtune_v | 0.64619 |
 | fit_kvco_lock_mhz_per_v | 150.4 |
-| fit_icp_ua | 394.75 |
-| fit_mismatch_pct | -2.1634 |
-| fit_overlap_current_pct | -0.8764 |
+| fit_icp_ua | 394.73 |
+| fit_mismatch_pct | -2.157 |
+| fit_overlap_current_pct | -0.89392 |
 | fit_filter_load_ff | 558.91 |
-| fit_switch_ohm | 112.92 |
-| fit_sample_delay_ns | 0.29953 |
-| fit_sample_width_ns | 0.62148 |
-| fit_pfd_reset_delay_ns | 0.39597 |
+| fit_switch_ohm | 115.41 |
+| fit_sample_delay_ns | 0.29957 |
+| fit_sample_width_ns | 0.62158 |
+| fit_pfd_reset_delay_ns | 0.39578 |
 | fit_pwin_late_ns | 0.57339 |
 | fit_pwin_early_ns | 0.58052 |
 | fit_pwin_flag_delay_ns | 0.42705 |
@@ -935,45 +935,45 @@ Wall time 2.6 minutes.
 | lock_us | 6.145 |
 | search_end_code | 13 |
 | lock_code | 13 |
-| lock_vtune_v | 0.6546 |
-| start_cpu_minutes | 0.272 |
-| cpu_minutes | 4.97 |
+| lock_vtune_v | 0.655 |
+| start_cpu_minutes | 0.278 |
+| cpu_minutes | 4.82 |
 
 ## rppd_low_rhigh_high, pump bench
 
-Wall time 1.5 minutes.
+Wall time 1.7 minutes.
 
 | Figure | Value |
 |---|---|
-| phase_error_ps_vl | -14.9 |
-| phase_error_ps_vmid | -6.261 |
-| phase_error_ps_vh | 0.1073 |
-| phase_error_ps | 14.9 |
+| phase_error_ps_vl | -14.8 |
+| phase_error_ps_vmid | -6.142 |
+| phase_error_ps_vh | 0.2371 |
+| phase_error_ps | 14.8 |
 | kvco_mhz_per_v_vl | 149.8 |
 | kvco_mhz_per_v_vmid | 153.1 |
 | kvco_mhz_per_v_vh | 131.2 |
-| spur_dbc_vl | -76.55 |
-| spur_dbc_vmid | -71.6 |
+| spur_dbc_vl | -76.56 |
+| spur_dbc_vmid | -71.59 |
 | spur_dbc_vh | -65.45 |
-| spur_dbc_d40 | -71.6 |
+| spur_dbc_d40 | -71.59 |
 | spur_dbc_d50 | -65.45 |
-| spur_dbc_d60 | -72.08 |
+| spur_dbc_d60 | -72.1 |
 | spur_dbc | -65.45 |
 | sample_gap_ns | 1.55 |
-| sample_width_ns | 0.6215 |
-| pfd_overlap_ns | 0.476 |
+| sample_width_ns | 0.6216 |
+| pfd_overlap_ns | 0.4758 |
 | sample_gap_ns_d40 | 1.149 |
 | sample_end_margin_ns_d40 | 1.479 |
 | sample_gap_ns_d50 | 1.55 |
 | sample_end_margin_ns_d50 | 1.079 |
 | sample_gap_ns_d60 | 1.95 |
-| sample_end_margin_ns_d60 | 0.6797 |
+| sample_end_margin_ns_d60 | 0.6796 |
 | bias_step_ns | 256 |
-| preset_settle_ns | 77.2 |
+| preset_settle_ns | 77.08 |
 | preset_hold_error_mv | 0.4498 |
 | preset_tail_ua | 115.1 |
 | preset_tail_pct | 100 |
-| preset_vmid_dip_mv | 5.246 |
+| preset_vmid_dip_mv | 6.268 |
 | up_ua_vl | 404.3 |
 | dn_ua_vl | 404.1 |
 | mismatch_pct_vl | 0.05324 |
@@ -982,16 +982,16 @@ Wall time 1.5 minutes.
 | mismatch_pct_vh | -1.595 |
 | mismatch_pct | 1.595 |
 | pump_power_mw | 1.188 |
-| charge_gain_vl_dn_25ps | 0.964 |
-| charge_gain_vl_up_25ps | 0.9874 |
+| charge_gain_vl_dn_25ps | 0.9639 |
+| charge_gain_vl_up_25ps | 0.9876 |
 | charge_gain_vl_dn_50ps | 0.9492 |
-| charge_gain_vl_up_50ps | 0.9894 |
+| charge_gain_vl_up_50ps | 0.9895 |
 | charge_gain_vl_dn_100ps | 0.9393 |
-| charge_gain_vl_up_100ps | 0.9695 |
+| charge_gain_vl_up_100ps | 0.9696 |
 | charge_gain_vl_dn_200ps | 0.9351 |
-| charge_gain_vl_up_200ps | 0.9564 |
-| charge_gain_vl_dn_1ns | 0.8566 |
-| charge_gain_vl_up_1ns | 0.9205 |
+| charge_gain_vl_up_200ps | 0.9565 |
+| charge_gain_vl_dn_1ns | 0.857 |
+| charge_gain_vl_up_1ns | 0.921 |
 | charge_gain_vmid_dn_25ps | 0.9775 |
 | charge_gain_vmid_up_25ps | 1.018 |
 | charge_gain_vmid_dn_50ps | 0.9648 |
@@ -1000,27 +1000,27 @@ Wall time 1.5 minutes.
 | charge_gain_vmid_up_100ps | 0.997 |
 | charge_gain_vmid_dn_200ps | 0.9583 |
 | charge_gain_vmid_up_200ps | 0.9868 |
-| charge_gain_vmid_dn_1ns | 0.9455 |
+| charge_gain_vmid_dn_1ns | 0.9456 |
 | charge_gain_vmid_up_1ns | 0.9669 |
-| charge_gain_vh_dn_25ps | 0.9327 |
+| charge_gain_vh_dn_25ps | 0.9328 |
 | charge_gain_vh_up_25ps | 0.9888 |
 | charge_gain_vh_dn_50ps | 0.9258 |
-| charge_gain_vh_up_50ps | 0.9855 |
+| charge_gain_vh_up_50ps | 0.9854 |
 | charge_gain_vh_dn_100ps | 0.9196 |
-| charge_gain_vh_up_100ps | 0.9642 |
+| charge_gain_vh_up_100ps | 0.9641 |
 | charge_gain_vh_dn_200ps | 0.918 |
-| charge_gain_vh_up_200ps | 0.9512 |
+| charge_gain_vh_up_200ps | 0.9511 |
 | charge_gain_vh_dn_1ns | 0.9124 |
-| charge_gain_vh_up_1ns | 0.9036 |
+| charge_gain_vh_up_1ns | 0.9024 |
 | charge_gain_min | 0.918 |
 | charge_gain_max | 1.018 |
-| charge_gain_1ns_min | 0.8566 |
+| charge_gain_1ns_min | 0.857 |
 | charge_gain_1ns_max | 0.9669 |
-| cpu_minutes | 3.64 |
+| cpu_minutes | 4.012 |
 
 ## rppd_low_rhigh_high, vco bench
 
-Wall time 0.8 minutes.
+Wall time 0.9 minutes.
 
 | Figure | Value |
 |---|---|
@@ -1047,7 +1047,7 @@ Wall time 0.8 minutes.
 | core_power_mw | 2.590 |
 | core_current_ma | 2.158 |
 | obuf_power_mw | 5.003 |
-| cpu_minutes | 2.33 |
+| cpu_minutes | 2.47 |
 
 ## rppd_high_rhigh_low, model bench
 
@@ -1055,7 +1055,7 @@ Wall time 2.7 minutes.
 
 | Figure | Value |
 |---|---|
-| fit_r1_kohm | 9.68 |
+| fit_r1_kohm | 9.327 |
 | fit_filter_leak_ns | 1.971 |
 | fit_c_hold_pf | 0.9145 |
 | fit_filter_load_ff_vl | 511.9 |
@@ -1068,35 +1068,35 @@ Wall time 2.7 minutes.
 | fit_up_ua_vh | 315.4 |
 | fit_dn_ua_vh | 313.9 |
 | fit_cp_gain_up_ua_vl | 310.3 |
-| fit_cp_gain_up_1ns_ua_vl | 299.1 |
-| fit_cp_gain_up_beyond_knee_ua_vl | 296.3 |
+| fit_cp_gain_up_1ns_ua_vl | 299.2 |
+| fit_cp_gain_up_beyond_knee_ua_vl | 296.4 |
 | fit_cp_gain_up_ua_vmid | 315.8 |
 | fit_cp_gain_up_1ns_ua_vmid | 309.5 |
 | fit_cp_gain_up_beyond_knee_ua_vmid | 307.9 |
 | fit_cp_gain_up_ua_vh | 306.6 |
-| fit_cp_gain_up_1ns_ua_vh | 293.7 |
-| fit_cp_gain_up_beyond_knee_ua_vh | 290.5 |
+| fit_cp_gain_up_1ns_ua_vh | 293.5 |
+| fit_cp_gain_up_beyond_knee_ua_vh | 290.2 |
 | fit_cp_gain_dn_ua_vl | 292.8 |
-| fit_cp_gain_dn_1ns_ua_vl | 286 |
+| fit_cp_gain_dn_1ns_ua_vl | 286.1 |
 | fit_cp_gain_dn_beyond_knee_ua_vl | 284.4 |
 | fit_cp_gain_dn_ua_vmid | 297.7 |
 | fit_cp_gain_dn_1ns_ua_vmid | 298.6 |
 | fit_cp_gain_dn_beyond_knee_ua_vmid | 298.8 |
 | fit_cp_gain_dn_ua_vh | 289.6 |
-| fit_cp_gain_dn_1ns_ua_vh | 289.1 |
+| fit_cp_gain_dn_1ns_ua_vh | 289.2 |
 | fit_cp_gain_dn_beyond_knee_ua_vh | 289 |
-| fit_cp_gain_cover_pct | 0.6536 |
-| hold_share_vl | 0.9998 |
+| fit_cp_gain_cover_pct | 0.658 |
+| hold_share_vl | 0.9997 |
 | hold_share_vl_vmid | 1.011 |
 | hold_share_vmid | 1.007 |
-| hold_share_vmid_vh | 0.988 |
-| hold_share_vh | 0.9876 |
-| fit_overlap_ns | 0.4743 |
+| hold_share_vmid_vh | 0.9878 |
+| hold_share_vh | 0.9875 |
+| fit_overlap_ns | 0.4744 |
 | fit_sample_open_ns_d40 | 1.899 |
-| fit_sample_width_ns_d40 | 0.6188 |
+| fit_sample_width_ns_d40 | 0.6187 |
 | fit_sample_open_ns_d50 | 2.3 |
 | fit_sample_width_ns_d50 | 0.6186 |
-| fit_sample_open_ns_d60 | 2.699 |
+| fit_sample_open_ns_d60 | 2.7 |
 | fit_sample_width_ns_d60 | 0.6208 |
 | fit_window_hi_up_v | 0.8022 |
 | fit_window_lo_up_v | 0.4048 |
@@ -1115,25 +1115,25 @@ Wall time 2.7 minutes.
 | power_mw_div2_second | 1.241 |
 | power_mw_cml2cmos | 0.205 |
 | power_mw_div6 | 0.07786 |
-| bw_mhz | 3.658 to 4.983 (72 values) |
-| pm_deg | 53.35 to 57.26 (72 values) |
-| bw_mhz_min | 3.658 |
-| bw_mhz_max | 4.983 |
-| pm_deg_min | 53.35 |
-| bw_mhz_min_icp80 | 2.933 |
-| bw_mhz_max_icp80 | 4.063 |
-| bw_mhz_min_icp120 | 4.35 |
-| bw_mhz_max_icp120 | 5.815 |
+| bw_mhz | 3.526 to 4.842 (72 values) |
+| pm_deg | 54.17 to 57.77 (72 values) |
+| bw_mhz_min | 3.526 |
+| bw_mhz_max | 4.842 |
+| pm_deg_min | 54.17 |
+| bw_mhz_min_icp80 | 2.823 |
+| bw_mhz_max_icp80 | 3.929 |
+| bw_mhz_min_icp120 | 4.207 |
+| bw_mhz_max_icp120 | 5.675 |
 | fit_lock_vtune_v | 0.5578 |
 | fit_kvco_lock_mhz_per_v | 165.67 |
-| fit_icp_ua | 314.65 |
-| fit_mismatch_pct | -5.7215 |
-| fit_overlap_current_pct | -1.8567 |
+| fit_icp_ua | 314.66 |
+| fit_mismatch_pct | -5.725 |
+| fit_overlap_current_pct | -1.8786 |
 | fit_filter_load_ff | 547.56 |
-| fit_switch_ohm | 66.323 |
-| fit_sample_delay_ns | 0.30006 |
-| fit_sample_width_ns | 0.61862 |
-| fit_pfd_reset_delay_ns | 0.39431 |
+| fit_switch_ohm | 63.968 |
+| fit_sample_delay_ns | 0.30009 |
+| fit_sample_width_ns | 0.61855 |
+| fit_pfd_reset_delay_ns | 0.39436 |
 | fit_pwin_late_ns | 0.66278 |
 | fit_pwin_early_ns | 0.66962 |
 | fit_pwin_flag_delay_ns | 0.36399 |
@@ -1141,33 +1141,33 @@ Wall time 2.7 minutes.
 | lock_us | 6.297 |
 | search_end_code | 13 |
 | lock_code | 13 |
-| lock_vtune_v | 0.5921 |
-| start_cpu_minutes | 0.28 |
-| cpu_minutes | 5.12 |
+| lock_vtune_v | 0.6055 |
+| start_cpu_minutes | 0.279 |
+| cpu_minutes | 5.06 |
 
 ## rppd_high_rhigh_low, pump bench
 
-Wall time 1.6 minutes.
+Wall time 1.8 minutes.
 
 | Figure | Value |
 |---|---|
-| phase_error_ps_vl | -27.97 |
-| phase_error_ps_vmid | -19.44 |
-| phase_error_ps_vh | -14.94 |
-| phase_error_ps | 27.97 |
+| phase_error_ps_vl | -27.9 |
+| phase_error_ps_vmid | -19.35 |
+| phase_error_ps_vh | -14.86 |
+| phase_error_ps | 27.9 |
 | kvco_mhz_per_v_vl | 146.9 |
 | kvco_mhz_per_v_vmid | 167.1 |
 | kvco_mhz_per_v_vh | 153 |
-| spur_dbc_vl | -76.8 |
+| spur_dbc_vl | -76.82 |
 | spur_dbc_vmid | -70.95 |
 | spur_dbc_vh | -64.08 |
 | spur_dbc_d40 | -70.95 |
 | spur_dbc_d50 | -64.08 |
-| spur_dbc_d60 | -71.18 |
+| spur_dbc_d60 | -71.19 |
 | spur_dbc | -64.08 |
 | sample_gap_ns | 1.554 |
-| sample_width_ns | 0.6186 |
-| pfd_overlap_ns | 0.4743 |
+| sample_width_ns | 0.6185 |
+| pfd_overlap_ns | 0.4744 |
 | sample_gap_ns_d40 | 1.153 |
 | sample_end_margin_ns_d40 | 1.482 |
 | sample_gap_ns_d50 | 1.554 |
@@ -1175,11 +1175,11 @@ Wall time 1.6 minutes.
 | sample_gap_ns_d60 | 1.954 |
 | sample_end_margin_ns_d60 | 0.6796 |
 | bias_step_ns | 256 |
-| preset_settle_ns | 88.97 |
+| preset_settle_ns | 88.89 |
 | preset_hold_error_mv | 0.3697 |
 | preset_tail_ua | 88.58 |
 | preset_tail_pct | 100 |
-| preset_vmid_dip_mv | 3.817 |
+| preset_vmid_dip_mv | 3.835 |
 | up_ua_vl | 316.9 |
 | dn_ua_vl | 310.6 |
 | mismatch_pct_vl | 2.019 |
@@ -1188,16 +1188,16 @@ Wall time 1.6 minutes.
 | mismatch_pct_vh | 0.4892 |
 | mismatch_pct | 2.019 |
 | pump_power_mw | 0.931 |
-| charge_gain_vl_dn_25ps | 0.9819 |
-| charge_gain_vl_up_25ps | 0.9988 |
-| charge_gain_vl_dn_50ps | 0.968 |
+| charge_gain_vl_dn_25ps | 0.9817 |
+| charge_gain_vl_up_25ps | 0.999 |
+| charge_gain_vl_dn_50ps | 0.9679 |
 | charge_gain_vl_up_50ps | 1.007 |
-| charge_gain_vl_dn_100ps | 0.9549 |
-| charge_gain_vl_up_100ps | 0.9873 |
-| charge_gain_vl_dn_200ps | 0.9504 |
-| charge_gain_vl_up_200ps | 0.9754 |
-| charge_gain_vl_dn_1ns | 0.9239 |
-| charge_gain_vl_up_1ns | 0.9435 |
+| charge_gain_vl_dn_100ps | 0.9548 |
+| charge_gain_vl_up_100ps | 0.9872 |
+| charge_gain_vl_dn_200ps | 0.9503 |
+| charge_gain_vl_up_200ps | 0.9753 |
+| charge_gain_vl_dn_1ns | 0.9238 |
+| charge_gain_vl_up_1ns | 0.9437 |
 | charge_gain_vmid_dn_25ps | 0.9876 |
 | charge_gain_vmid_up_25ps | 1.02 |
 | charge_gain_vmid_dn_50ps | 0.9764 |
@@ -1207,22 +1207,22 @@ Wall time 1.6 minutes.
 | charge_gain_vmid_dn_200ps | 0.9625 |
 | charge_gain_vmid_up_200ps | 0.9916 |
 | charge_gain_vmid_dn_1ns | 0.9561 |
-| charge_gain_vmid_up_1ns | 0.9775 |
+| charge_gain_vmid_up_1ns | 0.9774 |
 | charge_gain_vh_dn_25ps | 0.9536 |
-| charge_gain_vh_up_25ps | 0.9975 |
+| charge_gain_vh_up_25ps | 0.9976 |
 | charge_gain_vh_dn_50ps | 0.9443 |
 | charge_gain_vh_up_50ps | 0.9974 |
 | charge_gain_vh_dn_100ps | 0.9318 |
-| charge_gain_vh_up_100ps | 0.9743 |
+| charge_gain_vh_up_100ps | 0.9744 |
 | charge_gain_vh_dn_200ps | 0.926 |
 | charge_gain_vh_up_200ps | 0.9606 |
-| charge_gain_vh_dn_1ns | 0.9208 |
-| charge_gain_vh_up_1ns | 0.9297 |
+| charge_gain_vh_dn_1ns | 0.9209 |
+| charge_gain_vh_up_1ns | 0.9291 |
 | charge_gain_min | 0.926 |
 | charge_gain_max | 1.024 |
-| charge_gain_1ns_min | 0.9208 |
-| charge_gain_1ns_max | 0.9775 |
-| cpu_minutes | 3.669 |
+| charge_gain_1ns_min | 0.9209 |
+| charge_gain_1ns_max | 0.9774 |
+| cpu_minutes | 4.318 |
 
 ## rppd_high_rhigh_low, vco bench
 
@@ -1253,11 +1253,11 @@ Wall time 1.0 minutes.
 | core_power_mw | 2.016 |
 | core_current_ma | 1.680 |
 | obuf_power_mw | 4.154 |
-| cpu_minutes | 2.68 |
+| cpu_minutes | 2.52 |
 
 ## typical_cold_high_supply, vco bench
 
-Wall time 1.0 minutes.
+Wall time 0.9 minutes.
 
 | Figure | Value |
 |---|---|
@@ -1284,7 +1284,7 @@ Wall time 1.0 minutes.
 | core_power_mw | 2.372 |
 | core_current_ma | 1.883 |
 | obuf_power_mw | 5.016 |
-| cpu_minutes | 2.65 |
+| cpu_minutes | 2.49 |
 
 ## slow_cold_high_supply, vco bench
 
@@ -1315,4 +1315,4 @@ Wall time 1.0 minutes.
 | core_power_mw | 2.274 |
 | core_current_ma | 1.805 |
 | obuf_power_mw | 4.368 |
-| cpu_minutes | 2.59 |
+| cpu_minutes | 2.44 |

@@ -189,10 +189,10 @@ The coil lies outside the core as its pi model, and its area is not counted.
 
 ## Known limits of this release
 
-- At the crossings of the specification's ranges (`make crossings`, on the design of commit 7512e5d, extracted core, outside CI) the loop bandwidth is 3.50 to 4.46 MHz at ss, 1.14 V and -40 °C, 3.03 to 3.71 MHz with ss devices and bcs passives, 3.77 to 5.37 MHz with ff devices and wcs passives, and 3.38 to 4.68 and 3.74 to 4.64 MHz at typical with rppd and rhigh at opposite ends of their spread (doc/crossings.md). At ff, 1.14 V and 125 °C the model bench stops on its bank fit; with the fit's limit raised in a scratch copy it gives 3.05 to 4.33 MHz.
-- The vco and model benches read the oscillator 1.5 ns after each step of vtune, before the top gate bias has settled, so Kvco over the window reads about 8% low at typical and 14% low at ff, 1.14 V and 125 °C, most of it at VH. The loop sees the settled curve, so its bandwidth lies up to that much above the model's figures (doc/notes/vco-gate-bias-settling.md).
-- Kvco still follows rppd through the tail's current, by +0.36 at vmid and +0.78 at VH per unit of d ln R (the two rppd crossings), against the design review's aim of 0.15. The pump's current follows the same reference, so the loop's bandwidth holds at those crossings.
-- device_stress reaches 1.340 V at ss, 1.26 V and -40 °C with wcs passives, where vg2 is highest (1.184 V), against the stretch row's 1.32 V; 1.309 V at typical at the same supply and temperature.
+- At the crossings of the specification's ranges (`make crossings`, outside CI, on the extracted core, design of commit 98661aa) every crossing runs to its end, and the model bench's bandwidth is 3.25 to 4.53 MHz at ss, 1.14 V and -40 °C, 3.04 to 4.53 MHz at ff, 1.14 V and 125 °C, 3.03 to 4.13 MHz with ss devices and bcs passives, 3.57 to 5.48 MHz with ff devices and wcs passives, and 3.30 to 4.77 and 3.53 to 4.84 MHz at typical with rppd and rhigh at opposite ends of their spread, all inside 3.0 to 5.5 MHz with a phase margin of at least 51.9° (doc/crossings.md). The room is about 1% at both ends, at ss with bcs passives and at ff with wcs passives, so those two crossings set R1 (doc/notes/loop-c2-hold-load.md).
+- The gate buses hold still within the benches' wait, so the seven-point sweep reads Kvco over the window within 1.03% (typical) and 1.38% (ff, 1.14 V, 125 °C) of the settled curve. The 0.05 V beyond each end of the window read 4 to 8% off through the core's own transients, and the pair that the buses leave (0.7% of Kvco, 12 ns) is in the loop model (doc/notes/vco-gate-bias-settling.md).
+- Kvco still follows rppd through the tail's current, by +0.44 at vmid and +0.77 at VH per unit of d ln R (the two rppd crossings), against the design review's aim of 0.15. The pump's current follows the same reference, so the loop's bandwidth holds at those crossings.
+- device_stress reaches 1.341 V at ss, 1.26 V and -40 °C with wcs passives, where vg2 is highest (1.184 V), against the stretch row's 1.32 V; 1.309 V at typical at the same supply and temperature.
 - At the slow corner with 60% reference duty the sampling pulse ends 0.30 ns before the next rising edge. The sampled model takes the pulse where it is measured.
 - The range margin on the extracted core is 3.47% at the slow corner's top and 3.61% at the fast corner's bottom, with 12 fF a side of estimated route load outside the core.
 - The bank switches are contacted on half of each finger, which may add about 3.5% to their on-resistance. The capacitance-only extraction does not show it (doc/notes/core-bank-parasitics.md).

@@ -22,3 +22,20 @@ With the hold switch four times as wide (doc/notes/sh-switch-pulse.md) and the g
 ## Fix
 
 C2 is drawn at 1.1 pF in place of 1.5 pF, so C2 and the load on the node come back to about the old total. The bandwidth hardly moves, so R1 and Icp stay where they were. With the cases of the runs above taken through model/loop.py with C2 0.25 and 0.40 pF smaller, the least margin rose to 51.6° and 52.5° at slow, and every bandwidth stayed within 3.37 to 5.04 MHz (a hand calculation on the printed cases, before any bench was rerun). The pump's ripple on the filter node rises with the smaller C2, but the hold opens only after the pump is off, and the reference spur and static error are printed by the pump bench below.
+
+## Crossings and R1
+
+`make crossings` on the design with C2 at 1.1 pF (commit ca5a528, extracted core) ran every crossing to its end, and the ff, 1.14 V, 125 °C crossing's bank fit now holds (0.72 MHz of worst miss against 3 MHz). The model bench's bandwidth spanned 3.147 MHz (ss with bcs passives) to 5.613 MHz (ff with wcs passives), a ratio of 1.78 against the limits' 1.83, so one loop gain could still place every crossing inside. Taking each crossing's and each corner's cases through model/loop.py with R1 scaled by 0.96 gave 3.021 to 5.469 MHz over the crossings and 3.235 to 4.860 MHz over the corners and temperature ends, with the least phase margin rising from 50.8° to 52.0° at ff with wcs passives, because the crossover moves away from the hold's and the filter's poles. R1 is drawn at 8.53 kOhm (0.963 of 8.86 kOhm). The room at the crossings is about 1% at each end, so the crossings still bound the loop gain from both sides.
+
+`make crossings` on the design with R1 at 8.53 kOhm (commit 98661aa, extracted core, doc/crossings.md) gave these model bench figures, every crossing run to its end:
+
+| Crossing | bw_mhz | pm_deg, least |
+|---|---|---|
+| ss, 1.14 V, -40 °C, wcs | 3.25 to 4.53 | 54.2 |
+| ff, 1.14 V, 125 °C, bcs | 3.04 to 4.53 | 55.4 |
+| ss, 1.14 V, 125 °C, bcs | 3.03 to 4.13 | 55.6 |
+| ff, 1.26 V, -40 °C, wcs | 3.57 to 5.48 | 51.9 |
+| typical, rppd low, rhigh high | 3.30 to 4.77 | 55.7 |
+| typical, rppd high, rhigh low | 3.53 to 4.84 | 54.2 |
+
+The figures at the corners and temperature ends are those of the clean-clone sign-off run named in the README.

@@ -72,4 +72,6 @@ Loop bench at ss, 1.14 V and -40 °C with the lock at vmid, a hand run on the ex
 
 The hold_share deck took 54 CPU seconds of that run. No loop bench was run on the hold of 0f431b2 at this point.
 
+The same hand run on the final design (gate holds of doc/notes/vco-gate-bias-settling.md, C2 1.1 pF and R1 8.53 kOhm of doc/notes/loop-c2-hold-load.md, commit 98661aa, /work/runs/final2_loop_slow_cold_vmid) moved code 9's curve by -11.61 MHz and settled at 0.5695 V with a residual of 7.7 ps and 1.0 ps of ripple, 21.0% overshoot and 404 ns to within 20 ps. The behavioural and sampled models agreed with it within 4.2% and 4.4% of the step, and the settling run's own bandwidth (fitted loop-gain factor) was 3.99 MHz against the sampled model's 4.25 MHz.
+
 Not run: the pump bench at fast, the model bench at fast and at fast and 125 °C, the crossings of `make crossings`, and the cycles, noise and drift benches on this design.

@@ -136,4 +136,4 @@ The model carries the pair (loop.LoopParameters gate_share and gate_tau, set by 
 
 ## Not run
 
-The model bench, the crossings and mismatch were not run on this design. The holds' area (10 pF of MIM, about 6,700 um²) and their placement beside the core are an estimate until the bias block is drawn.
+The bias block's mismatch was not run on this design. The model bench and `make crossings` were run on the merged design with the hold of doc/notes/sh-switch-pulse.md (doc/notes/loop-c2-hold-load.md), and the bank fit at ff, 1.14 V, 125 °C with bcs passives now holds with a worst miss of 0.72 MHz. The holds' area (10 pF of MIM, about 6,700 um²) and their placement beside the core are an estimate until the bias block is drawn.
