@@ -328,8 +328,8 @@ come with the timing bench and are not listed yet.
      - minor
      - `make crossings` runs on the extracted core (SARFWD_EXTRACTED=1) and
        the present pump.
-     - doc/crossings.md and the pending row crossings_loop_bandwidth
-       (open: the bandwidth still leaves its limits at some crossings, see the pending row)
+     - doc/crossings.md, from the design of commit 98661aa: every crossing
+       runs to its end with its bandwidth inside 3.0 to 5.5 MHz (closed)
    * - G7
      - The datasheet did not say that the varactors are thin-oxide
        inversion-mode NMOS rather than accumulation-mode devices.
@@ -474,9 +474,11 @@ come with the timing bench and are not listed yet.
        was not taken (doc/notes/vco-amplitude-loop.md). The pump's reference
        took the tail's Vgs across rppd, so Icp rises where the tail and Kvco
        move the other way.
-     - make crossings at ss with bcs passives and ff with wcs passives:
-       3.03 to 3.71 MHz and 3.77 to 5.37 MHz; Kvco against rppd from the two rppd crossings: d ln Kvco / d ln R of -0.02, +0.36 and +0.78 at VL, vmid and VH
-       (open, see kvco_rppd and crossings_loop_bandwidth in signoff/pending)
+     - make crossings at ss with bcs passives and ff with wcs passives on the
+       design of 98661aa: 3.03 to 4.13 MHz and 3.57 to 5.48 MHz; Kvco against
+       rppd from the two rppd crossings: d ln Kvco / d ln R of -0.10, +0.44
+       and +0.77 at VL, vmid and VH (open for the aim, see kvco_rppd in
+       signoff/pending; the bandwidth holds at every crossing)
    * - K3
      - The slow row at -40 °C ran where the model bench stopped on the bank
        fit (3.25 MHz miss against 3 MHz).
@@ -485,11 +487,10 @@ come with the timing bench and are not listed yet.
        fit, the behavioural oscillator and the Verilog-A model; a stopped
        fit prints its worst miss and writes its points
        (doc/notes/model-bank-swing.md).
-     - model bench at slow and -40 °C, fit_bank_residual_mhz 1.94 MHz (3 MHz allowed) in the clean-clone run of 8a1b615;
-       tests/test_fits.py (closed at the corners and temperature ends; at ff,
-       1.14 V and 125 °C with bcs passives the fit stops on a measurement of
-       the oscillator that ends before its gate bias settles, see
-       vco_gate_bias_settling in signoff/pending)
+     - model bench at slow and -40 °C, fit_bank_residual_mhz 2.17 MHz (3 MHz
+       allowed) in the clean-clone run of d6b6235; at ff, 1.14 V and 125 °C
+       with bcs passives 0.72 MHz in make crossings, now that the gate buses
+       settle within the oscillator runs (L2); tests/test_fits.py (closed)
    * - K5
      - Four model runs, a fault on the pump bench and more vco runs would take
        CI from 119 to about 153 CPU minutes.

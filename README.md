@@ -25,7 +25,7 @@ sarfwd is the forwarded-clock PLL of a die-to-die link in IHP SG13G2. It makes t
 
 ## Results
 
-Figures from one run of .ci/run on a clean clone of main at commit 8a1b615 (`signoff run` on signoff/vco_core.toml and on signoff/sarfwd.toml, no decks shared between benches). The run of c6c83a4, whose temperature ends leave out the cold start, printed the same values row by row (spec/values.csv) and gives the CPU ledger below. The oscillator core is its extraction from the layout, capacitance only, and every other block is its schematic with estimated wire loads. The vco, pump and cycles benches are transistor runs. The model bench fits the loop model at each corner from short transistor runs and judges bandwidth and phase margin with the sampled loop of model/loop.py, whose pump gain is the charge the pump delivers per unit of phase error. The loop bench is the settling run with the oscillator and dividers behavioural (fitted at the corner), followed by the model's own runs of the same step. The model bench also runs a cold start with its own fits and the logic through d_cosim and Verilator, the logic and drift benches run the model fitted at typical with the logic, and the reset bench runs the logic in Icarus. The noise bench estimates random jitter at slow from impulse sensitivities and .noise through the sampled loop, and the flow bench places and routes the logic through OpenROAD-flow-scripts and times it at the slow and fast corners. The limits are the specification's.
+Figures from one run of .ci/run on a clean clone of main at commit d6b6235 (`signoff run` on signoff/vco_core.toml and on signoff/sarfwd.toml, no decks shared between benches), which also gives the CPU ledger below. The oscillator core is its extraction from the layout, capacitance only, and every other block is its schematic with estimated wire loads. The vco, pump and cycles benches are transistor runs. The model bench fits the loop model at each corner from short transistor runs and judges bandwidth and phase margin with the sampled loop of model/loop.py, whose pump gain is the charge the pump delivers per unit of phase error. The loop bench is the settling run with the oscillator and dividers behavioural (fitted at the corner), followed by the model's own runs of the same step. The model bench also runs a cold start with its own fits and the logic through d_cosim and Verilator, the logic and drift benches run the model fitted at typical with the logic, and the reset bench runs the logic in Icarus. The noise bench estimates random jitter at slow from impulse sensitivities and .noise through the sampled loop, and the flow bench places and routes the logic through OpenROAD-flow-scripts and times it at the slow and fast corners. The limits are the specification's.
 
 The drawn core alone (signoff/vco_core.toml, SIGNOFF PASS):
 
@@ -34,8 +34,8 @@ The drawn core alone (signoff/vco_core.toml, SIGNOFF PASS):
 | drc | errors in the kit's KLayout deck (density rules are not run on this cell, antenna rules are not run) | 0 | 0 | | |
 | lvs | Magic and Netgen against spice/vco_core.spice | match | 69 devices and 15 ports match | | |
 | klvs (own check, `make klvs`) | the kit's KLayout LVS: MOS fingers at rfmode=1 / rfmode=0, against the schematic | equal | 12 / 172, equal | | |
-| core_range | least of 1 - f_low/5.85 GHz and f_high/6.15 GHz - 1 (%) | at least 0 | 5.47 | 3.47 | 3.61 |
-| core_range_margin (stretch) | the same | at least 3 | 5.47 | 3.47 | 3.61 |
+| core_range | least of 1 - f_low/5.85 GHz and f_high/6.15 GHz - 1 (%) | at least 0 | 5.51 | 3.50 | 3.61 |
+| core_range_margin (stretch) | the same | at least 3 | 5.51 | 3.50 | 3.61 |
 | fault | bank vias stopped at Metal4 (tests/faults/vco_core_bank_via.patch) | caught | caught by lvs | | |
 
 The cell is 120 by 113 µm (13,574 µm² from the LVS check). Each tank node carries 49.7 fF (tp) and 50.1 fF (tn) of extracted wiring capacitance, of which 4.3 fF lies between tp and tn, and the route outside the cell adds an estimated 12 fF a side (spice/tank_route.spice).
@@ -44,35 +44,35 @@ The whole PLL (signoff/sarfwd.toml, SIGNOFF OPEN: every row met but the two samp
 
 | Row | Figure | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|---|
-| range_low | lowest frequency in the window (GHz) | at most 5.85 | 5.465 | 5.295 | 5.635 | vco |
-| range_high | highest frequency in the window (GHz) | at least 6.15 | 6.483 | 6.362 | 6.586 | vco |
-| band_overlap | least overlap of adjacent bands (% of step) | at least 30 | 72.2 | 44.3 | 83.9 | vco |
+| range_low | lowest frequency in the window (GHz) | at most 5.85 | 5.466 | 5.296 | 5.636 | vco |
+| range_high | highest frequency in the window (GHz) | at least 6.15 | 6.490 | 6.367 | 6.595 | vco |
+| band_overlap | least overlap of adjacent bands (% of step) | at least 30 | 81.6 | 50.7 | 122.7 | vco |
 | output_swing | least differential swing at the buffer (mV) | at least 300 | 533 | 407 | 638 | vco |
-| device_stress (stretch) | largest thin-oxide voltage, window and pump limits (V) | at most 1.32 | 1.266 | 1.234 | 1.297 | vco |
-| loop_bandwidth | closed-loop bandwidth, every covering band, Kvco extreme and duty (MHz) | 3.0 to 5.5 | 3.60 to 4.64 | 3.89 to 4.56 | 3.38 to 4.62 | model |
-| loop_bandwidth_cold, loop_bandwidth_hot | the same at -40 °C at typical and slow, and at 125 °C at typical and fast (MHz) | 3.0 to 5.5 | 3.38 to 4.58 (-40 °C), 3.58 to 4.68 (125 °C) | 3.50 to 4.46 (-40 °C) | 3.32 to 4.22 (125 °C) | model |
-| phase_margin | least phase margin over the same cases (deg) | at least 50 | 56.4 | 54.6 | 57.4 | model |
-| phase_margin_cold, phase_margin_hot | the same at those temperature ends (deg) | at least 50 | 56.5 (-40 °C), 56.1 (125 °C) | 52.3 (-40 °C) | 57.4 (125 °C) | model |
-| lock_time, lock_time_corners (stretch) | CONTROL write with enable to the lock flag, band search included (µs) | at most 10 | 6.22 | 6.14 | 6.39 | model |
+| device_stress (stretch) | largest thin-oxide voltage, window and pump limits (V) | at most 1.32 | 1.266 | 1.235 | 1.297 | vco |
+| loop_bandwidth | closed-loop bandwidth, every covering band, Kvco extreme and duty (MHz) | 3.0 to 5.5 | 3.45 to 4.81 | 3.84 to 4.71 | 3.27 to 4.86 | model |
+| loop_bandwidth_cold, loop_bandwidth_hot | the same at -40 °C at typical and slow, and at 125 °C at typical and fast (MHz) | 3.0 to 5.5 | 3.22 to 4.74 (-40 °C), 3.44 to 4.79 (125 °C) | 3.25 to 4.53 (-40 °C) | 3.24 to 4.43 (125 °C) | model |
+| phase_margin | least phase margin over the same cases (deg) | at least 50 | 55.0 | 53.8 | 55.4 | model |
+| phase_margin_cold, phase_margin_hot | the same at those temperature ends (deg) | at least 50 | 55.4 (-40 °C), 54.8 (125 °C) | 54.2 (-40 °C) | 55.7 (125 °C) | model |
+| lock_time, lock_time_corners (stretch) | CONTROL write with enable to the lock flag, band search included (µs) | at most 10 | 6.33 | 6.14 | 6.21 | model |
 | drift_slips, drift_searches, drift_lock_drops | cycle slips, searches started and falls of lock over the 200 µs ramp from 125 to -40 °C | 0 | 0, 0, 0 | | | drift |
 | drift_band_steps (stretch) | bank steps over that ramp | at least 1 | 1 | | | drift |
-| reference_spur | spur from the tone on vtune, worst of 40, 50 and 60% duty (dBc) | at most -42 | -63.0 | -59.5 | -65.4 | pump |
-| static_phase_error | worst of VL, vmid, VH (ps) | at most 150 | 24.0 | 25.2 | 30.8 | pump |
-| static_phase_error_mismatch | 20 fixed-seed samples at typical (ps) | at most 150 | 7.4 to 45.2 | | | pump |
-| lock_typical, lock_corners | residual offset, last 20 cycles (ps) | at most 150 | 19.4 | 11.4 | 30.9 | loop |
-| lock_typical_ripple, lock_corners_ripple | peak-to-peak, last 20 cycles (ps) | at most 10 | 0.87 | 1.13 | 0.75 | loop |
-| model_agreement | largest difference of each model's and the settling run's phase error, share of the step, behavioural / sampled (%) | at most 20 | 4.9 / 5.4 | 12.0 / 13.7 | 3.2 / 10.1 | loop |
-| loop_bandwidth_settling (stretch) | loop.py's bandwidth with one loop-gain factor fitted to the settling run (MHz) | 3.0 to 5.5 | 4.23 | 3.83 | 4.22 | loop |
+| reference_spur | spur from the tone on vtune, worst of 40, 50 and 60% duty (dBc) | at most -42 | -64.8 | -64.2 | -65.8 | pump |
+| static_phase_error | worst of VL, vmid, VH (ps) | at most 150 | 21.6 | 31.0 | 28.6 | pump |
+| static_phase_error_mismatch | 20 fixed-seed samples at typical (ps) | at most 150 | 8.0 to 40.4 | | | pump |
+| lock_typical, lock_corners | residual offset, last 20 cycles (ps) | at most 150 | 19.9 | 9.8 | 31.2 | loop |
+| lock_typical_ripple, lock_corners_ripple | peak-to-peak, last 20 cycles (ps) | at most 10 | 0.94 | 0.99 | 0.65 | loop |
+| model_agreement | largest difference of each model's and the settling run's phase error, share of the step, behavioural / sampled (%) | at most 20 | 3.9 / 7.1 | 9.3 / 13.2 | 1.3 / 12.0 | loop |
+| loop_bandwidth_settling (stretch) | loop.py's bandwidth with one loop-gain factor fitted to the settling run (MHz) | 3.0 to 5.5 | 4.32 | 3.92 | 4.35 | loop |
 | lock_typical_count, lock_corners_count | cycles per fb period, difference from 24 | 0 | 0 | 0 | 0 | cycles |
-| lock_typical_correction, lock_corners_correction | C1 move against the starting error (mV) | at least 1 | 3.58 | 1.84 | 5.19 | cycles |
-| power, power_corners (stretch) | supply power in lock, analog top (mW) | at most 30 | 12.0 | 9.5 | 15.0 | cycles |
+| lock_typical_correction, lock_corners_correction | C1 move against the starting error (mV) | at least 1 | 3.30 | 1.66 | 4.68 | cycles |
+| power, power_corners (stretch) | supply power in lock, analog top (mW) | at most 30 | 12.3 | 9.8 | 15.5 | cycles |
 | logic_bench | failed checks of the logic bench | 0 | 0 | | | logic |
 | logic_cases | cases run | at least 5 | 11 | | | logic |
 | logic_reset | outputs unknown after reset | 0 | 0 | | | reset |
-| logic_setup_slack | worst setup slack of the slow and the fast corner, routed, 5% derate, 300 MHz (ns) | at least 0 | 0.125 | | | flow |
+| logic_setup_slack | worst setup slack of the slow and the fast corner, routed, 5% derate, 300 MHz (ns) | at least 0 | 0.124 | | | flow |
 | logic_hold_slack | worst hold slack of the slow and the fast corner, routed, 5% derate (ns) | at least 0 | 0.125 | | | flow |
 | logic_route | detailed-route violations | 0 | 0 | | | flow |
-| jitter, jitter_stretch (stretch) | rms jitter from 100 kHz to 100 MHz, reference noise excluded, estimated from .noise and impulse sensitivities (ps) | at most 1.5 (stretch 1.2) | | 0.3697 | | noise |
+| jitter, jitter_stretch (stretch) | rms jitter from 100 kHz to 100 MHz, reference noise excluded, estimated from .noise and impulse sensitivities (ps) | at most 1.5 (stretch 1.2) | | 0.3799 | | noise |
 
 The temperature-end rows run the model bench at the other end of the temperature range from each corner's own: typical at -40 and 125 °C, slow at -40 °C and fast at 125 °C. The sampling rows (sample_after_pump and sample_before_edge) are not built yet and stand in signoff/pending. Every drift row binds at typical, where the specification defines the ramp, so the drift bench runs there alone. The jitter rows bind at slow, so the noise bench runs there alone, and the flow bench times its own slow and fast corners in one run.
 
@@ -80,23 +80,26 @@ Other figures of the same run:
 
 | Figure | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|
-| Worst miss of the bank fit inside the window (MHz) | 1.24 | 1.39 | 1.13 | model |
-| Search end code, and vtune at the lock flag, on a cold start | 13, 0.604 V | 8, 0.357 V (0.40 V at 12.5 µs) | 18, 0.702 V | model |
+| Worst miss of the bank fit inside the window (MHz) | 1.62 | 1.59 | 1.34 | model |
+| Search end code, and vtune at the lock flag, on a cold start | 13, 0.620 V | 9, 0.653 V | 18, 0.648 V | model |
 | Untrimmed pump DC current up / down at vmid (µA) | 355 / 354 | 332 / 344 | 384 / 369 | model |
-| Delivered gain up / down at vmid, 50 and 200 ps (µA) | 353 / 339 | 328 / 321 | 374 / 359 | model |
-| Delivered charge over DC current, 25 to 200 ps, VL, vmid and VH | 0.924 to 1.021 | 0.867 to 1.009 | 0.934 to 1.020 | pump |
-| The same at 1 ns | 0.916 to 0.976 | 0.812 to 0.952 | 0.920 to 0.977 | pump |
-| Loop-gain factor of the settling run against the sampled model | 0.990 | 0.906 | 1.006 | loop |
+| Delivered gain up / down at vmid, 50 and 200 ps (µA) | 352 / 338 | 328 / 320 | 374 / 359 | model |
+| Delivered charge over DC current, 25 to 200 ps, VL, vmid and VH | 0.922 to 1.021 | 0.863 to 1.007 | 0.934 to 1.020 | pump |
+| The same at 1 ns | 0.900 to 0.974 | 0.785 to 0.948 | 0.921 to 0.976 | pump |
+| Loop-gain factor of the settling run against the sampled model | 0.978 | 0.900 | 0.981 | loop |
 | PFD overlap of up and dn in lock (ns) | 0.48 | 0.66 | 0.34 | model |
 | Phase window threshold, fb late / early (ns) | 0.63 / 0.63 | 0.79 / 0.81 | 0.48 / 0.49 | model |
-| Filter fit R1 / C1 / C2 / C_hold (kΩ, pF) | 8.80 / 40.1 / 1.52 / 0.62 | 9.88 / 44.1 / 1.67 / 0.67 | 7.85 / 36.1 / 1.37 / 0.58 | model |
+| Filter fit R1 / C1 / C2 / C_hold (kΩ, pF) | 8.48 / 40.1 / 1.12 / 0.91 | 9.52 / 44.1 / 1.23 / 0.95 | 7.57 / 36.1 / 1.01 / 0.88 | model |
 | Divider chain delay at the lock code's amplitude (ps) | 549 | 734 | 438 | model |
-| Settling from 300 ps to within 20 ps of the static error (ns) | 360 | 328 | 392 | loop |
+| Settling from 300 ps to within 20 ps of the static error (ns) | 384 | 348 | 408 | loop |
 | Idle pump power at vmid (mW) | 1.05 | 0.93 | 1.19 | pump |
-| Jitter from the oscillator's own noise / from the in-band sources (ps rms, estimate) | | 0.116 / 0.351 | | noise |
-| Free-running phase noise at 1 MHz, all sources / Leeson with the loaded Q of 7.68 (dBc/Hz, estimate) | | -110.1 / -113.7 | | noise |
-| Bandwidth and phase margin at the noise bench's lock point (MHz, deg) | | 4.22, 56.0 | | noise |
+| Share of a step between filter and hold that one sampling pulse removes, five levels from VL to VH | 0.987 to 1.010 | 0.988 to 1.008 | 0.991 to 1.008 | model |
+| Jitter from the oscillator's own noise / from the in-band sources (ps rms, estimate) | | 0.133 / 0.356 | | noise |
+| Free-running phase noise at 1 MHz, all sources / Leeson with the loaded Q of 7.68 (dBc/Hz, estimate) | | -107.8 / -113.7 | | noise |
+| Bandwidth and phase margin at the noise bench's lock point (MHz, deg) | | 4.33, 55.0 | | noise |
 | Routed logic: standard cells, cell area (µm²), power at the fast corner and 300 MHz (mW) | 930, 15,548, 6.15 | | | flow |
+
+The estimated jitter at slow rose from 0.3697 ps in the run of 8a1b615 to 0.3799 ps, the oscillator's part from 0.116 to 0.133 ps and the free-running phase noise at 1 MHz from -110.1 to -107.8 dBc/Hz. Between the two runs the gate-bias generators, their holds and the hold switch changed, and which of them moved the oscillator's noise was not traced.
 
 The pump's delivered charge misses the 0.95 to 1.05 that the design review asked for, after six recorded attempts (doc/notes/pump-delivered-charge.md, signoff/pending). The model takes the delivered charge in every case, so its bandwidth is that of the pump as it is.
 
@@ -110,7 +113,7 @@ Random jitter is an estimate, not a measurement: ngspice has no periodic noise a
 
 ## Sign-off
 
-The project needs the sign-off command `signoff` on the PATH. CI runs it on both configurations in signoff/. signoff/vco_core.toml (kind analog) includes the core's locked row (signoff/vco_core.limits.toml) and checks the drawn core alone. signoff/sarfwd.toml (kind models) includes the specification's limits (signoff/sarfwd.limits.toml), simulates the core from its extraction through its `layout` and `extracted` keys, runs every bench at the typical, slow and fast corners (the logic, drift and reset benches once at typical, the noise bench at slow, and the flow bench once), the model bench also at the four temperature ends that the rows' `at` keys name and over 20 fixed-seed mismatch samples where a row asks for them. Each run plants its faults of tests/faults/ in a copy and checks that its row or check catches them, and ends with one verdict line. Only SIGNOFF PASS is signed off. In the run of 8a1b615 vco_core ends SIGNOFF PASS and sarfwd SIGNOFF OPEN: every row of the specification is met at every corner and temperature end where it binds, except sample_after_pump and sample_before_edge, whose timing bench is not built yet and which stand in signoff/pending. signoff/pending, which CI prints, also lists the project's own open items: the loop bandwidth at the ff, 1.14 V and 125 °C crossing, where the bank fit stops, the settling of the top gate bias inside the oscillator's transients, Kvco's dependence on rppd, device stress at ss, 1.26 V and -40 °C, the pump's delivered charge against the design review's target, the varactor cell that signoff's LVS cannot see, and the quadrature output's rows, which are not built yet. All four faults were caught: the layout fault (the bank's via stacks stop at Metal4) failed LVS, the pump fault took loop_bandwidth down to 1.88 to 2.50 MHz over the three corners, the buffer fault took output_swing down to 77.5 mV at slow (104.8 mV at most), and the logic fault failed five checks of the logic bench.
+The project needs the sign-off command `signoff` on the PATH. CI runs it on both configurations in signoff/. signoff/vco_core.toml (kind analog) includes the core's locked row (signoff/vco_core.limits.toml) and checks the drawn core alone. signoff/sarfwd.toml (kind models) includes the specification's limits (signoff/sarfwd.limits.toml), simulates the core from its extraction through its `layout` and `extracted` keys, runs every bench at the typical, slow and fast corners (the logic, drift and reset benches once at typical, the noise bench at slow, and the flow bench once), the model bench also at the four temperature ends that the rows' `at` keys name and over 20 fixed-seed mismatch samples where a row asks for them. Each run plants its faults of tests/faults/ in a copy and checks that its row or check catches them, and ends with one verdict line. Only SIGNOFF PASS is signed off. In the run of d6b6235 vco_core ends SIGNOFF PASS and sarfwd SIGNOFF OPEN: every row of the specification is met at every corner and temperature end where it binds, except sample_after_pump and sample_before_edge, whose timing bench is not built yet and which stand in signoff/pending. signoff/pending, which CI prints, also lists the project's own open items: device stress at ss, 1.26 V and -40 °C, the pump's delivered charge against the design review's target, Kvco's dependence on rppd, the 0.05 V beyond each end of the window where the core's own transients move the benches' Kvco, the CPU budget with room for the benches still to come, the varactor cell that signoff's LVS cannot see, and the quadrature output's rows, which are not built yet. All four faults were caught: the layout fault (the bank's via stacks stop at Metal4) failed LVS, the pump fault took loop_bandwidth down to 1.86 to 2.62 MHz over the three corners, the buffer fault took output_swing down to 77.5 mV at slow (104.8 mV at most), and the logic fault failed five checks of the logic bench.
 
 ### Release run
 
@@ -118,28 +121,28 @@ No release run was made of this design, because the release bars allow nothing o
 
 ### CPU time
 
-The CPU minutes of each bench are its own figure (cpu_minutes, the user and system time of the bench and its ngspice runs, from the bench's own output). The ledger comes from the clean-clone run of .ci/run on commit c6c83a4, with an empty HOME, six sign-off runs at a time and no decks shared between benches. On that machine the vco transient vco_tran_c10 at typical took 13.77 CPU s, so a reader can scale the ledger to another machine by that deck's time.
+The CPU minutes of each bench are its own figure (cpu_minutes, the user and system time of the bench and its ngspice runs, from the bench's own output). The ledger comes from the clean-clone run of .ci/run on commit d6b6235, with an empty HOME, six sign-off runs at a time and no decks shared between benches. On that machine the vco transient vco_tran_c10 at typical took 10.13 CPU s, so a reader can scale the ledger to another machine by that deck's time.
 
 | Bench or check | What it prints or checks | CPU minutes typical / slow / fast | CPU minutes in all |
 |---|---|---|---|
-| vco_core sign-off | DRC, LVS, extraction, the core bench on the extraction and the bank-via fault | | 1.6 |
-| vco | range, band overlap, buffer swing and device stress over the covering bands | 4.47 / 4.41 / 5.10 | 14.0 |
-| model | the block fits at the corner, bw_mhz and pm_deg for every covering band, Kvco extreme and duty, and the cold start with the logic | 5.85 / 5.90 / 6.21 | 18.0 |
-| model at the temperature ends | the same fits and loop cases at typical at -40 and 125 °C, slow at -40 °C and fast at 125 °C, without the cold start | 5.25 / 4.93 / 5.30 / 5.09 | 20.6 |
-| pump | static error, spur at three duties, sampling margins, preset, pump currents and the delivered charge gain | 6.46 / 6.95 / 6.61 | 20.0 |
-| pump samples | the static error on 20 fixed-seed mismatch samples at typical | 0.39 to 0.63 a sample (20) | 9.7 |
-| loop | the settling run, the behavioural and sampled models from the same step, the fitted loop-gain factor | 12.13 / 11.29 / 12.57 | 36.0 |
-| cycles | ten reference cycles on transistors, and div6 from its two illegal states | 7.20 / 7.23 / 7.29 | 21.7 |
-| noise | the slow corner's own fits, the impulse sensitivity, .noise at 24 bias points, the pump's and the edges' noise, and the budget | 8.79 (slow only) | 8.8 |
-| logic | the model's fits at typical and the eleven cases with the logic | 6.95 (typical only) | 7.0 |
-| drift | the model's fits and temperature terms at typical, the pump's gain runs at -40 and 125 °C, and the 200 µs ramp | 16.44 (typical only) | 16.4 |
-| flow | the logic through OpenROAD-flow-scripts and OpenSTA at the slow and fast corners | 6.31 (once) | 6.3 |
+| vco_core sign-off | DRC, LVS, extraction, the core bench on the extraction and the bank-via fault | | 1.1 |
+| vco | range, band overlap, buffer swing and device stress over the covering bands | 2.75 / 2.86 / 3.13 | 8.7 |
+| model | the block fits at the corner, the hold's share in its pulse, bw_mhz and pm_deg for every covering band, Kvco extreme and duty, and the cold start with the logic | 4.18 / 4.22 / 4.38 | 12.8 |
+| model at the temperature ends | the same fits and loop cases at typical at -40 and 125 °C, slow at -40 °C and fast at 125 °C, without the cold start | 3.19 / 3.03 / 3.27 / 2.97 | 12.5 |
+| pump | static error, spur at three duties, sampling margins, preset, pump currents and the delivered charge gain | 3.41 / 3.46 / 3.34 | 10.2 |
+| pump samples | the static error on 20 fixed-seed mismatch samples at typical | 0.23 to 0.31 a sample (20) | 5.1 |
+| loop | the settling run, the behavioural and sampled models from the same step, the fitted loop-gain factor | 7.40 / 7.06 / 7.82 | 22.3 |
+| cycles | ten reference cycles on transistors, and div6 from its two illegal states | 3.36 / 3.48 / 3.39 | 10.2 |
+| noise | the slow corner's own fits, the impulse sensitivity, .noise at 24 bias points, the pump's and the edges' noise, and the budget | 5.20 (slow only) | 5.2 |
+| logic | the model's fits at typical and the eleven cases with the logic | 4.32 (typical only) | 4.3 |
+| drift | the model's fits and temperature terms at typical, the pump's gain runs at -40 and 125 °C, and the 200 µs ramp | 9.54 (typical only) | 9.5 |
+| flow | the logic through OpenROAD-flow-scripts and OpenSTA at the slow and fast corners | 3.56 (once) | 3.6 |
 | reset | the logic in Icarus | under 0.1 | under 0.1 |
-| fault pump_mirror_ratio | the model bench at three corners on a copy whose pump input diode has twice the fingers | 5.49 / 5.46 / 5.60 | 16.5 |
-| fault obuf_second_tail | the vco bench at three corners on a copy whose buffer's second tail has a tenth of its devices | 4.21 / 4.16 / 4.71 | 13.1 |
-| fault logic_trial_bit | the logic bench on a copy whose search keeps a trial bit only above 256 | 6.45 (typical only) | 6.5 |
+| fault pump_mirror_ratio | the model bench at three corners on a copy whose pump input diode has twice the fingers | 4.82 / 4.63 / 5.02 | 14.5 |
+| fault obuf_second_tail | the vco bench at three corners on a copy whose buffer's second tail has a tenth of its devices | 2.95 / 2.89 / 3.63 | 9.5 |
+| fault logic_trial_bit | the logic bench on a copy whose search keeps a trial bit only above 256 | 5.77 (typical only) | 5.8 |
 
-The sarfwd sign-off took 215.3 CPU minutes and the vco_core sign-off 1.6, the two sign-offs 2588 s of wall time (about 43 minutes), and the whole .ci/run 218.1 CPU minutes with make test, the GDS, the extraction and `make klvs`. The same work scales with vco_tran_c10, which took 13.77 CPU s here against 8.0 to 27.0 CPU s on the machines of earlier runs. At the 11.94 CPU s of the previous ledger's machine it would take about 189 CPU minutes, at the review machine's 9.96 CPU s about 158, and at 27 CPU s about 428. A machine with two cores at this run's speed would need about 109 minutes. That is over the budget of 200 CPU minutes on this machine, and so was the run of 8a1b615 (205.5 CPU minutes, with the cold start still in the temperature ends' runs). The same benches moved by up to 18% between the two runs (the loop bench 30.6 and 36.0 CPU minutes), while vco_tran_c10 moved by 1.5%, so that deck scales the ledger only roughly. The budget stands open in signoff/pending (ci_cpu_budget).
+The sarfwd sign-off took 134.6 CPU minutes and the vco_core sign-off 1.1, the two sign-offs 1711 s of wall time (about 29 minutes), and the whole .ci/run 136.5 CPU minutes with make test, the GDS, the extraction and `make klvs`. That is inside the budget of 200 CPU minutes on this machine, but most of the fall from the previous ledger's 218.1 CPU minutes is the machine's speed: vco_tran_c10 took 10.13 CPU s here against 13.77 there, and the benches fell by 26 to 53%, so the deck scales the ledger only roughly. At 13.77 CPU s the run would take about 186 CPU minutes. The hold's fit in its pulse (benches/decks/hold_share.sp, five levels) adds about half a CPU minute to every run of loop_fits (the model, loop, noise, logic and drift benches and the pump fault's copies). The budget stands open in signoff/pending (ci_cpu_budget), with room to be made for the timing and quadrature benches.
 
 ## Design
 
