@@ -39,3 +39,7 @@ C2 is drawn at 1.1 pF in place of 1.5 pF, so C2 and the load on the node come ba
 | typical, rppd high, rhigh low | 3.53 to 4.84 | 54.2 |
 
 The figures at the corners and temperature ends are those of the clean-clone sign-off run named in the README.
+
+## Kvco against rppd
+
+The two rppd crossings (lock code 13 at both) give d ln Kvco / d ln R_rppd of -0.10 at VL, +0.44 at vmid and +0.77 at VH from the pump bench's seven-point Kvco, now read with the gate buses settled, against -0.02, +0.36 and +0.78 on the design of 7512e5d. The hold and the gate holds did not change the tail's reference, so the dependence is about what it was. Neither rppd crossing needs the design review's aim of 0.15 for its bandwidth, because the pump's current follows the same reference: 3.30 to 4.77 MHz and 3.53 to 4.84 MHz, with at least 54.2° of phase margin. The aim stays in signoff/pending as kvco_rppd.
