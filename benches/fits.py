@@ -687,6 +687,9 @@ def at_vtune(figures, vdd, vtune):
     if unknown:
         raise ValueError(f"figures at {', '.join(map(str, unknown))}, which is no level of the window")
     names = tuple(HOLD_LEVELS) if set(figures) - set(WINDOW_POINTS) else WINDOW_POINTS
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise ValueError(f"figures miss {', '.join(missing)} of the window's levels")
     values = [figures[name] for name in names]
     points = [HOLD_LEVELS[name] * vdd for name in names]
     if not all(np.isfinite(values)) or min(values) <= 0:

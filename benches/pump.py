@@ -7,6 +7,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import loop  # noqa: E402
 import measure  # noqa: E402
 import simrun  # noqa: E402
 from settling import distinct_times  # noqa: E402
@@ -44,7 +46,6 @@ FIT_CYCLES = 4  # cycles of each duty run in loop_fits, enough for three timed c
 # and the deck's steady copy takes out the pedestal.
 DECKS = Path(__file__).resolve().parent / "decks"
 HOLD_STEP = 10e-3
-SHARE_LIMIT = 1.1
 SHARE_FIGURES = ("hold_share", "step_mv", "sample_open_ns", "sample_width_ns", "sample_end_margin_ns", "switch_off_ns")
 
 # Bias step of the control sequence, and the preset run that sizes it. The bias block's own
@@ -795,7 +796,7 @@ Vdnb dnb 0 {vdd}
 
 
 def read_share(log, step=HOLD_STEP):
-    """Figures of one hold_share run from its log. The share must lie between 0 and SHARE_LIMIT
+    """Figures of one hold_share run from its log. The share must lie between 0 and loop.SHARE_LIMIT
     and the step read before the pulse must be the one the deck was given."""
     figures = {name: simrun.measured(log, name) for name in SHARE_FIGURES}
     if not all(np.isfinite(value) for value in figures.values()):
@@ -804,7 +805,7 @@ def read_share(log, step=HOLD_STEP):
         raise ValueError(f"hold_share run read a step of {figures['step_mv']:.4g} mV, "
                          f"not the {step * 1e3:.4g} mV it was given")
     # The pedestal moves a little with the level, so a switch that is fully on can read just over 1
-    if not 0 < figures["hold_share"] < SHARE_LIMIT:
+    if not 0 < figures["hold_share"] < loop.SHARE_LIMIT:
         raise ValueError(f"one pulse removes {figures['hold_share']:.4g} of the step")
     if not figures["sample_width_ns"] > 0:
         raise ValueError(f"sampling pulse of {figures['sample_width_ns']:.4g} ns")

@@ -158,7 +158,7 @@ def test_at_vtune_interpolates_between_the_five_hold_levels():
 
 
 def test_at_vtune_refuses_missing_or_bad_figures():
-    with pytest.raises(KeyError):
+    with pytest.raises(ValueError, match="vmid"):
         fits.at_vtune({"vl": 1.0, "vh": 2.0}, VDD, 0.6)
     with pytest.raises(ValueError):
         fits.at_vtune({"vl": 1.0, "vmid": -1.0, "vh": 2.0}, VDD, 0.6)
@@ -166,7 +166,7 @@ def test_at_vtune_refuses_missing_or_bad_figures():
         fits.at_vtune({"vl": 1.0, "vmid": np.nan, "vh": 2.0}, VDD, 0.6)
     with pytest.raises(ValueError):
         fits.at_vtune({"vl": 1.0, "vmid": 1.0, "vh": 2.0, "middle": 1.5}, VDD, 0.6)
-    with pytest.raises(KeyError):
+    with pytest.raises(ValueError, match="vmid_vh"):
         fits.at_vtune({name: 0.9 for name in ("vl", "vl_vmid", "vmid", "vh")}, VDD, 0.6)
 
 
