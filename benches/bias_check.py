@@ -12,6 +12,9 @@ VOLTAGES = {"vmid": 12 / 24, "vl": 8 / 24, "vh": 16 / 24, "vg0": 13 / 24, "vg1":
 # vg2 is vmid plus a diode's Vgs, not a share of VDD: its figure is the voltage at 1.2 V and its
 # range over the supplies and the temperature ends, which the top slice's oxide bounds.
 ABSOLUTE = {"vg2": 1.112}
+# vg2's generator: the error its amplifier leaves between the diode's source and vmid, and the
+# drop left across its PMOS source
+GENERATOR = {"vg2_loop_error": "v(xbias.vg2_foot) - v(vmid)", "vg2_headroom": "v(vdd) - v(xbias.vg2_set)"}
 SUPPLIES = {"low": 1.14, "nominal": 1.2, "high": 1.26}
 ENABLE_TIME = 1e-6
 
@@ -34,9 +37,11 @@ def circuit(enable="vdd"):
 
 
 def report(suffix, run):
-    names = [f"{pin}_{suffix}" for pin in CURRENTS] + [f"{node}_{suffix}" for node in VOLTAGES] + [f"power_{suffix}"]
+    names = [f"{pin}_{suffix}" for pin in CURRENTS] + [f"{node}_{suffix}" for node in VOLTAGES]
+    names += [f"{name}_{suffix}" for name in GENERATOR] + [f"power_{suffix}"]
     lets = [f"let {pin}_{suffix} = i(vmeter_{pin})" for pin in CURRENTS]
     lets += [f"let {node}_{suffix} = v({node})" for node in VOLTAGES]
+    lets += [f"let {name}_{suffix} = {expression}" for name, expression in GENERATOR.items()]
     lets += [f"let power_{suffix} = -i(vsupply) * v(vdd)"]
     # Values go to their own file, because ngspice warnings can land in the middle of a log line.
     return "\n".join(lets + ["print " + " ".join(names) + f" > {run}_{suffix}.values"])
@@ -79,7 +84,7 @@ def values(run, suffix):
         raise simrun.SimulationError(f"{path.name} not written")
     text = path.read_text()
     found = {}
-    for name in list(CURRENTS) + list(VOLTAGES) + ["power"]:
+    for name in list(CURRENTS) + list(VOLTAGES) + list(GENERATOR) + ["power"]:
         matches = re.findall(rf"(?m)^{name}_{suffix}\s*=\s*([-+0-9.eE]+)\s*$", text)
         if not matches:
             raise simrun.SimulationError(f"{name}_{suffix} missing from {path.name}")
@@ -131,6 +136,10 @@ def main():
         found = [supply[suffix][node] for suffix in SUPPLIES] + [cold[node], hot[node]]
         print(f"{node}_lowest_v = {min(found):.4f}")
         print(f"{node}_highest_v = {max(found):.4f}")
+    points = {**{f"{suffix}_supply": supply[suffix] for suffix in SUPPLIES}, "cold": cold, "hot": hot}
+    for point, found in points.items():
+        print(f"vg2_loop_error_mv_{point} = {found['vg2_loop_error'] * 1e3:.2f}")
+        print(f"vg2_headroom_mv_{point} = {found['vg2_headroom'] * 1e3:.1f}")
     print(f"power_mw = {nominal['power'] * 1e3:.4f}")
     for pin in CURRENTS:
         print(f"{pin}_supply_change_pct = {(supply['high'][pin] - supply['low'][pin]) / nominal[pin] * 100:.2f}")
@@ -142,8 +151,13 @@ def main():
     print(f"start_overshoot_pct = {start_overshoot * 100:.2f}")
     print(f"start_settled_ns = {start_settled * 1e9:.1f}")
 
-    if abs(start_tail - nominal["ib_tail"]) > 0.01 * nominal["ib_tail"]:
-        simrun.fail(f"ib_tail reached {start_tail * 1e6:.2f} uA after start-up, {nominal['ib_tail'] * 1e6:.2f} uA at op")
+    # The start-up runs at the corner's own supply, so it is held to the operating point there
+    own = [suffix for suffix, vdd in SUPPLIES.items() if abs(vdd - simrun.corner()["vdd"]) < 1e-6]
+    if not own:
+        simrun.fail(f"the corner's supply {simrun.corner()['vdd']} V is not among {SUPPLIES}")
+    settled = supply[own[0]]["ib_tail"]
+    if abs(start_tail - settled) > 0.01 * settled:
+        simrun.fail(f"ib_tail reached {start_tail * 1e6:.2f} uA after start-up, {settled * 1e6:.2f} uA at op")
 
 
 if __name__ == "__main__":

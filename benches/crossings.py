@@ -39,6 +39,10 @@ CROSSINGS = {
                                  "benches": ("vco",)},
     "slow_cold_high_supply": {"process": "ss", "vdd": 1.26, "temp": -40, "res": "wcs", "cap": "wcs",
                               "benches": ("vco",)},
+    "slow_cold_high_supply_bcs": {"process": "ss", "vdd": 1.26, "temp": -40, "res": "bcs", "cap": "bcs",
+                                  "benches": ("vco",)},
+    "slow_hot_high_supply_bcs": {"process": "ss", "vdd": 1.26, "temp": 125, "res": "bcs", "cap": "bcs",
+                                 "benches": ("vco",)},
 }
 
 PROCESSES = ("tt", "ss", "ff")

@@ -57,16 +57,18 @@ xvgl_pull vg1 hot_fold vss vss sg13_lv_nmos w=1.9u l=1u ng=1 m=4   ; 7.6 times t
 * vg2 is vmid plus the Vgs of a long NMOS diode at about its zero-temperature-coefficient
 * current, so it follows VDD/2 and the threshold but not temperature. The amplifier holds the
 * diode's source at vmid through the PMOS source, which runs in triode at 1.14 V and has no
-* cascode for that reason. The source's gate is parked at vdd while en is low. The generator
-* runs at four times the current it was drawn for, so that it charges vg2's hold within the
-* Bias step at ss and 125 C and its amplifier's output slews back from the start-up in time.
-xvg2_source vg2_set vg2_gate vdd vdd sg13_lv_pmos w=3.4u l=0.5u ng=1 m=4   ; two reference units, matched to the amplifier's loads
+* cascode for that reason. The source is wide, so that in triode its gate stays high enough for
+* the amplifier's input pair to keep its gain, and the loop error at ss and 1.14 V stays within
+* 8 mV (13 to 19 mV at a quarter of the width). The source's gate is parked at vdd while en is
+* low. The generator runs at four times the current it was drawn for, so that it charges vg2's
+* hold within the Bias step at ss and 125 C and its amplifier's output slews back in time.
+xvg2_source vg2_set vg2_gate vdd vdd sg13_lv_pmos w=3.4u l=0.5u ng=1 m=16   ; eight reference units, carries the diode's 25 uA in triode at 17 mV (ss, 1.14 V, -40 C) with its gate near 0.54 V
 xvg2_diode vg2_set vg2_set vg2_foot vss sg13_lv_nmos w=2.4u l=3u ng=1 m=4   ; 2.8 uA/um with the source at 0.6 V, at about the zero-temperature-coefficient current (3.0 uA/um)
 xvg2_sink vg2_foot amp_bias vss vss sg13_lv_nmos w=1u l=1u ng=1 m=4   ; four of xamp_tail, 25 uA
 xvg2_amp_in_foot vg2_amp_load vg2_foot vg2_amp_tail vss sg13_lv_nmos w=2u l=1u ng=1 m=4   ; four of the reference amplifier's, same density
 xvg2_amp_in_mid vg2_gate vmid vg2_amp_tail vss sg13_lv_nmos w=2u l=1u ng=1 m=4   ; matched pair
-xvg2_amp_load_diode vg2_amp_load vg2_amp_load vdd vdd sg13_lv_pmos w=1.7u l=0.5u ng=1 m=4   ; same density as xvg2_source, so the output rests at its gate voltage
-xvg2_amp_load vg2_gate vg2_amp_load vdd vdd sg13_lv_pmos w=1.7u l=0.5u ng=1 m=4   ; matched load
+xvg2_amp_load_diode vg2_amp_load vg2_amp_load vdd vdd sg13_lv_pmos w=1.7u l=0.5u ng=1 m=16   ; same density as xvg2_source, so the output rests at its gate voltage
+xvg2_amp_load vg2_gate vg2_amp_load vdd vdd sg13_lv_pmos w=1.7u l=0.5u ng=1 m=16   ; matched load
 xvg2_amp_tail vg2_amp_tail amp_bias vss vss sg13_lv_nmos w=1u l=1u ng=1 m=4   ; 25 uA, four of xamp_tail
 xvg2_miller vg2_gate vg2_set cap_cmim w=11.5u l=11.5u   ; 0.2 pF, the set node alone is a pure capacitance
 xvg2_off vg2_gate en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1   ; minimum switch
