@@ -40,9 +40,11 @@ PREDICTION_MARGIN = -0.003
 MINIMUM_AMPLITUDE = 0.1    # V differential; below this the tank is taken as not oscillating
 LEVEL_CONVERTER_INPUT = 8e-15   # cml2cmos gates behind its coupling caps, and 20 um of wire
 
-# The pump's output reaches within about 50 mV of either rail, so a failed calibration or a
-# wrong band can leave vtune at these two points.
+# The pump's output reaches within about 50 mV of the upper rail, so a failed calibration or a
+# wrong band can leave vtune there. Its floor holds the lower end, and the pump_floor deck
+# measures where at each corner.
 RAIL_REACH = 0.05
+DECKS = Path(__file__).resolve().parent / "decks"
 
 # A 0.5 pF hold capacitor as in the sample-and-hold, fed through 200 Ohm (0.1 ns)
 HOLD_CAPACITOR = "cap_cmim w=18.2u l=18.2u"
@@ -76,9 +78,11 @@ def probe_points(vdd):
     return list(window(vdd))
 
 
-def guide_points(vdd):
-    """The window's ends and middle between the pump's two compliance limits."""
-    return [RAIL_REACH, *window(vdd), vdd - RAIL_REACH]
+def guide_points(vdd, floor=RAIL_REACH):
+    """The window's ends and middle between the pump's floor and its upper compliance limit."""
+    if not 0 < floor < window(vdd)[0] - FIT_MARGIN:
+        raise ValueError(f"the pump's floor {floor:.4g} V does not lie between 0 V and the fit's lowest point")
+    return [floor, *window(vdd), vdd - RAIL_REACH]
 
 
 def point_label(vtune):
@@ -551,11 +555,25 @@ def check_coverage(results, covering, vdd):
 
 # SWEEP
 
-def find_covering(bench, vdd, with_stress):
+def read_floor(log):
+    """The lowest hold voltage of a pump_floor run; it must lie between 0 V and the pump's output floor."""
+    floor, output = simrun.measured(log, "vtune_floor_v"), simrun.measured(log, "output_floor_v")
+    if not (np.isfinite(floor) and np.isfinite(output)):
+        raise ValueError("pump_floor run printed a floor that is not finite")
+    if not 0 < floor <= output + 0.05:
+        raise ValueError(f"pump_floor run read the hold at {floor:.4g} V against the pump's {output:.4g} V")
+    return floor
+
+
+def pump_floor(bench, vdd):
+    return read_floor(simrun.run_deck(bench, "pump_floor", DECKS / "pump_floor.sp", {"vdd": vdd}))
+
+
+def find_covering(bench, vdd, with_stress, floor=RAIL_REACH):
     """(runs by code, covering codes). The guide runs three codes, and every code it predicts and
     each neighbour of a covering code gets a short run at VL, vmid and VH."""
     # The guide reaches the pump's limits only where the stress figure needs them
-    guide = guide_points(vdd) if with_stress else probe_points(vdd)
+    guide = guide_points(vdd, floor) if with_stress else probe_points(vdd)
     runs = run_codes(bench, GUIDE_CODES, guide, with_stress=with_stress, vdd=vdd)
     wanted = predict_codes(runs, vdd, PREDICTION_MARGIN)
     while True:
@@ -582,12 +600,13 @@ def steps(runs, covering, vdd):
 
 def sweep(bench, vdd=None):
     vdd = simrun.corner()["vdd"] if vdd is None else vdd
-    runs, covering = find_covering(bench, vdd, with_stress=True)
+    floor = pump_floor(bench, vdd)
+    runs, covering = find_covering(bench, vdd, with_stress=True, floor=floor)
     gains = small_signal(bench, SMALL_SIGNAL_CODES, vdd)
-    return runs, covering, gains
+    return runs, covering, gains, floor
 
 
-def report(runs, covering, gains, vdd):
+def report(runs, covering, gains, vdd, floor):
     lines = []
 
     def say(name, value, digits=4):
@@ -632,6 +651,7 @@ def report(runs, covering, gains, vdd):
     say("stress_v", max(p["stress_v"] for p in in_window + at_rails), 3)
     say("stress_v_window", max(p["stress_v"] for p in in_window), 3)
     say("stress_v_rails", max(p["stress_v"] for p in at_rails), 3)
+    say("vtune_floor_v", floor, 4)
     say("kvco_chord_min_mhz_per_v", min(chords.values()) / 1e6, 1)
     say("kvco_chord_max_mhz_per_v", max(chords.values()) / 1e6, 1)
     if step_values:
@@ -673,8 +693,8 @@ def main():
     # hand runs keep one folder per corner, so that corners can run side by side
     bench = BENCH if simrun.under_signoff() else f"{BENCH}/{corner['name']}"
     try:
-        runs, covering, gains = sweep(bench, corner["vdd"])
-        lines = report(runs, covering, gains, corner["vdd"])
+        runs, covering, gains, floor = sweep(bench, corner["vdd"])
+        lines = report(runs, covering, gains, corner["vdd"], floor)
     except (simrun.SimulationError, ValueError, OSError) as error:
         simrun.fail(str(error).splitlines()[0])
     data = {"corner": corner, "covering": covering,

@@ -90,6 +90,22 @@ xnload1 pload pload vss vss sg13_lv_nmos w=4u l=0.5u ng=2 ; 10 uA/um, gm/ID 10 a
 xnload2 dummy pload vss vss sg13_lv_nmos w=4u l=0.5u ng=2
 xcdummy dummy vss cap_cmim w=36.5u l=36.5u ; 2 pF, moves 40 mV in a 200 ps pulse while one switch points at dummy
 
+* OUTPUT FLOOR
+* A loop driven below its band holds dn on, and the output would fall to ground, where the top
+* varactor slice's oxide sees vg2 and its gate swing in full (1.41 V at ss and 1.26 V with bcs).
+* While dn alone is on, a source follower holds the output near vfloor, a quarter of VDD less
+* one replica Vgs. The replica runs at 1/80 of the follower's density at the pump's current, so
+* the floor follows the follower's own threshold and temperature. During the reset overlap and
+* while the pump is off the follower's drain is open, so it takes no charge in lock.
+xfloor_gate floor_on_b dn upb vdd vss sg13g2_nand2_1 ; low while dn alone is on
+xfloor_switch floor_drain floor_on_b vdd vdd sg13_lv_pmos w=60u l=0.13u ng=30 ; keeps the follower saturated at 0.4 mA
+xfloor_clamp floor_drain vfloor_gate out vss sg13_lv_nmos w=80u l=0.13u ng=80 ; 80 fingers of the replica's 1 um
+xfloor_top vdd vfloor_gate vss rhigh w=0.5u l=44u b=0 ; 88 squares, three times xfloor_bottom, about 5 uA
+xfloor_replica vfloor_gate vfloor_gate vfloor vss sg13_lv_nmos w=1u l=0.13u ng=1
+xfloor_bottom vfloor floor_foot vss rhigh w=0.5u l=14.7u b=0 ; 29 squares, the ratio holds over rhigh's spread
+xfloor_enable floor_foot en vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xfloor_hold vfloor_gate vss cap_cmim w=18.2u l=18.2u ; 0.5 pF, holds the follower's gate when its drain switches
+
 * WIRES
 Cw_out_wire out vss 5f ; 50 um of Metal2 at 0.1 fF/um from the switches to the pin
 Cw_vbn_wire vbn vss 4f ; 40 um gate line across the NMOS array

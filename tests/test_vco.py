@@ -87,6 +87,43 @@ def test_guide_points_reach_the_pump_compliance_limits():
     assert vco.guide_points(1.26) == pytest.approx([0.05, 0.42, 0.63, 0.84, 1.21], abs=1e-12)
 
 
+def test_guide_points_start_at_the_pump_floor():
+    assert vco.guide_points(1.26, 0.16) == pytest.approx([0.16, 0.42, 0.63, 0.84, 1.21], abs=1e-12)
+    for floor in (0.0, -0.1, 0.38, float("nan")):
+        with pytest.raises(ValueError):
+            vco.guide_points(1.2, floor)
+
+
+def floor_log(vtune, output):
+    return (f"vtune_floor_v       =  {vtune:e} at=  1.5e-08\noutput_floor_v      =  {output:e} at=  6.0e-09\n"
+            f"vtune_floor_v = {vtune:g}\noutput_floor_v = {output:g}\n")
+
+
+def test_read_floor_takes_the_hold_floor():
+    assert vco.read_floor(floor_log(0.1494, 0.1632)) == pytest.approx(0.1494)
+    assert vco.read_floor(floor_log(0.2023, 0.2152)) == pytest.approx(0.2023)
+
+
+def test_read_floor_refuses_a_missing_garbled_or_swapped_floor():
+    with pytest.raises(simrun.SimulationError):
+        vco.read_floor("output_floor_v = 0.16\n")
+    with pytest.raises(simrun.SimulationError):
+        vco.read_floor("vtune_floor_v = 0.1x5\noutput_floor_v = 0.16\n")
+    with pytest.raises(ValueError):
+        vco.read_floor(floor_log(-0.02, 0.16))
+    # the hold cannot sit far above the output it samples
+    with pytest.raises(ValueError):
+        vco.read_floor(floor_log(0.30, 0.16))
+    with pytest.raises(simrun.SimulationError):
+        vco.read_floor("vtune_floor_v = nan\noutput_floor_v = 0.16\n")
+
+
+def test_report_prints_the_pump_floor():
+    results = bank([6.16 * GHZ, 6.13 * GHZ, 6.10 * GHZ, 6.07 * GHZ, 6.04 * GHZ, 6.01 * GHZ, 5.98 * GHZ,
+                    5.95 * GHZ, 5.92 * GHZ, 5.89 * GHZ, 5.86 * GHZ])
+    assert report(results)["vtune_floor_v"] == "0.1700"
+
+
 # CURVE, ENDS AND SLOPES
 
 def test_curve_returns_vtune_and_frequency_in_order():
@@ -517,7 +554,7 @@ def test_transient_refuses_a_missing_or_short_file(tmp_path):
 
 def report(results, covering=None, others=None, gains=GAINS):
     runs = {**({31: rails()} if others is None else others), **results}
-    return figures(vco.report(runs, sorted(results) if covering is None else covering, gains, VDD))
+    return figures(vco.report(runs, sorted(results) if covering is None else covering, gains, VDD, 0.17))
 
 
 def test_report_prints_the_bank_figures():
