@@ -18,11 +18,13 @@ with rhigh and rppd at opposite ends of their spread, and K1, K2, K3 and K5
 from a review of the plan for the temperature range, which ran one varactor of
 the top slice and the tail diode's Vgs; their runs are the clean-clone
 sign-off run of 8a1b615 and `make crossings` on the design of commit 7512e5d.
-L1 and L2 come from a review of the work on the temperature range at commit
-0f431b2, which ran the sample-and-hold's step test and the vco bench's
-seven-point sweep with and without 40 ns of settling; their runs are the hand
-and bench runs named in doc/notes/sh-switch-pulse.md and
-doc/notes/vco-gate-bias-settling.md, `make crossings` on the final design and
+L1 to L5 come from a review of the work on the temperature range at commit
+0f431b2, which ran the sample-and-hold's step test, the vco bench's
+seven-point sweep with and without 40 ns of settling, the vco bench at ss and
+1.26 V with both passive corners, vg2's generator alone and the CI ledger;
+their runs are the hand and bench runs named in doc/notes/sh-switch-pulse.md,
+doc/notes/vco-gate-bias-settling.md, doc/notes/vco-gate-stress-high-supply.md
+and doc/notes/bias-vg2-headroom.md, `make crossings` on the final design and
 the clean-clone sign-off run named in the README.
 The findings on the sampling instant and the noise budget (I6, J1 to J5, K4)
 come with the timing bench and are not listed yet.
@@ -533,6 +535,31 @@ come with the timing bench and are not listed yet.
        beyond the window, which the core's own transients set, see
        vco_gate_bias_settling in signoff/pending); make crossings, every
        crossing run to its end; tests of the pair in tests/test_loop.py
+   * - L3
+     - The top slice's oxide reaches 1.406 V at ss, 1.26 V, 125 °C and 1.404 V
+       at -40 °C with bcs passives (vg2 at 1.20 V, vtune at 0.05 V), against
+       device_stress's 1.32 V; only ss, 1.26 V, -40 °C with wcs was run.
+     - serious (stretch row)
+     - An output floor in the pump: while dn alone is on, a follower holds
+       the output near (VDD - Vgs)/4 less one replica Vgs, and the vco bench
+       takes its lower stress point from the pump_floor deck at each corner
+       (doc/notes/vco-gate-stress-high-supply.md, with attempts on vg2's
+       slope and the top slice's coupling).
+     - vco bench at ss, 1.26 V with bcs at -40 and 125 °C and with wcs at
+       -40 °C in make crossings (1.305, 1.300 and 1.303 V); device_stress at
+       the three corners; pump bench for the floor's cost in lock;
+       tests/test_vco.py (read_floor, guide_points)
+   * - L4
+     - At ss and 1.14 V vg2's PMOS source keeps 26 to 53 mV and the loop
+       leaves the diode's source 12.8 mV (bcs, -40 °C) to 19.3 mV (bcs,
+       125 °C) below vmid.
+     - moderate
+     - The source and the amplifier's loads four times as wide, so the source
+       carries its current in triode with its gate high enough for the input
+       pair (doc/notes/bias-vg2-headroom.md).
+     - benches/bias_check.py prints the loop error and the headroom at
+       1.14, 1.2 and 1.26 V and at both temperature ends: within 7.6 mV at
+       every corner and crossing of the passives, 0.9 mV at typical
 
 Planted faults
 --------------

@@ -51,6 +51,7 @@ Xcoil tank_p tank_n vdd coil
 
 .control
 set num_threads=1
+save v(vtune) v(pump_out) v(c1)
 tran 5p $&stop 0 20p
 meas tran vtune_floor_v min v(vtune) from=$&settle to=$&stop
 meas tran output_floor_v min v(pump_out) from=$&settle to=$&stop
