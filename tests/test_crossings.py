@@ -30,14 +30,17 @@ def test_each_crossing_with_its_benches():
         "rppd_high_rhigh_low": ("tt", 1.2, 27, "typ", "typ", {"rppd": 286, "rhigh": 1020}, every),
         "typical_cold_high_supply": ("tt", 1.26, -40, "typ", "typ", {}, ("vco",)),
         "slow_cold_high_supply": ("ss", 1.26, -40, "wcs", "wcs", {}, ("vco",)),
+        "slow_cold_high_supply_bcs": ("ss", 1.26, -40, "bcs", "bcs", {}, ("vco",)),
+        "slow_hot_high_supply_bcs": ("ss", 1.26, 125, "bcs", "bcs", {}, ("vco",)),
     }
     found = {name: (s["process"], s["vdd"], s["temp"], s["res"], s["cap"], s.get("sheets", {}), tuple(s["benches"]))
              for name, s in crossings.CROSSINGS.items()}
     assert found == expected
     runs = crossings.jobs()
-    assert len(runs) == 6 * 3 + 2
+    assert len(runs) == 6 * 3 + 4
     assert [bench for crossing, bench in runs if crossing == "typical_cold_high_supply"] == ["vco"]
-    assert [bench for crossing, bench in runs if crossing == "slow_cold_high_supply"] == ["vco"]
+    for crossing in ("slow_cold_high_supply", "slow_cold_high_supply_bcs", "slow_hot_high_supply_bcs"):
+        assert [bench for name, bench in runs if name == crossing] == ["vco"]
 
 
 @pytest.mark.parametrize("change", [
