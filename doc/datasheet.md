@@ -184,7 +184,8 @@ The coil lies outside the core as its pi model, and its area is not counted.
 
 ## Design notes
 
-- The varactors are thin-oxide sg13_lv_nmos devices drawn with the kit's rfnmos cell and simulated with its card (rfmode=1), in three slices a side (w 3, 3.3 and 5.8 µm, l 0.5 µm, two fingers). Source, drain and vtune are tied and the bulk is at ground, so they work in inversion mode. The specification names MOS accumulation varactors, but the kit's accumulation varicap (svaricap) is thick-oxide and its model stops a transient above 50 °C, so the thin-oxide device serves. Each gate is AC-coupled from the tank through cap_cmim and biased through rppd from generators in the bias block: vg0 and vg1 (0.65 and 0.85 V at 1.2 V) divide a copy of the reference current over rppd, so they keep fixed shares of VDD, and a detector lowers them at ff and 125 °C only; vg2 (1.11 V at typical, 1.04 V at ff, 1.14 V and 125 °C, 1.18 V at ss, 1.26 V and -40 °C) is vmid plus the Vgs of an NMOS diode near its zero-temperature-coefficient current, so the top slice's step follows the threshold. This keeps Kvco flat across the window at ss and -40 °C and at ff and 125 °C (doc/notes/vco-kvco-cold.md).
+- The varactors are thin-oxide sg13_lv_nmos devices drawn with the kit's rfnmos cell and simulated with its card (rfmode=1), in three slices a side (w 3, 3.3 and 5.8 µm, l 0.5 µm, two fingers). Source, drain and vtune are tied and the bulk is at ground, so they work in inversion mode. The specification names MOS accumulation varactors, but the kit's accumulation varicap (svaricap) is thick-oxide and its model stops a transient above 50 °C, so the thin-oxide device serves. Each gate is AC-coupled from the tank through cap_cmim and biased through rppd from generators in the bias block: vg0 and vg1 (0.65 and 0.85 V at 1.2 V) divide a copy of the reference current over rppd, so they keep fixed shares of VDD, and a detector lowers them at ff and 125 °C only; vg2 (1.11 V at typical, 1.04 V at ff, 1.14 V and 125 °C, 1.19 V at ss, 1.26 V and -40 °C) is vmid plus the Vgs of an NMOS diode near its zero-temperature-coefficient current, so the top slice's step follows the threshold. This keeps Kvco flat across the window at ss and -40 °C and at ff and 125 °C (doc/notes/vco-kvco-cold.md). Its generator holds the diode within 8 mV of vmid down to 1.14 V at ss with 17 mV across its PMOS source (doc/notes/bias-vg2-headroom.md).
+- The pump has an output floor. While dn alone is on, as when the loop is driven below its band, a source follower holds the output near (VDD - Vgs)/4 less one replica Vgs, so the hold comes down to no less than 0.12 to 0.22 V, by corner and temperature (pump_floor deck). The top slice's oxide then stays within 1.32 V at ss and 1.26 V with either passive corner at both temperature ends. The follower is open during the PFD's reset overlap and while the pump is off, and at VL it conducts about 0.9 µA at typical while dn alone is on (doc/notes/vco-gate-stress-high-supply.md).
 - The kit's KLayout LVS maps the rfnmos cell to rfmode=1 and a plain nmos cell to rfmode=0, and `make klvs` checks in CI that the drawn varactors, and only they, come out at rfmode=1. The plain cell at rfmode=0 would give 12 to 15% less Kvco, less than 3% of range margin at slow and fast and 1.329 V of stress at fast (doc/notes/core-varactor-card.md).
 
 ## Known limits of this release
@@ -192,7 +193,6 @@ The coil lies outside the core as its pi model, and its area is not counted.
 - At the crossings of the specification's ranges (`make crossings`, outside CI, on the extracted core, design of commit 98661aa) every crossing runs to its end, and the model bench's bandwidth is 3.25 to 4.53 MHz at ss, 1.14 V and -40 °C, 3.04 to 4.53 MHz at ff, 1.14 V and 125 °C, 3.03 to 4.13 MHz with ss devices and bcs passives, 3.57 to 5.48 MHz with ff devices and wcs passives, and 3.30 to 4.77 and 3.53 to 4.84 MHz at typical with rppd and rhigh at opposite ends of their spread, all inside 3.0 to 5.5 MHz with a phase margin of at least 51.9° (doc/crossings.md). The room is about 1% at both ends, at ss with bcs passives and at ff with wcs passives, so those two crossings set R1 (doc/notes/loop-c2-hold-load.md).
 - The gate buses hold still within the benches' wait, so the seven-point sweep reads Kvco over the window within 1.03% (typical) and 1.38% (ff, 1.14 V, 125 °C) of the settled curve. The 0.05 V beyond each end of the window read 4 to 8% off through the core's own transients, and the pair that the buses leave (0.7% of Kvco, 12 ns) is in the loop model (doc/notes/vco-gate-bias-settling.md).
 - Kvco still follows rppd through the tail's current, by +0.44 at vmid and +0.77 at VH per unit of d ln R (the two rppd crossings), against the design review's aim of 0.15. The pump's current follows the same reference, so the loop's bandwidth holds at those crossings.
-- device_stress reaches 1.341 V at ss, 1.26 V and -40 °C with wcs passives, where vg2 is highest (1.184 V), against the stretch row's 1.32 V; 1.309 V at typical at the same supply and temperature.
 - At the slow corner with 60% reference duty the sampling pulse ends 0.30 ns before the next rising edge. The sampled model takes the pulse where it is measured.
 - The range margin on the extracted core is 3.47% at the slow corner's top and 3.61% at the fast corner's bottom, with 12 fF a side of estimated route load outside the core.
 - The bank switches are contacted on half of each finger, which may add about 3.5% to their on-resistance. The capacitance-only extraction does not show it (doc/notes/core-bank-parasitics.md).
