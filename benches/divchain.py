@@ -31,6 +31,9 @@ SETTLED_PERIODS = 3
 DIV6_CLOCKS = SETTLE_LIMIT + SETTLED_PERIODS * DIV6_RATIO + 1  # the last output edge comes within a clock
 DIV6_STEPS_PER_CYCLE = 100
 ILLEGAL_STATES = ((0, 1, 0), (1, 0, 1))  # count1 count2 count3
+CHAIN_COLUMNS = ["v(tp)-v(tn)", "v(half_p)-v(half_n)", "v(quarter_p)-v(quarter_n)", "v(div_clock)", "v(fb)",
+                 "i(Vdd_first)", "i(Vdd_second)", "i(Vdd_cml2cmos)", "i(Vdd_div6)", "i(Vmeter_first)", "i(Vmeter_second)"]
+DIV6_COLUMNS = ["v(div_clock)", "v(fb)", "v(xdiv6.count1)", "v(xdiv6.count2)", "v(xdiv6.count3)"]
 
 
 # DECK
@@ -85,8 +88,9 @@ Cfb_load fb 0 {FB_LOAD}
 .ic v(half_p)={vdd:.3f} v(half_n)={vdd - 0.3:.3f} v(quarter_p)={vdd:.3f} v(quarter_n)={vdd - 0.3:.3f}
 
 .control
+{simrun.save_line(*CHAIN_COLUMNS)}
 tran {step:.4e} {stop:.4e} 0 {step:.4e}
-wrdata {name}.txt v(tp)-v(tn) v(half_p)-v(half_n) v(quarter_p)-v(quarter_n) v(div_clock) v(fb) i(Vdd_first) i(Vdd_second) i(Vdd_cml2cmos) i(Vdd_div6) i(Vmeter_first) i(Vmeter_second)
+wrdata {name}.txt {" ".join(CHAIN_COLUMNS)}
 .endc
 """
 
@@ -130,8 +134,9 @@ Cfb_load fb 0 {FB_LOAD}
 .ic v(div_clock)=0 {forced}
 
 .control
+{simrun.save_line(*DIV6_COLUMNS)}
 tran {period / DIV6_STEPS_PER_CYCLE:.4e} {DIV6_CLOCKS * period:.4e} 0 {period / DIV6_STEPS_PER_CYCLE:.4e}
-wrdata {name}.txt v(div_clock) v(fb) v(xdiv6.count1) v(xdiv6.count2) v(xdiv6.count3)
+wrdata {name}.txt {" ".join(DIV6_COLUMNS)}
 .endc
 """
 

@@ -495,6 +495,7 @@ Vsense sense 0 {start}
 Xwindow vdd 0 sense vl vh hi lo window
 .control
 set num_threads=1
+save v(hi) v(lo) v(vl) v(vh)
 dc Vsense {start} {stop} {step}
 wrdata window_{name}.txt v(hi) v(lo) v(vl) v(vh)
 .endc
@@ -566,6 +567,7 @@ Cw_flag_wire pe_flag 0 20f ; to the logic's input
 .options method=trap
 .control
 set num_threads=1
+save v(ref) v(fb) v(pe_flag)
 tran 0.5p {stop:.5e} 0 {PWIN_MAX_STEP:g}
 wrdata {data} v(ref) v(fb) v(pe_flag)
 .endc

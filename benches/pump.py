@@ -175,7 +175,7 @@ def transient_deck(vdd, point, cycle_offsets, data, duty=NOMINAL_DUTY, varactor_
     currents are device vectors written after COLUMNS.
     """
     level = lock_voltages(vdd)[point]
-    saved = f"save all {' '.join(currents)}\n" if currents else ""
+    columns = COLUMNS + list(currents)
     cycles = len(cycle_offsets)
     stop = FIRST_EDGE + cycles * REF_PERIOD + STOP_AFTER_EDGE
     enable = f"{RELEASE:.4e} 0 {RELEASE + EDGE:.4e} {vdd}"
@@ -206,8 +206,9 @@ Cpwin_fb fb 0 4f
 .ic v(c1)={level:.5f} v(pump_out)={level:.5f} v(vtune)={level:.5f}
 
 .control
-{saved}tran {step:.1e} {stop:.4e} 0 {step:.1e}
-wrdata {data} {" ".join(COLUMNS + list(currents))}
+{simrun.save_line(*columns)}
+tran {step:.1e} {stop:.4e} 0 {step:.1e}
+wrdata {data} {" ".join(columns)}
 .endc
 """
 
@@ -230,6 +231,7 @@ Vdnb dnb 0 {vdd}
 .ic v(c1)={start:.5f} v(pump_out)={start:.5f} v(vtune)={start:.5f}
 
 .control
+{simrun.save_line(*PRESET_COLUMNS)}
 tran {TIME_STEP:.1e} {stop:.4e} 0 {PRESET_MAX_STEP:.1e}
 wrdata {data} {" ".join(PRESET_COLUMNS)}
 .endc

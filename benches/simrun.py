@@ -256,6 +256,23 @@ def run_many(bench, jobs, workers=None):
         return {name: future.result() for name, future in futures.items()}
 
 
+# Node voltages, branch currents and device vectors (@m.x1.mn[ids]) named in an expression
+VECTOR = re.compile(r"@[\w.#]+\[\w+\]|\b[vi]\([^()]+\)", re.I)
+
+
+def save_line(*expressions):
+    """A save command for the vectors that the expressions read. ngspice otherwise keeps every
+    node and branch at each time point, which costs a tenth of a transistor transient's CPU
+    time and moves no result."""
+    names = []
+    for expression in expressions:
+        found = VECTOR.findall(expression)
+        if not found:
+            raise SimulationError(f"no vector to save in {expression!r}")
+        names += [name for name in found if name.lower() not in (known.lower() for known in names)]
+    return "save " + " ".join(names)
+
+
 def read_wrdata(path, columns):
     """Columns of an ngspice wrdata file (pairs of time and value); returns (time, [values...])."""
     data = np.loadtxt(path, ndmin=2)

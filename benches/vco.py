@@ -151,18 +151,22 @@ def transient_deck(code, vtunes, vdd, stress_pairs=(), start_time=None, measure_
 
     # Stress per point once vtune has settled. The loop never steps vtune by a tenth of a volt
     # in 0.1 ns, so the bench's own steps are left out.
-    stress = []
+    stress, stressed = [], []
     for i, (high, low) in enumerate(stress_pairs):
-        stress.append(f"let stress{i} = abs({voltage(high)} - {voltage(low)})")
+        difference = f"abs({voltage(high)} - {voltage(low)})"
+        stressed.append(difference)
+        stress.append(f"let stress{i} = {difference}")
         for j, (_, t_from, t_to) in enumerate(slots):
             stress.append(f"meas tran stress{i}_p{j} max stress{i} from={t_from:.4e} to={t_to:.4e}")
+    written = "v(tp) v(tn) v(outp) v(outn) i(Vdd_core) i(Vdd_buffer)"
 
     return blocks(code, vdd, source) + f"""
 .ic v(tp)={vdd + TANK_KICK:.4f} v(tn)={vdd - TANK_KICK:.4f}
 
 .control
+{simrun.save_line(written, *stressed)}
 tran {FIRST_STEP} {stop:.4e} 0 {TIME_STEP}
-wrdata vco_tank_c{code}.txt v(tp) v(tn) v(outp) v(outn) i(Vdd_core) i(Vdd_buffer)
+wrdata vco_tank_c{code}.txt {written}
 {chr(10).join(stress)}
 .endc
 """

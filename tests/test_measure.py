@@ -171,3 +171,18 @@ def test_unmeasurable_inputs_are_refused():
 def test_a_garbled_data_file_fails_to_load():
     with pytest.raises(ValueError):
         simrun.read_wrdata(CASES / "garbled.wrdata", 1)
+
+
+# SAVED VECTORS
+
+def test_save_line_names_each_vector_of_the_expressions_once():
+    line = simrun.save_line("v(tp)-v(tn)", "v(TP)", "i(Vdd_core)", "@n.xpump.xpupout.nsg13_lv_pmos[ids]",
+                            "abs(v(xcore.gate) - v(tn))")
+    assert line == "save v(tp) v(tn) i(Vdd_core) @n.xpump.xpupout.nsg13_lv_pmos[ids] v(xcore.gate)"
+
+
+def test_save_line_refuses_an_expression_without_a_vector():
+    with pytest.raises(simrun.SimulationError):
+        simrun.save_line("v(tp)", "abs(0 - 1)")
+    with pytest.raises(simrun.SimulationError):
+        simrun.save_line("")

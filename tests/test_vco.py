@@ -736,6 +736,14 @@ def test_lock_guide_is_shorter_than_a_point_of_the_bench():
     assert f"tran {vco.FIRST_STEP} {1.25e-9 + 20 * vco.TIME_STEP:.4e} 0 {vco.TIME_STEP}" in deck
 
 
+def test_transient_deck_saves_the_written_columns_and_every_stressed_node():
+    deck = vco.transient_deck(16, [0.4, 0.6], VDD, stress_pairs=[("0", "xcore.gate"), ("tp", "xbuffer.tail")])
+    save = next(line for line in deck.splitlines() if line.startswith("save "))
+    assert save.split()[1:] == ["v(tp)", "v(tn)", "v(outp)", "v(outn)", "i(Vdd_core)", "i(Vdd_buffer)",
+                                "v(xcore.gate)", "v(xbuffer.tail)"]
+    assert deck.index(save) < deck.index("tran ")
+
+
 # TUNING PLOT
 
 def tuning_file(path, runs, covering):

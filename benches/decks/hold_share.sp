@@ -63,6 +63,8 @@ Xsteady vdd ref_source hold_fixture
 
 .control
 set num_threads=1
+* only the nodes read below, because ngspice keeps every node otherwise
+save v(xstepped.xhold.sample) v(xstepped.xhold.sampleb) v(xstepped.ref_buf) v(xstepped.pump_out) v(xstepped.vtune) v(xsteady.pump_out) v(xsteady.vtune)
 tran 5p $&stop 0 20p
 let half = vdd / 2
 let low = 0.1 * vdd
