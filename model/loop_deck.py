@@ -304,6 +304,7 @@ def deck(run, data_file="settling.dat"):
         f".tran 1p {run.stop:.6g} 0 {run.max_step:.4g}",
         ".control",
         "set num_threads=1",
+        "save " + " ".join(f"v({name})" for name in SAVED),
         "run",
         f"wrdata {data_file} " + " ".join(f"v({name})" for name in SAVED),
         ".endc",

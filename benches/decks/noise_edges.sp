@@ -64,6 +64,7 @@ Cw_dnb_wire dnb 0 12f
 .tran {time_step} {stop_time} 0 {time_step}
 
 .control
+save v(tp) v(tn) v(half_p) v(half_n) v(quarter_p) v(quarter_n) v(xcml2cmos.first_n) v(xcml2cmos.second_n) v(div_clock) v(xdiv6.feedback) v(xdiv6.count3) v(xdiv6.out_b) v(fb) v(xrefbuf.mid) v(ref_buf) v(xpfd.xref_flop.clkneg) v(xpfd.xref_flop.clkpos) v(xpfd.xref_flop.net5) v(xpfd.up_qn) v(xpfd.up_pass) v(up) v(xpfd.xfb_flop.clkneg) v(xpfd.xfb_flop.clkpos) v(xpfd.xfb_flop.net5) v(xpfd.dn_qn) v(xpfd.dn_pass) v(dn)
 run
 wrdata noise_edges.txt v(tp)-v(tn) v(half_p) v(half_n) v(quarter_p) v(quarter_n) v(xcml2cmos.first_n) v(xcml2cmos.second_n) v(div_clock) v(xdiv6.feedback) v(xdiv6.count3) v(xdiv6.out_b) v(fb) v(xrefbuf.mid) v(ref_buf) v(xpfd.xref_flop.clkneg) v(xpfd.xref_flop.clkpos) v(xpfd.xref_flop.net5) v(xpfd.up_qn) v(xpfd.up_pass) v(up) v(xpfd.xfb_flop.clkneg) v(xpfd.xfb_flop.clkpos) v(xpfd.xfb_flop.net5) v(xpfd.dn_qn) v(xpfd.dn_pass) v(dn)
 .endc

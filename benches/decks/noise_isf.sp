@@ -51,6 +51,7 @@ Ikick 0 tp PULSE(0 {kick_current} {kick_start} {kick_edge} {kick_edge} {kick_top
 .tran {time_step} {stop_time} 0 {time_step}
 
 .control
+save v(tp) v(tn) i(Vdd_core)
 run
 wrdata noise_isf.txt v(tp) v(tn) i(Vdd_core)
 .endc
