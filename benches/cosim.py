@@ -26,7 +26,7 @@ def fit_model(bench, vdd):
     oscillator, info = fits.bank_oscillator(bench, vdd)
     lock_code, lock_vtune = lock_point(oscillator, info, vdd)
     # the logic runs take the nominal duty alone
-    pump_fit = pump.loop_fits(vdd, duties=(pump.NOMINAL_DUTY,))
+    pump_fit = pump.loop_fits(vdd, duties=(pump.NOMINAL_DUTY,), vtune=lock_vtune)
     network = fits.filter_network(bench, vdd)
     c_hold = fits.hold_capacitance(bench, vdd)
     window = fits.window_thresholds(bench, vdd)

@@ -180,7 +180,8 @@ def pump_runs(vdd, vtune, temperatures):
     gains = {}
     for celsius in temperatures:
         runs = pump.gain_runs(vdd, loads, pump.FIT_GAIN_OFFSETS, pump.FIT_GAIN_TIME_STEP, celsius=celsius,
-                              name=f"drift_gain_{temperature_label(celsius)}")
+                              name=f"drift_gain_{temperature_label(celsius)}",
+                              points=fits.neighbours(fits.WINDOW_POINTS, vdd, vtune))
         fit = {"charge_gain_a": runs}
         gains[celsius] = tuple(fits.at_vtune(fits.delivered_gain(fit, side), vdd, vtune) for side in ("up", "dn"))
     return gains

@@ -683,15 +683,28 @@ def hold_levels(vdd):
     return {name: share * vdd for name, share in HOLD_LEVELS.items()}
 
 
+def neighbours(names, vdd, vtune):
+    """The two adjacent levels of names (WINDOW_POINTS or HOLD_LEVELS, rising) that at_vtune
+    interpolates between at vtune, the two nearest ends when vtune lies beyond them."""
+    levels = [HOLD_LEVELS[name] * vdd for name in names]
+    upper = min(max(int(np.searchsorted(levels, vtune)), 1), len(names) - 1)
+    return names[upper - 1], names[upper]
+
+
 def at_vtune(figures, vdd, vtune):
-    """A figure given at VL, vmid and VH, or at the five levels of HOLD_LEVELS, interpolated at vtune."""
+    """A figure given at VL, vmid and VH, or at the five levels of HOLD_LEVELS, interpolated at vtune.
+
+    A figure given only at the two levels of either set that neighbour vtune reads exactly as
+    the whole set would.
+    """
     unknown = set(figures) - set(HOLD_LEVELS)
     if unknown:
         raise ValueError(f"figures at {', '.join(map(str, unknown))}, which is no level of the window")
     names = tuple(HOLD_LEVELS) if set(figures) - set(WINDOW_POINTS) else WINDOW_POINTS
     missing = [name for name in names if name not in figures]
-    if missing:
+    if missing and set(figures) != set(neighbours(names, vdd, vtune)):
         raise ValueError(f"figures miss {', '.join(missing)} of the window's levels")
+    names = [name for name in names if name in figures]
     values = [figures[name] for name in names]
     points = [HOLD_LEVELS[name] * vdd for name in names]
     if not all(np.isfinite(values)) or min(values) <= 0:
@@ -741,10 +754,20 @@ def side_offsets(gains, side, span):
     return chosen
 
 
+def gain_points(pump_fit):
+    """The points of POINTS at which pump_fit has gain runs, all three or the two around one vtune."""
+    points = [point for point in POINTS if point in pump_fit["charge_gain_a"]]
+    unknown = set(pump_fit["charge_gain_a"]) - set(POINTS)
+    if unknown or len(points) < 2:
+        raise ValueError(f"gain runs at {', '.join(map(str, pump_fit['charge_gain_a']))}, "
+                         "not two or three of VL, vmid and VH")
+    return points
+
+
 def delivered_gain(pump_fit, side, span=SMALL_OFFSETS):
     """{point: mean delivered charge per second of phase error over the offsets of side in span}."""
     result = {}
-    for point in POINTS:
+    for point in gain_points(pump_fit):
         gains = pump_fit["charge_gain_a"][point]
         values = [gains[offset] for offset in side_offsets(gains, side, span)]
         if not all(np.isfinite(values)) or min(values) <= 0:
@@ -768,7 +791,7 @@ def long_pulse_gain(pump_fit, side):
     wide = delivered_gain(pump_fit, side, (ACQUISITION_OFFSET, ACQUISITION_OFFSET))
     knee = SMALL_OFFSETS[1]
     result = {}
-    for point in POINTS:
+    for point in small:
         gain = (wide[point] * ACQUISITION_OFFSET - small[point] * knee) / (ACQUISITION_OFFSET - knee)
         if gain <= 0:
             raise ValueError(f"{side} side at {point} delivers no charge beyond {knee * 1e12:.0f} ps")
@@ -792,7 +815,7 @@ def gain_cover(pump_fit):
         for size in (50e-12, ACQUISITION_OFFSET):
             measured = delivered_gain(pump_fit, side, (size, size))
             worst = max(worst, *(abs(modelled_gain(small[point], long[point], size) / measured[point] - 1)
-                                 for point in POINTS))
+                                 for point in measured))
     return worst
 
 

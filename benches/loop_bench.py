@@ -99,7 +99,7 @@ def analyse(time_axis, waves, vdd):
 def model_runs(settling, vdd, offsets):
     """The model's own settling from the same step: the behavioural ngspice loop with the blocks
     fitted at this corner, and the sampled loop of loop.py. Returns their trajectories and fits."""
-    pump_fit = pump.loop_fits(vdd, duties=(pump.NOMINAL_DUTY,))
+    pump_fit = pump.loop_fits(vdd, duties=(pump.NOMINAL_DUTY,), vtune=settling.vstart)
     network = fits.filter_network(BENCH, vdd)
     c_hold = fits.hold_capacitance(BENCH, vdd)
     vstart = settling.vstart

@@ -390,7 +390,7 @@ def loop_parameters(vdd, code, vtune, kvco, delay):
     """(loop.LoopParameters at the lock point, figures) from the model's own pump fit at the
     nominal duty (pump.loop_fits: delivered charge gain, PFD overlap and sampling pulse at the
     balance offset), the filter, the hold and the varactor load at this corner."""
-    pump_fit = pump.loop_fits(vdd, duties=(pump.NOMINAL_DUTY,))
+    pump_fit = pump.loop_fits(vdd, duties=(pump.NOMINAL_DUTY,), vtune=vtune)
     r1, c1, c2, _ = fits.filter_network(BENCH, vdd)
     c_hold = fits.hold_capacitance(BENCH, vdd)
     filter_load = fits.filter_node_load(BENCH, vdd, vtune)

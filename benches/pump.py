@@ -622,21 +622,21 @@ def static_errors(vdd, loads, points=POINTS):
     return errors, settings
 
 
-def gain_runs(vdd, loads, offsets=GAIN_OFFSETS, step=GAIN_TIME_STEP, celsius=None, name="gain"):
-    """{point: {offset: delivered charge per second of phase error (A)}} from one gain run a point,
-    at the corner's temperature or at celsius. The runs are named name_point."""
+def gain_runs(vdd, loads, offsets=GAIN_OFFSETS, step=GAIN_TIME_STEP, celsius=None, name="gain", points=POINTS):
+    """{point: {offset: delivered charge per second of phase error (A)}} from one gain run at
+    each of points, at the corner's temperature or at celsius. The runs are named name_point."""
     folder = simrun.workdir(BENCH)
     sequence = gain_sequence(offsets)
     # a .temp after the corner header replaces its temperature
     temperature = "" if celsius is None else f".temp {celsius:g}\n"
     jobs = []
-    for point in POINTS:
+    for point in points:
         deck = transient_deck(vdd, point, sequence, f"{name}_{point}.txt", varactor_load=loads[point],
                               currents=SWITCH_CURRENTS, step=step)
         jobs.append((f"{name}_{point}", temperature + deck, ()))
     simrun.run_many(BENCH, jobs)
     gains = {}
-    for point in POINTS:
+    for point in points:
         run = read_run(folder / f"{name}_{point}.txt", vdd, SWITCH_CURRENTS)
         # the run ends just after one more ref edge, which starts no counted cycle
         ref_edges = measure.edges(run["ref_edges"], "ref edges")
@@ -834,9 +834,10 @@ def hold_shares(vdd, loads, duty=NOMINAL_DUTY, step=HOLD_STEP, levels=None):
         return {name: future.result() for name, future in futures.items()}
 
 
-def loop_fits(vdd, duties=DUTIES):
+def loop_fits(vdd, duties=DUTIES, vtune=None):
     """Pump, PFD and sampling figures for the loop model, in SI units, with the sampling pulse
-    at each of duties (which must hold the nominal duty).
+    at each of duties (which must hold the nominal duty). A bench that reads the fit at one
+    tuning voltage alone passes it as vtune.
 
     up_a, dn_a: pump currents at VL, vmid and VH. overlap_s: the shorter of the up and dn
     pulses at the balance offset at vmid (50% duty). balance_offset_s: that offset, fb minus ref
@@ -845,15 +846,21 @@ def loop_fits(vdd, duties=DUTIES):
     between the filter and the hold node that one sampling pulse removes, at the five levels of
     fits.HOLD_LEVELS (50% duty). charge_gain_a: the delivered charge per second of phase error
     at VL, vmid and VH, by signed offset of FIT_GAIN_OFFSETS (positive when fb lags), every
-    value positive.
+    value positive. With vtune, hold_share and charge_gain_a hold only the two levels of their
+    set around it (fits.neighbours), which fits.at_vtune reads exactly as the whole set.
     """
     if NOMINAL_DUTY not in duties:
         raise ValueError(f"duties {duties} leave out the nominal {NOMINAL_DUTY}")
     import fits
     currents = pump_currents(vdd)
-    levels = varactor_load(vdd, fits.hold_levels(vdd))
-    loads = {point: levels[point] for point in POINTS}
-    shares = hold_shares(vdd, levels)
+    levels = fits.hold_levels(vdd)
+    varactors = varactor_load(vdd, levels)
+    loads = {point: varactors[point] for point in POINTS}
+    points = POINTS
+    if vtune is not None:
+        levels = {name: levels[name] for name in fits.neighbours(tuple(fits.HOLD_LEVELS), vdd, vtune)}
+        points = fits.neighbours(fits.WINDOW_POINTS, vdd, vtune)
+    shares = hold_shares(vdd, varactors, levels=levels)
     errors, settings = static_errors(vdd, loads, points=("vmid",))
     _, timing = duty_runs(vdd, settings, loads, plan={duty: ("vmid",) for duty in duties}, cycles=FIT_CYCLES)
     return {
@@ -864,7 +871,7 @@ def loop_fits(vdd, duties=DUTIES):
         "sample_open_s": {duty: timing[duty]["opening"] for duty in duties},
         "sample_width_s": {duty: timing[duty]["width"] for duty in duties},
         "hold_share": {name: figures["hold_share"] for name, figures in shares.items()},
-        "charge_gain_a": gain_runs(vdd, loads, FIT_GAIN_OFFSETS, FIT_GAIN_TIME_STEP),
+        "charge_gain_a": gain_runs(vdd, loads, FIT_GAIN_OFFSETS, FIT_GAIN_TIME_STEP, points=points),
     }
 
 

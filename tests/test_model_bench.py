@@ -170,6 +170,41 @@ def test_at_vtune_refuses_missing_or_bad_figures():
         fits.at_vtune({name: 0.9 for name in ("vl", "vl_vmid", "vmid", "vh")}, VDD, 0.6)
 
 
+def test_neighbours_are_the_two_levels_around_vtune_or_the_nearest_ends():
+    levels = tuple(fits.HOLD_LEVELS)
+    assert fits.neighbours(levels, VDD, 0.65) == ("vmid", "vmid_vh")
+    assert fits.neighbours(levels, VDD, 0.6) == ("vl_vmid", "vmid")
+    assert fits.neighbours(levels, VDD, 0.3) == ("vl", "vl_vmid")
+    assert fits.neighbours(levels, VDD, 0.95) == ("vmid_vh", "vh")
+    assert fits.neighbours(fits.WINDOW_POINTS, VDD, 0.45) == ("vl", "vmid")
+    assert fits.neighbours(fits.WINDOW_POINTS, VDD, 0.7) == ("vmid", "vh")
+
+
+@pytest.mark.parametrize("vtune", [0.3, 0.4, 0.45, 0.5, 0.6, 0.63, 0.7, 0.8, 0.9])
+def test_figures_at_the_neighbours_alone_read_exactly_as_the_whole_set(vtune):
+    shares = PUMP_FIT["hold_share"]
+    pair = {name: shares[name] for name in fits.neighbours(tuple(fits.HOLD_LEVELS), VDD, vtune)}
+    assert fits.at_vtune(pair, VDD, vtune) == fits.at_vtune(shares, VDD, vtune)
+    gains = {"charge_gain_a": {point: PUMP_FIT["charge_gain_a"][point]
+                               for point in fits.neighbours(fits.WINDOW_POINTS, VDD, vtune)}}
+    for side in ("up", "dn"):
+        assert (fits.at_vtune(fits.delivered_gain(gains, side), VDD, vtune)
+                == fits.at_vtune(fits.delivered_gain(PUMP_FIT, side), VDD, vtune))
+        assert (fits.at_vtune(fits.long_pulse_gain(gains, side), VDD, vtune)
+                == fits.at_vtune(fits.long_pulse_gain(PUMP_FIT, side), VDD, vtune))
+
+
+def test_figures_at_two_levels_away_from_vtune_are_refused():
+    with pytest.raises(ValueError, match="vh"):
+        fits.at_vtune({"vl": 1.0, "vmid": 2.0}, VDD, 0.7)
+    with pytest.raises(ValueError, match="vl_vmid"):
+        fits.at_vtune({"vmid": 0.84, "vmid_vh": 0.9}, VDD, 0.45)
+    with pytest.raises(ValueError, match="gain runs"):
+        fits.delivered_gain({"charge_gain_a": {"vmid": PUMP_FIT["charge_gain_a"]["vmid"]}}, "up")
+    with pytest.raises(ValueError, match="gain runs"):
+        fits.delivered_gain({"charge_gain_a": {"vmid": {}, "middle": {}}}, "up")
+
+
 def test_behavioural_parameters_carry_the_fits():
     network = (6.8e3, 40e-12, 1.5e-12, 1e-9)
     parameters = fits.behavioural_parameters(PUMP_FIT, network, 0.58e-12, VDD, 0.8, 0.0, 100e-15)

@@ -618,8 +618,8 @@ def stub_runs(monkeypatch, dn_vh=290e-6, spur_d60=-70.0, preset=None):
     gains[-1e-9] = 0.8 * 290e-6
     gains[1e-9] = 0.7 * 300e-6
     gains[-25e-12] = 0.96 * 290e-6
-    monkeypatch.setattr(pump, "gain_runs", lambda vdd, loads, offsets=pump.GAIN_OFFSETS, step=None:
-                        {point: {offset: gains[offset] for offset in offsets} for point in pump.POINTS})
+    monkeypatch.setattr(pump, "gain_runs", lambda vdd, loads, offsets=pump.GAIN_OFFSETS, step=None, points=pump.POINTS:
+                        {point: {offset: gains[offset] for offset in offsets} for point in points})
 
 
 def test_main_prints_every_figure(monkeypatch, capsys):
@@ -716,3 +716,19 @@ def test_loop_fits_returns_si_units_without_the_oscillator(monkeypatch):
     assert fits["hold_share"]["vmid_vh"] == pytest.approx(0.9)
     assert fits["charge_gain_a"]["vh"][-1e-9] == pytest.approx(232e-6)
     assert set(fits["charge_gain_a"]["vl"]) == set(pump.FIT_GAIN_OFFSETS)
+
+
+def test_loop_fits_at_one_vtune_run_the_share_and_gain_at_its_neighbours_alone(monkeypatch):
+    stub_runs(monkeypatch)
+    run = {}
+
+    def shares(vdd, loads, levels=None, **options):
+        run["levels"] = dict(levels)
+        return {name: {"hold_share": 0.9} for name in levels}
+
+    monkeypatch.setattr(pump, "hold_shares", shares)
+    fits = pump.loop_fits(VDD, duties=(0.5,), vtune=0.65)
+    assert run["levels"] == pytest.approx({"vmid": 0.6, "vmid_vh": 0.7})
+    assert set(fits["hold_share"]) == {"vmid", "vmid_vh"}
+    assert set(fits["charge_gain_a"]) == {"vmid", "vh"}
+    assert set(fits["up_a"]) == set(pump.POINTS)
