@@ -732,3 +732,12 @@ def test_loop_fits_at_one_vtune_run_the_share_and_gain_at_its_neighbours_alone(m
     assert set(fits["hold_share"]) == {"vmid", "vmid_vh"}
     assert set(fits["charge_gain_a"]) == {"vmid", "vh"}
     assert set(fits["up_a"]) == set(pump.POINTS)
+
+
+def test_transient_decks_save_only_the_columns_they_write():
+    deck = pump.transient_deck(VDD, "vmid", [0.0, 50e-12], "run.txt", currents=pump.SWITCH_CURRENTS)
+    save = next(line for line in deck.splitlines() if line.startswith("save "))
+    assert save.split()[1:] == pump.COLUMNS + pump.SWITCH_CURRENTS
+    assert "save all" not in deck
+    preset = pump.preset_deck(VDD, 0.0, 1e-7, "preset.txt")
+    assert f"save {' '.join(pump.PRESET_COLUMNS)}" in preset
