@@ -262,8 +262,8 @@ VECTOR = re.compile(r"@[\w.#]+\[\w+\]|\b[vi]\([^()]+\)", re.I)
 
 def save_line(*expressions):
     """A save command for the vectors that the expressions read. ngspice otherwise keeps every
-    node and branch at each time point, which costs a tenth of a transistor transient's CPU
-    time and moves no result."""
+    node and branch at each time point, which took a sixth of the cycles run's CPU time and
+    moves no result."""
     names = []
     for expression in expressions:
         found = VECTOR.findall(expression)
