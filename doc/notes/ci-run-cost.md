@@ -42,13 +42,14 @@ Each figure is the bench's own cpu_minutes. The runs were made with `signoff sim
 | noise (slow only) | 5.36 | 4.88 | 5.36 | 4.88 |
 | logic (typical only) | 5.20 | 4.58 | 5.20 | 4.58 |
 | drift (typical only) | 9.98 | 9.16 | 9.98 | 9.16 |
-| sum | | | 102.9 | 98.3 |
+| core (signoff/vco_core.toml) | 0.23 / 0.24 / 0.25 | 0.19 / 0.19 / 0.21 | 0.72 | 0.59 |
+| sum | | | 103.6 | 98.9 |
 
-The benches that leave out runs (loop, logic, drift, noise) fell by 8 to 12%, and cycles by 8%. The model and pump benches moved by less than the spread between runs. Scaled to the ledger of the clean-clone run of d6b6235, with each fault's copy taken as its bench, the CI would take about 6 CPU minutes less, or 4%, which falls well short of the 15% that the budget asks for.
+The benches that leave out runs (loop, logic, drift, noise) fell by 8 to 12%, cycles by 8% and the core bench, whose extracted core has the most nodes, by 18%. The model and pump benches moved by less than the spread between runs. Scaled to the ledger of the clean-clone run of d6b6235, with each fault's copy taken as its bench, the CI would take about 6 CPU minutes less, or 4%, which falls well short of the 15% that the budget asks for.
 
 ## Figures
 
-No printed figure moved. Every `name = value` line of every run in the table above, 5,550 lines in all with each mismatch sample's, is the same to its last printed digit before and after.
+No printed figure moved. Every `name = value` line of every run in the table above, 5,613 lines in all with each mismatch sample's, is the same to its last printed digit before and after.
 
 ## Where the time remains
 
