@@ -560,6 +560,20 @@ come with the timing bench and are not listed yet.
      - benches/bias_check.py prints the loop error and the headroom at
        1.14, 1.2 and 1.26 V and at both temperature ends: within 7.6 mV at
        every corner and crossing of the passives, 0.9 mV at typical
+   * - L5
+     - CI took 205.5 and 218.1 CPU minutes where vco_tran_c10 took about
+       14 CPU s, and 230.2 on a loaded machine, against 200, with the timing
+       and quadrature benches still to come.
+     - moderate
+     - Transistor decks save only the vectors they write or measure; the
+       loop, logic, drift and noise benches run the pump fit at the two
+       levels around the one tuning voltage they read
+       (doc/notes/ci-run-cost.md). No printed figure moved.
+     - README ledger of the clean-clone run of d56fac2: 122.8 CPU minutes
+       against 135.5 for 4dae879 at about the same speed, about 180 scaled to
+       the earlier runs' machine; open against the plan's 170 (ci_cpu_budget
+       in signoff/pending); tests of the save lines and the two-level fit in
+       tests/test_measure.py, tests/test_pump.py and tests/test_model_bench.py
 
 Planted faults
 --------------

@@ -25,7 +25,7 @@ sarfwd is the forwarded-clock PLL of a die-to-die link in IHP SG13G2. It makes t
 
 ## Results
 
-Figures from one run of .ci/run on a clean clone of main at commit d6b6235 (`signoff run` on signoff/vco_core.toml and on signoff/sarfwd.toml, no decks shared between benches), which also gives the CPU ledger below. The oscillator core is its extraction from the layout, capacitance only, and every other block is its schematic with estimated wire loads. The vco, pump and cycles benches are transistor runs. The model bench fits the loop model at each corner from short transistor runs and judges bandwidth and phase margin with the sampled loop of model/loop.py, whose pump gain is the charge the pump delivers per unit of phase error. The loop bench is the settling run with the oscillator and dividers behavioural (fitted at the corner), followed by the model's own runs of the same step. The model bench also runs a cold start with its own fits and the logic through d_cosim and Verilator, the logic and drift benches run the model fitted at typical with the logic, and the reset bench runs the logic in Icarus. The noise bench estimates random jitter at slow from impulse sensitivities and .noise through the sampled loop, and the flow bench places and routes the logic through OpenROAD-flow-scripts and times it at the slow and fast corners. The limits are the specification's.
+Figures from one run of .ci/run on a clean clone of main at commit d56fac2 (`signoff run` on signoff/vco_core.toml and on signoff/sarfwd.toml, no decks shared between benches), which also gives the CPU ledger below. The oscillator core is its extraction from the layout, capacitance only, and every other block is its schematic with estimated wire loads. The vco, pump and cycles benches are transistor runs. The model bench fits the loop model at each corner from short transistor runs and judges bandwidth and phase margin with the sampled loop of model/loop.py, whose pump gain is the charge the pump delivers per unit of phase error. The loop bench is the settling run with the oscillator and dividers behavioural (fitted at the corner), followed by the model's own runs of the same step. The model bench also runs a cold start with its own fits and the logic through d_cosim and Verilator, the logic and drift benches run the model fitted at typical with the logic, and the reset bench runs the logic in Icarus. The noise bench estimates random jitter at slow from impulse sensitivities and .noise through the sampled loop, and the flow bench places and routes the logic through OpenROAD-flow-scripts and times it at the slow and fast corners. The limits are the specification's.
 
 The drawn core alone (signoff/vco_core.toml, SIGNOFF PASS):
 
@@ -34,8 +34,8 @@ The drawn core alone (signoff/vco_core.toml, SIGNOFF PASS):
 | drc | errors in the kit's KLayout deck (density rules are not run on this cell, antenna rules are not run) | 0 | 0 | | |
 | lvs | Magic and Netgen against spice/vco_core.spice | match | 69 devices and 15 ports match | | |
 | klvs (own check, `make klvs`) | the kit's KLayout LVS: MOS fingers at rfmode=1 / rfmode=0, against the schematic | equal | 12 / 172, equal | | |
-| core_range | least of 1 - f_low/5.85 GHz and f_high/6.15 GHz - 1 (%) | at least 0 | 5.51 | 3.50 | 3.61 |
-| core_range_margin (stretch) | the same | at least 3 | 5.51 | 3.50 | 3.61 |
+| core_range | least of 1 - f_low/5.85 GHz and f_high/6.15 GHz - 1 (%) | at least 0 | 5.50 | 3.49 | 3.61 |
+| core_range_margin (stretch) | the same | at least 3 | 5.50 | 3.49 | 3.61 |
 | fault | bank vias stopped at Metal4 (tests/faults/vco_core_bank_via.patch) | caught | caught by lvs | | |
 
 The cell is 120 by 113 µm (13,574 µm² from the LVS check). Each tank node carries 49.7 fF (tp) and 50.1 fF (tn) of extracted wiring capacitance, of which 4.3 fF lies between tp and tn, and the route outside the cell adds an estimated 12 fF a side (spice/tank_route.spice).
@@ -44,27 +44,27 @@ The whole PLL (signoff/sarfwd.toml, SIGNOFF OPEN: every row met but the two samp
 
 | Row | Figure | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|---|
-| range_low | lowest frequency in the window (GHz) | at most 5.85 | 5.466 | 5.296 | 5.636 | vco |
+| range_low | lowest frequency in the window (GHz) | at most 5.85 | 5.467 | 5.297 | 5.637 | vco |
 | range_high | highest frequency in the window (GHz) | at least 6.15 | 6.490 | 6.367 | 6.595 | vco |
-| band_overlap | least overlap of adjacent bands (% of step) | at least 30 | 81.6 | 50.7 | 122.7 | vco |
+| band_overlap | least overlap of adjacent bands (% of step) | at least 30 | 80.9 | 48.8 | 125.5 | vco |
 | output_swing | least differential swing at the buffer (mV) | at least 300 | 533 | 407 | 638 | vco |
-| device_stress (stretch) | largest thin-oxide voltage, window and pump limits (V) | at most 1.32 | 1.266 | 1.235 | 1.297 | vco |
-| loop_bandwidth | closed-loop bandwidth, every covering band, Kvco extreme and duty (MHz) | 3.0 to 5.5 | 3.45 to 4.81 | 3.84 to 4.71 | 3.27 to 4.86 | model |
-| loop_bandwidth_cold, loop_bandwidth_hot | the same at -40 °C at typical and slow, and at 125 °C at typical and fast (MHz) | 3.0 to 5.5 | 3.22 to 4.74 (-40 °C), 3.44 to 4.79 (125 °C) | 3.25 to 4.53 (-40 °C) | 3.24 to 4.43 (125 °C) | model |
-| phase_margin | least phase margin over the same cases (deg) | at least 50 | 55.0 | 53.8 | 55.4 | model |
-| phase_margin_cold, phase_margin_hot | the same at those temperature ends (deg) | at least 50 | 55.4 (-40 °C), 54.8 (125 °C) | 54.2 (-40 °C) | 55.7 (125 °C) | model |
-| lock_time, lock_time_corners (stretch) | CONTROL write with enable to the lock flag, band search included (µs) | at most 10 | 6.33 | 6.14 | 6.21 | model |
+| device_stress (stretch) | largest thin-oxide voltage, in the window, at the pump's floor and at its upper limit (V) | at most 1.32 | 1.238 | 1.176 | 1.297 | vco |
+| loop_bandwidth | closed-loop bandwidth, every covering band, Kvco extreme and duty (MHz) | 3.0 to 5.5 | 3.48 to 4.80 | 3.86 to 4.62 | 3.28 to 4.84 | model |
+| loop_bandwidth_cold, loop_bandwidth_hot | the same at -40 °C at typical and slow, and at 125 °C at typical and fast (MHz) | 3.0 to 5.5 | 3.27 to 4.76 (-40 °C), 3.47 to 4.75 (125 °C) | 3.35 to 4.46 (-40 °C) | 3.30 to 4.42 (125 °C) | model |
+| phase_margin | least phase margin over the same cases (deg) | at least 50 | 54.8 | 53.8 | 55.3 | model |
+| phase_margin_cold, phase_margin_hot | the same at those temperature ends (deg) | at least 50 | 55.1 (-40 °C), 54.6 (125 °C) | 54.1 (-40 °C) | 55.4 (125 °C) | model |
+| lock_time, lock_time_corners (stretch) | CONTROL write with enable to the lock flag, band search included (µs) | at most 10 | 6.33 | 6.14 | 6.20 | model |
 | drift_slips, drift_searches, drift_lock_drops | cycle slips, searches started and falls of lock over the 200 µs ramp from 125 to -40 °C | 0 | 0, 0, 0 | | | drift |
 | drift_band_steps (stretch) | bank steps over that ramp | at least 1 | 1 | | | drift |
-| reference_spur | spur from the tone on vtune, worst of 40, 50 and 60% duty (dBc) | at most -42 | -64.8 | -64.2 | -65.8 | pump |
-| static_phase_error | worst of VL, vmid, VH (ps) | at most 150 | 21.6 | 31.0 | 28.6 | pump |
-| static_phase_error_mismatch | 20 fixed-seed samples at typical (ps) | at most 150 | 8.0 to 40.4 | | | pump |
-| lock_typical, lock_corners | residual offset, last 20 cycles (ps) | at most 150 | 19.9 | 9.8 | 31.2 | loop |
-| lock_typical_ripple, lock_corners_ripple | peak-to-peak, last 20 cycles (ps) | at most 10 | 0.94 | 0.99 | 0.65 | loop |
-| model_agreement | largest difference of each model's and the settling run's phase error, share of the step, behavioural / sampled (%) | at most 20 | 3.9 / 7.1 | 9.3 / 13.2 | 1.3 / 12.0 | loop |
-| loop_bandwidth_settling (stretch) | loop.py's bandwidth with one loop-gain factor fitted to the settling run (MHz) | 3.0 to 5.5 | 4.32 | 3.92 | 4.35 | loop |
+| reference_spur | spur from the tone on vtune, worst of 40, 50 and 60% duty (dBc) | at most -42 | -64.6 | -64.1 | -66.1 | pump |
+| static_phase_error | worst of VL, vmid, VH (ps) | at most 150 | 22.3 | 31.2 | 28.5 | pump |
+| static_phase_error_mismatch | 20 fixed-seed samples at typical (ps) | at most 150 | 8.9 to 34.8 | | | pump |
+| lock_typical, lock_corners | residual offset, last 20 cycles (ps) | at most 150 | 20.4 | 10.2 | 31.3 | loop |
+| lock_typical_ripple, lock_corners_ripple | peak-to-peak, last 20 cycles (ps) | at most 10 | 1.09 | 0.84 | 0.67 | loop |
+| model_agreement | largest difference of each model's and the settling run's phase error, share of the step, behavioural / sampled (%) | at most 20 | 3.6 / 7.5 | 10.0 / 13.1 | 1.3 / 12.0 | loop |
+| loop_bandwidth_settling (stretch) | loop.py's bandwidth with one loop-gain factor fitted to the settling run (MHz) | 3.0 to 5.5 | 4.30 | 3.88 | 4.34 | loop |
 | lock_typical_count, lock_corners_count | cycles per fb period, difference from 24 | 0 | 0 | 0 | 0 | cycles |
-| lock_typical_correction, lock_corners_correction | C1 move against the starting error (mV) | at least 1 | 3.30 | 1.66 | 4.68 | cycles |
+| lock_typical_correction, lock_corners_correction | C1 move against the starting error (mV) | at least 1 | 3.31 | 1.65 | 4.67 | cycles |
 | power, power_corners (stretch) | supply power in lock, analog top (mW) | at most 30 | 12.3 | 9.8 | 15.5 | cycles |
 | logic_bench | failed checks of the logic bench | 0 | 0 | | | logic |
 | logic_cases | cases run | at least 5 | 11 | | | logic |
@@ -72,7 +72,7 @@ The whole PLL (signoff/sarfwd.toml, SIGNOFF OPEN: every row met but the two samp
 | logic_setup_slack | worst setup slack of the slow and the fast corner, routed, 5% derate, 300 MHz (ns) | at least 0 | 0.124 | | | flow |
 | logic_hold_slack | worst hold slack of the slow and the fast corner, routed, 5% derate (ns) | at least 0 | 0.125 | | | flow |
 | logic_route | detailed-route violations | 0 | 0 | | | flow |
-| jitter, jitter_stretch (stretch) | rms jitter from 100 kHz to 100 MHz, reference noise excluded, estimated from .noise and impulse sensitivities (ps) | at most 1.5 (stretch 1.2) | | 0.3799 | | noise |
+| jitter, jitter_stretch (stretch) | rms jitter from 100 kHz to 100 MHz, reference noise excluded, estimated from .noise and impulse sensitivities (ps) | at most 1.5 (stretch 1.2) | | 0.3781 | | noise |
 
 The temperature-end rows run the model bench at the other end of the temperature range from each corner's own: typical at -40 and 125 °C, slow at -40 °C and fast at 125 °C. The sampling rows (sample_after_pump and sample_before_edge) are not built yet and stand in signoff/pending. Every drift row binds at typical, where the specification defines the ramp, so the drift bench runs there alone. The jitter rows bind at slow, so the noise bench runs there alone, and the flow bench times its own slow and fast corners in one run.
 
@@ -80,26 +80,26 @@ Other figures of the same run:
 
 | Figure | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|
-| Worst miss of the bank fit inside the window (MHz) | 1.62 | 1.59 | 1.34 | model |
-| Search end code, and vtune at the lock flag, on a cold start | 13, 0.620 V | 9, 0.653 V | 18, 0.648 V | model |
+| Worst miss of the bank fit inside the window (MHz) | 1.59 | 1.56 | 1.33 | model |
+| Search end code, and vtune at the lock flag, on a cold start | 13, 0.619 V | 8, 0.378 V | 18, 0.642 V | model |
 | Untrimmed pump DC current up / down at vmid (µA) | 355 / 354 | 332 / 344 | 384 / 369 | model |
-| Delivered gain up / down at vmid, 50 and 200 ps (µA) | 352 / 338 | 328 / 320 | 374 / 359 | model |
-| Delivered charge over DC current, 25 to 200 ps, VL, vmid and VH | 0.922 to 1.021 | 0.863 to 1.007 | 0.934 to 1.020 | pump |
-| The same at 1 ns | 0.900 to 0.974 | 0.785 to 0.948 | 0.921 to 0.976 | pump |
-| Loop-gain factor of the settling run against the sampled model | 0.978 | 0.900 | 0.981 | loop |
+| Delivered gain up / down at vmid, 50 and 200 ps (µA) | 358 / 335 | 330 / 320 | 375 / 357 | model |
+| Delivered charge over DC current, 25 to 200 ps, VL, vmid and VH | 0.920 to 1.027 | 0.866 to 1.011 | 0.932 to 1.026 | pump |
+| The same at 1 ns | 0.917 to 0.975 | 0.870 to 0.950 | 0.920 to 0.977 | pump |
+| Loop-gain factor of the settling run against the sampled model | 0.975 | 0.904 | 0.982 | loop |
 | PFD overlap of up and dn in lock (ns) | 0.48 | 0.66 | 0.34 | model |
 | Phase window threshold, fb late / early (ns) | 0.63 / 0.63 | 0.79 / 0.81 | 0.48 / 0.49 | model |
 | Filter fit R1 / C1 / C2 / C_hold (kΩ, pF) | 8.48 / 40.1 / 1.12 / 0.91 | 9.52 / 44.1 / 1.23 / 0.95 | 7.57 / 36.1 / 1.01 / 0.88 | model |
 | Divider chain delay at the lock code's amplitude (ps) | 549 | 734 | 438 | model |
-| Settling from 300 ps to within 20 ps of the static error (ns) | 384 | 348 | 408 | loop |
-| Idle pump power at vmid (mW) | 1.05 | 0.93 | 1.19 | pump |
-| Share of a step between filter and hold that one sampling pulse removes, five levels from VL to VH | 0.987 to 1.010 | 0.988 to 1.008 | 0.991 to 1.008 | model |
-| Jitter from the oscillator's own noise / from the in-band sources (ps rms, estimate) | | 0.133 / 0.356 | | noise |
+| Settling from 300 ps to within 20 ps of the static error (ns) | 384 | 344 | 408 | loop |
+| Idle pump power at vmid (mW) | 1.05 | 0.94 | 1.19 | pump |
+| Share of a step between filter and hold that one sampling pulse removes, five levels from VL to VH | 0.987 to 1.011 | 0.988 to 1.009 | 0.991 to 1.009 | model |
+| Jitter from the oscillator's own noise / from the in-band sources (ps rms, estimate) | | 0.134 / 0.354 | | noise |
 | Free-running phase noise at 1 MHz, all sources / Leeson with the loaded Q of 7.68 (dBc/Hz, estimate) | | -107.8 / -113.7 | | noise |
-| Bandwidth and phase margin at the noise bench's lock point (MHz, deg) | | 4.33, 55.0 | | noise |
+| Bandwidth and phase margin at the noise bench's lock point (MHz, deg) | | 4.27, 54.9 | | noise |
 | Routed logic: standard cells, cell area (µm²), power at the fast corner and 300 MHz (mW) | 930, 15,548, 6.15 | | | flow |
 
-The estimated jitter at slow rose from 0.3697 ps in the run of 8a1b615 to 0.3799 ps, the oscillator's part from 0.116 to 0.133 ps and the free-running phase noise at 1 MHz from -110.1 to -107.8 dBc/Hz. Between the two runs the gate-bias generators, their holds and the hold switch changed, and which of them moved the oscillator's noise was not traced.
+The estimated jitter at slow is 0.3781 ps, against 0.3799 ps in the run of d6b6235 and 0.3697 ps in that of 8a1b615. Between 8a1b615 and d6b6235 the gate-bias generators, their holds and the hold switch changed, the oscillator's part rose from 0.116 to 0.133 ps and the free-running phase noise at 1 MHz from -110.1 to -107.8 dBc/Hz, and which of them moved the oscillator's noise was not traced.
 
 The pump's delivered charge misses the 0.95 to 1.05 that the design review asked for, after six recorded attempts (doc/notes/pump-delivered-charge.md, signoff/pending). The model takes the delivered charge in every case, so its bandwidth is that of the pump as it is.
 
@@ -107,13 +107,13 @@ The logic bench runs eleven cases at typical: reset with fb stopped and a clean 
 
 The plots in doc/plots/ come from the same run: the tuning curves at the three corners (tuning_corners.png), the settling run at typical beside the model's runs (lock_typical.png), bandwidth and phase margin against Kvco over the bands at the three corners (loop_bandwidth.png), the cold start at typical with its band search (start_typical.png), the phase noise by source at slow (phase_noise_slow.png, an estimate from impulse sensitivities and .noise) and the routed logic (logic_layout.png). vco_core_layout.png is drawn from the core's layout, which this release leaves as it was, and pump_delivered_charge.png from the pump's gain deck before the pump's new reference (doc/notes/pump-delivered-charge.md).
 
-At the crossings of the specification's ranges (`make crossings`, outside CI, on the extracted core, design of commit 98661aa) every crossing runs to its end, and the model bench's bandwidth is 3.25 to 4.53 MHz at ss, 1.14 V and -40 °C, 3.04 to 4.53 MHz at ff, 1.14 V and 125 °C, 3.03 to 4.13 MHz with ss devices and bcs passives, 3.57 to 5.48 MHz with ff devices and wcs passives, and 3.30 to 4.77 and 3.53 to 4.84 MHz at typical with rppd and rhigh at opposite ends of their spread, all inside 3.0 to 5.5 MHz with a phase margin of at least 51.9° (doc/crossings.md). The room is about 1% at both ends, at ss with bcs passives and at ff with wcs passives, so those two crossings set R1 (doc/notes/loop-c2-hold-load.md). device_stress reaches 1.341 V at ss, 1.26 V and -40 °C, outside the signed-off points, Kvco still follows rppd by +0.44 at vmid and +0.77 at VH per unit of d ln R, and the sweep's 0.05 V segments beyond the window read Kvco 4 to 8% off the settled curve through the core's own transients (doc/notes/vco-gate-bias-settling.md). These stand in signoff/pending.
+At the crossings of the specification's ranges (`make crossings`, outside CI, on the extracted core, design of commit d8220f0) every crossing runs to its end, and the model bench's bandwidth is 3.35 to 4.46 MHz at ss, 1.14 V and -40 °C, 3.10 to 4.50 MHz at ff, 1.14 V and 125 °C, 3.06 to 3.98 MHz with ss devices and bcs passives, 3.57 to 5.46 MHz with ff devices and wcs passives, and 3.33 to 4.75 and 3.54 to 4.83 MHz at typical with rppd and rhigh at opposite ends of their spread, all inside 3.0 to 5.5 MHz with a phase margin of at least 51.7° (doc/crossings.md). The room is 2% and 0.8% at the two ends, at ss with bcs passives and at ff with wcs passives, so those two crossings set R1 (doc/notes/loop-c2-hold-load.md). device_stress is at most 1.305 V at every crossing, 1.300 to 1.305 V at ss and 1.26 V with either passive corner at both temperature ends, where the top slice's oxide reached 1.41 V before the pump had its output floor (doc/notes/vco-gate-stress-high-supply.md). Kvco still follows rppd by +0.44 at vmid and +0.77 at VH per unit of d ln R, and the sweep's 0.05 V segments beyond the window read Kvco 4 to 8% off the settled curve through the core's own transients (doc/notes/vco-gate-bias-settling.md). These two stand in signoff/pending.
 
 Random jitter is an estimate, not a measurement: ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench (benches/noise.py, `make noise`) runs at the slow corner, where the jitter row binds, with its own fits of the pump's delivered charge gain, the filter and hold, and Kvco at the lock code. It takes the oscillator's impulse sensitivity from one transient of 24 small charge kicks at 200 steps a cycle, and the device noise from .noise at 24 bias points of the cycle (`.options sparse`). It adds the pump's .noise with up and dn on for the PFD overlap, R1, the hold capacitor's kT/C by hand, and the edge noise of 23 stages of the reference buffer, PFD and dividers, and model/budget.py combines them through the sampled loop of model/loop.py. Its decks are plain ngspice files in benches/decks/ with .param defaults. The method, the check against Leeson's formula and what it leaves out are in doc/notes/noise-bench.md, and the phase noise by source is doc/plots/phase_noise_slow.png.
 
 ## Sign-off
 
-The project needs the sign-off command `signoff` on the PATH. CI runs it on both configurations in signoff/. signoff/vco_core.toml (kind analog) includes the core's locked row (signoff/vco_core.limits.toml) and checks the drawn core alone. signoff/sarfwd.toml (kind models) includes the specification's limits (signoff/sarfwd.limits.toml), simulates the core from its extraction through its `layout` and `extracted` keys, runs every bench at the typical, slow and fast corners (the logic, drift and reset benches once at typical, the noise bench at slow, and the flow bench once), the model bench also at the four temperature ends that the rows' `at` keys name and over 20 fixed-seed mismatch samples where a row asks for them. Each run plants its faults of tests/faults/ in a copy and checks that its row or check catches them, and ends with one verdict line. Only SIGNOFF PASS is signed off. In the run of d6b6235 vco_core ends SIGNOFF PASS and sarfwd SIGNOFF OPEN: every row of the specification is met at every corner and temperature end where it binds, except sample_after_pump and sample_before_edge, whose timing bench is not built yet and which stand in signoff/pending. signoff/pending, which CI prints, also lists the project's own open items: device stress at ss, 1.26 V and -40 °C, the pump's delivered charge against the design review's target, Kvco's dependence on rppd, the 0.05 V beyond each end of the window where the core's own transients move the benches' Kvco, the CPU budget with room for the benches still to come, the varactor cell that signoff's LVS cannot see, and the quadrature output's rows, which are not built yet. All four faults were caught: the layout fault (the bank's via stacks stop at Metal4) failed LVS, the pump fault took loop_bandwidth down to 1.86 to 2.62 MHz over the three corners, the buffer fault took output_swing down to 77.5 mV at slow (104.8 mV at most), and the logic fault failed five checks of the logic bench.
+The project needs the sign-off command `signoff` on the PATH. CI runs it on both configurations in signoff/. signoff/vco_core.toml (kind analog) includes the core's locked row (signoff/vco_core.limits.toml) and checks the drawn core alone. signoff/sarfwd.toml (kind models) includes the specification's limits (signoff/sarfwd.limits.toml), simulates the core from its extraction through its `layout` and `extracted` keys, runs every bench at the typical, slow and fast corners (the logic, drift and reset benches once at typical, the noise bench at slow, and the flow bench once), the model bench also at the four temperature ends that the rows' `at` keys name and over 20 fixed-seed mismatch samples where a row asks for them. Each run plants its faults of tests/faults/ in a copy and checks that its row or check catches them, and ends with one verdict line. Only SIGNOFF PASS is signed off. In the run of d56fac2 vco_core ends SIGNOFF PASS and sarfwd SIGNOFF OPEN: every row of the specification is met at every corner and temperature end where it binds, except sample_after_pump and sample_before_edge, whose timing bench is not built yet and which stand in signoff/pending. signoff/pending, which CI prints, also lists the project's own open items: the pump's delivered charge against the design review's target, Kvco's dependence on rppd, the 0.05 V beyond each end of the window where the core's own transients move the benches' Kvco, the CPU budget with room for the benches still to come, the varactor cell that signoff's LVS cannot see, and the quadrature output's rows, which are not built yet. All four faults were caught: the layout fault (the bank's via stacks stop at Metal4) failed LVS, the pump fault took loop_bandwidth down to 1.87 to 2.62 MHz over the three corners, the buffer fault took output_swing down to 77.5 mV at slow (104.8 mV at most), and the logic fault failed five checks of the logic bench.
 
 ### Release run
 
@@ -121,28 +121,28 @@ No release run was made of this design, because the release bars allow nothing o
 
 ### CPU time
 
-The CPU minutes of each bench are its own figure (cpu_minutes, the user and system time of the bench and its ngspice runs, from the bench's own output). The ledger comes from the clean-clone run of .ci/run on commit d6b6235, with an empty HOME, six sign-off runs at a time and no decks shared between benches. On that machine the vco transient vco_tran_c10 at typical took 10.13 CPU s, so a reader can scale the ledger to another machine by that deck's time.
+The CPU minutes of each bench are its own figure (cpu_minutes, the user and system time of the bench and its ngspice runs, from the bench's own output). The ledger comes from the clean-clone run of .ci/run on commit d56fac2, with an empty HOME, six sign-off runs at a time and no decks shared between benches. In that run the vco transient vco_tran_c10 at typical took 7.30 CPU s.
 
 | Bench or check | What it prints or checks | CPU minutes typical / slow / fast | CPU minutes in all |
 |---|---|---|---|
-| vco_core sign-off | DRC, LVS, extraction, the core bench on the extraction and the bank-via fault | | 1.1 |
-| vco | range, band overlap, buffer swing and device stress over the covering bands | 2.75 / 2.86 / 3.13 | 8.7 |
-| model | the block fits at the corner, the hold's share in its pulse, bw_mhz and pm_deg for every covering band, Kvco extreme and duty, and the cold start with the logic | 4.18 / 4.22 / 4.38 | 12.8 |
-| model at the temperature ends | the same fits and loop cases at typical at -40 and 125 °C, slow at -40 °C and fast at 125 °C, without the cold start | 3.19 / 3.03 / 3.27 / 2.97 | 12.5 |
-| pump | static error, spur at three duties, sampling margins, preset, pump currents and the delivered charge gain | 3.41 / 3.46 / 3.34 | 10.2 |
-| pump samples | the static error on 20 fixed-seed mismatch samples at typical | 0.23 to 0.31 a sample (20) | 5.1 |
-| loop | the settling run, the behavioural and sampled models from the same step, the fitted loop-gain factor | 7.40 / 7.06 / 7.82 | 22.3 |
-| cycles | ten reference cycles on transistors, and div6 from its two illegal states | 3.36 / 3.48 / 3.39 | 10.2 |
-| noise | the slow corner's own fits, the impulse sensitivity, .noise at 24 bias points, the pump's and the edges' noise, and the budget | 5.20 (slow only) | 5.2 |
-| logic | the model's fits at typical and the eleven cases with the logic | 4.32 (typical only) | 4.3 |
-| drift | the model's fits and temperature terms at typical, the pump's gain runs at -40 and 125 °C, and the 200 µs ramp | 9.54 (typical only) | 9.5 |
-| flow | the logic through OpenROAD-flow-scripts and OpenSTA at the slow and fast corners | 3.56 (once) | 3.6 |
+| vco_core sign-off | DRC, LVS, extraction, the core bench on the extraction and the bank-via fault | | 1.0 |
+| vco | the pump's floor, range, band overlap, buffer swing and device stress over the covering bands | 2.35 / 2.33 / 2.74 | 7.4 |
+| model | the block fits at the corner, the hold's share in its pulse, bw_mhz and pm_deg for every covering band, Kvco extreme and duty, and the cold start with the logic | 3.62 / 3.64 / 4.34 | 11.6 |
+| model at the temperature ends | the same fits and loop cases at typical at -40 and 125 °C, slow at -40 °C and fast at 125 °C, without the cold start | 3.12 / 3.03 / 3.39 / 3.20 | 12.7 |
+| pump | static error, spur at three duties, sampling margins, preset, pump currents and the delivered charge gain | 3.54 / 3.67 / 3.69 | 10.9 |
+| pump samples | the static error on 20 fixed-seed mismatch samples at typical | 0.23 to 0.37 a sample (20) | 5.4 |
+| loop | the settling run, the behavioural and sampled models from the same step, the fitted loop-gain factor | 6.53 / 6.15 / 7.20 | 19.9 |
+| cycles | ten reference cycles on transistors, and div6 from its two illegal states | 3.09 / 3.15 / 3.74 | 10.0 |
+| noise | the slow corner's own fits, the impulse sensitivity, .noise at 24 bias points, the pump's and the edges' noise, and the budget | 4.10 (slow only) | 4.1 |
+| logic | the model's fits at typical and the eleven cases with the logic | 3.80 (typical only) | 3.8 |
+| drift | the model's fits and temperature terms at typical, the pump's gain runs at -40 and 125 °C, and the 200 µs ramp | 8.26 (typical only) | 8.3 |
+| flow | the logic through OpenROAD-flow-scripts and OpenSTA at the slow and fast corners | 3.86 (once) | 3.9 |
 | reset | the logic in Icarus | under 0.1 | under 0.1 |
-| fault pump_mirror_ratio | the model bench at three corners on a copy whose pump input diode has twice the fingers | 4.82 / 4.63 / 5.02 | 14.5 |
-| fault obuf_second_tail | the vco bench at three corners on a copy whose buffer's second tail has a tenth of its devices | 2.95 / 2.89 / 3.63 | 9.5 |
-| fault logic_trial_bit | the logic bench on a copy whose search keeps a trial bit only above 256 | 5.77 (typical only) | 5.8 |
+| fault pump_mirror_ratio | the model bench at three corners on a copy whose pump input diode has twice the fingers | 3.57 / 3.59 / 4.27 | 11.4 |
+| fault obuf_second_tail | the vco bench at three corners on a copy whose buffer's second tail has a tenth of its devices | 2.35 / 2.35 / 2.60 | 7.3 |
+| fault logic_trial_bit | the logic bench on a copy whose search keeps a trial bit only above 256 | 3.76 (typical only) | 3.8 |
 
-The sarfwd sign-off took 134.6 CPU minutes and the vco_core sign-off 1.1, the two sign-offs 1711 s of wall time (about 29 minutes), and the whole .ci/run 136.5 CPU minutes with make test, the GDS, the extraction and `make klvs`. That is inside the budget of 200 CPU minutes on this machine, but most of the fall from the previous ledger's 218.1 CPU minutes is the machine's speed: vco_tran_c10 took 10.13 CPU s here against 13.77 there, and the benches fell by 26 to 53%, so the deck scales the ledger only roughly. At 13.77 CPU s the run would take about 186 CPU minutes. The hold's fit in its pulse (benches/decks/hold_share.sp, five levels) adds about half a CPU minute to every run of loop_fits (the model, loop, noise, logic and drift benches and the pump fault's copies). The budget stands open in signoff/pending (ci_cpu_budget), with room to be made for the timing and quadrature benches.
+The sarfwd sign-off took 120.9 CPU minutes and the vco_core sign-off 1.0, the two sign-offs 1570 s of wall time (about 26 minutes), and the whole .ci/run 122.8 CPU minutes with make test, the GDS, the extraction and `make klvs`, inside the budget of 200 CPU minutes on this machine. The transistor decks now save only the vectors they write or measure, and the loop, logic, drift and noise benches run the hold's share and the pump's gain runs only at the two levels around the one tuning voltage they read (doc/notes/ci-run-cost.md). The five-level hold fit runs in the model bench and the pump fault's copies alone. vco_tran_c10 took 7.30 CPU s here against 9.57 in the run of 4dae879, but the vco decks of the two runs differ by 0.57 to 1.08 times deck by deck with six sign-off runs sharing the machine, so one deck scales the ledger only roughly. The settling deck took 291.6 CPU s at typical here against 300.3, so the two runs were made at about the same speed, and the run fell from 135.5 to 122.8 CPU minutes. Scaled to the earlier runs, where vco_tran_c10 took about 14 CPU s against 9.57 in the run of 4dae879 (1.46 times), it would take about 180 CPU minutes, against the 170 that the plan asks for with room for the timing and quadrature benches. The budget stands open in signoff/pending (ci_cpu_budget).
 
 ## Design
 
@@ -200,13 +200,13 @@ make loop    # installs the Python packages, compiles the oscillator model, draw
 make test    # installs the Python packages, compiles the oscillator model and the logic for d_cosim, runs the tests
 ```
 
-`make gds` draws the core, `make pex` extracts it, and `make klvs` runs the kit's KLayout LVS on it and checks the varactors' rfmode. `make vco`, `make pump`, `make model`, `make cycles`, `make logic`, `make drift` and `make reset` run the other benches at typical, `make flow` runs the logic through the OpenROAD flow and draws doc/plots/logic_layout.png, `make noise` runs the noise bench at slow and draws doc/plots/phase_noise_slow.png, `make model` also draws the cold start at typical (doc/plots/start_typical.png), `make core` runs the drawn core's own sign-off, and `make signoff` runs both sign-offs. A hand run of a bench outside signoff (`python3 benches/vco.py`) simulates the schematic core, or the extracted one with SARFWD_EXTRACTED=1. The benches that run the model build the compiled oscillator and the logic's library themselves when a fresh clone lacks them. The tests lint the logic with `verilator --lint-only -Wall`, read and synthesise it with Yosys's read_slang, and run a short functional test of it in Icarus. `make crossings` runs the model, pump and vco benches at the crossings of the specification's ranges and at typical with rppd and rhigh at opposite ends of their spread, and the vco bench alone at -40 °C and 1.26 V at typical and at ss with wcs passives (outside CI), and writes doc/crossings.md. A hand run takes sheet resistances apart from the kit's res corner through SARFWD_SHEETS (for example `rppd=234 rhigh=1700`, in Ω/sq), which the hand header writes as .param lines after the kit's resistor library, because ngspice takes the last value of a parameter also in the models before it. CI (.ci/run) installs what it uses, runs `make test`, builds the GDS and the extracted netlist, runs `make klvs`, then runs `signoff run` on signoff/vco_core.toml and on signoff/sarfwd.toml, prints their CPU minutes, and fails on SIGNOFF FAIL or ERROR from either.
+`make gds` draws the core, `make pex` extracts it, and `make klvs` runs the kit's KLayout LVS on it and checks the varactors' rfmode. `make vco`, `make pump`, `make model`, `make cycles`, `make logic`, `make drift` and `make reset` run the other benches at typical, `make flow` runs the logic through the OpenROAD flow and draws doc/plots/logic_layout.png, `make noise` runs the noise bench at slow and draws doc/plots/phase_noise_slow.png, `make model` also draws the cold start at typical (doc/plots/start_typical.png), `make core` runs the drawn core's own sign-off, and `make signoff` runs both sign-offs. A hand run of a bench outside signoff (`python3 benches/vco.py`) simulates the schematic core, or the extracted one with SARFWD_EXTRACTED=1. The benches that run the model build the compiled oscillator and the logic's library themselves when a fresh clone lacks them. The tests lint the logic with `verilator --lint-only -Wall`, read and synthesise it with Yosys's read_slang, and run a short functional test of it in Icarus. `make crossings` runs the model, pump and vco benches at the crossings of the specification's ranges and at typical with rppd and rhigh at opposite ends of their spread, and the vco bench alone at ss and 1.26 V with wcs passives at -40 °C and with bcs passives at -40 and 125 °C, and at typical at -40 °C and 1.26 V (outside CI), and writes doc/crossings.md. A hand run takes sheet resistances apart from the kit's res corner through SARFWD_SHEETS (for example `rppd=234 rhigh=1700`, in Ω/sq), which the hand header writes as .param lines after the kit's resistor library, because ngspice takes the last value of a parameter also in the models before it. CI (.ci/run) installs what it uses, runs `make test`, builds the GDS and the extracted netlist, runs `make klvs`, then runs `signoff run` on signoff/vco_core.toml and on signoff/sarfwd.toml, prints their CPU minutes, and fails on SIGNOFF FAIL or ERROR from either.
 
 ## Design notes
 
-- The varactors are sg13_lv_nmos devices drawn with the kit's rfnmos cell and simulated with its card (rfmode=1). The kit's accumulation varactor is thick-oxide and its model stops a transient above 50 °C, so the thin-oxide NMOS serves, in inversion mode. Their gates are AC-coupled from the tank through cap_cmim and biased through rppd at 0.65, 0.85 and 1.10 V (taps 13, 17 and 22 of the bias string), so that the top slice's oxide stays within 1.32 V with vtune at the pump's limits (doc/notes/vco-gate-stress-rails.md, doc/notes/vco-kvco-flatness.md). signoff's LVS cannot tell the rfnmos cell from a plain one, so `make klvs` runs the kit's KLayout LVS on the core in CI and checks that the varactors, and only they, come out at rfmode=1 (doc/notes/core-varactor-card.md).
-- The pump steers its current with switches held in saturation. Their gates swing between the rails and biased levels (vglp and vghn), so the source nodes stay still while out and dummy move, and dummy has 2 pF. The pump delivers 0.87 to 1.02 of its DC current per unit of phase error from 25 to 200 ps at every corner, against 0.67 to 0.99 before, short of the 0.95 to 1.05 aimed for after six recorded attempts (doc/notes/pump-delivered-charge.md).
-- The model takes its pump gain from the delivered charge, not the DC current (doc/notes/model-loop-gain.md). The pump's input mirrors the oscillator tail's reference, a diode's Vgs across rppd, and R1 is rppd too, so Icp·R1 follows that Vgs and a ratio of like resistors, with no temperature coefficient of a second resistor type, and Icp rises where the tail runs high and Kvco low (doc/notes/pump-reference-like-resistors.md). The varactor gate biases come from generators of their own, which keep Kvco flat across the window at ss and -40 °C and at ff and 125 °C (doc/notes/vco-kvco-cold.md). R1 is 8.86 kΩ and the pump runs at about 350 µA untrimmed at typical, which places the loop bandwidth inside its limits at the three corners and the four temperature ends with a phase margin of at least 50° (doc/notes/loop-temperature-range.md). The oscillator tail has a reference of its own, a diode's Vgs across rppd, which keeps the tank amplitude and Kvco closer together over corners (doc/notes/vco-kvco-corners.md).
+- The varactors are sg13_lv_nmos devices drawn with the kit's rfnmos cell and simulated with its card (rfmode=1). The kit's accumulation varactor is thick-oxide and its model stops a transient above 50 °C, so the thin-oxide NMOS serves, in inversion mode. Their gates are AC-coupled from the tank through cap_cmim and biased through rppd at 0.65, 0.85 and 1.10 V (taps 13, 17 and 22 of the bias string), so that the top slice's oxide stays within 1.32 V with vtune at the pump's limits (doc/notes/vco-gate-stress-rails.md, doc/notes/vco-kvco-flatness.md). At ss and 1.26 V vg2 and the gate swing are at their largest, so the pump has an output floor. While dn alone is on, a source follower holds its output near (VDD - Vgs)/4 less one replica Vgs, and the vco bench takes its lower stress point from the pump_floor deck at each corner (0.172, 0.167 and 0.193 V at typical, slow and fast, doc/notes/vco-gate-stress-high-supply.md). signoff's LVS cannot tell the rfnmos cell from a plain one, so `make klvs` runs the kit's KLayout LVS on the core in CI and checks that the varactors, and only they, come out at rfmode=1 (doc/notes/core-varactor-card.md).
+- The pump steers its current with switches held in saturation. Their gates swing between the rails and biased levels (vglp and vghn), so the source nodes stay still while out and dummy move, and dummy has 2 pF. The pump delivers 0.87 to 1.03 of its DC current per unit of phase error from 25 to 200 ps at every corner, against 0.67 to 0.99 before, short of the 0.95 to 1.05 aimed for after six recorded attempts (doc/notes/pump-delivered-charge.md).
+- The model takes its pump gain from the delivered charge, not the DC current (doc/notes/model-loop-gain.md). The pump's input mirrors the oscillator tail's reference, a diode's Vgs across rppd, and R1 is rppd too, so Icp·R1 follows that Vgs and a ratio of like resistors, with no temperature coefficient of a second resistor type, and Icp rises where the tail runs high and Kvco low (doc/notes/pump-reference-like-resistors.md). The varactor gate biases come from generators of their own, which keep Kvco flat across the window at ss and -40 °C and at ff and 125 °C (doc/notes/vco-kvco-cold.md), and vg2's generator holds its diode within 8 mV of vmid down to 1.14 V at ss (doc/notes/bias-vg2-headroom.md). R1 is 8.53 kΩ and the pump runs at about 350 µA untrimmed at typical, which places the loop bandwidth inside its limits at the three corners and the four temperature ends with a phase margin of at least 50° (doc/notes/loop-temperature-range.md). The oscillator tail has a reference of its own, a diode's Vgs across rppd, which keeps the tank amplitude and Kvco closer together over corners (doc/notes/vco-kvco-corners.md).
 - The tank's route to the output buffer and the first divider is loaded with 12 fF a side of estimated TopMetal2 (spice/tank_route.spice, doc/notes/core-tank-route.md) until those blocks are drawn.
 - The bank fit gives bit 4 a weight of its own beyond the quadratic in the code, from codes 0, 8, 16, 24 and 31 and the lock code, because with the rfnmos varactors and the scaled bank the carry from 15 to 16 missed the quadratic by up to 3.3 MHz.
 - The hold switch's two gates are driven alike from one pulse, and the model takes the switch from the share of a step between filter and hold that one real pulse removes (benches/decks/hold_share.sp, at five levels from VL to VH), not from the switch held on (doc/notes/sh-switch-pulse.md).
@@ -226,7 +226,7 @@ make test    # installs the Python packages, compiles the oscillator model and t
 | layout/ | the core's layout script (vco_core.py) and the finger merge of its extraction (merge_fingers.py) |
 | rtl/ | the control logic in SystemVerilog, one module a file |
 | model/ | the model alone: the Verilog-A oscillator, the behavioural blocks, the loop decks, the d_cosim wrapper of the logic (ctrl_cosim.v), the sampled loop loop.py and the noise budget budget.py |
-| benches/ | every bench and every fit that runs transistors (vco, core, pump, model, loop, cycles, logic, drift, reset, the fits, the cold start, the divider chain), the flow bench, the noise bench with its plain ngspice decks in decks/, the measurement modules, the crossings runner, plot scripts and hand-run checks |
+| benches/ | every bench and every fit that runs transistors (vco, core, pump, model, loop, cycles, logic, drift, reset, the fits, the cold start, the divider chain), the flow bench, the plain ngspice decks in decks/ (the noise bench's, the hold's share in its pulse and the pump's floor), the measurement modules, the crossings runner, plot scripts and hand-run checks |
 | flow/ | the logic's run through OpenROAD-flow-scripts: run.sh, config.mk, the constraints sarfwd_ctrl.sdc and the per-corner timing script sta.tcl |
 | tables/ | gm/ID and delay tables with their generator |
 | signoff/ | sarfwd.toml and vco_core.toml, the locked limits and the pending list |

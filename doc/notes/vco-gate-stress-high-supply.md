@@ -52,3 +52,21 @@ At VL the follower conducts about 0.9 uA while dn alone is on (the pump bench's 
 | charge gain of 1 ns pulses, least | 0.8996 | 0.9167 |
 
 The 1 ns pulses gain, because the extra capacitance keeps out closer to its level during a long pulse. The behavioural pump of the loop model has no floor, because the floor acts only below the window, where the model's rows do not look.
+
+## Sign-off figures that moved
+
+The clean-clone sign-off run of d56fac2 holds the floor, vg2's wider source (doc/notes/bias-vg2-headroom.md) and the CI cuts, which move no figure (doc/notes/ci-run-cost.md). Against the run of 4dae879 these rows moved by more than their last digit:
+
+| Row | 4dae879 | d56fac2 | Cause |
+|---|---|---|---|
+| device_stress, typical / slow (V) | 1.266 / 1.235 | 1.238 / 1.176 | the lower stress point now at the floor; fast stays 1.297 V, set in the window |
+| band_overlap, typical / slow / fast (%) | 81.6 / 50.7 / 122.7 | 80.9 / 48.8 / 125.5 | vg2 4 to 9 mV higher at slow, which moves the top slice's step |
+| core_range, slow (%) | 3.498 | 3.485 | the same |
+| loop_bandwidth_cold, slow (MHz) | 3.25 to 4.53 | 3.35 to 4.46 | the same, Kvco flatter at ss and -40 C |
+| phase_margin, typical / slow / fast (deg) | 55.03 / 53.80 / 55.44 | 54.81 / 53.77 / 55.25 | the follower's capacitance on the pump's output |
+| static_phase_error, typical (ps) | 21.6 | 22.34 | the follower's current while dn alone is on |
+| static_phase_error_mismatch (ps) | 8.04 to 40.38 | 8.87 to 34.83 | the samples draw mismatch for the pump's seven new devices too, so they are other instances than before (not traced further) |
+| lock ripple, typical (ps) | 0.94 | 1.09 | not traced |
+| jitter at slow (ps, estimate) | 0.3799 | 0.3781 | not traced |
+
+The other rows moved less: the bandwidth at the other corners and temperature ends by at most 0.09 MHz at either end, the spur by at most 0.3 dB and the residual offset of the settling runs by at most 0.5 ps. Every row holds where it did before.
