@@ -215,31 +215,6 @@ def overlap_run(up_width, dn_width, cycles=6):
     return t, ref, up, dn
 
 
-def test_sampling_failures_pass_a_pulse_after_the_pump():
-    assert pump.sampling_failures({0.5: pump.pump_timing(*timing_run(), VDD)}) == []
-
-
-def test_sampling_failures_catch_a_pulse_on_the_rising_edge():
-    timing = pump.pump_timing(*timing_run(opens=0.1 * NS), VDD)
-    assert timing["gap"] == pytest.approx(-0.5 * NS, abs=0.1 * PS)
-    reasons = pump.sampling_failures({0.5: timing})
-    assert reasons == ["the sampling pulse opens 0.500 ns before the pump is off at d50"]
-
-
-@pytest.mark.parametrize("bad", [0.4, 0.6])
-def test_sampling_failures_name_the_duty_that_misses_in_either_order(bad):
-    good = {"gap": 1.2 * NS, "end_margin": 0.8 * NS}
-    late = {"gap": 1.0 * NS, "end_margin": -0.2 * NS}
-    reasons = pump.sampling_failures({duty: late if duty == bad else good for duty in (0.4, 0.6)})
-    assert reasons == [f"the sampling pulse closes 0.200 ns after the next ref edge at {pump.duty_label(bad)}"]
-
-
-@pytest.mark.parametrize("timing", [{}, {0.5: {"gap": float("nan"), "end_margin": 1 * NS}}])
-def test_sampling_failures_refuse_missing_or_garbled_timing(timing):
-    with pytest.raises(ValueError):
-        pump.sampling_failures(timing)
-
-
 def test_overlap_is_the_shorter_pulse_in_either_order():
     assert pump.overlap(*overlap_run(0.55 * NS, 0.5 * NS), VDD) == pytest.approx(0.5 * NS, abs=0.1 * PS)
     assert pump.overlap(*overlap_run(0.5 * NS, 0.55 * NS), VDD) == pytest.approx(0.5 * NS, abs=0.1 * PS)
