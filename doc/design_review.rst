@@ -26,8 +26,10 @@ their runs are the hand and bench runs named in doc/notes/sh-switch-pulse.md,
 doc/notes/vco-gate-bias-settling.md, doc/notes/vco-gate-stress-high-supply.md
 and doc/notes/bias-vg2-headroom.md, `make crossings` on the final design and
 the clean-clone sign-off run named in the README.
-The findings on the sampling instant and the noise budget (I6, J1 to J5, K4)
-come with the timing bench and are not listed yet.
+I6 (from the review of the finished specification) and K4 (from the review of
+the plan for the temperature range) concern the sampling instant, and their
+runs are the timing bench's at typical, slow and fast on the design of this
+branch. The findings on the noise budget (J1 to J5) are not listed yet.
 
 .. list-table::
    :header-rows: 1
@@ -452,6 +454,20 @@ come with the timing bench and are not listed yet.
      - drift bench at typical: fit_tci1, fit_tci2 and fit_pump_residual_pct
        printed, no slip, search or drop of lock over the ramp (fit_tci1 0.0452, fit_tci2 -0.0261, fit_pump_residual_pct 1.38, one bank step, in the clean-clone run of 8a1b615); tests
        of the pump's temp pin in tests/test_loop_deck.py (closed)
+   * - I6
+     - No row judged the sample-and-hold's timing. With the sampling pulse
+       taken from the rising ref edge the spur stayed at -70.7 dBc at typical
+       and the pump bench stopped, which sign-off counts as an error rather
+       than a caught fault.
+     - moderate
+     - Two rows on the sampling instant, each at least 0.2 ns at every
+       corner: sample_after_pump (pump off to the pulse opening) and
+       sample_before_edge (pulse closed to the next rising ref edge), least
+       over every locked cycle at 40, 50 and 60% duty. The slip is planted as
+       the fault sample_rising_edge.
+     - timing bench at the three corners: gap at least 0.964 ns and end
+       margin at least 0.300 ns (slow, 60% duty); the fault reads -0.344 to
+       -0.687 ns and the bench runs to its end; tests/test_timing.py (closed)
    * - K1
      - Gate biases that follow the threshold had no room in the cold: the
        top slice's step sat 0.15 V below VH at ss and -40 °C, and tracking it
@@ -493,6 +509,21 @@ come with the timing bench and are not listed yet.
        allowed) in the clean-clone run of d6b6235; at ff, 1.14 V and 125 °C
        with bcs passives 0.72 MHz in make crossings, now that the gate buses
        settle within the oscillator runs (L2); tests/test_fits.py (closed)
+   * - K4
+     - The sampling rows would have read the pump bench's means over the
+       cycles, which skip a cycle whose pulse closes after the next edge, so
+       the end margin could not go negative, and sampling_failures still
+       stopped the pump bench, as in the release run of 90b7f46.
+     - serious
+     - A timing bench of its own (bias, reference buffer, PFD, pump, filter,
+       hold and the core's varactors, locked at vmid) prints the least gap
+       and end margin over every cycle. A pulse open at either edge reads
+       negative and a cycle without a pulse reads minus one period. The pump
+       bench prints its means for the model and no longer stops on them.
+     - timing bench (timing.sample_gap_ns and timing.sample_end_margin_ns,
+       0.43 to 0.65 CPU minutes a corner); tests/test_timing.py against
+       synthetic edges, including a late, an early and a missing pulse
+       (closed)
    * - K5
      - Four model runs, a fault on the pump bench and more vco runs would take
        CI from 119 to about 153 CPU minutes.
@@ -608,6 +639,12 @@ named in the README.
        so its current falls to a tenth.
      - output_swing, through the vco bench (77.5 to 104.8 mV over the three
        corners against at least 300, while range and overlap stay met)
+   * - sample_rising_edge
+     - circuit, block bench
+     - The sampling pulse is taken from the rising edge of ref, so the hold
+       opens while the pump pulses are on.
+     - sample_after_pump, through the timing bench (-0.485, -0.687 and
+       -0.344 ns at typical, slow and fast against at least 0.2)
    * - logic_trial_bit
      - logic
      - The band search keeps a trial bit only when the count is above 256,
@@ -622,8 +659,8 @@ edge of ref, the hold opens while the pump pulses are on, and the spur stayed
 at -70.7 dBc at typical, because at balance the up and down pulses overlap and
 little net charge passes the open hold. With the hold capacitor drawn at a
 tenth of its side (5 fF), the spur rose to -56.1 dBc at typical and -52.6 dBc
-at slow. The pump bench now stops with a reason when the sampling pulse opens
-before the pump is off or closes after the next ref edge, but sign-off counts
-a stopped bench as an error of its row, not as a caught fault, so the
-sampling pulse is guarded by that check alone and no row of the
-specification judges its timing.
+at slow. The pump bench then stopped with a reason when the sampling pulse
+opened before the pump was off, but sign-off counts a stopped bench as an
+error of its row, not as a caught fault. The first slip is now planted as
+sample_rising_edge, and the timing bench, which never stops on its figures,
+catches it through sample_after_pump.

@@ -11,3 +11,5 @@ At balance the up and down pulses overlap and little net charge reaches the filt
 ## Fix
 
 The pump bench stops with a reason when the sampling pulse opens before the pump is off or closes after the next ref edge (sampling_failures, with tests). signoff counts a stopped bench as an error of its row rather than a caught fault, and a release run of commit 90b7f46 failed its faults check on exactly that, so the planted circuit fault is now the output buffer's second tail at a tenth (tests/faults/obuf_second_tail.patch), which output_swing catches at every corner. A row on the sampling pulse's timing is asked of the lead.
+
+The pump bench no longer stops on the sampling pulse. The timing bench now judges the pulse through the rows sample_after_pump and sample_before_edge, and the first slip is planted again as sample_rising_edge, which sample_after_pump catches at every corner (see the note Timing bench for the sampling instant).
