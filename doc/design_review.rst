@@ -28,8 +28,9 @@ and doc/notes/bias-vg2-headroom.md, `make crossings` on the final design and
 the clean-clone sign-off run named in the README.
 I6 (from the review of the finished specification) and K4 (from the review of
 the plan for the temperature range) concern the sampling instant, and their
-runs are the timing bench's at typical, slow and fast on the design of this
-branch. The findings on the noise budget (J1 to J5) are not listed yet.
+runs are the timing bench's in the clean-clone sign-off run named in the
+README. The findings on the noise budget (J1 to J5) are not listed yet,
+because the noise budget has not been reworked for them.
 
 .. list-table::
    :header-rows: 1
@@ -600,10 +601,11 @@ branch. The findings on the noise budget (J1 to J5) are not listed yet.
        loop, logic, drift and noise benches run the pump fit at the two
        levels around the one tuning voltage they read
        (doc/notes/ci-run-cost.md). No printed figure moved.
-     - README ledger of the clean-clone run of d56fac2: 122.8 CPU minutes
-       against 135.5 for 4dae879 at about the same speed, about 180 scaled to
-       the earlier runs' machine; open against the plan's 170 (ci_cpu_budget
-       in signoff/pending); tests of the save lines and the two-level fit in
+     - README ledger of the clean-clone run of b22fbcf: 129.1 CPU minutes
+       with the timing bench and its fault (122.8 for d56fac2 without them,
+       135.5 for 4dae879 before the cuts), about 180 scaled to the earlier
+       runs' machine; open against the plan's 170 (ci_cpu_budget in
+       signoff/pending); tests of the save lines and the two-level fit in
        tests/test_measure.py, tests/test_pump.py and tests/test_model_bench.py
 
 Planted faults

@@ -25,7 +25,7 @@ sarfwd is the forwarded-clock PLL of a die-to-die link in IHP SG13G2. It makes t
 
 ## Results
 
-Figures from one run of .ci/run on a clean clone of main at commit d56fac2 (`signoff run` on signoff/vco_core.toml and on signoff/sarfwd.toml, no decks shared between benches), which also gives the CPU ledger below. The oscillator core is its extraction from the layout, capacitance only, and every other block is its schematic with estimated wire loads. The vco, pump and cycles benches are transistor runs. The model bench fits the loop model at each corner from short transistor runs and judges bandwidth and phase margin with the sampled loop of model/loop.py, whose pump gain is the charge the pump delivers per unit of phase error. The loop bench is the settling run with the oscillator and dividers behavioural (fitted at the corner), followed by the model's own runs of the same step. The model bench also runs a cold start with its own fits and the logic through d_cosim and Verilator, the logic and drift benches run the model fitted at typical with the logic, and the reset bench runs the logic in Icarus. The noise bench estimates random jitter at slow from impulse sensitivities and .noise through the sampled loop, and the flow bench places and routes the logic through OpenROAD-flow-scripts and times it at the slow and fast corners. The limits are the specification's.
+Figures from one run of .ci/run on a clean clone of main at commit b22fbcf (`signoff run` on signoff/vco_core.toml and on signoff/sarfwd.toml, no decks shared between benches), which also gives the CPU ledger below. The oscillator core is its extraction from the layout, capacitance only, and every other block is its schematic with estimated wire loads. The vco, pump and cycles benches are transistor runs. The model bench fits the loop model at each corner from short transistor runs and judges bandwidth and phase margin with the sampled loop of model/loop.py, whose pump gain is the charge the pump delivers per unit of phase error. The loop bench is the settling run with the oscillator and dividers behavioural (fitted at the corner), followed by the model's own runs of the same step. The model bench also runs a cold start with its own fits and the logic through d_cosim and Verilator, the logic and drift benches run the model fitted at typical with the logic, and the reset bench runs the logic in Icarus. The noise bench estimates random jitter at slow from impulse sensitivities and .noise through the sampled loop, and the flow bench places and routes the logic through OpenROAD-flow-scripts and times it at the slow and fast corners. The limits are the specification's.
 
 The drawn core alone (signoff/vco_core.toml, SIGNOFF PASS):
 
@@ -40,7 +40,7 @@ The drawn core alone (signoff/vco_core.toml, SIGNOFF PASS):
 
 The cell is 120 by 113 µm (13,574 µm² from the LVS check). Each tank node carries 49.7 fF (tp) and 50.1 fF (tn) of extracted wiring capacitance, of which 4.3 fF lies between tp and tn, and the route outside the cell adds an estimated 12 fF a side (spice/tank_route.spice).
 
-The whole PLL (signoff/sarfwd.toml, SIGNOFF OPEN: every row met but the two sampling rows, whose timing bench is not built yet):
+The whole PLL (signoff/sarfwd.toml, SIGNOFF PASS: every row met):
 
 | Row | Figure | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|---|
@@ -66,6 +66,8 @@ The whole PLL (signoff/sarfwd.toml, SIGNOFF OPEN: every row met but the two samp
 | lock_typical_count, lock_corners_count | cycles per fb period, difference from 24 | 0 | 0 | 0 | 0 | cycles |
 | lock_typical_correction, lock_corners_correction | C1 move against the starting error (mV) | at least 1 | 3.31 | 1.65 | 4.67 | cycles |
 | power, power_corners (stretch) | supply power in lock, analog top (mW) | at most 30 | 12.3 | 9.8 | 15.5 | cycles |
+| sample_after_pump | least time from the pump turning off to the sampling pulse opening, every locked cycle at 40, 50 and 60% duty (ns) | at least 0.2 | 1.151 | 0.964 | 1.279 | timing |
+| sample_before_edge | least time from the sampling pulse closing to the next rising reference edge, the same cycles (ns) | at least 0.2 | 0.679 | 0.300 | 0.937 | timing |
 | logic_bench | failed checks of the logic bench | 0 | 0 | | | logic |
 | logic_cases | cases run | at least 5 | 11 | | | logic |
 | logic_reset | outputs unknown after reset | 0 | 0 | | | reset |
@@ -74,7 +76,7 @@ The whole PLL (signoff/sarfwd.toml, SIGNOFF OPEN: every row met but the two samp
 | logic_route | detailed-route violations | 0 | 0 | | | flow |
 | jitter, jitter_stretch (stretch) | rms jitter from 100 kHz to 100 MHz, reference noise excluded, estimated from .noise and impulse sensitivities (ps) | at most 1.5 (stretch 1.2) | | 0.3781 | | noise |
 
-The temperature-end rows run the model bench at the other end of the temperature range from each corner's own: typical at -40 and 125 °C, slow at -40 °C and fast at 125 °C. The sampling rows (sample_after_pump and sample_before_edge) are not built yet and stand in signoff/pending. Every drift row binds at typical, where the specification defines the ramp, so the drift bench runs there alone. The jitter rows bind at slow, so the noise bench runs there alone, and the flow bench times its own slow and fast corners in one run.
+The temperature-end rows run the model bench at the other end of the temperature range from each corner's own: typical at -40 and 125 °C, slow at -40 °C and fast at 125 °C. The sampling rows come from the timing bench, which runs the reference buffer, PFD, pump, filter, hold and bias with the core's varactors locked at vmid for four cycles at each duty and takes the least over every cycle, a late or early pulse counting as negative (doc/notes/timing-bench.md). Both bind at slow and 60% duty. Every drift row binds at typical, where the specification defines the ramp, so the drift bench runs there alone. The jitter rows bind at slow, so the noise bench runs there alone, and the flow bench times its own slow and fast corners in one run.
 
 Other figures of the same run:
 
@@ -113,7 +115,7 @@ Random jitter is an estimate, not a measurement: ngspice has no periodic noise a
 
 ## Sign-off
 
-The project needs the sign-off command `signoff` on the PATH. CI runs it on both configurations in signoff/. signoff/vco_core.toml (kind analog) includes the core's locked row (signoff/vco_core.limits.toml) and checks the drawn core alone. signoff/sarfwd.toml (kind models) includes the specification's limits (signoff/sarfwd.limits.toml), simulates the core from its extraction through its `layout` and `extracted` keys, runs every bench at the typical, slow and fast corners (the logic, drift and reset benches once at typical, the noise bench at slow, and the flow bench once), the model bench also at the four temperature ends that the rows' `at` keys name and over 20 fixed-seed mismatch samples where a row asks for them. Each run plants its faults of tests/faults/ in a copy and checks that its row or check catches them, and ends with one verdict line. Only SIGNOFF PASS is signed off. In the run of d56fac2 vco_core ends SIGNOFF PASS and sarfwd SIGNOFF OPEN: every row of the specification is met at every corner and temperature end where it binds, except sample_after_pump and sample_before_edge, whose timing bench is not built yet and which stand in signoff/pending. signoff/pending, which CI prints, also lists the project's own open items: the pump's delivered charge against the design review's target, Kvco's dependence on rppd, the 0.05 V beyond each end of the window where the core's own transients move the benches' Kvco, the CPU budget with room for the benches still to come, the varactor cell that signoff's LVS cannot see, and the quadrature output's rows, which are not built yet. All four faults were caught: the layout fault (the bank's via stacks stop at Metal4) failed LVS, the pump fault took loop_bandwidth down to 1.87 to 2.62 MHz over the three corners, the buffer fault took output_swing down to 77.5 mV at slow (104.8 mV at most), and the logic fault failed five checks of the logic bench.
+The project needs the sign-off command `signoff` on the PATH. CI runs it on both configurations in signoff/. signoff/vco_core.toml (kind analog) includes the core's locked row (signoff/vco_core.limits.toml) and checks the drawn core alone. signoff/sarfwd.toml (kind models) includes the specification's limits (signoff/sarfwd.limits.toml), simulates the core from its extraction through its `layout` and `extracted` keys, runs every bench at the typical, slow and fast corners (the logic, drift and reset benches once at typical, the noise bench at slow, and the flow bench once), the model bench also at the four temperature ends that the rows' `at` keys name and over 20 fixed-seed mismatch samples where a row asks for them. Each run plants its faults of tests/faults/ in a copy and checks that its row or check catches them, and ends with one verdict line. Only SIGNOFF PASS is signed off. In the run of b22fbcf both end SIGNOFF PASS: every row of the specification is met at every corner and temperature end where it binds. signoff/pending, which CI prints, also lists the project's own open items: the pump's delivered charge against the design review's target, Kvco's dependence on rppd, the 0.05 V beyond each end of the window where the core's own transients move the benches' Kvco, the CPU budget with room for the benches still to come, the varactor cell that signoff's LVS cannot see, and the quadrature output's rows, which are not built yet. All five faults were caught: the layout fault (the bank's via stacks stop at Metal4) failed LVS, the pump fault took loop_bandwidth down to 1.87 to 2.62 MHz over the three corners, the buffer fault took output_swing down to 77.5 mV at slow (104.8 mV at most), the sampling fault (the pulse taken from the rising reference edge) took sample_after_pump down to -0.34 to -0.69 ns, and the logic fault failed five checks of the logic bench.
 
 ### Release run
 
@@ -121,28 +123,30 @@ No release run was made of this design, because the release bars allow nothing o
 
 ### CPU time
 
-The CPU minutes of each bench are its own figure (cpu_minutes, the user and system time of the bench and its ngspice runs, from the bench's own output). The ledger comes from the clean-clone run of .ci/run on commit d56fac2, with an empty HOME, six sign-off runs at a time and no decks shared between benches. In that run the vco transient vco_tran_c10 at typical took 7.30 CPU s.
+The CPU minutes of each bench are its own figure (cpu_minutes, the user and system time of the bench and its ngspice runs, from the bench's own output). The ledger comes from the clean-clone run of .ci/run on commit b22fbcf, with an empty HOME, six sign-off runs at a time and no decks shared between benches. In that run the vco transient vco_tran_c10 at typical took 7.42 CPU s.
 
 | Bench or check | What it prints or checks | CPU minutes typical / slow / fast | CPU minutes in all |
 |---|---|---|---|
-| vco_core sign-off | DRC, LVS, extraction, the core bench on the extraction and the bank-via fault | | 1.0 |
-| vco | the pump's floor, range, band overlap, buffer swing and device stress over the covering bands | 2.35 / 2.33 / 2.74 | 7.4 |
-| model | the block fits at the corner, the hold's share in its pulse, bw_mhz and pm_deg for every covering band, Kvco extreme and duty, and the cold start with the logic | 3.62 / 3.64 / 4.34 | 11.6 |
-| model at the temperature ends | the same fits and loop cases at typical at -40 and 125 °C, slow at -40 °C and fast at 125 °C, without the cold start | 3.12 / 3.03 / 3.39 / 3.20 | 12.7 |
-| pump | static error, spur at three duties, sampling margins, preset, pump currents and the delivered charge gain | 3.54 / 3.67 / 3.69 | 10.9 |
-| pump samples | the static error on 20 fixed-seed mismatch samples at typical | 0.23 to 0.37 a sample (20) | 5.4 |
-| loop | the settling run, the behavioural and sampled models from the same step, the fitted loop-gain factor | 6.53 / 6.15 / 7.20 | 19.9 |
-| cycles | ten reference cycles on transistors, and div6 from its two illegal states | 3.09 / 3.15 / 3.74 | 10.0 |
-| noise | the slow corner's own fits, the impulse sensitivity, .noise at 24 bias points, the pump's and the edges' noise, and the budget | 4.10 (slow only) | 4.1 |
-| logic | the model's fits at typical and the eleven cases with the logic | 3.80 (typical only) | 3.8 |
-| drift | the model's fits and temperature terms at typical, the pump's gain runs at -40 and 125 °C, and the 200 µs ramp | 8.26 (typical only) | 8.3 |
-| flow | the logic through OpenROAD-flow-scripts and OpenSTA at the slow and fast corners | 3.86 (once) | 3.9 |
+| vco_core sign-off | DRC, LVS, extraction, the core bench on the extraction and the bank-via fault | | 0.8 |
+| vco | the pump's floor, range, band overlap, buffer swing and device stress over the covering bands | 2.23 / 2.23 / 2.57 | 7.0 |
+| model | the block fits at the corner, the hold's share in its pulse, bw_mhz and pm_deg for every covering band, Kvco extreme and duty, and the cold start with the logic | 3.45 / 3.44 / 4.26 | 11.2 |
+| model at the temperature ends | the same fits and loop cases at typical at -40 and 125 °C, slow at -40 °C and fast at 125 °C, without the cold start | 3.37 / 3.25 / 3.66 / 3.61 | 13.9 |
+| pump | static error, spur at three duties, the sampling pulse's mean timing, preset, pump currents and the delivered charge gain | 4.10 / 4.04 / 3.95 | 12.1 |
+| pump samples | the static error on 20 fixed-seed mismatch samples at typical | 0.25 to 0.44 a sample (20) | 6.3 |
+| timing | the least sampling gap and end margin over every locked cycle at 40, 50 and 60% duty | 0.43 / 0.41 / 0.58 | 1.4 |
+| loop | the settling run, the behavioural and sampled models from the same step, the fitted loop-gain factor | 6.98 / 6.60 / 7.52 | 21.1 |
+| cycles | ten reference cycles on transistors, and div6 from its two illegal states | 3.60 / 3.14 / 3.46 | 10.2 |
+| noise | the slow corner's own fits, the impulse sensitivity, .noise at 24 bias points, the pump's and the edges' noise, and the budget | 4.90 (slow only) | 4.9 |
+| logic | the model's fits at typical and the eleven cases with the logic | 3.64 (typical only) | 3.6 |
+| drift | the model's fits and temperature terms at typical, the pump's gain runs at -40 and 125 °C, and the 200 µs ramp | 9.34 (typical only) | 9.3 |
+| flow | the logic through OpenROAD-flow-scripts and OpenSTA at the slow and fast corners | 3.32 (once) | 3.3 |
 | reset | the logic in Icarus | under 0.1 | under 0.1 |
-| fault pump_mirror_ratio | the model bench at three corners on a copy whose pump input diode has twice the fingers | 3.57 / 3.59 / 4.27 | 11.4 |
-| fault obuf_second_tail | the vco bench at three corners on a copy whose buffer's second tail has a tenth of its devices | 2.35 / 2.35 / 2.60 | 7.3 |
-| fault logic_trial_bit | the logic bench on a copy whose search keeps a trial bit only above 256 | 3.76 (typical only) | 3.8 |
+| fault pump_mirror_ratio | the model bench at three corners on a copy whose pump input diode has twice the fingers | 3.34 / 3.37 / 4.15 | 10.9 |
+| fault obuf_second_tail | the vco bench at three corners on a copy whose buffer's second tail has a tenth of its devices | 2.20 / 2.19 / 2.55 | 6.9 |
+| fault sample_rising_edge | the timing bench at three corners on a copy whose sampling pulse opens on the rising reference edge | 0.37 / 0.46 / 0.55 | 1.4 |
+| fault logic_trial_bit | the logic bench on a copy whose search keeps a trial bit only above 256 | 3.51 (typical only) | 3.5 |
 
-The sarfwd sign-off took 120.9 CPU minutes and the vco_core sign-off 1.0, the two sign-offs 1570 s of wall time (about 26 minutes), and the whole .ci/run 122.8 CPU minutes with make test, the GDS, the extraction and `make klvs`, inside the budget of 200 CPU minutes on this machine. The transistor decks now save only the vectors they write or measure, and the loop, logic, drift and noise benches run the hold's share and the pump's gain runs only at the two levels around the one tuning voltage they read (doc/notes/ci-run-cost.md). The five-level hold fit runs in the model bench and the pump fault's copies alone. vco_tran_c10 took 7.30 CPU s here against 9.57 in the run of 4dae879, but the vco decks of the two runs differ by 0.57 to 1.08 times deck by deck with six sign-off runs sharing the machine, so one deck scales the ledger only roughly. The settling deck took 291.6 CPU s at typical here against 300.3, so the two runs were made at about the same speed, and the run fell from 135.5 to 122.8 CPU minutes. Scaled to the earlier runs, where vco_tran_c10 took about 14 CPU s against 9.57 in the run of 4dae879 (1.46 times), it would take about 180 CPU minutes, against the 170 that the plan asks for with room for the timing and quadrature benches. The budget stands open in signoff/pending (ci_cpu_budget).
+The sarfwd sign-off took 127.5 CPU minutes and the vco_core sign-off 0.8, the two sign-offs 1793 s of wall time (about 30 minutes), and the whole .ci/run 129.1 CPU minutes with make test, the GDS, the extraction and `make klvs`, inside the budget of 200 CPU minutes on this machine. The timing bench and its fault add 2.8 CPU minutes. The transistor decks now save only the vectors they write or measure, and the loop, logic, drift and noise benches run the hold's share and the pump's gain runs only at the two levels around the one tuning voltage they read (doc/notes/ci-run-cost.md). The five-level hold fit runs in the model bench and the pump fault's copies alone. The clean-clone run of d56fac2, which had every figure of this one but the timing bench's, took 122.8 CPU minutes, against 135.5 for 4dae879 before the cuts. vco_tran_c10 took 7.42 CPU s here against 9.57 in the run of 4dae879, but the vco decks of two runs differ by 0.57 to 1.08 times deck by deck with six sign-off runs sharing the machine, so one deck scales the ledger only roughly. The settling deck took 311.9 CPU s at typical here and 300.3 in the run of 4dae879. Scaled by the settling deck to the speed of the run of 4dae879 (124 CPU minutes) and then to the earlier runs' machine, where vco_tran_c10 took about 14 CPU s against 9.57 (1.46 times), this run would take about 180 CPU minutes, against the 170 that the plan asks for with room for the quadrature bench. The budget stands open in signoff/pending (ci_cpu_budget).
 
 ## Design
 
@@ -226,7 +230,7 @@ make test    # installs the Python packages, compiles the oscillator model and t
 | layout/ | the core's layout script (vco_core.py) and the finger merge of its extraction (merge_fingers.py) |
 | rtl/ | the control logic in SystemVerilog, one module a file |
 | model/ | the model alone: the Verilog-A oscillator, the behavioural blocks, the loop decks, the d_cosim wrapper of the logic (ctrl_cosim.v), the sampled loop loop.py and the noise budget budget.py |
-| benches/ | every bench and every fit that runs transistors (vco, core, pump, model, loop, cycles, logic, drift, reset, the fits, the cold start, the divider chain), the flow bench, the plain ngspice decks in decks/ (the noise bench's, the hold's share in its pulse and the pump's floor), the measurement modules, the crossings runner, plot scripts and hand-run checks |
+| benches/ | every bench and every fit that runs transistors (vco, core, pump, model, loop, cycles, logic, drift, reset, the fits, the cold start, the divider chain), the flow bench, the timing bench, the plain ngspice decks in decks/ (the noise bench's, the timing bench's, the hold's share in its pulse and the pump's floor), the measurement modules, the crossings runner, plot scripts and hand-run checks |
 | flow/ | the logic's run through OpenROAD-flow-scripts: run.sh, config.mk, the constraints sarfwd_ctrl.sdc and the per-corner timing script sta.tcl |
 | tables/ | gm/ID and delay tables with their generator |
 | signoff/ | sarfwd.toml and vco_core.toml, the locked limits and the pending list |

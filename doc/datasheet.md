@@ -2,7 +2,7 @@
 
 sarfwd is an integer-N charge-pump PLL in IHP SG13G2 that makes a 6.0 GHz differential clock from a 250 MHz reference for a die-to-die forwarded-clock link. A sample-and-hold after the passive loop filter, clocked from the falling reference edge, keeps pump ripple off the varactors. This release is a set of transistor schematics with the oscillator core drawn and extracted, the control logic in SystemVerilog, placed and routed through the kit's OpenROAD flow, and a loop model fitted to the transistor runs. The logic picks the band, brings the loop up and tracks drift, and it is verified as RTL closed around the fitted model.
 
-Every figure below names the run that made it and says whether it comes from the extracted core, the schematic (with estimated wire loads) or the model. The oscillator core is always its extraction from the layout (capacitance only), and the other blocks are schematics. The sign-off run is `signoff run signoff/sarfwd.toml` by .ci/run on a clean clone of commit d56fac2, called "sign-off run" here, and the core's own run is `signoff run signoff/vco_core.toml` in the same job. Figures marked "hand run" come from a block's own check script at the typical corner and are not part of sign-off.
+Every figure below names the run that made it and says whether it comes from the extracted core, the schematic (with estimated wire loads) or the model. The oscillator core is always its extraction from the layout (capacitance only), and the other blocks are schematics. The sign-off run is `signoff run signoff/sarfwd.toml` by .ci/run on a clean clone of commit b22fbcf, called "sign-off run" here, and the core's own run is `signoff run signoff/vco_core.toml` in the same job. Figures marked "hand run" come from a block's own check script at the typical corner and are not part of sign-off.
 
 ## Operating conditions
 
@@ -109,6 +109,8 @@ The vco, pump and cycles rows come from transistor runs with the core extracted 
 | reference_spur (dBc) | at most -42 | -64.6 | -64.1 | -66.1 | 22.1 dB (slow) | pump bench | schematic pump and filter, extracted core for Kvco |
 | static_phase_error (ps) | at most 150 | 22.3 | 31.2 | 28.5 | 79% (slow) | pump bench | as above |
 | static_phase_error_mismatch (ps) | at most 150 | 8.9 to 34.8 (20 samples) | | | 77% | pump bench | as above |
+| sample_after_pump (ns) | at least 0.2 | 1.151 | 0.964 | 1.279 | 0.76 ns (slow, 40% duty) | timing bench, least over four locked cycles at each of 40, 50 and 60% duty | schematic reference buffer, PFD, pump, filter, hold and bias, extracted core as the hold's load |
+| sample_before_edge (ns) | at least 0.2 | 0.679 | 0.300 | 0.937 | 0.10 ns (slow, 60% duty) | timing bench | as above |
 | lock_typical, lock_corners (ps) | at most 150 | 20.4 | 10.2 | 31.3 | 79% (fast) | loop bench, settling run | schematic blocks around the oscillator and dividers fitted to the extracted core |
 | lock ripple (ps) | at most 10 | 1.09 | 0.84 | 0.67 | 89% (typical) | loop bench, settling run | as above |
 | model_agreement, behavioural / sampled (%) | at most 20 | 3.6 / 7.5 | 10.0 / 13.1 | 1.3 / 12.0 | 6.9 points (slow, sampled) | loop bench | each model against the settling run |
@@ -193,7 +195,7 @@ The coil lies outside the core as its pi model, and its area is not counted.
 - At the crossings of the specification's ranges (`make crossings`, outside CI, on the extracted core, design of commit d8220f0) every crossing runs to its end, and the model bench's bandwidth is 3.35 to 4.46 MHz at ss, 1.14 V and -40 °C, 3.10 to 4.50 MHz at ff, 1.14 V and 125 °C, 3.06 to 3.98 MHz with ss devices and bcs passives, 3.57 to 5.46 MHz with ff devices and wcs passives, and 3.33 to 4.75 and 3.54 to 4.83 MHz at typical with rppd and rhigh at opposite ends of their spread, all inside 3.0 to 5.5 MHz with a phase margin of at least 51.7° (doc/crossings.md). The room is 2% above 3.0 MHz with ss devices and bcs passives and 0.8% below 5.5 MHz with ff devices and wcs passives, so those two crossings set R1 (doc/notes/loop-c2-hold-load.md). device_stress is at most 1.305 V at every crossing, ss and 1.26 V with either passive corner at both temperature ends among them.
 - The gate buses hold still within the benches' wait, so the seven-point sweep reads Kvco over the window within 1.03% (typical) and 1.38% (ff, 1.14 V, 125 °C) of the settled curve. The 0.05 V beyond each end of the window read 4 to 8% off through the core's own transients, and the pair that the buses leave (0.7% of Kvco, 12 ns) is in the loop model (doc/notes/vco-gate-bias-settling.md).
 - Kvco still follows rppd through the tail's current, by +0.44 at vmid and +0.77 at VH per unit of d ln R (the two rppd crossings), against the design review's aim of 0.15. The pump's current follows the same reference, so the loop's bandwidth holds at those crossings.
-- At the slow corner with 60% reference duty the sampling pulse ends 0.30 ns before the next rising edge. The sampled model takes the pulse where it is measured.
+- At the slow corner with 60% reference duty the sampling pulse ends 0.300 ns before the next rising edge (timing bench, sign-off run), 0.10 ns more than sample_before_edge asks. The sampled model takes the pulse where it is measured.
 - The range margin on the extracted core is 3.52% at the slow corner's top and 3.63% at the fast corner's bottom (vco bench, sign-off run), with 12 fF a side of estimated route load outside the core.
 - The bank switches are contacted on half of each finger, which may add about 3.5% to their on-resistance. The capacitance-only extraction does not show it (doc/notes/core-bank-parasitics.md).
 - Only the oscillator core is drawn. Every other block is simulated as its schematic with estimated wire loads.
