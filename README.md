@@ -76,7 +76,7 @@ The whole PLL (signoff/sarfwd.toml, SIGNOFF PASS: every row met):
 | logic_route | detailed-route violations | 0 | 0 | | | flow |
 | jitter, jitter_stretch (stretch) | rms jitter from 100 kHz to 100 MHz, reference noise excluded, estimated from .noise and impulse sensitivities (ps) | at most 1.5 (stretch 1.2) | | 0.3781 | | noise |
 
-The temperature-end rows run the model bench at the other end of the temperature range from each corner's own: typical at -40 and 125 °C, slow at -40 °C and fast at 125 °C. The sampling rows come from the timing bench, which runs the reference buffer, PFD, pump, filter, hold and bias with the core's varactors locked at vmid for four cycles at each duty and takes the least over every cycle, a late or early pulse counting as negative (doc/notes/timing-bench.md). Both bind at slow and 60% duty. Every drift row binds at typical, where the specification defines the ramp, so the drift bench runs there alone. The jitter rows bind at slow, so the noise bench runs there alone, and the flow bench times its own slow and fast corners in one run.
+The temperature-end rows run the model bench at the other end of the temperature range from each corner's own: typical at -40 and 125 °C, slow at -40 °C and fast at 125 °C. The sampling rows come from the timing bench, which runs the reference buffer, PFD, pump, filter, hold and bias with the core's varactors locked at vmid for four cycles at each duty and takes the least over every cycle, a late or early pulse counting as negative (doc/notes/timing-bench.md). Both are least at slow, the gap at 40% duty and the end margin at 60%. Every drift row binds at typical, where the specification defines the ramp, so the drift bench runs there alone. The jitter rows bind at slow, so the noise bench runs there alone, and the flow bench times its own slow and fast corners in one run.
 
 Other figures of the same run:
 
