@@ -119,7 +119,7 @@ The project needs the sign-off command `signoff` on the PATH. CI runs it on both
 
 ### Release run
 
-No release run was made of this design, because the release bars allow nothing open and the two sampling rows are not built yet. The last one, `signoff run --release` outside CI on a clean clone of commit 4c7298b, came before the temperature-end and sampling rows were added to the limits. Its circuits, layout and logic are those of 59bb3ba, and its noise bench took the PFD overlap and the sampling pulse from its own gain run instead of the model's pump fit (0.3749 against 0.3745 ps). Both configurations ended SIGNOFF PASS with the release bars: vco_core with 6 checks passed, and sarfwd with all 30 rows of the specification met and the three planted faults of its configuration caught. An earlier release run, of commit 90b7f46, ended SIGNOFF FAIL on its faults check, because the circuit fault of that commit (the sampling pulse taken from the rising ref edge) stopped the pump bench instead of moving the spur row, and signoff counts a stopped bench as an error rather than a caught fault. That fault was replaced by the buffer fault (doc/design_review.rst, Planted faults). The project's own items in signoff/pending (the slow-and-cold crossing and the pump's delivered charge, each with its recorded attempts, and the varactor cell that signoff's LVS cannot see) are not signoff's rows, so they did not stop either verdict.
+`signoff run --release` on both configurations, outside CI, on a clean clone of commit b22fbcf (`make setup osdi cosim gds pex`, then six runs at a time), ended SIGNOFF PASS with the release bars for both: vco_core with 6 checks passed, and sarfwd with all 36 rows of the specification met at every corner, temperature end and sample where they bind and its four planted faults caught. Its values.csv equals that of the CI run of the same commit line by line. The project's own items in signoff/pending (the pump's delivered charge, Kvco against rppd, the 0.05 V segments beyond the window, the CPU budget and the varactor cell that signoff's LVS cannot see) are not signoff's rows, so they did not stop either verdict. The quadrature output is not built yet, so its rows (signoff/quadrature.limits.toml) are in no configuration and this run does not judge them, and the noise budget has not yet been reworked for the review's findings J1 to J5. The release run before this one, of commit 4c7298b, came before the temperature-end and sampling rows were added to the limits, and an earlier one, of 90b7f46, ended SIGNOFF FAIL on its faults check, because the sampling fault of that commit stopped the pump bench, which signoff counts as an error rather than a caught fault. That fault now runs on the timing bench, which never stops on it (doc/design_review.rst, Planted faults).
 
 ### CPU time
 
