@@ -573,7 +573,7 @@ because the noise budget has not been reworked for them.
        device_stress's 1.32 V; only ss, 1.26 V, -40 °C with wcs was run.
      - serious (stretch row)
      - An output floor in the pump: while dn alone is on, a follower holds
-       the output near (VDD - Vgs)/4 less one replica Vgs, and the vco bench
+       the output near (VDD - Vgs)/4, Vgs a replica's, and the vco bench
        takes its lower stress point from the pump_floor deck at each corner
        (doc/notes/vco-gate-stress-high-supply.md, with attempts on vg2's
        slope and the top slice's coupling).

@@ -93,10 +93,11 @@ xcdummy dummy vss cap_cmim w=36.5u l=36.5u ; 2 pF, moves 40 mV in a 200 ps pulse
 * OUTPUT FLOOR
 * A loop driven below its band holds dn on, and the output would fall to ground, where the top
 * varactor slice's oxide sees vg2 and its gate swing in full (1.41 V at ss and 1.26 V with bcs).
-* While dn alone is on, a source follower holds the output near vfloor, a quarter of VDD less
-* one replica Vgs. The replica runs at 1/80 of the follower's density at the pump's current, so
-* the floor follows the follower's own threshold and temperature. During the reset overlap and
-* while the pump is off the follower's drain is open, so it takes no charge in lock.
+* While dn alone is on, a source follower holds the output near vfloor, which the stack sets at
+* (VDD - Vgs)/4 with the replica's Vgs. The replica carries 1/80 of the pump's current on 1/80
+* of the follower's width, so the floor follows the follower's own threshold and temperature.
+* During the reset overlap and while the pump is off the follower's drain is open, so it takes no
+* charge in lock.
 xfloor_gate floor_on_b dn upb vdd vss sg13g2_nand2_1 ; low while dn alone is on
 xfloor_switch floor_drain floor_on_b vdd vdd sg13_lv_pmos w=60u l=0.13u ng=30 ; keeps the follower saturated at 0.4 mA
 xfloor_clamp floor_drain vfloor_gate out vss sg13_lv_nmos w=80u l=0.13u ng=80 ; 80 fingers of the replica's 1 um

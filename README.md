@@ -208,7 +208,7 @@ make test    # installs the Python packages, compiles the oscillator model and t
 
 ## Design notes
 
-- The varactors are sg13_lv_nmos devices drawn with the kit's rfnmos cell and simulated with its card (rfmode=1). The kit's accumulation varactor is thick-oxide and its model stops a transient above 50 °C, so the thin-oxide NMOS serves, in inversion mode. Their gates are AC-coupled from the tank through cap_cmim and biased through rppd at 0.65, 0.85 and 1.10 V (taps 13, 17 and 22 of the bias string), so that the top slice's oxide stays within 1.32 V with vtune at the pump's limits (doc/notes/vco-gate-stress-rails.md, doc/notes/vco-kvco-flatness.md). At ss and 1.26 V vg2 and the gate swing are at their largest, so the pump has an output floor. While dn alone is on, a source follower holds its output near (VDD - Vgs)/4 less one replica Vgs, and the vco bench takes its lower stress point from the pump_floor deck at each corner (0.172, 0.167 and 0.193 V at typical, slow and fast, doc/notes/vco-gate-stress-high-supply.md). signoff's LVS cannot tell the rfnmos cell from a plain one, so `make klvs` runs the kit's KLayout LVS on the core in CI and checks that the varactors, and only they, come out at rfmode=1 (doc/notes/core-varactor-card.md).
+- The varactors are sg13_lv_nmos devices drawn with the kit's rfnmos cell and simulated with its card (rfmode=1). The kit's accumulation varactor is thick-oxide and its model stops a transient above 50 °C, so the thin-oxide NMOS serves, in inversion mode. Their gates are AC-coupled from the tank through cap_cmim and biased through rppd at 0.65, 0.85 and 1.10 V (taps 13, 17 and 22 of the bias string), so that the top slice's oxide stays within 1.32 V with vtune at the pump's limits (doc/notes/vco-gate-stress-rails.md, doc/notes/vco-kvco-flatness.md). At ss and 1.26 V vg2 and the gate swing are at their largest, so the pump has an output floor. While dn alone is on, a source follower holds its output near (VDD - Vgs)/4, where Vgs is that of a small replica of the follower, and the vco bench takes its lower stress point from the pump_floor deck at each corner (0.172, 0.167 and 0.193 V at typical, slow and fast, doc/notes/vco-gate-stress-high-supply.md). signoff's LVS cannot tell the rfnmos cell from a plain one, so `make klvs` runs the kit's KLayout LVS on the core in CI and checks that the varactors, and only they, come out at rfmode=1 (doc/notes/core-varactor-card.md).
 - The pump steers its current with switches held in saturation. Their gates swing between the rails and biased levels (vglp and vghn), so the source nodes stay still while out and dummy move, and dummy has 2 pF. The pump delivers 0.87 to 1.03 of its DC current per unit of phase error from 25 to 200 ps at every corner, against 0.67 to 0.99 before, short of the 0.95 to 1.05 aimed for after six recorded attempts (doc/notes/pump-delivered-charge.md).
 - The model takes its pump gain from the delivered charge, not the DC current (doc/notes/model-loop-gain.md). The pump's input mirrors the oscillator tail's reference, a diode's Vgs across rppd, and R1 is rppd too, so Icp·R1 follows that Vgs and a ratio of like resistors, with no temperature coefficient of a second resistor type, and Icp rises where the tail runs high and Kvco low (doc/notes/pump-reference-like-resistors.md). The varactor gate biases come from generators of their own, which keep Kvco flat across the window at ss and -40 °C and at ff and 125 °C (doc/notes/vco-kvco-cold.md), and vg2's generator holds its diode within 8 mV of vmid down to 1.14 V at ss (doc/notes/bias-vg2-headroom.md). R1 is 8.53 kΩ and the pump runs at about 350 µA untrimmed at typical, which places the loop bandwidth inside its limits at the three corners and the four temperature ends with a phase margin of at least 50° (doc/notes/loop-temperature-range.md). The oscillator tail has a reference of its own, a diode's Vgs across rppd, which keeps the tank amplitude and Kvco closer together over corners (doc/notes/vco-kvco-corners.md).
 - The tank's route to the output buffer and the first divider is loaded with 12 fF a side of estimated TopMetal2 (spice/tank_route.spice, doc/notes/core-tank-route.md) until those blocks are drawn.

@@ -187,7 +187,7 @@ The coil lies outside the core as its pi model, and its area is not counted.
 ## Design notes
 
 - The varactors are thin-oxide sg13_lv_nmos devices drawn with the kit's rfnmos cell and simulated with its card (rfmode=1), in three slices a side (w 3, 3.3 and 5.8 µm, l 0.5 µm, two fingers). Source, drain and vtune are tied and the bulk is at ground, so they work in inversion mode. The specification names MOS accumulation varactors, but the kit's accumulation varicap (svaricap) is thick-oxide and its model stops a transient above 50 °C, so the thin-oxide device serves. Each gate is AC-coupled from the tank through cap_cmim and biased through rppd from generators in the bias block: vg0 and vg1 (0.65 and 0.85 V at 1.2 V) divide a copy of the reference current over rppd, so they keep fixed shares of VDD, and a detector lowers them at ff and 125 °C only; vg2 (1.11 V at typical, 1.04 V at ff, 1.14 V and 125 °C, 1.19 V at ss, 1.26 V and -40 °C) is vmid plus the Vgs of an NMOS diode near its zero-temperature-coefficient current, so the top slice's step follows the threshold. This keeps Kvco flat across the window at ss and -40 °C and at ff and 125 °C (doc/notes/vco-kvco-cold.md). Its generator holds the diode within 8 mV of vmid down to 1.14 V at ss with 17 mV across its PMOS source (doc/notes/bias-vg2-headroom.md).
-- The pump has an output floor. While dn alone is on, as when the loop is driven below its band, a source follower holds the output near (VDD - Vgs)/4 less one replica Vgs, so the hold comes down to no less than 0.12 to 0.22 V, by corner and temperature (pump_floor deck). The top slice's oxide then stays within 1.32 V at ss and 1.26 V with either passive corner at both temperature ends. The follower is open during the PFD's reset overlap and while the pump is off, and at VL it conducts about 0.9 µA at typical while dn alone is on (doc/notes/vco-gate-stress-high-supply.md).
+- The pump has an output floor. While dn alone is on, as when the loop is driven below its band, a source follower holds the output near (VDD - Vgs)/4, where Vgs is that of a small replica of the follower, so the hold comes down to no less than 0.12 to 0.22 V, by corner and temperature (pump_floor deck). The top slice's oxide then stays within 1.32 V at ss and 1.26 V with either passive corner at both temperature ends. The follower is open during the PFD's reset overlap and while the pump is off, and at VL it conducts about 0.9 µA at typical while dn alone is on (doc/notes/vco-gate-stress-high-supply.md).
 - The kit's KLayout LVS maps the rfnmos cell to rfmode=1 and a plain nmos cell to rfmode=0, and `make klvs` checks in CI that the drawn varactors, and only they, come out at rfmode=1. The plain cell at rfmode=0 would give 12 to 15% less Kvco, less than 3% of range margin at slow and fast and 1.329 V of stress at fast (doc/notes/core-varactor-card.md).
 
 ## Known limits of this release

@@ -1,6 +1,6 @@
 # Top slice oxide at high supply, and the pump's output floor
 
-The top varactor slice's oxide sees vg2 plus its gate swing less vtune. The vco bench takes vtune to the lowest level the loop can leave it at and judges device_stress there. A loop driven below its band holds dn on, and the pump used to pull its output to within 50 mV of ground. The pump now has an output floor. While dn alone is on, a source follower from VDD holds the output near a quarter of VDD less one replica Vgs, and the vco bench measures that floor at each corner (benches/decks/pump_floor.sp) and runs its lower stress point there.
+The top varactor slice's oxide sees vg2 plus its gate swing less vtune. The vco bench takes vtune to the lowest level the loop can leave it at and judges device_stress there. A loop driven below its band holds dn on, and the pump used to pull its output to within 50 mV of ground. The pump now has an output floor. While dn alone is on, a source follower from VDD holds the output near (VDD - Vgs)/4, where Vgs is that of a small replica of the follower, and the vco bench measures that floor at each corner (benches/decks/pump_floor.sp) and runs its lower stress point there.
 
 ## What failed
 
